@@ -1,0 +1,32 @@
+# Deskew DLL: build and test targets.
+CELLS    := rx dstage rbias cp salatch tspc_div4 pumpctl d2s clkbuf
+NETDIR   := build/netlist
+PYTHON   ?= python3
+XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: netlists loop line test plots clean
+
+netlists: $(CELLS:%=$(NETDIR)/%.spice)
+
+$(NETDIR)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/sym/*.sym)
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETDIR) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+clean:
+	rm -rf build
+
+# The sign-off, whole; then the open items. Passes on SIGNOFF PASS or SIGNOFF OPEN only.
+test: netlists
+	@rm -f build/signoff.out
+	signoff run signoff/deskew_dll.toml 2>&1 | tee build/signoff.out
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@echo "== bench wall times"; $(PYTHON) benches/walltimes.py build/signoff/deskew_dll
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# The transistor loop at typical, 3.2 GHz, printing its figures.
+loop: netlists
+	$(PYTHON) benches/loop.py --corner tt_0v70_25c --fref 3.2e9
+
+line: netlists
+	$(PYTHON) benches/line.py

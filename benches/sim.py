@@ -1,0 +1,124 @@
+"""Shared plumbing for the project's command benches: corner header, cell netlist, one ngspice run.
+
+Under `signoff run` / `signoff sim` the header and the cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and the run folder is $SIGNOFF_DIR.  Run by hand (make targets), the same bench
+builds the header from the locked corner table and takes the cells from build/netlist/.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "deskew_dll.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+
+def corner_table():
+    return {c["name"]: c for c in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+class Corner:
+    """The conditions of one run: process, vdd, temp and the specification's parameters."""
+
+    def __init__(self, name=None, **changes):
+        under_signoff = "SIGNOFF_CORNER" in os.environ and name is None
+        name = os.environ["SIGNOFF_CORNER"] if under_signoff else (name or "tt_0v70_25c")
+        entry = corner_table()[name]
+        self.name, self.process = name, entry["process"]
+        self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
+        self.params = dict(entry["params"])
+        if under_signoff:  # signoff's --at and the rows' `at` arrive as environment variables
+            self.vdd, self.temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            for key in list(self.params):
+                if f"SIGNOFF_{key.upper()}" in os.environ:
+                    self.params[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+        for key, value in changes.items():
+            if key in ("vdd", "temp"):
+                setattr(self, key, float(value))
+            else:
+                self.params[key] = float(value)
+        self.under_signoff = under_signoff
+
+    def env(self, key, default):
+        """A bench condition (fref, ...) from signoff's environment, else the default."""
+        return float(os.environ.get(f"SIGNOFF_{key.upper()}", default))
+
+    def header(self):
+        if self.under_signoff and self.changes_none():
+            return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+        lines = [f".include {PDK}/models/ngspice/7nm_{self.process.upper()}.pm", f".temp {self.temp:g}",
+                 f".param vdd={self.vdd:g}"] + [f".param {k}={v}" for k, v in self.params.items()]
+        return "\n".join(lines) + "\n"
+
+    def changes_none(self):
+        entry = corner_table()[self.name]
+        return (self.vdd == float(os.environ.get("SIGNOFF_VDD", entry["vdd"])) and
+                self.temp == float(os.environ.get("SIGNOFF_TEMP", entry["temp"])))
+
+
+def cells_include(folder, cells=None):
+    """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given)."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    parts = []
+    paths = [ROOT / "build" / "netlist" / f"{c}.spice" for c in cells] if cells else sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    for path in paths:
+        parts += [line for line in path.read_text().split("\n") if line.strip().lower() != ".end"]
+    if not parts:
+        sys.exit("no cell netlists in build/netlist: run `make netlists` first")
+    out = Path(folder) / "cells.spice"
+    out.write_text("\n".join(parts) + "\n")
+    return f'.include "{out}"\n'
+
+
+def run_folder(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    init.write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {PDK}/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN", re.M)
+
+
+def ngspice(folder, deck_text, name="run"):
+    """Run one deck in its folder; exit non-zero (signoff's rule) if ngspice reports an error."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text if deck_text.rstrip().endswith(".end") else deck_text + "\n.end\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        sys.exit(f"ngspice failed in {folder}/{name}.log: {bad[:2] or done.returncode}")
+    return log
+
+
+def measures(log):
+    """{name: value} of the 'name = number' lines of a log; a failed measure is left out."""
+    found = {}
+    for m in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        found[m[1].lower()] = float(m[2])
+    return found
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file (time, value pairs) as lists of floats."""
+    import numpy as np
+    data = np.loadtxt(path)
+    return data
+
+
+def emit(name, value, fmt="{:.4g}"):
+    """Print one figure the way signoff reads it."""
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        sys.exit(f"figure {name} could not be computed")
+    print(f"{name} = {fmt.format(value)}")
