@@ -156,9 +156,10 @@ def analyse(folder, corner, fref, t_rel, t_turbo):
             if run >= 8:
                 held = 0
     out["lock_held"] = held
+    series = np.c_[np.arange(len(signs)), times * 1e9, phis * 1e12, signs, np.interp(times, t, vctrl)]
     if lock is None or lock + SETTLE + 16 > len(signs):
         out["locked_updates"] = 0
-        return out, None
+        return out, series
     first = lock + SETTLE
     out["locked_updates"] = len(signs) - first
     t0, t1 = times[first], times[-1]
@@ -174,7 +175,6 @@ def analyse(folder, corner, fref, t_rel, t_turbo):
     r80 = crossings(t, far, 0.8 * vdd)
     rises = [b - a[a < b][-1] for b in r80[(r80 > t0) & (r80 < t1)] for a in [r20] if (a < b).any()]
     out["edge_far_ps"] = np.mean(rises) * 1e12
-    series = np.c_[np.arange(len(signs)), times * 1e9, phis * 1e12, signs]
     return out, series
 
 
@@ -199,12 +199,11 @@ def main():
     sim.ngspice(folder, text, "loop")
     wall = time.time() - start
     out, series = analyse(folder, corner, fref, t_rel, t_turbo)
-    if series is not None:
-        np.savetxt(Path(folder) / "updates.csv", series, delimiter=",", header="update,t_ns,error_ps,sign", fmt="%.6g")
+    np.savetxt(Path(folder) / "updates.csv", series, delimiter=",", header="update,t_ns,error_ps,sign,vctrl_v", fmt="%.6g")
     for key in ("updates", "start_error_ps", "lock_update", "locked_updates"):
         print(f"{key} = {out[key]:.4g}")
     print(f"lock_held = {out['lock_held']}")
-    if series is None:  # no locked window: the locked figures are not printed, so their rows fail
+    if not out["locked_updates"]:  # no locked window: the locked figures are not printed, so their rows fail
         print(f"wall_s = {wall:.1f}")
         return
     for key in ("static_error_ps", "dither_pp_ps", "power_mw", "reversals_16", "evals_per_4", "step_fine_ps", "edge_far_ps"):
