@@ -46,12 +46,12 @@ START_PS = 25.0         # intended start error, far end early
 # (`python3 benches/line.py`, D_total against VCTRL per band). The loop's own figures do not rest on
 # these numbers: the bench measures where it starts and reports it as start_error_ps.
 PRESETS = {
-    ("tt_0v70_25c", 3.2e9): (1, 0.30),
-    ("tt_0v70_25c", 2.4e9): (2, 0.30),
-    ("ss_0v665_105c", 3.2e9): (0, 0.30),
-    ("ss_0v665_105c", 2.4e9): (1, 0.30),
-    ("ff_0v735_0c", 3.2e9): (2, 0.30),
-    ("ff_0v735_0c", 2.4e9): (3, 0.30),
+    ("tt_0v70_25c", 3.2e9): (2, 0.300),     # lock near 0.322 V, 1.4 ps/mV
+    ("tt_0v70_25c", 2.4e9): (3, 0.308),     # lock near 0.323 V
+    ("ss_0v665_105c", 3.2e9): (0, 0.348),   # lock near 0.364 V
+    ("ss_0v665_105c", 2.4e9): (1, 0.330),   # lock near 0.343 V
+    ("ff_0v735_0c", 3.2e9): (3, 0.350),     # lock near 0.364 V (line bench with a 30 ps estimate of the tail)
+    ("ff_0v735_0c", 2.4e9): (3, 0.400),     # lock near 0.41 V, close to the top clamp
 }
 BEHAV = Path(__file__).resolve().parent / "behav"
 CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf"]
@@ -103,6 +103,8 @@ Vpe pump_en 0 {vdd}
 Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel + 20e-12} 0)
 Vvp vpre 0 {vpre}
 xdll refp refn far vctrl b0 b1 b2 turbo force_up pump_en preset vpre clk_l dec0 dec1 dec2 dec3 vdd 0 dll_core
+* VCTRL starts at VPRE (the pump's capacitor is preset); PRESET holds it there while the bias settles
+.ic v(vctrl)={vpre}
 .tran {step} {t_stop} 0 {step} uic
 .control
 set wr_singlescale
@@ -130,9 +132,10 @@ def analyse(folder, corner, fref, t_rel, t_turbo):
     dones = dones[dones > t_rel]
     signs, phis, times = [], [], []
     for td in dones:
-        w = (t >= td) & (t <= td + T)
-        up, dn = upp[w].max() > vdd / 2, dnp[w].max() > vdd / 2
-        signs.append(1 if up and not dn else -1 if dn and not up else 0)
+        w = (t >= td - T / 4) & (t <= td + T)      # the pump pulse that this evaluation started
+        up, dn = np.trapezoid(upp[w], t[w]), np.trapezoid(dnp[w], t[w])
+        floor = 10e-12 * vdd                       # a pulse is at least 10 ps at full swing; glitches are not
+        signs.append(0 if max(up, dn) < floor else 1 if up > dn else -1)
         before = far_edges[far_edges <= td]
         phis.append(error(before[-1]) if len(before) else np.nan)
         times.append(td)

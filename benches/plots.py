@@ -23,7 +23,7 @@ def tuning(csv):
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for band in np.unique(d["band"]):
         s = d["band"] == band
-        ax.plot(d["vctrl_v"][s], d["delay_ps"][s], marker=".", label=f"band {int(band)}")
+        ax.plot(d["vctrl_v"][s], d["d_total_ps"][s], marker=".", label=f"band {int(band)}")
     for T in (312.5, 416.7):
         ax.axhline(T, color="grey", lw=0.8, ls="--")
     ax.set_xlabel("VCTRL (V)")
@@ -55,7 +55,7 @@ if __name__ == "__main__":
     IMG.mkdir(parents=True, exist_ok=True)
     runs = ROOT / "build" / "runs"
     made = 0
-    line_csv = runs / "line-tt_0v70_25c" / "tuning.csv"
+    line_csv = runs / "line-tt_0v70_25c-t25-k1" / "line_dtotal.csv"
     loop_csv = runs / "loop-tt_0v70_25c-3.2g" / "updates.csv"
     for path, maker in ((line_csv, tuning), (loop_csv, lock)):
         if path.exists():

@@ -7,10 +7,12 @@ Bg go VSS V = vdd * (0.5+0.5*tanh((v(CLK)-vdd/2)/0.02)) * (0.5+0.5*tanh((v(EN)-v
 Bm VSS m I = 1m * (v(cmp)-v(m)) * (0.5-0.5*tanh((v(go)-vdd/2)/0.02))
 Cm m VSS 4f
 Rm m VSS 1g
-Bs VSS Q I = 1m * (v(m)-v(Q)) * (0.5+0.5*tanh((v(go)-vdd/2)/0.02))
-Cs Q VSS 4f
-Rs Q VSS 1g
-Bq QB VSS V = vdd*(0.5-0.5*tanh((v(Q)-vdd/2)/0.02))
+Bs VSS sl I = 1m * (v(m)-v(sl)) * (0.5+0.5*tanh((v(go)-vdd/2)/0.02))
+Cs sl VSS 4f
+Rs sl VSS 1g
+* regeneration: the held sample resolves to a rail unless it lies within 1 mV of mid-swing
+Bo Q VSS V = vdd*(0.5+0.5*tanh((v(sl)-vdd/2)/0.001))
+Bq QB VSS V = vdd*(0.5-0.5*tanh((v(sl)-vdd/2)/0.001))
 Rd go DONE 1k
 Cd DONE VSS 8f
 .ends

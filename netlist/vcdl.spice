@@ -1,0 +1,28 @@
+* vcdl: the forward path's voltage-controlled delay line, hand-written level above the cells
+* (architecture §2; design review R1, R8).
+*   rbias: replica half-stage + amplifier. VBN makes the replica's low level equal VCTRL; VBP is a
+*          diode-loaded half replica on the same VBN, so VBP = VCTRL buffered (the line's PMOS gates
+*          never load VCTRL, which sits on the pump's capacitor). VBN has a floor (line runs for any VCTRL).
+*   11 x dstage: symmetric-load stages, non-inverting (INP high -> OUTP high). Eleven is inside the
+*          review's 10-12 (R8): with the VCTRL range 0.30-0.42 V (benches/line.py) the tt line spans
+*          110 ps (band 0, floor) to 760 ps (band 3, top); more stages would only add power and noise.
+* Higher VCTRL = less PMOS overdrive = less swing current = more delay (the pump's UP raises VCTRL).
+* BAND is thermometer-coded on B0..B2: band k has B0..B(k-1) at VDD, the rest at VSS; each high line adds
+* one load step to both outputs of every stage.
+* VBP and VBN are ports because the receiver (rx) and the charge pump (cp) use the same bias.
+* Wire loads: each cell loads the nets it drives (outputs and internal nets); this level owns no net.
+.subckt vcdl INP INN OUTP OUTN VCTRL VBP VBN B0 B1 B2 VDD VSS
+xbias VCTRL VBP VBN VDD VSS rbias
+* the chain: stage k drives stage k+1; the first takes the receiver's output, the last is the port
+x1  INP  INN  l1p  l1n  VBP VBN B0 B1 B2 VDD VSS dstage
+x2  l1p  l1n  l2p  l2n  VBP VBN B0 B1 B2 VDD VSS dstage
+x3  l2p  l2n  l3p  l3n  VBP VBN B0 B1 B2 VDD VSS dstage
+x4  l3p  l3n  l4p  l4n  VBP VBN B0 B1 B2 VDD VSS dstage
+x5  l4p  l4n  l5p  l5n  VBP VBN B0 B1 B2 VDD VSS dstage
+x6  l5p  l5n  l6p  l6n  VBP VBN B0 B1 B2 VDD VSS dstage
+x7  l6p  l6n  l7p  l7n  VBP VBN B0 B1 B2 VDD VSS dstage
+x8  l7p  l7n  l8p  l8n  VBP VBN B0 B1 B2 VDD VSS dstage
+x9  l8p  l8n  l9p  l9n  VBP VBN B0 B1 B2 VDD VSS dstage
+x10 l9p  l9n  l10p l10n VBP VBN B0 B1 B2 VDD VSS dstage
+x11 l10p l10n OUTP OUTN VBP VBN B0 B1 B2 VDD VSS dstage
+.ends vcdl
