@@ -30,3 +30,7 @@ loop: netlists
 
 line: netlists
 	$(PYTHON) benches/line.py
+
+# The datasheet's plots (docs/img), from the last `make line` and `make loop` runs.
+plots:
+	$(PYTHON) benches/plots.py

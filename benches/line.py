@@ -79,6 +79,10 @@ erd rdif 0 rxp rxn 1
 """
     if full:
         text += "xd2s lp ln se vddo 0 d2s\nxbuf se near vddo 0 clkbuf\nxsp near far 0 spine\n"
+        # With the reference low the converter's output is low. Holding it there for the operating point
+        # lets the buffer's stages start from the rails: without it the operating point fails (NaN) at
+        # 0 C, where gmin and source stepping pass the whole chain through its trip point.
+        text += ".ic v(se)=0\n"
     text += ".option method=trap\n"
     return text, vlo, vhi, ramp
 
@@ -136,20 +140,21 @@ def search(dmin, dmax, T):
 
 
 def corner_from_args():
-    """Under signoff: the corner from its environment.  By hand: --corner, --temp, --kwire-ld."""
+    """Under signoff: the corner from its environment.  By hand: --corner, --temp, --vdd, --kwire-ld."""
     import argparse
     ap = argparse.ArgumentParser(description="line bench")
     ap.add_argument("--corner")
     ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float, help="supply at the corner's process (drift study, case S1)")
     ap.add_argument("--kwire-ld", type=float)
     a = ap.parse_args()
-    changes = {k: v for k, v in (("temp", a.temp), ("kwire_ld", a.kwire_ld)) if v is not None}
+    changes = {k: v for k, v in (("temp", a.temp), ("vdd", a.vdd), ("kwire_ld", a.kwire_ld)) if v is not None}
     return sim.Corner(a.corner, **changes) if (a.corner or changes) else sim.Corner()
 
 
 def main():
     c = corner_from_args()
-    folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-k{c.params['kwire_ld']:g}")
+    folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
     full = have_forward_cells()
     rest = 0.0 if full else REST_ESTIMATE_PS
     if not full:

@@ -4,7 +4,7 @@
 The loop starts from a preset band with VCTRL held at VPRE, about 25 ps short of the lock point (the far
 end early, so the loop must add delay, as acquisition does). PRESET is released, the bench drives TURBO
 on for the first N_TURBO updates and off after (the logic does this once it exists), PUMP_EN = 1 and
-FORCE_UP = 0. From the far end's rising VDD/2 crossings and the reference's rising differential zero
+FORCE_UP = 0 (as in reset, PUMP_EN = 0 while PRESET is held). From the far end's rising VDD/2 crossings and the reference's rising differential zero
 crossings, measured on every input cycle, it prints:
 
   lock_held        1 if >= 6 reversals among 16 consecutive updates were reached (after TURBO is off)
@@ -83,7 +83,8 @@ def deck(corner, fref, band, vpre, cells, netdir):
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
     tr = p["ref_t2080"] / 0.6                     # linear ramp: 20-80 % is 60 % of it
-    t_rel = 2e-9                                  # PRESET held for 2 ns: bias and dividers start
+    t_rel = 6e-9                                  # PRESET held 6 ns: the pump's preset switch settles VCTRL
+                                                  # to VPRE (6.3 ns to 0.1 mV at tt), bias and dividers start
     t_turbo = t_rel + (N_TURBO + 0.5) * 4 * T
     t_stop = t_rel + (N_UPDATES + 0.5) * 4 * T
     th = [vdd if band > k else 0.0 for k in range(3)]
@@ -99,12 +100,10 @@ Vb1 b1 0 {th[1]}
 Vb2 b2 0 {th[2]}
 Vtu turbo 0 PWL(0 {vdd} {t_turbo} {vdd} {t_turbo + 20e-12} 0)
 Vfu force_up 0 0
-Vpe pump_en 0 {vdd}
+Vpe pump_en 0 PWL(0 0 {t_rel} 0 {t_rel + 20e-12} {vdd})
 Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel + 20e-12} 0)
 Vvp vpre 0 {vpre}
 xdll refp refn far vctrl b0 b1 b2 turbo force_up pump_en preset vpre clk_l dec0 dec1 dec2 dec3 vdd 0 dll_core
-* VCTRL starts at VPRE (the pump's capacitor is preset); PRESET holds it there while the bias settles
-.ic v(vctrl)={vpre}
 .tran {step} {t_stop} 0 {step} uic
 .control
 set wr_singlescale

@@ -45,8 +45,12 @@ def lock(csv):
     a2.plot(d["update"], d["vctrl_v"] * 1e3, marker=".", color="C1")
     a2.set_ylabel("VCTRL (mV)")
     a2.set_xlabel("update (every 4 reference cycles)")
+    sys.path.insert(0, str(ROOT / "benches"))
+    from loop import N_TURBO
     for a in (a1, a2):
         a.grid(alpha=0.3)
+        a.axvline(N_TURBO - 0.5, color="grey", lw=0.8, ls=":")
+    a1.text(N_TURBO, a1.get_ylim()[0] * 0.9, " TURBO off", fontsize=7, color="grey")
     fig.tight_layout()
     fig.savefig(IMG / "lock.png")
 
@@ -55,7 +59,7 @@ if __name__ == "__main__":
     IMG.mkdir(parents=True, exist_ok=True)
     runs = ROOT / "build" / "runs"
     made = 0
-    line_csv = runs / "line-tt_0v70_25c-t25-k1" / "line_dtotal.csv"
+    line_csv = runs / "line-tt_0v70_25c-t25-v0.7-k1" / "line_dtotal.csv"
     loop_csv = runs / "loop-tt_0v70_25c-3.2g" / "updates.csv"
     for path, maker in ((line_csv, tuning), (loop_csv, lock)):
         if path.exists():

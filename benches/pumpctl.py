@@ -117,8 +117,7 @@ wrdata {folder}/pc.dat v(fb) v(q) v(done) v(enf) v(upp) v(dnp) v(dec0) v(dec1) v
         if len(nxt) and nxt[0] + 150e-12 < te:
             got = [at(f"dec{j}", nxt[0] + 150e-12) for j in range(4)]
             dec_errors += got != [dec_raw[i - j] for j in range(4)]
-    widths = [f - r for r, fs in ((r, up_f) for r in up_r) for f in fs[fs > r][:1]]
-    widths += [f - r for r, fs in ((r, dn_f) for r in dn_r) for f in fs[fs > r][:1]]
+    widths = [f[f > r][0] - r for rs, f in ((up_r, up_f), (dn_r, dn_f)) for r in rs[rs >= ta] if np.any(f > r)]
     idle = max(v["dnp"][(t >= ta) & (t < tb)].max(), v["upp"][(t >= tb) & (t < tc_)].max(),
                v["upp"][(t >= tc_) & (t < te)].max(), v["dnp"][(t >= tc_) & (t < te)].max())
     # ENF may change only while FB is low

@@ -6,10 +6,11 @@ S {}
 E {}
 T {pumpctl} 0 -260 0 0 0.4 0.4 {}
 T {pumpctl: one pump pulse per update from the latch's DONE. UPP = DONE & PUMP_EN & (FORCE_UP | not Q); DNP = DONE & PUMP_EN & not FORCE_UP & Q.} 0 -200 0 0 0.25 0.25 {}
-T {The pulse lasts while DONE is high: from the latch's resolution to its precharge (FB falling), about T/2 less the resolution time.} 0 -175 0 0 0.25 0.25 {}
-T {Q settles before DONE rises (DONE waits for the SR latch), so L and LB are steady when the window GB opens: no glitch on the other output.} 0 -150 0 0 0.25 0.25 {}
-T {DEC0..DEC3 = last four raw decisions (1 = late), DEC0 newest, shifted on ENF's rising edge (FB falling, 3 cycles after the pulse).} 0 -125 0 0 0.25 0.25 {}
-T {Every local net carries cwire*cfac.} 0 -100 0 0 0.25 0.25 {}
+T {The pulse lasts while DONE is high: from the latch's resolution (26 ps after FB rises, tt, reference 30 ps early) to its precharge (33 ps after FB falls):} 0 -175 0 0 0.25 0.25 {}
+T {T/2 + 7 ps, 169 ps at tt and 3.2 GHz (ss 178, ff 166; benches/pumpctl.py). It scales with T/2. When a decision flips Q, DONE rises 15-20 ps later and the pulse is that much shorter.} 0 -150 0 0 0.25 0.25 {}
+T {Q settles before DONE rises (DONE waits for the SR latch), so L and LB are steady when the window GB opens: no glitch on the other output.} 0 -125 0 0 0.25 0.25 {}
+T {DEC0..DEC3 = last four raw decisions (1 = late), DEC0 newest, shifted on ENF's rising edge (FB falling, 3 cycles after the pulse).} 0 -100 0 0 0.25 0.25 {}
+T {Every local net carries cwire*cfac.} 0 -75 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=Q}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=DONE}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=ENF}
