@@ -17,6 +17,7 @@ dmin_b<k>_ps, dmax_b<k>_ps, gain_ps_per_mv, line_power_mw, rx_delay_ps, clocked_
 CSV of D_total against VCTRL per band: line_dtotal.csv in the run folder.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -25,9 +26,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 
-# The VCTRL working range: the charge pump's clamps hold VCTRL in [VCTRL_FLOOR, VCTRL_TOP] (volts).
+# The VCTRL working range: the charge pump's clamps hold VCTRL in [VCTRL_FLOOR, VCTRL_TOP] (volts) at
+# 0.7 V. The clamps' levels come from a resistor divider of VDD (cp), so at another supply the range
+# scales with VDD: clamp_range().
 VCTRL_FLOOR = 0.30
 VCTRL_TOP = 0.42
+
+
+def clamp_range(c):
+    """The pump's clamp levels at this corner's supply."""
+    return VCTRL_FLOOR * c.vdd / 0.7, VCTRL_TOP * c.vdd / 0.7
 
 BANDS = 4                 # BAND[2:0] thermometer on B0..B2
 N_POINTS = 6              # VCTRL grid points per band, floor and top included
@@ -66,7 +74,7 @@ def deck_head(c, folder, full):
 vddl vddl 0 {{vdd}}
 vddr vddr 0 {{vdd}}
 vddo vddo 0 {{vdd}}
-vctrl vctrl 0 {VCTRL_FLOOR}
+vctrl vctrl 0 {clamp_range(c)[0]}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -82,7 +90,14 @@ erd rdif 0 rxp rxn 1
         # With the reference low the converter's output is low. Holding it there for the operating point
         # lets the buffer's stages start from the rails: without it the operating point fails (NaN) at
         # 0 C, where gmin and source stepping pass the whole chain through its trip point.
-        text += ".ic v(se)=0\n"
+        text += ".ic v(se)=0 v(near)=0 v(far)=0\n"
+        # and a first guess for the line's nodes in the same state (REFP low: every stage's P side low,
+        # N side high): without it the operating point still failed at tt 0 C at some points.
+        inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", (sim.ROOT / "netlist" / "vcdl.spice").read_text())))
+        low = clamp_range(c)[0]
+        guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
+        guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
+        text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
     text += ".option method=trap\n"
     return text, vlo, vhi, ramp
 
@@ -160,7 +175,7 @@ def main():
     if not full:
         print(f"# d2s/clkbuf not found: D_total = receiver + line + {REST_ESTIMATE_PS:g} ps estimate")
 
-    grid = np.linspace(VCTRL_FLOOR, VCTRL_TOP, N_POINTS)
+    grid = np.linspace(*clamp_range(c), N_POINTS)
     points = [(b, float(v)) for b in range(BANDS) for v in grid]
     res = step_runs(c, folder, points, full, 3e-9, "sweep")
     missing = [p for p, (d, _) in res.items() if d is None]

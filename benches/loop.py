@@ -4,8 +4,9 @@
 The loop starts from a preset band with VCTRL held at VPRE, about 25 ps short of the lock point (the far
 end early, so the loop must add delay, as acquisition does). PRESET is released, the bench drives TURBO
 on for the first N_TURBO updates and off after (the logic does this once it exists), PUMP_EN = 1 and
-FORCE_UP = 0 (as in reset, PUMP_EN = 0 while PRESET is held). From the far end's rising VDD/2 crossings and the reference's rising differential zero
-crossings, measured on every input cycle, it prints:
+FORCE_UP = 0 (as in reset, PUMP_EN = 0 while PRESET is held). From the far end's rising VDD/2
+crossings and the reference's rising differential zero crossings, measured on every input cycle, it
+prints:
 
   lock_held        1 if >= 6 reversals among 16 consecutive updates were reached (after TURBO is off)
                    and no 8 updates of one sign followed to the end
@@ -17,8 +18,9 @@ crossings, measured on every input cycle, it prints:
   step_fine_ps     mean |change of error| per locked update (R5)
   edge_far_ps      far-end 20-80 % rise time, mean over the locked window (R7)
   wall_s           wall time of the simulation
-The locked window starts SETTLE updates after lock is declared: at lock up to one turbo step can be
-left, which the architecture (section 4, lock row) removes within 3 fine updates.
+The locked figures are printed only where at least 32 updates followed the lock (architecture §5);
+otherwise their rows fail. The locked window starts SETTLE updates after lock is declared: at lock up
+to one turbo step can be left, which the architecture (§4, lock row) removes within 3 fine updates.
 
 Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--behav cp,salatch]
 Under signoff the corner and fref come from the environment.
@@ -38,19 +40,20 @@ import sim  # noqa: E402
 N_UPDATES = 64          # updates after PRESET is released (<= 80, architecture §6)
 N_TURBO = 12            # updates with TURBO on, then off
 SETTLE = 3              # fine updates after lock before the locked window opens
+MIN_LOCKED = 32         # locked updates the run must show before its locked figures are printed
 STEPS_PER_CYCLE = 200   # time steps a cycle: edges are timed
 START_PS = 25.0         # intended start error, far end early
 
 # Preset band and VPRE at each corner and frequency: the band the search of architecture §3 picks and a
 # VCTRL about START_PS short of the lock point, read off the line bench's tuning curves
-# (`python3 benches/line.py`, D_total against VCTRL per band). The loop's own figures do not rest on
+# (`python3 benches/line.py`, D_total against VCTRL per band) and the loop runs' lock points. The loop's own figures do not rest on
 # these numbers: the bench measures where it starts and reports it as start_error_ps.
 PRESETS = {
     ("tt_0v70_25c", 3.2e9): (2, 0.300),     # lock near 0.322 V, 1.4 ps/mV
     ("tt_0v70_25c", 2.4e9): (3, 0.308),     # lock near 0.323 V
-    ("ss_0v665_105c", 3.2e9): (0, 0.348),   # lock near 0.364 V
-    ("ss_0v665_105c", 2.4e9): (1, 0.330),   # lock near 0.343 V
-    ("ff_0v735_0c", 3.2e9): (3, 0.350),     # lock near 0.364 V (line bench with a 30 ps estimate of the tail)
+    ("ss_0v665_105c", 3.2e9): (0, 0.342),   # lock near 0.367 V, 1.3 ps/mV; the preset ends ~6 mV above VPRE
+    ("ss_0v665_105c", 2.4e9): (1, 0.342),   # lock near 0.364 V, 1.5 ps/mV
+    ("ff_0v735_0c", 3.2e9): (3, 0.345),     # lock near 0.361 V, 1.6 ps/mV
     ("ff_0v735_0c", 2.4e9): (3, 0.400),     # lock near 0.41 V, close to the top clamp
 }
 BEHAV = Path(__file__).resolve().parent / "behav"
@@ -78,7 +81,7 @@ def cells_text(folder, behav):
     return f'.include "{path}"\n'
 
 
-def deck(corner, fref, band, vpre, cells, netdir):
+def deck(corner, fref, band, vpre, cells, netdir, steps=STEPS_PER_CYCLE):
     T = 1.0 / fref
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
@@ -88,11 +91,11 @@ def deck(corner, fref, band, vpre, cells, netdir):
     t_turbo = t_rel + (N_TURBO + 0.5) * 4 * T
     t_stop = t_rel + (N_UPDATES + 0.5) * 4 * T
     th = [vdd if band > k else 0.0 for k in range(3)]
-    step = T / STEPS_PER_CYCLE
+    step = T / steps
     return f"""* loop bench: {corner.name}, fref = {fref:g}, band {band}, VPRE = {vpre:g} V
 {corner.header()}{cells}.include "{netdir}/dll_core.spice"
 .option method=trap
-Vdd vdd 0 {vdd}
+Vdd vdd 0 PWL(0 0 200e-12 {vdd})
 Vrp refp 0 PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})
 Vrn refn 0 PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})
 Vb0 b0 0 {th[0]}
@@ -104,6 +107,7 @@ Vpe pump_en 0 PWL(0 0 {t_rel} 0 {t_rel + 20e-12} {vdd})
 Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel + 20e-12} 0)
 Vvp vpre 0 {vpre}
 xdll refp refn far vctrl b0 b1 b2 turbo force_up pump_en preset vpre clk_l dec0 dec1 dec2 dec3 vdd 0 dll_core
+* the supply ramps up in 200 ps from 0 V (uic): a power-up, which the dividers must survive
 .tran {step} {t_stop} 0 {step} uic
 .control
 set wr_singlescale
@@ -159,7 +163,7 @@ def analyse(folder, corner, fref, t_rel, t_turbo):
                 held = 0
     out["lock_held"] = held
     series = np.c_[np.arange(len(signs)), times * 1e9, phis * 1e12, signs, np.interp(times, t, vctrl)]
-    if lock is None or lock + SETTLE + 16 > len(signs):
+    if lock is None or len(signs) - lock < MIN_LOCKED:
         out["locked_updates"] = 0
         return out, series
     first = lock + SETTLE
@@ -195,11 +199,24 @@ def main():
     band = a.band if a.band is not None else band
     vpre = a.vpre if a.vpre is not None else vpre
     behav = [c for c in a.behav.split(",") if c]
-    folder = sim.run_folder(f"loop-{corner.name}-{fref/1e9:g}g" + ("-behav" if behav else ""))
-    text, t_rel, t_turbo = deck(corner, fref, band, vpre, cells_text(folder, behav), a.netdir)
+    own = (a.band is not None or a.vpre is not None) and f"-b{band}-v{vpre:g}"
+    folder = sim.run_folder(f"loop-{corner.name}-{fref/1e9:g}g" + (own or "") + ("-behav" if behav else ""))
+    cells = cells_text(folder, behav)
     start = time.time()
-    sim.ngspice(folder, text, "loop")
+    for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
+        text, t_rel, t_turbo = deck(corner, fref, band, vpre, cells, a.netdir, steps)
+        try:
+            sim.ngspice(folder, text, "loop" if steps == STEPS_PER_CYCLE else f"loop{steps}")
+            break
+        except SystemExit as failed:
+            # At ff, 2.4 GHz ngspice has stopped with "timestep too small" in the receiver at 200 steps
+            # a cycle (docs/failures.md); the same run at 400 steps a cycle completes. Any other failure,
+            # or a second one, ends the bench with an error.
+            if "Timestep too small" not in str(failed) or steps != STEPS_PER_CYCLE:
+                raise
+            print(f"# ngspice stopped at {STEPS_PER_CYCLE} steps a cycle (loop.log); rerun at {2 * STEPS_PER_CYCLE}")
     wall = time.time() - start
+    print(f"steps_per_cycle = {steps}")
     out, series = analyse(folder, corner, fref, t_rel, t_turbo)
     np.savetxt(Path(folder) / "updates.csv", series, delimiter=",", header="update,t_ns,error_ps,sign,vctrl_v", fmt="%.6g")
     for key in ("updates", "start_error_ps", "lock_update", "locked_updates"):

@@ -491,15 +491,15 @@ C {capa.sym} 1360 4600 0 0 {name=Cw_VLO value="\{cwire*cfac\}" m=1}
 C {lab_pin.sym} 1360 4570 0 0 {name=l291 lab=VLO}
 C {lab_pin.sym} 1360 4630 0 0 {name=l292 lab=VSS}
 T {wire load of VLO} 1390 4560 0 0 0.15 0.15 {}
-C {res.sym} 100 4800 0 0 {name=R1 value="\{300k*rfac\}" m=1}
+C {res.sym} 100 4800 0 0 {name=R1 value="\{550k*rfac\}" m=1}
 C {lab_pin.sym} 100 4770 0 0 {name=l293 lab=VDD}
 C {lab_pin.sym} 100 4830 0 0 {name=l294 lab=VHI}
-T {clamp divider: VHI = VDD*(R2+R3)/(R1+R2+R3) = 0.55 V at 0.7 V; move the top clamp by the R1 share} 130 4760 0 0 0.15 0.15 {}
-C {res.sym} 520 4800 0 0 {name=R2 value="\{700k*rfac\}" m=1}
+T {clamp divider: VHI = VDD*(R2+R3)/(R1+R2+R3) = 0.425 V at 0.7 V (UP stops at about VHI: just above the line bench range, 0.30-0.42 V); move the top clamp by the R1 share} 130 4760 0 0 0.15 0.15 {}
+C {res.sym} 520 4800 0 0 {name=R2 value="\{260k*rfac\}" m=1}
 C {lab_pin.sym} 520 4770 0 0 {name=l295 lab=VHI}
 C {lab_pin.sym} 520 4830 0 0 {name=l296 lab=VLO}
-T {clamp divider: the span VHI - VLO = 0.35 V} 550 4760 0 0 0.15 0.15 {}
-C {res.sym} 940 4800 0 0 {name=R3 value="\{400k*rfac\}" m=1}
+T {clamp divider: the span VHI - VLO = 0.13 V} 550 4760 0 0 0.15 0.15 {}
+C {res.sym} 940 4800 0 0 {name=R3 value="\{590k*rfac\}" m=1}
 C {lab_pin.sym} 940 4770 0 0 {name=l297 lab=VLO}
 C {lab_pin.sym} 940 4830 0 0 {name=l298 lab=VSS}
-T {clamp divider: VLO = VDD*R3/(R1+R2+R3) = 0.20 V; 1.4 Mohm total, 0.5 uA} 970 4760 0 0 0.15 0.15 {}
+T {clamp divider: VLO = VDD*R3/(R1+R2+R3) = 0.295 V (DN stops at about VLO: just below the line bench range); 1.4 Mohm total, 0.5 uA} 970 4760 0 0 0.15 0.15 {}
