@@ -23,7 +23,36 @@ This is the first closed loop (issue "First closed loop"): every analog block is
 transistors, and the loop is judged at the typical corner. The slow and fast corners, the logic, the
 model, the bring-up code and most benches are not built yet; all of it is listed in `signoff/pending`.
 
-RESULTS_TABLE
+At the typical corner (tt, 0.70 V, 25 °C), every analog block on transistors (607 devices):
+
+| Figure | Limit | 3.2 GHz | 2.4 GHz |
+|---|---|---|---|
+| lock reached and held (`loop.lock_held`) | 1 | 1 | 1 |
+| static phase error, reference pins to far end | ±10 ps | +0.10 ps | −0.11 ps |
+| locked dither, peak to peak | ≤ 4 ps | 1.52 ps | 1.62 ps |
+| power, locked (logic not included) | ≤ 2 mW at 3.2 GHz | 0.949 mW | 0.833 mW |
+| reversals in any 16 locked updates (R1) | ≥ 6 | 16 | 16 |
+| latch evaluations per 4 cycles (R2) | 1 | 1.00 | 1.00 |
+| mean step per locked update (R5) | 1.2–1.6 ps (plan) | 0.99 ps | 1.38 ps |
+| far-end 20–80 % edge (R7) | ≤ 8 ps at ss (plan) | 8.67 ps | 8.72 ps |
+| start error / lock declared at update | ≈ −25 ps | −26.6 ps / 17 | −26.9 ps / 15 |
+
+Runs: `python3 benches/loop.py --corner tt_0v70_25c --fref 3.2e9` (`make loop`) and `--fref 2.4e9`,
+64 updates after PRESET, 200 steps a cycle, 716 s and 704 s of wall time on one core (machine shared).
+
+Forward path (`make line`, tt 25 °C; `signoff sim signoff/deskew_dll.toml line --corner tt_0v70_25c
+--at temp=0` and `temp=105`):
+
+| Figure | Limit | 0 °C | 25 °C | 105 °C |
+|---|---|---|---|---|
+| cover margin, 2.4–3.2 GHz (row 1) | ≥ 0 ps | 20.4 ps | 21.5 ps | 20.8 ps |
+| band overlap (row 1) | ≥ 10 % | 71.7 % | 65.8 % | 41.5 % |
+| band 0 at floor + h below T_min (R3) | ≥ 20 ps (plan) | 128.8 ps | 128.2 ps | 127.1 ps |
+| downward headroom at lock (R4) | ≥ drift (open) | 20.4 ps | 21.5 ps | 20.8 ps |
+
+The slow and fast corners are measured too (`docs/datasheet.md`); what they miss, and every bench,
+part and fault not built yet, is on `signoff/pending`. The lock transient and the tuning curves are in
+`docs/img/` (made by `make plots`).
 
 ## Commands
 
