@@ -19,6 +19,7 @@ CSV of D_total against VCTRL per band: line_dtotal.csv in the run folder.
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -267,4 +268,6 @@ def main():
 
 
 if __name__ == "__main__":
+    started = time.time()
     main()
+    print(f"wall_s = {time.time() - started:.1f}")

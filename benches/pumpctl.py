@@ -22,6 +22,7 @@ rising edge / VDD), clk_l_mhz.
 """
 
 import argparse
+import time
 
 import numpy as np
 
@@ -152,4 +153,6 @@ wrdata {folder}/pc.dat v(fb) v(q) v(done) v(enf) v(upp) v(dnp) v(dec0) v(dec1) v
 
 
 if __name__ == "__main__":
+    started = time.time()
     main()
+    print(f"wall_s = {time.time() - started:.1f}")

@@ -11,6 +11,6 @@ if not folder.is_dir():
 rows = []
 for log in sorted(folder.glob("*/*/command.log")):
     found = re.findall(r"(?m)^wall_s = ([\d.]+)", log.read_text(errors="replace"))
-    rows.append((log.parent.parent.name, log.parent.name, found[-1] if found else "no wall_s (the run failed)"))
+    rows.append((log.parent.parent.name, log.parent.name, found[-1] if found else "no wall_s printed (see its command.log)"))
 for bench, point, wall in rows:
     print(f"{bench:10s} {point:40s} {wall}")
