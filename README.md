@@ -19,9 +19,10 @@ REFP/N ─┬─► rx ─► vcdl: rbias + N × dstage, B0..B2 ─► d2s ─�
 
 ## Status and results
 
-This is the first closed loop (issue "First closed loop"): every analog block is first-cut
-transistors, and the loop is judged at the typical corner. The slow and fast corners, the logic, the
-model, the bring-up code and most benches are not built yet; all of it is listed in `signoff/pending`.
+This is the first closed loop: every analog block is first-cut transistors, and the whole loop locks
+on transistors at every corner and both ends of the frequency range. Its dither misses the limit at
+ff, 2.4 GHz. The logic, the model, the bring-up code and most benches are not built yet. Every miss
+and every missing part is listed in `signoff/pending`.
 
 At the typical corner (tt, 0.70 V, 25 °C), every analog block on transistors (607 devices):
 
@@ -50,9 +51,12 @@ Forward path (`make line`, tt 25 °C; `signoff sim signoff/deskew_dll.toml line 
 | band 0 at floor + h below T_min (R3) | ≥ 20 ps (plan) | 128.8 ps | 128.2 ps | 127.1 ps |
 | downward headroom at lock (R4) | ≥ drift (open) | 20.4 ps | 21.5 ps | 20.8 ps |
 
-The slow and fast corners are measured too (`docs/datasheet.md`); what they miss, and every bench,
-part and fault not built yet, is on `signoff/pending`. The lock transient and the tuning curves are in
-`docs/img/` (made by `make plots`).
+The closing CI run (`bash .ci/run` on a fresh clone, 8 cores, 1453 s) ended SIGNOFF OPEN: 16 of
+the 28 rows pass: every row of the project restricted to the typical corner, the pump-control rows,
+the locked rows band_cover, band_overlap, loop_lock and static_phase_error at every corner, and power
+(a typical-corner row). The tt figures above are the same in that run. Its loop runs took 664–717 s each, the ff 2.4 GHz one 1274 s (it reruns at 400
+steps a cycle, see `docs/failures.md`). The slow and fast corners' figures are in
+`docs/datasheet.md`; the lock transient and the tuning curves are in `docs/img/` (`make plots`).
 
 ## Commands
 
