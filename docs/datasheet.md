@@ -2,8 +2,10 @@
 
 Product: a zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASAP7 predictive
 models, 0.7 V ±5 %, 0–105 °C. Pre-layout: every figure here is from schematic netlists in ngspice.
-Each figure names the run that made it. Status: the typical corner is met; the slow and fast corners,
-the logic, the model and the bring-up code are open (`signoff/pending`).
+Each figure names the run that made it. Status: the loop locks on transistors at every corner at 2.4
+and 3.2 GHz and meets every row of the typical corner; its dither misses the limit at ff, 2.4 GHz; the
+logic, the model and the bring-up code are not built yet (`signoff/pending`). Power figures are the
+analog loop's: the logic's (0.1 mW in the plan) is not included until the flow reports it.
 
 ## Ports of the core (`netlist/dll_core.spice`)
 
