@@ -10,7 +10,7 @@ Average power: fine, band 0, alternating UP / DN once every 1.25 ns.
 Usage: python3 benches/cp_step.py [corner] [--vbn V]
 """
 
-import sys
+import argparse
 
 import numpy as np
 
@@ -70,13 +70,12 @@ def at(t, y, tx):
 
 
 def main():
-    args = sys.argv[1:]
-    vbn = 0.45
-    if "--vbn" in args:
-        i = args.index("--vbn")
-        vbn = float(args[i + 1])
-        del args[i:i + 2]
-    c = sim.Corner(args[0]) if args else sim.Corner()
+    ap = argparse.ArgumentParser(description="pump step, drift, clamps and preset")
+    ap.add_argument("corner", nargs="?")
+    ap.add_argument("--vbn", type=float, default=0.45, help="VBN held by the bench (V)")
+    a = ap.parse_args()
+    vbn = a.vbn
+    c = sim.Corner(a.corner)
     folder = sim.run_folder(f"pump-cp_step-{c.name}")
     t_rel = 10e-9                                 # preset released
     t_d0, t_d1 = 12e-9, 14.5e-9                   # drift window (2 updates)

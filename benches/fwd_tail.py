@@ -14,7 +14,7 @@ Figures, per frequency (suffix _3g2 / _2g4):
 Usage: python3 benches/fwd_tail.py [corner] [--vlow V]
 """
 
-import sys
+import argparse
 
 import numpy as np
 
@@ -93,13 +93,12 @@ def measure(c, f, vlow):
 
 
 def main():
-    args = [a for a in sys.argv[1:]]
-    vlow = 0.35
-    if "--vlow" in args:
-        i = args.index("--vlow")
-        vlow = float(args[i + 1])
-        del args[i:i + 2]
-    c = sim.Corner(args[0]) if args else sim.Corner()
+    ap = argparse.ArgumentParser(description="converter, buffer and spine from an ideal line-swing source")
+    ap.add_argument("corner", nargs="?")
+    ap.add_argument("--vlow", type=float, default=0.35, help="low level of the input swing (V)")
+    a = ap.parse_args()
+    vlow = a.vlow
+    c = sim.Corner(a.corner)
     for f, tag in ((3.2e9, "3g2"), (2.4e9, "2g4")):
         delay, delay_f, edge, duty, power, d2s, p_d2s = measure(c, f, vlow)
         sim.emit(f"delay_ps_{tag}", delay * 1e12)
