@@ -5,9 +5,7 @@ Forward path REFP/REFN -> rx -> vcdl (rbias + 11 dstage) -> d2s -> clkbuf -> spi
 from sim.Corner().  One ngspice run: for each band and each VCTRL on a grid over [VCTRL_FLOOR, VCTRL_TOP]
 (the pump's clamps), a transient from the operating point with the reference low, one rising reference
 edge, stopped once the far end is high.  D_total = far end's rising VDD/2 crossing - reference's rising
-differential zero crossing.  Until d2s and clkbuf exist, the path ends at the line's output (differential
-zero crossing) and D_total adds REST_ESTIMATE_PS for converter, buffer and spine (LINE_REST_ESTIMATE=1 in
-the environment forces this, for work on the line while those cells change).
+differential zero crossing.
 
 A second run at the 3.2 GHz lock point: VCTRL +-5 mV for the gain, and the clocked path at 3.2 GHz for the
 line's power and for the shift of the delay between a first edge and a running clock.
@@ -43,33 +41,20 @@ N_POINTS = 6              # VCTRL grid points per band, floor and top included
 H_PS = 20.0               # h: the search reads a band at floor + h (architecture §3, R4)
 T_MIN_PS, T_MAX_PS = 312.5, 416.7
 N_PERIODS = 41            # periods checked for cover, T_MIN..T_MAX
-REST_ESTIMATE_PS = 30.0   # converter + buffer + spine while d2s/clkbuf are missing
 GAIN_DV = 0.005           # VCTRL step each side of the lock point for the gain
 FREF_POWER = 3.2e9
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
 
 
-def have_forward_cells():
-    """d2s and clkbuf netlists present (signoff's netlist, or build/netlist by hand)."""
-    import os
-    if os.environ.get("LINE_REST_ESTIMATE") == "1":   # design-time override: rx + line + estimate
-        return False
-    if "SIGNOFF_NETLIST" in os.environ:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-        return ".subckt d2s " in text and ".subckt clkbuf " in text
-    return all((sim.ROOT / "build" / "netlist" / f"{c}.spice").exists() for c in ("d2s", "clkbuf"))
-
-
-def deck_head(c, folder, full):
+def deck_head(c, folder):
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
     ramp = c.params["ref_t2080"] / 0.6          # 0-100 % of a linear edge with that 20-80 % time
-    cells = ["rx", "dstage", "rbias"] + (["d2s", "clkbuf"] if full else [])
+    cells = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
     text = "* line bench: forward path delay\n" + c.header() + sim.cells_include(folder, cells)
     text += f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
-    if full:
-        text += f'.include "{sim.ROOT / "netlist" / "spine.spice"}"\n'
+    text += f'.include "{sim.ROOT / "netlist" / "spine.spice"}"\n'
     text += f"""
 * separate supplies: line + bias (vddl), receiver (vddr), converter + buffer (vddo)
 vddl vddl 0 {{vdd}}
@@ -86,19 +71,18 @@ xline rxp rxn lp ln vctrl vbp vbn b0 b1 b2 vddl 0 vcdl
 eld ldif 0 lp ln 1
 erd rdif 0 rxp rxn 1
 """
-    if full:
-        text += "xd2s lp ln se vddo 0 d2s\nxbuf se near vddo 0 clkbuf\nxsp near far 0 spine\n"
-        # With the reference low the converter's output is low. Holding it there for the operating point
-        # lets the buffer's stages start from the rails: without it the operating point fails (NaN) at
-        # 0 C, where gmin and source stepping pass the whole chain through its trip point.
-        text += ".ic v(se)=0 v(near)=0 v(far)=0\n"
-        # and a first guess for the line's nodes in the same state (REFP low: every stage's P side low,
-        # N side high): without it the operating point still failed at tt 0 C at some points.
-        inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", (sim.ROOT / "netlist" / "vcdl.spice").read_text())))
-        low = clamp_range(c)[0]
-        guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
-        guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
-        text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
+    text += "xd2s lp ln se vddo 0 d2s\nxbuf se near vddo 0 clkbuf\nxsp near far 0 spine\n"
+    # With the reference low the converter's output is low. Holding it there for the operating point
+    # lets the buffer's stages start from the rails: without it the operating point fails (NaN) at
+    # 0 C, where gmin and source stepping pass the whole chain through its trip point.
+    text += ".ic v(se)=0 v(near)=0 v(far)=0\n"
+    # and a first guess for the line's nodes in the same state (REFP low: every stage's P side low,
+    # N side high): without it the operating point still failed at tt 0 C at some points.
+    inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", (sim.ROOT / "netlist" / "vcdl.spice").read_text())))
+    low = clamp_range(c)[0]
+    guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
+    guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
+    text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
     text += ".option method=trap\n"
     return text, vlo, vhi, ramp
 
@@ -116,20 +100,20 @@ def crossing(t, y, level, after):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def step_runs(c, folder, points, full, tstop, name):
+def step_runs(c, folder, points, tstop, name):
     """One ngspice run: a first-edge transient for each (band, vctrl); returns {(band, v): (D_path, D_rx)}."""
-    head, vlo, vhi, ramp = deck_head(c, folder, full)
+    head, vlo, vhi, ramp = deck_head(c, folder)
     tref = T0 + ramp / 2
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
     for i, (band, v) in enumerate(points):
         b = band_levels(c, band)
-        stop = f"v(far) > {0.9 * c.vdd:.4f}" if full else "v(ldif) > 0.1"
+        stop = f"v(far) > {0.9 * c.vdd:.4f}"
         f = f"{name}_{i}.dat"
         files.append(f)
         ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
                 f"stop when {stop}", f"tran {STEP} {tstop:.4g} 0 {STEP}", "delete all",
-                f"wrdata {f} " + ("v(far) " if full else "") + "v(ldif) v(rdif)", "destroy all"]
+                f"wrdata {f} v(far) v(ldif) v(rdif)", "destroy all"]
     ctl += [".endc", ".end"]
     sim.ngspice(folder, head + "\n".join(ctl) + "\n", name=name)
     out = {}
@@ -137,7 +121,7 @@ def step_runs(c, folder, points, full, tstop, name):
         d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
         t = d[:, 0]
         trx = crossing(t, d[:, -1], 0.0, tref)
-        tend = crossing(t, d[:, 1], c.vdd / 2, tref) if full else crossing(t, d[:, 1], 0.0, tref)
+        tend = crossing(t, d[:, 1], c.vdd / 2, tref)
         out[(band, v)] = (None if tend is None else (tend - tref) * 1e12,
                           None if trx is None else (trx - tref) * 1e12)
     return out
@@ -171,23 +155,19 @@ def corner_from_args():
 def main():
     c = corner_from_args()
     folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
-    full = have_forward_cells()
-    rest = 0.0 if full else REST_ESTIMATE_PS
-    if not full:
-        print(f"# d2s/clkbuf not found: D_total = receiver + line + {REST_ESTIMATE_PS:g} ps estimate")
 
     grid = np.linspace(*clamp_range(c), N_POINTS)
     points = [(b, float(v)) for b in range(BANDS) for v in grid]
-    res = step_runs(c, folder, points, full, 3e-9, "sweep")
+    res = step_runs(c, folder, points, 3e-9, "sweep")
     missing = [p for p, (d, _) in res.items() if d is None]
     if missing:
         sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
 
-    dtot = {p: d + rest for p, (d, _) in res.items()}
+    dtot = {p: d for p, (d, _) in res.items()}
     with open(Path(folder) / "line_dtotal.csv", "w") as fh:
         fh.write("band,vctrl_v,d_total_ps,d_rx_ps\n")
         for (b, v), (d, drx) in res.items():
-            fh.write(f"{b},{v:.4f},{d + rest:.3f},{drx:.3f}\n")
+            fh.write(f"{b},{v:.4f},{d:.3f},{drx:.3f}\n")
 
     dmin = [dtot[(b, float(grid[0]))] for b in range(BANDS)]
     dmax = [dtot[(b, float(grid[-1]))] for b in range(BANDS)]
@@ -214,12 +194,12 @@ def main():
         sys.exit("no band picked at 3.2 GHz: no lock point for gain and power")
     curve = np.array([dtot[(b_lock, float(v))] for v in grid])
     v_lock = float(np.interp(T_MIN_PS, curve, grid)) if curve[0] <= T_MIN_PS <= curve[-1] else float(grid[0])
-    gain_res = step_runs(c, folder, [(b_lock, v_lock - GAIN_DV), (b_lock, v_lock + GAIN_DV)], full, 3e-9, "gain")
+    gain_res = step_runs(c, folder, [(b_lock, v_lock - GAIN_DV), (b_lock, v_lock + GAIN_DV)], 3e-9, "gain")
     d_lo, d_hi = gain_res[(b_lock, v_lock - GAIN_DV)][0], gain_res[(b_lock, v_lock + GAIN_DV)][0]
     gain = (d_hi - d_lo) / (2 * GAIN_DV * 1e3)
 
     # clocked run at 3.2 GHz, lock point: power of line + bias and the delay of a settled edge
-    head, vlo, vhi, ramp = deck_head(c, folder, full)
+    head, vlo, vhi, ramp = deck_head(c, folder)
     per = 1 / FREF_POWER
     bl = band_levels(c, b_lock)
     head = head.replace(f"vrp refp 0 pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})",
@@ -233,20 +213,20 @@ def main():
            f"tran {STEP} {tstop:.5g} 0 {STEP}",
            f"meas tran iline avg i(vddl) from={tstop - 2 * per:.5g} to={tstop:.5g}",
            f"meas tran irx avg i(vddr) from={tstop - 2 * per:.5g} to={tstop:.5g}",
-           "wrdata clocked.dat " + ("v(far) " if full else "") + "v(ldif)", ".endc", ".end"]
+           "wrdata clocked.dat v(far) v(ldif)", ".endc", ".end"]
     log = sim.ngspice(folder, head + "\n".join(ctl) + "\n", name="clocked")
     m = sim.measures(log)
     p_line = -m["iline"] * c.vdd * 1e3
     p_rx = -m["irx"] * c.vdd * 1e3
     d = np.loadtxt(Path(folder) / "clocked.dat", skiprows=1, ndmin=2)
     t, y = d[:, 0], d[:, 1]
-    level = c.vdd / 2 if full else 0.0
+    level = c.vdd / 2
     shift = None
     # last rising edge at the path's end, matched to the reference edge one step-measured delay before it
     ups = [x for x in (crossing(t, y, level, a) for a in np.arange(T0, tstop, per / 4)) if x is not None]
     if ups:
         t_end = max(ups)
-        d_path = (T_MIN_PS - rest) * 1e-12          # step-measured path delay at v_lock
+        d_path = T_MIN_PS * 1e-12          # step-measured path delay at v_lock
         k = round((t_end - d_path - (T0 + ramp / 2)) / per)
         shift = (t_end - (T0 + ramp / 2 + k * per) - d_path) * 1e12
 

@@ -73,12 +73,8 @@ def cells_text(folder, behav):
         return sim.cells_include(folder)
     if "SIGNOFF_NETLIST" in os.environ:
         sys.exit("behavioural blocks are for hand runs only")
-    parts = [(BEHAV / f"{c}.spice").read_text() if c in behav else "\n".join(
-        line for line in (sim.ROOT / "build" / "netlist" / f"{c}.spice").read_text().split("\n")
-        if line.strip().lower() != ".end") for c in CELLS]
-    path = Path(folder) / "cells.spice"
-    path.write_text("\n".join(parts) + "\n")
-    return f'.include "{path}"\n'
+    return sim.write_cells(folder, [(BEHAV / f"{c}.spice").read_text() if c in behav else
+                                    sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS])
 
 
 def deck(corner, fref, band, vpre, cells, netdir, steps=STEPS_PER_CYCLE):
@@ -195,9 +191,11 @@ def main():
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
     fref = a.fref or corner.env("fref", 3.2e9)
-    band, vpre = PRESETS[(corner.name, fref)] if (corner.name, fref) in PRESETS else PRESETS[("tt_0v70_25c", 3.2e9)]
+    band, vpre = PRESETS.get((corner.name, fref), (a.band, a.vpre))
     band = a.band if a.band is not None else band
     vpre = a.vpre if a.vpre is not None else vpre
+    if band is None or vpre is None:  # no silent stand-in: another condition needs its own preset
+        sys.exit(f"no preset band and VPRE for {corner.name} at {fref:g} Hz: give --band and --vpre")
     behav = [c for c in a.behav.split(",") if c]
     own = (a.band is not None or a.vpre is not None) and f"-b{band}-v{vpre:g}"
     folder = sim.run_folder(f"loop-{corner.name}-{fref/1e9:g}g" + (own or "") + ("-behav" if behav else ""))

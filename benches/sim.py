@@ -43,36 +43,41 @@ class Corner:
             else:
                 self.params[key] = float(value)
         self.under_signoff = under_signoff
+        self.changed = bool(changes)      # a hand change of vdd, temp or a parameter: own header
 
     def env(self, key, default):
         """A bench condition (fref, ...) from signoff's environment, else the default."""
         return float(os.environ.get(f"SIGNOFF_{key.upper()}", default))
 
     def header(self):
-        if self.under_signoff and self.changes_none():
+        if self.under_signoff and not self.changed:
             return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
         lines = [f".include {PDK}/models/ngspice/7nm_{self.process.upper()}.pm", f".temp {self.temp:g}",
                  f".param vdd={self.vdd:g}"] + [f".param {k}={v}" for k, v in self.params.items()]
         return "\n".join(lines) + "\n"
-
-    def changes_none(self):
-        entry = corner_table()[self.name]
-        return (self.vdd == float(os.environ.get("SIGNOFF_VDD", entry["vdd"])) and
-                self.temp == float(os.environ.get("SIGNOFF_TEMP", entry["temp"])))
 
 
 def cells_include(folder, cells=None):
     """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given)."""
     if "SIGNOFF_NETLIST" in os.environ:
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    parts = []
     paths = [ROOT / "build" / "netlist" / f"{c}.spice" for c in cells] if cells else sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    for path in paths:
-        parts += [line for line in path.read_text().split("\n") if line.strip().lower() != ".end"]
-    if not parts:
+    if not paths:
         sys.exit("no cell netlists in build/netlist: run `make netlists` first")
+    return write_cells(folder, [cell_text(path) for path in paths])
+
+
+def cell_text(path):
+    """One cell's netlist as xschem wrote it, less its closing .end (the file is included mid-deck)."""
+    if not Path(path).exists():
+        sys.exit(f"no netlist {path}: run `make netlists` first")
+    return "\n".join(line for line in Path(path).read_text().split("\n") if line.strip().lower() != ".end")
+
+
+def write_cells(folder, texts):
+    """The run's cells.spice from the cells' texts; returns its .include line."""
     out = Path(folder) / "cells.spice"
-    out.write_text("\n".join(parts) + "\n")
+    out.write_text("\n".join(texts) + "\n")
     return f'.include "{out}"\n'
 
 
@@ -108,13 +113,6 @@ def measures(log):
     for m in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
         found[m[1].lower()] = float(m[2])
     return found
-
-
-def read_wrdata(path):
-    """Columns of an ngspice `wrdata` file (time, value pairs) as lists of floats."""
-    import numpy as np
-    data = np.loadtxt(path)
-    return data
 
 
 def emit(name, value, fmt="{:.4g}"):

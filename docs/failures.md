@@ -16,11 +16,13 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   states that never cleared; then analog master-slave flip-flops built of unity-gain sources lost swing
   each cycle (no regeneration) and stopped toggling after 7 updates. Fix: analog master-slave flip-flops
   whose inversions are limiting (tanh) sources, which restore the swing.
-- **Behavioural loop locked.** Not a failure: with every block behavioural, typical corner, 3.2 GHz,
-  band 1, VPRE 0.38 V: start −27 ps, lock declared at update 15, static error +2.7 ps, dither 3.0 ps p-p,
-  mean step 1.47 ps, one evaluation per 4 cycles (run: `python3 benches/loop.py --behav
-  rx,dstage,rbias,cp,salatch,tspc_div4,pumpctl,d2s,clkbuf --band 1 --vpre 0.38`, with a trial line of ten
-  behavioural stages in place of netlist/vcdl.spice).
+- **Behavioural loop locked.** Not a failure: with every block behavioural, typical corner, 3.2 GHz, the
+  loop locks. First closure (a trial line of ten behavioural stages, pump at 5 µA, 2 kΩ preset): start
+  −27 ps, lock at update 15, static +2.7 ps, dither 3.0 ps p-p, step 1.47 ps. With the models as they
+  are now (preset 500 Ω, regenerating latch model) and the real `netlist/vcdl.spice` around the
+  behavioural stages, `python3 benches/loop.py --behav rx,dstage,rbias,cp,salatch,tspc_div4,pumpctl,d2s,clkbuf
+  --band 1 --vpre 0.38`: start −50.7 ps, lock at update 15, static +3.3 ps, dither 4.9 ps p-p (the
+  behavioural pump is not fitted to the line's gain: step 4.1 ps).
 
 ## Transistor blocks
 
