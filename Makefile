@@ -21,7 +21,7 @@ test: netlists
 	@rm -f build/signoff.out
 	signoff run signoff/deskew_dll.toml 2>&1 | tee build/signoff.out
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@echo "== bench wall times"; $(PYTHON) benches/walltimes.py build/signoff/deskew_dll
+	@echo "== bench wall times"; $(PYTHON) .ci/walltimes.py build/signoff/deskew_dll
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # The transistor loop at typical, 3.2 GHz, printing its figures.
@@ -31,6 +31,6 @@ loop: netlists
 line: netlists
 	$(PYTHON) benches/line.py
 
-# The datasheet's plots (docs/img), from the last `make line` and `make loop` runs.
+# The datasheet's plots (doc/img), from the last `make line` and `make loop` runs.
 plots:
-	$(PYTHON) benches/plots.py
+	$(PYTHON) doc/plots.py

@@ -56,7 +56,7 @@ PRESETS = {
     ("ff_0v735_0c", 3.2e9): (3, 0.345),     # lock near 0.361 V, 1.6 ps/mV
     ("ff_0v735_0c", 2.4e9): (3, 0.400),     # lock near 0.41 V, close to the top clamp
 }
-BEHAV = Path(__file__).resolve().parent / "behav"
+BEHAV = sim.ROOT / "aids" / "behav"
 CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf"]
 
 
@@ -186,7 +186,7 @@ def main():
     ap.add_argument("--fref", type=float)
     ap.add_argument("--band", type=int)
     ap.add_argument("--vpre", type=float)
-    ap.add_argument("--behav", default="", help="comma-separated cells to take from benches/behav")
+    ap.add_argument("--behav", default="", help="comma-separated cells to take from aids/behav")
     ap.add_argument("--netdir", default=str(sim.ROOT / "netlist"), help="folder of the levels above the cells")
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
@@ -208,7 +208,7 @@ def main():
             break
         except SystemExit as failed:
             # At ff, 2.4 GHz ngspice has stopped with "timestep too small" in the receiver at 200 steps
-            # a cycle (docs/failures.md); the same run at 400 steps a cycle completes. Any other failure,
+            # a cycle (doc/failures.md); the same run at 400 steps a cycle completes. Any other failure,
             # or a second one, ends the bench with an error.
             if "Timestep too small" not in str(failed) or steps != STEPS_PER_CYCLE:
                 raise

@@ -8,7 +8,7 @@ T {salatch} 0 -260 0 0 0.4 0.4 {}
 T {salatch: StrongARM latch, the loop's bang-bang detector. Q = 1 when INP > INN at the rising CLK edge (FB late).} 0 -200 0 0 0.25 0.25 {}
 T {Evaluates only when EN = 1 (EN changes while CLK is low). The NOR SR latch holds Q between evaluations.} 0 -175 0 0 0.25 0.25 {}
 T {DONE rises when the fired side has flipped the SR latch (Q and QB settled) and falls at precharge (CLK low).} 0 -150 0 0 0.25 0.25 {}
-T {Aperture (benches/latch_aperture.py): sampling instant vs CLK 50 % crossing. Every local net carries cwire*cfac*kwire_ld.} 0 -125 0 0 0.25 0.25 {}
+T {Aperture (aids/latch_aperture.py): sampling instant vs CLK 50 % crossing. Every local net carries cwire*cfac*kwire_ld.} 0 -125 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=CLK}

@@ -7,14 +7,17 @@ For VCTRL = 0.3, 0.4 and 0.5 V (set by PRESET to VPRE, then released), fine and 
 Then, band 0, turbo and fine: 200 continuous UPs then 200 DNs from 0.4 V (the clamp levels reached),
 and PRESET from the lower clamp to VPRE = 0.5 V (settling time to within 0.1 mV).
 Average power: fine, band 0, alternating UP / DN once every 1.25 ns.
-Usage: python3 benches/cp_step.py [corner] [--vbn V]
+Usage: python3 aids/cp_step.py [corner] [--vbn V]
 """
 
 import argparse
+import sys
+from pathlib import Path
 
 import numpy as np
 
-import sim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sim  # noqa: E402
 
 TP = 140e-12       # pulse width (full width at half VDD; 20 ps edges)
 TEDGE = 20e-12

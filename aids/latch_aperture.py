@@ -8,20 +8,22 @@ FB edge.  Each tested offset is evaluated twice, once right after a forced late 
 one shows up as hysteresis.  Offsets are reference crossing minus FB 50 % crossing: a positive
 aperture_offset_ps means the latch samples after FB's 50 % point.
 
-    python3 benches/latch_aperture.py [--corner tt_0v70_25c] [--kwire_ld 2] [--temp 0] [--seed N]
+    python3 aids/latch_aperture.py [--corner tt_0v70_25c] [--kwire_ld 2] [--temp 0] [--seed N]
 
 --seed adds a fixed-seed delvtrand (sigma 15 mV) to every transistor of a copy of the netlist.
 Prints aperture_offset_ps, aperture_hysteresis_ps and done_ps (DONE rise after FB, mean).
 """
 
 import argparse
+from pathlib import Path
 import random
 import re
 import sys
 
 import numpy as np
 
-import sim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sim  # noqa: E402
 
 T = 312.5e-12          # 3.2 GHz
 T0 = 100e-12           # first FB 50 % crossing

@@ -11,14 +11,17 @@ Figures, per frequency (suffix _3g2 / _2g4):
   duty_pct     far-end high time / period at VDD/2
   power_mw     average supply power of d2s + clkbuf + spine (the source is ideal, not counted)
   power_d2s_mw   the d2s's share of it (its own supply)
-Usage: python3 benches/fwd_tail.py [corner] [--vlow V]
+Usage: python3 aids/fwd_tail.py [corner] [--vlow V]
 """
 
 import argparse
+import sys
+from pathlib import Path
 
 import numpy as np
 
-import sim
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sim  # noqa: E402
 
 RAMP = 25e-12          # linear ramp: 15 ps between 20 % and 80 %
 NCYC, SKIP = 10, 4     # periods simulated, periods skipped before measuring

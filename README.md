@@ -55,8 +55,8 @@ The closing CI run (`bash .ci/run` on a fresh clone, 8 cores, 1453 s) ended SIGN
 the 28 rows pass: every row of the project restricted to the typical corner, the pump-control rows,
 the locked rows band_cover, band_overlap, loop_lock and static_phase_error at every corner, and power
 (a typical-corner row). The tt figures above are the same in that run. Its loop runs took 664–717 s each, the ff 2.4 GHz one 1274 s (it reruns at 400
-steps a cycle, see `docs/failures.md`). The slow and fast corners' figures are in
-`docs/datasheet.md`; the lock transient and the tuning curves are in `docs/img/` (`make plots`).
+steps a cycle, see `doc/failures.md`). The slow and fast corners' figures are in
+`doc/datasheet.md`; the lock transient and the tuning curves are in `doc/img/` (`make plots`).
 
 ## Commands
 
@@ -81,6 +81,6 @@ forward path's tuning at typical), `make plots` (the datasheet's plots from the 
 |---|---|
 | `cells/` | the nine leaf cells as xschem schematics (`rx dstage rbias cp salatch tspc_div4 pumpctl d2s clkbuf`), the project's ASAP7 device symbols in `cells/sym` |
 | `netlist/` | the levels above, hand-written SPICE: `vcdl.spice` (bias + line), `spine.spice`, `dll_core.spice` (the loop) |
-| `benches/` | the benches (`loop.py`, `line.py`, `pumpctl.py`), design aids, and bench-only behavioural models in `benches/behav/` |
+| `benches/` | the benches (`loop.py`, `line.py`, `pumpctl.py`), design aids, and bench-only behavioural models in `aids/behav/` |
 | `signoff/` | the sign-off configuration, the locked limits it includes, and `pending` |
-| `docs/` | datasheet, design review table, design failures, plots |
+| `doc/` | datasheet, design review table, design failures, plots |

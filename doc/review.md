@@ -14,9 +14,9 @@ that made it. "Not built yet" items are on `signoff/pending`.
 | R4 | Lock lands on a band's floor; drift forces a re-search | line bench `headroom_ps` | open: 21.5 ps at tt (3.2 GHz lock point), about h; the drift at fixed VCTRL is larger (second review, S1); model drift run not built yet |
 | R5 | 50 MHz ripple trips loss of lock | pump's step constant in ps: `step_fine_ps` in the loop bench; ripple bench | partly: fine step 1.00 ps (3.2 GHz) and 1.35 ps (2.4 GHz) at tt; the pump's step follows VBN and the band only about 2.2:1 from band 0 to 3 (pump work); ripple bench not built yet |
 | R6 | No reference: the logic and its bus stop | logic bench, bring-up | not built yet (logic, register block, bring-up) |
-| R7 | Detector aperture moves with the corner | loop bench `edge_far_ps`; latch aperture design aid | tt: far-end edge 8.7 ps in the loop (limit 8 ps at ss: the converter/buffer bench gives 12.5 ps at ss, and the spine model alone 7.1 ps, so R7's 8 ps at ss is open); aperture 0.10 ps at tt, −0.60 ss 105 °C, +1.15 ss 0 °C, +1.30 tt with doubled wire loads (`python3 benches/latch_aperture.py`) |
+| R7 | Detector aperture moves with the corner | loop bench `edge_far_ps`; latch aperture design aid | tt: far-end edge 8.7 ps in the loop (limit 8 ps at ss: the converter/buffer bench gives 12.5 ps at ss, and the spine model alone 7.1 ps, so R7's 8 ps at ss is open); aperture 0.10 ps at tt, −0.60 ss 105 °C, +1.15 ss 0 °C, +1.30 tt with doubled wire loads (`python3 aids/latch_aperture.py`) |
 | R8 | Line range too narrow | line bench `cover_margin_ps`, `overlap_pct`, per-band D_min/D_max | met at tt 25 °C (21.5 ps, 65.8 %), ss 0 and 105 °C; missed at ff 105 °C: −42.2 ps (top band reaches 374.5 ps, short of 416.7 ps) |
-| R9 | CI cannot fit 30 minutes | CI prints each bench's wall time (`benches/walltimes.py`) | closing CI run on 8 cores: 1453 s in all, loop runs 664–717 s each and 1274 s at ff 2.4 GHz (rerun at 400 steps a cycle); CI prints each run's wall time |
+| R9 | CI cannot fit 30 minutes | CI prints each bench's wall time (`.ci/walltimes.py`) | closing CI run on 8 cores: 1453 s in all, loop runs 664–717 s each and 1274 s at ff 2.4 GHz (rerun at 400 steps a cycle); CI prints each run's wall time |
 | R10 | Corners and frequencies miss the worst case | locked rows at temp 0 and 105 °C | line bench runs at every corner at 0 and 105 °C; detector, ripple, duty and the model's sweep not built yet |
 | R11 | Compare bench stepped the reference phase | compare bench | not built yet |
 

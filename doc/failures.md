@@ -2,7 +2,7 @@
 
 Each entry: symptom, cause, fix. Newest at the end of its section. Runs named are those that showed it.
 
-## Behavioural loop (benches/behav, closing the loop before the transistors)
+## Behavioural loop (aids/behav, closing the loop before the transistors)
 
 - **Operating point failed at t = 0.** Symptom: "Transient op failed, timestep too small" in the first
   behavioural loop run. Cause: behavioural sources divided by v(VDD), which is 0 during source stepping.
@@ -49,7 +49,7 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
 - **Aperture +8.5 ps in the first cut.** Cause: 4-fin pair, 4-fin tail and precharge devices on the
   internal nodes: the tail node started near 0.54 V and the internal nodes from VDD, so the latch was slow
   to decide. Fix: 16-fin SLVT pair, 20-fin SLVT tail, internal nodes precharged only through the
-  cross-coupled NMOS: +0.10 ps at tt (`python3 benches/latch_aperture.py`).
+  cross-coupled NMOS: +0.10 ps at tt (`python3 aids/latch_aperture.py`).
 - **Decision depended on the previous one** (0.5–1.5 ps hysteresis). Cause: the set/reset latch and the
   completion gate hung directly on the latch outputs, with gate capacitance that followed the stored
   state. Fix: a small inverter on each output, NOR set/reset latch and AOI22 completion gate behind
@@ -71,7 +71,7 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
 - **Divider resistors on the wrong nets in cp.** Cause: resistors placed on the same coordinates as
   capacitor labels, which merged the nets. Fix: resistors moved clear; netlist rechecked.
 - **Converter duty 52.4 % at a 0.15 V swing.** Cause: a 1:2 pull-down mirror. Fix: 1:1 mirror and a
-  smaller output NMOS: 49.5–50.1 % at tt (`python3 benches/fwd_tail.py`).
+  smaller output NMOS: 49.5–50.1 % at tt (`python3 aids/fwd_tail.py`).
 - **PRESET took 12.6 ns to settle within 0.1 mV.** Cause: 4-fin switches against 450 fF. Fix: 8 fins:
   6.3 ns at tt.
 - **Up and down steps differ by 24–36 %** at VCTRL 0.5 V and in band 3 (within 16 % at 0.3–0.4 V, band
@@ -110,5 +110,5 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   bench's "clamps included" was not true, and at ff 105 °C the top band ended at 374.5 ps, short of
   416.7 ps (cover margin −42.2 ps). Cause: the two blocks were sized to different assumptions. Fix: the
   clamp divider set to VLO 0.295 V and VHI 0.425 V at 0.7 V (measured 0.288 and 0.432 V in turbo,
-  `python3 benches/cp_step.py`), and the line bench sweeps 0.30–0.42 V scaled with VDD as the divider
+  `python3 aids/cp_step.py`), and the line bench sweeps 0.30–0.42 V scaled with VDD as the divider
   is: ff 105 °C cover margin +1.1 ps.
