@@ -1,10 +1,10 @@
 # Deskew DLL: build and test targets.
-CELLS    := rx dstage rbias cp salatch tspc_div4 pumpctl d2s clkbuf
+CELLS    := rx dstage rbias cp vpre salatch tspc_div4 pumpctl d2s clkbuf
 NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop line test plots clean
+.PHONY: netlists loop line unit test plots clean
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -16,8 +16,12 @@ $(NETDIR)/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/sym/*.sym)
 clean:
 	rm -rf build
 
-# The sign-off, whole; then the open items. Passes on SIGNOFF PASS or SIGNOFF OPEN only.
-test: netlists
+# Tests of the benches' own measurement code, the model and the readers
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# The unit tests, then the sign-off, whole, then the open items. Passes on SIGNOFF PASS or SIGNOFF OPEN only.
+test: netlists unit
 	@rm -f build/signoff.out
 	signoff run signoff/deskew_dll.toml 2>&1 | tee build/signoff.out
 	@echo "== open items (signoff/pending)"; cat signoff/pending

@@ -52,7 +52,7 @@ vb1 b1 0 {c.vdd * b[1]}
 vb2 b2 0 {c.vdd * b[2]}
 vup upp 0 {pulses(ups)}
 vdn dnp 0 {pulses(dns)}
-xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl vdd 0 cp
+xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
 .option method=trap
 .tran 1p {tstop:.4e} 0 1p
 .control

@@ -2,16 +2,16 @@
 """line bench: forward-path delay D_total(band, VCTRL) and the band search's cover of 2.4-3.2 GHz.
 
 Forward path REFP/REFN -> rx -> vcdl (rbias + 11 dstage) -> d2s -> clkbuf -> spine far end, on the corner
-from sim.Corner().  One ngspice run: for each band and each VCTRL on a grid over [VCTRL_FLOOR, VCTRL_TOP]
-(the pump's clamps), a transient from the operating point with the reference low, one rising reference
-edge, stopped once the far end is high.  D_total = far end's rising VDD/2 crossing - reference's rising
-differential zero crossing.
+from sim.Corner().  D_total = far end's rising VDD/2 crossing - reference's rising differential zero
+crossing.
 
-A second run at the 3.2 GHz lock point: VCTRL +-5 mV for the gain, and the clocked path at 3.2 GHz for the
-line's power and for the shift of the delay between a first edge and a running clock.
+Tuning curves: a first edge from rest for each band and each VCTRL on a grid over the pump's clamp window.
+Band ends and the search level: a running reference clock, each band's lower end and search level at T_min
+and its upper end at T_max; the delay of a settled edge is used (architecture §7).
+A third run at the 3.2 GHz lock point gives the gain (VCTRL +-5 mV) and the line's power.
 
-Figures (architecture §3 search, §4 budgets): cover_margin_ps, overlap_pct, band0_margin_ps, headroom_ps,
-dmin_b<k>_ps, dmax_b<k>_ps, gain_ps_per_mv, line_power_mw, rx_delay_ps, clocked_shift_ps.
+Figures: cover_margin_ps, overlap_pct, band0_margin_ps, headroom_ps, dmin_b<k>_ps, dmax_b<k>_ps,
+gain_ps_per_mv, line_power_mw, rx_power_mw, rx_delay_ps, clocked_shift_ps, search_v, floor_v, top_v.
 CSV of D_total against VCTRL per band: line_dtotal.csv in the run folder.
 """
 
@@ -23,28 +23,36 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
-# The VCTRL working range: the charge pump's clamps hold VCTRL in [VCTRL_FLOOR, VCTRL_TOP] (volts) at
-# 0.7 V. The clamps' levels come from a resistor divider of VDD (cp), so at another supply the range
-# scales with VDD: clamp_range().
-VCTRL_FLOOR = 0.30
-VCTRL_TOP = 0.42
-
-
-def clamp_range(c):
-    """The pump's clamp levels at this corner's supply."""
-    return VCTRL_FLOOR * c.vdd / 0.7, VCTRL_TOP * c.vdd / 0.7
-
 BANDS = 4                 # BAND[2:0] thermometer on B0..B2
-N_POINTS = 6              # VCTRL grid points per band, floor and top included
+N_POINTS = 4              # VCTRL grid points per band for the tuning curves, floor and top included
 H_PS = 20.0               # h: the search reads a band at floor + h (architecture §3, R4)
 T_MIN_PS, T_MAX_PS = 312.5, 416.7
 N_PERIODS = 41            # periods checked for cover, T_MIN..T_MAX
 GAIN_DV = 0.005           # VCTRL step each side of the lock point for the gain
+SETTLE_EDGES = 1          # reference edges before the one that is timed with a running clock
 FREF_POWER = 3.2e9
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
+STEP_CLOCKED = "1p"       # max time step with a running clock (crossings interpolated)
+
+
+def clamp_range(c):
+    """The VCTRL window the pump holds the loop in at this corner's supply: VPRE (the search floor and lowest
+    lock point) to the top of the line's tuning, fixed drops below VDD."""
+    return pumpmeas.lock_window(c.vdd)
+
+
+def search_level(c):
+    """VCTRL at which the search reads a band, and the delay (ps) still to be added to the reading there.
+
+    The search presets VCTRL to VPRE and forces N_H = 16 fine updates before it reads. Those updates are
+    taken as h = H_PS of delay on top of the reading at VPRE, not yet as VCTRL raised by 16 measured fine
+    steps of the pump."""
+    floor, _ = clamp_range(c)
+    return floor, H_PS
 
 
 def deck_head(c, folder):
@@ -87,6 +95,18 @@ erd rdif 0 rxp rxn 1
     return text, vlo, vhi, ramp
 
 
+def clocked_head(c, folder, period):
+    """deck_head with the reference running at `period` (s) from T0."""
+    head, vlo, vhi, ramp = deck_head(c, folder)
+    head = head.replace(f"vrp refp 0 pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})",
+                        f"vrp refp 0 pulse({vlo} {vhi} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
+    head = head.replace(f"vrn refn 0 pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})",
+                        f"vrn refn 0 pulse({vhi} {vlo} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
+    if "pulse(" not in head:
+        raise RuntimeError("reference sources not found in the line deck")
+    return head, ramp
+
+
 def band_levels(c, band):
     return [c.vdd if k < band else 0.0 for k in range(BANDS - 1)]
 
@@ -100,8 +120,31 @@ def crossing(t, y, level, after):
     return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
 
 
-def step_runs(c, folder, points, tstop, name):
+def rising_crossings(t, y, level):
+    """Every rising crossing of level (linear interpolation)."""
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def settled_delay(far_edges, ref_edges, k, guess, period):
+    """Delay of reference edge k to the far-end edge nearest ref_edges[k] + guess (all in seconds).
+
+    The guess is the first-edge delay. A running clock moves the delay by far less than a quarter period;
+    more than that means a lost or an extra edge, which raises."""
+    if k >= len(ref_edges) or not len(far_edges):
+        raise ValueError("no reference or far-end edge to time")
+    target = ref_edges[k] + guess
+    far = far_edges[np.argmin(np.abs(far_edges - target))]
+    if abs(far - target) > period / 4:
+        raise ValueError(f"far-end edge {far:.4g} s is {abs(far - target) * 1e12:.1f} ps from where reference "
+                         f"edge {k} should arrive")
+    return far - ref_edges[k]
+
+
+def step_runs(c, folder, points, tstop, name, step=None):
     """One ngspice run: a first-edge transient for each (band, vctrl); returns {(band, v): (D_path, D_rx)}."""
+    step = step or STEP
     head, vlo, vhi, ramp = deck_head(c, folder)
     tref = T0 + ramp / 2
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
@@ -112,7 +155,7 @@ def step_runs(c, folder, points, tstop, name):
         f = f"{name}_{i}.dat"
         files.append(f)
         ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-                f"stop when {stop}", f"tran {STEP} {tstop:.4g} 0 {STEP}", "delete all",
+                f"stop when {stop}", f"tran {step} {tstop:.4g} 0 {step}", "delete all",
                 f"wrdata {f} v(far) v(ldif) v(rdif)", "destroy all"]
     ctl += [".endc", ".end"]
     sim.ngspice(folder, head + "\n".join(ctl) + "\n", name=name)
@@ -127,16 +170,75 @@ def step_runs(c, folder, points, tstop, name):
     return out
 
 
-def search(dmin, dmax, T):
-    """Architecture §3: from band 0 up, early if D(b, floor) + h in (T/2, T); keep the highest early band,
-    stop at the first late band after it; late bands before any early one are skipped."""
+def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False):
+    """One ngspice run: the reference running at `period` (s) for each (band, vctrl); returns {(band, v): D}
+    in ps, the delay of reference edge SETTLE_EDGES. `guesses` holds the first-edge delays (ps). With
+    lost_ok, a point where the line does not pass the clock gives None instead of an error."""
+    head, ramp = clocked_head(c, folder, period)
+    ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    files = []
+    for i, (band, v) in enumerate(points):
+        b = band_levels(c, band)
+        tstop = ref[-1] + guesses[(band, v)] * 1e-12 + period / 4
+        f = f"{name}_{i}.dat"
+        files.append(f)
+        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+                f"tran {STEP_CLOCKED} {tstop:.5g} 0 {STEP_CLOCKED}", f"wrdata {f} v(far)", "destroy all"]
+    ctl += [".endc", ".end"]
+    sim.ngspice(folder, head + "\n".join(ctl) + "\n", name=name)
+    out = {}
+    for (band, v), f in zip(points, files):
+        d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
+        far = rising_crossings(d[:, 0], d[:, 1], c.vdd / 2)
+        try:
+            out[(band, v)] = settled_delay(far, ref, SETTLE_EDGES, guesses[(band, v)] * 1e-12, period) * 1e12
+        except ValueError as e:
+            if not lost_ok:
+                raise ValueError(f"band {band}, VCTRL {v:.3f} V, period {period * 1e12:.1f} ps: {e}") from e
+            out[(band, v)] = None
+    return out
+
+
+def upper_ends(c, folder, grid, guesses):
+    """Each band's upper end with the reference at T_max: at the top of the window, or, where the line
+    no longer passes that clock, at the highest grid level that does. Returns ({band: D ps}, {band: V})."""
+    ends, levels = {}, {}
+    todo = list(range(BANDS))
+    for v in sorted(grid, reverse=True):
+        if not todo:
+            break
+        got = clocked_runs(c, folder, [(b, v) for b in todo], T_MAX_PS * 1e-12, guesses,
+                           f"ends_tmax_{v * 1e3:.0f}mv", lost_ok=True)
+        for b in [b for b in todo if got[(b, v)] is not None]:
+            ends[b], levels[b] = got[(b, v)], v
+            todo.remove(b)
+    if todo:
+        raise ValueError(f"bands {todo} pass no clock at {T_MAX_PS} ps anywhere in the window")
+    return ends, levels
+
+
+def search(d_search, T):
+    """Architecture §3: from band 0 up, a band reads early if its delay at the search level is in (T/2, T);
+    keep the highest early band, stop at the first late band after it; late bands before any early one
+    are skipped. Returns the band, or None where no band reads early."""
     picked = None
-    for b in range(BANDS):
-        if T / 2 < dmin[b] + H_PS < T:
+    for b, d in enumerate(d_search):
+        if T / 2 < d < T:
             picked = b
         elif picked is not None:
             break
     return picked
+
+
+def curve_point(volts, delays, target):
+    """VCTRL where a monotonic tuning curve reaches `target` (linear between points); None outside it."""
+    volts, delays = np.asarray(volts, float), np.asarray(delays, float)
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("tuning curve is not monotonic in VCTRL")
+    if not delays[0] <= target <= delays[-1]:
+        return None
+    return float(np.interp(target, delays, volts))
 
 
 def corner_from_args():
@@ -155,30 +257,40 @@ def corner_from_args():
 def main():
     c = corner_from_args()
     folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
+    floor, top = clamp_range(c)
+    v_search, h_ps = search_level(c)
 
-    grid = np.linspace(*clamp_range(c), N_POINTS)
-    points = [(b, float(v)) for b in range(BANDS) for v in grid]
+    # TUNING CURVES, FIRST EDGE
+    grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]
+    extra = [] if v_search in grid else [v_search]
+    points = [(b, v) for b in range(BANDS) for v in grid + extra]
     res = step_runs(c, folder, points, 3e-9, "sweep")
     missing = [p for p, (d, _) in res.items() if d is None]
     if missing:
         sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
-
-    dtot = {p: d for p, (d, _) in res.items()}
+    first = {p: d for p, (d, _) in res.items()}
     with open(Path(folder) / "line_dtotal.csv", "w") as fh:
         fh.write("band,vctrl_v,d_total_ps,d_rx_ps\n")
-        for (b, v), (d, drx) in res.items():
-            fh.write(f"{b},{v:.4f},{d:.3f},{drx:.3f}\n")
-
-    dmin = [dtot[(b, float(grid[0]))] for b in range(BANDS)]
-    dmax = [dtot[(b, float(grid[-1]))] for b in range(BANDS)]
+        for (b, v) in [(b, v) for b in range(BANDS) for v in grid]:
+            fh.write(f"{b},{v:.4f},{first[(b, v)]:.3f},{res[(b, v)][1]:.3f}\n")
     for b in range(BANDS):
-        mono = all(dtot[(b, float(grid[i + 1]))] > dtot[(b, float(grid[i]))] for i in range(N_POINTS - 1))
-        if not mono:
-            print(f"# band {b}: D_total not monotonic in VCTRL")
+        if np.any(np.diff([first[(b, v)] for v in grid]) <= 0):
+            sys.exit(f"band {b}: D_total not monotonic in VCTRL (line_dtotal.csv)")
+
+    # BAND ENDS AND SEARCH LEVEL, RUNNING CLOCK
+    # Each band's lower end (and the search level) with the reference at T_min, its upper end at T_max:
+    # the ends the cover rests on at either end of the range. At T_min the upper ends of the slow bands
+    # do not pass the clock at all, so they are not read there.
+    low_ends = clocked_runs(c, folder, [(b, v) for b in range(BANDS) for v in sorted({floor, v_search})],
+                            T_MIN_PS * 1e-12, first, "ends_tmin")
+    high_ends, high_levels = upper_ends(c, folder, grid, first)
+    dmin = [low_ends[(b, floor)] for b in range(BANDS)]
+    dmax = [high_ends[b] for b in range(BANDS)]
+    d_search = [low_ends[(b, v_search)] + h_ps for b in range(BANDS)]
 
     margins, headroom = [], []
     for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS):
-        b = search(dmin, dmax, T)
+        b = search(d_search, T)
         if b is None:
             margins.append(-100.0)
             headroom.append(-100.0)
@@ -188,24 +300,26 @@ def main():
     overlap = min((dmax[b] - dmin[b + 1]) / min(dmax[b] - dmin[b], dmax[b + 1] - dmin[b + 1]) * 100
                   for b in range(BANDS - 1))
 
-    # lock point for 3.2 GHz: the band the search picks for T_MIN, VCTRL where D_total = T_MIN
-    b_lock = search(dmin, dmax, T_MIN_PS)
+    # LOCK POINT AT 3.2 GHZ
+    # The band the search picks at T_min; its running-clock curve must reach T_min, or the bench stops.
+    b_lock = search(d_search, T_MIN_PS)
     if b_lock is None:
         sys.exit("no band picked at 3.2 GHz: no lock point for gain and power")
-    curve = np.array([dtot[(b_lock, float(v))] for v in grid])
-    v_lock = float(np.interp(T_MIN_PS, curve, grid)) if curve[0] <= T_MIN_PS <= curve[-1] else float(grid[0])
+    shift = low_ends[(b_lock, floor)] - first[(b_lock, floor)]
+    curve = [first[(b_lock, v)] + shift for v in grid]
+    v_lock = curve_point(grid, curve, T_MIN_PS)
+    if v_lock is None:
+        sys.exit(f"3.2 GHz lock point outside band {b_lock}: {curve[0]:.1f} to {curve[-1]:.1f} ps")
     gain_res = step_runs(c, folder, [(b_lock, v_lock - GAIN_DV), (b_lock, v_lock + GAIN_DV)], 3e-9, "gain")
     d_lo, d_hi = gain_res[(b_lock, v_lock - GAIN_DV)][0], gain_res[(b_lock, v_lock + GAIN_DV)][0]
+    if d_lo is None or d_hi is None:
+        sys.exit("no far-end edge in the gain runs")
     gain = (d_hi - d_lo) / (2 * GAIN_DV * 1e3)
 
-    # clocked run at 3.2 GHz, lock point: power of line + bias and the delay of a settled edge
-    head, vlo, vhi, ramp = deck_head(c, folder)
+    # POWER AT THE LOCK POINT, 3.2 GHZ
     per = 1 / FREF_POWER
+    head, ramp = clocked_head(c, folder, per)
     bl = band_levels(c, b_lock)
-    head = head.replace(f"vrp refp 0 pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})",
-                        f"vrp refp 0 pulse({vlo} {vhi} {T0} {ramp} {ramp} {per / 2 - ramp} {per})")
-    head = head.replace(f"vrn refn 0 pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})",
-                        f"vrn refn 0 pulse({vhi} {vlo} {T0} {ramp} {ramp} {per / 2 - ramp} {per})")
     n_cyc = int(np.ceil((T_MIN_PS * 1e-12 + 3 * per) / per)) + 1
     tstop = T0 + n_cyc * per
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"alter vctrl dc={v_lock:.5f}",
@@ -213,38 +327,33 @@ def main():
            f"tran {STEP} {tstop:.5g} 0 {STEP}",
            f"meas tran iline avg i(vddl) from={tstop - 2 * per:.5g} to={tstop:.5g}",
            f"meas tran irx avg i(vddr) from={tstop - 2 * per:.5g} to={tstop:.5g}",
-           "wrdata clocked.dat v(far) v(ldif)", ".endc", ".end"]
-    log = sim.ngspice(folder, head + "\n".join(ctl) + "\n", name="clocked")
-    m = sim.measures(log)
+           ".endc", ".end"]
+    m = sim.measures(sim.ngspice(folder, head + "\n".join(ctl) + "\n", name="clocked"))
+    if "iline" not in m or "irx" not in m:
+        sys.exit("power measures missing in clocked.log")
     p_line = -m["iline"] * c.vdd * 1e3
     p_rx = -m["irx"] * c.vdd * 1e3
-    d = np.loadtxt(Path(folder) / "clocked.dat", skiprows=1, ndmin=2)
-    t, y = d[:, 0], d[:, 1]
-    level = c.vdd / 2
-    shift = None
-    # last rising edge at the path's end, matched to the reference edge one step-measured delay before it
-    ups = [x for x in (crossing(t, y, level, a) for a in np.arange(T0, tstop, per / 4)) if x is not None]
-    if ups:
-        t_end = max(ups)
-        d_path = T_MIN_PS * 1e-12          # step-measured path delay at v_lock
-        k = round((t_end - d_path - (T0 + ramp / 2)) / per)
-        shift = (t_end - (T0 + ramp / 2 + k * per) - d_path) * 1e12
 
     sim.emit("cover_margin_ps", min(margins))
     sim.emit("overlap_pct", overlap)
-    sim.emit("band0_margin_ps", T_MIN_PS - (dmin[0] + H_PS))
+    sim.emit("band0_margin_ps", T_MIN_PS - d_search[0])
     sim.emit("headroom_ps", min(headroom))
     for b in range(BANDS):
         sim.emit(f"dmin_b{b}_ps", dmin[b])
         sim.emit(f"dmax_b{b}_ps", dmax[b])
+        sim.emit(f"dmax_b{b}_v", high_levels[b])
     sim.emit("lock_band_3g2", b_lock)
     sim.emit("lock_vctrl_3g2_v", v_lock)
     sim.emit("gain_ps_per_mv", gain)
     sim.emit("line_power_mw", p_line)
     sim.emit("rx_power_mw", p_rx)
     sim.emit("rx_delay_ps", max(drx for _, drx in res.values()))
-    if shift is not None:
-        sim.emit("clocked_shift_ps", shift)
+    ends = low_ends | {(b, high_levels[b]): d for b, d in high_ends.items()}
+    shifts = [d - first[p] for p, d in ends.items()]
+    sim.emit("clocked_shift_ps", max(shifts, key=abs))
+    sim.emit("floor_v", floor)
+    sim.emit("search_v", v_search)
+    sim.emit("top_v", top)
 
 
 if __name__ == "__main__":

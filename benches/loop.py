@@ -1,33 +1,25 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole deskew loop on transistors at one corner and one reference frequency.
+"""Bench `loop`: the whole deskew loop on transistors, with the logic's core in it through d_cosim.
 
-The loop starts from a preset band with VCTRL held at VPRE, about 25 ps short of the lock point (the far
-end early, so the loop must add delay, as acquisition does). PRESET is released, the bench drives TURBO
-on for the first N_TURBO updates and off after (the logic does this once it exists), PUMP_EN = 1 and
-FORCE_UP = 0 (as in reset, PUMP_EN = 0 while PRESET is held). From the far end's rising VDD/2
-crossings and the reference's rising differential zero crossings, measured on every input cycle, it
-prints:
+The preset band and VPRE come from preset.pick (the search rule on a short forward-path run), VPRE about
+25 ps short of the lock point. The core (rtl/dll_ctrl.sv in benches/cosim/dll_ctrl_loop.sv) is held in
+reset while the pump presets VCTRL to VPRE; it then starts in relock mode, straight into TRACK with the
+preset band, and drops TURBO, declares LOCKED and watches for loss of lock on its own. It is clocked by
+the transistor CLK_L and reads DEC0..DEC3 and CLHI/CLLO. The run stops a fixed number of CLK_L cycles
+after LOCKED, or after MAX_UPDATES updates. The time step is at most 1.56 ps (200 a cycle at 3.2 GHz).
 
-  lock_held        1 if >= 6 reversals among 16 consecutive updates were reached (after TURBO is off)
-                   and no 8 updates of one sign followed to the end
-  static_error_ps  mean far-end-minus-reference error over the locked window (wrapped to +-T/2)
-  dither_pp_ps     peak-to-peak of that error over the locked window
-  power_mw         mean VDD power over the locked window (the reference sources are not on VDD)
-  reversals_16     fewest reversals in any 16 consecutive locked updates (design review R1)
-  evals_per_4      latch evaluations per 4 input cycles, from DONE (R2)
-  step_fine_ps     mean |change of error| per locked update (R5)
-  edge_far_ps      far-end 20-80 % rise time, mean over the locked window (R7)
-  wall_s           wall time of the simulation
-The locked figures are printed only where at least 32 updates followed the lock (architecture §5);
-otherwise their rows fail. The locked window starts SETTLE updates after lock is declared: at lock up
-to one turbo step can be left, which the architecture (§4, lock row) removes within 3 fine updates.
+Figures: lock_update (updates from reset release to LOCKED), lock_held (LOCKED rose and stayed, LOL never
+set), lock_update_count (the bench's own 6-in-16 reversal count, a cross-check), and over the locked
+window (from SETTLE updates after LOCKED): static_error_ps, dither_pp_ps, power_mw, reversals_16,
+evals_per_4, step_fine_ps, edge_far_ps. The locked figures are printed only where at least MIN_LOCKED
+updates followed; otherwise their rows fail.
 
-Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--behav cp,salatch]
-Under signoff the corner and fref come from the environment.
+Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V]
 """
 
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -35,37 +27,109 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import preset  # noqa: E402
 import sim  # noqa: E402
 
-N_UPDATES = 64          # updates after PRESET is released (<= 80, architecture §6)
-N_TURBO = 12            # updates with TURBO on, then off
-SETTLE = 3              # fine updates after lock before the locked window opens
+MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
+STOP_AFTER = 10         # CLK_L cycles (4 updates each) after LOCKED before the run stops
+SETTLE = 3              # fine updates after LOCKED before the locked window opens
 MIN_LOCKED = 32         # locked updates the run must show before its locked figures are printed
-STEPS_PER_CYCLE = 200   # time steps a cycle: edges are timed
-START_PS = 25.0         # intended start error, far end early
-
-# Preset band and VPRE at each corner and frequency: the band the search of architecture §3 picks and a
-# VCTRL about START_PS short of the lock point, read off the line bench's tuning curves
-# (`python3 benches/line.py`, D_total against VCTRL per band) and the loop runs' lock points. The loop's own figures do not rest on
-# these numbers: the bench measures where it starts and reports it as start_error_ps.
-PRESETS = {
-    ("tt_0v70_25c", 3.2e9): (2, 0.300),     # lock near 0.322 V, 1.4 ps/mV
-    ("tt_0v70_25c", 2.4e9): (3, 0.308),     # lock near 0.323 V
-    ("ss_0v665_105c", 3.2e9): (0, 0.342),   # lock near 0.367 V, 1.3 ps/mV; the preset ends ~6 mV above VPRE
-    ("ss_0v665_105c", 2.4e9): (1, 0.342),   # lock near 0.364 V, 1.5 ps/mV
-    ("ff_0v735_0c", 3.2e9): (3, 0.345),     # lock near 0.361 V, 1.6 ps/mV
-    ("ff_0v735_0c", 2.4e9): (3, 0.400),     # lock near 0.41 V, close to the top clamp
-}
+STEPS_PER_CYCLE = 200   # time steps a reference cycle at 3.2 GHz: edges are timed
+F_STEP = 3.2e9          # the step is set from this frequency at every reference frequency
+T_RELEASE = 6e-9        # reset held 6 ns: the pump's preset settles VCTRL to VPRE, bias and dividers start
+R_LOGIC = 2e3           # output resistance of the logic's drivers
+C_PIN = 0.5e-15         # input pin of the logic
+R_VPRE = 2e3            # VPRE source (in the product the vpre cell)
+COSIM = sim.ROOT / "benches" / "cosim" / "dll_ctrl_loop.sv"
 BEHAV = sim.ROOT / "aids" / "behav"
 CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf"]
+RTL = sim.ROOT / "rtl" / "dll_ctrl.sv"
 
+
+# MEASUREMENT
 
 def crossings(t, v, level, rising=True):
     """Times where v crosses level (linear interpolation), rising or falling."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
     a, b = v[:-1] - level, v[1:] - level
     idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
     return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
+
+def wrap(x, period):
+    """x folded into [-period/2, period/2)."""
+    return (np.asarray(x, float) + period / 2) % period - period / 2
+
+
+def phase_errors(far_edges, ref_edges, period):
+    """Far-end edge minus the nearest reference edge, wrapped to +-period/2."""
+    ref_edges = np.asarray(ref_edges, float)
+    if not len(ref_edges):
+        raise ValueError("no reference edges")
+    near = ref_edges[np.abs(np.asarray(far_edges, float)[:, None] - ref_edges[None, :]).argmin(axis=1)]
+    return wrap(np.asarray(far_edges, float) - near, period)
+
+
+def rise_times(t, v, low, high):
+    """Low-to-high crossing times of each rising edge. Every high crossing must follow its own low crossing;
+    an edge out of order (a high crossing with no low one since the last edge) raises."""
+    lows, highs = crossings(t, v, low), crossings(t, v, high)
+    out, last = [], -np.inf
+    for h in highs:
+        before = lows[(lows < h) & (lows > last)]
+        if not len(before):
+            raise ValueError(f"rising edge at {h:.6g} s has no {low:g} V crossing before it")
+        out.append(h - before[-1])
+        last = h
+    return np.array(out)
+
+
+def reversals(signs):
+    """1 where an update's sign differs from the one before (both non-zero), else 0; first entry 0."""
+    s = np.asarray(signs)
+    return np.r_[0, (s[1:] * s[:-1] < 0).astype(int)]
+
+
+def first_lock(signs, need=6, window=16):
+    """Index of the first update that closes a window of `window` updates with >= `need` reversals."""
+    rev = reversals(signs)
+    for n in range(window - 1, len(rev)):
+        if rev[n - window + 2:n + 1].sum() >= need:
+            return n
+    return None
+
+
+def longest_run(signs):
+    """Most consecutive updates of one (non-zero) sign."""
+    best = run = 0
+    last = 0
+    for s in signs:
+        run = run + 1 if s == last and s != 0 else (1 if s != 0 else 0)
+        last = s
+        best = max(best, run)
+    return best
+
+
+def fewest_reversals(signs, window=16):
+    """Fewest reversals in any `window` consecutive updates (reversals between them: window - 1 pairs)."""
+    rev = reversals(signs)
+    if len(rev) < window:
+        raise ValueError(f"{len(rev)} updates, fewer than {window}")
+    return min(rev[k + 1:k + window].sum() for k in range(len(rev) - window + 1))
+
+
+def pulse_signs(t, done_edges, upp, dnp, period, vdd):
+    """Sign of the pump pulse that each evaluation started: +1 up, -1 down, 0 none."""
+    signs = []
+    for td in done_edges:
+        w = (t >= td - period / 4) & (t <= td + period)
+        up, dn = np.trapezoid(upp[w], t[w]), np.trapezoid(dnp[w], t[w])
+        floor = 10e-12 * vdd                       # a pulse is at least 10 ps at full swing; glitches are not
+        signs.append(0 if max(up, dn) < floor else 1 if up > dn else -1)
+    return np.array(signs)
+
+
+# DECK
 
 def cells_text(folder, behav):
     """The cells for this run: signoff's netlist (all transistors), or build/netlist with some swapped."""
@@ -77,105 +141,121 @@ def cells_text(folder, behav):
                                     sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS])
 
 
-def deck(corner, fref, band, vpre, cells, netdir, steps=STEPS_PER_CYCLE):
+def compile_core(folder, band):
+    """The logic's core with its wrapper, compiled for d_cosim in the run folder."""
+    out = Path(folder) / "core.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(out), "-s", "dll_ctrl_loop", f"-Pdll_ctrl_loop.BAND={band}",
+           f"-Pdll_ctrl_loop.STOP_AFTER={STOP_AFTER}", str(COSIM), str(RTL)]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    if done.returncode != 0 or not out.exists():
+        sys.exit(f"iverilog failed: {done.stderr.strip()[:400]}")
+    return out
+
+
+def deck(corner, fref, vpre, cells, netdir, vvp):
     T = 1.0 / fref
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
     tr = p["ref_t2080"] / 0.6                     # linear ramp: 20-80 % is 60 % of it
-    t_rel = 6e-9                                  # PRESET held 6 ns: the pump's preset switch settles VCTRL
-                                                  # to VPRE (6.3 ns to 0.1 mV at tt), bias and dividers start
-    t_turbo = t_rel + (N_TURBO + 0.5) * 4 * T
-    t_stop = t_rel + (N_UPDATES + 0.5) * 4 * T
-    th = [vdd if band > k else 0.0 for k in range(3)]
-    step = T / steps
-    return f"""* loop bench: {corner.name}, fref = {fref:g}, band {band}, VPRE = {vpre:g} V
+    t_stop = T_RELEASE + (MAX_UPDATES + 1.5) * 4 * T
+    # At ff 0 C the latch's evaluation is too fast for 2.4 GHz's T/200 (2.08 ps): a Newton solve that fails
+    # there does not recover and ngspice stops (doc: the loop stopped at ff, 2.4 GHz). Every frequency
+    # takes the 1.56 ps step of 3.2 GHz, with which the runs at every corner completed.
+    step = 1.0 / F_STEP / STEPS_PER_CYCLE
+    logic_in = "clk_l rst dec3 dec2 dec1 dec0 clhi cllo"
+    logic_out = "lb2 lb1 lb0 lturbo lforce lpumpen lpreset locked lol finish"
+    driven = ("b0", "b1", "b2", "turbo", "force", "pumpen", "preset")
+    drivers = "\n".join(f"R{n} l{n} {n} {R_LOGIC:g}" for n in driven)
+    pins = "\n".join(f"Cpin{k} {n} 0 {C_PIN:g}" for k, n in enumerate(logic_in.split()))
+    return f"""* loop bench: {corner.name}, fref = {fref:g}, VPRE = {vpre:g} V
 {corner.header()}{cells}.include "{netdir}/dll_core.spice"
 .option method=trap
 Vdd vdd 0 PWL(0 0 200e-12 {vdd})
 Vrp refp 0 PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})
 Vrn refn 0 PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})
-Vb0 b0 0 {th[0]}
-Vb1 b1 0 {th[1]}
-Vb2 b2 0 {th[2]}
-Vtu turbo 0 PWL(0 {vdd} {t_turbo} {vdd} {t_turbo + 20e-12} 0)
-Vfu force_up 0 0
-Vpe pump_en 0 PWL(0 0 {t_rel} 0 {t_rel + 20e-12} {vdd})
-Vpr preset 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel + 20e-12} 0)
-Vvp vpre 0 {vpre}
-xdll refp refn far vctrl b0 b1 b2 turbo force_up pump_en preset vpre clk_l dec0 dec1 dec2 dec3 vdd 0 dll_core
+Vvp vpre_src 0 {vpre}
+Rvp vpre_src vpre {R_VPRE:g}
+xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 dll_core
+* LOGIC CORE
+* reset held while the pump presets VCTRL; the bridges' delays are set (their default is 1 ns)
+Vrst rst 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 20e-12} {vdd})
+abin [{logic_in}] [{' '.join('d_' + n for n in logic_in.split())}] tologic
+.model tologic adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12
+acore [{' '.join('d_' + n for n in logic_in.split())}] [{' '.join('d_' + n for n in logic_out.split())}] core
+.model core d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12
+aout [{' '.join('d_' + n for n in logic_out.split())}] [{logic_out}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=15e-12 t_fall=15e-12
+{drivers}
+{pins}
 * the supply ramps up in 200 ps from 0 V (uic): a power-up, which the dividers must survive
 .tran {step} {t_stop} 0 {step} uic
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(finish) > {vdd / 2:g}
 run
-wrdata loop.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl) i(vdd) v(turbo)
+wrdata loop.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl) i(vdd) v(turbo) v(locked) v(lol)
 .endc
-""", t_rel, t_turbo
+"""
 
 
-def analyse(folder, corner, fref, t_rel, t_turbo):
+# ANALYSIS
+
+def analyse(folder, corner, fref):
     T, vdd = 1.0 / fref, corner.vdd
-    d = np.loadtxt(Path(folder) / "loop.dat", skiprows=1)
-    t, far, refp, refn, done, upp, dnp, vctrl, idd = (d[:, k] for k in range(9))
+    d = np.loadtxt(Path(folder) / "loop.dat", skiprows=1, ndmin=2)
+    if d.shape[1] != 12 or not np.all(np.isfinite(d)):
+        raise ValueError("loop.dat: wrong column count or non-finite values")
+    t, far, refp, refn, done, upp, dnp, vctrl, idd, turbo, locked, lol = (d[:, k] for k in range(12))
     ref_edges = crossings(t, refp - refn, 0.0)
     far_edges = crossings(t, far, vdd / 2)
-    far_edges = far_edges[far_edges > t_rel]
-
-    def error(te):
-        k = np.argmin(np.abs(ref_edges - te))
-        return ((te - ref_edges[k]) + T / 2) % T - T / 2
-
-    phi = np.array([error(te) for te in far_edges])
+    far_edges = far_edges[far_edges > T_RELEASE]
     dones = crossings(t, done, vdd / 2)
-    dones = dones[dones > t_rel]
-    signs, phis, times = [], [], []
-    for td in dones:
-        w = (t >= td - T / 4) & (t <= td + T)      # the pump pulse that this evaluation started
-        up, dn = np.trapezoid(upp[w], t[w]), np.trapezoid(dnp[w], t[w])
-        floor = 10e-12 * vdd                       # a pulse is at least 10 ps at full swing; glitches are not
-        signs.append(0 if max(up, dn) < floor else 1 if up > dn else -1)
-        before = far_edges[far_edges <= td]
-        phis.append(error(before[-1]) if len(before) else np.nan)
-        times.append(td)
-    signs, phis, times = np.array(signs), np.array(phis), np.array(times)
-    out = {"updates": len(signs), "start_error_ps": phis[0] * 1e12 if len(phis) else np.nan}
-    span = far_edges[(far_edges > dones[0] - T / 2) & (far_edges < dones[-1] - T / 2)] if len(dones) > 1 else []
+    dones = dones[dones > T_RELEASE]
+    if len(dones) < 2 or not len(far_edges):
+        raise ValueError("no updates after reset release")
+    phi = phase_errors(far_edges, ref_edges, T)
+    signs = pulse_signs(t, dones, upp, dnp, T, vdd)
+    phis = np.array([phi[far_edges <= td][-1] if (far_edges <= td).any() else np.nan for td in dones])
+    # the first updates after release have no pump pulse and the line still in band 0 (the core's reset
+    # state), so the start is the first update the core drives
+    driven = np.nonzero(signs != 0)[0]
+    if not len(driven):
+        raise ValueError("no pump pulse after reset release")
+    out = {"updates": len(signs), "start_error_ps": phis[driven[0]] * 1e12, "first_driven": int(driven[0])}
+    span = far_edges[(far_edges > dones[0] - T / 2) & (far_edges < dones[-1] - T / 2)]
     out["evals_per_4"] = 4.0 * (len(dones) - 1) / len(span) if len(span) else 0.0
-    rev = np.r_[0, (signs[1:] * signs[:-1] < 0).astype(int)]
-    lock = None
-    for n in range(len(signs)):
-        if times[n] > t_turbo and n >= 15 and rev[n - 15:n + 1].sum() >= 6:
-            lock = n
-            break
+
+    run = t > T_RELEASE
+    lock_rise = crossings(t[run], locked[run], vdd / 2)
+    lock = int(np.sum(dones < lock_rise[0])) if len(lock_rise) else None
     out["lock_update"] = lock if lock is not None else -1
-    held = 0
-    if lock is not None:
-        run, last, held = 0, 0, 1
-        for s in signs[lock:]:
-            run = run + 1 if s == last and s != 0 else 1
-            last = s
-            if run >= 8:
-                held = 0
-    out["lock_held"] = held
-    series = np.c_[np.arange(len(signs)), times * 1e9, phis * 1e12, signs, np.interp(times, t, vctrl)]
-    if lock is None or len(signs) - lock < MIN_LOCKED:
-        out["locked_updates"] = 0
+    own = first_lock(signs)
+    out["lock_update_count"] = own if own is not None else -1
+    after = t > (lock_rise[0] + 50e-12 if len(lock_rise) else t[-1])
+    out["lock_held"] = int(lock is not None and after.any() and locked[after].min() > vdd / 2
+                           and lol[run].max() < vdd / 2)
+    turbo_fall = crossings(t[run], turbo[run], vdd / 2, rising=False)
+    out["turbo_off_update"] = int(np.sum(dones < turbo_fall[0])) if len(turbo_fall) else -1
+
+    series = np.c_[np.arange(len(signs)), dones * 1e9, phis * 1e12, signs, np.interp(dones, t, vctrl),
+                   np.interp(dones, t, turbo) > vdd / 2, np.interp(dones, t, locked) > vdd / 2]
+    if lock is None or len(signs) - (lock + SETTLE) < MIN_LOCKED:
+        out["locked_updates"] = max(0, len(signs) - (lock + SETTLE)) if lock is not None else 0
+        out["short"] = True
         return out, series
     first = lock + SETTLE
     out["locked_updates"] = len(signs) - first
-    t0, t1 = times[first], times[-1]
+    t0, t1 = dones[first], dones[-1]
     sel = (far_edges >= t0) & (far_edges <= t1)
     out["static_error_ps"] = phi[sel].mean() * 1e12
     out["dither_pp_ps"] = (phi[sel].max() - phi[sel].min()) * 1e12
     w = (t >= t0) & (t <= t1)
     out["power_mw"] = -np.trapezoid(idd[w], t[w]) / (t1 - t0) * vdd * 1e3
-    lr = rev[first + 1:]
-    out["reversals_16"] = min(lr[k:k + 16].sum() for k in range(0, len(lr) - 15)) if len(lr) >= 16 else 0
+    out["reversals_16"] = fewest_reversals(signs[first:])
+    out["longest_run"] = longest_run(signs[first:])
     out["step_fine_ps"] = np.mean(np.abs(np.diff(phis[first:]))) * 1e12
-    r20 = crossings(t, far, 0.2 * vdd)
-    r80 = crossings(t, far, 0.8 * vdd)
-    rises = [b - a[a < b][-1] for b in r80[(r80 > t0) & (r80 < t1)] for a in [r20] if (a < b).any()]
+    rises = rise_times(t[w], far[w], 0.2 * vdd, 0.8 * vdd)
     out["edge_far_ps"] = np.mean(rises) * 1e12
     return out, series
 
@@ -186,46 +266,51 @@ def main():
     ap.add_argument("--fref", type=float)
     ap.add_argument("--band", type=int)
     ap.add_argument("--vpre", type=float)
-    ap.add_argument("--behav", default="", help="comma-separated cells to take from aids/behav")
+    ap.add_argument("--behav", default="", help="comma-separated cells to take from aids/behav (hand runs)")
     ap.add_argument("--netdir", default=str(sim.ROOT / "netlist"), help="folder of the levels above the cells")
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
     fref = a.fref or corner.env("fref", 3.2e9)
-    band, vpre = PRESETS.get((corner.name, fref), (a.band, a.vpre))
-    band = a.band if a.band is not None else band
-    vpre = a.vpre if a.vpre is not None else vpre
-    if band is None or vpre is None:  # no silent stand-in: another condition needs its own preset
-        sys.exit(f"no preset band and VPRE for {corner.name} at {fref:g} Hz: give --band and --vpre")
+    if (a.band is None) != (a.vpre is None):
+        sys.exit("give both --band and --vpre, or neither")
+    own = a.band is not None and f"-b{a.band}-v{a.vpre:g}"
     behav = [c for c in a.behav.split(",") if c]
-    own = (a.band is not None or a.vpre is not None) and f"-b{band}-v{vpre:g}"
-    folder = sim.run_folder(f"loop-{corner.name}-{fref/1e9:g}g" + (own or "") + ("-behav" if behav else ""))
-    cells = cells_text(folder, behav)
+    folder = sim.run_folder(f"loop-{corner.name}-{fref / 1e9:g}g" + (own or "")
+                            + ("-behav" if behav else ""))
     start = time.time()
-    for steps in (STEPS_PER_CYCLE, 2 * STEPS_PER_CYCLE):
-        text, t_rel, t_turbo = deck(corner, fref, band, vpre, cells, a.netdir, steps)
+
+    if own:
+        band, vpre, lock_v = a.band, a.vpre, float("nan")
+    else:
         try:
-            sim.ngspice(folder, text, "loop" if steps == STEPS_PER_CYCLE else f"loop{steps}")
-            break
-        except SystemExit as failed:
-            # At ff, 2.4 GHz ngspice has stopped with "timestep too small" in the receiver at 200 steps
-            # a cycle (doc/failures.md); the same run at 400 steps a cycle completes. Any other failure,
-            # or a second one, ends the bench with an error.
-            if "Timestep too small" not in str(failed) or steps != STEPS_PER_CYCLE:
-                raise
-            print(f"# ngspice stopped at {STEPS_PER_CYCLE} steps a cycle (loop.log); rerun at {2 * STEPS_PER_CYCLE}")
-    wall = time.time() - start
-    print(f"steps_per_cycle = {steps}")
-    out, series = analyse(folder, corner, fref, t_rel, t_turbo)
-    np.savetxt(Path(folder) / "updates.csv", series, delimiter=",", header="update,t_ns,error_ps,sign,vctrl_v", fmt="%.6g")
-    for key in ("updates", "start_error_ps", "lock_update", "locked_updates"):
+            band, vpre, lock_v = preset.pick(corner, fref, folder)
+        except preset.PresetError as e:
+            sys.exit(f"no preset: {e}")
+    print(f"preset_band = {band}")
+    print(f"vpre_v = {vpre:.4f}")
+    if own:
+        print("# preset given by hand")
+    else:
+        print(f"lock_v = {lock_v:.4f}")
+
+    vvp = compile_core(folder, band)
+    text = deck(corner, fref, vpre, cells_text(folder, behav), a.netdir, vvp)
+    sim.ngspice(folder, text, "loop")
+    sim_s = time.time() - start
+    out, series = analyse(folder, corner, fref)
+    np.savetxt(Path(folder) / "updates.csv", series, delimiter=",",
+               header="update,t_ns,error_ps,sign,vctrl_v,turbo,locked", fmt="%.6g")
+    for key in ("updates", "start_error_ps", "lock_update", "lock_update_count", "turbo_off_update",
+                "locked_updates"):
         print(f"{key} = {out[key]:.4g}")
     print(f"lock_held = {out['lock_held']}")
-    if not out["locked_updates"]:  # no locked window: the locked figures are not printed, so their rows fail
-        print(f"wall_s = {wall:.1f}")
+    if out.get("short"):  # no locked window: the locked figures are not printed, so their rows fail
+        print(f"wall_s = {sim_s:.1f}")
         return
-    for key in ("static_error_ps", "dither_pp_ps", "power_mw", "reversals_16", "evals_per_4", "step_fine_ps", "edge_far_ps"):
+    for key in ("static_error_ps", "dither_pp_ps", "power_mw", "reversals_16", "evals_per_4", "step_fine_ps",
+                "edge_far_ps", "longest_run"):
         sim.emit(key, float(out[key]))
-    print(f"wall_s = {wall:.1f}")
+    print(f"wall_s = {time.time() - start:.1f}")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {pumpctl} 0 -260 0 0 0.4 0.4 {}
-T {pumpctl: one pump pulse per update from the latch's DONE. UPP = DONE & PUMP_EN & (FORCE_UP | not Q); DNP = DONE & PUMP_EN & not FORCE_UP & Q.} 0 -200 0 0 0.25 0.25 {}
-T {The pulse lasts while DONE is high: from the latch's resolution (26 ps after FB rises, tt, reference 30 ps early) to its precharge (33 ps after FB falls):} 0 -175 0 0 0.25 0.25 {}
-T {T/2 + 7 ps, 169 ps at tt and 3.2 GHz (ss 178, ff 166; benches/pumpctl.py). It scales with T/2. When a decision flips Q, DONE rises 15-20 ps later and the pulse is that much shorter.} 0 -150 0 0 0.25 0.25 {}
+T {pumpctl: one pump pulse per update from the latch's DONE. UPP = DONE & DLB & PUMP_EN & (FORCE_UP | not Q); DNP = DONE & DLB & PUMP_EN & not FORCE_UP & Q.} 0 -200 0 0 0.25 0.25 {}
+T {One-shot: DLB is DONE inverted and delayed by five stages whose slow edges are two or three devices in series, so each pulse ends a fixed delay after DONE rises} 0 -175 0 0 0.25 0.25 {}
+T {about 81 ps at tt, 124 ps at ss 105 C, 57 ps at ff 0 C, not on FB's fall: the step does not follow the period, and the pulse ends well inside T_min/2 = 156 ps.} 0 -150 0 0 0.25 0.25 {}
 T {Q settles before DONE rises (DONE waits for the SR latch), so L and LB are steady when the window GB opens: no glitch on the other output.} 0 -125 0 0 0.25 0.25 {}
 T {DEC0..DEC3 = last four raw decisions (1 = late), DEC0 newest, shifted on ENF's rising edge (FB falling, 3 cycles after the pulse).} 0 -100 0 0 0.25 0.25 {}
 T {Every local net carries cwire*cfac.} 0 -75 0 0 0.25 0.25 {}
@@ -77,25 +77,25 @@ C {lab_pin.sym} 860 810 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 820 840 0 0 {name=l34 lab=DONE}
 C {lab_pin.sym} 860 870 0 0 {name=l35 lab=GB}
 C {lab_pin.sym} 860 840 0 0 {name=l36 lab=VDD}
-T {nfin=1: GB = NAND(DONE, PUMP_EN): the pulse window} 820 885 0 0 0.15 0.15 {}
+T {nfin=1: GB = NAND(DONE, PUMP_EN, DLB): the pulse window} 820 885 0 0 0.15 0.15 {}
 C {pfet.sym} 1260 840 0 0 {name=NGP2 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1280 810 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1240 840 0 0 {name=l38 lab=PUMP_EN}
 C {lab_pin.sym} 1280 870 0 0 {name=l39 lab=GB}
 C {lab_pin.sym} 1280 840 0 0 {name=l40 lab=VDD}
-T {nfin=1: GB = NAND(DONE, PUMP_EN)} 1240 885 0 0 0.15 0.15 {}
+T {nfin=1: GB = NAND(DONE, PUMP_EN, DLB)} 1240 885 0 0 0.15 0.15 {}
 C {nfet.sym} 1680 840 0 0 {name=NGN1 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1700 810 0 0 {name=l41 lab=GB}
 C {lab_pin.sym} 1660 840 0 0 {name=l42 lab=DONE}
 C {lab_pin.sym} 1700 870 0 0 {name=l43 lab=g1}
 C {lab_pin.sym} 1700 840 0 0 {name=l44 lab=VSS}
-T {nfin=2: GB = NAND(DONE, PUMP_EN), stacked x2} 1660 885 0 0 0.15 0.15 {}
+T {nfin=2: GB = NAND(DONE, PUMP_EN, DLB), stacked x3} 1660 885 0 0 0.15 0.15 {}
 C {nfet.sym} 2100 840 0 0 {name=NGN2 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 2120 810 0 0 {name=l45 lab=g1}
 C {lab_pin.sym} 2080 840 0 0 {name=l46 lab=PUMP_EN}
-C {lab_pin.sym} 2120 870 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 2120 870 0 0 {name=l47 lab=g2}
 C {lab_pin.sym} 2120 840 0 0 {name=l48 lab=VSS}
-T {nfin=2: GB = NAND(DONE, PUMP_EN), stacked x2} 2080 885 0 0 0.15 0.15 {}
+T {nfin=2: GB = NAND(DONE, PUMP_EN, DLB), stacked x3} 2080 885 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1060 0 0 {name=NUP1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 20 1030 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 1060 0 0 {name=l50 lab=GB}
@@ -519,3 +519,147 @@ C {lab_pin.sym} 160 3610 0 0 {name=l328 lab=VSS}
 C {capa.sym} 320 3580 0 0 {name=C33 value="\{cwire*cfac\}" m=1}
 C {lab_pin.sym} 320 3550 0 0 {name=l329 lab=z3}
 C {lab_pin.sym} 320 3610 0 0 {name=l330 lab=VSS}
+C {pfet.sym} 0 3900 0 0 {name=NGP3 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 3870 0 0 {name=l501 lab=VDD}
+C {lab_pin.sym} -20 3900 0 0 {name=l502 lab=DLB}
+C {lab_pin.sym} 20 3930 0 0 {name=l503 lab=GB}
+C {lab_pin.sym} 20 3900 0 0 {name=l504 lab=VDD}
+T {nfin=1: GB = NAND(DONE, PUMP_EN, DLB): DLB ends the pulse} -20 3945 0 0 0.15 0.15 {}
+C {nfet.sym} 420 3900 0 0 {name=NGN3 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 440 3870 0 0 {name=l505 lab=g2}
+C {lab_pin.sym} 400 3900 0 0 {name=l506 lab=DLB}
+C {lab_pin.sym} 440 3930 0 0 {name=l507 lab=VSS}
+C {lab_pin.sym} 440 3900 0 0 {name=l508 lab=VSS}
+T {nfin=2: GB = NAND(DONE, PUMP_EN, DLB), stacked x3} 400 3945 0 0 0.15 0.15 {}
+C {nfet.sym} 840 3900 0 0 {name=NDL0A model=nmos_rvt nfin=1}
+C {lab_pin.sym} 860 3870 0 0 {name=l509 lab=dm00}
+C {lab_pin.sym} 820 3900 0 0 {name=l510 lab=DONE}
+C {lab_pin.sym} 860 3930 0 0 {name=l511 lab=VSS}
+C {lab_pin.sym} 860 3900 0 0 {name=l512 lab=VSS}
+T {nfin=1: one-shot delay stage 1, slow fall: 2 in series} 820 3945 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 3900 0 0 {name=NDL0B model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1280 3870 0 0 {name=l513 lab=dl1}
+C {lab_pin.sym} 1240 3900 0 0 {name=l514 lab=DONE}
+C {lab_pin.sym} 1280 3930 0 0 {name=l515 lab=dm00}
+C {lab_pin.sym} 1280 3900 0 0 {name=l516 lab=VSS}
+T {nfin=1: one-shot delay stage 1, slow fall: 2 in series} 1240 3945 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 3900 0 0 {name=NDL0R model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1700 3870 0 0 {name=l517 lab=VDD}
+C {lab_pin.sym} 1660 3900 0 0 {name=l518 lab=DONE}
+C {lab_pin.sym} 1700 3930 0 0 {name=l519 lab=dl1}
+C {lab_pin.sym} 1700 3900 0 0 {name=l520 lab=VDD}
+T {nfin=1: one-shot delay stage 1, fast reset} 1660 3945 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 3900 0 0 {name=NDL1A model=pmos_rvt nfin=1}
+C {lab_pin.sym} 2120 3870 0 0 {name=l521 lab=VDD}
+C {lab_pin.sym} 2080 3900 0 0 {name=l522 lab=dl1}
+C {lab_pin.sym} 2120 3930 0 0 {name=l523 lab=dm10}
+C {lab_pin.sym} 2120 3900 0 0 {name=l524 lab=VDD}
+T {nfin=1: one-shot delay stage 2, slow rise: 2 in series} 2080 3945 0 0 0.15 0.15 {}
+C {pfet.sym} 0 4120 0 0 {name=NDL1B model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 4090 0 0 {name=l525 lab=dm10}
+C {lab_pin.sym} -20 4120 0 0 {name=l526 lab=dl1}
+C {lab_pin.sym} 20 4150 0 0 {name=l527 lab=dl2}
+C {lab_pin.sym} 20 4120 0 0 {name=l528 lab=VDD}
+T {nfin=1: one-shot delay stage 2, slow rise: 2 in series} -20 4165 0 0 0.15 0.15 {}
+C {nfet.sym} 420 4120 0 0 {name=NDL1R model=nmos_rvt nfin=1}
+C {lab_pin.sym} 440 4090 0 0 {name=l529 lab=dl2}
+C {lab_pin.sym} 400 4120 0 0 {name=l530 lab=dl1}
+C {lab_pin.sym} 440 4150 0 0 {name=l531 lab=VSS}
+C {lab_pin.sym} 440 4120 0 0 {name=l532 lab=VSS}
+T {nfin=1: one-shot delay stage 2, fast reset} 400 4165 0 0 0.15 0.15 {}
+C {nfet.sym} 840 4120 0 0 {name=NDL2A model=nmos_rvt nfin=1}
+C {lab_pin.sym} 860 4090 0 0 {name=l533 lab=dm20}
+C {lab_pin.sym} 820 4120 0 0 {name=l534 lab=dl2}
+C {lab_pin.sym} 860 4150 0 0 {name=l535 lab=VSS}
+C {lab_pin.sym} 860 4120 0 0 {name=l536 lab=VSS}
+T {nfin=1: one-shot delay stage 3, slow fall: 2 in series} 820 4165 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 4120 0 0 {name=NDL2B model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1280 4090 0 0 {name=l537 lab=dl3}
+C {lab_pin.sym} 1240 4120 0 0 {name=l538 lab=dl2}
+C {lab_pin.sym} 1280 4150 0 0 {name=l539 lab=dm20}
+C {lab_pin.sym} 1280 4120 0 0 {name=l540 lab=VSS}
+T {nfin=1: one-shot delay stage 3, slow fall: 2 in series} 1240 4165 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 4120 0 0 {name=NDL2R model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1700 4090 0 0 {name=l541 lab=VDD}
+C {lab_pin.sym} 1660 4120 0 0 {name=l542 lab=dl2}
+C {lab_pin.sym} 1700 4150 0 0 {name=l543 lab=dl3}
+C {lab_pin.sym} 1700 4120 0 0 {name=l544 lab=VDD}
+T {nfin=1: one-shot delay stage 3, fast reset} 1660 4165 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 4120 0 0 {name=NDL3A model=pmos_rvt nfin=1}
+C {lab_pin.sym} 2120 4090 0 0 {name=l545 lab=VDD}
+C {lab_pin.sym} 2080 4120 0 0 {name=l546 lab=dl3}
+C {lab_pin.sym} 2120 4150 0 0 {name=l547 lab=dm30}
+C {lab_pin.sym} 2120 4120 0 0 {name=l548 lab=VDD}
+T {nfin=1: one-shot delay stage 4, slow rise: 2 in series} 2080 4165 0 0 0.15 0.15 {}
+C {pfet.sym} 0 4340 0 0 {name=NDL3B model=pmos_rvt nfin=1}
+C {lab_pin.sym} 20 4310 0 0 {name=l549 lab=dm30}
+C {lab_pin.sym} -20 4340 0 0 {name=l550 lab=dl3}
+C {lab_pin.sym} 20 4370 0 0 {name=l551 lab=dl4}
+C {lab_pin.sym} 20 4340 0 0 {name=l552 lab=VDD}
+T {nfin=1: one-shot delay stage 4, slow rise: 2 in series} -20 4385 0 0 0.15 0.15 {}
+C {nfet.sym} 420 4340 0 0 {name=NDL3R model=nmos_rvt nfin=1}
+C {lab_pin.sym} 440 4310 0 0 {name=l553 lab=dl4}
+C {lab_pin.sym} 400 4340 0 0 {name=l554 lab=dl3}
+C {lab_pin.sym} 440 4370 0 0 {name=l555 lab=VSS}
+C {lab_pin.sym} 440 4340 0 0 {name=l556 lab=VSS}
+T {nfin=1: one-shot delay stage 4, fast reset} 400 4385 0 0 0.15 0.15 {}
+C {nfet.sym} 840 4340 0 0 {name=NDL4A model=nmos_rvt nfin=1}
+C {lab_pin.sym} 860 4310 0 0 {name=l557 lab=dm40}
+C {lab_pin.sym} 820 4340 0 0 {name=l558 lab=dl4}
+C {lab_pin.sym} 860 4370 0 0 {name=l559 lab=VSS}
+C {lab_pin.sym} 860 4340 0 0 {name=l560 lab=VSS}
+T {nfin=1: one-shot delay stage 5, slow fall: 3 in series} 820 4385 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 4340 0 0 {name=NDL4B model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1280 4310 0 0 {name=l561 lab=dm41}
+C {lab_pin.sym} 1240 4340 0 0 {name=l562 lab=dl4}
+C {lab_pin.sym} 1280 4370 0 0 {name=l563 lab=dm40}
+C {lab_pin.sym} 1280 4340 0 0 {name=l564 lab=VSS}
+T {nfin=1: one-shot delay stage 5, slow fall: 3 in series} 1240 4385 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 4340 0 0 {name=NDL4C model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1700 4310 0 0 {name=l565 lab=DLB}
+C {lab_pin.sym} 1660 4340 0 0 {name=l566 lab=dl4}
+C {lab_pin.sym} 1700 4370 0 0 {name=l567 lab=dm41}
+C {lab_pin.sym} 1700 4340 0 0 {name=l568 lab=VSS}
+T {nfin=1: one-shot delay stage 5, slow fall: 3 in series} 1660 4385 0 0 0.15 0.15 {}
+C {pfet.sym} 2100 4340 0 0 {name=NDL4R model=pmos_rvt nfin=1}
+C {lab_pin.sym} 2120 4310 0 0 {name=l569 lab=VDD}
+C {lab_pin.sym} 2080 4340 0 0 {name=l570 lab=dl4}
+C {lab_pin.sym} 2120 4370 0 0 {name=l571 lab=DLB}
+C {lab_pin.sym} 2120 4340 0 0 {name=l572 lab=VDD}
+T {nfin=1: one-shot delay stage 5, fast reset} 2080 4385 0 0 0.15 0.15 {}
+C {capa.sym} 0 4560 0 0 {name=C41 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 0 4530 0 0 {name=l573 lab=g2}
+C {lab_pin.sym} 0 4590 0 0 {name=l574 lab=VSS}
+C {capa.sym} 420 4560 0 0 {name=C42 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 420 4530 0 0 {name=l575 lab=dl1}
+C {lab_pin.sym} 420 4590 0 0 {name=l576 lab=VSS}
+C {capa.sym} 840 4560 0 0 {name=C43 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 840 4530 0 0 {name=l577 lab=dl2}
+C {lab_pin.sym} 840 4590 0 0 {name=l578 lab=VSS}
+C {capa.sym} 1260 4560 0 0 {name=C44 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1260 4530 0 0 {name=l579 lab=dl3}
+C {lab_pin.sym} 1260 4590 0 0 {name=l580 lab=VSS}
+C {capa.sym} 1680 4560 0 0 {name=C45 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1680 4530 0 0 {name=l581 lab=dl4}
+C {lab_pin.sym} 1680 4590 0 0 {name=l582 lab=VSS}
+C {capa.sym} 2100 4560 0 0 {name=C46 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 2100 4530 0 0 {name=l583 lab=DLB}
+C {lab_pin.sym} 2100 4590 0 0 {name=l584 lab=VSS}
+C {capa.sym} 0 4780 0 0 {name=C47 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 0 4750 0 0 {name=l585 lab=dm00}
+C {lab_pin.sym} 0 4810 0 0 {name=l586 lab=VSS}
+C {capa.sym} 420 4780 0 0 {name=C48 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 420 4750 0 0 {name=l587 lab=dm10}
+C {lab_pin.sym} 420 4810 0 0 {name=l588 lab=VSS}
+C {capa.sym} 840 4780 0 0 {name=C49 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 840 4750 0 0 {name=l589 lab=dm20}
+C {lab_pin.sym} 840 4810 0 0 {name=l590 lab=VSS}
+C {capa.sym} 1260 4780 0 0 {name=C50 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1260 4750 0 0 {name=l591 lab=dm30}
+C {lab_pin.sym} 1260 4810 0 0 {name=l592 lab=VSS}
+C {capa.sym} 1680 4780 0 0 {name=C51 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1680 4750 0 0 {name=l593 lab=dm40}
+C {lab_pin.sym} 1680 4810 0 0 {name=l594 lab=VSS}
+C {capa.sym} 2100 4780 0 0 {name=C52 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 2100 4750 0 0 {name=l595 lab=dm41}
+C {lab_pin.sym} 2100 4810 0 0 {name=l596 lab=VSS}

@@ -126,11 +126,11 @@ C {capa.sym} 840 250 0 0 {name=CW_VFG value="\{cwire*cfac\}" m=1}
 C {lab_pin.sym} 840 220 0 0 {name=l71 lab=VFG}
 C {lab_pin.sym} 840 280 0 0 {name=l72 lab=VSS}
 T {wire load of a local net (VBP and VBN: their drivers are here)} 910 210 0 0 0.2 0.2 {}
-C {capa.sym} 840 360 0 0 {name=CW_VBP value="\{cwire*cfac\}" m=1}
+C {capa.sym} 840 360 0 0 {name=CW_VBP value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 840 330 0 0 {name=l73 lab=VBP}
 C {lab_pin.sym} 840 390 0 0 {name=l74 lab=VSS}
 T {wire load of a local net (VBP and VBN: their drivers are here)} 910 320 0 0 0.2 0.2 {}
-C {capa.sym} 840 470 0 0 {name=CW_VBN value="\{cwire*cfac\}" m=1}
+C {capa.sym} 840 470 0 0 {name=CW_VBN value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 840 440 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 840 500 0 0 {name=l76 lab=VSS}
 T {wire load of a local net (VBP and VBN: their drivers are here)} 910 430 0 0 0.2 0.2 {}

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+# the model package ahead of benches/model.py
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+
+from model import load  # noqa: E402
+from model.lockrun import run_cocotb  # noqa: E402
+
+FITS_DIR = ROOT / "tests" / "cases" / "fits"
+NOMINAL = ROOT / "tests" / "cases" / "fits_nominal.json"
+
+
+def corner_fits():
+    """Each corner's fits as the model bench copies them; the hand-written set until those exist."""
+    found = sorted(FITS_DIR.glob("*.json"))
+    if not found:
+        print(f"# no per-corner fits in {FITS_DIR.relative_to(ROOT)}: the hand-written typical set is used")
+        found = [NOMINAL]
+    for path in found:
+        load(path)
+    return [(path.stem, str(path)) for path in found]
+
+
+def reset_x_outputs(workdir):
+    try:
+        import logic_reset
+    except ImportError as exc:
+        print(f"# reset test not run: {exc}")
+        return None
+    try:
+        return int(logic_reset.run(workdir))
+    except Exception as exc:
+        print(f"# reset test failed to run: {type(exc).__name__}: {exc}")
+        return None
+
+
+def main():
+    started = time.time()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    notes_path = workdir / "notes.jsonl"
+    notes_path.unlink(missing_ok=True)
+    env = {"LOGIC_FITS": json.dumps(corner_fits()), "LOGIC_NOMINAL": str(NOMINAL), "LOGIC_NOTES": str(notes_path)}
+    results = {}
+    for toplevel, module in (("dll_logic", "top_cases"), ("dll_ctrl", "core_cases")):
+        try:
+            results.update(run_cocotb(toplevel, module, workdir, env))
+        except Exception as exc:
+            results[module] = f"did not run: {type(exc).__name__}: {exc}"
+
+    notes = {}
+    if notes_path.exists():
+        for line in notes_path.read_text().splitlines():
+            entry = json.loads(line)
+            notes[entry["case"]] = entry["note"]
+
+    failures = 0
+    for name, failure in results.items():
+        if failure is None:
+            print(f"case {name}: pass" + (f" ({notes[name]})" if name in notes else ""))
+        else:
+            failures += 1
+            print(f"case {name}: miss ({' '.join(str(failure).split())[:300]})")
+
+    reset_x = reset_x_outputs(workdir / "reset")
+    print(f"failures = {failures}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    if reset_x is None:
+        sys.exit("reset_x_outputs could not be computed: benches/logic_reset.py did not run")
+    print(f"reset_x_outputs = {reset_x}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,620 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+# the model package at the root, imported before this script's own folder (and its name) comes first
+sys.path.insert(0, str(BENCHES.parent))
+from model.fits import load as load_fits  # noqa: E402
+from model.lockrun import lock_runs  # noqa: E402
+from model.loop import Loop  # noqa: E402
+
+sys.path.insert(0, str(BENCHES))
+import sim  # noqa: E402
+import line  # noqa: E402
+import fitmeas as fm  # noqa: E402
+import pumpmeas as pm  # noqa: E402
+
+BANDS = 4
+LINE_POINTS = 4               # measured VCTRL points a band
+TABLE_ABOVE = 0.01            # tables end this far above the top of the lock window (V)
+TABLE_BELOW = 0.03            # and start this far below VPRE (V)
+PUMP_MAX_STEP = "4p"          # pump runs: steps within 1 % of 2 ps ones
+PUMP_AT = [0.05, 0.5, 0.95]   # pump runs, as shares of the tables' range within the clamps
+CLAMP_MARGIN = 0.01           # pump runs stay this far inside the clamp trips (V)
+TABLE_POINTS = 25             # VCTRL points of the written tables
+T_LONGEST = 1 / 2.4e9
+FREFS = [2.4e9, 2.6e9, 2.8e9, 3.0e9, 3.2e9]
+T_FIT = 1 / 3.2e9             # latch timing for the pump and the single-pulse run: the shortest period
+LEAK_UPDATE_S = 4 / 2.4e9     # leakage is quoted per update at the longest period
+STEPS_PER_CYCLE = 160
+ALPHA_STEPS_PER_CYCLE = 120  # delays move by a step of ps, not timed to a fraction of it
+RVPRE = 2e3                   # bench's VPRE source impedance
+SETTLED_V = 0.1e-3            # preset settled within this of its level
+PRESET_RUN_S = 100e-9         # preset from VDD: longest run
+T_HOLD = 1e-9                 # preset run: VCTRL held at its start until PRESET rises
+PERIOD_STEP = 10e-12          # compare: reference period step
+SETTLE_UPDATES = 5            # compare: updates before the step
+RATE_UPDATES = 6              # compare: updates 1..6 after the step
+EDGE = 10e-12                 # ideal logic edges, 0-100 %
+FB_EDGE = 10e-12              # latch clock edge in the offset run, 0-100 %
+PS = 1e12
+
+
+# NETLISTS
+
+def netlist_text():
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    paths = sorted((sim.ROOT / "build" / "netlist").glob("*.spice"))
+    if not paths:
+        sys.exit("no cell netlists in build/netlist: run `make netlists` first")
+    return "\n".join(p.read_text() for p in paths)
+
+
+def subckt_ports(text, cell):
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not m:
+        return None
+    return [p for p in m[1].split() if "=" not in p]
+
+
+def instance(name, cell, ports, nets):
+    if ports is None:
+        sys.exit(f"no subcircuit {cell} in the netlist")
+    missing = [p for p in ports if p.upper() not in nets]
+    if missing:
+        sys.exit(f"{cell}: this bench does not drive port(s) {', '.join(missing)}")
+    return f"{name} " + " ".join(nets[p.upper()] for p in ports) + f" {cell}\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.5g}" for t, v in points) + ")"
+
+
+def logic_pwl(vdd, changes, start=0):
+    """A logic level with 10 ps edges at the given (time, level) changes."""
+    pts, level = [(0.0, start * vdd)], start
+    for t, new in changes:
+        pts += [(t, level * vdd), (t + EDGE, new * vdd)]
+        level = new
+    return pwl(pts)
+
+
+def band_levels(vdd, band):
+    return [vdd if k < band else 0.0 for k in range(BANDS - 1)]
+
+
+# PUMP
+
+def hold(c, level, until):
+    """VCTRL held at `level` through 100 ohm until `until`, then let go. Neither ngspice's ideal switch
+    nor a pass gate will do: with either the operating point of cp fails (at 25 C and at 0 C)."""
+    return (f"vstart vstart 0 {level:.5f}\nvhold hold 0 {pwl([(0, 1), (until, 1), (until + 10e-12, 0)])}\n"
+            "bhold vctrl 0 i = (v(vctrl) - v(vstart)) * 0.01 * v(hold)\n")
+
+
+class Pump:
+    """cp alone, its UPP and DNP pulses shaped as pumpctl's in the whole core.
+
+    VBN comes from a source at the level rbias gives for the run's VCTRL (rbias alone, swept), and VPRE
+    from a source at the vpre cell's level: a pulse moves VCTRL by millivolts only, and the two cells
+    would double the pump runs' device count. pumpctl is left out because its operating point fails
+    at 0 C with its latch inputs held."""
+
+    def __init__(self, c, folder, text):
+        self.c, self.folder = c, folder
+        self.ports = {cell: subckt_ports(text, cell) for cell in ("cp", "rbias", "vpre")}
+        self.nets = {"UPP": "upp", "DNP": "dnp", "TURBO": "turbo", "B0": "b0", "B1": "b1", "B2": "b2",
+                     "VBN": "vbn", "PRESET": "preset", "VPRE": "vpre", "VCTRL": "vctrl", "CLHI": "clhi",
+                     "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+        self.vbn_v = self.vbn = None
+
+    def head(self, title, cells, band=0):
+        c = self.c
+        b = band_levels(c.vdd, band)
+        text = f"* model bench: {title}\n" + c.header() + sim.cells_include(self.folder, cells)
+        text += f"vsup vdd 0 {{vdd}}\nvb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        if "cp" in cells:
+            text += instance("xcp", "cp", self.ports["cp"], self.nets) + "rclhi clhi 0 1e9\nrcllo cllo 0 1e9\n"
+        return text
+
+    def vbn_at(self, v):
+        return float(np.interp(v, self.vbn_v, self.vbn))
+
+    def bias(self):
+        """VBN against VCTRL from rbias alone."""
+        c = self.c
+        text = self.head("rbias VBN", ["rbias"])
+        text += instance("xbias", "rbias", self.ports["rbias"], {"VCTRL": "vctrl", "VBP": "vbp", "VBN": "vbn",
+                                                                  "VDD": "vdd", "VSS": "0"})
+        text += f"vforce vctrl 0 0.3\n.option method=trap\n.control\nset wr_singlescale\n"
+        text += f"dc vforce {0.2 * c.vdd:.4f} {0.8 * c.vdd:.4f} 0.005\nwrdata vbn.dat v(vbn)\n.endc\n"
+        sim.ngspice(self.folder, text, "vbn")
+        d = fm.read_columns(self.folder / "vbn.dat", 2)
+        self.vbn_v, self.vbn = d[:, 0], d[:, 1]
+
+    def vpre_state(self):
+        """The vpre cell's operating point on its own, as .ic lines for the preset run."""
+        text = "* model bench: vpre cell alone\n" + self.c.header() + sim.cells_include(self.folder, ["vpre"])
+        text += "vsup vdd 0 {vdd}\n" + instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd",
+                                                                                     "VSS": "0"})
+        text += "rload vpre 0 1meg\n.option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
+        log = sim.ngspice(self.folder, text, "vpre")
+        found = re.findall(r"(?m)^(xvpre\.\S+|vpre)\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if not any(name == "vpre" for name, _ in found):
+            sys.exit(f"no VPRE in the vpre cell's operating point ({self.folder}/vpre.log)")
+        return " ".join(f"v({name})={float(value):.5g}" for name, value in found)
+
+    def preset(self):
+        """Preset from VDD by the vpre cell; returns (VPRE level, settling time to 0.1 mV in ns)."""
+        c = self.c
+        state = self.vpre_state()
+        text = self.head("preset from VDD", ["cp", "vpre"])
+        text += f"vbn vbn 0 {self.vbn_at(pm.clamp_levels(c.vdd).vpre):.5f}\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\n"
+        text += f"vpr preset 0 {pwl([(0, 0), (T_HOLD, 0), (T_HOLD + 100e-12, c.vdd)])}\n"
+        text += instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd", "VSS": "0"})
+        text += hold(c, c.vdd, T_HOLD + 200e-12)
+        # The operating point of cp with the vpre cell fails at 0 C, so the run starts from the vpre cell's
+        # own operating point and VCTRL at VDD (uic). A 10 ps PRESET edge, or steps over 20 ps, stop
+        # ngspice at that edge (timestep too small at cp's PBIAS) at 0 and 105 C.
+        text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={c.vdd:.4f} {state}\n"
+        text += f".option method=trap rshunt=1e12\n.tran 1p {PRESET_RUN_S:.4e} 0 20p uic\n"
+        text += ".control\nset wr_singlescale\nrun\nwrdata preset.dat v(vctrl)\n.endc\n"
+        sim.ngspice(self.folder, text, "preset")
+        d = fm.read_columns(self.folder / "preset.dat", 2)
+        t, v = d[:, 0], d[:, 1]
+        return float(v[-1]), pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9
+
+    def clamps(self, vpre):
+        """Clamp trip levels: VCTRL forced and swept, the clamp status read at VDD/2."""
+        c = self.c
+        text = self.head("clamp levels", ["cp"])
+        text += f"vbn vbn 0 {self.vbn_at(vpre + 0.06):.5f}\nvvp vpre 0 {vpre:.5f}\n"
+        text += "vforce vctrl 0 0.35\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n"
+        text += f".option method=trap rshunt=1e12\n.control\nset wr_singlescale\n"
+        text += f"dc vforce {0.15 * c.vdd:.4f} {0.85 * c.vdd:.4f} 0.0005\nwrdata clamps.dat v(clhi) v(cllo)\n.endc\n"
+        sim.ngspice(self.folder, text, "clamps")
+        d = fm.read_columns(self.folder / "clamps.dat", 3)
+        v = d[:, 0]
+        trips = [pm.trip_level(v, d[:, k], c.vdd / 2) for k in (1, 2)]
+        hi, lo = trips if trips[0] > trips[1] else trips[::-1]
+        return lo, hi
+
+    def steps(self, v0, vpre, width, edge):
+        """One run from VCTRL held at v0: leakage, then in each band UP, DN fine and UP, DN turbo, from
+        pulses of the width and 0-100 % edge (s) that pumpctl gave in the whole core.
+
+        Returns mV per pulse [up fine, dn fine, up turbo, dn turbo][band] and the drift in V/s."""
+        c = self.c
+        t_rel, leak0, leak1 = 0.2e-9, 0.4e-9, 1.0e-9
+        gap, first = 0.25e-9, 0.15e-9               # pulse spacing; band settling before the first
+        ups = [True, False, True, False]
+        starts, bands, turbo = [], [], []
+        t = leak1 - first
+        for b in range(BANDS):
+            bands.append((t, b))
+            starts += [t + first + k * gap for k in range(4)]
+            turbo += [(starts[-3] + gap / 2, 1), (starts[-1] + gap / 2, 0)]
+            t = starts[-1] + gap
+        tstop = starts[-1] + gap
+        text = self.head(f"pump steps, VCTRL {v0:.3f} V", ["cp"])
+        text = re.sub(r"(?m)^vb[012] .*\n", "", text)
+        for k in range(BANDS - 1):
+            text += f"vb{k} b{k} 0 {logic_pwl(c.vdd, [(t, 1 if b > k else 0) for t, b in bands])}\n"
+        text += f"vbn vbn 0 {self.vbn_at(v0):.5f}\nvvp vpre 0 {vpre:.5f}\nvpr preset 0 0\n"
+        text += hold(c, v0, t_rel)
+        text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo)}\n"
+        for name, kind in (("upp", True), ("dnp", False)):
+            pts = [(0.0, 0.0)]
+            for t0, up in zip(starts, ups * BANDS):
+                if up == kind:
+                    pts += [(t0, 0.0), (t0 + edge, c.vdd), (t0 + width, c.vdd), (t0 + width + edge, 0.0)]
+            text += f"v{name} {name} 0 {pwl(pts)}\n"
+        text += f".option method=trap rshunt=1e12\n.tran 1p {tstop:.4e} 0 {PUMP_MAX_STEP}\n"
+        text += ".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl)\n.endc\n"
+        sim.ngspice(self.folder, text, "steps")
+        d = fm.read_columns(self.folder / "steps.dat", 2)
+        t, v = d[:, 0], d[:, 1]
+        drift = fm.drift_rate(t, v, leak0, leak1)
+        out = np.zeros((4, BANDS))
+        for k, (t0, up) in enumerate(zip(starts, ups * BANDS)):
+            dv = fm.pump_step(t, v, t0 - 20e-12, t0 + gap - 20e-12, drift)
+            out[k % 4, k // 4] = (dv if up else -dv) * 1e3
+        if out.min() <= 0:
+            sys.exit(f"pump run at {v0:.3f} V: a step of the wrong sign or none ({out.round(3).tolist()} mV)")
+        return out, drift
+
+
+# LATCH
+
+def latch_offset(c, folder, text):
+    """FB-minus-reference time at which the latch's decision turns from early to late, in ps."""
+    offsets = np.arange(-3.0, 3.01, 0.5) * 1e-12
+    t0 = 0.2e-9
+    vcm, vpp = c.params["ref_vcm"], c.params["ref_vpp"]
+    ramp = c.params["ref_t2080"] / 0.6
+    refp, refn, fb = [(0.0, vcm - vpp / 2)], [(0.0, vcm + vpp / 2)], [(0.0, 0.0)]
+    for k, off in enumerate(offsets):
+        tf = t0 + k * T_FIT
+        tr = tf - off                                 # reference crossing; off > 0: FB late
+        for t, s in ((tr - ramp / 2, -1), (tr + ramp / 2, 1), (tr + T_FIT / 2 - ramp / 2, 1),
+                     (tr + T_FIT / 2 + ramp / 2, -1)):
+            refp.append((t, vcm + s * vpp / 2))
+            refn.append((t, vcm - s * vpp / 2))
+        fb += [(tf - FB_EDGE / 2, 0), (tf + FB_EDGE / 2, c.vdd), (tf + T_FIT / 2 - FB_EDGE / 2, c.vdd),
+               (tf + T_FIT / 2 + FB_EDGE / 2, 0)]
+    tstop = t0 + len(offsets) * T_FIT
+    deck = "* model bench: latch offset\n" + c.header() + sim.cells_include(folder, ["salatch"])
+    deck += f"vsup vdd 0 {{vdd}}\nvp refp 0 {pwl(refp)}\nvn refn 0 {pwl(refn)}\nvfb fb 0 {pwl(fb)}\nven en 0 {{vdd}}\n"
+    deck += instance("xlat", "salatch", subckt_ports(text, "salatch"),
+                     {"INP": "refp", "INN": "refn", "CLK": "fb", "EN": "en", "Q": "q", "QB": "qb", "DONE": "done",
+                      "VDD": "vdd", "VSS": "0"})
+    deck += f"cq q 0 1f\ncqb qb 0 1f\ncd done 0 1f\n.option method=trap\n.tran 0.25p {tstop:.4e} 0 0.5p\n"
+    deck += ".control\nset wr_singlescale\nrun\nwrdata latch.dat v(q) v(done)\n.endc\n"
+    sim.ngspice(folder, deck, "latch")
+    d = fm.read_columns(folder / "latch.dat", 3)
+    t, q = d[:, 0], d[:, 1]
+    late = np.array([np.interp(t0 + k * T_FIT + T_FIT * 0.4, t, q) > c.vdd / 2 for k in range(len(offsets))])
+    flips = np.nonzero(late[1:] != late[:-1])[0]
+    if len(flips) != 1 or late[0] or not late[-1]:
+        sys.exit(f"latch decisions over -3..+3 ps are not one early-to-late turn: {late.astype(int)} (latch.dat)")
+    k = flips[0]
+    return float((offsets[k] + offsets[k + 1]) / 2 * PS)
+
+
+# WHOLE LOOP ON TRANSISTORS
+
+class Core:
+    """dll_core at a preset band with VCTRL started at VPRE, the reference from a list of rising edges."""
+
+    def __init__(self, c, folder, text, netdir=None):
+        self.c, self.folder = c, folder
+        self.netdir = Path(netdir or sim.ROOT / "netlist")
+        self.ports = subckt_ports((self.netdir / "dll_core.spice").read_text(), "dll_core")
+        self.cells = [m for m in ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s",
+                                  "clkbuf", "vpre"] if subckt_ports(text, m)]
+
+    def run(self, name, rising, band, vpre, t_preset, turbo, force_up, pump_en, tstop, step):
+        """rising: reference rising crossings; turbo, force_up, pump_en: (time, level) changes."""
+        c = self.c
+        vcm, vpp = c.params["ref_vcm"], c.params["ref_vpp"]
+        ramp = c.params["ref_t2080"] / 0.6
+        refp, refn = [(0.0, vcm - vpp / 2)], [(0.0, vcm + vpp / 2)]
+        for k in range(len(rising) - 1):
+            half = (rising[k + 1] - rising[k]) / 2
+            for t, s in ((rising[k] - ramp / 2, -1), (rising[k] + ramp / 2, 1),
+                         (rising[k] + half - ramp / 2, 1), (rising[k] + half + ramp / 2, -1)):
+                refp.append((t, vcm + s * vpp / 2))
+                refn.append((t, vcm - s * vpp / 2))
+        b = band_levels(c.vdd, band)
+        nets = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", "B0": "b0", "B1": "b1", "B2": "b2",
+                "TURBO": "turbo", "FORCE_UP": "force_up", "PUMP_EN": "pump_en", "PRESET": "preset", "VPRE": "vpre",
+                "CLK_L": "clk_l", "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "clhi",
+                "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+        text = f"* model bench: whole loop, {name}, band {band}, VPRE {vpre:.4f} V\n" + c.header()
+        text += sim.cells_include(self.folder, self.cells) + f'.include "{self.netdir / "dll_core.spice"}"\n'
+        text += f"vsup vdd 0 {{vdd}}\nvrp refp 0 {pwl(refp)}\nvrn refn 0 {pwl(refn)}\n"
+        text += f"vb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo[1:], turbo[0])}\n"
+        text += f"vfu force_up 0 {logic_pwl(c.vdd, force_up[1:], force_up[0])}\n"
+        text += f"vpe pump_en 0 {logic_pwl(c.vdd, pump_en[1:], pump_en[0])}\n"
+        text += f"vpr preset 0 {logic_pwl(c.vdd, [(t_preset, 0)], 1)}\n"
+        text += f"vvp vpre_src 0 {vpre:.5f}\nrvp vpre_src vpre {RVPRE:g}\n"
+        text += instance("xdll", "dll_core", self.ports, nets)
+        # The operating point of the whole core fails (NaN, after minutes), so the run starts from rest with
+        # the supply on and only the loop capacitor charged to VPRE; PRESET holds it while the rest starts.
+        text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={vpre:.5f}\n"
+        text += f".option method=trap\n.tran {step:.4e} {tstop:.5e} 0 {step:.4e} uic\n"
+        text += (".control\nset wr_singlescale\nrun\n"
+                 f"wrdata {name}.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl)\n.endc\n")
+        sim.ngspice(self.folder, text, name)
+        d = fm.read_columns(self.folder / f"{name}.dat", 8)
+        names = ["far", "refp", "refn", "done", "upp", "dnp", "vctrl"]
+        return {"t": d[:, 0]} | {k: d[:, i + 1] for i, k in enumerate(names)}
+
+    def edges(self, w):
+        vdd = self.c.vdd
+        return (fm.crossings(w["t"], w["refp"] - w["refn"], 0.0), fm.crossings(w["t"], w["far"], vdd / 2),
+                fm.crossings(w["t"], w["done"], vdd / 2))
+
+    def alpha(self, band, vpre):
+        """One turbo UP pulse at the 3.2 GHz lock point; share of its delay step seen by the next update."""
+        T = T_FIT
+        rising = [T / 4 + k * T for k in range(21)]
+        t_rel = rising[1] + 0.75 * T
+        window = (rising[4] + 0.75 * T, rising[8] + 0.75 * T)       # exactly one decision inside
+        tstop = rising[18] + 0.3 * T
+        w = self.run("alpha", rising, band, vpre, t_rel, turbo=[1], force_up=[1],
+                     pump_en=[0, (window[0], 1), (window[1], 0)], tstop=tstop, step=T / ALPHA_STEPS_PER_CYCLE)
+        ref, far, done = self.edges(w)
+        vdd = self.c.vdd
+        ups = fm.crossings(w["t"], w["upp"], vdd / 2)
+        dns = fm.crossings(w["t"], w["dnp"], vdd / 2)
+        if len(ups) != 1 or len(dns):
+            sys.exit(f"single-pulse run: {len(ups)} UP and {len(dns)} DN pulses, 1 and 0 expected (alpha.dat)")
+        ends = fm.crossings(w["t"], w["upp"], vdd / 2, rising=False)
+        ends = ends[ends > ups[0]]
+        r20 = fm.crossings(w["t"], w["upp"], 0.2 * vdd)
+        r80 = fm.crossings(w["t"], w["upp"], 0.8 * vdd)
+        if not len(ends) or not len(r20) or not len(r80):
+            sys.exit("single-pulse run: the UP pulse has no full edges (alpha.dat)")
+        pulse_shape = (float(ends[0] - ups[0]), float(r80[0] - r20[0]) / 0.6)
+        far = far[far > t_rel]
+        delays = fm.path_delays(ref, far, T, T / 2) * PS
+        pulse = int(np.nonzero(far < ups[0])[0][-1])             # the sampled edge that made the pulse
+        if len(far) < pulse + 10:
+            sys.exit("single-pulse run: too few far-end edges after the pulse (alpha.dat)")
+        base = [k for k in range(pulse + 1) if far[k] > t_rel + 0.4e-9]
+        np.savetxt(self.folder / "alpha_edges.csv", np.c_[far * 1e9, delays], delimiter=",",
+                   header=f"t_ns,delay_ps (pulse edge {pulse})", fmt="%.6g")
+        a = fm.alpha(delays, pulse, pulse + 4, range(pulse + 8, pulse + 10), baseline=base)
+        step_ps = delays[pulse + 8:pulse + 10].mean() - delays[pulse]
+        return a, step_ps, pulse_shape
+
+
+# FITS
+
+def measure_fits(c, folder, text, wall, fref_extra=None):
+    """The fits at this corner; with fref_extra, one more pump run at that frequency's lock point."""
+    pump = Pump(c, folder, text)
+    pump.bias()
+    vpre, settle_ns = pump.preset()
+    wall["preset"] = time.time()
+    lo, hi = pump.clamps(vpre)
+    wall["clamps"] = time.time()
+
+    # The tables run from just below VPRE to just above the pump's nominal lock window, not over the
+    # measured clamp window: no lock point needs more, the delay grows steeply above, and a wrong clamp
+    # then shows in the model instead of moving its tables.
+    bottom = vpre - TABLE_BELOW
+    top = pm.lock_window(c.vdd)[1] + TABLE_ABOVE
+    grid = np.linspace(bottom, top, TABLE_POINTS)
+    line.STEP = "1p"   # first-edge delays within 0.1 ps of 0.5 ps steps at typical, in 60 % of the time
+    line_v = np.linspace(bottom, top, LINE_POINTS)
+    points = [(b, float(v)) for b in range(BANDS) for v in line_v]
+    res = line.step_runs(c, folder, points, 3e-9, "line")
+    missing = [p for p, (d, _) in res.items() if d is None]
+    if missing:
+        sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
+    measured = [[res[(b, float(v))][0] for v in line_v] for b in range(BANDS)]
+    delay = [fm.log_poly_table(line_v, row, grid) for row in measured]
+    for b, row in enumerate(delay):
+        if np.any(np.diff(row) <= 0):
+            sys.exit(f"band {b}: the fitted delay does not rise with VCTRL ({np.round(measured[b], 1).tolist()} ps)")
+    line_fit = {"line": {"vctrl_v": grid.tolist(), "delay_ps": [row.tolist() for row in delay]},
+                "pump": {"vpre_v": vpre}}
+    reach(line_fit)
+    wall["line"] = time.time()
+
+    # alpha at the 3.2 GHz lock point, or as near it as the clamps let the pulse through; the run also
+    # gives the pump pulse's shape for the pump runs below
+    band, v_lock = lock_point(line_fit, 1 / T_FIT)
+    core = Core(c, folder, text)
+    a, alpha_step, (width, edge) = core.alpha(band, float(np.clip(v_lock, lo + CLAMP_MARGIN, hi - CLAMP_MARGIN)))
+    if not 0 < a <= 1.2:
+        sys.exit(f"alpha {a:.3f} from the single-pulse run is not a share of one step (alpha.dat)")
+    wall["alpha"] = time.time()
+
+    # pump runs inside the clamp window, where neither UP nor DN is blocked
+    low, high = max(bottom, lo + CLAMP_MARGIN), min(top, hi - CLAMP_MARGIN)
+    if not high > low:
+        sys.exit(f"no room for pump runs between the clamps at {lo:.3f} and {hi:.3f} V")
+    pump_v = {round(float(v), 5) for v in low + (high - low) * np.array(PUMP_AT)}
+    if fref_extra:
+        pump_v.add(round(float(np.clip(lock_point(line_fit, fref_extra)[1], low, high)), 5))
+    pump_v = sorted(pump_v)
+    steps = np.zeros((4, BANDS, len(pump_v)))
+    drift = np.zeros(len(pump_v))
+    for i, v in enumerate(pump_v):
+        steps[:, :, i], drift[i] = pump.steps(v, vpre, width, edge)
+    # beyond the pump runs the tables hold their end values: there the clamps block one of the two steps
+    span = pump_v[-1] - pump_v[0]
+    held = np.clip(grid, pump_v[0] - 0.15 * span, pump_v[-1] + 0.15 * span)
+    tables = {name: [fm.log_poly_table(pump_v, steps[k, b], held, beyond=0.15) for b in range(BANDS)]
+              for k, name in enumerate(["up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"])}
+    leak = np.interp(grid, pump_v, drift * LEAK_UPDATE_S * 1e3)
+    wall["pump"] = time.time()
+
+    offset = -latch_offset(c, folder, text)
+    wall["latch"] = time.time()
+
+    rounded = lambda rows, n: [[round(float(x), n) for x in row] for row in rows]
+    fits = {"generator": "benches/model.py", "corner": c.name, "vdd": c.vdd, "temp": c.temp, "bands": BANDS,
+            "line": {"vctrl_v": [round(float(v), 5) for v in grid], "delay_ps": rounded(delay, 3)},
+            "pump": {"vctrl_v": [round(float(v), 5) for v in grid]}
+                    | {name: rounded(rows, 4) for name, rows in tables.items()}
+                    | {"leak_mv_per_update": [round(float(x), 6) for x in leak],
+                       "clamp_lo_v": round(lo, 5), "clamp_hi_v": round(hi, 5),
+                       "vpre_v": round(vpre, 5), "preset_settle_ns": round(settle_ns, 3)},
+            "alpha": round(min(a, 1.0), 4), "offset_ps": round(offset, 3), "updates_per_clk": 4,
+            "measured": {"line_vctrl_v": [round(float(v), 5) for v in line_v], "line_delay_ps": rounded(measured, 3),
+                         "pump_vctrl_v": pump_v, "pump_steps_mv": steps.round(4).tolist(),
+                         "drift_v_per_s": drift.round(3).tolist(), "pulse_width_ps": round(width * PS, 2),
+                         "pulse_edge_ps": round(edge * PS, 2), "alpha": round(a, 4),
+                         "alpha_step_ps": round(float(alpha_step), 3)}}
+    return fits
+
+
+def search_reads(fits):
+    """Each band's delay where the search reads it: h above its delay at VPRE."""
+    grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
+    return [float(np.interp(fits["pump"]["vpre_v"], grid, row)) + line.H_PS for row in delay]
+
+
+def reach(fits):
+    """Each band's table must reach past the longest period the search can give that band."""
+    delay = fits["line"]["delay_ps"]
+    reads = search_reads(fits)
+    for b in range(BANDS):
+        longest = min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf) + line.H_PS
+        if delay[b][-1] < longest:
+            sys.exit(f"band {b}: the fitted range ends at {delay[b][-1]:.1f} ps, short of {longest:.1f} ps")
+
+
+def lock_point(fits, fref):
+    """Band by the logic's search rule and the VCTRL where its delay is the period, both on the fits."""
+    import preset
+    T = 1 / fref * PS
+    grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
+    reads = search_reads(fits)
+    try:
+        band = line.search(reads, T)
+        if band is None:
+            raise preset.PresetError(f"no band reads early at {T:.1f} ps")
+        picked, _, lock_v = preset.choose(reads, grid, delay[band], T)
+    except preset.PresetError as exc:
+        sys.exit(f"no preset at {fref / 1e9:g} GHz on the fits: {exc}")
+    return picked, lock_v
+
+
+def gain_ps_per_mv(fits, band, v):
+    grid, row = np.array(fits["line"]["vctrl_v"]), np.array(fits["line"]["delay_ps"][band])
+    k = int(np.clip(np.searchsorted(grid, v) - 1, 0, len(grid) - 2))
+    return (row[k + 1] - row[k]) / (grid[k + 1] - grid[k]) / 1e3
+
+
+def step_ps(fits, band, v, name):
+    grid = fits["pump"]["vctrl_v"]
+    return float(np.interp(v, grid, fits["pump"][name][band])) * gain_ps_per_mv(fits, band, v)
+
+
+def emit_fits(fits):
+    for f, tag in ((2.4e9, "2g4"), (3.2e9, "3g2")):
+        band, v = lock_point(fits, f)
+        for name in ("up_fine", "dn_fine", "up_turbo", "dn_turbo"):
+            sim.emit(f"step_{name}_ps_{tag}", step_ps(fits, band, v, f"{name}_mv"))
+    p = fits["pump"]
+    leak = p["leak_mv_per_update"]
+    sim.emit("leak_mv_per_update", max(leak, key=abs))
+    sim.emit("clamp_lo_v", p["clamp_lo_v"])
+    sim.emit("clamp_hi_v", p["clamp_hi_v"])
+    sim.emit("vpre_v", p["vpre_v"])
+    sim.emit("preset_settle_ns", p["preset_settle_ns"])
+    sim.emit("offset_ps", fits["offset_ps"])
+    sim.emit("alpha", fits["measured"]["alpha"])
+
+
+# MODES
+
+def model_mode(folder, fits_path):
+    runs = lock_runs(str(fits_path), FREFS, str(folder / "lock"))
+    failed = []
+    for r in runs:
+        tag = f"{r['fref'] / 1e9:.1f}".replace(".", "g")
+        if r["locked"] and not r.get("err"):
+            sim.emit(f"locked_delay_ps_{tag}", r["locked_delay_ps"])
+            sim.emit(f"lock_time_us_{tag}", r["lock_time_us"])
+        else:
+            failed.append(f"{r['fref'] / 1e9:g} GHz: {r.get('err') or 'no lock'}")
+    if len(runs) != len(FREFS):
+        failed.append(f"{len(runs)} lock runs for {len(FREFS)} frequencies")
+    if failed:
+        return "; ".join(failed)
+    sim.emit("lock_time_us", max(r["lock_time_us"] for r in runs))
+    return None
+
+
+def compare_mode(c, folder, text, fits):
+    fref = c.env("fref", 3.2e9)
+    T = 1 / fref
+    T_new = T + PERIOD_STEP
+    band, v_lock = lock_point(fits, fref)
+
+    k_step = 2 + 4 * SETTLE_UPDATES
+    rising = [T / 4 + k * T for k in range(k_step + 1)]
+    t_step = rising[-1]
+    rising += [t_step + k * T_new for k in range(1, 4 * (RATE_UPDATES + 2))]
+    t_rel = rising[1] + 0.75 * T
+    tstop = t_step + (4 * RATE_UPDATES + 1.5) * T_new
+    core = Core(c, folder, text)
+    w = core.run("compare", rising, band, v_lock, t_rel, turbo=[0], force_up=[0],
+                 pump_en=[0, (rising[2] + 0.75 * T, 1)], tstop=tstop, step=T / STEPS_PER_CYCLE)
+    ref, far, done = core.edges(w)
+    sampled = fm.sampled_edges(far, done[done > t_rel], T / 2)
+    errors = fm.edge_errors(ref, sampled, T) * PS
+    after = np.nonzero(sampled > t_step + T / 2)[0]
+    if len(after) < RATE_UPDATES or after[0] == 0:
+        sys.exit(f"transistor run: {len(after)} sampled edges after the step, {RATE_UPDATES} needed (compare.dat)")
+    first = after[0]
+    series = errors[first:first + RATE_UPDATES]
+    e0 = errors[first - 1]
+    np.savetxt(folder / "compare_updates.csv", np.c_[np.arange(len(errors)) - first + 1, sampled * 1e9, errors],
+               delimiter=",", header="update,t_ns,error_ps", fmt="%.6g")
+    rate_tr = fm.least_squares_rate(series)
+
+    model = Loop(fits, T)
+    model.band = band
+    grid, row = fits["line"]["vctrl_v"], fits["line"]["delay_ps"][band]
+    model.v = float(np.interp(T * PS + e0, row, grid))
+    model.update(turbo=False, force_up=False, pump_en=True, preset=False)
+    model.period_s = T_new
+    phases = []
+    for _ in range(RATE_UPDATES):
+        phases.append(model.phase_ps())
+        model.update(turbo=False, force_up=False, pump_en=True, preset=False)
+    rate_model = fm.least_squares_rate(phases)
+
+    print(f"# transistor errors, updates 0..{RATE_UPDATES}: " + " ".join(f"{e:.2f}" for e in [e0, *series]))
+    print("# model phases, updates 1..: " + " ".join(f"{p:.2f}" for p in phases))
+    sim.emit("start_error_ps", e0)
+    sim.emit("rate_transistor_ps", rate_tr)
+    sim.emit("rate_model_ps", rate_model)
+    sim.emit("rate_error_pct", fm.rate_error_pct(rate_model, rate_tr))
+
+
+def main():
+    ap = argparse.ArgumentParser(description="block fits, the model with the logic, and the model against the transistors")
+    ap.add_argument("--compare", action="store_true", help="compare the model with the transistor loop")
+    ap.add_argument("--corner")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--fref", type=float, help="compare: reference frequency")
+    a = ap.parse_args()
+    if a.fref:
+        os.environ["SIGNOFF_FREF"] = str(a.fref)
+    c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
+    mode = "compare" if a.compare else "model"
+    tag = f"-{c.env('fref', 3.2e9) / 1e9:g}g" if a.compare else ""
+    folder = sim.run_folder(f"{mode}-{c.name}-t{c.temp:g}{tag}")
+    started = time.time()
+    wall = {"start": started}
+    text = netlist_text()
+
+    fits = measure_fits(c, folder, text, wall, c.env("fref", 3.2e9) if a.compare else None)
+    if c.under_signoff:
+        at = f"fref={c.env('fref', 3.2e9):g}" if a.compare else f"temp={c.temp:g}"
+        command = f"signoff sim signoff/deskew_dll.toml {mode} --corner {c.name} --at {at}"
+    else:
+        command = "python3 benches/model.py " + " ".join(sys.argv[1:])
+    fits["generator"] = f"benches/model.py, written by: {command}"
+    fits_path = folder / f"fits_{c.name}_t{c.temp:g}.json"
+    fits_path.write_text(json.dumps(fits, indent=1) + "\n")
+    load_fits(fits_path)
+    marks = list(wall.items())
+    print("# wall time by part: " + ", ".join(f"{k} {v - p:.0f} s" for (_, p), (k, v) in zip(marks, marks[1:])))
+    emit_fits(fits)
+    sim.emit("alpha_step_ps", fits["measured"]["alpha_step_ps"])
+
+    failure = None
+    if mode == "model":
+        failure = model_mode(folder, fits_path)
+    else:
+        compare_mode(c, folder, text, fits)
+    print(f"wall_s = {time.time() - started:.1f}")
+    if failure:
+        sys.exit(f"model lock runs: {failure}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fm.MeasureError, ValueError) as exc:
+        sys.exit(f"measurement failed: {exc}")

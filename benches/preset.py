@@ -1,0 +1,74 @@
+"""Preset band and VPRE for a transistor loop run, by the search rule, from a short forward-path run.
+
+pick(corner, fref, folder) -> (band, vpre_v, lock_v)
+
+  band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
+          search level (line.search_level) read from a first edge; the highest early band before the first
+          late one after it
+  lock_v  VCTRL where that band's delay equals the period
+  vpre_v  VCTRL where the delay is START_PS short of the period, so the loop starts with its far end
+          early and must add delay, as after acquisition; at least the lower clamp
+
+Two ngspice runs in `folder` (seven or eight first-edge transients). A period no band reads early at, or a lock
+point outside the picked band's clamp window, raises PresetError: the run has no preset, and no other
+condition's preset stands in for it.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+
+START_PS = 25.0      # start error, far end early
+CURVE_POINTS = 4     # picked band's tuning curve, lower to upper end of the window
+STEP = "1p"          # first-edge delays within about 0.1 ps of the line bench's 0.5 ps steps
+
+
+class PresetError(RuntimeError):
+    pass
+
+
+def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
+    """The rule without the simulator: band from the delays at the search level, then lock_v and vpre_v on
+    the picked band's curve (VCTRL rising, delays in ps). Returns (band, vpre_v, lock_v)."""
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+    lock_v = line.curve_point(curve_v, curve_d, period_ps)
+    if lock_v is None:
+        raise PresetError(f"lock point outside band {band}: {curve_d[0]:.1f} to {curve_d[-1]:.1f} ps "
+                          f"against {period_ps:.1f} ps")
+    vpre_v = line.curve_point(curve_v, curve_d, period_ps - start_ps)
+    if vpre_v is None:   # lock point within START_PS of the curve's low end: start from its bottom
+        vpre_v = float(curve_v[0])
+    return band, vpre_v, lock_v
+
+
+def pick(corner, fref, folder):
+    """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz)."""
+    period_ps = 1e12 / fref
+    floor, top = line.clamp_range(corner)
+    v_search, h_ps = line.search_level(corner)
+
+    reads = line.step_runs(corner, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "preset_search",
+                           STEP)
+    if any(d is None for d, _ in reads.values()):
+        raise PresetError("no far-end edge in the search-level runs")
+    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+
+    volts = [float(v) for v in np.linspace(floor, top, CURVE_POINTS)]
+    runs = line.step_runs(corner, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9,
+                          "preset_curve", STEP)
+    runs |= {p: r for p, r in reads.items() if p[0] == band}
+    if any(runs[(band, v)][0] is None for v in volts):
+        raise PresetError(f"no far-end edge on band {band}'s curve")
+    delays = [runs[(band, v)][0] for v in volts]
+    picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps)
+    assert picked == band
+    return band, vpre_v, lock_v

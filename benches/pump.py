@@ -1,0 +1,496 @@
+#!/usr/bin/env python3
+"""pump bench: the charge pump (cp) with the real VPRE (vpre), the line's bias (rbias) and the pulse width
+of the pump control's one-shot (pumpctl), at one corner and temperature.
+
+Mismatch: 20 fixed seeds (1..20), each a copy of the cp and vpre netlists with delvtrand drawn from a
+Gaussian of sigma 15 mV for every transistor. rbias and pumpctl stay nominal (the pulse is common to UP
+and DOWN).
+
+Figures: updown_ratio_max, updown_ratio_min (worst seed, lock window, every band, fine and turbo),
+clamp_margin_mv (clamp trips outside the lowest and highest lock points, the smaller of worst seed and
+mean - 3 sigma), and for information the nominal steps, leakage per update, trip levels, VPRE and the
+pulse width. With --preset (bench pump_preset): preset_settle_ns, to 0.5 mV from VDD and from the upper
+trip, nominal.
+
+    python3 benches/pump.py [--preset] [--corner ss_0v665_105c] [--temp 0] [--seeds 20]
+"""
+
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pumpmeas  # noqa: E402
+import sim  # noqa: E402
+
+SIGMA_VT = 0.015          # delvtrand sigma per transistor (V)
+SEEDS = 20                # seeds 1..20
+MISMATCHED = ("cp", "vpre")
+BANDS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # (B0, B1, B2), thermometer
+UPDATE = 1.25e-9          # one update at 3.2 GHz (4 reference cycles)
+EDGE = 20e-12             # pulse and control edges, 0-100 %
+HOLD = 2e-9               # the bench holds VCTRL and VR at a new level this long (1 kohm hold switch)
+SETTLE = 25e-9            # then lets the trim loop settle (slowest: band 3, fine, top of the window)
+LEAD = 10e-12             # a step is read from LEAD before its pulse starts ...
+AFTER = 400e-12           # ... to AFTER after it
+DRIFT = 3e-9              # drift fitted over this long before the UP pulse and taken out of both steps
+SLOT = HOLD + SETTLE + UPDATE + AFTER + 50e-12
+WINDOW_POINTS_NOMINAL = 3
+WINDOW_POINTS_SEEDS = 2   # the lock window's ends
+TOL_PRESET = 0.5e-3
+PRESET_RUN = 150e-9
+PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
+PRESET_EDGE = 100e-12     # a 20 ps PRESET edge or steps over 20 ps stop ngspice at that edge
+TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
+LEAK_RUN = 12e-9
+VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
+VBP_LOAD = 25e-15
+
+
+# NETLISTS
+def cell_texts(cells):
+    """{cell: subcircuit text} of the given cells, from signoff's netlist or build/netlist."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        text = "\n".join(sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in cells)
+    blocks = {m[1].lower(): m[0] for m in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+    missing = [c for c in cells if c not in blocks]
+    if missing:
+        sys.exit(f"cells {missing} not in the netlist")
+    return {c: blocks[c] for c in cells}
+
+
+def with_mismatch(text, seed, sigma=SIGMA_VT):
+    """The subcircuit with delvtrand on every transistor line, drawn from a fixed seed."""
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in text.split("\n"):
+        if re.match(r"(?i)^N\S*\s", line):
+            if "delvtrand" in line.lower():
+                sys.exit("the cell netlist already carries delvtrand")
+            line += f" delvtrand={rng.normal(0.0, sigma):.6f}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def cells_include(folder, texts, seed, cells):
+    """A cells file of `cells` for one seed (0 = nominal); returns its .include line."""
+    parts = [with_mismatch(texts[c], 1000 * seed + MISMATCHED.index(c)) if seed and c in MISMATCHED
+             else texts[c] for c in cells]
+    path = Path(folder) / f"cells_{'_'.join(cells)}_s{seed}.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return f'.include "{path}"\n'
+
+
+def sub_folder(folder, name):
+    sub = Path(folder) / name
+    sub.mkdir(exist_ok=True)
+    (sub / ".spiceinit").write_text((Path(folder) / ".spiceinit").read_text())
+    return sub
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+
+def run_with_retry(folder, deck, name, start=None):
+    """One ngspice run; if it fails, one more. A transient given `start` (initial conditions) runs again
+    from them without an operating point; otherwise with gear integration, a larger gmin and a held
+    level 0.2 mV higher (the trim loop's operating point sometimes stalls at one exact level)."""
+    try:
+        return sim.ngspice(folder, deck, name=name)
+    except SystemExit as first:
+        print(f"# {name}: {first}; running it again", flush=True)
+        if start:
+            # a quarter of the time step first (a stall in mid-run), then no operating point at all
+            finer = re.sub(r"(?m)^\.tran (\d+)p", lambda m: f".tran {int(m[1]) // 4}p", deck, count=1)
+            try:
+                return sim.ngspice(folder, finer, name=name + "_finer")
+            except SystemExit as second:
+                print(f"# {name}: {second}; running it again from initial conditions", flush=True)
+            changed = re.sub(r"(?m)^(\.tran .*)$", rf"{start}\n\1 uic", deck, count=1)
+            return sim.ngspice(folder, changed, name=name + "_again")
+        changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
+                         lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
+        changed = re.sub(r"(?m)^\.option (.*)$", r".option \1\n.option method=gear gmin=1e-11", changed, count=1)
+        return sim.ngspice(folder, changed, name=name + "_again")
+
+
+# PULSE WIDTH OF THE ONE-SHOT
+def pulse_widths(c, folder, texts):
+    """UPP and DNP widths (s) at VDD/2 from pumpctl driven by DONE, with Q low, then high.
+
+    Three DONE pulses, 1 ns apart: UP, UP, DOWN. The first comes out of the start from 0 V with the
+    delay chain not yet at rest, so the second UP pulse is the one measured."""
+    deck = f"""* pump bench: one-shot width
+{c.header()}{cells_include(folder, texts, 0, ["pumpctl"])}
+vsup vdd 0 {{vdd}}
+vdone done 0 pulse(0 {{vdd}} 0.6n 15p 15p 250p 1n)
+vq q 0 pwl(0 0 2.1n 0 2.12n {{vdd}})
+venf enf 0 0
+vfu force_up 0 0
+vpe pump_en 0 {{vdd}}
+xpc q done enf force_up pump_en upp dnp dec0 dec1 dec2 dec3 vdd 0 pumpctl
+cup upp 0 1f
+cdn dnp 0 1f
+.option method=trap
+.tran 0.5p 3n 0 0.5p uic
+.control
+run
+wrdata oneshot.txt v(upp) v(dnp)
+.endc
+"""
+    sim.ngspice(folder, deck, name="oneshot")
+    t, (up, dn) = pumpmeas.read_columns(Path(folder) / "oneshot.txt", 2)
+    h = c.vdd / 2
+    widths = []
+    for v, count in ((up, 2), (dn, 1)):
+        s = v > h
+        rise, fall = np.nonzero(~s[:-1] & s[1:])[0], np.nonzero(s[:-1] & ~s[1:])[0]
+        if len(rise) != count or len(fall) != count:
+            sys.exit("one-shot: expected two UP pulses and one DOWN pulse")
+        cross = lambda i: t[i] + (h - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        widths.append(cross(fall[-1]) - cross(rise[-1]))
+    return widths
+
+
+# LEVELS: VBN ALONG VCTRL, VPRE, CLAMP TAPS AND TRIPS
+def vbn_curve(c, folder, texts):
+    """VBN of the nominal rbias along VCTRL, as a function of VCTRL (volts)."""
+    deck = f"""* pump bench: rbias VBN along VCTRL
+{c.header()}{cells_include(folder, texts, 0, ["rbias"])}
+vsup vdd 0 {{vdd}}
+vset vctrl 0 {c.vdd / 2}
+xrb vctrl vbp vbn vdd 0 rbias
+.control
+dc vset 0.1 {c.vdd - 0.05:.4f} 0.01
+wrdata vbn.txt v(vbn)
+.endc
+"""
+    sim.ngspice(folder, deck, name="vbn")
+    x, (vbn,) = pumpmeas.read_columns(Path(folder) / "vbn.txt", 1)
+    return lambda v: float(np.interp(v, x, vbn))
+
+
+def vpre_level(c, folder, texts, seed):
+    """The seed's VPRE (operating point of vpre alone, unloaded)."""
+    deck = f"""* pump bench: VPRE, seed {seed}
+{c.header()}{cells_include(folder, texts, seed, ["vpre"])}
+vsup vdd 0 {{vdd}}
+xvp vpre vdd 0 vpre
+.control
+op
+print v(vpre)
+.endc
+"""
+    log = sim.ngspice(folder, deck, name="vpre")
+    m = re.search(r"(?im)^v\(vpre\)\s*=\s*(\S+)", log)
+    if not m:
+        sys.exit(f"seed {seed}: no VPRE in {folder}/vpre.log")
+    return float(m[1])
+
+
+def trips(c, folder, texts, seed, vpre, vbn):
+    """The seed's clamp taps (operating point) and trips (VCTRL sweeps TRIP_SPAN each side of the nominal
+    taps for this VPRE), cp alone on the seed's VPRE. A trip outside its sweep raises."""
+    hi_from = c.vdd - pumpmeas.HI_SHARE * (c.vdd - vpre) - TRIP_SPAN
+    lo_from = pumpmeas.LO_SHARE * vpre - TRIP_SPAN
+    deck = f"""* pump bench: clamp trips, seed {seed}
+{c.header()}{cells_include(folder, texts, seed, ["cp"])}
+vsup vdd 0 {{vdd}}
+vvpre vpre 0 {vpre:.6f}
+vvbn vbn 0 {vbn:.6f}
+vset vctrl 0 {c.vdd / 2}
+vup upp 0 0
+vdn dnp 0 0
+vturbo turbo 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vpres preset 0 0
+xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
+* VR tied to VCTRL: the trim loop plays no part in the trips and would slow every point of the sweep
+vtie xcp.vr vctrl 0
+.option rshunt=1e12
+.control
+op
+print v(xcp.vhi) v(xcp.vlo)
+dc vset {hi_from:.4f} {hi_from + 2 * TRIP_SPAN:.4f} 0.002
+wrdata sweep_hi.txt v(clhi)
+dc vset {lo_from:.4f} {lo_from + 2 * TRIP_SPAN:.4f} 0.002
+wrdata sweep_lo.txt v(cllo)
+.endc
+"""
+    log = run_with_retry(folder, deck, "trips")
+    taps = {}
+    for name in ("vhi", "vlo"):
+        m = re.search(rf"(?im)^v\(xcp\.{name}\)\s*=\s*(\S+)", log)
+        if not m:
+            sys.exit(f"seed {seed}: no v(xcp.{name}) in {folder}/trips.log")
+        taps[name] = float(m[1])
+    x_hi, (clhi,) = pumpmeas.read_columns(Path(folder) / "sweep_hi.txt", 1)
+    x_lo, (cllo,) = pumpmeas.read_columns(Path(folder) / "sweep_lo.txt", 1)
+    return dict(vhi=taps["vhi"], vlo=taps["vlo"], trip_hi=pumpmeas.trip_level(x_hi, clhi, c.vdd / 2),
+                trip_lo=pumpmeas.trip_level(x_lo, cllo, c.vdd / 2))
+
+
+# STEPS: ONE TRANSIENT, ONE SLOT PER CONDITION
+def schedule(c, conditions, widths, vbn):
+    """PWL sources for a run of slots, one per (band, turbo, vctrl) condition. In each slot the bench
+    holds VCTRL (and VR, so the trim loop need not slew) at vctrl, lets go, waits for the trim loop
+    to settle, then gives one UP pulse and, one update later, one DOWN pulse."""
+    src = {k: [] for k in ("hold", "vs", "vbn", "turbo", "b0", "b1", "b2")}
+    src |= {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
+    times = []
+    for k, (band, turbo, vctrl) in enumerate(conditions):
+        s = k * SLOT
+        release = s + HOLD
+        t_up = release + SETTLE
+        t_dn = t_up + UPDATE
+        levels_now = {"hold": 1.0, "vs": vctrl, "vbn": vbn(vctrl), "turbo": c.vdd * turbo,
+                      **{f"b{i}": c.vdd * BANDS[band][i] for i in range(3)}}
+        for key, value in levels_now.items():
+            if not src[key]:
+                src[key] = [(0.0, value)]
+                continue
+            last = src[key][-1][1]
+            src[key] += [(s, last), (s + EDGE, value)]
+        src["hold"] += [(release, 1.0), (release + 1e-12, 0.0)]
+        for key, t0, w in (("upp", t_up, widths[0]), ("dnp", t_dn, widths[1])):
+            a, b = t0 - EDGE / 2, t0 + w - EDGE / 2
+            src[key] += [(a, 0.0), (a + EDGE, c.vdd), (b, c.vdd), (b + EDGE, 0.0)]
+        times.append((t_up, t_dn))
+    return src, times
+
+
+def steps(c, folder, texts, seed, conditions, widths, vpre, vbn):
+    """{condition: (up, down)} step magnitudes (volts), leakage taken out, from one transient."""
+    src, times = schedule(c, conditions, widths, vbn)
+    tstop = len(conditions) * SLOT
+    deck = f"""* pump bench: steps, seed {seed}
+{c.header()}{cells_include(folder, texts, seed, ["cp"])}
+vsup vdd 0 {{vdd}}
+* VPRE and VBN at the levels the seed's vpre and the nominal rbias give (levels run)
+vvpre vpre 0 {vpre:.6f}
+vvbn vbn 0 {pwl(src['vbn'])}
+cvbn vbn 0 {VBN_LOAD}
+vs vs 0 {pwl(src['vs'])}
+vhold hold 0 {pwl(src['hold'])}
+shold vctrl vs hold 0 hold_switch
+shr xcp.vr vs hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
+vup upp 0 {pwl(src['upp'])}
+vdn dnp 0 {pwl(src['dnp'])}
+vturbo turbo 0 {pwl(src['turbo'])}
+vb0 b0 0 {pwl(src['b0'])}
+vb1 b1 0 {pwl(src['b1'])}
+vb2 b2 0 {pwl(src['b2'])}
+vpres preset 0 0
+xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
+* rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's operating point converge
+.option method=trap rshunt=1e12
+.tran 200p {tstop:.5e}
+.control
+run
+wrdata steps.txt v(vctrl)
+.endc
+"""
+    v0 = conditions[0][2]
+    run_with_retry(folder, deck, "steps", f".ic v(vctrl)={v0:.6f} v(xcp.vr)={v0:.6f} v(xcp.presetb)={c.vdd:.4f}")
+    t, (v,) = pumpmeas.read_columns(Path(folder) / "steps.txt", 1)
+    out = {}
+    for cond, (t_up, t_dn) in zip(conditions, times):
+        leak = pumpmeas.drift_per_update(t, v, t_up - DRIFT, t_up - LEAD, 1.0)   # volts per second
+        ups, downs = pumpmeas.pulse_steps(t, v - leak * t, [t_up], [t_dn], LEAD, AFTER)
+        out[cond] = (ups[0], downs[0])
+    return out
+
+
+# NOMINAL ONLY: LEAKAGE AND PRESET
+def leakage(c, folder, texts, points, vbn, vpre):
+    """Drift of VCTRL per update (volts, signed) with no pulses, band 0, fine, at each VCTRL point."""
+    out = {}
+    for k, v0 in enumerate(points):
+        deck = f"""* pump bench: leakage at {v0:.3f} V
+{c.header()}{cells_include(folder, texts, 0, ["cp"])}
+vsup vdd 0 {{vdd}}
+vvpre vpre 0 {vpre:.6f}
+vvbn vbn 0 {vbn(v0):.6f}
+vs vs 0 {v0:.6f}
+vhold hold 0 pwl(0 1 0.1n 1 0.101n 0)
+shold vctrl vs hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
+vup upp 0 0
+vdn dnp 0 0
+vturbo turbo 0 0
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vpres preset 0 0
+xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
+.option method=trap rshunt=1e12
+.tran 50p {LEAK_RUN:.4e}
+.control
+run
+wrdata leak{k}.txt v(vctrl)
+.endc
+"""
+        run_with_retry(folder, deck, f"leak{k}")
+        t, (v,) = pumpmeas.read_columns(Path(folder) / f"leak{k}.txt", 1)
+        out[v0] = pumpmeas.drift_per_update(t, v, 2e-9, LEAK_RUN, UPDATE)
+    return out
+
+
+def vpre_state(c, folder, texts):
+    """Node voltages of the nominal vpre at rest, {node: volts}, for the preset run's initial conditions."""
+    deck = f"""* pump bench: vpre at rest
+{c.header()}{cells_include(folder, texts, 0, ["vpre"])}
+vsup vdd 0 {{vdd}}
+xvp vpre vdd 0 vpre
+.control
+op
+print all
+.endc
+"""
+    log = sim.ngspice(folder, deck, name="vpre_state")
+    nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xvp\.\S+|vpre)\s*=\s*(\S+)", log)}
+    if "vpre" not in nodes or len(nodes) < 5:
+        sys.exit(f"no vpre node voltages in {folder}/vpre_state.log")
+    return nodes
+
+
+def preset_settle(c, folder, texts, start, state):
+    """Time (s) for PRESET to bring VCTRL from `start` to within TOL_PRESET of where it ends, with the
+    real vpre cell and the nominal rbias. The run starts from VCTRL = start and vpre at rest (`state`);
+    the pump's and the bias's own nodes start from 0 V and settle while the bench holds VCTRL."""
+    ic = " ".join(f"v({node})={volts:.6f}" for node, volts in state.items())
+    deck = f"""* pump bench: preset from {start:.3f} V
+{c.header()}{cells_include(folder, texts, 0, ["cp", "vpre", "rbias"])}
+vsup vdd 0 {{vdd}}
+xvp vpre vdd 0 vpre
+xrb vctrl vbp vbn vdd 0 rbias
+cvbn vbn 0 {VBN_LOAD}
+cvbp vbp 0 {VBP_LOAD}
+vs vs 0 {start:.6f}
+vhold hold 0 pwl(0 1 {PRESET_AT:.4e} 1 {PRESET_AT + 1e-12:.4e} 0)
+shold vctrl vs hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
+* VR tied to VCTRL: with the trim loop free, ngspice stops at the preset edge (time step too small);
+* the pump is idle while PRESET is high, so the tie changes no current into VCTRL
+vtie xcp.vr vctrl 0
+vpres preset 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + PRESET_EDGE:.4e} {{vdd}})
+vup upp 0 0
+vdn dnp 0 0
+vturbo turbo 0 {{vdd}}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
+* PRESETB starts at VDD, as PRESET = 0 leaves it: from 0 V it would open the preset switch at once
+.ic v(vctrl)={start:.6f} v(xcp.presetb)={c.vdd:.4f} {ic}
+.option method=trap rshunt=1e12
+.tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 20p uic
+.control
+run
+wrdata preset.txt v(vctrl)
+.endc
+"""
+    run_with_retry(folder, deck, "preset")
+    t, (v,) = pumpmeas.read_columns(Path(folder) / "preset.txt", 1)
+    return pumpmeas.settle_time(t, v, PRESET_AT, TOL_PRESET)
+
+
+# MAIN
+def corner_from_args():
+    ap = argparse.ArgumentParser(description="pump bench")
+    ap.add_argument("--corner")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--seeds", type=int, default=SEEDS)
+    a = ap.parse_args()
+    changes = {"temp": a.temp} if a.temp is not None else {}
+    c = sim.Corner(a.corner, **changes) if (a.corner or changes) else sim.Corner()
+    return c, a.seeds
+
+
+def main():
+    c, n_seeds = corner_from_args()
+    folder = sim.run_folder(f"pump-{c.name}-t{c.temp:g}")
+    print(f"# pump bench at {c.name}, {c.vdd:g} V, {c.temp:g} C; mismatch: delvtrand sigma "
+          f"{SIGMA_VT * 1e3:g} mV on every transistor of cp and vpre, seeds 1..{n_seeds}")
+    texts = cell_texts(["cp", "vpre", "rbias", "pumpctl"])
+    widths = pulse_widths(c, folder, texts)
+    top = pumpmeas.clamp_levels(c.vdd).top
+
+    vbn = vbn_curve(c, folder, texts)
+    results = {}
+    for seed in range(n_seeds + 1):
+        sub = sub_folder(folder, f"s{seed}")
+        vpre = vpre_level(c, sub, texts, seed)
+        lv = dict(vpre=vpre, vbn=vbn, **trips(c, sub, texts, seed, vpre, vbn((vpre + top) / 2)))
+        points = np.linspace(lv["vpre"], top, WINDOW_POINTS_NOMINAL if seed == 0 else WINDOW_POINTS_SEEDS)
+        conditions = [(band, turbo, float(v)) for band in range(4) for turbo in (0, 1) for v in points]
+        lv["steps"] = steps(c, sub, texts, seed, conditions, widths, lv["vpre"], lv["vbn"])
+        results[seed] = lv
+        worst = [pumpmeas.ratio(*s) for s in lv["steps"].values()]
+        print(f"# seed {seed}: vpre {lv['vpre']:.4f} V, trips {lv['trip_lo']:.4f} / {lv['trip_hi']:.4f} V, "
+              f"ratio {min(worst):.3f} to {max(worst):.3f}", flush=True)
+
+    nominal = results.pop(0)
+    sub = sub_folder(folder, "nominal")
+    leak = leakage(c, sub, texts, np.linspace(nominal["vpre"], top, WINDOW_POINTS_NOMINAL),
+                   nominal["vbn"], nominal["vpre"])
+
+    lo, hi = pumpmeas.worst_ratios(pumpmeas.ratio(*s) for r in results.values() for s in r["steps"].values())
+    margin, m_lo, m_hi = pumpmeas.clamp_margin([r["vpre"] for r in results.values()],
+                                               [r["trip_lo"] for r in results.values()],
+                                               [r["trip_hi"] for r in results.values()], top)
+    for (band, turbo, v), (up, dn) in nominal["steps"].items():
+        tag = f"{'turbo' if turbo else 'fine'}_b{band}_v{round(v * 1000):03d}"
+        sim.emit(f"up_mv_{tag}", up * 1e3)
+        sim.emit(f"dn_mv_{tag}", dn * 1e3)
+    for v, drift in leak.items():
+        sim.emit(f"leak_mv_per_update_v{round(v * 1000):03d}", drift * 1e3, "{:.3g}")
+    sim.emit("pulse_up_ps", widths[0] * 1e12)
+    sim.emit("pulse_dn_ps", widths[1] * 1e12)
+    sim.emit("vpre_v", nominal["vpre"])
+    sim.emit("clamp_lo_v", nominal["trip_lo"])
+    sim.emit("clamp_hi_v", nominal["trip_hi"])
+    sim.emit("top_v", top)
+    sim.emit("vpre_sigma_mv", np.std([r["vpre"] for r in results.values()], ddof=1) * 1e3)
+    sim.emit("clamp_margin_lo_mv", m_lo * 1e3)
+    sim.emit("clamp_margin_hi_mv", m_hi * 1e3)
+    sim.emit("clamp_margin_mv", margin * 1e3)
+    sim.emit("updown_ratio_max", hi)
+    sim.emit("updown_ratio_min", lo)
+
+
+
+def main_preset():
+    """Bench pump_preset: the preset settling alone, nominal, from VDD and from the upper trip."""
+    c, _ = corner_from_args()
+    folder = sim.run_folder(f"pump_preset-{c.name}-t{c.temp:g}")
+    texts = cell_texts(["cp", "vpre", "rbias"])
+    vpre = vpre_level(c, sub_folder(folder, "s0"), texts, 0)
+    hi = trips(c, sub_folder(folder, "s0"), texts, 0, vpre, 0.4)["trip_hi"]
+    state = vpre_state(c, sub_folder(folder, "preset"), texts)
+    from_vdd = preset_settle(c, sub_folder(folder, "preset_vdd"), texts, c.vdd, state)
+    from_hi = preset_settle(c, sub_folder(folder, "preset_vhi"), texts, hi, state)
+    sim.emit("preset_from_vdd_ns", from_vdd * 1e9)
+    sim.emit("preset_from_vhi_ns", from_hi * 1e9)
+    sim.emit("preset_settle_ns", max(from_vdd, from_hi) * 1e9)
+
+
+if __name__ == "__main__":
+    started = time.time()
+    if "--preset" in sys.argv:
+        sys.argv.remove("--preset")
+        main_preset()
+    else:
+        main()
+    print(f"wall_s = {time.time() - started:.1f}")

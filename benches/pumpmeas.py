@@ -1,0 +1,164 @@
+"""Charge pump levels and measurements, shared by the pump, line, loop and model benches.
+
+clamp_levels(vdd) and lock_window(vdd) give the nominal levels the pump holds VCTRL in. The rest are
+plain functions of waveforms and lists, with no ngspice in them.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# LEVELS (FIXED DROPS BELOW VDD)
+# VPRE sits D_PRE below VDD (cells/vpre.sch). The pump's clamp taps come from VDD and VPRE
+# (cells/cp.sch): VHI = VDD - HI_SHARE * (VDD - VPRE), VLO = LO_SHARE * VPRE. The line tunes up to
+# D_TOP below VDD: 0.30-0.42 V at 0.7 V, as before, now a fixed drop at every supply.
+D_PRE = 0.40
+HI_SHARE = 0.55
+LO_SHARE = 0.78
+D_TOP = 0.28
+
+
+@dataclass(frozen=True)
+class ClampLevels:
+    vpre: float      # preset level, the search floor and lowest lock point
+    vlo: float       # lower clamp trip: DN is blocked at or below it
+    vhi: float       # upper clamp trip: UP is blocked at or above it
+    top: float       # highest lock point: top of the line's tuning
+
+
+def clamp_levels(vdd):
+    """Nominal levels (volts) at supply vdd (volts)."""
+    if not 0.5 < vdd < 1.0:
+        raise ValueError(f"supply {vdd} V outside the range the levels are drawn for")
+    vpre = vdd - D_PRE
+    return ClampLevels(vpre=vpre, vlo=LO_SHARE * vpre, vhi=vdd - HI_SHARE * D_PRE, top=vdd - D_TOP)
+
+
+def lock_window(vdd):
+    """(lowest, highest) lock point of VCTRL at supply vdd: VPRE up to the top of the line's tuning."""
+    levels = clamp_levels(vdd)
+    return levels.vpre, levels.top
+
+
+# WAVEFORMS
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file (time, value pairs): returns t and `count` value arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no waveform {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise ValueError(f"unreadable waveform {path}: {err}") from err
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{path}: time goes backwards")
+    return t, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def value_at(t, v, when):
+    """v at time `when`, interpolated; the time must lie inside the waveform."""
+    if not t[0] <= when <= t[-1]:
+        raise ValueError(f"time {when:.4g} s outside the waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    return float(np.interp(when, t, v))
+
+
+def step(t, v, before, after):
+    """Change of v from time `before` to time `after` (volts)."""
+    return value_at(t, v, after) - value_at(t, v, before)
+
+
+def pulse_steps(t, v, up_starts, down_starts, lead=10e-12, settle=400e-12):
+    """UP and DOWN step magnitudes (volts) from a VCTRL waveform with pulses starting at the given times.
+
+    Each step is read from `lead` before its pulse starts to `settle` after it. UP must raise v and
+    DOWN lower it: a step of the wrong sign raises, since it means swapped pulses or a dead pump."""
+    ups = [step(t, v, s - lead, s + settle) for s in up_starts]
+    downs = [-step(t, v, s - lead, s + settle) for s in down_starts]
+    bad = [x for x in ups + downs if not x > 0]
+    if bad:
+        raise ValueError(f"pump step of the wrong sign or zero: up {ups}, down {downs}")
+    return ups, downs
+
+
+def drift_per_update(t, v, start, stop, update):
+    """Signed drift of v (volts) per update period `update`, from a straight-line fit over start..stop."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3 or stop <= start:
+        raise ValueError("too few points for a drift fit")
+    slope = np.polyfit(t[inside], v[inside], 1)[0]
+    return float(slope * update)
+
+
+def settle_time(t, v, start, tol, final=None, hold=5e-9):
+    """Time from `start` until v stays within tol of its final value (the last point, unless given).
+
+    The waveform must end with at least `hold` seconds inside the band, else it has not settled."""
+    final = float(v[-1]) if final is None else float(final)
+    after = t >= start
+    tt, vv = t[after], v[after]
+    if len(tt) < 2:
+        raise ValueError("no waveform after the start")
+    outside = np.nonzero(np.abs(vv - final) > tol)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(tt) - 1 or tt[-1] - tt[last] < hold:
+        raise ValueError(f"not settled within {tol * 1e3:g} mV by the end of the run")
+    return float(tt[last + 1] - start)
+
+
+def trip_level(x, y, threshold):
+    """x where the logic output y first crosses threshold along the sweep x (interpolated).
+
+    Raises if y never crosses: a comparator that does not trip inside the sweep has no level."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    above = y > threshold
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    if len(idx) == 0:
+        raise ValueError("the output never crosses the threshold inside the sweep")
+    i = idx[0]
+    return float(x[i] + (threshold - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+# STATISTICS OVER SEEDS
+def ratio(up, down):
+    """Up:down step ratio; both are magnitudes and must be positive."""
+    if not (up > 0 and down > 0) or not (math.isfinite(up) and math.isfinite(down)):
+        raise ValueError(f"step magnitudes must be positive: up {up}, down {down}")
+    return up / down
+
+
+def worst_ratios(ratios):
+    """(lowest, highest) of a collection of up:down ratios."""
+    values = [float(r) for r in ratios]
+    if not values or not all(math.isfinite(r) and r > 0 for r in values):
+        raise ValueError(f"no usable ratios in {values}")
+    return min(values), max(values)
+
+
+def low_tail(values):
+    """min(worst value, mean - 3 sigma) of per-seed values: the smaller of the two."""
+    values = np.asarray(values, float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need at least two finite values")
+    return float(min(values.min(), values.mean() - 3 * values.std(ddof=1)))
+
+
+def clamp_margin(vpre, trip_lo, trip_hi, top):
+    """Margin (volts) of the clamp trips outside the lock window, per side and overall.
+
+    vpre, trip_lo, trip_hi are per-seed values (the lowest lock point is the seed's own VPRE); top is
+    the highest lock point. Each side takes low_tail of its per-seed margins."""
+    vpre, trip_lo, trip_hi = (np.asarray(a, float) for a in (vpre, trip_lo, trip_hi))
+    if not len(vpre) == len(trip_lo) == len(trip_hi):
+        raise ValueError("per-seed lists of different lengths")
+    low = low_tail(vpre - trip_lo)
+    high = low_tail(trip_hi - top)
+    return min(low, high), low, high

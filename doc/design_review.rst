@@ -1,0 +1,272 @@
+Design review table
+===================
+
+We keep one row for each finding of "Deskew DLL: design review": the plan's review (R1-R11), the second
+reading of the plan (S1-S3), the review of the first loop (A1-A15) and the review of the changes after it
+(C1-C5). A row gives the failing case, its severity, the fix or the reason for none, the test or run
+that covers it, and its status. Figures are not repeated here: the datasheet gives each one once, with
+the run that made it, and the status column points to its section. Open items are also on
+``signoff/pending``.
+
+Severity: *high* breaks lock or a binding row at some corner, *medium* costs margin or hides a fault
+from the benches, *low* is a matter of reading or run time.
+
+Plan review (R1-R11)
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Two-update loop (UUUDDD): 5 reversals in 16, the lock rule never fires
+     - high
+     - One-update loop; bias settles >= 85 % of a turbo step within 3T + t_RX; alpha fitted, alpha < 0.7 fails
+     - loop bench ``reversals_16``; model and compare benches ``alpha``; rbias bench settling
+     - @R1@
+   * - R2
+     - Enable races the edge it gates
+     - high
+     - EN retimed on FB's falling edge, one rising edge per window
+     - loop bench ``evals_per_4``; pumpctl bench
+     - met at every corner (datasheet, "Loop")
+   * - R3
+     - Band search locks at 2T at ss, 3.2 GHz
+     - high
+     - Band 0 at its search level at least 20 ps below T_min at ss; f_ref checked by the bring-up
+     - line bench ``band0_margin_ps`` (row band0_margin); logic bench 2T case
+     - @R3@
+   * - R4
+     - Lock lands on a band's floor, drift forces a re-search
+     - medium
+     - Search reads each band at floor + h (N_H forced-UP fine steps); overlap >= 2h
+     - line bench headroom; logic bench drift case
+     - @R4@
+   * - R5
+     - 50 MHz ripple trips loss of lock
+     - high
+     - Pump step constant in ps per update
+     - loop bench ``step_fine_ps``; ripple bench (not built yet)
+     - @R5@
+   * - R6
+     - No reference: logic and bus stop, bring-up hangs
+     - high
+     - Register block on PCLK, toggle handshake, Gray heartbeat, PCLK watchdog
+     - logic bench stopped-reference cases; bring-up (not built yet)
+     - @R6@
+   * - R7
+     - Detector aperture moves with the corner
+     - medium
+     - Far-end edge <= 8 ps at ss; LVT/SLVT pair
+     - loop bench ``edge_far_ps``; detector bench (not built yet)
+     - open: far-end edge at ss above 8 ps, the spine model alone takes most of it (datasheet, "Loop"; ``signoff/pending`` review-R7-edge)
+   * - R8
+     - Line range too narrow
+     - high
+     - 11 stages, 4 bands, clamp window where the line tunes
+     - line bench rows band_cover, band_overlap
+     - @R8@
+   * - R9
+     - CI cannot fit 30 minutes
+     - low
+     - Run-time table, loop <= 80 updates, long runs first
+     - CI prints each bench's wall time
+     - @R9@
+   * - R10
+     - Corners and frequencies miss the worst case
+     - medium
+     - Rows at 0 and 105 C, both frequencies
+     - locked rows' ``at`` conditions
+     - met for the built benches; detector, ripple and duty benches not built yet
+   * - R11
+     - The compare bench stepped the reference phase
+     - high
+     - Step the reference period by +10 ps at a rising edge
+     - compare bench
+     - @R11@
+
+Second reading of the plan (S1-S3)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Supply and temperature drift exceeds h = 20 ps of downward range
+     - high
+     - Clamp window and VPRE a fixed drop below VDD; h set from the drift in that frame (band plan)
+     - line bench drift runs; model bench drift (not built yet)
+     - @S1@
+   * - S2
+     - The model's detector does not wrap at T/2, so cold starts never test the search
+     - medium
+     - Model wraps phi + offset into +-T/2; logic bench start with a late band below T/2
+     - model unit tests; logic bench case
+     - @S2@
+   * - S3
+     - FORCE_UP may also force the decisions that ACQUIRE reads
+     - high
+     - DEC is a shift register of the raw Q; FORCE_UP acts on UPP/DNP only
+     - pumpctl bench rows forced_up_pulses, forced_no_down, forced_dec_raw, dec_order, pump_disabled
+     - met at every corner (datasheet, "Pump control")
+
+Review of the first loop (A1-A15)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - Lower clamp comparator trips inside the lock range in 3 of 12 seeds
+     - high
+     - Clamp window a fixed drop below VDD, clear of every lock point by 3 sigma; comparators split
+     - pump bench ``clamp_margin_mv``
+     - @A1@
+   * - A2
+     - Up:down ratio 0.51-2.07 over 12 seeds
+     - high
+     - Mirrors split after the systematic error is removed
+     - pump bench ``updown_ratio_max``, ``updown_ratio_min``; logic bench at the worst ratio
+     - @A2@
+   * - A3
+     - Bias amplifier offset -53 to +42 mV moves the whole tuning
+     - high
+     - Amplifier split to sigma <= 6.5 mV
+     - rbias bench ``offset_3sigma_mv``
+     - @A3@
+   * - A4
+     - Pump pulse width follows the period
+     - medium
+     - One-shot pulse of fixed width from DONE
+     - loop bench ``step_fine_ps`` and dither at every corner and frequency
+     - @A4@
+   * - A5
+     - TURBO dropped on a timer, lock counted by the bench
+     - high
+     - The logic's core runs in the transistor loop through d_cosim
+     - loop bench ``lock_update`` from the RTL's LOCKED
+     - @A5@
+   * - A6
+     - Presets from a table of six conditions
+     - medium
+     - Preset band and VPRE by the search rule from the bench's own forward-path run
+     - loop and compare benches at any condition
+     - @A6@
+   * - A7
+     - "Near clamp" inferred from the net up-down count
+     - medium
+     - Clamp comparator outputs go to the logic as status
+     - logic bench case with unequal steps
+     - @A7@
+   * - A8
+     - Band ends measured from a first edge, inside the clamps
+     - medium
+     - Band ends with a running clock at T_min and T_max, at the real clamp levels
+     - line bench
+     - @A8@
+   * - A9
+     - Duty bench planned from an ideal source
+     - medium
+     - Duty bench driven by receiver and line at the lock point
+     - duty bench (not built yet)
+     - open, with the duty bench
+   * - A10
+     - No FB return wire
+     - low
+     - RC return with the estimated wire load in dll_core
+     - loop bench static error
+     - @A10@
+   * - A11
+     - ngspice stops at ff 2.4 GHz; CI fails on a busier machine
+     - high
+     - Cause found and fixed in the circuit; every loop run at 200 steps a cycle; ``minutes`` at least twice the busy wall time
+     - CI wall times
+     - @A11@
+   * - A12
+     - kwire_ld misses VBP and VBN
+     - low
+     - ``{cwire*cfac*kwire_ld}`` on VBP and VBN
+     - wire-load study (not run yet)
+     - @A12@
+   * - A13
+     - forced_up_pulses has no maximum
+     - low
+     - max = 7
+     - pumpctl row forced_up_pulses
+     - fixed: the row has min = max = 7
+   * - A14
+     - Figures repeated and stale
+     - low
+     - Figures once, in the datasheet; README and this table point there
+     - reading
+     - fixed in this table and the README
+   * - A15
+     - benches/ mixes sign-off benches, aids, plumbing, plots and models
+     - low
+     - Sign-off benches alone in benches/ (with their shared measurement modules); design aids and behavioural blocks in aids/, plots in doc/, CI plumbing in .ci/
+     - reading
+     - fixed
+
+Review of the changes after the first loop (C1-C5)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - VPRE from the 1.4 Mohm divider presets about 200 times slower
+     - high
+     - VPRE from a low-impedance source; PRESET held for a register count
+     - pump bench ``preset_settle_ns``; model bench lock time with the preset time
+     - @C1@
+   * - C2
+     - A larger h or a raised VPRE leads band 0 into a lock at 2T, which the model accepts
+     - high
+     - Model and logic benches fail any lock with abs(D - T) > T/2; band-0 margin at the real search level is a row; VLO lowered rather than VPRE raised
+     - line bench row band0_margin; model and logic benches
+     - @C2@
+   * - C3
+     - The top band's reach at ff 105 C, 2.4 GHz cannot hold under mismatch
+     - high
+     - Amplifier held to the band-0 margin; the band plan gives the top band its reach
+     - line bench mismatch run (band plan, not built yet)
+     - @C3@
+   * - C4
+     - The ratio row cannot be met by splitting while the systematic error stays
+     - high
+     - Systematic error removed first, then split by about 4
+     - pump bench ratio rows; logic bench at the worst ratio
+     - @C4@
+   * - C5
+     - The loop bench with the logic overruns 80 updates; CI cannot fit
+     - high
+     - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
+     - CI wall times
+     - @C5@

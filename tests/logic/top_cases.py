@@ -1,0 +1,377 @@
+import copy
+import json
+import math
+import os
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from dut import Top, lock_from_reset, note, search_regs, value, wait_lock
+from model import Loop, load
+from model.harness import Harness
+from model.lockrun import HOLD_CYCLES, lock_error
+
+NOMINAL = os.environ.get("LOGIC_NOMINAL", "")
+CORNERS = json.loads(os.environ.get("LOGIC_FITS", "[]"))
+FREFS = (2.4e9, 2.8e9, 3.2e9)
+H_PS = 20.0
+LEAK_HOT_MV = 0.018         # per update at 2.4 GHz
+
+
+def nominal():
+    return load(NOMINAL)
+
+
+def ghz(fref):
+    return f"{fref / 1e9:.1f}".replace(".", "g")
+
+
+def with_ratio(fits, ratio):
+    """Down steps set so that up:down = ratio at every point."""
+    fits = copy.deepcopy(fits)
+    pump = fits["pump"]
+    for kind in ("fine", "turbo"):
+        pump[f"dn_{kind}_mv"] = [[up / ratio for up in row] for row in pump[f"up_{kind}_mv"]]
+    return fits
+
+
+def lock_ok(row):
+    assert row["locked"], f"no lock at {row['fref'] / 1e9:g} GHz: {row['err']}"
+    return (f"{row['fref'] / 1e9:g} GHz: lock in {row['lock_time_us']:.2f} us, band {row['band']}, "
+            f"D - T {row['locked_delay_ps'] - 1e12 / row['fref']:+.1f} ps")
+
+
+async def hold(side, cycles, check):
+    for _ in range(cycles):
+        await RisingEdge(side.clk)
+        check()
+
+
+# LOCK FROM RESET, EACH CORNER'S FITS
+def lock_case(name, path, fref):
+    async def case(dut):
+        row, _, _ = await lock_from_reset(dut, load(path), fref)
+        note(f"lock_{name}_{ghz(fref)}", lock_ok(row))
+    case.__name__ = case.__qualname__ = f"lock_{name}_{ghz(fref)}"
+    return cocotb.test()(case)
+
+
+for _name, _path in CORNERS:
+    for _fref in FREFS:
+        globals()[f"lock_{_name}_{ghz(_fref)}"] = lock_case(_name, _path, _fref)
+
+
+# LOOP GAIN AND UNEQUAL STEPS
+async def lock_and_hold(dut, fits, fref, alpha, cycles=256):
+    row, harness, side = await lock_from_reset(dut, fits, fref, alpha, keep=True)
+    text = lock_ok(row)
+
+    def check():
+        assert side.locked() == 1 and side.lol() == 0, "lock lost while held"
+    await hold(side, cycles, check)
+    harness.task.cancel()
+    return text
+
+
+@cocotb.test()
+async def lock_alpha_1(dut):
+    notes = [await lock_and_hold(dut, with_ratio(nominal(), 0.8), f, 1.0) for f in (2.4e9, 3.2e9)]
+    note("lock_alpha_1", "up:down 0.8; " + "; ".join(notes))
+
+
+@cocotb.test()
+async def lock_alpha_0p7(dut):
+    notes = [await lock_and_hold(dut, with_ratio(nominal(), 0.8), f, 0.7) for f in (2.4e9, 3.2e9)]
+    note("lock_alpha_0p7", "up:down 0.8; " + "; ".join(notes))
+
+
+@cocotb.test()
+async def lock_ratio_1p33(dut):
+    notes = [await lock_and_hold(dut, with_ratio(nominal(), 1.33), f, 0.7, 512) for f in (2.4e9, 3.2e9)]
+    note("lock_ratio_1p33", "up:down 1.33, alpha 0.7; " + "; ".join(notes))
+
+
+@cocotb.test()
+async def lock_ratio_0p75(dut):
+    notes = [await lock_and_hold(dut, with_ratio(nominal(), 0.75), f, 0.7, 512) for f in (2.4e9, 3.2e9)]
+    note("lock_ratio_0p75", "up:down 0.75, alpha 0.7; " + "; ".join(notes))
+
+
+# SEARCH CASES
+@cocotb.test()
+async def search_late_band_below_half_period(dut):
+    """At 2.4 GHz band 0 at its search level is below T/2, so it reads late and must be skipped."""
+    fits, fref = nominal(), 2.4e9
+    trace = []
+    row, _, _ = await lock_from_reset(dut, fits, fref, trace=trace)
+    period_ps = 1e12 / fref
+    band0 = [r for r in trace if r.band == 0 and not r.pump_en and not r.preset]
+    assert band0, "band 0 never read with the pump off"
+    assert all(r.delay_ps < period_ps / 2 for r in band0), "band 0 not below T/2 at its search level"
+    assert sum(r.late for r in band0) > len(band0) / 2, "band 0 below T/2 did not read late"
+    text = lock_ok(row)
+    assert row["band"] > 0
+    note("search_late_band_below_half_period",
+         f"band 0 read at {max(r.delay_ps for r in band0):.0f} ps < T/2 ({period_ps / 2:.0f} ps); {text}")
+
+
+def two_period_fits():
+    """Bands 0 and 1 read between T and 3T/2 (late, skipped), band 2 between 3T/2 and 2T (early)."""
+    fits = nominal()
+    scale = (1.9, 1.75, 1.7, 1.75)
+    fits["line"]["delay_ps"] = [[d * k for d in row] for row, k in zip(fits["line"]["delay_ps"], scale)]
+    return fits
+
+
+@cocotb.test()
+async def search_lock_at_two_periods_refused(dut):
+    row, _, _ = await lock_from_reset(dut, two_period_fits(), 3.2e9)
+    assert row["lock_time_us"] is not None, f"the logic did not lock at all: {row['err']}"
+    assert not row["locked"] and "T/2" in (row["err"] or ""), f"lock at 2T accepted: {row}"
+    note("search_lock_at_two_periods_refused", f"refused: {row['err']}")
+
+
+@cocotb.test()
+async def cal_out_of_range(dut):
+    """1.0 GHz: every band at its search level is below T/2 and reads late, so no band is early."""
+    row, harness, side = await lock_from_reset(dut, nominal(), 1.0e9, limit_us=20, keep=True)
+    assert row["lock_time_us"] is None, "locked with no early band"
+    assert side.err() == 1, f"error code {side.err()}, 1 (out of range) expected"
+    await side.edges(8)
+    assert harness.last_pins.get("pump_en") == 0, "pump still on in ERROR"
+    code = await side.host_error()
+    assert code == 1, f"host reads error code {code}, 1 expected"
+    harness.task.cancel()
+    note("cal_out_of_range", f"error 1 in state {side.state()}, host reads {code}")
+
+
+@cocotb.test()
+async def cal_acquisition_error(dut):
+    """2.4 GHz with the upper clamp at 0.318 V: band 3 is early and can never reach T."""
+    fits = nominal()
+    fits["pump"]["clamp_hi_v"] = 0.318
+    trace = []
+    row, harness, side = await lock_from_reset(dut, fits, 2.4e9, keep=True, trace=trace)
+    assert row["lock_time_us"] is None, "locked though no band reaches T"
+    assert side.err() == 2, f"error code {side.err()}, 2 (acquisition) expected"
+    code = await side.host_error()
+    assert code == 2, f"host reads error code {code}, 2 expected"
+    harness.task.cancel()
+    top = max(r.v for r in trace if r.pump_en)
+    note("cal_acquisition_error", f"error 2 after VCTRL reached {top:.4f} V in band {max(r.band for r in trace)}, "
+                                  f"host reads {code}")
+
+
+# REFERENCE STOPPED
+@cocotb.test()
+async def ref_stopped_during_search(dut):
+    """CLK_L stops for 2 us in SEARCH; the bus must answer on PCLK and the loop lock after it returns."""
+    fits, fref = nominal(), 3.2e9
+    row, harness, side = await lock_from_reset(dut, fits, fref, keep=True, until=lambda s: s.state() == 2)
+    assert side.state() == 2, f"never reached SEARCH (state {side.state()})"
+    harness.stop(2e-6)
+    await Timer(1, unit="us")
+    assert harness.stopped, "CLK_L did not stop"
+    status = await side.host_status()
+    assert status is not None, "bus did not answer with CLK_L stopped"
+    assert not status["locked"], "LOCKED reported during search with the reference stopped"
+    assert status["no_ref"] == 1 and status["err"] == 3, f"no reference not reported: {status}"
+    await Timer(1.2, unit="us")
+    row = await wait_lock(side, harness, 6.0)
+    text = lock_ok(row)
+    harness.task.cancel()
+    note("ref_stopped_during_search", f"bus answered and read no reference while stopped; after 2 us: {text}")
+
+
+@cocotb.test()
+async def ref_stopped_while_locked(dut):
+    """CLK_L stops for 3 us in lock: the PCLK watchdog clears LOCKED, the bus answers, VCTRL leaks, and
+    the loop locks again from the leaked VCTRL once the reference returns."""
+    fits, fref = copy.deepcopy(nominal()), 3.2e9
+    # about 11 mV/us, the pump's leakage at 105 C
+    fits["pump"]["leak_mv_per_update"] = [LEAK_HOT_MV] * len(fits["pump"]["vctrl_v"])
+    row, harness, side = await lock_from_reset(dut, fits, fref, keep=True)
+    lock_ok(row)
+    before = await side.host_status()
+    assert before and before["locked"], f"host does not read LOCKED before the stop: {before}"
+    harness.stop(3e-6)
+    await Timer(2.5, unit="us")
+    assert harness.stopped
+    during = await side.host_status()
+    assert during is not None, "bus did not answer with CLK_L stopped"
+    assert not during["locked"], "PCLK watchdog did not clear LOCKED with CLK_L stopped"
+    assert during["no_ref"] == 1 and during["err"] == 3, f"no reference not reported: {during}"
+    assert value(dut.locked) == 0, "LOCKED pin still high with CLK_L stopped"
+    await Timer(1, unit="us")
+    await side.edges(2)
+    assert len(harness.stops) == 1, "CLK_L did not resume"
+    _, v_stop, v_resume = harness.stops[0]
+    leaked_mv = (v_resume - v_stop) * 1e3
+    expected_mv = LEAK_HOT_MV * 3e-6 / (4 / 2.4e9)
+    assert abs(leaked_mv - expected_mv) < 0.05 * expected_mv + 1.0, \
+        f"VCTRL moved {leaked_mv:.1f} mV while stopped, {expected_mv:.1f} mV of leakage expected"
+    row = await wait_lock(side, harness, 6.0, host=True)
+    text = lock_ok(row)
+    harness.task.cancel()
+    note("ref_stopped_while_locked", f"LOCKED cleared by the watchdog, VCTRL leaked {leaked_mv:.1f} mV; "
+                                     f"again {text}")
+
+
+# LOSS OF LOCK
+@cocotb.test()
+async def phase_step_past_range(dut):
+    """Locked in band 3 at 2.4 GHz, the period steps to 3.2 GHz: band 3 cannot reach, so loss of lock
+    (sticky), TRACK, 64 late updates at the lower clamp, SEARCH, and a new lock in a lower band."""
+    fits = nominal()
+    row, harness, side = await lock_from_reset(dut, fits, 2.4e9, keep=True, extra_cycles=4000)
+    lock_ok(row)
+    old_band = harness.loop.band
+    harness.loop.period_s = 1 / 3.2e9
+    seen = []
+    for _ in range(2000):
+        await RisingEdge(side.clk)
+        seen.append((side.state(), side.lol(), side.locked()))
+        if any(s == 2 for s, _, _ in seen) and side.locked() == 1:
+            break
+    states = [s for s, _, _ in seen]
+    assert any(lol for _, lol, _ in seen), "no loss of lock after the step"
+    first_lol = next(i for i, (_, lol, _) in enumerate(seen) if lol)
+    assert 4 in states[first_lol:], "not back to TRACK after loss of lock"
+    assert 2 in states[first_lol:], "no re-search after 64 updates of one sign at the clamp"
+    assert seen[-1][2] == 1, "no new lock after the re-search"
+    assert side.lol() == 1, "LOL not sticky through the new lock"
+    await side.edges(8)
+    assert value(dut.lol) == 1, "host LOL not set"
+    await side.write(side.CTRL, 0b101)
+    await side.edges(8)
+    assert value(dut.lol) == 0, "host LOL not cleared by the host's write"
+    start = len(harness.trace)
+    await side.edges(HOLD_CYCLES)
+    assert side.locked() == 1, "lock lost after the new lock"
+    harness.task.cancel()
+    delay = sum(r.delay_ps for r in harness.trace[start:]) / (len(harness.trace) - start)
+    refused = lock_error(delay, 312.5)
+    assert refused is None, refused
+    text = f"D - T {delay - 312.5:+.1f} ps"
+    note("phase_step_past_range", f"band {old_band} -> {harness.loop.band}, LOL sticky until the host "
+                                  f"cleared it; {text}")
+
+
+# RELOCK MODE
+@cocotb.test()
+async def relock_mode(dut):
+    """After a lock the period steps by +10 ps; the host restarts in relock mode with the same band:
+    TRACK at once from the present VCTRL, no preset, no search."""
+    fits = nominal()
+    row, harness, side = await lock_from_reset(dut, fits, 3.2e9, keep=True, extra_cycles=2000)
+    lock_ok(row)
+    band = harness.loop.band
+    v0 = harness.loop.v
+    start = len(harness.trace)
+    await side.disable()
+    harness.loop.period_s = 1 / 3.2e9 + 10e-12
+    await side.enable(relock=True, band=band)
+    seen = []
+    for _ in range(200):
+        await RisingEdge(side.clk)
+        seen.append(side.state())
+        if side.locked() == 1:
+            break
+    harness.task.cancel()
+    assert side.locked() == 1, f"no lock in relock mode within 200 cycles (states {set(seen)})"
+    assert set(seen) <= {0, 4, 5}, f"relock mode went through states {set(seen)}"
+    presets = sum(r.preset for r in harness.trace[start:])
+    moved_mv = (harness.trace[start + 4 * 4].v - v0) * 1e3 if len(harness.trace) > start + 16 else None
+    assert presets == 0, f"PRESET held for {presets} updates between the lock and the relock"
+    assert harness.loop.band == band
+    assert moved_mv is not None and abs(moved_mv) < 5, f"VCTRL moved {moved_mv} mV before TRACK"
+    note("relock_mode", f"TRACK from {v0:.4f} V in band {band} with no preset, locked after {len(seen)} cycles")
+
+
+# DRIFT AND UNEQUAL STEPS
+@cocotb.test()
+async def drift_h_over_10us(dut):
+    """The forward delay drifts +h, then -h, then back over 10 us (h = 20 ps): no loss of lock."""
+    fref = 2.8e9
+    cycles = math.ceil(10e-6 * fref / 16)
+    row, harness, side = await lock_from_reset(dut, nominal(), fref, keep=True, extra_cycles=cycles + 100)
+    lock_ok(row)
+    t0 = get_sim_time(unit="us")
+    worst = 0.0
+    for _ in range(cycles):
+        await RisingEdge(side.clk)
+        x = (get_sim_time(unit="us") - t0) / 10.0
+        harness.loop.extra_delay_ps = H_PS * (4 * x if x < 0.25 else 2 - 4 * x if x < 0.75 else 4 * x - 4)
+        worst = max(worst, abs(harness.loop.phase_ps()))
+        assert side.lol() == 0 and side.locked() == 1, \
+            f"lock lost at {x * 10:.2f} us, drift {harness.loop.extra_delay_ps:+.1f} ps"
+    harness.task.cancel()
+    note("drift_h_over_10us", f"{cycles} cycles, largest |D - T| {worst:.1f} ps, no loss of lock")
+
+
+async def no_false_near_clamp(dut, ratio, name):
+    fits = with_ratio(nominal(), ratio)
+    fref = 3.2e9
+    cycles = math.ceil(5e-6 * fref / 16)
+    row, harness, side = await lock_from_reset(dut, fits, fref, alpha=0.7, keep=True, extra_cycles=cycles + 100)
+    lock_ok(row)
+    flagged = 0
+    for k in range(cycles // 50):
+        await side.edges(50)
+        assert not harness.loop.clhi and not harness.loop.cllo, "VCTRL reached a clamp"
+        status = await side.host_status()
+        assert status is not None, "bus did not answer"
+        flagged += bool(status["near_clamp"])
+    net = await side.host_net_count()
+    net = net - 65536 if net is not None and net >= 32768 else net
+    harness.task.cancel()
+    assert flagged == 0, f"near clamp reported {flagged} times with VCTRL clear of both clamps"
+    note(name, f"up:down {ratio}, 5 us locked, net up-down count {net}, near clamp never reported")
+
+
+@cocotb.test()
+async def unequal_steps_no_false_near_clamp_1p33(dut):
+    await no_false_near_clamp(dut, 1.33, "unequal_steps_no_false_near_clamp_1p33")
+
+
+@cocotb.test()
+async def unequal_steps_no_false_near_clamp_0p75(dut):
+    await no_false_near_clamp(dut, 0.75, "unequal_steps_no_false_near_clamp_0p75")
+
+
+@cocotb.test()
+async def cal_gap_between_bands(dut):
+    """3.2 GHz with the upper clamp at 0.316 V: band 2 tops out below T and band 3 bottoms out above it.
+    Calibration cannot succeed, and LOCKED must never be reported."""
+    fits = nominal()
+    fits["pump"]["clamp_hi_v"] = 0.316
+    loop_check = Loop(fits, 1 / 3.2e9)
+    assert loop_check.delay_ps(2, 0.316) < 312.5 < loop_check.delay_ps(3, fits["pump"]["clamp_lo_v"])
+    row, harness, side = await lock_from_reset(dut, fits, 3.2e9, limit_us=12.0)
+    assert row["lock_time_us"] is None, f"LOCKED reported with no band reaching T: {row}"
+    note("cal_gap_between_bands", f"no lock in 12 us, in state {side.state()} band {row['band']} at the end")
+
+
+@cocotb.test()
+async def ref_absent_at_reset(dut):
+    """Reset is released and the loop enabled before the reference runs: the bus answers with
+    "no reference", and the loop locks once CLK_L starts 2 us later."""
+    fits, fref = nominal(), 3.2e9
+    side = Top(dut)
+    side.hold_reset(search_regs(fits, 1 / fref))
+    harness = Harness(Loop(fits, 1 / fref), trace=[], **side.pins())
+    harness.stop(2e-6)
+    started = get_sim_time(unit="us") + 2.0
+    harness.task = cocotb.start_soon(harness.run(math.ceil(8e-6 * fref / 16)))
+    await Timer(100, unit="ns")
+    dut.PRESETn.value = 1
+    await side.enable()
+    await Timer(1, unit="us")
+    status = await side.host_status()
+    assert status is not None, "bus did not answer before the reference ran"
+    assert status["no_ref"] == 1 and status["err"] == 3 and not status["locked"], f"status {status}"
+    row = await wait_lock(side, harness, 6.0, t0=started)
+    harness.task.cancel()
+    text = lock_ok(row)
+    note("ref_absent_at_reset", f"no reference read before CLK_L ran; from its start, {text}")

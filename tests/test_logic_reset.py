@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_reset  # noqa: E402
+
+
+def test_rtl_has_no_unknown_output(tmp_path):
+    assert logic_reset.run(tmp_path) == 0
+
+
+def test_counts_planted_unknowns(tmp_path):
+    # lol from an unreset flop, band_th[2:0] undriven
+    assert logic_reset.run(tmp_path, [CASES / "logic_reset_planted.sv"]) == 4
+
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic_reset.run(tmp_path, [CASES / "no_such_module.sv"])
+
+
+def test_missing_testbench_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic_reset.run(tmp_path, testbench=CASES / "no_such_tb.sv")
+
+
+def test_compile_error_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module dll_logic (input logic PCLK\n")
+    with pytest.raises(RuntimeError, match="iverilog failed"):
+        logic_reset.run(tmp_path, [broken])
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="reset_x_outputs"):
+        logic_reset.run(tmp_path, [CASES / "logic_reset_no_result.sv"])

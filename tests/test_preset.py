@@ -1,0 +1,45 @@
+import json
+
+import pytest
+
+from conftest import CASES
+
+import line
+import preset
+
+READS = json.loads((CASES / "preset_reads.json").read_text())
+
+
+@pytest.mark.parametrize("case", READS["cases"], ids=lambda c: c["name"])
+def test_search_rule(case):
+    assert line.search(case["d_search"], READS["period_ps"]) == case["band"]
+
+
+def test_choose_gives_band_lock_and_vpre():
+    curve = READS["curve"]
+    band, vpre, lock = preset.choose(READS["cases"][0]["d_search"], curve["volts"], curve["delays"],
+                                     READS["period_ps"])
+    assert band == 2
+    assert lock == pytest.approx(curve["lock_v"])
+    assert vpre == pytest.approx(curve["vpre_v"])
+    assert vpre < lock
+
+
+def test_no_early_band_raises():
+    curve = READS["curve"]
+    with pytest.raises(preset.PresetError):
+        preset.choose([100.0, 120.0, 140.0, 150.0], curve["volts"], curve["delays"], READS["period_ps"])
+
+
+def test_lock_outside_band_raises():
+    curve = READS["curve"]
+    with pytest.raises(preset.PresetError):
+        preset.choose(READS["cases"][0]["d_search"], curve["volts"], [d - 100 for d in curve["delays"]],
+                      READS["period_ps"])
+
+
+def test_lock_near_the_floor_starts_at_the_floor():
+    curve = READS["curve"]
+    band, vpre, lock = preset.choose(READS["cases"][0]["d_search"], curve["volts"], curve["delays"], 260.0)
+    assert vpre == curve["volts"][0]
+    assert lock > vpre

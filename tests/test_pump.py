@@ -1,0 +1,133 @@
+import math
+
+import numpy as np
+import pytest
+
+import pumpmeas
+from conftest import CASES
+
+
+def steps_case():
+    t, (v,) = pumpmeas.read_columns(CASES / "pump_steps.txt", 1)
+    return t, v
+
+
+def test_levels_are_fixed_drops_below_vdd():
+    low, high = pumpmeas.clamp_levels(0.665), pumpmeas.clamp_levels(0.735)
+    for name in ("vpre", "vhi", "top"):
+        assert getattr(high, name) - getattr(low, name) == pytest.approx(0.07, abs=1e-9)
+    levels = pumpmeas.clamp_levels(0.70)
+    assert levels.vpre == pytest.approx(0.30) and levels.top == pytest.approx(0.42)
+    assert levels.vlo < levels.vpre < levels.top < levels.vhi
+    assert pumpmeas.lock_window(0.70) == pytest.approx((0.30, 0.42))
+
+
+def test_levels_refuse_a_wrong_supply():
+    with pytest.raises(ValueError):
+        pumpmeas.clamp_levels(700)
+
+
+def test_steps_known_answer():
+    t, v = steps_case()
+    ups, downs = pumpmeas.pulse_steps(t, v, [0.15e-9], [1.40e-9])
+    assert ups[0] == pytest.approx(1.2e-3, rel=1e-3)
+    assert downs[0] == pytest.approx(1.5e-3, rel=1e-3)
+    assert pumpmeas.ratio(ups[0], downs[0]) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_swapped_pulses_raise():
+    t, v = steps_case()
+    with pytest.raises(ValueError):
+        pumpmeas.pulse_steps(t, v, [1.40e-9], [0.15e-9])
+
+
+def test_step_outside_the_waveform_raises():
+    t, v = steps_case()
+    with pytest.raises(ValueError):
+        pumpmeas.pulse_steps(t, v, [1.7e-9], [0.15e-9])
+
+
+def test_garbled_and_missing_inputs_raise():
+    with pytest.raises(ValueError):
+        pumpmeas.read_columns(CASES / "pump_garbled.txt", 1)
+    with pytest.raises(FileNotFoundError):
+        pumpmeas.read_columns(CASES / "no_such_file.txt", 1)
+    with pytest.raises(ValueError):
+        pumpmeas.read_columns(CASES / "pump_sweep.txt", 1)
+
+
+def test_ratio_refuses_signed_or_zero_steps():
+    for up, down in ((1.0, 0.0), (1.0, -1.0), (-1.0, 1.0), (math.nan, 1.0)):
+        with pytest.raises(ValueError):
+            pumpmeas.ratio(up, down)
+
+
+def test_worst_ratios_either_order():
+    assert pumpmeas.worst_ratios([0.9, 1.2, 0.8]) == (0.8, 1.2)
+    assert pumpmeas.worst_ratios([0.8, 1.2, 0.9]) == (0.8, 1.2)
+    with pytest.raises(ValueError):
+        pumpmeas.worst_ratios([])
+
+
+def test_trip_levels_known_answer():
+    x, (clhi, cllo) = pumpmeas.read_columns(CASES / "pump_sweep.txt", 2)
+    assert pumpmeas.trip_level(x, clhi, 0.35) == pytest.approx(0.4925, abs=1e-4)
+    assert pumpmeas.trip_level(x, cllo, 0.35) == pytest.approx(0.2275, abs=1e-4)
+    with pytest.raises(ValueError):
+        pumpmeas.trip_level(x, np.zeros_like(x), 0.35)
+
+
+def test_low_tail_takes_the_smaller():
+    spread = [0.050, 0.051, 0.049, 0.050, 0.090]      # mean - 3 sigma lies below the worst seed
+    assert pumpmeas.low_tail(spread) == pytest.approx(np.mean(spread) - 3 * np.std(spread, ddof=1))
+    outlier = [0.05] * 19 + [0.01]                    # the worst seed lies below mean - 3 sigma
+    assert pumpmeas.low_tail(outlier) == pytest.approx(0.01)
+    assert pumpmeas.low_tail(outlier[::-1]) == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        pumpmeas.low_tail([0.05])
+
+
+def test_clamp_margin_sides():
+    vpre = [0.30, 0.31, 0.29]
+    lo = [0.23, 0.24, 0.22]          # 70 mV below each seed's VPRE
+    hi = [0.50, 0.47, 0.49]          # 50, 20 and 40 mV above the top
+    total, low, high = pumpmeas.clamp_margin(vpre, lo, hi, 0.45)
+    assert low == pytest.approx(0.07, abs=1e-9)
+    assert high < 0.02 and total == high
+    with pytest.raises(ValueError):
+        pumpmeas.clamp_margin(vpre, lo[:2], hi, 0.45)
+
+
+def test_settle_time_known_answer():
+    t, (v,) = pumpmeas.read_columns(CASES / "pump_preset.txt", 1)
+    expected = 8e-9 * math.log(0.40 / 0.5e-3)
+    assert pumpmeas.settle_time(t, v, 1e-9, 0.5e-3, final=0.30) == pytest.approx(expected, abs=0.6e-9)
+    with pytest.raises(ValueError):
+        pumpmeas.settle_time(t[t < 40e-9], v[t < 40e-9], 1e-9, 0.5e-3, final=0.30)
+
+
+def test_drift_sign_and_scale():
+    t = np.linspace(0, 10e-9, 101)
+    v = 0.35 - 2e-3 * t / 1e-9           # -2 mV/ns
+    assert pumpmeas.drift_per_update(t, v, 1e-9, 9e-9, 1.25e-9) == pytest.approx(-2.5e-3)
+
+
+def test_mismatch_copy_is_seeded_and_touches_transistors_only():
+    import pump
+    text = ".subckt t A B\nN1 A B 0 0 nmos_lvt nfin=1 l=20n\nR1 A B 1k\nN2 B A 0 0 nmos_lvt nfin=1 l=20n\n.ends"
+    one, again, other = pump.with_mismatch(text, 1), pump.with_mismatch(text, 1), pump.with_mismatch(text, 2)
+    assert one == again and one != other
+    lines = one.split("\n")
+    assert "delvtrand" in lines[1] and "delvtrand" in lines[3] and "delvtrand" not in lines[2]
+    values = [float(line.split("delvtrand=")[1]) for line in lines if "delvtrand" in line]
+    assert all(abs(v) < 0.1 for v in values) and values[0] != values[1]
+    with pytest.raises(SystemExit):
+        pump.with_mismatch(one, 3)
+
+
+def test_mismatch_sigma_is_15_mv():
+    import pump
+    text = "\n".join(f"N{k} a b 0 0 nmos_lvt nfin=1 l=20n" for k in range(400))
+    values = [float(line.split("delvtrand=")[1]) for line in pump.with_mismatch(text, 7).split("\n")]
+    assert np.std(values) == pytest.approx(0.015, rel=0.1)
+    assert abs(np.mean(values)) < 0.003

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+import pytest
+
+import biasmeas
+from conftest import CASES
+
+CELL = (CASES / "rbias_cell.spice").read_text()
+
+
+# MISMATCH COPIES
+
+def test_copy_renames_and_seeds_every_transistor():
+    text, shifts = biasmeas.mismatch_copy(CELL, "rbias", "rbias_s3", 3)
+    lines = text.split("\n")
+    assert lines[0].startswith(".subckt rbias_s3 VCTRL VBP VBN VDD VSS")
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 4 and all(line.count("delvtrand=") == 1 for line in devices)
+    assert set(shifts) == {"NR4[1]", "NR4[0]", "NA1", "NA2"}
+    assert "RF1 VDD VFG {70e3*rfac} m=1" in lines and "delvtrand" not in text.split("RF1")[1]
+    assert lines[-1].strip() == ".ends"
+    for line in devices:
+        assert float(line.split("delvtrand=")[1]) == pytest.approx(shifts[line.split()[0]], abs=1e-6)
+
+
+def test_copy_leaves_other_cells_alone():
+    text, _ = biasmeas.mismatch_copy(CELL, "rbias", "rbias_s1", 1)
+    assert "NX" not in text and "other" not in text
+
+
+def test_seeds_are_fixed_and_distinct():
+    a = biasmeas.mismatch_copy(CELL, "rbias", "x", 5)[1]
+    b = biasmeas.mismatch_copy(CELL, "rbias", "x", 5)[1]
+    c = biasmeas.mismatch_copy(CELL, "rbias", "x", 6)[1]
+    assert a == b and a != c
+
+
+def test_draws_have_the_specified_sigma():
+    x = biasmeas.draws(1, 20000)
+    assert np.std(x) == pytest.approx(0.015, rel=0.03)
+    assert abs(np.mean(x)) < 0.001
+
+
+def test_copy_refuses_bad_input():
+    with pytest.raises(ValueError):
+        biasmeas.mismatch_copy(CELL, "nocell", "x", 1)
+    with pytest.raises(ValueError):
+        biasmeas.mismatch_copy(CELL, "passive", "x", 1)
+    seeded, _ = biasmeas.mismatch_copy(CELL, "rbias", "rbias", 1)
+    with pytest.raises(ValueError):
+        biasmeas.mismatch_copy(seeded, "rbias", "x", 2)
+    with pytest.raises(ValueError):
+        biasmeas.mismatch_copy(CELL.replace(".ends\n.subckt other", ".subckt other"), "rbias", "x", 1)
+
+
+# STATISTICS
+
+def test_offset_stats_known_values():
+    s = biasmeas.offset_stats([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert s["mean"] == pytest.approx(3.0)
+    assert s["sigma"] == pytest.approx(math.sqrt(2.5))
+    assert s["three_sigma"] == pytest.approx(3.0 + 3 * math.sqrt(2.5))
+
+
+def test_offset_stats_takes_the_size_of_a_negative_mean():
+    s = biasmeas.offset_stats([-1.0, -2.0, -3.0, -4.0, -5.0])
+    assert s["mean"] == pytest.approx(-3.0)
+    assert s["three_sigma"] == pytest.approx(3.0 + 3 * math.sqrt(2.5))
+
+
+def test_offset_stats_refuses_bad_input():
+    with pytest.raises(ValueError):
+        biasmeas.offset_stats([1.0])
+    with pytest.raises(ValueError):
+        biasmeas.offset_stats([1.0, float("nan"), 2.0])
+
+
+def test_worst_point_either_order():
+    low = biasmeas.offset_stats([0.0, 1.0, 2.0])
+    high = biasmeas.offset_stats([0.0, 5.0, 10.0])
+    assert biasmeas.worst_point({0.30: low, 0.40: high})[0] == 0.40
+    assert biasmeas.worst_point({0.30: high, 0.40: low})[0] == 0.30
+    with pytest.raises(ValueError):
+        biasmeas.worst_point({})
+
+
+# SETTLING
+
+def step_case():
+    d = biasmeas.read_wrdata(CASES / "rbias_step.txt", ["v(vbn)"])
+    return d["x"], d["v(vbn)"]
+
+
+def test_settle_time_of_a_first_order_step():
+    t, y = step_case()
+    expected = 0.1e-9 * math.log(1 / 0.15)
+    up = biasmeas.settle_time(t, y, 0.3e-9, t_end=1.2e-9)
+    down = biasmeas.settle_time(t, y, 1.3e-9, t_end=2.2e-9)
+    assert up == pytest.approx(expected, rel=0.02)
+    assert down == pytest.approx(expected, rel=0.02)
+    assert biasmeas.tau_from_settle(up) == pytest.approx(0.1e-9, rel=0.02)
+
+
+def test_settle_time_sees_ringing():
+    t = np.linspace(0, 5e-9, 5001)
+    tau, period = 0.5e-9, 0.4e-9
+    y = np.where(t > 0.1e-9, 1 - np.exp(-(t - 0.1e-9) / tau) * np.cos(2 * np.pi * (t - 0.1e-9) / period), 0.0)
+    # the envelope exp(-x / tau) falls to 0.15 at x = tau ln(1 / 0.15); the last exit is the last peak before it
+    envelope_end = tau * math.log(1 / 0.15)
+    got = biasmeas.settle_time(t, y, 0.1e-9, t_end=5e-9)
+    assert envelope_end - period / 2 - 0.05e-9 < got <= envelope_end + 0.01e-9
+    assert biasmeas.overshoot(t, y, 0.1e-9, 5e-9) == pytest.approx(math.exp(-period / 2 / tau), rel=0.02)
+
+
+def test_overshoot_of_a_clean_step_is_zero():
+    t, y = step_case()
+    assert biasmeas.overshoot(t, y, 0.3e-9, 1.2e-9) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settle_time_refuses_bad_input():
+    t, y = step_case()
+    with pytest.raises(ValueError):
+        biasmeas.settle_time(t, y, 0.3e-9, t_end=0.4e-9)       # still moving at the end of the window
+    with pytest.raises(ValueError):
+        biasmeas.settle_time(t, np.full_like(y, 0.3), 0.3e-9)  # no step
+    with pytest.raises(ValueError):
+        biasmeas.settle_time(t[::-1], y, 0.3e-9)               # time runs backwards
+    with pytest.raises(ValueError):
+        biasmeas.settle_time(t, np.where(t > 1e-9, np.nan, y), 0.3e-9)
+
+
+# READER
+
+def test_reader_refuses_bad_files(tmp_path):
+    with pytest.raises(ValueError):
+        biasmeas.read_wrdata(CASES / "rbias_step.txt", ["v(vbp)"])
+    with pytest.raises(ValueError):
+        biasmeas.read_wrdata(CASES / "rbias_garbled.txt", ["v(vbn)"])
+    with pytest.raises(FileNotFoundError):
+        biasmeas.read_wrdata(tmp_path / "none.dat", ["v(vbn)"])

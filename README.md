@@ -7,14 +7,15 @@ period late (zero-delay buffer), and the loop keeps correcting after lock to tra
 temperature. Requirements: "Deskew DLL specification"; architecture: "Deskew DLL: architecture".
 
 ```
-REFP/N ─┬─► rx ─► vcdl: rbias + N × dstage, B0..B2 ─► d2s ─► clkbuf ─► spine 150 fF ─┬─► CLKOUT (far end)
-        │           ▲ VBP, VBN                                                       │ FB
-        │          rbias ◄─ VCTRL ◄─ cp (fine / turbo, C_loop to VDD, PRESET to VPRE)│
-        │                             ▲ UPP / DNP                                    │
-        └──────────► salatch (data) ── clock = FB, tail enabled by EN ◄──────────────┤
+REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B2 ─► d2s ─► clkbuf ─► spine 150 fF ─┬─► CLKOUT (far end)
+        │           ▲ VBP, VBN                                                          │ FB (return RC)
+        │          rbias ◄─ VCTRL ◄─ cp (fine / turbo, C_loop to VDD, PRESET to VPRE ◄─ vpre)
+        │                             ▲ UPP / DNP (one-shot)     │ CLHI, CLLO           │
+        └──────────► salatch (data) ── clock = FB, tail enabled by EN ◄─────────────────┤
                         │ Q, DONE        tspc_div4 on FB ─► EN (ENF), CKU ─► tspc_div4 ─► CLK_L
-                     pumpctl ◄─ FORCE_UP, PUMP_EN
-                        │ DEC0..DEC3 ─► logic (not built yet)
+                     pumpctl ◄─ FORCE_UP, PUMP_EN                                 │
+                        │ DEC0..DEC3                                               ▼
+                     logic (rtl/): dll_ctrl on CLK_L ◄─► dll_regs on PCLK ◄─► host bus
 ```
 
 ## Status and results
@@ -60,11 +61,12 @@ steps a cycle, see `doc/failures.md`). The slow and fast corners' figures are in
 
 ## Commands
 
-    make loop     # the transistor loop at typical, 3.2 GHz; prints its figures
-    make test     # the tests: the sign-off, whole, then the open items (what .ci/run calls)
+    make loop     # the transistor loop at typical, 3.2 GHz, with the logic's core; prints its figures
+    make test     # the tests: unit tests, then the sign-off, whole, then the open items (what .ci/run calls)
 
-Other targets: `make netlists` (xschem netlists of the cells into build/netlist), `make line` (the
-forward path's tuning at typical), `make plots` (the datasheet's plots from the last hand runs).
+Other targets: `make netlists` (xschem netlists of the cells into build/netlist), `make unit` (the
+unit tests alone), `make line` (the forward path's tuning at typical), `make plots` (the datasheet's
+plots from the last hand runs).
 
 ## Tools this project needs
 
@@ -72,15 +74,20 @@ forward path's tuning at typical), `make plots` (the datasheet's plots from the 
   signoff/deskew_dll.toml`; its last line is the verdict, and **only SIGNOFF PASS is signed off**.
   SIGNOFF OPEN means every failing item is on the list of open items, `signoff/pending`, which CI
   prints; CI passes on PASS or OPEN only.
-- ngspice 45 with OSDI (BSIM-CMG), xschem, Python 3 with NumPy (matplotlib for `make plots`), and the
-  ASAP7 kit under `$PDK_ROOT/asap7`.
+- ngspice 45 with OSDI (BSIM-CMG) and d_cosim, xschem, Icarus Verilog, Python 3 with NumPy, pytest and
+  cocotb (matplotlib for `make plots`), and the ASAP7 kit under `$PDK_ROOT/asap7`. `.ci/run` installs
+  the Python packages and Icarus where they are missing.
 
 ## Layout of the repository
 
 | Folder | What |
 |---|---|
-| `cells/` | the nine leaf cells as xschem schematics (`rx dstage rbias cp salatch tspc_div4 pumpctl d2s clkbuf`), the project's ASAP7 device symbols in `cells/sym` |
+| `cells/` | the leaf cells as xschem schematics (`rx dstage rbias cp vpre salatch tspc_div4 pumpctl d2s clkbuf`), the project's ASAP7 device symbols in `cells/sym` |
 | `netlist/` | the levels above, hand-written SPICE: `vcdl.spice` (bias + line), `spine.spice`, `dll_core.spice` (the loop) |
-| `benches/` | the benches (`loop.py`, `line.py`, `pumpctl.py`), design aids, and bench-only behavioural models in `aids/behav/` |
+| `rtl/` | the logic: `dll_ctrl.sv` (core on CLK_L), `dll_regs.sv` (registers on PCLK), `dll_logic.sv` (top) |
+| `model/` | the sampled loop model, its fit reader and the cocotb harness that closes the logic around it |
+| `benches/` | the sign-off benches and the measurement modules they share; `benches/cosim` and `benches/logic` hold their SystemVerilog |
+| `tests/` | unit tests of the measurement code and the model, cocotb cases of the logic bench (`tests/logic`), inputs in `tests/cases`, the deliberate fault patches in `tests/faults` |
+| `aids/` | design aids and bench-only behavioural blocks, not sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits it includes, and `pending` |
 | `doc/` | datasheet, design review table, design failures, plots |

@@ -112,3 +112,98 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   clamp divider set to VLO 0.295 V and VHI 0.425 V at 0.7 V (measured 0.288 and 0.432 V in turbo,
   `python3 aids/cp_step.py`), and the line bench sweeps 0.30–0.42 V scaled with VDD as the divider
   is: ff 105 °C cover margin +1.1 ps.
+
+## Repairs after the first loop's review
+
+### Pump under mismatch (cp, vpre, pumpctl; pump bench)
+- **Up and down steps differed, and the ratio spread under mismatch.** Cause: charge shared from the
+  source nodes, channel-length mismatch between the mirrors, and single-device mirrors. Fix: both
+  sources run all the time and are steered into a node VR between pulses; a trim loop holds VR at VCTRL
+  by moving the down current, which removes the systematic error and most of the source mismatch.
+- **Trim loop ran away, VR 0.1–0.3 V above VCTRL.** Cause: with the preamplifier saturated the trim
+  pair went into triode. Fix: SLVT level shifters and loads, preamplifier load 150 kΩ.
+- **Trim loop stuck in a dead state in one seed.** Cause: single-device bias mirrors gave a preamplifier
+  tail of about three times nominal. Fix: every bias mirror split.
+- **Offset between VR and VCTRL.** Cause: mismatch between the pulse switch and the steering switch
+  changes the drop across them. Fix: each switch drawn as four devices.
+- **Trim range used up at the top of the window.** Cause: unsplit down diode, down source and turbo
+  legs. Fix: split them.
+- **CLHI never rose.** Cause: the comparator tails followed VBN, which nearly stops the pump at the top
+  of the window. Fix: a fixed tail bias from a resistor to VDD.
+- **CLLO did not switch at a low input.** Cause: the comparator's output only reaches its tail node.
+  Fix: skewed inverters behind it. Still open at ff 105 °C, where the upper comparator does not trip in
+  one seed: it needs a real second stage.
+- **VPRE spread ±60–100 mV.** Cause: a beta multiplier and mirrors in weak inversion. Fix: a VGS/R
+  drop with no mirror in its path, buffered by a unity-gain amplifier; VPRE σ is now 7–17 mV, set by the
+  amplifier's offset.
+- **One-shot pulse 148 ps at ss with seven delay stages.** Fix: five stages (58–119 ps over corners).
+- **First pulse after a start from 0 V 10 ps longer.** Cause: the delay chain is not yet at rest. Fix:
+  the bench measures the second pulse.
+- **Trim loop operating points did not converge.** Fix: a 1 kΩ bench-side hold of VCTRL and retries.
+  Still open at ss 0 °C, where the nominal step run stops with "timestep too small" at VCTRL.
+- **Preset runs stalled in ngspice** at the preset edge, at an inner stack node of vpre. Three attempts
+  (VR tied to VCTRL, a start from initial conditions, gear integration) did not cure it. Cause: a 20 ps
+  PRESET edge with no bound on the time step, the case the model bench had met at the pump's PBIAS.
+  Fix: a 100 ps PRESET edge and steps of at most 20 ps in the preset run.
+- **Up:down ratio 1.46 at ff 0 °C (seed 3).** Cause: the nominal part is already at 1.16 with the
+  58 ps pulse at ff. Not fixed.
+
+### Bias amplifier under mismatch (rbias)
+The split amplifier was built and measured on the rbias bench, then not kept in the loop; the landed
+cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
+- Attempt 1: 12 stacks two high in the pair, RVT mirror two high. tt 25 °C 22.5 mV at 3σ (σ 7.0),
+  ss 105 °C 53.6 mV, against 19.5 mV.
+- Attempt 2: 16 and 16 stacks. tt 21.3 mV, ss 105 °C 34.5 mV (bottom of the window +14 mV systematic,
+  the pair's drain-side device leaves saturation).
+- Attempt 3: 16 stacks two high in the pair, LVT mirror three high, 20-fin tail, replica and VBP
+  buffer drawn as four copies, 30 fF on VBN (194 devices). Met at 0 °C (17.6, 18.2, 17.9 mV at tt, ss,
+  ff), missed at 105 °C (21.8, 22.8, 22.1 mV). Settling τ 0.03–0.08 ns.
+- Attempt 4: attempt 3 plus 17 output-side mirror stacks as a trim. tt 105 °C 21.8 mV, ss 105 °C
+  29.0 mV. Reverted.
+- **Why attempt 3 was not kept.** Its power is five times the landed cell's (0.26 against 0.05 mW at
+  mid-window, tt), and every deck holding the line needed four to six times the Newton iterations for
+  its operating point (one first-edge point at tt 0 °C: 33.8 s against 5.8 s), which took the line,
+  model and compare benches past their time. Cause of the miss: a one-stage amplifier at 0.7 V, with a
+  systematic offset of −4.5 to −6.5 mV from finite gain. Next step: a second gain stage or a level
+  shift at the output, with fewer copies of the replica.
+- **VBN rang after the split** (t85 1.8 ns at the top of the window at 0 °C). Cause: the wide mirror
+  put a slow pole at its diode node. Fix: 30 fF on VBN.
+- **Line level still offset after the amplifier split** (σ 23–25 mV). Cause: the single-device replica
+  and VBP buffer. Four copies brought it to 12.7–16.3 mV.
+- **The 21-copy DC deck hung** in gmin stepping. Fix: the bench solves the nominal operating point
+  first and uses it as a node set for every copy.
+
+### Loop bench with the logic
+- **ngspice stopped at ff, 2.4 GHz at 9.54 ns (design review A11).** The node ngspice names is the
+  first one that fails its test after twelve step cuts, so it changes with the solver (bb0 with the
+  default, linn with KLU): it is not the cause. After a failed Newton solve ngspice retries from the
+  failed iterate, so every smaller step fails too. First trigger: DEC3, a net with no capacitance,
+  which overshot VDD by 50 mV and fell 0.57 V in one 2.08 ps step; fixed by the wire loads on DEC0..3
+  and the other nets of dll_core that had none, and the logic's input pins in the bench. Second
+  trigger: the latch's tail node dropping 0.27 V in one step as it starts to evaluate. Fix so far: a
+  step of at most 1.56 ps (200 steps a cycle at 3.2 GHz) at every frequency, so 2.4 GHz runs at 267
+  steps a cycle; the latch trigger is open.
+- **Start error read −143 ps.** Cause: the core holds band 0 with the pump off until its first CLK_L
+  edge after reset. Fix: the start error is read at the first update with a pump pulse.
+- **First-edge runs at ss 105 °C stopped at the start of the transient** (bands 2 and 3 at VPRE,
+  "timestep too small", after a singular matrix at the converter's output stage). Cause not found;
+  seen with the split bias cell.
+
+### Model and compare benches
+- **`model` was not a package in tests.** Cause: benches/model.py hid the model package when
+  benches/ came first on the path. Fix: the root comes first.
+- **Whole-core operating point failed (NaN).** Fix: start with initial conditions, VDD and VCTRL set.
+- **VCTRL started at 1.02 V with initial conditions.** Cause: the loop capacitor to VDD took VDD as
+  0 V at t = 0. Fix: VDD in the initial conditions too.
+- **Holding VCTRL with an ideal switch failed the pump's operating point.** Fix: a 100 Ω bench-side
+  hold released by a PWL source.
+- **Preset run edge stopped ngspice** with a 10 ps PRESET edge. Fix: a 100 ps edge and a 20 ps step.
+- **Linear interpolation of the line between measured points was 28 ps off** near the lock points.
+  Fix: a polynomial in log-delay through the points.
+- **ff 0 °C single-pulse run stopped** at node vpre. Open.
+
+### Logic
+- **Relock lost VCTRL.** Symptom: the logic bench's relock case missed, PRESET held for 64 updates
+  between the lock and the relock. Cause: IDLE asserted PRESET, so a disable followed by a relock
+  started TRACK from VPRE. Fix: IDLE keeps PRESET and the band as they were.
+- **Yosys took 225 s in FSM extraction** on the search-step register. Fix: `fsm_encoding = "none"` on it.
