@@ -29,7 +29,7 @@ Plan review (R1-R11)
      - high
      - One-update loop; bias settles >= 85 % of a turbo step within 3T + t_RX; alpha fitted, alpha < 0.7 fails
      - loop bench ``reversals_16``; model and compare benches ``alpha``; rbias bench settling
-     - @R1@
+     - met: reversals_16 at least 11 in every loop run, alpha 1.02-1.03 where the model and compare benches ran (datasheet, "Loop" and "Model"); the rbias bench's settling meets tau <= 0.3 ns at every corner
    * - R2
      - Enable races the edge it gates
      - high
@@ -41,25 +41,25 @@ Plan review (R1-R11)
      - high
      - Band 0 at its search level at least 20 ps below T_min at ss; f_ref checked by the bring-up
      - line bench ``band0_margin_ps`` (row band0_margin); logic bench 2T case
-     - @R3@
+     - met: band0_margin row at every corner, 0 and 105 C (datasheet, "Forward path"); the bring-up's frequency check is not built yet
    * - R4
      - Lock lands on a band's floor, drift forces a re-search
      - medium
      - Search reads each band at floor + h (N_H forced-UP fine steps); overlap >= 2h
      - line bench headroom; logic bench drift case
-     - @R4@
+     - partly: the search reads each band at its search level and the logic bench's drift case (+-20 ps over 10 us) keeps lock; h from the measured drift is the band plan's (case-S1-drift on the pending list)
    * - R5
      - 50 MHz ripple trips loss of lock
      - high
      - Pump step constant in ps per update
      - loop bench ``step_fine_ps``; ripple bench (not built yet)
-     - @R5@
+     - partly: one-shot pulse and a pump current that follows VBN (datasheet, "Blocks" and "Pump control"); the ripple bench is not built yet
    * - R6
      - No reference: logic and bus stop, bring-up hangs
      - high
      - Register block on PCLK, toggle handshake, Gray heartbeat, PCLK watchdog
      - logic bench stopped-reference cases; bring-up (not built yet)
-     - @R6@
+     - met in the logic bench: reference stopped during search and while locked, the bus answers on PCLK, the watchdog clears LOCKED (datasheet, "Logic"); bring-up not built yet
    * - R7
      - Detector aperture moves with the corner
      - medium
@@ -71,13 +71,13 @@ Plan review (R1-R11)
      - high
      - 11 stages, 4 bands, clamp window where the line tunes
      - line bench rows band_cover, band_overlap
-     - @R8@
+     - met: band_cover and band_overlap at every corner, 0 and 105 C (datasheet, "Forward path")
    * - R9
      - CI cannot fit 30 minutes
      - low
      - Run-time table, loop <= 80 updates, long runs first
      - CI prints each bench's wall time
-     - @R9@
+     - CI prints each bench's wall time; the closing run's times are in the datasheet, "Run time"
    * - R10
      - Corners and frequencies miss the worst case
      - medium
@@ -89,7 +89,7 @@ Plan review (R1-R11)
      - high
      - Step the reference period by +10 ps at a rising edge
      - compare bench
-     - @R11@
+     - partly: the compare bench steps the period; met at tt both frequencies and ss 3.2 GHz, missed at ss 2.4 GHz, no figure at ff (datasheet, "Model"; pending model_agreement)
 
 Second reading of the plan (S1-S3)
 ----------------------------------
@@ -109,13 +109,13 @@ Second reading of the plan (S1-S3)
      - high
      - Clamp window and VPRE a fixed drop below VDD; h set from the drift in that frame (band plan)
      - line bench drift runs; model bench drift (not built yet)
-     - @S1@
+     - open: the clamp window and VPRE are now a fixed drop below VDD; h and the band plan from the drift in that frame are next (pending case-S1-drift)
    * - S2
      - The model's detector does not wrap at T/2, so cold starts never test the search
      - medium
      - Model wraps phi + offset into +-T/2; logic bench start with a late band below T/2
      - model unit tests; logic bench case
-     - @S2@
+     - met: the model wraps phi + offset into +-T/2 (unit tests), and the logic bench's search_late_band_below_half_period case passes
    * - S3
      - FORCE_UP may also force the decisions that ACQUIRE reads
      - high
@@ -141,49 +141,49 @@ Review of the first loop (A1-A15)
      - high
      - Clamp window a fixed drop below VDD, clear of every lock point by 3 sigma; comparators split
      - pump bench ``clamp_margin_mv``
-     - @A1@
+     - partly: clamp_margin_mv met where the pump bench gives a figure (datasheet, "Pump under mismatch"); no figure at ss 0 C and ff 105 C (pending)
    * - A2
      - Up:down ratio 0.51-2.07 over 12 seeds
      - high
      - Mirrors split after the systematic error is removed
      - pump bench ``updown_ratio_max``, ``updown_ratio_min``; logic bench at the worst ratio
-     - @A2@
+     - partly: ratio within 0.75-1.33 except ff 0 C (1.46); the logic bench locks at 0.75 and 1.33 in both orders (pending)
    * - A3
      - Bias amplifier offset -53 to +42 mV moves the whole tuning
      - high
      - Amplifier split to sigma <= 6.5 mV
      - rbias bench ``offset_3sigma_mv``
-     - @A3@
+     - open: a split amplifier met 0 C but missed 105 C in four attempts and cost five times the power and four to six times the simulation time, so it was not kept; bias_offset on the pending list (doc/failures.md)
    * - A4
      - Pump pulse width follows the period
      - medium
      - One-shot pulse of fixed width from DONE
      - loop bench ``step_fine_ps`` and dither at every corner and frequency
-     - @A4@
+     - fixed: the pulse is a one-shot of 58-119 ps over corners; step_fine_ps and dither in every loop run (datasheet, "Loop")
    * - A5
      - TURBO dropped on a timer, lock counted by the bench
      - high
      - The logic's core runs in the transistor loop through d_cosim
      - loop bench ``lock_update`` from the RTL's LOCKED
-     - @A5@
+     - fixed: the loop bench runs rtl/dll_ctrl.sv through d_cosim; lock_update is the RTL's LOCKED, with the bench's own count beside it
    * - A6
      - Presets from a table of six conditions
      - medium
      - Preset band and VPRE by the search rule from the bench's own forward-path run
      - loop and compare benches at any condition
-     - @A6@
+     - fixed: benches/preset.py picks band and VPRE by the search rule at any condition; the loop and compare benches use it
    * - A7
      - "Near clamp" inferred from the net up-down count
      - medium
      - Clamp comparator outputs go to the logic as status
      - logic bench case with unequal steps
-     - @A7@
+     - fixed: CLHI and CLLO go to the logic; the logic bench's unequal-step cases raise no false near-clamp
    * - A8
      - Band ends measured from a first edge, inside the clamps
      - medium
      - Band ends with a running clock at T_min and T_max, at the real clamp levels
      - line bench
-     - @A8@
+     - fixed: band ends with a running clock at T_min and T_max over the pump's window; where the line passes no clock at T_max (band 3 at the top), the highest level that passes is read and listed (band-plan-top)
    * - A9
      - Duty bench planned from an ideal source
      - medium
@@ -195,19 +195,19 @@ Review of the first loop (A1-A15)
      - low
      - RC return with the estimated wire load in dll_core
      - loop bench static error
-     - @A10@
+     - fixed: a two-section RC return (200 ohm, 6 fF) from the far end to the latch and dividers; in every loop run's static error
    * - A11
      - ngspice stops at ff 2.4 GHz; CI fails on a busier machine
      - high
      - Cause found and fixed in the circuit; every loop run at 200 steps a cycle; ``minutes`` at least twice the busy wall time
      - CI wall times
-     - @A11@
+     - partly: the first trigger (unloaded DEC nets) is fixed by wire loads; the latch's evaluation edge still needs steps of 1.56 ps, so 2.4 GHz runs at 267 steps a cycle (pending loop-step); every loop run completes
    * - A12
      - kwire_ld misses VBP and VBN
      - low
      - ``{cwire*cfac*kwire_ld}`` on VBP and VBN
      - wire-load study (not run yet)
-     - @A12@
+     - fixed: VBP and VBN carry {cwire*cfac*kwire_ld}; the wire-load study itself is not run yet
    * - A13
      - forced_up_pulses has no maximum
      - low
@@ -245,28 +245,28 @@ Review of the changes after the first loop (C1-C5)
      - high
      - VPRE from a low-impedance source; PRESET held for a register count
      - pump bench ``preset_settle_ns``; model bench lock time with the preset time
-     - @C1@
+     - partly: vpre cell (buffered, fixed drop below VDD); preset_settle_ns met except ss 0 C (130 ns against 80) and ff 105 C (no figure) (datasheet, "Pump under mismatch"; pending); the model bench charges its measured preset time in lock_time
    * - C2
      - A larger h or a raised VPRE leads band 0 into a lock at 2T, which the model accepts
      - high
      - Model and logic benches fail any lock with abs(D - T) > T/2; band-0 margin at the real search level is a row; VLO lowered rather than VPRE raised
      - line bench row band0_margin; model and logic benches
-     - @C2@
+     - met: band0_margin row; the logic bench refuses a lock at 2T (search_lock_at_two_periods_refused) and lock_runs fails any abs(D - T) > T/2
    * - C3
      - The top band's reach at ff 105 C, 2.4 GHz cannot hold under mismatch
      - high
      - Amplifier held to the band-0 margin; the band plan gives the top band its reach
      - line bench mismatch run (band plan, not built yet)
-     - @C3@
+     - open: the amplifier was not held to sigma 6.5 mV (A3); the top band's reach under mismatch is the band plan's
    * - C4
      - The ratio row cannot be met by splitting while the systematic error stays
      - high
      - Systematic error removed first, then split by about 4
      - pump bench ratio rows; logic bench at the worst ratio
-     - @C4@
+     - partly: the trim loop removes the systematic error; ratio rows as A2
    * - C5
      - The loop bench with the logic overruns 80 updates; CI cannot fit
      - high
      - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
      - CI wall times
-     - @C5@
+     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; CI's wall time is in the datasheet, "Run time"

@@ -18,46 +18,19 @@ REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B2 ─► d2s ─�
                      logic (rtl/): dll_ctrl on CLK_L ◄─► dll_regs on PCLK ◄─► host bus
 ```
 
-## Status and results
+## Status
 
-This is the first closed loop: every analog block is first-cut transistors, and the whole loop locks
-on transistors at every corner and both ends of the frequency range. Its dither misses the limit at
-ff, 2.4 GHz. The logic, the model, the bring-up code and most benches are not built yet. Every miss
-and every missing part is listed in `signoff/pending`.
+Every analog block is on transistors, and the logic (`rtl/`) now runs in the transistor loop through
+ngspice's d_cosim: it drops TURBO, declares lock and watches for loss of lock, starting in relock mode
+from a band and VPRE that the loop bench picks by the search rule. The loop model (`model/`) is fitted
+from block benches at each corner and closes the logic with cocotb from reset. The pump was rebuilt for
+the specification's mismatch (a trim loop against the systematic up/down error, split devices, clamp
+window and VPRE a fixed drop below VDD, clamp status to the logic, a one-shot pulse).
 
-At the typical corner (tt, 0.70 V, 25 °C), every analog block on transistors (607 devices):
-
-| Figure | Limit | 3.2 GHz | 2.4 GHz |
-|---|---|---|---|
-| lock reached and held (`loop.lock_held`) | 1 | 1 | 1 |
-| static phase error, reference pins to far end | ±10 ps | +0.10 ps | −0.11 ps |
-| locked dither, peak to peak | ≤ 4 ps | 1.52 ps | 1.62 ps |
-| power, locked (logic not included) | ≤ 2 mW at 3.2 GHz | 0.949 mW | 0.833 mW |
-| reversals in any 16 locked updates (R1) | ≥ 6 | 16 | 16 |
-| latch evaluations per 4 cycles (R2) | 1 | 1.00 | 1.00 |
-| mean step per locked update (R5) | 1.2–1.6 ps (plan) | 0.99 ps | 1.38 ps |
-| far-end 20–80 % edge (R7) | ≤ 8 ps at ss (plan) | 8.67 ps | 8.72 ps |
-| start error / lock declared at update | ≈ −25 ps | −26.6 ps / 17 | −26.9 ps / 15 |
-
-Runs: `python3 benches/loop.py --corner tt_0v70_25c --fref 3.2e9` (`make loop`) and `--fref 2.4e9`,
-64 updates after PRESET, 200 steps a cycle, 716 s and 704 s of wall time on one core (machine shared).
-
-Forward path (`make line`, tt 25 °C; `signoff sim signoff/deskew_dll.toml line --corner tt_0v70_25c
---at temp=0` and `temp=105`):
-
-| Figure | Limit | 0 °C | 25 °C | 105 °C |
-|---|---|---|---|---|
-| cover margin, 2.4–3.2 GHz (row 1) | ≥ 0 ps | 20.4 ps | 21.5 ps | 20.8 ps |
-| band overlap (row 1) | ≥ 10 % | 71.7 % | 65.8 % | 41.5 % |
-| band 0 at floor + h below T_min (R3) | ≥ 20 ps (plan) | 128.8 ps | 128.2 ps | 127.1 ps |
-| downward headroom at lock (R4) | ≥ drift (open) | 20.4 ps | 21.5 ps | 20.8 ps |
-
-The closing CI run (`bash .ci/run` on a fresh clone, 8 cores, 1453 s) ended SIGNOFF OPEN: 16 of
-the 28 rows pass: every row of the project restricted to the typical corner, the pump-control rows,
-the locked rows band_cover, band_overlap, loop_lock and static_phase_error at every corner, and power
-(a typical-corner row). The tt figures above are the same in that run. Its loop runs took 664–717 s each, the ff 2.4 GHz one 1274 s (it reruns at 400
-steps a cycle, see `doc/failures.md`). The slow and fast corners' figures are in
-`doc/datasheet.md`; the lock transient and the tuning curves are in `doc/img/` (`make plots`).
+What is met, what is not, and every figure with the run that made it are in `doc/datasheet.md`; each
+finding of the design reviews and its status is in `doc/design_review.rst`; design failures are in
+`doc/failures.md`. Every miss and every part not built yet (detector, ripple, duty, noise and flow
+benches, bring-up code, two faults, the band plan for drift) is listed in `signoff/pending`.
 
 ## Commands
 

@@ -144,7 +144,10 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
 - **Preset runs stalled in ngspice** at the preset edge, at an inner stack node of vpre. Three attempts
   (VR tied to VCTRL, a start from initial conditions, gear integration) did not cure it. Cause: a 20 ps
   PRESET edge with no bound on the time step, the case the model bench had met at the pump's PBIAS.
-  Fix: a 100 ps PRESET edge and steps of at most 20 ps in the preset run.
+  Fix: a 100 ps PRESET edge, steps of at most 20 ps and a 1 TΩ shunt in the preset run. Every
+  condition but ff 105 °C now runs; there ngspice still stops at the same node.
+- **Preset 130 ns at ss 0 °C** (80 ns allowed by the logic's PRESET count). Cause: the vpre amplifier
+  slews about 14 mV/ns into the loop capacitor. Not fixed.
 - **Up:down ratio 1.46 at ff 0 °C (seed 3).** Cause: the nominal part is already at 1.16 with the
   58 ps pulse at ff. Not fixed.
 
@@ -201,6 +204,12 @@ cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
 - **Linear interpolation of the line between measured points was 28 ps off** near the lock points.
   Fix: a polynomial in log-delay through the points.
 - **ff 0 °C single-pulse run stopped** at node vpre. Open.
+- **The fits' preset run stops at the pump's PBIAS** at tt 105 °C and ff 0 °C, and does not settle in
+  100 ns at ss 0 °C (closing CI run). A trial with a 5 ns hold before PRESET and a 200 ns run
+  (`signoff sim … model` at tt 105, ff 0, ss 0 °C) stopped at the PRESET edge at ff 0 and ss 0 °C, and at
+  tt 105 °C it got past the preset only to stop at the fit's range check (band 0's table ends at
+  262.6 ps, short of the 269.1 ps band 1's search reading asks for, as at ff 105 °C). Reverted; open.
+  The table's range is the band plan's (band-plan-top, case-S1-drift).
 
 ### Logic
 - **Relock lost VCTRL.** Symptom: the logic bench's relock case missed, PRESET held for 64 updates
