@@ -230,16 +230,16 @@ asks for. Every locked D was within 1.1 ps of T.
 Agreement limit: 20 %. The model is faster than the transistors at every point; at ss 2.4 GHz it misses.
 ## Logic bench
 
-`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 25 cases, each printed by
-name: lock from reset at 2.4, 2.8 and 3.2 GHz with the hand-written typical fits and the model bench's
-fits at tt 0 °C and ss 105 °C (`tests/cases/fits`); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
+`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 28 cases, each printed by
+name: lock from reset at 2.4, 2.8 and 3.2 GHz with the fits the model bench wrote at tt 0 °C and
+ss 105 °C (`tests/cases/fits`, generated files); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
 below T/2 (skipped); a lock at 2T (refused); out of range and acquisition errors; a gap between bands;
 the reference stopped during search, while locked and absent at reset; a period step past the range
 (LOL, back to TRACK, then SEARCH after 64 updates at a clamp); relock mode; ±20 ps of drift over
 10 µs; unequal steps with no false near-clamp; and five directed cases on the core alone (5 reversals
 in 16 never lock, 6 do, 7 of one sign then a reversal keeps lock, 8 of one sign set a sticky LOL, 64
 at a clamp search again). The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. Run: CI, failures = 0 (25 of 25 cases pass), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+reset. Run: CI, failures = 0 (28 of 28 cases pass), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 
