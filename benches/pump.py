@@ -25,11 +25,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
-SIGMA_VT = 0.015          # delvtrand sigma per transistor (V)
-SEEDS = 20                # seeds 1..20
+SEEDS = len(mismatch.SEEDS)  # seeds 1..20
 MISMATCHED = ("cp", "vpre")
 BANDS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # (B0, B1, B2), thermometer
 UPDATE = 1.25e-9          # one update at 3.2 GHz (4 reference cycles)
@@ -66,23 +66,10 @@ def cell_texts(cells):
     return {c: blocks[c] for c in cells}
 
 
-def with_mismatch(text, seed, sigma=SIGMA_VT):
-    """The subcircuit with delvtrand on every transistor line, drawn from a fixed seed."""
-    rng = np.random.default_rng(seed)
-    lines = []
-    for line in text.split("\n"):
-        if re.match(r"(?i)^N\S*\s", line):
-            if "delvtrand" in line.lower():
-                sys.exit("the cell netlist already carries delvtrand")
-            line += f" delvtrand={rng.normal(0.0, sigma):.6f}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def cells_include(folder, texts, seed, cells):
     """A cells file of `cells` for one seed (0 = nominal); returns its .include line."""
-    parts = [with_mismatch(texts[c], 1000 * seed + MISMATCHED.index(c)) if seed and c in MISMATCHED
-             else texts[c] for c in cells]
+    parts = [mismatch.mismatch_copy(texts[c], c, c, 1000 * seed + MISMATCHED.index(c))[0]
+             if seed and c in MISMATCHED else texts[c] for c in cells]
     path = Path(folder) / f"cells_{'_'.join(cells)}_s{seed}.spice"
     path.write_text("\n".join(parts) + "\n")
     return f'.include "{path}"\n'
@@ -422,7 +409,7 @@ def main():
     c, n_seeds = corner_from_args()
     folder = sim.run_folder(f"pump-{c.name}-t{c.temp:g}")
     print(f"# pump bench at {c.name}, {c.vdd:g} V, {c.temp:g} C; mismatch: delvtrand sigma "
-          f"{SIGMA_VT * 1e3:g} mV on every transistor of cp and vpre, seeds 1..{n_seeds}")
+          f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of cp and vpre, seeds 1..{n_seeds}")
     texts = cell_texts(["cp", "vpre", "rbias", "pumpctl"])
     widths = pulse_widths(c, folder, texts)
     top = pumpmeas.clamp_levels(c.vdd).top

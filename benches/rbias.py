@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import biasmeas  # noqa: E402
+import mismatch  # noqa: E402
 import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
@@ -35,7 +36,7 @@ def window(c):
 
 
 def ports(text, name):
-    line = biasmeas.subckt_body(text, name)[0]
+    line = mismatch.subckt_body(text, name)[0]
     return [p.upper() for p in line.split()[2:] if "=" not in p]
 
 
@@ -64,7 +65,7 @@ def cell_netlist():
 # OFFSETS OVER SEEDS
 
 def inner_nets(cells, name):
-    body = biasmeas.subckt_body(cells, name)
+    body = mismatch.subckt_body(cells, name)
     port_names = set(ports(cells, name))
     nets = set()
     for line in body[1:-1]:
@@ -103,8 +104,8 @@ def offsets(c, folder, cells):
     and the VBN floor {copy: volts} at VCTRL = VDD."""
     lo, hi = window(c)
     dport = ports(cells, "dstage")
-    copies = ["n"] + [f"s{s}" for s in biasmeas.SEEDS]
-    mism = [biasmeas.mismatch_copy(cells, "rbias", f"rbias_s{s}", s)[0] for s in biasmeas.SEEDS]
+    copies = ["n"] + [f"s{s}" for s in mismatch.SEEDS]
+    mism = [mismatch.mismatch_copy(cells, "rbias", f"rbias_s{s}", s)[0] for s in mismatch.SEEDS]
     (Path(folder) / "mismatch.spice").write_text("\n".join(mism) + "\n")
 
     deck = "* rbias bench: offsets over mismatch seeds\n" + c.header() + sim.write_cells(folder, [cells])
@@ -195,7 +196,7 @@ def main():
     cells = cell_netlist()
 
     table, axis, vbn_floor = offsets(c, folder, cells)
-    seeds = [f"s{s}" for s in biasmeas.SEEDS]
+    seeds = [f"s{s}" for s in mismatch.SEEDS]
     stats = {}
     for sig in ("rep", "vbp", "low"):
         stats[sig] = {float(v): biasmeas.offset_stats([(table[sig][k][i] - v) * 1e3 for k in seeds])
@@ -213,7 +214,7 @@ def main():
     worst_settle = max(settle.items(), key=lambda item: item[1] if item[0][1] != "vctrl" else -1)
 
     print(f"# {len(seeds)} seeds ({seeds[0][1:]}..{seeds[-1][1:]}), delvtrand sigma "
-          f"{biasmeas.SIGMA_VT * 1e3:g} mV on every rbias transistor; VCTRL window "
+          f"{mismatch.SIGMA_VT * 1e3:g} mV on every rbias transistor; VCTRL window "
           f"{axis[0]:.3f}-{axis[-1]:.3f} V in {N_WINDOW} points")
     for sig, label in (("rep", "REP - VCTRL"), ("vbp", "VBP - VCTRL"), ("low", "line low level - VCTRL")):
         row = "  ".join(f"{v:.3f}:{s['mean']:+.1f}/{s['sigma']:.1f}" for v, s in stats[sig].items())

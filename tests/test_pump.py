@@ -110,24 +110,3 @@ def test_drift_sign_and_scale():
     t = np.linspace(0, 10e-9, 101)
     v = 0.35 - 2e-3 * t / 1e-9           # -2 mV/ns
     assert pumpmeas.drift_per_update(t, v, 1e-9, 9e-9, 1.25e-9) == pytest.approx(-2.5e-3)
-
-
-def test_mismatch_copy_is_seeded_and_touches_transistors_only():
-    import pump
-    text = ".subckt t A B\nN1 A B 0 0 nmos_lvt nfin=1 l=20n\nR1 A B 1k\nN2 B A 0 0 nmos_lvt nfin=1 l=20n\n.ends"
-    one, again, other = pump.with_mismatch(text, 1), pump.with_mismatch(text, 1), pump.with_mismatch(text, 2)
-    assert one == again and one != other
-    lines = one.split("\n")
-    assert "delvtrand" in lines[1] and "delvtrand" in lines[3] and "delvtrand" not in lines[2]
-    values = [float(line.split("delvtrand=")[1]) for line in lines if "delvtrand" in line]
-    assert all(abs(v) < 0.1 for v in values) and values[0] != values[1]
-    with pytest.raises(SystemExit):
-        pump.with_mismatch(one, 3)
-
-
-def test_mismatch_sigma_is_15_mv():
-    import pump
-    text = "\n".join(f"N{k} a b 0 0 nmos_lvt nfin=1 l=20n" for k in range(400))
-    values = [float(line.split("delvtrand=")[1]) for line in pump.with_mismatch(text, 7).split("\n")]
-    assert np.std(values) == pytest.approx(0.015, rel=0.1)
-    assert abs(np.mean(values)) < 0.003

@@ -9,51 +9,6 @@ from conftest import CASES
 CELL = (CASES / "rbias_cell.spice").read_text()
 
 
-# MISMATCH COPIES
-
-def test_copy_renames_and_seeds_every_transistor():
-    text, shifts = biasmeas.mismatch_copy(CELL, "rbias", "rbias_s3", 3)
-    lines = text.split("\n")
-    assert lines[0].startswith(".subckt rbias_s3 VCTRL VBP VBN VDD VSS")
-    devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 4 and all(line.count("delvtrand=") == 1 for line in devices)
-    assert set(shifts) == {"NR4[1]", "NR4[0]", "NA1", "NA2"}
-    assert "RF1 VDD VFG {70e3*rfac} m=1" in lines and "delvtrand" not in text.split("RF1")[1]
-    assert lines[-1].strip() == ".ends"
-    for line in devices:
-        assert float(line.split("delvtrand=")[1]) == pytest.approx(shifts[line.split()[0]], abs=1e-6)
-
-
-def test_copy_leaves_other_cells_alone():
-    text, _ = biasmeas.mismatch_copy(CELL, "rbias", "rbias_s1", 1)
-    assert "NX" not in text and "other" not in text
-
-
-def test_seeds_are_fixed_and_distinct():
-    a = biasmeas.mismatch_copy(CELL, "rbias", "x", 5)[1]
-    b = biasmeas.mismatch_copy(CELL, "rbias", "x", 5)[1]
-    c = biasmeas.mismatch_copy(CELL, "rbias", "x", 6)[1]
-    assert a == b and a != c
-
-
-def test_draws_have_the_specified_sigma():
-    x = biasmeas.draws(1, 20000)
-    assert np.std(x) == pytest.approx(0.015, rel=0.03)
-    assert abs(np.mean(x)) < 0.001
-
-
-def test_copy_refuses_bad_input():
-    with pytest.raises(ValueError):
-        biasmeas.mismatch_copy(CELL, "nocell", "x", 1)
-    with pytest.raises(ValueError):
-        biasmeas.mismatch_copy(CELL, "passive", "x", 1)
-    seeded, _ = biasmeas.mismatch_copy(CELL, "rbias", "rbias", 1)
-    with pytest.raises(ValueError):
-        biasmeas.mismatch_copy(seeded, "rbias", "x", 2)
-    with pytest.raises(ValueError):
-        biasmeas.mismatch_copy(CELL.replace(".ends\n.subckt other", ".subckt other"), "rbias", "x", 1)
-
-
 # STATISTICS
 
 def test_offset_stats_known_values():
