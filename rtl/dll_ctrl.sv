@@ -115,6 +115,7 @@ module dll_ctrl #(
   logic [BW-1:0] band_start;
   logic          d;
   logic          flip;
+  logic          new_search;                 // from BIAS_WAIT or a clamp
   logic [2:0]    ups, downs;
   logic [2:0]    lock_at;                    // updates this cycle up to the lock, 0 for none
 
@@ -155,6 +156,7 @@ module dll_ctrl #(
     lock_seen_n  = lock_seen;
     d            = 1'b0;
     flip         = 1'b0;
+    new_search   = 1'b0;
     ups          = '0;
     downs        = '0;
     lock_at      = '0;
@@ -189,13 +191,8 @@ module dll_ctrl #(
           if (timer > 8'd1)
             timer_n = timer - 8'd1;
           else begin
-            st_n         = SEARCH;
-            step_n       = PRESET_STEP;
-            timer_n      = preset_count;
-            band_n       = '0;
-            have_early_n = 1'b0;
-            final_pass_n = 1'b0;
-            retried_n    = 1'b0;
+            st_n       = SEARCH;
+            new_search = 1'b1;
           end
 
         SEARCH:
@@ -314,13 +311,8 @@ module dll_ctrl #(
                 if (!lock_seen_n)
                   lock_at = 3'(4 - i);
               end else if (run_n >= CLAMP_RUN && (d ? cllo_s : clhi_s)) begin
-                st_n         = SEARCH;
-                step_n       = PRESET_STEP;
-                timer_n      = preset_count;
-                band_n       = '0;
-                have_early_n = 1'b0;
-                final_pass_n = 1'b0;
-                retried_n    = 1'b0;
+                st_n       = SEARCH;
+                new_search = 1'b1;
               end
             end else if (run_n >= LOL_RUN) begin
               st_n        = TRACK;
@@ -334,6 +326,16 @@ module dll_ctrl #(
 
           default: ;
         endcase
+      end
+
+      // fresh search from band 0
+      if (new_search) begin
+        step_n       = PRESET_STEP;
+        timer_n      = preset_count;
+        band_n       = '0;
+        have_early_n = 1'b0;
+        final_pass_n = 1'b0;
+        retried_n    = 1'b0;
       end
 
       net_n = net_n + {13'd0, ups} - {13'd0, downs};
