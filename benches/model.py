@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -24,7 +25,9 @@ import pumpmeas as pm  # noqa: E402
 
 BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
-TABLE_ABOVE = 0.01            # tables end this far above the top of the lock window (V)
+LINE_EXTRA = 2                # further levels at most, for bands short of their longest period
+LEVEL_OVER = 0.005            # a further level lies this far over the estimate (V)
+TABLE_ABOVE = 0.01            # tables end this far above the top of the lock window or the upper clamp (V)
 TABLE_BELOW = 0.03            # and start this far below VPRE (V)
 PUMP_MAX_STEP = "4p"          # pump runs: steps within 1 % of 2 ps ones
 PUMP_AT = [0.05, 0.5, 0.95]   # pump runs, as shares of the tables' range within the clamps
@@ -38,8 +41,10 @@ STEPS_PER_CYCLE = 160
 ALPHA_STEPS_PER_CYCLE = 120  # delays move by a step of ps, not timed to a fraction of it
 RVPRE = 2e3                   # bench's VPRE source impedance
 SETTLED_V = 0.1e-3            # preset settled within this of its level
-PRESET_RUN_S = 100e-9         # preset from VDD: longest run
-T_HOLD = 1e-9                 # preset run: VCTRL held at its start until PRESET rises
+PRESET_RUN_S = 250e-9         # preset from VDD: run after the PRESET edge
+PRESET_CURVE_STEP = 2e-9      # the fits' preset curve: one point each
+T_HOLD = 5e-9                 # preset run: VCTRL held at its start until PRESET rises
+PRESET_EDGE = 100e-12         # 0-100 %
 PERIOD_STEP = 10e-12          # compare: reference period step
 SETTLE_UPDATES = 5            # compare: updates before the step
 RATE_UPDATES = 6              # compare: updates 1..6 after the step
@@ -152,27 +157,75 @@ class Pump:
         found = re.findall(r"(?m)^(xvpre\.\S+|vpre)\s*=\s*([-+0-9.eE]+)\s*$", log)
         if not any(name == "vpre" for name, _ in found):
             sys.exit(f"no VPRE in the vpre cell's operating point ({self.folder}/vpre.log)")
-        return " ".join(f"v({name})={float(value):.5g}" for name, value in found)
+        return {name: float(value) for name, value in found}
+
+    def rest_state(self, band, v, vpre, vbn=None, tie_vr=False):
+        """cp at rest with VCTRL forced to v in this band, as {node: volts} of its inner nodes for the
+        initial conditions of a transient. The trim loop settles VR at VCTRL, or VR is tied to it."""
+        c = self.c
+        text = self.head(f"cp at rest, band {band}, VCTRL {v:.4f} V", ["cp"], band)
+        vbn = self.vbn_at(v) if vbn is None else vbn
+        text += f"vbn vbn 0 {vbn:.5f}\nvvp vpre 0 {vpre:.5f}\nvforce vctrl 0 {v:.5f}\n"
+        text += "vup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n" + ("vtie xcp.vr vctrl 0\n" if tie_vr else "")
+        text += ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
+        try:
+            log = sim.ngspice(self.folder, text, "rest")
+        except SystemExit as failed:
+            if tie_vr:
+                raise
+            # the free trim loop's operating point can fail (as in the clamp sweep at ss 0 C)
+            print(f"# cp at rest: {failed}; VR tied to VCTRL instead", flush=True)
+            return self.rest_state(band, v, vpre, vbn, tie_vr=True)
+        found = {name: float(value) for name, value in
+                 re.findall(r"(?m)^xcp\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+        if abs(found.get("vr", -1) - v) > 0.02:
+            sys.exit(f"cp at rest: VR {found.get('vr')} V, not at VCTRL {v:.4f} V ({self.folder}/rest.log)")
+        return found
 
     def preset(self):
-        """Preset from VDD by the vpre cell; returns (VPRE level, settling time to 0.1 mV in ns)."""
+        """Preset from VDD by the vpre cell; returns VPRE's level, the settling time to 0.1 mV in ns and
+        the fall of VCTRL as (ns from the PRESET edge, V) points."""
         c = self.c
+        vbn = self.vbn_at(pm.clamp_levels(c.vdd).vpre)
         state = self.vpre_state()
-        text = self.head("preset from VDD", ["cp", "vpre"])
-        text += f"vbn vbn 0 {self.vbn_at(pm.clamp_levels(c.vdd).vpre):.5f}\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\n"
-        text += f"vpr preset 0 {pwl([(0, 0), (T_HOLD, 0), (T_HOLD + 100e-12, c.vdd)])}\n"
-        text += instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd", "VSS": "0"})
-        text += hold(c, c.vdd, T_HOLD + 200e-12)
-        # The operating point of cp with the vpre cell fails at 0 C, so the run starts from the vpre cell's
-        # own operating point and VCTRL at VDD (uic). A 10 ps PRESET edge, or steps over 20 ps, stop
-        # ngspice at that edge (timestep too small at cp's PBIAS) at 0 and 105 C.
-        text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={c.vdd:.4f} {state}\n"
-        text += f".option method=trap rshunt=1e12\n.tran 1p {PRESET_RUN_S:.4e} 0 20p uic\n"
-        text += ".control\nset wr_singlescale\nrun\nwrdata preset.dat v(vctrl)\n.endc\n"
-        sim.ngspice(self.folder, text, "preset")
+        pump_state = {}
+        try:
+            sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, "trap"), "preset")
+        except SystemExit as failed:
+            print(f"# preset run: {failed}; running it again with gear integration from cp at rest", flush=True)
+            pump_state = self.rest_state(0, c.vdd, state["vpre"], vbn, tie_vr=True)
+            sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, "gear"), "preset_gear")
         d = fm.read_columns(self.folder / "preset.dat", 2)
         t, v = d[:, 0], d[:, 1]
-        return float(v[-1]), pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9
+        level = state["vpre"]
+        v = level + (v - v[-1]) * (c.vdd - level) / (c.vdd - v[-1])
+        times = np.arange(0, PRESET_RUN_S + 1e-12, PRESET_CURVE_STEP)
+        curve = (times * 1e9, np.interp(T_HOLD + times, t, v))
+        return level, pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9, curve
+
+    def preset_deck(self, vbn, state, pump_state, method):
+        c = self.c
+        text = self.head("preset from VDD", ["cp", "vpre"])
+        text += f"vbn vbn 0 {vbn:.5f}\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\n"
+        text += f"vpr preset 0 {pwl([(0, 0), (T_HOLD, 0), (T_HOLD + PRESET_EDGE, c.vdd)])}\n"
+        text += instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd", "VSS": "0"})
+        text += hold(c, c.vdd, T_HOLD)
+        # VR is tied to VCTRL, because with the trim loop free ngspice stops at the PRESET edge (time step
+        # too small at cp's PBIAS), and so it does with VR driven from a copy of VCTRL or with the tie's
+        # current taken off VCTRL. The tie passes the pump's idle currents, which the trim loop no longer
+        # balances, into VCTRL and moves its end level by up to 30 mV, so the fall is mapped below onto
+        # the vpre cell's own level, where the free trim loop leaves VCTRL.
+        text += "vtie xcp.vr vctrl 0\n"
+        # The operating point of cp with the vpre cell fails at 0 C, so the run starts (uic) from the vpre
+        # cell's operating point, VCTRL at VDD and PRESETB high, and cp's other nodes settle during the
+        # hold. A 10 ps PRESET edge, or steps over 20 ps, stop ngspice at that edge. At ff 105 C it stops
+        # there in any case (time step too small at cp's PBIAS); it then runs again with gear
+        # integration from cp's own operating point with VCTRL at VDD, which in turn stops at tt 105 C.
+        start = {"vdd": c.vdd, "vctrl": c.vdd, "xcp.presetb": c.vdd} | state
+        start |= {f"xcp.{node}": volts for node, volts in pump_state.items()}
+        text += ".ic " + " ".join(f"v({node})={volts:.5g}" for node, volts in start.items()) + "\n"
+        text += f".option method={method} rshunt=1e12\n.tran 1p {T_HOLD + PRESET_RUN_S:.4e} 0 20p uic\n"
+        return text + ".control\nset wr_singlescale\nrun\nwrdata preset.dat v(vctrl)\n.endc\n"
 
     def clamps(self, vpre):
         """Clamp trip levels: VCTRL forced and swept, the clamp status read at VDD/2."""
@@ -180,6 +233,8 @@ class Pump:
         text = self.head("clamp levels", ["cp"])
         text += f"vbn vbn 0 {self.vbn_at(vpre + 0.06):.5f}\nvvp vpre 0 {vpre:.5f}\n"
         text += "vforce vctrl 0 0.35\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n"
+        # VR tied to VCTRL: the trim loop plays no part in the trips, and its operating point fails at ss 0 C
+        text += "vtie xcp.vr vctrl 0\n"
         text += f".option method=trap rshunt=1e12\n.control\nset wr_singlescale\n"
         text += f"dc vforce {0.15 * c.vdd:.4f} {0.85 * c.vdd:.4f} 0.0005\nwrdata clamps.dat v(clhi) v(cllo)\n.endc\n"
         sim.ngspice(self.folder, text, "clamps")
@@ -276,8 +331,8 @@ def latch_offset(c, folder, text):
 class Core:
     """dll_core at a preset band with VCTRL started at VPRE, the reference from a list of rising edges."""
 
-    def __init__(self, c, folder, text, netdir=None):
-        self.c, self.folder = c, folder
+    def __init__(self, c, folder, text, pump, netdir=None):
+        self.c, self.folder, self.pump = c, folder, pump
         self.netdir = Path(netdir or sim.ROOT / "netlist")
         self.ports = subckt_ports((self.netdir / "dll_core.spice").read_text(), "dll_core")
         self.cells = [m for m in ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s",
@@ -300,6 +355,7 @@ class Core:
                 "TURBO": "turbo", "FORCE_UP": "force_up", "PUMP_EN": "pump_en", "PRESET": "preset", "VPRE": "vpre",
                 "CLK_L": "clk_l", "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "clhi",
                 "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+        state = self.pump.rest_state(band, vpre, vpre)
         text = f"* model bench: whole loop, {name}, band {band}, VPRE {vpre:.4f} V\n" + c.header()
         text += sim.cells_include(self.folder, self.cells) + f'.include "{self.netdir / "dll_core.spice"}"\n'
         text += f"vsup vdd 0 {{vdd}}\nvrp refp 0 {pwl(refp)}\nvrn refn 0 {pwl(refn)}\n"
@@ -308,11 +364,15 @@ class Core:
         text += f"vfu force_up 0 {logic_pwl(c.vdd, force_up[1:], force_up[0])}\n"
         text += f"vpe pump_en 0 {logic_pwl(c.vdd, pump_en[1:], pump_en[0])}\n"
         text += f"vpr preset 0 {logic_pwl(c.vdd, [(t_preset, 0)], 1)}\n"
-        text += f"vvp vpre_src 0 {vpre:.5f}\nrvp vpre_src vpre {RVPRE:g}\n"
+        # VPRE's source has the vpre cell's output capacitor: without it ngspice stops at VPRE (ff 2.4 GHz)
+        text += f"vvp vpre_src 0 {vpre:.5f}\nrvp vpre_src vpre {RVPRE:g}\ncvp vpre 0 {{20f*cfac}}\n"
         text += instance("xdll", "dll_core", self.ports, nets)
         # The operating point of the whole core fails (NaN, after minutes), so the run starts from rest with
-        # the supply on and only the loop capacitor charged to VPRE; PRESET holds it while the rest starts.
-        text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={vpre:.5f}\n"
+        # the supply on, the loop capacitor charged to VPRE and cp at its own rest there; PRESET holds VCTRL
+        # while the rest starts. From 0 V the trim loop's VR takes tens of ns to reach VCTRL, and until
+        # then the pump's steps are up to a fifth smaller.
+        text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={vpre:.5f} "
+        text += " ".join(f"v(xdll.xcp.{node})={volts:.5g}" for node, volts in state.items()) + "\n"
         text += f".option method=trap\n.tran {step:.4e} {tstop:.5e} 0 {step:.4e} uic\n"
         text += (".control\nset wr_singlescale\nrun\n"
                  f"wrdata {name}.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl)\n.endc\n")
@@ -363,42 +423,81 @@ class Core:
 
 # FITS
 
+def line_delays(c, folder, levels, name):
+    """First-edge delays [band][level] in ps, or None if a band passes no edge within 3 ns at a level."""
+    points = [(b, v) for b in range(BANDS) for v in levels]
+    res = line.step_runs(c, folder, points, 3e-9, name)
+    if any(d is None for d, _ in res.values()):
+        return None
+    return [[res[(b, v)][0] for v in levels] for b in range(BANDS)]
+
+
+def needs(reads):
+    """Each band's longest needed delay: the longest period the search gives it, plus h."""
+    return [min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf) + line.H_PS for b in range(BANDS)]
+
+
+def next_level(levels, measured, vpre, ceiling):
+    """The next VCTRL level to measure for bands short of their need, or None if none is short or the
+    tables already reach the ceiling. Each short band's need is placed on the exponential through its
+    two highest points; the level is the highest of these, 5 mV over, and within the ceiling."""
+    if levels[-1] >= ceiling - 1e-6:
+        return None
+    reads = [float(fm.log_poly_table(levels, row, [vpre])[0]) + line.H_PS for row in measured]
+    wanted = []
+    for row, need in zip(measured, needs(reads)):
+        if row[-1] < need:
+            slope = math.log(row[-1] / row[-2]) / (levels[-1] - levels[-2])
+            wanted.append(levels[-1] + math.log(need / row[-1]) / slope + LEVEL_OVER)
+    if not wanted:
+        return None
+    return float(min(max(max(wanted), levels[-1] + LEVEL_OVER), ceiling))
+
+
 def measure_fits(c, folder, text, wall, fref_extra=None):
     """The fits at this corner; with fref_extra, one more pump run at that frequency's lock point."""
     pump = Pump(c, folder, text)
     pump.bias()
-    vpre, settle_ns = pump.preset()
+    vpre, settle_ns, preset_curve = pump.preset()
     wall["preset"] = time.time()
     lo, hi = pump.clamps(vpre)
     wall["clamps"] = time.time()
 
-    # The tables run from just below VPRE to just above the pump's nominal lock window, not over the
-    # measured clamp window: no lock point needs more, the delay grows steeply above, and a wrong clamp
-    # then shows in the model instead of moving its tables.
+    # The tables run from just below VPRE to just above the pump's nominal lock window. A band that is
+    # short there of the longest period the search can give it is measured further up, one level at a
+    # time, at most as far as the measured upper clamp.
     bottom = vpre - TABLE_BELOW
-    top = pm.lock_window(c.vdd)[1] + TABLE_ABOVE
-    grid = np.linspace(bottom, top, TABLE_POINTS)
     line.STEP = "1p"   # first-edge delays within 0.1 ps of 0.5 ps steps at typical, in 60 % of the time
-    line_v = np.linspace(bottom, top, LINE_POINTS)
-    points = [(b, float(v)) for b in range(BANDS) for v in line_v]
-    res = line.step_runs(c, folder, points, 3e-9, "line")
-    missing = [p for p, (d, _) in res.items() if d is None]
-    if missing:
-        sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
-    measured = [[res[(b, float(v))][0] for v in line_v] for b in range(BANDS)]
+    line_v = [float(v) for v in np.linspace(bottom, pm.lock_window(c.vdd)[1] + TABLE_ABOVE, LINE_POINTS)]
+    measured = line_delays(c, folder, line_v, "line")
+    if measured is None:
+        sys.exit(f"no far-end edge within 3 ns in a band at {np.round(line_v, 3).tolist()} V (line.log)")
+    for extra in range(LINE_EXTRA):
+        level = next_level(line_v, measured, vpre, hi + TABLE_ABOVE)
+        if level is None:
+            break
+        more = line_delays(c, folder, [level], f"line_up{extra}")
+        if more is None:
+            print(f"# no far-end edge within 3 ns in a band at {level:.3f} V: the tables end at {line_v[-1]:.3f} V")
+            break
+        line_v.append(level)
+        measured = [row + added for row, added in zip(measured, more)]
+    top = line_v[-1]
+    grid = np.linspace(bottom, top, TABLE_POINTS)
     delay = [fm.log_poly_table(line_v, row, grid) for row in measured]
     for b, row in enumerate(delay):
         if np.any(np.diff(row) <= 0):
             sys.exit(f"band {b}: the fitted delay does not rise with VCTRL ({np.round(measured[b], 1).tolist()} ps)")
     line_fit = {"line": {"vctrl_v": grid.tolist(), "delay_ps": [row.tolist() for row in delay]},
-                "pump": {"vpre_v": vpre}}
-    reach(line_fit)
+                "pump": {"vpre_v": vpre, "clamp_hi_v": hi}}
+    for note in reach(line_fit, hi):
+        print(f"# {note}")
     wall["line"] = time.time()
 
     # alpha at the 3.2 GHz lock point, or as near it as the clamps let the pulse through; the run also
     # gives the pump pulse's shape for the pump runs below
     band, v_lock = lock_point(line_fit, 1 / T_FIT)
-    core = Core(c, folder, text)
+    core = Core(c, folder, text, pump)
     a, alpha_step, (width, edge) = core.alpha(band, float(np.clip(v_lock, lo + CLAMP_MARGIN, hi - CLAMP_MARGIN)))
     if not 0 < a <= 1.2:
         sys.exit(f"alpha {a:.3f} from the single-pulse run is not a share of one step (alpha.dat)")
@@ -434,14 +533,16 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
                     | {name: rounded(rows, 4) for name, rows in tables.items()}
                     | {"leak_mv_per_update": [round(float(x), 6) for x in leak],
                        "clamp_lo_v": round(lo, 5), "clamp_hi_v": round(hi, 5),
-                       "vpre_v": round(vpre, 5), "preset_settle_ns": round(settle_ns, 3)},
+                       "vpre_v": round(vpre, 5), "preset_settle_ns": round(settle_ns, 3),
+                       "preset_curve": {"t_ns": [round(float(x), 3) for x in preset_curve[0]],
+                                        "vctrl_v": [round(float(x), 5) for x in preset_curve[1]]}},
             "alpha": round(min(a, 1.0), 4), "offset_ps": round(offset, 3), "updates_per_clk": 4,
             "measured": {"line_vctrl_v": [round(float(v), 5) for v in line_v], "line_delay_ps": rounded(measured, 3),
                          "pump_vctrl_v": pump_v, "pump_steps_mv": steps.round(4).tolist(),
                          "drift_v_per_s": drift.round(3).tolist(), "pulse_width_ps": round(width * PS, 2),
                          "pulse_edge_ps": round(edge * PS, 2), "alpha": round(a, 4),
                          "alpha_step_ps": round(float(alpha_step), 3)}}
-    return fits
+    return fits, pump
 
 
 def search_reads(fits):
@@ -450,30 +551,35 @@ def search_reads(fits):
     return [float(np.interp(fits["pump"]["vpre_v"], grid, row)) + line.H_PS for row in delay]
 
 
-def reach(fits):
-    """Each band's table must reach past the longest period the search can give that band."""
-    delay = fits["line"]["delay_ps"]
+def reach(fits, clamp_hi):
+    """Bands whose line, as far as the tables or the upper clamp go, is short of the longest period the
+    search can give them."""
+    grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
     reads = search_reads(fits)
+    notes = []
     for b in range(BANDS):
-        longest = min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf) + line.H_PS
-        if delay[b][-1] < longest:
-            sys.exit(f"band {b}: the fitted range ends at {delay[b][-1]:.1f} ps, short of {longest:.1f} ps")
+        longest = min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf)
+        end = float(np.interp(min(clamp_hi, grid[-1]), grid, delay[b]))
+        if end < longest:
+            notes.append(f"band {b} ends at {end:.1f} ps, short of {longest:.1f} ps: the logic passes it over "
+                         "for the next band there")
+    return notes
 
 
 def lock_point(fits, fref):
-    """Band by the logic's search rule and the VCTRL where its delay is the period, both on the fits."""
-    import preset
-    T = 1 / fref * PS
+    """Band by the logic's search rule and the VCTRL where its delay is the period, both on the fits. A band
+    whose line ends short of the period at the upper clamp is passed over for the next one, as the logic's
+    acquisition does when it meets the clamp."""
+    T = PS / fref
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
-    reads = search_reads(fits)
-    try:
-        band = line.search(reads, T)
-        if band is None:
-            raise preset.PresetError(f"no band reads early at {T:.1f} ps")
-        picked, _, lock_v = preset.choose(reads, grid, delay[band], T)
-    except preset.PresetError as exc:
-        sys.exit(f"no preset at {fref / 1e9:g} GHz on the fits: {exc}")
-    return picked, lock_v
+    band = line.search(search_reads(fits), T)
+    if band is None:
+        sys.exit(f"no preset at {fref / 1e9:g} GHz on the fits: no band reads early at {T:.1f} ps")
+    for b in range(band, min(band + 2, BANDS)):
+        v = line.curve_point(grid, delay[b], T)
+        if v is not None and v <= fits["pump"]["clamp_hi_v"]:
+            return b, v
+    sys.exit(f"no lock point at {fref / 1e9:g} GHz on the fits in band {band} or the next")
 
 
 def gain_ps_per_mv(fits, band, v):
@@ -523,7 +629,7 @@ def model_mode(folder, fits_path):
     return None
 
 
-def compare_mode(c, folder, text, fits):
+def compare_mode(c, folder, text, fits, pump):
     fref = c.env("fref", 3.2e9)
     T = 1 / fref
     T_new = T + PERIOD_STEP
@@ -535,7 +641,7 @@ def compare_mode(c, folder, text, fits):
     rising += [t_step + k * T_new for k in range(1, 4 * (RATE_UPDATES + 2))]
     t_rel = rising[1] + 0.75 * T
     tstop = t_step + (4 * RATE_UPDATES + 1.5) * T_new
-    core = Core(c, folder, text)
+    core = Core(c, folder, text, pump)
     w = core.run("compare", rising, band, v_lock, t_rel, turbo=[0], force_up=[0],
                  pump_en=[0, (rising[2] + 0.75 * T, 1)], tstop=tstop, step=T / STEPS_PER_CYCLE)
     ref, far, done = core.edges(w)
@@ -588,7 +694,7 @@ def main():
     wall = {"start": started}
     text = netlist_text()
 
-    fits = measure_fits(c, folder, text, wall, c.env("fref", 3.2e9) if a.compare else None)
+    fits, pump = measure_fits(c, folder, text, wall, c.env("fref", 3.2e9) if a.compare else None)
     if c.under_signoff:
         at = f"fref={c.env('fref', 3.2e9):g}" if a.compare else f"temp={c.temp:g}"
         command = f"signoff sim signoff/deskew_dll.toml {mode} --corner {c.name} --at {at}"
@@ -607,7 +713,7 @@ def main():
     if mode == "model":
         failure = model_mode(folder, fits_path)
     else:
-        compare_mode(c, folder, text, fits)
+        compare_mode(c, folder, text, fits, pump)
     print(f"wall_s = {time.time() - started:.1f}")
     if failure:
         sys.exit(f"model lock runs: {failure}")

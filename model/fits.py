@@ -92,6 +92,17 @@ def validate(fits):
         raise ValueError(f"pump.vpre_v: {vpre} V outside the supply")
     if settle <= 0:
         raise ValueError(f"pump.preset_settle_ns: {settle} must be > 0")
+    if "preset_curve" in pump:
+        curve = pump["preset_curve"]
+        if not isinstance(curve, dict):
+            raise ValueError("pump.preset_curve: not an object")
+        times = _grid(_key(curve, "t_ns", "pump.preset_curve"), "pump.preset_curve.t_ns")
+        levels = _key(curve, "vctrl_v", "pump.preset_curve")
+        if not isinstance(levels, list) or len(levels) != len(times):
+            raise ValueError("pump.preset_curve.vctrl_v: needs one value for each time")
+        for value in levels:
+            if not 0 <= _number(value, "pump.preset_curve.vctrl_v") <= vdd * 1.05:
+                raise ValueError(f"pump.preset_curve.vctrl_v: {value} V outside the supply")
     return fits
 
 

@@ -43,6 +43,13 @@ class Loop:
         vdd = float(fits["vdd"])
         swing = max(abs(vdd - self.vpre), 2 * SETTLED_MV * 1e-3)
         self.preset_tau_s = pump["preset_settle_ns"] * 1e-9 / math.log(swing / (SETTLED_MV * 1e-3))
+        curve = pump.get("preset_curve")
+        if curve:
+            # VCTRL falls the same way from wherever it starts on the measured fall from VDD
+            self._preset_t = np.asarray(curve["t_ns"], float) * 1e-9
+            self._preset_v = np.minimum.accumulate(np.asarray(curve["vctrl_v"], float))
+        else:
+            self._preset_t = self._preset_v = None
 
         # power-up: the loop capacitor is tied to VDD
         self.v = vdd if v is None else float(v)
@@ -98,7 +105,7 @@ class Loop:
         late = self.late()
         step = 0.0
         if preset:
-            self.v = self.vpre + (self.v - self.vpre) * math.exp(-dt_s / self.preset_tau_s)
+            self.v = self.preset_v(dt_s)
             self._pending = 0.0
         else:
             up = bool(force_up) or not late
@@ -113,6 +120,21 @@ class Loop:
         self.last_step_v = step
         self.updates += 1
         return late
+
+    def preset_v(self, dt_s):
+        """VCTRL after dt_s of PRESET: along the measured fall from VDD where there is one and VCTRL is on
+        it, else exponentially towards VPRE with the time constant of the fitted settling time."""
+        t, curve = self._preset_t, self._preset_v
+        if t is not None and curve[-1] < self.v <= curve[0]:
+            # the curve falls, so np.interp takes it reversed
+            start = float(np.interp(self.v, curve[::-1], t[::-1]))
+            if start + dt_s <= t[-1]:
+                return float(np.interp(start + dt_s, t, curve))
+            dt_s -= t[-1] - start
+            v = float(curve[-1])
+        else:
+            v = self.v
+        return self.vpre + (v - self.vpre) * math.exp(-dt_s / self.preset_tau_s)
 
     def drift(self, dt_s):
         """Leakage alone over dt_s, with the reference stopped and no update."""

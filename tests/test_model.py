@@ -121,6 +121,36 @@ def test_preset_settles_in_the_fitted_time(linear):
     assert abs(half.v - 0.3) > 1e-3
 
 
+def test_preset_follows_the_measured_fall(linear):
+    # VCTRL slews down at 5 mV/ns from VDD and reaches VPRE (0.3 V) after 80 ns
+    fits = json.loads(json.dumps(linear))
+    vdd = fits["vdd"]
+    times = [0.0, (vdd - 0.3) / 5e-3, 200.0]
+    fits["pump"]["preset_curve"] = {"t_ns": times, "vctrl_v": [vdd, 0.3, 0.3]}
+    loop = Loop(load_dict(fits), T_S)
+    loop.update(False, False, True, True, dt_s=10e-9)
+    assert loop.v == pytest.approx(vdd - 0.05)
+    loop.v = 0.32
+    loop.update(False, False, True, True, dt_s=2e-9)
+    assert loop.v == pytest.approx(0.31)
+    loop.update(False, False, True, True, dt_s=10e-9)
+    assert loop.v == pytest.approx(0.3)
+
+
+def test_preset_from_below_the_fall_is_exponential(linear):
+    fits = json.loads(json.dumps(linear))
+    fits["pump"]["preset_curve"] = {"t_ns": [0.0, 100.0], "vctrl_v": [fits["vdd"], 0.3]}
+    loop = Loop(load_dict(fits), T_S)
+    loop.v = 0.25
+    loop.update(False, False, True, True, dt_s=loop.preset_tau_s)
+    assert loop.v == pytest.approx(0.3 - 0.05 / math.e)
+
+
+def load_dict(fits):
+    from model.fits import validate
+    return validate(fits)
+
+
 # WRAP AND 2T
 def test_wrap_edges():
     assert wrap_ps(T_PS / 2, T_PS) == pytest.approx(T_PS / 2)
