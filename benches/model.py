@@ -41,7 +41,7 @@ STEPS_PER_CYCLE = 160
 ALPHA_STEPS_PER_CYCLE = 120  # delays move by a step of ps, not timed to a fraction of it
 RVPRE = 2e3                   # bench's VPRE source impedance
 SETTLED_V = 0.1e-3            # preset settled within this of its level
-PRESET_RUN_S = 250e-9         # preset from VDD: run after the PRESET edge
+PRESET_RUNS_S = [150e-9, 300e-9]   # preset from VDD: run after the PRESET edge, the longer if needed
 PRESET_CURVE_STEP = 2e-9      # the fits' preset curve: one point each
 T_HOLD = 5e-9                 # preset run: VCTRL held at its start until PRESET rises
 PRESET_EDGE = 100e-12         # 0-100 %
@@ -188,22 +188,33 @@ class Pump:
         c = self.c
         vbn = self.vbn_at(pm.clamp_levels(c.vdd).vpre)
         state = self.vpre_state()
-        pump_state = {}
-        try:
-            sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, "trap"), "preset")
-        except SystemExit as failed:
-            print(f"# preset run: {failed}; running it again with gear integration from cp at rest", flush=True)
-            pump_state = self.rest_state(0, c.vdd, state["vpre"], vbn, tie_vr=True)
-            sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, "gear"), "preset_gear")
-        d = fm.read_columns(self.folder / "preset.dat", 2)
-        t, v = d[:, 0], d[:, 1]
-        level = state["vpre"]
-        v = level + (v - v[-1]) * (c.vdd - level) / (c.vdd - v[-1])
-        times = np.arange(0, PRESET_RUN_S + 1e-12, PRESET_CURVE_STEP)
+        pump_state, method = {}, "trap"
+        for run_s in PRESET_RUNS_S:
+            try:
+                sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, method, run_s), "preset")
+            except SystemExit as failed:
+                if method == "gear":
+                    raise
+                print(f"# preset run: {failed}; running it again with gear integration from cp at rest", flush=True)
+                pump_state, method = self.rest_state(0, c.vdd, state["vpre"], vbn, tie_vr=True), "gear"
+                sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, method, run_s), "preset_gear")
+            d = fm.read_columns(self.folder / "preset.dat", 2)
+            t, v = d[:, 0], d[:, 1]
+            level = state["vpre"]
+            v = level + (v - v[-1]) * (c.vdd - level) / (c.vdd - v[-1])
+            try:
+                settle_ns = pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9
+                break
+            except ValueError:
+                if run_s == PRESET_RUNS_S[-1]:
+                    raise
+                print(f"# preset run: not settled within {SETTLED_V * 1e3:g} mV in {run_s * 1e9:g} ns; running it "
+                      "longer", flush=True)
+        times = np.arange(0, run_s + 1e-12, PRESET_CURVE_STEP)
         curve = (times * 1e9, np.interp(T_HOLD + times, t, v))
-        return level, pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9, curve
+        return level, settle_ns, curve
 
-    def preset_deck(self, vbn, state, pump_state, method):
+    def preset_deck(self, vbn, state, pump_state, method, run_s):
         c = self.c
         text = self.head("preset from VDD", ["cp", "vpre"])
         text += f"vbn vbn 0 {vbn:.5f}\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\n"
@@ -224,7 +235,7 @@ class Pump:
         start = {"vdd": c.vdd, "vctrl": c.vdd, "xcp.presetb": c.vdd} | state
         start |= {f"xcp.{node}": volts for node, volts in pump_state.items()}
         text += ".ic " + " ".join(f"v({node})={volts:.5g}" for node, volts in start.items()) + "\n"
-        text += f".option method={method} rshunt=1e12\n.tran 1p {T_HOLD + PRESET_RUN_S:.4e} 0 20p uic\n"
+        text += f".option method={method} rshunt=1e12\n.tran 1p {T_HOLD + run_s:.4e} 0 20p uic\n"
         return text + ".control\nset wr_singlescale\nrun\nwrdata preset.dat v(vctrl)\n.endc\n"
 
     def clamps(self, vpre):
