@@ -604,6 +604,31 @@ def step_ps(fits, band, v, name):
     return float(np.interp(v, grid, fits["pump"][name][band])) * gain_ps_per_mv(fits, band, v)
 
 
+# SEARCH LEVEL
+
+def reset_defaults():
+    """The logic's reset values of BIAS_WAIT, the PRESET count and N_H, read from rtl/dll_regs.sv."""
+    text = (sim.ROOT / "rtl" / "dll_regs.sv").read_text()
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam\s+logic\s+\[7:0\]\s+(\w+)_DEFAULT\s*=\s*8'd(\d+)\s*;", text)}
+    missing = [name for name in ("BIAS_WAIT", "PRESET_COUNT", "N_H") if name not in found]
+    if missing:
+        sys.exit(f"reset defaults {missing} not found in rtl/dll_regs.sv")
+    return found
+
+
+def band0_search(fits, defaults, period_s=T_FIT):
+    """Band 0 where the first search reads it, on the fits: VCTRL falls from VDD under PRESET for BIAS_WAIT
+    and the PRESET count, then N_H forced fine UP updates (whole CLK_L cycles). Returns (VCTRL, T - delay in
+    ps). The delays are first-edge ones, which a running clock shortens, so the margin errs low."""
+    loop = Loop(fits, period_s)
+    for _ in range(4 * (defaults["BIAS_WAIT"] + defaults["PRESET_COUNT"])):
+        loop.update(turbo=False, force_up=False, pump_en=False, preset=True)
+    for _ in range(4 * max(1, (defaults["N_H"] + 3) // 4)):
+        loop.update(turbo=False, force_up=True, pump_en=True, preset=False)
+    return loop.v, period_s * PS - loop.delay_ps(0)
+
+
 def emit_fits(fits):
     for f, tag in ((2.4e9, "2g4"), (3.2e9, "3g2")):
         band, v = lock_point(fits, f)
@@ -618,6 +643,9 @@ def emit_fits(fits):
     sim.emit("preset_settle_ns", p["preset_settle_ns"])
     sim.emit("offset_ps", fits["offset_ps"])
     sim.emit("alpha", fits["measured"]["alpha"])
+    v_search, margin = band0_search(fits, reset_defaults())
+    sim.emit("search_v", v_search)
+    sim.emit("band0_margin_ps", margin)
 
 
 # MODES
