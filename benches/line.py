@@ -48,9 +48,9 @@ def clamp_range(c):
 def search_level(c):
     """VCTRL at which the search reads a band, and the delay (ps) still to be added to the reading there.
 
-    The search presets VCTRL to VPRE and forces N_H = 16 fine updates before it reads. Those updates are
-    taken as h = H_PS of delay on top of the reading at VPRE, not yet as VCTRL raised by 16 measured fine
-    steps of the pump."""
+    The search presets VCTRL to VPRE and forces N_H fine updates before it reads. This bench has no pump, so
+    those updates are taken as h = H_PS of delay on top of the reading at VPRE. The model bench reads band 0
+    at VPRE plus N_H fitted fine steps (its band0_margin_ps)."""
     floor, _ = clamp_range(c)
     return floor, H_PS
 
