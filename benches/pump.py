@@ -50,6 +50,9 @@ TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 LEAK_RUN = 12e-9
 VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
 VBP_LOAD = 25e-15
+# Gear: with trapezoidal steps the pulse gates ring after each DOWN pulse at ss 0 C (tiny wire loads,
+# steps of 25-50 ps) and ngspice stops at VCTRL a few pulses later
+TRAN_OPTIONS = ".option method=gear rshunt=1e12"
 
 
 # NETLISTS
@@ -86,27 +89,33 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
 
 
-def run_with_retry(folder, deck, name, start=None):
-    """One ngspice run; if it fails, one more. A transient given `start` (initial conditions) runs again
-    from them without an operating point; otherwise with gear integration, a larger gmin and a held
-    level 0.2 mV higher (the trim loop's operating point sometimes stalls at one exact level)."""
+def run_with_retry(folder, deck, name):
+    """One ngspice run; if it fails, one more with the held level 0.2 mV higher (the trim loop's
+    operating point sometimes stalls at one exact level)."""
     try:
         return sim.ngspice(folder, deck, name=name)
     except SystemExit as first:
         print(f"# {name}: {first}; running it again", flush=True)
-        if start:
-            # a quarter of the time step first (a stall in mid-run), then no operating point at all
-            finer = re.sub(r"(?m)^\.tran (\d+)p", lambda m: f".tran {int(m[1]) // 4}p", deck, count=1)
-            try:
-                return sim.ngspice(folder, finer, name=name + "_finer")
-            except SystemExit as second:
-                print(f"# {name}: {second}; running it again from initial conditions", flush=True)
-            changed = re.sub(r"(?m)^(\.tran .*)$", rf"{start}\n\1 uic", deck, count=1)
-            return sim.ngspice(folder, changed, name=name + "_again")
         changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
                          lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
-        changed = re.sub(r"(?m)^\.option (.*)$", r".option \1\n.option method=gear gmin=1e-11", changed, count=1)
         return sim.ngspice(folder, changed, name=name + "_again")
+
+
+def pump_instance(**sources):
+    """The cp instance and its control sources: each is 0 V unless given (a value or a pwl)."""
+    levels = dict(upp=0, dnp=0, turbo=0, b0=0, b1=0, b2=0, preset=0) | sources
+    lines = [f"v{net} {net} 0 {value}" for net, value in levels.items()]
+    lines.append("xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp")
+    return "\n".join(lines) + "\n"
+
+
+def hold(level, control, trim=True):
+    """The bench's 1 kohm hold of VCTRL at `level` while `control` is high, and of VR with it (trim)."""
+    lines = [f"vs vs 0 {level}", f"vhold hold 0 {control}", "shold vctrl vs hold 0 hold_switch"]
+    if trim:
+        lines.append("shr xcp.vr vs hold 0 hold_switch")
+    lines.append(".model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13")
+    return "\n".join(lines) + "\n"
 
 
 # PULSE WIDTH OF THE ONE-SHOT
@@ -194,15 +203,7 @@ vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {vbn:.6f}
 vset vctrl 0 {c.vdd / 2}
-vup upp 0 0
-vdn dnp 0 0
-vturbo turbo 0 0
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vpres preset 0 0
-xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
-* VR tied to VCTRL: the trim loop plays no part in the trips and would slow every point of the sweep
+{pump_instance()}* VR tied to VCTRL: the trim loop plays no part in the trips and would slow every point of the sweep
 vtie xcp.vr vctrl 0
 .option rshunt=1e12
 .control
@@ -267,29 +268,15 @@ vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {pwl(src['vbn'])}
 cvbn vbn 0 {VBN_LOAD}
-vs vs 0 {pwl(src['vs'])}
-vhold hold 0 {pwl(src['hold'])}
-shold vctrl vs hold 0 hold_switch
-shr xcp.vr vs hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
-vup upp 0 {pwl(src['upp'])}
-vdn dnp 0 {pwl(src['dnp'])}
-vturbo turbo 0 {pwl(src['turbo'])}
-vb0 b0 0 {pwl(src['b0'])}
-vb1 b1 0 {pwl(src['b1'])}
-vb2 b2 0 {pwl(src['b2'])}
-vpres preset 0 0
-xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
-* rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's operating point converge
-.option method=trap rshunt=1e12
+{hold(pwl(src['vs']), pwl(src['hold']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}* rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's operating point converge
+{TRAN_OPTIONS}
 .tran 200p {tstop:.5e}
 .control
 run
 wrdata steps.txt v(vctrl)
 .endc
 """
-    v0 = conditions[0][2]
-    run_with_retry(folder, deck, "steps", f".ic v(vctrl)={v0:.6f} v(xcp.vr)={v0:.6f} v(xcp.presetb)={c.vdd:.4f}")
+    run_with_retry(folder, deck, "steps")
     t, (v,) = pumpmeas.read_columns(Path(folder) / "steps.txt", 1)
     out = {}
     for cond, (t_up, t_dn) in zip(conditions, times):
@@ -309,19 +296,7 @@ def leakage(c, folder, texts, points, vbn, vpre):
 vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {vbn(v0):.6f}
-vs vs 0 {v0:.6f}
-vhold hold 0 pwl(0 1 0.1n 1 0.101n 0)
-shold vctrl vs hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
-vup upp 0 0
-vdn dnp 0 0
-vturbo turbo 0 0
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vpres preset 0 0
-xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
-.option method=trap rshunt=1e12
+{hold(f"{v0:.6f}", "pwl(0 1 0.1n 1 0.101n 0)", trim=False)}{pump_instance()}{TRAN_OPTIONS}
 .tran 50p {LEAK_RUN:.4e}
 .control
 run
@@ -354,8 +329,8 @@ print all
 
 def preset_settle(c, folder, texts, start, state):
     """Time (s) for PRESET to bring VCTRL from `start` to within TOL_PRESET of where it ends, with the
-    real vpre cell and the nominal rbias. The run starts from VCTRL = start and vpre at rest (`state`);
-    the pump's and the bias's own nodes start from 0 V and settle while the bench holds VCTRL."""
+    real vpre cell and the nominal rbias. The run starts from its operating point with VCTRL and VR held
+    at `start`; vpre's nodes are held at `state` while that point is found."""
     ic = " ".join(f"v({node})={volts:.6f}" for node, volts in state.items())
     deck = f"""* pump bench: preset from {start:.3f} V
 {c.header()}{cells_include(folder, texts, 0, ["cp", "vpre", "rbias"])}
@@ -364,25 +339,11 @@ xvp vpre vdd 0 vpre
 xrb vctrl vbp vbn vdd 0 rbias
 cvbn vbn 0 {VBN_LOAD}
 cvbp vbp 0 {VBP_LOAD}
-vs vs 0 {start:.6f}
-vhold hold 0 pwl(0 1 {PRESET_AT:.4e} 1 {PRESET_AT + 1e-12:.4e} 0)
-shold vctrl vs hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13
-* VR tied to VCTRL: with the trim loop free, ngspice stops at the preset edge (time step too small);
-* the pump is idle while PRESET is high, so the tie changes no current into VCTRL
-vtie xcp.vr vctrl 0
-vpres preset 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + PRESET_EDGE:.4e} {{vdd}})
-vup upp 0 0
-vdn dnp 0 0
-vturbo turbo 0 {{vdd}}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp
-* PRESETB starts at VDD, as PRESET = 0 leaves it: from 0 V it would open the preset switch at once
-.ic v(vctrl)={start:.6f} v(xcp.presetb)={c.vdd:.4f} {ic}
-.option method=trap rshunt=1e12
-.tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 20p uic
+{hold(f"{start:.6f}", f"pwl(0 1 {PRESET_AT:.4e} 1 {PRESET_AT + 1e-12:.4e} 0)")}{pump_instance(preset=f"pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + PRESET_EDGE:.4e} {{vdd}})", turbo="{vdd}")}* vpre's own operating point, held for the start only: the whole deck's has no solution from zero
+* at 0 C, where the off stacks of its reference leave their middle nodes with no DC path
+.ic {ic}
+{TRAN_OPTIONS}
+.tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 20p
 .control
 run
 wrdata preset.txt v(vctrl)

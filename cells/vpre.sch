@@ -138,30 +138,30 @@ C {lab_pin.sym} 80 1100 0 0 {name=l82 lab=VPB}
 C {lab_pin.sym} 120 1130 0 0 {name=l83 lab=RY}
 C {lab_pin.sym} 120 1100 0 0 {name=l84 lab=VDD}
 T {bias of the reference device, its VSG is the drop; 2 columns of 6 in series, strong inversion so the loop stays negative} 190 1060 0 0 0.15 0.15 {}
-C {nfet.sym} 520 1100 0 0 {name=NBC model=nmos_lvt nfin=2}
-C {lab_pin.sym} 540 1070 0 0 {name=l85 lab=BD}
-C {lab_pin.sym} 500 1100 0 0 {name=l86 lab=RX}
-C {lab_pin.sym} 540 1130 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 540 1100 0 0 {name=l88 lab=VSS}
-T {copy of the reference current for the buffer's bias} 610 1060 0 0 0.15 0.15 {}
-C {pfet.sym} 940 1100 0 0 {name=NBD model=pmos_lvt nfin=1}
+C {pfet.sym} 520 1100 0 0 {name=NBD model=pmos_lvt nfin=1}
+C {lab_pin.sym} 540 1070 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 500 1100 0 0 {name=l86 lab=BD}
+C {lab_pin.sym} 540 1130 0 0 {name=l87 lab=BD}
+C {lab_pin.sym} 540 1100 0 0 {name=l88 lab=VDD}
+T {buffer bias diode, fed by RB: the tail's gate is kept off VPB, where the preset's kick would reach the reference} 610 1060 0 0 0.15 0.15 {}
+C {pfet.sym} 940 1100 0 0 {name=NBT0 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 960 1070 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 920 1100 0 0 {name=l90 lab=BD}
-C {lab_pin.sym} 960 1130 0 0 {name=l91 lab=BD}
+C {lab_pin.sym} 960 1130 0 0 {name=l91 lab=AS}
 C {lab_pin.sym} 960 1100 0 0 {name=l92 lab=VDD}
-T {buffer bias diode: the tail's gate is kept off VPB, where the preset's kick would reach the reference} 1030 1060 0 0 0.15 0.15 {}
-C {pfet.sym} 1360 1100 0 0 {name=NBT0 model=pmos_lvt nfin=2}
+T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 1030 1060 0 0 0.15 0.15 {}
+C {pfet.sym} 1360 1100 0 0 {name=NBT1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1380 1070 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1340 1100 0 0 {name=l94 lab=BD}
 C {lab_pin.sym} 1380 1130 0 0 {name=l95 lab=AS}
 C {lab_pin.sym} 1380 1100 0 0 {name=l96 lab=VDD}
-T {buffer tail, about 4 uA each: slews C_loop by 0.4 V in about 30 ns; drawn as 2 devices} 1450 1060 0 0 0.15 0.15 {}
-C {pfet.sym} 100 1300 0 0 {name=NBT1 model=pmos_lvt nfin=2}
+T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 1450 1060 0 0 0.15 0.15 {}
+C {pfet.sym} 100 1300 0 0 {name=NBT2 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 120 1270 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 80 1300 0 0 {name=l98 lab=BD}
 C {lab_pin.sym} 120 1330 0 0 {name=l99 lab=AS}
 C {lab_pin.sym} 120 1300 0 0 {name=l100 lab=VDD}
-T {buffer tail, about 4 uA each: slews C_loop by 0.4 V in about 30 ns; drawn as 2 devices} 190 1260 0 0 0.15 0.15 {}
+T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 190 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 520 1300 0 0 {name=NBA0 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 1270 0 0 {name=l101 lab=AS}
 C {lab_pin.sym} 500 1300 0 0 {name=l102 lab=VPI}
@@ -462,131 +462,135 @@ C {res.sym} 1360 3700 0 0 {name=RS2 value="\{18k*rfac\}" m=1}
 C {lab_pin.sym} 1360 3670 0 0 {name=l297 lab=VPI}
 C {lab_pin.sym} 1360 3730 0 0 {name=l298 lab=VPB}
 T {the rest of the drop, 0.43 V in all, is the VSG of NRB} 1390 3660 0 0 0.15 0.15 {}
-C {res.sym} 100 3900 0 0 {name=RSU value="\{20meg*rfac\}" m=1}
-C {lab_pin.sym} 100 3870 0 0 {name=l299 lab=VDD}
-C {lab_pin.sym} 100 3930 0 0 {name=l300 lab=RY}
-T {start-up: about 20 nA into RY leaves the zero-current state} 130 3860 0 0 0.15 0.15 {}
-C {capa.sym} 520 3900 0 0 {name=CRY value="\{20f*cfac\}" m=1}
-C {lab_pin.sym} 520 3870 0 0 {name=l301 lab=RY}
-C {lab_pin.sym} 520 3930 0 0 {name=l302 lab=VSS}
-T {dominant pole of the reference loop: without it a kick on VPRE (preset) set it ringing} 550 3860 0 0 0.15 0.15 {}
-C {capa.sym} 940 3900 0 0 {name=CVP value="\{20f*cfac\}" m=1}
-C {lab_pin.sym} 940 3870 0 0 {name=l303 lab=VPRE}
+C {res.sym} 100 3900 0 0 {name=RB value="\{260k*rfac\}" m=1}
+C {lab_pin.sym} 100 3870 0 0 {name=l299 lab=BD}
+C {lab_pin.sym} 100 3930 0 0 {name=l300 lab=VSS}
+T {buffer bias from a resistor: (VDD - VSG) / RB falls by a third from tt to ss 0 C, where a copy of the weak-inversion reference fell by two thirds} 130 3860 0 0 0.15 0.15 {}
+C {res.sym} 520 3900 0 0 {name=RSU value="\{20meg*rfac\}" m=1}
+C {lab_pin.sym} 520 3870 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 520 3930 0 0 {name=l302 lab=RY}
+T {start-up: about 20 nA into RY leaves the zero-current state} 550 3860 0 0 0.15 0.15 {}
+C {capa.sym} 940 3900 0 0 {name=CRY value="\{20f*cfac\}" m=1}
+C {lab_pin.sym} 940 3870 0 0 {name=l303 lab=RY}
 C {lab_pin.sym} 940 3930 0 0 {name=l304 lab=VSS}
-T {keeps the buffer stable with the preset switch open} 970 3860 0 0 0.15 0.15 {}
-C {capa.sym} 1360 3900 0 0 {name=Cw_AS value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 3870 0 0 {name=l305 lab=AS}
+T {dominant pole of the reference loop: without it a kick on VPRE (preset) set it ringing} 970 3860 0 0 0.15 0.15 {}
+C {capa.sym} 1360 3900 0 0 {name=CVP value="\{20f*cfac\}" m=1}
+C {lab_pin.sym} 1360 3870 0 0 {name=l305 lab=VPRE}
 C {lab_pin.sym} 1360 3930 0 0 {name=l306 lab=VSS}
-T {wire load of AS} 1390 3860 0 0 0.15 0.15 {}
-C {capa.sym} 100 4100 0 0 {name=Cw_BD value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 4070 0 0 {name=l307 lab=BD}
+T {keeps the buffer stable with the preset switch open} 1390 3860 0 0 0.15 0.15 {}
+C {capa.sym} 100 4100 0 0 {name=Cw_AS value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 4070 0 0 {name=l307 lab=AS}
 C {lab_pin.sym} 100 4130 0 0 {name=l308 lab=VSS}
-T {wire load of BD} 130 4060 0 0 0.15 0.15 {}
-C {capa.sym} 520 4100 0 0 {name=Cw_NBL1M00 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 4070 0 0 {name=l309 lab=NBL1M00}
+T {wire load of AS} 130 4060 0 0 0.15 0.15 {}
+C {capa.sym} 520 4100 0 0 {name=Cw_BD value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 4070 0 0 {name=l309 lab=BD}
 C {lab_pin.sym} 520 4130 0 0 {name=l310 lab=VSS}
-T {wire load of NBL1M00} 550 4060 0 0 0.15 0.15 {}
-C {capa.sym} 940 4100 0 0 {name=Cw_NBL1M10 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 4070 0 0 {name=l311 lab=NBL1M10}
+T {wire load of BD} 550 4060 0 0 0.15 0.15 {}
+C {capa.sym} 940 4100 0 0 {name=Cw_NBL1M00 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 4070 0 0 {name=l311 lab=NBL1M00}
 C {lab_pin.sym} 940 4130 0 0 {name=l312 lab=VSS}
-T {wire load of NBL1M10} 970 4060 0 0 0.15 0.15 {}
-C {capa.sym} 1360 4100 0 0 {name=Cw_NBL1M20 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 4070 0 0 {name=l313 lab=NBL1M20}
+T {wire load of NBL1M00} 970 4060 0 0 0.15 0.15 {}
+C {capa.sym} 1360 4100 0 0 {name=Cw_NBL1M10 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 4070 0 0 {name=l313 lab=NBL1M10}
 C {lab_pin.sym} 1360 4130 0 0 {name=l314 lab=VSS}
-T {wire load of NBL1M20} 1390 4060 0 0 0.15 0.15 {}
-C {capa.sym} 100 4300 0 0 {name=Cw_NBL1M30 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 4270 0 0 {name=l315 lab=NBL1M30}
+T {wire load of NBL1M10} 1390 4060 0 0 0.15 0.15 {}
+C {capa.sym} 100 4300 0 0 {name=Cw_NBL1M20 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 4270 0 0 {name=l315 lab=NBL1M20}
 C {lab_pin.sym} 100 4330 0 0 {name=l316 lab=VSS}
-T {wire load of NBL1M30} 130 4260 0 0 0.15 0.15 {}
-C {capa.sym} 520 4300 0 0 {name=Cw_NBL2M00 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 4270 0 0 {name=l317 lab=NBL2M00}
+T {wire load of NBL1M20} 130 4260 0 0 0.15 0.15 {}
+C {capa.sym} 520 4300 0 0 {name=Cw_NBL1M30 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 4270 0 0 {name=l317 lab=NBL1M30}
 C {lab_pin.sym} 520 4330 0 0 {name=l318 lab=VSS}
-T {wire load of NBL2M00} 550 4260 0 0 0.15 0.15 {}
-C {capa.sym} 940 4300 0 0 {name=Cw_NBL2M10 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 4270 0 0 {name=l319 lab=NBL2M10}
+T {wire load of NBL1M30} 550 4260 0 0 0.15 0.15 {}
+C {capa.sym} 940 4300 0 0 {name=Cw_NBL2M00 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 4270 0 0 {name=l319 lab=NBL2M00}
 C {lab_pin.sym} 940 4330 0 0 {name=l320 lab=VSS}
-T {wire load of NBL2M10} 970 4260 0 0 0.15 0.15 {}
-C {capa.sym} 1360 4300 0 0 {name=Cw_NBL2M20 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 4270 0 0 {name=l321 lab=NBL2M20}
+T {wire load of NBL2M00} 970 4260 0 0 0.15 0.15 {}
+C {capa.sym} 1360 4300 0 0 {name=Cw_NBL2M10 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 4270 0 0 {name=l321 lab=NBL2M10}
 C {lab_pin.sym} 1360 4330 0 0 {name=l322 lab=VSS}
-T {wire load of NBL2M20} 1390 4260 0 0 0.15 0.15 {}
-C {capa.sym} 100 4500 0 0 {name=Cw_NBL2M30 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 4470 0 0 {name=l323 lab=NBL2M30}
+T {wire load of NBL2M10} 1390 4260 0 0 0.15 0.15 {}
+C {capa.sym} 100 4500 0 0 {name=Cw_NBL2M20 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 4470 0 0 {name=l323 lab=NBL2M20}
 C {lab_pin.sym} 100 4530 0 0 {name=l324 lab=VSS}
-T {wire load of NBL2M30} 130 4460 0 0 0.15 0.15 {}
-C {capa.sym} 520 4500 0 0 {name=Cw_NR1M00 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 4470 0 0 {name=l325 lab=NR1M00}
+T {wire load of NBL2M20} 130 4460 0 0 0.15 0.15 {}
+C {capa.sym} 520 4500 0 0 {name=Cw_NBL2M30 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 4470 0 0 {name=l325 lab=NBL2M30}
 C {lab_pin.sym} 520 4530 0 0 {name=l326 lab=VSS}
-T {wire load of NR1M00} 550 4460 0 0 0.15 0.15 {}
-C {capa.sym} 940 4500 0 0 {name=Cw_NR1M10 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 4470 0 0 {name=l327 lab=NR1M10}
+T {wire load of NBL2M30} 550 4460 0 0 0.15 0.15 {}
+C {capa.sym} 940 4500 0 0 {name=Cw_NR1M00 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 4470 0 0 {name=l327 lab=NR1M00}
 C {lab_pin.sym} 940 4530 0 0 {name=l328 lab=VSS}
-T {wire load of NR1M10} 970 4460 0 0 0.15 0.15 {}
-C {capa.sym} 1360 4500 0 0 {name=Cw_NR1M20 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 4470 0 0 {name=l329 lab=NR1M20}
+T {wire load of NR1M00} 970 4460 0 0 0.15 0.15 {}
+C {capa.sym} 1360 4500 0 0 {name=Cw_NR1M10 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 4470 0 0 {name=l329 lab=NR1M10}
 C {lab_pin.sym} 1360 4530 0 0 {name=l330 lab=VSS}
-T {wire load of NR1M20} 1390 4460 0 0 0.15 0.15 {}
-C {capa.sym} 100 4700 0 0 {name=Cw_NR1M30 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 4670 0 0 {name=l331 lab=NR1M30}
+T {wire load of NR1M10} 1390 4460 0 0 0.15 0.15 {}
+C {capa.sym} 100 4700 0 0 {name=Cw_NR1M20 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 4670 0 0 {name=l331 lab=NR1M20}
 C {lab_pin.sym} 100 4730 0 0 {name=l332 lab=VSS}
-T {wire load of NR1M30} 130 4660 0 0 0.15 0.15 {}
-C {capa.sym} 520 4700 0 0 {name=Cw_NRBM00 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 4670 0 0 {name=l333 lab=NRBM00}
+T {wire load of NR1M20} 130 4660 0 0 0.15 0.15 {}
+C {capa.sym} 520 4700 0 0 {name=Cw_NR1M30 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 4670 0 0 {name=l333 lab=NR1M30}
 C {lab_pin.sym} 520 4730 0 0 {name=l334 lab=VSS}
-T {wire load of NRBM00} 550 4660 0 0 0.15 0.15 {}
-C {capa.sym} 940 4700 0 0 {name=Cw_NRBM01 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 4670 0 0 {name=l335 lab=NRBM01}
+T {wire load of NR1M30} 550 4660 0 0 0.15 0.15 {}
+C {capa.sym} 940 4700 0 0 {name=Cw_NRBM00 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 4670 0 0 {name=l335 lab=NRBM00}
 C {lab_pin.sym} 940 4730 0 0 {name=l336 lab=VSS}
-T {wire load of NRBM01} 970 4660 0 0 0.15 0.15 {}
-C {capa.sym} 1360 4700 0 0 {name=Cw_NRBM02 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 4670 0 0 {name=l337 lab=NRBM02}
+T {wire load of NRBM00} 970 4660 0 0 0.15 0.15 {}
+C {capa.sym} 1360 4700 0 0 {name=Cw_NRBM01 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 4670 0 0 {name=l337 lab=NRBM01}
 C {lab_pin.sym} 1360 4730 0 0 {name=l338 lab=VSS}
-T {wire load of NRBM02} 1390 4660 0 0 0.15 0.15 {}
-C {capa.sym} 100 4900 0 0 {name=Cw_NRBM03 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 4870 0 0 {name=l339 lab=NRBM03}
+T {wire load of NRBM01} 1390 4660 0 0 0.15 0.15 {}
+C {capa.sym} 100 4900 0 0 {name=Cw_NRBM02 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 4870 0 0 {name=l339 lab=NRBM02}
 C {lab_pin.sym} 100 4930 0 0 {name=l340 lab=VSS}
-T {wire load of NRBM03} 130 4860 0 0 0.15 0.15 {}
-C {capa.sym} 520 4900 0 0 {name=Cw_NRBM04 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 4870 0 0 {name=l341 lab=NRBM04}
+T {wire load of NRBM02} 130 4860 0 0 0.15 0.15 {}
+C {capa.sym} 520 4900 0 0 {name=Cw_NRBM03 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 4870 0 0 {name=l341 lab=NRBM03}
 C {lab_pin.sym} 520 4930 0 0 {name=l342 lab=VSS}
-T {wire load of NRBM04} 550 4860 0 0 0.15 0.15 {}
-C {capa.sym} 940 4900 0 0 {name=Cw_NRBM10 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 4870 0 0 {name=l343 lab=NRBM10}
+T {wire load of NRBM03} 550 4860 0 0 0.15 0.15 {}
+C {capa.sym} 940 4900 0 0 {name=Cw_NRBM04 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 4870 0 0 {name=l343 lab=NRBM04}
 C {lab_pin.sym} 940 4930 0 0 {name=l344 lab=VSS}
-T {wire load of NRBM10} 970 4860 0 0 0.15 0.15 {}
-C {capa.sym} 1360 4900 0 0 {name=Cw_NRBM11 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 4870 0 0 {name=l345 lab=NRBM11}
+T {wire load of NRBM04} 970 4860 0 0 0.15 0.15 {}
+C {capa.sym} 1360 4900 0 0 {name=Cw_NRBM10 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 4870 0 0 {name=l345 lab=NRBM10}
 C {lab_pin.sym} 1360 4930 0 0 {name=l346 lab=VSS}
-T {wire load of NRBM11} 1390 4860 0 0 0.15 0.15 {}
-C {capa.sym} 100 5100 0 0 {name=Cw_NRBM12 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 5070 0 0 {name=l347 lab=NRBM12}
+T {wire load of NRBM10} 1390 4860 0 0 0.15 0.15 {}
+C {capa.sym} 100 5100 0 0 {name=Cw_NRBM11 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 5070 0 0 {name=l347 lab=NRBM11}
 C {lab_pin.sym} 100 5130 0 0 {name=l348 lab=VSS}
-T {wire load of NRBM12} 130 5060 0 0 0.15 0.15 {}
-C {capa.sym} 520 5100 0 0 {name=Cw_NRBM13 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 5070 0 0 {name=l349 lab=NRBM13}
+T {wire load of NRBM11} 130 5060 0 0 0.15 0.15 {}
+C {capa.sym} 520 5100 0 0 {name=Cw_NRBM12 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 5070 0 0 {name=l349 lab=NRBM12}
 C {lab_pin.sym} 520 5130 0 0 {name=l350 lab=VSS}
-T {wire load of NRBM13} 550 5060 0 0 0.15 0.15 {}
-C {capa.sym} 940 5100 0 0 {name=Cw_NRBM14 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 5070 0 0 {name=l351 lab=NRBM14}
+T {wire load of NRBM12} 550 5060 0 0 0.15 0.15 {}
+C {capa.sym} 940 5100 0 0 {name=Cw_NRBM13 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 5070 0 0 {name=l351 lab=NRBM13}
 C {lab_pin.sym} 940 5130 0 0 {name=l352 lab=VSS}
-T {wire load of NRBM14} 970 5060 0 0 0.15 0.15 {}
-C {capa.sym} 1360 5100 0 0 {name=Cw_OA value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 5070 0 0 {name=l353 lab=OA}
+T {wire load of NRBM13} 970 5060 0 0 0.15 0.15 {}
+C {capa.sym} 1360 5100 0 0 {name=Cw_NRBM14 value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 5070 0 0 {name=l353 lab=NRBM14}
 C {lab_pin.sym} 1360 5130 0 0 {name=l354 lab=VSS}
-T {wire load of OA} 1390 5060 0 0 0.15 0.15 {}
-C {capa.sym} 100 5300 0 0 {name=Cw_RX value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 5270 0 0 {name=l355 lab=RX}
+T {wire load of NRBM14} 1390 5060 0 0 0.15 0.15 {}
+C {capa.sym} 100 5300 0 0 {name=Cw_OA value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 5270 0 0 {name=l355 lab=OA}
 C {lab_pin.sym} 100 5330 0 0 {name=l356 lab=VSS}
-T {wire load of RX} 130 5260 0 0 0.15 0.15 {}
-C {capa.sym} 520 5300 0 0 {name=Cw_RY value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 520 5270 0 0 {name=l357 lab=RY}
+T {wire load of OA} 130 5260 0 0 0.15 0.15 {}
+C {capa.sym} 520 5300 0 0 {name=Cw_RX value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 520 5270 0 0 {name=l357 lab=RX}
 C {lab_pin.sym} 520 5330 0 0 {name=l358 lab=VSS}
-T {wire load of RY} 550 5260 0 0 0.15 0.15 {}
-C {capa.sym} 940 5300 0 0 {name=Cw_VPB value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 940 5270 0 0 {name=l359 lab=VPB}
+T {wire load of RX} 550 5260 0 0 0.15 0.15 {}
+C {capa.sym} 940 5300 0 0 {name=Cw_RY value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 940 5270 0 0 {name=l359 lab=RY}
 C {lab_pin.sym} 940 5330 0 0 {name=l360 lab=VSS}
-T {wire load of VPB} 970 5260 0 0 0.15 0.15 {}
-C {capa.sym} 1360 5300 0 0 {name=Cw_VPI value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 1360 5270 0 0 {name=l361 lab=VPI}
+T {wire load of RY} 970 5260 0 0 0.15 0.15 {}
+C {capa.sym} 1360 5300 0 0 {name=Cw_VPB value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 5270 0 0 {name=l361 lab=VPB}
 C {lab_pin.sym} 1360 5330 0 0 {name=l362 lab=VSS}
-T {wire load of VPI} 1390 5260 0 0 0.15 0.15 {}
+T {wire load of VPB} 1390 5260 0 0 0.15 0.15 {}
+C {capa.sym} 100 5500 0 0 {name=Cw_VPI value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 5470 0 0 {name=l363 lab=VPI}
+C {lab_pin.sym} 100 5530 0 0 {name=l364 lab=VSS}
+T {wire load of VPI} 130 5460 0 0 0.15 0.15 {}
