@@ -53,6 +53,9 @@ VBP_LOAD = 25e-15
 # Gear: with trapezoidal steps the pulse gates ring after each DOWN pulse at ss 0 C (tiny wire loads,
 # steps of 25-50 ps) and ngspice stops at VCTRL a few pulses later
 TRAN_OPTIONS = ".option method=gear rshunt=1e12"
+# A step run that still stops ("time step too small" at VCTRL as a pulse switch closes, one seed in
+# twenty at ss 0 C) runs again with steps of at most half an edge; that run takes about six times as long
+RETRY_STEP = EDGE / 2
 
 
 # NETLISTS
@@ -91,13 +94,15 @@ def pwl(points):
 
 def run_with_retry(folder, deck, name):
     """One ngspice run; if it fails, one more with the held level 0.2 mV higher (the trim loop's
-    operating point sometimes stalls at one exact level)."""
+    operating point sometimes stalls at one exact level) and, in a transient, steps of at most
+    RETRY_STEP."""
     try:
         return sim.ngspice(folder, deck, name=name)
     except SystemExit as first:
         print(f"# {name}: {first}; running it again", flush=True)
         changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
                          lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
+        changed = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
         return sim.ngspice(folder, changed, name=name + "_again")
 
 
