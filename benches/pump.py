@@ -108,7 +108,11 @@ def run_with_retry(folder, deck, name):
 
 def pump_instance(**sources):
     """The cp instance and its control sources: each is 0 V unless given (a value or a pwl)."""
-    levels = dict(upp=0, dnp=0, turbo=0, b0=0, b1=0, b2=0, preset=0) | sources
+    levels = dict(upp=0, dnp=0, turbo=0, b0=0, b1=0, b2=0, preset=0)
+    unknown = set(sources) - set(levels)
+    if unknown:
+        raise ValueError(f"no cp control pin {sorted(unknown)}")
+    levels |= sources
     lines = [f"v{net} {net} 0 {value}" for net, value in levels.items()]
     lines.append("xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp")
     return "\n".join(lines) + "\n"

@@ -110,3 +110,31 @@ def test_drift_sign_and_scale():
     t = np.linspace(0, 10e-9, 101)
     v = 0.35 - 2e-3 * t / 1e-9           # -2 mV/ns
     assert pumpmeas.drift_per_update(t, v, 1e-9, 9e-9, 1.25e-9) == pytest.approx(-2.5e-3)
+
+
+def test_pump_instance_drives_every_control_pin():
+    import pump
+    text = pump.pump_instance(preset="pwl(0 0 1n 0.7)", turbo="{vdd}")
+    sources = {line.split()[1]: line.split(" ", 3)[3] for line in text.splitlines() if line.startswith("v")}
+    assert sorted(sources) == sorted(["upp", "dnp", "turbo", "b0", "b1", "b2", "preset"])
+    assert sources["preset"] == "pwl(0 0 1n 0.7)" and sources["turbo"] == "{vdd}" and sources["upp"] == "0"
+    assert text.rstrip().endswith("vdd 0 cp")
+    with pytest.raises(ValueError):
+        pump.pump_instance(pulse="0")
+
+
+def test_retry_moves_the_level_and_bounds_the_step(monkeypatch):
+    import pump
+    decks = []
+
+    def fake_ngspice(folder, deck, name="run"):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise SystemExit("ngspice failed")
+        return "log"
+
+    monkeypatch.setattr(pump.sim, "ngspice", fake_ngspice)
+    deck = "vs vs 0 0.300000\n.tran 200p 6.888e-07\n.control\n"
+    assert pump.run_with_retry("/tmp", deck, "steps") == "log"
+    assert "vs vs 0 0.300200" in decks[1]
+    assert f".tran 200p 6.888e-07 0 {pump.RETRY_STEP:.3e}" in decks[1]
