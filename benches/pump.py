@@ -50,11 +50,13 @@ TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 LEAK_RUN = 12e-9
 VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
 VBP_LOAD = 25e-15
-# Gear: with trapezoidal steps the pulse gates ring after each DOWN pulse at ss 0 C (tiny wire loads,
-# steps of 25-50 ps) and ngspice stops at VCTRL a few pulses later
-TRAN_OPTIONS = ".option method=gear rshunt=1e12"
-# A step run that still stops ("time step too small" at VCTRL as a pulse switch closes, one seed in
-# twenty at ss 0 C) runs again with steps of at most half an edge; that run takes about six times as long
+# Trapezoidal: gear reads small steps up to 10 % apart from a run with 10 ps steps (trapezoidal
+# within 4 %). rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's
+# operating point converge.
+TRAN_OPTIONS = ".option method=trap rshunt=1e12"
+# A run that stops ("time step too small" at VCTRL as a pulse switch opens or closes at ss 0 C, where
+# the pulse gates ring once steps reach 25-50 ps) runs again with steps of at most half an edge. That
+# run takes up to ten times as long, so it is kept for the runs that stop.
 RETRY_STEP = EDGE / 2
 
 
@@ -277,8 +279,7 @@ vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {pwl(src['vbn'])}
 cvbn vbn 0 {VBN_LOAD}
-{hold(pwl(src['vs']), pwl(src['hold']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}* rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's operating point converge
-{TRAN_OPTIONS}
+{hold(pwl(src['vs']), pwl(src['hold']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}{TRAN_OPTIONS}
 .tran 200p {tstop:.5e}
 .control
 run
