@@ -100,8 +100,8 @@ def run_with_retry(folder, deck, name):
     RETRY_STEP."""
     try:
         return sim.ngspice(folder, deck, name=name)
-    except SystemExit as first:
-        print(f"# {name}: {first}; running it again", flush=True)
+    except SystemExit:
+        print(f"# {name}: ngspice stopped (see {folder}/{name}.log); running it again", flush=True)
         changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
                          lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
         changed = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
