@@ -8,7 +8,7 @@ T {salatch} 0 -260 0 0 0.4 0.4 {}
 T {salatch: StrongARM latch, the loop's bang-bang detector. Q = 1 when INP > INN at the rising CLK edge (FB late).} 0 -200 0 0 0.25 0.25 {}
 T {Evaluates only when EN = 1 (EN changes while CLK is low). The NOR SR latch holds Q between evaluations.} 0 -175 0 0 0.25 0.25 {}
 T {DONE rises when the fired side has flipped the SR latch (Q and QB settled) and falls at precharge (CLK low).} 0 -150 0 0 0.25 0.25 {}
-T {Aperture (aids/latch_aperture.py): sampling instant vs CLK 50 % crossing. Every local net carries cwire*cfac*kwire_ld.} 0 -125 0 0 0.25 0.25 {}
+T {Aperture (aids/latch_aperture.py): sampling instant vs CLK 50 % crossing. Every local net carries cwire*cfac*kwire_ld, the straps tl, dp and dn more.} 0 -125 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=INN}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=CLK}
@@ -246,18 +246,19 @@ C {lab_pin.sym} 400 1780 0 0 {name=l150 lab=db}
 C {lab_pin.sym} 440 1810 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 440 1780 0 0 {name=l152 lab=VSS}
 T {nfin=1: DONE driver} 400 1825 0 0 0.15 0.15 {}
-C {capa.sym} 0 2060 0 0 {name=C1 value="\{cwire*cfac*kwire_ld\}" m=1}
+C {capa.sym} 0 2060 0 0 {name=C1 value="\{4*cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 0 2030 0 0 {name=l153 lab=tl}
 C {lab_pin.sym} 0 2090 0 0 {name=l154 lab=VSS}
 C {capa.sym} 160 2060 0 0 {name=C2 value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 160 2030 0 0 {name=l155 lab=ten}
 C {lab_pin.sym} 160 2090 0 0 {name=l156 lab=VSS}
-C {capa.sym} 320 2060 0 0 {name=C3 value="\{cwire*cfac*kwire_ld\}" m=1}
+C {capa.sym} 320 2060 0 0 {name=C3 value="\{2*cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 320 2030 0 0 {name=l157 lab=dp}
 C {lab_pin.sym} 320 2090 0 0 {name=l158 lab=VSS}
-C {capa.sym} 480 2060 0 0 {name=C4 value="\{cwire*cfac*kwire_ld\}" m=1}
+C {capa.sym} 480 2060 0 0 {name=C4 value="\{2*cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 480 2030 0 0 {name=l159 lab=dn}
 C {lab_pin.sym} 480 2090 0 0 {name=l160 lab=VSS}
+T {C1, C3, C4: the straps along the common-centroid row carry a wire load for each pair of devices they join: tl 4 (the eight input devices and NTCK), dp and dn 2 (four input devices each). With one wire load on each, a large input difference at ff 0 C moved tl, dp and dn 0.2-0.3 V inside one 2 ps time step, and ngspice could not solve the step (design review A11)} 0 1960 0 0 0.15 0.15 {}
 C {capa.sym} 640 2060 0 0 {name=C5 value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 640 2030 0 0 {name=l161 lab=sb}
 C {lab_pin.sym} 640 2090 0 0 {name=l162 lab=VSS}
