@@ -6,7 +6,7 @@ The preset band and VPRE come from preset.pick (the search rule on a short forwa
 reset while the pump presets VCTRL to VPRE; it then starts in relock mode, straight into TRACK with the
 preset band, and drops TURBO, declares LOCKED and watches for loss of lock on its own. It is clocked by
 the transistor CLK_L and reads DEC0..DEC3 and CLHI/CLLO. The run stops a fixed number of CLK_L cycles
-after LOCKED, or after MAX_UPDATES updates. The time step is at most 1.56 ps (200 a cycle at 3.2 GHz).
+after LOCKED, or after MAX_UPDATES updates. The time step is at most T/200 of the run's own reference.
 
 Figures: lock_update (updates from reset release to LOCKED), lock_held (LOCKED rose and stayed, LOL never
 set), lock_update_count (the bench's own 6-in-16 reversal count, a cross-check), and over the locked
@@ -34,8 +34,7 @@ MAX_UPDATES = 80        # updates after reset release, at most (architecture §5
 STOP_AFTER = 10         # CLK_L cycles (4 updates each) after LOCKED before the run stops
 SETTLE = 3              # fine updates after LOCKED before the locked window opens
 MIN_LOCKED = 32         # locked updates the run must show before its locked figures are printed
-STEPS_PER_CYCLE = 200   # time steps a reference cycle at 3.2 GHz: edges are timed
-F_STEP = 3.2e9          # the step is set from this frequency at every reference frequency
+STEPS_PER_CYCLE = 200   # largest time step: T/200 of the run's reference, edges are timed
 T_RELEASE = 6e-9        # reset held 6 ns: the pump's preset settles VCTRL to VPRE, bias and dividers start
 R_LOGIC = 2e3           # output resistance of the logic's drivers
 C_PIN = 0.5e-15         # input pin of the logic
@@ -158,10 +157,7 @@ def deck(corner, fref, vpre, cells, netdir, vvp):
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
     tr = p["ref_t2080"] / 0.6                     # linear ramp: 20-80 % is 60 % of it
     t_stop = T_RELEASE + (MAX_UPDATES + 1.5) * 4 * T
-    # At ff 0 C the latch's evaluation is too fast for 2.4 GHz's T/200 (2.08 ps): a Newton solve that fails
-    # there does not recover and ngspice stops (doc: the loop stopped at ff, 2.4 GHz). Every frequency
-    # takes the 1.56 ps step of 3.2 GHz, with which the runs at every corner completed.
-    step = 1.0 / F_STEP / STEPS_PER_CYCLE
+    step = T / STEPS_PER_CYCLE
     logic_in = "clk_l rst dec3 dec2 dec1 dec0 clhi cllo"
     logic_out = "lb2 lb1 lb0 lturbo lforce lpumpen lpreset locked lol finish"
     driven = ("b0", "b1", "b2", "turbo", "force", "pumpen", "preset")

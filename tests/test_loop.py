@@ -89,3 +89,17 @@ def test_no_pulse_breaks_runs_and_reversals():
 def test_fewest_reversals_needs_a_full_window():
     with pytest.raises(ValueError):
         loop.fewest_reversals([1, -1] * 7)
+
+
+# DECK
+
+@pytest.mark.parametrize("fref", [2.4e9, 2.8e9, 3.2e9])
+def test_step_is_two_hundredth_of_the_own_period(fref):
+    corner = loop.sim.Corner("ff_0v735_0c")
+    text = loop.deck(corner, fref, 0.4, "", "netlist", "core.vvp")
+    tran = [line.split() for line in text.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1
+    step, stop, start, tmax = (float(x) for x in tran[0][1:5])
+    assert step == pytest.approx(1 / fref / 200, rel=1e-9)
+    assert tmax == pytest.approx(step, rel=1e-9)
+    assert stop > loop.T_RELEASE + loop.MAX_UPDATES * 4 / fref
