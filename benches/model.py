@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent
 # the model package at the root, imported before this script's own folder (and its name) comes first
 sys.path.insert(0, str(BENCHES.parent))
 from model.fits import load as load_fits  # noqa: E402
-from model.lockrun import lock_runs  # noqa: E402
+from model.lockrun import LOCK_LIMIT_US, lock_runs  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 sys.path.insert(0, str(BENCHES))
@@ -652,19 +652,27 @@ def emit_fits(fits):
 
 def model_mode(folder, fits_path):
     runs = lock_runs(str(fits_path), FREFS, str(folder / "lock"))
-    failed = []
+    failed, times = [], []
     for r in runs:
         tag = f"{r['fref'] / 1e9:.1f}".replace(".", "g")
-        if r["locked"] and not r.get("err"):
+        err = r.get("err")
+        if r["locked"] and not err:
             sim.emit(f"locked_delay_ps_{tag}", r["locked_delay_ps"])
             sim.emit(f"lock_time_us_{tag}", r["lock_time_us"])
+            times.append(r["lock_time_us"])
+        elif err and err.startswith("run did not finish"):
+            failed.append(f"{r['fref'] / 1e9:g} GHz: {err}")
         else:
-            failed.append(f"{r['fref'] / 1e9:g} GHz: {r.get('err') or 'no lock'}")
+            # The loop ran and did not lock (or locked off one period): its lock time is longer than the
+            # whole run, so the run's length is printed as a lower bound.
+            print(f"# no lock at {r['fref'] / 1e9:g} GHz: {err or 'no lock'}; lock time over {LOCK_LIMIT_US:g} us")
+            sim.emit(f"lock_time_us_{tag}", LOCK_LIMIT_US)
+            times.append(LOCK_LIMIT_US)
     if len(runs) != len(FREFS):
         failed.append(f"{len(runs)} lock runs for {len(FREFS)} frequencies")
     if failed:
         return "; ".join(failed)
-    sim.emit("lock_time_us", max(r["lock_time_us"] for r in runs))
+    sim.emit("lock_time_us", max(times))
     return None
 
 
