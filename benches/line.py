@@ -91,7 +91,9 @@ erd rdif 0 rxp rxn 1
     guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
     guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
     text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
-    text += ".option method=trap\n"
+    # 1 Tohm from every node to ground: without it the operating point failed at ss 0 C in band 2 below
+    # VPRE (the model bench's line table), with or without the guess above
+    text += ".option method=trap rshunt=1e12\n"
     return text, vlo, vhi, ramp
 
 

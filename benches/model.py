@@ -22,6 +22,7 @@ import sim  # noqa: E402
 import line  # noqa: E402
 import fitmeas as fm  # noqa: E402
 import pumpmeas as pm  # noqa: E402
+import pump as pump_bench  # noqa: E402
 
 BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
@@ -41,10 +42,7 @@ STEPS_PER_CYCLE = 160
 ALPHA_STEPS_PER_CYCLE = 120  # delays move by a step of ps, not timed to a fraction of it
 RVPRE = 2e3                   # bench's VPRE source impedance
 SETTLED_V = 0.1e-3            # preset settled within this of its level
-PRESET_RUNS_S = [150e-9, 300e-9]   # preset from VDD: run after the PRESET edge, the longer if needed
 PRESET_CURVE_STEP = 2e-9      # the fits' preset curve: one point each
-T_HOLD = 5e-9                 # preset run: VCTRL held at its start until PRESET rises
-PRESET_EDGE = 100e-12         # 0-100 %
 PERIOD_STEP = 10e-12          # compare: reference period step
 SETTLE_UPDATES = 5            # compare: updates before the step
 RATE_UPDATES = 6              # compare: updates 1..6 after the step
@@ -147,18 +145,6 @@ class Pump:
         d = fm.read_columns(self.folder / "vbn.dat", 2)
         self.vbn_v, self.vbn = d[:, 0], d[:, 1]
 
-    def vpre_state(self):
-        """The vpre cell's operating point on its own, as .ic lines for the preset run."""
-        text = "* model bench: vpre cell alone\n" + self.c.header() + sim.cells_include(self.folder, ["vpre"])
-        text += "vsup vdd 0 {vdd}\n" + instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd",
-                                                                                     "VSS": "0"})
-        text += "rload vpre 0 1meg\n.option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
-        log = sim.ngspice(self.folder, text, "vpre")
-        found = re.findall(r"(?m)^(xvpre\.\S+|vpre)\s*=\s*([-+0-9.eE]+)\s*$", log)
-        if not any(name == "vpre" for name, _ in found):
-            sys.exit(f"no VPRE in the vpre cell's operating point ({self.folder}/vpre.log)")
-        return {name: float(value) for name, value in found}
-
     def rest_state(self, band, v, vpre, vbn=None, tie_vr=False):
         """cp at rest with VCTRL forced to v in this band, as {node: volts} of its inner nodes for the
         initial conditions of a transient. The trim loop settles VR at VCTRL, or VR is tied to it."""
@@ -183,60 +169,20 @@ class Pump:
         return found
 
     def preset(self):
-        """Preset from VDD by the vpre cell; returns VPRE's level, the settling time to 0.1 mV in ns and
-        the fall of VCTRL as (ns from the PRESET edge, V) points."""
+        """Preset from VDD with the vpre cell, run as the pump bench runs it; returns the level VCTRL settles
+        at, the settling time to 0.1 mV in ns and the fall as (ns from the PRESET edge, V) points."""
         c = self.c
-        vbn = self.vbn_at(pm.clamp_levels(c.vdd).vpre)
-        state = self.vpre_state()
-        pump_state, method = {}, "trap"
-        for run_s in PRESET_RUNS_S:
-            try:
-                sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, method, run_s), "preset")
-            except SystemExit as failed:
-                if method == "gear":
-                    raise
-                print(f"# preset run: {failed}; running it again with gear integration from cp at rest", flush=True)
-                pump_state, method = self.rest_state(0, c.vdd, state["vpre"], vbn, tie_vr=True), "gear"
-                sim.ngspice(self.folder, self.preset_deck(vbn, state, pump_state, method, run_s), "preset_gear")
-            d = fm.read_columns(self.folder / "preset.dat", 2)
-            t, v = d[:, 0], d[:, 1]
-            level = state["vpre"]
-            v = level + (v - v[-1]) * (c.vdd - level) / (c.vdd - v[-1])
-            try:
-                settle_ns = pm.settle_time(t, v, T_HOLD, SETTLED_V) * 1e9
-                break
-            except ValueError:
-                if run_s == PRESET_RUNS_S[-1]:
-                    raise
-                print(f"# preset run: not settled within {SETTLED_V * 1e3:g} mV in {run_s * 1e9:g} ns; running it "
-                      "longer", flush=True)
-        times = np.arange(0, run_s + 1e-12, PRESET_CURVE_STEP)
-        curve = (times * 1e9, np.interp(T_HOLD + times, t, v))
-        return level, settle_ns, curve
-
-    def preset_deck(self, vbn, state, pump_state, method, run_s):
-        c = self.c
-        text = self.head("preset from VDD", ["cp", "vpre"])
-        text += f"vbn vbn 0 {vbn:.5f}\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\n"
-        text += f"vpr preset 0 {pwl([(0, 0), (T_HOLD, 0), (T_HOLD + PRESET_EDGE, c.vdd)])}\n"
-        text += instance("xvpre", "vpre", self.ports["vpre"], {"VPRE": "vpre", "VDD": "vdd", "VSS": "0"})
-        text += hold(c, c.vdd, T_HOLD)
-        # VR is tied to VCTRL, because with the trim loop free ngspice stops at the PRESET edge (time step
-        # too small at cp's PBIAS), and so it does with VR driven from a copy of VCTRL or with the tie's
-        # current taken off VCTRL. The tie passes the pump's idle currents, which the trim loop no longer
-        # balances, into VCTRL and moves its end level by up to 30 mV, so the fall is mapped below onto
-        # the vpre cell's own level, where the free trim loop leaves VCTRL.
-        text += "vtie xcp.vr vctrl 0\n"
-        # The operating point of cp with the vpre cell fails at 0 C, so the run starts (uic) from the vpre
-        # cell's operating point, VCTRL at VDD and PRESETB high, and cp's other nodes settle during the
-        # hold. A 10 ps PRESET edge, or steps over 20 ps, stop ngspice at that edge. At ff 105 C it stops
-        # there in any case (time step too small at cp's PBIAS); it then runs again with gear
-        # integration from cp's own operating point with VCTRL at VDD, which in turn stops at tt 105 C.
-        start = {"vdd": c.vdd, "vctrl": c.vdd, "xcp.presetb": c.vdd} | state
-        start |= {f"xcp.{node}": volts for node, volts in pump_state.items()}
-        text += ".ic " + " ".join(f"v({node})={volts:.5g}" for node, volts in start.items()) + "\n"
-        text += f".option method={method} rshunt=1e12\n.tran 1p {T_HOLD + run_s:.4e} 0 20p uic\n"
-        return text + ".control\nset wr_singlescale\nrun\nwrdata preset.dat v(vctrl)\n.endc\n"
+        texts = pump_bench.cell_texts(["cp", "vpre", "rbias"])
+        state = pump_bench.vpre_state(c, self.folder, texts)
+        pump_bench.preset_settle(c, self.folder, texts, c.vdd, state)
+        t, (v,) = pm.read_columns(self.folder / "preset.txt", 1)
+        try:
+            settle_ns = pm.settle_time(t, v, pump_bench.PRESET_AT, SETTLED_V) * 1e9
+        except ValueError as exc:
+            sys.exit(f"preset run: {exc} ({self.folder}/preset.log)")
+        times = np.arange(0, t[-1] - pump_bench.PRESET_AT, PRESET_CURVE_STEP)
+        curve = (times * 1e9, np.interp(pump_bench.PRESET_AT + times, t, v))
+        return float(v[-1]), settle_ns, curve
 
     def clamps(self, vpre):
         """Clamp trip levels: VCTRL forced and swept, the clamp status read at VDD/2."""
@@ -631,7 +577,12 @@ def band0_search(fits, defaults, period_s=T_FIT):
 
 def emit_fits(fits):
     for f, tag in ((2.4e9, "2g4"), (3.2e9, "3g2")):
-        band, v = lock_point(fits, f)
+        try:
+            band, v = lock_point(fits, f)
+        except SystemExit as missing:
+            # no steps to quote there: the lock runs that follow will show what the loop does
+            print(f"# steps at {f / 1e9:g} GHz: {missing}")
+            continue
         for name in ("up_fine", "dn_fine", "up_turbo", "dn_turbo"):
             sim.emit(f"step_{name}_ps_{tag}", step_ps(fits, band, v, f"{name}_mv"))
     p = fits["pump"]

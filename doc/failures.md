@@ -131,7 +131,7 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
 - **CLHI never rose.** Cause: the comparator tails followed VBN, which nearly stops the pump at the top
   of the window. Fix: a fixed tail bias from a resistor to VDD.
 - **CLLO did not switch at a low input.** Cause: the comparator's output only reaches its tail node.
-  Fix: skewed inverters behind it. Still open at ff 105 °C, where the upper comparator does not trip in
+  Fix: skewed inverters behind it. At ff 105 °C the upper comparator still did not trip in
   one seed: it needs a real second stage.
 - **VPRE spread ±60–100 mV.** Cause: a beta multiplier and mirrors in weak inversion. Fix: a VGS/R
   drop with no mirror in its path, buffered by a unity-gain amplifier; VPRE σ is now 7–17 mV, set by the
@@ -140,16 +140,16 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
 - **First pulse after a start from 0 V 10 ps longer.** Cause: the delay chain is not yet at rest. Fix:
   the bench measures the second pulse.
 - **Trim loop operating points did not converge.** Fix: a 1 kΩ bench-side hold of VCTRL and retries.
-  Still open at ss 0 °C, where the nominal step run stops with "timestep too small" at VCTRL.
+  At ss 0 °C the nominal step run still stopped with "timestep too small" at VCTRL (see the second round below).
 - **Preset runs stalled in ngspice** at the preset edge, at an inner stack node of vpre. Three attempts
   (VR tied to VCTRL, a start from initial conditions, gear integration) did not cure it. Cause: a 20 ps
   PRESET edge with no bound on the time step, the case the model bench had met at the pump's PBIAS.
   Fix: a 100 ps PRESET edge, steps of at most 20 ps and a 1 TΩ shunt in the preset run. Every
   condition but ff 105 °C now runs; there ngspice still stops at the same node.
 - **Preset 130 ns at ss 0 °C** (80 ns allowed by the logic's PRESET count). Cause: the vpre amplifier
-  slews about 14 mV/ns into the loop capacitor. Not fixed.
+  slews about 14 mV/ns into the loop capacitor. Fixed in the second round below.
 - **Up:down ratio 1.46 at ff 0 °C (seed 3).** Cause: the nominal part is already at 1.16 with the
-  58 ps pulse at ff. Not fixed.
+  58 ps pulse at ff. Four more attempts in the second round below.
 
 ### Bias amplifier under mismatch (rbias)
 The split amplifier was built and measured on the rbias bench, then not kept in the loop; the landed
@@ -185,7 +185,7 @@ cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
   and the other nets of dll_core that had none, and the logic's input pins in the bench. Second
   trigger: the latch's tail node dropping 0.27 V in one step as it starts to evaluate. Fix so far: a
   step of at most 1.56 ps (200 steps a cycle at 3.2 GHz) at every frequency, so 2.4 GHz runs at 267
-  steps a cycle; the latch trigger is open.
+  steps a cycle. The latch trigger is fixed in "Loop bench time step" below.
 - **Start error read −143 ps.** Cause: the core holds band 0 with the pump off until its first CLK_L
   edge after reset. Fix: the start error is read at the first update with a pump pulse.
 - **First-edge runs at ss 105 °C stopped at the start of the transient** (bands 2 and 3 at VPRE,
@@ -203,12 +203,12 @@ cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
 - **Preset run edge stopped ngspice** with a 10 ps PRESET edge. Fix: a 100 ps edge and a 20 ps step.
 - **Linear interpolation of the line between measured points was 28 ps off** near the lock points.
   Fix: a polynomial in log-delay through the points.
-- **ff 0 °C single-pulse run stopped** at node vpre. Open.
+- **ff 0 °C single-pulse run stopped** at node vpre. Fixed in the second round below (the bench's VPRE source carries the vpre cell's output capacitor).
 - **The fits' preset run stops at the pump's PBIAS** at tt 105 °C and ff 0 °C, and does not settle in
   100 ns at ss 0 °C (closing CI run). A trial with a 5 ns hold before PRESET and a 200 ns run
   (`signoff sim … model` at tt 105, ff 0, ss 0 °C) stopped at the PRESET edge at ff 0 and ss 0 °C, and at
   tt 105 °C it got past the preset only to stop at the fit's range check (band 0's table ends at
-  262.6 ps, short of the 269.1 ps band 1's search reading asks for, as at ff 105 °C). Reverted; open.
+  262.6 ps, short of the 269.1 ps band 1's search reading asks for, as at ff 105 °C). Reverted; fixed in the second round below.
   The table's range is the band plan's (band-plan-top, case-S1-drift).
 
 ### Logic
@@ -216,3 +216,199 @@ cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
   between the lock and the relock. Cause: IDLE asserted PRESET, so a disable followed by a relock
   started TRACK from VPRE. Fix: IDLE keeps PRESET and the band as they were.
 - **Yosys took 225 s in FSM extraction** on the search-step register. Fix: `fsm_encoding = "none"` on it.
+
+### Pump under mismatch, second round (cp, vpre; pump and pump_preset benches)
+Fixed:
+
+- **No figure at ff 105 C: the upper comparator never tripped in one seed (pending row pump-comparator).**
+  Cause: the comparator's output CUO only falls to its tail node, and the skewed inverter behind it did
+  not switch in one seed. Fix: a real second gain stage in both clamp comparators (a PMOS common-source
+  stage copying the upper comparator's load with a current-sink load of half the tail current, and the
+  mirror image in the lower comparator). All 20 seeds trip at ff 105 C (trips-only script and the pump
+  bench); clamp_margin_mv 21.8 mV there. One attempt. Note that the lower trip now spreads 17 mV
+  (one sigma of trip minus tap, every condition) and sits 8.6 mV below its tap on average, so the low
+  side sets clamp_margin_mv: 0.73 mV at ss 0 C, 4.3 mV at tt 0 C, 4.6 mV at ss 105 C, 7.8 mV at ff 0 C
+  (mean minus 3 sigma; the worst seeds keep 20-26 mV). The row is met, with little to spare. The second stage's own mismatch (two devices a side) is a likely part of it;
+  not split further for lack of time.
+- **Preset runs stopped in ngspice (ff 105 C at an inner node of vpre) and measured the wrong end point.**
+  Cause: a bench artefact. The run started with `uic`, so every capacitor to VDD (the loop capacitor
+  among them) saw the supply step from 0 V at t = 0 and VCTRL started at 0.92 V at 0.735 V supply; the
+  stop at xvp.nr1m00 came 0.25 ns into that start, not at the PRESET edge. The tie of VR to VCTRL that
+  had been added against an earlier stop fed the steered UP and DN currents into VCTRL, so the old run
+  settled 84 mV below VPRE at ff 105 C. Fix: the preset run starts from an operating point, with VCTRL
+  and VR held by the bench's 1 kohm hold until PRESET rises, and vpre's nodes held at its own operating
+  point while that point is found (the whole deck has no operating point from zero at 0 C: the off
+  stacks of vpre's reference leave their middle nodes with no DC path; vpre alone converges only
+  through source stepping with rshunt). Two attempts (no hold of VR: no operating point; `.nodeset`:
+  no operating point at ss 0 C; `.ic` without `uic`: runs at every condition tried).
+- **Preset 130 ns at ss 0 C against 80 ns.** With the bench fixed (no steered current into VCTRL) the
+  honest figure was worse: about 110 ns, the vpre amplifier slewing about 5.4 mV/ns with a tail of about
+  2.7 uA (a copy of the weak-inversion reference, two thirds lower at ss 0 C than at tt), and a
+  small-signal time constant of about 13 ns. Fix: the buffer's bias diode is fed by a resistor (RB), so
+  its current falls by about a third from tt to ss 0 C, and the tail is 6 times the diode. vpre draws
+  14.6 uA at tt 25 C as before (14.64 before, 14.63 after) and 10.3 uA at ss 0 C (5.7 before).
+  Attempt 1, RB 320 kohm: ss 0 C 69.6 ns, ff 105 C 28.6 ns (hand runs of the bench). Attempt 2, RB
+  260 kohm: the final figures in the report.
+- **Nominal step run at ss 0 C: "timestep too small" at VCTRL.** Cause, as far as found: with
+  trapezoidal integration the pulse gates (DNG, DNGR: 0.15 fF wire loads plus gates) ring from -0.05 to
+  0.76 V after each DOWN pulse once ngspice takes 25-50 ps steps, and a run stops at the end of a DOWN
+  pulse some slots later; which pulse depends on the step history (315 ns, 172 ns, 86 ns in three runs
+  of the same deck). Fix: a run that stops runs once more with steps of at most 10 ps (half an edge),
+  which ran the failing seed through (134 s instead of about 25 s). Attempts:
+  1. Gear integration for every transient: the nominal run passes, seed 13 at ss 0 C still stops at the
+     end of a DOWN pulse. Worse, gear reads small steps up to 10 % off: at tt 0 C nominal, band 3 fine
+     at the top of the window, gear gives a ratio of 0.867, trapezoidal 0.958 and trapezoidal with
+     10 ps steps 0.993, and the worst seed at tt 0 C fell from 0.775 (CI, trapezoidal) to 0.684. Gear was
+     dropped again; the ff 0 C and ff 105 C figures of that attempt (1.434 and 0.681) are gear figures.
+  2. Maximum step 20 ps: still stops (at 401 ns). 3. Maximum step 10 ps: runs. trtol = 1 changes
+     nothing (same steps within 0.1 %).
+  4. A leakage-only node as the cause: the band-leg nodes SL0-SL2 float when their leg is off (ngspice
+     warns of a singular matrix at NPS2's internal drain); tying each to PBIAS through an off-leg PMOS
+     changed nothing (seed 5 stops at 143.18 ns either way). Not kept.
+  5. Damped trapezoidal steps (xmu = 0.45): steps within 1 % of plain trapezoidal, seed 5 runs through,
+     seeds 0 and 2 still stop (at 315 ns and 57 ns). Not kept.
+  With trapezoidal steps three of the first six seeds at ss 0 C stop and run again (about 2 min each
+  with 10 ps steps), so the bench at ss 0 C needs more than its 25 minutes: under signoff it was stopped
+  after 9 minutes with 5 seeds done. Run directly (`SIGNOFF_DIR=/tmp/pump/r/d_ss0 python3 benches/pump.py
+  --corner ss_0v665_105c --temp 0`) it took 1666 s with 7 of 21 step runs repeated, and gave
+  updown_ratio_max 1.247, updown_ratio_min 0.786, clamp_margin_mv 0.73 mV. Not fixed:
+  the cause at the switch is not found.
+  Stronger pulse-gate drivers and the nested switching below stop ngspice at the first pulse, even
+  with gear; the sharper the edge on a switch gate next to the nearly bare nodes XU and XD, the more
+  often a run stops. The nodes carry 0.15 fF of wire each in the netlist.
+Not fixed:
+
+- **Up:down ratio above 1.33 at ff 0 C (seed 3) and below 0.75 at ff 105 C (seed 8).** Final figures are
+  in the report. The systematic part is about
+  1.10-1.16 at ff 0 C nominal and is not an edge effect of the short pulse: a 100 ps pulse gives
+  1.09-1.12 (58 ps: 1.06-1.16). A probe of one update shows XU rising to 0.66 V and XD falling to
+  0.12 V at the end of each pulse: the steering switch is driven by the inverse of the pulse switch's
+  gate, one inverter later, so both switches are open for a gate delay as a pulse ends and the source
+  current charges XU or XD, part of which reaches VCTRL. Capacitance on XU and XD moves the ratio at the
+  top of the window strongly (5 fF: 0.55 in band 3, 15 fF: 0.11), so the switch-over charge, not the
+  currents, sets the top-of-window ratio. Attempts, each at ff 0 C on the nominal part and seed 3:
+  1. Transmission-gate pulse and steering switches: the injected charge is then the same sign for UP
+     and DN, up - down = +0.3 mV; ratio 9.75 at the top of band 3. Reverted.
+  2. Sources and diodes as two-device stacks (lower output conductance against the VR - VCTRL offset):
+     seed 3 from 1.43 to 1.21, nominal 1.05-1.20, but every step 23 % smaller (the reference leaves
+     saturation), which the loop's gain would feel. Not kept.
+  3. Pulse gate drivers twice as strong: ngspice stops at the first UP pulse. Not evaluated.
+  4. Nested switching (pulse switch driven two stages after the NAND, steering switch opened by a
+     NOR/NAND of both gates, so the steering switch opens after the pulse switch closes and closes
+     before it opens): ngspice stops at the first UP pulse, and at the first DOWN pulse with 10 ps
+     steps. Not evaluated.
+  The next step is nested switching that ngspice can integrate, or a layout-based XU/XD capacitance
+  with the ratio taken at every corner.
+- **Clamp taps from the pump's own VDD-referenced reference.** Not done; the taps still come from VDD
+  and VPRE. A VGS / R reference as in vpre cannot reach VLO = VDD - 0.466 V: its follower needs
+  VGS(NR1) + drop <= VDD, and VGS is about 0.24 V at tt and 0.25 V at ss 0 C. With an SLVT reference
+  device (RKR 110 kohm, string 128k / 143k / 23k) the drops were right at tt 25 C (0.220 / 0.466 V),
+  tt 105 C, ss 105 C and ff 0 C, but there was no operating point at ss 0 C and tt 0 C, and at ff 105 C
+  a second, low-current state (KX 21 mV) was found. Two attempts (LVT stack: the follower saturates at
+  the rail; SLVT: as above). A mirrored copy of the reference current into a sink under the string would
+  give the headroom at the cost of mirror mismatch (estimated 15-20 mV sigma on VLO against 66 mV of
+  nominal margin).
+
+### Loop bench time step (design review A11)
+- **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
+  Short repro: the loop deck at T/200 to 12 ns (46-60 s) stopped at 2.148 ns, and with the signoff
+  preset (VPRE 0.3932 V) at 5.296 ns, "timestep too small ... cause unrecorded".
+  Cause, numerical: with `set ngdebug` ngspice reports the Newton solution as NaN ("node vpre is nan"
+  in the loop, "node xlat.tl is nan" in the latch alone); the failed solve left NaN in the iterate
+  every smaller step restarts from, so no step recovers. A copy of the kit's BSIM-CMG built with
+  OpenVAF that prints every evaluation outside -0.4..1.2 V shows the first iterate of the failing step
+  sending dn to -0.61 V (from 0.59 V) and tl negative, then dn to +1.68 V, then tens to hundreds of
+  volts: plain Newton without voltage limiting (the Verilog-A model has no $limit) diverging on the
+  latch's internal nodes.
+  Cause, physical: at a large input difference the evaluation moves tl, dp and dn 0.2-0.3 V inside one
+  2 ps step. These nodes join 16 to 52 fins of diffusion, but carried one wire load each (0.13 fF at ff):
+  the kit's cards give the diffusion no junction or fringe capacitance (cfs = cfd = 0, no junction
+  parameters) and the cells give no junction areas.
+  The latch alone reproduces it: smooth FB edges (tanh, 1-6 ps), EN high, six held reference
+  differences, four step phases, 2.08 ps steps: 27 of 504 cases stop, all at a large reference
+  difference, none at balance.
+  Fix: wire loads on the straps along the common-centroid row, one for each pair of devices they join:
+  tl 4 (the eight input devices and NTCK), dp and dn 2 each. Latch-alone scan 0 of 504; the loop repro
+  at either preset runs past 12 ns; whole runs at T/200 complete and hold lock at ff 0 °C and ss 105 °C,
+  2.4 GHz (`signoff sim ... loop --at fref=2.4e9`).
+  Cost: the latch samples later, so the static error moves by about the same amount
+  (aids/latch_aperture.py, aperture_offset_ps before -> after: ff 0 °C -0.15 -> +1.15, tt +0.10 -> +1.70,
+  ss 105 °C -0.60 -> +1.35, ss 0 °C +1.15 -> +2.90; static error ff 2.4 GHz -0.80 -> -1.96 ps,
+  ss 2.4 GHz -0.43 -> -2.69 ps).
+  Attempts (latch-alone scan, cases stopped; aperture screen at ff; loop repro):
+  1. tl 2 wire loads: 9 of 145 (no change).
+  2. tl +0.26 fF: 9 of 145.
+  3. tl 4 wire loads: 2 of 176; sampling instant +0.62 ps at ff (-0.12 ps in the same screen before).
+  4. ten +0.5 fF: 14 of 145 (worse: the clock device's source stays low).
+  5. dp, dn +0.5 fF: 3 of 145.
+  6. tl 5 wire loads: 0 of 504; sampling instant +0.90 ps at ff, +1.25 at tt, +0.45 at ss 105 °C,
+     +2.35 at ss 0 °C (aid); the whole ff 2.4 GHz run stopped at 8.62 ns, the loop repro at 5.296 ns with
+     dp falling 0.22 V in one step. Dropped.
+  7. tl 5 wire loads with NTCK at 28 fins, to win the sampling instant back: 7 of 176, +0.38 ps at ff.
+     The stop and the sampling instant both follow the tail's fall rate, so no clock device size
+     gets both.
+  8. 50 ohm source impedance and 10 fF on REFP and REFN (no bench has one): 8 of 176 (no change).
+  9. tl 5, dp and dn 2 wire loads: loop repro past 12 ns. Not pursued (more tail load than 10).
+  10. tl 4, dp and dn 2 wire loads: 0 of 504, loop repro past 12 ns at both presets, whole runs at
+     ff and ss 2.4 GHz complete; sampling instant +1.15 ps at ff (aid). Kept on the branch for the
+     lead's decision, because the sampling instant moves.
+- **The ss 105 °C, 2.4 GHz run starts late (+32.7 ps in the last CI run, +32.8 ps here), not early.**
+  Cause: the preset has not settled when reset is released. VCTRL is 47 mV above VPRE at 6 ns
+  (203, 144, 101, 69 and 47 mV at 2-6 ns, a time constant of about 2.8 ns) and still 45 mV above it at
+  the first update (0.310 V against VPRE 0.265 V and a lock point of 0.283 V), so the loop starts past
+  lock. It is not the preset rule misjudging the band (the datasheet says so). At ff it is 5 mV, at tt
+  21 mV. Not fixed: a longer hold (T_RELEASE) costs run time, so the lead should decide.
+
+### Model and compare benches, second round
+- **Model rate too high against the transistors (compare, ss 2.4 GHz 27.8 %).** Symptom: the model's
+  fine UP rate was 1.34 ps per update against 1.05 on transistors, and the model was high at every
+  compare point (6-17 %). Cause: the whole-core runs (compare, and the single-pulse alpha run) started
+  with uic from 0 V inside cp, so the trim loop's VR started at 0 V and was still slewing during the
+  rate window (30 to 82 mV over 6 ns, with VCTRL at 363 mV). The pump's steps in the core were 20 %
+  smaller than in the pump runs (0.51 against 0.65 mV a pulse in band 1 at ss 105 C), while VBN in the
+  core matched rbias alone within 0.1 mV and the pulse width matched (119.5 ps). Fix (attempt 1, one
+  attempt at the row): the whole-core runs start from cp's own operating point at the run's band and
+  VCTRL, with VR at VCTRL. Result: 0.2-5.2 % at every corner and both frequencies (final runs below).
+- **Fits' preset run stopped at cp's PBIAS** (tt 105, ff 0, ff 105 C). Attempts, in order:
+  1. The pump bench's way (VR tied to VCTRL, PRESETB started high, 5 ns hold, trapezoidal): passes at
+     tt 0, tt 105, ss 105 C; stops at the PRESET edge at ff 0 C and at 1.07 ns at ff 105 C.
+  2. Plus cp's own operating point (VCTRL held at VDD, VR tied) as the initial state: ff 105 C reaches
+     the PRESET edge and stops there (5.13 ns).
+  3. Plus gear integration: passes at ff 0, ff 105 and ss 0 C, but stops at the edge at tt 105 C. With
+     gear, maximum steps of 30, 50 or 200 ps stop it within the first nanosecond.
+  4. VR left free, VR driven by a copy of VCTRL (VCVS), the tie's current taken off VCTRL again (CCCS),
+     a 100 ohm or a 1 ohm tie let go 2 ns after the edge, no tie without cp's operating point: all stop
+     at cp's PBIAS, at 6-30 ps or at the edge.
+  Kept: attempt 1, and attempt 3 when it stops (the bench prints the retry). The tie passes the pump's
+  idle currents, which the trim loop no longer balances, into VCTRL: the tied run ends off the vpre
+  cell's own level by -29.1 mV at ff 105, -15.8 at tt 105, -8.7 at ff 0, -4.7 at ss 105, -1.2 at tt 0
+  and +17.3 mV at ss 0 C. The fall is mapped linearly onto the vpre cell's own level, where the free
+  trim loop leaves VCTRL. Not fixed in the circuit: a free trim loop at the PRESET edge still stops
+  ngspice. Note for the pump: millivolts from the idle currents suggest a high output resistance of vpre.
+- **Preset did not settle within 0.1 mV in 100 ns at ss 0 C.** Cause: the vpre amplifier slews VCTRL
+  down at about 5 mV/ns and then settles with a tail of about 20 ns (VCTRL still falling 0.1 mV/ns at
+  150 ns). Fix: the run lasts 150 ns, and 300 ns where it has not settled by then (ss 0 C only: 217.8
+  ns to 0.1 mV). The model now follows the measured fall (preset_curve in the fits) instead of an
+  exponential from the settling time, which put VCTRL 12 mV above VPRE after 80 ns at ss 0 C where the
+  run shows 58 mV.
+- **Band 0's table too short at ff 105 C** (194.2 ps, 215.4 ps asked). Fix: a band short of the
+  longest period the search can give it (its next band's reading, plus h) is measured further, one level
+  at a time (at most two) where the exponential through its two highest points reaches that need, and
+  never above the measured upper clamp. A band the line cannot take there is passed over for the next
+  one, as the logic's acquisition does when it meets the clamp; the bench prints such a band. ff 105 C:
+  one more level at 0.492 V (band 0 223.8 ps); tt 105 C also took one more level. No band was short at
+  the clamp in the final runs.
+- **Clamp sweep's operating point failed at ss 0 C** (the first run that got this far there). Fix: VR
+  tied to VCTRL in the clamp sweep, as in the pump bench's trip sweep; the trim loop plays no part in
+  the trips.
+- **Compare's transistor run stopped at VPRE at ff 2.4 GHz** (13.1 ns, time step too small). Cause: the
+  bench's VPRE source (2 kohm) had no capacitance. Fix: the vpre cell's own output capacitor (20 fF
+  times cfac) on the bench's VPRE. Result: ff 2.4 GHz 5.2 %.
+- **Model bench's preset run stopped at ff 105 °C after the vpre change** (time step too small at the
+  PRESET edge in cp, also in its gear retry). Cause: the bench's own preset deck, which tied VR to
+  VCTRL and started with `uic`. Fix: the model bench runs the pump bench's preset deck (operating point
+  with VCTRL and VR held until PRESET rises, the trim loop free after it) and takes the fall and the
+  level from it, so the mapping onto the vpre cell's level is gone.
+- **Line table's operating point failed at ss 0 °C** in band 2 at 0.252 V, below VPRE (model bench,
+  after the vpre change moved VPRE and so the table's first level). The guess of the line's nodes did
+  not help, with or without it. Fix: a 1 Tohm shunt on every node of the forward-path decks.
