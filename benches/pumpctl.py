@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump control bench: salatch + two tspc_div4 + pumpctl on transistors, one corner a run.
+"""Pump control bench: salatch + two tspc_div4 + pumpctl on transistors, nominal and 20 mismatch seeds, one corner a run.
 
 An ideal FB clock (PULSE, 10 ps edges, 3.2 GHz) clocks the latch and the first divider (its ENF
 enables the latch, its Q4 = CKU clocks the second divider, whose Q4 = CLK_L).  The ideal
@@ -11,22 +11,34 @@ last 5 the reference alternates early/late by windows of 4 cycles, so DEC's shif
 on a decision pattern that is not constant.  FORCE_UP and PUMP_EN change 60 ps after a falling FB
 edge, as the logic's outputs do (CLK_L changes on falling-edge phases).
 
-    python3 benches/pumpctl.py [--corner ss_0v665_105c]
+The same transient holds 21 copies of the four cells on the one drive: the nominal cells and one copy
+per seed 1..20 with delvtrand (sigma 15 mV) on every transistor of the latch, both dividers and pump
+control.  Cell j of seed s draws from seed 1000*s + j.  The nominal copy has its own VDD and a 0 V
+probe on FB for power and FB load.
 
-Prints forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
+    python3 benches/pumpctl.py [--corner ss_0v665_105c] [--seeds 20]
+
+Nominal figures: forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
 free_dnp (= free_updates), free_upp (0), disabled_pulses (0), evals_per_4 (1), dec_errors (0:
 captures where DEC0..DEC3 differ from the last four raw decisions), idle_max_mv (highest level of
 the output that must stay low), pulse_ps (mean UPP/DNP width at VDD/2), enf_bad_edges (ENF edges
 while FB is high: 0), power_uw (VDD power of the four cells), fb_load_ff (charge FB delivers on a
-rising edge / VDD), clk_l_mhz.
+rising edge / VDD), clk_l_mhz.  Over the seeds: the worst seed of each functional figure
+(<figure>_seed_min or _seed_max) and the one-shot width's mean, sigma, least and greatest
+(pulse_ps_seed_*), and the greatest UP-DOWN width difference within one copy (pulse_updn_ps_seed_max).
 """
 
 import argparse
+import os
+import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-import sim
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
+import sim  # noqa: E402
 
 T = 312.5e-12
 T0 = 100e-12            # FB rising 50 % crossing of cycle 0
@@ -34,80 +46,43 @@ TR = 10e-12             # FB edges, 0-100 %
 LEAD = 30e-12           # reference crossing before FB's crossing (late decisions)
 START, NA, NB, NC = 2, 7, 7, 5          # updates in each phase
 EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps after FB (early)
+TMAX = 2e-12            # largest time step
+CELLS = ("salatch", "tspc_div4", "pumpctl")
+NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_l")
+NCYC = 4 * (START + NA + NB + NC)
+C_A, C_B, C_C = 4*START, 4*(START + NA), 4*(START + NA + NB)     # first cycle of each phase
+TA, TB, TC, TE = (T0 + k*T - T/2 for k in (C_A, C_B, C_C, NCYC))
 
 
+# MEASUREMENT
 def edges(t, v, level, rising=True):
     s = v > level
     i = np.where(~s[:-1] & s[1:])[0] if rising else np.where(s[:-1] & ~s[1:])[0]
     return t[i] + (level - v[i]) * (t[i+1] - t[i]) / (v[i+1] - v[i])
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=None)
-    c = sim.Corner(ap.parse_args().corner)
-    vcm, vpp, t2080 = c.params["ref_vcm"], c.params["ref_vpp"], c.params["ref_t2080"]
-    tedge = t2080 / 0.6
-    ncyc = 4 * (START + NA + NB + NC)
-    c_a, c_b, c_c = 4*START, 4*(START + NA), 4*(START + NA + NB)     # first cycle of each phase
-    refp, refn = [(0, vcm - vpp/2)], [(0, vcm + vpp/2)]
-    for k in range(ncyc):
-        early = k >= c_c and EARLY_C[(k - c_c)//4]
-        tc = T0 + k*T + (LEAD if early else -LEAD)
-        for t, s in ((tc - tedge/2, -1), (tc + tedge/2, 1), (tc + T/2 - tedge/2, 1), (tc + T/2 + tedge/2, -1)):
-            refp.append((t, vcm + s*vpp/2))
-            refn.append((t, vcm - s*vpp/2))
-    pwl = lambda pts: " ".join(f"{t*1e12:.4f}p {v:.5f}" for t, v in pts)
-    t_fu = T0 + (c_b - 1)*T + T/2 + 60e-12      # FORCE_UP 1 -> 0
-    t_pe = T0 + (c_c - 1)*T + T/2 + 60e-12      # PUMP_EN 1 -> 0
-    step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
-    tstop = T0 + ncyc*T
-    folder = sim.run_folder(f"detector-pumpctl-{c.name}")
-    deck = f"""pump control bench, {c.name}
-{c.header()}{sim.cells_include(folder, ["salatch", "tspc_div4", "pumpctl"])}
-VDD vdd 0 {{vdd}}
-VFB fb 0 PULSE(0 {{vdd}} {(T0 - TR/2)*1e12:.4f}p {TR*1e12}p {TR*1e12}p {(T/2 - TR)*1e12:.4f}p {T*1e12}p)
-VP refp 0 PWL({pwl(refp)})
-VN refn 0 PWL({pwl(refn)})
-VFU force_up 0 {step(t_fu)}
-VPE pump_en 0 {step(t_pe)}
-XD1 fb cku ckub enf vdd 0 tspc_div4
-XD2 cku clk_l clk_lb enf2 vdd 0 tspc_div4
-XL refp refn fb enf q qb done vdd 0 salatch
-XP q done enf force_up pump_en upp dnp dec0 dec1 dec2 dec3 vdd 0 pumpctl
-* loads: pump switch gates, logic inputs, wire
-CUP upp 0 0.5f
-CDN dnp 0 0.5f
-CD0 dec0 0 0.3f
-CD1 dec1 0 0.3f
-CD2 dec2 0 0.3f
-CD3 dec3 0 0.3f
-CCL clk_l 0 1f
-* the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
-.option method=trap
-.tran 0.5p {tstop*1e12:.1f}p 0 0.5p uic
-.control
-run
-wrdata {folder}/pc.dat v(fb) v(q) v(done) v(enf) v(upp) v(dnp) v(dec0) v(dec1) v(dec2) v(dec3) v(clk_l) i(vdd) i(vfb)
-.endc
-"""
-    sim.ngspice(folder, deck)
-    d = np.loadtxt(folder / "pc.dat")
-    t = d[:, 0]
-    v = {n: d[:, 2*i + 1] for i, n in enumerate("fb q done enf upp dnp dec0 dec1 dec2 dec3 clk_l idd ifb".split())}
-    h = c.vdd / 2
-    ta, tb, tc_, te = (T0 + k*T - T/2 for k in (c_a, c_b, c_c, ncyc))
+def widths(t, v, level):
+    """Pulse widths at `level` of every pulse that starts in phase A or later."""
+    rise, fall = edges(t, v, level), edges(t, v, level, False)
+    return [fall[fall > r][0] - r for r in rise[rise >= TA] if np.any(fall > r)]
+
+
+def copy_figures(t, fb, w, vdd):
+    """Functional figures of one copy from its waves `w` ({node: array} for NODES) on the time grid t."""
+    missing = [n for n in NODES if n not in w]
+    if missing:
+        raise KeyError(f"no wave for {missing}")
+    h = vdd / 2
     inside = lambda x, lo, hi: int(np.sum((x >= lo) & (x < hi)))
-    done_r = edges(t, v["done"], h)
-    up_r, up_f = edges(t, v["upp"], h), edges(t, v["upp"], h, False)
-    dn_r, dn_f = edges(t, v["dnp"], h), edges(t, v["dnp"], h, False)
-    enf_r = edges(t, v["enf"], h)
-    at = lambda name, x: v[name][np.searchsorted(t, x)] > h
+    at = lambda name, x: w[name][np.searchsorted(t, x)] > h
+    done_r = edges(t, w["done"], h)
+    up_r, dn_r = edges(t, w["upp"], h), edges(t, w["dnp"], h)
+    enf_r = edges(t, w["enf"], h)
 
     # raw decisions: Q just before the falling FB edge of each evaluation
-    evals = [x for x in done_r if x >= ta]
+    evals = [x for x in done_r if x >= TA]
     dec_raw = [at("q", T0 + np.floor((x - T0)/T + 0.5)*T + 0.45*T) for x in evals]
-    forced = [x for x in evals if x < tb]
+    forced = [x for x in evals if x < TB]
     forced_late = 0
     for x in forced:
         nxt = enf_r[enf_r > x]
@@ -115,41 +90,209 @@ wrdata {folder}/pc.dat v(fb) v(q) v(done) v(enf) v(upp) v(dnp) v(dec0) v(dec1) v
     dec_errors = 0
     for i in range(3, len(evals)):
         nxt = enf_r[enf_r > evals[i]]
-        if len(nxt) and nxt[0] + 150e-12 < te:
+        if len(nxt) and nxt[0] + 150e-12 < TE:
             got = [at(f"dec{j}", nxt[0] + 150e-12) for j in range(4)]
             dec_errors += got != [dec_raw[i - j] for j in range(4)]
-    widths = [f[f > r][0] - r for rs, f in ((up_r, up_f), (dn_r, dn_f)) for r in rs[rs >= ta] if np.any(f > r)]
-    idle = max(v["dnp"][(t >= ta) & (t < tb)].max(), v["upp"][(t >= tb) & (t < tc_)].max(),
-               v["upp"][(t >= tc_) & (t < te)].max(), v["dnp"][(t >= tc_) & (t < te)].max())
-    # ENF may change only while FB is low
-    fb_hi = lambda x: v["fb"][np.searchsorted(t, x)] > h
-    enf_bad = sum(fb_hi(x) for x in np.concatenate([enf_r, edges(t, v["enf"], h, False)]) if x >= ta)
-    # supply power of the four cells (phases A to C) and the charge FB delivers on its rising edges
-    win = (t >= ta) & (t < te)
-    power = -np.trapezoid(v["idd"][win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
-    fb_q = []
-    for k in range(c_a, ncyc):
-        e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
-        fb_q.append(-np.trapezoid(v["ifb"][e], t[e]))
-    cl = edges(t, v["clk_l"], h)
-    cl = cl[cl >= ta]
+    up_w, dn_w = widths(t, w["upp"], h), widths(t, w["dnp"], h)
+    idle = max(w["dnp"][(t >= TA) & (t < TB)].max(), w["upp"][(t >= TB) & (t < TC)].max(),
+               w["upp"][(t >= TC) & (t < TE)].max(), w["dnp"][(t >= TC) & (t < TE)].max())
 
-    sim.emit("forced_updates", len(forced))
-    sim.emit("forced_upp", inside(up_r, ta, tb))
-    sim.emit("forced_dnp", inside(dn_r, ta, tb))
-    sim.emit("forced_dec_late", forced_late)
-    sim.emit("free_updates", inside(done_r, tb, tc_))
-    sim.emit("free_dnp", inside(dn_r, tb, tc_))
-    sim.emit("free_upp", inside(up_r, tb, tc_))
-    sim.emit("disabled_pulses", inside(up_r, tc_, te) + inside(dn_r, tc_, te))
-    sim.emit("evals_per_4", len(evals) / ((te - ta) / T / 4))
-    sim.emit("dec_errors", dec_errors)
-    sim.emit("idle_max_mv", idle * 1e3, "{:.1f}")
-    sim.emit("pulse_ps", np.mean(widths) * 1e12 if widths else float("nan"), "{:.1f}")
-    sim.emit("enf_bad_edges", enf_bad)
+    # ENF may change only while FB is low
+    fb_hi = lambda x: fb[np.searchsorted(t, x)] > h
+    enf_bad = sum(fb_hi(x) for x in np.concatenate([enf_r, edges(t, w["enf"], h, False)]) if x >= TA)
+    cl = edges(t, w["clk_l"], h)
+    cl = cl[cl >= TA]
+    return {
+        "forced_updates": len(forced),
+        "forced_upp": inside(up_r, TA, TB),
+        "forced_dnp": inside(dn_r, TA, TB),
+        "forced_dec_late": forced_late,
+        "free_updates": inside(done_r, TB, TC),
+        "free_dnp": inside(dn_r, TB, TC),
+        "free_upp": inside(up_r, TB, TC),
+        "disabled_pulses": inside(up_r, TC, TE) + inside(dn_r, TC, TE),
+        "evals_per_4": len(evals) / ((TE - TA) / T / 4),
+        "dec_errors": dec_errors,
+        "idle_max_mv": idle * 1e3,
+        "pulse_ps": np.mean(up_w + dn_w) * 1e12 if up_w + dn_w else float("nan"),
+        "pulse_up_ps": np.mean(up_w) * 1e12 if up_w else float("nan"),
+        "pulse_dn_ps": np.mean(dn_w) * 1e12 if dn_w else float("nan"),
+        "enf_bad_edges": enf_bad,
+        "clk_l_mhz": 1e-6 / np.mean(np.diff(cl)) if len(cl) > 1 else float("nan"),
+    }
+
+
+SEED_WORST = (    # figure, the worst end over seeds
+    ("forced_updates", "min"), ("forced_upp", "min"), ("forced_upp", "max"), ("forced_dnp", "max"),
+    ("forced_dec_late", "min"), ("free_updates", "min"), ("free_dnp", "min"), ("free_dnp", "max"),
+    ("free_upp", "max"), ("disabled_pulses", "max"), ("evals_per_4", "min"), ("evals_per_4", "max"),
+    ("dec_errors", "max"), ("idle_max_mv", "max"), ("enf_bad_edges", "max"), ("clk_l_mhz", "min"),
+    ("clk_l_mhz", "max"),
+)
+
+
+def seed_summary(per_seed, count=len(mismatch.SEEDS)):
+    """Worst seed of each functional figure and the one-shot width's spread over the seeds."""
+    if len(per_seed) != count:
+        raise ValueError(f"{len(per_seed)} seeds measured, {count} expected")
+    out = {}
+    for name, end in SEED_WORST:
+        values = [f[name] for f in per_seed]
+        if not all(np.isfinite(values)):
+            raise ValueError(f"{name} not measured in every seed")
+        out[f"{name}_seed_{end}"] = min(values) if end == "min" else max(values)
+    pulse = np.array([f["pulse_ps"] for f in per_seed])
+    updn = np.array([abs(f["pulse_up_ps"] - f["pulse_dn_ps"]) for f in per_seed])
+    if not (np.all(np.isfinite(pulse)) and np.all(np.isfinite(updn))):
+        raise ValueError("a seed has no UP or no DOWN pulse to measure")
+    out.update(pulse_ps_mean=pulse.mean(), pulse_ps_sigma=pulse.std(ddof=1), pulse_ps_seed_min=pulse.min(),
+               pulse_ps_seed_max=pulse.max(), pulse_updn_ps_seed_max=updn.max())
+    return out
+
+
+def read_waves(path, copies):
+    """Time, FB, the nominal copy's currents and {copy: {node: array}} from the run's wrdata file."""
+    path = Path(path)
+    with open(path) as f:
+        head = [h.lower() for h in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head):
+        raise ValueError(f"{path}: rows do not match the header")
+    col = {h: data[:, i] for i, h in enumerate(head)}
+
+    def get(name):
+        if name not in col:
+            raise ValueError(f"{path}: no column {name}")
+        return col[name]
+    waves = {tag: {n: get(f"v({n}_{tag})") for n in NODES} for tag in copies}
+    return data[:, 0], get("v(fb)"), get("i(vddn)"), get("i(vfbn)"), waves
+
+
+# DECK
+def copy_tags(n_seeds):
+    return ["n"] + [f"s{s}" for s in range(1, n_seeds + 1)]
+
+
+def netlist_text():
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join(sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS)
+
+
+def mismatch_cells(text, n_seeds):
+    """The seeds' copies of the four cell instances: {seed: (latch, divider 1, divider 2, pumpctl)} and the text."""
+    parts, names = [], {}
+    for s in range(1, n_seeds + 1):
+        names[s] = (f"salatch_s{s}", f"tspc_div4_s{s}a", f"tspc_div4_s{s}b", f"pumpctl_s{s}")
+        for j, (cell, name) in enumerate(zip(("salatch", "tspc_div4", "tspc_div4", "pumpctl"), names[s])):
+            parts.append(mismatch.mismatch_copy(text, cell, name, 1000*s + j)[0])
+    return names, "\n".join(parts) + "\n"
+
+
+def instances(tag, names, fb="fb", vdd="vdd"):
+    latch, div1, div2, ctl = names
+    x = f"_{tag}"
+    return f"""XD1{x} {fb} cku{x} ckub{x} enf{x} {vdd} 0 {div1}
+XD2{x} cku{x} clk_l{x} clk_lb{x} enf2{x} {vdd} 0 {div2}
+XL{x} refp refn {fb} enf{x} q{x} qb{x} done{x} {vdd} 0 {latch}
+XP{x} q{x} done{x} enf{x} force_up pump_en upp{x} dnp{x} dec0{x} dec1{x} dec2{x} dec3{x} {vdd} 0 {ctl}
+CUP{x} upp{x} 0 0.5f
+CDN{x} dnp{x} 0 0.5f
+CD0{x} dec0{x} 0 0.3f
+CD1{x} dec1{x} 0 0.3f
+CD2{x} dec2{x} 0 0.3f
+CD3{x} dec3{x} 0 0.3f
+CCL{x} clk_l{x} 0 1f
+"""
+
+
+def deck(c, folder, n_seeds):
+    vcm, vpp, t2080 = c.params["ref_vcm"], c.params["ref_vpp"], c.params["ref_t2080"]
+    tedge = t2080 / 0.6
+    refp, refn = [(0, vcm - vpp/2)], [(0, vcm + vpp/2)]
+    for k in range(NCYC):
+        early = k >= C_C and EARLY_C[(k - C_C)//4]
+        tc = T0 + k*T + (LEAD if early else -LEAD)
+        for t, s in ((tc - tedge/2, -1), (tc + tedge/2, 1), (tc + T/2 - tedge/2, 1), (tc + T/2 + tedge/2, -1)):
+            refp.append((t, vcm + s*vpp/2))
+            refn.append((t, vcm - s*vpp/2))
+    pwl = lambda pts: " ".join(f"{t*1e12:.4f}p {v:.5f}" for t, v in pts)
+    t_fu = T0 + (C_B - 1)*T + T/2 + 60e-12      # FORCE_UP 1 -> 0
+    t_pe = T0 + (C_C - 1)*T + T/2 + 60e-12      # PUMP_EN 1 -> 0
+    step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
+    tstop = T0 + NCYC*T
+
+    names, copies_text = mismatch_cells(netlist_text(), n_seeds)
+    (Path(folder) / "mismatch.spice").write_text(copies_text)
+    body = instances("n", ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), fb="fb_n", vdd="vdd_n")
+    body += "".join(instances(f"s{s}", names[s]) for s in names)
+    probes = " ".join(f"v({n}_{tag})" for tag in copy_tags(n_seeds) for n in NODES)
+    return f"""pump control bench, {c.name}
+{c.header()}{sim.cells_include(folder, list(CELLS))}.include "{Path(folder) / "mismatch.spice"}"
+VDD vdd 0 {{vdd}}
+VDDN vdd_n 0 {{vdd}}
+VFB fb 0 PULSE(0 {{vdd}} {(T0 - TR/2)*1e12:.4f}p {TR*1e12}p {TR*1e12}p {(T/2 - TR)*1e12:.4f}p {T*1e12}p)
+VFBN fb_n fb 0
+VP refp 0 PWL({pwl(refp)})
+VN refn 0 PWL({pwl(refn)})
+VFU force_up 0 {step(t_fu)}
+VPE pump_en 0 {step(t_pe)}
+* copies; loads: pump switch gates, logic inputs, wire
+{body}
+* the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
+.option method=trap
+.tran 0.5p {tstop*1e12:.1f}p 0 {TMAX*1e12:g}p uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {folder}/pc.dat v(fb) i(vddn) i(vfbn) {probes}
+.endc
+"""
+
+
+# MAIN
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--seeds", type=int, default=len(mismatch.SEEDS))
+    a = ap.parse_args()
+    c = sim.Corner(a.corner)
+    folder = sim.run_folder(f"detector-pumpctl-{c.name}")
+    print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C; mismatch: delvtrand sigma "
+          f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl, "
+          f"seeds 1..{a.seeds}")
+    sim.ngspice(folder, deck(c, folder, a.seeds))
+    tags = copy_tags(a.seeds)
+    t, fb, idd, ifb, waves = read_waves(folder / "pc.dat", tags)
+    figures = {tag: copy_figures(t, fb, waves[tag], c.vdd) for tag in tags}
+    for tag in tags[1:]:
+        f = figures[tag]
+        print(f"# seed {tag[1:]}: upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
+              f"dec late {f['forced_dec_late']}, dec errors {f['dec_errors']}, disabled {f['disabled_pulses']}, "
+              f"evals/4 {f['evals_per_4']:.3f}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
+              f"idle {f['idle_max_mv']:.1f} mV, clk_l {f['clk_l_mhz']:.1f} MHz")
+
+    # supply power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges
+    win = (t >= TA) & (t < TE)
+    power = -np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
+    fb_q = []
+    for k in range(C_A, NCYC):
+        e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
+        fb_q.append(-np.trapezoid(ifb[e], t[e]))
+
+    nominal = figures["n"]
+    for name in ("forced_updates", "forced_upp", "forced_dnp", "forced_dec_late", "free_updates", "free_dnp",
+                 "free_upp", "disabled_pulses", "evals_per_4", "dec_errors"):
+        sim.emit(name, nominal[name])
+    sim.emit("idle_max_mv", nominal["idle_max_mv"], "{:.1f}")
+    sim.emit("pulse_ps", nominal["pulse_ps"], "{:.1f}")
+    sim.emit("enf_bad_edges", nominal["enf_bad_edges"])
     sim.emit("power_uw", power * 1e6, "{:.1f}")
     sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
-    sim.emit("clk_l_mhz", 1e-6 / np.mean(np.diff(cl)) if len(cl) > 1 else float("nan"), "{:.1f}")
+    sim.emit("clk_l_mhz", nominal["clk_l_mhz"], "{:.1f}")
+    for name, value in seed_summary([figures[tag] for tag in tags[1:]], a.seeds).items():
+        sim.emit(name, value, "{:.1f}" if "_ps" in name or "_mv" in name or "_mhz" in name else "{:.4g}")
 
 
 if __name__ == "__main__":
