@@ -52,6 +52,8 @@ NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_
 NCYC = 4 * (START + NA + NB + NC)
 C_A, C_B, C_C = 4*START, 4*(START + NA), 4*(START + NA + NB)     # first cycle of each phase
 TA, TB, TC, TE = (T0 + k*T - T/2 for k in (C_A, C_B, C_C, NCYC))
+T_FU = T0 + (C_B - 1)*T + T/2 + 60e-12     # FORCE_UP 1 -> 0
+T_PE = T0 + (C_C - 1)*T + T/2 + 60e-12     # PUMP_EN 1 -> 0
 
 
 # MEASUREMENT
@@ -94,8 +96,11 @@ def copy_figures(t, fb, w, vdd):
             got = [at(f"dec{j}", nxt[0] + 150e-12) for j in range(4)]
             dec_errors += got != [dec_raw[i - j] for j in range(4)]
     up_w, dn_w = widths(t, w["upp"], h), widths(t, w["dnp"], h)
-    idle = max(w["dnp"][(t >= TA) & (t < TB)].max(), w["upp"][(t >= TB) & (t < TC)].max(),
-               w["upp"][(t >= TC) & (t < TE)].max(), w["dnp"][(t >= TC) & (t < TE)].max())
+
+    # Idle levels are read from the control change on. A divider that starts in its last phase puts the
+    # phase's last pulse so late that its tail crosses TB or TC, though it is counted in its own phase.
+    idle = max(w["dnp"][(t >= TA) & (t < TB)].max(), w["upp"][(t >= T_FU) & (t < TC)].max(),
+               w["upp"][(t >= T_PE) & (t < TE)].max(), w["dnp"][(t >= T_PE) & (t < TE)].max())
 
     # ENF may change only while FB is low
     fb_hi = lambda x: fb[np.searchsorted(t, x)] > h
@@ -112,6 +117,7 @@ def copy_figures(t, fb, w, vdd):
         "free_upp": inside(up_r, TB, TC),
         "disabled_pulses": inside(up_r, TC, TE) + inside(dn_r, TC, TE),
         "evals_per_4": len(evals) / ((TE - TA) / T / 4),
+        "eval_phase": int(np.floor((evals[0] - T0)/T + 0.5)) % 4 if evals else -1,
         "dec_errors": dec_errors,
         "idle_max_mv": idle * 1e3,
         "pulse_ps": np.mean(up_w + dn_w) * 1e12 if up_w + dn_w else float("nan"),
@@ -217,8 +223,6 @@ def deck(c, folder, n_seeds):
             refp.append((t, vcm + s*vpp/2))
             refn.append((t, vcm - s*vpp/2))
     pwl = lambda pts: " ".join(f"{t*1e12:.4f}p {v:.5f}" for t, v in pts)
-    t_fu = T0 + (C_B - 1)*T + T/2 + 60e-12      # FORCE_UP 1 -> 0
-    t_pe = T0 + (C_C - 1)*T + T/2 + 60e-12      # PUMP_EN 1 -> 0
     step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
     tstop = T0 + NCYC*T
 
@@ -235,8 +239,8 @@ VFB fb 0 PULSE(0 {{vdd}} {(T0 - TR/2)*1e12:.4f}p {TR*1e12}p {TR*1e12}p {(T/2 - T
 VFBN fb_n fb 0
 VP refp 0 PWL({pwl(refp)})
 VN refn 0 PWL({pwl(refn)})
-VFU force_up 0 {step(t_fu)}
-VPE pump_en 0 {step(t_pe)}
+VFU force_up 0 {step(T_FU)}
+VPE pump_en 0 {step(T_PE)}
 * copies; loads: pump switch gates, logic inputs, wire
 {body}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
@@ -270,7 +274,7 @@ def main():
         f = figures[tag]
         print(f"# seed {tag[1:]}: upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
               f"dec late {f['forced_dec_late']}, dec errors {f['dec_errors']}, disabled {f['disabled_pulses']}, "
-              f"evals/4 {f['evals_per_4']:.3f}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
+              f"evals/4 {f['evals_per_4']:.3f} in phase {f['eval_phase']}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
               f"idle {f['idle_max_mv']:.1f} mV, clk_l {f['clk_l_mhz']:.1f} MHz")
 
     # supply power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges

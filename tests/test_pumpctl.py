@@ -26,7 +26,7 @@ def levels(t, changes, start=0.0):
     return np.interp(t, x, np.array(y) * VDD)
 
 
-def ideal_copy(width=WIDTH, evals_every=4, swap_pumps=False, dec_reversed=False):
+def ideal_copy(width=WIDTH, evals_every=4, swap_pumps=False, dec_reversed=False, first=1):
     """Waves of a copy that does what the block should, and the decision of every update."""
     t = np.arange(0.0, pumpctl.T0 + pumpctl.NCYC * pumpctl.T, STEP)
     T, T0 = pumpctl.T, pumpctl.T0
@@ -35,7 +35,7 @@ def ideal_copy(width=WIDTH, evals_every=4, swap_pumps=False, dec_reversed=False)
     decs = [[] for _ in range(4)]
     history = [0, 0, 0, 0]
     raw = []
-    for k in range(1, pumpctl.NCYC, evals_every):
+    for k in range(first, pumpctl.NCYC, evals_every):
         update = k // 4
         phase_c = update - (pumpctl.START + pumpctl.NA + pumpctl.NB)
         late = 1 if phase_c < 0 else 1 - pumpctl.EARLY_C[phase_c]
@@ -112,6 +112,22 @@ def test_enf_while_fb_high_is_counted():
     late = np.interp(t - pumpctl.T/2, t, w["enf"])
     f = pumpctl.copy_figures(t, fb, dict(w, enf=late), VDD)
     assert f["enf_bad_edges"] > 0
+
+
+def test_divider_phase_moves_no_figure():
+    for first in (0, 2, 3):
+        t, fb, w, _ = ideal_copy(first=first)
+        f = pumpctl.copy_figures(t, fb, w, VDD)
+        assert f["eval_phase"] == first
+        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 7, 0)
+
+
+def test_idle_is_read_from_the_control_change():
+    # last phase: a 140 ps pulse crosses TB and ends before FORCE_UP falls; a 200 ps one does not
+    t, fb, w, _ = ideal_copy(width=140e-12, first=3)
+    assert pumpctl.copy_figures(t, fb, w, VDD)["idle_max_mv"] == pytest.approx(0.0, abs=1e-9)
+    t, fb, w, _ = ideal_copy(width=200e-12, first=3)
+    assert pumpctl.copy_figures(t, fb, w, VDD)["idle_max_mv"] == pytest.approx(VDD * 1e3)
 
 
 def test_missing_wave_fails():
