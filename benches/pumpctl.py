@@ -46,7 +46,7 @@ TR = 10e-12             # FB edges, 0-100 %
 LEAD = 30e-12           # reference crossing before FB's crossing (late decisions)
 START, NA, NB, NC = 2, 7, 7, 5          # updates in each phase
 EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps after FB (early)
-TMAX = 2e-12            # largest time step
+TMAX = 1.5e-12          # largest time step: 2 ps stops ngspice at the first FB edges at ff
 CELLS = ("salatch", "tspc_div4", "pumpctl")
 NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_l")
 NCYC = 4 * (START + NA + NB + NC)
@@ -246,6 +246,8 @@ VPE pump_en 0 {step(T_PE)}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
 .option method=trap
 .tran 0.5p {tstop*1e12:.1f}p 0 {TMAX*1e12:g}p uic
+* keep only the probes: all of the nodes of 21 copies take more than a gigabyte
+.save v(fb) i(vddn) i(vfbn) {probes}
 .control
 set wr_singlescale
 set wr_vecnames
