@@ -91,9 +91,7 @@ erd rdif 0 rxp rxn 1
     guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
     guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
     text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
-    # 1 Tohm from every node to ground: without it the operating point failed at ss 0 C in band 2 below
-    # VPRE (the model bench's line table), with or without the guess above
-    text += ".option method=trap rshunt=1e12\n"
+    text += ".option method=trap\n"
     return text, vlo, vhi, ramp
 
 
@@ -107,6 +105,22 @@ def clocked_head(c, folder, period):
     if "pulse(" not in head:
         raise RuntimeError("reference sources not found in the line deck")
     return head, ramp
+
+
+def run_deck(folder, text, name):
+    """ngspice on one deck; where its operating point fails, once more with 1 Tohm from every node to ground.
+
+    Neither deck alone starts at every point: the shunt cured band 2 below VPRE at ss 0 C (model bench's
+    table) and broke the sweep at ss 0 C that starts without it."""
+    try:
+        return sim.ngspice(folder, text, name=name)
+    except SystemExit:
+        print(f"# {name}: ngspice stopped (see {name}.log); running it again with a 1 Tohm shunt on every node",
+              flush=True)
+    shunted = text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1)
+    if shunted == text:
+        sys.exit(f"{name}: no options line to add the shunt to")
+    return sim.ngspice(folder, shunted, name=f"{name}_shunt")
 
 
 def band_levels(c, band):
@@ -160,7 +174,7 @@ def step_runs(c, folder, points, tstop, name, step=None):
                 f"stop when {stop}", f"tran {step} {tstop:.4g} 0 {step}", "delete all",
                 f"wrdata {f} v(far) v(ldif) v(rdif)", "destroy all"]
     ctl += [".endc", ".end"]
-    sim.ngspice(folder, head + "\n".join(ctl) + "\n", name=name)
+    run_deck(folder, head + "\n".join(ctl) + "\n", name)
     out = {}
     for (band, v), f in zip(points, files):
         d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
@@ -188,7 +202,7 @@ def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False):
         ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
                 f"tran {STEP_CLOCKED} {tstop:.5g} 0 {STEP_CLOCKED}", f"wrdata {f} v(far)", "destroy all"]
     ctl += [".endc", ".end"]
-    sim.ngspice(folder, head + "\n".join(ctl) + "\n", name=name)
+    run_deck(folder, head + "\n".join(ctl) + "\n", name)
     out = {}
     for (band, v), f in zip(points, files):
         d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
@@ -330,7 +344,7 @@ def main():
            f"meas tran iline avg i(vddl) from={tstop - 2 * per:.5g} to={tstop:.5g}",
            f"meas tran irx avg i(vddr) from={tstop - 2 * per:.5g} to={tstop:.5g}",
            ".endc", ".end"]
-    m = sim.measures(sim.ngspice(folder, head + "\n".join(ctl) + "\n", name="clocked"))
+    m = sim.measures(run_deck(folder, head + "\n".join(ctl) + "\n", "clocked"))
     if "iline" not in m or "irx" not in m:
         sys.exit("power measures missing in clocked.log")
     p_line = -m["iline"] * c.vdd * 1e3
