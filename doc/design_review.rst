@@ -141,13 +141,13 @@ Review of the first loop (A1-A15)
      - high
      - Clamp window a fixed drop below VDD, clear of every lock point by 3 sigma; comparators split
      - pump bench ``clamp_margin_mv``
-     - partly: clamp_margin_mv met where the pump bench gives a figure (datasheet, "Pump under mismatch"); no figure at ss 0 C and ff 105 C (pending)
+     - met: clamp_margin_mv at every corner and temperature, least at ss 0 C (datasheet, "Pump under mismatch"); both comparators have a second gain stage. The taps still divide from the VPRE port (pending pump-clamp-reference)
    * - A2
      - Up:down ratio 0.51-2.07 over 12 seeds
      - high
      - Mirrors split after the systematic error is removed
      - pump bench ``updown_ratio_max``, ``updown_ratio_min``; logic bench at the worst ratio
-     - partly: ratio within 0.75-1.33 except ff 0 C (1.46); the logic bench locks at 0.75 and 1.33 in both orders (pending)
+     - partly: ratio within 0.75-1.33 except ff 0 C (max 1.465) and ff 105 C (min 0.662), set by the switch-over charge on XU and XD, four recorded attempts; the logic bench locks at 0.75 and 1.33 in both orders (pending)
    * - A3
      - Bias amplifier offset -53 to +42 mV moves the whole tuning
      - high
@@ -201,7 +201,7 @@ Review of the first loop (A1-A15)
      - high
      - Cause found and fixed in the circuit; every loop run at 200 steps a cycle; ``minutes`` at least twice the busy wall time
      - CI wall times
-     - partly: the first trigger (unloaded DEC nets) is fixed by wire loads; the latch's evaluation edge still needs steps of 1.56 ps, so 2.4 GHz runs at 267 steps a cycle (pending loop-step); every loop run completes
+     - fixed: the first trigger (unloaded DEC nets) and the second (the latch's tail and drain nodes, which join 16-52 fins of diffusion with one wire load and no junction capacitance in the kit's cards) are loaded as drawn; every loop run steps T/200 of its own reference. The latch now samples 1.2-2.9 ps after FB's 50 % (pending latch-aperture)
    * - A12
      - kwire_ld misses VBP and VBN
      - low
@@ -245,13 +245,13 @@ Review of the changes after the first loop (C1-C5)
      - high
      - VPRE from a low-impedance source; PRESET held for a register count
      - pump bench ``preset_settle_ns``; model bench lock time with the preset time
-     - partly: vpre cell (buffered, fixed drop below VDD); preset_settle_ns met except ss 0 C (130 ns against 80) and ff 105 C (no figure) (datasheet, "Pump under mismatch"; pending); the model bench charges its measured preset time in lock_time
+     - met: vpre cell (buffered, fixed drop below VDD, tail biased from a resistor); preset_settle_ns met at every corner and temperature (datasheet, "Pump under mismatch"); the model bench follows the measured fall in lock_time
    * - C2
      - A larger h or a raised VPRE leads band 0 into a lock at 2T, which the model accepts
      - high
      - Model and logic benches fail any lock with abs(D - T) > T/2; band-0 margin at the real search level is a row; VLO lowered rather than VPRE raised
-     - line bench row band0_margin; model and logic benches
-     - met: band0_margin row; the logic bench refuses a lock at 2T (search_lock_at_two_periods_refused) and lock_runs fails any abs(D - T) > T/2
+     - line bench row band0_margin; model bench row band0_margin_search (VPRE plus N_H fitted fine steps after the logic's preset); model and logic benches
+     - met: band0_margin and band0_margin_search rows; the logic bench refuses a lock at 2T (search_lock_at_two_periods_refused) and lock_runs fails any abs(D - T) > T/2
    * - C3
      - The top band's reach at ff 105 C, 2.4 GHz cannot hold under mismatch
      - high
@@ -263,7 +263,7 @@ Review of the changes after the first loop (C1-C5)
      - high
      - Systematic error removed first, then split by about 4
      - pump bench ratio rows; logic bench at the worst ratio
-     - partly: the trim loop removes the systematic error; ratio rows as A2
+     - partly: the trim loop removes the systematic error of the currents; the switch-over charge at ff is left (ratio rows as A2)
    * - C5
      - The loop bench with the logic overruns 80 updates; CI cannot fit
      - high
