@@ -118,26 +118,27 @@ held lock when the up and down steps differ.
 Loop bench (`benches/loop.py`): every cell on transistors, the logic's core (`rtl/dll_ctrl.sv`)
 through d_cosim on the transistor CLK_L, DEC and clamp status, starting in relock mode from a band and
 VPRE picked by the search rule from the bench's own forward-path run (`benches/preset.py`), about
-25 ps short of lock. The run stops 10 CLK_L cycles after LOCKED, at most 80 updates. Steps are at
-most 1.56 ps. Runs: CI.
+25 ps short of lock. The run stops 10 CLK_L cycles after LOCKED, at most 80 updates. The time step
+is T/200 of the run's own reference. Runs: CI.
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V 25 °C | 3.2 GHz | 2 / −22.7 ps | 19 / 15 | −1.19 ps | 2.50 ps | 0.982 mW | 12 | 1.20 ps | 9.1 ps |
-| tt 0.70 V 25 °C | 2.4 GHz | 3 / −27.1 ps | 20 / 17 | −0.86 ps | 1.99 ps | 0.857 mW | 15 | 1.22 ps | 9.1 ps |
-| ss 0.665 V 105 °C | 3.2 GHz | 0 / −16.4 ps | 16 / 15 | −0.36 ps | 2.57 ps | 0.684 mW | 12 | 1.21 ps | 13.3 ps |
-| ss 0.665 V 105 °C | 2.4 GHz | 2 / +32.7 ps | 20 / 17 | −0.43 ps | 2.30 ps | 0.719 mW | 13 | 1.09 ps | 13.3 ps |
-| ff 0.735 V 0 °C | 3.2 GHz | 3 / −26.8 ps | 19 / 17 | −0.69 ps | 2.31 ps | 1.183 mW | 11 | 1.10 ps | 6.5 ps |
-| ff 0.735 V 0 °C | 2.4 GHz | 3 / −33.4 ps | 20 / 19 | −0.80 ps | 2.95 ps | 0.855 mW | 11 | 1.32 ps | 6.5 ps |
+| tt 0.70 V 25 °C | 3.2 GHz | 2 / −22.7 ps | 23 / 18 | −2.80 ps | 2.27 ps | 0.987 mW | 15 | 1.19 ps | 9.1 ps |
+| tt 0.70 V 25 °C | 2.4 GHz | 3 / −26.9 ps | 20 / 17 | −2.83 ps | 1.94 ps | 0.861 mW | 15 | 1.18 ps | 9.2 ps |
+| ss 0.665 V 105 °C | 3.2 GHz | 0 / −16.4 ps | 16 / 15 | −2.78 ps | 2.46 ps | 0.688 mW | 14 | 1.21 ps | 13.3 ps |
+| ss 0.665 V 105 °C | 2.4 GHz | 2 / +32.8 ps | 20 / 18 | −2.69 ps | 2.24 ps | 0.723 mW | 12 | 1.07 ps | 13.3 ps |
+| ff 0.735 V 0 °C | 3.2 GHz | 3 / −26.8 ps | 19 / 17 | −1.91 ps | 2.34 ps | 1.186 mW | 11 | 1.11 ps | 6.5 ps |
+| ff 0.735 V 0 °C | 2.4 GHz | 3 / −33.3 ps | 20 / 19 | −2.06 ps | 3.05 ps | 0.857 mW | 11 | 1.33 ps | 6.5 ps |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
 typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). The RTL declares lock one CLK_L cycle
 (four updates) after the bench's own 6-in-16 count, because DEC reaches it a cycle late. The first
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
-CLK_L edge, then applies the preset band. The ss 2.4 GHz run started late (+32.7 ps), not early: the
-preset by rule misjudged that band's lock point. The far-end edge at ss is above the plan's 8 ps
-(design review R7, open).
+CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late (+32.8 ps), not early: at
+release the preset has not settled (VCTRL 45 mV above VPRE at the first update, past the lock point). The far-end edge at ss is above the plan's 8 ps
+(design review R7, open). The static error moved by about −2 ps from the previous round, with the
+latch's later sampling instant (wire loads on its tail and drains, design review A11).
 ## Forward path
 
 Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
@@ -161,11 +162,21 @@ power at the 3.2 GHz lock point is 0.40 mW at tt 0 °C.
 ## Pump control
 
 Pump control bench (`benches/pumpctl.py`): latch, both dividers and pump control on an ideal FB clock
-at 3.2 GHz, the reference late. Seven updates with FORCE_UP give 7 UP pulses, 0 DOWN and 7 raw late
-decisions in DEC0; seven free updates give 7 DOWN pulses; 0 DEC captures differ from the last four raw
-decisions; 0 pulses with PUMP_EN = 0; one evaluation per 4 cycles and no ENF edge while FB is high, at
-tt, ss and ff (design review S3, R2). The one-shot pulse is 79.1 ps (tt), 118.9 ps (ss) and 57.4 ps
-(ff). Runs: CI.
+at 3.2 GHz, the reference late, as 21 copies on the one drive in one transient: the nominal cells and
+seeds 1–20 of `delvtrand` (σ = 15 mV on every transistor of the four cells). Seven updates with
+FORCE_UP give 7 UP pulses, 0 DOWN and 7 raw late decisions in DEC0; seven free updates give 7 DOWN
+pulses; 0 DEC captures differ from the last four raw decisions; 0 pulses with PUMP_EN = 0; one
+evaluation per 4 cycles and no ENF edge while FB is high (design review S3, R2). Every one of these
+holds on the nominal copy and on the worst seed at tt, ss and ff. Runs: CI.
+
+| Corner | One-shot, nominal | Over seeds: mean (σ), range | Worst UP − DOWN width in one copy | Idle level, worst seed | Wall time |
+|---|---|---|---|---|---|
+| tt | 79.1 ps | 79.7 ps (2.4 ps), 76.1–83.4 ps | 2.0 ps | 30.9 mV | 2016 s |
+| ss | 118.9 ps | 119.9 ps (3.6 ps), 114.4–125.6 ps | 3.3 ps | 33.6 mV | 1990 s |
+| ff | 57.5 ps | 57.8 ps (1.6 ps), 55.4–60.2 ps | 1.3 ps | 26.2 mV | 2128 s |
+
+The first divider self-starts in any of its four phases, and the seeds cover all four. The pump bench
+keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN width difference above.
 
 ## Pump under mismatch
 
@@ -177,17 +188,19 @@ VDD and from the upper trip. Runs: CI.
 
 | Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip |
 |---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 1.270 | 0.775 | 21.9 mV | 0.298 V (7.8 mV) | 0.229 / 0.482 V | 77 ps | 61.5 / 37.9 ns |
-| tt 0.70 V | 105 °C | 1.184 | 0.824 | 38.4 mV | 0.325 V (16.7 mV) | 0.246 / 0.507 V | 86 ps | 48.0 / 35.1 ns |
-| ss 0.665 V | 0 °C | no figure | no figure | no figure | | | | **130.3** / 81.0 ns |
-| ss 0.665 V | 105 °C | 1.143 | 0.827 | 26.7 mV | 0.289 V (8.5 mV) | 0.219 / 0.465 V | 119 ps | 76.5 / 55.2 ns |
-| ff 0.735 V | 0 °C | **1.465** | 0.888 | 13.7 mV | 0.313 V (7.0 mV) | 0.241 / 0.508 V | 58 ps | 31.2 / 18.4 ns |
-| ff 0.735 V | 105 °C | no figure | no figure | no figure | | | | no figure |
+| tt 0.70 V | 0 °C | 1.270 | 0.775 | 4.3 mV | 0.298 V (7.7 mV) | 0.232 / 0.478 V | 77 ps | 40.8 / 29.1 ns |
+| tt 0.70 V | 105 °C | 1.184 | 0.825 | 12.7 mV | 0.325 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.7 / 29.6 ns |
+| ss 0.665 V | 0 °C | 1.247 | 0.786 | 0.7 mV | 0.284 V (7.8 mV) | 0.221 / 0.457 V | 109 ps | 61.1 / 44.9 ns |
+| ss 0.665 V | 105 °C | 1.143 | 0.827 | 4.6 mV | 0.289 V (8.5 mV) | 0.227 / 0.457 V | 119 ps | 58.5 / 45.2 ns |
+| ff 0.735 V | 0 °C | **1.465** | 0.888 | 7.8 mV | 0.313 V (7.3 mV) | 0.245 / 0.502 V | 58 ps | 27.0 / 18.9 ns |
+| ff 0.735 V | 105 °C | 1.298 | **0.662** | 21.8 mV | 0.369 V (23.1 mV) | 0.289 / 0.533 V | 65 ps | 25.0 / 19.1 ns |
 
 Limits (project rows): up:down within 0.75–1.33, clamp margin ≥ 0, preset settling ≤ 80 ns (the
-logic's PRESET count of 16 CLK_L cycles at 200 MHz). At ss 0 °C ngspice stops in the nominal step run;
-at ff 105 °C the upper comparator does not trip in one seed, and the preset run stops at vpre's edge.
-The ratio misses at ff 0 °C, where the nominal part is already at 1.16 with the short pulse.
+logic's PRESET count of 16 CLK_L cycles at 200 MHz). Both clamp comparators have a second gain stage,
+so every seed trips. The ratio misses at ff: the nominal part is at 1.10–1.16 at ff 0 °C, set by the
+charge the sources put on the switch nodes while both the pulse and the steering switch are open as a
+pulse ends (four recorded attempts, `doc/failures.md`). At ss 0 °C some step runs stop ngspice and run
+again with steps of at most 10 ps, so that condition takes about 28 minutes.
 
 ## Bias under mismatch
 
@@ -209,45 +222,57 @@ bench runs the same fits, then the whole transistor loop from lock (TURBO off) a
 same point through a +10 ps step of the reference period; the rates are least-squares slopes of the
 far-end error over updates 1–6. Runs: CI.
 
-| Condition | Lock time (worst of five) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | Preset |
+| Condition | Lock time (worst of five) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | Preset to 0.1 mV | Band 0 margin at the search level |
+|---|---|---|---|---|---|---|---|
+| tt 0 °C | 0.926 µs | 1.29 / 1.40 ps | 3.58 / 3.66 ps | 1.01 | +0.75 ps | 47.9 ns | 127.9 ps |
+| tt 105 °C | 1.018 µs | 1.08 / 1.11 ps | 2.91 / 2.97 ps | 1.02 | −0.25 ps | 46.3 ns | 120.0 ps |
+| ss 0 °C | 0.832 µs | 1.64 / 1.61 ps | 4.59 / 4.56 ps | 1.00 | +1.25 ps | 72.2 ns | 43.4 ps |
+| ss 105 °C | 0.838 µs | 1.31 / 1.73 ps | 3.62 / 3.43 ps | 1.01 | −0.25 ps | 70.3 ns | 53.1 ps |
+| ff 0 °C | 0.898 µs | 1.13 / 1.25 ps | 3.08 / 3.17 ps | 1.01 | +0.25 ps | 31.5 ns | 180.5 ps |
+| ff 105 °C | 0.892 µs | 1.00 / 1.03 ps | 2.57 / 2.69 ps | 1.02 | −0.75 ps | 29.9 ns | 162.6 ps |
+
+Lock time limit: 3 µs (row 8; stretch 1.5 µs), met at every condition. Every locked D was within 2 ps of
+T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
+reads it: VCTRL falls from VDD under PRESET for the logic's BIAS_WAIT and PRESET counts, then rises by
+N_H fitted fine steps. The delays are first-edge ones, which a running clock shortens, so this margin
+errs low against the line bench's. A loop that runs and does not lock is given the run's length (12 µs)
+as its lock time. The deliberate pump fault (the lower clamp string on VDD) gives 12 µs at all six
+conditions in the fault check of the closing CI run.
+
+| Corner | f | Start error | Rate, transistors | Rate, model | Error | α |
 |---|---|---|---|---|---|---|
-| tt 0 °C | 0.926 µs | 1.28 / 1.39 ps | 3.56 / 3.65 ps | 1.02 | −0.25 ps | 59.4 ns |
-| ss 105 °C | 0.852 µs | 1.31 / 1.72 ps | 3.62 / 3.43 ps | 1.02 | −1.25 ps | 74.2 ns |
+| tt | 3.2 GHz | −1.9 ps | 1.223 ps/update | 1.225 ps/update | 0.2 % | 1.01 |
+| tt | 2.4 GHz | −4.0 ps | 1.213 | 1.218 | 0.4 % | 1.01 |
+| ss | 3.2 GHz | −2.9 ps | 1.269 | 1.287 | 1.4 % | 1.01 |
+| ss | 2.4 GHz | −3.1 ps | 1.332 | 1.346 | 1.1 % | 1.01 |
+| ff | 3.2 GHz | −4.1 ps | 1.118 | 1.133 | 1.4 % | 1.01 |
+| ff | 2.4 GHz | −10.1 ps | 1.363 | 1.301 | 4.5 % | 1.01 |
 
-Lock time limit: 3 µs (row 8; stretch 1.5 µs). The other four conditions gave no figure: at tt 105 °C
-and ff 0 °C the fits' preset run stops at the pump's PBIAS, at ss 0 °C the preset does not settle
-within 100 ns, and at ff 105 °C band 0's fitted table does not reach the delay band 1's search reading
-asks for. Every locked D was within 1.1 ps of T.
+Agreement limit: 20 %, met at every corner and both frequencies. The whole-core runs start from cp's own
+operating point at their band and VCTRL; started from 0 V, the trim node was still slewing and the
+transistor steps came out up to a fifth smaller, which had put the model 6-28 % high.
 
-| Corner | f | Rate, transistors | Rate, model | Error | α |
-|---|---|---|---|---|---|
-| tt | 3.2 GHz | 1.157 ps/update | 1.230 ps/update | 6.3 % | 1.03 |
-| tt | 2.4 GHz | 1.088 | 1.262 | 16.0 % | 1.03 |
-| ss | 3.2 GHz | 1.095 | 1.283 | 17.2 % | 1.02 |
-| ss | 2.4 GHz | 1.049 | 1.341 | **27.8 %** | 1.02 |
-| ff | both | no figure (the fits' preset run stops) | | | |
-
-Agreement limit: 20 %. The model is faster than the transistors at every point; at ss 2.4 GHz it misses.
 ## Logic bench
 
-`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 28 cases, each printed by
-name: lock from reset at 2.4, 2.8 and 3.2 GHz with the fits the model bench wrote at tt 0 °C and
-ss 105 °C (`tests/cases/fits`, generated files); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
+`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 31 cases, each printed by
+name: lock from reset at 2.4, 2.8 and 3.2 GHz with the fits the model bench wrote at tt 0 °C,
+ss 105 °C and ff 0 °C (`tests/cases/fits`, generated files); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
 below T/2 (skipped); a lock at 2T (refused); out of range and acquisition errors; a gap between bands;
 the reference stopped during search, while locked and absent at reset; a period step past the range
 (LOL, back to TRACK, then SEARCH after 64 updates at a clamp); relock mode; ±20 ps of drift over
 10 µs; unequal steps with no false near-clamp; and five directed cases on the core alone (5 reversals
 in 16 never lock, 6 do, 7 of one sign then a reversal keeps lock, 8 of one sign set a sticky LOL, 64
 at a clamp search again). The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. Run: CI, failures = 0 (28 of 28 cases pass), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 
-Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 1219–1821 s
-(the ff and tt 2.4 GHz runs longest), compare 397–480 s, pump 548–670 s, line 226–422 s, model
-265–275 s, pumpctl 200–211 s, pump_preset 91–106 s, rbias 30–38 s, logic 9 s. Runs that stopped early
-print no wall time. The whole of `bash .ci/run` took 2317 s. Each bench's `minutes` is at least twice
-its wall time here.
+Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 822–1006 s,
+compare 287–328 s, pump 420–452 s and 1571 s at ss 0 °C (seven step runs stopped and ran again with
+finer steps), line 187–326 s, model 150–206 s, pumpctl 1990–2128 s, pump_preset 67–98 s, rbias
+30–35 s, logic 9 s; the fault check took 422 s. The whole of `bash .ci/run` took 3787 s, over the
+60 minutes we aim for: the pumpctl bench's 21 copies and the pump bench at ss 0 °C set it. Each
+bench's `minutes` is at least twice its wall time here.
 
 ## Plots
 
