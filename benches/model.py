@@ -22,6 +22,7 @@ import sim  # noqa: E402
 import line  # noqa: E402
 import fitmeas as fm  # noqa: E402
 import pumpmeas as pm  # noqa: E402
+import preset  # noqa: E402
 import pump as pump_bench  # noqa: E402
 
 BANDS = 4
@@ -52,15 +53,6 @@ PS = 1e12
 
 
 # NETLISTS
-
-def netlist_text():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    paths = sorted((sim.ROOT / "build" / "netlist").glob("*.spice"))
-    if not paths:
-        sys.exit("no cell netlists in build/netlist: run `make netlists` first")
-    return "\n".join(p.read_text() for p in paths)
-
 
 def subckt_ports(text, cell):
     text = re.sub(r"\n\+", " ", text)
@@ -156,11 +148,12 @@ class Pump:
         text += ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
         try:
             log = sim.ngspice(self.folder, text, "rest")
-        except SystemExit as failed:
+        except SystemExit:
             if tie_vr:
                 raise
             # the free trim loop's operating point can fail (as in the clamp sweep at ss 0 C)
-            print(f"# cp at rest: {failed}; VR tied to VCTRL instead", flush=True)
+            print(f"# cp at rest: ngspice stopped (see {self.folder}/rest.log); VR tied to VCTRL instead",
+                  flush=True)
             return self.rest_state(band, v, vpre, vbn, tie_vr=True)
         found = {name: float(value) for name, value in
                  re.findall(r"(?m)^xcp\.(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
@@ -531,12 +524,12 @@ def lock_point(fits, fref):
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
     band = line.search(search_reads(fits), T)
     if band is None:
-        sys.exit(f"no preset at {fref / 1e9:g} GHz on the fits: no band reads early at {T:.1f} ps")
+        raise preset.PresetError(f"no preset at {fref / 1e9:g} GHz on the fits: no band reads early at {T:.1f} ps")
     for b in range(band, min(band + 2, BANDS)):
         v = line.curve_point(grid, delay[b], T)
         if v is not None and v <= fits["pump"]["clamp_hi_v"]:
             return b, v
-    sys.exit(f"no lock point at {fref / 1e9:g} GHz on the fits in band {band} or the next")
+    raise preset.PresetError(f"no lock point at {fref / 1e9:g} GHz on the fits in band {band} or the next")
 
 
 def gain_ps_per_mv(fits, band, v):
@@ -579,7 +572,7 @@ def emit_fits(fits):
     for f, tag in ((2.4e9, "2g4"), (3.2e9, "3g2")):
         try:
             band, v = lock_point(fits, f)
-        except SystemExit as missing:
+        except preset.PresetError as missing:
             # no steps to quote there: the lock runs that follow will show what the loop does
             print(f"# steps at {f / 1e9:g} GHz: {missing}")
             continue
@@ -690,9 +683,12 @@ def main():
     folder = sim.run_folder(f"{mode}-{c.name}-t{c.temp:g}{tag}")
     started = time.time()
     wall = {"start": started}
-    text = netlist_text()
+    text = sim.netlist_text()
 
-    fits, pump = measure_fits(c, folder, text, wall, c.env("fref", 3.2e9) if a.compare else None)
+    try:
+        fits, pump = measure_fits(c, folder, text, wall, c.env("fref", 3.2e9) if a.compare else None)
+    except preset.PresetError as exc:
+        sys.exit(f"fits: {exc}")
     if c.under_signoff:
         at = f"fref={c.env('fref', 3.2e9):g}" if a.compare else f"temp={c.temp:g}"
         command = f"signoff sim signoff/deskew_dll.toml {mode} --corner {c.name} --at {at}"
@@ -711,7 +707,10 @@ def main():
     if mode == "model":
         failure = model_mode(folder, fits_path)
     else:
-        compare_mode(c, folder, text, fits, pump)
+        try:
+            compare_mode(c, folder, text, fits, pump)
+        except preset.PresetError as exc:
+            sys.exit(f"compare: {exc}")
     print(f"wall_s = {time.time() - started:.1f}")
     if failure:
         sys.exit(f"model lock runs: {failure}")

@@ -16,7 +16,6 @@ trip, nominal.
 """
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -63,10 +62,7 @@ RETRY_STEP = EDGE / 2
 # NETLISTS
 def cell_texts(cells):
     """{cell: subcircuit text} of the given cells, from signoff's netlist or build/netlist."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        text = "\n".join(sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in cells)
+    text = sim.netlist_text(cells)
     blocks = {m[1].lower(): m[0] for m in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
     missing = [c for c in cells if c not in blocks]
     if missing:

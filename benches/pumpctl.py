@@ -29,7 +29,6 @@ rising edge / VDD), clk_l_mhz.  Over the seeds: the worst seed of each functiona
 """
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -179,12 +178,6 @@ def copy_tags(n_seeds):
     return ["n"] + [f"s{s}" for s in range(1, n_seeds + 1)]
 
 
-def netlist_text():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return "\n".join(sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS)
-
-
 def mismatch_cells(text, n_seeds):
     """The seeds' copies of the four cell instances: {seed: (latch, divider 1, divider 2, pumpctl)} and the text."""
     parts, names = [], {}
@@ -226,7 +219,7 @@ def deck(c, folder, n_seeds):
     step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
     tstop = T0 + NCYC*T
 
-    names, copies_text = mismatch_cells(netlist_text(), n_seeds)
+    names, copies_text = mismatch_cells(sim.netlist_text(CELLS), n_seeds)
     (Path(folder) / "mismatch.spice").write_text(copies_text)
     body = instances("n", ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), fb="fb_n", vdd="vdd_n")
     body += "".join(instances(f"s{s}", names[s]) for s in names)

@@ -57,14 +57,26 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+def cell_paths(cells=None):
+    """build/netlist's files of `cells`, or all of them."""
+    paths = [ROOT / "build" / "netlist" / f"{c}.spice" for c in cells] if cells else sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    if not paths:
+        sys.exit("no cell netlists in build/netlist: run `make netlists` first")
+    return paths
+
+
 def cells_include(folder, cells=None):
     """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given)."""
     if "SIGNOFF_NETLIST" in os.environ:
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    paths = [ROOT / "build" / "netlist" / f"{c}.spice" for c in cells] if cells else sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    if not paths:
-        sys.exit("no cell netlists in build/netlist: run `make netlists` first")
-    return write_cells(folder, [cell_text(path) for path in paths])
+    return write_cells(folder, [cell_text(path) for path in cell_paths(cells)])
+
+
+def netlist_text(cells=None):
+    """The cells' netlist as text, for benches that copy or parse it: signoff's, or build/netlist's."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join(cell_text(path) for path in cell_paths(cells))
 
 
 def cell_text(path):

@@ -412,3 +412,34 @@ Not fixed:
 - **Line table's operating point failed at ss 0 °C** in band 2 at 0.252 V, below VPRE (model bench,
   after the vpre change moved VPRE and so the table's first level). The guess of the line's nodes did
   not help, with or without it. Fix: a 1 Tohm shunt on every node of the forward-path decks.
+
+### Pump control under mismatch (salatch, tspc_div4, pumpctl; pumpctl bench)
+- **Bench timed out after 10 minutes.** Cause: the bench now runs the nominal cells and 20 seeded
+  copies (about 3900 BSIM-CMG transistors) in one 26.4 ns transient. The step sits at its cap
+  throughout (the models give ngspice no useful truncation-error control), and each transistor costs
+  about 5 us an iteration. Attempt 1: cap raised from 0.5 to 2 ps and the time-out to 60 minutes:
+  tt and ss ran in 29.5 and 28.0 minutes, and the nominal figures moved by at most 0.3 (pulse 79.1 to
+  79.2 ps, idle level 29.5 to 29.2 mV at tt). Attempt 2 below. Not fixed: the bench is nowhere near a
+  few minutes.
+- **ngspice stops with a 2 ps step cap at ff.** Symptom: "Timestep too small" at the first FB edges
+  (100 ps, trouble at xd1_n.na, with 21 copies; 725 ps at xd1_n.xa with two copies). 5 ps stops tt
+  too (0.7 ns, trap; 20.7 ns, gear), and 10 or 20 ps stop during the start from 0 V. Attempt 2: cap
+  1.5 ps, the time-out 90 minutes: the whole ff run (21 copies) passed in 33.9 minutes, and the
+  nominal tt figures at 1.5 ps equal those at 0.5 ps (pulse 79.1 ps, idle 29.5 mV). The closing CI
+  run ran all three corners at 1.5 ps (1990-2128 s each).
+- **Idle level of 670 mV in 5 of 20 seeds at ss (no row reads it).** Cause: the first divider
+  self-starts in any of its four phases. A copy that starts in the last phase evaluates one cycle
+  later, so the last pulse of the forced phase (about 125 ps at ss) crosses TB, though it is counted
+  in its own phase and ends 26 ps before FORCE_UP falls. Fix (bench): idle levels are read from the
+  control change (FORCE_UP or PUMP_EN falling) on. The saved ss waves then give 33.4 mV at worst. Not
+  a cell failure. The seeds cover start phases 0 to 3 (printed per seed).
+
+### Pump fault
+- **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
+  0.45 VDD, just above VPRE) the model bench stopped in its fits ("no lock point at 3.2 GHz on the fits
+  in band 2 or the next") before any lock run, and earlier at a bench that exited when a loop did not
+  lock. A bench that stops is a crash to the fault check, not a failing row. Cause: the bench treated a
+  loop that cannot lock as an error. Fix: a loop that runs and does not lock gets the run's length
+  (12 us) as its lock time, a lower bound; steps are not quoted where the fits have no lock point. The
+  fault kept is the lower clamp string on VDD, which leaves the fits whole and stops every lock: 12 us
+  at all six conditions in the closing CI run.
