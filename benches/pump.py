@@ -49,13 +49,19 @@ TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 LEAK_RUN = 12e-9
 VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
 VBP_LOAD = 25e-15
-# Trapezoidal: gear reads small steps up to 10 % apart from a run with 10 ps steps (trapezoidal
-# within 4 %). rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL) lets the trim loop's
-# operating point converge.
+# Trapezoidal with the steps ngspice picks. The ratios carry its step error: on seed 3 at ff 0 C (the
+# worst seed there) the highest ratio reads 1.465, against 1.370 with steps of at most 2.5 ps and 1.380
+# with 5 ps, and reltol = 1e-4 alone reads 1.285 (runs by hand). A 5 ps cap costs about 17 times the
+# run, too much for 20 seeds at six conditions in CI, so the figure is printed as it is and the
+# converged one stands in the pending list. rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL)
+# lets the trim loop's operating point converge.
 TRAN_OPTIONS = ".option method=trap rshunt=1e12"
-# A run that stops ("time step too small" at VCTRL as a pulse switch opens or closes at ss 0 C, where
-# the pulse gates ring once steps reach 25-50 ps) runs again with steps of at most half an edge. That
-# run takes up to ten times as long, so it is kept for the runs that stop.
+# A run that stops ("time step too small" at VCTRL some 10 ps after a DOWN pulse ends, at ss 0 C, where
+# trapezoidal integration rings on the pulse gates) runs again with trapezoidal damped toward backward
+# Euler (xmu = 0.4): about as fast as the first run, and its ratios on seeds 2 and 5 at ss 0 C are
+# within 3.0 % of a run with 5 ps steps, where runs with 10 ps steps are 3.9-5.6 % off. A run that
+# stops again runs with steps of at most half an edge, which takes ten times as long.
+RETRY_XMU = 0.4
 RETRY_STEP = EDGE / 2
 
 
@@ -91,17 +97,24 @@ def pwl(points):
 
 
 def run_with_retry(folder, deck, name):
-    """One ngspice run; if it fails, one more with the held level 0.2 mV higher (the trim loop's
-    operating point sometimes stalls at one exact level) and, in a transient, steps of at most
-    RETRY_STEP."""
+    """One ngspice run; if it fails, again with the held level 0.2 mV higher (the trim loop's operating
+    point sometimes stalls at one exact level) and trapezoidal damped (RETRY_XMU); if that fails too,
+    with transient steps of at most RETRY_STEP."""
     try:
         return sim.ngspice(folder, deck, name=name)
     except SystemExit:
-        print(f"# {name}: ngspice stopped (see {folder}/{name}.log); running it again", flush=True)
-        changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
-                         lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
-        changed = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
-        return sim.ngspice(folder, changed, name=name + "_again")
+        print(f"# {name}: ngspice stopped (see {folder}/{name}.log); running it again damped", flush=True)
+    changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
+                     lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
+    title, rest = changed.split("\n", 1)
+    damped = f"{title}\n.option xmu={RETRY_XMU:g}\n{rest}"
+    try:
+        return sim.ngspice(folder, damped, name=name + "_again")
+    except SystemExit:
+        print(f"# {name}: ngspice stopped again (see {folder}/{name}_again.log); running it with steps "
+              f"of at most {RETRY_STEP * 1e12:g} ps", flush=True)
+    fine = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
+    return sim.ngspice(folder, fine, name=name + "_fine")
 
 
 def pump_instance(**sources):

@@ -6,26 +6,30 @@ enables the latch, its Q4 = CKU clocks the second divider, whose Q4 = CLK_L).  T
 differential reference at the pins (the corner's swing, common mode and 20-80 % edge) crosses 30 ps
 before FB's rising 50 % crossing, so every decision is "late" (Q = 1).  The run starts from all nodes at 0 V
 (uic), so the dividers' self-start is part of it.  Sequence, in updates of 4
-FB cycles: 2 to start, 7 with FORCE_UP = 1, 7 with FORCE_UP = 0, 5 with PUMP_EN = 0.  During the
+FB cycles: 2 to start, 7 with FORCE_UP = 1, 3 with FORCE_UP = 0, 5 with PUMP_EN = 0.  During the
 last 5 the reference alternates early/late by windows of 4 cycles, so DEC's shift order is checked
 on a decision pattern that is not constant.  FORCE_UP and PUMP_EN change 60 ps after a falling FB
 edge, as the logic's outputs do (CLK_L changes on falling-edge phases).
 
-The same transient holds 21 copies of the four cells on the one drive: the nominal cells and one copy
-per seed 1..20 with delvtrand (sigma 15 mV) on every transistor of the latch, both dividers and pump
-control.  Cell j of seed s draws from seed 1000*s + j.  The nominal copy has its own VDD and a 0 V
-probe on FB for power and FB load.
+One transient holds several copies of the four cells on the one drive: one copy per seed, with
+delvtrand (sigma 15 mV) on every transistor of the latch, both dividers and pump control (cell j of
+seed s draws from seed 1000*s + j), and in seed group 1 the nominal cells too, with their own VDD and
+a 0 V probe on FB for power and FB load.  The 20 seeds run in four groups of five, one run each
+(signoff's seed_group, 1..4): a run's time is set by its largest time step and grows with its copies,
+so four runs of five seeds cost about what one run of twenty does and take a quarter as long.  Group 0
+(by hand) runs the nominal cells and all 20 seeds in one transient.
 
-    python3 benches/pumpctl.py [--corner ss_0v665_105c] [--seeds 20]
+    python3 benches/pumpctl.py [--corner ss_0v665_105c] [--seed-group 0..4]
 
-Nominal figures: forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
+Nominal figures (groups 0 and 1): forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
 free_dnp (= free_updates), free_upp (0), disabled_pulses (0), evals_per_4 (1), dec_errors (0:
 captures where DEC0..DEC3 differ from the last four raw decisions), idle_max_mv (highest level of
 the output that must stay low), pulse_ps (mean UPP/DNP width at VDD/2), enf_bad_edges (ENF edges
 while FB is high: 0), power_uw (VDD power of the four cells), fb_load_ff (charge FB delivers on a
-rising edge / VDD), clk_l_mhz.  Over the seeds: the worst seed of each functional figure
+rising edge / VDD), clk_l_mhz.  Over the run's seeds: the worst seed of each functional figure
 (<figure>_seed_min or _seed_max) and the one-shot width's mean, sigma, least and greatest
-(pulse_ps_seed_*), and the greatest UP-DOWN width difference within one copy (pulse_updn_ps_seed_max).
+(pulse_ps_seed_*), and the greatest UP-DOWN width difference within one copy (pulse_updn_ps_seed_max);
+each seed's one-shot width as pulse_ps_s<seed>, for the spread over all 20.
 """
 
 import argparse
@@ -43,9 +47,10 @@ T = 312.5e-12
 T0 = 100e-12            # FB rising 50 % crossing of cycle 0
 TR = 10e-12             # FB edges, 0-100 %
 LEAD = 30e-12           # reference crossing before FB's crossing (late decisions)
-START, NA, NB, NC = 2, 7, 7, 5          # updates in each phase
+START, NA, NB, NC = 2, 7, 3, 5          # updates in each phase (NB: three free updates show the DOWN pulses back)
 EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps after FB (early)
 TMAX = 1.5e-12          # largest time step: 2 ps stops ngspice at the first FB edges at ff
+GROUPS = 4               # seed groups of one run each under signoff
 CELLS = ("salatch", "tspc_div4", "pumpctl")
 NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_l")
 NCYC = 4 * (START + NA + NB + NC)
@@ -136,6 +141,17 @@ SEED_WORST = (    # figure, the worst end over seeds
 )
 
 
+def seed_group(group):
+    """The seeds of a seed group: 1..GROUPS take five each in order, 0 takes all 20."""
+    seeds = list(mismatch.SEEDS)
+    if group == 0:
+        return seeds
+    if not 1 <= group <= GROUPS:
+        raise ValueError(f"seed group {group} is not 0..{GROUPS}")
+    size = len(seeds) // GROUPS
+    return seeds[(group - 1) * size:group * size]
+
+
 def seed_summary(per_seed, count=len(mismatch.SEEDS)):
     """Worst seed of each functional figure and the one-shot width's spread over the seeds."""
     if len(per_seed) != count:
@@ -174,14 +190,14 @@ def read_waves(path, copies):
 
 
 # DECK
-def copy_tags(n_seeds):
-    return ["n"] + [f"s{s}" for s in range(1, n_seeds + 1)]
+def copy_tags(seeds, nominal=True):
+    return ["n"] * nominal + [f"s{s}" for s in seeds]
 
 
-def mismatch_cells(text, n_seeds):
+def mismatch_cells(text, seeds):
     """The seeds' copies of the four cell instances: {seed: (latch, divider 1, divider 2, pumpctl)} and the text."""
     parts, names = [], {}
-    for s in range(1, n_seeds + 1):
+    for s in seeds:
         names[s] = (f"salatch_s{s}", f"tspc_div4_s{s}a", f"tspc_div4_s{s}b", f"pumpctl_s{s}")
         for j, (cell, name) in enumerate(zip(("salatch", "tspc_div4", "tspc_div4", "pumpctl"), names[s])):
             parts.append(mismatch.mismatch_copy(text, cell, name, 1000*s + j)[0])
@@ -202,10 +218,18 @@ CD1{x} dec1{x} 0 0.3f
 CD2{x} dec2{x} 0 0.3f
 CD3{x} dec3{x} 0 0.3f
 CCL{x} clk_l{x} 0 1f
+CWK{x} cku{x} 0 {{cwire*cfac}}
+CWKB{x} ckub{x} 0 {{cwire*cfac}}
+CWE{x} enf{x} 0 {{cwire*cfac}}
+CWE2{x} enf2{x} 0 {{cwire*cfac}}
+CWLB{x} clk_lb{x} 0 {{cwire*cfac}}
+CWQ{x} q{x} 0 {{cwire*cfac}}
+CWQB{x} qb{x} 0 {{cwire*cfac}}
+CWD{x} done{x} 0 {{cwire*cfac}}
 """
 
 
-def deck(c, folder, n_seeds):
+def deck(c, folder, seeds, nominal=True):
     vcm, vpp, t2080 = c.params["ref_vcm"], c.params["ref_vpp"], c.params["ref_t2080"]
     tedge = t2080 / 0.6
     refp, refn = [(0, vcm - vpp/2)], [(0, vcm + vpp/2)]
@@ -219,11 +243,11 @@ def deck(c, folder, n_seeds):
     step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
     tstop = T0 + NCYC*T
 
-    names, copies_text = mismatch_cells(sim.netlist_text(CELLS), n_seeds)
+    names, copies_text = mismatch_cells(sim.netlist_text(CELLS), seeds)
     (Path(folder) / "mismatch.spice").write_text(copies_text)
-    body = instances("n", ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), fb="fb_n", vdd="vdd_n")
+    body = instances("n", ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), fb="fb_n", vdd="vdd_n") if nominal else ""
     body += "".join(instances(f"s{s}", names[s]) for s in names)
-    probes = " ".join(f"v({n}_{tag})" for tag in copy_tags(n_seeds) for n in NODES)
+    probes = " ".join(f"v({n}_{tag})" for tag in copy_tags(seeds, nominal) for n in NODES)
     return f"""pump control bench, {c.name}
 {c.header()}{sim.cells_include(folder, list(CELLS))}.include "{Path(folder) / "mismatch.spice"}"
 VDD vdd 0 {{vdd}}
@@ -234,7 +258,7 @@ VP refp 0 PWL({pwl(refp)})
 VN refn 0 PWL({pwl(refn)})
 VFU force_up 0 {step(T_FU)}
 VPE pump_en 0 {step(T_PE)}
-* copies; loads: pump switch gates, logic inputs, wire
+* copies; loads: pump switch gates, logic inputs, and the core level's wire load on each net it owns
 {body}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
 .option method=trap
@@ -254,44 +278,50 @@ wrdata {folder}/pc.dat v(fb) i(vddn) i(vfbn) {probes}
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--seeds", type=int, default=len(mismatch.SEEDS))
+    ap.add_argument("--seed-group", type=int, default=None,
+                    help="1..4: five seeds (group 1 with the nominal cells); 0: nominal and all 20 (default by hand)")
     a = ap.parse_args()
     c = sim.Corner(a.corner)
-    folder = sim.run_folder(f"detector-pumpctl-{c.name}")
-    print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C; mismatch: delvtrand sigma "
-          f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl, "
-          f"seeds 1..{a.seeds}")
-    sim.ngspice(folder, deck(c, folder, a.seeds))
-    tags = copy_tags(a.seeds)
+    group = a.seed_group if a.seed_group is not None else int(c.env("seed_group", 0))
+    seeds = seed_group(group)
+    nominal = group in (0, 1)
+    folder = sim.run_folder(f"detector-pumpctl-{c.name}-g{group}")
+    print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C, seed group {group}: "
+          f"{'the nominal cells and ' if nominal else ''}seeds {seeds[0]}..{seeds[-1]}; mismatch: delvtrand "
+          f"sigma {mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl")
+    sim.ngspice(folder, deck(c, folder, seeds, nominal))
+    tags = copy_tags(seeds, nominal)
     t, fb, idd, ifb, waves = read_waves(folder / "pc.dat", tags)
     figures = {tag: copy_figures(t, fb, waves[tag], c.vdd) for tag in tags}
-    for tag in tags[1:]:
-        f = figures[tag]
-        print(f"# seed {tag[1:]}: upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
+    for s in seeds:
+        f = figures[f"s{s}"]
+        print(f"# seed {s}: upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
               f"dec late {f['forced_dec_late']}, dec errors {f['dec_errors']}, disabled {f['disabled_pulses']}, "
               f"evals/4 {f['evals_per_4']:.3f} in phase {f['eval_phase']}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
               f"idle {f['idle_max_mv']:.1f} mV, clk_l {f['clk_l_mhz']:.1f} MHz")
 
-    # supply power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges
-    win = (t >= TA) & (t < TE)
-    power = -np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
-    fb_q = []
-    for k in range(C_A, NCYC):
-        e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
-        fb_q.append(-np.trapezoid(ifb[e], t[e]))
-
-    nominal = figures["n"]
-    for name in ("forced_updates", "forced_upp", "forced_dnp", "forced_dec_late", "free_updates", "free_dnp",
-                 "free_upp", "disabled_pulses", "evals_per_4", "dec_errors"):
-        sim.emit(name, nominal[name])
-    sim.emit("idle_max_mv", nominal["idle_max_mv"], "{:.1f}")
-    sim.emit("pulse_ps", nominal["pulse_ps"], "{:.1f}")
-    sim.emit("enf_bad_edges", nominal["enf_bad_edges"])
-    sim.emit("power_uw", power * 1e6, "{:.1f}")
-    sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
-    sim.emit("clk_l_mhz", nominal["clk_l_mhz"], "{:.1f}")
-    for name, value in seed_summary([figures[tag] for tag in tags[1:]], a.seeds).items():
+    if nominal:
+        # supply power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges
+        win = (t >= TA) & (t < TE)
+        power = -np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
+        fb_q = []
+        for k in range(C_A, NCYC):
+            e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
+            fb_q.append(-np.trapezoid(ifb[e], t[e]))
+        f = figures["n"]
+        for name in ("forced_updates", "forced_upp", "forced_dnp", "forced_dec_late", "free_updates", "free_dnp",
+                     "free_upp", "disabled_pulses", "evals_per_4", "dec_errors"):
+            sim.emit(name, f[name])
+        sim.emit("idle_max_mv", f["idle_max_mv"], "{:.1f}")
+        sim.emit("pulse_ps", f["pulse_ps"], "{:.1f}")
+        sim.emit("enf_bad_edges", f["enf_bad_edges"])
+        sim.emit("power_uw", power * 1e6, "{:.1f}")
+        sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
+        sim.emit("clk_l_mhz", f["clk_l_mhz"], "{:.1f}")
+    for name, value in seed_summary([figures[f"s{s}"] for s in seeds], len(seeds)).items():
         sim.emit(name, value, "{:.1f}" if "_ps" in name or "_mv" in name or "_mhz" in name else "{:.4g}")
+    for s in seeds:
+        sim.emit(f"pulse_ps_s{s}", figures[f"s{s}"]["pulse_ps"], "{:.2f}")
 
 
 if __name__ == "__main__":

@@ -153,7 +153,7 @@ Review of the first loop (A1-A15)
      - high
      - Amplifier split to sigma <= 6.5 mV
      - rbias bench ``offset_3sigma_mv``
-     - open: a split amplifier met 0 C but missed 105 C in four attempts and cost five times the power and four to six times the simulation time, so it was not kept; bias_offset on the pending list (doc/failures.md)
+     - open: a split amplifier met 0 C but missed 105 C in four attempts and cost five times the power and four to six times the simulation time, so it was not kept; bias_offset on the pending list (Design failures, "Bias amplifier under mismatch")
    * - A4
      - Pump pulse width follows the period
      - medium

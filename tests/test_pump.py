@@ -123,18 +123,42 @@ def test_pump_instance_drives_every_control_pin():
         pump.pump_instance(pulse="0")
 
 
-def test_retry_moves_the_level_and_bounds_the_step(monkeypatch):
+def retry_decks(monkeypatch, failures):
+    """The decks run_with_retry hands to ngspice when the first `failures` runs stop."""
     import pump
     decks = []
 
     def fake_ngspice(folder, deck, name="run"):
-        decks.append(deck)
-        if len(decks) == 1:
+        decks.append((name, deck))
+        if len(decks) <= failures:
             raise SystemExit("ngspice failed")
         return "log"
 
     monkeypatch.setattr(pump.sim, "ngspice", fake_ngspice)
-    deck = "vs vs 0 0.300000\n.tran 200p 6.888e-07\n.control\n"
+    deck = "* title\nvs vs 0 0.300000\n.tran 200p 6.888e-07\n.control\n"
     assert pump.run_with_retry("/tmp", deck, "steps") == "log"
-    assert "vs vs 0 0.300200" in decks[1]
-    assert f".tran 200p 6.888e-07 0 {pump.RETRY_STEP:.3e}" in decks[1]
+    return decks
+
+
+def test_retry_moves_the_level_and_damps_trapezoidal(monkeypatch):
+    import pump
+    decks = retry_decks(monkeypatch, 1)
+    assert [name for name, _ in decks] == ["steps", "steps_again"]
+    again = decks[1][1]
+    assert "vs vs 0 0.300200" in again and "vs vs 0 0.300000" not in again
+    assert again.split("\n")[:2] == ["* title", f".option xmu={pump.RETRY_XMU:g}"]
+    assert "\n.tran 200p 6.888e-07\n" in again        # the step is not bounded yet
+
+
+def test_second_retry_bounds_the_step_undamped(monkeypatch):
+    import pump
+    decks = retry_decks(monkeypatch, 2)
+    assert [name for name, _ in decks] == ["steps", "steps_again", "steps_fine"]
+    fine = decks[2][1]
+    assert "vs vs 0 0.300200" in fine and "xmu" not in fine
+    assert f".tran 200p 6.888e-07 0 {pump.RETRY_STEP:.3e}" in fine
+
+
+def test_third_failure_stops_the_bench(monkeypatch):
+    with pytest.raises(SystemExit):
+        retry_decks(monkeypatch, 3)

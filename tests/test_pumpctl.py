@@ -70,7 +70,7 @@ def test_known_answer():
     t, fb, w, _ = ideal_copy()
     f = pumpctl.copy_figures(t, fb, w, VDD)
     assert (f["forced_updates"], f["forced_upp"], f["forced_dnp"], f["forced_dec_late"]) == (7, 7, 0, 7)
-    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (7, 7, 0, 0)
+    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (pumpctl.NB, pumpctl.NB, 0, 0)
     assert f["evals_per_4"] == pytest.approx(1.0)
     assert f["dec_errors"] == 0 and f["enf_bad_edges"] == 0
     assert f["pulse_ps"] == pytest.approx(80.0, abs=0.01)
@@ -82,7 +82,7 @@ def test_known_answer():
 def test_swapped_pumps_are_caught():
     t, fb, w, _ = ideal_copy(swap_pumps=True)
     f = pumpctl.copy_figures(t, fb, w, VDD)
-    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, 7, 0)
+    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, pumpctl.NB, 0)
     assert f["idle_max_mv"] == pytest.approx(VDD * 1e3)
 
 
@@ -119,7 +119,7 @@ def test_divider_phase_moves_no_figure():
         t, fb, w, _ = ideal_copy(first=first)
         f = pumpctl.copy_figures(t, fb, w, VDD)
         assert f["eval_phase"] == first
-        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 7, 0)
+        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, pumpctl.NB, 0)
 
 
 def test_idle_is_read_from_the_control_change():
@@ -203,9 +203,10 @@ def test_reader_refuses_a_missing_column(tmp_path):
 
 def test_seeded_copies():
     text = (CASES / "pumpctl_cells.spice").read_text()
-    names, copies = pumpctl.mismatch_cells(text, 3)
+    names, copies = pumpctl.mismatch_cells(text, [1, 2, 7])
+    assert sorted(names) == [1, 2, 7]
     assert names[2] == ("salatch_s2", "tspc_div4_s2a", "tspc_div4_s2b", "pumpctl_s2")
-    for s in (1, 2, 3):
+    for s in (1, 2, 7):
         for j, (cell, name) in enumerate(zip(("salatch", "tspc_div4", "tspc_div4", "pumpctl"), names[s])):
             body = mismatch.subckt_body(copies, name)
             devices = [line for line in body if line.startswith("N")]
@@ -224,6 +225,25 @@ def test_instances_keep_copies_apart():
     assert "XD1_s4 fb cku_s4 ckub_s4 enf_s4 vdd 0 d1" in text
     assert "XD2_s4 cku_s4 clk_l_s4 clk_lb_s4 enf2_s4 vdd 0 d2" in text
     assert "XL_s4 refp refn fb enf_s4 q_s4 qb_s4 done_s4 vdd 0 la" in text
-    assert "XP_s4 q_s4 done_s4 enf_s4 force_up pump_en upp_s4" in text and text.rstrip().endswith("clk_l_s4 0 1f")
+    assert "XP_s4 q_s4 done_s4 enf_s4 force_up pump_en upp_s4" in text and "CCL_s4 clk_l_s4 0 1f" in text
+    # every net the core level loads with wire carries the same load here, once a copy
+    for net in ("cku", "ckub", "enf", "enf2", "clk_lb", "q", "qb", "done"):
+        loads = [line for line in text.splitlines() if line.split()[1:] == [f"{net}_s4", "0", "{cwire*cfac}"]]
+        assert len(loads) == 1, net
     nominal = pumpctl.instances("n", ("la", "d1", "d2", "pc"), fb="fb_n", vdd="vdd_n")
     assert "XL_n refp refn fb_n enf_n q_n qb_n done_n vdd_n 0 la" in nominal
+
+
+def test_seed_groups_split_the_twenty_seeds():
+    groups = [pumpctl.seed_group(g) for g in range(1, pumpctl.GROUPS + 1)]
+    assert groups[0] == [1, 2, 3, 4, 5] and groups[-1] == [16, 17, 18, 19, 20]
+    assert sorted(sum(groups, [])) == list(mismatch.SEEDS)
+    assert pumpctl.seed_group(0) == list(mismatch.SEEDS)
+    for bad in (-1, pumpctl.GROUPS + 1):
+        with pytest.raises(ValueError):
+            pumpctl.seed_group(bad)
+
+
+def test_copy_tags_with_and_without_the_nominal_cells():
+    assert pumpctl.copy_tags([6, 7]) == ["n", "s6", "s7"]
+    assert pumpctl.copy_tags([6, 7], nominal=False) == ["s6", "s7"]

@@ -308,6 +308,23 @@ Not fixed:
   the rail; SLVT: as above). A mirrored copy of the reference current into a sink under the string would
   give the headroom at the cost of mirror mismatch (estimated 15-20 mV sigma on VLO against 66 mV of
   nominal margin).
+- **Pump bench at ss 0 °C took 1571 s in CI, against 420-452 s elsewhere.** Cause: 7 of its 21 steps
+  runs stop ("time step too small" at VCTRL some 10 ps after a DOWN pulse ends, where trapezoidal
+  rings on the pulse gates) and ran again with 10 ps steps, 150-220 s each. A 20 ps cap stops at the
+  same instant; a 25 ps cap passes by chance; trtol = 1 stops earlier; gear passes but is the method
+  the bench left for its error. Fix: the first retry damps trapezoidal toward backward Euler
+  (xmu = 0.4, 17 s on seed 2); only a run that stops again takes the 10 ps steps (seed 11 of 21 at
+  ss 0 °C). Ratios on seeds 2 and 5 at ss 0 °C are within 3.0 % of a run with 5 ps steps; the 10 ps
+  retry was 3.9-5.6 % off. The whole bench at ss 0 °C: 946 s with the machine loaded about 5.
+- **The up:down ratio carries the transient's step error (not fixed).** Symptom, found while timing
+  the retry: on seed 3 at ff 0 °C, the worst seed of updown_ratio_max, the highest ratio reads 1.465
+  with the steps ngspice picks, 1.481 with 10 ps steps, 1.380 with 5 ps and 1.370 with 2.5 ps, and
+  1.285 with reltol = 1e-4 alone. The small steps (about 0.7 mV) are read as the difference of two
+  VCTRL samples, so the step error of one pulse's charge shows directly. The converged figure, 1.37,
+  still misses 1.33. A 5 ps cap is 17 times the run (314 s against 18 s); breakpoints every 5 ps from
+  40 ps before each pulse starts to 180 ps after read 1.394 at three times the run. Neither fits 20
+  seeds at six conditions in CI today, so the bench prints the figure as it is and the pending list
+  gives the converged one.
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -433,6 +450,26 @@ Not fixed:
   in its own phase and ends 26 ps before FORCE_UP falls. Fix (bench): idle levels are read from the
   control change (FORCE_UP or PUMP_EN falling) on. The saved ss waves then give 33.4 mV at worst. Not
   a cell failure. The seeds cover start phases 0 to 3 (printed per seed).
+- **CI over its 60 minutes (63 minutes in the closing CI run of the second round).** Cause: the three
+  pumpctl runs (one transient of 21 copies each, 1990-2128 s) started after the locked benches, about 19
+  minutes in, and ran on three cores while five stood idle for the last 20 minutes. A run's cost is set
+  by its 1.5 ps step cap and grows with its copies (2 copies 105 s, 3 copies 177 s at tt on one core).
+  Attempts, by hand at one corner each:
+  1. Cap 3 ps on 21 copies, as the A11 latch loads might now allow: stops at tt (0.73 ns, xd1_n.ya) and
+     ff (0.30 ns, enf2_s3). With the core level's wire loads on the nets the bench left bare (CKU, CKUB,
+     ENF, the second divider's ENF and CLK_LB, Q, QB, DONE) ff still stops at 3.2 ns (xd1_n.ya), and
+     with trapezoidal damped (xmu 0.4) at 3 and 4 ps tt and ff stop in the first 2 ns at the first
+     divider's internal nodes. In groups of five seeds at 3 ps, 5 of 8 runs at tt and ff stop. Dropped:
+     the cap stays 1.5 ps; the wire loads stay, as the core has them.
+  2. Twenty seeds in four groups of five, one run each (signoff's seed_group), the nominal cells in
+     group 1: 581-690 s a group at ff on a machine shared with other runs. Every row as in the one run
+     of the closing CI run (7 forced UP pulses and no DOWN in every seed); one-shot 55.5-60.3 ps over
+     the seeds against 55.4-60.2, nominal 57.5 ps both; idle level 27.6 mV nominal, 29.0 worst seed,
+     against 24.6 and 26.2 (the added wire loads). The four cost a little more than the one run but
+     spread over the free cores.
+  3. The free phase after FORCE_UP shortened from 7 updates to 3: three DOWN pulses show the free
+     decisions back as well as seven, and the run is 19 % shorter. The forced phase keeps its 7 updates
+     (case S3) and the disabled phase its alternating pattern.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
