@@ -34,7 +34,8 @@ BANDS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # (B0, B1, B2), thermomet
 UPDATE = 1.25e-9          # one update at 3.2 GHz (4 reference cycles)
 EDGE = 20e-12             # pulse and control edges, 0-100 %
 HOLD = 2e-9               # the bench holds VCTRL and VR at a new level this long (1 kohm hold switch)
-SETTLE = 25e-9            # then lets the trim loop settle (slowest: band 3, fine, top of the window)
+SETTLE = 25e-9            # then lets the trim loop settle (slowest: band 3, fine, top of the window; 12 ns is
+                          # too short at ss 0 C, Design failures, "Pump under mismatch, second round")
 LEAD = 10e-12             # a step is read from LEAD before its pulse starts ...
 AFTER = 400e-12           # ... to AFTER after it
 DRIFT = 3e-9              # drift fitted over this long before the UP pulse and taken out of both steps

@@ -13,20 +13,19 @@ edge, as the logic's outputs do (CLK_L changes on falling-edge phases).
 
 One transient holds several copies of the four cells on the one drive: one copy per seed, with
 delvtrand (sigma 15 mV) on every transistor of the latch, both dividers and pump control (cell j of
-seed s draws from seed 1000*s + j), and in seed group 1 the nominal cells too, with their own VDD and
-a 0 V probe on FB for power and FB load.  The 20 seeds run in four groups of five, one run each
-(signoff's seed_group, 1..4): a run's time is set by its largest time step and grows with its copies,
-so four runs of five seeds cost about what one run of twenty does and take a quarter as long.  Group 0
-(by hand) runs the nominal cells and all 20 seeds in one transient.
+seed s draws from seed 1000*s + j).  The 20 seeds run in four groups of five, one run each (signoff's
+seed_group, 1..4): a run's time is set by its largest time step and grows with its copies, so four
+runs of five seeds cost about what one run of twenty does and take a quarter as long.  Seed group 0
+is the nominal cells alone, with their own VDD and a 0 V probe on FB for power and FB load.
 
     python3 benches/pumpctl.py [--corner ss_0v665_105c] [--seed-group 0..4]
 
-Nominal figures (groups 0 and 1): forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
+Nominal figures (group 0): forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
 free_dnp (= free_updates), free_upp (0), disabled_pulses (0), evals_per_4 (1), dec_errors (0:
 captures where DEC0..DEC3 differ from the last four raw decisions), idle_max_mv (highest level of
 the output that must stay low), pulse_ps (mean UPP/DNP width at VDD/2), enf_bad_edges (ENF edges
 while FB is high: 0), power_uw (VDD power of the four cells), fb_load_ff (charge FB delivers on a
-rising edge / VDD), clk_l_mhz.  Over the run's seeds: the worst seed of each functional figure
+rising edge / VDD), clk_l_mhz.  Over the run's seeds (groups 1-4): the worst seed of each functional figure
 (<figure>_seed_min or _seed_max) and the one-shot width's mean, sigma, least and greatest
 (pulse_ps_seed_*), and the greatest UP-DOWN width difference within one copy (pulse_updn_ps_seed_max);
 each seed's one-shot width as pulse_ps_s<seed>, for the spread over all 20.
@@ -49,7 +48,14 @@ TR = 10e-12             # FB edges, 0-100 %
 LEAD = 30e-12           # reference crossing before FB's crossing (late decisions)
 START, NA, NB, NC = 2, 7, 3, 5          # updates in each phase (NB: three free updates show the DOWN pulses back)
 EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps after FB (early)
-TMAX = 1.5e-12          # largest time step: 2 ps stops ngspice at the first FB edges at ff
+# Integration: gear with steps of at most 3 ps. Trapezoidal needs 1.5 ps: at 2-4 ps it stops at the
+# dividers' internal nodes in the first 5 ns, damped (xmu 0.4) as well, and gear stops at 5 ps. Gear at
+# 3 ps takes about 45 % of the time of trapezoidal at 1.5 ps, gives the same counts in every copy, reads
+# the one-shot 0.7 ps (tt) to 1.5 ps (ff) longer and the idle levels lower (22 against 29 mV worst at
+# ff), as a damped method does (seeds 6-10 at tt and ff, by hand). A run that stops runs again with
+# trapezoidal at 1.5 ps.
+METHOD, TMAX = "gear", 3e-12
+FALLBACK_METHOD, FALLBACK_TMAX = "trap", 1.5e-12
 GROUPS = 4               # seed groups of one run each under signoff
 CELLS = ("salatch", "tspc_div4", "pumpctl")
 NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_l")
@@ -142,10 +148,10 @@ SEED_WORST = (    # figure, the worst end over seeds
 
 
 def seed_group(group):
-    """The seeds of a seed group: 1..GROUPS take five each in order, 0 takes all 20."""
+    """The seeds of a seed group: 1..GROUPS take five each in order, 0 (the nominal cells) none."""
     seeds = list(mismatch.SEEDS)
     if group == 0:
-        return seeds
+        return []
     if not 1 <= group <= GROUPS:
         raise ValueError(f"seed group {group} is not 0..{GROUPS}")
     size = len(seeds) // GROUPS
@@ -229,7 +235,7 @@ CWD{x} done{x} 0 {{cwire*cfac}}
 """
 
 
-def deck(c, folder, seeds, nominal=True):
+def deck(c, folder, seeds, nominal=True, method=METHOD, tmax=TMAX):
     vcm, vpp, t2080 = c.params["ref_vcm"], c.params["ref_vpp"], c.params["ref_t2080"]
     tedge = t2080 / 0.6
     refp, refn = [(0, vcm - vpp/2)], [(0, vcm + vpp/2)]
@@ -261,8 +267,8 @@ VPE pump_en 0 {step(T_PE)}
 * copies; loads: pump switch gates, logic inputs, and the core level's wire load on each net it owns
 {body}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
-.option method=trap
-.tran 0.5p {tstop*1e12:.1f}p 0 {TMAX*1e12:g}p uic
+.option method={method}
+.tran 0.5p {tstop*1e12:.1f}p 0 {tmax*1e12:g}p uic
 * keep only the probes: all of the nodes of 21 copies take more than a gigabyte
 .save v(fb) i(vddn) i(vfbn) {probes}
 .control
@@ -274,22 +280,32 @@ wrdata {folder}/pc.dat v(fb) i(vddn) i(vfbn) {probes}
 """
 
 
+def simulate(c, folder, seeds, nominal):
+    """The run at METHOD and TMAX; if ngspice stops, once more at FALLBACK_METHOD and FALLBACK_TMAX."""
+    try:
+        sim.ngspice(folder, deck(c, folder, seeds, nominal))
+    except SystemExit:
+        print(f"# run: ngspice stopped (see {folder}/run.log); running it again with {FALLBACK_METHOD} and steps "
+              f"of at most {FALLBACK_TMAX * 1e12:g} ps", flush=True)
+        sim.ngspice(folder, deck(c, folder, seeds, nominal, FALLBACK_METHOD, FALLBACK_TMAX), name="run_again")
+
+
 # MAIN
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seed-group", type=int, default=None,
-                    help="1..4: five seeds (group 1 with the nominal cells); 0: nominal and all 20 (default by hand)")
+                    help="0: the nominal cells (default by hand); 1..4: five seeds each")
     a = ap.parse_args()
     c = sim.Corner(a.corner)
     group = a.seed_group if a.seed_group is not None else int(c.env("seed_group", 0))
     seeds = seed_group(group)
-    nominal = group in (0, 1)
+    nominal = group == 0
     folder = sim.run_folder(f"detector-pumpctl-{c.name}-g{group}")
     print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C, seed group {group}: "
-          f"{'the nominal cells and ' if nominal else ''}seeds {seeds[0]}..{seeds[-1]}; mismatch: delvtrand "
-          f"sigma {mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl")
-    sim.ngspice(folder, deck(c, folder, seeds, nominal))
+          + ("the nominal cells" if nominal else f"seeds {seeds[0]}..{seeds[-1]}; mismatch: delvtrand sigma "
+             f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl"))
+    simulate(c, folder, seeds, nominal)
     tags = copy_tags(seeds, nominal)
     t, fb, idd, ifb, waves = read_waves(folder / "pc.dat", tags)
     figures = {tag: copy_figures(t, fb, waves[tag], c.vdd) for tag in tags}
@@ -318,6 +334,7 @@ def main():
         sim.emit("power_uw", power * 1e6, "{:.1f}")
         sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
         sim.emit("clk_l_mhz", f["clk_l_mhz"], "{:.1f}")
+        return
     for name, value in seed_summary([figures[f"s{s}"] for s in seeds], len(seeds)).items():
         sim.emit(name, value, "{:.1f}" if "_ps" in name or "_mv" in name or "_mhz" in name else "{:.4g}")
     for s in seeds:

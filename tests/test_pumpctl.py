@@ -238,7 +238,7 @@ def test_seed_groups_split_the_twenty_seeds():
     groups = [pumpctl.seed_group(g) for g in range(1, pumpctl.GROUPS + 1)]
     assert groups[0] == [1, 2, 3, 4, 5] and groups[-1] == [16, 17, 18, 19, 20]
     assert sorted(sum(groups, [])) == list(mismatch.SEEDS)
-    assert pumpctl.seed_group(0) == list(mismatch.SEEDS)
+    assert pumpctl.seed_group(0) == []
     for bad in (-1, pumpctl.GROUPS + 1):
         with pytest.raises(ValueError):
             pumpctl.seed_group(bad)
@@ -247,3 +247,40 @@ def test_seed_groups_split_the_twenty_seeds():
 def test_copy_tags_with_and_without_the_nominal_cells():
     assert pumpctl.copy_tags([6, 7]) == ["n", "s6", "s7"]
     assert pumpctl.copy_tags([6, 7], nominal=False) == ["s6", "s7"]
+
+
+def fake_corner():
+    import sim
+    return sim.Corner("tt_0v70_25c")
+
+
+def test_deck_integration_and_fallback(monkeypatch, tmp_path):
+    monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
+    first = pumpctl.deck(fake_corner(), tmp_path, [6, 7], nominal=False)
+    assert f".option method={pumpctl.METHOD}\n" in first
+    assert f" 0 {pumpctl.TMAX * 1e12:g}p uic\n" in first
+    again = pumpctl.deck(fake_corner(), tmp_path, [6, 7], False, pumpctl.FALLBACK_METHOD, pumpctl.FALLBACK_TMAX)
+    assert f".option method={pumpctl.FALLBACK_METHOD}\n" in again and f" 0 {pumpctl.FALLBACK_TMAX * 1e12:g}p uic" in again
+    assert "XL_s6 " in first and "XL_n " not in first and "v(q_s7)" in first
+
+
+def test_simulate_falls_back_once(monkeypatch, tmp_path):
+    monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
+    runs = []
+
+    def fake_ngspice(folder, text, name="run"):
+        runs.append((name, text))
+        if len(runs) <= failures:
+            raise SystemExit("ngspice failed")
+        return "log"
+
+    monkeypatch.setattr(pumpctl.sim, "ngspice", fake_ngspice)
+    failures = 1
+    pumpctl.simulate(fake_corner(), tmp_path, [6], False)
+    assert [name for name, _ in runs] == ["run", "run_again"]
+    assert f"method={pumpctl.FALLBACK_METHOD}" in runs[1][1]
+    runs.clear()
+    failures = 2
+    with pytest.raises(SystemExit):
+        pumpctl.simulate(fake_corner(), tmp_path, [6], False)
+    assert len(runs) == 2

@@ -316,12 +316,19 @@ Not fixed:
   (xmu = 0.4, 17 s on seed 2); only a run that stops again takes the 10 ps steps (seed 11 of 21 at
   ss 0 °C). Ratios on seeds 2 and 5 at ss 0 °C are within 3.0 % of a run with 5 ps steps; the 10 ps
   retry was 3.9-5.6 % off. The whole bench at ss 0 °C: 946 s with the machine loaded about 5.
+- **A 12 ns settling slot moved the ratios (not kept).** To shorten the bench, the slot's settling time
+  was cut from 25 to 12 ns after a check on saved 5 ps runs: with no pulse, the bench's own step reading
+  (drift fitted over 3 ns and taken out) 12 ns after the hold lets go read at most 0.2 % of the smallest
+  step. The whole bench then read 0.630-2.045 at ss 0 °C (seed 3: 0.869-2.045 against 1.055-1.171 with
+  25 ns) and 0.846-1.414 at ff 0 °C. Cause: VCTRL's slope settles long before the trim loop and the
+  pump's bias do, and the steps follow the bias, which the no-pulse check cannot see. Back to 25 ns.
 - **The up:down ratio carries the transient's step error (not fixed).** Symptom, found while timing
   the retry: on seed 3 at ff 0 °C, the worst seed of updown_ratio_max, the highest ratio reads 1.465
   with the steps ngspice picks, 1.481 with 10 ps steps, 1.380 with 5 ps and 1.370 with 2.5 ps, and
   1.285 with reltol = 1e-4 alone. The small steps (about 0.7 mV) are read as the difference of two
   VCTRL samples, so the step error of one pulse's charge shows directly. The converged figure, 1.37,
-  still misses 1.33. A 5 ps cap is 17 times the run (314 s against 18 s); breakpoints every 5 ps from
+  still misses 1.33. The lowest ratio, seed 8 at ff 105 °C, reads 0.662 as printed and 0.646 with
+  5 ps steps, so that miss is not the step's. A 5 ps cap is 17 times the run (314 s against 18 s); breakpoints every 5 ps from
   40 ps before each pulse starts to 180 ps after read 1.394 at three times the run. Neither fits 20
   seeds at six conditions in CI today, so the bench prints the figure as it is and the pending list
   gives the converged one.
@@ -461,8 +468,8 @@ Not fixed:
      with trapezoidal damped (xmu 0.4) at 3 and 4 ps tt and ff stop in the first 2 ns at the first
      divider's internal nodes. In groups of five seeds at 3 ps, 5 of 8 runs at tt and ff stop. Dropped:
      the cap stays 1.5 ps; the wire loads stay, as the core has them.
-  2. Twenty seeds in four groups of five, one run each (signoff's seed_group), the nominal cells in
-     group 1: 581-690 s a group at ff on a machine shared with other runs. Every row as in the one run
+  2. Twenty seeds in four groups of five, one run each (signoff's seed_group), the nominal cells first
+     in group 1: 581-690 s a group at ff on a machine shared with other runs. Every row as in the one run
      of the closing CI run (7 forced UP pulses and no DOWN in every seed); one-shot 55.5-60.3 ps over
      the seeds against 55.4-60.2, nominal 57.5 ps both; idle level 27.6 mV nominal, 29.0 worst seed,
      against 24.6 and 26.2 (the added wire loads). The four cost a little more than the one run but
@@ -470,6 +477,15 @@ Not fixed:
   3. The free phase after FORCE_UP shortened from 7 updates to 3: three DOWN pulses show the free
      decisions back as well as seven, and the run is 19 % shorter. The forced phase keeps its 7 updates
      (case S3) and the disabled phase its alternating pattern.
+  4. Gear instead of trapezoidal. At 5 ps it stops at the first FB edges (tt, ff); at 3 ps groups of
+     five seeds pass at tt, ss and ff in 232-428 s with the machine loaded about 10, against 521-567 s
+     for trapezoidal at 1.5 ps with it loaded 8. The counts are the same in every copy; the one-shot
+     reads 0.5-1.5 ps longer and the idle levels lower (21.1 against 27.6 mV nominal at ff). A group
+     that holds the nominal cells stops at ff (1.66 ns, the nominal first divider's node na), as every
+     trapezoidal stop at 2-4 ps was in the nominal copy or a divider: the nominal cells are the one copy
+     with no mismatch to break the dividers' symmetric start from 0 V. Kept: the nominal cells alone in
+     seed group 0 (39-43 s at gear 3 ps, every corner), the seeds in groups 1-4 at gear 3 ps, and a run
+     that stops runs again with trapezoidal at 1.5 ps.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
