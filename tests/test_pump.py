@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import pumpmeas
-from conftest import CASES
+from conftest import CASES, stopping_ngspice
 
 
 def steps_case():
@@ -126,15 +126,7 @@ def test_pump_instance_drives_every_control_pin():
 def retry_decks(monkeypatch, failures):
     """The decks run_with_retry hands to ngspice when the first `failures` runs stop."""
     import pump
-    decks = []
-
-    def fake_ngspice(folder, deck, name="run"):
-        decks.append((name, deck))
-        if len(decks) <= failures:
-            raise SystemExit("ngspice failed")
-        return "log"
-
-    monkeypatch.setattr(pump.sim, "ngspice", fake_ngspice)
+    decks = stopping_ngspice(monkeypatch, failures)
     deck = "* title\nvs vs 0 0.300000\n.tran 200p 6.888e-07\n.control\n"
     assert pump.run_with_retry("/tmp", deck, "steps") == "log"
     return decks

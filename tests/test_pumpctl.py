@@ -5,7 +5,7 @@ import pytest
 
 import mismatch
 import pumpctl
-from conftest import CASES
+from conftest import CASES, stopping_ngspice
 
 VDD = 0.7
 EDGE = 10e-12
@@ -266,21 +266,11 @@ def test_deck_integration_and_fallback(monkeypatch, tmp_path):
 
 def test_simulate_falls_back_once(monkeypatch, tmp_path):
     monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
-    runs = []
-
-    def fake_ngspice(folder, text, name="run"):
-        runs.append((name, text))
-        if len(runs) <= failures:
-            raise SystemExit("ngspice failed")
-        return "log"
-
-    monkeypatch.setattr(pumpctl.sim, "ngspice", fake_ngspice)
-    failures = 1
+    runs = stopping_ngspice(monkeypatch, 1)
     pumpctl.simulate(fake_corner(), tmp_path, [6], False)
     assert [name for name, _ in runs] == ["run", "run_again"]
     assert f"method={pumpctl.FALLBACK_METHOD}" in runs[1][1]
-    runs.clear()
-    failures = 2
+    runs = stopping_ngspice(monkeypatch, 2)
     with pytest.raises(SystemExit):
         pumpctl.simulate(fake_corner(), tmp_path, [6], False)
     assert len(runs) == 2
