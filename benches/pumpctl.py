@@ -269,7 +269,7 @@ VPE pump_en 0 {step(T_PE)}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
 .option method={method}
 .tran 0.5p {tstop*1e12:.1f}p 0 {tmax*1e12:g}p uic
-* keep only the probes: all of the nodes of 21 copies take more than a gigabyte
+* keep only the probes
 .save v(fb) i(vddn) i(vfbn) {probes}
 .control
 set wr_singlescale

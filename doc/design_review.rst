@@ -147,7 +147,7 @@ Review of the first loop (A1-A15)
      - high
      - Mirrors split after the systematic error is removed
      - pump bench ``updown_ratio_max``, ``updown_ratio_min``; logic bench at the worst ratio
-     - partly: ratio within 0.75-1.33 except ff 0 C (max 1.465) and ff 105 C (min 0.662), set by the switch-over charge on XU and XD, four recorded attempts; the logic bench locks at 0.75 and 1.33 in both orders (pending)
+     - partly: ratio within 0.75-1.33 except ff 0 C (max 1.465; 1.37 on that seed with 2.5 ps steps) and ff 105 C (min 0.662), set by the switch-over charge on XU and XD, four recorded attempts; the bench's step error and its settling at ss 0 C are in Design failures, "Pump under mismatch, second round"; the logic bench locks at 0.75 and 1.33 in both orders (pending)
    * - A3
      - Bias amplifier offset -53 to +42 mV moves the whole tuning
      - high
@@ -269,4 +269,4 @@ Review of the changes after the first loop (C1-C5)
      - high
      - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
      - CI wall times
-     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; CI's wall time is in the datasheet, "Run time"
+     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; pump control runs as the nominal cells and four seed groups at gear 3 ps; CI took 2647 s in the closing CI run (datasheet, "Run time")

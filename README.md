@@ -24,10 +24,10 @@ Every analog block is on transistors, and the logic (`rtl/`) now runs in the tra
 ngspice's d_cosim: it drops TURBO, declares lock and watches for loss of lock, starting in relock mode
 from a band and VPRE that the loop bench picks by the search rule. The loop model (`model/`) is fitted
 from block benches at each corner and closes the logic with cocotb from reset. The pump was rebuilt for
-the specification's mismatch (a trim loop against the systematic up/down error, split devices, clamp
-window and VPRE a fixed drop below VDD, clamp status to the logic, a one-shot pulse). The model bench locks
-the model with the logic at every corner and both temperatures, and agrees with the transistor loop at
-every corner; pump control passes its rows on 20 mismatch seeds.
+the specification's mismatch (a trim loop against the systematic up/down error, split devices, VPRE a
+fixed drop below VDD with the clamp window divided from it, clamp status to the logic, a one-shot
+pulse). The model bench locks the model with the logic at every corner and both temperatures, and
+agrees with the transistor loop at every corner; pump control passes its rows on 20 mismatch seeds.
 
 What is met, what is not, and every figure with the run that made it are in `doc/datasheet.md`; each
 finding of the design reviews and its status is in `doc/design_review.rst`; design failures are in

@@ -162,18 +162,21 @@ power at the 3.2 GHz lock point is 0.40 mW at tt 0 °C.
 ## Pump control
 
 Pump control bench (`benches/pumpctl.py`): latch, both dividers and pump control on an ideal FB clock
-at 3.2 GHz, the reference late, as 21 copies on the one drive in one transient: the nominal cells and
-seeds 1–20 of `delvtrand` (σ = 15 mV on every transistor of the four cells). Seven updates with
-FORCE_UP give 7 UP pulses, 0 DOWN and 7 raw late decisions in DEC0; seven free updates give 7 DOWN
-pulses; 0 DEC captures differ from the last four raw decisions; 0 pulses with PUMP_EN = 0; one
-evaluation per 4 cycles and no ENF edge while FB is high (design review S3, R2). Every one of these
-holds on the nominal copy and on the worst seed at tt, ss and ff. Runs: CI.
+at 3.2 GHz, the reference late, each net loaded as the core level loads it. Seed group 0 is the nominal
+cells; groups 1–4 are seeds 1–20 of `delvtrand` (σ = 15 mV on every transistor of the four cells), five
+copies on one drive in one transient a group. Seven updates with FORCE_UP give 7 UP pulses, 0 DOWN
+and 7 raw late decisions in DEC0; three free updates give 3 DOWN pulses; 0 DEC captures differ from
+the last four raw decisions; 0 pulses with PUMP_EN = 0; one evaluation per 4 cycles and no ENF edge
+while FB is high (design review S3, R2). Every one of these holds on the nominal copy and on the worst
+seed at tt, ss and ff. The runs integrate with gear at steps of at most 3 ps; at ff, seed groups 1, 3
+and 4 stopped at a divider node and ran again with trapezoidal at 1.5 ps, which reads the one-shot
+0.5–1.5 ps shorter and the idle level higher (Design failures, "Pump control under mismatch"). Runs: CI.
 
-| Corner | One-shot, nominal | Over seeds: mean (σ), range | Worst UP − DOWN width in one copy | Idle level, worst seed | Wall time |
+| Corner | One-shot, nominal | Over seeds: mean (σ), range | Worst UP − DOWN width in one copy | Idle level, nominal / worst seed | Wall time, nominal / a group |
 |---|---|---|---|---|---|
-| tt | 79.1 ps | 79.7 ps (2.4 ps), 76.1–83.4 ps | 2.0 ps | 30.9 mV | 2016 s |
-| ss | 118.9 ps | 119.9 ps (3.6 ps), 114.4–125.6 ps | 3.3 ps | 33.6 mV | 1990 s |
-| ff | 57.5 ps | 57.8 ps (1.6 ps), 55.4–60.2 ps | 1.3 ps | 26.2 mV | 2128 s |
+| tt | 80.0 ps | 80.5 ps (2.5 ps), 76.9–84.2 ps | 2.0 ps | 27.2 / 28.0 mV | 27 / 183–198 s |
+| ss | 119.6 ps | 120.4 ps (3.8 ps), 114.9–126.2 ps | 3.2 ps | 28.8 / 32.1 mV | 30 / 219–242 s |
+| ff | 58.7 ps | 58.2 ps (1.8 ps), 55.5–61.3 ps | 1.4 ps | 21.1 / 28.9 mV | 35 / 233–521 s |
 
 The first divider self-starts in any of its four phases, and the seeds cover all four. The pump bench
 keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN width difference above.
@@ -190,7 +193,7 @@ VDD and from the upper trip. Runs: CI.
 |---|---|---|---|---|---|---|---|---|
 | tt 0.70 V | 0 °C | 1.270 | 0.775 | 4.3 mV | 0.298 V (7.7 mV) | 0.232 / 0.478 V | 77 ps | 40.8 / 29.1 ns |
 | tt 0.70 V | 105 °C | 1.184 | 0.825 | 12.7 mV | 0.325 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.7 / 29.6 ns |
-| ss 0.665 V | 0 °C | 1.247 | 0.786 | 0.7 mV | 0.284 V (7.8 mV) | 0.221 / 0.457 V | 109 ps | 61.1 / 44.9 ns |
+| ss 0.665 V | 0 °C | 1.247 | 0.778 | 0.7 mV | 0.284 V (7.8 mV) | 0.221 / 0.457 V | 109 ps | 61.1 / 44.9 ns |
 | ss 0.665 V | 105 °C | 1.143 | 0.827 | 4.6 mV | 0.289 V (8.5 mV) | 0.227 / 0.457 V | 119 ps | 58.5 / 45.2 ns |
 | ff 0.735 V | 0 °C | **1.465** | 0.888 | 7.8 mV | 0.313 V (7.3 mV) | 0.245 / 0.502 V | 58 ps | 27.0 / 18.9 ns |
 | ff 0.735 V | 105 °C | 1.298 | **0.662** | 21.8 mV | 0.369 V (23.1 mV) | 0.289 / 0.533 V | 65 ps | 25.0 / 19.1 ns |
@@ -199,8 +202,11 @@ Limits (project rows): up:down within 0.75–1.33, clamp margin ≥ 0, preset se
 logic's PRESET count of 16 CLK_L cycles at 200 MHz). Both clamp comparators have a second gain stage,
 so every seed trips. The ratio misses at ff: the nominal part is at 1.10–1.16 at ff 0 °C, set by the
 charge the sources put on the switch nodes while both the pulse and the steering switch are open as a
-pulse ends (four recorded attempts, `doc/failures.md`). At ss 0 °C some step runs stop ngspice and run
-again with steps of at most 10 ps, so that condition takes about 28 minutes.
+pulse ends (four recorded attempts, Design failures, "Pump under mismatch, second round"). The ratios
+carry the transient's own error: the worst seed at ff 0 °C reads 1.465 here and 1.37 with steps of at
+most 2.5 ps, and at ss 0 °C a 40 ns settling slot reads up to 8 % higher than the bench's 25 ns (runs by
+hand). At ss 0 °C seven step runs stopped ngspice and ran again with trapezoidal damped, and one of
+them once more with 10 ps steps (605 s for that condition).
 
 ## Bias under mismatch
 
@@ -208,7 +214,7 @@ The rbias bench (`benches/rbias.py`) takes 20 seeds on the bias cell, each with 
 a probe, over the window. The landed cell is kept: REP − VCTRL is 84.6–97.4 mV at |mean| + 3σ over
 corners and temperatures (σ 25.8–27.6 mV) against the project row's 19.5 mV, and the line's low level
 spreads 23–29 mV σ. Settling meets τ ≤ 0.3 ns everywhere (0.030–0.050 ns). A split amplifier that met
-0 °C but not 105 °C was built and not kept (`doc/failures.md`). Runs: CI.
+0 °C but not 105 °C was built and not kept (Design failures, "Bias amplifier under mismatch"). Runs: CI.
 
 ## Model
 
@@ -267,12 +273,14 @@ reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the del
 
 ## Run time
 
-Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 822–1006 s,
-compare 287–328 s, pump 420–452 s and 1571 s at ss 0 °C (seven step runs stopped and ran again with
-finer steps), line 187–326 s, model 150–206 s, pumpctl 1990–2128 s, pump_preset 67–98 s, rbias
-30–35 s, logic 9 s; the fault check took 422 s. The whole of `bash .ci/run` took 3787 s, over the
-60 minutes we aim for: the pumpctl bench's 21 copies and the pump bench at ss 0 °C set it. Each
-bench's `minutes` is at least twice its wall time here.
+Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 872–1158 s,
+compare 345–371 s, pump 354–456 s and 605 s at ss 0 °C, line 158–261 s, model 193–225 s, pumpctl
+27–35 s for the nominal cells and 183–521 s a seed group, pump_preset 51–100 s, rbias 15–21 s, logic
+6 s; the fault check took 394 s. The whole of `bash .ci/run` took 2647 s. A CI run of commit 572ec9d
+(pump control in four groups at trapezoidal 1.5 ps, the nominal cells in group 1) took 3753 s
+on the same machine an hour earlier, with other runs of this round on it for part of the time; its
+line and loop runs took 1.4–1.6 times as long as here, so the machine's speed was not the same.
+Each bench's `minutes` is at least twice its wall time here.
 
 ## Plots
 
@@ -281,7 +289,8 @@ bench's `minutes` is at least twice its wall time here.
   update and VCTRL, TURBO off and LOCKED marked.
 
 Both are generated by `doc/plots.py` from the named run's files; the lock transient is from `make loop`
-on a fresh clone of this round's closing CI commit (the same figures as the CI run's tt 3.2 GHz loop).
+on a fresh clone of commit aa7ac7e. The cells, the loop bench and the logic are unchanged since, and
+the closing CI run's tt 3.2 GHz loop prints the same figures.
 
 ## Not yet characterised
 

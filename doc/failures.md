@@ -322,6 +322,10 @@ Not fixed:
   step. The whole bench then read 0.630-2.045 at ss 0 °C (seed 3: 0.869-2.045 against 1.055-1.171 with
   25 ns) and 0.846-1.414 at ff 0 °C. Cause: VCTRL's slope settles long before the trim loop and the
   pump's bias do, and the steps follow the bias, which the no-pulse check cannot see. Back to 25 ns.
+  Whether 25 ns is enough (seeds 0-3, by hand): 40 ns moves the ratios at ff 0 °C by under 1 % (seed 3
+  1.465 to 1.469) but at ss 0 °C by up to 8 % (seed 3 1.171 to 1.267, seed 0 1.058 to 1.034), so the
+  ss 0 °C figures are not settled at 25 ns either. Not changed in this round: the ratio rows stay
+  pending, and the bench's settling and step error are to be taken up with them.
 - **The up:down ratio carries the transient's step error (not fixed).** Symptom, found while timing
   the retry: on seed 3 at ff 0 °C, the worst seed of updown_ratio_max, the highest ratio reads 1.465
   with the steps ngspice picks, 1.481 with 10 ps steps, 1.380 with 5 ps and 1.370 with 2.5 ps, and
@@ -481,11 +485,13 @@ Not fixed:
      five seeds pass at tt, ss and ff in 232-428 s with the machine loaded about 10, against 521-567 s
      for trapezoidal at 1.5 ps with it loaded 8. The counts are the same in every copy; the one-shot
      reads 0.5-1.5 ps longer and the idle levels lower (21.1 against 27.6 mV nominal at ff). A group
-     that holds the nominal cells stops at ff (1.66 ns, the nominal first divider's node na), as every
-     trapezoidal stop at 2-4 ps was in the nominal copy or a divider: the nominal cells are the one copy
-     with no mismatch to break the dividers' symmetric start from 0 V. Kept: the nominal cells alone in
-     seed group 0 (39-43 s at gear 3 ps, every corner), the seeds in groups 1-4 at gear 3 ps, and a run
-     that stops runs again with trapezoidal at 1.5 ps.
+     that holds the nominal cells stops at ff (1.66 ns, the nominal first divider's node na). Kept: the
+     nominal cells alone in seed group 0 (39-43 s at gear 3 ps by hand, every corner), the seeds in
+     groups 1-4 at gear 3 ps, and a run that stops runs again with trapezoidal at 1.5 ps. In the
+     closing CI run 3 of the 4 seed groups at ff stopped (the first divider's node na or ya, in seeds 1,
+     11 and 16, at 1.66, 16.0 and 1.04 ns) and ran again; tt and ss ran at gear throughout. Not known:
+     why the first divider's internal nodes stop Newton at ff with steps over 1.5 ps; every stop seen,
+     trapezoidal or gear, was at one of them.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
