@@ -112,15 +112,13 @@ def run_deck(folder, text, name):
 
     Neither deck alone starts at every point: the shunt cured band 2 below VPRE at ss 0 C (model bench's
     table) and broke the sweep at ss 0 C that starts without it."""
-    try:
-        return sim.ngspice(folder, text, name=name)
-    except SystemExit:
-        print(f"# {name}: ngspice stopped (see {name}.log); running it again with a 1 Tohm shunt on every node",
-              flush=True)
-    shunted = text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1)
-    if shunted == text:
-        sys.exit(f"{name}: no options line to add the shunt to")
-    return sim.ngspice(folder, shunted, name=f"{name}_shunt")
+    def shunted():
+        out = text.replace(".option method=trap\n", ".option method=trap rshunt=1e12\n", 1)
+        if out == text:
+            sys.exit(f"{name}: no options line to add the shunt to")
+        return out
+    return sim.ngspice_first(folder, [(name, text, ""),
+                                      (f"{name}_shunt", shunted, "with a 1 Tohm shunt on every node")])
 
 
 def band_levels(c, band):

@@ -101,21 +101,13 @@ def run_with_retry(folder, deck, name):
     """One ngspice run; if it fails, again with the held level 0.2 mV higher (the trim loop's operating
     point sometimes stalls at one exact level) and trapezoidal damped (RETRY_XMU); if that fails too,
     with transient steps of at most RETRY_STEP."""
-    try:
-        return sim.ngspice(folder, deck, name=name)
-    except SystemExit:
-        print(f"# {name}: ngspice stopped (see {folder}/{name}.log); running it again damped", flush=True)
     changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
                      lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
     title, rest = changed.split("\n", 1)
     damped = f"{title}\n.option xmu={RETRY_XMU:g}\n{rest}"
-    try:
-        return sim.ngspice(folder, damped, name=name + "_again")
-    except SystemExit:
-        print(f"# {name}: ngspice stopped again (see {folder}/{name}_again.log); running it with steps "
-              f"of at most {RETRY_STEP * 1e12:g} ps", flush=True)
     fine = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
-    return sim.ngspice(folder, fine, name=name + "_fine")
+    return sim.ngspice_first(folder, [(name, deck, ""), (name + "_again", damped, "damped"),
+                                      (name + "_fine", fine, f"with steps of at most {RETRY_STEP * 1e12:g} ps")])
 
 
 def pump_instance(**sources):

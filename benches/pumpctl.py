@@ -282,12 +282,10 @@ wrdata {folder}/pc.dat v(fb) i(vddn) i(vfbn) {probes}
 
 def simulate(c, folder, seeds, nominal):
     """The run at METHOD and TMAX; if ngspice stops, once more at FALLBACK_METHOD and FALLBACK_TMAX."""
-    try:
-        sim.ngspice(folder, deck(c, folder, seeds, nominal))
-    except SystemExit:
-        print(f"# run: ngspice stopped (see {folder}/run.log); running it again with {FALLBACK_METHOD} and steps "
-              f"of at most {FALLBACK_TMAX * 1e12:g} ps", flush=True)
-        sim.ngspice(folder, deck(c, folder, seeds, nominal, FALLBACK_METHOD, FALLBACK_TMAX), name="run_again")
+    sim.ngspice_first(folder, [
+        ("run", deck(c, folder, seeds, nominal), ""),
+        ("run_again", lambda: deck(c, folder, seeds, nominal, FALLBACK_METHOD, FALLBACK_TMAX),
+         f"with {FALLBACK_METHOD} and steps of at most {FALLBACK_TMAX * 1e12:g} ps")])
 
 
 # MAIN

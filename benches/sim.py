@@ -119,6 +119,22 @@ def ngspice(folder, deck_text, name="run"):
     return log
 
 
+def ngspice_first(folder, tries):
+    """Run the decks of `tries`, (name, text, what the run changes) each, in turn until one passes, and
+    return its log. A text may be a function that builds it, called only when its turn comes. Before each
+    retry one line says which run stopped and what the next changes (never ngspice's own error text,
+    which signoff reads as a failure); if the last run stops too, the bench exits as ngspice() does."""
+    for k, (name, text, what) in enumerate(tries):
+        if k:
+            print(f"# {tries[k - 1][0]}: ngspice stopped (see {folder}/{tries[k - 1][0]}.log); "
+                  f"running it again {what}", flush=True)
+        try:
+            return ngspice(folder, text() if callable(text) else text, name=name)
+        except SystemExit:
+            if k == len(tries) - 1:
+                raise
+
+
 def measures(log):
     """{name: value} of the 'name = number' lines of a log; a failed measure is left out."""
     found = {}
