@@ -269,4 +269,4 @@ Review of the changes after the first loop (C1-C5)
      - high
      - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
      - CI wall times
-     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; pump control runs as the nominal cells and four seed groups at gear 3 ps; CI took 2647 s in the closing CI run (datasheet, "Run time")
+     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; pump control runs as the nominal cells and four seed groups at gear 3 ps; CI took 2960 s in the closing CI run (datasheet, "Run time")

@@ -174,9 +174,9 @@ and 4 stopped at a divider node and ran again with trapezoidal at 1.5 ps, which 
 
 | Corner | One-shot, nominal | Over seeds: mean (σ), range | Worst UP − DOWN width in one copy | Idle level, nominal / worst seed | Wall time, nominal / a group |
 |---|---|---|---|---|---|
-| tt | 80.0 ps | 80.5 ps (2.5 ps), 76.9–84.2 ps | 2.0 ps | 27.2 / 28.0 mV | 27 / 183–198 s |
-| ss | 119.6 ps | 120.4 ps (3.8 ps), 114.9–126.2 ps | 3.2 ps | 28.8 / 32.1 mV | 30 / 219–242 s |
-| ff | 58.7 ps | 58.2 ps (1.8 ps), 55.5–61.3 ps | 1.4 ps | 21.1 / 28.9 mV | 35 / 233–521 s |
+| tt | 80.0 ps | 80.5 ps (2.5 ps), 76.9–84.2 ps | 2.0 ps | 27.2 / 28.0 mV | 40 / 268–302 s |
+| ss | 119.6 ps | 120.4 ps (3.8 ps), 114.9–126.2 ps | 3.2 ps | 28.8 / 32.1 mV | 41 / 191–202 s |
+| ff | 58.7 ps | 58.2 ps (1.8 ps), 55.5–61.3 ps | 1.4 ps | 21.1 / 28.9 mV | 42 / 193–517 s |
 
 The first divider self-starts in any of its four phases, and the seeds cover all four. The pump bench
 keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN width difference above.
@@ -206,7 +206,7 @@ pulse ends (four recorded attempts, Design failures, "Pump under mismatch, secon
 carry the transient's own error: the worst seed at ff 0 °C reads 1.465 here and 1.37 with steps of at
 most 2.5 ps, and at ss 0 °C a 40 ns settling slot reads up to 8 % higher than the bench's 25 ns (runs by
 hand). At ss 0 °C seven step runs stopped ngspice and ran again with trapezoidal damped, and one of
-them once more with 10 ps steps (605 s for that condition).
+them once more with 10 ps steps (649 s for that condition).
 
 ## Bias under mismatch
 
@@ -273,14 +273,15 @@ reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the del
 
 ## Run time
 
-Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 872–1158 s,
-compare 345–371 s, pump 354–456 s and 605 s at ss 0 °C, line 158–261 s, model 193–225 s, pumpctl
-27–35 s for the nominal cells and 183–521 s a seed group, pump_preset 51–100 s, rbias 15–21 s, logic
-6 s; the fault check took 394 s. The whole of `bash .ci/run` took 2647 s. A CI run of commit 572ec9d
-(pump control in four groups at trapezoidal 1.5 ps, the nominal cells in group 1) took 3753 s
-on the same machine an hour earlier, with other runs of this round on it for part of the time; its
-line and loop runs took 1.4–1.6 times as long as here, so the machine's speed was not the same.
-Each bench's `minutes` is at least twice its wall time here.
+Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 1035–1298 s,
+compare 448–476 s, pump 414–492 s and 649 s at ss 0 °C, line 192–323 s, model 178–250 s, pumpctl
+40–42 s for the nominal cells and 191–517 s a seed group, pump_preset 61–98 s, rbias 20–30 s, logic
+10 s; the fault check took 395 s. The whole of `bash .ci/run` took 2960 s. The run before it, of
+commit eab98a6 with the same benches, took 2647 s, and one of commit 572ec9d (pump control in four
+groups at trapezoidal 1.5 ps, the nominal cells in group 1) took 3753 s with other runs of this round
+on the machine for part of the time; its line and loop runs took 1.4–1.6 times as long as in the
+eab98a6 run, so the machine's speed was not the same. Each bench's `minutes` is at least twice its
+wall time here.
 
 ## Plots
 

@@ -332,10 +332,10 @@ Not fixed:
   1.285 with reltol = 1e-4 alone. The small steps (about 0.7 mV) are read as the difference of two
   VCTRL samples, so the step error of one pulse's charge shows directly. The converged figure, 1.37,
   still misses 1.33. The lowest ratio, seed 8 at ff 105 °C, reads 0.662 as printed and 0.646 with
-  5 ps steps, so that miss is not the step's. A 5 ps cap is 17 times the run (314 s against 18 s); breakpoints every 5 ps from
-  40 ps before each pulse starts to 180 ps after read 1.394 at three times the run. Neither fits 20
-  seeds at six conditions in CI today, so the bench prints the figure as it is and the pending list
-  gives the converged one.
+  5 ps steps, so that miss is not the step's. Fix: none yet. A 5 ps cap is 17 times the run (314 s
+  against 18 s); breakpoints every 5 ps from 40 ps before each pulse starts to 180 ps after read 1.394
+  at three times the run. Neither fits 20 seeds at six conditions in CI today, so the bench prints the
+  figure as it is and the pending list gives the converged one.
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -492,6 +492,8 @@ Not fixed:
      11 and 16, at 1.66, 16.0 and 1.04 ns) and ran again; tt and ss ran at gear throughout. Not known:
      why the first divider's internal nodes stop Newton at ff with steps over 1.5 ps; every stop seen,
      trapezoidal or gear, was at one of them.
+  Result: the bench took 3460 s of core time in the closing CI run (6134 s before), and the whole CI
+  2960 s.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
