@@ -25,7 +25,7 @@ test: netlists unit
 	@rm -f build/signoff.out
 	signoff run signoff/deskew_dll.toml 2>&1 | tee build/signoff.out
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@echo "== bench wall times"; $(PYTHON) .ci/walltimes.py build/signoff/deskew_dll
+	@echo "== bench wall and core times"; $(PYTHON) .ci/walltimes.py build/signoff/deskew_dll
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # The transistor loop at typical, 3.2 GHz, printing its figures.

@@ -373,4 +373,4 @@ def main():
 if __name__ == "__main__":
     started = time.time()
     main()
-    print(f"wall_s = {time.time() - started:.1f}")
+    sim.emit_times(started)

@@ -12,6 +12,7 @@ sys.path.append(str(ROOT / "benches"))
 
 from model import load  # noqa: E402
 from model.lockrun import run_cocotb  # noqa: E402
+import sim  # noqa: E402
 
 FITS_DIR = ROOT / "tests" / "cases" / "fits"
 NOMINAL = ROOT / "tests" / "cases" / "fits_nominal.json"
@@ -72,7 +73,7 @@ def main():
 
     reset_x = reset_x_outputs(workdir / "reset")
     print(f"failures = {failures}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    sim.emit_times(started)
     if reset_x is None:
         sys.exit("reset_x_outputs could not be computed: benches/logic_reset.py did not run")
     print(f"reset_x_outputs = {reset_x}")

@@ -292,7 +292,6 @@ def main():
     vvp = compile_core(folder, band)
     text = deck(corner, fref, vpre, cells_text(folder, behav), a.netdir, vvp)
     sim.ngspice(folder, text, "loop")
-    sim_s = time.time() - start
     out, series = analyse(folder, corner, fref)
     np.savetxt(Path(folder) / "updates.csv", series, delimiter=",",
                header="update,t_ns,error_ps,sign,vctrl_v,turbo,locked", fmt="%.6g")
@@ -301,12 +300,12 @@ def main():
         print(f"{key} = {out[key]:.4g}")
     print(f"lock_held = {out['lock_held']}")
     if out.get("short"):  # no locked window: the locked figures are not printed, so their rows fail
-        print(f"wall_s = {sim_s:.1f}")
+        sim.emit_times(start)
         return
     for key in ("static_error_ps", "dither_pp_ps", "power_mw", "reversals_16", "evals_per_4", "step_fine_ps",
                 "edge_far_ps", "longest_run"):
         sim.emit(key, float(out[key]))
-    print(f"wall_s = {time.time() - start:.1f}")
+    sim.emit_times(start)
 
 
 if __name__ == "__main__":

@@ -711,7 +711,7 @@ def main():
             compare_mode(c, folder, text, fits, pump)
         except preset.PresetError as exc:
             sys.exit(f"compare: {exc}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    sim.emit_times(started)
     if failure:
         sys.exit(f"model lock runs: {failure}")
 

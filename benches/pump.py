@@ -453,4 +453,4 @@ if __name__ == "__main__":
         main_preset()
     else:
         main()
-    print(f"wall_s = {time.time() - started:.1f}")
+    sim.emit_times(started)

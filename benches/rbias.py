@@ -255,4 +255,4 @@ if __name__ == "__main__":
         main()
     except ValueError as err:      # an unreadable run or a step that never settled
         sys.exit(f"rbias bench: {err}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    sim.emit_times(started)

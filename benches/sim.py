@@ -10,12 +10,18 @@ import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "deskew_dll.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+
+# The upstream clock buffer that drives REFP and REFN: its output resistance and the wire and pin
+# capacitance at each pin. Ideal passives, so they take the corner's rfac and cfac.
+REF_RS = 50.0
+REF_C = 20e-15
 
 
 def corner_table():
@@ -91,6 +97,26 @@ def write_cells(folder, texts):
     out = Path(folder) / "cells.spice"
     out.write_text("\n".join(texts) + "\n")
     return f'.include "{out}"\n'
+
+
+def reference(vp, vn, pins=(("refp", "refn"),)):
+    """Deck lines for the reference: one source pair carrying the specification's edges (`vp`, `vn` are
+    SPICE source values, PULSE(...) or PWL(...)), and behind it REF_RS and REF_C to each pin pair of
+    `pins`, so that every load on a pin sees its own upstream buffer."""
+    lines = [f"Vref_p ref_src_p 0 {vp}", f"Vref_n ref_src_n 0 {vn}"]
+    for p, n in pins:
+        for side, pin in (("p", p), ("n", n)):
+            lines += [f"Rref_{pin} ref_src_{side} {pin} {{{REF_RS:g}*rfac}}",
+                      f"Cref_{pin} {pin} 0 {{{REF_C:g}*cfac}}"]
+    return "\n".join(lines) + "\n"
+
+
+def emit_times(started):
+    """Print the bench's wall time and its core time: every ngspice run is one thread, so the core time
+    is the CPU time of the bench's child processes (each waited for) plus its own."""
+    own, done = os.times(), time.time()
+    print(f"wall_s = {done - started:.1f}")
+    print(f"core_s = {own.user + own.system + own.children_user + own.children_system:.1f}")
 
 
 def run_folder(name):
