@@ -55,10 +55,17 @@ def search_level(c):
     return floor, H_PS
 
 
-def deck_head(c, folder):
+def deck_head(c, folder, period=None):
+    """The forward path's deck up to its analysis: a first edge at T0, or with `period` (s) a reference
+    running from T0."""
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
     ramp = c.params["ref_t2080"] / 0.6          # 0-100 % of a linear edge with that 20-80 % time
+    if period is None:
+        ref = sim.reference(f"pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})", f"pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})")
+    else:
+        ref = sim.reference(f"pulse({vlo} {vhi} {T0} {ramp} {ramp} {period / 2 - ramp} {period})",
+                            f"pulse({vhi} {vlo} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
     cells = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
     text = "* line bench: forward path delay\n" + c.header() + sim.cells_include(folder, cells)
     text += f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
@@ -72,9 +79,7 @@ vctrl vctrl 0 {clamp_range(c)[0]}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-vrp refp 0 pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})
-vrn refn 0 pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})
-xrx refp refn rxp rxn vbp vbn vddr 0 rx
+{ref}xrx refp refn rxp rxn vbp vbn vddr 0 rx
 xline rxp rxn lp ln vctrl vbp vbn b0 b1 b2 vddl 0 vcdl
 eld ldif 0 lp ln 1
 erd rdif 0 rxp rxn 1
@@ -97,13 +102,7 @@ erd rdif 0 rxp rxn 1
 
 def clocked_head(c, folder, period):
     """deck_head with the reference running at `period` (s) from T0."""
-    head, vlo, vhi, ramp = deck_head(c, folder)
-    head = head.replace(f"vrp refp 0 pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})",
-                        f"vrp refp 0 pulse({vlo} {vhi} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
-    head = head.replace(f"vrn refn 0 pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})",
-                        f"vrn refn 0 pulse({vhi} {vlo} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
-    if "pulse(" not in head:
-        raise RuntimeError("reference sources not found in the line deck")
+    head, _, _, ramp = deck_head(c, folder, period)
     return head, ramp
 
 

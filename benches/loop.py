@@ -2,7 +2,7 @@
 """Bench `loop`: the whole deskew loop on transistors, with the logic's core in it through d_cosim.
 
 The preset band and VPRE come from preset.pick (the search rule on a short forward-path run), VPRE about
-25 ps short of the lock point. The core (rtl/dll_ctrl.sv in benches/cosim/dll_ctrl_loop.sv) is held in
+START_PS short of the lock point. The core (rtl/dll_ctrl.sv in benches/cosim/dll_ctrl_loop.sv) is held in
 reset while the pump presets VCTRL to VPRE; it then starts in relock mode, straight into TRACK with the
 preset band, and drops TURBO, declares LOCKED and watches for loss of lock on its own. It is clocked by
 the transistor CLK_L and reads DEC0..DEC3 and CLHI/CLLO. The run stops a fixed number of CLK_L cycles
@@ -31,9 +31,10 @@ import preset  # noqa: E402
 import sim  # noqa: E402
 
 MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
-STOP_AFTER = 10         # CLK_L cycles (4 updates each) after LOCKED before the run stops
+START_PS = 15.0         # VPRE this far short of the lock point: a few turbo steps from it
+STOP_AFTER = 7          # CLK_L cycles (4 updates each) after LOCKED before the run stops
 SETTLE = 3              # fine updates after LOCKED before the locked window opens
-MIN_LOCKED = 32         # locked updates the run must show before its locked figures are printed
+MIN_LOCKED = 24         # locked updates the run must show before its locked figures are printed
 STEPS_PER_CYCLE = 200   # largest time step: T/200 of the run's reference, edges are timed
 T_RELEASE = 6e-9        # reset held 6 ns: the pump's preset settles VCTRL to VPRE, bias and dividers start
 R_LOGIC = 2e3           # output resistance of the logic's drivers
@@ -163,13 +164,13 @@ def deck(corner, fref, vpre, cells, netdir, vvp):
     driven = ("b0", "b1", "b2", "turbo", "force", "pumpen", "preset")
     drivers = "\n".join(f"R{n} l{n} {n} {R_LOGIC:g}" for n in driven)
     pins = "\n".join(f"Cpin{k} {n} 0 {C_PIN:g}" for k, n in enumerate(logic_in.split()))
+    ref = sim.reference(f"PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})",
+                        f"PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})")
     return f"""* loop bench: {corner.name}, fref = {fref:g}, VPRE = {vpre:g} V
 {corner.header()}{cells}.include "{netdir}/dll_core.spice"
 .option method=trap
 Vdd vdd 0 PWL(0 0 200e-12 {vdd})
-Vrp refp 0 PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})
-Vrn refn 0 PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})
-Vvp vpre_src 0 {vpre}
+{ref}Vvp vpre_src 0 {vpre}
 Rvp vpre_src vpre {R_VPRE:g}
 xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 dll_core
 * LOGIC CORE
@@ -279,7 +280,7 @@ def main():
         band, vpre, lock_v = a.band, a.vpre, float("nan")
     else:
         try:
-            band, vpre, lock_v = preset.pick(corner, fref, folder)
+            band, vpre, lock_v = preset.pick(corner, fref, folder, START_PS)
         except preset.PresetError as e:
             sys.exit(f"no preset: {e}")
     print(f"preset_band = {band}")

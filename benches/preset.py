@@ -47,8 +47,9 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     return band, vpre_v, lock_v
 
 
-def pick(corner, fref, folder):
-    """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz)."""
+def pick(corner, fref, folder, start_ps=START_PS):
+    """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz), VPRE `start_ps`
+    short of the lock point."""
     period_ps = 1e12 / fref
     floor, top = line.clamp_range(corner)
     v_search, h_ps = line.search_level(corner)
@@ -69,6 +70,6 @@ def pick(corner, fref, folder):
     if any(runs[(band, v)][0] is None for v in volts):
         raise PresetError(f"no far-end edge on band {band}'s curve")
     delays = [runs[(band, v)][0] for v in volts]
-    picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps)
+    picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
     assert picked == band
     return band, vpre_v, lock_v

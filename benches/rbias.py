@@ -156,9 +156,7 @@ ipump vdd vctrl pwl(0 0 {T_UP:.4g} 0 {T_UP + 1e-12:.4g} {current:.4g} {T_UP + PU
 + {T_UP + PULSE_W + 1e-12:.4g} 0 {T_DOWN:.4g} 0 {T_DOWN + 1e-12:.4g} {-current:.4g} {T_DOWN + PULSE_W:.4g} {-current:.4g}
 + {T_DOWN + PULSE_W + 1e-12:.4g} 0)
 xb vctrl vbp vbn vdd 0 rbias
-vrp refp 0 {vhi}
-vrn refn 0 {vlo}
-"""
+{sim.reference(vhi, vlo)}"""
     deck += instance("xrx", "rx", rport, {"REFP": "refp", "REFN": "refn", "OUTP": "rxp", "OUTN": "rxn",
                                           "VBP": "vbp", "VBN": "vbn", "VDD": "vdd", "VSS": "0"})
     prev = ("rxp", "rxn")
