@@ -168,6 +168,232 @@ def alpha(delays, pulse_index, next_index, settled, baseline=None):
     return float((d[next_index] - d[pulse_index]) / full)
 
 
+# CLAMPS
+
+def clamp_trips(v, clhi, cllo, level):
+    """(lower, upper) trip of a rising VCTRL sweep: CLLO must fall through `level` exactly once and CLHI
+    rise through it exactly once, with the lower trip below the upper one."""
+    v, clhi, cllo = (np.asarray(a, float) for a in (v, clhi, cllo))
+    if v.ndim != 1 or len(v) < 2 or clhi.shape != v.shape or cllo.shape != v.shape:
+        raise MeasureError("clamps: VCTRL, CLHI and CLLO must be columns of one sweep")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(clhi)) and np.all(np.isfinite(cllo))):
+        raise MeasureError("clamps: a value is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("clamps: VCTRL must rise along the sweep")
+    hi_up, hi_down = crossings(v, clhi, level), crossings(v, clhi, level, rising=False)
+    lo_up, lo_down = crossings(v, cllo, level), crossings(v, cllo, level, rising=False)
+    if len(hi_up) != 1 or len(hi_down):
+        raise MeasureError(f"clamps: CLHI rises {len(hi_up)} and falls {len(hi_down)} times, one rise expected")
+    if len(lo_down) != 1 or len(lo_up):
+        raise MeasureError(f"clamps: CLLO falls {len(lo_down)} and rises {len(lo_up)} times, one fall expected")
+    if not lo_down[0] < hi_up[0]:
+        raise MeasureError(f"clamps: lower trip {lo_down[0]:.4f} V is not below the upper {hi_up[0]:.4f} V")
+    return float(lo_down[0]), float(hi_up[0])
+
+
+# PUMP STEP RUN
+
+def pulses(t, v, level):
+    """(start, end) of each high pulse of a logic waveform at `level`. A waveform that starts or ends high
+    has a pulse with no start or no end, which raises."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("pulses: time and value columns must match and be finite")
+    if v[0] > level or v[-1] > level:
+        raise MeasureError("pulses: the waveform starts or ends high")
+    starts, ends = crossings(t, v, level), crossings(t, v, level, rising=False)
+    if len(starts) != len(ends) or np.any(ends <= starts):
+        raise MeasureError("pulses: rising and falling edges do not pair up")
+    return list(zip(starts.tolist(), ends.tolist()))
+
+
+def changes(t, v, level):
+    """Times at which a logic waveform crosses `level`, either way."""
+    both = np.concatenate([crossings(t, v, level), crossings(t, v, level, rising=False)])
+    return np.sort(both)
+
+
+def step_table(t, vctrl, slots, ups, downs, turbo_at, bands, lead, drift=0.0):
+    """Pump steps in mV, {"up_fine_mv": [band], ...}, from one run of pulses in slots.
+
+    slots: (start, end, band) of each slot; ups, downs: (start, end) of the UP and DOWN pulses found in
+    the run; turbo_at(time) gives TURBO's level as True or False. A slot with one pulse gives the step of
+    that pulse, read from `lead` before the slot to `lead` before its end, less the drift (V/s). A slot
+    with no pulse is idle. A pulse that does not lie inside a slot, a slot with two pulses, a step of the
+    wrong sign, and a band and kind measured twice or never all raise."""
+    table = {f"{d}_{k}_mv": [None] * bands for d in ("up", "dn") for k in ("fine", "turbo")}
+    found = [(s, e, True) for s, e in ups] + [(s, e, False) for s, e in downs]
+    placed = 0
+    for start, end, band in slots:
+        if not 0 <= band < bands:
+            raise MeasureError(f"step table: band {band} outside 0..{bands - 1}")
+        inside = [p for p in found if p[0] < end and p[1] > start]
+        if not inside:
+            continue
+        if len(inside) > 1:
+            raise MeasureError(f"step table: {len(inside)} pulses in the slot at {start * 1e9:.3f} ns")
+        p_start, p_end, up = inside[0]
+        if p_start < start or p_end > end - lead:
+            raise MeasureError(f"step table: the pulse at {p_start * 1e9:.3f} ns runs over its slot's edge")
+        name = f"{'up' if up else 'dn'}_{'turbo' if turbo_at(p_start) else 'fine'}_mv"
+        if table[name][band] is not None:
+            raise MeasureError(f"step table: {name} in band {band} measured twice")
+        dv = pump_step(t, vctrl, start - lead, end - lead, drift) * 1e3
+        if (dv if up else -dv) <= 0:
+            raise MeasureError(f"step table: {name} in band {band} moved VCTRL by {dv:+.4f} mV, the wrong way")
+        table[name][band] = abs(dv)
+        placed += 1
+    if placed != len(found):
+        raise MeasureError(f"step table: {len(found) - placed} of {len(found)} pulses lie outside every slot")
+    missing = [f"{name}[{b}]" for name, row in table.items() for b, x in enumerate(row) if x is None]
+    if missing:
+        raise MeasureError(f"step table: no pulse for {', '.join(missing)}")
+    return table
+
+
+def idle_overlaps(pulse_list, idle_slots):
+    """(pulse start, slot start) of every pulse that overlaps one of the idle slots."""
+    return [(ps, s) for ps, pe in pulse_list for s, e in idle_slots if ps < e and pe > s]
+
+
+def busy(t, v, level, windows):
+    """The (start, end) windows in which a logic waveform is above `level` at any point."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("busy: time and value columns must match and be finite")
+    out = []
+    for start, end in windows:
+        if not t[0] <= start < end <= t[-1]:
+            raise MeasureError(f"busy: window at {start * 1e9:.3f} ns lies outside the run")
+        inside = v[(t > start) & (t < end)]
+        if max(np.interp(start, t, v), np.interp(end, t, v), inside.max(initial=-np.inf)) > level:
+            out.append((start, end))
+    return out
+
+
+def outside_slots(times, idle_slots):
+    """Times (control changes) that lie in none of the idle slots."""
+    return [x for x in times if not any(s <= x <= e for s, e in idle_slots)]
+
+
+# LATCH
+
+def latch_decisions(t, clk, en, done, q, vdd, period):
+    """(clock edge, late) of each latch evaluation: every rising clock edge with EN high must give one DONE
+    within half a period, and every edge with EN low none. Q is read halfway from DONE to the clock's fall;
+    Q high means the reference was high at the edge, so the clock was late."""
+    t = np.asarray(t, float)
+    waves = [np.asarray(w, float) for w in (clk, en, done, q)]
+    if t.ndim != 1 or len(t) < 2 or any(w.shape != t.shape or not np.all(np.isfinite(w)) for w in waves):
+        raise MeasureError("latch: the waveforms must be finite columns of one run")
+    clk, en, done, q = waves
+    edges = crossings(t, clk, vdd / 2)
+    dones = crossings(t, done, vdd / 2)
+    out = []
+    for edge in edges:
+        mine = dones[(dones > edge) & (dones < edge + period / 2)]
+        if np.interp(edge, t, en) > vdd / 2:
+            if len(mine) != 1:
+                raise MeasureError(f"latch: {len(mine)} DONE edges after the enabled edge at {edge * 1e9:.3f} ns")
+            late = np.interp((mine[0] + edge + period / 2) / 2, t, q) > vdd / 2
+            out.append((float(edge), bool(late)))
+        elif len(mine):
+            raise MeasureError(f"latch: DONE rose after the edge at {edge * 1e9:.3f} ns with EN low")
+    if not out:
+        raise MeasureError("latch: no evaluation in the run")
+    return out
+
+
+def switch_point(offsets, late):
+    """Clock-minus-reference time at which one monotonic sweep of latch decisions turns: early to late as
+    the offset rises, late to early as it falls. The midpoint of the two offsets either side of the turn."""
+    x, d = np.asarray(offsets, float), np.asarray(late, bool)
+    if x.ndim != 1 or len(x) < 2 or d.shape != x.shape or not np.all(np.isfinite(x)):
+        raise MeasureError("switch point: needs two or more finite offsets, a decision each")
+    if np.all(np.diff(x) > 0):
+        rising = True
+    elif np.all(np.diff(x) < 0):
+        rising = False
+    else:
+        raise MeasureError("switch point: the offsets are not one monotonic sweep")
+    turns = np.nonzero(d[1:] != d[:-1])[0]
+    if len(turns) != 1 or d[0] == rising:
+        order = "early to late" if rising else "late to early"
+        raise MeasureError(f"switch point: decisions {d.astype(int).tolist()} are not one turn {order}")
+    k = turns[0]
+    return float((x[k] + x[k + 1]) / 2)
+
+
+def latch_sweeps(offsets, late):
+    """(rising, falling) switch points of a sweep that rises to its highest offset and falls back; the
+    highest offset's decision belongs to both."""
+    x = np.asarray(offsets, float)
+    if x.ndim != 1 or len(x) < 4 or not np.all(np.isfinite(x)):
+        raise MeasureError("latch sweeps: needs four or more finite offsets")
+    top = int(x.argmax())
+    late = list(late)
+    if len(late) != len(x):
+        raise MeasureError("latch sweeps: one decision for each offset")
+    return switch_point(x[:top + 1], late[:top + 1]), switch_point(x[top:], late[top:])
+
+
+# COMPARE
+
+def step_response(times, errors, t_step, period, count):
+    """(error before, errors of updates 1..count) around a reference step at t_step: update 1 is the first
+    sampled edge more than half a period after the step."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if times.shape != errors.shape or times.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("step response: one finite error for each sampled edge")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("step response: sampled edges out of order")
+    after = np.nonzero(times > t_step + period / 2)[0]
+    if len(after) < count or after[0] == 0:
+        raise MeasureError(f"step response: {len(after)} sampled edges after the step at "
+                           f"{t_step * 1e9:.3f} ns and {int(after[0] == 0) if len(after) else 0} before it; "
+                           f"{count} after and one before needed")
+    first = after[0]
+    return float(errors[first - 1]), errors[first:first + count]
+
+
+def worst_rate_error(pairs):
+    """Largest rate_error_pct over (model, transistor) rate pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("rate error: no rates to compare")
+    return max(rate_error_pct(m, tr) for m, tr in pairs)
+
+
+# ALPHA
+
+def pulse_edge(far_edges, pulse_start, lag_max):
+    """Index of the far-end edge whose decision made a pump pulse: the last edge before the pulse, which
+    must lie within lag_max of it."""
+    far = np.asarray(far_edges, float)
+    if far.ndim != 1 or not len(far) or np.any(np.diff(far) <= 0):
+        raise MeasureError("pulse edge: far-end edges missing or out of order")
+    before = np.nonzero(far < pulse_start)[0]
+    if not len(before) or pulse_start - far[before[-1]] > lag_max:
+        raise MeasureError(f"pulse edge: no far-end edge within {lag_max * 1e12:.0f} ps before the pulse "
+                           f"at {pulse_start * 1e9:.3f} ns")
+    return int(before[-1])
+
+
+def single_pulse(t, upp, dnp, vdd):
+    """(start, width, 0-100 % edge) of the one UP pulse of a run with no DOWN pulse."""
+    ups, downs = pulses(t, upp, vdd / 2), pulses(t, dnp, vdd / 2)
+    if len(ups) != 1 or downs:
+        raise MeasureError(f"single pulse: {len(ups)} UP and {len(downs)} DOWN pulses, 1 and 0 expected")
+    start, end = ups[0]
+    r20, r80 = crossings(t, upp, 0.2 * vdd), crossings(t, upp, 0.8 * vdd)
+    r20, r80 = r20[r20 <= start], r80[(r80 >= start) & (r80 < end)]
+    if not len(r20) or not len(r80):
+        raise MeasureError("single pulse: the UP pulse has no full rising edge")
+    return start, end - start, float(r80[0] - r20[-1]) / 0.6
+
+
 __all__ = ["MeasureError", "read_columns", "wrap", "least_squares_rate", "rate_error_pct", "edge_errors", "sampled_edges",
            "path_delays", "drift_rate", "pump_step", "log_poly_table", "alpha", "crossing",
-           "crossings"]
+           "crossings", "clamp_trips", "pulses", "changes", "step_table", "idle_overlaps", "outside_slots", "busy",
+           "latch_decisions", "switch_point", "latch_sweeps", "step_response", "worst_rate_error",
+           "pulse_edge", "single_pulse"]
