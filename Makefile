@@ -4,7 +4,7 @@ NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop line unit test plots clean
+.PHONY: netlists loop line unit test plots clean fits
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -34,6 +34,11 @@ loop: netlists
 
 line: netlists
 	$(PYTHON) benches/line.py
+
+# The fits the logic bench reads (tests/cases/fits), from the model bench at tt 0 C, ss 105 C and ff 0 C,
+# each stamped with the commit that made it.
+fits: netlists
+	$(PYTHON) model/write_fits.py
 
 # The datasheet's plots (doc/img), from the last `make line` and `make loop` runs.
 plots:

@@ -25,7 +25,9 @@ def corner_fits():
         print(f"# no per-corner fits in {FITS_DIR.relative_to(ROOT)}: the hand-written typical set is used")
         found = [NOMINAL]
     for path in found:
-        load(path)
+        commit = load(path).get("commit")
+        made = f"commit {commit['head'][:12]}{'' if commit['clean'] else ' with local changes'}" if commit else "no commit recorded"
+        print(f"# fits {path.name}: {made}")
     return [(path.stem, str(path)) for path in found]
 
 

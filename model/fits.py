@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 PUMP_STEPS = ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv")
@@ -64,7 +65,23 @@ def validate(fits):
     alpha = _number(fits["alpha"], "fits.alpha")
     if not 0 < alpha <= 1:
         raise ValueError(f"fits.alpha: {alpha} outside (0, 1]")
-    _number(fits["offset_ps"], "fits.offset_ps")
+    offset = _number(fits["offset_ps"], "fits.offset_ps")
+    sides = [key for key in ("offset_rising_ps", "offset_falling_ps") if key in fits]
+    if len(sides) == 1:
+        raise ValueError(f"fits: {sides[0]} without the other side's offset")
+    if sides:
+        rising = _number(fits["offset_rising_ps"], "fits.offset_rising_ps")
+        falling = _number(fits["offset_falling_ps"], "fits.offset_falling_ps")
+        if abs((rising + falling) / 2 - offset) > 0.01:
+            raise ValueError(f"fits.offset_ps: {offset} is not the mean of {rising} and {falling}")
+    if "commit" in fits:
+        commit = fits["commit"]
+        if not isinstance(commit, dict) or set(commit) != {"head", "clean"}:
+            raise ValueError("fits.commit: needs exactly 'head' and 'clean'")
+        if not isinstance(commit["head"], str) or not re.fullmatch(r"[0-9a-f]{40}", commit["head"]):
+            raise ValueError(f"fits.commit.head: {commit['head']!r} is not a commit")
+        if not isinstance(commit["clean"], bool):
+            raise ValueError(f"fits.commit.clean: {commit['clean']!r} is not true or false")
 
     line = _section(fits, "line")
     grid = _grid(_key(line, "vctrl_v", "line"), "line.vctrl_v")

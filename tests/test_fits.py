@@ -184,3 +184,48 @@ def test_fits_without_a_section_fail(tmp_path):
     path.write_text(json.dumps(fits))
     with pytest.raises(ValueError):
         load(path)
+
+
+# COMMIT AND LATCH SIDES
+
+def stamped(tmp_path, **changes):
+    fits = json.loads((CASES / "fits_nominal.json").read_text())
+    fits.update(changes)
+    path = tmp_path / "fits.json"
+    path.write_text(json.dumps(fits))
+    return path
+
+
+def test_fits_with_their_commit_load(tmp_path):
+    fits = load(stamped(tmp_path, commit={"head": "0123456789abcdef0123456789abcdef01234567", "clean": True}))
+    assert fits["commit"]["clean"] is True
+
+
+@pytest.mark.parametrize("commit", [{"head": "0123456", "clean": True},
+                                    {"head": "0123456789abcdef0123456789abcdef01234567"},
+                                    {"head": "0123456789abcdef0123456789abcdef01234567", "clean": "yes"},
+                                    "0123456789abcdef0123456789abcdef01234567"])
+def test_a_garbled_commit_fails(tmp_path, commit):
+    with pytest.raises(ValueError):
+        load(stamped(tmp_path, commit=commit))
+
+
+def test_latch_sides_must_give_the_offset(tmp_path):
+    offset = json.loads((CASES / "fits_nominal.json").read_text())["offset_ps"]
+    assert load(stamped(tmp_path, offset_rising_ps=offset + 0.5, offset_falling_ps=offset - 0.5))
+    with pytest.raises(ValueError):
+        load(stamped(tmp_path, offset_rising_ps=offset + 0.5, offset_falling_ps=offset + 1.5))
+    with pytest.raises(ValueError):
+        load(stamped(tmp_path, offset_rising_ps=offset))
+
+
+def test_the_logic_bench_reads_the_commit(tmp_path, monkeypatch, capsys):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    logic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(logic)
+    head = "89abcdef0123456789abcdef0123456789abcdef"
+    stamped(tmp_path, commit={"head": head, "clean": False}).rename(tmp_path / "tt_0v70_25c_t0.json")
+    monkeypatch.setattr(logic, "FITS_DIR", tmp_path)
+    assert [name for name, _ in logic.corner_fits()] == ["tt_0v70_25c_t0"]
+    assert f"commit {head[:12]} with local changes" in capsys.readouterr().out
