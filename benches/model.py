@@ -33,6 +33,9 @@ TABLE_ABOVE = 0.01            # tables end this far above the top of the lock wi
 TABLE_BELOW = 0.03            # and start this far below VPRE (V)
 PUMP_MAX_STEP = "4p"          # pump runs: steps within 1 % of 2 ps ones
 PUMP_AT = [0.05, 0.5, 0.95]   # pump runs, as shares of the tables' range within the clamps
+STEP_SLOT = 0.25e-9           # pump runs: one pulse a slot
+IDLE_SLOT = 0.2e-9            # and one control change a slot
+STEP_LEAD = 20e-12            # a step is read from this long before its slot to this long before its end
 CLAMP_MARGIN = 0.01           # pump runs stay this far inside the clamp trips (V)
 TABLE_POINTS = 25             # VCTRL points of the written tables
 T_LONGEST = 1 / 2.4e9
@@ -45,10 +48,14 @@ RVPRE = 2e3                   # bench's VPRE source impedance
 SETTLED_V = 0.1e-3            # preset settled within this of its level
 PRESET_CURVE_STEP = 2e-9      # the fits' preset curve: one point each
 PERIOD_STEP = 10e-12          # compare: reference period step
-SETTLE_UPDATES = 5            # compare: updates before the step
+SETTLE_UPDATES = 1            # compare: updates before the first step
 RATE_UPDATES = 6              # compare: updates 1..6 after the step
 EDGE = 10e-12                 # ideal logic edges, 0-100 %
 FB_EDGE = 10e-12              # latch clock edge in the offset run, 0-100 %
+EN_DELAY = 20e-12             # EN changes this long after FB falls, as the divider's ENF does
+LATCH_RANGE = 2.5             # offset sweep: -2.5..+2.5 ps and back
+LATCH_STEP = 0.5
+LATCH_MAX_STEP = "1p"          # decisions as at 0.5 ps in half the time (ss 105 C)
 PS = 1e12
 
 
@@ -189,10 +196,7 @@ class Pump:
         text += f"dc vforce {0.15 * c.vdd:.4f} {0.85 * c.vdd:.4f} 0.0005\nwrdata clamps.dat v(clhi) v(cllo)\n.endc\n"
         sim.ngspice(self.folder, text, "clamps")
         d = fm.read_columns(self.folder / "clamps.dat", 3)
-        v = d[:, 0]
-        trips = [pm.trip_level(v, d[:, k], c.vdd / 2) for k in (1, 2)]
-        hi, lo = trips if trips[0] > trips[1] else trips[::-1]
-        return lo, hi
+        return fm.clamp_trips(d[:, 0], d[:, 1], d[:, 2], c.vdd / 2)
 
     def steps(self, v0, vpre, width, edge):
         """One run from VCTRL held at v0: leakage, then in each band UP, DN fine and UP, DN turbo, from
@@ -201,16 +205,25 @@ class Pump:
         Returns mV per pulse [up fine, dn fine, up turbo, dn turbo][band] and the drift in V/s."""
         c = self.c
         t_rel, leak0, leak1 = 0.2e-9, 0.4e-9, 1.0e-9
-        gap, first = 0.25e-9, 0.15e-9               # pulse spacing; band settling before the first
-        ups = [True, False, True, False]
-        starts, bands, turbo = [], [], []
-        t = leak1 - first
+
+        # Slots: a pulse each, or one control change a quarter into an idle slot of its own. TURBO
+        # toggles once in every band, so each band has its fine and turbo pulses on either side of it.
+        slots, idle, bands, turbo = [], [], [], []
+        t = leak1
         for b in range(BANDS):
-            bands.append((t, b))
-            starts += [t + first + k * gap for k in range(4)]
-            turbo += [(starts[-3] + gap / 2, 1), (starts[-1] + gap / 2, 0)]
-            t = starts[-1] + gap
-        tstop = starts[-1] + gap
+            for kind in (["band"] if b else []) + ["up", "dn", "turbo", "up", "dn"]:
+                if kind in ("up", "dn"):
+                    slots.append((t, t + STEP_SLOT, b, kind == "up"))
+                    t += STEP_SLOT
+                    continue
+                if kind == "band":
+                    bands.append((t + IDLE_SLOT / 4, b))
+                else:
+                    turbo.append((t + IDLE_SLOT / 4, 1 - b % 2))
+                idle.append((t, t + IDLE_SLOT))
+                t += IDLE_SLOT
+        tstop = t
+
         text = self.head(f"pump steps, VCTRL {v0:.3f} V", ["cp"])
         text = re.sub(r"(?m)^vb[012] .*\n", "", text)
         for k in range(BANDS - 1):
@@ -220,60 +233,99 @@ class Pump:
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo)}\n"
         for name, kind in (("upp", True), ("dnp", False)):
             pts = [(0.0, 0.0)]
-            for t0, up in zip(starts, ups * BANDS):
+            for t0, _, _, up in slots:
                 if up == kind:
                     pts += [(t0, 0.0), (t0 + edge, c.vdd), (t0 + width, c.vdd), (t0 + width + edge, 0.0)]
             text += f"v{name} {name} 0 {pwl(pts)}\n"
         text += f".option method=trap rshunt=1e12\n.tran 1p {tstop:.4e} 0 {PUMP_MAX_STEP}\n"
-        text += ".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl)\n.endc\n"
+        text += ".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl) v(upp) v(dnp) v(turbo) v(b0) v(b1) v(b2)\n.endc\n"
         sim.ngspice(self.folder, text, "steps")
-        d = fm.read_columns(self.folder / "steps.dat", 2)
+        d = fm.read_columns(self.folder / "steps.dat", 8)
         t, v = d[:, 0], d[:, 1]
+
+        # a pulse in an idle slot, or a change outside one, would put the change's charge into a step
+        level = c.vdd / 2
+        ups, downs = fm.pulses(t, d[:, 2], level), fm.pulses(t, d[:, 3], level)
+        overlaps = fm.idle_overlaps(ups + downs, idle)
+        moved = fm.outside_slots(np.concatenate([fm.changes(t, d[:, k], level) for k in range(4, 8)]), idle)
+        if overlaps or moved:
+            sys.exit("pump steps: " + "; ".join(
+                [f"the pulse at {p * 1e9:.3f} ns overlaps the idle slot at {s * 1e9:.3f} ns" for p, s in overlaps]
+                + [f"a control changes at {x * 1e9:.3f} ns outside the idle slots" for x in moved]) + " (steps.dat)")
+
         drift = fm.drift_rate(t, v, leak0, leak1)
-        out = np.zeros((4, BANDS))
-        for k, (t0, up) in enumerate(zip(starts, ups * BANDS)):
-            dv = fm.pump_step(t, v, t0 - 20e-12, t0 + gap - 20e-12, drift)
-            out[k % 4, k // 4] = (dv if up else -dv) * 1e3
-        if out.min() <= 0:
-            sys.exit(f"pump run at {v0:.3f} V: a step of the wrong sign or none ({out.round(3).tolist()} mV)")
+        table = fm.step_table(t, v, [(s, e, b) for s, e, b, _ in slots], ups, downs,
+                              lambda x: np.interp(x, t, d[:, 4]) > level, BANDS, STEP_LEAD, drift)
+        out = np.array([table[name] for name in ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv")])
         return out, drift
 
 
 # LATCH
 
-def latch_offset(c, folder, text):
-    """FB-minus-reference time at which the latch's decision turns from early to late, in ps."""
-    offsets = np.arange(-3.0, 3.01, 0.5) * 1e-12
+def latch_run(c, folder, text, grid, name):
+    """One transient of the latch clocked every cycle with EN high one cycle in four, the reference offset
+    from FB by the values of `grid` (s) in turn, one evaluation each. Returns the evaluations as
+    (FB-minus-reference at the pins in ps, late)."""
+    T = T_FIT
     t0 = 0.2e-9
     vcm, vpp = c.params["ref_vcm"], c.params["ref_vpp"]
     ramp = c.params["ref_t2080"] / 0.6
     refp, refn, fb = [(0.0, vcm - vpp / 2)], [(0.0, vcm + vpp / 2)], [(0.0, 0.0)]
-    for k, off in enumerate(offsets):
-        tf = t0 + k * T_FIT
-        tr = tf - off                                 # reference crossing; off > 0: FB late
-        for t, s in ((tr - ramp / 2, -1), (tr + ramp / 2, 1), (tr + T_FIT / 2 - ramp / 2, 1),
-                     (tr + T_FIT / 2 + ramp / 2, -1)):
-            refp.append((t, vcm + s * vpp / 2))
-            refn.append((t, vcm - s * vpp / 2))
-        fb += [(tf - FB_EDGE / 2, 0), (tf + FB_EDGE / 2, c.vdd), (tf + T_FIT / 2 - FB_EDGE / 2, c.vdd),
-               (tf + T_FIT / 2 + FB_EDGE / 2, 0)]
-    tstop = t0 + len(offsets) * T_FIT
+    en = []
+
+    # group 0 lets the latch settle with EN low; group g evaluates grid[g - 1] at its last cycle
+    offsets = [grid[0]] + list(grid)
+    for g, off in enumerate(offsets):
+        for k in range(4):
+            tf = t0 + (4 * g + k) * T
+            tr = tf - off                                 # reference crossing; off > 0: FB late
+            for t, side in ((tr - ramp / 2, -1), (tr + ramp / 2, 1), (tr + T / 2 - ramp / 2, 1),
+                            (tr + T / 2 + ramp / 2, -1)):
+                refp.append((t, vcm + side * vpp / 2))
+                refn.append((t, vcm - side * vpp / 2))
+            fb += [(tf - FB_EDGE / 2, 0), (tf + FB_EDGE / 2, c.vdd), (tf + T / 2 - FB_EDGE / 2, c.vdd),
+                   (tf + T / 2 + FB_EDGE / 2, 0)]
+        if g:
+            last = t0 + (4 * g + 3) * T
+            en += [(last - T / 2 + EN_DELAY, 1), (last + T / 2 + EN_DELAY, 0)]
+    tstop = t0 + 4 * len(offsets) * T
+
     deck = "* model bench: latch offset\n" + c.header() + sim.cells_include(folder, ["salatch"])
-    deck += f"vsup vdd 0 {{vdd}}\nvp refp 0 {pwl(refp)}\nvn refn 0 {pwl(refn)}\nvfb fb 0 {pwl(fb)}\nven en 0 {{vdd}}\n"
+    deck += f"vsup vdd 0 {{vdd}}\n" + sim.reference(pwl(refp), pwl(refn))
+    deck += f"vfb fb 0 {pwl(fb)}\nven en 0 {logic_pwl(c.vdd, en)}\n"
     deck += instance("xlat", "salatch", subckt_ports(text, "salatch"),
                      {"INP": "refp", "INN": "refn", "CLK": "fb", "EN": "en", "Q": "q", "QB": "qb", "DONE": "done",
                       "VDD": "vdd", "VSS": "0"})
-    deck += f"cq q 0 1f\ncqb qb 0 1f\ncd done 0 1f\n.option method=trap\n.tran 0.25p {tstop:.4e} 0 0.5p\n"
-    deck += ".control\nset wr_singlescale\nrun\nwrdata latch.dat v(q) v(done)\n.endc\n"
-    sim.ngspice(folder, deck, "latch")
-    d = fm.read_columns(folder / "latch.dat", 3)
-    t, q = d[:, 0], d[:, 1]
-    late = np.array([np.interp(t0 + k * T_FIT + T_FIT * 0.4, t, q) > c.vdd / 2 for k in range(len(offsets))])
-    flips = np.nonzero(late[1:] != late[:-1])[0]
-    if len(flips) != 1 or late[0] or not late[-1]:
-        sys.exit(f"latch decisions over -3..+3 ps are not one early-to-late turn: {late.astype(int)} (latch.dat)")
-    k = flips[0]
-    return float((offsets[k] + offsets[k + 1]) / 2 * PS)
+    deck += f"cq q 0 1f\ncqb qb 0 1f\ncd done 0 1f\n.option method=trap\n.tran 0.25p {tstop:.4e} 0 {LATCH_MAX_STEP}\n"
+    deck += f".control\nset wr_singlescale\nrun\nwrdata {name}.dat v(fb) v(en) v(done) v(q) v(refp) v(refn)\n.endc\n"
+    sim.ngspice(folder, deck, name)
+    d = fm.read_columns(folder / f"{name}.dat", 7)
+    t = d[:, 0]
+    evaluations = fm.latch_decisions(t, d[:, 1], d[:, 2], d[:, 3], d[:, 4], c.vdd, T)
+    if len(evaluations) != len(grid):
+        raise fm.MeasureError(f"latch: {len(evaluations)} evaluations for {len(grid)} offsets ({name}.dat)")
+    ref = fm.crossings(t, d[:, 5] - d[:, 6], 0.0)
+    edges = np.array([e for e, _ in evaluations])
+    return fm.edge_errors(ref, edges, T) * PS, [late for _, late in evaluations]
+
+
+def latch_offset(c, folder, text):
+    """Switching points of the latch (FB minus reference at which its decision turns, ps), approached with
+    the offset rising and with it falling. A sweep that finds no turn is run once more, moved towards it."""
+    half = np.arange(-LATCH_RANGE, LATCH_RANGE + 1e-6, LATCH_STEP)
+    centre = 0.0
+    for attempt in range(2):
+        grid = np.concatenate([half, half[-2::-1]]) + centre
+        offsets, late = latch_run(c, folder, text, grid * 1e-12, f"latch{attempt}")
+        np.savetxt(folder / f"latch{attempt}.csv", np.c_[offsets, late], delimiter=",",
+                   header="fb_minus_ref_ps,late", fmt="%.4f")
+        try:
+            return fm.latch_sweeps(offsets, late)
+        except fm.MeasureError as exc:
+            if attempt or (any(late) and not all(late)):
+                raise
+            centre = (1 if not any(late) else -1) * (2 * LATCH_RANGE - 1)
+            print(f"# latch: {exc}; sweeping again {centre:+g} ps over", flush=True)
 
 
 # WHOLE LOOP ON TRANSISTORS
@@ -308,7 +360,7 @@ class Core:
         state = self.pump.rest_state(band, vpre, vpre)
         text = f"* model bench: whole loop, {name}, band {band}, VPRE {vpre:.4f} V\n" + c.header()
         text += sim.cells_include(self.folder, self.cells) + f'.include "{self.netdir / "dll_core.spice"}"\n'
-        text += f"vsup vdd 0 {{vdd}}\nvrp refp 0 {pwl(refp)}\nvrn refn 0 {pwl(refn)}\n"
+        text += "vsup vdd 0 {vdd}\n" + sim.reference(pwl(refp), pwl(refn))
         text += f"vb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo[1:], turbo[0])}\n"
         text += f"vfu force_up 0 {logic_pwl(c.vdd, force_up[1:], force_up[0])}\n"
@@ -336,31 +388,29 @@ class Core:
         return (fm.crossings(w["t"], w["refp"] - w["refn"], 0.0), fm.crossings(w["t"], w["far"], vdd / 2),
                 fm.crossings(w["t"], w["done"], vdd / 2))
 
+    def quiet(self, w, changes, where):
+        """Exit if a pump pulse runs while a control changes."""
+        windows = [(x - EDGE, x + 2 * EDGE) for x in changes]
+        hit = fm.busy(w["t"], w["upp"], self.c.vdd / 2, windows) + fm.busy(w["t"], w["dnp"], self.c.vdd / 2, windows)
+        if hit:
+            sys.exit(f"a pump pulse runs while a control changes at "
+                     f"{', '.join(f'{(s + EDGE) * 1e9:.3f} ns' for s, _ in hit)} ({where})")
+
     def alpha(self, band, vpre):
         """One turbo UP pulse at the 3.2 GHz lock point; share of its delay step seen by the next update."""
         T = T_FIT
         rising = [T / 4 + k * T for k in range(21)]
         t_rel = rising[1] + 0.75 * T
-        window = (rising[4] + 0.75 * T, rising[8] + 0.75 * T)       # exactly one decision inside
+        window = (rising[4] + 0.9 * T, rising[8] + 0.9 * T)       # exactly one decision inside
         tstop = rising[18] + 0.3 * T
         w = self.run("alpha", rising, band, vpre, t_rel, turbo=[1], force_up=[1],
                      pump_en=[0, (window[0], 1), (window[1], 0)], tstop=tstop, step=T / ALPHA_STEPS_PER_CYCLE)
+        self.quiet(w, window, "alpha.dat")
         ref, far, done = self.edges(w)
-        vdd = self.c.vdd
-        ups = fm.crossings(w["t"], w["upp"], vdd / 2)
-        dns = fm.crossings(w["t"], w["dnp"], vdd / 2)
-        if len(ups) != 1 or len(dns):
-            sys.exit(f"single-pulse run: {len(ups)} UP and {len(dns)} DN pulses, 1 and 0 expected (alpha.dat)")
-        ends = fm.crossings(w["t"], w["upp"], vdd / 2, rising=False)
-        ends = ends[ends > ups[0]]
-        r20 = fm.crossings(w["t"], w["upp"], 0.2 * vdd)
-        r80 = fm.crossings(w["t"], w["upp"], 0.8 * vdd)
-        if not len(ends) or not len(r20) or not len(r80):
-            sys.exit("single-pulse run: the UP pulse has no full edges (alpha.dat)")
-        pulse_shape = (float(ends[0] - ups[0]), float(r80[0] - r20[0]) / 0.6)
+        start, width, edge = fm.single_pulse(w["t"], w["upp"], w["dnp"], self.c.vdd)
         far = far[far > t_rel]
         delays = fm.path_delays(ref, far, T, T / 2) * PS
-        pulse = int(np.nonzero(far < ups[0])[0][-1])             # the sampled edge that made the pulse
+        pulse = fm.pulse_edge(far, start, T)
         if len(far) < pulse + 10:
             sys.exit("single-pulse run: too few far-end edges after the pulse (alpha.dat)")
         base = [k for k in range(pulse + 1) if far[k] > t_rel + 0.4e-9]
@@ -368,7 +418,7 @@ class Core:
                    header=f"t_ns,delay_ps (pulse edge {pulse})", fmt="%.6g")
         a = fm.alpha(delays, pulse, pulse + 4, range(pulse + 8, pulse + 10), baseline=base)
         step_ps = delays[pulse + 8:pulse + 10].mean() - delays[pulse]
-        return a, step_ps, pulse_shape
+        return a, step_ps, (width, edge), float(delays[base].mean())
 
 
 # FITS
@@ -417,7 +467,9 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     # short there of the longest period the search can give it is measured further up, one level at a
     # time, at most as far as the measured upper clamp.
     bottom = vpre - TABLE_BELOW
-    line.STEP = "1p"   # first-edge delays within 0.1 ps of 0.5 ps steps at typical, in 60 % of the time
+    # 2 ps steps read every first-edge delay 0.18-0.33 ps longer than 1 ps steps (ss 105 C), alike in
+    # every band, so the gain and the steps in ps hardly move, in three quarters of the time
+    line.STEP = "2p"
     line_v = [float(v) for v in np.linspace(bottom, pm.lock_window(c.vdd)[1] + TABLE_ABOVE, LINE_POINTS)]
     measured = line_delays(c, folder, line_v, "line")
     if measured is None:
@@ -448,7 +500,8 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     # gives the pump pulse's shape for the pump runs below
     band, v_lock = lock_point(line_fit, 1 / T_FIT)
     core = Core(c, folder, text, pump)
-    a, alpha_step, (width, edge) = core.alpha(band, float(np.clip(v_lock, lo + CLAMP_MARGIN, hi - CLAMP_MARGIN)))
+    v_alpha = float(np.clip(v_lock, lo + CLAMP_MARGIN, hi - CLAMP_MARGIN))
+    a, alpha_step, (width, edge), running_ps = core.alpha(band, v_alpha)
     if not 0 < a <= 1.2:
         sys.exit(f"alpha {a:.3f} from the single-pulse run is not a share of one step (alpha.dat)")
     wall["alpha"] = time.time()
@@ -473,7 +526,8 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     leak = np.interp(grid, pump_v, drift * LEAK_UPDATE_S * 1e3)
     wall["pump"] = time.time()
 
-    offset = -latch_offset(c, folder, text)
+    switch_rising, switch_falling = latch_offset(c, folder, text)
+    offset = -(switch_rising + switch_falling) / 2
     wall["latch"] = time.time()
 
     rounded = lambda rows, n: [[round(float(x), n) for x in row] for row in rows]
@@ -487,11 +541,13 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
                        "preset_curve": {"t_ns": [round(float(x), 3) for x in preset_curve[0]],
                                         "vctrl_v": [round(float(x), 5) for x in preset_curve[1]]}},
             "alpha": round(min(a, 1.0), 4), "offset_ps": round(offset, 3), "updates_per_clk": 4,
+            "offset_rising_ps": round(-switch_rising, 3), "offset_falling_ps": round(-switch_falling, 3),
             "measured": {"line_vctrl_v": [round(float(v), 5) for v in line_v], "line_delay_ps": rounded(measured, 3),
                          "pump_vctrl_v": pump_v, "pump_steps_mv": steps.round(4).tolist(),
                          "drift_v_per_s": drift.round(3).tolist(), "pulse_width_ps": round(width * PS, 2),
                          "pulse_edge_ps": round(edge * PS, 2), "alpha": round(a, 4),
-                         "alpha_step_ps": round(float(alpha_step), 3)}}
+                         "alpha_step_ps": round(float(alpha_step), 3), "alpha_band": band,
+                         "alpha_vctrl_v": round(v_alpha, 5), "alpha_running_delay_ps": round(running_ps, 3)}}
     return fits, pump
 
 
@@ -586,6 +642,8 @@ def emit_fits(fits):
     sim.emit("vpre_v", p["vpre_v"])
     sim.emit("preset_settle_ns", p["preset_settle_ns"])
     sim.emit("offset_ps", fits["offset_ps"])
+    sim.emit("offset_rising_ps", fits["offset_rising_ps"])
+    sim.emit("offset_falling_ps", fits["offset_falling_ps"])
     sim.emit("alpha", fits["measured"]["alpha"])
     v_search, margin = band0_search(fits, reset_defaults())
     sim.emit("search_v", v_search)
@@ -620,52 +678,83 @@ def model_mode(folder, fits_path):
     return None
 
 
-def compare_mode(c, folder, text, fits, pump):
-    fref = c.env("fref", 3.2e9)
-    T = 1 / fref
-    T_new = T + PERIOD_STEP
-    band, v_lock = lock_point(fits, fref)
-
-    k_step = 2 + 4 * SETTLE_UPDATES
-    rising = [T / 4 + k * T for k in range(k_step + 1)]
-    t_step = rising[-1]
-    rising += [t_step + k * T_new for k in range(1, 4 * (RATE_UPDATES + 2))]
-    t_rel = rising[1] + 0.75 * T
-    tstop = t_step + (4 * RATE_UPDATES + 1.5) * T_new
-    core = Core(c, folder, text, pump)
-    w = core.run("compare", rising, band, v_lock, t_rel, turbo=[0], force_up=[0],
-                 pump_en=[0, (rising[2] + 0.75 * T, 1)], tstop=tstop, step=T / STEPS_PER_CYCLE)
-    ref, far, done = core.edges(w)
-    sampled = fm.sampled_edges(far, done[done > t_rel], T / 2)
-    errors = fm.edge_errors(ref, sampled, T) * PS
-    after = np.nonzero(sampled > t_step + T / 2)[0]
-    if len(after) < RATE_UPDATES or after[0] == 0:
-        sys.exit(f"transistor run: {len(after)} sampled edges after the step, {RATE_UPDATES} needed (compare.dat)")
-    first = after[0]
-    series = errors[first:first + RATE_UPDATES]
-    e0 = errors[first - 1]
-    np.savetxt(folder / "compare_updates.csv", np.c_[np.arange(len(errors)) - first + 1, sampled * 1e9, errors],
-               delimiter=",", header="update,t_ns,error_ps", fmt="%.6g")
-    rate_tr = fm.least_squares_rate(series)
-
-    model = Loop(fits, T)
+def model_rate(fits, band, period, new_period, error_before):
+    """The model from the transistors' error before a step: one update at the old period, then the
+    phases of updates 1..RATE_UPDATES at the new one, and their rate."""
+    model = Loop(fits, period)
     model.band = band
     grid, row = fits["line"]["vctrl_v"], fits["line"]["delay_ps"][band]
-    model.v = float(np.interp(T * PS + e0, row, grid))
+    model.v = float(np.interp(period * PS + error_before, row, grid))
     model.update(turbo=False, force_up=False, pump_en=True, preset=False)
-    model.period_s = T_new
+    model.period_s = new_period
     phases = []
     for _ in range(RATE_UPDATES):
         phases.append(model.phase_ps())
         model.update(turbo=False, force_up=False, pump_en=True, preset=False)
-    rate_model = fm.least_squares_rate(phases)
+    return phases, fm.least_squares_rate(phases)
 
-    print(f"# transistor errors, updates 0..{RATE_UPDATES}: " + " ".join(f"{e:.2f}" for e in [e0, *series]))
-    print("# model phases, updates 1..: " + " ".join(f"{p:.2f}" for p in phases))
-    sim.emit("start_error_ps", e0)
-    sim.emit("rate_transistor_ps", rate_tr)
-    sim.emit("rate_model_ps", rate_model)
-    sim.emit("rate_error_pct", fm.rate_error_pct(rate_model, rate_tr))
+
+def running_start(fits, band, fref):
+    """VCTRL in `band` where the running clock's delay is the period, and the ratio used. The tables hold
+    first-edge delays, which a running clock shortens, so the period is scaled by the running-to-first-edge
+    ratio that the single-pulse run measured at its own point."""
+    m, grid = fits["measured"], fits["line"]["vctrl_v"]
+    first = float(np.interp(m["alpha_vctrl_v"], grid, fits["line"]["delay_ps"][m["alpha_band"]]))
+    ratio = m["alpha_running_delay_ps"] / first
+    if not 0.9 < ratio < 1.1:
+        raise preset.PresetError(f"running-clock delay {ratio:.3f} of the first-edge one at the single-pulse point")
+    v = line.curve_point(grid, fits["line"]["delay_ps"][band], PS / fref / ratio)
+    if v is None:
+        raise preset.PresetError(f"no running-clock lock point in band {band} at {fref / 1e9:g} GHz on the fits")
+    return v, ratio
+
+
+def compare_mode(c, folder, text, fits, pump):
+    fref = c.env("fref", 3.2e9)
+    T = 1 / fref
+    T_new = T + PERIOD_STEP
+    band, _ = lock_point(fits, fref)
+    v_start, ratio = running_start(fits, band, fref)
+    print(f"# compare starts at {v_start:.4f} V in band {band}: running-clock delay {ratio:.4f} of the first-edge one")
+
+    # The period steps up by PERIOD_STEP and back RATE_UPDATES + 2 updates later. Between the two the
+    # loop takes one turbo update, so the second step starts near lock as the first does. Control changes
+    # fall at 0.9 T after a reference edge, where no pump pulse runs.
+    k_up = 2 + 4 * SETTLE_UPDATES
+    k_down = k_up + 4 * (RATE_UPDATES + 2)
+    rising = [T / 4 + k * T for k in range(k_up + 1)]
+    rising += [rising[k_up] + k * T_new for k in range(1, k_down - k_up + 1)]
+    rising += [rising[k_down] + k * T for k in range(1, 4 * RATE_UPDATES + 3)]
+    t_up, t_down = rising[k_up], rising[k_down]
+    t_rel = rising[1] + 0.75 * T
+    t_pump = rising[2] + 0.9 * T
+    turbo_on = rising[k_up + 4 * RATE_UPDATES + 1] - 0.1 * T_new
+    turbo_off = turbo_on + 4 * T_new
+    tstop = t_down + (4 * RATE_UPDATES + 0.8) * T
+    core = Core(c, folder, text, pump)
+    w = core.run("compare", rising, band, v_start, t_rel, turbo=[0, (turbo_on, 1), (turbo_off, 0)], force_up=[0],
+                 pump_en=[0, (t_pump, 1)], tstop=tstop, step=T / STEPS_PER_CYCLE)
+    core.quiet(w, [t_pump, turbo_on, turbo_off], "compare.dat")
+
+    ref, far, done = core.edges(w)
+    sampled = fm.sampled_edges(far, done[done > t_rel], T / 2)
+    errors = fm.edge_errors(ref, sampled, T) * PS
+    np.savetxt(folder / "compare_updates.csv", np.c_[sampled * 1e9, errors], delimiter=",",
+               header="t_ns,error_ps", fmt="%.6g")
+    results = {}
+    for sign, t_step, before, after in (("up", t_up, T, T_new), ("down", t_down, T_new, T)):
+        e0, series = fm.step_response(sampled, errors, t_step, T, RATE_UPDATES)
+        phases, rate_model = model_rate(fits, band, before, after, e0)
+        rate_tr = fm.least_squares_rate(series)
+        print(f"# {sign} step, transistor errors, updates 0..{RATE_UPDATES}: "
+              + " ".join(f"{e:.2f}" for e in [e0, *series]))
+        print(f"# {sign} step, model phases, updates 1..{RATE_UPDATES}: " + " ".join(f"{p:.2f}" for p in phases))
+        sim.emit(f"start_error_{sign}_ps", e0)
+        sim.emit(f"rate_transistor_{sign}_ps", rate_tr)
+        sim.emit(f"rate_model_{sign}_ps", rate_model)
+        sim.emit(f"rate_error_{sign}_pct", fm.rate_error_pct(rate_model, rate_tr))
+        results[sign] = (rate_model, rate_tr)
+    sim.emit("rate_error_pct", fm.worst_rate_error(results.values()))
 
 
 def main():

@@ -65,8 +65,7 @@ def step_run(order=("band", "up", "dn", "turbo on", "up", "dn", "turbo off"), tu
     """A step run of two bands: VCTRL moves by STEPS over each pulse and drifts at DRIFT."""
     t = np.arange(0, 0.5e-9 + 2 * len(order) * SLOT, 1e-12)
     slots, idle, ups, downs, turbo_on = [], [], [], [], []
-    moves = []
-    start = 0.5e-9
+    moves, start = [], 0.5e-9
     turbo = False
     for b in range(2):
         for kind in order:
@@ -84,7 +83,7 @@ def step_run(order=("band", "up", "dn", "turbo on", "up", "dn", "turbo off"), tu
     v = 0.35 + DRIFT * t
     for when, size in moves:
         v += size * np.clip((t - when) / 50e-12 + 0.5, 0, 1)
-    highs, level = [], False
+    highs = []
     for when, on in turbo_on:
         if on:
             begin = when

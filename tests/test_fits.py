@@ -229,3 +229,9 @@ def test_the_logic_bench_reads_the_commit(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "FITS_DIR", tmp_path)
     assert [name for name, _ in logic.corner_fits()] == ["tt_0v70_25c_t0"]
     assert f"commit {head[:12]} with local changes" in capsys.readouterr().out
+
+
+def test_the_generator_stamps_a_commit_the_fits_accept(tmp_path):
+    from model.write_fits import commit
+    made = commit()
+    assert load(stamped(tmp_path, commit=made))["commit"] == made

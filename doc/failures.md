@@ -504,3 +504,23 @@ Not fixed:
   (12 us) as its lock time, a lower bound; steps are not quoted where the fits have no lock point. The
   fault kept is the lower clamp string on VDD, which leaves the fits whole and stops every lock: 12 us
   at all six conditions in the closing CI run.
+
+### Model and compare benches, third round (design review D10, D11)
+- **Fine down step 1.32 times the up step at ss 105 °C** (model bench in the closing CI run: 1.31 and
+  1.73 ps at 3.2 GHz, while no pump bench seed there is below 0.827 up:down). Cause: the pump step
+  run changed TURBO half a slot (125 ps) after a DOWN pulse started, inside the 119 ps pulse and its
+  17 ps edges, so the switching charge of the turbo legs went into that step; each band change fell
+  at the end of a step's read window. Fix: every band and TURBO change has an idle slot of its own
+  (200 ps, the change 50 ps into it), TURBO toggles once in each band, and the bench exits when a pulse
+  overlaps an idle slot or a control changes outside one. The steps are mapped by each pulse's own
+  polarity and TURBO level, not by position. Result: 1.308 and 1.304 ps at 3.2 GHz, 1.352 and
+  1.382 ps at 2.4 GHz; the fine down:up ratio of the pump runs went from 1.23-1.69 to 0.99-1.09
+  over the bands (`signoff sim signoff/deskew_dll.toml model --corner ss_0v665_105c --at temp=105`).
+- **Latch offset read with EN high every cycle and from one side** (closing CI run: switching point
+  +0.25 ps at ss 105 °C), while the loop enables the latch one cycle in four. Fix: EN high one cycle
+  in four, changing 20 ps after FB falls as ENF does; the offset swept up and back down at 0.5 ps;
+  the reference through the upstream buffer's 50 ohm and 20 fF, with the offset taken at the pins (the
+  pin crossing lags the source by 1.34 ps). Result at ss 105 °C: -1.59 ps from both sides,
+  so the model's offset went from -0.25 to +1.59 ps, and the lock time did not move (0.838 us). A
+  sweep at 1 ps steps gave the same 29 decisions as one at 0.5 ps, in 28 s instead of 64 s (by hand,
+  same corner).
