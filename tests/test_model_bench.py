@@ -96,3 +96,32 @@ def test_n_h_rounds_up_to_whole_logic_cycles_and_a_slow_preset_costs_margin():
     _, slow = bench.band0_search(search_fits(settle_ns=400.0), {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 20},
                                  period_s=1 / 3.2e9)
     assert slow < fast - 5
+
+
+# COMPARE START
+def start_fits(running_ps, at_v=0.34, band=1):
+    fits = line_fits([exponential(150 * 1.35 ** b, 5.0) for b in range(4)], np.linspace(0.30, 0.42, 13))
+    first = float(np.interp(at_v, fits["line"]["vctrl_v"], fits["line"]["delay_ps"][band]))
+    fits["measured"] = {"alpha_band": band, "alpha_vctrl_v": at_v, "alpha_running_delay_ps": running_ps(first)}
+    return fits
+
+
+def test_compare_starts_where_the_running_delay_is_the_period():
+    fits = start_fits(lambda first: 0.98 * first)
+    v, ratio = bench.running_start(fits, 2, 1 / 300e-12)
+    assert ratio == pytest.approx(0.98, abs=1e-6)
+    grid, row = fits["line"]["vctrl_v"], fits["line"]["delay_ps"][2]
+    assert 0.98 * float(np.interp(v, grid, row)) == pytest.approx(300.0, abs=0.01)
+
+
+def test_a_running_delay_longer_than_the_first_edge_moves_the_start_down():
+    v_short, _ = bench.running_start(start_fits(lambda first: 0.98 * first), 2, 1 / 300e-12)
+    v_long, _ = bench.running_start(start_fits(lambda first: 1.02 * first), 2, 1 / 300e-12)
+    assert v_long < v_short
+
+
+def test_a_garbled_running_delay_fails():
+    with pytest.raises(bench.preset.PresetError):
+        bench.running_start(start_fits(lambda first: 0.5 * first), 2, 1 / 300e-12)
+    with pytest.raises(bench.preset.PresetError):
+        bench.running_start(start_fits(lambda first: first), 0, 1 / 600e-12)
