@@ -524,3 +524,13 @@ Not fixed:
   so the model's offset went from -0.25 to +1.59 ps, and the lock time did not move (0.838 us). A
   sweep at 1 ps steps gave the same 29 decisions as one at 0.5 ps, in 28 s instead of 64 s (by hand,
   same corner).
+- **Compare run started up to 17 ps off lock** (closing CI run: start error -10.1 ps at ff 2.4 GHz after
+  five fine updates). With the step back eight updates after the first step, such a start leaves the
+  second step's window in dither, where the rate means nothing. Cause: the tables hold first-edge
+  delays, and a running clock's delay is 1.8-2.7 % shorter (single-pulse runs: 0.982 at ss 105 °C,
+  0.973 at ff 0 °C). Fix: the run starts where the table delay times that measured ratio is the
+  period, settles one fine update, and takes one turbo update between the two steps; every control
+  change falls at 0.9 T after a reference edge, where no pump pulse runs, and the bench exits if one
+  does (the single-pulse run's PUMP_EN edges moved there from 0.75 T). Result at ff 2.4 GHz: the first
+  sampled error -7.7 ps instead of about -17, and both windows on their slopes (up 1.8 %, down 1.0 %,
+  `signoff sim signoff/deskew_dll.toml compare --corner ff_0v735_0c --at fref=2.4e9`).
