@@ -695,26 +695,27 @@ def model_rate(fits, band, period, new_period, error_before):
 
 
 def running_start(fits, band, fref):
-    """VCTRL in `band` where the running clock's delay is the period, and the ratio used. The tables hold
+    """Band and VCTRL where the running clock's delay is the period, and the ratio used. The tables hold
     first-edge delays, which a running clock shortens, so the period is scaled by the running-to-first-edge
-    ratio that the single-pulse run measured at its own point."""
+    ratio that the single-pulse run measured at its own point. As in lock_point, a band that cannot reach
+    it below the upper clamp is passed over for the next."""
     m, grid = fits["measured"], fits["line"]["vctrl_v"]
     first = float(np.interp(m["alpha_vctrl_v"], grid, fits["line"]["delay_ps"][m["alpha_band"]]))
     ratio = m["alpha_running_delay_ps"] / first
     if not 0.9 < ratio < 1.1:
         raise preset.PresetError(f"running-clock delay {ratio:.3f} of the first-edge one at the single-pulse point")
-    v = line.curve_point(grid, fits["line"]["delay_ps"][band], PS / fref / ratio)
-    if v is None:
-        raise preset.PresetError(f"no running-clock lock point in band {band} at {fref / 1e9:g} GHz on the fits")
-    return v, ratio
+    for b in range(band, min(band + 2, BANDS)):
+        v = line.curve_point(grid, fits["line"]["delay_ps"][b], PS / fref / ratio)
+        if v is not None and v <= fits["pump"]["clamp_hi_v"]:
+            return b, v, ratio
+    raise preset.PresetError(f"no running-clock lock point in band {band} or the next at {fref / 1e9:g} GHz")
 
 
 def compare_mode(c, folder, text, fits, pump):
     fref = c.env("fref", 3.2e9)
     T = 1 / fref
     T_new = T + PERIOD_STEP
-    band, _ = lock_point(fits, fref)
-    v_start, ratio = running_start(fits, band, fref)
+    band, v_start, ratio = running_start(fits, lock_point(fits, fref)[0], fref)
     print(f"# compare starts at {v_start:.4f} V in band {band}: running-clock delay {ratio:.4f} of the first-edge one")
 
     # The period steps up by PERIOD_STEP and back RATE_UPDATES + 2 updates later. Between the two the

@@ -108,15 +108,15 @@ def start_fits(running_ps, at_v=0.34, band=1):
 
 def test_compare_starts_where_the_running_delay_is_the_period():
     fits = start_fits(lambda first: 0.98 * first)
-    v, ratio = bench.running_start(fits, 2, 1 / 300e-12)
-    assert ratio == pytest.approx(0.98, abs=1e-6)
+    band, v, ratio = bench.running_start(fits, 2, 1 / 300e-12)
+    assert band == 2 and ratio == pytest.approx(0.98, abs=1e-6)
     grid, row = fits["line"]["vctrl_v"], fits["line"]["delay_ps"][2]
     assert 0.98 * float(np.interp(v, grid, row)) == pytest.approx(300.0, abs=0.01)
 
 
 def test_a_running_delay_longer_than_the_first_edge_moves_the_start_down():
-    v_short, _ = bench.running_start(start_fits(lambda first: 0.98 * first), 2, 1 / 300e-12)
-    v_long, _ = bench.running_start(start_fits(lambda first: 1.02 * first), 2, 1 / 300e-12)
+    _, v_short, _ = bench.running_start(start_fits(lambda first: 0.98 * first), 2, 1 / 300e-12)
+    _, v_long, _ = bench.running_start(start_fits(lambda first: 1.02 * first), 2, 1 / 300e-12)
     assert v_long < v_short
 
 
@@ -125,3 +125,11 @@ def test_a_garbled_running_delay_fails():
         bench.running_start(start_fits(lambda first: 0.5 * first), 2, 1 / 300e-12)
     with pytest.raises(bench.preset.PresetError):
         bench.running_start(start_fits(lambda first: first), 0, 1 / 600e-12)
+
+
+def test_a_band_short_of_the_running_target_is_passed_over():
+    # band 1 ends at 369 ps first-edge; a 364.6 ps period is 372 ps first-edge at a ratio of 0.98
+    fits = start_fits(lambda first: 0.98 * first)
+    assert max(fits["line"]["delay_ps"][1]) == pytest.approx(202.5 * math.exp(0.6), abs=0.01)
+    assert bench.running_start(fits, 1, 1 / 364.6e-12)[0] == 2
+    assert bench.running_start(fits, 1, 1 / 355e-12)[0] == 1
