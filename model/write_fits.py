@@ -32,7 +32,10 @@ def main():
         if run.returncode:
             sys.exit(f"model bench at {corner}, {temp:g} C failed: no fits copied")
         name = f"{corner}_t{temp:g}"
-        written[name] = load(ROOT / "build" / "runs" / f"model-{name}" / f"fits_{name}.json")
+        try:
+            written[name] = load(ROOT / "build" / "runs" / f"model-{corner}-t{temp:g}" / f"fits_{name}.json")
+        except ValueError as exc:
+            sys.exit(f"{exc}: no fits copied")
 
     # a tree that changed while the bench ran did not make these fits
     if commit() != made:
