@@ -55,7 +55,7 @@ FB_EDGE = 10e-12              # latch clock edge in the offset run, 0-100 %
 EN_DELAY = 20e-12             # EN changes this long after FB falls, as the divider's ENF does
 LATCH_RANGE = 2.5             # offset sweep: -2.5..+2.5 ps and back
 LATCH_STEP = 0.5
-LATCH_MAX_STEP = "1p"          # decisions as at 0.5 ps in half the time (ss 105 C)
+LATCH_MAX_STEP = "1p"           # decisions as at 0.5 ps in half the time (ss 105 C)
 PS = 1e12
 
 
