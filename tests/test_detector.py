@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from conftest import CASES
+
+import detector
+
+VDD = 0.7
+T = 312.5e-12
+
+
+def clock(t, first, period=T, edge=10e-12, high=VDD):
+    """A clock of linear edges, rising through high / 2 at first + k * period."""
+    phase = (t - first + edge / 2) % period
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (up - down)
+
+
+# CROSSINGS
+
+def test_crossings_known_answer():
+    t = np.arange(0, 4 * T, 0.5e-12)
+    rising = detector.crossings(t, clock(t, 100e-12), VDD / 2)
+    falling = detector.crossings(t, clock(t, 100e-12), VDD / 2, rising=False)
+    assert rising == pytest.approx(100e-12 + T * np.arange(4), abs=1e-15)
+    assert falling == pytest.approx(100e-12 + T / 2 + T * np.arange(4), abs=1e-15)
+
+
+def test_one_crossing_needs_exactly_one():
+    t = np.arange(0, 4 * T, 0.5e-12)
+    v = clock(t, 100e-12)
+    assert detector.one_crossing(t, v, VDD / 2, 0, T) == pytest.approx(100e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        detector.one_crossing(t, v, VDD / 2, 0, 2 * T)
+    with pytest.raises(ValueError):
+        detector.one_crossing(t, v, VDD / 2, 110e-12, 120e-12)
+
+
+def test_garbled_wave_fails():
+    t = np.arange(0, T, 1e-12)
+    v = clock(t, 100e-12)
+    v[50] = np.nan
+    with pytest.raises(ValueError):
+        detector.crossings(t, v, VDD / 2)
+    with pytest.raises(ValueError):
+        detector.crossings(t, v[:-1], VDD / 2)
+
+
+# DECISIONS AND SWITCHING POINT
+
+def test_decision_levels():
+    t = np.array([0.0, 1e-9])
+    assert detector.decision(t, np.array([VDD, VDD]), 0.5e-9, VDD) == 1
+    assert detector.decision(t, np.array([0.02, 0.02]), 0.5e-9, VDD) == 0
+    with pytest.raises(ValueError):
+        detector.decision(t, np.array([0.3, 0.3]), 0.5e-9, VDD)
+
+
+def test_switching_point_midway_in_either_order():
+    deltas = np.array([4, -4, 2.5, -2.5, 1.5, -1.5, 1, -1, 0.5, -0.5, 0]) * 1e-12
+    late = (deltas < 0.7e-12).astype(int)
+    assert detector.switching_point(deltas, late) == pytest.approx(0.75e-12)
+    assert detector.switching_point(deltas[::-1], late[::-1]) == pytest.approx(0.75e-12)
+    late = (deltas < -2.0e-12).astype(int)
+    assert detector.switching_point(deltas, late) == pytest.approx(-2.0e-12)
+
+
+def test_switching_point_sign():
+    """Late decisions (Q = 1) below the switching point, early above: the swapped pattern must fail."""
+    deltas = np.arange(-3, 3.1, 1.0) * 1e-12
+    with pytest.raises(ValueError):
+        detector.switching_point(deltas, (deltas > 0.5e-12).astype(int))
+
+
+@pytest.mark.parametrize("decisions", [[1, 1, 0, 1, 0], [1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [1, 2, 0, 0, 0],
+                                       [1, 1, 0, 0]])
+def test_switching_point_bad_patterns(decisions):
+    with pytest.raises(ValueError):
+        detector.switching_point(np.arange(5) * 1e-12, decisions)
+
+
+# STATISTIC
+
+def test_offset_statistic_known_answer():
+    points = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12
+    mean, sigma, worst = detector.offset_statistic(points)
+    assert mean == pytest.approx(2.5e-12)
+    assert sigma == pytest.approx(np.sqrt(5 / 3) * 1e-12)
+    assert worst == pytest.approx(2.5e-12 + 3 * np.sqrt(5 / 3) * 1e-12)
+
+
+def test_offset_statistic_takes_the_size_of_the_mean():
+    _, _, late = detector.offset_statistic(np.array([1.0, 3.0]) * 1e-12)
+    _, _, early = detector.offset_statistic(np.array([-1.0, -3.0]) * 1e-12)
+    assert late == pytest.approx(early)
+    assert late == pytest.approx((2 + 3 * np.sqrt(2)) * 1e-12)
+
+
+@pytest.mark.parametrize("points", [[], [1e-12], [1e-12, np.nan]])
+def test_offset_statistic_needs_points(points):
+    with pytest.raises(ValueError):
+        detector.offset_statistic(points)
+
+
+# WINDOWS OF ONE COPY
+
+def copy_waves(aperture, decisions, offsets, pin_delay=1e-12, step=0.25e-12):
+    """Waves of an ideal copy: FB, a reference at its pins and a Q that follows the given decisions."""
+    window = 4 * T
+    far_edge = detector.ENABLED_AT * T
+    t = np.arange(0, len(offsets) * window, step)
+    fb = clock(t, far_edge)
+    pins = np.zeros_like(t)
+    q = np.zeros_like(t)
+    for k, o in enumerate(offsets):
+        inside = (t >= k * window) & (t < (k + 1) * window)
+        pins[inside] = clock(t[inside], far_edge + o + pin_delay, high=0.4) - 0.2
+        q[t >= k * window + far_edge + 20e-12] = VDD * decisions[k]
+    done = np.zeros_like(t)
+    for k in range(len(offsets)):
+        done += clock(t, k * 4 * T + far_edge + 20e-12, period=100 * T) * (t < (k + 1) * 4 * T) * (t >= k * 4 * T)
+    source = far_edge + 4 * T * np.arange(len(offsets)) + np.array(offsets)
+    return t, q, done, fb, pins, source
+
+
+def test_copy_windows_known_answer():
+    offsets = np.array([-3, 2, -1, 1]) * 1e-12
+    decisions = [1, 0, 1, 0]
+    t, q, done, fb, pins, source = copy_waves(0.0, decisions, offsets)
+    deltas, dec, dones = detector.copy_windows(t, q, done, fb, pins, source, T, VDD)
+    assert deltas == pytest.approx(offsets + 1e-12, abs=0.02e-12)
+    assert dec.tolist() == decisions
+    assert dones.tolist() == [1, 1, 1, 1]
+    assert detector.switching_point(deltas, dec) == pytest.approx(1e-12, abs=0.02e-12)
+
+
+def test_copy_windows_missing_fb_edge_fails():
+    offsets = np.array([-3, 2]) * 1e-12
+    t, q, done, fb, pins, source = copy_waves(0.0, [1, 0], offsets)
+    fb[t > 4 * T] = 0
+    with pytest.raises(ValueError):
+        detector.copy_windows(t, q, done, fb, pins, source, T, VDD)
+
+
+def test_check_done():
+    ok = (None, None, np.array([0, 1, 1]))
+    detector.check_done({"s1": ok})
+    for bad in ([0, 1, 2], [1, 0, 1]):
+        with pytest.raises(ValueError):
+            detector.check_done({"s1": ok, "s2": (None, None, np.array(bad))})
+
+
+# REPLAY AND NETLIST
+
+def test_simplify_keeps_the_wave():
+    t = np.arange(0, T, 0.1e-12)
+    v = clock(t, 100e-12, edge=20e-12) + 0.01 * np.sin(t / 30e-12)
+    keep = detector.simplify(t, v, 2e-3)
+    assert keep[0] == 0 and keep[-1] == len(t) - 1
+    assert len(keep) < len(t) / 20
+    assert np.max(np.abs(np.interp(t, t[keep], v[keep]) - v)) <= 2e-3
+
+
+def test_read_columns(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(q_n) v(fb_n)\n 0 0 0.7\n 1e-12 0.1 0.6\n")
+    w = detector.read_columns(good, ["v(q_n)", "v(fb_n)"])
+    assert w["v(fb_n)"].tolist() == [0.7, 0.6]
+    with pytest.raises(ValueError):
+        detector.read_columns(good, ["v(q_s1)"])
+    with pytest.raises(ValueError):
+        detector.read_columns(tmp_path / "none.dat", ["v(q_n)"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text((CASES / "detector_garbled.txt").read_text())
+    with pytest.raises(ValueError):
+        detector.read_columns(garbled, ["v(q_n)", "v(fb_n)"])
+
+
+def test_tail_and_return_from_the_core():
+    text = detector.core_text()
+    tail = detector.tail_subckt(text)
+    assert "xcp" not in tail.lower() and ".subckt dll_tail" in tail and tail.rstrip().endswith(".ends dll_tail")
+    lines = detector.return_lines(text, "s3")
+    assert "fb_s3" in lines and " far " in f" {lines} " and "FB " not in lines
+    with pytest.raises(ValueError):
+        detector.tail_subckt(text.replace("xcp ", "xpump "))
