@@ -14,11 +14,11 @@ import preset  # noqa: E402
 import sim  # noqa: E402
 
 SEEDS = range(1, 41)                 # one latch copy per seed, seed s for copy s
-AROUND_PS = (4.0, -4.0, 2.5, -2.5, 1.5, -1.5, 1.0, -1.0, 0.5, -0.5, 0.0)
+AROUND_PS = (3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4)
 COARSE_PS = (6.0, -6.0, 4.0, -4.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.0)
-FINE_POINTS = 11                     # nominal copy: the coarse bracket in tenths, swept up, then down
+FINE_POINTS = 11                     # nominal copy by hand: the coarse bracket in tenths, up, then down
 FORCE_PS = 8.0                       # forcing and warm-up windows, far from any switching point
-SETTLE_CYCLES = 8                    # tail run: cycles before the recorded window
+SETTLE_CYCLES = 6                    # tail run: cycles before the recorded window
 TAIL_STEPS_PER_CYCLE = 200
 SIMPLIFY_V = 2e-3                    # replayed waves within 2 mV of the recording
 ENABLED_AT = 1.75                    # enabled FB edge, in periods after the start of its window
@@ -80,12 +80,56 @@ def switching_point(deltas, decisions):
     return float((d[k] + d[k + 1]) / 2)
 
 
-def offset_statistic(points):
-    """Mean, sigma (n - 1) and |mean| + 3 sigma of the switching points."""
-    points = np.asarray(points, float)
-    if len(points) < 2 or not np.all(np.isfinite(points)):
-        raise ValueError(f"{len(points)} switching points, or one not finite")
-    mean, sigma = float(points.mean()), float(points.std(ddof=1))
+def switching_interval(deltas, decisions):
+    """The steps a copy's switching point lies between, (lower, upper); a copy late at every step has no
+    upper step (inf), one early at every step no lower one (-inf). Decisions must read late, then early."""
+    deltas, decisions = np.asarray(deltas, float), np.asarray(decisions)
+    if len(deltas) != len(decisions) or len(deltas) < 2 or not np.all(np.isfinite(deltas)):
+        raise ValueError("steps and decisions do not pair up")
+    if not set(decisions.tolist()) <= {0, 1}:
+        raise ValueError(f"decisions other than 0 and 1: {decisions.tolist()}")
+    order = np.argsort(deltas)
+    d, q = deltas[order], decisions[order]
+    late = int(q.sum())
+    if np.any(q[:late] != 1):
+        raise ValueError(f"decisions by step are not late then early: {q.tolist()}")
+    return (float(d[late - 1]) if late else -np.inf, float(d[late]) if late < len(d) else np.inf)
+
+
+def normal_cdf(x):
+    """Standard normal distribution function (Abramowitz and Stegun 7.1.26, error below 1.5e-7)."""
+    x = np.asarray(x, float)
+    z = np.abs(x) / np.sqrt(2)
+    k = 1 / (1 + 0.3275911 * z)
+    poly = k * (0.254829592 + k * (-0.284496736 + k * (1.421413741 + k * (-1.453152027 + k * 1.061405429))))
+    erf = 1 - poly * np.exp(-z * z)
+    return 0.5 * (1 + np.sign(x) * erf)
+
+
+def interval_fit(intervals):
+    """Mean and sigma of a normal population from switching intervals, by maximum likelihood, sigma scaled
+    by sqrt(n / (n - 1)) as a sample sigma is. Returns mean, sigma, |mean| + 3 sigma."""
+    lo, hi = (np.array(v, float) for v in zip(*intervals)) if len(intervals) else (np.array([]), np.array([]))
+    if len(lo) < 2 or np.any(np.isnan(lo)) or np.any(np.isnan(hi)) or np.any(lo >= hi):
+        raise ValueError(f"{len(lo)} switching intervals, or one empty")
+    ends = np.concatenate([lo[np.isfinite(lo)], hi[np.isfinite(hi)]])
+    if not np.all(np.isfinite(lo) | np.isfinite(hi)) or np.ptp(ends) <= 0:
+        raise ValueError("switching intervals give no scale")
+    if np.all(~np.isfinite(lo)) or np.all(~np.isfinite(hi)):
+        raise ValueError("every switching point lies beyond the steps on one side")
+    scale = np.ptp(ends)
+    mean, sigma = float(np.mean(ends)), scale / 4
+    span_m, span_s = scale, 2.0
+    for _ in range(6):
+        means = mean + span_m * np.linspace(-1, 1, 41)
+        sigmas = sigma * np.exp(span_s * np.linspace(-1, 1, 41))
+        m, sg = means[:, None, None], sigmas[None, :, None]
+        p = normal_cdf((hi - m) / sg) - normal_cdf((lo - m) / sg)
+        like = np.sum(np.log(np.maximum(p, 1e-300)), axis=2)
+        i, j = np.unravel_index(np.argmax(like), like.shape)
+        mean, sigma = float(means[i]), float(sigmas[j])
+        span_m, span_s = span_m / 5, span_s / 5
+    sigma *= np.sqrt(len(lo) / (len(lo) - 1))
     return mean, sigma, abs(mean) + 3 * sigma
 
 
@@ -124,6 +168,28 @@ def read_columns(path, names):
 
 
 # PRODUCT TAIL
+
+def lock_point(c, fref, folder):
+    """Band and VCTRL by the search rule, as preset.pick with 2 ps steps: the tail needs the line near its
+    lock point, not the delay to a tenth of a picosecond."""
+    period_ps = 1e12 / fref
+    floor, top = line.clamp_range(c)
+    v_search, h_ps = line.search_level(c)
+    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "lock_search", "2p")
+    if any(d is None for d, _ in reads.values()):
+        raise preset.PresetError("no far-end edge in the search-level runs")
+    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise preset.PresetError(f"no band reads early at {period_ps:.1f} ps")
+    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
+    runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "lock_curve", "2p")
+    runs |= {p: r for p, r in reads.items() if p[0] == band}
+    if any(runs[(band, v)][0] is None for v in volts):
+        raise preset.PresetError(f"no far-end edge on band {band}'s curve")
+    _, _, lock_v = preset.choose(d_search, volts, [runs[(band, v)][0] for v in volts], period_ps)
+    return band, lock_v
+
 
 def core_text():
     return CORE.read_text()
@@ -182,7 +248,7 @@ def tail_deck(c, folder, period, band, vctrl, method="trap"):
              "VDD": "vdd", "VSS": "0"}
     nodes = [ports[p] for p in core_ports(text)]
     vp, vn = reference_pulse(c, period, period / 4)
-    tstop = (SETTLE_CYCLES + 8) * period
+    tstop = (SETTLE_CYCLES + 9) * period
     return f"""* detector bench: product tail at {c.name}, band {band}, VCTRL {vctrl:.4f} V
 {c.header()}{sim.cells_include(folder, TAIL_CELLS)}.include "{sim.ROOT / "netlist" / "vcdl.spice"}"
 .include "{sim.ROOT / "netlist" / "spine.spice"}"
@@ -364,25 +430,28 @@ def check_done(results, skip=1):
 
 # SWEEPS
 
-def nominal_aperture(c, folder, period, rec):
-    """The nominal copy alone: a coarse run, then its bracket in tenths swept up and then down.
-    Returns the switching point (mean of both sweeps), the hysteresis (up minus down) and the source-side
-    offset at which the nominal copy switches."""
-    coarse = [-FORCE_PS] + list(COARSE_PS)
-    r = run_copies(c, folder, "nominal_coarse", period, rec, np.array(coarse) * 1e-12, [], True)["n"]
+def nominal_coarse(c, folder, period, rec):
+    """The nominal copy alone in 1 ps steps about the far end's crossing. Returns the measured steps each
+    side of its switching point and the measured minus the source-side offset of each step."""
+    coarse = np.array([-FORCE_PS] + list(COARSE_PS)) * 1e-12
+    r = run_copies(c, folder, "nominal_coarse", period, rec, coarse, [], True)["n"]
     check_done({"n": r})
-    deltas, dec = r[0][1:], r[1][1:]
-    s = switching_point(deltas, dec)
-    shift = float(np.mean(deltas - np.array(COARSE_PS) * 1e-12))   # measured minus source-side offset
-    below = deltas[deltas < s].max()
-    above = deltas[deltas > s].min()
+    below, above = switching_interval(r[0][1:], r[1][1:])
+    if not np.isfinite(below + above):
+        raise ValueError(f"nominal copy does not switch within +-{max(COARSE_PS):g} ps of the far end")
+    return below, above, float(np.mean(r[0][1:] - coarse[1:]))
+
+
+def nominal_fine(c, folder, period, rec, below, above, shift):
+    """The coarse bracket in tenths, swept up and then down. Returns the switching point (mean of both
+    sweeps) and the hysteresis (up minus down)."""
     fine = np.linspace(below, above, FINE_POINTS) - shift
     sweep = np.concatenate([[(below - shift) - FORCE_PS * 1e-12], fine, fine[::-1]])
     r = run_copies(c, folder, "nominal_fine", period, rec, sweep, [], True)["n"]
     check_done({"n": r})
     up = switching_point(r[0][1:1 + FINE_POINTS], r[1][1:1 + FINE_POINTS])
     down = switching_point(r[0][1 + FINE_POINTS:], r[1][1 + FINE_POINTS:])
-    return (up + down) / 2, up - down, (up + down) / 2 - shift
+    return (up + down) / 2, up - down
 
 
 def spread(c, folder, period, rec, centre, seeds):
@@ -391,13 +460,13 @@ def spread(c, folder, period, rec, centre, seeds):
     offsets = np.array([centre - FORCE_PS * 1e-12] + [centre + a * 1e-12 for a in AROUND_PS])
     results = run_copies(c, folder, "spread", period, rec, offsets, seeds, True)
     check_done(results)
-    points = {}
+    found = {}
     for tag, (deltas, dec, _) in results.items():
         try:
-            points[tag] = switching_point(deltas[1:], dec[1:])
+            found[tag] = switching_interval(deltas[1:], dec[1:])
         except ValueError as e:
             raise ValueError(f"copy {tag}: {e}") from e
-    return points
+    return found
 
 
 def margins(c, folder, period, rec, centre, seeds):
@@ -434,34 +503,35 @@ def main():
     mode = "nominal" if a.nominal else f"margins{a.margins}" if a.margins else "spread"
     folder = sim.run_folder(f"detector-{c.name}-t{c.temp:g}-{fref / 1e9:g}g-{mode}")
 
-    band, _, lock_v = preset.pick(c, fref, folder)
+    band, lock_v = lock_point(c, fref, folder)
     rec = tail(c, folder, period, band, lock_v)
-    print(f"# {c.name}, {c.temp:g} C, {fref / 1e9:g} GHz: band {band}, VCTRL {lock_v:.4f} V; "
-          f"far end 20-80 % {rec[5] * 1e12:.2f} ps, FB return {rec[4] * 1e12:.2f} ps")
-    aperture, hysteresis, centre = nominal_aperture(c, folder, period, rec)
-    sim.emit("aperture_nominal_ps", aperture * 1e12, "{:.2f}")
-    sim.emit("aperture_hysteresis_ps", hysteresis * 1e12, "{:.2f}")
+    print(f"# {c.name}, {c.temp:g} C, {fref / 1e9:g} GHz: band {band}, VCTRL {lock_v:.4f} V")
     sim.emit("edge_far_ps", rec[5] * 1e12, "{:.2f}")
     sim.emit("fb_return_ps", rec[4] * 1e12, "{:.2f}")
+    below, above, shift = nominal_coarse(c, folder, period, rec)
+    centre = (below + above) / 2 - shift
     if a.nominal:
+        aperture, hysteresis = nominal_fine(c, folder, period, rec, below, above, shift)
+        sim.emit("aperture_nominal_ps", aperture * 1e12, "{:.2f}")
+        sim.emit("aperture_hysteresis_ps", hysteresis * 1e12, "{:.2f}")
         return
     if a.margins:
-        seeds = list(range(1, a.margins + 1))
-        found = margins(c, folder, period, rec, centre, seeds)
+        found = margins(c, folder, period, rec, centre, list(range(1, a.margins + 1)))
         for tag, (changed, wrong) in found.items():
             print(f"# {tag}: {changed} windows changed with the previous decision, {wrong} forced windows wrong")
         sim.emit("margin_changed_max", max(v[0] for v in found.values()))
         sim.emit("margin_forced_wrong_max", max(v[1] for v in found.values()))
         return
 
-    points = spread(c, folder, period, rec, centre, list(SEEDS))
-    for tag, s in points.items():
-        print(f"# {tag}: {s * 1e12:+.2f} ps")
-    mean, sigma, worst = offset_statistic([points[f"s{s}"] for s in SEEDS])
+    found = spread(c, folder, period, rec, centre, list(SEEDS))
+    for tag, (lo, hi) in found.items():
+        print(f"# {tag}: between {lo * 1e12:+.2f} and {hi * 1e12:+.2f} ps")
+    mean, sigma, worst = interval_fit([found[f"s{s}"] for s in SEEDS])
     sim.emit("offset_3sigma_ps", worst * 1e12, "{:.2f}")
     sim.emit("offset_mean_ps", mean * 1e12, "{:.2f}")
     sim.emit("offset_sigma_ps", sigma * 1e12, "{:.3f}")
-    sim.emit("aperture_nominal_spread_ps", points["n"] * 1e12, "{:.2f}")
+    lo, hi = found["n"]
+    sim.emit("aperture_nominal_ps", (lo + hi) / 2 * 1e12, "{:.2f}")
 
 
 if __name__ == "__main__":

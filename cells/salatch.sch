@@ -30,66 +30,66 @@ C {lab_pin.sym} 400 460 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 440 490 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 460 0 0 {name=l8 lab=VSS}
 T {nfin=32: enable below the clock device: static during the edge, so the clock device's source sits at VSS; wide so it adds little tail resistance} 400 505 0 0 0.15 0.15 {}
-C {nfet.sym} 840 460 0 0 {name=NINP1 model=nmos_slvt nfin=4}
+C {nfet.sym} 840 460 0 0 {name=NINP1 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 860 430 0 0 {name=l9 lab=dp}
-C {lab_pin.sym} 820 460 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} 820 460 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 860 490 0 0 {name=l11 lab=tl}
 C {lab_pin.sym} 860 460 0 0 {name=l12 lab=VSS}
-T {nfin=4: input pair, INP side, instance 1 of 4 (16 fins in all, drawn as 4 devices: mismatch averages 1/sqrt(4)); SLVT for the 0.35 V common mode, wide for a short integration window} 820 505 0 0 0.15 0.15 {}
-C {nfet.sym} 1260 460 0 0 {name=NINP2 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INP side, instance 1 of 8 (16 fins in all, drawn as 8 devices: mismatch averages 1/sqrt(8)); SLVT for the 0.35 V common mode, wide for a short integration window} 820 505 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 460 0 0 {name=NINP2 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1280 430 0 0 {name=l13 lab=dp}
-C {lab_pin.sym} 1240 460 0 0 {name=l14 lab=INP}
+C {lab_pin.sym} 1240 460 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 1280 490 0 0 {name=l15 lab=tl}
 C {lab_pin.sym} 1280 460 0 0 {name=l16 lab=VSS}
-T {nfin=4: input pair, INP side, instance 2 of 4 (16 fins in all, drawn as 4 devices: mismatch averages 1/sqrt(4)); SLVT for the 0.35 V common mode, wide for a short integration window} 1240 505 0 0 0.15 0.15 {}
-C {nfet.sym} 1680 460 0 0 {name=NINP3 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INP side, instance 2 of 8 (16 fins in all, drawn as 8 devices: mismatch averages 1/sqrt(8)); SLVT for the 0.35 V common mode, wide for a short integration window} 1240 505 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 460 0 0 {name=NINP3 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1700 430 0 0 {name=l17 lab=dp}
-C {lab_pin.sym} 1660 460 0 0 {name=l18 lab=INP}
+C {lab_pin.sym} 1660 460 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 1700 490 0 0 {name=l19 lab=tl}
 C {lab_pin.sym} 1700 460 0 0 {name=l20 lab=VSS}
-T {nfin=4: input pair, INP side, instance 3 of 4 (16 fins in all, drawn as 4 devices: mismatch averages 1/sqrt(4)); SLVT for the 0.35 V common mode, wide for a short integration window} 1660 505 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 460 0 0 {name=NINP4 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INP side, instance 3 of 8 (16 fins in all, drawn as 8 devices: mismatch averages 1/sqrt(8)); SLVT for the 0.35 V common mode, wide for a short integration window} 1660 505 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 460 0 0 {name=NINP4 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 2120 430 0 0 {name=l21 lab=dp}
-C {lab_pin.sym} 2080 460 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 2080 460 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 2120 490 0 0 {name=l23 lab=tl}
 C {lab_pin.sym} 2120 460 0 0 {name=l24 lab=VSS}
-T {nfin=4: input pair, INP side, instance 4 of 4 (16 fins in all, drawn as 4 devices: mismatch averages 1/sqrt(4)); SLVT for the 0.35 V common mode, wide for a short integration window} 2080 505 0 0 0.15 0.15 {}
-C {nfet.sym} 0 680 0 0 {name=NINN1 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INP side, instance 4 of 8 (16 fins in all, drawn as 8 devices: mismatch averages 1/sqrt(8)); SLVT for the 0.35 V common mode, wide for a short integration window} 2080 505 0 0 0.15 0.15 {}
+C {nfet.sym} 0 680 0 0 {name=NINN1 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 20 650 0 0 {name=l25 lab=dn}
-C {lab_pin.sym} -20 680 0 0 {name=l26 lab=INN}
+C {lab_pin.sym} -20 680 0 0 {name=l26 lab=gn}
 C {lab_pin.sym} 20 710 0 0 {name=l27 lab=tl}
 C {lab_pin.sym} 20 680 0 0 {name=l28 lab=VSS}
-T {nfin=4: input pair, INN side, instance 1 of 4, as NINP1} -20 725 0 0 0.15 0.15 {}
-C {nfet.sym} 420 680 0 0 {name=NINN2 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INN side, instance 1 of 8, as NINP1} -20 725 0 0 0.15 0.15 {}
+C {nfet.sym} 420 680 0 0 {name=NINN2 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 440 650 0 0 {name=l29 lab=dn}
-C {lab_pin.sym} 400 680 0 0 {name=l30 lab=INN}
+C {lab_pin.sym} 400 680 0 0 {name=l30 lab=gn}
 C {lab_pin.sym} 440 710 0 0 {name=l31 lab=tl}
 C {lab_pin.sym} 440 680 0 0 {name=l32 lab=VSS}
-T {nfin=4: input pair, INN side, instance 2 of 4, as NINP2} 400 725 0 0 0.15 0.15 {}
-C {nfet.sym} 840 680 0 0 {name=NINN3 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INN side, instance 2 of 8, as NINP2} 400 725 0 0 0.15 0.15 {}
+C {nfet.sym} 840 680 0 0 {name=NINN3 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 860 650 0 0 {name=l33 lab=dn}
-C {lab_pin.sym} 820 680 0 0 {name=l34 lab=INN}
+C {lab_pin.sym} 820 680 0 0 {name=l34 lab=gn}
 C {lab_pin.sym} 860 710 0 0 {name=l35 lab=tl}
 C {lab_pin.sym} 860 680 0 0 {name=l36 lab=VSS}
-T {nfin=4: input pair, INN side, instance 3 of 4, as NINP3} 820 725 0 0 0.15 0.15 {}
-C {nfet.sym} 1260 680 0 0 {name=NINN4 model=nmos_slvt nfin=4}
+T {nfin=2: input pair, INN side, instance 3 of 8, as NINP3} 820 725 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 680 0 0 {name=NINN4 model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1280 650 0 0 {name=l37 lab=dn}
-C {lab_pin.sym} 1240 680 0 0 {name=l38 lab=INN}
+C {lab_pin.sym} 1240 680 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1280 710 0 0 {name=l39 lab=tl}
 C {lab_pin.sym} 1280 680 0 0 {name=l40 lab=VSS}
-T {nfin=4: input pair, INN side, instance 4 of 4, as NINP4} 1240 725 0 0 0.15 0.15 {}
-C {nfet.sym} 1680 680 0 0 {name=NXP model=nmos_lvt nfin=1}
+T {nfin=2: input pair, INN side, instance 4 of 8, as NINP4} 1240 725 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 680 0 0 {name=NXP1 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1700 650 0 0 {name=l41 lab=sb}
 C {lab_pin.sym} 1660 680 0 0 {name=l42 lab=rb}
 C {lab_pin.sym} 1700 710 0 0 {name=l43 lab=dp}
 C {lab_pin.sym} 1700 680 0 0 {name=l44 lab=VSS}
-T {nfin=1: cross-coupled NMOS, small to keep sb/dp light (mismatch: 0.28 ps per 15 mV)} 1660 725 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 680 0 0 {name=NXN model=nmos_lvt nfin=1}
+T {nfin=1: cross-coupled NMOS, instance 1 of 2 (drawn as 2 devices: mismatch averages 1/sqrt(2)); 1 fin each keeps sb and dp light} 1660 725 0 0 0.15 0.15 {}
+C {nfet.sym} 2100 680 0 0 {name=NXN1 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2120 650 0 0 {name=l45 lab=rb}
 C {lab_pin.sym} 2080 680 0 0 {name=l46 lab=sb}
 C {lab_pin.sym} 2120 710 0 0 {name=l47 lab=dn}
 C {lab_pin.sym} 2120 680 0 0 {name=l48 lab=VSS}
-T {nfin=1: cross-coupled NMOS, matched to NXP} 2080 725 0 0 0.15 0.15 {}
+T {nfin=1: cross-coupled NMOS, instance 1 of 2, matched to NXP1} 2080 725 0 0 0.15 0.15 {}
 C {pfet.sym} 0 900 0 0 {name=NPP model=pmos_lvt nfin=1}
 C {lab_pin.sym} 20 870 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=rb}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 860 870 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 820 900 0 0 {name=l58 lab=CLK}
 C {lab_pin.sym} 860 930 0 0 {name=l59 lab=sb}
 C {lab_pin.sym} 860 900 0 0 {name=l60 lab=VDD}
-T {nfin=1: precharge of sb while CLK is low; dp/dn precharge through NXP/NXN (no own devices: faster aperture)} 820 945 0 0 0.15 0.15 {}
+T {nfin=1: precharge of sb while CLK is low; dp/dn precharge through NXP1/2 and NXN1/2 (no own devices: faster aperture)} 820 945 0 0 0.15 0.15 {}
 C {pfet.sym} 1260 900 0 0 {name=NRN model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1280 870 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1240 900 0 0 {name=l62 lab=CLK}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 320 2090 0 0 {name=l158 lab=VSS}
 C {capa.sym} 480 2060 0 0 {name=C4 value="\{2*cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 480 2030 0 0 {name=l159 lab=dn}
 C {lab_pin.sym} 480 2090 0 0 {name=l160 lab=VSS}
-T {C1, C3, C4: the straps along the common-centroid row carry a wire load for each pair of devices they join: tl 4 (the eight input devices and NTCK), dp and dn 2 (four input devices each). With one wire load on each, a large input difference at ff 0 C moved tl, dp and dn 0.2-0.3 V inside one 2 ps time step, and ngspice could not solve the step (design review A11)} 0 1960 0 0 0.15 0.15 {}
+T {C1, C3, C4: the straps along the common-centroid row carry a wire load for each pair of devices they join: tl 4 (the input devices and NTCK), dp and dn 2 (one side of the pair each). The pair's split into 2-fin devices keeps its 16 fins a side, so the straps keep their length. With one wire load on each, a large input difference at ff 0 C moved tl, dp and dn 0.2-0.3 V inside one 2 ps time step, and ngspice could not solve the step (design review A11)} 0 1960 0 0 0.15 0.15 {}
 C {capa.sym} 640 2060 0 0 {name=C5 value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 640 2030 0 0 {name=l161 lab=sb}
 C {lab_pin.sym} 640 2090 0 0 {name=l162 lab=VSS}
@@ -289,3 +289,83 @@ C {lab_pin.sym} 320 2250 0 0 {name=l178 lab=VSS}
 C {capa.sym} 480 2220 0 0 {name=C14 value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 480 2190 0 0 {name=l179 lab=db}
 C {lab_pin.sym} 480 2250 0 0 {name=l180 lab=VSS}
+T {RP, RN, CP, CN: a delay of about 1.5 ps on the reference side, because the tail samples 1-3 ps after CLK's 50 % crossing (ff 105 C -0.9, ss 0 C +3.0 ps without it). Ideal parts, so the delay follows rfac*cfac (x0.72 at ff, x1.32 at ss) as the aperture partly does; the aperture's fall of about 2 ps from 0 to 105 C is not tracked. They also keep the latch's kickback off REFP and REFN.} 0 2300 0 0 0.15 0.15 {}
+T {CP, CN 3.5 fF: well above the input pair's gate capacitance, so the delay follows cfac. RP, RN 390 ohm: about 1.5 ps with it, which leaves the smallest worst residual (ff 105 C against ss 0 C).} 0 2460 0 0 0.15 0.15 {}
+C {res.sym} 0 2400 0 0 {name=RP value="\{390*rfac\}" m=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l181 lab=INP}
+C {lab_pin.sym} 0 2430 0 0 {name=l182 lab=gp}
+C {res.sym} 160 2400 0 0 {name=RN value="\{390*rfac\}" m=1}
+C {lab_pin.sym} 160 2370 0 0 {name=l183 lab=INN}
+C {lab_pin.sym} 160 2430 0 0 {name=l184 lab=gn}
+C {capa.sym} 320 2400 0 0 {name=CP value="\{3.5f*cfac\}" m=1}
+C {lab_pin.sym} 320 2370 0 0 {name=l185 lab=gp}
+C {lab_pin.sym} 320 2430 0 0 {name=l186 lab=VSS}
+C {capa.sym} 480 2400 0 0 {name=CN value="\{3.5f*cfac\}" m=1}
+C {lab_pin.sym} 480 2370 0 0 {name=l187 lab=gn}
+C {lab_pin.sym} 480 2430 0 0 {name=l188 lab=VSS}
+C {capa.sym} 640 2400 0 0 {name=C15 value="\{cwire*cfac*kwire_ld\}" m=1}
+C {lab_pin.sym} 640 2370 0 0 {name=l189 lab=gp}
+C {lab_pin.sym} 640 2430 0 0 {name=l190 lab=VSS}
+C {capa.sym} 800 2400 0 0 {name=C16 value="\{cwire*cfac*kwire_ld\}" m=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l191 lab=gn}
+C {lab_pin.sym} 800 2430 0 0 {name=l192 lab=VSS}
+C {nfet.sym} 0 2700 0 0 {name=NINP5 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 20 2670 0 0 {name=l193 lab=dp}
+C {lab_pin.sym} -20 2700 0 0 {name=l194 lab=gp}
+C {lab_pin.sym} 20 2730 0 0 {name=l195 lab=tl}
+C {lab_pin.sym} 20 2700 0 0 {name=l196 lab=VSS}
+T {nfin=2: input pair, INP side, instance 5 of 8, as NINP1} -20 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 0 2920 0 0 {name=NINN5 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 20 2890 0 0 {name=l197 lab=dn}
+C {lab_pin.sym} -20 2920 0 0 {name=l198 lab=gn}
+C {lab_pin.sym} 20 2950 0 0 {name=l199 lab=tl}
+C {lab_pin.sym} 20 2920 0 0 {name=l200 lab=VSS}
+T {nfin=2: input pair, INN side, instance 5 of 8, as NINP1} -20 2965 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2700 0 0 {name=NINP6 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 440 2670 0 0 {name=l201 lab=dp}
+C {lab_pin.sym} 400 2700 0 0 {name=l202 lab=gp}
+C {lab_pin.sym} 440 2730 0 0 {name=l203 lab=tl}
+C {lab_pin.sym} 440 2700 0 0 {name=l204 lab=VSS}
+T {nfin=2: input pair, INP side, instance 6 of 8, as NINP1} 400 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 420 2920 0 0 {name=NINN6 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 440 2890 0 0 {name=l205 lab=dn}
+C {lab_pin.sym} 400 2920 0 0 {name=l206 lab=gn}
+C {lab_pin.sym} 440 2950 0 0 {name=l207 lab=tl}
+C {lab_pin.sym} 440 2920 0 0 {name=l208 lab=VSS}
+T {nfin=2: input pair, INN side, instance 6 of 8, as NINP1} 400 2965 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2700 0 0 {name=NINP7 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 860 2670 0 0 {name=l209 lab=dp}
+C {lab_pin.sym} 820 2700 0 0 {name=l210 lab=gp}
+C {lab_pin.sym} 860 2730 0 0 {name=l211 lab=tl}
+C {lab_pin.sym} 860 2700 0 0 {name=l212 lab=VSS}
+T {nfin=2: input pair, INP side, instance 7 of 8, as NINP1} 820 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 840 2920 0 0 {name=NINN7 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 860 2890 0 0 {name=l213 lab=dn}
+C {lab_pin.sym} 820 2920 0 0 {name=l214 lab=gn}
+C {lab_pin.sym} 860 2950 0 0 {name=l215 lab=tl}
+C {lab_pin.sym} 860 2920 0 0 {name=l216 lab=VSS}
+T {nfin=2: input pair, INN side, instance 7 of 8, as NINP1} 820 2965 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 2700 0 0 {name=NINP8 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 1280 2670 0 0 {name=l217 lab=dp}
+C {lab_pin.sym} 1240 2700 0 0 {name=l218 lab=gp}
+C {lab_pin.sym} 1280 2730 0 0 {name=l219 lab=tl}
+C {lab_pin.sym} 1280 2700 0 0 {name=l220 lab=VSS}
+T {nfin=2: input pair, INP side, instance 8 of 8, as NINP1} 1240 2745 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 2920 0 0 {name=NINN8 model=nmos_slvt nfin=2}
+C {lab_pin.sym} 1280 2890 0 0 {name=l221 lab=dn}
+C {lab_pin.sym} 1240 2920 0 0 {name=l222 lab=gn}
+C {lab_pin.sym} 1280 2950 0 0 {name=l223 lab=tl}
+C {lab_pin.sym} 1280 2920 0 0 {name=l224 lab=VSS}
+T {nfin=2: input pair, INN side, instance 8 of 8, as NINP1} 1240 2965 0 0 0.15 0.15 {}
+C {nfet.sym} 0 3140 0 0 {name=NXP2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 20 3110 0 0 {name=l225 lab=sb}
+C {lab_pin.sym} -20 3140 0 0 {name=l226 lab=rb}
+C {lab_pin.sym} 20 3170 0 0 {name=l227 lab=dp}
+C {lab_pin.sym} 20 3140 0 0 {name=l228 lab=VSS}
+T {nfin=1: cross-coupled NMOS, instance 2 of 2, as NXP1} -20 3185 0 0 0.15 0.15 {}
+C {nfet.sym} 420 3140 0 0 {name=NXN2 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 440 3110 0 0 {name=l229 lab=rb}
+C {lab_pin.sym} 400 3140 0 0 {name=l230 lab=sb}
+C {lab_pin.sym} 440 3170 0 0 {name=l231 lab=dn}
+C {lab_pin.sym} 440 3140 0 0 {name=l232 lab=VSS}
+T {nfin=1: cross-coupled NMOS, instance 2 of 2, as NXN1} 400 3185 0 0 0.15 0.15 {}

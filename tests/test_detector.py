@@ -80,27 +80,70 @@ def test_switching_point_bad_patterns(decisions):
         detector.switching_point(np.arange(5) * 1e-12, decisions)
 
 
-# STATISTIC
+# SWITCHING INTERVALS AND THEIR FIT
 
-def test_offset_statistic_known_answer():
-    points = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12
-    mean, sigma, worst = detector.offset_statistic(points)
-    assert mean == pytest.approx(2.5e-12)
-    assert sigma == pytest.approx(np.sqrt(5 / 3) * 1e-12)
-    assert worst == pytest.approx(2.5e-12 + 3 * np.sqrt(5 / 3) * 1e-12)
-
-
-def test_offset_statistic_takes_the_size_of_the_mean():
-    _, _, late = detector.offset_statistic(np.array([1.0, 3.0]) * 1e-12)
-    _, _, early = detector.offset_statistic(np.array([-1.0, -3.0]) * 1e-12)
-    assert late == pytest.approx(early)
-    assert late == pytest.approx((2 + 3 * np.sqrt(2)) * 1e-12)
+def test_switching_interval_known_answer():
+    deltas = np.array([3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4]) * 1e-12
+    late = (deltas < 0.7e-12).astype(int)
+    assert detector.switching_interval(deltas, late) == pytest.approx((0.4e-12, 1.2e-12))
+    assert detector.switching_interval(deltas[::-1], late[::-1]) == pytest.approx((0.4e-12, 1.2e-12))
+    assert detector.switching_interval(deltas, np.ones(8, int)) == (3.5e-12, np.inf)
+    assert detector.switching_interval(deltas, np.zeros(8, int)) == (-np.inf, -3.5e-12)
 
 
-@pytest.mark.parametrize("points", [[], [1e-12], [1e-12, np.nan]])
-def test_offset_statistic_needs_points(points):
+@pytest.mark.parametrize("decisions", [[1, 1, 0, 1, 0], [0, 1, 1, 1, 1], [1, 2, 0, 0, 0], [1, 1, 0, 0]])
+def test_switching_interval_bad_patterns(decisions):
     with pytest.raises(ValueError):
-        detector.offset_statistic(points)
+        detector.switching_interval(np.arange(5) * 1e-12, decisions)
+
+
+def test_normal_cdf():
+    assert detector.normal_cdf([0.0, 1.0, -1.0, 3.0]) == pytest.approx([0.5, 0.841345, 0.158655, 0.998650], abs=1e-6)
+
+
+def binned(points, steps):
+    """Switching intervals of the given points on the given steps."""
+    out = []
+    for p in points:
+        late = (steps < p).astype(int)
+        out.append(detector.switching_interval(steps, late))
+    return out
+
+
+def test_interval_fit_fine_steps_give_the_sample_figures():
+    points = np.random.default_rng(3).normal(1.4e-12, 0.9e-12, 40)
+    steps = np.arange(-4, 7, 0.01) * 1e-12
+    mean, sigma, worst = detector.interval_fit(binned(points, steps))
+    assert mean == pytest.approx(points.mean(), abs=0.02e-12)
+    assert sigma == pytest.approx(points.std(ddof=1), rel=0.02)
+    assert worst == pytest.approx(abs(mean) + 3 * sigma)
+
+
+@pytest.mark.parametrize("centre", [1.4e-12, -1.4e-12])
+def test_interval_fit_coarse_steps_and_either_sign(centre):
+    """The bench's own steps about the true centre: mean and sigma within a fifth of sigma of the points'."""
+    points = np.random.default_rng(5).normal(centre, 0.9e-12, 40)
+    steps = centre + np.array([3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4]) * 1e-12
+    mean, sigma, worst = detector.interval_fit(binned(points, steps))
+    assert mean == pytest.approx(points.mean(), abs=0.18e-12)
+    assert sigma == pytest.approx(points.std(ddof=1), abs=0.18e-12)
+    assert worst == pytest.approx(abs(points.mean()) + 3 * points.std(ddof=1), abs=0.6e-12)
+    assert np.sign(mean) == np.sign(centre)
+
+
+def test_interval_fit_sigma_is_not_halved_or_doubled():
+    steps = np.arange(-6, 6, 0.5) * 1e-12
+    narrow = detector.interval_fit(binned(np.random.default_rng(7).normal(0, 0.5e-12, 40), steps))[1]
+    wide = detector.interval_fit(binned(np.random.default_rng(7).normal(0, 1.0e-12, 40), steps))[1]
+    assert wide / narrow == pytest.approx(2.0, rel=0.15)
+
+
+@pytest.mark.parametrize("intervals", [[], [(0.0, 1e-12)], [(0.0, 1e-12), (np.nan, 1e-12)],
+                                       [(1e-12, 0.0), (0.0, 1e-12)], [(1e-12, np.inf), (2e-12, np.inf)],
+                                       [(-np.inf, np.inf), (0.0, 1e-12)]])
+def test_interval_fit_needs_intervals(intervals):
+    with pytest.raises(ValueError):
+        detector.interval_fit(intervals)
 
 
 # WINDOWS OF ONE COPY
@@ -133,6 +176,7 @@ def test_copy_windows_known_answer():
     assert dec.tolist() == decisions
     assert dones.tolist() == [1, 1, 1, 1]
     assert detector.switching_point(deltas, dec) == pytest.approx(1e-12, abs=0.02e-12)
+    assert detector.switching_interval(deltas, dec) == pytest.approx((0.0, 2e-12), abs=0.02e-12)
 
 
 def test_copy_windows_missing_fb_edge_fails():
