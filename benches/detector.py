@@ -14,11 +14,11 @@ import preset  # noqa: E402
 import sim  # noqa: E402
 
 SEEDS = range(1, 41)                 # one latch copy per seed, seed s for copy s
-AROUND_PS = (3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4)
+AROUND_PS = (3.0, -3.0, 1.6, -1.6, 0.6, -0.6)
 COARSE_PS = (6.0, -6.0, 4.0, -4.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.0)
 FINE_POINTS = 11                     # nominal copy by hand: the coarse bracket in tenths, up, then down
 FORCE_PS = 8.0                       # forcing and warm-up windows, far from any switching point
-SETTLE_CYCLES = 6                    # tail run: cycles before the recorded window
+SETTLE_CYCLES = 4                    # tail run: cycles before the recorded window
 TAIL_STEPS_PER_CYCLE = 200
 SIMPLIFY_V = 2e-3                    # replayed waves within 2 mV of the recording
 ENABLED_AT = 1.75                    # enabled FB edge, in periods after the start of its window
@@ -259,7 +259,7 @@ VB0 b0 0 {levels[0]}
 VB1 b1 0 {levels[1]}
 VB2 b2 0 {levels[2]}
 {sim.reference(vp, vn)}XT {" ".join(nodes)} dll_tail
-.option method={method}
+.option method={method} klu
 .tran 0.5p {tstop:.6g} 0 {period / TAIL_STEPS_PER_CYCLE:.4g} uic
 .control
 set wr_singlescale
@@ -374,7 +374,7 @@ VDD vdd 0 {{vdd}}
 BFAR far 0 V = {replay(tw, far, len(offsets), window)}
 BENF enf 0 V = {replay(tw, enf, len(offsets), window)}
 {sim.reference(vp, vn, [(f"rp_{tag}", f"rn_{tag}") for tag in tags])}{"".join(body)}
-.option method={method}
+.option method={method} klu
 .tran 0.5p {tstop:.6g} 0 {tmax:.4g} uic
 .save {probes}
 .control

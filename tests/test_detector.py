@@ -83,12 +83,12 @@ def test_switching_point_bad_patterns(decisions):
 # SWITCHING INTERVALS AND THEIR FIT
 
 def test_switching_interval_known_answer():
-    deltas = np.array([3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4]) * 1e-12
+    deltas = np.array(detector.AROUND_PS) * 1e-12
     late = (deltas < 0.7e-12).astype(int)
-    assert detector.switching_interval(deltas, late) == pytest.approx((0.4e-12, 1.2e-12))
-    assert detector.switching_interval(deltas[::-1], late[::-1]) == pytest.approx((0.4e-12, 1.2e-12))
-    assert detector.switching_interval(deltas, np.ones(8, int)) == (3.5e-12, np.inf)
-    assert detector.switching_interval(deltas, np.zeros(8, int)) == (-np.inf, -3.5e-12)
+    assert detector.switching_interval(deltas, late) == pytest.approx((0.6e-12, 1.6e-12))
+    assert detector.switching_interval(deltas[::-1], late[::-1]) == pytest.approx((0.6e-12, 1.6e-12))
+    assert detector.switching_interval(deltas, np.ones(6, int)) == (3.0e-12, np.inf)
+    assert detector.switching_interval(deltas, np.zeros(6, int)) == (-np.inf, -3.0e-12)
 
 
 @pytest.mark.parametrize("decisions", [[1, 1, 0, 1, 0], [0, 1, 1, 1, 1], [1, 2, 0, 0, 0], [1, 1, 0, 0]])
@@ -123,7 +123,7 @@ def test_interval_fit_fine_steps_give_the_sample_figures():
 def test_interval_fit_coarse_steps_and_either_sign(centre):
     """The bench's own steps about the true centre: mean and sigma within a fifth of sigma of the points'."""
     points = np.random.default_rng(5).normal(centre, 0.9e-12, 40)
-    steps = centre + np.array([3.5, -3.5, 2.2, -2.2, 1.2, -1.2, 0.4, -0.4]) * 1e-12
+    steps = centre + np.array(detector.AROUND_PS) * 1e-12
     mean, sigma, worst = detector.interval_fit(binned(points, steps))
     assert mean == pytest.approx(points.mean(), abs=0.18e-12)
     assert sigma == pytest.approx(points.std(ddof=1), abs=0.18e-12)
