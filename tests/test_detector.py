@@ -229,3 +229,48 @@ def test_tail_and_return_from_the_core():
     assert "fb_s3" in lines and " far " in f" {lines} " and "FB " not in lines
     with pytest.raises(ValueError):
         detector.tail_subckt(text.replace("xcp ", "xpump "))
+
+
+# TAIL RECORDING AND REFERENCE STEPS
+
+def tail_waves(settled=True):
+    """Far end, FB 1.2 ps behind it and an ENF window that opens every fourth rising edge."""
+    t = np.arange(0, (detector.SETTLE_CYCLES + 9) * T, 0.25e-12)
+    far = clock(t, 100e-12, edge=12e-12)
+    if not settled:
+        far = clock(t, 100e-12 + 0.01 * t, edge=12e-12)
+    fb = clock(t, 101.2e-12, edge=12e-12)
+    enf = np.zeros_like(t)
+    for k in range(2, detector.SETTLE_CYCLES + 9, 4):
+        enf += VDD * ((t > 100e-12 + (k - 0.5) * T + 30e-12) & (t < 100e-12 + (k + 0.5) * T + 30e-12))
+    return t, far, fb, enf
+
+
+def test_record_tail_known_answer():
+    t, far, fb, enf = tail_waves()
+    tw, far_w, enf_w, far_edge, fb_return, rise = detector.record_tail(t, far, fb, enf, T, VDD)
+    assert tw[0] >= 0 and tw[-1] <= 4 * T + 1e-15
+    assert far_edge == pytest.approx(detector.ENABLED_AT * T - 1.2e-12, abs=0.01e-12)
+    assert fb_return == pytest.approx(1.2e-12, abs=0.01e-12)
+    assert rise == pytest.approx(0.6 * 12e-12, abs=0.01e-12)
+    assert np.interp(far_edge, tw, enf_w) > VDD / 2
+
+
+def test_record_tail_unsettled_or_without_enf_fails():
+    t, far, fb, enf = tail_waves(settled=False)
+    with pytest.raises(ValueError):
+        detector.record_tail(t, far, fb, enf, T, VDD)
+    t, far, fb, enf = tail_waves()
+    with pytest.raises(ValueError):
+        detector.record_tail(t, far, fb, np.zeros_like(enf), T, VDD)
+
+
+def test_reference_edges_move_the_enabled_crossing():
+    class Corner:
+        params = {"ref_vcm": 0.35, "ref_vpp": 0.4, "ref_t2080": 25e-12}
+    offsets = np.array([-8, 3, -3]) * 1e-12
+    vp, vn, enabled = detector.reference_edges(Corner(), 4 * T, T, 547e-12, offsets)
+    assert enabled == pytest.approx(547e-12 + 4 * T * np.arange(3) + offsets)
+    assert vp.startswith("PWL(") and vn.startswith("PWL(")
+    times = [float(x[:-1]) for x in vp[4:-1].split()[0::2]]
+    assert np.all(np.diff(times) >= 0)

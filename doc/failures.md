@@ -504,3 +504,46 @@ Not fixed:
   (12 us) as its lock time, a lower bound; steps are not quoted where the fits have no lock point. The
   fault kept is the lower clamp string on VDD, which leaves the fits whole and stops every lock: 12 us
   at all six conditions in the closing CI run.
+
+### Detector aperture and offset (salatch; detector bench)
+- **The aperture falls about 2 ps from 0 to 105 °C, more than a reference-side RC can follow.**
+  Symptom: on the real far-end waveform (detector bench, `--nominal`, 3.2 GHz) the nominal latch
+  switched +1.05 ps (ff 0 °C), −0.94 (ff 105 °C), +1.91 (tt 0 °C), −0.31 (tt 105 °C), +2.98 (ss 0 °C)
+  and +1.08 ps (ss 105 °C) after FB's 50 % crossing at its clock pin. Cause: the tail turns on and the
+  pair integrates faster when hot at 0.7 V, by 1.9-2.2 ps over the temperature range at every process,
+  while ideal passives follow only rfac and cfac (×0.72 at ff, ×1.32 at ss). A delay on the reference
+  side can only move the switching point earlier, and ff 105 °C already sits at −0.94 ps, so a ±1 ps
+  window would need almost no delay there and about 2 ps at ss 0 °C.
+  Attempts:
+  1. Ideal RC on each input, 250 Ω and 3.5 fF (about 1 ps at tt): +0.63, −1.56, +0.96, −1.15, +1.62,
+     −0.22 ps in the order above (by hand: the bench's nominal sweep, as `--nominal` runs it, on each
+     point's recorded tail). ±1.6 ps is the least an RC leaves, because more R moves ff 105 °C out as fast as it
+     brings ss 0 °C in.
+  2. An NMOS pass device as the R (SLVT, LVT and RVT, 2-8 fins, gate at VDD, 0-2 fF), its delay alone
+     into the pair's 16-fin gate load at the six points (a sizing deck by hand, not kept): SLVT and LVT are as fast or slower when hot,
+     RVT is 1.1-3.2 ps faster when hot but spreads from 3.7 to 12.7 ps over process (8 fins). None
+     follows the aperture, and an RVT device in parallel with the ideal R moves the delay by less than
+     0.1 ps over temperature.
+  3. With the pair split (next entry) the aperture moved 0.2-0.6 ps later, and the RC was raised to
+     390 Ω and 3.5 fF (about 1.5 ps at tt): +0.26, −1.50, +0.62, −1.37, +1.42, −0.49 ps (0.1 ps
+     steps, hysteresis at most 0.02 ps). Kept. Even a delay that followed the process exactly would
+     leave ±1.1 ps at tt, whose aperture falls 2.2 ps with temperature; closing ±1 ps needs a delay that
+     falls about 2 ps from 0 to 105 °C with little process spread, or a latch whose sampling instant
+     moves less with temperature.
+- **Detector offset 4.22 ps at ss 0 °C (row 3, 4 ps).** Symptom: mean +1.43 ps, sigma 0.93 ps over 40
+  seeds (detector bench by hand, the 250 Ω RC, 38-device latch). Cause: the random part. A copy per
+  device with +15 mV on that device alone (ss 0 °C, 0.25 ps steps) gave about 0.24 ps for each of the
+  eight pair devices, 0.25-0.5 ps for each cross-coupled NMOS, 0.27 ps for the clocked tail and
+  0.23 ps for one cross-coupled PMOS, nothing measurable for the rest: the pair carries about half of
+  the variance and the cross-coupled NMOS a third. Fix: the pair drawn as 8 devices of 2 fins a side
+  (the same 16 fins, so the same strap lengths and wire loads) and each cross-coupled NMOS as 2 devices
+  of 1 fin, 48 devices in all. Result at ss 0 °C: 3.35 ps (mean +1.25, sigma 0.70 ps), and 3.29 ps at
+  ff 105 °C (mean −1.64, sigma 0.55 ps), both with eight steps.
+- **Detector bench over its time budget.** Symptom: 519-548 core-s a point at ss 0 °C and ff 105 °C
+  with the machine loaded about 8, against about 400. Cause: 41 copies of 48 devices at the latch's
+  2 ps step cap cost about 35 µs a device-step, 46 s for each EN window of four periods; 3 ps stops
+  ngspice at the pins when EN rises, with trapezoidal and with gear. Fix: six steps about the nominal
+  switching point instead of eight (the maximum-likelihood fit of the switching intervals keeps the
+  figure within 0.17 ps rms of exact switching points, 200 random trials of the bench's steps), a
+  tail run of 13 periods, KLU, and 2 ps steps for the lock point's first-edge reads. The warm-up
+  window stays: starting from 0 V, DONE rose 2-4 times in it in every copy.
