@@ -248,7 +248,7 @@ def tail_deck(c, folder, period, band, vctrl, method="trap"):
              "VDD": "vdd", "VSS": "0"}
     nodes = [ports[p] for p in core_ports(text)]
     vp, vn = reference_pulse(c, period, period / 4)
-    tstop = (SETTLE_CYCLES + 9) * period
+    tstop = (SETTLE_CYCLES + 10) * period
     return f"""* detector bench: product tail at {c.name}, band {band}, VCTRL {vctrl:.4f} V
 {c.header()}{sim.cells_include(folder, TAIL_CELLS)}.include "{sim.ROOT / "netlist" / "vcdl.spice"}"
 .include "{sim.ROOT / "netlist" / "spine.spice"}"
