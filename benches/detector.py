@@ -265,7 +265,7 @@ VB2 b2 0 {levels[2]}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata tail.dat v(far) v(xt.fb) v(xt.enf) v(refp) v(refn)
+wrdata tail.dat v(far) v(xt.fb) v(xt.enf)
 .endc
 """
 
@@ -350,6 +350,9 @@ def copy_names(seeds, nominal):
 
 
 def detector_deck(c, folder, period, rec, offsets, seeds, nominal, method=METHOD, tmax=TMAX):
+    # Each copy gets its own FB return from a replay of the far end, because 41 returns on one far end
+    # would slow it by many ps. The far end carries 150 fF of spine, so one latch's kickback through its
+    # 200 ohm return hardly moves it, and the replay stands in for it as the spine would.
     tw, far, enf, far_edge = rec[:4]
     window = 4 * period
     text = core_text()
