@@ -538,7 +538,14 @@ Not fixed:
   the variance and the cross-coupled NMOS a third. Fix: the pair drawn as 8 devices of 2 fins a side
   (the same 16 fins, so the same strap lengths and wire loads) and each cross-coupled NMOS as 2 devices
   of 1 fin, 48 devices in all. Result at ss 0 °C: 3.35 ps (mean +1.25, sigma 0.70 ps), and 3.29 ps at
-  ff 105 °C (mean −1.64, sigma 0.55 ps), both with eight steps.
+  ff 105 °C (mean −1.64, sigma 0.55 ps), both with eight steps; with the bench as kept (six steps) the
+  six points read 1.72-3.65 ps, tt 105 °C the highest (datasheet text in this round's notes).
+  Functional margins of the final cell, 20 seeds on the same drive (`--margins 20`, every window after
+  a forced late and a forced early decision): every decision resolved and DONE rose once per enabled
+  edge at ss 0 °C and ff 105 °C, and no forced window read wrong. At ss 0 °C seed 14 read late after
+  a late decision and early after an early one at +0.93 ps; its switching point is +0.946 ps, and a
+  sweep up and down in 0.05 ps steps there reads no hysteresis, so the window fell inside the step
+  where the decision is a toss-up rather than on a reversal.
 - **Detector bench over its time budget.** Symptom: 519-548 core-s a point at ss 0 °C and ff 105 °C
   with the machine loaded about 8, against about 400. Cause: 41 copies of 48 devices at the latch's
   2 ps step cap cost about 35 µs a device-step, 46 s for each EN window of four periods; 3 ps stops
