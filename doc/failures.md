@@ -539,7 +539,8 @@ Not fixed:
   (the same 16 fins, so the same strap lengths and wire loads) and each cross-coupled NMOS as 2 devices
   of 1 fin, 48 devices in all. Result at ss 0 °C: 3.35 ps (mean +1.25, sigma 0.70 ps), and 3.29 ps at
   ff 105 °C (mean −1.64, sigma 0.55 ps), both with eight steps; with the bench as kept (six steps) the
-  six points read 1.72-3.65 ps, tt 105 °C the highest (datasheet text in this round's notes).
+  six points read 1.72-3.65 ps, tt 105 °C the highest (by hand at each point; `signoff sim` at
+  tt 105 °C gave the same 3.65 ps).
   Functional margins of the final cell, 20 seeds on the same drive (`--margins 20`, every window after
   a forced late and a forced early decision): every decision resolved and DONE rose once per enabled
   edge at ss 0 °C and ff 105 °C, and no forced window read wrong. At ss 0 °C seed 14 read late after
@@ -552,5 +553,7 @@ Not fixed:
   ngspice at the pins when EN rises, with trapezoidal and with gear. Fix: six steps about the nominal
   switching point instead of eight (the maximum-likelihood fit of the switching intervals keeps the
   figure within 0.17 ps rms of exact switching points, 200 random trials of the bench's steps), a
-  tail run of 13 periods, KLU, and 2 ps steps for the lock point's first-edge reads. The warm-up
-  window stays: starting from 0 V, DONE rose 2-4 times in it in every copy.
+  tail run of 14 periods, KLU, and 2 ps steps for the lock point's first-edge reads. The warm-up
+  window stays: starting from 0 V, DONE rose 2-4 times in it in every copy. Result: 397-457 core-s a
+  point with the machine loaded 7-8, 2581 core-s over the six points, still about 8 % over 2400. Not
+  tried yet: starting the run a period or two into the warm-up window, which would save about 7 %.
