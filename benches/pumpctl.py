@@ -1,36 +1,4 @@
 #!/usr/bin/env python3
-"""Pump control bench: salatch + two tspc_div4 + pumpctl on transistors, nominal and 20 mismatch seeds, one corner a run.
-
-An ideal FB clock (PULSE, 10 ps edges, 3.2 GHz) clocks the latch and the first divider (its ENF
-enables the latch, its Q4 = CKU clocks the second divider, whose Q4 = CLK_L).  The ideal
-differential reference at the pins (the corner's swing, common mode and 20-80 % edge) crosses 30 ps
-before FB's rising 50 % crossing, so every decision is "late" (Q = 1).  The run starts from all nodes at 0 V
-(uic), so the dividers' self-start is part of it.  Sequence, in updates of 4
-FB cycles: 2 to start, 7 with FORCE_UP = 1, 3 with FORCE_UP = 0, 5 with PUMP_EN = 0.  During the
-last 5 the reference alternates early/late by windows of 4 cycles, so DEC's shift order is checked
-on a decision pattern that is not constant.  FORCE_UP and PUMP_EN change 60 ps after a falling FB
-edge, as the logic's outputs do (CLK_L changes on falling-edge phases).
-
-One transient holds several copies of the four cells on the one drive: one copy per seed, with
-delvtrand (sigma 15 mV) on every transistor of the latch, both dividers and pump control (cell j of
-seed s draws from seed 1000*s + j).  The 20 seeds run in four groups of five, one run each (signoff's
-seed_group, 1..4): a run's time is set by its largest time step and grows with its copies, so four
-runs of five seeds cost about what one run of twenty does and take a quarter as long.  Seed group 0
-is the nominal cells alone, with their own VDD and a 0 V probe on FB for power and FB load.
-
-    python3 benches/pumpctl.py [--corner ss_0v665_105c] [--seed-group 0..4]
-
-Nominal figures (group 0): forced_upp (= forced_updates), forced_dnp (0), forced_dec_late (= forced_updates),
-free_dnp (= free_updates), free_upp (0), disabled_pulses (0), evals_per_4 (1), dec_errors (0:
-captures where DEC0..DEC3 differ from the last four raw decisions), idle_max_mv (highest level of
-the output that must stay low), pulse_ps (mean UPP/DNP width at VDD/2), enf_bad_edges (ENF edges
-while FB is high: 0), power_uw (VDD power of the four cells), fb_load_ff (charge FB delivers on a
-rising edge / VDD), clk_l_mhz.  Over the run's seeds (groups 1-4): the worst seed of each functional figure
-(<figure>_seed_min or _seed_max) and the one-shot width's mean, sigma, least and greatest
-(pulse_ps_seed_*), and the greatest UP-DOWN width difference within one copy (pulse_updn_ps_seed_max);
-each seed's one-shot width as pulse_ps_s<seed>, for the spread over all 20.
-"""
-
 import argparse
 import sys
 import time
@@ -46,8 +14,13 @@ T = 312.5e-12
 T0 = 100e-12            # FB rising 50 % crossing of cycle 0
 TR = 10e-12             # FB edges, 0-100 %
 LEAD = 30e-12           # reference crossing before FB's crossing (late decisions)
-START, NA, NB, NC = 2, 7, 3, 5          # updates in each phase (NB: three free updates show the DOWN pulses back)
-EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps after FB (early)
+# Updates of 4 FB cycles in each phase: start, FORCE_UP, free, PUMP_EN = 0. The run's cost follows its
+# length at the 3 ps cap, so each phase is as short as its check allows: one update for the dividers to
+# self-start from 0 V (the nominal first divider's first ENF comes at 2.6 cycles), seven forced updates
+# (case S3), two free ones to show DOWN pulses back, and three disabled ones whose early, late, early
+# pattern checks DEC's shift order.
+START, NA, NB, NC = 1, 7, 2, 3
+EARLY_C = [1, 0, 1]                     # 1 = reference 30 ps after FB (early)
 # Integration: gear with steps of at most 3 ps. Trapezoidal needs 1.5 ps: at 2-4 ps it stops at the
 # dividers' internal nodes in the first 5 ns, damped (xmu 0.4) as well, and gear stops at 5 ps. Gear at
 # 3 ps takes about 45 % of the time of trapezoidal at 1.5 ps, gives the same counts in every copy, reads
@@ -56,7 +29,6 @@ EARLY_C = [1, 0, 1, 1, 0]               # phase C windows: 1 = reference 30 ps a
 # trapezoidal at 1.5 ps.
 METHOD, TMAX = "gear", 3e-12
 FALLBACK_METHOD, FALLBACK_TMAX = "trap", 1.5e-12
-GROUPS = 4               # seed groups of one run each under signoff
 CELLS = ("salatch", "tspc_div4", "pumpctl")
 NODES = ("q", "done", "enf", "upp", "dnp", "dec0", "dec1", "dec2", "dec3", "clk_l")
 NCYC = 4 * (START + NA + NB + NC)
@@ -147,19 +119,15 @@ SEED_WORST = (    # figure, the worst end over seeds
 )
 
 
-def seed_group(group):
-    """The seeds of a seed group: 1..GROUPS take five each in order, 0 (the nominal cells) none."""
-    seeds = list(mismatch.SEEDS)
-    if group == 0:
-        return []
-    if not 1 <= group <= GROUPS:
-        raise ValueError(f"seed group {group} is not 0..{GROUPS}")
-    size = len(seeds) // GROUPS
-    return seeds[(group - 1) * size:group * size]
+def copy_seed(seed):
+    """The seed of a run's copy: 0 for the nominal cells, else one of the fixed seeds."""
+    if seed != 0 and seed not in mismatch.SEEDS:
+        raise ValueError(f"mismatch seed {seed} is not 0 or {mismatch.SEEDS[0]}..{mismatch.SEEDS[-1]}")
+    return seed
 
 
-def seed_summary(per_seed, count=len(mismatch.SEEDS)):
-    """Worst seed of each functional figure and the one-shot width's spread over the seeds."""
+def seed_summary(per_seed, count):
+    """Worst seed of each functional figure and of the one-shot width, over the run's seeds."""
     if len(per_seed) != count:
         raise ValueError(f"{len(per_seed)} seeds measured, {count} expected")
     out = {}
@@ -172,13 +140,12 @@ def seed_summary(per_seed, count=len(mismatch.SEEDS)):
     updn = np.array([abs(f["pulse_up_ps"] - f["pulse_dn_ps"]) for f in per_seed])
     if not (np.all(np.isfinite(pulse)) and np.all(np.isfinite(updn))):
         raise ValueError("a seed has no UP or no DOWN pulse to measure")
-    out.update(pulse_ps_mean=pulse.mean(), pulse_ps_sigma=pulse.std(ddof=1), pulse_ps_seed_min=pulse.min(),
-               pulse_ps_seed_max=pulse.max(), pulse_updn_ps_seed_max=updn.max())
+    out.update(pulse_ps_seed_min=pulse.min(), pulse_ps_seed_max=pulse.max(), pulse_updn_ps_seed_max=updn.max())
     return out
 
 
 def read_waves(path, copies):
-    """Time, FB, the nominal copy's currents and {copy: {node: array}} from the run's wrdata file."""
+    """Time, FB, the supply and FB probe currents and {copy: {node: array}} from the run's wrdata file."""
     path = Path(path)
     with open(path) as f:
         head = [h.lower() for h in f.readline().split()]
@@ -196,8 +163,8 @@ def read_waves(path, copies):
 
 
 # DECK
-def copy_tags(seeds, nominal=True):
-    return ["n"] * nominal + [f"s{s}" for s in seeds]
+def copy_tag(seed):
+    return f"s{seed}" if seed else "n"
 
 
 def mismatch_cells(text, seeds):
@@ -215,7 +182,7 @@ def instances(tag, names, fb="fb", vdd="vdd"):
     x = f"_{tag}"
     return f"""XD1{x} {fb} cku{x} ckub{x} enf{x} {vdd} 0 {div1}
 XD2{x} cku{x} clk_l{x} clk_lb{x} enf2{x} {vdd} 0 {div2}
-XL{x} refp refn {fb} enf{x} q{x} qb{x} done{x} {vdd} 0 {latch}
+XL{x} refp{x} refn{x} {fb} enf{x} q{x} qb{x} done{x} {vdd} 0 {latch}
 XP{x} q{x} done{x} enf{x} force_up pump_en upp{x} dnp{x} dec0{x} dec1{x} dec2{x} dec3{x} {vdd} 0 {ctl}
 CUP{x} upp{x} 0 0.5f
 CDN{x} dnp{x} 0 0.5f
@@ -235,7 +202,7 @@ CWD{x} done{x} 0 {{cwire*cfac}}
 """
 
 
-def deck(c, folder, seeds, nominal=True, method=METHOD, tmax=TMAX):
+def deck(c, folder, seed, method=METHOD, tmax=TMAX):
     vcm, vpp, t2080 = c.params["ref_vcm"], c.params["ref_vpp"], c.params["ref_t2080"]
     tedge = t2080 / 0.6
     refp, refn = [(0, vcm - vpp/2)], [(0, vcm + vpp/2)]
@@ -245,31 +212,30 @@ def deck(c, folder, seeds, nominal=True, method=METHOD, tmax=TMAX):
         for t, s in ((tc - tedge/2, -1), (tc + tedge/2, 1), (tc + T/2 - tedge/2, 1), (tc + T/2 + tedge/2, -1)):
             refp.append((t, vcm + s*vpp/2))
             refn.append((t, vcm - s*vpp/2))
-    pwl = lambda pts: " ".join(f"{t*1e12:.4f}p {v:.5f}" for t, v in pts)
+    pwl = lambda pts: "PWL(" + " ".join(f"{t*1e12:.4f}p {v:.5f}" for t, v in pts) + ")"
     step = lambda t1: f"PWL(0 {{vdd}} {t1*1e12:.3f}p {{vdd}} {t1*1e12 + 10:.3f}p 0)"
     tstop = T0 + NCYC*T
 
-    names, copies_text = mismatch_cells(sim.netlist_text(CELLS), seeds)
+    tag = copy_tag(copy_seed(seed))
+    if seed:
+        names, copies_text = mismatch_cells(sim.netlist_text(CELLS), [seed])
+        names = names[seed]
+    else:
+        names, copies_text = ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), ""
     (Path(folder) / "mismatch.spice").write_text(copies_text)
-    body = instances("n", ("salatch", "tspc_div4", "tspc_div4", "pumpctl"), fb="fb_n", vdd="vdd_n") if nominal else ""
-    body += "".join(instances(f"s{s}", names[s]) for s in names)
-    probes = " ".join(f"v({n}_{tag})" for tag in copy_tags(seeds, nominal) for n in NODES)
+    probes = " ".join(f"v({n}_{tag})" for n in NODES)
     return f"""pump control bench, {c.name}
 {c.header()}{sim.cells_include(folder, list(CELLS))}.include "{Path(folder) / "mismatch.spice"}"
-VDD vdd 0 {{vdd}}
 VDDN vdd_n 0 {{vdd}}
 VFB fb 0 PULSE(0 {{vdd}} {(T0 - TR/2)*1e12:.4f}p {TR*1e12}p {TR*1e12}p {(T/2 - TR)*1e12:.4f}p {T*1e12}p)
 VFBN fb_n fb 0
-VP refp 0 PWL({pwl(refp)})
-VN refn 0 PWL({pwl(refn)})
-VFU force_up 0 {step(T_FU)}
+{sim.reference(pwl(refp), pwl(refn), pins=((f"refp_{tag}", f"refn_{tag}"),))}VFU force_up 0 {step(T_FU)}
 VPE pump_en 0 {step(T_PE)}
-* copies; loads: pump switch gates, logic inputs, and the core level's wire load on each net it owns
-{body}
+* loads: pump switch gates, logic inputs, and the core level's wire load on each net it owns
+{instances(tag, names, fb="fb_n", vdd="vdd_n")}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
 .option method={method}
 .tran 0.5p {tstop*1e12:.1f}p 0 {tmax*1e12:g}p uic
-* keep only the probes
 .save v(fb) i(vddn) i(vfbn) {probes}
 .control
 set wr_singlescale
@@ -280,11 +246,11 @@ wrdata {folder}/pc.dat v(fb) i(vddn) i(vfbn) {probes}
 """
 
 
-def simulate(c, folder, seeds, nominal):
+def simulate(c, folder, seed):
     """The run at METHOD and TMAX; if ngspice stops, once more at FALLBACK_METHOD and FALLBACK_TMAX."""
     sim.ngspice_first(folder, [
-        ("run", deck(c, folder, seeds, nominal), ""),
-        ("run_again", lambda: deck(c, folder, seeds, nominal, FALLBACK_METHOD, FALLBACK_TMAX),
+        ("run", deck(c, folder, seed), ""),
+        ("run_again", lambda: deck(c, folder, seed, FALLBACK_METHOD, FALLBACK_TMAX),
          f"with {FALLBACK_METHOD} and steps of at most {FALLBACK_TMAX * 1e12:g} ps")])
 
 
@@ -292,51 +258,45 @@ def simulate(c, folder, seeds, nominal):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--seed-group", type=int, default=None,
-                    help="0: the nominal cells (default by hand); 1..4: five seeds each")
+    ap.add_argument("--mismatch-seed", type=int, default=None, help="0: the nominal cells (default by hand); 1..20")
     a = ap.parse_args()
     c = sim.Corner(a.corner)
-    group = a.seed_group if a.seed_group is not None else int(c.env("seed_group", 0))
-    seeds = seed_group(group)
-    nominal = group == 0
-    folder = sim.run_folder(f"detector-pumpctl-{c.name}-g{group}")
-    print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C, seed group {group}: "
-          + ("the nominal cells" if nominal else f"seeds {seeds[0]}..{seeds[-1]}; mismatch: delvtrand sigma "
-             f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both tspc_div4 and pumpctl"))
-    simulate(c, folder, seeds, nominal)
-    tags = copy_tags(seeds, nominal)
-    t, fb, idd, ifb, waves = read_waves(folder / "pc.dat", tags)
-    figures = {tag: copy_figures(t, fb, waves[tag], c.vdd) for tag in tags}
-    for s in seeds:
-        f = figures[f"s{s}"]
-        print(f"# seed {s}: upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
-              f"dec late {f['forced_dec_late']}, dec errors {f['dec_errors']}, disabled {f['disabled_pulses']}, "
-              f"evals/4 {f['evals_per_4']:.3f} in phase {f['eval_phase']}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
-              f"idle {f['idle_max_mv']:.1f} mV, clk_l {f['clk_l_mhz']:.1f} MHz")
+    seed = copy_seed(a.mismatch_seed if a.mismatch_seed is not None else int(c.env("mismatch_seed", 0)))
+    tag = copy_tag(seed)
+    folder = sim.run_folder(f"pumpctl-{c.name}-{tag}")
+    print(f"# pumpctl bench at {c.name}, {c.vdd:g} V, {c.temp:g} C: "
+          + (f"seed {seed}, delvtrand sigma {mismatch.SIGMA_VT * 1e3:g} mV on every transistor of salatch, both "
+             "tspc_div4 and pumpctl" if seed else "the nominal cells"))
+    simulate(c, folder, seed)
+    t, fb, idd, ifb, waves = read_waves(folder / "pc.dat", [tag])
+    f = copy_figures(t, fb, waves[tag], c.vdd)
+    print(f"# upp {f['forced_upp']}/{f['free_upp']}, dnp {f['forced_dnp']}/{f['free_dnp']}, "
+          f"dec late {f['forced_dec_late']}, dec errors {f['dec_errors']}, disabled {f['disabled_pulses']}, "
+          f"evals/4 {f['evals_per_4']:.3f} in phase {f['eval_phase']}, pulse {f['pulse_up_ps']:.1f}/{f['pulse_dn_ps']:.1f} ps, "
+          f"idle {f['idle_max_mv']:.1f} mV, clk_l {f['clk_l_mhz']:.1f} MHz")
 
-    if nominal:
-        # supply power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges
-        win = (t >= TA) & (t < TE)
-        power = -np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
-        fb_q = []
-        for k in range(C_A, NCYC):
-            e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
-            fb_q.append(-np.trapezoid(ifb[e], t[e]))
-        f = figures["n"]
-        for name in ("forced_updates", "forced_upp", "forced_dnp", "forced_dec_late", "free_updates", "free_dnp",
-                     "free_upp", "disabled_pulses", "evals_per_4", "dec_errors"):
-            sim.emit(name, f[name])
-        sim.emit("idle_max_mv", f["idle_max_mv"], "{:.1f}")
-        sim.emit("pulse_ps", f["pulse_ps"], "{:.1f}")
-        sim.emit("enf_bad_edges", f["enf_bad_edges"])
-        sim.emit("power_uw", power * 1e6, "{:.1f}")
-        sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
-        sim.emit("clk_l_mhz", f["clk_l_mhz"], "{:.1f}")
+    if seed:
+        for name, value in seed_summary([f], 1).items():
+            sim.emit(name, value, "{:.1f}" if "_ps" in name or "_mv" in name or "_mhz" in name else "{:.4g}")
+        sim.emit(f"pulse_ps_s{seed}", f["pulse_ps"], "{:.2f}")
         return
-    for name, value in seed_summary([figures[f"s{s}"] for s in seeds], len(seeds)).items():
-        sim.emit(name, value, "{:.1f}" if "_ps" in name or "_mv" in name or "_mhz" in name else "{:.4g}")
-    for s in seeds:
-        sim.emit(f"pulse_ps_s{s}", figures[f"s{s}"]["pulse_ps"], "{:.2f}")
+
+    # power of the nominal cells (phases A to C) and the charge FB delivers on its rising edges
+    win = (t >= TA) & (t < TE)
+    power = -np.trapezoid(idd[win], t[win]) / (t[win][-1] - t[win][0]) * c.vdd
+    fb_q = []
+    for k in range(C_A, NCYC):
+        e = (t >= T0 + k*T - T/4) & (t < T0 + k*T + T/4)
+        fb_q.append(-np.trapezoid(ifb[e], t[e]))
+    for name in ("forced_updates", "forced_upp", "forced_dnp", "forced_dec_late", "free_updates", "free_dnp",
+                 "free_upp", "disabled_pulses", "evals_per_4", "dec_errors"):
+        sim.emit(name, f[name])
+    sim.emit("idle_max_mv", f["idle_max_mv"], "{:.1f}")
+    sim.emit("pulse_ps", f["pulse_ps"], "{:.1f}")
+    sim.emit("enf_bad_edges", f["enf_bad_edges"])
+    sim.emit("power_uw", power * 1e6, "{:.1f}")
+    sim.emit("fb_load_ff", np.mean(fb_q) / c.vdd * 1e15, "{:.2f}")
+    sim.emit("clk_l_mhz", f["clk_l_mhz"], "{:.1f}")
 
 
 if __name__ == "__main__":

@@ -70,7 +70,7 @@ def test_known_answer():
     t, fb, w, _ = ideal_copy()
     f = pumpctl.copy_figures(t, fb, w, VDD)
     assert (f["forced_updates"], f["forced_upp"], f["forced_dnp"], f["forced_dec_late"]) == (7, 7, 0, 7)
-    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (3, 3, 0, 0)
+    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (2, 2, 0, 0)
     assert f["evals_per_4"] == pytest.approx(1.0)
     assert f["dec_errors"] == 0 and f["enf_bad_edges"] == 0
     assert f["pulse_ps"] == pytest.approx(80.0, abs=0.01)
@@ -82,7 +82,7 @@ def test_known_answer():
 def test_swapped_pumps_are_caught():
     t, fb, w, _ = ideal_copy(swap_pumps=True)
     f = pumpctl.copy_figures(t, fb, w, VDD)
-    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, 3, 0)
+    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, 2, 0)
     assert f["idle_max_mv"] == pytest.approx(VDD * 1e3)
 
 
@@ -119,7 +119,7 @@ def test_divider_phase_moves_no_figure():
         t, fb, w, _ = ideal_copy(first=first)
         f = pumpctl.copy_figures(t, fb, w, VDD)
         assert f["eval_phase"] == first
-        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 3, 0)
+        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 2, 0)
 
 
 def test_idle_is_read_from_the_control_change():
@@ -151,27 +151,33 @@ def test_summary_known_answer():
     seeds = [seed(70.0 + s) for s in range(20)]
     seeds[4] = seed(74.0, up=77.0, dn=71.0, forced_upp=6, dec_errors=2)
     seeds[9] = seed(79.0, forced_upp=8, free_dnp=6, evals_per_4=0.95)
-    out = pumpctl.seed_summary(seeds)
+    out = pumpctl.seed_summary(seeds, 20)
     assert (out["forced_upp_seed_min"], out["forced_upp_seed_max"]) == (6, 8)
     assert out["dec_errors_seed_max"] == 2 and out["free_dnp_seed_min"] == 6
     assert out["evals_per_4_seed_min"] == pytest.approx(0.95) and out["evals_per_4_seed_max"] == 1.0
-    widths = np.array([70.0 + s for s in range(20)])
-    assert out["pulse_ps_mean"] == pytest.approx(widths.mean())
-    assert out["pulse_ps_sigma"] == pytest.approx(widths.std(ddof=1))
     assert (out["pulse_ps_seed_min"], out["pulse_ps_seed_max"]) == (70.0, 89.0)
+    assert out["pulse_updn_ps_seed_max"] == pytest.approx(6.0)
+    reverse = pumpctl.seed_summary(seeds[::-1], 20)
+    assert reverse == out
+
+
+def test_summary_of_one_seed():
+    out = pumpctl.seed_summary([seed(74.0, up=77.0, dn=71.0, forced_upp=6)], 1)
+    assert (out["forced_upp_seed_min"], out["forced_upp_seed_max"]) == (6, 6)
+    assert (out["pulse_ps_seed_min"], out["pulse_ps_seed_max"]) == (74.0, 74.0)
     assert out["pulse_updn_ps_seed_max"] == pytest.approx(6.0)
 
 
 def test_summary_refuses_a_missing_seed():
     with pytest.raises(ValueError):
-        pumpctl.seed_summary([seed(70.0)] * 19)
+        pumpctl.seed_summary([seed(70.0)] * 19, 20)
     seeds = [seed(70.0)] * 20
     seeds[3] = seed(float("nan"))
     with pytest.raises(ValueError):
-        pumpctl.seed_summary(seeds)
+        pumpctl.seed_summary(seeds, 20)
     seeds[3] = seed(70.0, clk_l_mhz=float("nan"))
     with pytest.raises(ValueError):
-        pumpctl.seed_summary(seeds)
+        pumpctl.seed_summary(seeds, 20)
 
 
 # READER AND DECK
@@ -224,29 +230,22 @@ def test_instances_keep_copies_apart():
     text = pumpctl.instances("s4", ("la", "d1", "d2", "pc"))
     assert "XD1_s4 fb cku_s4 ckub_s4 enf_s4 vdd 0 d1" in text
     assert "XD2_s4 cku_s4 clk_l_s4 clk_lb_s4 enf2_s4 vdd 0 d2" in text
-    assert "XL_s4 refp refn fb enf_s4 q_s4 qb_s4 done_s4 vdd 0 la" in text
+    assert "XL_s4 refp_s4 refn_s4 fb enf_s4 q_s4 qb_s4 done_s4 vdd 0 la" in text
     assert "XP_s4 q_s4 done_s4 enf_s4 force_up pump_en upp_s4" in text and "CCL_s4 clk_l_s4 0 1f" in text
     # every net the core level loads with wire carries the same load here, once a copy
     for net in ("cku", "ckub", "enf", "enf2", "clk_lb", "q", "qb", "done"):
         loads = [line for line in text.splitlines() if line.split()[1:] == [f"{net}_s4", "0", "{cwire*cfac}"]]
         assert len(loads) == 1, net
     nominal = pumpctl.instances("n", ("la", "d1", "d2", "pc"), fb="fb_n", vdd="vdd_n")
-    assert "XL_n refp refn fb_n enf_n q_n qb_n done_n vdd_n 0 la" in nominal
+    assert "XL_n refp_n refn_n fb_n enf_n q_n qb_n done_n vdd_n 0 la" in nominal
 
 
-def test_seed_groups_split_the_twenty_seeds():
-    groups = [pumpctl.seed_group(g) for g in range(1, pumpctl.GROUPS + 1)]
-    assert groups[0] == [1, 2, 3, 4, 5] and groups[-1] == [16, 17, 18, 19, 20]
-    assert sorted(sum(groups, [])) == list(mismatch.SEEDS)
-    assert pumpctl.seed_group(0) == []
-    for bad in (-1, pumpctl.GROUPS + 1):
+def test_copy_seed_and_tag():
+    assert [pumpctl.copy_seed(s) for s in (0, 1, 20)] == [0, 1, 20]
+    assert (pumpctl.copy_tag(0), pumpctl.copy_tag(7)) == ("n", "s7")
+    for bad in (-1, 21):
         with pytest.raises(ValueError):
-            pumpctl.seed_group(bad)
-
-
-def test_copy_tags_with_and_without_the_nominal_cells():
-    assert pumpctl.copy_tags([6, 7]) == ["n", "s6", "s7"]
-    assert pumpctl.copy_tags([6, 7], nominal=False) == ["s6", "s7"]
+            pumpctl.copy_seed(bad)
 
 
 def fake_corner():
@@ -256,21 +255,35 @@ def fake_corner():
 
 def test_deck_integration_and_fallback(monkeypatch, tmp_path):
     monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
-    first = pumpctl.deck(fake_corner(), tmp_path, [6, 7], nominal=False)
+    first = pumpctl.deck(fake_corner(), tmp_path, 6)
     assert f".option method={pumpctl.METHOD}\n" in first
     assert f" 0 {pumpctl.TMAX * 1e12:g}p uic\n" in first
-    again = pumpctl.deck(fake_corner(), tmp_path, [6, 7], False, pumpctl.FALLBACK_METHOD, pumpctl.FALLBACK_TMAX)
+    again = pumpctl.deck(fake_corner(), tmp_path, 6, pumpctl.FALLBACK_METHOD, pumpctl.FALLBACK_TMAX)
     assert f".option method={pumpctl.FALLBACK_METHOD}\n" in again and f" 0 {pumpctl.FALLBACK_TMAX * 1e12:g}p uic" in again
-    assert "XL_s6 " in first and "XL_n " not in first and "v(q_s7)" in first
+    assert "XL_s6 refp_s6 refn_s6 " in first and "XL_n " not in first and "v(q_s6)" in first
+    assert "salatch_s6" in (tmp_path / "mismatch.spice").read_text()
+    nominal = pumpctl.deck(fake_corner(), tmp_path, 0)
+    assert "XL_n refp_n refn_n " in nominal and (tmp_path / "mismatch.spice").read_text() == ""
+
+
+def test_reference_through_its_source_impedance(monkeypatch, tmp_path):
+    monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
+    lines = pumpctl.deck(fake_corner(), tmp_path, 3).splitlines()
+    sources = [line.split()[1:3] for line in lines if line[:1].upper() == "V"]
+    assert ["ref_src_p", "0"] in sources and ["ref_src_n", "0"] in sources
+    assert not [nodes for nodes in sources if {"refp_s3", "refn_s3"} & set(nodes)]
+    assert "Rref_refp_s3 ref_src_p refp_s3 {50*rfac}" in lines
+    assert "Rref_refn_s3 ref_src_n refn_s3 {50*rfac}" in lines
+    assert "Cref_refp_s3 refp_s3 0 {2e-14*cfac}" in lines and "Cref_refn_s3 refn_s3 0 {2e-14*cfac}" in lines
 
 
 def test_simulate_falls_back_once(monkeypatch, tmp_path):
     monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
     runs = stopping_ngspice(monkeypatch, 1)
-    pumpctl.simulate(fake_corner(), tmp_path, [6], False)
+    pumpctl.simulate(fake_corner(), tmp_path, 6)
     assert [name for name, _ in runs] == ["run", "run_again"]
     assert f"method={pumpctl.FALLBACK_METHOD}" in runs[1][1]
     runs = stopping_ngspice(monkeypatch, 2)
     with pytest.raises(SystemExit):
-        pumpctl.simulate(fake_corner(), tmp_path, [6], False)
+        pumpctl.simulate(fake_corner(), tmp_path, 6)
     assert len(runs) == 2
