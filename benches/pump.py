@@ -47,7 +47,9 @@ PRESET_RUN = 150e-9
 PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
 PRESET_EDGE = 100e-12     # a 20 ps PRESET edge or steps over 20 ps stop ngspice at that edge
 TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
+TRIP_STEP = 0.001
 LEAK_RUN = 12e-9
+ONESHOT_STEP = 1.5e-12    # the pump control bench's trapezoidal cap, where its one-shot reads as at 0.5 ps
 VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
 VBP_LOAD = 25e-15
 # Trapezoidal with the steps ngspice picks. The ratios carry its step error: on seed 3 at ff 0 C (the
@@ -57,6 +59,11 @@ VBP_LOAD = 25e-15
 # converged one stands in the pending list. rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL)
 # lets the trim loop's operating point converge.
 TRAN_OPTIONS = ".option method=trap rshunt=1e12"
+# Steps of up to 500 ps while the trim loop settles. The settling slots took 58 % of the step run's points
+# at the 200 ps default; at 500 ps the run has 38 % fewer points and every ratio of seed 1 at tt 0 C
+# moves by at most 0.1 % (1 ns: 0.2 %). Near each pulse the steps are set by the pulse's breakpoints
+# and the truncation error, not by this cap.
+STEP_MAX = 500e-12
 # A run that stops ("time step too small" at VCTRL some 10 ps after a DOWN pulse ends, at ss 0 C, where
 # trapezoidal integration rings on the pulse gates) runs again with trapezoidal damped toward backward
 # Euler (xmu = 0.4): about as fast as the first run, and its ratios on seeds 2 and 5 at ss 0 C are
@@ -105,7 +112,7 @@ def run_with_retry(folder, deck, name):
                      lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
     title, rest = changed.split("\n", 1)
     damped = f"{title}\n.option xmu={RETRY_XMU:g}\n{rest}"
-    fine = re.sub(r"(?m)^(\.tran \S+ \S+)$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
+    fine = re.sub(r"(?m)^(\.tran \S+ \S+)( 0 \S+)?$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
     return sim.ngspice_first(folder, [(name, deck, ""), (name + "_again", damped, "damped"),
                                       (name + "_fine", fine, f"with steps of at most {RETRY_STEP * 1e12:g} ps")])
 
@@ -149,7 +156,7 @@ xpc q done enf force_up pump_en upp dnp dec0 dec1 dec2 dec3 vdd 0 pumpctl
 cup upp 0 1f
 cdn dnp 0 1f
 .option method=trap
-.tran 0.5p 3n 0 0.5p uic
+.tran 0.5p 3n 0 {ONESHOT_STEP * 1e12:g}p uic
 .control
 run
 wrdata oneshot.txt v(upp) v(dnp)
@@ -206,10 +213,13 @@ print v(vpre)
 
 
 def trips(c, folder, texts, seed, vpre, vbn):
-    """The seed's clamp taps (operating point) and trips (VCTRL sweeps TRIP_SPAN each side of the nominal
-    taps for this VPRE), cp alone on the seed's VPRE. A trip outside its sweep raises."""
-    hi_from = c.vdd - pumpmeas.HI_SHARE * (c.vdd - vpre) - TRIP_SPAN
-    lo_from = pumpmeas.LO_SHARE * vpre - TRIP_SPAN
+    """The seed's clamp taps and trips, cp alone on the seed's VPRE. One sweep of VCTRL runs from TRIP_SPAN
+    below the nominal lower tap for this VPRE to TRIP_SPAN above the upper one, and each trip is read
+    within TRIP_SPAN of its tap. A trip outside its window raises."""
+    hi_tap = c.vdd - pumpmeas.HI_SHARE * (c.vdd - vpre)
+    lo_tap = pumpmeas.LO_SHARE * vpre
+    # One sweep at 1 mV costs less than an operating point and two 2 mV sweeps, because every analysis
+    # starts from a fresh operating point and the points near a trip dominate, not their number.
     deck = f"""* pump bench: clamp trips, seed {seed}
 {c.header()}{cells_include(folder, texts, seed, ["cp"])}
 vsup vdd 0 {{vdd}}
@@ -220,25 +230,15 @@ vset vctrl 0 {c.vdd / 2}
 vtie xcp.vr vctrl 0
 .option rshunt=1e12
 .control
-op
-print v(xcp.vhi) v(xcp.vlo)
-dc vset {hi_from:.4f} {hi_from + 2 * TRIP_SPAN:.4f} 0.002
-wrdata sweep_hi.txt v(clhi)
-dc vset {lo_from:.4f} {lo_from + 2 * TRIP_SPAN:.4f} 0.002
-wrdata sweep_lo.txt v(cllo)
+dc vset {lo_tap - TRIP_SPAN:.4f} {hi_tap + TRIP_SPAN:.4f} {TRIP_STEP}
+wrdata sweep.txt v(clhi) v(cllo) v(xcp.vhi) v(xcp.vlo)
 .endc
 """
-    log = run_with_retry(folder, deck, "trips")
-    taps = {}
-    for name in ("vhi", "vlo"):
-        m = re.search(rf"(?im)^v\(xcp\.{name}\)\s*=\s*(\S+)", log)
-        if not m:
-            sys.exit(f"seed {seed}: no v(xcp.{name}) in {folder}/trips.log")
-        taps[name] = float(m[1])
-    x_hi, (clhi,) = pumpmeas.read_columns(Path(folder) / "sweep_hi.txt", 1)
-    x_lo, (cllo,) = pumpmeas.read_columns(Path(folder) / "sweep_lo.txt", 1)
-    return dict(vhi=taps["vhi"], vlo=taps["vlo"], trip_hi=pumpmeas.trip_level(x_hi, clhi, c.vdd / 2),
-                trip_lo=pumpmeas.trip_level(x_lo, cllo, c.vdd / 2))
+    run_with_retry(folder, deck, "trips")
+    x, (clhi, cllo, vhi, vlo) = pumpmeas.read_columns(Path(folder) / "sweep.txt", 4)
+    return dict(vhi=float(vhi[0]), vlo=float(vlo[0]),
+                trip_hi=pumpmeas.window_trip(x, clhi, hi_tap - TRIP_SPAN, hi_tap + TRIP_SPAN, c.vdd / 2),
+                trip_lo=pumpmeas.window_trip(x, cllo, lo_tap - TRIP_SPAN, lo_tap + TRIP_SPAN, c.vdd / 2))
 
 
 # STEPS: ONE TRANSIENT, ONE SLOT PER CONDITION
@@ -282,7 +282,7 @@ vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {pwl(src['vbn'])}
 cvbn vbn 0 {VBN_LOAD}
 {hold(pwl(src['vs']), pwl(src['hold']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}{TRAN_OPTIONS}
-.tran 200p {tstop:.5e}
+.tran 200p {tstop:.5e} 0 {STEP_MAX:.3e}
 .control
 run
 wrdata steps.txt v(vctrl)
@@ -309,7 +309,7 @@ vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {vbn(v0):.6f}
 {hold(f"{v0:.6f}", "pwl(0 1 0.1n 1 0.101n 0)", trim=False)}{pump_instance()}{TRAN_OPTIONS}
-.tran 50p {LEAK_RUN:.4e}
+.tran 200p {LEAK_RUN:.4e}
 .control
 run
 wrdata leak{k}.txt v(vctrl)

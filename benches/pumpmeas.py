@@ -127,6 +127,15 @@ def trip_level(x, y, threshold):
     return float(x[i] + (threshold - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
+def window_trip(x, y, start, stop, threshold):
+    """trip_level of y within start <= x <= stop of a longer sweep."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    inside = (x >= start) & (x <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the sweep does not cover {start:.4f}..{stop:.4f} V")
+    return trip_level(x[inside], y[inside], threshold)
+
+
 # STATISTICS OVER SEEDS
 def ratio(up, down):
     """Up:down step ratio; both are magnitudes and must be positive."""

@@ -154,3 +154,22 @@ def test_second_retry_bounds_the_step_undamped(monkeypatch):
 def test_third_failure_stops_the_bench(monkeypatch):
     with pytest.raises(SystemExit):
         retry_decks(monkeypatch, 3)
+
+
+def test_fine_retry_replaces_the_step_cap(monkeypatch):
+    import pump
+    decks = stopping_ngspice(monkeypatch, 2)
+    deck = "* title\nvs vs 0 0.300000\n.tran 200p 6.888e-07 0 5.000e-10\n.control\n"
+    pump.run_with_retry("/tmp", deck, "steps")
+    fine = decks[2][1]
+    assert f"\n.tran 200p 6.888e-07 0 {pump.RETRY_STEP:.3e}\n" in fine and "5.000e-10" not in fine
+
+
+def test_window_trip_reads_each_comparator_in_its_own_window():
+    x, (clhi, cllo) = pumpmeas.read_columns(CASES / "pump_sweep.txt", 2)
+    assert pumpmeas.window_trip(x, clhi, 0.41, 0.57, 0.35) == pytest.approx(0.4925, abs=1e-4)
+    assert pumpmeas.window_trip(x, cllo, 0.15, 0.31, 0.35) == pytest.approx(0.2275, abs=1e-4)
+    with pytest.raises(ValueError):             # swapped comparators have no crossing in the window
+        pumpmeas.window_trip(x, clhi, 0.15, 0.31, 0.35)
+    with pytest.raises(ValueError):             # a window the sweep does not reach
+        pumpmeas.window_trip(x, cllo, 0.70, 0.80, 0.35)
