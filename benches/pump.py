@@ -68,9 +68,12 @@ STEP_MAX = 500e-12
 # trapezoidal integration rings on the pulse gates) runs again with trapezoidal damped toward backward
 # Euler (xmu = 0.4): about as fast as the first run, and its ratios on seeds 2 and 5 at ss 0 C are
 # within 3.0 % of a run with 5 ps steps, where runs with 10 ps steps are 3.9-5.6 % off. A run that
-# stops again runs with steps of at most half an edge, which takes ten times as long.
+# stops again runs with steps of at most half an edge. In a step run only the pulses need them: a
+# breakpoint every RETRY_STEP from each pulse to RETRY_AFTER past its end holds the steps there, since
+# the whole run at 10 ps took 248 s for seed 7 at ss 0 C, more than the rest of its seed.
 RETRY_XMU = 0.4
 RETRY_STEP = EDGE / 2
+RETRY_AFTER = 200e-12
 
 
 # NETLISTS
@@ -104,17 +107,34 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
 
 
-def run_with_retry(folder, deck, name):
+def breakpoints(windows):
+    """Deck lines for a source on a node of its own whose corners lie every RETRY_STEP across each
+    (start, stop) window: ngspice takes a time point at every corner."""
+    corners = []
+    for start, stop in windows:
+        corners += list(np.arange(start, stop + RETRY_STEP / 2, RETRY_STEP))
+    if not corners:
+        raise ValueError("no window for breakpoints")
+    points = [(t, 1e-3 * (k % 2)) for k, t in enumerate(np.unique(corners))]
+    return f"vbreak break 0 {pwl(points)}\nrbreak break 0 1e9\n"
+
+
+def run_with_retry(folder, deck, name, windows=()):
     """One ngspice run; if it fails, again with the held level 0.2 mV higher (the trim loop's operating
     point sometimes stalls at one exact level) and trapezoidal damped (RETRY_XMU); if that fails too,
-    with transient steps of at most RETRY_STEP."""
+    with transient steps of at most RETRY_STEP, across the given (start, stop) windows only if any."""
     changed = re.sub(r"(?m)^(vs vs 0|vset vctrl 0) ([-+.\deE]+)$",
                      lambda m: f"{m[1]} {float(m[2]) + 2e-4:.6f}", deck)
     title, rest = changed.split("\n", 1)
     damped = f"{title}\n.option xmu={RETRY_XMU:g}\n{rest}"
-    fine = re.sub(r"(?m)^(\.tran \S+ \S+)( 0 \S+)?$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
+    if windows:
+        fine = re.sub(r"(?m)^(\.tran )", lambda m: breakpoints(windows) + m[1], changed, count=1)
+        what = f"with a step of at most {RETRY_STEP * 1e12:g} ps across each pulse"
+    else:
+        fine = re.sub(r"(?m)^(\.tran \S+ \S+)( 0 \S+)?$", rf"\1 0 {RETRY_STEP:.3e}", changed, count=1)
+        what = f"with steps of at most {RETRY_STEP * 1e12:g} ps"
     return sim.ngspice_first(folder, [(name, deck, ""), (name + "_again", damped, "damped"),
-                                      (name + "_fine", fine, f"with steps of at most {RETRY_STEP * 1e12:g} ps")])
+                                      (name + "_fine", fine, what)])
 
 
 def pump_instance(**sources):
@@ -288,7 +308,8 @@ run
 wrdata steps.txt v(vctrl)
 .endc
 """
-    run_with_retry(folder, deck, "steps")
+    pulses = [(t0 - EDGE, t0 + w + RETRY_AFTER) for pair in times for t0, w in zip(pair, widths)]
+    run_with_retry(folder, deck, "steps", pulses)
     t, (v,) = pumpmeas.read_columns(Path(folder) / "steps.txt", 1)
     out = {}
     for cond, (t_up, t_dn) in zip(conditions, times):

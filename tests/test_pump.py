@@ -173,3 +173,19 @@ def test_window_trip_reads_each_comparator_in_its_own_window():
         pumpmeas.window_trip(x, clhi, 0.15, 0.31, 0.35)
     with pytest.raises(ValueError):             # a window the sweep does not reach
         pumpmeas.window_trip(x, cllo, 0.70, 0.80, 0.35)
+
+
+def test_fine_retry_of_a_step_run_holds_the_step_across_each_pulse(monkeypatch):
+    import pump
+    decks = stopping_ngspice(monkeypatch, 2)
+    deck = "* title\nvs vs 0 0.300000\n.tran 200p 6.888e-07 0 5.000e-10\n.control\n"
+    pump.run_with_retry("/tmp", deck, "steps", [(1e-9, 1.1e-9), (2e-9, 2.05e-9)])
+    fine = decks[2][1]
+    assert "\n.tran 200p 6.888e-07 0 5.000e-10\n" in fine            # the cap stays outside the pulses
+    source = [line for line in fine.splitlines() if line.startswith("vbreak ")][0]
+    times = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert len(times) == 11 + 6
+    assert times[0] == pytest.approx(1e-9) and times[10] == pytest.approx(1.1e-9)
+    assert max(np.diff(times[:11])) == pytest.approx(pump.RETRY_STEP)
+    assert times[11] == pytest.approx(2e-9) and times[-1] == pytest.approx(2.05e-9)
+    assert fine.index("vbreak ") < fine.index(".tran ")

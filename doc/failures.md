@@ -336,6 +336,25 @@ Not fixed:
   against 18 s); breakpoints every 5 ps from 40 ps before each pulse starts to 180 ps after read 1.394
   at three times the run. Neither fits 20 seeds at six conditions in CI today, so the bench prints the
   figure as it is and the pending list gives the converged one.
+- **Pump bench over its run-time line (3215 core-s over its six points in the closing CI run, against
+  2400; 649 s at ss 0 °C).** Where the time went, by hand at tt 0 °C on seed 1: the step transient took
+  73 % of a seed, the trip sweeps 24 % and VPRE 3 %. Inside the step transient the 25 ns settling of
+  each slot ran at the 200 ps default cap and took 58 % of the points. Fixes:
+  1. Steps of up to 500 ps in the step transient: 3387 to 2106 points and 22.5 to 14.0 s for seed 1,
+     every ratio within 0.1 % (1 ns: 1706 points, within 0.2 %, not taken because the drift fit over
+     3 ns would keep only about three points).
+  2. Both trips from one 1 mV sweep with no separate operating point: 6.3 to 5.6 s for seed 1, and the
+     trips now read to 1 mV instead of 2. Every analysis starts from its own operating point and the
+     points near a trip cost the most, so a 1 mV sweep costs what a 2 mV one does. A coarse 8 mV sweep
+     followed by a 1 mV one around the crossing took 10.1 s and was dropped.
+  3. The one-shot run at the pump control bench's 1.5 ps cap and the leakage runs at 200 ps.
+  Result with the machine loaded 7 to 8 on 8 cores: tt 0 °C 589.7 core-s, ss 0 °C 1013.1 core-s. At
+  ss 0 °C seven step runs stopped and ran again damped, and seed 7 stopped damped as well and took
+  248 s at 10 ps steps, a quarter of the bench.
+- **The last retry of a step run took ten times the run.** Fix: the retry holds steps of at most 10 ps
+  only across each pulse, from its start to 200 ps after its end, by breakpoints of a source on a node
+  of its own. Every stop seen at ss 0 °C was 10 ps after the end of a DOWN pulse (28.38 ns into its
+  slot, four of four logs).
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -494,6 +513,22 @@ Not fixed:
      trapezoidal or gear, was at one of them.
   Result: the bench took 3460 s of core time in the closing CI run (6134 s before), and the whole CI
   2960 s.
+- **Pump control bench over its run-time line (3657 core-s in the closing CI run, against 2400).**
+  Cause: a run costs its copies times its time points, and the points are set by the 3 ps cap and by
+  the edges of every copy in it. A run of five seeds took 191-517 s (54-60 s a copy at tt) where the
+  nominal copy alone took 40-42 s, and three of the four seed groups at ff stopped and ran all five
+  copies again at trapezoidal 1.5 ps. Fix: one copy a run (signoff's mismatch_seed, 0 for the nominal
+  cells and 1-20 for the seeds), so a stop repeats one copy, and a sequence of 52 FB cycles instead of
+  68: one start update instead of two (the nominal first divider's first ENF comes at 2.6 cycles and
+  every seed evaluated 7 times in the forced phase at tt), two free updates instead of three and three
+  disabled ones (early, late, early) instead of five. The nominal copy at tt has 6706 points against
+  8744. At tt by hand, with the machine loaded 7 to 8 on 8 cores: 29.7-44.4 s a run, 754.5 core-s for
+  the 21 runs, every row met on every copy, the one-shot 80.0 ps nominal and 80.5 ps (2.6 ps) over the
+  seeds as in CI, and the nominal idle level 26.1 mV against 27.2 mV.
+- **Seed 16 at ff stops at gear 3 ps** at 13.22 ns, the FB edge of an early decision in the disabled
+  phase, with trouble at its reference pin refp_s16, which now sits behind 50 ohm and 20 fF and takes
+  the latch's kickback. With itl4 = 40 it stops at the same instant. It runs again with trapezoidal at
+  1.5 ps (65 s for the seed in all). Not fixed; the cause is not known.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
