@@ -17,9 +17,9 @@ LEAD = 30e-12           # reference crossing before FB's crossing (late decision
 # Updates of 4 FB cycles in each phase: start, FORCE_UP, free, PUMP_EN = 0. The run's cost follows its
 # length at the 3 ps cap, so each phase is as short as its check allows: one update for the dividers to
 # self-start from 0 V (the nominal first divider's first ENF comes at 2.6 cycles), seven forced updates
-# (case S3), two free ones to show DOWN pulses back, and three disabled ones whose early, late, early
-# pattern checks DEC's shift order.
-START, NA, NB, NC = 1, 7, 2, 3
+# (case S3), one free update to show the DOWN pulse back, and three disabled ones whose early, late,
+# early pattern checks DEC's shift order.
+START, NA, NB, NC = 1, 7, 1, 3
 EARLY_C = [1, 0, 1]                     # 1 = reference 30 ps after FB (early)
 # Integration: gear with steps of at most 3 ps. Trapezoidal needs 1.5 ps: at 2-4 ps it stops at the
 # dividers' internal nodes in the first 5 ns, damped (xmu 0.4) as well, and gear stops at 5 ps. Gear at
@@ -27,6 +27,7 @@ EARLY_C = [1, 0, 1]                     # 1 = reference 30 ps after FB (early)
 # the one-shot 0.7 ps (tt) to 1.5 ps (ff) longer and the idle levels lower (22 against 29 mV worst at
 # ff), as a damped method does (seeds 6-10 at tt and ff, by hand). A run that stops runs again with
 # trapezoidal at 1.5 ps.
+# KLU solves the same points about 6 % faster here (nominal cells at tt, twice each way).
 METHOD, TMAX = "gear", 3e-12
 FALLBACK_METHOD, FALLBACK_TMAX = "trap", 1.5e-12
 CELLS = ("salatch", "tspc_div4", "pumpctl")
@@ -234,7 +235,7 @@ VPE pump_en 0 {step(T_PE)}
 * loads: pump switch gates, logic inputs, and the core level's wire load on each net it owns
 {instances(tag, names, fb="fb_n", vdd="vdd_n")}
 * the dividers hold state on dynamic nodes and form loops with no DC solution: start from 0 V
-.option method={method}
+.option method={method} klu
 .tran 0.5p {tstop*1e12:.1f}p 0 {tmax*1e12:g}p uic
 .save v(fb) i(vddn) i(vfbn) {probes}
 .control

@@ -70,7 +70,7 @@ def test_known_answer():
     t, fb, w, _ = ideal_copy()
     f = pumpctl.copy_figures(t, fb, w, VDD)
     assert (f["forced_updates"], f["forced_upp"], f["forced_dnp"], f["forced_dec_late"]) == (7, 7, 0, 7)
-    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (2, 2, 0, 0)
+    assert (f["free_updates"], f["free_dnp"], f["free_upp"], f["disabled_pulses"]) == (1, 1, 0, 0)
     assert f["evals_per_4"] == pytest.approx(1.0)
     assert f["dec_errors"] == 0 and f["enf_bad_edges"] == 0
     assert f["pulse_ps"] == pytest.approx(80.0, abs=0.01)
@@ -82,7 +82,7 @@ def test_known_answer():
 def test_swapped_pumps_are_caught():
     t, fb, w, _ = ideal_copy(swap_pumps=True)
     f = pumpctl.copy_figures(t, fb, w, VDD)
-    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, 2, 0)
+    assert (f["forced_upp"], f["forced_dnp"], f["free_upp"], f["free_dnp"]) == (0, 7, 1, 0)
     assert f["idle_max_mv"] == pytest.approx(VDD * 1e3)
 
 
@@ -119,7 +119,7 @@ def test_divider_phase_moves_no_figure():
         t, fb, w, _ = ideal_copy(first=first)
         f = pumpctl.copy_figures(t, fb, w, VDD)
         assert f["eval_phase"] == first
-        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 2, 0)
+        assert (f["forced_upp"], f["forced_dnp"], f["forced_dec_late"], f["free_dnp"], f["dec_errors"]) == (7, 0, 7, 1, 0)
 
 
 def test_idle_is_read_from_the_control_change():
@@ -256,10 +256,10 @@ def fake_corner():
 def test_deck_integration_and_fallback(monkeypatch, tmp_path):
     monkeypatch.setattr(pumpctl.sim, "netlist_text", lambda cells=None: (CASES / "pumpctl_cells.spice").read_text())
     first = pumpctl.deck(fake_corner(), tmp_path, 6)
-    assert f".option method={pumpctl.METHOD}\n" in first
+    assert f".option method={pumpctl.METHOD} klu\n" in first
     assert f" 0 {pumpctl.TMAX * 1e12:g}p uic\n" in first
     again = pumpctl.deck(fake_corner(), tmp_path, 6, pumpctl.FALLBACK_METHOD, pumpctl.FALLBACK_TMAX)
-    assert f".option method={pumpctl.FALLBACK_METHOD}\n" in again and f" 0 {pumpctl.FALLBACK_TMAX * 1e12:g}p uic" in again
+    assert f".option method={pumpctl.FALLBACK_METHOD} klu\n" in again and f" 0 {pumpctl.FALLBACK_TMAX * 1e12:g}p uic" in again
     assert "XL_s6 refp_s6 refn_s6 " in first and "XL_n " not in first and "v(q_s6)" in first
     assert "salatch_s6" in (tmp_path / "mismatch.spice").read_text()
     nominal = pumpctl.deck(fake_corner(), tmp_path, 0)
