@@ -68,9 +68,10 @@ STEP_MAX = 500e-12
 # trapezoidal integration rings on the pulse gates) runs again with trapezoidal damped toward backward
 # Euler (xmu = 0.4): about as fast as the first run, and its ratios on seeds 2 and 5 at ss 0 C are
 # within 3.0 % of a run with 5 ps steps, where runs with 10 ps steps are 3.9-5.6 % off. A run that
-# stops again runs with steps of at most half an edge. In a step run only the pulses need them: a
-# breakpoint every RETRY_STEP from each pulse to RETRY_AFTER past its end holds the steps there, since
-# the whole run at 10 ps took 248 s for seed 7 at ss 0 C, more than the rest of its seed.
+# stops again runs with steps of at most half an edge. In a step run only the pulses get them, from a
+# breakpoint every RETRY_STEP from each pulse to RETRY_AFTER past its end, because the whole run at
+# 10 ps took 248 s for seed 7 at ss 0 C and this one 54 s. Its ratios differ from the other runs' by up
+# to 8 % (seed 1 at tt 0 C against the first run, seed 7 at ss 0 C up to 11 % against 10 ps steps).
 RETRY_XMU = 0.4
 RETRY_STEP = EDGE / 2
 RETRY_AFTER = 200e-12
