@@ -348,13 +348,19 @@ Not fixed:
      points near a trip cost the most, so a 1 mV sweep costs what a 2 mV one does. A coarse 8 mV sweep
      followed by a 1 mV one around the crossing took 10.1 s and was dropped.
   3. The one-shot run at the pump control bench's 1.5 ps cap and the leakage runs at 200 ps.
-  Result with the machine loaded 7 to 8 on 8 cores: tt 0 °C 589.7 core-s, ss 0 °C 1013.1 core-s. At
+  Result with the machine loaded 7 to 8 on 8 cores: tt 0 °C 589.7 core-s, ss 0 °C 1013.1 core-s.
+  Back to back at tt 0 °C on the nominal cells and two seeds, the old bench took 152.5 core-s and this
+  one 106.0. The ratios and the clamp margin stay as in CI within 0.002 and 0.4 mV (datasheet). At
   ss 0 °C seven step runs stopped and ran again damped, and seed 7 stopped damped as well and took
   248 s at 10 ps steps, a quarter of the bench.
-- **The last retry of a step run took ten times the run.** Fix: the retry holds steps of at most 10 ps
-  only across each pulse, from its start to 200 ps after its end, by breakpoints of a source on a node
-  of its own. Every stop seen at ss 0 °C was 10 ps after the end of a DOWN pulse (28.38 ns into its
-  slot, four of four logs).
+- **The last retry of a step run took ten times the run.** Every stop seen at ss 0 °C was 10 ps after
+  the end of a DOWN pulse (28.38 ns into its slot, four of four logs). Fix: the retry holds steps of at
+  most 10 ps only across each pulse, from 20 ps before it to 200 ps after its end, by breakpoints of a
+  source on a node of its own: 54 s for seed 7. Its ratios are not those of the other runs: seed 7
+  reads 0.941-1.134 against 0.907-1.019 with 10 ps steps everywhere, and seed 1 at tt 0 °C, which
+  passes the first run, reads 0.837-1.004 against 0.839-1.018, single conditions up to 8 % apart. An
+  earlier hand run with breakpoints every 5 ps came within 2 % of the converged ratio (1.394 against
+  1.370), so these are likely the nearer ones; the first run's own error stands as before.
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -517,18 +523,23 @@ Not fixed:
   Cause: a run costs its copies times its time points, and the points are set by the 3 ps cap and by
   the edges of every copy in it. A run of five seeds took 191-517 s (54-60 s a copy at tt) where the
   nominal copy alone took 40-42 s, and three of the four seed groups at ff stopped and ran all five
-  copies again at trapezoidal 1.5 ps. Fix: one copy a run (signoff's mismatch_seed, 0 for the nominal
-  cells and 1-20 for the seeds), so a stop repeats one copy, and a sequence of 52 FB cycles instead of
-  68: one start update instead of two (the nominal first divider's first ENF comes at 2.6 cycles and
-  every seed evaluated 7 times in the forced phase at tt), two free updates instead of three and three
-  disabled ones (early, late, early) instead of five. The nominal copy at tt has 6706 points against
-  8744. At tt by hand, with the machine loaded 7 to 8 on 8 cores: 29.7-44.4 s a run, 754.5 core-s for
-  the 21 runs, every row met on every copy, the one-shot 80.0 ps nominal and 80.5 ps (2.6 ps) over the
-  seeds as in CI, and the nominal idle level 26.1 mV against 27.2 mV.
-- **Seed 16 at ff stops at gear 3 ps** at 13.22 ns, the FB edge of an early decision in the disabled
-  phase, with trouble at its reference pin refp_s16, which now sits behind 50 ohm and 20 fF and takes
-  the latch's kickback. With itl4 = 40 it stops at the same instant. It runs again with trapezoidal at
-  1.5 ps (65 s for the seed in all). Not fixed; the cause is not known.
+  copies again at trapezoidal 1.5 ps. Fix:
+  1. One copy a run (signoff's mismatch_seed, 0 for the nominal cells and 1-20 for the seeds), so a
+     stop repeats one copy.
+  2. 48 FB cycles instead of 68: one start update instead of two (the nominal first divider's first
+     ENF comes at 2.6 cycles, and every seed evaluates 7 times in the forced phase at tt and ff), one
+     free update instead of three and three disabled ones (early, late, early) instead of five. The
+     nominal copy at tt has 6194 points against 8744.
+  3. KLU: the same points about 6 % faster (nominal cells at tt, twice each way).
+  Seeds 1-5 at tt by hand, back to back on the same machine: 357.1 core-s for the old group of five,
+  43.0-45.8 s a seed alone. The reference now reaches each copy through sim.reference. The figures
+  stay as in CI except the nominal idle level at tt, 26.1 mV against 27.2 mV (table in the datasheet).
+- **Seeds stop at ff with gear at 3 ps, at the reference pin.** Seeds 2, 3, 13 and 15 of the first 16
+  at ff stopped at an FB edge of an early decision in the disabled phase (12.91 to 13.54 ns), with
+  trouble at the copy's reference pin (refp_s2 and so on), which now sits behind 50 ohm and 20 fF and
+  takes the latch's kickback. With itl4 = 40 seed 16 stops at the same instant. Each runs again with
+  trapezoidal at 1.5 ps (100-115 s for the seed in all, against about 35 s). Not fixed; the cause is
+  not known.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
