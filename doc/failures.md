@@ -360,7 +360,7 @@ Not fixed:
   reads 0.941-1.134 against 0.907-1.019 with 10 ps steps everywhere, and seed 1 at tt 0 °C, which
   passes the first run, reads 0.837-1.004 against 0.839-1.018, single conditions up to 8 % apart. An
   earlier hand run with breakpoints every 5 ps came within 2 % of the converged ratio (1.394 against
-  1.370), so these are likely the nearer ones; the first run's own error stands as before.
+  1.370); whether 10 ps breakpoints come as near was not checked.
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -532,14 +532,17 @@ Not fixed:
      nominal copy at tt has 6194 points against 8744.
   3. KLU: the same points about 6 % faster (nominal cells at tt, twice each way).
   Seeds 1-5 at tt by hand, back to back on the same machine: 357.1 core-s for the old group of five,
-  43.0-45.8 s a seed alone. The reference now reaches each copy through sim.reference. The figures
-  stay as in CI except the nominal idle level at tt, 26.1 mV against 27.2 mV (table in the datasheet).
-- **Seeds stop at ff with gear at 3 ps, at the reference pin.** Seeds 2, 3, 13 and 15 of the first 16
-  at ff stopped at an FB edge of an early decision in the disabled phase (12.91 to 13.54 ns), with
-  trouble at the copy's reference pin (refp_s2 and so on), which now sits behind 50 ohm and 20 fF and
-  takes the latch's kickback. With itl4 = 40 seed 16 stops at the same instant. Each runs again with
-  trapezoidal at 1.5 ps (100-115 s for the seed in all, against about 35 s). Not fixed; the cause is
-  not known.
+  43.0-45.8 s a seed alone (219.2 s for the five). All 21 runs at tt took 938.3 core-s with the
+  machine loaded about 7. The reference now reaches each copy through sim.reference. The one-shot
+  and idle figures stay within 0.4 ps and 0.2 mV of CI at tt and ff, except the nominal idle level at
+  tt, 26.1 mV against 27.2 mV.
+- **Seeds stop at ff with gear at 3 ps, at the reference pin.** Seeds 2, 3, 13, 15, 16, 17 and 19 of 20
+  at ff stop at an FB edge of an early decision in the disabled phase (11.66 to 12.29 ns of 15.1 ns),
+  with trouble at the copy's reference pin (refp_s2 and so on), which now sits behind 50 ohm and 20 fF
+  and takes the latch's kickback. With itl4 = 40 seed 16 stops at the same instant. Each runs again
+  with trapezoidal at 1.5 ps, 92.8-107.3 s for the seed in all against 39.6-46.1 s for the others, so
+  the ff corner took 1332.5 core-s against 938.3 at tt (machine loaded about 7). The stops cost about
+  450 core-s. Not fixed; the cause is not known.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
