@@ -336,6 +336,31 @@ Not fixed:
   against 18 s); breakpoints every 5 ps from 40 ps before each pulse starts to 180 ps after read 1.394
   at three times the run. Neither fits 20 seeds at six conditions in CI today, so the bench prints the
   figure as it is and the pending list gives the converged one.
+- **Pump bench over its run-time line (3215 core-s over its six points in the closing CI run, against
+  2400; 649 s at ss 0 °C).** Where the time went, by hand at tt 0 °C on seed 1: the step transient took
+  73 % of a seed, the trip sweeps 24 % and VPRE 3 %. Inside the step transient the 25 ns settling of
+  each slot ran at the 200 ps default cap and took 58 % of the points. Fixes:
+  1. Steps of up to 500 ps in the step transient: 3387 to 2106 points and 22.5 to 14.0 s for seed 1,
+     every ratio within 0.1 % (1 ns: 1706 points, within 0.2 %, not taken because the drift fit over
+     3 ns would keep only about three points).
+  2. Both trips from one 1 mV sweep with no separate operating point: 6.3 to 5.6 s for seed 1, and the
+     trips now read to 1 mV instead of 2. Every analysis starts from its own operating point and the
+     points near a trip cost the most, so a 1 mV sweep costs what a 2 mV one does. A coarse 8 mV sweep
+     followed by a 1 mV one around the crossing took 10.1 s and was dropped.
+  3. The one-shot run at the pump control bench's 1.5 ps cap and the leakage runs at 200 ps.
+  Result with the machine loaded 7 to 8 on 8 cores: tt 0 °C 589.7 core-s, ss 0 °C 1013.1 core-s.
+  Back to back at tt 0 °C on the nominal cells and two seeds, the old bench took 152.5 core-s and this
+  one 106.0. The ratios and the clamp margin stay as in CI within 0.002 and 0.4 mV (datasheet). At
+  ss 0 °C seven step runs stopped and ran again damped, and seed 7 stopped damped as well and took
+  248 s at 10 ps steps, a quarter of the bench.
+- **The last retry of a step run took ten times the run.** Every stop seen at ss 0 °C was 10 ps after
+  the end of a DOWN pulse (28.38 ns into its slot, four of four logs). Fix: the retry holds steps of at
+  most 10 ps only across each pulse, from 20 ps before it to 200 ps after its end, by breakpoints of a
+  source on a node of its own: 54 s for seed 7. Its ratios are not those of the other runs: seed 7
+  reads 0.941-1.134 against 0.907-1.019 with 10 ps steps everywhere, and seed 1 at tt 0 °C, which
+  passes the first run, reads 0.837-1.004 against 0.839-1.018, single conditions up to 8 % apart. An
+  earlier hand run with breakpoints every 5 ps came within 2 % of the converged ratio (1.394 against
+  1.370); whether 10 ps breakpoints come as near was not checked.
 
 ### Loop bench time step (design review A11)
 - **ngspice stopped at the latch's evaluation at ff 0 °C, 2.4 GHz with a 2.08 ps step (T/200).**
@@ -494,6 +519,30 @@ Not fixed:
      trapezoidal or gear, was at one of them.
   Result: the bench took 3460 s of core time in the closing CI run (6134 s before), and the whole CI
   2960 s.
+- **Pump control bench over its run-time line (3657 core-s in the closing CI run, against 2400).**
+  Cause: a run costs its copies times its time points, and the points are set by the 3 ps cap and by
+  the edges of every copy in it. A run of five seeds took 191-517 s (54-60 s a copy at tt) where the
+  nominal copy alone took 40-42 s, and three of the four seed groups at ff stopped and ran all five
+  copies again at trapezoidal 1.5 ps. Fix:
+  1. One copy a run (signoff's mismatch_seed, 0 for the nominal cells and 1-20 for the seeds), so a
+     stop repeats one copy.
+  2. 48 FB cycles instead of 68: one start update instead of two (the nominal first divider's first
+     ENF comes at 2.6 cycles, and every seed evaluates 7 times in the forced phase at tt and ff), one
+     free update instead of three and three disabled ones (early, late, early) instead of five. The
+     nominal copy at tt has 6194 points against 8744.
+  3. KLU: the same points about 6 % faster (nominal cells at tt, twice each way).
+  Seeds 1-5 at tt by hand, back to back on the same machine: 357.1 core-s for the old group of five,
+  43.0-45.8 s a seed alone (219.2 s for the five). All 21 runs at tt took 938.3 core-s with the
+  machine loaded about 7. The reference now reaches each copy through sim.reference. The one-shot
+  and idle figures stay within 0.4 ps and 0.2 mV of CI at tt and ff, except the nominal idle level at
+  tt, 26.1 mV against 27.2 mV.
+- **Seeds stop at ff with gear at 3 ps, at the reference pin.** Seeds 2, 3, 13, 15, 16, 17 and 19 of 20
+  at ff stop at an FB edge of an early decision in the disabled phase (11.66 to 12.29 ns of 15.1 ns),
+  with trouble at the copy's reference pin (refp_s2 and so on), which now sits behind 50 ohm and 20 fF
+  and takes the latch's kickback. With itl4 = 40 seed 16 stops at the same instant. Each runs again
+  with trapezoidal at 1.5 ps, 92.8-107.3 s for the seed in all against 39.6-46.1 s for the others, so
+  the ff corner took 1332.5 core-s against 938.3 at tt (machine loaded about 7). The stops cost about
+  450 core-s. Not fixed; the cause is not known.
 
 ### Pump fault
 - **The first pump fault was no catch.** Symptom: with the upper clamp string's bottom on VSS (VHI at
