@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Duty bench: duty cycle at the spine's far end, receiver to spine, on 40 mismatch seeds or nominal."""
+
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import loop  # noqa: E402
+import mismatch  # noqa: E402
+import preset  # noqa: E402
+import sim  # noqa: E402
+
+CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
+NOMINAL = {"rx": "rx", "vcdl": "vcdl", "d2s": "d2s", "clkbuf": "clkbuf"}
+SEEDS = range(1, 41)      # 40 fixed seeds, one copy of the path each
+T0 = 20e-12               # first reference edge
+SKIP = 1                  # far-end rising edges before the one measured
+SPAN = 3.0                # periods after the first edge: room for copies up to 3T/2 of delay
+STEP = 3e-12              # time step cap with the seeds' copies
+STEP_NOMINAL = 1e-12      # time step cap of the nominal path
+
+
+# MEASUREMENT
+
+def pulse_duty(t, v, level, period, skip=SKIP):
+    """Duty (%) of the high pulse that starts at rising crossing `skip` (0 = first) of v through level.
+
+    Raises where the waveform is garbled, the pulse is not complete, or another edge falls inside it."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
+        raise ValueError("waveform missing, garbled or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    if not period > 0:
+        raise ValueError(f"period {period} is not positive")
+    rises = loop.crossings(t, v, level)
+    falls = loop.crossings(t, v, level, rising=False)
+    if len(rises) <= skip:
+        raise ValueError(f"{len(rises)} rising edges, rising edge {skip} needed")
+    start = rises[skip]
+    after = falls[falls > start]
+    if not len(after):
+        raise ValueError(f"no falling edge after the rising edge at {start:.6g} s")
+    if np.any((rises > start) & (rises < after[0])):
+        raise ValueError(f"a second rising edge inside the pulse at {start:.6g} s")
+    width = after[0] - start
+    if width >= period:
+        raise ValueError(f"pulse of {width * 1e12:.1f} ps is not shorter than the period")
+    return 100.0 * width / period
+
+
+def duty_error(duties):
+    """(mean, sigma, |mean - 50| + 3 sigma) over the seeds' duties (%)."""
+    d = np.asarray(duties, float)
+    if d.ndim != 1 or len(d) < 2 or not np.all(np.isfinite(d)):
+        raise ValueError("duties missing or not finite")
+    mean, sigma = float(d.mean()), float(d.std(ddof=1))
+    return mean, sigma, abs(mean - 50.0) + 3.0 * sigma
+
+
+def read_far(path, tags):
+    """Time and {tag: far-end wave} from the run's wrdata file; a missing column raises."""
+    path = Path(path)
+    with open(path) as f:
+        head = [h.lower() for h in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head):
+        raise ValueError(f"{path}: rows do not match the header")
+    col = {h: data[:, i] for i, h in enumerate(head)}
+    missing = [tag for tag in tags if f"v(far_{tag})" not in col]
+    if missing:
+        raise ValueError(f"{path}: no far-end wave for {missing[:3]}")
+    return data[:, 0], {tag: col[f"v(far_{tag})"] for tag in tags}
+
+
+def read_op(log):
+    """{node: volts} from `print all` after an operating point; the models' internal nodes are left out."""
+    found = {}
+    for m in re.finditer(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", log):
+        found[m[1]] = float(m[2])
+    if not found:
+        raise ValueError("no node voltages in the operating point's log")
+    return found
+
+
+# DECK
+
+def line_instances():
+    """(instance, cell) of the bias and stages inside netlist/vcdl.spice, in order."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
+    if not found:
+        raise ValueError("no instances in vcdl")
+    return found
+
+
+def vcdl_copy(tag, cells_of):
+    """vcdl renamed vcdl_<tag>, each of its instances on the subckt `cells_of` gives it."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    out = [re.sub(r"(?i)(\.subckt\s+)vcdl\b", rf"\g<1>vcdl_{tag}", body[0], count=1)]
+    for row in body[1:]:
+        words = row.split()
+        if words and words[0][:1].lower() == "x":
+            words[-1] = cells_of[words[0].lower()]
+            row = " ".join(words)
+        out.append(row)
+    return "\n".join(out)
+
+
+def path_copy(cells, seed):
+    """Renamed copies of every cell instance on the path, each with its own draw; returns (text, names).
+
+    Instance j of seed s draws from seed 1000 s + j: the receiver 0, the line's bias and stages 1.., the
+    converter 100 and the buffer 101."""
+    parts, cells_of = [], {}
+    for j, (inst, cell) in enumerate(line_instances(), start=1):
+        cells_of[inst] = f"{cell}_s{seed}_{inst}"
+        parts.append(mismatch.mismatch_copy(cells, cell, cells_of[inst], 1000 * seed + j)[0])
+    parts.append(vcdl_copy(f"s{seed}", cells_of))
+    names = {"vcdl": f"vcdl_s{seed}"}
+    for j, cell in ((0, "rx"), (100, "d2s"), (101, "clkbuf")):
+        names[cell] = f"{cell}_s{seed}"
+        parts.append(mismatch.mismatch_copy(cells, cell, names[cell], 1000 * seed + j)[0])
+    return "\n".join(parts), names
+
+
+def path_lines(tag, names):
+    """One copy of the path and its loads: the wire on the converter's output and the FB return RC."""
+    x = f"_{tag}"
+    return f"""xrx{x} refp{x} refn{x} rxp{x} rxn{x} vbp{x} vbn{x} vdd 0 {names['rx']}
+xline{x} rxp{x} rxn{x} lp{x} ln{x} vctrl vbp{x} vbn{x} b0 b1 b2 vdd 0 {names['vcdl']}
+xd2s{x} lp{x} ln{x} se{x} vdd 0 {names['d2s']}
+xbuf{x} se{x} near{x} vdd 0 {names['clkbuf']}
+xsp{x} near{x} far{x} 0 spine
+cse{x} se{x} 0 {{cwire*cfac}}
+rfb1{x} far{x} fbr{x} {{2*rspine*rfac}}
+cfb1{x} fbr{x} 0 {{3e-15*cfac}}
+rfb2{x} fbr{x} fb{x} {{2*rspine*rfac}}
+cfb2{x} fb{x} 0 {{3e-15*cfac}}
+"""
+
+
+def first_guess(c, tag, vctrl):
+    """A .nodeset for one copy with the reference low: every stage's P side at the line's low level, N side
+    high, the converter's output and the buffer's chain in the matching states. The converter's output and
+    the spine are also held low by .ic, because at 0 C the operating point fails without it (as in the line
+    bench)."""
+    text = (sim.ROOT / "netlist" / "vcdl.spice").read_text()
+    inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", text)))
+    low, high = f"{vctrl:.4f}", f"{c.vdd:g}"
+    guess = {f"rxp_{tag}": low, f"rxn_{tag}": high, f"lp_{tag}": low, f"ln_{tag}": high,
+             f"se_{tag}": "0", f"near_{tag}": "0", f"far_{tag}": "0", f"xd2s_{tag}.x": high,
+             f"xbuf_{tag}.a1": high, f"xbuf_{tag}.a2": "0", f"xbuf_{tag}.a3": high}
+    guess |= {f"xline_{tag}.{n}": low if n.endswith("p") else high for n in inner}
+    held = " ".join(f"v({n}_{tag})=0" for n in ("se", "near", "far"))
+    return ".nodeset " + " ".join(f"v({n})={v}" for n, v in guess.items()) + f"\n.ic {held}\n"
+
+
+def nodesets(op, tag):
+    """The nominal copy's node voltages as .nodeset lines for copy `tag` (first name part _n renamed)."""
+    words = []
+    for node, volts in op.items():
+        head, dot, rest = node.partition(".")
+        if head.endswith("_n"):
+            words.append(f"v({head[:-2]}_{tag}{dot}{rest})={volts:.5g}")
+    if not words:
+        raise ValueError("no node of the nominal copy in the operating point")
+    return "".join(f".nodeset {' '.join(words[k:k + 16])}\n" for k in range(0, len(words), 16))
+
+
+def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP):
+    """The path's copies `tags` on one reference; by default a transient of SPAN periods, far ends saved."""
+    T = 1.0 / fref
+    vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
+    vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
+    ramp = c.params["ref_t2080"] / 0.6
+    vp = f"PULSE({vlo:g} {vhi:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
+    vn = f"PULSE({vhi:g} {vlo:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
+    if copies:
+        (Path(folder) / "copies.spice").write_text(copies + "\n")
+        extra = f'.include "{Path(folder) / "copies.spice"}"\n'
+    else:
+        extra = f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
+    bands = line.band_levels(c, band)
+    probes = " ".join(f"v(far_{tag})" for tag in tags)
+    if analysis is None:
+        tstop = T0 + ramp + SPAN * T
+        analysis = f"""* reference held low for the operating point
+.tran {step:.3g} {tstop:.5g} 0 {step:.3g}
+.save {probes}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {Path(folder) / "far.dat"} {probes}
+.endc
+"""
+    return f"""* duty bench: {c.name}, {c.temp:g} C, fref = {fref:g}, band {band}, VCTRL {vctrl:.4f} V
+{c.header()}{sim.cells_include(folder, CELLS)}{extra}.include "{sim.ROOT / "netlist" / "spine.spice"}"
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.5f}
+vb0 b0 0 {bands[0]:g}
+vb1 b1 0 {bands[1]:g}
+vb2 b2 0 {bands[2]:g}
+{sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
+.option method=trap
+{analysis}"""
+
+
+def nominal_op(c, folder, fref, band, vctrl):
+    """Node voltages of the nominal path with the reference held, for the copies' first guess."""
+    text = deck(c, folder, fref, band, vctrl, ["n"], {"n": NOMINAL}, guesses=first_guess(c, "n", vctrl),
+                analysis=".control\nop\nprint all\n.endc\n")
+    return read_op(sim.ngspice(folder, text, "op"))
+
+
+# MAIN
+
+def main():
+    ap = argparse.ArgumentParser(description="duty cycle at the spine's far end")
+    ap.add_argument("--corner")
+    ap.add_argument("--fref", type=float)
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--nominal", action="store_true", help="the nominal path alone, no mismatch")
+    a = ap.parse_args()
+    c = sim.Corner(a.corner, **({} if a.temp is None else {"temp": a.temp}))
+    fref = a.fref or c.env("fref", 3.2e9)
+    folder = sim.run_folder(f"duty-{c.name}-t{c.temp:g}-{fref / 1e9:g}g" + ("-nominal" if a.nominal else ""))
+
+    try:
+        band, _, lock_v = preset.pick(c, fref, folder)
+    except preset.PresetError as e:
+        sys.exit(f"no lock point: {e}")
+    print(f"band = {band}")
+    print(f"lock_v = {lock_v:.4f}")
+
+    if a.nominal:
+        tags, names = ["n"], {"n": NOMINAL}
+        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, names, guesses=first_guess(c, "n", lock_v),
+                                 step=STEP_NOMINAL), "nominal")
+    else:
+        op = nominal_op(c, folder, fref, band, lock_v)
+        cells = sim.netlist_text(CELLS)
+        tags, names, copies = [], {}, []
+        for seed in SEEDS:
+            text, names[f"s{seed}"] = path_copy(cells, seed)
+            copies.append(text)
+            tags.append(f"s{seed}")
+        guesses = "".join(nodesets(op, tag) for tag in tags)
+        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, names, "\n".join(copies), guesses), "seeds")
+
+    t, far = read_far(Path(folder) / "far.dat", tags)
+    duties = {tag: pulse_duty(t, far[tag], c.vdd / 2, 1.0 / fref) for tag in tags}
+    if a.nominal:
+        sim.emit("duty_pct", duties["n"], "{:.3f}")
+        sim.emit("error_pct", abs(duties["n"] - 50.0), "{:.3f}")
+        return
+    for tag in tags:
+        print(f"# seed {tag[1:]}: duty {duties[tag]:.3f} %")
+    mean, sigma, error = duty_error(list(duties.values()))
+    sim.emit("mean_pct", mean, "{:.3f}")
+    sim.emit("sigma_pct", sigma, "{:.3f}")
+    sim.emit("error_3sigma_pct", error, "{:.3f}")
+    sim.emit("seed_min_pct", min(duties.values()), "{:.3f}")
+    sim.emit("seed_max_pct", max(duties.values()), "{:.3f}")
+
+
+if __name__ == "__main__":
+    started = time.time()
+    main()
+    sim.emit_times(started)
