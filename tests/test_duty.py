@@ -10,7 +10,7 @@ CELLS = (CASES / "duty_cells.spice").read_text()
 
 
 def far(tags=("s1", "s2", "n")):
-    return duty.read_far(CASES / "duty_far.dat", tags)
+    return duty.read_far(CASES / "duty_far.txt", tags)
 
 
 # DUTY OF ONE PULSE
@@ -94,7 +94,7 @@ def test_missing_column_raises():
 
 def test_missing_file_raises():
     with pytest.raises(OSError):
-        duty.read_far(CASES / "no_such_far.dat", ["s1"])
+        duty.read_far(CASES / "no_such_far.txt", ["s1"])
 
 
 def test_garbled_file_raises():
