@@ -55,6 +55,22 @@ def pulse_duty(t, v, level, period, skip=SKIP):
     return 100.0 * width / period
 
 
+def held_duty(t, v, level, since):
+    """0 or 100 (%) where v stays below or above level from `since` to the end (the clock is lost), else
+    None."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise ValueError("waveform missing, garbled or not finite")
+    tail = v[t >= since]
+    if len(tail) < 2:
+        raise ValueError(f"no samples after {since:.6g} s")
+    if np.all(tail < level):
+        return 0.0
+    if np.all(tail > level):
+        return 100.0
+    return None
+
+
 def duty_error(duties):
     """(mean, sigma, |mean - 50| + 3 sigma) over the seeds' duties (%)."""
     d = np.asarray(duties, float)
@@ -79,13 +95,19 @@ def read_far(path, tags):
     return data[:, 0], {tag: col[f"v(far_{tag})"] for tag in tags}
 
 
-def read_op(log):
-    """{node: volts} from `print all` after an operating point; the models' internal nodes are left out."""
-    found = {}
-    for m in re.finditer(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", log):
-        found[m[1]] = float(m[2])
+def read_op(path):
+    """{node: volts} at time 0 from a wrdata file of every vector; currents and the models' internal nodes
+    are left out."""
+    path = Path(path)
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head) or not np.all(np.isfinite(data[0])):
+        raise ValueError(f"{path}: rows do not match the header, or the first row is not finite")
+    found = {name.lower(): float(v) for name, v in zip(head[1:], data[0, 1:])
+             if re.fullmatch(r"[a-z_][\w.]*", name, re.I) and not name.lower().startswith("n.")}
     if not found:
-        raise ValueError("no node voltages in the operating point's log")
+        raise ValueError(f"{path}: no node voltages")
     return found
 
 
@@ -214,10 +236,21 @@ vb2 b2 0 {bands[2]:g}
 
 
 def nominal_op(c, folder, fref, band, vctrl):
-    """Node voltages of the nominal path with the reference held, for the copies' first guess."""
+    """Node voltages of the nominal path with the reference held, for the copies' first guess. A one-step
+    transient gives them, because a plain operating point ignores the .ic that 0 C needs."""
+    out = Path(folder) / "op.dat"
+    analysis = f""".tran 0.1p 0.1p 0 0.1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {out} all
+.endc
+"""
     text = deck(c, folder, fref, band, vctrl, ["n"], {"n": NOMINAL}, guesses=first_guess(c, "n", vctrl),
-                analysis=".control\nop\nprint all\n.endc\n")
-    return read_op(sim.ngspice(folder, text, "op"))
+                analysis=analysis)
+    sim.ngspice(folder, text, "op")
+    return read_op(out)
 
 
 # MAIN
@@ -233,6 +266,8 @@ def main():
     fref = a.fref or c.env("fref", 3.2e9)
     folder = sim.run_folder(f"duty-{c.name}-t{c.temp:g}-{fref / 1e9:g}g" + ("-nominal" if a.nominal else ""))
 
+    # The search's first edges at 2 ps steps: the lock point moves by about 0.2 mV and the pick costs half.
+    preset.STEP = "2p"
     try:
         band, _, lock_v = preset.pick(c, fref, folder)
     except preset.PresetError as e:
@@ -255,20 +290,30 @@ def main():
         guesses = "".join(nodesets(op, tag) for tag in tags)
         sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, names, "\n".join(copies), guesses), "seeds")
 
+    # A copy whose far end stays on one side of VDD/2 for the last period has lost the clock in the line,
+    # and counts at 0 or 100 %.
     t, far = read_far(Path(folder) / "far.dat", tags)
-    duties = {tag: pulse_duty(t, far[tag], c.vdd / 2, 1.0 / fref) for tag in tags}
+    duties, lost = {}, []
+    for tag in tags:
+        held = held_duty(t, far[tag], c.vdd / 2, t[-1] - 1.0 / fref)
+        if held is not None:
+            lost.append(tag)
+        duties[tag] = held if held is not None else pulse_duty(t, far[tag], c.vdd / 2, 1.0 / fref)
     if a.nominal:
+        if lost:
+            sys.exit("the nominal path does not pass the clock")
         sim.emit("duty_pct", duties["n"], "{:.3f}")
         sim.emit("error_pct", abs(duties["n"] - 50.0), "{:.3f}")
         return
     for tag in tags:
-        print(f"# seed {tag[1:]}: duty {duties[tag]:.3f} %")
+        print(f"# seed {tag[1:]}: duty {duties[tag]:.3f} %" + (", clock lost" if tag in lost else ""))
     mean, sigma, error = duty_error(list(duties.values()))
     sim.emit("mean_pct", mean, "{:.3f}")
     sim.emit("sigma_pct", sigma, "{:.3f}")
     sim.emit("error_3sigma_pct", error, "{:.3f}")
     sim.emit("seed_min_pct", min(duties.values()), "{:.3f}")
     sim.emit("seed_max_pct", max(duties.values()), "{:.3f}")
+    sim.emit("lost_seeds", len(lost))
 
 
 if __name__ == "__main__":

@@ -103,11 +103,15 @@ def test_garbled_file_raises():
 
 
 def test_operating_point_reader():
-    log = "Circuit: duty\nlp_n = 3.2281151253e-01\nxline_n.x3.t = 1.0e-01\nn.xbuf_n.n1#t = 7.0e-01\n"
-    op = duty.read_op(log)
-    assert op == {"lp_n": pytest.approx(0.32281151253), "xline_n.x3.t": pytest.approx(0.1)}
+    op = duty.read_op(CASES / "duty_op.txt")
+    assert op == {"b0": pytest.approx(0.7), "lp_n": pytest.approx(0.32281151253), "xline_n.x3.t": pytest.approx(0.1)}
+
+
+def test_operating_point_reader_fails_on_bad_files():
     with pytest.raises(ValueError):
-        duty.read_op("Circuit: duty\nno voltages here\n")
+        duty.read_op(CASES / "garbled_wave.csv")
+    with pytest.raises(OSError):
+        duty.read_op(CASES / "no_such_op.txt")
 
 
 def test_nodesets_rename_the_nominal_copy():
@@ -151,3 +155,27 @@ def test_seeds_differ_and_repeat():
 def test_missing_cell_raises():
     with pytest.raises(ValueError):
         duty.path_copy(CELLS.replace(".subckt d2s", ".subckt d2x"), 1)
+
+
+# LOST CLOCK
+
+def test_held_low_or_high_is_a_lost_clock():
+    t, waves = far()
+    assert duty.held_duty(t, np.zeros_like(t), 0.35, 800e-12) == 0.0
+    assert duty.held_duty(t, np.full_like(t, 0.7), 0.35, 800e-12) == 100.0
+    assert duty.held_duty(t, waves["s1"], 0.35, 800e-12) is None
+
+
+def test_clock_that_stops_counts_as_held():
+    t, waves = far()
+    stopped = np.where(t < 700e-12, waves["s2"], 0.0)
+    assert duty.held_duty(t, stopped, 0.35, 800e-12) == 0.0
+    assert duty.held_duty(t, stopped, 0.35, 400e-12) is None
+
+
+def test_held_reader_fails_on_bad_input():
+    t, waves = far()
+    with pytest.raises(ValueError):
+        duty.held_duty(t, waves["s1"], 0.35, t[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        duty.held_duty(t, waves["s1"][:-1], 0.35, 0.0)
