@@ -19,6 +19,7 @@ import sim  # noqa: E402
 CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
 NOMINAL = {"rx": "rx", "vcdl": "vcdl", "d2s": "d2s", "clkbuf": "clkbuf"}
 SEEDS = range(1, 41)      # 40 fixed seeds, one copy of the path each
+GROUP = 10                # copies in one transient
 T0 = 20e-12               # first reference edge
 SKIP = 1                  # far-end rising edges before the one measured
 SPAN = 3.0                # periods after the first edge: room for copies up to 3T/2 of delay
@@ -185,19 +186,20 @@ def first_guess(c, tag, vctrl):
 
 
 def nodesets(op, tag):
-    """The nominal copy's node voltages as .nodeset lines for copy `tag` (first name part _n renamed)."""
+    """The nominal copy's node voltages (copy "op") as .nodeset lines for copy `tag`."""
     words = []
     for node, volts in op.items():
         head, dot, rest = node.partition(".")
-        if head.endswith("_n"):
-            words.append(f"v({head[:-2]}_{tag}{dot}{rest})={volts:.5g}")
+        if head.endswith("_op"):
+            words.append(f"v({head[:-3]}_{tag}{dot}{rest})={volts:.5g}")
     if not words:
         raise ValueError("no node of the nominal copy in the operating point")
     return "".join(f".nodeset {' '.join(words[k:k + 16])}\n" for k in range(0, len(words), 16))
 
 
-def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP):
-    """The path's copies `tags` on one reference; by default a transient of SPAN periods, far ends saved."""
+def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP, name="far"):
+    """The path's copies `tags` on one reference; by default a transient of SPAN periods, the far ends
+    written to <name>.dat and the copies' cells to <name>_cells.spice."""
     T = 1.0 / fref
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
@@ -205,8 +207,8 @@ def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analy
     vp = f"PULSE({vlo:g} {vhi:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
     vn = f"PULSE({vhi:g} {vlo:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
     if copies:
-        (Path(folder) / "copies.spice").write_text(copies + "\n")
-        extra = f'.include "{Path(folder) / "copies.spice"}"\n'
+        (Path(folder) / f"{name}_cells.spice").write_text(copies + "\n")
+        extra = f'.include "{Path(folder) / f"{name}_cells.spice"}"\n'
     else:
         extra = f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
     bands = line.band_levels(c, band)
@@ -220,7 +222,7 @@ def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analy
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {Path(folder) / "far.dat"} {probes}
+wrdata {Path(folder) / f"{name}.dat"} {probes}
 .endc
 """
     return f"""* duty bench: {c.name}, {c.temp:g} C, fref = {fref:g}, band {band}, VCTRL {vctrl:.4f} V
@@ -231,7 +233,8 @@ vb0 b0 0 {bands[0]:g}
 vb1 b1 0 {bands[1]:g}
 vb2 b2 0 {bands[2]:g}
 {sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
-.option method=trap
+* KLU: Sparse 1.3's ordering of forty copies took 60 s of a 117 s run with twenty copies, KLU's 0.02 s
+.option method=trap klu
 {analysis}"""
 
 
@@ -247,7 +250,7 @@ run
 wrdata {out} all
 .endc
 """
-    text = deck(c, folder, fref, band, vctrl, ["n"], {"n": NOMINAL}, guesses=first_guess(c, "n", vctrl),
+    text = deck(c, folder, fref, band, vctrl, ["op"], {"op": NOMINAL}, guesses=first_guess(c, "op", vctrl),
                 analysis=analysis)
     sim.ngspice(folder, text, "op")
     return read_op(out)
@@ -275,26 +278,37 @@ def main():
     print(f"band = {band}")
     print(f"lock_v = {lock_v:.4f}")
 
+    # The seeds run in groups of GROUP copies, because ngspice's operating point with the copies' nodesets
+    # grows much faster than the copies do (12 s for twenty copies in one deck, 120 s for forty).
+    t_of, far = {}, {}
     if a.nominal:
-        tags, names = ["n"], {"n": NOMINAL}
-        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, names, guesses=first_guess(c, "n", lock_v),
-                                 step=STEP_NOMINAL), "nominal")
+        tags = ["n"]
+        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, {"n": NOMINAL},
+                                 guesses=first_guess(c, "n", lock_v), step=STEP_NOMINAL), "nominal")
+        t, far = read_far(Path(folder) / "far.dat", tags)
+        t_of["n"] = t
     else:
         op = nominal_op(c, folder, fref, band, lock_v)
         cells = sim.netlist_text(CELLS)
-        tags, names, copies = [], {}, []
-        for seed in SEEDS:
-            text, names[f"s{seed}"] = path_copy(cells, seed)
-            copies.append(text)
-            tags.append(f"s{seed}")
-        guesses = "".join(nodesets(op, tag) for tag in tags)
-        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, names, "\n".join(copies), guesses), "seeds")
+        tags = [f"s{seed}" for seed in SEEDS]
+        for k in range(0, len(tags), GROUP):
+            group, names, copies = tags[k:k + GROUP], {}, []
+            for tag in group:
+                text, names[tag] = path_copy(cells, int(tag[1:]))
+                copies.append(text)
+            guesses = "".join(nodesets(op, tag) for tag in group)
+            name = f"far_{k // GROUP}"
+            sim.ngspice(folder, deck(c, folder, fref, band, lock_v, group, names, "\n".join(copies), guesses,
+                                     name=name), f"seeds_{k // GROUP}")
+            t, waves = read_far(Path(folder) / f"{name}.dat", group)
+            far |= waves
+            t_of |= {tag: t for tag in group}
 
     # A copy whose far end stays on one side of VDD/2 for the last period has lost the clock in the line,
     # and counts at 0 or 100 %.
-    t, far = read_far(Path(folder) / "far.dat", tags)
     duties, lost = {}, []
     for tag in tags:
+        t = t_of[tag]
         held = held_duty(t, far[tag], c.vdd / 2, t[-1] - 1.0 / fref)
         if held is not None:
             lost.append(tag)

@@ -115,8 +115,9 @@ def test_operating_point_reader_fails_on_bad_files():
 
 
 def test_nodesets_rename_the_nominal_copy():
-    text = duty.nodesets({"lp_n": 0.3, "xline_n.x3.t": 0.1, "vctrl": 0.32}, "s7")
-    assert "v(lp_s7)=0.3" in text and "v(xline_s7.x3.t)=0.1" in text and "vctrl" not in text
+    text = duty.nodesets({"lp_op": 0.3, "xline_op.x3.t": 0.1, "vctrl": 0.32, "ref_src_n": 0.55}, "s7")
+    assert "v(lp_s7)=0.3" in text and "v(xline_s7.x3.t)=0.1" in text
+    assert "vctrl" not in text and "ref_src" not in text
     with pytest.raises(ValueError):
         duty.nodesets({"vctrl": 0.32}, "s7")
 

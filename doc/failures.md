@@ -504,3 +504,32 @@ Not fixed:
   (12 us) as its lock time, a lower bound; steps are not quoted where the fits have no lock point. The
   fault kept is the lower clamp string on VDD, which leaves the fits whole and stops every lock: 12 us
   at all six conditions in the closing CI run.
+
+### Duty at the load (rx, vcdl, d2s, clkbuf; duty and duty_nominal benches)
+- **Duty under mismatch far outside row 6.** Symptom: with every device of the receiver, bias, line,
+  converter and buffer seeded (40 copies, each cell instance its own draw, VCTRL held at the nominal
+  path's lock point), the duty at the far end spreads over 20.6-69.2 % at ff 0 C, 3.2 GHz (mean
+  48.74 %, sigma 9.69 %, |mean - 50| + 3 sigma = 30.3 % against 3 %), and over 28.1-64.8 % at ss 105 C,
+  2.4 GHz (25.5 %), `python3 benches/duty.py --corner ... --temp ... --fref ...` by hand. Probes of
+  eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
+  10.3 % with only the receiver, bias and line seeded, 1.47 % with only the converter and buffer
+  seeded. At ss 0 C, 3.2 GHz one of those eight copies passed no clock to the far end at all.
+  Cause: the line's mismatch. An offset in a stage moves its rising and falling crossings in opposite
+  directions, and the eleven stages and the receiver add their shares. The converter and buffer alone
+  (3 sigma about 4.4 %) also miss their own budget of 1.5 %. Fix: not done. The line's share needs a
+  change of the line (larger or split stage devices, which cost speed and power, or the duty-cycle
+  corrector that the specification lists as later work), so no change of the converter or buffer
+  alone can meet the row. No attempt has been recorded yet, and the row stays pending.
+- **Operating point of the copies took most of the run.** Symptom: forty copies in one deck spent
+  120 s of a 150 s run (KLU) in the operating point, with only nine iterations; twenty copies spent
+  12 s, and with Sparse 1.3 the matrix ordering alone took 21 s of it. Cause: ngspice's handling of
+  .nodeset grows much faster than the circuit (about 330 nodesets a copy, from the nominal path's
+  operating point). Without them the copies' operating point needed gmin stepping (9221 iterations
+  for eight copies). Cutting the nodesets to the nets at the cells' level left the operating point of
+  forty copies running for over ten minutes. Fix: the seeds run in groups of ten copies, one transient
+  each, with every nodeset kept, and KLU as the solver.
+- **Operating point of the nominal path failed at 0 C.** Symptom: "Transient op failed" at tt 0 C
+  (NaN on every node). Cause: the one the line bench met, the buffer's chain started from its trip
+  point. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
+  on the side the held reference gives. A plain `op` ignores the .ic, so the copies' first guess comes
+  from a one-step transient of the nominal path.
