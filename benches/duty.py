@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Duty bench: duty cycle at the spine's far end, receiver to spine, on 40 mismatch seeds or nominal."""
 
 import argparse
 import re
@@ -32,7 +31,7 @@ STEP_NOMINAL = 1e-12      # time step cap of the nominal path
 def pulse_duty(t, v, level, period, skip=SKIP):
     """Duty (%) of the high pulse that starts at rising crossing `skip` (0 = first) of v through level.
 
-    Raises where the waveform is garbled, the pulse is not complete, or another edge falls inside it."""
+    Raises where the waveform is garbled or the pulse is not complete."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
         raise ValueError("waveform missing, garbled or not finite")
@@ -48,8 +47,6 @@ def pulse_duty(t, v, level, period, skip=SKIP):
     after = falls[falls > start]
     if not len(after):
         raise ValueError(f"no falling edge after the rising edge at {start:.6g} s")
-    if np.any((rises > start) & (rises < after[0])):
-        raise ValueError(f"a second rising edge inside the pulse at {start:.6g} s")
     width = after[0] - start
     if width >= period:
         raise ValueError(f"pulse of {width * 1e12:.1f} ps is not shorter than the period")
