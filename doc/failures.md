@@ -509,8 +509,10 @@ Not fixed:
 - **Duty under mismatch far outside row 6.** Symptom: with every device of the receiver, bias, line,
   converter and buffer seeded (40 copies, each cell instance its own draw, VCTRL held at the nominal
   path's lock point), the duty at the far end spreads over 20.6-69.2 % at ff 0 C, 3.2 GHz (mean
-  48.74 %, sigma 9.69 %, |mean - 50| + 3 sigma = 30.3 % against 3 %), and over 28.1-64.8 % at ss 105 C,
-  2.4 GHz (25.5 %), `python3 benches/duty.py --corner ... --temp ... --fref ...` by hand. Probes of
+  48.74 %, sigma 9.69 %, |mean - 50| + 3 sigma = 30.3 % against 3 %), over 28.1-64.8 % at ss 105 C,
+  2.4 GHz (25.5 %), both `python3 benches/duty.py --corner ... --temp ... --fref ...` by hand, and
+  over 26.1-65.8 % at tt 105 C, 3.2 GHz (27.3 %, `signoff sim signoff/deskew_dll.toml duty --corner
+  tt_0v70_25c --at temp=105 --at fref=3.2e9`). Probes of
   eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
   10.3 % with only the receiver, bias and line seeded, 1.47 % with only the converter and buffer
   seeded. At ss 0 C, 3.2 GHz one of those eight copies passed no clock to the far end at all.
@@ -533,3 +535,13 @@ Not fixed:
   point. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
   on the side the held reference gives. A plain `op` ignores the .ic, so the copies' first guess comes
   from a one-step transient of the nominal path.
+- **Duty bench over its time budget.** Symptom: the run-time table of "Deskew DLL: architecture" (section
+  6) allows at most 3 minutes a run; by hand, with the machine loaded about 8, a point took 504 core-s
+  with the forty copies in one deck (ff 0 C, 3.2 GHz). Cause: about 15 400 transistors for three periods at a
+  3 ps cap, plus the copies' operating point (above). Attempts: (1) four transients of ten copies:
+  379 and 383 core-s at ff 0 C, 3.2 GHz, 430 at ss 0 C, 2.4 GHz and 326 at tt 105 C, 3.2 GHz, with
+  every seed's duty within 0.02 % of the one-deck run; kept. (2) A 4 ps cap: 359 core-s at ff 0 C,
+  3.2 GHz, with 15 % fewer time points but more iterations at each, and the statistic 0.07 % higher;
+  not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
+  60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
+  326-430 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
