@@ -22,6 +22,7 @@ GROUP = 10                # copies in one transient
 T0 = 20e-12               # first reference edge
 SKIP = 1                  # far-end rising edges before the one measured
 SPAN = 3.0                # periods after the first edge: room for copies up to 3T/2 of delay
+SPAN_LONG = 5.0           # periods of a group run again for a copy whose pulse was not complete
 STEP = 3e-12              # time step cap with the seeds' copies
 STEP_NOMINAL = 1e-12      # time step cap of the nominal path
 
@@ -76,6 +77,19 @@ def duty_error(duties):
         raise ValueError("duties missing or not finite")
     mean, sigma = float(d.mean()), float(d.std(ddof=1))
     return mean, sigma, abs(mean - 50.0) + 3.0 * sigma
+
+
+def copy_duties(t, waves, level, period):
+    """({tag: duty %}, [tags whose clock is lost]) of the copies' far-end waves. A copy whose far end stays
+    on one side of level for the last period has lost the clock in the line and counts at 0 or 100 %; an
+    incomplete pulse raises."""
+    duties, lost = {}, []
+    for tag, v in waves.items():
+        held = held_duty(t, v, level, t[-1] - period)
+        if held is not None:
+            lost.append(tag)
+        duties[tag] = held if held is not None else pulse_duty(t, v, level, period)
+    return duties, lost
 
 
 def read_far(path, tags):
@@ -194,8 +208,9 @@ def nodesets(op, tag):
     return "".join(f".nodeset {' '.join(words[k:k + 16])}\n" for k in range(0, len(words), 16))
 
 
-def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP, name="far"):
-    """The path's copies `tags` on one reference; by default a transient of SPAN periods, the far ends
+def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP, name="far",
+         span=SPAN):
+    """The path's copies `tags` on one reference; by default a transient of `span` periods, the far ends
     written to <name>.dat and the copies' cells to <name>_cells.spice."""
     T = 1.0 / fref
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
@@ -211,7 +226,7 @@ def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analy
     bands = line.band_levels(c, band)
     probes = " ".join(f"v(far_{tag})" for tag in tags)
     if analysis is None:
-        tstop = T0 + ramp + SPAN * T
+        tstop = T0 + ramp + span * T
         analysis = f"""* reference held low for the operating point
 .tran {step:.3g} {tstop:.5g} 0 {step:.3g}
 .save {probes}
@@ -277,39 +292,39 @@ def main():
 
     # The seeds run in groups of GROUP copies, because ngspice's operating point with the copies' nodesets
     # grows much faster than the copies do (12 s for twenty copies in one deck, 120 s for forty).
-    t_of, far = {}, {}
+    period = 1.0 / fref
     if a.nominal:
         tags = ["n"]
         sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, {"n": NOMINAL},
                                  guesses=first_guess(c, "n", lock_v), step=STEP_NOMINAL), "nominal")
         t, far = read_far(Path(folder) / "far.dat", tags)
-        t_of["n"] = t
+        duties, lost = copy_duties(t, far, c.vdd / 2, period)
     else:
         op = nominal_op(c, folder, fref, band, lock_v)
         cells = sim.netlist_text(CELLS)
         tags = [f"s{seed}" for seed in SEEDS]
+        duties, lost = {}, []
         for k in range(0, len(tags), GROUP):
             group, names, copies = tags[k:k + GROUP], {}, []
             for tag in group:
                 text, names[tag] = path_copy(cells, int(tag[1:]))
                 copies.append(text)
             guesses = "".join(nodesets(op, tag) for tag in group)
-            name = f"far_{k // GROUP}"
-            sim.ngspice(folder, deck(c, folder, fref, band, lock_v, group, names, "\n".join(copies), guesses,
-                                     name=name), f"seeds_{k // GROUP}")
-            t, waves = read_far(Path(folder) / f"{name}.dat", group)
-            far |= waves
-            t_of |= {tag: t for tag in group}
-
-    # A copy whose far end stays on one side of VDD/2 for the last period has lost the clock in the line,
-    # and counts at 0 or 100 %.
-    duties, lost = {}, []
-    for tag in tags:
-        t = t_of[tag]
-        held = held_duty(t, far[tag], c.vdd / 2, t[-1] - 1.0 / fref)
-        if held is not None:
-            lost.append(tag)
-        duties[tag] = held if held is not None else pulse_duty(t, far[tag], c.vdd / 2, 1.0 / fref)
+            for span in (SPAN, SPAN_LONG):
+                name = f"far_{k // GROUP}" + ("_long" if span == SPAN_LONG else "")
+                sim.ngspice(folder, deck(c, folder, fref, band, lock_v, group, names, "\n".join(copies), guesses,
+                                         name=name, span=span), name.replace("far", "seeds"))
+                t, far = read_far(Path(folder) / f"{name}.dat", group)
+                try:
+                    got, gone = copy_duties(t, far, c.vdd / 2, period)
+                    break
+                except ValueError as e:
+                    if span == SPAN_LONG:
+                        sys.exit(f"seeds {group[0][1:]}-{group[-1][1:]}: {e}")
+                    print(f"# seeds {group[0][1:]}-{group[-1][1:]}: {e}; running them again over "
+                          f"{SPAN_LONG:g} periods")
+            duties |= got
+            lost += gone
     if a.nominal:
         if lost:
             sys.exit("the nominal path does not pass the clock")

@@ -180,3 +180,14 @@ def test_held_reader_fails_on_bad_input():
         duty.held_duty(t, waves["s1"], 0.35, t[-1] + 1e-12)
     with pytest.raises(ValueError):
         duty.held_duty(t, waves["s1"][:-1], 0.35, 0.0)
+
+
+def test_copy_duties_count_lost_clocks_and_raise_on_a_cut_pulse():
+    t, waves = far()
+    waves["s3"] = np.zeros_like(t)
+    duties, lost = duty.copy_duties(t, waves, 0.35, T)
+    assert duties == pytest.approx({"s1": 45.0, "s2": 55.0, "n": 50.0, "s3": 0.0}, abs=0.01)
+    assert lost == ["s3"]
+    keep = t < 600e-12
+    with pytest.raises(ValueError):
+        duty.copy_duties(t[keep], {"s1": waves["s1"][keep]}, 0.35, T)
