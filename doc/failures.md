@@ -512,10 +512,12 @@ Not fixed:
   48.74 %, sigma 9.69 %, |mean - 50| + 3 sigma = 30.3 % against 3 %), over 28.1-64.8 % at ss 105 C,
   2.4 GHz (25.5 %), both `python3 benches/duty.py --corner ... --temp ... --fref ...` by hand, and
   over 26.1-65.8 % at tt 105 C, 3.2 GHz (27.3 %, `signoff sim signoff/deskew_dll.toml duty --corner
-  tt_0v70_25c --at temp=105 --at fref=3.2e9`). Probes of
+  tt_0v70_25c --at temp=105 --at fref=3.2e9`). At ss 0 C, 3.2 GHz two of the 40 copies pass no clock to
+  the far end (seed 3 held low, seed 26 held high) and seed 24 reads 88.0 %, so the row reads 48.4 %
+  (`signoff sim` the same way). Probes of
   eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
   10.3 % with only the receiver, bias and line seeded, 1.47 % with only the converter and buffer
-  seeded. At ss 0 C, 3.2 GHz one of those eight copies passed no clock to the far end at all.
+  seeded.
   Cause: the line's mismatch. An offset in a stage moves its rising and falling crossings in opposite
   directions, and the eleven stages and the receiver add their shares. The converter and buffer alone
   (3 sigma about 4.4 %) also miss their own budget of 1.5 %. Fix: not done. The line's share needs a
@@ -535,6 +537,12 @@ Not fixed:
   point. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
   on the side the held reference gives. A plain `op` ignores the .ic, so the copies' first guess comes
   from a one-step transient of the nominal path.
+- **A copy's pulse cut off by the end of the run.** Symptom: at ss 0 C, 3.2 GHz the bench stopped with
+  "no falling edge after the rising edge at 7.41717e-10 s" (seed 26, in the `signoff sim` run above).
+  Cause: the copy was losing its clock in the line. Its far end gave a 112 ps high pulse and a 57 ps
+  low one, then rose at 742 ps and stayed high to the end of the three periods. Fix: a group with a pulse
+  that is not complete runs again over five periods, and the copy then reads as held high (a lost
+  clock, counted at 100 %). The rerun made that point cost 447 core-s.
 - **Duty bench over its time budget.** Symptom: the run-time table of "Deskew DLL: architecture" (section
   6) allows at most 3 minutes a run; by hand, with the machine loaded about 8, a point took 504 core-s
   with the forty copies in one deck (ff 0 C, 3.2 GHz). Cause: about 15 400 transistors for three periods at a
@@ -544,4 +552,4 @@ Not fixed:
   3.2 GHz, with 15 % fewer time points but more iterations at each, and the statistic 0.07 % higher;
   not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
   60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
-  326-430 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
+  326-447 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
