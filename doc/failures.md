@@ -514,27 +514,25 @@ Not fixed:
   over 26.1-65.8 % at tt 105 C, 3.2 GHz (27.3 %, `signoff sim signoff/deskew_dll.toml duty --corner
   tt_0v70_25c --at temp=105 --at fref=3.2e9`). At ss 0 C, 3.2 GHz two of the 40 copies pass no clock to
   the far end (seed 3 held low, seed 26 held high) and seed 24 reads 88.0 %, so the row reads 48.4 %
-  (`signoff sim` the same way). Probes of
-  eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
+  (`signoff sim` the same way). Probes of eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
   10.3 % with only the receiver, bias and line seeded, 1.47 % with only the converter and buffer
   seeded.
-  Cause: the line's mismatch. An offset in a stage moves its rising and falling crossings in opposite
-  directions, and the eleven stages and the receiver add their shares. The converter and buffer alone
-  (3 sigma about 4.4 %) also miss their own budget of 1.5 %. Fix: not done. The line's share needs a
+  Cause: mostly the mismatch of the receiver, bias and line (the probes above). The converter and
+  buffer alone (3 sigma about 4.4 %) also miss their own budget of 1.5 %. Fix: not done. The line's share needs a
   change of the line (larger or split stage devices, which cost speed and power, or the duty-cycle
   corrector that the specification lists as later work), so no change of the converter or buffer
   alone can meet the row. No attempt has been recorded yet, and the row stays pending.
 - **Operating point of the copies took most of the run.** Symptom: forty copies in one deck spent
-  120 s of a 150 s run (KLU) in the operating point, with only nine iterations; twenty copies spent
-  12 s, and with Sparse 1.3 the matrix ordering alone took 21 s of it. Cause: ngspice's handling of
+  120 s of a 150 s run (KLU) in the operating point, with only nine iterations. Twenty copies spent
+  12 s there with KLU and 60 s with Sparse 1.3, 21 s of which went to its matrix ordering. Cause: ngspice's handling of
   .nodeset grows much faster than the circuit (about 330 nodesets a copy, from the nominal path's
-  operating point). Without them the copies' operating point needed gmin stepping (9221 iterations
-  for eight copies). Cutting the nodesets to the nets at the cells' level left the operating point of
-  forty copies running for over ten minutes. Fix: the seeds run in groups of ten copies, one transient
+  operating point). With only the .ic on the converter's output and the spine, eight copies needed
+  gmin stepping (9221 iterations). With the nodesets cut to the nets at the cells' level, forty copies
+  were stopped after ten minutes still in the operating point. Fix: the seeds run in groups of ten copies, one transient
   each, with every nodeset kept, and KLU as the solver.
 - **Operating point of the nominal path failed at 0 C.** Symptom: "Transient op failed" at tt 0 C
-  (NaN on every node). Cause: the one the line bench met, the buffer's chain started from its trip
-  point. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
+  (NaN on every node). Cause: not found. The line bench meets the same failure and holds the same
+  nodes. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
   on the side the held reference gives. A plain `op` ignores the .ic, so the copies' first guess comes
   from a one-step transient of the nominal path.
 - **A copy's pulse cut off by the end of the run.** Symptom: at ss 0 C, 3.2 GHz the bench stopped with
@@ -548,7 +546,8 @@ Not fixed:
   with the forty copies in one deck (ff 0 C, 3.2 GHz). Cause: about 15 400 transistors for three periods at a
   3 ps cap, plus the copies' operating point (above). Attempts: (1) four transients of ten copies:
   379 and 383 core-s at ff 0 C, 3.2 GHz, 430 at ss 0 C, 2.4 GHz and 326 at tt 105 C, 3.2 GHz, with
-  every seed's duty within 0.02 % of the one-deck run; kept. (2) A 4 ps cap: 359 core-s at ff 0 C,
+  the statistic within 0.03 % of the one-deck run (30.36 against 30.34 % at ff 0 C) and the seeds'
+  extremes within 0.09 %; kept. (2) A 4 ps cap: 359 core-s at ff 0 C,
   3.2 GHz, with 15 % fewer time points but more iterations at each, and the statistic 0.07 % higher;
   not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
   60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
