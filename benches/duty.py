@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import loop  # noqa: E402
+import mismatch  # noqa: E402
+import preset  # noqa: E402
+import sim  # noqa: E402
+
+CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
+NOMINAL = {"rx": "rx", "vcdl": "vcdl", "d2s": "d2s", "clkbuf": "clkbuf"}
+SEEDS = range(1, 41)      # 40 fixed seeds, one copy of the path each
+GROUP = 10                # copies in one transient
+T0 = 20e-12               # first reference edge
+SKIP = 1                  # far-end rising edges before the one measured
+SPAN = 3.0                # periods after the first edge: room for copies up to 3T/2 of delay
+SPAN_LONG = 5.0           # periods of a group run again for a copy whose pulse was not complete
+STEP = 3e-12              # time step cap with the seeds' copies
+STEP_NOMINAL = 1e-12      # time step cap of the nominal path
+
+
+# MEASUREMENT
+
+def pulse_duty(t, v, level, period, skip=SKIP):
+    """Duty (%) of the high pulse that starts at rising crossing `skip` (0 = first) of v through level.
+
+    Raises where the waveform is garbled or the pulse is not complete."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
+        raise ValueError("waveform missing, garbled or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    if not period > 0:
+        raise ValueError(f"period {period} is not positive")
+    rises = loop.crossings(t, v, level)
+    falls = loop.crossings(t, v, level, rising=False)
+    if len(rises) <= skip:
+        raise ValueError(f"{len(rises)} rising edges, rising edge {skip} needed")
+    start = rises[skip]
+    after = falls[falls > start]
+    if not len(after):
+        raise ValueError(f"no falling edge after the rising edge at {start:.6g} s")
+    width = after[0] - start
+    if width >= period:
+        raise ValueError(f"pulse of {width * 1e12:.1f} ps is not shorter than the period")
+    return 100.0 * width / period
+
+
+def held_duty(t, v, level, since):
+    """0 or 100 (%) where v stays below or above level from `since` to the end (the clock is lost), else
+    None."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise ValueError("waveform missing, garbled or not finite")
+    tail = v[t >= since]
+    if len(tail) < 2:
+        raise ValueError(f"no samples after {since:.6g} s")
+    if np.all(tail < level):
+        return 0.0
+    if np.all(tail > level):
+        return 100.0
+    return None
+
+
+def duty_error(duties):
+    """(mean, sigma, |mean - 50| + 3 sigma) over the seeds' duties (%)."""
+    d = np.asarray(duties, float)
+    if d.ndim != 1 or len(d) < 2 or not np.all(np.isfinite(d)):
+        raise ValueError("duties missing or not finite")
+    mean, sigma = float(d.mean()), float(d.std(ddof=1))
+    return mean, sigma, abs(mean - 50.0) + 3.0 * sigma
+
+
+def copy_duties(t, waves, level, period):
+    """({tag: duty %}, [tags whose clock is lost]) of the copies' far-end waves. A copy whose far end stays
+    on one side of level for the last period has lost the clock in the line and counts at 0 or 100 %; an
+    incomplete pulse raises."""
+    duties, lost = {}, []
+    for tag, v in waves.items():
+        held = held_duty(t, v, level, t[-1] - period)
+        if held is not None:
+            lost.append(tag)
+        duties[tag] = held if held is not None else pulse_duty(t, v, level, period)
+    return duties, lost
+
+
+def read_far(path, tags):
+    """Time and {tag: far-end wave} from the run's wrdata file; a missing column raises."""
+    path = Path(path)
+    with open(path) as f:
+        head = [h.lower() for h in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head):
+        raise ValueError(f"{path}: rows do not match the header")
+    col = {h: data[:, i] for i, h in enumerate(head)}
+    missing = [tag for tag in tags if f"v(far_{tag})" not in col]
+    if missing:
+        raise ValueError(f"{path}: no far-end wave for {missing[:3]}")
+    return data[:, 0], {tag: col[f"v(far_{tag})"] for tag in tags}
+
+
+def read_op(path):
+    """{node: volts} at time 0 from a wrdata file of every vector; currents and the models' internal nodes
+    are left out."""
+    path = Path(path)
+    with open(path) as f:
+        head = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head) or not np.all(np.isfinite(data[0])):
+        raise ValueError(f"{path}: rows do not match the header, or the first row is not finite")
+    found = {name.lower(): float(v) for name, v in zip(head[1:], data[0, 1:])
+             if re.fullmatch(r"[a-z_][\w.]*", name, re.I) and not name.lower().startswith("n.")}
+    if not found:
+        raise ValueError(f"{path}: no node voltages")
+    return found
+
+
+# DECK
+
+def line_instances():
+    """(instance, cell) of the bias and stages inside netlist/vcdl.spice, in order."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
+    if not found:
+        raise ValueError("no instances in vcdl")
+    return found
+
+
+def vcdl_copy(tag, cells_of):
+    """vcdl renamed vcdl_<tag>, each of its instances on the subckt `cells_of` gives it."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    out = [re.sub(r"(?i)(\.subckt\s+)vcdl\b", rf"\g<1>vcdl_{tag}", body[0], count=1)]
+    for row in body[1:]:
+        words = row.split()
+        if words and words[0][:1].lower() == "x":
+            words[-1] = cells_of[words[0].lower()]
+            row = " ".join(words)
+        out.append(row)
+    return "\n".join(out)
+
+
+def path_copy(cells, seed):
+    """Renamed copies of every cell instance on the path, each with its own draw; returns (text, names).
+
+    Instance j of seed s draws from seed 1000 s + j: the receiver 0, the line's bias and stages 1.., the
+    converter 100 and the buffer 101."""
+    parts, cells_of = [], {}
+    for j, (inst, cell) in enumerate(line_instances(), start=1):
+        cells_of[inst] = f"{cell}_s{seed}_{inst}"
+        parts.append(mismatch.mismatch_copy(cells, cell, cells_of[inst], 1000 * seed + j)[0])
+    parts.append(vcdl_copy(f"s{seed}", cells_of))
+    names = {"vcdl": f"vcdl_s{seed}"}
+    for j, cell in ((0, "rx"), (100, "d2s"), (101, "clkbuf")):
+        names[cell] = f"{cell}_s{seed}"
+        parts.append(mismatch.mismatch_copy(cells, cell, names[cell], 1000 * seed + j)[0])
+    return "\n".join(parts), names
+
+
+def path_lines(tag, names):
+    """One copy of the path and its loads: the wire on the converter's output and the FB return RC."""
+    x = f"_{tag}"
+    return f"""xrx{x} refp{x} refn{x} rxp{x} rxn{x} vbp{x} vbn{x} vdd 0 {names['rx']}
+xline{x} rxp{x} rxn{x} lp{x} ln{x} vctrl vbp{x} vbn{x} b0 b1 b2 vdd 0 {names['vcdl']}
+xd2s{x} lp{x} ln{x} se{x} vdd 0 {names['d2s']}
+xbuf{x} se{x} near{x} vdd 0 {names['clkbuf']}
+xsp{x} near{x} far{x} 0 spine
+cse{x} se{x} 0 {{cwire*cfac}}
+rfb1{x} far{x} fbr{x} {{2*rspine*rfac}}
+cfb1{x} fbr{x} 0 {{3e-15*cfac}}
+rfb2{x} fbr{x} fb{x} {{2*rspine*rfac}}
+cfb2{x} fb{x} 0 {{3e-15*cfac}}
+"""
+
+
+def first_guess(c, tag, vctrl):
+    """A .nodeset for one copy with the reference low: every stage's P side at the line's low level, N side
+    high, the converter's output and the buffer's chain in the matching states. The converter's output and
+    the spine are also held low by .ic, because at 0 C the operating point fails without it (as in the line
+    bench)."""
+    text = (sim.ROOT / "netlist" / "vcdl.spice").read_text()
+    inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", text)))
+    low, high = f"{vctrl:.4f}", f"{c.vdd:g}"
+    guess = {f"rxp_{tag}": low, f"rxn_{tag}": high, f"lp_{tag}": low, f"ln_{tag}": high,
+             f"se_{tag}": "0", f"near_{tag}": "0", f"far_{tag}": "0", f"xd2s_{tag}.x": high,
+             f"xbuf_{tag}.a1": high, f"xbuf_{tag}.a2": "0", f"xbuf_{tag}.a3": high}
+    guess |= {f"xline_{tag}.{n}": low if n.endswith("p") else high for n in inner}
+    held = " ".join(f"v({n}_{tag})=0" for n in ("se", "near", "far"))
+    return ".nodeset " + " ".join(f"v({n})={v}" for n, v in guess.items()) + f"\n.ic {held}\n"
+
+
+def nodesets(op, tag):
+    """The nominal copy's node voltages (copy "op") as .nodeset lines for copy `tag`."""
+    words = []
+    for node, volts in op.items():
+        head, dot, rest = node.partition(".")
+        if head.endswith("_op"):
+            words.append(f"v({head[:-3]}_{tag}{dot}{rest})={volts:.5g}")
+    if not words:
+        raise ValueError("no node of the nominal copy in the operating point")
+    return "".join(f".nodeset {' '.join(words[k:k + 16])}\n" for k in range(0, len(words), 16))
+
+
+def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP, name="far",
+         span=SPAN):
+    """The path's copies `tags` on one reference; by default a transient of `span` periods, the far ends
+    written to <name>.dat and the copies' cells to <name>_cells.spice."""
+    T = 1.0 / fref
+    vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
+    vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
+    ramp = c.params["ref_t2080"] / 0.6
+    vp = f"PULSE({vlo:g} {vhi:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
+    vn = f"PULSE({vhi:g} {vlo:g} {T0:g} {ramp:g} {ramp:g} {T / 2 - ramp:g} {T:g})"
+    if copies:
+        (Path(folder) / f"{name}_cells.spice").write_text(copies + "\n")
+        extra = f'.include "{Path(folder) / f"{name}_cells.spice"}"\n'
+    else:
+        extra = f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
+    bands = line.band_levels(c, band)
+    probes = " ".join(f"v(far_{tag})" for tag in tags)
+    if analysis is None:
+        tstop = T0 + ramp + span * T
+        analysis = f"""* reference held low for the operating point
+.tran {step:.3g} {tstop:.5g} 0 {step:.3g}
+.save {probes}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {Path(folder) / f"{name}.dat"} {probes}
+.endc
+"""
+    return f"""* duty bench: {c.name}, {c.temp:g} C, fref = {fref:g}, band {band}, VCTRL {vctrl:.4f} V
+{c.header()}{sim.cells_include(folder, CELLS)}{extra}.include "{sim.ROOT / "netlist" / "spine.spice"}"
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl:.5f}
+vb0 b0 0 {bands[0]:g}
+vb1 b1 0 {bands[1]:g}
+vb2 b2 0 {bands[2]:g}
+{sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
+* KLU: a deck of twenty copies ran in 51 s against Sparse 1.3's 117 s, of which its ordering took 21 s
+.option method=trap klu
+{analysis}"""
+
+
+def nominal_op(c, folder, fref, band, vctrl):
+    """Node voltages of the nominal path with the reference held, for the copies' first guess. A one-step
+    transient gives them, because a plain operating point ignores the .ic that 0 C needs."""
+    out = Path(folder) / "op.dat"
+    analysis = f""".tran 0.1p 0.1p 0 0.1p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {out} all
+.endc
+"""
+    text = deck(c, folder, fref, band, vctrl, ["op"], {"op": NOMINAL}, guesses=first_guess(c, "op", vctrl),
+                analysis=analysis)
+    sim.ngspice(folder, text, "op")
+    return read_op(out)
+
+
+# MAIN
+
+def main():
+    ap = argparse.ArgumentParser(description="duty cycle at the spine's far end")
+    ap.add_argument("--corner")
+    ap.add_argument("--fref", type=float)
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--nominal", action="store_true", help="the nominal path alone, no mismatch")
+    a = ap.parse_args()
+    c = sim.Corner(a.corner, **({} if a.temp is None else {"temp": a.temp}))
+    fref = a.fref or c.env("fref", 3.2e9)
+    folder = sim.run_folder(f"duty-{c.name}-t{c.temp:g}-{fref / 1e9:g}g" + ("-nominal" if a.nominal else ""))
+
+    # The search's first edges at 2 ps steps: the lock point moves by about 0.2 mV and the pick costs half.
+    preset.STEP = "2p"
+    try:
+        band, _, lock_v = preset.pick(c, fref, folder)
+    except preset.PresetError as e:
+        sys.exit(f"no lock point: {e}")
+    print(f"band = {band}")
+    print(f"lock_v = {lock_v:.4f}")
+
+    # The seeds run in groups of GROUP copies, because ngspice's operating point with the copies' nodesets
+    # grows much faster than the copies do (12 s for twenty copies in one deck, 120 s for forty).
+    period = 1.0 / fref
+    if a.nominal:
+        tags = ["n"]
+        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, tags, {"n": NOMINAL},
+                                 guesses=first_guess(c, "n", lock_v), step=STEP_NOMINAL), "nominal")
+        t, far = read_far(Path(folder) / "far.dat", tags)
+        duties, lost = copy_duties(t, far, c.vdd / 2, period)
+    else:
+        op = nominal_op(c, folder, fref, band, lock_v)
+        cells = sim.netlist_text(CELLS)
+        tags = [f"s{seed}" for seed in SEEDS]
+        duties, lost = {}, []
+        for k in range(0, len(tags), GROUP):
+            group, names, copies = tags[k:k + GROUP], {}, []
+            for tag in group:
+                text, names[tag] = path_copy(cells, int(tag[1:]))
+                copies.append(text)
+            guesses = "".join(nodesets(op, tag) for tag in group)
+            for span in (SPAN, SPAN_LONG):
+                name = f"far_{k // GROUP}" + ("_long" if span == SPAN_LONG else "")
+                sim.ngspice(folder, deck(c, folder, fref, band, lock_v, group, names, "\n".join(copies), guesses,
+                                         name=name, span=span), name.replace("far", "seeds"))
+                t, far = read_far(Path(folder) / f"{name}.dat", group)
+                try:
+                    got, gone = copy_duties(t, far, c.vdd / 2, period)
+                    break
+                except ValueError as e:
+                    if span == SPAN_LONG:
+                        sys.exit(f"seeds {group[0][1:]}-{group[-1][1:]}: {e}")
+                    print(f"# seeds {group[0][1:]}-{group[-1][1:]}: {e}; running them again over "
+                          f"{SPAN_LONG:g} periods")
+            duties |= got
+            lost += gone
+    if a.nominal:
+        if lost:
+            sys.exit("the nominal path does not pass the clock")
+        sim.emit("duty_pct", duties["n"], "{:.3f}")
+        sim.emit("error_pct", abs(duties["n"] - 50.0), "{:.3f}")
+        return
+    for tag in tags:
+        print(f"# seed {tag[1:]}: duty {duties[tag]:.3f} %" + (", clock lost" if tag in lost else ""))
+    mean, sigma, error = duty_error(list(duties.values()))
+    sim.emit("mean_pct", mean, "{:.3f}")
+    sim.emit("sigma_pct", sigma, "{:.3f}")
+    sim.emit("error_3sigma_pct", error, "{:.3f}")
+    sim.emit("seed_min_pct", min(duties.values()), "{:.3f}")
+    sim.emit("seed_max_pct", max(duties.values()), "{:.3f}")
+    sim.emit("lost_seeds", len(lost))
+
+
+if __name__ == "__main__":
+    started = time.time()
+    main()
+    sim.emit_times(started)

@@ -636,3 +636,51 @@ Not fixed:
   window stays: starting from 0 V, DONE rose 2-4 times in it in every copy. Result: 397-457 core-s a
   point with the machine loaded 7-8, 2581 core-s over the six points, still about 8 % over 2400. Not
   tried yet: starting the run a period or two into the warm-up window, which would save about 7 %.
+
+### Duty at the load (rx, vcdl, d2s, clkbuf; duty and duty_nominal benches)
+- **Duty under mismatch far outside row 6.** Symptom: with every device of the receiver, bias, line,
+  converter and buffer seeded (40 copies, each cell instance its own draw, VCTRL held at the nominal
+  path's lock point), the duty at the far end spreads over 20.6-69.2 % at ff 0 C, 3.2 GHz (mean
+  48.74 %, sigma 9.69 %, |mean - 50| + 3 sigma = 30.3 % against 3 %), over 28.1-64.8 % at ss 105 C,
+  2.4 GHz (25.5 %), both `python3 benches/duty.py --corner ... --temp ... --fref ...` by hand, and
+  over 26.1-65.8 % at tt 105 C, 3.2 GHz (27.3 %, `signoff sim signoff/deskew_dll.toml duty --corner
+  tt_0v70_25c --at temp=105 --at fref=3.2e9`). At ss 0 C, 3.2 GHz two of the 40 copies pass no clock to
+  the far end (seed 3 held low, seed 26 held high) and seed 24 reads 88.0 %, so the row reads 48.4 %
+  (`signoff sim` the same way). Probes of eight seeds at tt 25 C, 3.2 GHz (band 2, VCTRL 0.319 V): sigma 9.95 % with every block seeded,
+  10.3 % with only the receiver, bias and line seeded, 1.47 % with only the converter and buffer
+  seeded.
+  Cause: mostly the mismatch of the receiver, bias and line (the probes above). The converter and
+  buffer alone (3 sigma about 4.4 %) also miss their own budget of 1.5 %. Fix: not done. The line's share needs a
+  change of the line (larger or split stage devices, which cost speed and power, or the duty-cycle
+  corrector that the specification lists as later work), so no change of the converter or buffer
+  alone can meet the row. No attempt has been recorded yet, and the row stays pending.
+- **Operating point of the copies took most of the run.** Symptom: forty copies in one deck spent
+  120 s of a 150 s run (KLU) in the operating point, with only nine iterations. Twenty copies spent
+  12 s there with KLU and 60 s with Sparse 1.3, 21 s of which went to its matrix ordering. Cause: ngspice's handling of
+  .nodeset grows much faster than the circuit (about 330 nodesets a copy, from the nominal path's
+  operating point). With only the .ic on the converter's output and the spine, eight copies needed
+  gmin stepping (9221 iterations). With the nodesets cut to the nets at the cells' level, forty copies
+  were stopped after ten minutes still in the operating point. Fix: the seeds run in groups of ten copies, one transient
+  each, with every nodeset kept, and KLU as the solver.
+- **Operating point of the nominal path failed at 0 C.** Symptom: "Transient op failed" at tt 0 C
+  (NaN on every node). Cause: not found. The line bench meets the same failure and holds the same
+  nodes. Fix: the converter's output and the spine held low by .ic, with a first guess of every stage
+  on the side the held reference gives. A plain `op` ignores the .ic, so the copies' first guess comes
+  from a one-step transient of the nominal path.
+- **A copy's pulse cut off by the end of the run.** Symptom: at ss 0 C, 3.2 GHz the bench stopped with
+  "no falling edge after the rising edge at 7.41717e-10 s" (seed 26, in the `signoff sim` run above).
+  Cause: the copy was losing its clock in the line. Its far end gave a 112 ps high pulse and a 57 ps
+  low one, then rose at 742 ps and stayed high to the end of the three periods. Fix: a group with a pulse
+  that is not complete runs again over five periods, and the copy then reads as held high (a lost
+  clock, counted at 100 %). The rerun made that point cost 447 core-s.
+- **Duty bench over its time budget.** Symptom: the run-time table of "Deskew DLL: architecture" (section
+  6) allows at most 3 minutes a run; by hand, with the machine loaded about 8, a point took 504 core-s
+  with the forty copies in one deck (ff 0 C, 3.2 GHz). Cause: about 15 400 transistors for three periods at a
+  3 ps cap, plus the copies' operating point (above). Attempts: (1) four transients of ten copies:
+  379 and 383 core-s at ff 0 C, 3.2 GHz, 430 at ss 0 C, 2.4 GHz and 326 at tt 105 C, 3.2 GHz, with
+  the statistic within 0.03 % of the one-deck run (30.36 against 30.34 % at ff 0 C) and the seeds'
+  extremes within 0.09 %; kept. (2) A 4 ps cap: 359 core-s at ff 0 C,
+  3.2 GHz, with 15 % fewer time points but more iterations at each, and the statistic 0.07 % higher;
+  not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
+  60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
+  326-447 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
