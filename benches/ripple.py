@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import line  # noqa: E402
+import preset  # noqa: E402
+import sim  # noqa: E402
+
+RIPPLE_PP = 0.020         # supply ripple, peak to peak (V)
+RIPPLE_HZ = 50e6
+SETTLE = 2e-9             # clock running before the measured ripple period
+UPDATE_CYCLES = 4         # reference cycles an update
+STEP = "2p"               # max time step of the ripple runs
+PERIOD_GRID_PS = 0.1      # periods tried for the band's highest lock point
+T0 = 40e-12               # first reference edge
+SENS_STEP = 0.02          # supply step of the sensitivity run (V)
+SENS_RAMP = 0.5e-9
+SENS_EDGES = 3            # edges averaged on each side of the step
+CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
+
+
+class RippleError(ValueError):
+    pass
+
+
+# READERS
+
+def loop_capacitor(text, cell="cp"):
+    """The loop capacitor of `cell` as (port, port, value, rest of the line): the one capacitor on VCTRL."""
+    body = "\n".join(_subckt(text, cell))
+    found = [m for m in re.finditer(r"(?im)^(C\S*)\s+(\S+)\s+(\S+)\s+(\{[^}]*\}|\S+)(.*)$", body)
+             if "VCTRL" in (m[2].upper(), m[3].upper())]
+    if len(found) != 1:
+        raise RippleError(f"{len(found)} capacitors on VCTRL in {cell}, one expected")
+    m = found[0]
+    return m[2].upper(), m[3].upper(), m[4], m[5].strip()
+
+
+def _subckt(text, cell):
+    lines = text.split("\n")
+    start = [i for i, s in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", s, re.I)]
+    if len(start) != 1:
+        raise RippleError(f"{len(start)} definitions of subckt {cell}")
+    for end in range(start[0] + 1, len(lines)):
+        if re.match(r"\s*\.ends\b", lines[end], re.I):
+            return lines[start[0]:end + 1]
+    raise RippleError(f"subckt {cell} has no .ends")
+
+
+def read_waveform(path, names):
+    """Time and the named columns of an ngspice wrdata file with one time scale and vector names."""
+    path = Path(path)
+    if not path.exists():
+        raise RippleError(f"no waveform {path}")
+    with open(path) as fh:
+        header = fh.readline().split()
+    missing = [n for n in names if n not in header[1:]]
+    if not header or header[0] != "time" or missing:
+        raise RippleError(f"{path}: columns {header}, {names} wanted")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise RippleError(f"{path}: {exc}") from exc
+    if data.shape[1] != len(header) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise RippleError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, or values not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RippleError(f"{path}: time does not rise")
+    return [data[:, 0]] + [data[:, header.index(n)] for n in names]
+
+
+def edge_series(ref_edges, far_edges, guess, period, t_end):
+    """Far-end edge minus the reference edge that launched it, for every reference edge whose far-end edge
+    is due before the run ends at t_end. The far-end edge is looked for `guess` after its reference edge,
+    and one more than a quarter period away from there is a lost or an extra edge. Returns (reference
+    times, delays)."""
+    ref, far = np.asarray(ref_edges, float), np.asarray(far_edges, float)
+    if len(ref) < 2 or len(far) < 2 or not (np.all(np.isfinite(ref)) and np.all(np.isfinite(far))):
+        raise RippleError("too few reference or far-end edges")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(far) <= 0):
+        raise RippleError("edge times out of order")
+    keep = ref + guess + period / 4 <= t_end
+    times, delays = [], []
+    for t in ref[keep]:
+        k = int(np.argmin(np.abs(far - (t + guess))))
+        if abs(far[k] - t - guess) > period / 4:
+            raise RippleError(f"no far-end edge within a quarter period of {(t + guess) * 1e9:.4f} ns")
+        times.append(t)
+        delays.append(far[k] - t)
+    if len(delays) != len(set(np.round(np.array(times) + np.array(delays), 15))):
+        raise RippleError("two reference edges took the same far-end edge")
+    return np.array(times), np.array(delays)
+
+
+def one_ripple_period(times, values, start, ripple_period, period):
+    """The values of the reference edges within [start, start + ripple_period): every edge of the ripple
+    period must be there."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    inside = (times >= start) & (times < start + ripple_period)
+    expected = int(round(ripple_period / period))
+    if inside.sum() < expected - 1:
+        raise RippleError(f"{inside.sum()} edges in the ripple period from {start * 1e9:.3f} ns, "
+                          f"{expected} expected")
+    return values[inside]
+
+
+def peak_to_peak(values):
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise RippleError("no series to take a peak to peak of")
+    return float(values.max() - values.min())
+
+
+def slope_per_update(values, cycles=UPDATE_CYCLES):
+    """Largest change of the series over `cycles` consecutive reference cycles, either sign."""
+    values = np.asarray(values, float)
+    if values.size <= cycles or not np.all(np.isfinite(values)):
+        raise RippleError(f"{values.size} values, more than {cycles} needed for a change over {cycles}")
+    return float(np.abs(values[cycles:] - values[:-cycles]).max())
+
+
+def worst(values):
+    if not len(values):
+        raise RippleError("no point to take the worst of")
+    return float(max(values))
+
+
+def step_sensitivity(times, delays, before, after, span, dv_mv):
+    """Delay change per mV of supply (ps/mV): the mean delay of the edges in [after, after + span) less
+    that of the edges in [before, before + span), over a supply step of dv_mv."""
+    times, delays = np.asarray(times, float), np.asarray(delays, float)
+    means = []
+    for start in (before, after):
+        inside = (times >= start) & (times < start + span)
+        if inside.sum() < 2 or not np.all(np.isfinite(delays[inside])):
+            raise RippleError(f"{inside.sum()} edges from {start * 1e9:.3f} ns, two or more needed")
+        means.append(delays[inside].mean())
+    if not dv_mv:
+        raise RippleError("no supply step")
+    return float((means[1] - means[0]) / dv_mv)
+
+
+def highest_lock_period(d_search, band, t_min_ps=line.T_MIN_PS, t_max_ps=line.T_MAX_PS):
+    """Longest period of the specification's range for which the search picks `band` (ps)."""
+    periods = np.arange(t_max_ps, t_min_ps - PERIOD_GRID_PS / 2, -PERIOD_GRID_PS)
+    for T in periods:
+        if line.search(d_search, T) == band:
+            return float(T)
+    raise RippleError(f"the search picks band {band} at no period from {t_min_ps} to {t_max_ps} ps")
+
+
+# LOCK POINTS
+
+def lock_points(c, folder, period_ps):
+    """Band by the search rule at this period, the lock point, and the band's highest lock point as
+    (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
+    floor, top = line.clamp_range(c)
+    v_search, h_ps = line.search_level(c)
+    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", preset.STEP)
+    if any(d is None for d, _ in reads.values()):
+        raise RippleError("no far-end edge in the search-level runs")
+    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise RippleError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+
+    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
+    runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "curve",
+                          preset.STEP)
+    runs |= {p: r for p, r in reads.items() if p[0] == band}
+    if any(runs[(band, v)][0] is None for v in volts):
+        raise RippleError(f"no far-end edge on band {band}'s curve")
+    delays = [runs[(band, v)][0] for v in volts]
+    _, _, lock_v = preset.choose(d_search, volts, delays, period_ps)
+
+    high_ps = highest_lock_period(d_search, band)
+    high_v = line.curve_point(volts, delays, high_ps)
+    if high_v is None:
+        print(f"# band {band} ends at {delays[-1]:.1f} ps, short of {high_ps:.1f} ps: its highest lock point "
+              "is taken at the top of the window")
+        high_v, high_ps = top, delays[-1]
+    points = [(lock_v, period_ps, float(np.interp(lock_v, volts, delays)))]
+    if abs(high_ps - period_ps) > PERIOD_GRID_PS:
+        points.append((high_v, high_ps, float(np.interp(high_v, volts, delays))))
+    return band, d_search, points
+
+
+# RIPPLE RUN
+
+def deck(c, folder, band, vctrl, period, tstop, supply, step=STEP):
+    """Forward path with VCTRL on the loop capacitor, charged to `vctrl`, the clock running from T0 and
+    the supply source value `supply`."""
+    text = sim.netlist_text(CELLS + ["cp"])
+    node = {"VDD": "vdd", "VCTRL": "vctrl", "VSS": "0"}
+    a, b, value, rest = loop_capacitor(text)
+    if a not in node or b not in node:
+        raise RippleError(f"the loop capacitor sits between {a} and {b}")
+    vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
+    vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
+    ramp = c.params["ref_t2080"] / 0.6
+    wide = period / 2 - ramp
+    bands = ["vdd" if k < band else "0" for k in range(line.BANDS - 1)]
+
+    out = "* ripple bench: forward path under supply ripple\n" + c.header() + sim.cells_include(folder, CELLS)
+    out += f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n.include "{sim.ROOT / "netlist" / "spine.spice"}"\n'
+    out += f"vsup vdd 0 {supply}\n"
+    out += sim.reference(f"pulse({vlo} {vhi} {T0} {ramp} {ramp} {wide} {period})",
+                         f"pulse({vhi} {vlo} {T0} {ramp} {ramp} {wide} {period})")
+    out += f"Cloop {node[a]} {node[b]} {value} {rest}\n"
+    out += "xrx refp refn rxp rxn vbp vbn vdd 0 rx\n"
+    out += f"xline rxp rxn lp ln vctrl vbp vbn {' '.join(bands)} vdd 0 vcdl\n"
+    out += "xd2s lp ln se vdd 0 d2s\nxbuf se near vdd 0 clkbuf\nxsp near far 0 spine\n"
+
+    # Start from the reference's low state with VCTRL at its point: the buffer chain from the rails and
+    # the line's nodes guessed, as the line bench does, or the operating point fails at 0 C.
+    inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", (sim.ROOT / "netlist" / "vcdl.spice").read_text())))
+    guess = {"rxp": vctrl, "rxn": c.vdd, "lp": vctrl, "ln": c.vdd}
+    guess |= {f"xline.{n}": vctrl if n.endswith("p") else c.vdd for n in inner}
+    out += f".ic v(vctrl)={vctrl:.5f} v(se)=0 v(near)=0 v(far)=0\n"
+    out += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
+    out += f".option method=trap\n.tran 1p {tstop:.5g} 0 {step}\n"
+    out += ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata ripple.dat v(far) v(refp) v(refn) v(vdd) v(vctrl)\n"
+    out += "rusage time\n.endc\n"
+    return out
+
+
+def ripple_source(c, pp=RIPPLE_PP, hz=RIPPLE_HZ):
+    return f"sin({c.vdd:g} {pp / 2:g} {hz:g} 0 0 0)"
+
+
+def run_point(c, folder, name, band, vctrl, period_ps, guess_ps, pp=RIPPLE_PP, step=STEP):
+    """One ripple run; returns the edge series over one whole ripple period (ps)."""
+    period = period_ps * 1e-12
+    ripple_period = 1 / RIPPLE_HZ
+    tstop = T0 + SETTLE + ripple_period + guess_ps * 1e-12 + period
+    sub = Path(folder) / name
+    sub.mkdir(exist_ok=True)
+    (sub / ".spiceinit").write_text((Path(folder) / ".spiceinit").read_text())
+    sim.ngspice(sub, deck(c, sub, band, vctrl, period, tstop, ripple_source(c, pp), step), "ripple")
+    t, far, refp, refn = read_waveform(sub / "ripple.dat", ["v(far)", "v(refp)", "v(refn)"])
+    ref = line.rising_crossings(t, refp - refn, 0.0)
+    edges = line.rising_crossings(t, far, c.vdd / 2)
+    times, delays = edge_series(ref, edges, guess_ps * 1e-12, period, t[-1])
+    np.savetxt(sub / "edges.csv", np.c_[times * 1e9, delays * 1e12], delimiter=",", header="t_ref_ns,delay_ps",
+               fmt="%.6f")
+    return one_ripple_period(times, delays * 1e12, T0 + SETTLE, ripple_period, period)
+
+
+def supply_sensitivity(c, folder, name, band, vctrl, period_ps, guess_ps, dv=SENS_STEP, step=STEP):
+    """Forward delay change per mV of VDD (ps/mV) with VCTRL on the loop capacitor at `vctrl` for the
+    corner's VDD: the clock runs at VDD - dv/2, the supply ramps to VDD + dv/2, and the settled edges on
+    either side are compared. Ripple at 50 MHz is slow beside the bias's settling, so the step's
+    figure holds for it."""
+    period = period_ps * 1e-12
+    rise = T0 + SETTLE / 2
+    after = rise + SENS_RAMP + SETTLE / 2
+    span = SENS_EDGES * period
+    tstop = after + span + guess_ps * 1e-12 + period / 2
+    low, high = c.vdd - dv / 2, c.vdd + dv / 2
+    supply = f"pwl(0 {low:.5f} {rise:.5g} {low:.5f} {rise + SENS_RAMP:.5g} {high:.5f})"
+    sub = Path(folder) / name
+    sub.mkdir(exist_ok=True)
+    (sub / ".spiceinit").write_text((Path(folder) / ".spiceinit").read_text())
+    sim.ngspice(sub, deck(c, sub, band, vctrl - dv / 2, period, tstop, supply, step), "ripple")
+    t, far, refp, refn = read_waveform(sub / "ripple.dat", ["v(far)", "v(refp)", "v(refn)"])
+    ref = line.rising_crossings(t, refp - refn, 0.0)
+    times, delays = edge_series(ref, line.rising_crossings(t, far, c.vdd / 2), guess_ps * 1e-12, period, t[-1])
+    return step_sensitivity(times, delays * 1e12, rise - span, after, span, dv * 1e3)
+
+
+def main():
+    ap = argparse.ArgumentParser(description="forward path under a 50 MHz supply ripple")
+    ap.add_argument("--corner")
+    ap.add_argument("--temp", type=float)
+    ap.add_argument("--fref", type=float)
+    ap.add_argument("--ripple-pp", type=float, default=RIPPLE_PP, help="0 gives the run's own floor")
+    a = ap.parse_args()
+    if a.fref:
+        os.environ["SIGNOFF_FREF"] = str(a.fref)
+    c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
+    fref = c.env("fref", 3.2e9)
+    folder = sim.run_folder(f"ripple-{c.name}-t{c.temp:g}-{fref / 1e9:g}g")
+    period_ps = 1e12 / fref
+
+    try:
+        band, d_search, points = lock_points(c, folder, period_ps)
+    except preset.PresetError as exc:
+        sys.exit(f"lock points: {exc}")
+    print(f"# band {band}, search reads " + " ".join(f"{d:.1f}" for d in d_search) + " ps")
+
+    figures = []
+    for name, (vctrl, T, guess) in zip(["lock", "top"], points):
+        series = run_point(c, folder, name, band, vctrl, T, guess, a.ripple_pp)
+        figures.append((name, vctrl, T, peak_to_peak(series), slope_per_update(series), float(series.mean())))
+    if len(points) == 1:
+        print("# the lock point is the band's highest lock point at this period: one run")
+
+    for name, vctrl, T, pp, slope, mean in figures:
+        sim.emit(f"vctrl_{name}_v", vctrl)
+        sim.emit(f"period_{name}_ps", T)
+        sim.emit(f"delay_{name}_ps", mean)
+        sim.emit(f"edge_pp_{name}_ps", pp)
+        sim.emit(f"slope_{name}_ps_per_update", slope)
+    sim.emit("band", band)
+    sim.emit("edge_pp_ps", worst([f[3] for f in figures]))
+    sim.emit("slope_ps_per_update", worst([f[4] for f in figures]))
+
+
+if __name__ == "__main__":
+    started = time.time()
+    try:
+        main()
+    except RippleError as exc:
+        sys.exit(f"ripple: {exc}")
+    sim.emit_times(started)

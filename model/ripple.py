@@ -1,0 +1,68 @@
+import json
+import math
+from pathlib import Path
+
+from .lockrun import run_cocotb
+
+RIPPLE_PP_MV = 20.0
+RIPPLE_HZ = 50e6
+RIPPLE_US = 2.0             # ripple run after the first lock
+
+
+class Ripple:
+    """Supply ripple on the model's forward delay: the fitted delay sensitivity to VDD times the ripple,
+    moved on by one update's time at every update once attached."""
+
+    def __init__(self, sens_ps_per_mv, pp_mv=RIPPLE_PP_MV, hz=RIPPLE_HZ):
+        if not math.isfinite(sens_ps_per_mv):
+            raise ValueError(f"ripple sensitivity {sens_ps_per_mv!r} is not a number")
+        self.sens_ps_per_mv = float(sens_ps_per_mv)
+        self.pp_mv, self.hz = float(pp_mv), float(hz)
+        self.t = 0.0
+
+    def delay_ps(self, t):
+        return self.sens_ps_per_mv * self.pp_mv / 2 * math.sin(2 * math.pi * self.hz * t)
+
+    def attach(self, loop):
+        """Wrap loop.update so that each update sees the ripple at its own time. The harness calls
+        update four times a CLK_L cycle, so a drift set once a cycle would sample 50 MHz only four times."""
+        update = loop.update
+
+        def rippled(*args, **kwargs):
+            loop.extra_delay_ps = self.delay_ps(self.t)
+            self.t += kwargs.get("dt_s") or 4 * loop.period_s
+            return update(*args, **kwargs)
+
+        loop.update = rippled
+        return loop
+
+
+def loss_of_lock_events(locked):
+    """Falls of LOCKED in a series of samples that starts in lock; an unknown sample fails."""
+    if not locked or any(s not in (0, 1) for s in locked):
+        raise ValueError(f"LOCKED samples missing or unknown: {list(locked)[:8]}")
+    if locked[0] != 1:
+        raise ValueError("the series does not start in lock")
+    return sum(1 for a, b in zip(locked, locked[1:]) if a == 1 and b == 0)
+
+
+def ripple_runs(fits_path, cases, workdir, sources=None, toplevel="dll_logic"):
+    """Lock from reset, then RIPPLE_US of ripple, model and RTL in one run, for each case
+    ({"fref": Hz, "sens_ps_per_mv": ...}). A case with no row gets one saying why."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / "ripple_runs.json"
+    out.unlink(missing_ok=True)
+    env = {"RIPPLE_FITS": str(Path(fits_path).resolve()), "RIPPLE_CASES": json.dumps(cases),
+           "RIPPLE_OUT": str(out.resolve())}
+    try:
+        outcome = run_cocotb(toplevel, "ripple_cases", workdir, env, sources)
+    except Exception as exc:
+        outcome = {"ripple_cases": f"{type(exc).__name__}: {exc}"}
+    rows = json.loads(out.read_text()) if out.exists() else []
+    done = {row["fref"] for row in rows}
+    reason = "; ".join(f"{name}: {text}" for name, text in outcome.items() if text) or "no result written"
+    for case in cases:
+        if float(case["fref"]) not in done:
+            rows.append({"fref": float(case["fref"]), "locked": False, "err": f"run did not finish: {reason}"})
+    return rows
