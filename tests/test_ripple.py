@@ -131,13 +131,13 @@ def test_loop_capacitor_missing_cell_fails():
 
 
 def test_waveform_columns_by_name():
-    t, far, refp = ripple.read_waveform(CASES / "ripple_wave.dat", ["v(far)", "v(refp)"])
+    t, far, refp = ripple.read_waveform(CASES / "ripple_wave.txt", ["v(far)", "v(refp)"])
     assert len(t) == 120
     assert far[-1] == pytest.approx(0.119)
     assert np.all(refp == 0.2)
 
 
-@pytest.mark.parametrize("name", ["ripple_nan_wave.dat", "garbled_wave.csv", "no_such_file.dat"])
+@pytest.mark.parametrize("name", ["ripple_nan_wave.txt", "garbled_wave.csv", "no_such_file.txt"])
 def test_garbled_or_missing_waveform_fails(name):
     with pytest.raises(ripple.RippleError):
         ripple.read_waveform(CASES / name, ["v(far)"])
