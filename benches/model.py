@@ -16,6 +16,7 @@ sys.path.insert(0, str(BENCHES.parent))
 from model.fits import load as load_fits  # noqa: E402
 from model.lockrun import LOCK_LIMIT_US, lock_runs  # noqa: E402
 from model.loop import Loop  # noqa: E402
+from model.ripple import ripple_runs  # noqa: E402
 
 sys.path.insert(0, str(BENCHES))
 import sim  # noqa: E402
@@ -24,6 +25,7 @@ import fitmeas as fm  # noqa: E402
 import pumpmeas as pm  # noqa: E402
 import preset  # noqa: E402
 import pump as pump_bench  # noqa: E402
+import ripple  # noqa: E402
 
 BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
@@ -50,6 +52,7 @@ RATE_UPDATES = 6              # compare: updates 1..6 after the step
 EDGE = 10e-12                 # ideal logic edges, 0-100 %
 FB_EDGE = 10e-12              # latch clock edge in the offset run, 0-100 %
 PS = 1e12
+RIPPLE_FREFS = [2.4e9, 3.2e9]
 
 
 # NETLISTS
@@ -620,6 +623,35 @@ def model_mode(folder, fits_path):
     return None
 
 
+def ripple_mode(c, folder, fits, fits_path):
+    """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz, with the
+    forward path's delay sensitivity to VDD measured at each lock point on the fits."""
+    cases, failed = [], []
+    for fref in RIPPLE_FREFS:
+        tag = f"{fref / 1e9:.1f}".replace(".", "g")
+        try:
+            band, v = lock_point(fits, fref)
+        except preset.PresetError as exc:
+            failed.append(f"ripple at {fref / 1e9:g} GHz: {exc}")
+            continue
+        sens = ripple.supply_sensitivity(c, folder, f"ripple_sens_{tag}", band, v, PS / fref, PS / fref)
+        sim.emit(f"ripple_sens_ps_per_mv_{tag}", sens)
+        cases.append({"fref": fref, "sens_ps_per_mv": sens})
+    rows = ripple_runs(fits_path, cases, folder / "ripple") if cases else []
+    for row in rows:
+        tag = f"{row['fref'] / 1e9:.1f}".replace(".", "g")
+        if not row["locked"]:
+            failed.append(f"ripple at {row['fref'] / 1e9:g} GHz: {row['err'] or 'no lock'}")
+            continue
+        sim.emit(f"ripple_pp_ps_{tag}", row["edge_pp_ps"])
+        sim.emit(f"ripple_lol_events_{tag}", row["lol_events"])
+    if failed:
+        return "; ".join(failed)
+    sim.emit("ripple_pp_ps", max(row["edge_pp_ps"] for row in rows))
+    sim.emit("ripple_lol_events", sum(row["lol_events"] for row in rows))
+    return None
+
+
 def compare_mode(c, folder, text, fits, pump):
     fref = c.env("fref", 3.2e9)
     T = 1 / fref
@@ -706,6 +738,7 @@ def main():
     failure = None
     if mode == "model":
         failure = model_mode(folder, fits_path)
+        failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path)) if f) or None
     else:
         try:
             compare_mode(c, folder, text, fits, pump)

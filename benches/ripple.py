@@ -15,14 +15,17 @@ import sim  # noqa: E402
 
 RIPPLE_PP = 0.020         # supply ripple, peak to peak (V)
 RIPPLE_HZ = 50e6
-SETTLE = 2e-9             # clock running before the measured ripple period
+SETTLE = 0.5e-9           # clock running before the measured ripple period
 UPDATE_CYCLES = 4         # reference cycles an update
-STEP = "2p"               # max time step of the ripple runs
+# Max time step of the ripple runs. At tt 3.2 GHz, 3 ps reads edge_pp within 2 % of 1 ps steps, and
+# 4 ps reads it 12 % low.
+STEP = "3p"
+FIRST_EDGE_STEP = "2p"    # lock points 0.3 mV of VCTRL from 1 ps steps at tt
 PERIOD_GRID_PS = 0.1      # periods tried for the band's highest lock point
 T0 = 40e-12               # first reference edge
 SENS_STEP = 0.02          # supply step of the sensitivity run (V)
-SENS_RAMP = 0.5e-9
-SENS_EDGES = 3            # edges averaged on each side of the step
+SENS_RAMP = 0.3e-9
+SENS_EDGES = 2            # edges averaged on each side of the step
 CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
 
 
@@ -162,7 +165,7 @@ def lock_points(c, folder, period_ps):
     (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
     floor, top = line.clamp_range(c)
     v_search, h_ps = line.search_level(c)
-    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", preset.STEP)
+    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", FIRST_EDGE_STEP)
     if any(d is None for d, _ in reads.values()):
         raise RippleError("no far-end edge in the search-level runs")
     d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
@@ -172,7 +175,7 @@ def lock_points(c, folder, period_ps):
 
     volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
     runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "curve",
-                          preset.STEP)
+                          FIRST_EDGE_STEP)
     runs |= {p: r for p, r in reads.items() if p[0] == band}
     if any(runs[(band, v)][0] is None for v in volts):
         raise RippleError(f"no far-end edge on band {band}'s curve")
@@ -224,7 +227,7 @@ def deck(c, folder, band, vctrl, period, tstop, supply, step=STEP):
     guess |= {f"xline.{n}": vctrl if n.endswith("p") else c.vdd for n in inner}
     out += f".ic v(vctrl)={vctrl:.5f} v(se)=0 v(near)=0 v(far)=0\n"
     out += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
-    out += f".option method=trap\n.tran 1p {tstop:.5g} 0 {step}\n"
+    out += f".option method=trap klu\n.tran 1p {tstop:.5g} 0 {step}\n"
     out += ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata ripple.dat v(far) v(refp) v(refn) v(vdd) v(vctrl)\n"
     out += "rusage time\n.endc\n"
     return out
@@ -238,7 +241,7 @@ def run_point(c, folder, name, band, vctrl, period_ps, guess_ps, pp=RIPPLE_PP, s
     """One ripple run; returns the edge series over one whole ripple period (ps)."""
     period = period_ps * 1e-12
     ripple_period = 1 / RIPPLE_HZ
-    tstop = T0 + SETTLE + ripple_period + guess_ps * 1e-12 + period
+    tstop = T0 + SETTLE + ripple_period + guess_ps * 1e-12 + 0.5 * period
     sub = Path(folder) / name
     sub.mkdir(exist_ok=True)
     (sub / ".spiceinit").write_text((Path(folder) / ".spiceinit").read_text())
@@ -254,24 +257,24 @@ def run_point(c, folder, name, band, vctrl, period_ps, guess_ps, pp=RIPPLE_PP, s
 
 def supply_sensitivity(c, folder, name, band, vctrl, period_ps, guess_ps, dv=SENS_STEP, step=STEP):
     """Forward delay change per mV of VDD (ps/mV) with VCTRL on the loop capacitor at `vctrl` for the
-    corner's VDD: the clock runs at VDD - dv/2, the supply ramps to VDD + dv/2, and the settled edges on
-    either side are compared. Ripple at 50 MHz is slow beside the bias's settling, so the step's
-    figure holds for it."""
-    period = period_ps * 1e-12
-    rise = T0 + SETTLE / 2
-    after = rise + SENS_RAMP + SETTLE / 2
+    corner's VDD: the clock runs at VDD - dv/2, the supply ramps to VDD + dv/2, and edges that crossed
+    the path wholly before and wholly after the ramp are compared. Ripple at 50 MHz is slow beside the
+    bias's settling, so the step's figure holds for it."""
+    period, guess = period_ps * 1e-12, guess_ps * 1e-12
     span = SENS_EDGES * period
-    tstop = after + span + guess_ps * 1e-12 + period / 2
+    rise = T0 + SETTLE + span + guess
+    after = rise + SENS_RAMP
+    tstop = after + span + guess + period / 2
     low, high = c.vdd - dv / 2, c.vdd + dv / 2
-    supply = f"pwl(0 {low:.5f} {rise:.5g} {low:.5f} {rise + SENS_RAMP:.5g} {high:.5f})"
+    supply = f"pwl(0 {low:.5f} {rise:.5g} {low:.5f} {after:.5g} {high:.5f})"
     sub = Path(folder) / name
     sub.mkdir(exist_ok=True)
     (sub / ".spiceinit").write_text((Path(folder) / ".spiceinit").read_text())
     sim.ngspice(sub, deck(c, sub, band, vctrl - dv / 2, period, tstop, supply, step), "ripple")
     t, far, refp, refn = read_waveform(sub / "ripple.dat", ["v(far)", "v(refp)", "v(refn)"])
     ref = line.rising_crossings(t, refp - refn, 0.0)
-    times, delays = edge_series(ref, line.rising_crossings(t, far, c.vdd / 2), guess_ps * 1e-12, period, t[-1])
-    return step_sensitivity(times, delays * 1e12, rise - span, after, span, dv * 1e3)
+    times, delays = edge_series(ref, line.rising_crossings(t, far, c.vdd / 2), guess, period, t[-1])
+    return step_sensitivity(times, delays * 1e12, rise - guess - span, after, span, dv * 1e3)
 
 
 def main():
