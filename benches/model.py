@@ -625,14 +625,16 @@ def model_mode(folder, fits_path):
 
 def ripple_mode(c, folder, fits, fits_path):
     """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz, with the
-    forward path's delay sensitivity to VDD measured at each lock point on the fits."""
-    cases, failed = [], []
+    forward path's delay sensitivity to VDD measured at each lock point on the fits. Only a run that
+    could not finish is a failure of the bench: where the loop does not lock, no figure is printed and
+    the row fails on its own."""
+    cases, missing, failed = [], [], []
     for fref in RIPPLE_FREFS:
         tag = f"{fref / 1e9:.1f}".replace(".", "g")
         try:
             band, v = lock_point(fits, fref)
         except preset.PresetError as exc:
-            failed.append(f"ripple at {fref / 1e9:g} GHz: {exc}")
+            missing.append(f"{fref / 1e9:g} GHz: {exc}")
             continue
         sens = ripple.supply_sensitivity(c, folder, f"ripple_sens_{tag}", band, v, PS / fref, PS / fref)
         sim.emit(f"ripple_sens_ps_per_mv_{tag}", sens)
@@ -640,16 +642,19 @@ def ripple_mode(c, folder, fits, fits_path):
     rows = ripple_runs(fits_path, cases, folder / "ripple") if cases else []
     for row in rows:
         tag = f"{row['fref'] / 1e9:.1f}".replace(".", "g")
-        if not row["locked"]:
-            failed.append(f"ripple at {row['fref'] / 1e9:g} GHz: {row['err'] or 'no lock'}")
-            continue
-        sim.emit(f"ripple_pp_ps_{tag}", row["edge_pp_ps"])
-        sim.emit(f"ripple_lol_events_{tag}", row["lol_events"])
-    if failed:
-        return "; ".join(failed)
-    sim.emit("ripple_pp_ps", max(row["edge_pp_ps"] for row in rows))
-    sim.emit("ripple_lol_events", sum(row["lol_events"] for row in rows))
-    return None
+        if row["locked"]:
+            sim.emit(f"ripple_pp_ps_{tag}", row["edge_pp_ps"])
+            sim.emit(f"ripple_lol_events_{tag}", row["lol_events"])
+        elif (row["err"] or "").startswith("run did not finish"):
+            failed.append(f"ripple at {row['fref'] / 1e9:g} GHz: {row['err']}")
+        else:
+            missing.append(f"{row['fref'] / 1e9:g} GHz: {row['err']}")
+    if missing:
+        print("# no ripple figure at " + "; ".join(missing))
+    elif not failed:
+        sim.emit("ripple_pp_ps", max(row["edge_pp_ps"] for row in rows))
+        sim.emit("ripple_lol_events", sum(row["lol_events"] for row in rows))
+    return "; ".join(failed) or None
 
 
 def compare_mode(c, folder, text, fits, pump):

@@ -64,3 +64,53 @@ def test_ripple_run_locks_and_counts(tmp_path):
     assert small["locked"] and small["lol_events"] == 0 and small["edge_pp_ps"] < 3.5
     # 12 ps p-p slews up to 2.3 ps an update, past the fine step: lock is lost and the far end moves
     assert large["lol_events"] > 0 and large["edge_pp_ps"] > 5
+
+
+# THE MODEL BENCH'S RIPPLE PART
+
+def bench_with(monkeypatch, rows):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench_ripple", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(bench, "lock_point", lambda fits, fref: (1, 0.35))
+    monkeypatch.setattr(bench.ripple, "supply_sensitivity", lambda *a: -0.1 if a[5] > 400 else -0.12)
+    monkeypatch.setattr(bench, "ripple_runs", lambda path, cases, folder: rows)
+    return bench
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines() if "=" in line
+                                              and not line.startswith("#"))}
+
+
+def test_ripple_figures_take_the_sum_and_the_worst(monkeypatch, capsys, tmp_path):
+    rows = [{"fref": 2.4e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 2.7},
+            {"fref": 3.2e9, "locked": True, "err": None, "lol_events": 2, "edge_pp_ps": 3.1}]
+    bench = bench_with(monkeypatch, rows)
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+    got = figures(capsys.readouterr().out)
+    assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
+    assert got["ripple_sens_ps_per_mv_2g4"] == pytest.approx(-0.1)
+    assert got["ripple_sens_ps_per_mv_3g2"] == pytest.approx(-0.12)
+    bench = bench_with(monkeypatch, rows[::-1])
+    bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json")
+    got = figures(capsys.readouterr().out)
+    assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
+
+
+def test_no_lock_prints_no_total_and_is_no_crash(monkeypatch, capsys, tmp_path):
+    rows = [{"fref": 2.4e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 2.7},
+            {"fref": 3.2e9, "locked": False, "err": "no lock within 12.0 us"}]
+    bench = bench_with(monkeypatch, rows)
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+    got = figures(capsys.readouterr().out)
+    assert "ripple_lol_events" not in got and "ripple_lol_events_2g4" in got
+
+
+def test_ripple_run_that_did_not_finish_fails_the_bench(monkeypatch, capsys, tmp_path):
+    rows = [{"fref": 2.4e9, "locked": False, "err": "run did not finish: no result written"},
+            {"fref": 3.2e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 3.1}]
+    bench = bench_with(monkeypatch, rows)
+    assert "did not finish" in bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json")
+    assert "ripple_lol_events" not in figures(capsys.readouterr().out)
