@@ -20,7 +20,7 @@ UPDATE_CYCLES = 4         # reference cycles an update
 # Max time step of the ripple runs. At tt 3.2 GHz, 3 ps reads edge_pp within 2 % of 1 ps steps, and
 # 4 ps reads it 12 % low.
 STEP = "3p"
-FIRST_EDGE_STEP = "2p"    # lock points 0.3 mV of VCTRL from 1 ps steps at tt
+FIRST_EDGE_STEP = "2p"    # 0.5 ps on the search reads against 1 ps steps at tt, 3 ps give 1.3
 PERIOD_GRID_PS = 0.1      # periods tried for the band's highest lock point
 T0 = 40e-12               # first reference edge
 SENS_STEP = 0.02          # supply step of the sensitivity run (V)
@@ -165,7 +165,8 @@ def lock_points(c, folder, period_ps):
     (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
     floor, top = line.clamp_range(c)
     v_search, h_ps = line.search_level(c)
-    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", FIRST_EDGE_STEP)
+    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search",
+                           FIRST_EDGE_STEP)
     if any(d is None for d, _ in reads.values()):
         raise RippleError("no far-end edge in the search-level runs")
     d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
@@ -215,6 +216,8 @@ def deck(c, folder, band, vctrl, period, tstop, supply, step=STEP):
     out += f"vsup vdd 0 {supply}\n"
     out += sim.reference(f"pulse({vlo} {vhi} {T0} {ramp} {ramp} {wide} {period})",
                          f"pulse({vhi} {vlo} {T0} {ramp} {ramp} {wide} {period})")
+    # The pump's own devices on VCTRL are left out. With no pulse its switches are off, and an idle cp on
+    # VCTRL moved edge_pp by 1 % at tt 3.2 GHz for 1.8 times the run time.
     out += f"Cloop {node[a]} {node[b]} {value} {rest}\n"
     out += "xrx refp refn rxp rxn vbp vbn vdd 0 rx\n"
     out += f"xline rxp rxn lp ln vctrl vbp vbn {' '.join(bands)} vdd 0 vcdl\n"
@@ -228,8 +231,8 @@ def deck(c, folder, band, vctrl, period, tstop, supply, step=STEP):
     out += f".ic v(vctrl)={vctrl:.5f} v(se)=0 v(near)=0 v(far)=0\n"
     out += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
     out += f".option method=trap klu\n.tran 1p {tstop:.5g} 0 {step}\n"
-    out += ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata ripple.dat v(far) v(refp) v(refn) v(vdd) v(vctrl)\n"
-    out += "rusage time\n.endc\n"
+    out += ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    out += "wrdata ripple.dat v(far) v(refp) v(refn) v(vdd) v(vctrl)\nrusage time\n.endc\n"
     return out
 
 
