@@ -53,6 +53,7 @@ EDGE = 10e-12                 # ideal logic edges, 0-100 %
 FB_EDGE = 10e-12              # latch clock edge in the offset run, 0-100 %
 PS = 1e12
 RIPPLE_FREFS = [2.4e9, 3.2e9]
+RIPPLE_V_TOLERANCE = 0.01     # the model's locked VCTRL against the point the sensitivity is taken at (V)
 
 
 # NETLISTS
@@ -624,25 +625,35 @@ def model_mode(folder, fits_path):
 
 
 def ripple_mode(c, folder, fits, fits_path):
-    """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz, with the
-    forward path's delay sensitivity to VDD measured at each lock point on the fits. Only a run that
-    could not finish is a failure of the bench: where the loop does not lock, no figure is printed and
-    the row fails on its own."""
-    cases, missing, failed = [], [], []
+    """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz. The forward
+    path's delay sensitivity to VDD is measured at each lock point on the fits and added to them. Only a
+    run that could not finish is a failure of the bench: where the loop does not lock, or locks away from
+    the point the sensitivity was measured at, no figure is printed and the row fails on its own."""
+    points, missing, failed = {}, [], []
     for fref in RIPPLE_FREFS:
         tag = f"{fref / 1e9:.1f}".replace(".", "g")
         try:
-            band, v = lock_point(fits, fref)
+            points[fref] = lock_point(fits, fref)
         except preset.PresetError as exc:
             missing.append(f"{fref / 1e9:g} GHz: {exc}")
             continue
+        band, v = points[fref]
         sens = ripple.supply_sensitivity(c, folder, f"ripple_sens_{tag}", band, v, PS / fref, PS / fref)
         sim.emit(f"ripple_sens_ps_per_mv_{tag}", sens)
-        cases.append({"fref": fref, "sens_ps_per_mv": sens})
-    rows = ripple_runs(fits_path, cases, folder / "ripple") if cases else []
+        supply = fits.setdefault("supply", {"fref_hz": [], "sens_ps_per_mv": [], "band": [], "vctrl_v": []})
+        for key, value in (("fref_hz", fref), ("sens_ps_per_mv", round(sens, 5)), ("band", band),
+                           ("vctrl_v", round(v, 5))):
+            supply[key].append(value)
+    if points:
+        Path(fits_path).write_text(json.dumps(fits, indent=1) + "\n")
+    rows = ripple_runs(fits_path, list(points), folder / "ripple") if points else []
     for row in rows:
         tag = f"{row['fref'] / 1e9:.1f}".replace(".", "g")
-        if row["locked"]:
+        where = points.get(row["fref"])
+        if row["locked"] and (row["band"] != where[0] or abs(row["v"] - where[1]) > RIPPLE_V_TOLERANCE):
+            missing.append(f"{row['fref'] / 1e9:g} GHz: the model locked in band {row['band']} at {row['v']:.3f} V, "
+                           f"the sensitivity is from band {where[0]} at {where[1]:.3f} V")
+        elif row["locked"]:
             sim.emit(f"ripple_pp_ps_{tag}", row["edge_pp_ps"])
             sim.emit(f"ripple_lol_events_{tag}", row["lol_events"])
         elif (row["err"] or "").startswith("run did not finish"):

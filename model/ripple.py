@@ -46,14 +46,30 @@ def loss_of_lock_events(locked):
     return sum(1 for a, b in zip(locked, locked[1:]) if a == 1 and b == 0)
 
 
-def ripple_runs(fits_path, cases, workdir, sources=None, toplevel="dll_logic"):
-    """Lock from reset, then RIPPLE_US of ripple, model and RTL in one run, for each case
-    ({"fref": Hz, "sens_ps_per_mv": ...}). A case with no row gets one saying why."""
+def sensitivity(fits, fref):
+    """The forward delay's sensitivity to VDD at `fref` (ps/mV), from the fits' supply section."""
+    part = fits.get("supply") if isinstance(fits, dict) else None
+    if not isinstance(part, dict):
+        raise ValueError("fits: section 'supply' missing")
+    frefs, sens = part.get("fref_hz"), part.get("sens_ps_per_mv")
+    if not isinstance(frefs, list) or not isinstance(sens, list) or len(frefs) != len(sens):
+        raise ValueError("fits.supply: fref_hz and sens_ps_per_mv must be lists of one length")
+    for f, value in zip(frefs, sens):
+        if isinstance(f, (int, float)) and abs(f - fref) < 1.0:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"fits.supply: sensitivity {value!r} at {fref / 1e9:g} GHz is not a number")
+            return float(value)
+    raise ValueError(f"fits.supply: no sensitivity at {fref / 1e9:g} GHz")
+
+
+def ripple_runs(fits_path, frefs, workdir, sources=None, toplevel="dll_logic"):
+    """Lock from reset, then RIPPLE_US of ripple at the fits' sensitivity, model and RTL in one run, at
+    each reference frequency. A frequency with no row gets one saying why."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "ripple_runs.json"
     out.unlink(missing_ok=True)
-    env = {"RIPPLE_FITS": str(Path(fits_path).resolve()), "RIPPLE_CASES": json.dumps(cases),
+    env = {"RIPPLE_FITS": str(Path(fits_path).resolve()), "RIPPLE_FREFS": json.dumps([float(f) for f in frefs]),
            "RIPPLE_OUT": str(out.resolve())}
     try:
         outcome = run_cocotb(toplevel, "ripple_cases", workdir, env, sources)
@@ -62,7 +78,7 @@ def ripple_runs(fits_path, cases, workdir, sources=None, toplevel="dll_logic"):
     rows = json.loads(out.read_text()) if out.exists() else []
     done = {row["fref"] for row in rows}
     reason = "; ".join(f"{name}: {text}" for name, text in outcome.items() if text) or "no result written"
-    for case in cases:
-        if float(case["fref"]) not in done:
-            rows.append({"fref": float(case["fref"]), "locked": False, "err": f"run did not finish: {reason}"})
+    for fref in frefs:
+        if float(fref) not in done:
+            rows.append({"fref": float(fref), "locked": False, "err": f"run did not finish: {reason}"})
     return rows

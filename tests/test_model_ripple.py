@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 
@@ -8,10 +9,21 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT))
 
 from model import Loop, load  # noqa: E402
-from model.ripple import Ripple, loss_of_lock_events, ripple_runs  # noqa: E402
+from model.ripple import Ripple, loss_of_lock_events, ripple_runs, sensitivity  # noqa: E402
 
 T_S = 1 / 3.2e9
 
+
+def with_supply(tmp_path, sens_ps_per_mv, name="fits.json"):
+    fits = json.loads((CASES / "fits_nominal.json").read_text())
+    fits["supply"] = {"fref_hz": [2.4e9, 3.2e9], "sens_ps_per_mv": [-0.05, sens_ps_per_mv], "band": [3, 2],
+                      "vctrl_v": [0.32, 0.32]}
+    path = tmp_path / name
+    path.write_text(json.dumps(fits))
+    return path
+
+
+# RIPPLE ON THE MODEL
 
 def test_ripple_delay_is_a_sine_of_the_fitted_sensitivity():
     ripple = Ripple(-0.1)
@@ -38,6 +50,30 @@ def test_ripple_needs_a_number():
         Ripple(float("nan"))
 
 
+# SENSITIVITY IN THE FITS
+
+def test_sensitivity_by_frequency(tmp_path):
+    fits = json.loads(with_supply(tmp_path, -0.12).read_text())
+    assert sensitivity(fits, 3.2e9) == pytest.approx(-0.12)
+    assert sensitivity(fits, 2.4e9) == pytest.approx(-0.05)
+
+
+@pytest.mark.parametrize("change", [
+    lambda f: f.pop("supply"),
+    lambda f: f["supply"].update(sens_ps_per_mv=[-0.05]),
+    lambda f: f["supply"].update(sens_ps_per_mv=[-0.05, "x"]),
+    lambda f: f["supply"].update(sens_ps_per_mv=[-0.05, float("nan")]),
+    lambda f: f["supply"].update(fref_hz=[2.4e9, 3.0e9]),
+])
+def test_sensitivity_missing_or_garbled_fails(tmp_path, change):
+    fits = json.loads(with_supply(tmp_path, -0.12).read_text())
+    change(fits)
+    with pytest.raises(ValueError):
+        sensitivity(fits, 3.2e9)
+
+
+# LOSS OF LOCK
+
 def test_loss_of_lock_events_counts_falls():
     assert loss_of_lock_events([1, 1, 1, 1]) == 0
     assert loss_of_lock_events([1, 0, 0, 1, 1, 0, 1]) == 2
@@ -50,18 +86,24 @@ def test_loss_of_lock_events_garbled_fails(samples):
         loss_of_lock_events(samples)
 
 
+# RTL AROUND THE MODEL
+
 def test_ripple_run_that_cannot_run_fails(tmp_path):
-    rows = ripple_runs(CASES / "fits_nominal.json", [{"fref": 3.2e9, "sens_ps_per_mv": -0.1}], tmp_path,
-                       sources=[tmp_path / "missing.sv"])
+    rows = ripple_runs(with_supply(tmp_path, -0.1), [3.2e9], tmp_path, sources=[tmp_path / "missing.sv"])
     assert len(rows) == 1 and rows[0]["locked"] is False and rows[0]["err"]
 
 
+def test_ripple_run_without_a_sensitivity_fails(tmp_path):
+    rows = ripple_runs(CASES / "fits_nominal.json", [3.2e9], tmp_path)
+    assert len(rows) == 1 and rows[0]["locked"] is False and "did not finish" in rows[0]["err"]
+
+
 def test_ripple_run_locks_and_counts(tmp_path):
-    cases = [{"fref": 3.2e9, "sens_ps_per_mv": -0.1}, {"fref": 3.2e9, "sens_ps_per_mv": -0.6}]
-    small, large = ripple_runs(CASES / "fits_nominal.json", cases[:1], tmp_path / "a") + \
-        ripple_runs(CASES / "fits_nominal.json", cases[1:], tmp_path / "b")
+    small, = ripple_runs(with_supply(tmp_path, -0.1, "small.json"), [3.2e9], tmp_path / "a")
+    large, = ripple_runs(with_supply(tmp_path, -0.6, "large.json"), [3.2e9], tmp_path / "b")
     # 2 ps p-p is tracked: what the far end keeps is about the dither
     assert small["locked"] and small["lol_events"] == 0 and small["edge_pp_ps"] < 3.5
+    assert small["sens_ps_per_mv"] == pytest.approx(-0.1)
     # 12 ps p-p slews up to 2.3 ps an update, past the fine step: lock is lost and the far end moves
     assert large["lol_events"] > 0 and large["edge_pp_ps"] > 5
 
@@ -75,7 +117,7 @@ def bench_with(monkeypatch, rows):
     spec.loader.exec_module(bench)
     monkeypatch.setattr(bench, "lock_point", lambda fits, fref: (1, 0.35))
     monkeypatch.setattr(bench.ripple, "supply_sensitivity", lambda *a: -0.1 if a[5] > 400 else -0.12)
-    monkeypatch.setattr(bench, "ripple_runs", lambda path, cases, folder: rows)
+    monkeypatch.setattr(bench, "ripple_runs", lambda path, frefs, folder: rows)
     return bench
 
 
@@ -84,33 +126,43 @@ def figures(text):
                                               and not line.startswith("#"))}
 
 
+def locked(fref, events, pp, band=1, v=0.352):
+    return {"fref": fref, "locked": True, "err": None, "lol_events": events, "edge_pp_ps": pp, "band": band,
+            "v": v}
+
+
 def test_ripple_figures_take_the_sum_and_the_worst(monkeypatch, capsys, tmp_path):
-    rows = [{"fref": 2.4e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 2.7},
-            {"fref": 3.2e9, "locked": True, "err": None, "lol_events": 2, "edge_pp_ps": 3.1}]
-    bench = bench_with(monkeypatch, rows)
-    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
-    got = figures(capsys.readouterr().out)
-    assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
-    assert got["ripple_sens_ps_per_mv_2g4"] == pytest.approx(-0.1)
-    assert got["ripple_sens_ps_per_mv_3g2"] == pytest.approx(-0.12)
-    bench = bench_with(monkeypatch, rows[::-1])
-    bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json")
-    got = figures(capsys.readouterr().out)
-    assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
+    rows = [locked(2.4e9, 0, 2.7), locked(3.2e9, 2, 3.1)]
+    for order in (rows, rows[::-1]):
+        bench = bench_with(monkeypatch, order)
+        assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+        got = figures(capsys.readouterr().out)
+        assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
+        assert got["ripple_sens_ps_per_mv_2g4"] == pytest.approx(-0.1)
+        assert got["ripple_sens_ps_per_mv_3g2"] == pytest.approx(-0.12)
+    written = json.loads((tmp_path / "fits.json").read_text())["supply"]
+    assert written["fref_hz"] == [2.4e9, 3.2e9] and written["sens_ps_per_mv"] == [-0.1, -0.12]
 
 
 def test_no_lock_prints_no_total_and_is_no_crash(monkeypatch, capsys, tmp_path):
-    rows = [{"fref": 2.4e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 2.7},
-            {"fref": 3.2e9, "locked": False, "err": "no lock within 12.0 us"}]
+    rows = [locked(2.4e9, 0, 2.7), {"fref": 3.2e9, "locked": False, "err": "no lock within 12.0 us"}]
     bench = bench_with(monkeypatch, rows)
     assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
     got = figures(capsys.readouterr().out)
     assert "ripple_lol_events" not in got and "ripple_lol_events_2g4" in got
 
 
+def test_lock_away_from_the_measured_point_gives_no_figure(monkeypatch, capsys, tmp_path):
+    rows = [locked(2.4e9, 0, 2.7, band=2), locked(3.2e9, 0, 2.9, v=0.37)]
+    bench = bench_with(monkeypatch, rows)
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+    out = capsys.readouterr().out
+    assert "ripple_lol_events" not in figures(out) and "band 2" in out and "0.370 V" in out
+
+
 def test_ripple_run_that_did_not_finish_fails_the_bench(monkeypatch, capsys, tmp_path):
     rows = [{"fref": 2.4e9, "locked": False, "err": "run did not finish: no result written"},
-            {"fref": 3.2e9, "locked": True, "err": None, "lol_events": 0, "edge_pp_ps": 3.1}]
+            locked(3.2e9, 0, 3.1)]
     bench = bench_with(monkeypatch, rows)
     assert "did not finish" in bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json")
     assert "ripple_lol_events" not in figures(capsys.readouterr().out)

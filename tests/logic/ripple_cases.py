@@ -7,20 +7,21 @@ from cocotb.triggers import RisingEdge
 
 from dut import lock_from_reset
 from model import load
-from model.ripple import RIPPLE_US, Ripple, loss_of_lock_events
+from model.ripple import RIPPLE_US, Ripple, loss_of_lock_events, sensitivity
 
 
 @cocotb.test()
 async def ripple_cases(dut):
     fits = load(os.environ["RIPPLE_FITS"])
     rows = []
-    for case in json.loads(os.environ["RIPPLE_CASES"]):
-        fref = float(case["fref"])
+    for fref in json.loads(os.environ["RIPPLE_FREFS"]):
+        sens = sensitivity(fits, fref)
         cycles = math.ceil(RIPPLE_US * 1e-6 * fref / 16)
         row, harness, side = await lock_from_reset(dut, fits, fref, keep=True, extra_cycles=cycles + 8)
-        out = {"fref": fref, "sens_ps_per_mv": case["sens_ps_per_mv"], "locked": row["locked"], "err": row["err"]}
+        out = {"fref": fref, "sens_ps_per_mv": sens, "locked": row["locked"], "err": row["err"], "band": row["band"],
+               "v": row["v"]}
         if row["locked"]:
-            Ripple(case["sens_ps_per_mv"]).attach(harness.loop)
+            Ripple(sens).attach(harness.loop)
             start = len(harness.trace)
             locked = []
             for _ in range(cycles):
