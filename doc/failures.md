@@ -504,3 +504,19 @@ Not fixed:
   (12 us) as its lock time, a lower bound; steps are not quoted where the fits have no lock point. The
   fault kept is the lower clamp string on VDD, which leaves the fits whole and stops every lock: 12 us
   at all six conditions in the closing CI run.
+
+### Ripple bench and the model's ripple run
+- **4 ps steps read the ripple 12 % low.** Symptom: at tt 25 °C, 3.2 GHz, band 2 with VCTRL at
+  0.3192 V, the edge movement over one ripple period read 1.658 ps with a 4 ps maximum step against
+  1.879 ps at 1 ps and 1.841 ps at 2 ps, and the mean delay moved by 1.75 ps (runs by hand of the ripple
+  bench's run function). Cause: the integration, not the crossing reader, because cubic interpolation
+  of the 4 ps points read 1.594 ps. Fix: 3 ps steps, which read 1.846 ps at the same point. With no
+  ripple the 4 ps run read 0.0001 ps, so the series carries no step noise of its own.
+- **The model bench's first supply sensitivity counted the first edge from rest.** Symptom: at tt
+  0 °C, 2.4 GHz, the first version read -0.106 ps/mV, and its edge series showed the window before the
+  supply step holding the edge from rest (418.1 ps) and one settled edge (414.6 ps), against 414.2 ps
+  after the step (model bench by hand). Cause: the window before the step started at the run's start,
+  and it took edges that were launched before the ramp but still in the path during it. Fix: that
+  window starts after the settling time and ends one path delay before the ramp. At tt 25 °C, 3.2 GHz
+  the fixed run reads -0.0980 ps/mV, where the ripple bench reads 1.95 ps p-p at the same lock point
+  (0.0975 ps/mV).
