@@ -20,7 +20,10 @@ UPDATE_CYCLES = 4         # reference cycles an update
 # Max time step of the ripple runs. At tt 3.2 GHz, 3 ps reads edge_pp within 2 % of 1 ps steps, and
 # 4 ps reads it 12 % low.
 STEP = "3p"
-FIRST_EDGE_STEP = "2p"    # 0.5 ps on the search reads against 1 ps steps at tt, 3 ps give 1.3
+# First-edge steps: the search reads come within 0.5 ps of 1 ps steps at 2 ps (1.3 ps at 3 ps), and
+# the band's curve only places VCTRL, within 0.7 mV at 3 ps.
+SEARCH_STEP = "2p"
+CURVE_STEP = "3p"
 PERIOD_GRID_PS = 0.1      # periods tried for the band's highest lock point
 T0 = 40e-12               # first reference edge
 SENS_STEP = 0.02          # supply step of the sensitivity run (V)
@@ -165,8 +168,7 @@ def lock_points(c, folder, period_ps):
     (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
     floor, top = line.clamp_range(c)
     v_search, h_ps = line.search_level(c)
-    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search",
-                           FIRST_EDGE_STEP)
+    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", SEARCH_STEP)
     if any(d is None for d, _ in reads.values()):
         raise RippleError("no far-end edge in the search-level runs")
     d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
@@ -176,7 +178,7 @@ def lock_points(c, folder, period_ps):
 
     volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
     runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "curve",
-                          FIRST_EDGE_STEP)
+                          CURVE_STEP)
     runs |= {p: r for p, r in reads.items() if p[0] == band}
     if any(runs[(band, v)][0] is None for v in volts):
         raise RippleError(f"no far-end edge on band {band}'s curve")
