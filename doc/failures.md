@@ -520,3 +520,17 @@ Not fixed:
   window starts after the settling time and ends one path delay before the ramp. At tt 25 °C, 3.2 GHz
   the fixed run reads -0.0980 ps/mV, where the ripple bench reads 1.95 ps p-p at the same lock point
   (0.0975 ps/mV).
+- **The ripple's slope passes the plan's budget at ss, 2.4 GHz.** Symptom: in the ripple bench's sweep
+  (`signoff sim signoff/deskew_dll.toml ripple`, all twelve points, commit 716788c) the far end moved
+  5.71 ps p-p at up to 1.55 ps an update at ss 105 °C, 2.4 GHz, and 4.22 ps at 1.13 ps an update at
+  ss 0 °C, against the plan's 4 ps and 0.8 ps an update (architecture §4). Row 5 (6 ps) is met with
+  0.3 ps to spare. Cause: at both temperatures the search reads band 2 at 416.0 ps, 0.7 ps below the
+  period, so the loop sits 10 to 18 mV above the floor, where the path moves 0.21 to 0.29 ps per mV
+  of VDD against 0.04 to 0.14 at every other lock point. Not fixed: the model with the ss 105 °C fits
+  kept lock at 0.284 ps/mV at both frequencies (hand run), and lost it first at 0.45 ps/mV at 3.2 GHz.
+- **The model locks a band lower than the transistor search rule.** Symptom: in the model bench's
+  sweep (all six points, commit 7044027) the model locks one band below the ripple bench's band at
+  tt 105 °C (both frequencies), ss 0 and 105 °C at 2.4 GHz and ff 105 °C at 3.2 GHz. Its ripple runs
+  then see 0.125 to 0.138 ps/mV at ss 2.4 GHz, where the ripple bench reads 0.21 to 0.29. Cause: the
+  model reads each band at the vpre cell's own level (0.290 V at ss 105 °C), and the line, loop and
+  ripple benches read it at VDD - 0.40 V (0.265 V). Not fixed: left open (signoff/pending).
