@@ -16,6 +16,7 @@ sys.path.insert(0, str(BENCHES.parent))
 from model.fits import load as load_fits  # noqa: E402
 from model.lockrun import LOCK_LIMIT_US, lock_runs  # noqa: E402
 from model.loop import Loop  # noqa: E402
+from model.ripple import ripple_runs  # noqa: E402
 
 sys.path.insert(0, str(BENCHES))
 import sim  # noqa: E402
@@ -24,6 +25,7 @@ import fitmeas as fm  # noqa: E402
 import pumpmeas as pm  # noqa: E402
 import preset  # noqa: E402
 import pump as pump_bench  # noqa: E402
+import ripple  # noqa: E402
 
 BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
@@ -57,6 +59,8 @@ LATCH_RANGE = 2.5             # offset sweep: -2.5..+2.5 ps and back
 LATCH_STEP = 0.5
 LATCH_MAX_STEP = "1p"           # decisions as at 0.5 ps in half the time (ss 105 C)
 PS = 1e12
+RIPPLE_FREFS = [2.4e9, 3.2e9]
+RIPPLE_V_TOLERANCE = 0.01     # the model's locked VCTRL against the point the sensitivity is taken at (V)
 
 
 # NETLISTS
@@ -678,6 +682,50 @@ def model_mode(folder, fits_path):
     return None
 
 
+def ripple_mode(c, folder, fits, fits_path):
+    """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz. The forward
+    path's delay sensitivity to VDD is measured at each lock point on the fits and added to them. Only a
+    run that could not finish is a failure of the bench: where the loop does not lock, or locks away from
+    the point the sensitivity was measured at, no figure is printed and the row fails on its own."""
+    points, missing, failed = {}, [], []
+    for fref in RIPPLE_FREFS:
+        tag = f"{fref / 1e9:.1f}".replace(".", "g")
+        try:
+            points[fref] = lock_point(fits, fref)
+        except preset.PresetError as exc:
+            missing.append(f"{fref / 1e9:g} GHz: {exc}")
+            continue
+        band, v = points[fref]
+        sens = ripple.supply_sensitivity(c, folder, f"ripple_sens_{tag}", band, v, PS / fref, PS / fref)
+        sim.emit(f"ripple_sens_ps_per_mv_{tag}", sens)
+        supply = fits.setdefault("supply", {"fref_hz": [], "sens_ps_per_mv": [], "band": [], "vctrl_v": []})
+        for key, value in (("fref_hz", fref), ("sens_ps_per_mv", round(sens, 5)), ("band", band),
+                           ("vctrl_v", round(v, 5))):
+            supply[key].append(value)
+    if points:
+        Path(fits_path).write_text(json.dumps(fits, indent=1) + "\n")
+    rows = ripple_runs(fits_path, list(points), folder / "ripple") if points else []
+    for row in rows:
+        tag = f"{row['fref'] / 1e9:.1f}".replace(".", "g")
+        where = points.get(row["fref"])
+        if row["locked"] and (row["band"] != where[0] or abs(row["v"] - where[1]) > RIPPLE_V_TOLERANCE):
+            missing.append(f"{row['fref'] / 1e9:g} GHz: the model locked in band {row['band']} at {row['v']:.3f} V, "
+                           f"the sensitivity is from band {where[0]} at {where[1]:.3f} V")
+        elif row["locked"]:
+            sim.emit(f"ripple_pp_ps_{tag}", row["edge_pp_ps"])
+            sim.emit(f"ripple_lol_events_{tag}", row["lol_events"])
+        elif (row["err"] or "").startswith("run did not finish"):
+            failed.append(f"ripple at {row['fref'] / 1e9:g} GHz: {row['err']}")
+        else:
+            missing.append(f"{row['fref'] / 1e9:g} GHz: {row['err']}")
+    if missing:
+        print("# no ripple figure at " + "; ".join(missing))
+    elif not failed:
+        sim.emit("ripple_pp_ps", max(row["edge_pp_ps"] for row in rows))
+        sim.emit("ripple_lol_events", sum(row["lol_events"] for row in rows))
+    return "; ".join(failed) or None
+
+
 def model_rate(fits, band, period, new_period, error_before):
     """The model from the transistors' error before a step: one update at the old period, then the
     phases of updates 1..RATE_UPDATES at the new one, and their rate."""
@@ -796,6 +844,7 @@ def main():
     failure = None
     if mode == "model":
         failure = model_mode(folder, fits_path)
+        failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path)) if f) or None
     else:
         try:
             compare_mode(c, folder, text, fits, pump)
