@@ -25,6 +25,7 @@ STEP = "3p"
 SEARCH_STEP = "2p"
 CURVE_STEP = "3p"
 PERIOD_GRID_PS = 0.1      # periods tried for the band's highest lock point
+SAME_POINT_PS = 5.0       # a highest lock point this near the period is the lock point again
 T0 = 40e-12               # first reference edge
 SENS_STEP = 0.02          # supply step of the sensitivity run (V)
 SENS_RAMP = 0.3e-9
@@ -192,7 +193,9 @@ def lock_points(c, folder, period_ps):
               "is taken at the top of the window")
         high_v, high_ps = top, delays[-1]
     points = [(lock_v, period_ps, float(np.interp(lock_v, volts, delays)))]
-    if abs(high_ps - period_ps) > PERIOD_GRID_PS:
+    # Within a few ps of the period the band's highest lock point sits a few mV from the lock point, inside
+    # what the loop's own dither and drift cover, so it gets no run of its own.
+    if abs(high_ps - period_ps) > SAME_POINT_PS:
         points.append((high_v, high_ps, float(np.interp(high_v, volts, delays))))
     return band, d_search, points
 
@@ -307,7 +310,7 @@ def main():
         series = run_point(c, folder, name, band, vctrl, T, guess, a.ripple_pp)
         figures.append((name, vctrl, T, peak_to_peak(series), slope_per_update(series), float(series.mean())))
     if len(points) == 1:
-        print("# the lock point is the band's highest lock point at this period: one run")
+        print(f"# the band's highest lock point is within {SAME_POINT_PS:g} ps of this period: one run")
 
     for name, vctrl, T, pp, slope, mean in figures:
         sim.emit(f"vctrl_{name}_v", vctrl)

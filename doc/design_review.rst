@@ -2,8 +2,9 @@ Design review table
 ===================
 
 We keep one row for each finding of "Deskew DLL: design review": the plan's review (R1-R11), the second
-reading of the plan (S1-S3), the review of the first loop (A1-A15) and the review of the changes after it
-(C1-C5). A row gives the failing case, its severity, the fix or the reason for none, the test or run
+reading of the plan (S1-S3), the review of the first loop (A1-A15), the review of the changes after it
+(C1-C5), the review of the logic and model work (D1-D14) and the review of the changes after that
+(E1-E5). A row gives the failing case, its severity, the fix or the reason for none, the test or run
 that covers it, and its status. Figures are not repeated here: the datasheet gives each one once, with
 the run that made it, and the status column points to its section. Open items are also on
 ``signoff/pending``.
@@ -34,8 +35,8 @@ Plan review (R1-R11)
      - Enable races the edge it gates
      - high
      - EN retimed on FB's falling edge, one rising edge per window
-     - loop bench ``evals_per_4``; pumpctl bench
-     - met at every corner (datasheet, "Loop")
+     - loop bench ``evals_per_4``; pumpctl bench; detector bench (the product tail's far end and ENF)
+     - met at every corner (datasheet, "Loop" and "Detector")
    * - R3
      - Band search locks at 2T at ss, 3.2 GHz
      - high
@@ -52,8 +53,8 @@ Plan review (R1-R11)
      - 50 MHz ripple trips loss of lock
      - high
      - Pump step constant in ps per update
-     - loop bench ``step_fine_ps``; ripple bench (not built yet)
-     - partly: one-shot pulse and a pump current that follows VBN (datasheet, "Blocks" and "Pump control"); the ripple bench is not built yet
+     - loop bench ``step_fine_ps``; ripple bench; model bench row ripple_lol; closed-loop transistor ripple run (not built yet)
+     - partly: row 5 and ripple_lol met at every corner and temperature (datasheet, "Supply ripple"); the slope per update at ss 105 C, 2.4 GHz is above the plan's 0.8 ps, and the model locks a band lower than the transistors at five conditions (``signoff/pending`` model-ripple-band, ripple-closed-loop)
    * - R6
      - No reference: logic and bus stop, bring-up hangs
      - high
@@ -64,8 +65,8 @@ Plan review (R1-R11)
      - Detector aperture moves with the corner
      - medium
      - Far-end edge <= 8 ps at ss; LVT/SLVT pair
-     - loop bench ``edge_far_ps``; detector bench (not built yet)
-     - open: far-end edge at ss above 8 ps, the spine model alone takes most of it (datasheet, "Loop"; ``signoff/pending`` review-R7-edge)
+     - loop bench ``edge_far_ps``; detector bench
+     - partly: row 3 met at every corner, 0 and 105 C, against FB's 50 % crossing (datasheet, "Detector"); the far-end edge at ss is above 8 ps and the aperture outside +-1 ps (``signoff/pending`` review-R7-edge, latch-aperture)
    * - R8
      - Line range too narrow
      - high
@@ -76,14 +77,14 @@ Plan review (R1-R11)
      - CI cannot fit 30 minutes
      - low
      - Run-time table, loop <= 80 updates, long runs first
-     - CI prints each bench's wall time
-     - CI prints each bench's wall time; the closing run's times are in the datasheet, "Run time"
+     - CI prints each bench's wall and core time and the total
+     - open: the aim of 30 minutes is not met; the closing run's times are in the datasheet, "Run time" (D14)
    * - R10
      - Corners and frequencies miss the worst case
      - medium
      - Rows at 0 and 105 C, both frequencies
      - locked rows' ``at`` conditions
-     - met for the built benches; detector, ripple and duty benches not built yet
+     - met: the detector bench at 0 and 105 C, the ripple and duty benches at 0 and 105 C and both frequencies, the ripple bench also at the band's highest lock point
    * - R11
      - The compare bench stepped the reference phase
      - high
@@ -188,8 +189,8 @@ Review of the first loop (A1-A15)
      - Duty bench planned from an ideal source
      - medium
      - Duty bench driven by receiver and line at the lock point
-     - duty bench (not built yet)
-     - open, with the duty bench
+     - duty bench: receiver, bias, line, converter and buffer seeded per instance, 40 seeds
+     - fixed in the bench; row 6 is not met (datasheet, "Duty cycle at the load"; ``signoff/pending`` duty_cycle)
    * - A10
      - No FB return wire
      - low
@@ -269,4 +270,146 @@ Review of the changes after the first loop (C1-C5)
      - high
      - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
      - CI wall times
-     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench; pump control runs as the nominal cells and four seed groups at gear 3 ps; CI took 2960 s in the closing CI run (datasheet, "Run time")
+     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench and the converter fault at the short nominal duty bench; pump control runs one copy a run at gear 3 ps; the detector's 40 seeds are latch copies on one replayed drive, one transient a point (run time: D14)
+
+Review of the logic and model work (D1-D14)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The bias generator's error moves every band along VCTRL; band 0's margin at the search level is gone at about +31 to +49 mV at ss
+     - high
+     - Clamp comparators and the search level on VBP, the line's own level; VBP buffer split to 10 mV sigma; pump range widened by 3 sigma of the error each side
+     - line bench mismatch run (not built yet)
+     - open: comes with the window on the line's own level, after the specification's rows have benches (``signoff/pending`` window-on-vbp)
+   * - D2
+     - A dead line inside the clamp window stops CLK_L; a part whose line is dead at VCTRL = VDD never starts
+     - high
+     - Remove the dead line at its cause; every band passes a clock up to the upper trip plus 3 sigma and at VCTRL = VDD
+     - line bench, highest passing level on a grid of at most 5 mV (not built yet)
+     - open: with D1 (``signoff/pending`` band-plan-top, dead-line)
+   * - D3
+     - Switch-over charge sets the up:down ratio (1.10-1.16 nominal at ff 0 C)
+     - high
+     - Make-before-break drive, SLVT switches, dummies on VCTRL, estimated diffusion capacitance on XU and XD
+     - pump bench ratio rows
+     - open: comes after the specification's rows are built (ratio rows on ``signoff/pending``)
+   * - D4
+     - The pump's fine step spreads 13-20 % sigma (estimate)
+     - medium
+     - Reference and diode legs split; fine step over seeds; model runs dither at +3 sigma and ripple at -3 sigma of the step
+     - pump bench, model bench
+     - open: with D3 (``signoff/pending`` pump-step-spread)
+   * - D5
+     - The detector's systematic aperture takes most of row 3
+     - high
+     - Matched RC on the latch's reference inputs
+     - detector bench at every corner, 0 and 105 C
+     - partly: an RC on each reference input leaves the nominal aperture outside +-1 ps at ff 105 C and ss 0 C, because the aperture falls about 2 ps from 0 to 105 C and ideal passives follow only the process; row 3 met at every corner, 0 and 105 C (datasheet, "Detector"; ``signoff/pending`` latch-aperture)
+   * - D6
+     - The reference is an ideal source at the pins in every bench
+     - medium
+     - 50 ohm and 20 fF per side behind the source, one pin pair per load
+     - every bench that takes the reference (``sim.reference``)
+     - met: ``sim.reference`` in the loop, line, rbias, pump control, model, compare, detector, ripple and duty benches; the port table states the source (datasheet, "Ports of the core")
+   * - D7
+     - After a long reference stop the loop relocks at 2T and reports LOCKED from a stale snapshot
+     - high
+     - Sticky REF_LOST drives the CLK_L domain's asynchronous reset; a fresh search and a fresh snapshot after the host's clear
+     - logic bench stop cases (not built yet)
+     - open: comes with the logic's repairs and the bring-up code (``signoff/pending`` logic-ref-lost)
+   * - D8
+     - A calibration that cannot succeed searches forever with no error
+     - high
+     - Retry flag cleared only in IDLE and at lock; clamp rule with no lock since the search goes to error 2
+     - logic bench case with a bound (not built yet)
+     - open: with D7 (``signoff/pending`` logic-cal-error)
+   * - D9
+     - A disable and enable inside one crossing never reach the core
+     - medium
+     - Restart toggle in the configuration word
+     - logic bench case, writes 20 ns apart (not built yet)
+     - open: with D7 (``signoff/pending`` logic-restart)
+   * - D10
+     - The model's down step is wrong at ss 105 C (a control change inside a pump pulse)
+     - medium
+     - Idle slots for control changes, the bench fails on an overlap; compare at +10 and -10 ps
+     - model bench; compare bench at both signs
+     - met: every band and TURBO change in an idle slot of its own and an exit on an overlap; the fine down step at ss 105 C now reads as the up step; the compare bench steps the period by +10 ps and back, and its figure is the worse of the two (datasheet, "Model")
+   * - D11
+     - The model bench's readers are untested; the clamp fit sorts swapped trips; the latch offset is swept one way with EN every cycle
+     - medium
+     - Readers split with known-answer, swapped-order and garbled-input tests; no sort; EN one cycle in four, both directions
+     - unit tests
+     - met: readers in ``benches/fitmeas.py``, each with a known-answer, a swapped-order and a garbled-input test (``tests/test_fitmeas.py``); CLHI must rise and CLLO fall; the latch offset with EN one cycle in four, swept up and back
+   * - D12
+     - The logic bench runs on stale fits
+     - low
+     - Fits regenerated by their generator, stamped with the commit
+     - reading
+     - met: ``make fits`` writes the logic bench's fits from the model bench, each stamped with the commit that made it; the logic bench prints the stamp
+   * - D13
+     - Loss of lock at 9 updates; a reset test that cannot see the asynchronous reset
+     - medium
+     - Run count from 1; reset test with CLK_L still and a real PRESETn edge
+     - logic bench directed case; reset test (not built yet)
+     - open: with D7 (``signoff/pending`` logic-lol-count)
+   * - D14
+     - CI passes its time aim and cannot hold the remaining benches
+     - low
+     - Every bench costed before it is written; at most 8 core-hours of benches, CI within 75 minutes on 8 cores; shorter locked window and a start nearer lock in the loop bench
+     - CI prints every bench's wall and core time and the total
+     - STATUS_RUNTIME
+
+Review of the changes after the logic and model work (E1-E5)
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - A per-band upper trip below the dead level leaves no room (23-65 % of parts at tt 0 C, band 3)
+     - high
+     - Remove the dead line at its cause (as D2)
+     - line bench, dead level's margin above the upper trip (not built yet)
+     - open: with D2
+   * - E2
+     - A REF_LOST hold in the configuration word floats VCTRL or is lost in a crossing
+     - high
+     - REF_LOST drives the CLK_L domain's asynchronous reset for the whole stop
+     - logic bench clear-before, clear-after and RELOCK cases (not built yet)
+     - open: with D7
+   * - E3
+     - The first run-time budget cannot hold the remaining benches
+     - low
+     - Cost every bench at the measured rate before writing it; 8 core-hours, 75 minutes
+     - CI prints every bench's core time and the total
+     - STATUS_RUNTIME
+   * - E4
+     - A coarser step before lock is where ngspice stops
+     - medium
+     - Keep the validated step cap; save from the locked window and the start
+     - loop runs complete at T/200 at every corner
+     - met: the loop runs at T/200 of its own reference and pump control at gear with 3 ps steps; the loop saves from a locked window of 25 updates and a start 15 ps from lock
+   * - E5
+     - A preset that servoes VBP puts its whole offset into the lower clamp margin
+     - high
+     - Search level from the lower trip itself (forced UP until the lower comparator on VBP releases)
+     - pump and line benches, lower and upper clamp margins apart (not built yet)
+     - open: with D1
