@@ -657,6 +657,7 @@ def emit_fits(fits):
 # MODES
 
 def model_mode(folder, fits_path):
+    """Lock runs from reset over FREFS; returns the failure text or None, and the runs."""
     runs = lock_runs(str(fits_path), FREFS, str(folder / "lock"))
     failed, times = [], []
     for r in runs:
@@ -677,24 +678,25 @@ def model_mode(folder, fits_path):
     if len(runs) != len(FREFS):
         failed.append(f"{len(runs)} lock runs for {len(FREFS)} frequencies")
     if failed:
-        return "; ".join(failed)
+        return "; ".join(failed), runs
     sim.emit("lock_time_us", max(times))
-    return None
+    return None, runs
 
 
-def ripple_mode(c, folder, fits, fits_path):
+def ripple_mode(c, folder, fits, fits_path, locks):
     """The model and the logic through 2 us of supply ripple after lock at 2.4 and 3.2 GHz. The forward
-    path's delay sensitivity to VDD is measured at each lock point on the fits and added to them. Only a
-    run that could not finish is a failure of the bench: where the loop does not lock, or locks away from
-    the point the sensitivity was measured at, no figure is printed and the row fails on its own."""
+    path's delay sensitivity to VDD is measured where the model's own lock runs (`locks`) ended, and added
+    to the fits. Only a run that could not finish is a failure of the bench: where the loop does not lock,
+    or locks away from the point the sensitivity was measured at, no figure is printed and the row fails
+    on its own."""
     points, missing, failed = {}, [], []
     for fref in RIPPLE_FREFS:
         tag = f"{fref / 1e9:.1f}".replace(".", "g")
-        try:
-            points[fref] = lock_point(fits, fref)
-        except preset.PresetError as exc:
-            missing.append(f"{fref / 1e9:g} GHz: {exc}")
+        lock = next((r for r in locks if abs(r["fref"] - fref) < 1.0), None)
+        if lock is None or not lock["locked"]:
+            missing.append(f"{fref / 1e9:g} GHz: no lock in the model's lock run")
             continue
+        points[fref] = (int(lock["band"]), float(lock["v"]))
         band, v = points[fref]
         sens = ripple.supply_sensitivity(c, folder, f"ripple_sens_{tag}", band, v, PS / fref, PS / fref)
         sim.emit(f"ripple_sens_ps_per_mv_{tag}", sens)
@@ -843,8 +845,8 @@ def main():
 
     failure = None
     if mode == "model":
-        failure = model_mode(folder, fits_path)
-        failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path)) if f) or None
+        failure, locks = model_mode(folder, fits_path)
+        failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path, locks)) if f) or None
     else:
         try:
             compare_mode(c, folder, text, fits, pump)

@@ -115,7 +115,6 @@ def bench_with(monkeypatch, rows):
     spec = importlib.util.spec_from_file_location("model_bench_ripple", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    monkeypatch.setattr(bench, "lock_point", lambda fits, fref: (1, 0.35))
     monkeypatch.setattr(bench.ripple, "supply_sensitivity", lambda *a: -0.1 if a[5] > 400 else -0.12)
     monkeypatch.setattr(bench, "ripple_runs", lambda path, frefs, folder: rows)
     return bench
@@ -124,6 +123,9 @@ def bench_with(monkeypatch, rows):
 def figures(text):
     return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines() if "=" in line
                                               and not line.startswith("#"))}
+
+
+LOCKS = [{"fref": 2.4e9, "locked": True, "band": 1, "v": 0.35}, {"fref": 3.2e9, "locked": True, "band": 1, "v": 0.35}]
 
 
 def locked(fref, events, pp, band=1, v=0.352):
@@ -135,7 +137,7 @@ def test_ripple_figures_take_the_sum_and_the_worst(monkeypatch, capsys, tmp_path
     rows = [locked(2.4e9, 0, 2.7), locked(3.2e9, 2, 3.1)]
     for order in (rows, rows[::-1]):
         bench = bench_with(monkeypatch, order)
-        assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+        assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json", LOCKS) is None
         got = figures(capsys.readouterr().out)
         assert got["ripple_lol_events"] == 2 and got["ripple_pp_ps"] == pytest.approx(3.1)
         assert got["ripple_sens_ps_per_mv_2g4"] == pytest.approx(-0.1)
@@ -147,7 +149,7 @@ def test_ripple_figures_take_the_sum_and_the_worst(monkeypatch, capsys, tmp_path
 def test_no_lock_prints_no_total_and_is_no_crash(monkeypatch, capsys, tmp_path):
     rows = [locked(2.4e9, 0, 2.7), {"fref": 3.2e9, "locked": False, "err": "no lock within 12.0 us"}]
     bench = bench_with(monkeypatch, rows)
-    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json", LOCKS) is None
     got = figures(capsys.readouterr().out)
     assert "ripple_lol_events" not in got and "ripple_lol_events_2g4" in got
 
@@ -155,7 +157,7 @@ def test_no_lock_prints_no_total_and_is_no_crash(monkeypatch, capsys, tmp_path):
 def test_lock_away_from_the_measured_point_gives_no_figure(monkeypatch, capsys, tmp_path):
     rows = [locked(2.4e9, 0, 2.7, band=2), locked(3.2e9, 0, 2.9, v=0.37)]
     bench = bench_with(monkeypatch, rows)
-    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json") is None
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json", LOCKS) is None
     out = capsys.readouterr().out
     assert "ripple_lol_events" not in figures(out) and "band 2" in out and "0.370 V" in out
 
@@ -164,5 +166,15 @@ def test_ripple_run_that_did_not_finish_fails_the_bench(monkeypatch, capsys, tmp
     rows = [{"fref": 2.4e9, "locked": False, "err": "run did not finish: no result written"},
             locked(3.2e9, 0, 3.1)]
     bench = bench_with(monkeypatch, rows)
-    assert "did not finish" in bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json")
+    assert "did not finish" in bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json", LOCKS)
     assert "ripple_lol_events" not in figures(capsys.readouterr().out)
+
+
+def test_a_frequency_the_lock_runs_did_not_lock_gets_no_run(monkeypatch, capsys, tmp_path):
+    asked = []
+    bench = bench_with(monkeypatch, [locked(2.4e9, 0, 2.7)])
+    monkeypatch.setattr(bench, "ripple_runs", lambda path, frefs, folder: asked.extend(frefs) or [locked(2.4e9, 0, 2.7)])
+    locks = [LOCKS[0], {"fref": 3.2e9, "locked": False, "band": 0, "v": 0.7}]
+    assert bench.ripple_mode(None, tmp_path, {}, tmp_path / "fits.json", locks) is None
+    out = capsys.readouterr().out
+    assert asked == [2.4e9] and "ripple_lol_events" not in figures(out) and "3.2 GHz: no lock" in out

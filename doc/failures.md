@@ -403,14 +403,14 @@ Not fixed:
   8. 50 ohm source impedance and 10 fF on REFP and REFN (no bench has one): 8 of 176 (no change).
   9. tl 5, dp and dn 2 wire loads: loop repro past 12 ns. Not pursued (more tail load than 10).
   10. tl 4, dp and dn 2 wire loads: 0 of 504, loop repro past 12 ns at both presets, whole runs at
-     ff and ss 2.4 GHz complete; sampling instant +1.15 ps at ff (aid). Kept on the branch for the
-     lead's decision, because the sampling instant moves.
+     ff and ss 2.4 GHz complete; sampling instant +1.15 ps at ff (aid). Kept on a branch until the
+     sampling instant's move was judged, since it moves the static error.
 - **The ss 105 °C, 2.4 GHz run starts late (+32.7 ps in the last CI run, +32.8 ps here), not early.**
   Cause: the preset has not settled when reset is released. VCTRL is 47 mV above VPRE at 6 ns
   (203, 144, 101, 69 and 47 mV at 2-6 ns, a time constant of about 2.8 ns) and still 45 mV above it at
   the first update (0.310 V against VPRE 0.265 V and a lock point of 0.283 V), so the loop starts past
   lock. It is not the preset rule misjudging the band (the datasheet says so). At ff it is 5 mV, at tt
-  21 mV. Not fixed: a longer hold (T_RELEASE) costs run time, so the lead should decide.
+  21 mV. Not fixed: a longer hold (T_RELEASE) costs run time in every loop run.
 
 ### Model and compare benches, second round
 - **Model rate too high against the transistors (compare, ss 2.4 GHz 27.8 %).** Symptom: the model's
@@ -714,3 +714,14 @@ Not fixed:
   then see 0.125 to 0.138 ps/mV at ss 2.4 GHz, where the ripple bench reads 0.21 to 0.29. Cause: the
   model reads each band at the vpre cell's own level (0.290 V at ss 105 °C), and the line, loop and
   ripple benches read it at VDD - 0.40 V (0.265 V). Not fixed: left open (signoff/pending).
+
+### Run time (design review D14, E3, E4)
+- **The loop bench was 40 % of CI's core time.** Symptom: six runs of 1497-1814 s on a clean 8-core
+  clone (review D14), 10 139 core-s against a line of 6000. Cause: a locked window of 37 updates after
+  a start 25 ps from lock, at the T/200 step every cell survives. Fix: the run stops 7 CLK_L cycles
+  after LOCKED (25 locked updates, of which the 6-in-16 count, the static error and the dither are
+  read) and starts 15 ps from lock; the step stays at T/200. Result: 43-44 updates a run instead of
+  about 63, 1112 core-s at tt 3.2 GHz and 1193 at ss 3.2 GHz by hand with the machine loaded about 7,
+  still above the line of about 1000 a run. About a fifth of each run is the 6 ns reset hold and the
+  wait for the core's first CLK_L edge, in which the core holds its reset outputs; that wait goes with
+  the loop bench's reset edge, which comes with the logic's repairs.
