@@ -12,7 +12,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 
 | Port | Dir | Function |
 |---|---|---|
-| REFP, REFN | in | differential reference at the pins, 0.35 V common mode, 0.4 V p-p per side, 25 ps 20–80 % |
+| REFP, REFN | in | differential reference, 0.35 V common mode, 0.4 V p-p per side, 25 ps 20–80 % at the source; every bench drives it through the upstream buffer's 50 Ω per side with 20 fF of wire and pin at each pin |
 | FAR | out | the spine's far end (CLKOUT); it returns to the latch and dividers through an RC (200 Ω, 6 fF) |
 | B0, B1, B2 | in | band, thermometer (band k: B0..B(k−1) high), four bands |
 | TURBO | in | 1: turbo pump step (acquisition), 0: fine step (locked) |
@@ -32,16 +32,16 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | rx | 7 | symmetric-load differential pair on the line's bias |
 | dstage (× 11) | 31 | symmetric-load stage with three switched band capacitors per output |
 | rbias | 14 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from a half replica, VBN floor |
-| cp | 257 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
+| cp | 261 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
 | vpre | 73 | VDD minus a VGS/R drop, buffered by a unity-gain amplifier (≤ 2 kΩ output), the preset level |
-| salatch | 38 | StrongARM latch on FB, SR latch, completion (DONE) |
+| salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
 | tspc_div4 (× 2) | 30 | TSPC ÷4, self-starting; ENF = one-cycle window on CK's falling edge |
 | pumpctl | 84 | decision to one pump pulse, a one-shot of fixed width from DONE; DEC shift register of the raw decision |
 | d2s | 16 | differential to CMOS |
 | clkbuf | 8 | tapered inverters to the spine |
 | spine | — | 5-section RC ladder, 50 Ω and 150 fF (corner parameters) |
 
-The loop is 825 transistors; the vpre cell is outside it in the benches, which drive VPRE through
+The loop is 839 transistors (counted in the netlists); the vpre cell is outside it in the benches, which drive VPRE through
 2 kΩ to preset by rule.
 
 The pump's clamp window and VPRE are a fixed drop below VDD, so they move with VCTRL's own reference
