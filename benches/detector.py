@@ -66,18 +66,10 @@ def decision(t, q, when, vdd):
 def switching_point(deltas, decisions):
     """Reference-minus-FB time where a copy's decisions turn from late (1) to early (0), midway between the
     nearest steps. The decisions, in order of delta, must read late then early, each at least once."""
-    deltas, decisions = np.asarray(deltas, float), np.asarray(decisions)
-    if len(deltas) != len(decisions) or len(deltas) < 2 or not np.all(np.isfinite(deltas)):
-        raise ValueError("steps and decisions do not pair up")
-    if not set(decisions.tolist()) <= {0, 1}:
-        raise ValueError(f"decisions other than 0 and 1: {decisions.tolist()}")
-    order = np.argsort(deltas)
-    d, q = deltas[order], decisions[order]
-    turns = np.nonzero(q[1:] != q[:-1])[0]
-    if len(turns) != 1 or q[0] != 1 or q[-1] != 0:
-        raise ValueError(f"decisions by step are not late then early: {q.tolist()}")
-    k = turns[0]
-    return float((d[k] + d[k + 1]) / 2)
+    lower, upper = switching_interval(deltas, decisions)
+    if not (np.isfinite(lower) and np.isfinite(upper)):
+        raise ValueError(f"decisions read {'late' if np.isfinite(lower) else 'early'} at every step")
+    return (lower + upper) / 2
 
 
 def switching_interval(deltas, decisions):

@@ -94,17 +94,11 @@ def copy_duties(t, waves, level, period):
 
 def read_far(path, tags):
     """Time and {tag: far-end wave} from the run's wrdata file; a missing column raises."""
-    path = Path(path)
-    with open(path) as f:
-        head = [h.lower() for h in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if len(head) < 2 or data.shape[1] != len(head):
-        raise ValueError(f"{path}: rows do not match the header")
-    col = {h: data[:, i] for i, h in enumerate(head)}
+    t, col = sim.read_wrdata(path)
     missing = [tag for tag in tags if f"v(far_{tag})" not in col]
     if missing:
         raise ValueError(f"{path}: no far-end wave for {missing[:3]}")
-    return data[:, 0], {tag: col[f"v(far_{tag})"] for tag in tags}
+    return t, {tag: col[f"v(far_{tag})"] for tag in tags}
 
 
 def read_op(path):

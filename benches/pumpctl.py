@@ -147,20 +147,14 @@ def seed_summary(per_seed, count):
 
 def read_waves(path, copies):
     """Time, FB, the supply and FB probe currents and {copy: {node: array}} from the run's wrdata file."""
-    path = Path(path)
-    with open(path) as f:
-        head = [h.lower() for h in f.readline().split()]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if len(head) < 2 or data.shape[1] != len(head):
-        raise ValueError(f"{path}: rows do not match the header")
-    col = {h: data[:, i] for i, h in enumerate(head)}
+    t, col = sim.read_wrdata(path)
 
     def get(name):
         if name not in col:
             raise ValueError(f"{path}: no column {name}")
         return col[name]
     waves = {tag: {n: get(f"v({n}_{tag})") for n in NODES} for tag in copies}
-    return data[:, 0], get("v(fb)"), get("i(vddn)"), get("i(vfbn)"), waves
+    return t, get("v(fb)"), get("i(vddn)"), get("i(vfbn)"), waves
 
 
 # DECK

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
+import mismatch  # noqa: E402
 import preset  # noqa: E402
 import sim  # noqa: E402
 
@@ -41,24 +42,16 @@ class RippleError(ValueError):
 
 def loop_capacitor(text, cell="cp"):
     """The loop capacitor of `cell` as (port, port, value, rest of the line): the one capacitor on VCTRL."""
-    body = "\n".join(_subckt(text, cell))
+    try:
+        body = "\n".join(mismatch.subckt_body(text, cell))
+    except ValueError as exc:
+        raise RippleError(str(exc)) from exc
     found = [m for m in re.finditer(r"(?im)^(C\S*)\s+(\S+)\s+(\S+)\s+(\{[^}]*\}|\S+)(.*)$", body)
              if "VCTRL" in (m[2].upper(), m[3].upper())]
     if len(found) != 1:
         raise RippleError(f"{len(found)} capacitors on VCTRL in {cell}, one expected")
     m = found[0]
     return m[2].upper(), m[3].upper(), m[4], m[5].strip()
-
-
-def _subckt(text, cell):
-    lines = text.split("\n")
-    start = [i for i, s in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}\s", s, re.I)]
-    if len(start) != 1:
-        raise RippleError(f"{len(start)} definitions of subckt {cell}")
-    for end in range(start[0] + 1, len(lines)):
-        if re.match(r"\s*\.ends\b", lines[end], re.I):
-            return lines[start[0]:end + 1]
-    raise RippleError(f"subckt {cell} has no .ends")
 
 
 def read_waveform(path, names):

@@ -14,6 +14,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "deskew_dll.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -159,6 +161,18 @@ def ngspice_first(folder, tries):
         except SystemExit:
             if k == len(tries) - 1:
                 raise
+
+
+def read_wrdata(path):
+    """Time and {vector: array} of a wrdata file written with wr_singlescale and wr_vecnames; a header that
+    does not match the rows raises."""
+    path = Path(path)
+    with open(path) as f:
+        head = [h.lower() for h in f.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if len(head) < 2 or data.shape[1] != len(head):
+        raise ValueError(f"{path}: rows do not match the header")
+    return data[:, 0], {h: data[:, i] for i, h in enumerate(head)}
 
 
 def measures(log):

@@ -65,25 +65,31 @@ def run_cocotb(toplevel, test_module, workdir, env=None, sources=None, testcase=
     return outcome
 
 
-def lock_runs(fits_path, frefs_hz, workdir, alpha=None, sources=None, toplevel="dll_logic"):
-    """Lock from reset in normal mode (search) at each reference frequency, model and RTL in one run."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    out = workdir / "lock_runs.json"
+def frequency_rows(test_module, env, out, frefs_hz, workdir, sources, toplevel, blank):
+    """Run a cocotb module that writes one JSON row a reference frequency to `out`; a frequency it left
+    without a row gets `blank` with the reason the run did not finish."""
     out.unlink(missing_ok=True)
-    env = {"LOCKRUN_FITS": str(Path(fits_path).resolve()), "LOCKRUN_FREFS": json.dumps([float(f) for f in frefs_hz]),
-           "LOCKRUN_OUT": str(out.resolve())}
-    if alpha is not None:
-        env["LOCKRUN_ALPHA"] = str(alpha)
     try:
-        outcome = run_cocotb(toplevel, "lock_cases", workdir, env, sources)
+        outcome = run_cocotb(toplevel, test_module, workdir, env, sources)
     except Exception as exc:
-        outcome = {"lock_cases": f"{type(exc).__name__}: {exc}"}
+        outcome = {test_module: f"{type(exc).__name__}: {exc}"}
     rows = json.loads(out.read_text()) if out.exists() else []
     done = {row["fref"] for row in rows}
     reason = "; ".join(f"{name}: {text}" for name, text in outcome.items() if text) or "no result written"
     for fref in frefs_hz:
         if float(fref) not in done:
-            rows.append({"fref": float(fref), "locked": False, "lock_time_us": None, "locked_delay_ps": None,
-                         "err": f"run did not finish: {reason}"})
+            rows.append({"fref": float(fref), **blank, "err": f"run did not finish: {reason}"})
     return rows
+
+
+def lock_runs(fits_path, frefs_hz, workdir, alpha=None, sources=None, toplevel="dll_logic"):
+    """Lock from reset in normal mode (search) at each reference frequency, model and RTL in one run."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / "lock_runs.json"
+    env = {"LOCKRUN_FITS": str(Path(fits_path).resolve()), "LOCKRUN_FREFS": json.dumps([float(f) for f in frefs_hz]),
+           "LOCKRUN_OUT": str(out.resolve())}
+    if alpha is not None:
+        env["LOCKRUN_ALPHA"] = str(alpha)
+    return frequency_rows("lock_cases", env, out, frefs_hz, workdir, sources, toplevel,
+                          {"locked": False, "lock_time_us": None, "locked_delay_ps": None})

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from .lockrun import run_cocotb
+from .lockrun import frequency_rows
 
 RIPPLE_PP_MV = 20.0
 RIPPLE_HZ = 50e6
@@ -68,17 +68,6 @@ def ripple_runs(fits_path, frefs, workdir, sources=None, toplevel="dll_logic"):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "ripple_runs.json"
-    out.unlink(missing_ok=True)
     env = {"RIPPLE_FITS": str(Path(fits_path).resolve()), "RIPPLE_FREFS": json.dumps([float(f) for f in frefs]),
            "RIPPLE_OUT": str(out.resolve())}
-    try:
-        outcome = run_cocotb(toplevel, "ripple_cases", workdir, env, sources)
-    except Exception as exc:
-        outcome = {"ripple_cases": f"{type(exc).__name__}: {exc}"}
-    rows = json.loads(out.read_text()) if out.exists() else []
-    done = {row["fref"] for row in rows}
-    reason = "; ".join(f"{name}: {text}" for name, text in outcome.items() if text) or "no result written"
-    for fref in frefs:
-        if float(fref) not in done:
-            rows.append({"fref": float(fref), "locked": False, "err": f"run did not finish: {reason}"})
-    return rows
+    return frequency_rows("ripple_cases", env, out, frefs, workdir, sources, toplevel, {"locked": False})
