@@ -47,15 +47,14 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     return band, vpre_v, lock_v
 
 
-def pick(corner, fref, folder, start_ps=START_PS):
-    """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz), VPRE `start_ps`
-    short of the lock point."""
-    period_ps = 1e12 / fref
+def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset"):
+    """The band the search rule picks at `period_ps` from first-edge reads at the search level, and that
+    band's tuning over the window: (band, d_search, volts, delays), delays in ps."""
     floor, top = line.clamp_range(corner)
     v_search, h_ps = line.search_level(corner)
 
-    reads = line.step_runs(corner, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "preset_search",
-                           STEP)
+    reads = line.step_runs(corner, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, f"{name}_search",
+                           search_step)
     if any(d is None for d, _ in reads.values()):
         raise PresetError("no far-end edge in the search-level runs")
     d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
@@ -65,11 +64,18 @@ def pick(corner, fref, folder, start_ps=START_PS):
 
     volts = [float(v) for v in np.linspace(floor, top, CURVE_POINTS)]
     runs = line.step_runs(corner, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9,
-                          "preset_curve", STEP)
+                          f"{name}_curve", curve_step)
     runs |= {p: r for p, r in reads.items() if p[0] == band}
     if any(runs[(band, v)][0] is None for v in volts):
         raise PresetError(f"no far-end edge on band {band}'s curve")
-    delays = [runs[(band, v)][0] for v in volts]
+    return band, d_search, volts, [runs[(band, v)][0] for v in volts]
+
+
+def pick(corner, fref, folder, start_ps=START_PS):
+    """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz), VPRE `start_ps`
+    short of the lock point."""
+    period_ps = 1e12 / fref
+    band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP)
     picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
     assert picked == band
     return band, vpre_v, lock_v

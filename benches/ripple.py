@@ -160,23 +160,8 @@ def highest_lock_period(d_search, band, t_min_ps=line.T_MIN_PS, t_max_ps=line.T_
 def lock_points(c, folder, period_ps):
     """Band by the search rule at this period, the lock point, and the band's highest lock point as
     (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
-    floor, top = line.clamp_range(c)
-    v_search, h_ps = line.search_level(c)
-    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "search", SEARCH_STEP)
-    if any(d is None for d, _ in reads.values()):
-        raise RippleError("no far-end edge in the search-level runs")
-    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
-    band = line.search(d_search, period_ps)
-    if band is None:
-        raise RippleError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
-
-    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
-    runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "curve",
-                          CURVE_STEP)
-    runs |= {p: r for p, r in reads.items() if p[0] == band}
-    if any(runs[(band, v)][0] is None for v in volts):
-        raise RippleError(f"no far-end edge on band {band}'s curve")
-    delays = [runs[(band, v)][0] for v in volts]
+    _, top = line.clamp_range(c)
+    band, d_search, volts, delays = preset.band_curve(c, folder, period_ps, SEARCH_STEP, CURVE_STEP, "ripple")
     _, _, lock_v = preset.choose(d_search, volts, delays, period_ps)
 
     high_ps = highest_lock_period(d_search, band)
