@@ -54,7 +54,7 @@ Plan review (R1-R11)
      - high
      - Pump step constant in ps per update
      - loop bench ``step_fine_ps``; ripple bench; model bench row ripple_lol; closed-loop transistor ripple run (not built yet)
-     - partly: row 5 and ripple_lol met at every corner and temperature (datasheet, "Supply ripple"); the slope per update at ss 105 C, 2.4 GHz is above the plan's 0.8 ps, and the model locks a band lower than the transistors at five conditions (``signoff/pending`` model-ripple-band, ripple-closed-loop)
+     - partly: row 5 and ripple_lol met at every corner and temperature (datasheet, "Supply ripple"); where the search picks band 2 at ss 105 C, 2.4 GHz (runs by hand, the choice is within about 1 ps of band 1) the slope per update is about one fine step, and the model can lock a band lower than the transistors (``signoff/pending`` model-ripple-band, ripple-closed-loop)
    * - R6
      - No reference: logic and bus stop, bring-up hangs
      - high
@@ -368,7 +368,7 @@ Review of the logic and model work (D1-D14)
      - low
      - Every bench costed before it is written; at most 8 core-hours of benches, CI within 75 minutes on 8 cores; shorter locked window and a start nearer lock in the loop bench
      - CI prints every bench's wall and core time and the total
-     - STATUS_RUNTIME
+     - open: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 5424 s and 35 228 core-s, over 75 minutes and 8 core-hours (datasheet, "Run time"; ``signoff/pending`` bench-time)
 
 Review of the changes after the logic and model work (E1-E5)
 ------------------------------------------------------------
@@ -400,7 +400,7 @@ Review of the changes after the logic and model work (E1-E5)
      - low
      - Cost every bench at the measured rate before writing it; 8 core-hours, 75 minutes
      - CI prints every bench's core time and the total
-     - STATUS_RUNTIME
+     - open: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 5424 s and 35 228 core-s, over 75 minutes and 8 core-hours (datasheet, "Run time"; ``signoff/pending`` bench-time)
    * - E4
      - A coarser step before lock is where ngspice stops
      - medium

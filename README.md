@@ -18,21 +18,31 @@ REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B2 ─► d2s ─�
                      logic (rtl/): dll_ctrl on CLK_L ◄─► dll_regs on PCLK ◄─► host bus
 ```
 
-## Status
+## Results
 
-Every analog block is on transistors, and the logic (`rtl/`) now runs in the transistor loop through
-ngspice's d_cosim: it drops TURBO, declares lock and watches for loss of lock, starting in relock mode
-from a band and VPRE that the loop bench picks by the search rule. The loop model (`model/`) is fitted
-from block benches at each corner and closes the logic with cocotb from reset. The pump was rebuilt for
-the specification's mismatch (a trim loop against the systematic up/down error, split devices, VPRE a
-fixed drop below VDD with the clamp window divided from it, clamp status to the logic, a one-shot
-pulse). The model bench locks the model with the logic at every corner and both temperatures, and
-agrees with the transistor loop at every corner; pump control passes its rows on 20 mismatch seeds.
+Each row's worst figure over the specification's corners (tt 0.70 V, ss 0.665 V, ff 0.735 V; 0 and
+105 °C; 2.4 and 3.2 GHz where the row says so), from the schematic netlists in ngspice or from the loop
+model where it says so. Run: CI (`bash .ci/run` on a fresh clone of commit 7b996c7, 8 cores).
 
-What is met, what is not, and every figure with the run that made it are in `doc/datasheet.md`; each
-finding of the design reviews and its status is in `doc/design_review.rst`; design failures are in
-`doc/failures.md`. Every miss and every part not built yet (detector, ripple, duty, noise and flow
-benches, bring-up code, two faults, the band plan for drift) is listed in `signoff/pending`.
+| Row of the specification | Worst figure | Limit | Status |
+|---|---|---|---|
+| 1. Band cover margin / overlap (line bench) | 20.0 ps / 39.8 % | ≥ 0 ps / ≥ 10 % | met |
+| 2. Static phase error (transistor loop) | −1.62 ps | ±10 ps | met |
+| 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.64 ps | ≤ 4 ps | met |
+| 4. Locked dither (transistor loop) | 2.68 ps p-p | ≤ 4 ps | met |
+| 5. Supply ripple, 20 mV 50 MHz (forward path) | 2.80 ps p-p | ≤ 6 ps | met |
+| 6. Duty cycle at the load, \|mean − 50\| + 3σ (40 seeds) | 59.9 % | ≤ 3 % | **not met** |
+| 7. Power at tt, 3.2 GHz (transistor loop) | 0.984 mW | ≤ 2 mW | met |
+| 8. Lock time from reset (model) | 1.02 µs | ≤ 3 µs (stretch 1.5) | met |
+| Model against transistors, ±10 ps period step | 10.1 % | ≤ 20 % | met |
+| Lock on transistors at every corner and frequency | 6 of 6 | all | met |
+| Random jitter (stretch) | not built | ≤ 1 ps rms | open |
+| Bring-up code | not built | 0 failures | open |
+| Routed logic: setup, hold, route | not built | ≥ 0 ps, 0 | open |
+
+Every figure with the run that made it is in `doc/datasheet.md`; each finding of the design reviews and
+its status is in `doc/design_review.rst`; design failures are in `doc/failures.md`. Every miss and every
+part not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -40,8 +50,9 @@ benches, bring-up code, two faults, the band plan for drift) is listed in `signo
     make test     # the tests: unit tests, then the sign-off, whole, then the open items (what .ci/run calls)
 
 Other targets: `make netlists` (xschem netlists of the cells into build/netlist), `make unit` (the
-unit tests alone), `make line` (the forward path's tuning at typical), `make plots` (the datasheet's
-plots from the last hand runs).
+unit tests alone), `make line` (the forward path's tuning at typical), `make fits` (the logic bench's
+fits in tests/cases/fits, from the model bench), `make plots` (the datasheet's plots from the last hand
+runs).
 
 ## Tools this project needs
 

@@ -118,27 +118,29 @@ held lock when the up and down steps differ.
 Loop bench (`benches/loop.py`): every cell on transistors, the logic's core (`rtl/dll_ctrl.sv`)
 through d_cosim on the transistor CLK_L, DEC and clamp status, starting in relock mode from a band and
 VPRE picked by the search rule from the bench's own forward-path run (`benches/preset.py`), about
-25 ps short of lock. The run stops 10 CLK_L cycles after LOCKED, at most 80 updates. The time step
-is T/200 of the run's own reference. Runs: CI.
+15 ps short of lock. The reference comes through the upstream buffer's 50 Ω and 20 fF per pin. The run
+stops 7 CLK_L cycles after LOCKED, at most 80 updates, so the locked window holds 25 updates. The time
+step is T/200 of the run's own reference. Runs: CI.
 
-| Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V 25 °C | 3.2 GHz | 2 / −22.7 ps | 23 / 18 | −2.80 ps | 2.27 ps | 0.987 mW | 15 | 1.19 ps | 9.1 ps |
-| tt 0.70 V 25 °C | 2.4 GHz | 3 / −26.9 ps | 20 / 17 | −2.83 ps | 1.94 ps | 0.861 mW | 15 | 1.18 ps | 9.2 ps |
-| ss 0.665 V 105 °C | 3.2 GHz | 0 / −16.4 ps | 16 / 15 | −2.78 ps | 2.46 ps | 0.688 mW | 14 | 1.21 ps | 13.3 ps |
-| ss 0.665 V 105 °C | 2.4 GHz | 2 / +32.8 ps | 20 / 18 | −2.69 ps | 2.24 ps | 0.723 mW | 12 | 1.07 ps | 13.3 ps |
-| ff 0.735 V 0 °C | 3.2 GHz | 3 / −26.8 ps | 19 / 17 | −1.91 ps | 2.34 ps | 1.186 mW | 11 | 1.11 ps | 6.5 ps |
-| ff 0.735 V 0 °C | 2.4 GHz | 3 / −33.3 ps | 20 / 19 | −2.06 ps | 3.05 ps | 0.857 mW | 11 | 1.33 ps | 6.5 ps |
+| Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.4 GHz | 3 / −19.2 ps | 16 / 15 | −1.36 ps | 2.55 ps | 0.859 mW | 12 | 1.22 ps | 9.2 ps | 1411 s |
+| tt | 3.2 GHz | 2 / −15.3 ps | 19 / 16 | −1.62 ps | 2.48 ps | 0.984 mW | 12 | 1.21 ps | 9.1 ps | 1444 s |
+| ss | 2.4 GHz | 1 / +45.5 ps | 24 / 22 | −1.14 ps | 2.59 ps | 0.577 mW | 14 | 1.30 ps | 13.3 ps | 1527 s |
+| ss | 3.2 GHz | 0 / −7.8 ps | 16 / 15 | −1.07 ps | 2.61 ps | 0.685 mW | 11 | 1.19 ps | 13.3 ps | 1258 s |
+| ff | 2.4 GHz | 3 / −24.4 ps | 20 / 16 | −1.62 ps | 2.68 ps | 0.856 mW | 12 | 1.31 ps | 6.5 ps | 1575 s |
+| ff | 3.2 GHz | 3 / −18.9 ps | 15 / 15 | −1.05 ps | 2.34 ps | 1.184 mW | 11 | 1.13 ps | 6.5 ps | 1419 s |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
 typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). The RTL declares lock one CLK_L cycle
 (four updates) after the bench's own 6-in-16 count, because DEC reaches it a cycle late. The first
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
-CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late (+32.8 ps), not early: at
-release the preset has not settled (VCTRL 45 mV above VPRE at the first update, past the lock point). The far-end edge at ss is above the plan's 8 ps
-(design review R7, open). The static error moved by about −2 ps from the previous round, with the
-latch's later sampling instant (wire loads on its tail and drains, design review A11).
+CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late, not early: at release the
+preset has not settled, so the first update lies past the lock point. The far-end edge at ss is above
+the plan's 8 ps (design review R7, open). The static error moved by about +1 ps from the previous round
+with the RC on the latch's reference inputs, which cancels part of its aperture ("Detector").
+
 ## Forward path
 
 Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
@@ -159,24 +161,135 @@ Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 m
 row, design review R3 and C2). The band 0 margin reads band 0 at VPRE plus h = 20 ps. Line and bias
 power at the 3.2 GHz lock point is 0.40 mW at tt 0 °C.
 
+## Detector
+
+Detector bench (`benches/detector.py`): one run of the product's tail at the search rule's lock point
+(receiver, line, converter, buffer, spine, FB return, one latch, both dividers and pump control as the
+load) records the far end and ENF. Then 40 latch copies (seeds 1–40 of `delvtrand`, σ = 15 mV on every
+transistor) and the nominal cell run in one transient, each clocked through its own FB return by a
+replay of the recorded far end and ENF, and each with its own 50 Ω and 20 fF to the reference source.
+The reference is stepped once per EN window, six steps about the nominal switching point. The far end
+is replayed rather than shared because 41 returns on one far end would slow FB by many ps, while the
+far end's 150 fF of spine hardly moves with one latch's kickback. Mean and σ are the maximum-likelihood
+normal fit to each copy's switching interval; the offset is the reference at the pins less FB's 50 %
+crossing at the clock pin, at 3.2 GHz. The latch carries 390 Ω and 3.5 fF on each reference input
+against its aperture. Runs: CI.
+
+| Corner | Temp | \|mean\| + 3σ | Mean | σ | Nominal | Core time |
+|---|---|---|---|---|---|---|
+| tt | 0 °C | 2.24 ps | +0.53 ps | 0.570 ps | +0.50 ps | 382 s |
+| tt | 105 °C | 3.64 ps | −1.41 ps | 0.745 ps | −1.52 ps | 375 s |
+| ss | 0 °C | 3.19 ps | +1.20 ps | 0.662 ps | +1.55 ps | 412 s |
+| ss | 105 °C | 3.00 ps | −0.65 ps | 0.784 ps | −0.45 ps | 405 s |
+| ff | 0 °C | 1.71 ps | −0.02 ps | 0.564 ps | +0.37 ps | 415 s |
+| ff | 105 °C | 3.29 ps | −1.76 ps | 0.511 ps | −1.63 ps | 411 s |
+
+Limit: 4 ps (row 3), met at every corner at 0 and 105 °C. The nominal sampling instant still falls about
+2 ps from 0 to 105 °C at every process, which the RC cannot follow, so it spans more than the plan's
+±1 ps (Design failures, "Detector aperture and offset"). Splitting the input pair into 8 devices a side
+and each cross-coupled NMOS into 2 took ss 0 °C from 4.22 ps to within the row.
+
+## Supply ripple
+
+Ripple bench (`benches/ripple.py`): the forward path open loop (receiver, bias and line, converter,
+buffer and spine) on one supply carrying 20 mV p-p at 50 MHz. VCTRL sits on the pump's loop capacitor
+(500 fF, tied to VDD), charged to its point, so it moves with VDD as in the product. The pump's own
+devices are left out because its switches are off between pulses (an idle cp on VCTRL moved the figure
+by 1 % at tt, 3.2 GHz, by hand). The band and the lock point come from the search rule at the corner
+and period. The second point is the band's highest lock point, the longest period of the range that the
+search still gives the band, run at that period; where it lies within 5 ps of the period it is the lock
+point again and gets no run. Each run times the far-end edge against its reference edge at the pins over
+one whole ripple period, after 0.5 ns of settling. The slope is the largest change over one update (four
+reference cycles). Runs: CI.
+
+| Corner | Temp | f | Band | Lock point | p-p / slope | Highest lock point: p-p / slope | Core time |
+|---|---|---|---|---|---|---|---|
+| tt | 0 °C | 2.4 GHz | 3 | 0.317 V | 1.85 / 0.54 ps | same point | 147 s |
+| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.5 ps, 0.357 V: 1.58 / 0.42 ps | 255 s |
+| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 146 s |
+| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.8 ps, 0.387 V: 1.74 / 0.47 ps | 243 s |
+| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.78 / 0.75 ps | same point | 146 s |
+| ss | 0 °C | 3.2 GHz | 0 | 0.332 V | 2.72 / 0.56 ps | same point | 133 s |
+| ss | 105 °C | 2.4 GHz | 1 | 0.361 V | 2.76 / 0.72 ps | same point | 123 s |
+| ss | 105 °C | 3.2 GHz | 0 | 0.364 V | 2.80 / 0.59 ps | same point | 121 s |
+| ff | 0 °C | 2.4 GHz | 3 | 0.402 V | 0.76 / 0.21 ps | same point | 130 s |
+| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.94 / 0.18 ps | 416.7 ps, 0.402 V: 0.76 / 0.21 ps | 226 s |
+| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 118 s |
+| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.17 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 ps | 232 s |
+
+Limit: 6 ps p-p (row 5), met at every point; the slope stays within the plan's 0.8 ps per update. At
+ss, 2.4 GHz the search's choice lies within about 1 ps of the boundary between bands 1 and 2. Runs by
+hand before the reference's source impedance was in the line decks picked band 2 at ss 105 °C, where
+the loop locks just above the window's floor and the line's gain is highest: 5.71 ps p-p and 1.55 ps
+per update with 3 ps steps, 5.76 ps and 1.50 ps per update with 1 ps steps. That is within row 5, but
+the slope is about one fine step (design review R5).
+
+The model bench measures the path's sensitivity to VDD where its own lock runs at 2.4 and 3.2 GHz end,
+adds it to the fits, and runs the model with the RTL through 2 µs of the same ripple after lock
+(`ripple_lol`, project row, 0 loss-of-lock events). The model reads the bands at the vpre cell's level,
+so at some conditions it locks one band lower than the search rule on transistors, where the
+sensitivity is smaller (`signoff/pending`, model-ripple-band).
+
+| Condition | Sensitivity 2.4 / 3.2 GHz | Far-end p-p in the model | Loss-of-lock events |
+|---|---|---|---|
+| tt 0 °C | −0.095 / −0.072 ps/mV | 2.69 / 2.83 ps | 0 |
+| tt 105 °C | −0.087 / −0.088 ps/mV | 2.47 / 2.17 ps | 0 |
+| ss 0 °C | −0.131 / −0.137 ps/mV | 3.63 / 3.36 ps | 0 |
+| ss 105 °C | −0.139 / −0.138 ps/mV | 2.75 / 2.54 ps | 0 |
+| ff 0 °C | −0.041 / −0.047 ps/mV | 2.61 / 2.31 ps | 0 |
+| ff 105 °C | −0.089 / −0.073 ps/mV | 2.04 / 2.04 ps | 0 |
+
+## Duty cycle at the load
+
+Duty bench (`benches/duty.py`): the receiver, line, converter, buffer and spine with the band and VCTRL
+the search rule picks at the corner and period (VCTRL held there), each path's reference through its own
+50 Ω and 20 fF, the far end loaded by the FB return. Under mismatch every transistor of every cell
+instance draws its own offset (seeds 1–40, 40 copies in four transients of ten, 3 ps step cap, KLU);
+the duty is the second far-end pulse's width at VDD/2 over the period, and a copy whose far end stops
+switching counts as 0 or 100 %. The nominal bench (`duty_nominal`) runs the path without mismatch at a
+1 ps cap. Runs: CI.
+
+| Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Core time |
+|---|---|---|---|---|---|---|
+| tt | 0 °C | 2.4 GHz | 29.33 % | 48.72 % | 9.35 % | 345 s |
+| tt | 0 °C | 3.2 GHz | 25.12 % | 48.96 % | 8.03 % | 280 s |
+| tt | 105 °C | 2.4 GHz | 31.99 % | 48.57 % | 10.19 % | 322 s |
+| tt | 105 °C | 3.2 GHz | 26.91 % | 48.94 % | 8.62 % | 280 s |
+| ss | 0 °C | 2.4 GHz | 50.02 % | 49.53 % | 16.52 % | 351 s |
+| ss | 0 °C | 3.2 GHz | 47.77 % | 49.66 % | 15.81 % | 391 s |
+| ss | 105 °C | 2.4 GHz | 48.51 % | 47.61 % | 15.37 % | 345 s |
+| ss | 105 °C | 3.2 GHz | 40.83 % | 48.05 % | 12.96 % | 278 s |
+| ff | 0 °C | 2.4 GHz | 59.86 % | 49.11 % | 19.66 % | 833 s |
+| ff | 0 °C | 3.2 GHz | 29.76 % | 48.77 % | 9.51 % | 323 s |
+| ff | 105 °C | 2.4 GHz | 52.76 % | 47.56 % | 16.77 % | 484 s |
+| ff | 105 °C | 3.2 GHz | 33.15 % | 48.65 % | 10.60 % | 306 s |
+
+Row 6 (50 ± 3 % at 3σ) is not met at any point. With VCTRL held at the nominal lock point, some
+copies' line passes no clock at all: 4 of 40 at ff 0 °C 2.4 GHz, 2 at ff 105 °C 2.4 GHz, 1–2 at every ss
+point and none at tt (the dead line of design review D2, here under mismatch). The nominal path holds
+the plan's 1 % systematic budget: 0.08–0.31 % at 3.2 GHz over the three corners (`duty_nominal`, CI). The spread comes from the receiver, bias and line: seeded alone they gave σ 10.3 %,
+the converter and buffer alone 1.47 % (eight-seed probes at tt 25 °C, 3.2 GHz, by hand). Each stage of
+the line passes on the duty error of the one before and adds its own, and nothing in the path restores
+it. Holding row 6 needs a line of larger or split stages or the duty-cycle corrector that the
+specification names as later work (`signoff/pending`, duty_cycle).
+
 ## Pump control
 
 Pump control bench (`benches/pumpctl.py`): latch, both dividers and pump control on an ideal FB clock
-at 3.2 GHz, the reference late, each net loaded as the core level loads it. Seed group 0 is the nominal
-cells; groups 1–4 are seeds 1–20 of `delvtrand` (σ = 15 mV on every transistor of the four cells), five
-copies on one drive in one transient a group. Seven updates with FORCE_UP give 7 UP pulses, 0 DOWN
-and 7 raw late decisions in DEC0; three free updates give 3 DOWN pulses; 0 DEC captures differ from
-the last four raw decisions; 0 pulses with PUMP_EN = 0; one evaluation per 4 cycles and no ENF edge
-while FB is high (design review S3, R2). Every one of these holds on the nominal copy and on the worst
-seed at tt, ss and ff. The runs integrate with gear at steps of at most 3 ps; at ff, seed groups 1, 3
-and 4 stopped at a divider node and ran again with trapezoidal at 1.5 ps, which reads the one-shot
-0.5–1.5 ps shorter and the idle level higher (Design failures, "Pump control under mismatch"). Runs: CI.
+at 3.2 GHz, the reference through the upstream buffer's 50 Ω and 20 fF per pin, each net loaded as the
+core level loads it. One copy runs at a time: mismatch seed 0 is the nominal cells, and seeds 1–20 of
+`delvtrand` (σ = 15 mV on every transistor of the four cells) run one each. Seven updates with FORCE_UP
+give 7 UP pulses, 0 DOWN and 7 raw late decisions in DEC0; the free update gives 1 DOWN pulse; 0 DEC
+captures differ from the last four raw decisions; 0 pulses with PUMP_EN = 0; one evaluation per 4
+cycles and no ENF edge while FB is high (design review S3, R2). Every one of these holds on the nominal
+copy and on every seed at tt, ss and ff. The runs integrate with gear at steps of at most 3 ps and KLU;
+a run that stops runs again with trapezoidal at 1.5 ps (7 of the 20 seeds at ff, none at tt and ss). Runs: CI.
 
-| Corner | One-shot, nominal | Over seeds: mean (σ), range | Worst UP − DOWN width in one copy | Idle level, nominal / worst seed | Wall time, nominal / a group |
+| Corner | One-shot, nominal | Over seeds: range | Worst UP − DOWN width in one copy | Idle level, nominal / worst seed | Core time, 21 runs |
 |---|---|---|---|---|---|
-| tt | 80.0 ps | 80.5 ps (2.5 ps), 76.9–84.2 ps | 2.0 ps | 27.2 / 28.0 mV | 40 / 268–302 s |
-| ss | 119.6 ps | 120.4 ps (3.8 ps), 114.9–126.2 ps | 3.2 ps | 28.8 / 32.1 mV | 41 / 191–202 s |
-| ff | 58.7 ps | 58.2 ps (1.8 ps), 55.5–61.3 ps | 1.4 ps | 21.1 / 28.9 mV | 42 / 193–517 s |
+| tt | 80.1 ps | 76.7–84.2 ps | 2.1 ps | 26.1 / 28.6 mV | 600 s |
+| ss | 119.5 ps | 114.5–126.2 ps | 3.3 ps | 28.8 / 32.0 mV | 620 s |
+| ff | 58.6 ps | 55.3–61.4 ps | 1.6 ps | 22.4 / 28.9 mV | 1128 s |
 
 The first divider self-starts in any of its four phases, and the seeds cover all four. The pump bench
 keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN width difference above.
@@ -186,27 +299,29 @@ keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN widt
 Pump bench (`benches/pump.py`): 20 fixed seeds (1–20) of `delvtrand`, σ = 15 mV on every transistor of
 cp and vpre; the up:down ratio is the worst over the seeds, over the window in every band, fine and
 turbo. The clamp margin is the nearest trip outside the window (VPRE to the top), the smaller of the
-worst seed and the mean less 3σ. Preset settling (`pump_preset`) is to 0.5 mV with the real vpre, from
-VDD and from the upper trip. Runs: CI.
+worst seed and the mean less 3σ; both trips come from one sweep in 1 mV steps. Preset settling
+(`pump_preset`) is to 0.5 mV with the real vpre, from VDD and from the upper trip. The step runs take
+steps of up to 500 ps while the trim loop settles between pulses. A step run that stops runs again with
+trapezoidal damped, then with 10 ps steps across the pulses only; that last retry reads ratios up to
+8 % apart from the first run's (Design failures, "Pump under mismatch, second round"). Runs: CI.
 
-| Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip |
-|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 1.270 | 0.775 | 4.3 mV | 0.298 V (7.7 mV) | 0.232 / 0.478 V | 77 ps | 40.8 / 29.1 ns |
-| tt 0.70 V | 105 °C | 1.184 | 0.825 | 12.7 mV | 0.325 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.7 / 29.6 ns |
-| ss 0.665 V | 0 °C | 1.247 | 0.778 | 0.7 mV | 0.284 V (7.8 mV) | 0.221 / 0.457 V | 109 ps | 61.1 / 44.9 ns |
-| ss 0.665 V | 105 °C | 1.143 | 0.827 | 4.6 mV | 0.289 V (8.5 mV) | 0.227 / 0.457 V | 119 ps | 58.5 / 45.2 ns |
-| ff 0.735 V | 0 °C | **1.465** | 0.888 | 7.8 mV | 0.313 V (7.3 mV) | 0.245 / 0.502 V | 58 ps | 27.0 / 18.9 ns |
-| ff 0.735 V | 105 °C | 1.298 | **0.662** | 21.8 mV | 0.369 V (23.1 mV) | 0.289 / 0.533 V | 65 ps | 25.0 / 19.1 ns |
+| Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip | Core time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 1.272 | 0.776 | 3.9 mV | 0.298 V (7.7 mV) | 0.232 / 0.479 V | 77 ps | 40.8 / 29.1 ns | 585 s |
+| tt 0.70 V | 105 °C | 1.185 | 0.824 | 12.4 mV | 0.325 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.6 / 29.6 ns | 533 s |
+| ss 0.665 V | 0 °C | 1.249 | 0.779 | 0.6 mV | 0.284 V (7.8 mV) | 0.221 / 0.455 V | 109 ps | 61.1 / 44.8 ns | 756 s |
+| ss 0.665 V | 105 °C | 1.143 | 0.827 | 4.0 mV | 0.289 V (8.5 mV) | 0.226 / 0.458 V | 119 ps | 58.5 / 45.3 ns | 540 s |
+| ff 0.735 V | 0 °C | **1.466** | 0.889 | 7.9 mV | 0.313 V (7.3 mV) | 0.244 / 0.502 V | 58 ps | 27.0 / 18.9 ns | 560 s |
+| ff 0.735 V | 105 °C | 1.300 | **0.661** | 21.7 mV | 0.369 V (23.1 mV) | 0.288 / 0.533 V | 65 ps | 25.0 / 19.1 ns | 508 s |
 
 Limits (project rows): up:down within 0.75–1.33, clamp margin ≥ 0, preset settling ≤ 80 ns (the
 logic's PRESET count of 16 CLK_L cycles at 200 MHz). Both clamp comparators have a second gain stage,
 so every seed trips. The ratio misses at ff: the nominal part is at 1.10–1.16 at ff 0 °C, set by the
 charge the sources put on the switch nodes while both the pulse and the steering switch are open as a
 pulse ends (four recorded attempts, Design failures, "Pump under mismatch, second round"). The ratios
-carry the transient's own error: the worst seed at ff 0 °C reads 1.465 here and 1.37 with steps of at
-most 2.5 ps, and at ss 0 °C a 40 ns settling slot reads up to 8 % higher than the bench's 25 ns (runs by
-hand). At ss 0 °C seven step runs stopped ngspice and ran again with trapezoidal damped, and one of
-them once more with 10 ps steps (649 s for that condition).
+carry the transient's own error: the worst seed at ff 0 °C read 1.465 in the previous round's CI run
+and 1.37 with steps of at most 2.5 ps, and at ss 0 °C a 40 ns settling slot reads up to 8 % higher than
+the bench's 25 ns (runs by hand).
 
 ## Bias under mismatch
 
@@ -223,19 +338,26 @@ The model (`model/`) is a sampled loop: φ[n] = D(band, V[n]) − T, the decisio
 unequal up and down steps, fine and turbo, fitted against V and band, the clamps, forced UP, the pump
 off, the preset time, and four updates per CLK_L cycle. The model bench (`benches/model.py`) measures
 the fits on transistors at the corner, writes them as JSON and runs the model with the RTL (cocotb,
-Icarus) from reset at 2.4, 2.6, 2.8, 3.0 and 3.2 GHz; a lock with |D − T| > T/2 fails. The compare
-bench runs the same fits, then the whole transistor loop from lock (TURBO off) and the model from the
-same point through a +10 ps step of the reference period; the rates are least-squares slopes of the
-far-end error over updates 1–6. Runs: CI.
+Icarus) from reset at 2.4, 2.6, 2.8, 3.0 and 3.2 GHz; a lock with |D − T| > T/2 fails. The pump step
+run gives every band and TURBO change an idle slot of its own and stops if a pump pulse overlaps one.
+The latch offset is read with EN high one cycle in four, as ENF gives it, over a sweep up and back
+down at 0.5 ps; the fits keep the switching point from each side and the model uses their mean. The
+reference comes through the upstream buffer's 50 Ω and 20 fF, and the offset is taken at the pins.
+
+The compare bench runs the same fits, then the whole transistor loop from where its running-clock delay
+is the period (TURBO off), steps the reference period by +10 ps and, eight updates later, back by
+−10 ps, with one turbo update between. The model starts from the transistors' error before each step.
+The rates are least-squares slopes of the far-end error over updates 1–6 after each step, and the
+agreement figure is the worse of the two. Runs: CI.
 
 | Condition | Lock time (worst of five) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | Preset to 0.1 mV | Band 0 margin at the search level |
 |---|---|---|---|---|---|---|---|
-| tt 0 °C | 0.926 µs | 1.29 / 1.40 ps | 3.58 / 3.66 ps | 1.01 | +0.75 ps | 47.9 ns | 127.9 ps |
-| tt 105 °C | 1.018 µs | 1.08 / 1.11 ps | 2.91 / 2.97 ps | 1.02 | −0.25 ps | 46.3 ns | 120.0 ps |
-| ss 0 °C | 0.832 µs | 1.64 / 1.61 ps | 4.59 / 4.56 ps | 1.00 | +1.25 ps | 72.2 ns | 43.4 ps |
-| ss 105 °C | 0.838 µs | 1.31 / 1.73 ps | 3.62 / 3.43 ps | 1.01 | −0.25 ps | 70.3 ns | 53.1 ps |
-| ff 0 °C | 0.898 µs | 1.13 / 1.25 ps | 3.08 / 3.17 ps | 1.01 | +0.25 ps | 31.5 ns | 180.5 ps |
-| ff 105 °C | 0.892 µs | 1.00 / 1.03 ps | 2.57 / 2.69 ps | 1.02 | −0.75 ps | 29.9 ns | 162.6 ps |
+| tt 0 °C | 0.913 µs | 1.30 / 1.40 ps | 3.60 / 3.67 ps | 1.00 | +0.95 ps | 47.9 ns | 126.5 ps |
+| tt 105 °C | 1.018 µs | 1.02 / 1.03 ps | 2.74 / 2.80 ps | 1.01 | −1.05 ps | 46.3 ns | 118.6 ps |
+| ss 0 °C | 0.832 µs | 1.66 / 1.66 ps | 4.63 / 4.50 ps | 1.00 | +1.33 ps | 72.2 ns | 41.7 ps |
+| ss 105 °C | 0.838 µs | 1.24 / 1.24 ps | 3.43 / 3.39 ps | 1.01 | −0.17 ps | 70.3 ns | 51.5 ps |
+| ff 0 °C | 0.905 µs | 1.14 / 1.17 ps | 3.11 / 3.15 ps | 1.02 | +0.12 ps | 31.5 ns | 179.1 ps |
+| ff 105 °C | 0.885 µs | 1.01 / 1.05 ps | 2.59 / 2.73 ps | 1.02 | −1.38 ps | 29.9 ns | 161.3 ps |
 
 Lock time limit: 3 µs (row 8; stretch 1.5 µs), met at every condition. Every locked D was within 2 ps of
 T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
@@ -245,16 +367,16 @@ errs low against the line bench's. A loop that runs and does not lock is given t
 as its lock time. The deliberate pump fault (the lower clamp string on VDD) gives 12 µs at all six
 conditions in the fault check of the closing CI run.
 
-| Corner | f | Start error | Rate, transistors | Rate, model | Error | α |
+| Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
-| tt | 3.2 GHz | −1.9 ps | 1.223 ps/update | 1.225 ps/update | 0.2 % | 1.01 |
-| tt | 2.4 GHz | −4.0 ps | 1.213 | 1.218 | 0.4 % | 1.01 |
-| ss | 3.2 GHz | −2.9 ps | 1.269 | 1.287 | 1.4 % | 1.01 |
-| ss | 2.4 GHz | −3.1 ps | 1.332 | 1.346 | 1.1 % | 1.01 |
-| ff | 3.2 GHz | −4.1 ps | 1.118 | 1.133 | 1.4 % | 1.01 |
-| ff | 2.4 GHz | −10.1 ps | 1.363 | 1.301 | 4.5 % | 1.01 |
+| tt | 2.4 GHz | 1.241 / 1.212 ps/update | 2.3 % | −1.393 / −1.328 | 4.7 % | 1.01 |
+| tt | 3.2 GHz | 1.241 / 1.224 ps/update | 1.3 % | −1.417 / −1.318 | 7.0 % | 1.01 |
+| ss | 2.4 GHz | 1.311 / 1.340 ps/update | 2.2 % | −1.406 / −1.370 | 2.5 % | 1.01 |
+| ss | 3.2 GHz | 1.278 / 1.287 ps/update | 0.7 % | −1.282 / −1.256 | 2.0 % | 1.01 |
+| ff | 2.4 GHz | 1.356 / 1.311 ps/update | 3.3 % | −1.411 / −1.421 | 0.7 % | 1.02 |
+| ff | 3.2 GHz | 1.131 / 1.128 ps/update | 0.3 % | −1.244 / −1.118 | 10.1 % | 1.02 |
 
-Agreement limit: 20 %, met at every corner and both frequencies. The whole-core runs start from cp's own
+Agreement limit: 20 % at both signs. The whole-core runs start from cp's own
 operating point at their band and VCTRL; started from 0 V, the trim node was still slewing and the
 transistor steps came out up to a fifth smaller, which had put the model 6-28 % high.
 
@@ -273,28 +395,48 @@ reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the del
 
 ## Run time
 
-Wall time of each bench run in the closing CI run (8 cores, all benches in parallel): loop 1035–1298 s,
-compare 448–476 s, pump 414–492 s and 649 s at ss 0 °C, line 192–323 s, model 178–250 s, pumpctl
-40–42 s for the nominal cells and 191–517 s a seed group, pump_preset 61–98 s, rbias 20–30 s, logic
-10 s; the fault check took 395 s. The whole of `bash .ci/run` took 2960 s. The run before it, of
-commit eab98a6 with the same benches, took 2647 s, and one of commit 572ec9d (pump control in four
-groups at trapezoidal 1.5 ps, the nominal cells in group 1) took 3753 s with other runs of this round
-on the machine for part of the time; its line and loop runs took 1.4–1.6 times as long as in the
-eab98a6 run, so the machine's speed was not the same. Each bench's `minutes` is at least twice its
-wall time here.
+Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
+and CI prints both for every run with the total. Closing CI run (fresh clone of 7b996c7, 8 cores, every
+bench in parallel), core-seconds against the lines of the run-time budget (architecture §8):
+
+| Bench | Runs | Core time | Line | Wall time a run |
+|---|---|---|---|---|
+| loop | 6 | 8 634 s | 6 000 | 1272–1593 s |
+| duty | 12 | 4 537 s | 3 000 | 278–837 s |
+| compare | 6 | 3 786 s | 3 000 | 601–668 s |
+| pump | 6 | 3 483 s | 2 400 | 536–782 s |
+| line | 6 | 2 407 s | 2 400 | 322–496 s |
+| detector | 6 | 2 399 s | 2 400 | 385–419 s |
+| pumpctl | 63 | 2 348 s | 2 400 | 24–91 s |
+| model | 6 | 2 190 s | 2 000 | 345–408 s |
+| ripple | 12 | 2 021 s | 2 400 | 117–256 s |
+| pump_preset | 6 | 848 s | 700 with rbias and logic | 139–164 s |
+| rbias | 6 | 253 s | in pump_preset's | 38–54 s |
+| logic | 1 | 12 s | in pump_preset's | 12–12 s |
+| duty_nominal | 3 | 131 s | none of its own | 39–46 s |
+| fault check | 10 | 2 178 s | 2 100 | 8–374 s |
+
+The whole of `bash .ci/run` took 5424 s against the budget's 75 minutes (the specification aims at
+30), and the benches and the fault check took 35 228 core-s against 8 core-hours: neither is met
+(`signoff/pending`, bench-time). The loop's runs cost about 45 µs per device-step under CI's load. Each
+bench's `minutes` is at least twice its wall time here (duty's raised to 30 and pump_preset's to 8
+after this run).
 
 ## Plots
 
-- `doc/img/tuning.png`: total forward delay against VCTRL for every band, from a first edge.
+- `doc/img/tuning.png`: total forward delay against VCTRL for every band, from a first edge, at tt
+  0.70 V 0 °C.
 - `doc/img/lock.png`: lock transient at tt, 3.2 GHz, with the logic in the loop: far-end error at each
-  update and VCTRL, TURBO off and LOCKED marked.
+  update and VCTRL, TURBO off and LOCKED marked. The first updates sit at band 0 with the pump off,
+  until the core's first CLK_L edge.
 
-Both are generated by `doc/plots.py` from the named run's files; the lock transient is from `make loop`
-on a fresh clone of commit aa7ac7e. The cells, the loop bench and the logic are unchanged since, and
-the closing CI run's tt 3.2 GHz loop prints the same figures.
+Both are generated by `doc/plots.py` from the named run's files: the tuning curves from
+`signoff sim signoff/deskew_dll.toml line --corner tt_0v70_25c --at temp=0` at commit 43cd5eb, the lock
+transient from `signoff sim signoff/deskew_dll.toml loop` at commit 565b79c. The line, the loop bench
+and the cells are unchanged since in what these plots show.
 
 ## Not yet characterised
 
-Detector offset under mismatch, supply ripple, duty cycle under mismatch, bring-up, random jitter
-(.noise), the routed logic and its power, and every margin with the wire loads doubled. See
-`signoff/pending`.
+Bring-up, random jitter (.noise), the routed logic and its power, the line's mismatch run, the drift the
+band plan must hold, and every margin with the wire loads doubled. Row 6 (duty cycle) is built and not
+met. See `signoff/pending`.

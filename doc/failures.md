@@ -725,3 +725,11 @@ Not fixed:
   still above the line of about 1000 a run. About a fifth of each run is the 6 ns reset hold and the
   wait for the core's first CLK_L edge, in which the core holds its reset outputs; that wait goes with
   the loop bench's reset edge, which comes with the logic's repairs.
+- **CI over its time budget with the new benches.** Symptom: the closing CI run of 7b996c7 took 5424 s
+  and 35 228 core-s against 75 minutes and 8 core-hours; the loop runs took 1258-1575 core-s each
+  (about 45 µs per device-step), duty 4537, compare 3786 and pump 3483 core-s. Cause: the new benches'
+  device counts (forty forward paths in the duty bench, 41 latches in the detector bench) at the step
+  caps the cells survive, and the loop's reset wait. Not fixed in this round: the detector and ripple
+  benches came within their lines, the others are listed with their figures (`signoff/pending`,
+  bench-time).
+
