@@ -39,6 +39,7 @@ model where it says so. Run: CI (`bash .ci/run` on a fresh clone of commit 7b996
 | Random jitter (stretch) | not built | ≤ 1 ps rms | open |
 | Bring-up code | not built | 0 failures | open |
 | Routed logic: setup, hold, route | not built | ≥ 0 ps, 0 | open |
+| CI run time on 8 cores (core time) | 5424 s (35 228 core-s) | 75 min (8 core-hours) | **not met** |
 
 Every figure with the run that made it is in `doc/datasheet.md`; each finding of the design reviews and
 its status is in `doc/design_review.rst`; design failures are in `doc/failures.md`. Every miss and every
