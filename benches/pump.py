@@ -93,7 +93,7 @@ def cells_include(folder, texts, seed, cells):
     parts = [mismatch.mismatch_copy(texts[c], c, c, 1000 * seed + MISMATCHED.index(c))[0]
              if seed and c in MISMATCHED else texts[c] for c in cells]
     path = Path(folder) / f"cells_{'_'.join(cells)}_s{seed}.spice"
-    path.write_text("\n".join(parts) + "\n")
+    path.write_text(sim.merge_parallel("\n".join(parts)) + "\n")
     return f'.include "{path}"\n'
 
 

@@ -74,9 +74,10 @@ def cell_paths(cells=None):
 
 
 def cells_include(folder, cells=None):
-    """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given)."""
+    """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given),
+    written to the run folder with its parallel devices merged."""
     if "SIGNOFF_NETLIST" in os.environ:
-        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+        return write_cells(folder, [Path(os.environ["SIGNOFF_NETLIST"]).read_text()])
     return write_cells(folder, [cell_text(path) for path in cell_paths(cells)])
 
 
@@ -95,10 +96,46 @@ def cell_text(path):
 
 
 def write_cells(folder, texts):
-    """The run's cells.spice from the cells' texts; returns its .include line."""
+    """The run's cells.spice from the cells' texts, parallel devices merged; returns its .include line."""
     out = Path(folder) / "cells.spice"
-    out.write_text("\n".join(texts) + "\n")
+    out.write_text(merge_parallel("\n".join(texts)) + "\n")
     return f'.include "{out}"\n'
+
+
+# Transistors of one subckt on the same four nets, with the same model and the same parameters but nfin,
+# are simulated as one device of their summed fins. BSIM-CMG scales every current and charge with NFIN, so
+# the merge is exact (three 3-fin PMOS against one of 9 fins: 3e-10 A apart at 0.36 mA in a switching
+# transient); it halves the pump's device count, whose sources are split for matching. A line with its
+# own delvtrand (a mismatch copy) or a continuation is never merged.
+DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+)*)\s*$", re.I)
+
+
+def merge_parallel(text):
+    """`text` with each group of parallel, identical transistors of a subckt as one line of summed nfin."""
+    lines = text.split("\n")
+    out, groups, scope = [], {}, 0
+    for k, line in enumerate(lines):
+        if re.match(r"\s*\.(subckt|ends)\b", line, re.I):
+            scope += 1
+        m = DEVICE.match(line)
+        follows = k + 1 < len(lines) and lines[k + 1].lstrip().startswith("+")
+        params = m and m[7].split()
+        fins = m and [p for p in params if p.lower().startswith("nfin=")]
+        if not m or follows or "delvtrand" in line.lower() or len(fins) != 1 or not fins[0][5:].isdigit():
+            out.append(line)
+            continue
+        key = (scope, m[2], m[3], m[4], m[5], m[6].lower(),
+               tuple(sorted(p.lower() for p in params if not p.lower().startswith("nfin="))))
+        if key in groups:
+            index, total = groups[key]
+            groups[key] = (index, total + int(fins[0][5:]))
+            out.append(None)
+            continue
+        groups[key] = (len(out), int(fins[0][5:]))
+        out.append(line)
+    for (scope, *_), (index, total) in groups.items():
+        out[index] = re.sub(r"(?i)\bnfin=\d+", f"nfin={total}", out[index], count=1)
+    return "\n".join(line for line in out if line is not None)
 
 
 def reference(vp, vn, pins=(("refp", "refn"),)):
