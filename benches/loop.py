@@ -31,7 +31,7 @@ import preset  # noqa: E402
 import sim  # noqa: E402
 
 MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
-START_PS = 15.0         # VPRE this far short of the lock point: a few turbo steps from it
+START_PS = 10.0         # VPRE this far short of the lock point: a few turbo steps from it
 STOP_AFTER = 7          # CLK_L cycles (4 updates each) after LOCKED before the run stops
 SETTLE = 3              # fine updates after LOCKED before the locked window opens
 MIN_LOCKED = 24         # locked updates the run must show before its locked figures are printed
@@ -168,7 +168,7 @@ def deck(corner, fref, vpre, cells, netdir, vvp):
                         f"PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})")
     return f"""* loop bench: {corner.name}, fref = {fref:g}, VPRE = {vpre:g} V
 {corner.header()}{cells}.include "{netdir}/dll_core.spice"
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 PWL(0 0 200e-12 {vdd})
 {ref}Vvp vpre_src 0 {vpre}
 Rvp vpre_src vpre {R_VPRE:g}

@@ -379,7 +379,7 @@ class Core:
         # then the pump's steps are up to a fifth smaller.
         text += f".ic v(vdd)={c.vdd:.4f} v(vctrl)={vpre:.5f} "
         text += " ".join(f"v(xdll.xcp.{node})={volts:.5g}" for node, volts in state.items()) + "\n"
-        text += f".option method=trap\n.tran {step:.4e} {tstop:.5e} 0 {step:.4e} uic\n"
+        text += f".option method=trap klu\n.tran {step:.4e} {tstop:.5e} 0 {step:.4e} uic\n"
         text += (".control\nset wr_singlescale\nrun\n"
                  f"wrdata {name}.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl)\n.endc\n")
         sim.ngspice(self.folder, text, name)
