@@ -733,3 +733,20 @@ Not fixed:
   benches came within their lines, the others are listed with their figures (`signoff/pending`,
   bench-time).
 
+- **Parallel devices cost as much as separate ones.** Symptom: the pump's 261 transistor lines were 31 %
+  of the loop's 839, but its sources are drawn as groups of equal parallel devices so that each group
+  matches under `delvtrand` (84 distinct devices). Cause: ngspice evaluates every instance, and the
+  nominal runs carry the split that only the mismatch runs need. Fix: `sim.merge_parallel` simulates
+  each group of a nominal cell (same nets, model and length) as one device of its summed fins wherever a
+  bench writes its cells; mismatch copies are never merged. BSIM-CMG scales with NFIN, so the merge is
+  exact (tests/test_merge.py, and the loop at tt 3.2 GHz reads the same static error and dither to
+  0.001 ps). The loop drops to 646 devices and the run from 1383 to 1052 core-s (by hand, machine
+  loaded about 5, against a run of the unchanged bench beside it); KLU then takes it to 1021. The model
+  bench's tt 0 °C point took 218 core-s and the compare bench's tt 3.2 GHz point 423 (by hand, against
+  358 and 665 in the closing CI run).
+- **A start from an unsettled preset.** Symptom: at ss 105 °C 2.4 GHz the loop's first driven update
+  reads +45 ps (+51 ps with the start 10 ps short of lock) where the others read about the start
+  offset, and the run needs 52–56 updates against 43–48. Cause: the preset from VDD has not settled when
+  the bench releases the reset at 6 ns (VCTRL 37 mV above VPRE), and the first turbo steps are small
+  while the trim loop's VR comes up. Not fixed: a release that waits for the preset costs every other
+  run the same wait; it goes with the loop bench's reset edge (design review D13).
