@@ -33,21 +33,30 @@ MISMATCHED = ("cp", "vpre")
 BANDS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # (B0, B1, B2), thermometer
 UPDATE = 1.25e-9          # one update at 3.2 GHz (4 reference cycles)
 EDGE = 20e-12             # pulse and control edges, 0-100 %
-HOLD = 2e-9               # the bench holds VCTRL and VR at a new level this long (1 kohm hold switch)
-SETTLE = 25e-9            # then lets the trim loop settle (slowest: band 3, fine, top of the window; 12 ns is
-                          # too short at ss 0 C, Design failures, "Pump under mismatch, second round")
+HOLD = 5e-9               # the bench holds VCTRL and VR at a new level this long (1 kohm hold switches,
+                          # ten time constants on C_loop: a 2 ns hold left VCTRL 1.4-2.0 mV short of the top)
+SETTLE = 25e-9            # then lets the trim loop settle after a band or turbo change
+SETTLE_LEVEL = 50e-9      # or at the start and after a change of level, where VR is held with VCTRL and
+                          # starts off by the trim loop's offset (about 10 mV on seed 1 at tt 0 C)
 LEAD = 10e-12             # a step is read from LEAD before its pulse starts ...
 AFTER = 400e-12           # ... to AFTER after it
 DRIFT = 3e-9              # drift fitted over this long before the UP pulse and taken out of both steps
-SLOT = HOLD + SETTLE + UPDATE + AFTER + 50e-12
+GAP = 50e-12              # from the end of one slot's reading to the next slot's control edges
 WINDOW_POINTS_NOMINAL = 3
 WINDOW_POINTS_SEEDS = 2   # the lock window's ends
 TOL_PRESET = 0.5e-3
 PRESET_RUN = 150e-9
 PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
 PRESET_EDGE = 100e-12     # a 20 ps PRESET edge or steps over 20 ps stop ngspice at that edge
+PRESET_EDGE_STEP = 20e-12 # so steps of at most this, by breakpoints, from the edge to PRESET_NEAR past it
+PRESET_NEAR = 1e-9
+PRESET_STEP_MAX = 200e-12
 TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 TRIP_STEP = 0.001
+# The trip sweeps keep only the transistors with a drain or source on these nets of cp. VCTRL is driven by
+# the sweep and VR is tied to it, so the pump's sources, switches and trim loop reach the comparators only
+# through gates: seeds 1-3 at tt 0 C trip within 10 nV of the whole cell, at a sixth of the run time.
+CLAMP_NETS = {"CB", "PC", "CUT", "CUO", "CUD", "HIBAD", "HIOK", "CLHI", "CLT", "CLO", "CLD", "LOOK", "CLLO"}
 LEAK_RUN = 12e-9
 ONESHOT_STEP = 1.5e-12    # the pump control bench's trapezoidal cap, where its one-shot reads as at 0.5 ps
 VBN_LOAD = 25e-15         # gate load of the line's tails on VBN
@@ -59,11 +68,11 @@ VBP_LOAD = 25e-15
 # converged one stands in the pending list. rshunt: 1 Tohm from every node to ground (0.4 pA on VCTRL)
 # lets the trim loop's operating point converge.
 TRAN_OPTIONS = ".option method=trap rshunt=1e12"
-# Steps of up to 500 ps while the trim loop settles. The settling slots took 58 % of the step run's points
-# at the 200 ps default; at 500 ps the run has 38 % fewer points and every ratio of seed 1 at tt 0 C
-# moves by at most 0.1 % (1 ns: 0.2 %). Near each pulse the steps are set by the pulse's breakpoints
+# Steps of up to 2 ns while the trim loop settles, with a breakpoint where each drift fit starts so that
+# the fit keeps at least four points. On seed 1 at tt 0 C and ss 0 C every ratio is within 0.2 % of a
+# run at 500 ps, with a third fewer points. Near each pulse the steps are set by the pulse's breakpoints
 # and the truncation error, not by this cap.
-STEP_MAX = 500e-12
+STEP_MAX = 2e-9
 # A run that stops ("time step too small" at VCTRL some 10 ps after a DOWN pulse ends, at ss 0 C, where
 # trapezoidal integration rings on the pulse gates) runs again with trapezoidal damped toward backward
 # Euler (xmu = 0.4): about as fast as the first run, and its ratios on seeds 2 and 5 at ss 0 C are
@@ -88,13 +97,24 @@ def cell_texts(cells):
     return {c: blocks[c] for c in cells}
 
 
-def cells_include(folder, texts, seed, cells):
-    """A cells file of `cells` for one seed (0 = nominal); returns its .include line."""
+def cells_include(folder, texts, seed, cells, keep=None):
+    """A cells file of `cells` for one seed (0 = nominal); returns its .include line. With keep, only the
+    transistors of cp for which keep(line) is true stay, with the offsets they draw in the whole cell."""
     parts = [mismatch.mismatch_copy(texts[c], c, c, 1000 * seed + MISMATCHED.index(c))[0]
              if seed and c in MISMATCHED else texts[c] for c in cells]
-    path = Path(folder) / f"cells_{'_'.join(cells)}_s{seed}.spice"
+    if keep:
+        parts = ["\n".join(line for line in part.split("\n") if line[:1].upper() != "N" or keep(line))
+                 if c == "cp" else part for c, part in zip(cells, parts)]
+    tag = "_clamps" if keep else ""
+    path = Path(folder) / f"cells_{'_'.join(cells)}{tag}_s{seed}.spice"
     path.write_text(sim.merge_parallel("\n".join(parts)) + "\n")
     return f'.include "{path}"\n'
+
+
+def on_clamp_nets(line):
+    """True for a transistor line of cp whose drain or source is a net of the clamp comparators."""
+    nets = line.split()[1:4:2]
+    return any(net.upper() in CLAMP_NETS for net in nets)
 
 
 def sub_folder(folder, name):
@@ -108,16 +128,17 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
 
 
-def breakpoints(windows):
-    """Deck lines for a source on a node of its own whose corners lie every RETRY_STEP across each
-    (start, stop) window: ngspice takes a time point at every corner."""
+def breakpoints(windows, spacing=None, name="break"):
+    """Deck lines for a source on a node of its own whose corners lie every `spacing` (RETRY_STEP unless
+    given) across each (start, stop) window: ngspice takes a time point at every corner."""
+    spacing = spacing or RETRY_STEP
     corners = []
     for start, stop in windows:
-        corners += list(np.arange(start, stop + RETRY_STEP / 2, RETRY_STEP))
+        corners += list(np.arange(start, stop + spacing / 2, spacing))
     if not corners:
         raise ValueError("no window for breakpoints")
     points = [(t, 1e-3 * (k % 2)) for k, t in enumerate(np.unique(corners))]
-    return f"vbreak break 0 {pwl(points)}\nrbreak break 0 1e9\n"
+    return f"v{name} {name} 0 {pwl(points)}\nr{name} {name} 0 1e9\n"
 
 
 def run_with_retry(folder, deck, name, windows=()):
@@ -151,10 +172,13 @@ def pump_instance(**sources):
 
 
 def hold(level, control, trim=True):
-    """The bench's 1 kohm hold of VCTRL at `level` while `control` is high, and of VR with it (trim)."""
+    """The bench's 1 kohm hold of VCTRL at `level` while `control` is high, and of VR with it: on the
+    same control (trim=True) or on a control of its own (trim a value or a pwl)."""
     lines = [f"vs vs 0 {level}", f"vhold hold 0 {control}", "shold vctrl vs hold 0 hold_switch"]
-    if trim:
+    if trim is True:
         lines.append("shr xcp.vr vs hold 0 hold_switch")
+    elif trim is not False:
+        lines += [f"vholdr holdr 0 {trim}", "shr xcp.vr vs holdr 0 hold_switch"]
     lines.append(".model hold_switch sw vt=0.5 vh=0 ron=1k roff=1e13")
     return "\n".join(lines) + "\n"
 
@@ -226,14 +250,18 @@ op
 print v(vpre)
 .endc
 """
-    log = sim.ngspice(folder, deck, name="vpre")
+    # Source stepping first: both gmin stepping methods fail on vpre and take 2700 iterations before it
+    # (168 without them, VPRE within 20 nV on seed 1 at tt 0 C). The default runs if it fails.
+    title, rest = deck.split("\n", 1)
+    log = sim.ngspice_first(folder, [("vpre", f"{title}\n.option gminsteps=0\n{rest}", ""),
+                                     ("vpre_again", deck, "with gmin stepping")])
     m = re.search(r"(?im)^v\(vpre\)\s*=\s*(\S+)", log)
     if not m:
         sys.exit(f"seed {seed}: no VPRE in {folder}/vpre.log")
     return float(m[1])
 
 
-def trips(c, folder, texts, seed, vpre, vbn):
+def trips(c, folder, texts, seed, vpre, vbn, clamps_only=True):
     """The seed's clamp taps and trips, cp alone on the seed's VPRE. One sweep of VCTRL runs from TRIP_SPAN
     below the nominal lower tap for this VPRE to TRIP_SPAN above the upper one, and each trip is read
     within TRIP_SPAN of its tap. A trip outside its window raises."""
@@ -242,7 +270,7 @@ def trips(c, folder, texts, seed, vpre, vbn):
     # One sweep at 1 mV costs less than an operating point and two 2 mV sweeps, because every analysis
     # starts from a fresh operating point and the points near a trip dominate, not their number.
     deck = f"""* pump bench: clamp trips, seed {seed}
-{c.header()}{cells_include(folder, texts, seed, ["cp"])}
+{c.header()}{cells_include(folder, texts, seed, ["cp"], keep=on_clamp_nets if clamps_only else None)}
 vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {vbn:.6f}
@@ -263,38 +291,89 @@ wrdata sweep.txt v(clhi) v(cllo) v(xcp.vhi) v(xcp.vlo)
 
 
 # STEPS: ONE TRANSIENT, ONE SLOT PER CONDITION
+def slot_order(conditions):
+    """The conditions in the order the step run takes them: level by level, and within a level the fine
+    steps from band 0 up, then the turbo steps from the top band down. The trim loop settles slowest
+    when TURBO falls, so that happens only where the level changes and VR is held again."""
+    if len(set(conditions)) != len(conditions):
+        raise ValueError("repeated conditions")
+    levels = list(dict.fromkeys(v for _, _, v in conditions))
+    ordered = []
+    for level in levels:
+        ordered += sorted((c for c in conditions if c[2] == level), key=lambda c: (c[1], c[0] * (1 - 2 * c[1])))
+    return ordered
+
+
 def schedule(c, conditions, widths, vbn):
-    """PWL sources for a run of slots, one per (band, turbo, vctrl) condition. In each slot the bench
-    holds VCTRL (and VR, so the trim loop need not slew) at vctrl, lets go, waits for the trim loop
-    to settle, then gives one UP pulse and, one update later, one DOWN pulse."""
-    src = {k: [] for k in ("hold", "vs", "vbn", "turbo", "b0", "b1", "b2")}
+    """PWL sources for a run of slots, one per (band, turbo, vctrl) condition, taken in this order. Each
+    slot sets its controls, holds VCTRL and VR at the start and when the level changes, lets go, waits
+    for the trim loop to settle, then gives one UP pulse and, one update later, one DOWN pulse. Returns
+    the sources and the (UP, DOWN) start times."""
+    src = {k: [] for k in ("hold", "holdr", "vs", "vbn", "turbo", "b0", "b1", "b2")}
     src |= {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
     times = []
+    s = 0.0
     for k, (band, turbo, vctrl) in enumerate(conditions):
-        s = k * SLOT
-        release = s + HOLD
-        t_up = release + SETTLE
-        t_dn = t_up + UPDATE
-        levels_now = {"hold": 1.0, "vs": vctrl, "vbn": vbn(vctrl), "turbo": c.vdd * turbo,
+        levels_now = {"vs": vctrl, "vbn": vbn(vctrl), "turbo": c.vdd * turbo,
                       **{f"b{i}": c.vdd * BANDS[band][i] for i in range(3)}}
-        for key, value in levels_now.items():
-            if not src[key]:
+        if k == 0:
+            for key, value in levels_now.items():
                 src[key] = [(0.0, value)]
-                continue
-            last = src[key][-1][1]
-            src[key] += [(s, last), (s + EDGE, value)]
-        src["hold"] += [(release, 1.0), (release + 1e-12, 0.0)]
+            src["hold"] = [(0.0, 1.0), (HOLD, 1.0), (HOLD + 1e-12, 0.0)]
+            src["holdr"] = list(src["hold"])
+            t_up = HOLD + SETTLE_LEVEL
+        else:
+            new_level = vctrl != conditions[k - 1][2]
+            for key, value in levels_now.items():
+                last = src[key][-1][1]
+                src[key] += [(s, last), (s + EDGE, value)]
+            if new_level:
+                pulse = [(s, 0.0), (s + 1e-12, 1.0), (s + HOLD, 1.0), (s + HOLD + 1e-12, 0.0)]
+                src["hold"] += pulse
+                src["holdr"] += pulse
+            t_up = s + HOLD + (SETTLE_LEVEL if new_level else SETTLE)
+        t_dn = t_up + UPDATE
         for key, t0, w in (("upp", t_up, widths[0]), ("dnp", t_dn, widths[1])):
             a, b = t0 - EDGE / 2, t0 + w - EDGE / 2
             src[key] += [(a, 0.0), (a + EDGE, c.vdd), (b, c.vdd), (b + EDGE, 0.0)]
         times.append((t_up, t_dn))
+        s = t_dn + AFTER + GAP
     return src, times
 
 
-def steps(c, folder, texts, seed, conditions, widths, vpre, vbn):
-    """{condition: (up, down)} step magnitudes (volts), leakage taken out, from one transient."""
+def start_state(c, folder, texts, condition, vpre, vbn):
+    """Node voltages of the nominal cp at rest, {node: volts}, with VCTRL and VR held at the condition's
+    level: the seeds' step runs start from them."""
+    band, turbo, level = condition
+    controls = {"turbo": c.vdd * turbo, **{f"b{i}": c.vdd * BANDS[band][i] for i in range(3)}}
+    deck = f"""* pump bench: cp at rest
+{c.header()}{cells_include(folder, texts, 0, ["cp"])}
+vsup vdd 0 {{vdd}}
+vvpre vpre 0 {vpre:.6f}
+vvbn vbn 0 {vbn(level):.6f}
+{hold(f"{level:.6f}", "1")}{pump_instance(**controls)}{TRAN_OPTIONS}
+.control
+op
+print all
+.endc
+"""
+    log = sim.ngspice(folder, deck, name="start_state")
+    nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xcp\.\S+)\s*=\s*(\S+)", log)}
+    if len(nodes) < 20:
+        sys.exit(f"no cp node voltages in {folder}/start_state.log")
+    return nodes
+
+
+def steps(c, folder, texts, seed, conditions, widths, vpre, vbn, start=None, name="steps"):
+    """{condition: (up, down)} step magnitudes (volts), leakage taken out, from one transient. With start
+    ({node: volts}), the run's operating point is found with cp's nodes held there."""
+    conditions = slot_order(conditions)
+    level = conditions[0][2]
+    ic = "" if not start else ".ic " + " ".join(
+        [f"v({node})={volts:.6f}" for node, volts in start.items() if node != "xcp.vr"] +
+        [f"v(xcp.vr)={level:.6f}", f"v(vctrl)={level:.6f}"]) + "\n"
     src, times = schedule(c, conditions, widths, vbn)
-    tstop = len(conditions) * SLOT
+    tstop = times[-1][1] + AFTER + GAP
     deck = f"""* pump bench: steps, seed {seed}
 {c.header()}{cells_include(folder, texts, seed, ["cp"])}
 vsup vdd 0 {{vdd}}
@@ -302,16 +381,16 @@ vsup vdd 0 {{vdd}}
 vvpre vpre 0 {vpre:.6f}
 vvbn vbn 0 {pwl(src['vbn'])}
 cvbn vbn 0 {VBN_LOAD}
-{hold(pwl(src['vs']), pwl(src['hold']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}{TRAN_OPTIONS}
+{hold(pwl(src['vs']), pwl(src['hold']), pwl(src['holdr']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}{breakpoints([(t_up - DRIFT, t_up - DRIFT) for t_up, _ in times], name="drift")}{ic}{TRAN_OPTIONS}
 .tran 200p {tstop:.5e} 0 {STEP_MAX:.3e}
 .control
 run
-wrdata steps.txt v(vctrl)
+wrdata {name}.txt v(vctrl)
 .endc
 """
     pulses = [(t0 - EDGE, t0 + w + RETRY_AFTER) for pair in times for t0, w in zip(pair, widths)]
-    run_with_retry(folder, deck, "steps", pulses)
-    t, (v,) = pumpmeas.read_columns(Path(folder) / "steps.txt", 1)
+    run_with_retry(folder, deck, name, pulses)
+    t, (v,) = pumpmeas.read_columns(Path(folder) / f"{name}.txt", 1)
     out = {}
     for cond, (t_up, t_dn) in zip(conditions, times):
         leak = pumpmeas.drift_per_update(t, v, t_up - DRIFT, t_up - LEAD, 1.0)   # volts per second
@@ -354,7 +433,9 @@ op
 print all
 .endc
 """
-    log = sim.ngspice(folder, deck, name="vpre_state")
+    title, rest = deck.split("\n", 1)
+    log = sim.ngspice_first(folder, [("vpre_state", f"{title}\n.option gminsteps=0\n{rest}", ""),
+                                     ("vpre_state_again", deck, "with gmin stepping")])
     nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xvp\.\S+|vpre)\s*=\s*(\S+)", log)}
     if "vpre" not in nodes or len(nodes) < 5:
         sys.exit(f"no vpre node voltages in {folder}/vpre_state.log")
@@ -376,8 +457,8 @@ cvbp vbp 0 {VBP_LOAD}
 {hold(f"{start:.6f}", f"pwl(0 1 {PRESET_AT:.4e} 1 {PRESET_AT + 1e-12:.4e} 0)")}{pump_instance(preset=f"pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + PRESET_EDGE:.4e} {{vdd}})", turbo="{vdd}")}* vpre's own operating point, held for the start only: the whole deck's has no solution from zero
 * at 0 C, where the off stacks of its reference leave their middle nodes with no DC path
 .ic {ic}
-{TRAN_OPTIONS}
-.tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 20p
+{breakpoints([(PRESET_AT - PRESET_EDGE_STEP, PRESET_AT + PRESET_EDGE + PRESET_NEAR)], PRESET_EDGE_STEP, "edge")}{TRAN_OPTIONS}
+.tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 {PRESET_STEP_MAX:.3e}
 .control
 run
 wrdata preset.txt v(vctrl)
@@ -414,10 +495,16 @@ def main():
     for seed in range(n_seeds + 1):
         sub = sub_folder(folder, f"s{seed}")
         vpre = vpre_level(c, sub, texts, seed)
+        if seed == 0:
+            start = start_state(c, sub, texts, (0, 0, vpre), vpre, vbn)
         lv = dict(vpre=vpre, vbn=vbn, **trips(c, sub, texts, seed, vpre, vbn((vpre + top) / 2)))
         points = np.linspace(lv["vpre"], top, WINDOW_POINTS_NOMINAL if seed == 0 else WINDOW_POINTS_SEEDS)
-        conditions = [(band, turbo, float(v)) for band in range(4) for turbo in (0, 1) for v in points]
-        lv["steps"] = steps(c, sub, texts, seed, conditions, widths, lv["vpre"], lv["vbn"])
+
+        # One step run a level, so that a run which stops is run again for its own level only
+        lv["steps"] = {}
+        for k, level in enumerate(points):
+            conditions = [(band, turbo, float(level)) for band in range(4) for turbo in (0, 1)]
+            lv["steps"] |= steps(c, sub, texts, seed, conditions, widths, lv["vpre"], lv["vbn"], start, f"steps{k}")
         results[seed] = lv
         worst = [pumpmeas.ratio(*s) for s in lv["steps"].values()]
         print(f"# seed {seed}: vpre {lv['vpre']:.4f} V, trips {lv['trip_lo']:.4f} / {lv['trip_hi']:.4f} V, "

@@ -189,3 +189,49 @@ def test_fine_retry_of_a_step_run_holds_the_step_across_each_pulse(monkeypatch):
     assert max(np.diff(times[:11])) == pytest.approx(pump.RETRY_STEP)
     assert times[11] == pytest.approx(2e-9) and times[-1] == pytest.approx(2.05e-9)
     assert fine.index("vbreak ") < fine.index(".tran ")
+
+
+def test_slot_order_lowers_turbo_only_at_a_new_level():
+    import pump
+    conditions = [(band, turbo, v) for v in (0.42, 0.30) for turbo in (1, 0) for band in (3, 1, 0, 2)]
+    order = pump.slot_order(conditions)
+    assert sorted(order) == sorted(conditions)
+    assert order[0] == (0, 0, 0.42) and order[7] == (0, 1, 0.42) and order[8] == (0, 0, 0.30)
+    for before, after in zip(order, order[1:]):
+        if before[2] == after[2]:
+            assert abs(before[0] - after[0]) + abs(before[1] - after[1]) == 1
+            assert after[1] >= before[1]
+    with pytest.raises(ValueError):
+        pump.slot_order(conditions + conditions[:1])
+
+
+def test_schedule_holds_vr_only_at_the_start_and_at_a_new_level():
+    import pump
+    import sim
+    c = sim.Corner("tt_0v70_25c")
+    conditions = pump.slot_order([(band, turbo, v) for v in (0.30, 0.42) for turbo in (0, 1) for band in range(4)])
+    src, times = pump.schedule(c, conditions, (80e-12, 80e-12), lambda v: 0.4)
+    for key, points in src.items():
+        assert all(b[0] > a[0] for a, b in zip(points, points[1:])), key
+    rises = lambda points: [t for (t, a), (_, b) in zip(points, points[1:]) if b > a] + ([0.0] if points[0][1] else [])
+    assert len(rises(src["holdr"])) == 2 and sorted(rises(src["holdr"])) == sorted(rises(src["hold"]))
+    waits = np.diff([0.0] + [t_dn + pump.AFTER + pump.GAP for _, t_dn in times])
+    settles = [t_up - start for (t_up, _), start in zip(times, [0.0] + [t_dn + pump.AFTER + pump.GAP for _, t_dn in times])]
+    assert settles[0] == pytest.approx(pump.HOLD + pump.SETTLE_LEVEL)
+    assert settles[8] == pytest.approx(pump.HOLD + pump.SETTLE_LEVEL)
+    assert settles[1] == pytest.approx(pump.HOLD + pump.SETTLE) and settles[15] == pytest.approx(pump.HOLD + pump.SETTLE)
+    assert all(t_dn - t_up == pytest.approx(pump.UPDATE) for t_up, t_dn in times)
+    assert len(waits) == 16
+
+
+def test_clamp_netlist_keeps_the_comparators_with_their_offsets(tmp_path):
+    import pump
+    texts = {"cp": (CASES / "cp_clamps.spice").read_text()}
+    whole = pump.cells_include(tmp_path, texts, 3, ["cp"]).split('"')[1]
+    clamps = pump.cells_include(tmp_path, texts, 3, ["cp"], keep=pump.on_clamp_nets).split('"')[1]
+    devices = lambda path: {line.split()[0]: line for line in open(path) if line[:1] == "N"}
+    kept, full = devices(clamps), devices(whole)
+    assert sorted(kept) == ["NCB0", "NCU10", "NCU11", "NOH"]
+    assert all(kept[name] == full[name] and "delvtrand" in kept[name] for name in kept)
+    assert "RCB VDD CB" in open(clamps).read()
+    assert whole != clamps
