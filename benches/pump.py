@@ -48,8 +48,13 @@ TOL_PRESET = 0.5e-3
 PRESET_RUN = 150e-9
 PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
 PRESET_EDGE = 100e-12     # a 20 ps PRESET edge or steps over 20 ps stop ngspice at that edge
-PRESET_EDGE_STEP = 20e-12 # so steps of at most this, by breakpoints, from the edge to PRESET_NEAR past it
-PRESET_NEAR = 1e-9
+# Steps of at most 20 ps, by breakpoints, from the start to PRESET_NEAR past the PRESET edge, and of up to
+# 200 ps while VCTRL settles. With 20 ps steps ending 1 ns past the edge, ngspice stopped at xvp.nr1m00
+# (ss 0 C, 1.3 ns past the edge; tt 0 C, 1.1 ns into the start). At tt 0 C the settling reads
+# 40.90 / 29.30 ns from VDD and from the trip, against 40.80 / 29.20 ns with 100 ps steps and
+# 40.8 / 29.1 ns in CI at 20 ps.
+PRESET_EDGE_STEP = 20e-12
+PRESET_NEAR = 3e-9
 PRESET_STEP_MAX = 200e-12
 TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 TRIP_STEP = 0.001
@@ -457,7 +462,7 @@ cvbp vbp 0 {VBP_LOAD}
 {hold(f"{start:.6f}", f"pwl(0 1 {PRESET_AT:.4e} 1 {PRESET_AT + 1e-12:.4e} 0)")}{pump_instance(preset=f"pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + PRESET_EDGE:.4e} {{vdd}})", turbo="{vdd}")}* vpre's own operating point, held for the start only: the whole deck's has no solution from zero
 * at 0 C, where the off stacks of its reference leave their middle nodes with no DC path
 .ic {ic}
-{breakpoints([(PRESET_AT - PRESET_EDGE_STEP, PRESET_AT + PRESET_EDGE + PRESET_NEAR)], PRESET_EDGE_STEP, "edge")}{TRAN_OPTIONS}
+{breakpoints([(0.0, PRESET_AT + PRESET_EDGE + PRESET_NEAR)], PRESET_EDGE_STEP, "edge")}{TRAN_OPTIONS}
 .tran 1p {PRESET_AT + PRESET_RUN:.4e} 0 {PRESET_STEP_MAX:.3e}
 .control
 run
