@@ -235,3 +235,26 @@ def test_clamp_netlist_keeps_the_comparators_with_their_offsets(tmp_path):
     assert all(kept[name] == full[name] and "delvtrand" in kept[name] for name in kept)
     assert "RCB VDD CB" in open(clamps).read()
     assert whole != clamps
+
+
+def test_step_run_starts_from_the_given_state_at_its_own_level(monkeypatch, tmp_path):
+    import pump
+    import sim
+    decks = stopping_ngspice(monkeypatch, 0)
+    flat = lambda path, count: (np.linspace(0, 1e-6, 4001), [np.full(4001, 0.3)])
+    monkeypatch.setattr(pump.pumpmeas, "read_columns", flat)
+    monkeypatch.setattr(pump.pumpmeas, "pulse_steps", lambda *a: ([1e-3], [1e-3]))
+    texts = {"cp": (CASES / "cp_clamps.spice").read_text()}
+    conditions = [(band, turbo, 0.42) for band in range(4) for turbo in (0, 1)]
+    start = {"xcp.nbias": 0.2844, "xcp.vr": 0.3027, "xcp.pbias": 0.4511}
+    out = pump.steps(sim.Corner("tt_0v70_25c"), tmp_path, texts, 3, conditions, (80e-12, 80e-12), 0.30,
+                     lambda v: 0.4, start, "steps1")
+    assert sorted(out) == sorted(conditions)
+    (name, deck), = decks
+    assert name == "steps1" and "wrdata steps1.txt" in deck
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")][0].split()[1:]
+    assert sorted(ic) == sorted(["v(xcp.nbias)=0.284400", "v(xcp.pbias)=0.451100", "v(xcp.vr)=0.420000",
+                                 "v(vctrl)=0.420000"])
+    source = [line for line in deck.splitlines() if line.startswith("vdrift ")][0]
+    corners = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert len(corners) == len(conditions) and corners[0] == pytest.approx(pump.HOLD + pump.SETTLE_LEVEL - pump.DRIFT)

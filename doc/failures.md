@@ -733,3 +733,42 @@ Not fixed:
   benches came within their lines, the others are listed with their figures (`signoff/pending`,
   bench-time).
 
+- **Pump bench over its line (3483 core-s over six points in the closing CI run, 508-585 s a point and
+  756 at ss 0 °C, against 400).** Where the time went, on seed 1 at tt 0 °C by ngspice's iteration
+  counts: the step transient took 7204 Newton iterations (957 of them in its operating point), the trip
+  sweep 2823, and the VPRE point 2691 on the smaller vpre cell, where both gmin stepping methods fail
+  before source stepping. In the step run the 25 ns settling took 45 % of the points and the pulses 38 %,
+  and every slot began with VCTRL and VR held at a level 120 mV from the last one. Fixes:
+  1. The trip sweep keeps only the 66 transistors with a drain or source on a net of the clamp
+     comparators (VCTRL is driven and VR tied to it). Seeds 1-3 at tt 0 °C trip within 10 nV of the
+     whole cell in 1.0-1.5 s instead of 5.3-7.4 s.
+  2. VPRE by source stepping first: 168 iterations instead of 2691, VPRE within 20 nV.
+  3. One step run a level, with the fine steps from band 0 up and then the turbo steps from band 3
+     down, so TURBO never falls inside a run and VR is held only at its start. Each run finds its
+     operating point with cp's nodes held at the nominal cells' rest state: 4398 iterations instead of
+     5343, every ratio within 0.01 %. Steps of up to 2 ns while the trim loop settles, with a
+     breakpoint where each drift fit starts: every ratio within 0.2 % of 500 ps.
+  4. The hold at a new level is 5 ns instead of 2. A 2 ns hold is four time constants of 1 kΩ on
+     C_loop and left VCTRL 1.4-2.0 mV short of the top of the window, in the old bench too.
+
+  Result (`signoff sim`, two runs at once, machine load 3.5-5 on 8 cores): 275 core-s at tt 0 °C and
+  316 at ss 0 °C, where 10 of 42 step runs stopped once and ran again damped. At 1.5 times for CI's
+  load that is about 410 and 475 s a point, still over the line of 400.
+  The ratios are now settled. Against a reference that runs each condition of seed 1 alone from an
+  operating point with the trim loop closed, the new runs are within 0.51 % at tt 0 °C and 0.84 % at
+  ss 0 °C, while the old bench was up to 6.6 % and 11.2 % off. Its slots released VR at VCTRL, about
+  10 mV from where the seed's trim loop settles, and 25 ns did not remove that.
+  Tried and not kept: 12 ns settling for the turbo slots and 35 ns at a run's start (3.2 % off at
+  ss 0 °C for 3 % fewer iterations), 200 ps control edges (ngspice stopped at tt 0 °C), damped
+  trapezoidal from the start (ratios up to 2.7 % from plain trapezoidal at tt 0 °C, with no converged
+  figure to choose between them), a start with VR free (no operating point for seed 2 at tt 0 °C),
+  breakpoints every 500 ps across each slot's reading (more points, not fewer). What is left is the
+  pulses (57 % of the points, set by their breakpoints) and, at ss 0 °C, the stopped runs (about a
+  quarter of the time there).
+- **pump_preset over its line (848 core-s over six points in the closing CI run, 120-164 s a point,
+  against about 70).** Cause: two preset runs of 155 ns at steps of at most 20 ps, 7750 points each.
+  Fix: 20 ps steps by breakpoints from the start to 3 ns past the PRESET edge and up to 200 ps after
+  it. With the 20 ps steps ending 1 ns past the edge, ngspice stopped at xvp.nr1m00 (ss 0 °C, 1.3 ns
+  past the edge, and tt 0 °C, 1.1 ns into the start). Result (`signoff sim`, two runs at once): 13.6
+  core-s at tt 0 °C, 19.4 at ss 0 °C, 20.7 and 18.5 at ff 0 and 105 °C, with no stopped run. The
+  settling reads 0.1-0.2 ns longer than in CI (datasheet, "Pump under mismatch").
