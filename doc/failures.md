@@ -749,7 +749,8 @@ Not fixed:
      5343, every ratio within 0.01 %. Steps of up to 2 ns while the trim loop settles, with a
      breakpoint where each drift fit starts: every ratio within 0.2 % of 500 ps.
   4. The hold at a new level is 5 ns instead of 2. A 2 ns hold is four time constants of 1 kΩ on
-     C_loop and left VCTRL 1.4-2.0 mV short of the top of the window, in the old bench too.
+     C_loop and left VCTRL 1.4-2.0 mV short of the top of the window (seed 1 at tt and ss 0 °C). The
+     old bench's slots had the same hold.
 
   Result (`signoff sim`, two runs at once, machine load 3.5-5 on 8 cores): 275 core-s at tt 0 °C and
   316 at ss 0 °C, where 10 of 42 step runs stopped once and ran again damped. At 1.5 times for CI's
@@ -771,4 +772,4 @@ Not fixed:
   it. With the 20 ps steps ending 1 ns past the edge, ngspice stopped at xvp.nr1m00 (ss 0 °C, 1.3 ns
   past the edge, and tt 0 °C, 1.1 ns into the start). Result (`signoff sim`, two runs at once): 13.6
   core-s at tt 0 °C, 19.4 at ss 0 °C, 20.7 and 18.5 at ff 0 and 105 °C, with no stopped run. The
-  settling reads 0.1-0.2 ns longer than in CI (datasheet, "Pump under mismatch").
+  settling reads 0-0.2 ns longer than in CI at 20 ps.
