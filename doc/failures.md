@@ -752,9 +752,10 @@ Not fixed:
      C_loop and left VCTRL 1.4-2.0 mV short of the top of the window (seed 1 at tt and ss 0 °C). The
      old bench's slots had the same hold.
 
-  Result (`signoff sim`, two runs at once, machine load 3.5-5 on 8 cores): 275 core-s at tt 0 °C and
-  316 at ss 0 °C, where 10 of 42 step runs stopped once and ran again damped. At 1.5 times for CI's
-  load that is about 410 and 475 s a point, still over the line of 400.
+  Result (`signoff sim`, two runs at once, machine load 3.5-5 on 8 cores): 275 core-s at tt 0 °C, 275
+  at tt 105 °C, 316 at ss 0 °C (10 of 42 step runs stopped once and ran again damped), 251 at
+  ss 105 °C, 256 at ff 0 °C and 276 at ff 105 °C, 1649 in all. At 1.5 times for CI's load that is
+  about 2470 against the line of 2400, and 376-473 s a point against 400.
   The ratios are now settled. Against a reference that runs each condition of seed 1 alone from an
   operating point with the trim loop closed, the new runs are within 0.51 % at tt 0 °C and 0.84 % at
   ss 0 °C, while the old bench was up to 6.6 % and 11.2 % off. Its slots released VR at VCTRL, about
@@ -771,5 +772,6 @@ Not fixed:
   Fix: 20 ps steps by breakpoints from the start to 3 ns past the PRESET edge and up to 200 ps after
   it. With the 20 ps steps ending 1 ns past the edge, ngspice stopped at xvp.nr1m00 (ss 0 °C, 1.3 ns
   past the edge, and tt 0 °C, 1.1 ns into the start). Result (`signoff sim`, two runs at once): 13.6
-  core-s at tt 0 °C, 19.4 at ss 0 °C, 20.7 and 18.5 at ff 0 and 105 °C, with no stopped run. The
-  settling reads 0-0.2 ns longer than in CI at 20 ps.
+  core-s at tt 0 °C, 23.8 at tt 105 °C, 19.4 and 21.2 at ss 0 and 105 °C, 20.7 and 18.5 at ff 0 and
+  105 °C, 117 in all. One run stopped (tt 105 °C from the trip, 0.1 ns past the edge, inside the
+  20 ps steps) and ran again damped. The settling reads 0-0.3 ns longer than in CI at 20 ps.
