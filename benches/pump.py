@@ -266,10 +266,11 @@ print v(vpre)
     return float(m[1])
 
 
-def trips(c, folder, texts, seed, vpre, vbn, clamps_only=True):
+def trips(c, folder, texts, seed, vpre, vbn, clamps_only=True, anywhere=False):
     """The seed's clamp taps and trips, cp alone on the seed's VPRE. One sweep of VCTRL runs from TRIP_SPAN
     below the nominal lower tap for this VPRE to TRIP_SPAN above the upper one, and each trip is read
-    within TRIP_SPAN of its tap. A trip outside its window raises."""
+    within TRIP_SPAN of its tap (a trip outside its window raises), or with `anywhere` at its comparator's
+    one crossing of the whole sweep."""
     hi_tap = c.vdd - pumpmeas.HI_SHARE * (c.vdd - vpre)
     lo_tap = pumpmeas.LO_SHARE * vpre
     # One sweep at 1 mV costs less than an operating point and two 2 mV sweeps, because every analysis
@@ -290,6 +291,9 @@ wrdata sweep.txt v(clhi) v(cllo) v(xcp.vhi) v(xcp.vlo)
 """
     run_with_retry(folder, deck, "trips")
     x, (clhi, cllo, vhi, vlo) = pumpmeas.read_columns(Path(folder) / "sweep.txt", 4)
+    if anywhere:
+        return dict(vhi=float(vhi[0]), vlo=float(vlo[0]), trip_hi=pumpmeas.only_trip(x, clhi, c.vdd / 2),
+                    trip_lo=pumpmeas.only_trip(x, cllo, c.vdd / 2))
     return dict(vhi=float(vhi[0]), vlo=float(vlo[0]),
                 trip_hi=pumpmeas.window_trip(x, clhi, hi_tap - TRIP_SPAN, hi_tap + TRIP_SPAN, c.vdd / 2),
                 trip_lo=pumpmeas.window_trip(x, cllo, lo_tap - TRIP_SPAN, lo_tap + TRIP_SPAN, c.vdd / 2))
@@ -546,12 +550,18 @@ def main():
 
 
 def main_preset():
-    """Bench pump_preset: the preset settling alone, nominal, from VDD and from the upper trip."""
+    """Bench pump_preset: the preset settling alone, nominal, from VDD and from the upper trip, and the
+    nominal clamp trips against the lock window."""
     c, _ = corner_from_args()
     folder = sim.run_folder(f"pump_preset-{c.name}-t{c.temp:g}")
     texts = cell_texts(["cp", "vpre", "rbias"])
     vpre = vpre_level(c, sub_folder(folder, "s0"), texts, 0)
-    hi = trips(c, sub_folder(folder, "s0"), texts, 0, vpre, 0.4)["trip_hi"]
+    levels = trips(c, sub_folder(folder, "s0"), texts, 0, vpre, 0.4, anywhere=True)
+    hi = levels["trip_hi"]
+    top = pumpmeas.clamp_levels(c.vdd).top
+    sim.emit("clamp_lo_v", levels["trip_lo"])
+    sim.emit("clamp_hi_v", hi)
+    sim.emit("clamp_margin_nominal_mv", min(vpre - levels["trip_lo"], hi - top) * 1e3)
     state = vpre_state(c, sub_folder(folder, "preset"), texts)
     from_vdd = preset_settle(c, sub_folder(folder, "preset_vdd"), texts, c.vdd, state)
     from_hi = preset_settle(c, sub_folder(folder, "preset_vhi"), texts, hi, state)

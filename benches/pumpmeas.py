@@ -127,6 +127,18 @@ def trip_level(x, y, threshold):
     return float(x[i] + (threshold - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
+def only_trip(x, y, threshold):
+    """trip_level of y where it crosses threshold exactly once along the sweep; raises otherwise."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or not np.all(np.isfinite(y)):
+        raise ValueError("sweep missing, garbled or not finite")
+    above = y > threshold
+    crossings = np.count_nonzero(above[:-1] != above[1:])
+    if crossings != 1:
+        raise ValueError(f"the output crosses the threshold {crossings} times along the sweep, not once")
+    return trip_level(x, y, threshold)
+
+
 def window_trip(x, y, start, stop, threshold):
     """trip_level of y within start <= x <= stop of a longer sweep."""
     x, y = np.asarray(x, float), np.asarray(y, float)

@@ -175,6 +175,18 @@ def test_window_trip_reads_each_comparator_in_its_own_window():
         pumpmeas.window_trip(x, cllo, 0.70, 0.80, 0.35)
 
 
+def test_only_trip_reads_each_comparator_over_the_whole_sweep():
+    x, (clhi, cllo) = pumpmeas.read_columns(CASES / "pump_sweep.txt", 2)
+    assert pumpmeas.only_trip(x, clhi, 0.35) == pytest.approx(0.4925, abs=1e-4)
+    assert pumpmeas.only_trip(x, cllo, 0.35) == pytest.approx(0.2275, abs=1e-4)
+    with pytest.raises(ValueError):             # a second crossing: no single trip
+        pumpmeas.only_trip(x, np.r_[clhi[: len(x) // 2], clhi[len(x) // 2:][::-1]], 0.35)
+    with pytest.raises(ValueError):             # never crosses
+        pumpmeas.only_trip(x, np.zeros_like(x), 0.35)
+    with pytest.raises(ValueError):             # garbled
+        pumpmeas.only_trip(x, np.r_[clhi[:-1], np.nan], 0.35)
+
+
 def test_fine_retry_of_a_step_run_holds_the_step_across_each_pulse(monkeypatch):
     import pump
     decks = stopping_ngspice(monkeypatch, 2)
