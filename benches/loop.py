@@ -134,11 +134,11 @@ def pulse_signs(t, done_edges, upp, dnp, period, vdd):
 def cells_text(folder, behav):
     """The cells for this run: signoff's netlist (all transistors), or build/netlist with some swapped."""
     if not behav:
-        return sim.cells_include(folder)
+        return sim.cells_include(folder, merge=True)
     if "SIGNOFF_NETLIST" in os.environ:
         sys.exit("behavioural blocks are for hand runs only")
     return sim.write_cells(folder, [(BEHAV / f"{c}.spice").read_text() if c in behav else
-                                    sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS])
+                                    sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS], merge=True)
 
 
 def compile_core(folder, band):

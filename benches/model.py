@@ -363,7 +363,7 @@ class Core:
                 "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
         state = self.pump.rest_state(band, vpre, vpre)
         text = f"* model bench: whole loop, {name}, band {band}, VPRE {vpre:.4f} V\n" + c.header()
-        text += sim.cells_include(self.folder, self.cells) + f'.include "{self.netdir / "dll_core.spice"}"\n'
+        text += sim.cells_include(self.folder, self.cells, merge=True) + f'.include "{self.netdir / "dll_core.spice"}"\n'
         text += "vsup vdd 0 {vdd}\n" + sim.reference(pwl(refp), pwl(refn))
         text += f"vb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo[1:], turbo[0])}\n"

@@ -73,12 +73,14 @@ def cell_paths(cells=None):
     return paths
 
 
-def cells_include(folder, cells=None):
-    """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given),
-    written to the run folder with its parallel devices merged."""
+def cells_include(folder, cells=None, merge=False):
+    """The cells' netlist: signoff's, or one file made of build/netlist/*.spice (only `cells`, if given);
+    with `merge`, a copy in the run folder with its parallel devices merged."""
     if "SIGNOFF_NETLIST" in os.environ:
-        return write_cells(folder, [Path(os.environ["SIGNOFF_NETLIST"]).read_text()])
-    return write_cells(folder, [cell_text(path) for path in cell_paths(cells)])
+        if not merge:
+            return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+        return write_cells(folder, [Path(os.environ["SIGNOFF_NETLIST"]).read_text()], merge=True)
+    return write_cells(folder, [cell_text(path) for path in cell_paths(cells)], merge=merge)
 
 
 def netlist_text(cells=None):
@@ -95,10 +97,12 @@ def cell_text(path):
     return "\n".join(line for line in Path(path).read_text().split("\n") if line.strip().lower() != ".end")
 
 
-def write_cells(folder, texts):
-    """The run's cells.spice from the cells' texts, parallel devices merged; returns its .include line."""
+def write_cells(folder, texts, merge=False):
+    """The run's cells.spice from the cells' texts, with `merge` its parallel devices merged; returns its
+    .include line."""
     out = Path(folder) / "cells.spice"
-    out.write_text(merge_parallel("\n".join(texts)) + "\n")
+    text = "\n".join(texts)
+    out.write_text((merge_parallel(text) if merge else text) + "\n")
     return f'.include "{out}"\n'
 
 
@@ -106,7 +110,9 @@ def write_cells(folder, texts):
 # are simulated as one device of their summed fins. BSIM-CMG scales every current and charge with NFIN, so
 # the merge is exact (three 3-fin PMOS against one of 9 fins: 3e-10 A apart at 0.36 mA in a switching
 # transient); it halves the pump's device count, whose sources are split for matching. A line with its
-# own delvtrand (a mismatch copy) or a continuation is never merged.
+# own delvtrand (a mismatch copy) or a continuation is never merged. The merge changes ngspice's path to an
+# operating point: the model bench's pump steps at ss 0 C found none with it. So only the benches that start
+# from .ic (uic) and the pump bench, run with it at every point, take merged cells.
 DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+\S+)*)\s*$", re.I)
 
 
