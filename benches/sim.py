@@ -98,9 +98,10 @@ def cell_text(path):
 
 
 def write_cells(folder, texts, merge=False):
-    """The run's cells.spice from the cells' texts, with `merge` its parallel devices merged; returns its
-    .include line."""
-    out = Path(folder) / "cells.spice"
+    """The run's cells.spice from the cells' texts, or with `merge` cells_merged.spice with their parallel
+    devices merged; returns its .include line. Under signoff the run folder's cells.spice is signoff's own
+    netlist, which benches read again for their mismatch copies, so a merged copy never takes its name."""
+    out = Path(folder) / ("cells_merged.spice" if merge else "cells.spice")
     text = "\n".join(texts)
     out.write_text((merge_parallel(text) if merge else text) + "\n")
     return f'.include "{out}"\n'
