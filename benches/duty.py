@@ -18,13 +18,16 @@ import sim  # noqa: E402
 CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
 NOMINAL = {"rx": "rx", "vcdl": "vcdl", "d2s": "d2s", "clkbuf": "clkbuf"}
 SEEDS = range(1, 41)      # 40 fixed seeds, one copy of the path each
-GROUP = 10                # copies in one transient
 T0 = 20e-12               # first reference edge
 SKIP = 1                  # far-end rising edges before the one measured
 SPAN = 3.0                # periods after the first edge: room for copies up to 3T/2 of delay
-SPAN_LONG = 5.0           # periods of a group run again for a copy whose pulse was not complete
+SPAN_LONG = 5.0           # periods for a copy whose pulse is not complete within SPAN
 STEP = 3e-12              # time step cap with the seeds' copies
 STEP_NOMINAL = 1e-12      # time step cap of the nominal path
+PICK_STEP = "2p"          # time step cap of the search's first edges
+STOP_HIGH = 0.9           # far-end levels (of VDD) at which a copy's run checks its edges
+STOP_LOW = 0.1
+MAX_HALTS = 40            # checks a copy's run may make; a wave that needs more runs again without stops
 
 
 # MEASUREMENT
@@ -92,6 +95,40 @@ def copy_duties(t, waves, level, period):
     return duties, lost
 
 
+def settled_duty(t, v, level, period, end, end_long):
+    """(duty %, clock lost) of one copy's far end as a run to `end` reads it (copy_duties), or where that run
+    cuts the pulse, as a run to `end_long` reads it; None where the wave stops before the reading is certain.
+
+    A wave that stops before `end` is read only if its pulse is complete and it crosses level again after
+    end - period, because the run to `end` then finds the same pulse and no held clock."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)):
+        raise ValueError("waveform missing, garbled or not finite")
+    if not 0 < end < end_long:
+        raise ValueError(f"run ends {end:.6g} and {end_long:.6g} s are not in order")
+    if t[-1] < end:
+        edges = np.concatenate([loop.crossings(t, v, level), loop.crossings(t, v, level, rising=False)])
+        if not np.any(edges >= end - period):
+            return None
+        try:
+            return pulse_duty(t, v, level, period), False
+        except ValueError:
+            return None
+    short = t <= end
+    held = held_duty(t[short], v[short], level, end - period)
+    if held is not None:
+        return held, True
+    try:
+        return pulse_duty(t[short], v[short], level, period), False
+    except ValueError:
+        if t[-1] < end_long * (1 - 1e-9):
+            return None
+    held = held_duty(t, v, level, end_long - period)
+    if held is not None:
+        return held, True
+    return pulse_duty(t, v, level, period), False
+
+
 def read_far(path, tags):
     """Time and {tag: far-end wave} from the run's wrdata file; a missing column raises."""
     t, col = sim.read_wrdata(path)
@@ -115,6 +152,50 @@ def read_op(path):
     if not found:
         raise ValueError(f"{path}: no node voltages")
     return found
+
+
+# LOCK POINT
+
+def lock_point(c, fref, folder):
+    """(band, lock_v) as preset.pick finds them, from the same first edges and the same curve points, with
+    only the runs that the rule reads: bands from 0 up to the first late band after an early one, a band's
+    read stopped once it is late, and the picked band's curve from the floor up to the first point past
+    the period."""
+    period_ps = 1e12 / fref
+    floor, top = line.clamp_range(c)
+    v_search, h_ps = line.search_level(c)
+    tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
+
+    # SEARCH LEVEL, BAND BY BAND
+    # A read with no far-end edge by late_at is late, since the rule needs its delay only below T - h.
+    late_at = tref + (period_ps - h_ps + 10.0) * 1e-12
+    reads, d_search = {}, []
+    for b in range(line.BANDS):
+        reads[b] = line.step_runs(c, folder, [(b, v_search)], late_at, f"pick_band{b}", PICK_STEP)[(b, v_search)][0]
+        d_search.append(np.inf if reads[b] is None else reads[b] + h_ps)
+        if line.search(d_search, period_ps) is not None and not period_ps / 2 < d_search[-1] < period_ps:
+            break
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise preset.PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+
+    # PICKED BAND, FLOOR UP
+    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
+    delays = []
+    for k, v in enumerate(volts):
+        d = reads[band] if v == v_search else None
+        if d is None:
+            d = line.step_runs(c, folder, [(band, v)], 3e-9, f"pick_curve{k}", PICK_STEP)[(band, v)][0]
+        if d is None:
+            raise preset.PresetError(f"no far-end edge on band {band}'s curve")
+        delays.append(d)
+        if d >= period_ps:
+            break
+    lock_v = line.curve_point(volts[:len(delays)], delays, period_ps)
+    if lock_v is None:
+        raise preset.PresetError(f"lock point outside band {band}: {delays[0]:.1f} to {delays[-1]:.1f} ps "
+                                 f"against {period_ps:.1f} ps")
+    return band, lock_v
 
 
 # DECK
@@ -202,6 +283,105 @@ def nodesets(op, tag):
     return "".join(f".nodeset {' '.join(words[k:k + 16])}\n" for k in range(0, len(words), 16))
 
 
+def run_end(c, fref, span):
+    """End of a transient `span` periods after the first reference edge."""
+    return T0 + c.params["ref_t2080"] / 0.6 + span / fref
+
+
+def stopping_run(c, fref, tag, out, step=STEP):
+    """A transient of copy `tag` that ends once its reading is settled (settled_duty): its second pulse
+    complete and an edge in the last period of a SPAN run, or no edge there. A copy that has neither runs on
+    to SPAN_LONG. The run checks the far end at STOP_HIGH and STOP_LOW, so every VDD/2 crossing it counts
+    is in the wave it writes."""
+    end, end_long = run_end(c, fref, SPAN), run_end(c, fref, SPAN_LONG)
+    settle = end - 1.0 / fref
+    far, high, low = f"v(far_{tag})", STOP_HIGH * c.vdd, STOP_LOW * c.vdd
+    return f""".save {far}
+.control
+set wr_singlescale
+set wr_vecnames
+let edges = 0
+let tedge = 0
+let checked = 0
+let full = 0
+let done = 0
+let halts = 0
+* At time 0 the vectors are scalars and cannot be indexed, so the first check waits for a later point.
+stop when time > 1e-12 when {far} > {high:.4f}
+stop when time > {end:.6e}
+tran {step:.3g} {end_long:.6e} 0 {step:.3g}
+while done = 0
+  let halts = halts + 1
+  let last = length(time) - 1
+  let now = time[last]
+  let vnow = {far}[last]
+
+  * EDGE REACHED
+  if edges % 2 = 0
+    if vnow > {high:.4f}
+      let edges = edges + 1
+      let tedge = now
+    end
+  else
+    if vnow < {low:.4f}
+      let edges = edges + 1
+      let tedge = now
+    end
+  end
+
+  * END OF THE RUN
+  if now > {end_long * (1 - 1e-9):.9e}
+    let done = 1
+  end
+  if halts > {MAX_HALTS}
+    let done = 1
+  end
+
+  * SPAN REACHED: HELD, OR ON TO SPAN_LONG
+  if done = 0
+    if checked = 0
+      if now > {end:.6e}
+        let checked = 1
+        if tedge < {settle:.6e}
+          let done = 1
+        else
+          let full = 1
+        end
+      end
+    end
+  end
+
+  * SECOND PULSE COMPLETE
+  if done = 0
+    if full = 0
+      if edges > 3
+        if tedge > {settle:.6e}
+          let done = 1
+        end
+      end
+    end
+  end
+
+  if done = 0
+    delete all
+    if full = 0
+      if edges % 2 = 0
+        stop when {far} > {high:.4f}
+      else
+        stop when {far} < {low:.4f}
+      end
+      if checked = 0
+        stop when time > {end:.6e}
+      end
+    end
+    resume
+  end
+end
+wrdata {out} {far}
+.endc
+"""
+
+
 def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analysis=None, step=STEP, name="far",
          span=SPAN):
     """The path's copies `tags` on one reference; by default a transient of `span` periods, the far ends
@@ -220,7 +400,7 @@ def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analy
     bands = line.band_levels(c, band)
     probes = " ".join(f"v(far_{tag})" for tag in tags)
     if analysis is None:
-        tstop = T0 + ramp + span * T
+        tstop = run_end(c, fref, span)
         analysis = f"""* reference held low for the operating point
 .tran {step:.3g} {tstop:.5g} 0 {step:.3g}
 .save {probes}
@@ -262,6 +442,49 @@ wrdata {out} all
     return read_op(out)
 
 
+# SEEDS
+
+def seed_duties(c, folder, fref, band, lock_v, cells):
+    """({tag: duty %}, [tags whose clock is lost]) over SEEDS, each copy of `cells` (the cells' netlist) in a
+    transient of its own.
+
+    One copy a run costs less than its share of a deck of ten (about 11 % fewer iterations, and an operating
+    point of 0.1 s against 2.6 s for ten), and its run can stop as soon as its own reading is settled. A run
+    whose wave does not settle the reading runs again to SPAN_LONG without stops."""
+    op = nominal_op(c, folder, fref, band, lock_v)
+    period, level = 1.0 / fref, c.vdd / 2
+    end, end_long = run_end(c, fref, SPAN), run_end(c, fref, SPAN_LONG)
+    duties, lost = {}, []
+    for seed in SEEDS:
+        tag = f"s{seed}"
+        text, names = path_copy(cells, seed)
+        guesses = nodesets(op, tag)
+        out = Path(folder) / f"far_{tag}.dat"
+        sim.ngspice(folder, deck(c, folder, fref, band, lock_v, [tag], {tag: names}, text, guesses,
+                                 analysis=stopping_run(c, fref, tag, out), name=f"far_{tag}"), f"seed_{seed}")
+        t, far = read_far(out, [tag])
+        try:
+            got = settled_duty(t, far[tag], level, period, end, end_long)
+        except ValueError as e:
+            sys.exit(f"seed {seed}: {e}")
+        if got is None:
+            print(f"# seed {seed}: the run stopped at {t[-1] * 1e12:.0f} ps before its reading was settled; "
+                  f"running it again over {SPAN_LONG:g} periods")
+            sim.ngspice(folder, deck(c, folder, fref, band, lock_v, [tag], {tag: names}, text, guesses,
+                                     name=f"far_{tag}_long", span=SPAN_LONG), f"seed_{seed}_long")
+            t, far = read_far(Path(folder) / f"far_{tag}_long.dat", [tag])
+            try:
+                got = settled_duty(t, far[tag], level, period, end, end_long)
+            except ValueError as e:
+                sys.exit(f"seed {seed}: {e}")
+            if got is None:
+                sys.exit(f"seed {seed}: no reading in {SPAN_LONG:g} periods")
+        duties[tag] = got[0]
+        if got[1]:
+            lost.append(tag)
+    return duties, lost
+
+
 # MAIN
 
 def main():
@@ -275,17 +498,19 @@ def main():
     fref = a.fref or c.env("fref", 3.2e9)
     folder = sim.run_folder(f"duty-{c.name}-t{c.temp:g}-{fref / 1e9:g}g" + ("-nominal" if a.nominal else ""))
 
+    # Read the cells before any deck is built. Under signoff their netlist is the run folder's cells.spice,
+    # which sim.cells_include rewrites with parallel devices merged, and a merged device takes one draw for
+    # what the schematic draws as several.
+    cells = sim.netlist_text(CELLS)
+
     # The search's first edges at 2 ps steps: the lock point moves by about 0.2 mV and the pick costs half.
-    preset.STEP = "2p"
     try:
-        band, _, lock_v = preset.pick(c, fref, folder)
+        band, lock_v = lock_point(c, fref, folder)
     except preset.PresetError as e:
         sys.exit(f"no lock point: {e}")
     print(f"band = {band}")
     print(f"lock_v = {lock_v:.4f}")
 
-    # The seeds run in groups of GROUP copies, because ngspice's operating point with the copies' nodesets
-    # grows much faster than the copies do (12 s for twenty copies in one deck, 120 s for forty).
     period = 1.0 / fref
     if a.nominal:
         tags = ["n"]
@@ -294,38 +519,14 @@ def main():
         t, far = read_far(Path(folder) / "far.dat", tags)
         duties, lost = copy_duties(t, far, c.vdd / 2, period)
     else:
-        op = nominal_op(c, folder, fref, band, lock_v)
-        cells = sim.netlist_text(CELLS)
-        tags = [f"s{seed}" for seed in SEEDS]
-        duties, lost = {}, []
-        for k in range(0, len(tags), GROUP):
-            group, names, copies = tags[k:k + GROUP], {}, []
-            for tag in group:
-                text, names[tag] = path_copy(cells, int(tag[1:]))
-                copies.append(text)
-            guesses = "".join(nodesets(op, tag) for tag in group)
-            for span in (SPAN, SPAN_LONG):
-                name = f"far_{k // GROUP}" + ("_long" if span == SPAN_LONG else "")
-                sim.ngspice(folder, deck(c, folder, fref, band, lock_v, group, names, "\n".join(copies), guesses,
-                                         name=name, span=span), name.replace("far", "seeds"))
-                t, far = read_far(Path(folder) / f"{name}.dat", group)
-                try:
-                    got, gone = copy_duties(t, far, c.vdd / 2, period)
-                    break
-                except ValueError as e:
-                    if span == SPAN_LONG:
-                        sys.exit(f"seeds {group[0][1:]}-{group[-1][1:]}: {e}")
-                    print(f"# seeds {group[0][1:]}-{group[-1][1:]}: {e}; running them again over "
-                          f"{SPAN_LONG:g} periods")
-            duties |= got
-            lost += gone
+        duties, lost = seed_duties(c, folder, fref, band, lock_v, cells)
     if a.nominal:
         if lost:
             sys.exit("the nominal path does not pass the clock")
         sim.emit("duty_pct", duties["n"], "{:.3f}")
         sim.emit("error_pct", abs(duties["n"] - 50.0), "{:.3f}")
         return
-    for tag in tags:
+    for tag in duties:
         print(f"# seed {tag[1:]}: duty {duties[tag]:.3f} %" + (", clock lost" if tag in lost else ""))
     mean, sigma, error = duty_error(list(duties.values()))
     sim.emit("mean_pct", mean, "{:.3f}")

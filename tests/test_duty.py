@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -191,3 +193,172 @@ def test_copy_duties_count_lost_clocks_and_raise_on_a_cut_pulse():
     keep = t < 600e-12
     with pytest.raises(ValueError):
         duty.copy_duties(t[keep], {"s1": waves["s1"][keep]}, 0.35, T)
+
+
+# SETTLED READING OF ONE COPY
+
+def test_settled_reading_of_a_whole_run():
+    t, waves = far()
+    assert duty.settled_duty(t, waves["s1"], 0.35, T, 1200e-12, 2000e-12) == pytest.approx((45.0, False), abs=0.01)
+    assert duty.settled_duty(t, waves["s2"], 0.35, T, 1200e-12, 2000e-12) == pytest.approx((55.0, False), abs=0.01)
+
+
+def test_run_stopped_after_the_pulse_reads_as_the_whole_run():
+    t, waves = far()
+    keep = t <= 760e-12
+    for tag in ("s1", "s2"):
+        stopped = duty.settled_duty(t[keep], waves[tag][keep], 0.35, T, 1000e-12, 2000e-12)
+        whole = duty.settled_duty(t, waves[tag], 0.35, T, 1000e-12, 2000e-12)
+        assert stopped == pytest.approx(whole)
+
+
+def test_run_stopped_before_the_last_period_is_not_settled():
+    t, waves = far()
+    keep = t <= 700e-12
+    assert duty.settled_duty(t[keep], waves["s1"][keep], 0.35, T, 1200e-12, 2000e-12) is None
+    keep = t <= 600e-12
+    assert duty.settled_duty(t[keep], waves["s1"][keep], 0.35, T, 700e-12, 2000e-12) is None
+
+
+def test_held_far_end_is_a_lost_clock_either_way():
+    t, waves = far()
+    stopped = np.where(t < 700e-12, waves["s2"], 0.0)
+    assert duty.settled_duty(t, stopped, 0.35, T, 1200e-12, 2000e-12) == (0.0, True)
+    assert duty.settled_duty(t, 0.7 - stopped, 0.35, T, 1200e-12, 2000e-12) == (100.0, True)
+    assert duty.settled_duty(t, np.zeros_like(t), 0.35, T, 1000e-12, 2000e-12) == (0.0, True)
+
+
+def test_pulse_cut_by_the_short_run_needs_the_long_one():
+    t, waves = far()
+    assert duty.settled_duty(t, waves["s1"], 0.35, T, 600e-12, 2000e-12) is None
+    assert duty.settled_duty(t, waves["s1"], 0.35, T, 600e-12, 1280e-12) == pytest.approx((45.0, False), abs=0.01)
+
+
+def test_pulse_cut_by_both_runs_raises():
+    t, waves = far()
+    keep = t <= 600e-12
+    with pytest.raises(ValueError):
+        duty.settled_duty(t[keep], waves["s1"][keep], 0.35, T, 550e-12, 600e-12)
+
+
+def test_settled_reading_fails_on_bad_input():
+    t, waves = far()
+    bad = waves["s1"].copy()
+    bad[700] = np.nan
+    with pytest.raises(ValueError):
+        duty.settled_duty(t, bad, 0.35, T, 1200e-12, 2000e-12)
+    with pytest.raises(ValueError):
+        duty.settled_duty(t, waves["s1"], 0.35, T, 2000e-12, 1200e-12)
+    with pytest.raises(ValueError):
+        duty.settled_duty(t[:-1], waves["s1"], 0.35, T, 1200e-12, 2000e-12)
+
+
+# STOPPING RUN IN NGSPICE
+
+WAVES = dict(line.split(None, 1) for line in (CASES / "duty_stop_waves.txt").read_text().splitlines())
+
+
+def stopped_wave(tmp_path, wave):
+    import sim
+    c = sim.Corner("tt_0v70_25c")
+    out = tmp_path / "far.dat"
+    text = f"* stopping run\nvfar far_t 0 {WAVES[wave]}\n" + duty.stopping_run(c, 3.2e9, "t", out)
+    sim.ngspice(tmp_path, text, wave)
+    t, waves = duty.read_far(out, ["t"])
+    end, end_long = duty.run_end(c, 3.2e9, duty.SPAN), duty.run_end(c, 3.2e9, duty.SPAN_LONG)
+    return t, duty.settled_duty(t, waves["t"], 0.35, 312.5e-12, end, end_long)
+
+
+def test_run_ends_are_three_and_five_periods_after_the_first_edge():
+    import sim
+    c = sim.Corner("tt_0v70_25c")
+    assert duty.run_end(c, 3.2e9, duty.SPAN) == pytest.approx(999.1667e-12, abs=1e-15)
+    assert duty.run_end(c, 3.2e9, duty.SPAN_LONG) == pytest.approx(1624.1667e-12, abs=1e-15)
+
+
+def test_run_stops_after_the_second_pulse(tmp_path):
+    t, got = stopped_wave(tmp_path, "settled")
+    assert 807e-12 < t[-1] < 812e-12
+    assert got == pytest.approx((48.0, False), abs=0.01)
+
+
+def test_fast_copy_runs_on_to_an_edge_in_the_last_period(tmp_path):
+    t, got = stopped_wave(tmp_path, "fast")
+    assert 728e-12 < t[-1] < 733e-12
+    assert got == pytest.approx((48.0, False), abs=0.01)
+
+
+def test_pulse_cut_by_the_short_run_runs_to_the_long_end(tmp_path):
+    t, got = stopped_wave(tmp_path, "cut")
+    assert t[-1] == pytest.approx(1624.1667e-12, abs=1e-15)
+    assert got == pytest.approx((92.8, False), abs=0.01)
+
+
+def test_held_far_end_stops_at_the_short_end(tmp_path):
+    for wave, answer in (("dead", 0.0), ("high", 100.0)):
+        t, got = stopped_wave(tmp_path, wave)
+        assert 999.1e-12 < t[-1] < 1003e-12
+        assert got == (answer, True)
+
+
+# LOCK POINT
+
+def fake_line(monkeypatch, base, slope=1500.0):
+    """line.step_runs on a made-up line whose delay (ps) is base[band] plus slope ps/V above the floor; a
+    read with no edge before its tstop gives None. Returns the list of points read."""
+    import line
+    import sim
+    floor, _ = line.clamp_range(sim.Corner("tt_0v70_25c"))
+    runs = []
+
+    def step_runs(c, folder, points, tstop, name, step=None):
+        tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
+        out = {}
+        for band, v in points:
+            runs.append((band, round(v, 6)))
+            d = base[band] + slope * (v - floor)
+            out[(band, v)] = (d if tref + d * 1e-12 < tstop else None, 10.0)
+        return out
+    monkeypatch.setattr(line, "step_runs", step_runs)
+    return runs
+
+
+READS = json.loads((CASES / "preset_reads.json").read_text())
+
+
+@pytest.mark.parametrize("case", READS["cases"], ids=lambda c: c["name"])
+def test_lock_point_is_the_preset_pick(monkeypatch, tmp_path, case):
+    import preset
+    import sim
+    c = sim.Corner("tt_0v70_25c")
+    base = [d - 20.0 for d in case["d_search"]]
+    lazy = fake_line(monkeypatch, base)
+    if case["band"] is None:
+        with pytest.raises(preset.PresetError):
+            duty.lock_point(c, 3.2e9, tmp_path)
+        return
+    got = duty.lock_point(c, 3.2e9, tmp_path)
+    full = fake_line(monkeypatch, base)
+    band, _, lock_v = preset.pick(c, 3.2e9, tmp_path)
+    assert got == (band, lock_v) and band == case["band"]
+    assert set(lazy) <= set(full)
+
+
+def test_lock_point_reads_only_what_the_rule_needs(monkeypatch, tmp_path):
+    import line
+    import sim
+    c = sim.Corner("tt_0v70_25c")
+    runs = fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0])
+    band, lock_v = duty.lock_point(c, 3.2e9, tmp_path)
+    assert band == 2
+    assert runs == [(0, 0.3), (1, 0.3), (2, 0.3), (3, 0.3), (2, 0.34), (2, 0.38)]
+    floor, _ = line.clamp_range(c)
+    assert lock_v == pytest.approx(floor + 72.5 / 1500.0)
+
+
+def test_lock_point_below_the_band_raises(monkeypatch, tmp_path):
+    import preset
+    import sim
+    fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0], slope=100.0)
+    with pytest.raises(preset.PresetError):
+        duty.lock_point(sim.Corner("tt_0v70_25c"), 3.2e9, tmp_path)
