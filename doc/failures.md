@@ -684,6 +684,16 @@ Not fixed:
   not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
   60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
   326-447 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
+- **Copies drawn on merged devices under signoff.** Symptom: at tt 0 C, 3.2 GHz the duty bench read
+  24.784 % under `signoff sim signoff/deskew_dll.toml duty --corner tt_0v70_25c --at temp=0 --at
+  fref=3.2e9` and 25.117 % by hand (`python3 benches/duty.py --corner tt_0v70_25c --temp 0 --fref
+  3.2e9`), from the same code. Cause: under signoff the cells' netlist ($SIGNOFF_NETLIST) is the run
+  folder's cells.spice, and `sim.cells_include` writes that same file with parallel devices merged. The
+  search's first decks rewrote it, so the copies made after them drew one offset for NB4 and NB5 of
+  rbias (and for every other merged group) where the schematic draws two. Fix: the duty bench reads the
+  cells' netlist before it builds any deck. The same run then read 25.117 %. Any bench that makes
+  mismatch copies from `sim.netlist_text` after a deck has gone through `sim.cells_include` meets the
+  same hazard.
 
 ### Ripple bench and the model's ripple run
 - **4 ps steps read the ripple 12 % low.** Symptom: at tt 25 °C, 3.2 GHz, band 2 with VCTRL at
@@ -732,4 +742,26 @@ Not fixed:
   caps the cells survive, and the loop's reset wait. Not fixed in this round: the detector and ripple
   benches came within their lines, the others are listed with their figures (`signoff/pending`,
   bench-time).
-
+- **Duty bench over its line.** Symptom: the closing CI run measured the duty bench at 4537 core-s over
+  its twelve points against the 3000 of the run-time budget, 278-484 s a point and 833 at ff 0 C, 2.4
+  GHz. By hand at that point (`python3 benches/duty.py --corner ff_0v735_0c --temp 0 --fref 2.4e9`, two
+  runs at once) it took 791 core-s, 404 of them in three groups of ten run again over five periods, and
+  264 at tt 0 C, 3.2 GHz (280 in CI). Cause: a group ran again whole for one copy whose pulse the three
+  periods cut (copies losing the clock in the line, and copies with up to 2.4 periods of delay). Every
+  group also ran to the end of its three periods, although the second pulses end well before it (between
+  753 and 928 ps of 999 at tt 0 C, 3.2 GHz). The step sat at the 3 ps cap almost everywhere (297 of 383
+  steps, the rest after the reference's breakpoints), so the span and the device count set the cost. A
+  deck of ten took 3.67 Newton iterations a time point against 3.2-3.3 for one copy alone, because its
+  steps follow every copy's edges, and 2.6 s for its operating point against 0.1 s. A looser reltol
+  (2e-3) saved 2 % of the iterations and gear cost 40 % more. The pick ran seven first edges where the
+  rule needs four to seven (five at most points). Fix: each copy runs in a transient of its own at the
+  same cap, which stops once the reading is settled (the second pulse complete with an edge in the last
+  of the three periods, or no edge in it). A copy whose pulse the three periods cut runs on to five in
+  the same transient, and the search reads only the bands and curve points its rule needs (the same band
+  and lock point as preset.pick at tt 0 C, 3.2 GHz and ff 0 C, 2.4 GHz). Result: every point by `signoff
+  sim signoff/deskew_dll.toml duty --corner ... --at temp=... --at fref=...` at commit 9612d4c, two runs
+  at once with the machine loaded about 4: 193-265 core-s a point and 2773 over the twelve, with no copy
+  run again. Every figure is within 0.04 % of the closing CI run's, with as many lost clocks at every
+  point. The same bench before the change took 264 core-s here against 280 in CI at tt 0 C, 3.2 GHz,
+  which puts the new twelve points at about 2940 core-s under CI's load. Scaled by 1.5 as for runs made
+  alone, they come to about 4160.
