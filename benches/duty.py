@@ -419,7 +419,6 @@ vb0 b0 0 {bands[0]:g}
 vb1 b1 0 {bands[1]:g}
 vb2 b2 0 {bands[2]:g}
 {sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
-* KLU: a deck of twenty copies ran in 51 s against Sparse 1.3's 117 s, of which its ordering took 21 s
 .option method=trap klu
 {analysis}"""
 

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -362,3 +363,41 @@ def test_lock_point_below_the_band_raises(monkeypatch, tmp_path):
     fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0], slope=100.0)
     with pytest.raises(preset.PresetError):
         duty.lock_point(sim.Corner("tt_0v70_25c"), 3.2e9, tmp_path)
+
+
+# SEEDS, EACH IN A RUN OF ITS OWN
+
+def fake_seed_runs(monkeypatch, cut):
+    """sim.ngspice writing the test waves (s1, s2) for each run; `cut` maps a run's name to the time (s) at
+    which its wave stops. Returns the names of the runs."""
+    import re
+    import sim
+    t, waves = far()
+    runs = []
+
+    def fake_ngspice(folder, deck, name="run"):
+        runs.append(name)
+        out, tag = re.search(r"wrdata (\S+) v\(far_(\w+)\)", deck).groups()
+        keep = t <= cut.get(name, t[-1])
+        rows = "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t[keep], waves[tag][keep]))
+        Path(out).write_text(f"time v(far_{tag})\n{rows}\n")
+        return "log"
+    monkeypatch.setattr(sim, "ngspice", fake_ngspice)
+    monkeypatch.setattr(duty, "nominal_op", lambda *args: {"lp_op": 0.3})
+    monkeypatch.setattr(duty, "SEEDS", [1, 2])
+    return runs
+
+
+def test_only_the_copy_whose_run_stopped_short_runs_again(monkeypatch, tmp_path):
+    import sim
+    runs = fake_seed_runs(monkeypatch, {"seed_2": 600e-12})
+    duties, lost = duty.seed_duties(sim.Corner("tt_0v70_25c"), tmp_path, 2.5e9, 2, 0.32, CELLS)
+    assert runs == ["seed_1", "seed_2", "seed_2_long"]
+    assert duties == pytest.approx({"s1": 45.0, "s2": 55.0}, abs=0.01) and lost == []
+
+
+def test_a_copy_the_long_run_cannot_settle_stops_the_bench(monkeypatch, tmp_path):
+    import sim
+    fake_seed_runs(monkeypatch, {"seed_2": 600e-12, "seed_2_long": 600e-12})
+    with pytest.raises(SystemExit):
+        duty.seed_duties(sim.Corner("tt_0v70_25c"), tmp_path, 2.5e9, 2, 0.32, CELLS)
