@@ -244,10 +244,11 @@ sensitivity is smaller (`signoff/pending`, model-ripple-band).
 Duty bench (`benches/duty.py`): the receiver, line, converter, buffer and spine with the band and VCTRL
 the search rule picks at the corner and period (VCTRL held there), each path's reference through its own
 50 Ω and 20 fF, the far end loaded by the FB return. Under mismatch every transistor of every cell
-instance draws its own offset (seeds 1–40, 40 copies in four transients of ten, 3 ps step cap, KLU);
-the duty is the second far-end pulse's width at VDD/2 over the period, and a copy whose far end stops
-switching counts as 0 or 100 %. The nominal bench (`duty_nominal`) runs the path without mismatch at a
-1 ps cap. Runs: CI.
+instance draws its own offset (seeds 1–40). Each copy runs in a transient of its own (3 ps step cap,
+KLU) that stops once its reading is settled. The duty is the second far-end pulse's width at VDD/2 over
+the period, and a copy whose far end stops switching for the last of three periods (of five where three
+cut its pulse) counts as 0 or 100 %. The nominal bench (`duty_nominal`) runs the path without mismatch
+at a 1 ps cap. Runs: CI.
 
 | Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Core time |
 |---|---|---|---|---|---|---|
@@ -299,11 +300,15 @@ keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN widt
 Pump bench (`benches/pump.py`): 20 fixed seeds (1–20) of `delvtrand`, σ = 15 mV on every transistor of
 cp and vpre; the up:down ratio is the worst over the seeds, over the window in every band, fine and
 turbo. The clamp margin is the nearest trip outside the window (VPRE to the top), the smaller of the
-worst seed and the mean less 3σ; both trips come from one sweep in 1 mV steps. Preset settling
-(`pump_preset`) is to 0.5 mV with the real vpre, from VDD and from the upper trip. The step runs take
-steps of up to 500 ps while the trim loop settles between pulses. A step run that stops runs again with
-trapezoidal damped, then with 10 ps steps across the pulses only; that last retry reads ratios up to
-8 % apart from the first run's (Design failures, "Pump under mismatch, second round"). Runs: CI.
+worst seed and the mean less 3σ; both trips come from one sweep in 1 mV steps on the comparators' own
+transistors. Preset settling (`pump_preset`) is to 0.5 mV with the real vpre, from VDD and from the
+upper trip, and the same bench reads the nominal part's trips against the window (`clamp_margin_nominal`).
+Each seed has one step run for each end of the window (three levels for the nominal cells). A run
+starts from the nominal cells' rest state with VCTRL and VR held at its level for 5 ns, takes the fine
+steps from band 0 up and then the turbo steps from band 3 down, and lets the trim loop settle 50 ns at
+its start and 25 ns after each change, at steps of up to 2 ns. On seed 1 at tt and ss 0 °C every ratio
+is within 0.84 % of the same condition run alone with the trim loop settled at DC. A step run that
+stops runs again with trapezoidal damped, then with 10 ps steps across the pulses only. Runs: CI.
 
 | Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip | Core time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -320,8 +325,7 @@ so every seed trips. The ratio misses at ff: the nominal part is at 1.10–1.16 
 charge the sources put on the switch nodes while both the pulse and the steering switch are open as a
 pulse ends (four recorded attempts, Design failures, "Pump under mismatch, second round"). The ratios
 carry the transient's own error: the worst seed at ff 0 °C read 1.465 in the previous round's CI run
-and 1.37 with steps of at most 2.5 ps, and at ss 0 °C a 40 ns settling slot reads up to 8 % higher than
-the bench's 25 ns (runs by hand).
+and 1.37 with steps of at most 2.5 ps (runs by hand).
 
 ## Bias under mismatch
 
