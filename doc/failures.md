@@ -684,6 +684,92 @@ Not fixed:
   not kept for a 5 % saving. (3) The search's first edges at 2 ps instead of 1 ps: the pick fell from
   60 to 34 s at ss 0 C, 3.2 GHz, and the lock point moved by 0.2 mV; kept. Not met: a point costs
   326-447 core-s, about 4500 for the twelve points of row 6. Forty seeds and every condition stay.
+- **Where the spread comes from.** Symptom: the row reads 25.1-59.9 % in CI, and the blocks' shares were
+  known only for two groups. Runs: `python3 aids/duty_probe.py --name NAME --pick PICK` (tt 25 C,
+  3.2 GHz, seeds 1-8, the duty bench's deck, band 2 at VCTRL 0.3182 V from preset.pick), each copy with
+  the draws of the duty bench and only the picked devices keeping theirs. The aid also reads the
+  differential duty at the receiver's output and after every stage.
+
+| Seeded | σ of the duty | \|mean − 50\| + 3σ | σ after stage 11 |
+|---|---|---|---|
+| every block | 9.73 % | 34.6 % | 10.28 % |
+| receiver (`--pick rx`) | 0.94 % | 3.39 % | 0.93 % |
+| line's bias (`--pick rbias`) | 0.09 % | 0.52 % | 0.00 % |
+| eleven stages (`--pick dstage`) | 6.87 % | 23.2 % | 6.89 % |
+| input pairs (`--pick dstage:pair`) | 4.25 % | 15.0 % | 4.22 % |
+| tails (`--pick dstage:tail`) | 0.06 % | 0.51 % | 0.00 % |
+| symmetric loads (`--pick dstage:load`) | 3.69 % | 12.2 % | 3.56 % |
+| band switches (`--pick dstage:band`) | 0.02 % | 0.37 % | 0.01 % |
+| converter and buffer (`--pick d2s --pick clkbuf`) | 1.45 % | 4.83 % | 0.00 % |
+
+  Cause: the stages' input pairs and loads. A V_T offset in an input pair moves the differential input
+  level at which the stage switches. The output's rising crossing then comes Vos/S late and its falling
+  crossing Vos/S early, where S is the input's differential slope at its crossing, so the high pulse
+  grows by 2 Vos/S. At this point every tap swings ±0.375 V with S = 11.7 mV/ps, and σ(Vos) of a pair is
+  21 mV, which gives 3.6 ps or 1.16 % of the period for each stage. Each stage restores the full swing,
+  so an offset is not amplified as a voltage along the line. It is passed on as a time error, and the
+  eleven stages add as independent draws (√11 × 1.16 = 3.9 %, against 4.25 % with the pairs alone). The
+  taps show this growth (pairs alone: 0.31 % after stage 1, 1.9 % after stage 3, 4.1 % after stage 6,
+  4.2 % after stage 11). A load offset moves the low level and the pull-up current of one side, which
+  acts in the same way. The tails and the band switches act on both sides alike and add almost nothing.
+  With every block seeded the spread (9.73 %) is larger than the shares added in quadrature (7.1 %),
+  because a copy whose own bias draw slows its line has slower edges, so the same offsets cost it more
+  time. Seeds 3 and 8, whose far ends rise at 763 and 744 ps against 631-724 ps for the others, read
+  34.9 and 29.9 %. Note that the sampling error of σ from eight seeds is about 25 %. To meet the row the
+  total σ must be about 0.9 % or less. Drawing a device as M units divides its share by about √M, so the
+  line alone would need M of about 60-100 (6.9 % down to 0.7-0.9 %), and the converter and buffer
+  (1.45 % alone) need about 2.6 times their area as well.
+- **Attempt 1: input pairs drawn four times larger.** Fix tried: N1 and N2 of every stage drawn as four
+  units of 4 fins (16 fins a side, each unit its own draw), the rest of the stage unchanged. Figure at
+  the probe: band 1 at 0.3512 V, σ 5.11 %, mean 47.48 %, |mean − 50| + 3σ = 17.8 % (σ after stage 11
+  5.05 %), `python3 aids/duty_probe.py --name a1 --units pair`. Cost: 452 transistors a path copy
+  against 386, 99.6 core-s for the probe against 80.9. The larger pairs load the stage before them, so
+  the line is slower and the search picks band 1 instead of 2 at tt 25 C, 3.2 GHz. Line bench at tt 0 C
+  (`signoff sim signoff/deskew_dll.toml line --corner tt_0v70_25c --at temp=0` in a scratch copy of the
+  branch with the attempt drawn in the schematics): cover margin 20.66 ps, overlap 79.75 %, band 0
+  margin 97.63 ps, line and bias power 0.315 mW at the 3.2 GHz lock point (band 1, 0.3463 V), bands
+  194.9-432.3, 241.9-557.3, 305.7-722.3 and 383.0-638.7 ps (band 3 up to 0.38 V only). CI reads 22.1 ps,
+  71.6 %, 129.3 ps, 0.40 mW and 163-343, 214-481, 285-660 and 374-609 ps for the landed line. The gain
+  is larger than the pairs' share alone predicts (about 9.0 %, from the shares above), which is within
+  the sampling error of eight seeds and the changed draws (the new units shift the order of the draws in
+  each stage). Not kept: the loads are left as the next largest share, and the row is missed. The three
+  attempts ran in a scratch copy of the branch with the schematics changed (each added unit a copy of
+  the device's instance). `--units` gives the same netlists line for line and reproduced the figures of
+  attempts 1 and 2 exactly.
+- **Attempt 2: the stage drawn four times larger.** Fix tried: N1-N7 of every stage as four units each,
+  the band switches at four times their fins and the band capacitors at four times their value, so every
+  node keeps its RC (the wire loads stay). Figure at the probe: band 2 at 0.3367 V, σ 2.14 %, mean
+  47.14 %, |mean − 50| + 3σ = 9.27 % (σ after stage 11 2.98 %), `python3 aids/duty_probe.py --name a2
+  --units stage`. On seeds 9-16 (`--seeds 9-16`): σ 3.70 %, 12.1 %, against 10.48 % and 32.6 % without
+  the change. At ss 105 C, 2.4 GHz (`--corner ss_0v665_105c --fref 2.4e9`, band 2 at 0.3101 V): σ
+  2.11 %, 9.21 %, with every copy passing the clock, where the landed line loses it in seeds 3 and 8 and
+  reads σ 23.6 %, 84.4 % (band 1 at 0.3610 V). Cost: 617 transistors a path copy, 113.6 core-s for the
+  probe. Line bench at tt 0 C, the same way: cover margin 21.81 ps, overlap 73.95 %, band 0 margin
+  134.5 ps, line and bias power 1.211 mW (three times the landed line) at the 3.2 GHz lock point (band
+  2, 0.3327 V), bands 158.0-327.1, 201.8-445.4, 265.3-610.8 and 348.0-818.8 ps, with band 3 now passing
+  a clock up to 0.42 V. Row 1 holds there. Adding the line's 0.81 mW to the loop's 0.984 mW in CI gives
+  about 1.8 mW against row 7's 2 mW (an estimate, no loop was run). Best of the three, and still three
+  times the limit. Not kept.
+- **Attempt 3: stage, receiver and converter drawn four times larger.** Fix tried: attempt 2, and every
+  transistor of the receiver and the converter as four units, aimed at the next two shares. Figure at
+  the probe: band 2 at 0.3429 V, σ 4.15 %, mean 47.20 %, |mean − 50| + 3σ = 15.2 %, σ 0.41 % at the
+  receiver's output and 3.52 % after stage 11, `python3 aids/duty_probe.py --name a3 --units all`. Cost:
+  686 transistors a path copy, 150.5 core-s for the probe. Line bench at tt 0 C, the same way: cover
+  margin 21.49 ps, overlap 74.01 %, band 0 margin 143.9 ps, line and bias power 1.138 mW and receiver
+  power 0.184 mW (0.049 mW in attempt 2) at the 3.2 GHz lock point (band 2, 0.3395 V), bands
+  148.6-317.8, 192.3-435.7, 255.6-600.6 and 337.9-808.4 ps. The converter's power is not read by the
+  line bench. Seed 3 (its line is the slowest, far end at 792 ps) reads 39.0 % and sets most of σ. The
+  receiver's share fell as expected, but the result is worse than attempt 2, whose stages carry the same
+  draws. Not kept.
+- **Row 6 stays pending.** The spread is a random walk of time errors over the eleven stages, each 2
+  Vos/S, and area reduces it only as its square root. The best attempt (2) reads 9.2-12.1 % at four
+  times the line's area. A corrector at the load would have to cover about ±29 % of the period at 3
+  sigma with the landed line (3 × 9.73 %), which is more than a trim of the converter's threshold can
+  give. A threshold anywhere within the ±0.375 V swing moves each crossing by at most about 32 ps at
+  11.7 mV/ps, so the pulse by at most about ±20 % of the period. With attempt 2's line it would have to
+  cover about ±10 %, and its own comparison of the far end's mean against VDD/2 turns an offset Vos into
+  Vos/VDD of duty (3 % for one pair of 21 mV σ), so its input pair must also be drawn large. No
+  corrector was built or run in this round.
 
 ### Ripple bench and the model's ripple run
 - **4 ps steps read the ripple 12 % low.** Symptom: at tt 25 °C, 3.2 GHz, band 2 with VCTRL at
