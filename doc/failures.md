@@ -735,7 +735,7 @@ Not fixed:
   each stage). Not kept: the loads are left as the next largest share, and the row is missed. The three
   attempts ran in a scratch copy of the branch with the schematics changed (each added unit a copy of
   the device's instance). `--units` gives the same netlists line for line and reproduced the figures of
-  attempts 1 and 2 exactly.
+  all three attempts exactly.
 - **Attempt 2: the stage drawn four times larger.** Fix tried: N1-N7 of every stage as four units each,
   the band switches at four times their fins and the band capacitors at four times their value, so every
   node keeps its RC (the wire loads stay). Figure at the probe: band 2 at 0.3367 V, σ 2.14 %, mean
@@ -743,13 +743,16 @@ Not fixed:
   --units stage`. On seeds 9-16 (`--seeds 9-16`): σ 3.70 %, 12.1 %, against 10.48 % and 32.6 % without
   the change. At ss 105 C, 2.4 GHz (`--corner ss_0v665_105c --fref 2.4e9`, band 2 at 0.3101 V): σ
   2.11 %, 9.21 %, with every copy passing the clock, where the landed line loses it in seeds 3 and 8 and
-  reads σ 23.6 %, 84.4 % (band 1 at 0.3610 V). Cost: 617 transistors a path copy, 113.6 core-s for the
-  probe. Line bench at tt 0 C, the same way: cover margin 21.81 ps, overlap 73.95 %, band 0 margin
-  134.5 ps, line and bias power 1.211 mW (three times the landed line) at the 3.2 GHz lock point (band
-  2, 0.3327 V), bands 158.0-327.1, 201.8-445.4, 265.3-610.8 and 348.0-818.8 ps, with band 3 now passing
-  a clock up to 0.42 V. Row 1 holds there. Adding the line's 0.81 mW to the loop's 0.984 mW in CI gives
-  about 1.8 mW against row 7's 2 mW (an estimate, no loop was run). Best of the three, and still three
-  times the limit. Not kept.
+  reads σ 23.6 %, 84.4 % (band 1 at 0.3610 V). At ff 0 C, 2.4 GHz, the worst point in CI (`--corner
+  ff_0v735_0c --fref 2.4e9`, band 3 at 0.4137 V, near the top of the window): σ 6.48 %, 24.7 %, with
+  seed 3 at 31.0 % (its far end rises at 1142 ps, 110-310 ps after the others), where the landed line
+  (band 3 at 0.4017 V) loses the clock in seeds 3 and 8 and reads σ 24.6 %, 86.0 %. Cost:
+  617 transistors a path copy, 113.6 core-s for the probe. Line bench at tt 0 C, the same way: cover
+  margin 21.81 ps, overlap 73.95 %, band 0 margin 134.5 ps, line and bias power 1.211 mW (three times
+  the landed line) at the 3.2 GHz lock point (band 2, 0.3327 V), bands 158.0-327.1, 201.8-445.4,
+  265.3-610.8 and 348.0-818.8 ps, with band 3 now passing a clock up to 0.42 V. Row 1 holds there.
+  Adding the line's 0.81 mW to the loop's 0.984 mW in CI gives about 1.8 mW against row 7's 2 mW (an
+  estimate, no loop was run). Best of the three, and still three times the limit. Not kept.
 - **Attempt 3: stage, receiver and converter drawn four times larger.** Fix tried: attempt 2, and every
   transistor of the receiver and the converter as four units, aimed at the next two shares. Figure at
   the probe: band 2 at 0.3429 V, σ 4.15 %, mean 47.20 %, |mean − 50| + 3σ = 15.2 %, σ 0.41 % at the
@@ -762,14 +765,14 @@ Not fixed:
   receiver's share fell as expected, but the result is worse than attempt 2, whose stages carry the same
   draws. Not kept.
 - **Row 6 stays pending.** The spread is a random walk of time errors over the eleven stages, each 2
-  Vos/S, and area reduces it only as its square root. The best attempt (2) reads 9.2-12.1 % at four
-  times the line's area. A corrector at the load would have to cover about ±29 % of the period at 3
-  sigma with the landed line (3 × 9.73 %), which is more than a trim of the converter's threshold can
-  give. A threshold anywhere within the ±0.375 V swing moves each crossing by at most about 32 ps at
-  11.7 mV/ps, so the pulse by at most about ±20 % of the period. With attempt 2's line it would have to
-  cover about ±10 %, and its own comparison of the far end's mean against VDD/2 turns an offset Vos into
-  Vos/VDD of duty (3 % for one pair of 21 mV σ), so its input pair must also be drawn large. No
-  corrector was built or run in this round.
+  Vos/S, and area reduces it only as its square root. The best attempt (2) reads 9.2-12.1 % at tt 25 C
+  (3.2 GHz) and ss 105 C (2.4 GHz) and 24.7 % at ff 0 C (2.4 GHz), with four times the line's area. A corrector at the load
+  would have to cover about ±29 % of the period at 3 sigma with the landed line (3 × 9.73 %), which is
+  more than a trim of the converter's threshold can give. A threshold anywhere within the ±0.375 V swing
+  moves each crossing by at most about 32 ps at 11.7 mV/ps, so the pulse by at most about ±20 % of the
+  period. With attempt 2's line it would have to cover about ±10 %, and its own comparison of the far
+  end's mean against VDD/2 turns an offset Vos into Vos/VDD of duty (3 % for one pair of 21 mV σ), so
+  its input pair must also be drawn large. No corrector was built or run in this round.
 
 ### Ripple bench and the model's ripple run
 - **4 ps steps read the ripple 12 % low.** Symptom: at tt 25 °C, 3.2 GHz, band 2 with VCTRL at
