@@ -190,7 +190,7 @@ Review of the first loop (A1-A15)
      - medium
      - Duty bench driven by receiver and line at the lock point
      - duty bench: receiver, bias, line, converter and buffer seeded per instance, 40 seeds
-     - fixed in the bench; row 6 is not met (datasheet, "Duty cycle at the load"; ``signoff/pending`` duty_cycle)
+     - fixed in the bench; row 6 not met: the stages' input pairs and loads set the spread, three sizing attempts recorded, best 9.2-24.7 % at the probe points, none kept (datasheet, "Duty cycle at the load"; ``signoff/pending`` duty_cycle)
    * - A10
      - No FB return wire
      - low

@@ -268,10 +268,16 @@ at a 1 ps cap. Runs: CI.
 Row 6 (50 ± 3 % at 3σ) is not met at any point. With VCTRL held at the nominal lock point, some
 copies' line passes no clock at all: 4 of 40 at ff 0 °C 2.4 GHz, 2 at ff 105 °C 2.4 GHz, 1–2 at every ss
 point and none at tt (the dead line of design review D2, here under mismatch). The nominal path holds
-the plan's 1 % systematic budget: 0.08–0.31 % at 3.2 GHz over the three corners (`duty_nominal`, CI). The spread comes from the receiver, bias and line: seeded alone they gave σ 10.3 %,
-the converter and buffer alone 1.47 % (eight-seed probes at tt 25 °C, 3.2 GHz, by hand). Each stage of
-the line passes on the duty error of the one before and adds its own, and nothing in the path restores
-it. Holding row 6 needs a line of larger or split stages or the duty-cycle corrector that the
+the plan's 1 % systematic budget: 0.08–0.31 % at 3.2 GHz over the three corners (`duty_nominal`, CI).
+
+The spread comes from the line's stages. Eight-seed probes at tt 25 °C, 3.2 GHz (`aids/duty_probe.py`,
+by hand) with one block seeded at a time give σ 4.25 % for the stages' input pairs and 3.69 % for their
+symmetric loads. The receiver gives 0.94 % and the converter and buffer 1.45 %. The bias, the tails and
+the band switches each stay below 0.1 %. A V_T offset in a stage moves its switching level, so the high
+pulse changes by 2 Vos/S (S = 11.7 mV/ps at every tap), and the eleven stages add as independent draws.
+With every stage drawn four times larger, the probe read 9.2–12.1 % at tt 25 °C (3.2 GHz) and ss 105 °C
+(2.4 GHz), and 24.7 % at ff 0 °C (2.4 GHz), at three times the line's power. Sizing alone would need
+about 60–100 times the stage's area. Row 6 therefore stays open for the duty-cycle corrector that the
 specification names as later work (`signoff/pending`, duty_cycle).
 
 ## Pump control
