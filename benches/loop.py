@@ -31,7 +31,7 @@ import preset  # noqa: E402
 import sim  # noqa: E402
 
 MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
-START_PS = 10.0         # VPRE this far short of the lock point: a few turbo steps from it
+START_PS = 15.0         # VPRE this far short of the lock point: a few turbo steps from it
 STOP_AFTER = 7          # CLK_L cycles (4 updates each) after LOCKED before the run stops
 SETTLE = 3              # fine updates after LOCKED before the locked window opens
 MIN_LOCKED = 24         # locked updates the run must show before its locked figures are printed

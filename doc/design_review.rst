@@ -406,7 +406,7 @@ Review of the changes after the logic and model work (E1-E5)
      - medium
      - Keep the validated step cap; save from the locked window and the start
      - loop runs complete at T/200 at every corner
-     - met: the loop runs at T/200 of its own reference, pump control at gear with 3 ps steps, the duty bench at 3 ps and the pump bench's steps near its pulses as before; the loop saves from a locked window of 25 updates, a start 10 ps from lock and the pump's parallel sources run as one device each
+     - met: the loop runs at T/200 of its own reference, pump control at gear with 3 ps steps, the duty bench at 3 ps and the pump bench's steps near its pulses as before; the loop saves from a locked window of 25 updates, a start 15 ps from lock and the pump's parallel sources run as one device each
    * - E5
      - A preset that servoes VBP puts its whole offset into the lower clamp margin
      - high

@@ -844,11 +844,14 @@ Not fixed:
   bench's tt 0 °C point took 218 core-s and the compare bench's tt 3.2 GHz point 423 (by hand, against
   358 and 665 in the closing CI run).
 - **A start from an unsettled preset.** Symptom: at ss 105 °C 2.4 GHz the loop's first driven update
-  reads +45 ps (+51 ps with the start 10 ps short of lock) where the others read about the start
-  offset, and the run needs 52–56 updates against 43–48. Cause: the preset from VDD has not settled when
-  the bench releases the reset at 6 ns (VCTRL 37 mV above VPRE), and the first turbo steps are small
-  while the trim loop's VR comes up. Not fixed: a release that waits for the preset costs every other
-  run the same wait; it goes with the loop bench's reset edge (design review D13).
+  reads +45 ps where the others read about the start offset, and the run needs 52 updates against
+  43–48. With the start moved from 15 to 10 ps short of lock, tt and ff saved one to four updates a
+  run, but ss 2.4 GHz read +50.6 ps (56 updates) and ss 3.2 GHz +43.9 ps instead of −7.8 (56 updates
+  instead of 44), 286 updates over the six runs against 278 (CI run of 4579aab); the start went back
+  to 15 ps. Cause: the preset from VDD has not settled when the bench releases the reset at 6 ns (VCTRL
+  37 mV above VPRE at ss), so a start nearer lock puts the first update past it, and the first turbo
+  steps are small while the trim loop's VR comes up. Not fixed: a release that waits for the preset
+  costs every other run the same wait; it goes with the loop bench's reset edge (design review D13).
 - **Pump bench over its line (3483 core-s over six points in the closing CI run, 508-585 s a point and
   756 at ss 0 °C, against 400).** Where the time went, on seed 1 at tt 0 °C by ngspice's iteration
   counts: the step transient took 7204 Newton iterations (957 of them in its operating point), the trip
