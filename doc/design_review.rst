@@ -78,7 +78,7 @@ Plan review (R1-R11)
      - low
      - Run-time table, loop <= 80 updates, long runs first
      - CI prints each bench's wall and core time and the total
-     - open: the aim of 30 minutes is not met; the closing run's times are in the datasheet, "Run time" (D14)
+     - open: the aim of 30 minutes is not met (3861 s in the closing run); the closing run's times are in the datasheet, "Run time" (D14)
    * - R10
      - Corners and frequencies miss the worst case
      - medium
@@ -270,7 +270,7 @@ Review of the changes after the first loop (C1-C5)
      - high
      - Relock mode skips BIAS_WAIT and PRESET; A11 fixed at its cause; faults aimed at short benches
      - CI wall times
-     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench and the converter fault at the short nominal duty bench; pump control runs one copy a run at gear 3 ps; the detector's 40 seeds are latch copies on one replayed drive, one transient a point (run time: D14)
+     - met: relock mode skips BIAS_WAIT, PRESET and SEARCH; the logic fault aims at the logic bench, the converter fault at the short nominal duty bench and the pump fault at the pump preset bench; pump control runs one copy a run at gear 3 ps; the detector's 40 seeds are latch copies on one replayed drive, one transient a point (run time: D14)
 
 Review of the logic and model work (D1-D14)
 -------------------------------------------
@@ -368,7 +368,7 @@ Review of the logic and model work (D1-D14)
      - low
      - Every bench costed before it is written; at most 8 core-hours of benches, CI within 75 minutes on 8 cores; shorter locked window and a start nearer lock in the loop bench
      - CI prints every bench's wall and core time and the total
-     - open: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 5424 s and 35 228 core-s, over 75 minutes and 8 core-hours (datasheet, "Run time"; ``signoff/pending`` bench-time)
+     - met: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 3861 s and 28 408 core-s, within 75 minutes and 8 core-hours, with the pump's parallel sources merged in the nominal runs, the pump and duty benches redesigned and the pump fault on a short nominal row; six benches are still over their own lines (datasheet, "Run time"; ``signoff/pending`` bench-time)
 
 Review of the changes after the logic and model work (E1-E5)
 ------------------------------------------------------------
@@ -400,7 +400,7 @@ Review of the changes after the logic and model work (E1-E5)
      - low
      - Cost every bench at the measured rate before writing it; 8 core-hours, 75 minutes
      - CI prints every bench's core time and the total
-     - open: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 5424 s and 35 228 core-s, over 75 minutes and 8 core-hours (datasheet, "Run time"; ``signoff/pending`` bench-time)
+     - met: every bench is costed and prints its core time, and CI prints each run's wall and core time and the total; the closing CI run took 3861 s and 28 408 core-s, within 75 minutes and 8 core-hours, with the pump's parallel sources merged in the nominal runs, the pump and duty benches redesigned and the pump fault on a short nominal row; six benches are still over their own lines (datasheet, "Run time"; ``signoff/pending`` bench-time)
    * - E4
      - A coarser step before lock is where ngspice stops
      - medium

@@ -4,8 +4,9 @@ A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASA
 0.7 V ±5 %, 0–105 °C. The receiver, line, converter, buffer and spine sit inside the loop, so the
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
 netlists in ngspice, or from the loop model where it says so, and names the run that made it. The runs
-named "CI" are the closing run of `bash .ci/run` on a fresh clone (8 cores); its per-row table is
-`build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
+named "CI" are the closing run of `bash .ci/run` on a fresh clone of 4579aab (8 cores); its per-row
+table is `build/signoff/deskew_dll/spec/table.md` after a run. The loop's runs are from b430f59, which
+changes only the loop bench's start ("Loop"). Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
 
 ## Ports of the core (`netlist/dll_core.spice`)
@@ -120,16 +121,19 @@ through d_cosim on the transistor CLK_L, DEC and clamp status, starting in reloc
 VPRE picked by the search rule from the bench's own forward-path run (`benches/preset.py`), about
 15 ps short of lock. The reference comes through the upstream buffer's 50 Ω and 20 fF per pin. The run
 stops 7 CLK_L cycles after LOCKED, at most 80 updates, so the locked window holds 25 updates. The time
-step is T/200 of the run's own reference. Runs: CI.
+step is T/200 of the run's own reference. The pump's parallel sources run as one device each (646
+devices), with KLU. Runs: `signoff sim signoff/deskew_dll.toml loop --corner C --at fref=F` at b430f59,
+six at once on the 8-core machine (load about 6). The closing CI run (4579aab) started the loop 10 ps
+short of lock and read the same rows within limits at every point.
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 3 / −19.2 ps | 16 / 15 | −1.36 ps | 2.55 ps | 0.859 mW | 12 | 1.22 ps | 9.2 ps | 1411 s |
-| tt | 3.2 GHz | 2 / −15.3 ps | 19 / 16 | −1.62 ps | 2.48 ps | 0.984 mW | 12 | 1.21 ps | 9.1 ps | 1444 s |
-| ss | 2.4 GHz | 1 / +45.5 ps | 24 / 22 | −1.14 ps | 2.59 ps | 0.577 mW | 14 | 1.30 ps | 13.3 ps | 1527 s |
-| ss | 3.2 GHz | 0 / −7.8 ps | 16 / 15 | −1.07 ps | 2.61 ps | 0.685 mW | 11 | 1.19 ps | 13.3 ps | 1258 s |
-| ff | 2.4 GHz | 3 / −24.4 ps | 20 / 16 | −1.62 ps | 2.68 ps | 0.856 mW | 12 | 1.31 ps | 6.5 ps | 1575 s |
-| ff | 3.2 GHz | 3 / −18.9 ps | 15 / 15 | −1.05 ps | 2.34 ps | 1.184 mW | 11 | 1.13 ps | 6.5 ps | 1419 s |
+| tt | 2.4 GHz | 3 / −19.2 ps | 16 / 15 | −1.37 ps | 2.58 ps | 0.859 mW | 12 | 1.22 ps | 9.2 ps | 1173 s |
+| tt | 3.2 GHz | 2 / −15.3 ps | 19 / 16 | −1.62 ps | 2.48 ps | 0.984 mW | 12 | 1.21 ps | 9.1 ps | 1206 s |
+| ss | 2.4 GHz | 1 / +45.5 ps | 24 / 22 | −1.14 ps | 2.59 ps | 0.577 mW | 14 | 1.30 ps | 13.3 ps | 1257 s |
+| ss | 3.2 GHz | 0 / −7.8 ps | 16 / 15 | −1.07 ps | 2.61 ps | 0.685 mW | 11 | 1.19 ps | 13.3 ps | 1041 s |
+| ff | 2.4 GHz | 3 / −24.4 ps | 20 / 16 | −1.62 ps | 2.67 ps | 0.856 mW | 12 | 1.31 ps | 6.5 ps | 1330 s |
+| ff | 3.2 GHz | 3 / −18.9 ps | 15 / 15 | −1.05 ps | 2.34 ps | 1.184 mW | 11 | 1.13 ps | 6.5 ps | 1191 s |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
@@ -177,12 +181,12 @@ against its aperture. Runs: CI.
 
 | Corner | Temp | \|mean\| + 3σ | Mean | σ | Nominal | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 2.24 ps | +0.53 ps | 0.570 ps | +0.50 ps | 382 s |
-| tt | 105 °C | 3.64 ps | −1.41 ps | 0.745 ps | −1.52 ps | 375 s |
-| ss | 0 °C | 3.19 ps | +1.20 ps | 0.662 ps | +1.55 ps | 412 s |
-| ss | 105 °C | 3.00 ps | −0.65 ps | 0.784 ps | −0.45 ps | 405 s |
-| ff | 0 °C | 1.71 ps | −0.02 ps | 0.564 ps | +0.37 ps | 415 s |
-| ff | 105 °C | 3.29 ps | −1.76 ps | 0.511 ps | −1.63 ps | 411 s |
+| tt | 0 °C | 2.24 ps | +0.53 ps | 0.570 ps | +0.50 ps | 403 s |
+| tt | 105 °C | 3.64 ps | −1.41 ps | 0.745 ps | −1.52 ps | 403 s |
+| ss | 0 °C | 3.19 ps | +1.20 ps | 0.662 ps | +1.55 ps | 409 s |
+| ss | 105 °C | 3.00 ps | −0.65 ps | 0.784 ps | −0.45 ps | 389 s |
+| ff | 0 °C | 1.71 ps | −0.02 ps | 0.564 ps | +0.37 ps | 414 s |
+| ff | 105 °C | 3.29 ps | −1.76 ps | 0.511 ps | −1.63 ps | 416 s |
 
 Limit: 4 ps (row 3), met at every corner at 0 and 105 °C. The nominal sampling instant still falls about
 2 ps from 0 to 105 °C at every process, which the RC cannot follow, so it spans more than the plan's
@@ -205,17 +209,17 @@ reference cycles). Runs: CI.
 | Corner | Temp | f | Band | Lock point | p-p / slope | Highest lock point: p-p / slope | Core time |
 |---|---|---|---|---|---|---|---|
 | tt | 0 °C | 2.4 GHz | 3 | 0.317 V | 1.85 / 0.54 ps | same point | 147 s |
-| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.5 ps, 0.357 V: 1.58 / 0.42 ps | 255 s |
-| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 146 s |
-| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.8 ps, 0.387 V: 1.74 / 0.47 ps | 243 s |
-| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.78 / 0.75 ps | same point | 146 s |
-| ss | 0 °C | 3.2 GHz | 0 | 0.332 V | 2.72 / 0.56 ps | same point | 133 s |
-| ss | 105 °C | 2.4 GHz | 1 | 0.361 V | 2.76 / 0.72 ps | same point | 123 s |
-| ss | 105 °C | 3.2 GHz | 0 | 0.364 V | 2.80 / 0.59 ps | same point | 121 s |
-| ff | 0 °C | 2.4 GHz | 3 | 0.402 V | 0.76 / 0.21 ps | same point | 130 s |
-| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.94 / 0.18 ps | 416.7 ps, 0.402 V: 0.76 / 0.21 ps | 226 s |
-| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 118 s |
-| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.17 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 ps | 232 s |
+| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.5 ps, 0.357 V: 1.58 / 0.42 ps | 253 s |
+| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 138 s |
+| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.8 ps, 0.387 V: 1.74 / 0.47 ps | 256 s |
+| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.78 / 0.75 ps | same point | 142 s |
+| ss | 0 °C | 3.2 GHz | 0 | 0.332 V | 2.72 / 0.56 ps | same point | 124 s |
+| ss | 105 °C | 2.4 GHz | 1 | 0.361 V | 2.76 / 0.72 ps | same point | 131 s |
+| ss | 105 °C | 3.2 GHz | 0 | 0.364 V | 2.80 / 0.59 ps | same point | 131 s |
+| ff | 0 °C | 2.4 GHz | 3 | 0.402 V | 0.76 / 0.21 ps | same point | 152 s |
+| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.94 / 0.18 ps | 416.7 ps, 0.402 V: 0.76 / 0.21 ps | 266 s |
+| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 127 s |
+| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.17 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 ps | 254 s |
 
 Limit: 6 ps p-p (row 5), met at every point; the slope stays within the plan's 0.8 ps per update. At
 ss, 2.4 GHz the search's choice lies within about 1 ps of the boundary between bands 1 and 2. Runs by
@@ -234,7 +238,7 @@ sensitivity is smaller (`signoff/pending`, model-ripple-band).
 |---|---|---|---|
 | tt 0 °C | −0.095 / −0.072 ps/mV | 2.69 / 2.83 ps | 0 |
 | tt 105 °C | −0.087 / −0.088 ps/mV | 2.47 / 2.17 ps | 0 |
-| ss 0 °C | −0.131 / −0.137 ps/mV | 3.63 / 3.36 ps | 0 |
+| ss 0 °C | −0.131 / −0.137 ps/mV | 3.64 / 3.36 ps | 0 |
 | ss 105 °C | −0.139 / −0.138 ps/mV | 2.75 / 2.54 ps | 0 |
 | ff 0 °C | −0.041 / −0.047 ps/mV | 2.61 / 2.31 ps | 0 |
 | ff 105 °C | −0.089 / −0.073 ps/mV | 2.04 / 2.04 ps | 0 |
@@ -252,18 +256,18 @@ at a 1 ps cap. Runs: CI.
 
 | Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 2.4 GHz | 29.33 % | 48.72 % | 9.35 % | 345 s |
-| tt | 0 °C | 3.2 GHz | 25.12 % | 48.96 % | 8.03 % | 280 s |
-| tt | 105 °C | 2.4 GHz | 31.99 % | 48.57 % | 10.19 % | 322 s |
-| tt | 105 °C | 3.2 GHz | 26.91 % | 48.94 % | 8.62 % | 280 s |
-| ss | 0 °C | 2.4 GHz | 50.02 % | 49.53 % | 16.52 % | 351 s |
-| ss | 0 °C | 3.2 GHz | 47.77 % | 49.66 % | 15.81 % | 391 s |
-| ss | 105 °C | 2.4 GHz | 48.51 % | 47.61 % | 15.37 % | 345 s |
-| ss | 105 °C | 3.2 GHz | 40.83 % | 48.05 % | 12.96 % | 278 s |
-| ff | 0 °C | 2.4 GHz | 59.86 % | 49.11 % | 19.66 % | 833 s |
-| ff | 0 °C | 3.2 GHz | 29.76 % | 48.77 % | 9.51 % | 323 s |
-| ff | 105 °C | 2.4 GHz | 52.76 % | 47.56 % | 16.77 % | 484 s |
-| ff | 105 °C | 3.2 GHz | 33.15 % | 48.65 % | 10.60 % | 306 s |
+| tt | 0 °C | 2.4 GHz | 29.33 % | 48.72 % | 9.35 % | 272 s |
+| tt | 0 °C | 3.2 GHz | 25.12 % | 48.96 % | 8.03 % | 234 s |
+| tt | 105 °C | 2.4 GHz | 31.99 % | 48.57 % | 10.19 % | 269 s |
+| tt | 105 °C | 3.2 GHz | 26.91 % | 48.94 % | 8.62 % | 221 s |
+| ss | 0 °C | 2.4 GHz | 50.02 % | 49.53 % | 16.52 % | 276 s |
+| ss | 0 °C | 3.2 GHz | 47.77 % | 49.66 % | 15.81 % | 222 s |
+| ss | 105 °C | 2.4 GHz | 48.51 % | 47.61 % | 15.37 % | 271 s |
+| ss | 105 °C | 3.2 GHz | 40.83 % | 48.05 % | 12.96 % | 215 s |
+| ff | 0 °C | 2.4 GHz | 59.87 % | 49.10 % | 19.66 % | 303 s |
+| ff | 0 °C | 3.2 GHz | 29.72 % | 48.80 % | 9.51 % | 226 s |
+| ff | 105 °C | 2.4 GHz | 52.76 % | 47.56 % | 16.77 % | 281 s |
+| ff | 105 °C | 3.2 GHz | 33.14 % | 48.66 % | 10.60 % | 219 s |
 
 Row 6 (50 ± 3 % at 3σ) is not met at any point. With VCTRL held at the nominal lock point, some
 copies' line passes no clock at all: 4 of 40 at ff 0 °C 2.4 GHz, 2 at ff 105 °C 2.4 GHz, 1–2 at every ss
@@ -294,9 +298,9 @@ a run that stops runs again with trapezoidal at 1.5 ps (7 of the 20 seeds at ff,
 
 | Corner | One-shot, nominal | Over seeds: range | Worst UP − DOWN width in one copy | Idle level, nominal / worst seed | Core time, 21 runs |
 |---|---|---|---|---|---|
-| tt | 80.1 ps | 76.7–84.2 ps | 2.1 ps | 26.1 / 28.6 mV | 600 s |
-| ss | 119.5 ps | 114.5–126.2 ps | 3.3 ps | 28.8 / 32.0 mV | 620 s |
-| ff | 58.6 ps | 55.3–61.4 ps | 1.6 ps | 22.4 / 28.9 mV | 1128 s |
+| tt | 80.1 ps | 76.7–84.2 ps | 2.1 ps | 26.1 / 28.6 mV | 810 s |
+| ss | 119.5 ps | 114.5–126.2 ps | 3.3 ps | 28.8 / 32.0 mV | 768 s |
+| ff | 58.6 ps | 55.3–61.4 ps | 1.6 ps | 22.4 / 28.9 mV | 1240 s |
 
 The first divider self-starts in any of its four phases, and the seeds cover all four. The pump bench
 keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN width difference above.
@@ -308,7 +312,8 @@ cp and vpre; the up:down ratio is the worst over the seeds, over the window in e
 turbo. The clamp margin is the nearest trip outside the window (VPRE to the top), the smaller of the
 worst seed and the mean less 3σ; both trips come from one sweep in 1 mV steps on the comparators' own
 transistors. Preset settling (`pump_preset`) is to 0.5 mV with the real vpre, from VDD and from the
-upper trip, and the same bench reads the nominal part's trips against the window (`clamp_margin_nominal`).
+upper trip, and the same bench reads the nominal part's trips against the window (`clamp_margin_nominal`,
+47.4–78.4 mV outside it over the six conditions, CI).
 Each seed has one step run for each end of the window (three levels for the nominal cells). A run
 starts from the nominal cells' rest state with VCTRL and VR held at its level for 5 ns, takes the fine
 steps from band 0 up and then the turbo steps from band 3 down, and lets the trim loop settle 50 ns at
@@ -318,12 +323,12 @@ stops runs again with trapezoidal damped, then with 10 ps steps across the pulse
 
 | Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip | Core time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 1.272 | 0.776 | 3.9 mV | 0.298 V (7.7 mV) | 0.232 / 0.479 V | 77 ps | 40.8 / 29.1 ns | 585 s |
-| tt 0.70 V | 105 °C | 1.185 | 0.824 | 12.4 mV | 0.325 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.6 / 29.6 ns | 533 s |
-| ss 0.665 V | 0 °C | 1.249 | 0.779 | 0.6 mV | 0.284 V (7.8 mV) | 0.221 / 0.455 V | 109 ps | 61.1 / 44.8 ns | 756 s |
-| ss 0.665 V | 105 °C | 1.143 | 0.827 | 4.0 mV | 0.289 V (8.5 mV) | 0.226 / 0.458 V | 119 ps | 58.5 / 45.3 ns | 540 s |
-| ff 0.735 V | 0 °C | **1.466** | 0.889 | 7.9 mV | 0.313 V (7.3 mV) | 0.244 / 0.502 V | 58 ps | 27.0 / 18.9 ns | 560 s |
-| ff 0.735 V | 105 °C | 1.300 | **0.661** | 21.7 mV | 0.369 V (23.1 mV) | 0.288 / 0.533 V | 65 ps | 25.0 / 19.1 ns | 508 s |
+| tt 0.70 V | 0 °C | 1.256 | 0.764 | 3.9 mV | 0.298 V (7.7 mV) | 0.232 / 0.479 V | 77 ps | 40.9 / 29.3 ns | 286 s |
+| tt 0.70 V | 105 °C | 1.194 | 0.816 | 12.4 mV | 0.324 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.7 / 29.9 ns | 287 s |
+| ss 0.665 V | 0 °C | 1.257 | 0.821 | 0.6 mV | 0.284 V (7.8 mV) | 0.221 / 0.455 V | 109 ps | 61.1 / 44.9 ns | 348 s |
+| ss 0.665 V | 105 °C | 1.183 | 0.863 | 4.0 mV | 0.289 V (8.5 mV) | 0.226 / 0.458 V | 119 ps | 58.5 / 45.3 ns | 286 s |
+| ff 0.735 V | 0 °C | **1.474** | 0.886 | 7.8 mV | 0.313 V (7.3 mV) | 0.244 / 0.502 V | 58 ps | 27.1 / 19.1 ns | 294 s |
+| ff 0.735 V | 105 °C | 1.304 | **0.658** | 21.7 mV | 0.369 V (23.1 mV) | 0.288 / 0.533 V | 65 ps | 25.1 / 19.1 ns | 309 s |
 
 Limits (project rows): up:down within 0.75–1.33, clamp margin ≥ 0, preset settling ≤ 80 ns (the
 logic's PRESET count of 16 CLK_L cycles at 200 MHz). Both clamp comparators have a second gain stage,
@@ -364,24 +369,26 @@ agreement figure is the worse of the two. Runs: CI.
 |---|---|---|---|---|---|---|---|
 | tt 0 °C | 0.913 µs | 1.30 / 1.40 ps | 3.60 / 3.67 ps | 1.00 | +0.95 ps | 47.9 ns | 126.5 ps |
 | tt 105 °C | 1.018 µs | 1.02 / 1.03 ps | 2.74 / 2.80 ps | 1.01 | −1.05 ps | 46.3 ns | 118.6 ps |
-| ss 0 °C | 0.832 µs | 1.66 / 1.66 ps | 4.63 / 4.50 ps | 1.00 | +1.33 ps | 72.2 ns | 41.7 ps |
+| ss 0 °C | 0.832 µs | 1.66 / 1.66 ps | 4.63 / 4.50 ps | 1.00 | +1.33 ps | 72.3 ns | 41.7 ps |
 | ss 105 °C | 0.838 µs | 1.24 / 1.24 ps | 3.43 / 3.39 ps | 1.01 | −0.17 ps | 70.3 ns | 51.5 ps |
 | ff 0 °C | 0.905 µs | 1.14 / 1.17 ps | 3.11 / 3.15 ps | 1.02 | +0.12 ps | 31.5 ns | 179.1 ps |
-| ff 105 °C | 0.885 µs | 1.01 / 1.05 ps | 2.59 / 2.73 ps | 1.02 | −1.38 ps | 29.9 ns | 161.3 ps |
+| ff 105 °C | 0.885 µs | 1.01 / 1.05 ps | 2.59 / 2.73 ps | 1.02 | −1.38 ps | 30.1 ns | 161.3 ps |
 
 Lock time limit: 3 µs (row 8; stretch 1.5 µs), met at every condition. Every locked D was within 2 ps of
 T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
 reads it: VCTRL falls from VDD under PRESET for the logic's BIAS_WAIT and PRESET counts, then rises by
 N_H fitted fine steps. The delays are first-edge ones, which a running clock shortens, so this margin
 errs low against the line bench's. A loop that runs and does not lock is given the run's length (12 µs)
-as its lock time. The deliberate pump fault (the lower clamp string on VDD) gives 12 µs at all six
-conditions in the fault check of the closing CI run.
+as its lock time. The deliberate pump fault (the lower clamp string on VDD) gave 12 µs at all six
+conditions in the fault check of the CI run of 7b996c7; it is now caught by the pump preset bench's
+nominal clamp margin, which reads −80.3 to −92.7 mV with the fault at all six conditions in the fault
+check of the closing CI run.
 
 | Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
 | tt | 2.4 GHz | 1.241 / 1.212 ps/update | 2.3 % | −1.393 / −1.328 | 4.7 % | 1.01 |
 | tt | 3.2 GHz | 1.241 / 1.224 ps/update | 1.3 % | −1.417 / −1.318 | 7.0 % | 1.01 |
-| ss | 2.4 GHz | 1.311 / 1.340 ps/update | 2.2 % | −1.406 / −1.370 | 2.5 % | 1.01 |
+| ss | 2.4 GHz | 1.310 / 1.340 ps/update | 2.2 % | −1.406 / −1.370 | 2.5 % | 1.01 |
 | ss | 3.2 GHz | 1.278 / 1.287 ps/update | 0.7 % | −1.282 / −1.256 | 2.0 % | 1.01 |
 | ff | 2.4 GHz | 1.356 / 1.311 ps/update | 3.3 % | −1.411 / −1.421 | 0.7 % | 1.02 |
 | ff | 3.2 GHz | 1.131 / 1.128 ps/update | 0.3 % | −1.244 / −1.118 | 10.1 % | 1.02 |
@@ -406,31 +413,49 @@ reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the del
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. Closing CI run (fresh clone of 7b996c7, 8 cores, every
+and CI prints both for every run with the total. Closing CI run (fresh clone of 4579aab, 8 cores, every
 bench in parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| loop | 6 | 8 634 s | 6 000 | 1272–1593 s |
-| duty | 12 | 4 537 s | 3 000 | 278–837 s |
-| compare | 6 | 3 786 s | 3 000 | 601–668 s |
-| pump | 6 | 3 483 s | 2 400 | 536–782 s |
-| line | 6 | 2 407 s | 2 400 | 322–496 s |
-| detector | 6 | 2 399 s | 2 400 | 385–419 s |
-| pumpctl | 63 | 2 348 s | 2 400 | 24–91 s |
-| model | 6 | 2 190 s | 2 000 | 345–408 s |
-| ripple | 12 | 2 021 s | 2 400 | 117–256 s |
-| pump_preset | 6 | 848 s | 700 with rbias and logic | 139–164 s |
-| rbias | 6 | 253 s | in pump_preset's | 38–54 s |
-| logic | 1 | 12 s | in pump_preset's | 12–12 s |
-| duty_nominal | 3 | 131 s | none of its own | 39–46 s |
-| fault check | 10 | 2 178 s | 2 100 | 8–374 s |
+| loop | 6 | 7 248 s | 6 000 | 1192–1325 s |
+| duty | 12 | 3 008 s | 3 000 | 216–305 s |
+| compare | 6 | 3 183 s | 3 000 | 524–564 s |
+| pump | 6 | 1 810 s | 2 400 | 291–353 s |
+| line | 6 | 3 017 s | 2 400 | 499–766 s |
+| detector | 6 | 2 435 s | 2 400 | 391–419 s |
+| pumpctl | 63 | 2 818 s | 2 400 | 27–107 s |
+| model | 6 | 1 894 s | 2 000 | 286–359 s |
+| ripple | 12 | 2 121 s | 2 400 | 124–267 s |
+| pump_preset | 6 | 127 s | 700 with rbias and logic | 19–26 s |
+| rbias | 6 | 312 s | in pump_preset's | 48–59 s |
+| logic | 1 | 7 s | in pump_preset's | 7–7 s |
+| duty_nominal | 3 | 92 s | none of its own | 28–34 s |
+| fault check | 10 | 334 s | 2 100 | 6–74 s |
 
-The whole of `bash .ci/run` took 5424 s against the budget's 75 minutes (the specification aims at
-30), and the benches and the fault check took 35 228 core-s against 8 core-hours: neither is met
-(`signoff/pending`, bench-time). The loop's runs cost about 45 µs per device-step under CI's load. Each
-bench's `minutes` is at least twice its wall time here (duty's raised to 30 and pump_preset's to 8
-after this run).
+The whole of `bash .ci/run` took 3861 s against the budget's 75 minutes (the specification aims at
+30), and the benches and the fault check took 28 408 core-s against 8 core-hours: both are met. The
+first ten minutes of that run shared the machine with three hand runs of the loop (eleven runs on eight
+cores), which slowed the line bench's runs (499–766 s of wall time against 322–497 s in the run before)
+and the loop's first runs. The loop, line, compare, pump control, detector and duty benches are over
+their own lines (`signoff/pending`, bench-time). In that run the loop started 10 ps short of lock and needed
+286 updates over its six runs; b430f59 starts it 15 ps short again, and its six runs took 7199 core-s
+by hand, six at once ("Loop").
+
+Where the time went down from the run before (5424 s, 35 228 core-s):
+- The nominal runs that start from `.ic` (the loop and the model bench's whole-core runs) and the pump
+  bench take each group of parallel, equal transistors of a cell as one device of their summed fins
+  (`sim.merge_parallel`). BSIM-CMG scales with NFIN, so the merge is exact, and the loop drops from 839
+  to 646 devices. Mismatch copies are never merged.
+- The pump bench runs one step transient a level from the nominal rest state, and its trip sweeps keep
+  only the clamp comparators' transistors; pump_preset takes 20 ps steps only around the PRESET edge.
+- The duty bench runs each copy in a transient of its own that stops once its reading is settled, so no
+  group of ten runs again for one copy.
+- The pump fault is caught by the pump preset bench's nominal clamp margin instead of the model bench's
+  lock time, so the fault check took 115 s instead of 1027.
+- Pump control's 63 short runs come after the pump bench's long ones.
+
+Each bench's `minutes` is at least twice its wall time here.
 
 ## Plots
 
@@ -440,10 +465,9 @@ after this run).
   update and VCTRL, TURBO off and LOCKED marked. The first updates sit at band 0 with the pump off,
   until the core's first CLK_L edge.
 
-Both are generated by `doc/plots.py` from the named run's files: the tuning curves from
-`signoff sim signoff/deskew_dll.toml line --corner tt_0v70_25c --at temp=0` at commit 43cd5eb, the lock
-transient from `signoff sim signoff/deskew_dll.toml loop` at commit 565b79c. The line, the loop bench
-and the cells are unchanged since in what these plots show.
+Both are generated by `doc/plots.py` from the named run's files: the tuning curves from the closing
+CI run's line bench at tt 0 °C (4579aab), the lock transient from `signoff sim signoff/deskew_dll.toml
+loop --corner tt_0v70_25c --at fref=3.2e9` at b430f59.
 
 ## Not yet characterised
 
