@@ -154,50 +154,6 @@ def read_op(path):
     return found
 
 
-# LOCK POINT
-
-def lock_point(c, fref, folder):
-    """(band, lock_v) as preset.pick finds them, from the same first edges and the same curve points, with
-    only the runs that the rule reads: bands from 0 up to the first late band after an early one, a band's
-    read stopped once it is late, and the picked band's curve from the floor up to the first point past
-    the period."""
-    period_ps = 1e12 / fref
-    floor, top = line.clamp_range(c)
-    v_search, h_ps = line.search_level(c)
-    tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
-
-    # SEARCH LEVEL, BAND BY BAND
-    # A read with no far-end edge by late_at is late, since the rule needs its delay only below T - h.
-    late_at = tref + (period_ps - h_ps + 10.0) * 1e-12
-    reads, d_search = {}, []
-    for b in range(line.BANDS):
-        reads[b] = line.step_runs(c, folder, [(b, v_search)], late_at, f"pick_band{b}", PICK_STEP)[(b, v_search)][0]
-        d_search.append(np.inf if reads[b] is None else reads[b] + h_ps)
-        if line.search(d_search, period_ps) is not None and not period_ps / 2 < d_search[-1] < period_ps:
-            break
-    band = line.search(d_search, period_ps)
-    if band is None:
-        raise preset.PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
-
-    # PICKED BAND, FLOOR UP
-    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
-    delays = []
-    for k, v in enumerate(volts):
-        d = reads[band] if v == v_search else None
-        if d is None:
-            d = line.step_runs(c, folder, [(band, v)], 3e-9, f"pick_curve{k}", PICK_STEP)[(band, v)][0]
-        if d is None:
-            raise preset.PresetError(f"no far-end edge on band {band}'s curve")
-        delays.append(d)
-        if d >= period_ps:
-            break
-    lock_v = line.curve_point(volts[:len(delays)], delays, period_ps)
-    if lock_v is None:
-        raise preset.PresetError(f"lock point outside band {band}: {delays[0]:.1f} to {delays[-1]:.1f} ps "
-                                 f"against {period_ps:.1f} ps")
-    return band, lock_v
-
-
 # DECK
 
 def line_instances():
@@ -497,14 +453,11 @@ def main():
     fref = a.fref or c.env("fref", 3.2e9)
     folder = sim.run_folder(f"duty-{c.name}-t{c.temp:g}-{fref / 1e9:g}g" + ("-nominal" if a.nominal else ""))
 
-    # Read the cells before any deck is built. Under signoff their netlist is the run folder's cells.spice,
-    # which sim.cells_include rewrites with parallel devices merged, and a merged device takes one draw for
-    # what the schematic draws as several.
     cells = sim.netlist_text(CELLS)
 
     # The search's first edges at 2 ps steps: the lock point moves by about 0.2 mV and the pick costs half.
     try:
-        band, lock_v = lock_point(c, fref, folder)
+        band, lock_v = preset.lock_point(c, fref, folder, PICK_STEP)
     except preset.PresetError as e:
         sys.exit(f"no lock point: {e}")
     print(f"band = {band}")

@@ -1,6 +1,7 @@
 """Preset band and VPRE for a transistor loop run, by the search rule, from a short forward-path run.
 
 pick(corner, fref, folder) -> (band, vpre_v, lock_v)
+lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from only the runs the rule reads
 
   band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
           search level (line.search_level) read from a first edge; the highest early band before the first
@@ -79,3 +80,45 @@ def pick(corner, fref, folder, start_ps=START_PS):
     picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
     assert picked == band
     return band, vpre_v, lock_v
+
+
+def lock_point(c, fref, folder, step=STEP):
+    """(band, lock_v) as pick finds them, from the same first edges and the same curve points, with
+    only the runs that the rule reads: bands from 0 up to the first late band after an early one, a band's
+    read stopped once it is late, and the picked band's curve from the floor up to the first point past
+    the period."""
+    period_ps = 1e12 / fref
+    floor, top = line.clamp_range(c)
+    v_search, h_ps = line.search_level(c)
+    tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
+
+    # SEARCH LEVEL, BAND BY BAND
+    # A read with no far-end edge by late_at is late, since the rule needs its delay only below T - h.
+    late_at = tref + (period_ps - h_ps + 10.0) * 1e-12
+    reads, d_search = {}, []
+    for b in range(line.BANDS):
+        reads[b] = line.step_runs(c, folder, [(b, v_search)], late_at, f"pick_band{b}", step)[(b, v_search)][0]
+        d_search.append(np.inf if reads[b] is None else reads[b] + h_ps)
+        if line.search(d_search, period_ps) is not None and not period_ps / 2 < d_search[-1] < period_ps:
+            break
+    band = line.search(d_search, period_ps)
+    if band is None:
+        raise PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+
+    # PICKED BAND, FLOOR UP
+    volts = [float(v) for v in np.linspace(floor, top, CURVE_POINTS)]
+    delays = []
+    for k, v in enumerate(volts):
+        d = reads[band] if v == v_search else None
+        if d is None:
+            d = line.step_runs(c, folder, [(band, v)], 3e-9, f"pick_curve{k}", step)[(band, v)][0]
+        if d is None:
+            raise PresetError(f"no far-end edge on band {band}'s curve")
+        delays.append(d)
+        if d >= period_ps:
+            break
+    lock_v = line.curve_point(volts[:len(delays)], delays, period_ps)
+    if lock_v is None:
+        raise PresetError(f"lock point outside band {band}: {delays[0]:.1f} to {delays[-1]:.1f} ps "
+                                 f"against {period_ps:.1f} ps")
+    return band, lock_v

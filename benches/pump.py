@@ -255,11 +255,7 @@ op
 print v(vpre)
 .endc
 """
-    # Source stepping first: both gmin stepping methods fail on vpre and take 2700 iterations before it
-    # (168 without them, VPRE within 20 nV on seed 1 at tt 0 C). The default runs if it fails.
-    title, rest = deck.split("\n", 1)
-    log = sim.ngspice_first(folder, [("vpre", f"{title}\n.option gminsteps=0\n{rest}", ""),
-                                     ("vpre_again", deck, "with gmin stepping")])
+    log = source_stepping_first(folder, deck, "vpre")
     m = re.search(r"(?im)^v\(vpre\)\s*=\s*(\S+)", log)
     if not m:
         sys.exit(f"seed {seed}: no VPRE in {folder}/vpre.log")
@@ -431,6 +427,15 @@ wrdata leak{k}.txt v(vctrl)
     return out
 
 
+def source_stepping_first(folder, deck, name):
+    """ngspice on a deck with vpre, from source stepping first and with the default if that fails. Both
+    gmin stepping methods fail on vpre and take 2700 iterations before source stepping (168 without them,
+    VPRE within 20 nV on seed 1 at tt 0 C)."""
+    title, rest = deck.split("\n", 1)
+    return sim.ngspice_first(folder, [(name, f"{title}\n.option gminsteps=0\n{rest}", ""),
+                                      (f"{name}_again", deck, "with gmin stepping")])
+
+
 def vpre_state(c, folder, texts):
     """Node voltages of the nominal vpre at rest, {node: volts}, for the preset run's initial conditions."""
     deck = f"""* pump bench: vpre at rest
@@ -442,9 +447,7 @@ op
 print all
 .endc
 """
-    title, rest = deck.split("\n", 1)
-    log = sim.ngspice_first(folder, [("vpre_state", f"{title}\n.option gminsteps=0\n{rest}", ""),
-                                     ("vpre_state_again", deck, "with gmin stepping")])
+    log = source_stepping_first(folder, deck, "vpre_state")
     nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xvp\.\S+|vpre)\s*=\s*(\S+)", log)}
     if "vpre" not in nodes or len(nodes) < 5:
         sys.exit(f"no vpre node voltages in {folder}/vpre_state.log")

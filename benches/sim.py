@@ -140,7 +140,7 @@ def merge_parallel(text):
             continue
         groups[key] = (len(out), int(fins[0][5:]))
         out.append(line)
-    for (scope, *_), (index, total) in groups.items():
+    for index, total in groups.values():
         out[index] = re.sub(r"(?i)\bnfin=\d+", f"nfin={total}", out[index], count=1)
     return "\n".join(line for line in out if line is not None)
 

@@ -336,9 +336,9 @@ def test_lock_point_is_the_preset_pick(monkeypatch, tmp_path, case):
     lazy = fake_line(monkeypatch, base)
     if case["band"] is None:
         with pytest.raises(preset.PresetError):
-            duty.lock_point(c, 3.2e9, tmp_path)
+            preset.lock_point(c, 3.2e9, tmp_path)
         return
-    got = duty.lock_point(c, 3.2e9, tmp_path)
+    got = preset.lock_point(c, 3.2e9, tmp_path)
     full = fake_line(monkeypatch, base)
     band, _, lock_v = preset.pick(c, 3.2e9, tmp_path)
     assert got == (band, lock_v) and band == case["band"]
@@ -347,10 +347,11 @@ def test_lock_point_is_the_preset_pick(monkeypatch, tmp_path, case):
 
 def test_lock_point_reads_only_what_the_rule_needs(monkeypatch, tmp_path):
     import line
+    import preset
     import sim
     c = sim.Corner("tt_0v70_25c")
     runs = fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0])
-    band, lock_v = duty.lock_point(c, 3.2e9, tmp_path)
+    band, lock_v = preset.lock_point(c, 3.2e9, tmp_path)
     assert band == 2
     assert runs == [(0, 0.3), (1, 0.3), (2, 0.3), (3, 0.3), (2, 0.34), (2, 0.38)]
     floor, _ = line.clamp_range(c)
@@ -362,7 +363,7 @@ def test_lock_point_below_the_band_raises(monkeypatch, tmp_path):
     import sim
     fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0], slope=100.0)
     with pytest.raises(preset.PresetError):
-        duty.lock_point(sim.Corner("tt_0v70_25c"), 3.2e9, tmp_path)
+        preset.lock_point(sim.Corner("tt_0v70_25c"), 3.2e9, tmp_path)
 
 
 # SEEDS, EACH IN A RUN OF ITS OWN

@@ -843,6 +843,15 @@ Not fixed:
   loaded about 5, against a run of the unchanged bench beside it); KLU then takes it to 1021. The model
   bench's tt 0 °C point took 218 core-s and the compare bench's tt 3.2 GHz point 423 (by hand, against
   358 and 665 in the closing CI run).
+- **Merged devices lose an operating point.** Symptom: with every bench's cells merged, the model bench
+  stopped at ss 0 °C in its pump step run ("Transient op failed, timestep too small", trouble at
+  xcp.pbias; `signoff sim signoff/deskew_dll.toml model --corner ss_0v665_105c --at temp=0`), and the
+  same deck with the cells as drawn found its operating point. Cause: the merge is exact for the
+  devices, but it changes the matrix ngspice solves on its way to an operating point, so a deck that
+  converged only narrowly may no longer. Fix: the merge is asked for by the bench, and only the runs
+  that start from `.ic` (the loop, the model bench's whole-core runs) and the pump bench, which was run
+  with it at all six conditions, take merged cells. The model bench then passed at ss 0 °C, ff 105 °C,
+  tt 0 °C and tt 105 °C by hand.
 - **A start from an unsettled preset.** Symptom: at ss 105 °C 2.4 GHz the loop's first driven update
   reads +45 ps where the others read about the start offset, and the run needs 52 updates against
   43–48. With the start moved from 15 to 10 ps short of lock, tt and ff saved one to four updates a
