@@ -1,6 +1,6 @@
 """Charge pump levels and measurements, shared by the pump, line, loop and model benches.
 
-clamp_levels(vdd) and lock_window(vdd) give the nominal levels the pump holds VCTRL in. The rest are
+clamp_levels(vdd), lock_window(vdd) and pump_range(vdd) give the nominal levels of the clamp window. The rest are
 plain functions of waveforms and lists, with no ngspice in them.
 """
 
@@ -11,20 +11,25 @@ from pathlib import Path
 import numpy as np
 
 # LEVELS (FIXED DROPS BELOW VDD)
-# VPRE sits D_PRE below VDD (cells/vpre.sch). The pump's clamp taps come from VDD and VPRE
-# (cells/cp.sch): VHI = VDD - HI_SHARE * (VDD - VPRE), VLO = LO_SHARE * VPRE. The line tunes up to
-# D_TOP below VDD: 0.30-0.42 V at 0.7 V, as before, now a fixed drop at every supply.
-D_PRE = 0.40
-HI_SHARE = 0.55
-LO_SHARE = 0.78
+# The clamp comparators sense VBP, the level every stage's load follows, against taps of the vpre
+# cell's reference string (cells/vpre.sch, cells/cp.sch). The lower trip is the search floor: PRESET
+# takes VCTRL to VPRE, below the lower trip, and forced UP steps climb until the lower comparator
+# releases. VPRE sits low enough that every part starts below its trip: 3 sigma of the bias error
+# (VBP against VCTRL) and of the comparator together is about 90 mV. The line tunes up to D_TOP below
+# VDD. The pump works over the window widened by BIAS_SPREAD each side, 3 sigma of the line's level
+# against VCTRL (23-29 mV sigma in the rbias bench), because the trips hold VBP and not VCTRL.
+D_LO = 0.40
+D_HI = 0.22
 D_TOP = 0.28
+D_PRE = 0.52
+BIAS_SPREAD = 0.087
 
 
 @dataclass(frozen=True)
 class ClampLevels:
-    vpre: float      # preset level, the search floor and lowest lock point
-    vlo: float       # lower clamp trip: DN is blocked at or below it
-    vhi: float       # upper clamp trip: UP is blocked at or above it
+    vpre: float      # preset level of VCTRL, below every part's lower trip
+    vlo: float       # lower trip on VBP: the search floor and lowest lock point; DN is blocked at or below it
+    vhi: float       # upper trip on VBP: UP is blocked at or above it
     top: float       # highest lock point: top of the line's tuning
 
 
@@ -32,14 +37,19 @@ def clamp_levels(vdd):
     """Nominal levels (volts) at supply vdd (volts)."""
     if not 0.5 < vdd < 1.0:
         raise ValueError(f"supply {vdd} V outside the range the levels are drawn for")
-    vpre = vdd - D_PRE
-    return ClampLevels(vpre=vpre, vlo=LO_SHARE * vpre, vhi=vdd - HI_SHARE * D_PRE, top=vdd - D_TOP)
+    return ClampLevels(vpre=vdd - D_PRE, vlo=vdd - D_LO, vhi=vdd - D_HI, top=vdd - D_TOP)
 
 
 def lock_window(vdd):
-    """(lowest, highest) lock point of VCTRL at supply vdd: VPRE up to the top of the line's tuning."""
+    """(lowest, highest) lock point at supply vdd: the lower trip up to the top of the line's tuning."""
     levels = clamp_levels(vdd)
-    return levels.vpre, levels.top
+    return levels.vlo, levels.top
+
+
+def pump_range(vdd):
+    """(lowest, highest) VCTRL the pump must work at: the trips widened by the bias error's 3 sigma."""
+    levels = clamp_levels(vdd)
+    return levels.vlo - BIAS_SPREAD, levels.vhi + BIAS_SPREAD
 
 
 # WAVEFORMS

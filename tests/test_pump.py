@@ -14,12 +14,15 @@ def steps_case():
 
 def test_levels_are_fixed_drops_below_vdd():
     low, high = pumpmeas.clamp_levels(0.665), pumpmeas.clamp_levels(0.735)
-    for name in ("vpre", "vhi", "top"):
+    for name in ("vpre", "vlo", "vhi", "top"):
         assert getattr(high, name) - getattr(low, name) == pytest.approx(0.07, abs=1e-9)
     levels = pumpmeas.clamp_levels(0.70)
-    assert levels.vpre == pytest.approx(0.30) and levels.top == pytest.approx(0.42)
-    assert levels.vlo < levels.vpre < levels.top < levels.vhi
+    assert levels.vlo == pytest.approx(0.30) and levels.top == pytest.approx(0.42)
+    assert levels.vpre < levels.vlo < levels.top < levels.vhi
+    assert levels.vlo - levels.vpre > 0.09
     assert pumpmeas.lock_window(0.70) == pytest.approx((0.30, 0.42))
+    low_v, high_v = pumpmeas.pump_range(0.70)
+    assert low_v < levels.vlo and high_v > levels.vhi
 
 
 def test_levels_refuse_a_wrong_supply():
