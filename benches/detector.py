@@ -235,7 +235,7 @@ def tail_deck(c, folder, period, band, vctrl, method="trap"):
     (Path(folder) / "tail.spice").write_text(tail_subckt(text))
     levels = line.band_levels(c, band)
     ports = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", "B0": "b0", "B1": "b1", "B2": "b2",
-             "TURBO": "0", "FORCE_UP": "0", "PUMP_EN": "vdd", "PRESET": "0", "VPRE": "0", "CLK_L": "clk_l",
+             "TURBO": "0", "FORCE_UP": "0", "PUMP_EN": "vdd", "PRESET": "0", "VPRE": "0", "VHI": "0", "VLO": "0", "CLK_L": "clk_l",
              "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "0", "CLLO": "0",
              "VDD": "vdd", "VSS": "0"}
     nodes = [ports[p] for p in core_ports(text)]

@@ -40,9 +40,10 @@ T_RELEASE = 6e-9        # reset held 6 ns: the pump's preset settles VCTRL to VP
 R_LOGIC = 2e3           # output resistance of the logic's drivers
 C_PIN = 0.5e-15         # input pin of the logic
 R_VPRE = 2e3            # VPRE source (in the product the vpre cell)
+R_TAP = 100e3           # VHI and VLO sources: about the string's Thevenin resistance, gates only
 COSIM = sim.ROOT / "benches" / "cosim" / "dll_ctrl_loop.sv"
 BEHAV = sim.ROOT / "aids" / "behav"
-CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf"]
+CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf", "vpre"]
 RTL = sim.ROOT / "rtl" / "dll_ctrl.sv"
 
 
@@ -141,6 +142,24 @@ def cells_text(folder, behav):
                                     sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS], merge=True)
 
 
+def clamp_taps(corner, folder):
+    """VHI and VLO of the vpre cell at this corner and temperature, from its operating point alone.
+
+    The loop takes the clamp references from sources at these levels, as it takes VPRE from its own
+    source: the cell's VPRE output is the low preset, which relock mode never uses."""
+    text = (f"* loop bench: clamp taps of the vpre cell at {corner.name}\n{corner.header()}"
+            f"{sim.cells_include(folder, ['vpre'])}vsup vdd 0 {{vdd}}\nxv vpre vhi vlo vdd 0 vpre\n"
+            ".op\n.control\nrun\nprint v(vhi) v(vlo)\n.endc\n")
+    found = sim.measures(sim.ngspice(folder, text, "taps"))
+    try:
+        vhi, vlo = found["v(vhi)"], found["v(vlo)"]
+    except KeyError:
+        sys.exit(f"no clamp taps in {folder}/taps.log")
+    if not 0 < vlo < vhi < corner.vdd:
+        sys.exit(f"clamp taps out of order: VLO {vlo:.4f} V, VHI {vhi:.4f} V")
+    return vhi, vlo
+
+
 def compile_core(folder, band):
     """The logic's core with its wrapper, compiled for d_cosim in the run folder."""
     out = Path(folder) / "core.vvp"
@@ -152,7 +171,7 @@ def compile_core(folder, band):
     return out
 
 
-def deck(corner, fref, vpre, cells, netdir, vvp):
+def deck(corner, fref, vpre, taps, cells, netdir, vvp):
     T = 1.0 / fref
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
@@ -172,7 +191,11 @@ def deck(corner, fref, vpre, cells, netdir, vvp):
 Vdd vdd 0 PWL(0 0 200e-12 {vdd})
 {ref}Vvp vpre_src 0 {vpre}
 Rvp vpre_src vpre {R_VPRE:g}
-xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 dll_core
+Vhi vhi_src 0 {taps[0]:.5f}
+Rhi vhi_src vhi {R_TAP:g}
+Vlo vlo_src 0 {taps[1]:.5f}
+Rlo vlo_src vlo {R_TAP:g}
+xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre vhi vlo clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 dll_core
 * LOGIC CORE
 * reset held while the pump presets VCTRL; the bridges' delays are set (their default is 1 ns)
 Vrst rst 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 20e-12} {vdd})
@@ -290,8 +313,11 @@ def main():
     else:
         print(f"lock_v = {lock_v:.4f}")
 
+    taps = clamp_taps(corner, folder)
+    print(f"vhi_v = {taps[0]:.4f}")
+    print(f"vlo_v = {taps[1]:.4f}")
     vvp = compile_core(folder, band)
-    text = deck(corner, fref, vpre, cells_text(folder, behav), a.netdir, vvp)
+    text = deck(corner, fref, vpre, taps, cells_text(folder, behav), a.netdir, vvp)
     sim.ngspice(folder, text, "loop")
     out, series = analyse(folder, corner, fref)
     np.savetxt(Path(folder) / "updates.csv", series, delimiter=",",
