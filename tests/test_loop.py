@@ -96,7 +96,7 @@ def test_fewest_reversals_needs_a_full_window():
 @pytest.mark.parametrize("fref", [2.4e9, 2.8e9, 3.2e9])
 def test_step_is_two_hundredth_of_the_own_period(fref):
     corner = loop.sim.Corner("ff_0v735_0c")
-    text = loop.deck(corner, fref, 0.4, "", "netlist", "core.vvp")
+    text = loop.deck(corner, fref, 0.4, (0.515, 0.335), "", "netlist", "core.vvp")
     tran = [line.split() for line in text.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1
     step, stop, start, tmax = (float(x) for x in tran[0][1:5])
