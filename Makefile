@@ -4,7 +4,7 @@ NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop line unit test plots clean fits
+.PHONY: netlists loop loop-seeds line unit test plots clean fits
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -31,6 +31,18 @@ test: netlists unit
 # The transistor loop at typical, 3.2 GHz, printing its figures.
 loop: netlists
 	$(PYTHON) benches/loop.py --corner tt_0v70_25c --fref 3.2e9
+
+# The transistor loop with every transistor of every instance drawn (delvtrand, 15 mV), from the bench's
+# nominal preset: seeds 1-5 at typical 3.2 GHz, seed 6 at ss 3.2 GHz, seed 7 at ff 2.4 GHz, seven runs at
+# once. Outside CI for its cost (about 1500 core-s a run); each run's output is in build/loop-seeds.
+SEED_RUNS := tt_0v70_25c:3.2e9:1 tt_0v70_25c:3.2e9:2 tt_0v70_25c:3.2e9:3 tt_0v70_25c:3.2e9:4 \
+             tt_0v70_25c:3.2e9:5 ss_0v665_105c:3.2e9:6 ff_0v735_0c:2.4e9:7
+loop-seeds: netlists
+	@mkdir -p build/loop-seeds
+	@printf '%s\n' $(SEED_RUNS) | xargs -P 7 -I{} sh -c 'IFS=:; set -- {}; \
+	  $(PYTHON) benches/loop.py --corner $$1 --fref $$2 --seed $$3 > build/loop-seeds/$$1-$$2-s$$3.out 2>&1; \
+	  echo "$$1 $$2 seed $$3: exit $$?"'
+	@grep -H -E '^(lock_held|start_error_ps|static_error_ps|dither_pp_ps|reversals_16) =' build/loop-seeds/*.out
 
 line: netlists
 	$(PYTHON) benches/line.py

@@ -158,24 +158,12 @@ def read_op(path):
 
 def line_instances():
     """(instance, cell) of the bias and stages inside netlist/vcdl.spice, in order."""
-    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
-    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
-    if not found:
-        raise ValueError("no instances in vcdl")
-    return found
+    return mismatch.instances((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
 
 
 def vcdl_copy(tag, cells_of):
     """vcdl renamed vcdl_<tag>, each of its instances on the subckt `cells_of` gives it."""
-    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
-    out = [re.sub(r"(?i)(\.subckt\s+)vcdl\b", rf"\g<1>vcdl_{tag}", body[0], count=1)]
-    for row in body[1:]:
-        words = row.split()
-        if words and words[0][:1].lower() == "x":
-            words[-1] = cells_of[words[0].lower()]
-            row = " ".join(words)
-        out.append(row)
-    return "\n".join(out)
+    return mismatch.level_copy((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl", tag, cells_of)
 
 
 def path_copy(cells, seed):

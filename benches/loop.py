@@ -14,7 +14,8 @@ window (from SETTLE updates after LOCKED): static_error_ps, dither_pp_ps, power_
 evals_per_4, step_fine_ps, edge_far_ps. The locked figures are printed only where at least MIN_LOCKED
 updates followed; otherwise their rows fail.
 
-Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V]
+Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V] [--seed S]
+(--seed: every transistor of every instance with its own delvtrand draw, from the nominal preset).
 """
 
 import argparse
@@ -27,6 +28,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import preset  # noqa: E402
 import sim  # noqa: E402
 
@@ -142,13 +144,20 @@ def cells_text(folder, behav):
                                     sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS], merge=True)
 
 
-def clamp_taps(corner, folder):
+def clamp_taps(corner, folder, seed=None):
     """VHI and VLO of the vpre cell at this corner and temperature, from its operating point alone.
 
     The loop takes the clamp references from sources at these levels, as it takes VPRE from its own
-    source: the cell's VPRE output is the low preset, which relock mode never uses."""
+    source: the cell's VPRE output is the low preset, which relock mode never uses. With `seed`, the cell
+    is drawn as in seeded_core."""
+    cell, cells = "vpre", sim.cells_include(folder, ["vpre"])
+    if seed is not None:
+        cell = f"vpre_s{seed}"
+        (Path(folder) / "vpre_seeded.spice").write_text(
+            mismatch.mismatch_copy(sim.netlist_text(["vpre"]), "vpre", cell, 1000 * seed + 200)[0] + "\n")
+        cells += f'.include "{Path(folder) / "vpre_seeded.spice"}"\n'
     text = (f"* loop bench: clamp taps of the vpre cell at {corner.name}\n{corner.header()}"
-            f"{sim.cells_include(folder, ['vpre'])}vsup vdd 0 {{vdd}}\nxv vpre vhi vlo vdd 0 vpre\n"
+            f"{cells}vsup vdd 0 {{vdd}}\nxv vpre vhi vlo vdd 0 {cell}\n"
             ".op\n.control\nrun\nprint v(vhi) v(vlo)\n.endc\n")
     found = sim.measures(sim.ngspice(folder, text, "taps"))
     try:
@@ -158,6 +167,16 @@ def clamp_taps(corner, folder):
     if not 0 < vlo < vhi < corner.vdd:
         sys.exit(f"clamp taps out of order: VLO {vlo:.4f} V, VHI {vhi:.4f} V")
     return vhi, vlo
+
+
+def seeded_core(folder, netdir, seed):
+    """The core with every transistor of every instance drawn on its own (mismatch.core_copy): its
+    .include lines and subckt name."""
+    netdir = Path(netdir)
+    text, name = mismatch.core_copy(sim.netlist_text(CELLS), (netdir / "vcdl.spice").read_text(),
+                                    (netdir / "dll_core.spice").read_text(), seed)
+    (Path(folder) / "core_seeded.spice").write_text(text)
+    return f'.include "{netdir}/spine.spice"\n.include "{Path(folder) / "core_seeded.spice"}"\n', name
 
 
 def compile_core(folder, band):
@@ -171,7 +190,9 @@ def compile_core(folder, band):
     return out
 
 
-def deck(corner, fref, vpre, taps, cells, netdir, vvp):
+def deck(corner, fref, vpre, taps, cells, netdir, vvp, core=None):
+    """The loop's deck; `core` = (include lines, subckt name) replaces netlist's dll_core."""
+    core_include, core_name = core or (f'.include "{netdir}/dll_core.spice"\n', "dll_core")
     T = 1.0 / fref
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
@@ -186,8 +207,7 @@ def deck(corner, fref, vpre, taps, cells, netdir, vvp):
     ref = sim.reference(f"PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})",
                         f"PULSE({vhi} {vlo} {T/4} {tr} {tr} {T/2 - tr} {T})")
     return f"""* loop bench: {corner.name}, fref = {fref:g}, VPRE = {vpre:g} V
-{corner.header()}{cells}.include "{netdir}/dll_core.spice"
-.option method=trap klu
+{corner.header()}{cells}{core_include}.option method=trap klu
 Vdd vdd 0 PWL(0 0 200e-12 {vdd})
 {ref}Vvp vpre_src 0 {vpre}
 Rvp vpre_src vpre {R_VPRE:g}
@@ -195,7 +215,7 @@ Vhi vhi_src 0 {taps[0]:.5f}
 Rhi vhi_src vhi {R_TAP:g}
 Vlo vlo_src 0 {taps[1]:.5f}
 Rlo vlo_src vlo {R_TAP:g}
-xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre vhi vlo clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 dll_core
+xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre vhi vlo clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 {core_name}
 * LOGIC CORE
 * reset held while the pump presets VCTRL; the bridges' delays are set (their default is 1 ns)
 Vrst rst 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 20e-12} {vdd})
@@ -288,6 +308,7 @@ def main():
     ap.add_argument("--vpre", type=float)
     ap.add_argument("--behav", default="", help="comma-separated cells to take from aids/behav (hand runs)")
     ap.add_argument("--netdir", default=str(sim.ROOT / "netlist"), help="folder of the levels above the cells")
+    ap.add_argument("--seed", type=int, help="every transistor of every instance drawn from this fixed seed")
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
     fref = a.fref or corner.env("fref", 3.2e9)
@@ -295,8 +316,10 @@ def main():
         sys.exit("give both --band and --vpre, or neither")
     own = a.band is not None and f"-b{a.band}-v{a.vpre:g}"
     behav = [c for c in a.behav.split(",") if c]
+    if a.seed is not None and behav:
+        sys.exit("a seeded run takes the cells as drawn")
     folder = sim.run_folder(f"loop-{corner.name}-{fref / 1e9:g}g" + (own or "")
-                            + ("-behav" if behav else ""))
+                            + ("-behav" if behav else "") + (f"-s{a.seed}" if a.seed is not None else ""))
     start = time.time()
 
     if own:
@@ -313,11 +336,16 @@ def main():
     else:
         print(f"lock_v = {lock_v:.4f}")
 
-    taps = clamp_taps(corner, folder)
+    taps = clamp_taps(corner, folder, a.seed)
     print(f"vhi_v = {taps[0]:.4f}")
     print(f"vlo_v = {taps[1]:.4f}")
     vvp = compile_core(folder, band)
-    text = deck(corner, fref, vpre, taps, cells_text(folder, behav), a.netdir, vvp)
+    if a.seed is None:
+        text = deck(corner, fref, vpre, taps, cells_text(folder, behav), a.netdir, vvp)
+    else:
+        print(f"# mismatch seed {a.seed}: every transistor of every instance, sigma {mismatch.SIGMA_VT * 1e3:g} mV")
+        text = deck(corner, fref, vpre, taps, sim.cells_include(folder, CELLS), a.netdir, vvp,
+                    seeded_core(folder, a.netdir, a.seed))
     sim.ngspice(folder, text, "loop")
     out, series = analyse(folder, corner, fref)
     np.savetxt(Path(folder) / "updates.csv", series, delimiter=",",

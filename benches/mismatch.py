@@ -1,4 +1,4 @@
-"""Mismatch copies of a cell for the benches that run fixed seeds (pump, rbias, pumpctl).
+"""Mismatch copies of cells and of the levels above them, for the benches that run fixed seeds.
 
 The kit has no mismatch models, so each copy carries delvtrand on every transistor line, drawn from a
 Gaussian of sigma 15 mV (the specification's one-sigma V_T per device) with a fixed seed.
@@ -48,3 +48,46 @@ def mismatch_copy(text, name, new_name, seed, sigma=SIGMA_VT):
         out[i] = f"{body[i].rstrip()} delvtrand={dv:.6f}"
         shifts[body[i].split()[0]] = float(dv)
     return "\n".join(out), shifts
+
+
+def instances(text, name):
+    """(instance, cell) of the subckt instances inside `.subckt name`, in order."""
+    body = subckt_body(text, name)
+    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
+    if not found:
+        raise ValueError(f"no instances in {name}")
+    return found
+
+
+def level_copy(text, name, tag, cells_of):
+    """Subckt `name` renamed name_<tag>, each instance listed in `cells_of` on the subckt it gives."""
+    body = subckt_body(text, name)
+    out = [re.sub(rf"(?i)(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{name}_{tag}", body[0], count=1)]
+    for row in body[1:]:
+        words = row.split()
+        if words and words[0].lower() in cells_of:
+            words[-1] = cells_of[words[0].lower()]
+            row = " ".join(words)
+        out.append(row)
+    return "\n".join(out)
+
+
+def core_copy(cells, line_text, core_text, seed, keep=("spine",)):
+    """The loop's core with every transistor of every instance drawn on its own, as dll_core_s<seed>.
+
+    Instance j of the line (vcdl) draws from seed 1000 seed + j, instance k of the core from
+    1000 seed + 100 + k; cells in `keep` (no transistors) stay as they are. Returns the text of the copies
+    and the core's new name."""
+    parts, line_cells, core_cells = [], {}, {}
+    for j, (inst, cell) in enumerate(instances(line_text, "vcdl"), start=1):
+        line_cells[inst] = f"{cell}_s{seed}_{inst}"
+        parts.append(mismatch_copy(cells, cell, line_cells[inst], 1000 * seed + j)[0])
+    parts.append(level_copy(line_text, "vcdl", f"s{seed}", line_cells))
+    for k, (inst, cell) in enumerate(instances(core_text, "dll_core")):
+        if cell == "vcdl":
+            core_cells[inst] = f"vcdl_s{seed}"
+        elif cell not in keep:
+            core_cells[inst] = f"{cell}_s{seed}_{inst}"
+            parts.append(mismatch_copy(cells, cell, core_cells[inst], 1000 * seed + 100 + k)[0])
+    parts.append(level_copy(core_text, "dll_core", f"s{seed}", core_cells))
+    return "\n".join(parts) + "\n", f"dll_core_s{seed}"

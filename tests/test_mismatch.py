@@ -59,3 +59,38 @@ def test_copy_in_place_keeps_the_name_and_the_pump_seeding():
     assert lines[0] == ".subckt cp A B" and "delvtrand" not in lines[2]
     expected = np.random.default_rng(1000).normal(0.0, 0.015, 2)
     assert [shifts["N1"], shifts["N2"]] == pytest.approx(list(expected), abs=1e-6)
+
+
+# LEVELS ABOVE THE CELLS
+
+LINE = """.subckt vcdl INP OUTP VBP
+xbias VBP rbias
+x1 INP l1 VBP rbias
+x2 l1 OUTP VBP rbias
+.ends vcdl
+"""
+CORE = """.subckt dll_core REFP FAR VBP
+xline REFP n1 VBP vcdl
+xsp n1 FAR spine
+xcp n1 VBP rbias
+.ends dll_core
+"""
+
+
+def test_core_copy_draws_every_instance_on_its_own():
+    text, name = mismatch.core_copy(CELL, LINE, CORE, 4)
+    assert name == "dll_core_s4"
+    subckts = [row.split()[1] for row in text.split("\n") if row.lower().startswith(".subckt")]
+    assert subckts == ["rbias_s4_xbias", "rbias_s4_x1", "rbias_s4_x2", "vcdl_s4", "rbias_s4_xcp", "dll_core_s4"]
+    core = "\n".join(mismatch.subckt_body(text, "dll_core_s4"))
+    assert "vcdl_s4" in core and " spine" in core and "rbias_s4_xcp" in core
+    line = "\n".join(mismatch.subckt_body(text, "vcdl_s4"))
+    assert all(f"rbias_s4_{inst}" in line for inst in ("xbias", "x1", "x2"))
+    draws = [row.split("delvtrand=")[1] for row in text.split("\n") if "delvtrand=" in row]
+    devices = sum(1 for row in mismatch.subckt_body(CELL, "rbias") if row[:1].upper() == "N")
+    assert len(draws) == len(set(draws)) == 4 * devices
+
+
+def test_core_copy_refuses_a_level_without_instances():
+    with pytest.raises(ValueError):
+        mismatch.core_copy(CELL, ".subckt vcdl A\nr1 A 0 1\n.ends vcdl\n", CORE, 1)
