@@ -17,6 +17,7 @@ from model.fits import load as load_fits  # noqa: E402
 from model.lockrun import LOCK_LIMIT_US, lock_runs  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.ripple import ripple_runs  # noqa: E402
+from model.search import ClimbError, search_level  # noqa: E402
 
 sys.path.insert(0, str(BENCHES))
 import sim  # noqa: E402
@@ -618,14 +619,12 @@ def reset_defaults():
 
 def band0_search(fits, defaults, period_s=T_FIT):
     """Band 0 where the first search reads it, on the fits: VCTRL falls from VDD under PRESET for BIAS_WAIT
-    and the PRESET count, then N_H forced fine UP updates (whole CLK_L cycles). Returns (VCTRL, T - delay in
-    ps). The delays are first-edge ones, which a running clock shortens, so the margin errs low."""
+    and the PRESET count, climbs by fitted fine steps until the logic sees CLLO fall, then takes the N_H
+    forced fine UP updates. Returns the search level (model.search.Level) and T minus band 0's delay there
+    in ps. The delays are first-edge ones, which a running clock shortens, so the margin errs low."""
     loop = Loop(fits, period_s)
-    for _ in range(4 * (defaults["BIAS_WAIT"] + defaults["PRESET_COUNT"])):
-        loop.update(turbo=False, force_up=False, pump_en=False, preset=True)
-    for _ in range(4 * max(1, (defaults["N_H"] + 3) // 4)):
-        loop.update(turbo=False, force_up=True, pump_en=True, preset=False)
-    return loop.v, period_s * PS - loop.delay_ps(0)
+    level = search_level(loop, 0, defaults["PRESET_COUNT"], defaults["N_H"], before=defaults["BIAS_WAIT"])
+    return level, period_s * PS - loop.delay_ps(0)
 
 
 def emit_fits(fits):
@@ -649,8 +648,14 @@ def emit_fits(fits):
     sim.emit("offset_rising_ps", fits["offset_rising_ps"])
     sim.emit("offset_falling_ps", fits["offset_falling_ps"])
     sim.emit("alpha", fits["measured"]["alpha"])
-    v_search, margin = band0_search(fits, reset_defaults())
-    sim.emit("search_v", v_search)
+    try:
+        level, margin = band0_search(fits, reset_defaults())
+    except ClimbError as exc:
+        sys.exit(f"band 0 search level: {exc}")
+    print(f"# band 0 search: from {level.start_v:.4f} V a climb of {level.climb_cycles} cycles "
+          f"({level.climb_mv:.1f} mV), then {4 * level.force_cycles} forced updates to {level.v:.4f} V")
+    sim.emit("search_v", level.v)
+    sim.emit("search_climb_mv", level.climb_mv)
     sim.emit("band0_margin_ps", margin)
 
 

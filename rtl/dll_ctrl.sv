@@ -43,10 +43,11 @@ module dll_ctrl #(
   localparam logic [2:0] LOCKED    = 3'd5;
   localparam logic [2:0] ERROR     = 3'd6;
 
-  localparam logic [1:0] PRESET_STEP = 2'd0;
-  localparam logic [1:0] FORCE_STEP  = 2'd1;
-  localparam logic [1:0] SETTLE_STEP = 2'd2;
-  localparam logic [1:0] READ_STEP   = 2'd3;
+  localparam logic [2:0] PRESET_STEP = 3'd0;
+  localparam logic [2:0] CLIMB_STEP  = 3'd1;
+  localparam logic [2:0] FORCE_STEP  = 3'd2;
+  localparam logic [2:0] SETTLE_STEP = 3'd3;
+  localparam logic [2:0] READ_STEP   = 3'd4;
 
   // Code 3 (no reference) is raised by the register block's watchdog.
   localparam logic [1:0] ERR_NONE    = 2'd0;
@@ -57,6 +58,9 @@ module dll_ctrl #(
   localparam int LOL_RUN        = 8;
   localparam int CLAMP_RUN      = 64;
   localparam int MAJORITY_LATE  = 4;    // of 8; a tie reads late
+  // A climb that runs out of cycles means a stuck lower comparator or a dead pump. The search then
+  // stops in ERR_ACQUIRE instead of climbing on.
+  localparam logic [7:0] CLIMB_LIMIT = 8'd255;
 
   function automatic logic [2:0] ones4(input logic [3:0] bits);
     ones4 = {2'd0, bits[0]} + {2'd0, bits[1]} + {2'd0, bits[2]} + {2'd0, bits[3]};
@@ -87,8 +91,8 @@ module dll_ctrl #(
   logic [2:0]    st, st_n;
   // Kept out of Yosys FSM extraction, which spent minutes on it for no gain.
   (* fsm_encoding = "none" *)
-  logic [1:0]    step;
-  logic [1:0]    step_n;
+  logic [2:0]    step;
+  logic [2:0]    step_n;
   logic [7:0]    timer, timer_n;
   logic [BW-1:0] band_r, band_n;
   logic [BW-1:0] best, best_n;
@@ -111,6 +115,7 @@ module dll_ctrl #(
   logic          lock_seen, lock_seen_n;
 
   logic [7:0]    force_cycles;
+  logic [7:0]    preset_cycles;
   logic [3:0]    late_total;
   logic [BW-1:0] band_start;
   logic          d;
@@ -125,6 +130,9 @@ module dll_ctrl #(
     if (force_cycles == 8'd0)
       force_cycles = 8'd1;
   end
+
+  // PRESET lasts at least three cycles, so the CLLO read at its end was sampled under PRESET
+  assign preset_cycles = (preset_count < 8'd3) ? 8'd3 : preset_count;
 
   assign late_total = late_sum + {1'b0, ones4(dec)};
   assign band_start = (band_cfg > TOP_BAND) ? TOP_BAND : band_cfg;
@@ -200,9 +208,25 @@ module dll_ctrl #(
             PRESET_STEP:
               if (timer > 8'd1)
                 timer_n = timer - 8'd1;
-              else begin
+              else if (cllo_s) begin
+                step_n  = CLIMB_STEP;
+                timer_n = CLIMB_LIMIT;
+              end else begin
                 step_n  = FORCE_STEP;
                 timer_n = force_cycles;
+              end
+
+            // The N_H steps are counted from the release as the logic sees it, two cycles after VBP
+            // passes the lower trip.
+            CLIMB_STEP:
+              if (!cllo_s) begin
+                step_n  = FORCE_STEP;
+                timer_n = force_cycles;
+              end else if (timer > 8'd1)
+                timer_n = timer - 8'd1;
+              else begin
+                st_n  = ERROR;
+                err_n = ERR_ACQUIRE;
               end
 
             FORCE_STEP:
@@ -237,20 +261,20 @@ module dll_ctrl #(
                 end else begin
                   band_n  = band_r + 1'b1;
                   step_n  = PRESET_STEP;
-                  timer_n = preset_count;
+                  timer_n = preset_cycles;
                 end
               end else if (have_early) begin
                 band_n       = best;
                 final_pass_n = 1'b1;
                 step_n       = PRESET_STEP;
-                timer_n      = preset_count;
+                timer_n      = preset_cycles;
               end else if (band_r == TOP_BAND) begin
                 st_n  = ERROR;
                 err_n = ERR_RANGE;
               end else begin
                 band_n  = band_r + 1'b1;
                 step_n  = PRESET_STEP;
-                timer_n = preset_count;
+                timer_n = preset_cycles;
               end
           endcase
 
@@ -276,7 +300,7 @@ module dll_ctrl #(
               if (!retried && band_r != TOP_BAND) begin
                 st_n         = SEARCH;
                 step_n       = PRESET_STEP;
-                timer_n      = preset_count;
+                timer_n      = preset_cycles;
                 band_n       = band_r + 1'b1;
                 final_pass_n = 1'b1;
                 retried_n    = 1'b1;
@@ -331,7 +355,7 @@ module dll_ctrl #(
       // fresh search from band 0
       if (new_search) begin
         step_n       = PRESET_STEP;
-        timer_n      = preset_count;
+        timer_n      = preset_cycles;
         band_n       = '0;
         have_early_n = 1'b0;
         final_pass_n = 1'b0;
@@ -410,7 +434,7 @@ module dll_ctrl #(
       SEARCH:
         case (step_n)
           PRESET_STEP: preset_n = 1'b1;
-          FORCE_STEP: begin
+          CLIMB_STEP, FORCE_STEP: begin
             pump_en_n  = 1'b1;
             force_up_n = 1'b1;
           end

@@ -63,17 +63,19 @@ def test_band_short_at_the_clamp_is_passed_over():
 
 
 # SEARCH LEVEL OF BAND 0
-def search_fits(step_mv=1.5, settle_ns=10.0):
+def search_fits(step_mv=1.5, settle_ns=10.0, vpre=0.30, clamp_lo=0.21):
     grid = [0.20 + 0.01 * k for k in range(31)]
     rows = [[200 + 1000 * (v - 0.20) + 100 * b for v in grid] for b in range(4)]
-    zero = [[0.0] * len(grid) for _ in range(4)]
     steps = [[step_mv] * len(grid) for _ in range(4)]
     return {"generator": "tests/test_model_bench.py", "corner": "tt_0v70_25c", "vdd": 0.7, "temp": 25, "bands": 4,
             "alpha": 1.0, "offset_ps": 0.0, "updates_per_clk": 4,
             "line": {"vctrl_v": grid, "delay_ps": rows},
             "pump": {"vctrl_v": grid, "up_fine_mv": steps, "dn_fine_mv": steps, "up_turbo_mv": steps,
-                     "dn_turbo_mv": steps, "leak_mv_per_update": [0.0] * len(grid), "clamp_lo_v": 0.21,
-                     "clamp_hi_v": 0.49, "vpre_v": 0.30, "preset_settle_ns": settle_ns}}
+                     "dn_turbo_mv": steps, "leak_mv_per_update": [0.0] * len(grid), "clamp_lo_v": clamp_lo,
+                     "clamp_hi_v": 0.49, "vpre_v": vpre, "preset_settle_ns": settle_ns}}
+
+
+DEFAULTS = {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 20}
 
 
 def test_reset_defaults_come_from_the_rtl():
@@ -81,20 +83,35 @@ def test_reset_defaults_come_from_the_rtl():
     assert d["N_H"] > 0 and d["PRESET_COUNT"] > 0 and d["BIAS_WAIT"] > 0
 
 
-def test_search_level_is_vpre_plus_n_h_fine_steps():
-    defaults = {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 20}
-    v, margin = bench.band0_search(search_fits(), defaults, period_s=1 / 3.2e9)
-    assert v == pytest.approx(0.30 + 20 * 1.5e-3, abs=1e-4)
-    assert margin == pytest.approx(312.5 - (200 + 1000 * (v - 0.20)), abs=0.01)
+def test_search_level_above_the_trip_is_vpre_plus_n_h_fine_steps():
+    level, margin = bench.band0_search(search_fits(), DEFAULTS, period_s=1 / 3.2e9)
+    assert level.climb_cycles == 0
+    assert level.v == pytest.approx(0.30 + 20 * 1.5e-3, abs=1e-4)
+    assert margin == pytest.approx(312.5 - (200 + 1000 * (level.v - 0.20)), abs=0.01)
+
+
+def test_search_climbs_to_the_trip_then_the_synchroniser_then_n_h():
+    # 6 mV a cycle from 0.20 V: VCTRL passes 0.257 V in the tenth climb cycle, two more follow while
+    # the logic's synchroniser catches up, then five cycles of N_H
+    level, margin = bench.band0_search(search_fits(vpre=0.20, clamp_lo=0.257), DEFAULTS, period_s=1 / 3.2e9)
+    assert level.climb_cycles == 12
+    assert level.climb_mv == pytest.approx(72.0, abs=0.1)
+    assert level.force_cycles == 5
+    assert level.v == pytest.approx(0.20 + 0.072 + 0.030, abs=1e-4)
+    assert margin == pytest.approx(312.5 - (200 + 1000 * (level.v - 0.20)), abs=0.01)
+
+
+def test_a_climb_that_never_releases_fails():
+    with pytest.raises(bench.ClimbError, match="still high after 255"):
+        bench.band0_search(search_fits(step_mv=0.01, vpre=0.20, clamp_lo=0.257), DEFAULTS, period_s=1 / 3.2e9)
 
 
 def test_n_h_rounds_up_to_whole_logic_cycles_and_a_slow_preset_costs_margin():
     fits = search_fits()
-    v18, _ = bench.band0_search(fits, {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 18}, period_s=1 / 3.2e9)
-    assert v18 == pytest.approx(0.30 + 20 * 1.5e-3, abs=1e-4)
-    _, fast = bench.band0_search(fits, {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 20}, period_s=1 / 3.2e9)
-    _, slow = bench.band0_search(search_fits(settle_ns=400.0), {"BIAS_WAIT": 16, "PRESET_COUNT": 16, "N_H": 20},
-                                 period_s=1 / 3.2e9)
+    level18, _ = bench.band0_search(fits, {**DEFAULTS, "N_H": 18}, period_s=1 / 3.2e9)
+    assert level18.v == pytest.approx(0.30 + 20 * 1.5e-3, abs=1e-4)
+    _, fast = bench.band0_search(fits, DEFAULTS, period_s=1 / 3.2e9)
+    _, slow = bench.band0_search(search_fits(settle_ns=400.0), DEFAULTS, period_s=1 / 3.2e9)
     assert slow < fast - 5
 
 

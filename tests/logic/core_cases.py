@@ -117,3 +117,67 @@ async def core_clamp_64_same_searches(dut):
     dut.clhi.value = 1
     seen = await feed(dut, [EARLY] * (4 * 20), watch=lambda d: (value(d.preset), value(d.pump_en)))
     assert (1, 0) in seen, "no re-search (PRESET, pump off) after 80 early updates at the clamp"
+
+
+# CLIMB FROM THE LOW PRESET
+CLIMB, FORCE = 1, 2
+
+
+async def search_pins(dut, falls_in, cycles):
+    """Run a search with CLLO high until it falls in climb cycle `falls_in` (1-based; 0 for never, None
+    for low from the start). Returns (step, force_up, pump_en, turbo, preset, err) at each edge from the
+    first PRESET cycle of the search on, and the indices of the forced cycles among them."""
+    await start(dut, relock=False)
+    dut.cllo.value = 0 if falls_in is None else 1
+    seen, climbed = [], 0
+    for _ in range(cycles):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        pins = (value(dut.step), value(dut.force_up), value(dut.pump_en), value(dut.turbo), value(dut.preset),
+                value(dut.err))
+        if value(dut.state) == 2 or seen:
+            seen.append(pins)
+        if pins[1] and not pins[4]:
+            climbed += 1
+        await Timer(100, unit="ps")
+        if falls_in and climbed == falls_in:
+            dut.cllo.value = 0
+    # the first pass only: its forced cycles run back to back up to the first pump-off cycle
+    forced = []
+    for k, p in enumerate(seen):
+        if p[1] and not p[4]:
+            forced.append(k)
+        elif forced:
+            break
+    return seen, forced
+
+
+def climb_case(falls_in):
+    async def case(dut):
+        seen, forced = await search_pins(dut, falls_in, 80)
+        steps = [seen[k][0] for k in forced]
+        climb = 0 if falls_in is None else falls_in + 2
+        assert steps == [CLIMB] * climb + [FORCE] * 4, f"forced cycles by step: {steps}"
+        assert seen[forced[0] - 1][4] == 1, "the climb does not follow PRESET"
+        assert all(seen[k][1:4] == (1, 1, 0) for k in forced), "climb or N_H not as forced fine UP updates"
+        after = seen[forced[-1] + 1]
+        assert after[2] == 0 and after[4] == 0 and after[5] == 0, f"no read after N_H: {after}"
+    case.__name__ = case.__qualname__ = climb_name(falls_in)
+    return cocotb.test()(case)
+
+
+def climb_name(falls_in):
+    return "core_no_climb_when_cllo_low" if falls_in is None else f"core_climb_cllo_falls_in_cycle_{falls_in}"
+
+
+for _falls in (None, 1, 5, 17):
+    globals()[climb_name(_falls)] = climb_case(_falls)
+
+
+@cocotb.test()
+async def core_climb_that_never_releases_errors(dut):
+    """CLLO stuck high: the climb stops after 255 cycles in error 2 with the pump off."""
+    seen, forced = await search_pins(dut, 0, 300)
+    assert len(forced) == 255 and all(seen[k][0] == CLIMB for k in forced), f"{len(forced)} climb cycles"
+    assert value(dut.err) == 2, f"error {value(dut.err)}, 2 expected"
+    assert value(dut.state) == 6 and value(dut.pump_en) == 0

@@ -11,12 +11,14 @@ from dut import Top, lock_from_reset, note, search_regs, value, wait_lock
 from model import Loop, load
 from model.harness import Harness
 from model.lockrun import HOLD_CYCLES, lock_error
+from model.search import CLIMB_LIMIT, climbs, preset_cycles, search_level
 
 NOMINAL = os.environ.get("LOGIC_NOMINAL", "")
 CORNERS = json.loads(os.environ.get("LOGIC_FITS", "[]"))
 FREFS = (2.4e9, 2.8e9, 3.2e9)
 H_PS = 20.0
 LEAK_HOT_MV = 0.018         # per update at 2.4 GHz
+VPRE_BELOW_TRIP = 0.12      # VDD - 0.52 V against the lower trip at VDD - 0.40 V
 
 
 def nominal():
@@ -60,6 +62,78 @@ def lock_case(name, path, fref):
 for _name, _path in CORNERS:
     for _fref in FREFS:
         globals()[f"lock_{_name}_{ghz(_fref)}"] = lock_case(_name, _path, _fref)
+
+
+# LOCK FROM THE LOW PRESET
+def low_preset(fits, drop=VPRE_BELOW_TRIP):
+    """VPRE placed `drop` below the fitted lower trip, so that every search climbs to the trip."""
+    fits = copy.deepcopy(fits)
+    pump = fits["pump"]
+    pump["vpre_v"] = pump["clamp_lo_v"] - drop
+    pump.pop("preset_curve", None)
+    return fits
+
+
+def check_climbs(trace, fits, regs):
+    """Every search pass climbs from below the lower trip, and the first pass reads band 0 where the
+    model's own search level puts it."""
+    passes = climbs(trace, regs["n_h"])
+    assert passes, "no search pass in the trace"
+    lo = fits["pump"]["clamp_lo_v"]
+    for k, c in enumerate(passes):
+        assert c.updates > 0, f"pass {k} did not climb"
+        assert trace[c.start - 1].v < lo < trace[c.start + c.updates - 1].v, \
+            f"pass {k} climbed from {trace[c.start - 1].v:.4f} to {trace[c.start + c.updates - 1].v:.4f} V, " \
+            f"not across the trip at {lo:.4f} V"
+
+    first = passes[0]
+    period = trace[0].period_ps * 1e-12
+    before = first.start // 4 - preset_cycles(regs["preset_count"])
+    level = search_level(Loop(fits, period), 0, regs["preset_count"], regs["n_h"], before=before)
+    end = trace[first.start + 4 * (level.climb_cycles + level.force_cycles) - 1]
+    assert 4 * level.climb_cycles == first.updates, \
+        f"the logic climbed {first.updates} updates, the model's search {4 * level.climb_cycles}"
+    assert abs(end.v - level.v) < 1e-9, f"band 0 read at {end.v:.5f} V, the model's search at {level.v:.5f} V"
+    return passes
+
+
+def low_preset_case(name, path, fref):
+    async def case(dut):
+        fits = low_preset(load(path))
+        regs = {**Top.DEFAULTS, **search_regs(fits, 1 / fref)}
+        trace = []
+        row, _, _ = await lock_from_reset(dut, fits, fref, trace=trace)
+        text = lock_ok(row)
+        passes = check_climbs(trace, fits, regs)
+        note(f"lock_low_preset_{name}_{ghz(fref)}",
+             f"{text}; {len(passes)} climbs of {min(c.updates for c in passes)}-{max(c.updates for c in passes)} "
+             f"updates, {max(c.rise_mv for c in passes):.0f} mV at most")
+    case.__name__ = case.__qualname__ = f"lock_low_preset_{name}_{ghz(fref)}"
+    return cocotb.test()(case)
+
+
+for _name, _path in CORNERS:
+    for _fref in (2.4e9, 3.2e9):
+        globals()[f"lock_low_preset_{_name}_{ghz(_fref)}"] = low_preset_case(_name, _path, _fref)
+
+
+@cocotb.test()
+async def cal_climb_never_releases(dut):
+    """Fine steps too small to reach the lower trip: the climb runs out and the host reads error 2."""
+    fits = low_preset(nominal())
+    pump = fits["pump"]
+    pump["up_fine_mv"] = [[1e-3] * len(row) for row in pump["up_fine_mv"]]
+    pump["leak_mv_per_update"] = [0.0] * len(pump["vctrl_v"])
+    trace = []
+    row, harness, side = await lock_from_reset(dut, fits, 3.2e9, keep=True, trace=trace, limit_us=4.0)
+    assert row["lock_time_us"] is None, "locked though VCTRL never left the preset"
+    assert side.err() == 2, f"error code {side.err()}, 2 (acquisition) expected"
+    code = await side.host_error()
+    assert code == 2, f"host reads error code {code}, 2 expected"
+    harness.task.cancel()
+    climbed = sum(1 for r in trace if r.force_up and r.pump_en and not r.turbo and not r.preset)
+    assert climbed == 4 * CLIMB_LIMIT, f"{climbed} climb updates before the error, {4 * CLIMB_LIMIT} expected"
+    note("cal_climb_never_releases", f"error 2 after {climbed // 4} climb cycles, host reads {code}")
 
 
 # LOOP GAIN AND UNEQUAL STEPS
