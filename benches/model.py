@@ -112,18 +112,19 @@ def hold(c, level, until):
 class Pump:
     """cp alone, its UPP and DNP pulses shaped as pumpctl's in the whole core.
 
-    VBN comes from a source at the level rbias gives for the run's VCTRL (rbias alone, swept), and VPRE
-    from a source at the vpre cell's level: a pulse moves VCTRL by millivolts only, and the two cells
-    would double the pump runs' device count. pumpctl is left out because its operating point fails
-    at 0 C with its latch inputs held."""
+    VBN and VBP come from sources at the levels rbias gives for the run's VCTRL (rbias alone, swept), and
+    VPRE and the clamp taps from sources at the vpre cell's levels: a pulse moves VCTRL by millivolts only,
+    and the two cells would double the pump runs' device count. pumpctl is left out because its operating
+    point fails at 0 C with its latch inputs held."""
 
     def __init__(self, c, folder, text):
         self.c, self.folder = c, folder
         self.ports = {cell: subckt_ports(text, cell) for cell in ("cp", "rbias", "vpre")}
         self.nets = {"UPP": "upp", "DNP": "dnp", "TURBO": "turbo", "B0": "b0", "B1": "b1", "B2": "b2",
-                     "VBN": "vbn", "PRESET": "preset", "VPRE": "vpre", "VCTRL": "vctrl", "CLHI": "clhi",
-                     "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
-        self.vbn_v = self.vbn = None
+                     "VBN": "vbn", "VBP": "vbp", "PRESET": "preset", "VPRE": "vpre", "VHI": "vhi", "VLO": "vlo",
+                     "VCTRL": "vctrl", "CLHI": "clhi", "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+        self.vbn_v = self.vbn = self.vbp = None
+        self.taps = {}
 
     def head(self, title, cells, band=0):
         c = self.c
@@ -138,16 +139,49 @@ class Pump:
         return float(np.interp(v, self.vbn_v, self.vbn))
 
     def bias(self):
-        """VBN against VCTRL from rbias alone."""
+        """VBN and VBP against VCTRL from rbias alone."""
         c = self.c
         text = self.head("rbias VBN", ["rbias"])
         text += instance("xbias", "rbias", self.ports["rbias"], {"VCTRL": "vctrl", "VBP": "vbp", "VBN": "vbn",
                                                                   "VDD": "vdd", "VSS": "0"})
         text += f"vforce vctrl 0 0.3\n.option method=trap\n.control\nset wr_singlescale\n"
-        text += f"dc vforce {0.2 * c.vdd:.4f} {0.8 * c.vdd:.4f} 0.005\nwrdata vbn.dat v(vbn)\n.endc\n"
+        text += f"dc vforce {0.2 * c.vdd:.4f} {0.8 * c.vdd:.4f} 0.005\nwrdata vbn.dat v(vbn) v(vbp)\n.endc\n"
         sim.ngspice(self.folder, text, "vbn")
-        d = fm.read_columns(self.folder / "vbn.dat", 2)
-        self.vbn_v, self.vbn = d[:, 0], d[:, 1]
+        d = fm.read_columns(self.folder / "vbn.dat", 3)
+        self.vbn_v, self.vbn, self.vbp = d[:, 0], d[:, 1], d[:, 2]
+
+    def clamp_taps(self):
+        """The vpre cell's clamp taps at rest, {"VHI": volts, "VLO": volts}; none for a vpre cell without
+        them (cp then divides its taps from VPRE)."""
+        wanted = [p for p in ("VHI", "VLO") if p in (self.ports["vpre"] or [])]
+        if not wanted:
+            return {}
+        text = self.head("vpre taps", ["vpre"])
+        text += instance("xvp", "vpre", self.ports["vpre"], self.nets)
+        text += ".control\nop\n" + "".join(f"print v({self.nets[p]})\n" for p in wanted) + ".endc\n"
+        log = pump_bench.source_stepping_first(self.folder, text, "taps")
+        taps = {}
+        for port in wanted:
+            m = re.search(rf"(?im)^v\({self.nets[port]}\)\s*=\s*(\S+)", log)
+            if not m:
+                sys.exit(f"vpre taps: no {port} in {self.folder}/taps.log")
+            taps[port] = float(m[1])
+        self.taps = taps
+        return taps
+
+    def sources(self, v=None):
+        """Sources for cp's VBP and clamp tap inputs where it has them: VBP at rbias's level for VCTRL = v
+        (none without v), the taps at the vpre cell's."""
+        ports = self.ports["cp"] or []
+        lines = ""
+        if "VBP" in ports and v is not None:
+            lines += f"vvbp vbp 0 {float(np.interp(v, self.vbn_v, self.vbp)):.5f}\n"
+        for port in ("VHI", "VLO"):
+            if port in ports:
+                if port not in self.taps:
+                    sys.exit(f"cp has a {port} input and the vpre cell gives no {port} tap")
+                lines += f"v{self.nets[port]} {self.nets[port]} 0 {self.taps[port]:.5f}\n"
+        return lines
 
     def rest_state(self, band, v, vpre, vbn=None, tie_vr=False):
         """cp at rest with VCTRL forced to v in this band, as {node: volts} of its inner nodes for the
@@ -155,7 +189,7 @@ class Pump:
         c = self.c
         text = self.head(f"cp at rest, band {band}, VCTRL {v:.4f} V", ["cp"], band)
         vbn = self.vbn_at(v) if vbn is None else vbn
-        text += f"vbn vbn 0 {vbn:.5f}\nvvp vpre 0 {vpre:.5f}\nvforce vctrl 0 {v:.5f}\n"
+        text += f"vbn vbn 0 {vbn:.5f}\nvvp vpre 0 {vpre:.5f}\nvforce vctrl 0 {v:.5f}\n" + self.sources(v)
         text += "vup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n" + ("vtie xcp.vr vctrl 0\n" if tie_vr else "")
         text += ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
         try:
@@ -190,10 +224,16 @@ class Pump:
         return float(v[-1]), settle_ns, curve
 
     def clamps(self, vpre):
-        """Clamp trip levels: VCTRL forced and swept, the clamp status read at VDD/2."""
+        """Clamp trips in VCTRL terms, the state the loop model keeps: VCTRL swept, the nominal rbias makes
+        VBP from it, and cp's comparators compare VBP with the vpre cell's taps (a cp without a VBP input
+        compares VCTRL with taps of its own from VPRE). The status is read at VDD/2."""
         c = self.c
-        text = self.head("clamp levels", ["cp"])
-        text += f"vbn vbn 0 {self.vbn_at(vpre + 0.06):.5f}\nvvp vpre 0 {vpre:.5f}\n"
+        text = self.head("clamp levels", ["cp", "rbias"])
+        text += instance("xbias", "rbias", self.ports["rbias"], {**self.nets, "VBN": "vbn_bias"})
+        text += f"cvbp vbp 0 {pump_bench.VBP_LOAD}\ncvbn vbn_bias 0 {pump_bench.VBN_LOAD}\n"
+        # cp's VBN is held, as in the earlier sweep of cp alone: with rbias's VBN, which falls with VCTRL,
+        # cp's bias has no operating point at the bottom of the sweep (tt 0 C). VBN plays no part in the trips.
+        text += f"vbn vbn 0 {self.vbn_at(pm.lock_window(c.vdd)[0]):.5f}\nvvp vpre 0 {vpre:.5f}\n" + self.sources()
         text += "vforce vctrl 0 0.35\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n"
         # VR tied to VCTRL: the trim loop plays no part in the trips, and its operating point fails at ss 0 C
         text += "vtie xcp.vr vctrl 0\n"
@@ -233,7 +273,7 @@ class Pump:
         text = re.sub(r"(?m)^vb[012] .*\n", "", text)
         for k in range(BANDS - 1):
             text += f"vb{k} b{k} 0 {logic_pwl(c.vdd, [(t, 1 if b > k else 0) for t, b in bands])}\n"
-        text += f"vbn vbn 0 {self.vbn_at(v0):.5f}\nvvp vpre 0 {vpre:.5f}\nvpr preset 0 0\n"
+        text += f"vbn vbn 0 {self.vbn_at(v0):.5f}\nvvp vpre 0 {vpre:.5f}\nvpr preset 0 0\n" + self.sources(v0)
         text += hold(c, v0, t_rel)
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo)}\n"
         for name, kind in (("upp", True), ("dnp", False)):
@@ -442,13 +482,13 @@ def needs(reads):
     return [min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf) + line.H_PS for b in range(BANDS)]
 
 
-def next_level(levels, measured, vpre, ceiling):
+def next_level(levels, measured, floor, ceiling):
     """The next VCTRL level to measure for bands short of their need, or None if none is short or the
     tables already reach the ceiling. Each short band's need is placed on the exponential through its
     two highest points; the level is the highest of these, 5 mV over, and within the ceiling."""
     if levels[-1] >= ceiling - 1e-6:
         return None
-    reads = [float(fm.log_poly_table(levels, row, [vpre])[0]) + line.H_PS for row in measured]
+    reads = [float(fm.log_poly_table(levels, row, [floor])[0]) + line.H_PS for row in measured]
     wanted = []
     for row, need in zip(measured, needs(reads)):
         if row[-1] < need:
@@ -463,15 +503,19 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     """The fits at this corner; with fref_extra, one more pump run at that frequency's lock point."""
     pump = Pump(c, folder, text)
     pump.bias()
+    pump.clamp_taps()
     vpre, settle_ns, preset_curve = pump.preset()
     wall["preset"] = time.time()
     lo, hi = pump.clamps(vpre)
     wall["clamps"] = time.time()
 
-    # The tables run from just below VPRE to just above the pump's nominal lock window. A band that is
-    # short there of the longest period the search can give it is measured further up, one level at a
-    # time, at most as far as the measured upper clamp.
-    bottom = vpre - TABLE_BELOW
+    # The tables run from just below the search floor (the lower trip, or VPRE where it lies above the
+    # trip) to just above the pump's nominal lock window. Below them the model takes the line linearly
+    # and the steps at their lowest value, which only the climb uses. A band that is short at the top of
+    # the longest period the search can give it is measured further up, one level at a time, at most as
+    # far as the measured upper clamp.
+    floor = max(vpre, lo)
+    bottom = floor - TABLE_BELOW
     # 2 ps steps read every first-edge delay 0.18-0.33 ps longer than 1 ps steps (ss 105 C), alike in
     # every band, so the gain and the steps in ps hardly move, in three quarters of the time
     line.STEP = "2p"
@@ -480,7 +524,7 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     if measured is None:
         sys.exit(f"no far-end edge within 3 ns in a band at {np.round(line_v, 3).tolist()} V (line.log)")
     for extra in range(LINE_EXTRA):
-        level = next_level(line_v, measured, vpre, hi + TABLE_ABOVE)
+        level = next_level(line_v, measured, floor, hi + TABLE_ABOVE)
         if level is None:
             break
         more = line_delays(c, folder, [level], f"line_up{extra}")
@@ -496,7 +540,7 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
         if np.any(np.diff(row) <= 0):
             sys.exit(f"band {b}: the fitted delay does not rise with VCTRL ({np.round(measured[b], 1).tolist()} ps)")
     line_fit = {"line": {"vctrl_v": grid.tolist(), "delay_ps": [row.tolist() for row in delay]},
-                "pump": {"vpre_v": vpre, "clamp_hi_v": hi}}
+                "pump": {"vpre_v": vpre, "clamp_lo_v": lo, "clamp_hi_v": hi}}
     for note in reach(line_fit, hi):
         print(f"# {note}")
     wall["line"] = time.time()
@@ -556,10 +600,17 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     return fits, pump
 
 
+def search_floor(fits):
+    """Where the search starts its N_H steps: the lower trip, which the climb reaches from a VPRE below it,
+    or VPRE where that lies above the trip."""
+    pump = fits["pump"]
+    return max(pump["vpre_v"], pump.get("clamp_lo_v", 0.0))
+
+
 def search_reads(fits):
-    """Each band's delay where the search reads it: h above its delay at VPRE."""
+    """Each band's delay where the search reads it: h above its delay at the search floor."""
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
-    return [float(np.interp(fits["pump"]["vpre_v"], grid, row)) + line.H_PS for row in delay]
+    return [float(np.interp(search_floor(fits), grid, row)) + line.H_PS for row in delay]
 
 
 def reach(fits, clamp_hi):
@@ -671,6 +722,9 @@ def model_mode(folder, fits_path):
         if r["locked"] and not err:
             sim.emit(f"locked_delay_ps_{tag}", r["locked_delay_ps"])
             sim.emit(f"lock_time_us_{tag}", r["lock_time_us"])
+            print(f"# {r['fref'] / 1e9:g} GHz: {r['searches']} search passes climbed {r['climb_updates']} updates "
+                  f"({r['climb_mv_max']:.0f} mV at most), {r['climb_us']:.3f} us of the lock time")
+            sim.emit(f"climb_us_{tag}", r["climb_us"])
             times.append(r["lock_time_us"])
         elif err and err.startswith("run did not finish"):
             failed.append(f"{r['fref'] / 1e9:g} GHz: {err}")
