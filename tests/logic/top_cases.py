@@ -107,7 +107,8 @@ def low_preset_case(name, path, fref):
         passes = check_climbs(trace, fits, regs)
         note(f"lock_low_preset_{name}_{ghz(fref)}",
              f"{text}; {len(passes)} climbs of {min(c.updates for c in passes)}-{max(c.updates for c in passes)} "
-             f"updates, {max(c.rise_mv for c in passes):.0f} mV at most")
+             f"updates, {max(c.rise_mv for c in passes):.0f} mV at most, "
+             f"{sum(c.updates for c in passes) * 4 / fref * 1e6:.2f} us in all")
     case.__name__ = case.__qualname__ = f"lock_low_preset_{name}_{ghz(fref)}"
     return cocotb.test()(case)
 
@@ -115,6 +116,26 @@ def low_preset_case(name, path, fref):
 for _name, _path in CORNERS:
     for _fref in (2.4e9, 3.2e9):
         globals()[f"lock_low_preset_{_name}_{ghz(_fref)}"] = low_preset_case(_name, _path, _fref)
+
+
+@cocotb.test()
+async def retry_climbs_again(dut):
+    """3.2 GHz with the upper clamp at 0.316 V and the low preset: band 2 runs out of acquisition, and
+    the retry in band 3 climbs from the preset again before its N_H steps."""
+    fits = low_preset(nominal())
+    fits["pump"]["clamp_hi_v"] = 0.316
+    trace = []
+    await lock_from_reset(dut, fits, 3.2e9, trace=trace, limit_us=4.0)
+    passes = climbs(trace, Top.DEFAULTS["n_h"])
+    acquired = [k for k, r in enumerate(trace) if r.turbo and r.force_up and r.pump_en and not r.preset]
+    assert acquired, "no acquisition in the run"
+    retries = [c for c in passes if c.start > acquired[0]]
+    assert retries, "no search pass after the first acquisition"
+    retry = retries[0]
+    assert trace[retry.start].band == 3, f"the retry searched band {trace[retry.start].band}"
+    assert retry.updates > 0 and trace[retry.start - 1].v < fits["pump"]["clamp_lo_v"], "the retry did not climb"
+    note("retry_climbs_again", f"band 3 after acquisition in band {trace[acquired[0]].band}: "
+                               f"climb of {retry.updates} updates ({retry.rise_mv:.0f} mV)")
 
 
 @cocotb.test()
