@@ -926,3 +926,14 @@ Not fixed:
   point. The same bench before the change took 264 core-s here against 280 in CI at tt 0 C, 3.2 GHz,
   which puts the new twelve points at about 2940 core-s under CI's load. Scaled by 1.5 as for runs made
   alone, they come to about 4160.
+
+### Search from the low preset (dll_ctrl; model and logic benches, design review D1, E5)
+- **Clamp sweep with no operating point.** Symptom: the model bench's clamp sweep, with the nominal rbias
+  added so that the trips are read in VCTRL terms through VBP, stopped at its first point (VCTRL
+  0.105 V, trouble at xcp.pbias) and then ran for minutes with gmin stepping (`signoff sim
+  signoff/deskew_dll.toml model --corner tt_0v70_25c --at temp=0`, stopped by hand). Cause: rbias's VBN,
+  which falls with VCTRL, also fed cp, and cp's bias has no operating point at the bottom of the sweep.
+  Fix: rbias makes VBP alone, and cp's VBN is held at rbias's level for the lower end of the lock window,
+  as in the earlier sweep of cp alone. VBN plays no part in the trips. Result: 0.2332 and 0.4793 V at tt
+  0 °C, the same as the fits made from cp alone, in 14 s against 12.5 s for the sweep of cp alone (both
+  decks by hand at that corner).
