@@ -28,12 +28,12 @@ def search_level(loop, band, preset_count, n_h, before=0, climb_limit=CLIMB_LIMI
     band is read. The logic reads CLLO as it was SYNC_CYCLES cycles before, so the climb goes on that
     long after VCTRL passes the lower trip."""
     loop.band = band
-    lows = []
+    cllo_after = []                 # CLLO after each cycle's updates
 
     def cycle(**pins):
         for _ in range(UPDATES_PER_CYCLE):
             loop.update(turbo=False, **pins)
-        lows.append(loop.cllo)
+        cllo_after.append(loop.cllo)
 
     presets = before + preset_cycles(preset_count)
     for _ in range(presets):
@@ -41,19 +41,19 @@ def search_level(loop, band, preset_count, n_h, before=0, climb_limit=CLIMB_LIMI
 
     # each cycle's decision sees CLLO from SYNC_CYCLES cycles back
     start = loop.v
-    climbs = 0
-    while lows[-1 - SYNC_CYCLES]:
-        if climbs == climb_limit:
+    climbed = 0
+    while cllo_after[-1 - SYNC_CYCLES]:
+        if climbed == climb_limit:
             raise ClimbError(f"CLLO still high after {climb_limit} climb cycles at {loop.v:.4f} V "
                              f"(lower trip {loop.clamp_lo:.4f} V)")
         cycle(force_up=True, pump_en=True, preset=False)
-        climbs += 1
+        climbed += 1
     rise_mv = (loop.v - start) * 1e3
 
     forced = force_cycles(n_h)
     for _ in range(forced):
         cycle(force_up=True, pump_en=True, preset=False)
-    return Level(loop.v, start, climbs, rise_mv, forced, presets)
+    return Level(loop.v, start, climbed, rise_mv, forced, presets)
 
 
 def climbs(trace, n_h):
