@@ -400,6 +400,7 @@ class Core:
         b = band_levels(c.vdd, band)
         nets = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", "B0": "b0", "B1": "b1", "B2": "b2",
                 "TURBO": "turbo", "FORCE_UP": "force_up", "PUMP_EN": "pump_en", "PRESET": "preset", "VPRE": "vpre",
+                "VHI": "vhi", "VLO": "vlo",
                 "CLK_L": "clk_l", "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "clhi",
                 "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
         state = self.pump.rest_state(band, vpre, vpre)
@@ -413,6 +414,14 @@ class Core:
         text += f"vpr preset 0 {logic_pwl(c.vdd, [(t_preset, 0)], 1)}\n"
         # VPRE's source has the vpre cell's output capacitor: without it ngspice stops at VPRE (ff 2.4 GHz)
         text += f"vvp vpre_src 0 {vpre:.5f}\nrvp vpre_src vpre {RVPRE:g}\ncvp vpre 0 {{20f*cfac}}\n"
+        # the clamp references at the vpre cell's taps, as in the pump runs (gates only)
+        taps = [p for p in ("VHI", "VLO") if p in self.ports]
+        if taps and not self.pump.taps:
+            self.pump.clamp_taps()
+        for port in taps:
+            if port not in self.pump.taps:
+                sys.exit(f"dll_core has a {port} port and the vpre cell gives no {port} tap")
+            text += f"v{nets[port]} {nets[port]} 0 {self.pump.taps[port]:.5f}\n"
         text += instance("xdll", "dll_core", self.ports, nets)
         # The operating point of the whole core fails (NaN, after minutes), so the run starts from rest with
         # the supply on, the loop capacitor charged to VPRE and cp at its own rest there; PRESET holds VCTRL
