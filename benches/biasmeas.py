@@ -29,6 +29,31 @@ def worst_point(table):
     return max(table.items(), key=lambda item: item[1]["three_sigma"])
 
 
+def level_spread(sweeps, seeds, upper="low", lower="vbp"):
+    """Offset statistics of (upper - lower) over the seeds, in mV, at every point of every sweep.
+
+    `sweeps` is {sweep: ({signal: {copy: volts over the sweep}}, vctrl axis)}; returns
+    {(sweep, vctrl): offset_stats(...)}."""
+    out = {}
+    for sweep, (data, axis) in sweeps.items():
+        for signal in (upper, lower):
+            missing = [k for k in seeds if k not in data.get(signal, {})]
+            if missing:
+                raise ValueError(f"{sweep}: no {signal} for {missing[:3]}")
+            if any(len(data[signal][k]) != len(axis) for k in seeds):
+                raise ValueError(f"{sweep}: {signal} does not match the sweep's points")
+        for i, v in enumerate(axis):
+            out[(sweep, float(v))] = offset_stats([(data[upper][k][i] - data[lower][k][i]) * 1e3 for k in seeds])
+    return out
+
+
+def widest_point(table):
+    """Of {point: offset_stats(...)}, the point with the largest sigma: (point, stats)."""
+    if not table:
+        raise ValueError("no points")
+    return max(table.items(), key=lambda item: item[1]["sigma"])
+
+
 # SETTLING
 
 def settle_time(t, y, t_step, fraction=SETTLE_FRACTION, t_end=None):

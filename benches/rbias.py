@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """rbias bench: the bias generator's offsets under mismatch over the VCTRL window, and its settling."""
 
+import math
 import os
 import re
 import sys
@@ -81,9 +82,11 @@ def probe_nets(k):
 
 
 def nominal_op(c, folder, cells, dport, vctrl):
-    """Operating point of the nominal cell and its probe stage: {net pattern with {} for the copy: volts}."""
+    """Operating point of the nominal cell and its probe stage, inner nets of both included: {net pattern
+    with {} for the copy: volts}."""
     inner = inner_nets(cells, "rbias")
-    nets = [f"xbn.{n}" for n in inner] + ["vbpn", "vbnn", "lown", "highn"]
+    stage = inner_nets(cells, "dstage")
+    nets = [f"xbn.{n}" for n in inner] + [f"xpn.{n}" for n in stage] + ["vbpn", "vbnn", "lown", "highn"]
     deck = "* rbias bench: nominal operating point\n" + c.header() + sim.write_cells(folder, [cells])
     deck += f"vdd vdd 0 {{vdd}}\nvctrl vctrl 0 {vctrl:.5f}\nxbn vctrl vbpn vbnn vdd 0 rbias\n"
     deck += instance("xpn", "dstage", dport, probe_nets("n"))
@@ -94,15 +97,18 @@ def nominal_op(c, folder, cells, dport, vctrl):
     if missing:
         sys.exit(f"nominal operating point: no value for {missing[:3]}")
     guess = {f"xb{{}}.{n}": found[f"xbn.{n}".lower()] for n in inner}
+    guess |= {f"xp{{}}.{n}": found[f"xpn.{n}".lower()] for n in stage}
     guess |= {"vbp{}": found["vbpn"], "vbn{}": found["vbnn"], "low{}": found["lown"], "high{}": found["highn"]}
     return guess
 
 
 def offsets(c, folder, cells):
     """One deck: the nominal cell and a mismatch copy per seed, each with a matched probe stage (input
-    on) whose low level is the line's. Returns {signal: {copy: array over the window}}, the window axis
-    and the VBN floor {copy: volts} at VCTRL = VDD."""
+    on) whose low level is the line's. Returns {sweep: ({signal: {copy: array}}, axis)} for the lock
+    window and for the pump's range below and above it, the VBN floor {copy: volts} at VCTRL = VDD and
+    the nominal cell's supply current over the window."""
     lo, hi = window(c)
+    range_lo, range_hi = pumpmeas.pump_range(c.vdd)
     dport = ports(cells, "dstage")
     copies = ["n"] + [f"s{s}" for s in mismatch.SEEDS]
     mism = [mismatch.mismatch_copy(cells, "rbias", f"rbias_s{s}", s)[0] for s in mismatch.SEEDS]
@@ -110,31 +116,45 @@ def offsets(c, folder, cells):
 
     deck = "* rbias bench: offsets over mismatch seeds\n" + c.header() + sim.write_cells(folder, [cells])
     deck += f'.include "{Path(folder) / "mismatch.spice"}"\n'
-    deck += f"vdd vdd 0 {{vdd}}\nvctrl vctrl 0 {lo:.5f}\n"
+    deck += f"vdd vdd 0 {{vdd}}\nvddn vddn 0 {{vdd}}\nvctrl vctrl 0 {lo:.5f}\n"
     for k in copies:
-        deck += f"xb{k} vctrl vbp{k} vbn{k} vdd 0 {'rbias' if k == 'n' else 'rbias_' + k}\n"
+        supply = "vddn" if k == "n" else "vdd"
+        deck += f"xb{k} vctrl vbp{k} vbn{k} {supply} 0 {'rbias' if k == 'n' else 'rbias_' + k}\n"
         deck += instance(f"xp{k}", "dstage", dport, probe_nets(k))
     # Every copy starts from the nominal cell's operating point: with 21 copies in one matrix, gmin
-    # stepping from scratch took minutes at 0 C or failed.
+    # stepping from scratch took minutes at 0 C or failed. The probe stage's inner nets are set too,
+    # because without them the first point of each sweep took about 30 s.
     guess = nominal_op(c, folder, cells, dport, lo)
     deck += ".nodeset " + " ".join(f"v({net.format(k)})={v:.5f}" for k in copies for net, v in guess.items()) + "\n"
     vecs = {"rep": "v(xb{}.rep)", "vbp": "v(vbp{})", "vbn": "v(vbn{})", "low": "v(low{})"}
     names = [form.format(k) for k in copies for form in vecs.values()]
+    # Both parts of the pump's range are swept out from the window's bottom, where the node set holds.
+    # A sweep from the range's bottom, run after the window's, had not finished after 8 minutes.
     step = (hi - lo) / (N_WINDOW - 1)
-    deck += "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                       f"dc vctrl {lo:.5f} {hi + step / 2:.5f} {step:.6f}", f"wrdata window.dat {' '.join(names)}",
-                       "destroy all", f"alter vctrl dc={c.vdd:.4f}", "op", f"wrdata floor.dat {' '.join(names)}",
-                       ".endc", ".end"]) + "\n"
+    below = (lo - range_lo) / math.ceil((lo - range_lo) / step - 1e-9)
+    above = (range_hi - lo) / math.ceil((range_hi - lo) / step - 1e-9)
+    sweeps = {"window": (lo, hi, step), "below": (lo, range_lo, -below), "above": (lo, range_hi, above)}
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for sweep, (start, stop, increment) in sweeps.items():
+        extra = " i(vddn)" if sweep == "window" else ""
+        ctl += [f"dc vctrl {start:.5f} {stop + increment / 2:.5f} {increment:.6f}",
+                f"wrdata {sweep}.dat {' '.join(names)}{extra}", "destroy all"]
+    ctl += [f"alter vctrl dc={c.vdd:.4f}", "op", f"wrdata floor.dat {' '.join(names)}", ".endc", ".end"]
+    deck += "\n".join(ctl) + "\n"
     sim.ngspice(folder, deck, name="offsets")
 
-    win = biasmeas.read_wrdata(Path(folder) / "window.dat", names)
-    axis = win["x"]
-    if len(axis) != N_WINDOW:
-        sys.exit(f"window sweep gave {len(axis)} points, not {N_WINDOW}")
-    table = {sig: {k: win[form.format(k)] for k in copies} for sig, form in vecs.items()}
+    tables = {}
+    for sweep, (start, stop, increment) in sweeps.items():
+        points = round((stop - start) / increment) + 1
+        data = biasmeas.read_wrdata(Path(folder) / f"{sweep}.dat", names + (["i(vddn)"] if sweep == "window" else []))
+        if len(data["x"]) != points:
+            sys.exit(f"{sweep} sweep gave {len(data['x'])} points, not {points}")
+        tables[sweep] = ({sig: {k: data[form.format(k)] for k in copies} for sig, form in vecs.items()}, data["x"])
+        if sweep == "window":
+            supply = -data["i(vddn)"]
     floor = biasmeas.read_wrdata(Path(folder) / "floor.dat", names)
     vbn_floor = {k: float(floor[vecs["vbn"].format(k)][0]) for k in copies}
-    return table, axis, vbn_floor
+    return tables, vbn_floor, supply
 
 
 # SETTLING
@@ -193,13 +213,18 @@ def main():
     folder = sim.run_folder(f"rbias-{c.name}-t{c.temp:g}-k{c.params['kwire_ld']:g}")
     cells = cell_netlist()
 
-    table, axis, vbn_floor = offsets(c, folder, cells)
+    sweeps, vbn_floor, supply = offsets(c, folder, cells)
+    table, axis = sweeps["window"]
     seeds = [f"s{s}" for s in mismatch.SEEDS]
     stats = {}
     for sig in ("rep", "vbp", "low"):
         stats[sig] = {float(v): biasmeas.offset_stats([(table[sig][k][i] - v) * 1e3 for k in seeds])
                       for i, v in enumerate(axis)}
     nominal = {sig: [(table[sig]["n"][i] - v) * 1e3 for i, v in enumerate(axis)] for sig in ("rep", "vbp", "low")}
+
+    # Line's level against VBP, over the window and the pump's range
+    level_vbp = biasmeas.level_spread(sweeps, seeds)
+    level_vbp_at, level_vbp_worst = biasmeas.widest_point(level_vbp)
 
     # The floor must stay below VBN everywhere in the window, at 3 sigma of both
     floor = biasmeas.offset_stats([vbn_floor[k] * 1e3 for k in seeds])
@@ -217,6 +242,9 @@ def main():
     for sig, label in (("rep", "REP - VCTRL"), ("vbp", "VBP - VCTRL"), ("low", "line low level - VCTRL")):
         row = "  ".join(f"{v:.3f}:{s['mean']:+.1f}/{s['sigma']:.1f}" for v, s in stats[sig].items())
         print(f"# {label}, mean/sigma mV over the window: {row}")
+    for sweep in sweeps:
+        row = "  ".join(f"{v:.3f}:{st['mean']:+.1f}/{st['sigma']:.1f}" for (w, v), st in level_vbp.items() if w == sweep)
+        print(f"# line low level - VBP, mean/sigma mV ({sweep}): {row}")
     print(f"# slowest settling to 85 %: {worst_settle[1] * 1e9:.3f} ns, {worst_settle[0][1]} stepping "
           f"{worst_settle[0][2]} at VCTRL {worst_settle[0][0]:.3f} V")
 
@@ -226,6 +254,12 @@ def main():
         sim.emit(f"{prefix}_sigma_mv", max(x["sigma"] for x in stats[sig].values()))
         sim.emit(f"{prefix}_nominal_mv", max(nominal[sig], key=abs))
     sim.emit("offset_worst_vctrl_v", biasmeas.worst_point(stats["rep"])[0])
+    sim.emit("level_vbp_sigma_mv", level_vbp_worst["sigma"])
+    sim.emit("level_vbp_mean_mv", level_vbp_worst["mean"])
+    sim.emit("level_vbp_worst_vctrl_v", level_vbp_at[1])
+    nominal_level_vbp = [float(d) * 1e3 for data, _ in sweeps.values() for d in data["low"]["n"] - data["vbp"]["n"]]
+    sim.emit("level_vbp_nominal_mv", max(nominal_level_vbp, key=abs))
+    sim.emit("power_uw", float(max(supply)) * c.vdd * 1e6)
     sim.emit("floor_vbn_v", floor["mean"] / 1e3)
     sim.emit("floor_sigma_mv", floor["sigma"])
     sim.emit("floor_clearance_mv", clearance["mean"] - 3 * clearance["sigma"])
@@ -233,6 +267,7 @@ def main():
     sim.emit("t85_ns", max(bias_nodes) * 1e9)
     sim.emit("tau_ns", biasmeas.tau_from_settle(max(bias_nodes)) * 1e9)
     sim.emit("overshoot_pct", 100 * max(v for (lv, node, d), v in overshoots.items() if node != "vctrl"))
+    sim.emit("vbp_t85_ns", max(v for (lv, node, d), v in settle.items() if node == "vbp") * 1e9)
     sim.emit("vctrl_t85_ns", vctrl_step * 1e9)
 
 

@@ -94,3 +94,60 @@ def test_reader_refuses_bad_files(tmp_path):
         biasmeas.read_wrdata(CASES / "rbias_garbled.txt", ["v(vbn)"])
     with pytest.raises(FileNotFoundError):
         biasmeas.read_wrdata(tmp_path / "none.dat", ["v(vbn)"])
+
+
+# LINE LEVEL AGAINST VBP
+
+def two_sweeps():
+    """Three seeds: at the window's 0.30 V point the level sits 1, 2 and 3 mV above VBP; above the
+    window the spread doubles."""
+    vbp = {"s1": np.array([0.300, 0.450]), "s2": np.array([0.301, 0.452]), "s3": np.array([0.299, 0.448])}
+    low = {"s1": vbp["s1"] + [0.001, 0.002], "s2": vbp["s2"] + [0.002, 0.004], "s3": vbp["s3"] + [0.003, 0.006]}
+    window = ({"low": {k: low[k][:1] for k in low}, "vbp": {k: vbp[k][:1] for k in vbp}}, np.array([0.30]))
+    above = ({"low": {k: low[k][1:] for k in low}, "vbp": {k: vbp[k][1:] for k in vbp}}, np.array([0.45]))
+    return {"window": window, "above": above}
+
+
+def test_level_spread_known_values():
+    table = biasmeas.level_spread(two_sweeps(), ["s1", "s2", "s3"])
+    assert table[("window", 0.30)]["mean"] == pytest.approx(2.0)
+    assert table[("window", 0.30)]["sigma"] == pytest.approx(1.0)
+    assert table[("above", 0.45)]["mean"] == pytest.approx(4.0)
+    assert table[("above", 0.45)]["sigma"] == pytest.approx(2.0)
+
+
+def test_level_spread_sign_follows_the_level():
+    table = biasmeas.level_spread(two_sweeps(), ["s1", "s2", "s3"], upper="vbp", lower="low")
+    assert table[("window", 0.30)]["mean"] == pytest.approx(-2.0)
+
+
+def test_widest_point_either_order():
+    narrow = biasmeas.offset_stats([0.0, 1.0, 2.0])
+    wide = biasmeas.offset_stats([10.0, 10.5, 20.0])
+    assert biasmeas.widest_point({("window", 0.30): narrow, ("above", 0.45): wide})[0] == ("above", 0.45)
+    assert biasmeas.widest_point({("window", 0.30): wide, ("above", 0.45): narrow})[0] == ("window", 0.30)
+    with pytest.raises(ValueError):
+        biasmeas.widest_point({})
+
+
+def test_widest_point_takes_sigma_not_mean():
+    offset = biasmeas.offset_stats([30.0, 30.1, 30.2])
+    spread = biasmeas.offset_stats([-5.0, 0.0, 5.0])
+    assert biasmeas.widest_point({0.30: offset, 0.40: spread})[0] == 0.40
+
+
+def test_level_spread_refuses_bad_input():
+    sweeps = two_sweeps()
+    with pytest.raises(ValueError):
+        biasmeas.level_spread(sweeps, ["s1", "s2", "s4"])          # a seed with no copy
+    del sweeps["window"][0]["vbp"]["s2"]
+    with pytest.raises(ValueError):
+        biasmeas.level_spread(sweeps, ["s1", "s2", "s3"])          # VBP missing for one seed
+    sweeps = two_sweeps()
+    sweeps["above"][0]["low"]["s1"] = np.array([0.45, 0.46])
+    with pytest.raises(ValueError):
+        biasmeas.level_spread(sweeps, ["s1", "s2", "s3"])          # more values than points
+    sweeps = two_sweeps()
+    sweeps["window"][0]["low"]["s3"] = np.array([np.nan])
+    with pytest.raises(ValueError):
+        biasmeas.level_spread(sweeps, ["s1", "s2", "s3"])
