@@ -176,6 +176,31 @@ cell stays, with the wire loads of VBP and VBN now scaled by kwire_ld.
 - **The 21-copy DC deck hung** in gmin stepping. Fix: the bench solves the nominal operating point
   first and uses it as a node set for every copy.
 
+With the clamp comparators on VBP the amplifier's offset moves only VCTRL, and the row that counts is
+the line's low level against VBP (project row level_vbp, at most 10 mV σ over the window and the
+pump's range). We worked it on the rbias bench's own deck, swept over the pump's range with the VBP
+buffer replaced by copies in a script outside the project (DC only, 20 seeds on every rbias
+transistor, probe stage nominal).
+- **One half replica (the landed buffer) misses by far.** 26.9 mV σ at tt 25 °C, worst at 0.43–0.46 V.
+  Cause: VBP and the stage's low level move in opposite directions for a buffer error, because the
+  stage's VBP-gated load turns the drop in VBP into a rise of the level. Per 15 mV at 0.42 V the buffer
+  tail (NB3) moves the level against VBP by +33 mV, each load (NB4, NB5) by −13 mV and the input
+  device by less than 1.3 mV. The stage's own tail and loads move it by −30, +13 and +14 mV, and those
+  belong to the line's mismatch run.
+- **16 copies missed at 0 °C.** 10.13 mV at tt, 10.31 at ss and 9.94 at ff (0 °C), 9.13–9.35 mV at
+  105 °C.
+- **20 copies were not taken.** 8.79 and 8.61 mV at tt 0 and 105 °C. The ss 0 °C run had not finished
+  after 3 minutes and was stopped, so the other corners were not run.
+- **24 copies kept.** Tails, loads and one input device of 96 fins on shared nodes, so the nominal
+  cell is unchanged and merged decks see four devices. In the bench (signoff sim, one point at a time)
+  the row reads 8.72–9.58 mV over the six points and τ 0.064–0.109 ns. The buffer now carries 24
+  times a stage's current: the nominal cell takes 0.61–1.19 mW at the bottom of the window
+  (before: 0.06 mW at ss 105 °C to 0.11 mW at ff 0 °C).
+- **The bench's range sweep hung.** With the new cell the rbias bench had not finished after 8 minutes
+  at tt 0 °C, in a DC sweep that started at the bottom of the pump's range right after the window's
+  sweep. Fix: both parts of the range are swept out from the window's bottom, and the node set also
+  holds the probe stage's inner nets. The three sweeps then took 9 s instead of 107 s.
+
 ### Loop bench with the logic
 - **ngspice stopped at ff, 2.4 GHz at 9.54 ns (design review A11).** The node ngspice names is the
   first one that fails its test after twelve step cuts, so it changes with the solver (bb0 with the
