@@ -110,7 +110,7 @@ C {capa.sym} 840 470 0 0 {name=CW_VBN value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 840 440 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 840 500 0 0 {name=l76 lab=VSS}
 T {wire load of a local net (VBP and VBN: their drivers are here)} 910 430 0 0 0.2 0.2 {}
-T {VBP buffer: 24 copies of the half replica on shared nodes, one draw each, so its offset to the line's level falls by the square root of 24; the current is 24 times a stage's} 1300 -460 0 0 0.2 0.2 {}
+T {VBP buffer: 24 copies of the half replica on shared nodes, each device its own draw. Its offset to the line's level falls by the square root of 24, at 24 times a stage's current.} 1300 -460 0 0 0.2 0.2 {}
 C {pfet.sym} 1300 -300 0 0 {name=NB4_0 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1320 -330 0 0 {name=l200 lab=VDD}
 C {lab_pin.sym} 1320 -270 0 0 {name=l201 lab=VBP}
