@@ -196,6 +196,12 @@ transistor, probe stage nominal).
   the row reads 8.72–9.58 mV over the six points and τ 0.064–0.109 ns. The buffer now carries 24
   times a stage's current: the nominal cell takes 0.61–1.19 mW at the bottom of the window
   (before: 0.06 mW at ss 105 °C to 0.11 mW at ff 0 °C).
+- **The line's own stages add more than the buffer.** With the 24 copies and eleven probe stages per
+  seed, each stage its own draw and the level taken as the mean of their low levels (tt 0 °C, a
+  script outside the project, 292 s of ngspice), the line's level against VBP spreads 9.2 mV σ at
+  0.30 V, 14.8 mV at 0.41 V and 22.7 mV at 0.52 V, against 5.7, 8.6 and 9.4 mV for the buffer alone.
+  The stages' share (about 12 mV at the top of the window) is set by their tails and loads, not by
+  VBP, so the row leaves it to the line's mismatch run.
 - **The bench's range sweep hung.** With the new cell the rbias bench had not finished after 8 minutes
   at tt 0 °C, in a DC sweep that started at the bottom of the pump's range right after the window's
   sweep. Fix: both parts of the range are swept out from the window's bottom, and the node set also
