@@ -6,11 +6,12 @@ Mismatch: 20 fixed seeds (1..20), each a copy of the cp and vpre netlists with d
 Gaussian of sigma 15 mV for every transistor. rbias and pumpctl stay nominal (the pulse is common to UP
 and DOWN).
 
-Figures: updown_ratio_max, updown_ratio_min (worst seed, lock window, every band, fine and turbo),
-clamp_margin_mv (clamp trips outside the lowest and highest lock points, the smaller of worst seed and
-mean - 3 sigma), and for information the nominal steps, leakage per update, trip levels, VPRE and the
-pulse width. With --preset (bench pump_preset): preset_settle_ns, to 0.5 mV from VDD and from the upper
-trip, nominal.
+Figures: updown_ratio_max, updown_ratio_min (worst seed, the pump's range, every band, fine and turbo),
+clamp_margin_lo_mv (the search level's room above the lower trip), clamp_margin_hi_mv (the upper trip
+above the top of tuning), clamp_margin_mv (the smaller), each the smaller of worst seed and mean - 3
+sigma, trip_sigma_mv, and for information the nominal steps, leakage per update, taps, trips, VPRE and
+the pulse width. With --preset (bench pump_preset): preset_settle_ns, to 0.5 mV from VDD and from the
+upper trip, and the nominal part's trips and margins.
 
     python3 benches/pump.py [--preset] [--corner ss_0v665_105c] [--temp 0] [--seeds 20]
 """
@@ -42,8 +43,7 @@ LEAD = 10e-12             # a step is read from LEAD before its pulse starts ...
 AFTER = 400e-12           # ... to AFTER after it
 DRIFT = 3e-9              # drift fitted over this long before the UP pulse and taken out of both steps
 GAP = 50e-12              # from the end of one slot's reading to the next slot's control edges
-WINDOW_POINTS_NOMINAL = 3
-WINDOW_POINTS_SEEDS = 2   # the lock window's ends
+ROOM_SPAN = 0.02          # pump_preset reads the fine steps this far each side of the lower trip
 TOL_PRESET = 0.5e-3
 PRESET_RUN = 150e-9
 PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
@@ -58,9 +58,9 @@ PRESET_NEAR = 3e-9
 PRESET_STEP_MAX = 200e-12
 TRIP_SPAN = 0.08           # trip sweeps reach this far each side of the taps
 TRIP_STEP = 0.001
-# The trip sweeps keep only the transistors with a drain or source on these nets of cp. VCTRL is driven by
-# the sweep and VR is tied to it, so the pump's sources, switches and trim loop reach the comparators only
-# through gates: seeds 1-3 at tt 0 C trip within 10 nV of the whole cell, at a sixth of the run time.
+# The trip sweeps keep only the transistors with a drain or source on these nets of cp. VBP is driven by
+# the sweep and VCTRL and VR are held, so the pump's sources, switches and trim loop reach the comparators
+# only through gates.
 CLAMP_NETS = {"CB", "PC", "CUT", "CUO", "CUD", "HIBAD", "HIOK", "CLHI", "CLT", "CLO", "CLD", "LOOK", "CLLO"}
 LEAK_RUN = 12e-9
 ONESHOT_STEP = 1.5e-12    # the pump control bench's trapezoidal cap, where its one-shot reads as at 0.5 ps
@@ -89,6 +89,13 @@ STEP_MAX = 2e-9
 RETRY_XMU = 0.4
 RETRY_STEP = EDGE / 2
 RETRY_AFTER = 200e-12
+# The preset runs stop where VBP crosses the upper trip on its way down and the comparator's output
+# swings (tt 0 C, 7.1 ns past the PRESET edge, blamed on vpre's node NR1M00). Caps of 50 and 100 ps
+# everywhere and gear stop there too. A run that stops runs again with steps of at most RETRY_STEP from
+# STOP_BEFORE before that time to STOP_AFTER after it (13.5 s, against 45 s for 10 ps steps everywhere).
+STOP_BEFORE = 1e-9
+STOP_AFTER = 2e-9
+STOP_TRIES = 3
 
 
 # NETLISTS
@@ -164,6 +171,27 @@ def run_with_retry(folder, deck, name, windows=()):
                                       (name + "_fine", fine, what)])
 
 
+def run_near_stops(folder, deck, name, tries=STOP_TRIES):
+    """One ngspice run; where it stops for a time step too small, again with steps of at most RETRY_STEP
+    around each time it stopped, at most `tries` times."""
+    windows = []
+    for k in range(tries + 1):
+        run = f"{name}_near{k}" if k else name
+        text = re.sub(r"(?m)^(\.tran )", lambda m: breakpoints(windows, name="near") + m[1], deck, count=1) \
+            if windows else deck
+        try:
+            return sim.ngspice(folder, text, name=run)
+        except SystemExit:
+            log = Path(folder) / f"{run}.log"
+            found = re.search(r"Timestep too small; time = ([-+.\deE]+),", log.read_text()) if log.exists() else None
+            if k == tries or not found:
+                raise
+            stop = float(found[1])
+            windows.append((max(0.0, stop - STOP_BEFORE), stop + STOP_AFTER))
+            print(f"# {run}: ngspice stopped at {stop * 1e9:.3f} ns (see {log}); running it again with steps "
+                  f"of at most {RETRY_STEP * 1e12:g} ps around that time", flush=True)
+
+
 def pump_instance(**sources):
     """The cp instance and its control sources: each is 0 V unless given (a value or a pwl)."""
     levels = dict(upp=0, dnp=0, turbo=0, b0=0, b1=0, b2=0, preset=0)
@@ -172,7 +200,7 @@ def pump_instance(**sources):
         raise ValueError(f"no cp control pin {sorted(unknown)}")
     levels |= sources
     lines = [f"v{net} {net} 0 {value}" for net, value in levels.items()]
-    lines.append("xcp upp dnp turbo b0 b1 b2 vbn preset vpre vctrl clhi cllo vdd 0 cp")
+    lines.append("xcp upp dnp turbo b0 b1 b2 vbn vbp preset vpre vhi vlo vctrl clhi cllo vdd 0 cp")
     return "\n".join(lines) + "\n"
 
 
@@ -245,53 +273,62 @@ wrdata vbn.txt v(vbn)
 
 
 def vpre_level(c, folder, texts, seed):
-    """The seed's VPRE (operating point of vpre alone, unloaded)."""
-    deck = f"""* pump bench: VPRE, seed {seed}
+    """The seed's VPRE and its reference taps VHI and VLO, {name: volts} (vpre alone, unloaded)."""
+    deck = f"""* pump bench: VPRE and taps, seed {seed}
 {c.header()}{cells_include(folder, texts, seed, ["vpre"])}
 vsup vdd 0 {{vdd}}
-xvp vpre vdd 0 vpre
+xvp vpre vhi vlo vdd 0 vpre
 .control
 op
-print v(vpre)
+print v(vpre) v(vhi) v(vlo)
 .endc
 """
     log = source_stepping_first(folder, deck, "vpre")
-    m = re.search(r"(?im)^v\(vpre\)\s*=\s*(\S+)", log)
-    if not m:
-        sys.exit(f"seed {seed}: no VPRE in {folder}/vpre.log")
-    return float(m[1])
+    found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?im)^v\((vpre|vhi|vlo)\)\s*=\s*(\S+)", log)}
+    if sorted(found) != ["vhi", "vlo", "vpre"]:
+        sys.exit(f"seed {seed}: no VPRE, VHI and VLO in {folder}/vpre.log")
+    return found
 
 
-def trips(c, folder, texts, seed, vpre, vbn, clamps_only=True, anywhere=False):
-    """The seed's clamp taps and trips, cp alone on the seed's VPRE. One sweep of VCTRL runs from TRIP_SPAN
-    below the nominal lower tap for this VPRE to TRIP_SPAN above the upper one, and each trip is read
-    within TRIP_SPAN of its tap (a trip outside its window raises), or with `anywhere` at its comparator's
-    one crossing of the whole sweep."""
-    hi_tap = c.vdd - pumpmeas.HI_SHARE * (c.vdd - vpre)
-    lo_tap = pumpmeas.LO_SHARE * vpre
+def tap_sources(taps, vbp=None):
+    """Deck lines driving cp's VPRE, VHI and VLO at the seed's levels, and VBP if given. The step runs hold
+    VBP midway between the taps, so neither clamp acts wherever VCTRL is."""
+    lines = [f"vv{name} {name} 0 {taps[name]:.6f}" for name in ("vpre", "vhi", "vlo")]
+    if vbp is not None:
+        lines += [f"vvbp vbp 0 {vbp:.6f}", f"cvbp vbp 0 {VBP_LOAD}"]
+    return "\n".join(lines) + "\n"
+
+
+def mid_window(taps):
+    return (taps["vhi"] + taps["vlo"]) / 2
+
+
+def trips(c, folder, texts, seed, taps, vbn, clamps_only=True, anywhere=False):
+    """The seed's clamp trips on VBP, cp alone on the seed's taps. One sweep of VBP runs from TRIP_SPAN
+    below VLO to TRIP_SPAN above VHI, and each trip is read within TRIP_SPAN of its tap (a trip outside
+    its window raises), or with `anywhere` at its comparator's one crossing of the whole sweep."""
+    hi_tap, lo_tap = taps["vhi"], taps["vlo"]
     # One sweep at 1 mV costs less than an operating point and two 2 mV sweeps, because every analysis
     # starts from a fresh operating point and the points near a trip dominate, not their number.
     deck = f"""* pump bench: clamp trips, seed {seed}
 {c.header()}{cells_include(folder, texts, seed, ["cp"], keep=on_clamp_nets if clamps_only else None)}
 vsup vdd 0 {{vdd}}
-vvpre vpre 0 {vpre:.6f}
-vvbn vbn 0 {vbn:.6f}
-vset vctrl 0 {c.vdd / 2}
+{tap_sources(taps)}vvbn vbn 0 {vbn:.6f}
+vset vbp 0 {mid_window(taps):.6f}
+vctl vctrl 0 {mid_window(taps):.6f}
 {pump_instance()}* VR tied to VCTRL: the trim loop plays no part in the trips and would slow every point of the sweep
 vtie xcp.vr vctrl 0
 .option rshunt=1e12
 .control
 dc vset {lo_tap - TRIP_SPAN:.4f} {hi_tap + TRIP_SPAN:.4f} {TRIP_STEP}
-wrdata sweep.txt v(clhi) v(cllo) v(xcp.vhi) v(xcp.vlo)
+wrdata sweep.txt v(clhi) v(cllo)
 .endc
 """
     run_with_retry(folder, deck, "trips")
-    x, (clhi, cllo, vhi, vlo) = pumpmeas.read_columns(Path(folder) / "sweep.txt", 4)
+    x, (clhi, cllo) = pumpmeas.read_columns(Path(folder) / "sweep.txt", 2)
     if anywhere:
-        return dict(vhi=float(vhi[0]), vlo=float(vlo[0]), trip_hi=pumpmeas.only_trip(x, clhi, c.vdd / 2),
-                    trip_lo=pumpmeas.only_trip(x, cllo, c.vdd / 2))
-    return dict(vhi=float(vhi[0]), vlo=float(vlo[0]),
-                trip_hi=pumpmeas.window_trip(x, clhi, hi_tap - TRIP_SPAN, hi_tap + TRIP_SPAN, c.vdd / 2),
+        return dict(trip_hi=pumpmeas.only_trip(x, clhi, c.vdd / 2), trip_lo=pumpmeas.only_trip(x, cllo, c.vdd / 2))
+    return dict(trip_hi=pumpmeas.window_trip(x, clhi, hi_tap - TRIP_SPAN, hi_tap + TRIP_SPAN, c.vdd / 2),
                 trip_lo=pumpmeas.window_trip(x, cllo, lo_tap - TRIP_SPAN, lo_tap + TRIP_SPAN, c.vdd / 2))
 
 
@@ -346,7 +383,7 @@ def schedule(c, conditions, widths, vbn):
     return src, times
 
 
-def start_state(c, folder, texts, condition, vpre, vbn):
+def start_state(c, folder, texts, condition, taps, vbn):
     """Node voltages of the nominal cp at rest, {node: volts}, with VCTRL and VR held at the condition's
     level: the seeds' step runs start from them."""
     band, turbo, level = condition
@@ -354,8 +391,7 @@ def start_state(c, folder, texts, condition, vpre, vbn):
     deck = f"""* pump bench: cp at rest
 {c.header()}{cells_include(folder, texts, 0, ["cp"])}
 vsup vdd 0 {{vdd}}
-vvpre vpre 0 {vpre:.6f}
-vvbn vbn 0 {vbn(level):.6f}
+{tap_sources(taps, mid_window(taps))}vvbn vbn 0 {vbn(level):.6f}
 {hold(f"{level:.6f}", "1")}{pump_instance(**controls)}{TRAN_OPTIONS}
 .control
 op
@@ -369,7 +405,7 @@ print all
     return nodes
 
 
-def steps(c, folder, texts, seed, conditions, widths, vpre, vbn, start=None, name="steps"):
+def steps(c, folder, texts, seed, conditions, widths, taps, vbn, start=None, name="steps"):
     """{condition: (up, down)} step magnitudes (volts), leakage taken out, from one transient. With start
     ({node: volts}), the run's operating point is found with cp's nodes held there."""
     conditions = slot_order(conditions)
@@ -382,9 +418,8 @@ def steps(c, folder, texts, seed, conditions, widths, vpre, vbn, start=None, nam
     deck = f"""* pump bench: steps, seed {seed}
 {c.header()}{cells_include(folder, texts, seed, ["cp"])}
 vsup vdd 0 {{vdd}}
-* VPRE and VBN at the levels the seed's vpre and the nominal rbias give (levels run)
-vvpre vpre 0 {vpre:.6f}
-vvbn vbn 0 {pwl(src['vbn'])}
+* the taps at the seed's own levels, VBN as the nominal rbias gives it
+{tap_sources(taps, mid_window(taps))}vvbn vbn 0 {pwl(src['vbn'])}
 cvbn vbn 0 {VBN_LOAD}
 {hold(pwl(src['vs']), pwl(src['hold']), pwl(src['holdr']))}{pump_instance(**{k: pwl(src[k]) for k in ("upp", "dnp", "turbo", "b0", "b1", "b2")})}{breakpoints([(t_up - DRIFT, t_up - DRIFT) for t_up, _ in times], name="drift")}{ic}{TRAN_OPTIONS}
 .tran 200p {tstop:.5e} 0 {STEP_MAX:.3e}
@@ -399,21 +434,20 @@ wrdata {name}.txt v(vctrl)
     out = {}
     for cond, (t_up, t_dn) in zip(conditions, times):
         leak = pumpmeas.drift_per_update(t, v, t_up - DRIFT, t_up - LEAD, 1.0)   # volts per second
-        ups, downs = pumpmeas.pulse_steps(t, v - leak * t, [t_up], [t_dn], LEAD, AFTER)
+        ups, downs = pumpmeas.signed_steps(t, v - leak * t, [t_up], [t_dn], LEAD, AFTER)
         out[cond] = (ups[0], downs[0])
     return out
 
 
 # NOMINAL ONLY: LEAKAGE AND PRESET
-def leakage(c, folder, texts, points, vbn, vpre):
+def leakage(c, folder, texts, points, vbn, taps):
     """Drift of VCTRL per update (volts, signed) with no pulses, band 0, fine, at each VCTRL point."""
     out = {}
     for k, v0 in enumerate(points):
         deck = f"""* pump bench: leakage at {v0:.3f} V
 {c.header()}{cells_include(folder, texts, 0, ["cp"])}
 vsup vdd 0 {{vdd}}
-vvpre vpre 0 {vpre:.6f}
-vvbn vbn 0 {vbn(v0):.6f}
+{tap_sources(taps, mid_window(taps))}vvbn vbn 0 {vbn(v0):.6f}
 {hold(f"{v0:.6f}", "pwl(0 1 0.1n 1 0.101n 0)", trim=False)}{pump_instance()}{TRAN_OPTIONS}
 .tran 200p {LEAK_RUN:.4e}
 .control
@@ -441,14 +475,14 @@ def vpre_state(c, folder, texts):
     deck = f"""* pump bench: vpre at rest
 {c.header()}{cells_include(folder, texts, 0, ["vpre"])}
 vsup vdd 0 {{vdd}}
-xvp vpre vdd 0 vpre
+xvp vpre vhi vlo vdd 0 vpre
 .control
 op
 print all
 .endc
 """
     log = source_stepping_first(folder, deck, "vpre_state")
-    nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xvp\.\S+|vpre)\s*=\s*(\S+)", log)}
+    nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xvp\.\S+|vpre|vhi|vlo)\s*=\s*(\S+)", log)}
     if "vpre" not in nodes or len(nodes) < 5:
         sys.exit(f"no vpre node voltages in {folder}/vpre_state.log")
     return nodes
@@ -462,7 +496,7 @@ def preset_settle(c, folder, texts, start, state):
     deck = f"""* pump bench: preset from {start:.3f} V
 {c.header()}{cells_include(folder, texts, 0, ["cp", "vpre", "rbias"])}
 vsup vdd 0 {{vdd}}
-xvp vpre vdd 0 vpre
+xvp vpre vhi vlo vdd 0 vpre
 xrb vctrl vbp vbn vdd 0 rbias
 cvbn vbn 0 {VBN_LOAD}
 cvbp vbp 0 {VBP_LOAD}
@@ -476,7 +510,7 @@ run
 wrdata preset.txt v(vctrl)
 .endc
 """
-    run_with_retry(folder, deck, "preset")
+    run_near_stops(folder, deck, "preset")
     t, (v,) = pumpmeas.read_columns(Path(folder) / "preset.txt", 1)
     return pumpmeas.settle_time(t, v, PRESET_AT, TOL_PRESET)
 
@@ -493,6 +527,25 @@ def corner_from_args():
     return c, a.seeds
 
 
+def search_steps():
+    """N_H, the forced fine UP updates of the search after the lower comparator releases, as the logic
+    resets it (rtl/dll_regs.sv), rounded up to whole CLK_L cycles of four updates as the core runs it."""
+    path = sim.ROOT / "rtl" / "dll_regs.sv"
+    found = re.findall(r"localparam\s+logic\s+\[7:0\]\s+N_H_DEFAULT\s*=\s*8'd(\d+)\s*;", path.read_text())
+    if len(found) != 1:
+        sys.exit(f"no single N_H_DEFAULT in {path}")
+    return 4 * max(1, (int(found[0]) + 3) // 4)
+
+
+def fine_tables(results, below):
+    """Levels up to `below` and {band: steps} of the fine UP and DOWN steps there, for search_room."""
+    fine = {cond: s for cond, s in results.items() if cond[1] == 0 and cond[2] <= below + 1e-9}
+    levels = sorted({v for _, _, v in fine})
+    up = {b: [fine[b, 0, v][0] for v in levels] for b in range(len(BANDS))}
+    down = {b: [fine[b, 0, v][1] for v in levels] for b in range(len(BANDS))}
+    return levels, up, down
+
+
 def main():
     c, n_seeds = corner_from_args()
     folder = sim.run_folder(f"pump-{c.name}-t{c.temp:g}")
@@ -500,37 +553,40 @@ def main():
           f"{mismatch.SIGMA_VT * 1e3:g} mV on every transistor of cp and vpre, seeds 1..{n_seeds}")
     texts = cell_texts(["cp", "vpre", "rbias", "pumpctl"])
     widths = pulse_widths(c, folder, texts)
-    top = pumpmeas.clamp_levels(c.vdd).top
+    levels = pumpmeas.clamp_levels(c.vdd)
+    low, high = pumpmeas.pump_range(c.vdd)
+    n_h = search_steps()
 
     vbn = vbn_curve(c, folder, texts)
     results = {}
     for seed in range(n_seeds + 1):
         sub = sub_folder(folder, f"s{seed}")
-        vpre = vpre_level(c, sub, texts, seed)
+        taps = vpre_level(c, sub, texts, seed)
         if seed == 0:
-            start = start_state(c, sub, texts, (0, 0, vpre), vpre, vbn)
-        lv = dict(vpre=vpre, vbn=vbn, **trips(c, sub, texts, seed, vpre, vbn((vpre + top) / 2)))
-        points = np.linspace(lv["vpre"], top, WINDOW_POINTS_NOMINAL if seed == 0 else WINDOW_POINTS_SEEDS)
+            start = start_state(c, sub, texts, (0, 0, low), taps, vbn)
+        lv = dict(taps=taps, **trips(c, sub, texts, seed, taps, vbn(mid_window(taps))))
+        points = [low, levels.vlo, levels.top, high] if seed == 0 else [low, levels.vlo, high]
 
         # One step run a level, so that a run which stops is run again for its own level only
         lv["steps"] = {}
         for k, level in enumerate(points):
-            conditions = [(band, turbo, float(level)) for band in range(4) for turbo in (0, 1)]
-            lv["steps"] |= steps(c, sub, texts, seed, conditions, widths, lv["vpre"], lv["vbn"], start, f"steps{k}")
+            conditions = [(band, turbo, float(level)) for band in range(len(BANDS)) for turbo in (0, 1)]
+            lv["steps"] |= steps(c, sub, texts, seed, conditions, widths, taps, vbn, start, f"steps{k}")
+        lv["room"] = pumpmeas.search_room(*fine_tables(lv["steps"], levels.vlo), lv["trip_lo"], n_h)
         results[seed] = lv
-        worst = [pumpmeas.ratio(*s) for s in lv["steps"].values()]
-        print(f"# seed {seed}: vpre {lv['vpre']:.4f} V, trips {lv['trip_lo']:.4f} / {lv['trip_hi']:.4f} V, "
+        worst = [pumpmeas.signed_ratio(*s) for s in lv["steps"].values()]
+        print(f"# seed {seed}: vpre {taps['vpre']:.4f} V, taps {taps['vlo']:.4f} / {taps['vhi']:.4f} V, "
+              f"trips {lv['trip_lo']:.4f} / {lv['trip_hi']:.4f} V, search room {lv['room'] * 1e3:.1f} mV, "
               f"ratio {min(worst):.3f} to {max(worst):.3f}", flush=True)
 
     nominal = results.pop(0)
     sub = sub_folder(folder, "nominal")
-    leak = leakage(c, sub, texts, np.linspace(nominal["vpre"], top, WINDOW_POINTS_NOMINAL),
-                   nominal["vbn"], nominal["vpre"])
+    leak = leakage(c, sub, texts, [low, levels.vlo, levels.top, high], vbn, nominal["taps"])
 
-    lo, hi = pumpmeas.worst_ratios(pumpmeas.ratio(*s) for r in results.values() for s in r["steps"].values())
-    margin, m_lo, m_hi = pumpmeas.clamp_margin([r["vpre"] for r in results.values()],
-                                               [r["trip_lo"] for r in results.values()],
-                                               [r["trip_hi"] for r in results.values()], top)
+    seeds = results.values()
+    lo, hi = pumpmeas.worst_ratios(pumpmeas.signed_ratio(*s) for r in seeds for s in r["steps"].values())
+    margin, m_lo, m_hi = pumpmeas.clamp_margin([r["room"] for r in seeds], [r["trip_hi"] for r in seeds],
+                                               levels.top)
     for (band, turbo, v), (up, dn) in nominal["steps"].items():
         tag = f"{'turbo' if turbo else 'fine'}_b{band}_v{round(v * 1000):03d}"
         sim.emit(f"up_mv_{tag}", up * 1e3)
@@ -539,11 +595,21 @@ def main():
         sim.emit(f"leak_mv_per_update_v{round(v * 1000):03d}", drift * 1e3, "{:.3g}")
     sim.emit("pulse_up_ps", widths[0] * 1e12)
     sim.emit("pulse_dn_ps", widths[1] * 1e12)
-    sim.emit("vpre_v", nominal["vpre"])
+    sim.emit("range_lo_v", low)
+    sim.emit("range_hi_v", high)
+    sim.emit("vpre_v", nominal["taps"]["vpre"])
+    sim.emit("vlo_v", nominal["taps"]["vlo"])
+    sim.emit("vhi_v", nominal["taps"]["vhi"])
     sim.emit("clamp_lo_v", nominal["trip_lo"])
     sim.emit("clamp_hi_v", nominal["trip_hi"])
-    sim.emit("top_v", top)
-    sim.emit("vpre_sigma_mv", np.std([r["vpre"] for r in results.values()], ddof=1) * 1e3)
+    sim.emit("top_v", levels.top)
+    sim.emit("search_steps", n_h, "{:d}")
+    sim.emit("vpre_sigma_mv", pumpmeas.spread([r["taps"]["vpre"] for r in seeds]) * 1e3)
+    sim.emit("trip_lo_sigma_mv", pumpmeas.spread([r["trip_lo"] for r in seeds]) * 1e3)
+    sim.emit("trip_hi_sigma_mv", pumpmeas.spread([r["trip_hi"] for r in seeds]) * 1e3)
+    sim.emit("trip_sigma_mv", max(pumpmeas.spread([r[k] for r in seeds]) for k in ("trip_lo", "trip_hi")) * 1e3)
+    # VPRE is on VCTRL and the lower trip on VBP, so this room must also hold the bias error
+    sim.emit("preset_room_mv", pumpmeas.low_tail([r["trip_lo"] - r["taps"]["vpre"] for r in seeds]) * 1e3)
     sim.emit("clamp_margin_lo_mv", m_lo * 1e3)
     sim.emit("clamp_margin_hi_mv", m_hi * 1e3)
     sim.emit("clamp_margin_mv", margin * 1e3)
@@ -551,23 +617,38 @@ def main():
     sim.emit("updown_ratio_min", lo)
 
 
-
 def main_preset():
     """Bench pump_preset: the preset settling alone, nominal, from VDD and from the upper trip, and the
-    nominal clamp trips against the lock window."""
+    nominal part's clamp margins, each trip at its comparator's one crossing of the sweep."""
     c, _ = corner_from_args()
     folder = sim.run_folder(f"pump_preset-{c.name}-t{c.temp:g}")
-    texts = cell_texts(["cp", "vpre", "rbias"])
-    vpre = vpre_level(c, sub_folder(folder, "s0"), texts, 0)
-    levels = trips(c, sub_folder(folder, "s0"), texts, 0, vpre, 0.4, anywhere=True)
-    hi = levels["trip_hi"]
-    top = pumpmeas.clamp_levels(c.vdd).top
-    sim.emit("clamp_lo_v", levels["trip_lo"])
-    sim.emit("clamp_hi_v", hi)
-    sim.emit("clamp_margin_nominal_mv", min(vpre - levels["trip_lo"], hi - top) * 1e3)
+    texts = cell_texts(["cp", "vpre", "rbias", "pumpctl"])
+    levels = pumpmeas.clamp_levels(c.vdd)
+    sub = sub_folder(folder, "s0")
+    taps = vpre_level(c, sub, texts, 0)
+    vbn = vbn_curve(c, sub, texts)
+    found = trips(c, sub, texts, 0, taps, vbn(mid_window(taps)), anywhere=True)
+
+    # Fine steps of every band on each side of the lower trip, for the search room
+    widths = pulse_widths(c, sub, texts)
+    around = [found["trip_lo"] - ROOM_SPAN, found["trip_lo"] + ROOM_SPAN]
+    start = start_state(c, sub, texts, (0, 0, around[0]), taps, vbn)
+    fine = {}
+    for k, level in enumerate(around):
+        fine |= steps(c, sub, texts, 0, [(band, 0, level) for band in range(len(BANDS))], widths, taps, vbn,
+                      start, f"steps{k}")
+    room = pumpmeas.search_room(*fine_tables(fine, around[1]), found["trip_lo"], search_steps())
+    sim.emit("vpre_v", taps["vpre"])
+    sim.emit("clamp_lo_v", found["trip_lo"])
+    sim.emit("clamp_hi_v", found["trip_hi"])
+    sim.emit("clamp_margin_nominal_lo_mv", room * 1e3)
+    sim.emit("clamp_margin_nominal_hi_mv", (found["trip_hi"] - levels.top) * 1e3)
+    sim.emit("clamp_margin_nominal_mv", min(room, found["trip_hi"] - levels.top) * 1e3)
+    sim.emit("preset_margin_nominal_mv", (found["trip_lo"] - taps["vpre"] - pumpmeas.BIAS_SPREAD) * 1e3)
+
     state = vpre_state(c, sub_folder(folder, "preset"), texts)
     from_vdd = preset_settle(c, sub_folder(folder, "preset_vdd"), texts, c.vdd, state)
-    from_hi = preset_settle(c, sub_folder(folder, "preset_vhi"), texts, hi, state)
+    from_hi = preset_settle(c, sub_folder(folder, "preset_vhi"), texts, found["trip_hi"], state)
     sim.emit("preset_from_vdd_ns", from_vdd * 1e9)
     sim.emit("preset_from_vhi_ns", from_hi * 1e9)
     sim.emit("preset_settle_ns", max(from_vdd, from_hi) * 1e9)

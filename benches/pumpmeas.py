@@ -84,13 +84,17 @@ def step(t, v, before, after):
     return value_at(t, v, after) - value_at(t, v, before)
 
 
-def pulse_steps(t, v, up_starts, down_starts, lead=10e-12, settle=400e-12):
-    """UP and DOWN step magnitudes (volts) from a VCTRL waveform with pulses starting at the given times.
-
-    Each step is read from `lead` before its pulse starts to `settle` after it. UP must raise v and
-    DOWN lower it: a step of the wrong sign raises, since it means swapped pulses or a dead pump."""
+def signed_steps(t, v, up_starts, down_starts, lead=10e-12, settle=400e-12):
+    """UP and DOWN steps (volts, positive where UP raises v and DOWN lowers it) from a VCTRL waveform with
+    pulses starting at the given times, each read from `lead` before its pulse starts to `settle` after."""
     ups = [step(t, v, s - lead, s + settle) for s in up_starts]
     downs = [-step(t, v, s - lead, s + settle) for s in down_starts]
+    return ups, downs
+
+
+def pulse_steps(t, v, up_starts, down_starts, lead=10e-12, settle=400e-12):
+    """signed_steps, where a step of the wrong sign raises, since it means swapped pulses or a dead pump."""
+    ups, downs = signed_steps(t, v, up_starts, down_starts, lead, settle)
     bad = [x for x in ups + downs if not x > 0]
     if bad:
         raise ValueError(f"pump step of the wrong sign or zero: up {ups}, down {downs}")
@@ -166,10 +170,18 @@ def ratio(up, down):
     return up / down
 
 
+def signed_ratio(up, down):
+    """Up:down ratio where the UP step may have either sign (a dead UP source reads zero or below and
+    fails any ratio limit); the DOWN step must be positive."""
+    if not down > 0 or not (math.isfinite(up) and math.isfinite(down)):
+        raise ValueError(f"DOWN step must be positive: up {up}, down {down}")
+    return up / down
+
+
 def worst_ratios(ratios):
     """(lowest, highest) of a collection of up:down ratios."""
     values = [float(r) for r in ratios]
-    if not values or not all(math.isfinite(r) and r > 0 for r in values):
+    if not values or not all(math.isfinite(r) for r in values):
         raise ValueError(f"no usable ratios in {values}")
     return min(values), max(values)
 
@@ -182,14 +194,52 @@ def low_tail(values):
     return float(min(values.min(), values.mean() - 3 * values.std(ddof=1)))
 
 
-def clamp_margin(vpre, trip_lo, trip_hi, top):
-    """Margin (volts) of the clamp trips outside the lock window, per side and overall.
+def search_room(levels, up_fine, dn_fine, trip, n_h):
+    """Room (volts) left above the lower trip by a search level n_h fine UP steps above it, after one fine
+    DOWN step from there: the weakest band's UP step and the strongest band's DOWN step at the trip.
+    up_fine and dn_fine map each band to its step at each of `levels` (rising). The steps are read at the
+    trip geometrically from the two levels nearest it, because the pump current falls about exponentially
+    along VCTRL; a trip up to half the levels' span outside them is extrapolated."""
+    levels = np.asarray(levels, float)
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError("step levels must rise and be at least two")
+    reach = (levels[-1] - levels[0]) / 2
+    if not levels[0] - reach <= trip <= levels[-1] + reach:
+        raise ValueError(f"lower trip {trip:.4f} V too far outside the step levels {levels[0]:.4f}..{levels[-1]:.4f} V")
+    if n_h < 1 or sorted(up_fine) != sorted(dn_fine) or not up_fine:
+        raise ValueError("need N_H >= 1 and UP and DOWN steps for the same bands")
+    k = min(max(int(np.searchsorted(levels, trip, side="right")) - 1, 0), len(levels) - 2)
+    share = (trip - levels[k]) / (levels[k + 1] - levels[k])
+    at_trip = {}
+    for name, table in (("up", up_fine), ("dn", dn_fine)):
+        for band, values in table.items():
+            values = np.asarray(values, float)
+            if values.shape != levels.shape:
+                raise ValueError(f"band {band}: one {name} step a level")
+            pair = values[k:k + 2]
+            if not np.all(pair > 0):
+                raise ValueError(f"band {band}: {name} steps around the trip must be positive: {pair}")
+            at_trip[name, band] = float(pair[0] * (pair[1] / pair[0]) ** share)
+    up = min(v for (name, _), v in at_trip.items() if name == "up")
+    down = max(v for (name, _), v in at_trip.items() if name == "dn")
+    return n_h * up - down
 
-    vpre, trip_lo, trip_hi are per-seed values (the lowest lock point is the seed's own VPRE); top is
-    the highest lock point. Each side takes low_tail of its per-seed margins."""
-    vpre, trip_lo, trip_hi = (np.asarray(a, float) for a in (vpre, trip_lo, trip_hi))
-    if not len(vpre) == len(trip_lo) == len(trip_hi):
+
+def clamp_margin(room_lo, trip_hi, top):
+    """Margins (volts) of the clamp window, overall and per side, from per-seed values: the search room
+    above the lower trip (search_room) and the upper trip above the top of tuning. Each side takes
+    low_tail of its per-seed margins."""
+    room_lo, trip_hi = (np.asarray(a, float) for a in (room_lo, trip_hi))
+    if len(room_lo) != len(trip_hi):
         raise ValueError("per-seed lists of different lengths")
-    low = low_tail(vpre - trip_lo)
+    low = low_tail(room_lo)
     high = low_tail(trip_hi - top)
     return min(low, high), low, high
+
+
+def spread(values):
+    """One-sigma spread over seeds (sample standard deviation)."""
+    values = np.asarray(values, float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need at least two finite values")
+    return float(values.std(ddof=1))

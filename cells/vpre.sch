@@ -4,14 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {vpre: preset level of VCTRL, a fixed drop below VDD} 0 -160 0 0 0.35 0.35 {}
-T {VPRE: the search floor, a fixed drop below VDD. The reference current is VGS(NR1) / RR, which does not depend on VDD;} 0 -110 0 0 0.2 0.2 {}
-T {the same current flows from VDD through RS1 and RS2, so VPI = VDD - VGS(NR1) RS1 / RR with no mirror in the way. NRB, whose} 0 -85 0 0 0.2 0.2 {}
-T {VSG is the whole drop, biases NR1. A unity-gain OTA buffers VPI and sinks the preset current of C_loop. The drop} 0 -60 0 0 0.2 0.2 {}
-T {follows VGS(NR1), so it shrinks slowly with temperature (about -0.35 mV/K).} 0 -35 0 0 0.2 0.2 {}
+T {vpre: preset level of VCTRL and the clamp taps, fixed drops below VDD} 0 -160 0 0 0.35 0.35 {}
+T {The reference current is VGS(NR1) / RR, which does not depend on VDD. The same current flows from VDD through RS1, RS3 and RS2,} 0 -110 0 0 0.2 0.2 {}
+T {so VHI and VLO are VDD less VGS(NR1) times a resistor ratio, with no mirror in the way. NRB, whose VSG is the whole drop, biases NR1.} 0 -85 0 0 0.2 0.2 {}
+T {The OTA buffers VLO with a gain of 1.33 below VDD (RF1, RF2), so VPRE sits 0.52 V below VDD, and sinks the preset current of C_loop.} 0 -60 0 0 0.2 0.2 {}
+T {VHI and VLO go out unbuffered to gates only. The drops follow VGS(NR1) and shrink slowly with temperature (VLO by about 0.3 mV/K).} 0 -35 0 0 0.2 0.2 {}
 C {opin.sym} -300 0 0 0 {name=p1 lab=VPRE}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=VSS}
+C {opin.sym} -300 40 0 0 {name=p4 lab=VHI}
+C {opin.sym} -300 80 0 0 {name=p5 lab=VLO}
+C {iopin.sym} -300 120 0 0 {name=p2 lab=VDD}
+C {iopin.sym} -300 160 0 0 {name=p3 lab=VSS}
 C {nfet.sym} 100 100 0 0 {name=NR100 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=NR1M00}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=RX}
@@ -149,211 +151,211 @@ C {lab_pin.sym} 960 1070 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 920 1100 0 0 {name=l90 lab=BD}
 C {lab_pin.sym} 960 1130 0 0 {name=l91 lab=AS}
 C {lab_pin.sym} 960 1100 0 0 {name=l92 lab=VDD}
-T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 1030 1060 0 0 0.15 0.15 {}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 1030 1060 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 1100 0 0 {name=NBT1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1380 1070 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1340 1100 0 0 {name=l94 lab=BD}
 C {lab_pin.sym} 1380 1130 0 0 {name=l95 lab=AS}
 C {lab_pin.sym} 1380 1100 0 0 {name=l96 lab=VDD}
-T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 1450 1060 0 0 0.15 0.15 {}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 1450 1060 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1300 0 0 {name=NBT2 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 120 1270 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 80 1300 0 0 {name=l98 lab=BD}
 C {lab_pin.sym} 120 1330 0 0 {name=l99 lab=AS}
 C {lab_pin.sym} 120 1300 0 0 {name=l100 lab=VDD}
-T {buffer tail, 6 times the diode: slews C_loop at about 15 mV/ns at ss 0 C; drawn as 3 devices} 190 1260 0 0 0.15 0.15 {}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 190 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 520 1300 0 0 {name=NBA0 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 1270 0 0 {name=l101 lab=AS}
-C {lab_pin.sym} 500 1300 0 0 {name=l102 lab=VPI}
+C {lab_pin.sym} 500 1300 0 0 {name=l102 lab=VLO}
 C {lab_pin.sym} 540 1330 0 0 {name=l103 lab=OA}
 C {lab_pin.sym} 540 1300 0 0 {name=l104 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 610 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 940 1300 0 0 {name=NBA1 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 1270 0 0 {name=l105 lab=AS}
-C {lab_pin.sym} 920 1300 0 0 {name=l106 lab=VPI}
+C {lab_pin.sym} 920 1300 0 0 {name=l106 lab=VLO}
 C {lab_pin.sym} 960 1330 0 0 {name=l107 lab=OA}
 C {lab_pin.sym} 960 1300 0 0 {name=l108 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1030 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 1300 0 0 {name=NBA2 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 1270 0 0 {name=l109 lab=AS}
-C {lab_pin.sym} 1340 1300 0 0 {name=l110 lab=VPI}
+C {lab_pin.sym} 1340 1300 0 0 {name=l110 lab=VLO}
 C {lab_pin.sym} 1380 1330 0 0 {name=l111 lab=OA}
 C {lab_pin.sym} 1380 1300 0 0 {name=l112 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1450 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1500 0 0 {name=NBA3 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 1470 0 0 {name=l113 lab=AS}
-C {lab_pin.sym} 80 1500 0 0 {name=l114 lab=VPI}
+C {lab_pin.sym} 80 1500 0 0 {name=l114 lab=VLO}
 C {lab_pin.sym} 120 1530 0 0 {name=l115 lab=OA}
 C {lab_pin.sym} 120 1500 0 0 {name=l116 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 190 1460 0 0 0.15 0.15 {}
 C {pfet.sym} 520 1500 0 0 {name=NBA4 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 1470 0 0 {name=l117 lab=AS}
-C {lab_pin.sym} 500 1500 0 0 {name=l118 lab=VPI}
+C {lab_pin.sym} 500 1500 0 0 {name=l118 lab=VLO}
 C {lab_pin.sym} 540 1530 0 0 {name=l119 lab=OA}
 C {lab_pin.sym} 540 1500 0 0 {name=l120 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 610 1460 0 0 0.15 0.15 {}
 C {pfet.sym} 940 1500 0 0 {name=NBA5 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 1470 0 0 {name=l121 lab=AS}
-C {lab_pin.sym} 920 1500 0 0 {name=l122 lab=VPI}
+C {lab_pin.sym} 920 1500 0 0 {name=l122 lab=VLO}
 C {lab_pin.sym} 960 1530 0 0 {name=l123 lab=OA}
 C {lab_pin.sym} 960 1500 0 0 {name=l124 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1030 1460 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 1500 0 0 {name=NBA6 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 1470 0 0 {name=l125 lab=AS}
-C {lab_pin.sym} 1340 1500 0 0 {name=l126 lab=VPI}
+C {lab_pin.sym} 1340 1500 0 0 {name=l126 lab=VLO}
 C {lab_pin.sym} 1380 1530 0 0 {name=l127 lab=OA}
 C {lab_pin.sym} 1380 1500 0 0 {name=l128 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1450 1460 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1700 0 0 {name=NBA7 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 1670 0 0 {name=l129 lab=AS}
-C {lab_pin.sym} 80 1700 0 0 {name=l130 lab=VPI}
+C {lab_pin.sym} 80 1700 0 0 {name=l130 lab=VLO}
 C {lab_pin.sym} 120 1730 0 0 {name=l131 lab=OA}
 C {lab_pin.sym} 120 1700 0 0 {name=l132 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 190 1660 0 0 0.15 0.15 {}
 C {pfet.sym} 520 1700 0 0 {name=NBA8 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 1670 0 0 {name=l133 lab=AS}
-C {lab_pin.sym} 500 1700 0 0 {name=l134 lab=VPI}
+C {lab_pin.sym} 500 1700 0 0 {name=l134 lab=VLO}
 C {lab_pin.sym} 540 1730 0 0 {name=l135 lab=OA}
 C {lab_pin.sym} 540 1700 0 0 {name=l136 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 610 1660 0 0 0.15 0.15 {}
 C {pfet.sym} 940 1700 0 0 {name=NBA9 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 1670 0 0 {name=l137 lab=AS}
-C {lab_pin.sym} 920 1700 0 0 {name=l138 lab=VPI}
+C {lab_pin.sym} 920 1700 0 0 {name=l138 lab=VLO}
 C {lab_pin.sym} 960 1730 0 0 {name=l139 lab=OA}
 C {lab_pin.sym} 960 1700 0 0 {name=l140 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1030 1660 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 1700 0 0 {name=NBA10 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 1670 0 0 {name=l141 lab=AS}
-C {lab_pin.sym} 1340 1700 0 0 {name=l142 lab=VPI}
+C {lab_pin.sym} 1340 1700 0 0 {name=l142 lab=VLO}
 C {lab_pin.sym} 1380 1730 0 0 {name=l143 lab=OA}
 C {lab_pin.sym} 1380 1700 0 0 {name=l144 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1450 1660 0 0 0.15 0.15 {}
 C {pfet.sym} 100 1900 0 0 {name=NBA11 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 1870 0 0 {name=l145 lab=AS}
-C {lab_pin.sym} 80 1900 0 0 {name=l146 lab=VPI}
+C {lab_pin.sym} 80 1900 0 0 {name=l146 lab=VLO}
 C {lab_pin.sym} 120 1930 0 0 {name=l147 lab=OA}
 C {lab_pin.sym} 120 1900 0 0 {name=l148 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 190 1860 0 0 0.15 0.15 {}
 C {pfet.sym} 520 1900 0 0 {name=NBA12 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 1870 0 0 {name=l149 lab=AS}
-C {lab_pin.sym} 500 1900 0 0 {name=l150 lab=VPI}
+C {lab_pin.sym} 500 1900 0 0 {name=l150 lab=VLO}
 C {lab_pin.sym} 540 1930 0 0 {name=l151 lab=OA}
 C {lab_pin.sym} 540 1900 0 0 {name=l152 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 610 1860 0 0 0.15 0.15 {}
 C {pfet.sym} 940 1900 0 0 {name=NBA13 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 1870 0 0 {name=l153 lab=AS}
-C {lab_pin.sym} 920 1900 0 0 {name=l154 lab=VPI}
+C {lab_pin.sym} 920 1900 0 0 {name=l154 lab=VLO}
 C {lab_pin.sym} 960 1930 0 0 {name=l155 lab=OA}
 C {lab_pin.sym} 960 1900 0 0 {name=l156 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1030 1860 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 1900 0 0 {name=NBA14 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 1870 0 0 {name=l157 lab=AS}
-C {lab_pin.sym} 1340 1900 0 0 {name=l158 lab=VPI}
+C {lab_pin.sym} 1340 1900 0 0 {name=l158 lab=VLO}
 C {lab_pin.sym} 1380 1930 0 0 {name=l159 lab=OA}
 C {lab_pin.sym} 1380 1900 0 0 {name=l160 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 1450 1860 0 0 0.15 0.15 {}
 C {pfet.sym} 100 2100 0 0 {name=NBA15 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 2070 0 0 {name=l161 lab=AS}
-C {lab_pin.sym} 80 2100 0 0 {name=l162 lab=VPI}
+C {lab_pin.sym} 80 2100 0 0 {name=l162 lab=VLO}
 C {lab_pin.sym} 120 2130 0 0 {name=l163 lab=OA}
 C {lab_pin.sym} 120 2100 0 0 {name=l164 lab=VDD}
 T {buffer pair, reference side; split: drawn as 16 devices} 190 2060 0 0 0.15 0.15 {}
 C {pfet.sym} 520 2100 0 0 {name=NBB0 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 2070 0 0 {name=l165 lab=AS}
-C {lab_pin.sym} 500 2100 0 0 {name=l166 lab=VPRE}
+C {lab_pin.sym} 500 2100 0 0 {name=l166 lab=FB}
 C {lab_pin.sym} 540 2130 0 0 {name=l167 lab=VPRE}
 C {lab_pin.sym} 540 2100 0 0 {name=l168 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 610 2060 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 610 2060 0 0 0.15 0.15 {}
 C {pfet.sym} 940 2100 0 0 {name=NBB1 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 2070 0 0 {name=l169 lab=AS}
-C {lab_pin.sym} 920 2100 0 0 {name=l170 lab=VPRE}
+C {lab_pin.sym} 920 2100 0 0 {name=l170 lab=FB}
 C {lab_pin.sym} 960 2130 0 0 {name=l171 lab=VPRE}
 C {lab_pin.sym} 960 2100 0 0 {name=l172 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1030 2060 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1030 2060 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 2100 0 0 {name=NBB2 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 2070 0 0 {name=l173 lab=AS}
-C {lab_pin.sym} 1340 2100 0 0 {name=l174 lab=VPRE}
+C {lab_pin.sym} 1340 2100 0 0 {name=l174 lab=FB}
 C {lab_pin.sym} 1380 2130 0 0 {name=l175 lab=VPRE}
 C {lab_pin.sym} 1380 2100 0 0 {name=l176 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1450 2060 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1450 2060 0 0 0.15 0.15 {}
 C {pfet.sym} 100 2300 0 0 {name=NBB3 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 2270 0 0 {name=l177 lab=AS}
-C {lab_pin.sym} 80 2300 0 0 {name=l178 lab=VPRE}
+C {lab_pin.sym} 80 2300 0 0 {name=l178 lab=FB}
 C {lab_pin.sym} 120 2330 0 0 {name=l179 lab=VPRE}
 C {lab_pin.sym} 120 2300 0 0 {name=l180 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 190 2260 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 190 2260 0 0 0.15 0.15 {}
 C {pfet.sym} 520 2300 0 0 {name=NBB4 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 2270 0 0 {name=l181 lab=AS}
-C {lab_pin.sym} 500 2300 0 0 {name=l182 lab=VPRE}
+C {lab_pin.sym} 500 2300 0 0 {name=l182 lab=FB}
 C {lab_pin.sym} 540 2330 0 0 {name=l183 lab=VPRE}
 C {lab_pin.sym} 540 2300 0 0 {name=l184 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 610 2260 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 610 2260 0 0 0.15 0.15 {}
 C {pfet.sym} 940 2300 0 0 {name=NBB5 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 2270 0 0 {name=l185 lab=AS}
-C {lab_pin.sym} 920 2300 0 0 {name=l186 lab=VPRE}
+C {lab_pin.sym} 920 2300 0 0 {name=l186 lab=FB}
 C {lab_pin.sym} 960 2330 0 0 {name=l187 lab=VPRE}
 C {lab_pin.sym} 960 2300 0 0 {name=l188 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1030 2260 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1030 2260 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 2300 0 0 {name=NBB6 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 2270 0 0 {name=l189 lab=AS}
-C {lab_pin.sym} 1340 2300 0 0 {name=l190 lab=VPRE}
+C {lab_pin.sym} 1340 2300 0 0 {name=l190 lab=FB}
 C {lab_pin.sym} 1380 2330 0 0 {name=l191 lab=VPRE}
 C {lab_pin.sym} 1380 2300 0 0 {name=l192 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1450 2260 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1450 2260 0 0 0.15 0.15 {}
 C {pfet.sym} 100 2500 0 0 {name=NBB7 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 2470 0 0 {name=l193 lab=AS}
-C {lab_pin.sym} 80 2500 0 0 {name=l194 lab=VPRE}
+C {lab_pin.sym} 80 2500 0 0 {name=l194 lab=FB}
 C {lab_pin.sym} 120 2530 0 0 {name=l195 lab=VPRE}
 C {lab_pin.sym} 120 2500 0 0 {name=l196 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 190 2460 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 190 2460 0 0 0.15 0.15 {}
 C {pfet.sym} 520 2500 0 0 {name=NBB8 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 2470 0 0 {name=l197 lab=AS}
-C {lab_pin.sym} 500 2500 0 0 {name=l198 lab=VPRE}
+C {lab_pin.sym} 500 2500 0 0 {name=l198 lab=FB}
 C {lab_pin.sym} 540 2530 0 0 {name=l199 lab=VPRE}
 C {lab_pin.sym} 540 2500 0 0 {name=l200 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 610 2460 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 610 2460 0 0 0.15 0.15 {}
 C {pfet.sym} 940 2500 0 0 {name=NBB9 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 2470 0 0 {name=l201 lab=AS}
-C {lab_pin.sym} 920 2500 0 0 {name=l202 lab=VPRE}
+C {lab_pin.sym} 920 2500 0 0 {name=l202 lab=FB}
 C {lab_pin.sym} 960 2530 0 0 {name=l203 lab=VPRE}
 C {lab_pin.sym} 960 2500 0 0 {name=l204 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1030 2460 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1030 2460 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 2500 0 0 {name=NBB10 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 2470 0 0 {name=l205 lab=AS}
-C {lab_pin.sym} 1340 2500 0 0 {name=l206 lab=VPRE}
+C {lab_pin.sym} 1340 2500 0 0 {name=l206 lab=FB}
 C {lab_pin.sym} 1380 2530 0 0 {name=l207 lab=VPRE}
 C {lab_pin.sym} 1380 2500 0 0 {name=l208 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1450 2460 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1450 2460 0 0 0.15 0.15 {}
 C {pfet.sym} 100 2700 0 0 {name=NBB11 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 2670 0 0 {name=l209 lab=AS}
-C {lab_pin.sym} 80 2700 0 0 {name=l210 lab=VPRE}
+C {lab_pin.sym} 80 2700 0 0 {name=l210 lab=FB}
 C {lab_pin.sym} 120 2730 0 0 {name=l211 lab=VPRE}
 C {lab_pin.sym} 120 2700 0 0 {name=l212 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 190 2660 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 190 2660 0 0 0.15 0.15 {}
 C {pfet.sym} 520 2700 0 0 {name=NBB12 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 540 2670 0 0 {name=l213 lab=AS}
-C {lab_pin.sym} 500 2700 0 0 {name=l214 lab=VPRE}
+C {lab_pin.sym} 500 2700 0 0 {name=l214 lab=FB}
 C {lab_pin.sym} 540 2730 0 0 {name=l215 lab=VPRE}
 C {lab_pin.sym} 540 2700 0 0 {name=l216 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 610 2660 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 610 2660 0 0 0.15 0.15 {}
 C {pfet.sym} 940 2700 0 0 {name=NBB13 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 960 2670 0 0 {name=l217 lab=AS}
-C {lab_pin.sym} 920 2700 0 0 {name=l218 lab=VPRE}
+C {lab_pin.sym} 920 2700 0 0 {name=l218 lab=FB}
 C {lab_pin.sym} 960 2730 0 0 {name=l219 lab=VPRE}
 C {lab_pin.sym} 960 2700 0 0 {name=l220 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1030 2660 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1030 2660 0 0 0.15 0.15 {}
 C {pfet.sym} 1360 2700 0 0 {name=NBB14 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 1380 2670 0 0 {name=l221 lab=AS}
-C {lab_pin.sym} 1340 2700 0 0 {name=l222 lab=VPRE}
+C {lab_pin.sym} 1340 2700 0 0 {name=l222 lab=FB}
 C {lab_pin.sym} 1380 2730 0 0 {name=l223 lab=VPRE}
 C {lab_pin.sym} 1380 2700 0 0 {name=l224 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 1450 2660 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 1450 2660 0 0 0.15 0.15 {}
 C {pfet.sym} 100 2900 0 0 {name=NBB15 model=pmos_slvt nfin=1}
 C {lab_pin.sym} 120 2870 0 0 {name=l225 lab=AS}
-C {lab_pin.sym} 80 2900 0 0 {name=l226 lab=VPRE}
+C {lab_pin.sym} 80 2900 0 0 {name=l226 lab=FB}
 C {lab_pin.sym} 120 2930 0 0 {name=l227 lab=VPRE}
 C {lab_pin.sym} 120 2900 0 0 {name=l228 lab=VDD}
-T {buffer pair, output side; split: drawn as 16 devices} 190 2860 0 0 0.15 0.15 {}
+T {buffer pair, feedback side; split: drawn as 16 devices} 190 2860 0 0 0.15 0.15 {}
 C {nfet.sym} 520 2900 0 0 {name=NBL100 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 540 2870 0 0 {name=l229 lab=NBL1M00}
 C {lab_pin.sym} 500 2900 0 0 {name=l230 lab=OA}
@@ -454,12 +456,32 @@ C {res.sym} 520 3700 0 0 {name=RR value="\{150k*rfac\}" m=1}
 C {lab_pin.sym} 520 3670 0 0 {name=l293 lab=RX}
 C {lab_pin.sym} 520 3730 0 0 {name=l294 lab=VSS}
 T {reference current = VGS(NR1) / RR, about 2 uA} 550 3660 0 0 0.15 0.15 {}
-C {res.sym} 940 3700 0 0 {name=RS1 value="\{232k*rfac\}" m=1}
+C {res.sym} 940 3700 0 0 {name=RS1 value="\{127.6k*rfac\}" m=1}
 C {lab_pin.sym} 940 3670 0 0 {name=l295 lab=VDD}
-C {lab_pin.sym} 940 3730 0 0 {name=l296 lab=VPI}
-T {VPI = VDD - VGS(NR1) RS1 / RR: 0.40 V below VDD at 25 C} 970 3660 0 0 0.15 0.15 {}
+C {lab_pin.sym} 940 3730 0 0 {name=l296 lab=VHI}
+T {VHI = VDD - VGS(NR1) RS1 / RR: 0.22 V below VDD at 25 C} 970 3660 0 0 0.15 0.15 {}
+C {res.sym} 100 6300 0 0 {name=RS3 value="\{104.4k*rfac\}" m=1}
+C {lab_pin.sym} 100 6270 0 0 {name=l1001 lab=VHI}
+C {lab_pin.sym} 100 6330 0 0 {name=l1002 lab=VLO}
+T {VLO = VDD - VGS(NR1) (RS1 + RS3) / RR: 0.40 V below VDD at 25 C} 130 6260 0 0 0.15 0.15 {}
+C {res.sym} 520 6300 0 0 {name=RF1 value="\{600k*rfac\}" m=1}
+C {lab_pin.sym} 520 6270 0 0 {name=l1003 lab=VDD}
+C {lab_pin.sym} 520 6330 0 0 {name=l1004 lab=FB}
+T {feedback divider: VDD - VPRE = 1.33 (VDD - VLO), 0.52 V; high ohmic, its 0.65 uA offsets the buffer by a few mV} 550 6260 0 0 0.15 0.15 {}
+C {res.sym} 940 6300 0 0 {name=RF2 value="\{200k*rfac\}" m=1}
+C {lab_pin.sym} 940 6270 0 0 {name=l1005 lab=FB}
+C {lab_pin.sym} 940 6330 0 0 {name=l1006 lab=VPRE}
+T {feedback divider, lower leg} 970 6260 0 0 0.15 0.15 {}
+C {capa.sym} 1360 6300 0 0 {name=Cw_FB value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 1360 6270 0 0 {name=l1007 lab=FB}
+C {lab_pin.sym} 1360 6330 0 0 {name=l1008 lab=VSS}
+T {wire load of FB} 1390 6260 0 0 0.15 0.15 {}
+C {capa.sym} 100 6500 0 0 {name=Cw_VHI value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 6470 0 0 {name=l1009 lab=VHI}
+C {lab_pin.sym} 100 6530 0 0 {name=l1010 lab=VSS}
+T {wire load of VHI} 130 6460 0 0 0.15 0.15 {}
 C {res.sym} 1360 3700 0 0 {name=RS2 value="\{18k*rfac\}" m=1}
-C {lab_pin.sym} 1360 3670 0 0 {name=l297 lab=VPI}
+C {lab_pin.sym} 1360 3670 0 0 {name=l297 lab=VLO}
 C {lab_pin.sym} 1360 3730 0 0 {name=l298 lab=VPB}
 T {the rest of the drop, 0.43 V in all, is the VSG of NRB} 1390 3660 0 0 0.15 0.15 {}
 C {res.sym} 100 3900 0 0 {name=RB value="\{260k*rfac\}" m=1}
@@ -590,7 +612,25 @@ C {capa.sym} 1360 5300 0 0 {name=Cw_VPB value="\{cwire*cfac\}" m=1}
 C {lab_pin.sym} 1360 5270 0 0 {name=l361 lab=VPB}
 C {lab_pin.sym} 1360 5330 0 0 {name=l362 lab=VSS}
 T {wire load of VPB} 1390 5260 0 0 0.15 0.15 {}
-C {capa.sym} 100 5500 0 0 {name=Cw_VPI value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 100 5470 0 0 {name=l363 lab=VPI}
+C {capa.sym} 100 5500 0 0 {name=Cw_VLO value="\{cwire*cfac\}" m=1}
+C {lab_pin.sym} 100 5470 0 0 {name=l363 lab=VLO}
 C {lab_pin.sym} 100 5530 0 0 {name=l364 lab=VSS}
-T {wire load of VPI} 130 5460 0 0 0.15 0.15 {}
+T {wire load of VLO} 130 5460 0 0 0.15 0.15 {}
+C {pfet.sym} 520 6700 0 0 {name=NBT3 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 540 6670 0 0 {name=l1112 lab=VDD}
+C {lab_pin.sym} 500 6700 0 0 {name=l1113 lab=BD}
+C {lab_pin.sym} 540 6730 0 0 {name=l1114 lab=AS}
+C {lab_pin.sym} 540 6700 0 0 {name=l1115 lab=VDD}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 610 6660 0 0 0.15 0.15 {}
+C {pfet.sym} 940 6700 0 0 {name=NBT4 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 960 6670 0 0 {name=l1116 lab=VDD}
+C {lab_pin.sym} 920 6700 0 0 {name=l1117 lab=BD}
+C {lab_pin.sym} 960 6730 0 0 {name=l1118 lab=AS}
+C {lab_pin.sym} 960 6700 0 0 {name=l1119 lab=VDD}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 1030 6660 0 0 0.15 0.15 {}
+C {pfet.sym} 1360 6700 0 0 {name=NBT5 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1380 6670 0 0 {name=l1120 lab=VDD}
+C {lab_pin.sym} 1340 6700 0 0 {name=l1121 lab=BD}
+C {lab_pin.sym} 1380 6730 0 0 {name=l1122 lab=AS}
+C {lab_pin.sym} 1380 6700 0 0 {name=l1123 lab=VDD}
+T {buffer tail, 12 times the diode; drawn as 6 devices} 1450 6660 0 0 0.15 0.15 {}

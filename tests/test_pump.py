@@ -68,8 +68,11 @@ def test_ratio_refuses_signed_or_zero_steps():
 def test_worst_ratios_either_order():
     assert pumpmeas.worst_ratios([0.9, 1.2, 0.8]) == (0.8, 1.2)
     assert pumpmeas.worst_ratios([0.8, 1.2, 0.9]) == (0.8, 1.2)
+    assert pumpmeas.worst_ratios([0.9, -0.1, 1.2]) == (-0.1, 1.2)
     with pytest.raises(ValueError):
         pumpmeas.worst_ratios([])
+    with pytest.raises(ValueError):
+        pumpmeas.worst_ratios([0.9, math.nan])
 
 
 def test_trip_levels_known_answer():
@@ -91,14 +94,68 @@ def test_low_tail_takes_the_smaller():
 
 
 def test_clamp_margin_sides():
-    vpre = [0.30, 0.31, 0.29]
-    lo = [0.23, 0.24, 0.22]          # 70 mV below each seed's VPRE
-    hi = [0.50, 0.47, 0.49]          # 50, 20 and 40 mV above the top
-    total, low, high = pumpmeas.clamp_margin(vpre, lo, hi, 0.45)
-    assert low == pytest.approx(0.07, abs=1e-9)
-    assert high < 0.02 and total == high
+    room = [0.012, 0.014, 0.013]     # search room above each seed's lower trip
+    hi = [0.51, 0.50, 0.49]          # 60, 50 and 40 mV above the top
+    total, low, high = pumpmeas.clamp_margin(room, hi, 0.45)
+    assert low == pytest.approx(0.013 - 3 * 0.001, abs=1e-9)
+    assert high == pytest.approx(0.050 - 3 * 0.010, abs=1e-9) and total == low
+    total, low, high = pumpmeas.clamp_margin(room, [0.455, 0.456, 0.454], 0.45)
+    assert total == high == pytest.approx(0.005 - 3 * 0.001, abs=1e-9)
     with pytest.raises(ValueError):
-        pumpmeas.clamp_margin(vpre, lo[:2], hi, 0.45)
+        pumpmeas.clamp_margin(room[:2], hi, 0.45)
+
+
+def search_tables(up_low, up_mid, down=0.5e-3):
+    levels = [0.20, 0.30, 0.40]
+    up = {0: [up_low, up_mid, up_mid / 4], 1: [2 * up_low, 2 * up_mid, up_mid / 2]}
+    dn = {0: [down] * 3, 1: [down / 2] * 3}
+    return levels, up, dn
+
+
+def test_search_room_known_answer():
+    levels, up, dn = search_tables(2.0e-3, 1.0e-3)
+    # at a level: 20 steps of the weakest band, less the strongest DOWN step
+    assert pumpmeas.search_room(levels, up, dn, 0.30, 20) == pytest.approx(20 * 1.0e-3 - 0.5e-3)
+    # halfway between two levels the step is their geometric mean
+    assert pumpmeas.search_room(levels, up, dn, 0.25, 20) == pytest.approx(20 * math.sqrt(2) * 1e-3 - 0.5e-3)
+    assert pumpmeas.search_room(levels, up, dn, 0.25, 10) < pumpmeas.search_room(levels, up, dn, 0.25, 20)
+
+
+def test_search_room_takes_the_weakest_band_in_either_order():
+    levels, up, dn = search_tables(2.0e-3, 1.0e-3)
+    swapped = {0: up[1], 1: up[0]}
+    assert pumpmeas.search_room(levels, swapped, dn, 0.30, 20) == pumpmeas.search_room(levels, up, dn, 0.30, 20)
+
+
+def test_search_room_refuses_bad_inputs():
+    levels, up, dn = search_tables(2.0e-3, 1.0e-3)
+    with pytest.raises(ValueError):                  # trip far outside the levels
+        pumpmeas.search_room(levels, up, dn, 0.60, 20)
+    with pytest.raises(ValueError):                  # levels not rising
+        pumpmeas.search_room(levels[::-1], up, dn, 0.30, 20)
+    with pytest.raises(ValueError):                  # a dead UP source near the trip
+        pumpmeas.search_room(*search_tables(2.0e-3, -1.0e-5), 0.28, 20)
+    with pytest.raises(ValueError):
+        pumpmeas.search_room(levels, up, {0: dn[0]}, 0.30, 20)
+    with pytest.raises(ValueError):
+        pumpmeas.search_room(levels, up, dn, 0.30, 0)
+
+
+def test_signed_steps_keep_a_dead_up_source():
+    t, v = steps_case()
+    ups, downs = pumpmeas.signed_steps(t, v, [1.40e-9], [0.15e-9])     # swapped on purpose
+    assert ups[0] == pytest.approx(-1.5e-3, rel=1e-3) and downs[0] == pytest.approx(-1.2e-3, rel=1e-3)
+    assert pumpmeas.signed_ratio(-0.2e-3, 1.0e-3) == pytest.approx(-0.2)
+    assert pumpmeas.signed_ratio(1.2e-3, 1.0e-3) == pytest.approx(1.2)
+    for up, down in ((1.0, 0.0), (1.0, -1.0), (math.nan, 1.0)):
+        with pytest.raises(ValueError):
+            pumpmeas.signed_ratio(up, down)
+
+
+def test_spread_is_the_sample_sigma():
+    assert pumpmeas.spread([0.30, 0.31, 0.32]) == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        pumpmeas.spread([0.30])
 
 
 def test_settle_time_known_answer():
@@ -258,11 +315,12 @@ def test_step_run_starts_from_the_given_state_at_its_own_level(monkeypatch, tmp_
     decks = stopping_ngspice(monkeypatch, 0)
     flat = lambda path, count: (np.linspace(0, 1e-6, 4001), [np.full(4001, 0.3)])
     monkeypatch.setattr(pump.pumpmeas, "read_columns", flat)
-    monkeypatch.setattr(pump.pumpmeas, "pulse_steps", lambda *a: ([1e-3], [1e-3]))
+    monkeypatch.setattr(pump.pumpmeas, "signed_steps", lambda *a: ([1e-3], [1e-3]))
     texts = {"cp": (CASES / "cp_clamps.spice").read_text()}
     conditions = [(band, turbo, 0.42) for band in range(4) for turbo in (0, 1)]
     start = {"xcp.nbias": 0.2844, "xcp.vr": 0.3027, "xcp.pbias": 0.4511}
-    out = pump.steps(sim.Corner("tt_0v70_25c"), tmp_path, texts, 3, conditions, (80e-12, 80e-12), 0.30,
+    taps = {"vpre": 0.18, "vlo": 0.30, "vhi": 0.48}
+    out = pump.steps(sim.Corner("tt_0v70_25c"), tmp_path, texts, 3, conditions, (80e-12, 80e-12), taps,
                      lambda v: 0.4, start, "steps1")
     assert sorted(out) == sorted(conditions)
     (name, deck), = decks
@@ -273,3 +331,49 @@ def test_step_run_starts_from_the_given_state_at_its_own_level(monkeypatch, tmp_
     source = [line for line in deck.splitlines() if line.startswith("vdrift ")][0]
     corners = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()[::2]]
     assert len(corners) == len(conditions) and corners[0] == pytest.approx(pump.HOLD + pump.SETTLE_LEVEL - pump.DRIFT)
+    # the clamps kept off: VBP midway between the seed's taps, the taps at the seed's levels
+    assert "vvbp vbp 0 0.390000" in deck and "vvlo vlo 0 0.300000" in deck and "vvhi vhi 0 0.480000" in deck
+
+
+def test_search_steps_follow_the_logic_reset_value():
+    import pump
+    assert pump.search_steps() == 20
+
+
+def test_preset_retry_holds_the_step_around_each_stop(monkeypatch, tmp_path):
+    import pump
+    import sim
+    runs = []
+
+    def stops(folder, deck, name="run"):
+        runs.append((name, deck))
+        if len(runs) <= 2:
+            (tmp_path / f"{name}.log").write_text(
+                f"doAnalyses: TRAN:  Timestep too small; time = {12.1 + 6 * (len(runs) - 1)}e-09, timestep = 2.5e-22\n")
+            raise SystemExit("ngspice failed")
+        return "log"
+
+    monkeypatch.setattr(sim, "ngspice", stops)
+    deck = "* title\n.tran 1p 1.55e-07 0 2.000e-10\n.control\n"
+    assert pump.run_near_stops(tmp_path, deck, "preset") == "log"
+    assert [name for name, _ in runs] == ["preset", "preset_near1", "preset_near2"]
+    source = [line for line in runs[2][1].splitlines() if line.startswith("vnear ")][0]
+    times = np.array([float(x) for x in source.split("pwl(")[1].rstrip(")").split()[::2]])
+    first, second = times[times < 15e-9], times[times > 15e-9]
+    assert first[0] == pytest.approx(11.1e-9) and first[-1] == pytest.approx(14.1e-9)
+    assert second[0] == pytest.approx(17.1e-9) and second[-1] == pytest.approx(20.1e-9)
+    assert max(np.diff(first)) <= pump.RETRY_STEP * 1.001 and max(np.diff(second)) <= pump.RETRY_STEP * 1.001
+    assert "vnear " not in runs[0][1]
+
+
+def test_preset_retry_gives_up(monkeypatch, tmp_path):
+    import pump
+    import sim
+
+    def stops(folder, deck, name="run"):
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08, timestep = 1e-22\n")
+        raise SystemExit("ngspice failed")
+
+    monkeypatch.setattr(sim, "ngspice", stops)
+    with pytest.raises(SystemExit):
+        pump.run_near_stops(tmp_path, "* title\n.tran 1p 1e-7\n", "preset")
