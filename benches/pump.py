@@ -615,6 +615,9 @@ def main():
     sim.emit("clamp_margin_mv", margin * 1e3)
     sim.emit("updown_ratio_max", hi)
     sim.emit("updown_ratio_min", lo)
+    below = [pumpmeas.signed_ratio(*s) for r in seeds for (_, _, v), s in r["steps"].items() if v < levels.vhi]
+    sim.emit("updown_ratio_max_below_vhi", max(below))
+    sim.emit("updown_ratio_min_below_vhi", min(below))
 
 
 def main_preset():

@@ -926,3 +926,41 @@ Not fixed:
   point. The same bench before the change took 264 core-s here against 280 in CI at tt 0 C, 3.2 GHz,
   which puts the new twelve points at about 2940 core-s under CI's load. Scaled by 1.5 as for runs made
   alone, they come to about 4160.
+
+### Clamp window on VBP (cp, vpre; pump and pump_preset benches, design review D1, E5)
+- **VPRE 0.52 V below VDD could not come from the reference string.** The string carries the reference
+  current into NR2's drain (VPB), which sits 0.43 V below VDD at tt 0 °C and only about 10 mV above RX,
+  so a tap 0.52 V down does not fit, and a mirrored copy of the current under the string would bring its
+  mismatch into every tap. Fix: the string stays where it was and is only split, with VHI after RS1 and
+  VLO (the old VPI, 0.40 V down) after RS3, and the buffer gets a gain of 1.33 below VDD from a
+  600k/200k divider between VDD and VPRE. The reference loop is unchanged, and its operating point
+  converged at all six conditions on the nominal cell (VLO 0.360–0.422 V below VDD, VPRE 0.471–0.549 V
+  below, VHI 0.198–0.232 V below) and on every seed of the pump bench runs below. The divider's 0.65 µA
+  offsets the buffer by about 10 mV (FB against VLO).
+- **Preset slower with the deeper VPRE.** Symptom: 54.3 ns from VDD at tt 0 °C with the buffer tail at
+  6 times its diode (hand run of the preset bench), against 40.9 ns for the old 0.40 V drop, because the
+  swing is 30 % larger and the loop gain 25 % lower. Fix: the tail drawn as 6 devices, 12 times the
+  diode. Result: 31.1 ns at tt 0 °C and 45.3 ns at ss 0 °C (hand runs); a current kick on VPRE with
+  the preset switch open shows one undershoot of about a tenth of the peak and no ringing at ff 0 °C,
+  ss 0 °C and tt 105 °C.
+- **Preset runs stopped in ngspice where VBP crosses a trip.** Symptom: "timestep too small" blamed on
+  vpre's NR1M00 at 7.1 ns and 12.9 ns past the PRESET edge at tt 0 °C, which is where VBP falls through
+  the upper and then the lower trip and the comparator's output swings; the node itself stays at rest.
+  Caps of 50 ps and 100 ps, gear, rshunt = 1e9 and abstol = 1e-11 all stop at the same instant, and the
+  old retry (damped, then 10 ps everywhere) took 62 s for one run. Fix: a run that stops runs again
+  with 10 ps steps from 1 ns before to 2 ns after each time it stopped, at most three times (38.6 s for
+  the same run, two stops).
+- **The pump starves at the top of its widened range.** Symptom: at VCTRL = VHI + 87 mV (0.567 V at tt
+  0 °C) the nominal fine steps are 0.047–0.066 mV up and 0.009–0.024 mV down, a ratio of 2.8–5.1, and
+  the seeds read -2.7 to 21.6 (`signoff sim signoff/deskew_dll.toml pump --corner tt_0v70_25c --at
+  temp=0`); at VLO and below the nominal ratios are 0.93–1.04. Cause: VBN sits at rbias's floor there
+  (0.214 V), so the pump current is about 1/30 of that at the lower trip, and the charge the switches
+  put on VCTRL as a pulse ends (design review D3) is then as large as the step. A settling time of
+  400 ns instead of 25 and 50 ns gives the same steps, so the trim loop is settled. Not fixed: the
+  switch-over work (D3) and the VBN floor being raised for the line (D2) are the routes. Note that a part
+  whose VCTRL is that high has its VBP at the upper trip, so only its DOWN step is needed there.
+- **A slip on the lower tap no longer moves a pump row.** The search level is now counted from the lower
+  trip itself, so the lower margin reads the steps and not where the trip sits, and the old fault (the
+  lower tap string returned to VDD) has no equivalent that the pump's margins see. The pump fault is now
+  the buffer's feedback gates left on VPRE, which puts VPRE on VLO and is caught by the nominal preset
+  margin (-91.2 mV at tt 0 °C, hand run on a patched copy).
