@@ -565,14 +565,15 @@ def main():
         if seed == 0:
             start = start_state(c, sub, texts, (0, 0, low), taps, vbn)
         lv = dict(taps=taps, **trips(c, sub, texts, seed, taps, vbn(mid_window(taps))))
-        points = [low, levels.vlo, levels.top, high] if seed == 0 else [low, levels.vlo, high]
+        # The seed's own lower trip is a level, so that its search room is read there
+        points = [low, lv["trip_lo"], levels.top, high]
 
         # One step run a level, so that a run which stops is run again for its own level only
         lv["steps"] = {}
         for k, level in enumerate(points):
             conditions = [(band, turbo, float(level)) for band in range(len(BANDS)) for turbo in (0, 1)]
             lv["steps"] |= steps(c, sub, texts, seed, conditions, widths, taps, vbn, start, f"steps{k}")
-        lv["room"] = pumpmeas.search_room(*fine_tables(lv["steps"], levels.vlo), lv["trip_lo"], n_h)
+        lv["room"] = pumpmeas.search_room(*fine_tables(lv["steps"], lv["trip_lo"]), lv["trip_lo"], n_h)
         results[seed] = lv
         worst = [pumpmeas.signed_ratio(*s) for s in lv["steps"].values()]
         print(f"# seed {seed}: vpre {taps['vpre']:.4f} V, taps {taps['vlo']:.4f} / {taps['vhi']:.4f} V, "
@@ -581,7 +582,7 @@ def main():
 
     nominal = results.pop(0)
     sub = sub_folder(folder, "nominal")
-    leak = leakage(c, sub, texts, [low, levels.vlo, levels.top, high], vbn, nominal["taps"])
+    leak = leakage(c, sub, texts, [low, nominal["trip_lo"], levels.top, high], vbn, nominal["taps"])
 
     seeds = results.values()
     lo, hi = pumpmeas.worst_ratios(pumpmeas.signed_ratio(*s) for r in seeds for s in r["steps"].values())
