@@ -964,3 +964,20 @@ Not fixed:
   lower tap string returned to VDD) has no equivalent that the pump's margins see. The pump fault is now
   the buffer's feedback gates left on VPRE, which puts VPRE on VLO and is caught by the nominal preset
   margin (-91.2 mV at tt 0 °C, hand run on a patched copy).
+- **The taps spread 2-3 times wider at 105 °C.** Symptom: the lower trip spreads 33.8 mV sigma at ff
+  105 °C and 28.8 mV at tt 105 °C, against 17.2-19.8 mV at the other four conditions, and VPRE 29.7
+  and 22.4 mV (pump bench at d1435fe, `signoff sim ... pump --corner ff_0v735_0c --at temp=105`). The
+  comparators are not the cause: with the offsets of seeds 6 and 7 at ff 105 °C kept on NR1 and NR2
+  alone, VLO moves by -31.8 and +26.8 mV, within 2 mV of the whole cell, and the buffer or NRB alone
+  moves it by less than 2 mV. Cause, as far as found: NR1 runs in weak inversion, and NRB's current
+  rises with the drop that NR1's VGS sets, so the reference loop's gain comes close to one when hot and
+  NR1's offset is multiplied by about three to four. The old VPRE (the same node) had the same spread
+  (23.1 mV at ff 105 °C in the closing CI run). Not fixed in this round: NR1 drawn wider, or NRB run
+  further into strong inversion, would cut the loop gain. The lower margin (search room, 1.5 mV at ff
+  105 °C) sees this spread only through the steps, but the search level on VBP moves with it.
+- **Pump bench over its run-time line.** Symptom: 446-617 core-s a point and 3082 over the six
+  (against 2400), and pump_preset 35-69 core-s a point and 316 over the six (against about 130), by hand
+  with two runs at once. Cause: four step levels a seed instead of two, the preset's retries around
+  the trip crossings, and the fine steps that pump_preset now reads for the search room. Not fixed:
+  the range's top level, where the switch-over charge sets every ratio until D3 is done, costs about a
+  quarter of the pump bench.
