@@ -968,7 +968,7 @@ Not fixed:
   105 °C and 28.8 mV at tt 105 °C, against 17.2-19.8 mV at the other four conditions, and VPRE 29.7
   and 22.4 mV (pump bench at d1435fe, `signoff sim ... pump --corner ff_0v735_0c --at temp=105`). The
   comparators are not the cause: with the offsets of seeds 6 and 7 at ff 105 °C kept on NR1 and NR2
-  alone, VLO moves by -31.8 and +26.8 mV, within 2 mV of the whole cell, and the buffer or NRB alone
+  alone, VLO moves by -31.8 and +26.8 mV, within 2.1 mV of the whole cell, and the buffer or NRB alone
   moves it by less than 2 mV. Cause, as far as found: NR1 runs in weak inversion, and NRB's current
   rises with the drop that NR1's VGS sets, so the reference loop's gain comes close to one when hot and
   NR1's offset is multiplied by about three to four. The old VPRE (the same node) had the same spread
