@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
 import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
@@ -37,6 +38,14 @@ FREF_POWER = 3.2e9
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
 STEP_CLOCKED = "1p"       # max time step with a running clock (crossings interpolated)
+DEAD_GRID = 0.005         # VCTRL grid of the dead-level search
+DEAD_PERIODS = (7, 6)     # reference periods at T_MIN, then at T_MAX, in one transient
+DEAD_CHECKED = 3          # the last periods of each part that must carry a full-swing far-end edge
+# Far-end edges at 5 ps steps lie within 2 ps of those at 2 ps (tt 0 C, band 3, 0.40-0.42 V), at 0.55 of
+# the run time. The search reads only whether each edge is there.
+STEP_DEAD = "5p"
+# 3 sigma of the upper trip is taken as 60 mV until the pump bench measures it on the new comparators.
+TRIP_3SIGMA = 0.060
 
 
 def clamp_range(c):
@@ -55,19 +64,28 @@ def search_level(c):
     return floor, H_PS
 
 
-def deck_head(c, folder, period=None):
-    """The forward path's deck up to its analysis: a first edge at T0, or with `period` (s) a reference
-    running from T0."""
+def deck_head(c, folder, period=None, schedule=None, copies=None):
+    """The forward path's deck up to its analysis: a first edge at T0, with `period` (s) a reference
+    running from T0, or with `schedule` a reference running through its (period, count) parts. With
+    `copies`, (text, names) of seeded cells, the receiver and line are those copies."""
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
     ramp = c.params["ref_t2080"] / 0.6          # 0-100 % of a linear edge with that 20-80 % time
-    if period is None:
+    if schedule is not None:
+        ref = sim.reference(*clock_pwl(vlo, vhi, T0, ramp, schedule)[:2])
+    elif period is None:
         ref = sim.reference(f"pwl(0 {vlo} {T0} {vlo} {T0 + ramp} {vhi})", f"pwl(0 {vhi} {T0} {vhi} {T0 + ramp} {vlo})")
     else:
         ref = sim.reference(f"pulse({vlo} {vhi} {T0} {ramp} {ramp} {period / 2 - ramp} {period})",
                             f"pulse({vhi} {vlo} {T0} {ramp} {ramp} {period / 2 - ramp} {period})")
     cells = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
     text = "* line bench: forward path delay\n" + c.header() + sim.cells_include(folder, cells)
+    names = {"rx": "rx", "vcdl": "vcdl"}
+    if copies is not None:
+        path = Path(folder) / f"copies_{copies[1]['vcdl']}.spice"
+        path.write_text(copies[0] + "\n")
+        text += f'.include "{path}"\n'
+        names = copies[1]
     text += f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
     text += f'.include "{sim.ROOT / "netlist" / "spine.spice"}"\n'
     text += f"""
@@ -79,8 +97,8 @@ vctrl vctrl 0 {clamp_range(c)[0]}
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
-{ref}xrx refp refn rxp rxn vbp vbn vddr 0 rx
-xline rxp rxn lp ln vctrl vbp vbn b0 b1 b2 vddl 0 vcdl
+{ref}xrx refp refn rxp rxn vbp vbn vddr 0 {names["rx"]}
+xline rxp rxn lp ln vctrl vbp vbn b0 b1 b2 vddl 0 {names["vcdl"]}
 eld ldif 0 lp ln 1
 erd rdif 0 rxp rxn 1
 """
@@ -100,9 +118,9 @@ erd rdif 0 rxp rxn 1
     return text, vlo, vhi, ramp
 
 
-def clocked_head(c, folder, period):
+def clocked_head(c, folder, period, copies=None):
     """deck_head with the reference running at `period` (s) from T0."""
-    head, _, _, ramp = deck_head(c, folder, period)
+    head, _, _, ramp = deck_head(c, folder, period, copies=copies)
     return head, ramp
 
 
@@ -231,6 +249,374 @@ def upper_ends(c, folder, grid, guesses):
     return ends, levels
 
 
+def clock_pwl(vlo, vhi, start, ramp, schedule):
+    """PWL values of the reference pair running through `schedule`, (period, count) parts in turn, with
+    the first rising edge starting at `start`. Returns (vp, vn, mid-points of the rising edges)."""
+    t, points, edges = start, [(0.0, vlo)], []
+    for period, count in schedule:
+        if ramp >= period / 2 or count < 1:
+            raise ValueError(f"no clock of {count} periods of {period:.4g} s with {ramp:.4g} s edges")
+        for _ in range(int(count)):
+            points += [(t, vlo), (t + ramp, vhi), (t + period / 2, vhi), (t + period / 2 + ramp, vlo)]
+            edges.append(t + ramp / 2)
+            t += period
+    points.append((t, vlo))
+    swap = vlo + vhi
+    vp = "pwl(" + " ".join(f"{x:.6g} {y:.6g}" for x, y in points) + ")"
+    vn = "pwl(" + " ".join(f"{x:.6g} {swap - y:.6g}" for x, y in points) + ")"
+    return vp, vn, np.array(edges)
+
+
+def full_swing_edges(t, y, vdd):
+    """Rising VDD/2 crossings of y that come from below 10 % of VDD and go on above 90 % of it."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
+        raise ValueError("waveform missing or garbled")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))) or np.any(np.diff(t) <= 0):
+        raise ValueError("waveform not finite or its time does not rise")
+    edges, low, pending = [], False, None
+    for k in range(1, len(t)):
+        if y[k] < 0.1 * vdd:
+            low, pending = True, None
+        elif low and y[k - 1] < vdd / 2 <= y[k]:
+            pending = t[k - 1] + (vdd / 2 - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
+        if pending is not None and y[k] > 0.9 * vdd:
+            edges.append(pending)
+            low, pending = False, None
+    return np.array(edges)
+
+
+def passes_clock(t, y, vdd, period, stop, periods=DEAD_CHECKED):
+    """True if y carries a full-swing rising edge for every reference period of the `periods` before
+    `stop`: as many edges as periods in that window, consecutive edges 0.75 to 1.25 periods apart, and
+    none missing at either end."""
+    edges = full_swing_edges(t, y, vdd)
+    start = stop - periods * period
+    if not (t[0] < start and stop <= t[-1] + period / 100):
+        raise ValueError(f"waveform {t[0]:.4g}..{t[-1]:.4g} s does not hold the window before {stop:.4g} s")
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) < periods:
+        return False
+    gaps = np.diff(np.concatenate(([start], edges, [stop])))
+    inner = gaps[1:-1]
+    return bool(np.all((inner > 0.75 * period) & (inner < 1.25 * period))
+                and gaps[0] < 1.25 * period and gaps[-1] < 1.25 * period)
+
+
+def dead_schedule():
+    """The reference of a dead-level run, (period s, count) parts: T_MIN, then T_MAX."""
+    return [(T_MIN_PS * 1e-12, DEAD_PERIODS[0]), (T_MAX_PS * 1e-12, DEAD_PERIODS[1])]
+
+
+def dead_runs(c, folder, points, lead, name, copies=None):
+    """One ngspice run, a transient with the reference at T_MIN then T_MAX for each (band, vctrl);
+    returns {(band, v): (passes at T_MIN, passes at T_MAX)}.
+
+    The T_MIN check ends `lead` (s, the shortest delay of the path) after the first T_MAX edge, so every
+    far-end edge it counts still comes from a T_MIN period."""
+    head, _, _, ramp = deck_head(c, folder, schedule=dead_schedule(), copies=copies)
+    switch = T0 + DEAD_PERIODS[0] * T_MIN_PS * 1e-12
+    tstop = switch + DEAD_PERIODS[1] * T_MAX_PS * 1e-12
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    files = []
+    for i, (band, v) in enumerate(points):
+        b = band_levels(c, band)
+        f = f"{name}_{i}.dat"
+        files.append(f)
+        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+                f"tran {STEP_DEAD} {tstop:.5g} 0 {STEP_DEAD}", f"wrdata {f} v(far)", "destroy all"]
+    ctl += [".endc", ".end"]
+    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    out = {}
+    for p, f in zip(points, files):
+        t, far = read_far(Path(folder) / f)
+        out[p] = (passes_clock(t, far, c.vdd, T_MIN_PS * 1e-12, switch + lead),
+                  passes_clock(t, far, c.vdd, T_MAX_PS * 1e-12, tstop))
+    return out
+
+
+def read_far(path):
+    """Time and v(far) of a dead-level run's wrdata file; a missing or garbled file raises."""
+    if not Path(path).exists():
+        raise FileNotFoundError(f"no waveform {path}")
+    t, waves = sim.read_wrdata(path)
+    if "v(far)" not in waves:
+        raise ValueError(f"{path}: no v(far) column")
+    return t, waves["v(far)"]
+
+
+def dead_margin_mv(dead, trip_hi):
+    """Smallest over bands of the highest passing level minus the upper trip plus its 3 sigma, in mV."""
+    if not dead:
+        raise ValueError("no band's dead level")
+    return (min(dead.values()) - trip_hi - TRIP_3SIGMA) * 1e3
+
+
+def vdd_dead_bands(at_vdd):
+    """Bands that pass no clock at VCTRL = VDD at T_MIN or at T_MAX."""
+    if not at_vdd:
+        raise ValueError("no band's run at VDD")
+    return sum(not all(p) for p in at_vdd.values())
+
+
+def dead_grid(c):
+    """VCTRL levels of the dead-level search: DEAD_GRID apart from the top of the window, down to its floor
+    and up to VDD, which closes the grid."""
+    floor, top = clamp_range(c)
+    below = np.arange(top, floor - 1e-9, -DEAD_GRID)[::-1]
+    above = np.arange(top + DEAD_GRID, c.vdd - 1e-9, DEAD_GRID)
+    return [float(v) for v in np.concatenate((below, above, [c.vdd]))]
+
+
+class Bisection:
+    """Search for the highest level of a rising grid that passes, for a test that passes below some level
+    and fails above it. The top is tried first, then the grid is halved, and the bottom, taken to pass,
+    is tried too where the answer lands on it."""
+
+    def __init__(self, count):
+        if count < 2:
+            raise ValueError("a grid of fewer than two levels")
+        self.lo, self.hi, self.tried = 0, count - 1, {}
+
+    def next(self):
+        """The index to try next, or None when the answer is known."""
+        if not self.tried:
+            return self.hi
+        if self.tried.get(self.hi) is True:
+            return None
+        if self.hi - self.lo > 1:
+            return (self.lo + self.hi) // 2
+        if self.lo == 0 and 0 not in self.tried:
+            return 0
+        return None
+
+    def record(self, index, passed):
+        self.tried[index] = bool(passed)
+        if passed:
+            self.lo = index
+        elif index == 0:
+            raise ValueError("the lowest level of the grid fails too")
+        else:
+            self.hi = index
+
+    def result(self):
+        """Index of the highest passing level."""
+        if self.next() is not None:
+            raise ValueError("bisection not finished")
+        return self.hi if self.tried.get(self.hi) else self.lo
+
+
+def dead_levels(c, folder, lead):
+    """Each band's highest grid level that passes a clock at both T_MIN and T_MAX, and whether each band
+    passes at VDD (at T_MIN, at T_MAX). The bands' searches run side by side, one ngspice run a step."""
+    grid = dead_grid(c)
+    searches = {b: Bisection(len(grid)) for b in range(BANDS)}
+    at_vdd = {}
+    for step in range(len(grid)):
+        asks = {b: k for b, s in searches.items() if (k := s.next()) is not None}
+        if not asks:
+            break
+        got = dead_runs(c, folder, [(b, grid[k]) for b, k in asks.items()], lead, f"dead_{step}")
+        for b, k in asks.items():
+            if k == len(grid) - 1:
+                at_vdd[b] = got[(b, grid[k])]
+            try:
+                searches[b].record(k, all(got[(b, grid[k])]))
+            except ValueError as e:
+                raise ValueError(f"band {b} passes no clock at {grid[0]:.4f} V: {e}") from e
+    return {b: grid[s.result()] for b, s in searches.items()}, at_vdd
+
+
+# MISMATCH RUN
+STEP_MISMATCH = "2p"
+BIAS_STEP = 0.002          # VCTRL step of the seeded bias sweep
+TRIP_STEP = 0.001
+# Today's pump senses VCTRL against taps divided from its VPRE port. Its trips are swept on the transistors
+# with a drain or source on these nets, the two clamp comparators, with the offsets each draws in the
+# whole cell. The seed's trip on VBP is the nominal level plus the offset so found, until the
+# comparators move onto VBP; a pump with a VBP port is swept whole on VBP instead.
+CLAMP_NETS = {"CB", "PC", "CUT", "CUO", "CUD", "HIBAD", "HIOK", "CLHI", "CLT", "CLO", "CLD", "LOOK", "CLLO"}
+
+
+def line_instances():
+    """(instance, cell) of the bias and stages inside netlist/vcdl.spice, in order."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
+    if not found:
+        raise ValueError("no instances in vcdl")
+    return found
+
+
+def seed_copies(cells, seed):
+    """Renamed copies of the receiver, the bias and each stage of the line, every instance with its own
+    draw (instance j of seed s from seed 1000 s + j, the receiver j = 0). Returns (text, names), names
+    holding the receiver's, the line's and the bias cell's subckts."""
+    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    parts, cells_of = [], {}
+    for j, (inst, cell) in enumerate(line_instances(), start=1):
+        cells_of[inst] = f"{cell}_s{seed}_{inst}"
+        parts.append(mismatch.mismatch_copy(cells, cell, cells_of[inst], 1000 * seed + j)[0])
+    out = [re.sub(r"(?i)(\.subckt\s+)vcdl\b", rf"\g<1>vcdl_s{seed}", body[0], count=1)]
+    for row in body[1:]:
+        words = row.split()
+        if words and words[0][:1].lower() == "x":
+            words[-1] = cells_of[words[0].lower()]
+            row = " ".join(words)
+        out.append(row)
+    parts.append("\n".join(out))
+    parts.append(mismatch.mismatch_copy(cells, "rx", f"rx_s{seed}", 1000 * seed)[0])
+    bias = [cells_of[inst] for inst, cell in line_instances() if cell == "rbias"]
+    if len(bias) != 1:
+        raise ValueError(f"{len(bias)} bias instances in vcdl")
+    return "\n".join(parts), {"rx": f"rx_s{seed}", "vcdl": f"vcdl_s{seed}", "rbias": bias[0]}
+
+
+def ports(text, name):
+    return [w.upper() for w in mismatch.subckt_body(text, name)[0].split()[2:] if "=" not in w]
+
+
+def instance(inst, cell, cell_ports, nets):
+    """One instance line, each pin from `nets` by port name."""
+    missing = [p for p in cell_ports if p not in nets]
+    if missing:
+        raise ValueError(f"{cell}: ports {missing} not connected")
+    return f"{inst} {' '.join(nets[p] for p in cell_ports)} {cell}\n"
+
+
+def bias_curve(c, folder, text, name, tag):
+    """VCTRL, VBP and VBN of bias subckt `name` alone, swept from below the pump's range to VDD."""
+    lo = pumpmeas.pump_range(c.vdd)[0] - 0.05
+    deck = f"""* line bench: bias sweep {tag}
+{c.header()}{text}
+vsup vdd 0 {{vdd}}
+vset vctrl 0 {lo:.4f}
+xb vctrl vbp vbn vdd 0 {name}
+.control
+dc vset {lo:.4f} {c.vdd:.4f} {BIAS_STEP}
+wrdata bias_{tag}.txt v(vbp) v(vbn)
+.endc
+"""
+    sim.ngspice(folder, deck, name=f"bias_{tag}")
+    x, (vbp, vbn) = pumpmeas.read_columns(Path(folder) / f"bias_{tag}.txt", 2)
+    return x, vbp, vbn
+
+
+def vctrl_for(vctrl, vbp, level):
+    """VCTRL at which a bias sweep puts VBP on `level`; VBP must rise along the sweep and reach it."""
+    vctrl, vbp = np.asarray(vctrl, float), np.asarray(vbp, float)
+    if len(vctrl) < 2 or np.any(np.diff(vbp) <= 0):
+        raise ValueError("VBP does not rise along the bias sweep")
+    if not vbp[0] <= level <= vbp[-1]:
+        raise ValueError(f"VBP level {level:.4f} V outside the sweep's {vbp[0]:.4f}..{vbp[-1]:.4f} V")
+    return float(np.interp(level, vbp, vctrl))
+
+
+def trips(c, folder, cells, seed, vbn):
+    """The lower and upper trips of the seed's cp and vpre (0: nominal), on the net the comparators sense,
+    and whether that net is VBP."""
+    cp_ports, vpre_ports = ports(cells, "cp"), ports(cells, "vpre")
+    on_vbp = "VBP" in cp_ports
+    parts = []
+    for j, cell in ((200, "cp"), (201, "vpre")):
+        text = "\n".join(mismatch.subckt_body(cells, cell))
+        if seed:
+            text = mismatch.mismatch_copy(text, cell, cell, 1000 * seed + j)[0]
+        if cell == "cp" and not on_vbp:
+            text = "\n".join(row for row in text.split("\n") if row[:1].upper() != "N"
+                             or any(n.upper() in CLAMP_NETS for n in row.split()[1:4:2]))
+        parts.append(text)
+    path = Path(folder) / f"clamps_s{seed}.spice"
+    path.write_text("\n".join(parts) + "\n")
+    sensed = "vbp" if on_vbp else "vctrl"
+    nets = {"UPP": "0", "DNP": "0", "TURBO": "0", "B0": "0", "B1": "0", "B2": "0", "PRESET": "0", "VBN": "vbn",
+            "VBP": "vbp", "VPRE": "vpre", "VHI": "vhi", "VLO": "vlo", "VCTRL": "vctrl", "CLHI": "clhi",
+            "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+    held = "vhold vctrl 0 {:.4f}\n".format(pumpmeas.clamp_levels(c.vdd).top) if on_vbp else ""
+    tie = "" if on_vbp else "* VR tied to VCTRL: the trim loop plays no part in the trips\nvtie xcp.vr vctrl 0\n"
+    lo, hi = pumpmeas.pump_range(c.vdd)
+    deck = f"""* line bench: clamp trips, seed {seed}
+{c.header()}.include "{path}"
+vsup vdd 0 {{vdd}}
+vvbn vbn 0 {vbn:.5f}
+vset {sensed} 0 {(lo + hi) / 2:.4f}
+{held}{instance("xvp", "vpre", vpre_ports, nets)}{instance("xcp", "cp", cp_ports, nets)}{tie}.option rshunt=1e12
+.control
+dc vset {lo - 0.1:.4f} {hi + 0.1:.4f} {TRIP_STEP}
+wrdata trips_s{seed}.txt v(clhi) v(cllo)
+.endc
+"""
+    sim.ngspice(folder, deck, name=f"trips_s{seed}")
+    x, (clhi, cllo) = pumpmeas.read_columns(Path(folder) / f"trips_s{seed}.txt", 2)
+    return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp
+
+
+def counted_delay(far_edges, ref_edges, k, period):
+    """Delay of reference edge k to far-end edge k, counted from rest: the line starts with no edge in
+    flight, so the k-th full-swing far-end edge belongs to the k-th reference edge. A lost, extra or early
+    edge raises."""
+    far_edges, ref_edges = np.asarray(far_edges, float), np.asarray(ref_edges, float)
+    if len(far_edges) <= k or len(ref_edges) <= k:
+        raise ValueError(f"{len(far_edges)} far-end edges, reference edge {k} has none")
+    if far_edges[0] <= ref_edges[0]:
+        raise ValueError("a far-end edge before the first reference edge")
+    gaps = np.diff(far_edges[:k + 1])
+    if np.any((gaps < 0.75 * period) | (gaps > 1.25 * period)):
+        raise ValueError(f"far-end edges {np.round(gaps * 1e12, 1).tolist()} ps apart at a {period * 1e12:.1f} ps clock")
+    return float(far_edges[k] - ref_edges[k])
+
+
+def timed_run(c, folder, copies, band, v, period, name):
+    """Delay (ps) of reference edge SETTLE_EDGES through the seeded path, band and VCTRL, clock at `period`."""
+    head, ramp = clocked_head(c, folder, period, copies)
+    ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
+    tstop = ref[-1] + 2.5 * period
+    b = band_levels(c, band)
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+           f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+           f"tran {STEP_MISMATCH} {tstop:.5g} 0 {STEP_MISMATCH}", f"wrdata {name}.dat v(far)", ".endc", ".end"]
+    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    t, far = read_far(Path(folder) / f"{name}.dat")
+    return counted_delay(full_swing_edges(t, far, c.vdd), ref, SETTLE_EDGES, period) * 1e12
+
+
+def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
+    """One seed (0: nominal cells): its trips on VBP, VCTRL for each, band 0 at the search level, the top
+    band's reach, and with dead_check whether each band passes a clock at the upper trip plus 3 sigma and
+    at VDD."""
+    levels = pumpmeas.clamp_levels(c.vdd)
+    if seed:
+        copies = seed_copies(cells, seed)
+    else:
+        copies = ("", {"rx": "rx", "vcdl": "vcdl", "rbias": "rbias"})
+    include = sim.cells_include(folder, ["rx", "dstage", "rbias"]) if not seed else ""
+    x, vbp, vbn = bias_curve(c, folder, include + copies[0], copies[1]["rbias"], f"s{seed}")
+    lo_trip, hi_trip, on_vbp = trips(c, folder, cells, seed, float(np.interp(levels.top, x, vbn)))
+    if on_vbp:
+        lo_vbp, hi_vbp = lo_trip, hi_trip
+    elif not seed:
+        lo_vbp, hi_vbp = levels.vlo, levels.vhi
+    else:
+        lo_vbp = levels.vlo + lo_trip - nominal_trips[0]
+        hi_vbp = levels.vhi + hi_trip - nominal_trips[1]
+    v_search, v_top = vctrl_for(x, vbp, lo_vbp), vctrl_for(x, vbp, levels.top)
+    out = dict(lo_vbp=lo_vbp, hi_vbp=hi_vbp, v_search=v_search, v_top=v_top, on_vbp=on_vbp,
+               offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
+               trips=(lo_trip, hi_trip))
+    pair = copies if seed else None
+    d0 = timed_run(c, folder, pair, 0, v_search, T_MIN_PS * 1e-12, f"band0_s{seed}")
+    d3 = timed_run(c, folder, pair, BANDS - 1, v_top, T_MAX_PS * 1e-12, f"top_s{seed}")
+    out["band0_margin_ps"] = T_MIN_PS - (d0 + H_PS)
+    out["top_reach_ps"] = d3 - (T_MAX_PS + H_PS)
+    if dead_check:
+        v_dead = vctrl_for(x, vbp, min(hi_vbp + TRIP_3SIGMA, vbp[-1]))
+        points = [(b, v) for v in (v_dead, c.vdd) for b in range(BANDS)]
+        got = dead_runs(c, folder, points, 0.9 * d0 * 1e-12, f"dead_s{seed}", pair)
+        out["dead"] = {b: all(got[(b, v_dead)]) for b in range(BANDS)}
+        out["vdd"] = {b: got[(b, c.vdd)] for b in range(BANDS)}
+        out["v_dead"] = v_dead
+    return out
+
+
 def search(d_search, T):
     """Architecture §3: from band 0 up, a band reads early if its delay at the search level is in (T/2, T);
     keep the highest early band, stop at the first late band after it; late bands before any early one
@@ -254,7 +640,7 @@ def curve_point(volts, delays, target):
     return float(np.interp(target, delays, volts))
 
 
-def corner_from_args():
+def arguments():
     """Under signoff: the corner from its environment.  By hand: --corner, --temp, --vdd, --kwire-ld."""
     import argparse
     ap = argparse.ArgumentParser(description="line bench")
@@ -262,13 +648,53 @@ def corner_from_args():
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float, help="supply at the corner's process (drift study, case S1)")
     ap.add_argument("--kwire-ld", type=float)
+    ap.add_argument("--mismatch", action="store_true", help="the seeded run (bench line_mismatch)")
+    ap.add_argument("--dead", action="store_true", help="with --mismatch: each seed's line at its upper trip "
+                    "plus 3 sigma and at VDD")
+    ap.add_argument("--seeds", type=int, default=len(mismatch.SEEDS))
     a = ap.parse_args()
     changes = {k: v for k, v in (("temp", a.temp), ("vdd", a.vdd), ("kwire_ld", a.kwire_ld)) if v is not None}
-    return sim.Corner(a.corner, **changes) if (a.corner or changes) else sim.Corner()
+    return (sim.Corner(a.corner, **changes) if (a.corner or changes) else sim.Corner()), a
+
+
+def corner_from_args():
+    return arguments()[0]
+
+
+def main_mismatch(c, seeds, dead_check):
+    folder = sim.run_folder(f"line_mismatch-{c.name}-t{c.temp:g}-v{c.vdd:g}{'-dead' if dead_check else ''}")
+    cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre", "d2s", "clkbuf"])
+    nominal = seed_figures(c, folder, cells, 0, None, dead_check)
+    if not nominal.get("on_vbp", False):
+        print("# trips: offsets of today's clamp comparators (on VCTRL, taps from VPRE) added to the nominal "
+              "levels on VBP")
+    results = {}
+    for seed in list(mismatch.SEEDS)[:seeds]:
+        r = results[seed] = seed_figures(c, folder, cells, seed, nominal["trips"], dead_check)
+        dead = "" if not dead_check else (f", dead at trip + 3 sigma {[b for b, ok in r['dead'].items() if not ok]}"
+                                          f", at VDD {[b for b, ok in r['vdd'].items() if not all(ok)]}")
+        print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_search']:.4f} / "
+              f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {r['top_reach_ps']:.1f} ps"
+              f"{dead}", flush=True)
+
+    sim.emit("band0_margin_ps_worst", min(r["band0_margin_ps"] for r in results.values()))
+    sim.emit("top_reach_ps_worst", min(r["top_reach_ps"] for r in results.values()))
+    sim.emit("band0_margin_ps_nominal", nominal["band0_margin_ps"])
+    sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
+    for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
+        sim.emit(f"{name}_sigma_mv", float(np.std([r[key] for r in results.values()], ddof=1)) * 1e3)
+    sim.emit("vbp_offset_sigma_mv", float(np.std([r["offset_mv"] for r in results.values()], ddof=1)))
+    if dead_check:
+        sim.emit("dead_seeds", sum(not all(r["dead"].values()) for r in results.values()))
+        sim.emit("vdd_dead_seeds", sum(vdd_dead_bands(r["vdd"]) > 0 for r in results.values()))
+        sim.emit("dead_seeds_nominal", int(not all(nominal["dead"].values())))
 
 
 def main():
-    c = corner_from_args()
+    c, a = arguments()
+    if a.mismatch:
+        main_mismatch(c, a.seeds, a.dead)
+        return
     folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
     floor, top = clamp_range(c)
     v_search, h_ps = search_level(c)
@@ -347,6 +773,10 @@ def main():
     p_line = -m["iline"] * c.vdd * 1e3
     p_rx = -m["irx"] * c.vdd * 1e3
 
+    # DEAD LEVEL AND VCTRL = VDD
+    dead, at_vdd = dead_levels(c, folder, min(first.values()) * 1e-12)
+    trip_hi = pumpmeas.clamp_levels(c.vdd).vhi
+
     sim.emit("cover_margin_ps", min(margins))
     sim.emit("overlap_pct", overlap)
     sim.emit("band0_margin_ps", T_MIN_PS - d_search[0])
@@ -364,6 +794,10 @@ def main():
     ends = low_ends | {(b, high_levels[b]): d for b, d in high_ends.items()}
     shifts = [d - first[p] for p, d in ends.items()]
     sim.emit("clocked_shift_ps", max(shifts, key=abs))
+    for b in range(BANDS):
+        sim.emit(f"dead_b{b}_v", dead[b])
+    sim.emit("dead_margin_mv", dead_margin_mv(dead, trip_hi))
+    sim.emit("vdd_dead_bands", vdd_dead_bands(at_vdd))
     sim.emit("floor_v", floor)
     sim.emit("search_v", v_search)
     sim.emit("top_v", top)
