@@ -173,10 +173,10 @@ def settled_delay(far_edges, ref_edges, k, guess, period):
     return far - ref_edges[k]
 
 
-def step_runs(c, folder, points, tstop, name, step=None):
+def step_runs(c, folder, points, tstop, name, step=None, copies=None):
     """One ngspice run: a first-edge transient for each (band, vctrl); returns {(band, v): (D_path, D_rx)}."""
     step = step or STEP
-    head, vlo, vhi, ramp = deck_head(c, folder)
+    head, vlo, vhi, ramp = deck_head(c, folder, copies=copies)
     tref = T0 + ramp / 2
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
@@ -201,11 +201,11 @@ def step_runs(c, folder, points, tstop, name, step=None):
     return out
 
 
-def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False):
+def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=STEP_CLOCKED, copies=None):
     """One ngspice run: the reference running at `period` (s) for each (band, vctrl); returns {(band, v): D}
     in ps, the delay of reference edge SETTLE_EDGES. `guesses` holds the first-edge delays (ps). With
     lost_ok, a point where the line does not pass the clock gives None instead of an error."""
-    head, ramp = clocked_head(c, folder, period)
+    head, ramp = clocked_head(c, folder, period, copies)
     ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
@@ -215,7 +215,7 @@ def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False):
         f = f"{name}_{i}.dat"
         files.append(f)
         ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-                f"tran {STEP_CLOCKED} {tstop:.5g} 0 {STEP_CLOCKED}", f"wrdata {f} v(far)", "destroy all"]
+                f"tran {step} {tstop:.5g} 0 {step}", f"wrdata {f} v(far)", "destroy all"]
     ctl += [".endc", ".end"]
     run_deck(folder, head + "\n".join(ctl) + "\n", name)
     out = {}
@@ -431,6 +431,7 @@ def dead_levels(c, folder, lead):
 STEP_MISMATCH = "2p"
 BIAS_STEP = 0.002          # VCTRL step of the seeded bias sweep
 TRIP_STEP = 0.001
+TOP_TRIES, TOP_STEP = 4, 0.020
 # Today's pump senses VCTRL against taps divided from its VPRE port. Its trips are swept on the transistors
 # with a drain or source on these nets, the two clamp comparators, with the offsets each draws in the
 # whole cell. The seed's trip on VBP is the nominal level plus the offset so found, until the
@@ -502,21 +503,44 @@ wrdata bias_{tag}.txt v(vbp) v(vbn)
 
 
 def vctrl_for(vctrl, vbp, level):
-    """VCTRL at which a bias sweep puts VBP on `level`; VBP must rise along the sweep and reach it."""
-    vctrl, vbp = np.asarray(vctrl, float), np.asarray(vbp, float)
-    if len(vctrl) < 2 or np.any(np.diff(vbp) <= 0):
-        raise ValueError("VBP does not rise along the bias sweep")
-    if not vbp[0] <= level <= vbp[-1]:
-        raise ValueError(f"VBP level {level:.4f} V outside the sweep's {vbp[0]:.4f}..{vbp[-1]:.4f} V")
-    return float(np.interp(level, vbp, vctrl))
+    """VCTRL at which a bias sweep puts VBP on `level`; VBP must cross the level exactly once."""
+    try:
+        return pumpmeas.only_trip(vctrl, vbp, level)
+    except ValueError as e:
+        raise ValueError(f"VBP level {level:.4f} V along the bias sweep: {e}") from e
+
+
+def vpre_outputs(c, folder, cells, seed, vpre_ports):
+    """{port: volts} of the seed's vpre alone at its operating point, every port but the supplies."""
+    outputs = [p for p in vpre_ports if p not in ("VDD", "VSS")]
+    nets = {p: p.lower() for p in outputs} | {"VDD": "vdd", "VSS": "0"}
+    deck = f"""* line bench: vpre, seed {seed}
+{c.header()}{cells}
+vsup vdd 0 {{vdd}}
+{instance("xvp", "vpre", vpre_ports, nets)}.control
+op
+print {" ".join(f"v({p.lower()})" for p in outputs)}
+.endc
+"""
+    # gmin stepping fails on vpre: source stepping first, as the pump bench does
+    title, rest = deck.split("\n", 1)
+    log = sim.ngspice_first(folder, [(f"vpre_s{seed}", f"{title}\n.option gminsteps=0\n{rest}", ""),
+                                     (f"vpre_s{seed}_again", deck, "with gmin stepping")])
+    found = {}
+    for p in outputs:
+        m = re.search(rf"(?im)^v\({p.lower()}\)\s*=\s*(\S+)", log)
+        if not m:
+            sys.exit(f"seed {seed}: no {p} in {folder}/vpre_s{seed}.log")
+        found[p] = float(m[1])
+    return found
 
 
 def trips(c, folder, cells, seed, vbn):
     """The lower and upper trips of the seed's cp and vpre (0: nominal), on the net the comparators sense,
-    and whether that net is VBP."""
+    and whether that net is VBP. vpre is solved alone and its outputs drive cp."""
     cp_ports, vpre_ports = ports(cells, "cp"), ports(cells, "vpre")
     on_vbp = "VBP" in cp_ports
-    parts = []
+    texts = {}
     for j, cell in ((200, "cp"), (201, "vpre")):
         text = "\n".join(mismatch.subckt_body(cells, cell))
         if seed:
@@ -524,59 +548,49 @@ def trips(c, folder, cells, seed, vbn):
         if cell == "cp" and not on_vbp:
             text = "\n".join(row for row in text.split("\n") if row[:1].upper() != "N"
                              or any(n.upper() in CLAMP_NETS for n in row.split()[1:4:2]))
-        parts.append(text)
-    path = Path(folder) / f"clamps_s{seed}.spice"
-    path.write_text("\n".join(parts) + "\n")
+        path = Path(folder) / f"{cell}_s{seed}.spice"
+        path.write_text(text + "\n")
+        texts[cell] = f'.include "{path}"\n'
+    taps = vpre_outputs(c, folder, texts["vpre"], seed, vpre_ports)
+
     sensed = "vbp" if on_vbp else "vctrl"
     nets = {"UPP": "0", "DNP": "0", "TURBO": "0", "B0": "0", "B1": "0", "B2": "0", "PRESET": "0", "VBN": "vbn",
-            "VBP": "vbp", "VPRE": "vpre", "VHI": "vhi", "VLO": "vlo", "VCTRL": "vctrl", "CLHI": "clhi",
-            "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+            "VBP": "vbp", "VCTRL": "vctrl", "CLHI": "clhi", "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
+    nets |= {p: p.lower() for p in taps}
+    sources = "".join(f"v{p.lower()} {p.lower()} 0 {v:.6f}\n" for p, v in taps.items())
     held = "vhold vctrl 0 {:.4f}\n".format(pumpmeas.clamp_levels(c.vdd).top) if on_vbp else ""
     tie = "" if on_vbp else "* VR tied to VCTRL: the trim loop plays no part in the trips\nvtie xcp.vr vctrl 0\n"
     lo, hi = pumpmeas.pump_range(c.vdd)
     deck = f"""* line bench: clamp trips, seed {seed}
-{c.header()}.include "{path}"
+{c.header()}{texts["cp"]}
 vsup vdd 0 {{vdd}}
 vvbn vbn 0 {vbn:.5f}
 vset {sensed} 0 {(lo + hi) / 2:.4f}
-{held}{instance("xvp", "vpre", vpre_ports, nets)}{instance("xcp", "cp", cp_ports, nets)}{tie}.option rshunt=1e12
+{sources}{held}{instance("xcp", "cp", cp_ports, nets)}{tie}.option rshunt=1e12
 .control
 dc vset {lo - 0.1:.4f} {hi + 0.1:.4f} {TRIP_STEP}
 wrdata trips_s{seed}.txt v(clhi) v(cllo)
 .endc
 """
-    sim.ngspice(folder, deck, name=f"trips_s{seed}")
+    title, rest = deck.split("\n", 1)
+    sim.ngspice_first(folder, [(f"trips_s{seed}", deck, ""),
+                               (f"trips_s{seed}_again", f"{title}\n.option gminsteps=0\n{rest}",
+                                "from source stepping")])
     x, (clhi, cllo) = pumpmeas.read_columns(Path(folder) / f"trips_s{seed}.txt", 2)
     return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp
 
 
-def counted_delay(far_edges, ref_edges, k, period):
-    """Delay of reference edge k to far-end edge k, counted from rest: the line starts with no edge in
-    flight, so the k-th full-swing far-end edge belongs to the k-th reference edge. A lost, extra or early
-    edge raises."""
-    far_edges, ref_edges = np.asarray(far_edges, float), np.asarray(ref_edges, float)
-    if len(far_edges) <= k or len(ref_edges) <= k:
-        raise ValueError(f"{len(far_edges)} far-end edges, reference edge {k} has none")
-    if far_edges[0] <= ref_edges[0]:
-        raise ValueError("a far-end edge before the first reference edge")
-    gaps = np.diff(far_edges[:k + 1])
-    if np.any((gaps < 0.75 * period) | (gaps > 1.25 * period)):
-        raise ValueError(f"far-end edges {np.round(gaps * 1e12, 1).tolist()} ps apart at a {period * 1e12:.1f} ps clock")
-    return float(far_edges[k] - ref_edges[k])
-
-
-def timed_run(c, folder, copies, band, v, period, name):
-    """Delay (ps) of reference edge SETTLE_EDGES through the seeded path, band and VCTRL, clock at `period`."""
-    head, ramp = clocked_head(c, folder, period, copies)
-    ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
-    tstop = ref[-1] + 2.5 * period
-    b = band_levels(c, band)
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-           f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-           f"tran {STEP_MISMATCH} {tstop:.5g} 0 {STEP_MISMATCH}", f"wrdata {name}.dat v(far)", ".endc", ".end"]
-    run_deck(folder, head + "\n".join(ctl) + "\n", name)
-    t, far = read_far(Path(folder) / f"{name}.dat")
-    return counted_delay(full_swing_edges(t, far, c.vdd), ref, SETTLE_EDGES, period) * 1e12
+def timed_runs(c, folder, copies, points, period, name):
+    """{(band, v): delay (ps)} of reference edge SETTLE_EDGES through the seeded path with the clock at
+    `period`, as the nominal bench reads its band ends: a first edge for the guess, then the running clock.
+    A point whose line passes no clock gives None."""
+    first = step_runs(c, folder, points, 3e-9, f"{name}_first", STEP_MISMATCH, copies)
+    guesses = {p: d for p, (d, _) in first.items()}
+    lost = [p for p, d in guesses.items() if d is None]
+    if lost:
+        raise ValueError(f"no far-end edge within 3 ns at {lost}")
+    return clocked_runs(c, folder, points, period, guesses, name, lost_ok=True, step=STEP_MISMATCH,
+                        copies=copies)
 
 
 def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
@@ -603,10 +617,22 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
                offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
                trips=(lo_trip, hi_trip))
     pair = copies if seed else None
-    d0 = timed_run(c, folder, pair, 0, v_search, T_MIN_PS * 1e-12, f"band0_s{seed}")
-    d3 = timed_run(c, folder, pair, BANDS - 1, v_top, T_MAX_PS * 1e-12, f"top_s{seed}")
+    d0 = timed_runs(c, folder, pair, [(0, v_search)], T_MIN_PS * 1e-12, f"band0_s{seed}")[(0, v_search)]
+    if d0 is None:
+        raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {v_search:.4f} V")
     out["band0_margin_ps"] = T_MIN_PS - (d0 + H_PS)
+
+    # Where today's line passes no clock at the top, the top band is read at the highest of a few lower
+    # levels that passes, as the nominal bench reads its upper ends.
+    for k in range(TOP_TRIES):
+        v = v_top - k * TOP_STEP
+        d3 = timed_runs(c, folder, pair, [(BANDS - 1, v)], T_MAX_PS * 1e-12, f"top_s{seed}_{k}")[(BANDS - 1, v)]
+        if d3 is not None:
+            break
+    else:
+        raise ValueError(f"seed {seed}: the top band passes no clock at T_max from {v_top:.4f} V down to {v:.4f} V")
     out["top_reach_ps"] = d3 - (T_MAX_PS + H_PS)
+    out["top_read_v"] = v
     if dead_check:
         v_dead = vctrl_for(x, vbp, min(hi_vbp + TRIP_3SIGMA, vbp[-1]))
         points = [(b, v) for v in (v_dead, c.vdd) for b in range(BANDS)]
@@ -665,6 +691,8 @@ def main_mismatch(c, seeds, dead_check):
     folder = sim.run_folder(f"line_mismatch-{c.name}-t{c.temp:g}-v{c.vdd:g}{'-dead' if dead_check else ''}")
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre", "d2s", "clkbuf"])
     nominal = seed_figures(c, folder, cells, 0, None, dead_check)
+    print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {nominal['top_reach_ps']:.1f} ps "
+          f"read at {nominal['top_read_v']:.4f} V", flush=True)
     if not nominal.get("on_vbp", False):
         print("# trips: offsets of today's clamp comparators (on VCTRL, taps from VPRE) added to the nominal "
               "levels on VBP")
@@ -675,6 +703,7 @@ def main_mismatch(c, seeds, dead_check):
                                           f", at VDD {[b for b, ok in r['vdd'].items() if not all(ok)]}")
         print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_search']:.4f} / "
               f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {r['top_reach_ps']:.1f} ps"
+              f" read at {r['top_read_v']:.4f} V"
               f"{dead}", flush=True)
 
     sim.emit("band0_margin_ps_worst", min(r["band0_margin_ps"] for r in results.values()))

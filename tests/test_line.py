@@ -251,25 +251,6 @@ def test_vctrl_for_maps_vbp_back():
     assert line.vctrl_for(vctrl, vbp, 0.312) == pytest.approx(0.300)
     with pytest.raises(ValueError):
         line.vctrl_for(vctrl, vbp, 0.1)
+    folded = np.concatenate((vbp[:30], vbp[29::-1][:21]))
     with pytest.raises(ValueError):
-        line.vctrl_for(vctrl, vbp[::-1], 0.3)
-
-
-def test_counted_delay_pairs_edges_from_rest():
-    ref = 50e-12 + T * np.arange(4)
-    far = ref + 400e-12 + np.array([0.0, 3e-12, 4e-12, 4e-12])
-    assert line.counted_delay(far, ref, 1, T) == pytest.approx(403e-12)
-    assert line.counted_delay(far[:2], ref, 1, T) == pytest.approx(403e-12)
-
-
-def test_counted_delay_lost_extra_or_early_edge_raises():
-    ref = 50e-12 + T * np.arange(4)
-    far = ref + 400e-12
-    with pytest.raises(ValueError):
-        line.counted_delay(far[:1], ref, 1, T)
-    with pytest.raises(ValueError):
-        line.counted_delay(np.sort(np.append(far, far[0] + T / 2)), ref, 1, T)
-    with pytest.raises(ValueError):
-        line.counted_delay(np.array([far[0], far[0] + 2 * T]), ref, 1, T)
-    with pytest.raises(ValueError):
-        line.counted_delay(far - 420e-12, ref, 1, T)
+        line.vctrl_for(vctrl, folded, 0.45)
