@@ -431,7 +431,6 @@ def dead_levels(c, folder, lead):
 STEP_MISMATCH = "2p"
 BIAS_STEP = 0.002          # VCTRL step of the seeded bias sweep
 TRIP_STEP = 0.001
-TOP_TRIES, TOP_STEP = 4, 0.020
 # Today's pump senses VCTRL against taps divided from its VPRE port. Its trips are swept on the transistors
 # with a drain or source on these nets, the two clamp comparators, with the offsets each draws in the
 # whole cell. The seed's trip on VBP is the nominal level plus the offset so found, until the
@@ -622,17 +621,8 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
         raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {v_search:.4f} V")
     out["band0_margin_ps"] = T_MIN_PS - (d0 + H_PS)
 
-    # Where today's line passes no clock at the top, the top band is read at the highest of a few lower
-    # levels that passes, as the nominal bench reads its upper ends.
-    for k in range(TOP_TRIES):
-        v = v_top - k * TOP_STEP
-        d3 = timed_runs(c, folder, pair, [(BANDS - 1, v)], T_MAX_PS * 1e-12, f"top_s{seed}_{k}")[(BANDS - 1, v)]
-        if d3 is not None:
-            break
-    else:
-        raise ValueError(f"seed {seed}: the top band passes no clock at T_max from {v_top:.4f} V down to {v:.4f} V")
-    out["top_reach_ps"] = d3 - (T_MAX_PS + H_PS)
-    out["top_read_v"] = v
+    d3 = timed_runs(c, folder, pair, [(BANDS - 1, v_top)], T_MAX_PS * 1e-12, f"top_s{seed}")[(BANDS - 1, v_top)]
+    out["top_reach_ps"] = None if d3 is None else d3 - (T_MAX_PS + H_PS)
     if dead_check:
         v_dead = vctrl_for(x, vbp, min(hi_vbp + TRIP_3SIGMA, vbp[-1]))
         points = [(b, v) for v in (v_dead, c.vdd) for b in range(BANDS)]
@@ -687,12 +677,15 @@ def corner_from_args():
     return arguments()[0]
 
 
+def reach(r):
+    return "none (no clock at T_max)" if r["top_reach_ps"] is None else f"{r['top_reach_ps']:.1f} ps"
+
+
 def main_mismatch(c, seeds, dead_check):
     folder = sim.run_folder(f"line_mismatch-{c.name}-t{c.temp:g}-v{c.vdd:g}{'-dead' if dead_check else ''}")
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre", "d2s", "clkbuf"])
     nominal = seed_figures(c, folder, cells, 0, None, dead_check)
-    print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {nominal['top_reach_ps']:.1f} ps "
-          f"read at {nominal['top_read_v']:.4f} V", flush=True)
+    print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {reach(nominal)}", flush=True)
     if not nominal.get("on_vbp", False):
         print("# trips: offsets of today's clamp comparators (on VCTRL, taps from VPRE) added to the nominal "
               "levels on VBP")
@@ -702,21 +695,27 @@ def main_mismatch(c, seeds, dead_check):
         dead = "" if not dead_check else (f", dead at trip + 3 sigma {[b for b, ok in r['dead'].items() if not ok]}"
                                           f", at VDD {[b for b, ok in r['vdd'].items() if not all(ok)]}")
         print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_search']:.4f} / "
-              f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {r['top_reach_ps']:.1f} ps"
-              f" read at {r['top_read_v']:.4f} V"
+              f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {reach(r)}"
               f"{dead}", flush=True)
 
+    # A seed whose top band passes no clock at T_max at its top has no reach; it is counted, and the worst
+    # reach is taken over the seeds that have one.
+    reaches = [r["top_reach_ps"] for r in results.values() if r["top_reach_ps"] is not None]
     sim.emit("band0_margin_ps_worst", min(r["band0_margin_ps"] for r in results.values()))
-    sim.emit("top_reach_ps_worst", min(r["top_reach_ps"] for r in results.values()))
     sim.emit("band0_margin_ps_nominal", nominal["band0_margin_ps"])
-    sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
+    sim.emit("top_dead_seeds", len(results) - len(reaches))
     for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
         sim.emit(f"{name}_sigma_mv", float(np.std([r[key] for r in results.values()], ddof=1)) * 1e3)
     sim.emit("vbp_offset_sigma_mv", float(np.std([r["offset_mv"] for r in results.values()], ddof=1)))
+    if nominal["top_reach_ps"] is not None:
+        sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
     if dead_check:
         sim.emit("dead_seeds", sum(not all(r["dead"].values()) for r in results.values()))
         sim.emit("vdd_dead_seeds", sum(vdd_dead_bands(r["vdd"]) > 0 for r in results.values()))
         sim.emit("dead_seeds_nominal", int(not all(nominal["dead"].values())))
+    if not reaches:
+        sys.exit("no seed's top band passes a clock at T_max at its top: no top reach")
+    sim.emit("top_reach_ps_worst", min(reaches))
 
 
 def main():

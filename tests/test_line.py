@@ -254,3 +254,31 @@ def test_vctrl_for_maps_vbp_back():
     folded = np.concatenate((vbp[:30], vbp[29::-1][:21]))
     with pytest.raises(ValueError):
         line.vctrl_for(vctrl, folded, 0.45)
+
+
+def test_dead_levels_bisects_every_band_side_by_side(monkeypatch):
+    c = sim.Corner("tt_0v70_25c", temp=0)
+    grid = line.dead_grid(c)
+    limits = {0: c.vdd, 1: grid[37], 2: grid[12], 3: grid[0]}   # highest passing level of each band
+    runs = []
+
+    def fake(corner, folder, points, lead, name, copies=None):
+        runs.append(points)
+        return {(b, v): (v <= limits[b] + 1e-9, v <= limits[b] + 1e-9 or b == 2) for b, v in points}
+
+    monkeypatch.setattr(line, "dead_runs", fake)
+    levels, at_vdd = line.dead_levels(c, "unused", 150e-12)
+    assert levels == pytest.approx(limits)
+    assert at_vdd[0] == (True, True) and at_vdd[2] == (False, True)
+    assert line.vdd_dead_bands(at_vdd) == 3
+    assert runs[0] == [(b, c.vdd) for b in range(line.BANDS)]
+    assert all(b != 0 for points in runs[1:] for b, _ in points)
+    assert len(runs) <= 9
+
+
+def test_dead_levels_band_dead_at_the_floor_raises(monkeypatch):
+    c = sim.Corner("tt_0v70_25c", temp=0)
+    monkeypatch.setattr(line, "dead_runs", lambda corner, folder, points, lead, name, copies=None:
+                        {p: (p[0] != 1, True) for p in points})
+    with pytest.raises(ValueError):
+        line.dead_levels(c, "unused", 150e-12)
