@@ -9,10 +9,17 @@ Tuning curves: a first edge from rest for each band and each VCTRL on a grid ove
 Band ends and the search level: a running reference clock, each band's lower end and search level at T_min
 and its upper end at T_max; the delay of a settled edge is used (architecture §7).
 A third run at the 3.2 GHz lock point gives the gain (VCTRL +-5 mV) and the line's power.
+Dead level: each band's highest VCTRL on a 5 mV grid up to VDD that passes a running clock at T_min and
+at T_max, VDD tried first and the rest bisected.
 
 Figures: cover_margin_ps, overlap_pct, band0_margin_ps, headroom_ps, dmin_b<k>_ps, dmax_b<k>_ps,
-gain_ps_per_mv, line_power_mw, rx_power_mw, rx_delay_ps, clocked_shift_ps, search_v, floor_v, top_v.
-CSV of D_total against VCTRL per band: line_dtotal.csv in the run folder.
+gain_ps_per_mv, line_power_mw, rx_power_mw, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv,
+vdd_dead_bands, search_v, floor_v, top_v. CSV of D_total against VCTRL per band: line_dtotal.csv in the
+run folder.
+
+With --mismatch (bench line_mismatch), 20 seeds of the receiver, bias and line, each instance its own
+draw: band0_margin_ps_worst, top_reach_ps_worst, top_dead_seeds; with --dead also dead_margin_mv_worst
+and vdd_dead_seeds.
 """
 
 import re
@@ -406,7 +413,7 @@ class Bisection:
         return self.hi if self.tried.get(self.hi) else self.lo
 
 
-def dead_levels(c, folder, lead):
+def dead_levels(c, folder, lead, copies=None, name="dead"):
     """Each band's highest grid level that passes a clock at both T_MIN and T_MAX, and whether each band
     passes at VDD (at T_MIN, at T_MAX). The bands' searches run side by side, one ngspice run a step."""
     grid = dead_grid(c)
@@ -416,7 +423,7 @@ def dead_levels(c, folder, lead):
         asks = {b: k for b, s in searches.items() if (k := s.next()) is not None}
         if not asks:
             break
-        got = dead_runs(c, folder, [(b, grid[k]) for b, k in asks.items()], lead, f"dead_{step}")
+        got = dead_runs(c, folder, [(b, grid[k]) for b, k in asks.items()], lead, f"{name}_{step}", copies)
         for b, k in asks.items():
             if k == len(grid) - 1:
                 at_vdd[b] = got[(b, grid[k])]
@@ -594,8 +601,8 @@ def timed_runs(c, folder, copies, points, period, name):
 
 def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
     """One seed (0: nominal cells): its trips on VBP, VCTRL for each, band 0 at the search level, the top
-    band's reach, and with dead_check whether each band passes a clock at the upper trip plus 3 sigma and
-    at VDD."""
+    band's reach, and with dead_check each band's dead level against the upper trip plus 3 sigma and
+    whether it passes a clock at VDD."""
     levels = pumpmeas.clamp_levels(c.vdd)
     if seed:
         copies = seed_copies(cells, seed)
@@ -624,11 +631,11 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
     d3 = timed_runs(c, folder, pair, [(BANDS - 1, v_top)], T_MAX_PS * 1e-12, f"top_s{seed}")[(BANDS - 1, v_top)]
     out["top_reach_ps"] = None if d3 is None else d3 - (T_MAX_PS + H_PS)
     if dead_check:
-        v_dead = vctrl_for(x, vbp, min(hi_vbp + TRIP_3SIGMA, vbp[-1]))
-        points = [(b, v) for v in (v_dead, c.vdd) for b in range(BANDS)]
-        got = dead_runs(c, folder, points, 0.9 * d0 * 1e-12, f"dead_s{seed}", pair)
-        out["dead"] = {b: all(got[(b, v_dead)]) for b in range(BANDS)}
-        out["vdd"] = {b: got[(b, c.vdd)] for b in range(BANDS)}
+        # A VBP that never reaches the trip plus 3 sigma below VDD leaves VDD as the level to check
+        need = hi_vbp + TRIP_3SIGMA
+        v_dead = vctrl_for(x, vbp, need) if need < vbp.max() else c.vdd
+        dead, out["vdd"] = dead_levels(c, folder, 0.9 * d0 * 1e-12, pair, f"dead_s{seed}")
+        out["dead_margin_mv"] = (min(dead.values()) - v_dead) * 1e3
         out["v_dead"] = v_dead
     return out
 
@@ -665,8 +672,8 @@ def arguments():
     ap.add_argument("--vdd", type=float, help="supply at the corner's process (drift study, case S1)")
     ap.add_argument("--kwire-ld", type=float)
     ap.add_argument("--mismatch", action="store_true", help="the seeded run (bench line_mismatch)")
-    ap.add_argument("--dead", action="store_true", help="with --mismatch: each seed's line at its upper trip "
-                    "plus 3 sigma and at VDD")
+    ap.add_argument("--dead", action="store_true", help="with --mismatch: each seed's dead level against its "
+                    "upper trip plus 3 sigma, and its line at VDD")
     ap.add_argument("--seeds", type=int, default=len(mismatch.SEEDS))
     a = ap.parse_args()
     changes = {k: v for k, v in (("temp", a.temp), ("vdd", a.vdd), ("kwire_ld", a.kwire_ld)) if v is not None}
@@ -692,8 +699,8 @@ def main_mismatch(c, seeds, dead_check):
     results = {}
     for seed in list(mismatch.SEEDS)[:seeds]:
         r = results[seed] = seed_figures(c, folder, cells, seed, nominal["trips"], dead_check)
-        dead = "" if not dead_check else (f", dead at trip + 3 sigma {[b for b, ok in r['dead'].items() if not ok]}"
-                                          f", at VDD {[b for b, ok in r['vdd'].items() if not all(ok)]}")
+        dead = "" if not dead_check else (f", dead margin {r['dead_margin_mv']:.0f} mV, bands dead at VDD "
+                                          f"{[b for b, ok in r['vdd'].items() if not all(ok)]}")
         print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_search']:.4f} / "
               f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {reach(r)}"
               f"{dead}", flush=True)
@@ -710,9 +717,9 @@ def main_mismatch(c, seeds, dead_check):
     if nominal["top_reach_ps"] is not None:
         sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
     if dead_check:
-        sim.emit("dead_seeds", sum(not all(r["dead"].values()) for r in results.values()))
+        sim.emit("dead_margin_mv_worst", min(r["dead_margin_mv"] for r in results.values()))
+        sim.emit("dead_margin_mv_nominal", nominal["dead_margin_mv"])
         sim.emit("vdd_dead_seeds", sum(vdd_dead_bands(r["vdd"]) > 0 for r in results.values()))
-        sim.emit("dead_seeds_nominal", int(not all(nominal["dead"].values())))
     if not reaches:
         sys.exit("no seed's top band passes a clock at T_max at its top: no top reach")
     sim.emit("top_reach_ps_worst", min(reaches))

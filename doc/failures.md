@@ -44,6 +44,21 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   point, and the large buffer stages (up to 640 fins) did not converge there. Fix: the bench holds the
   converter's output, the spine's near and far ends at 0 V (their state with the reference low) for the
   operating point only (`.ic`); the loop bench starts from 0 V (uic) and is not affected.
+- **The line dies far below the upper trip and passes no clock at VDD.** Symptom: the line bench's
+  dead-level search at tt 0 °C finds the highest level that passes both T_min and T_max at 0.480,
+  0.455, 0.430 and 0.400 V in bands 0 to 3, against the upper trip plus 3 sigma at 0.540 V
+  (`dead_margin_mv` −140), and no band passes a clock at VCTRL = VDD (`vdd_dead_bands` 4), `signoff sim
+  signoff/deskew_dll.toml line --corner tt_0v70_25c --at temp=0` at commit 14965aa. Runs by hand of the
+  same transients show band 3 at 0.41 V losing the T_min clock while it still passes T_max, and at
+  0.42 V making only three full-swing far-end edges in the last 2.1 ns. Cause: the dead line of
+  design review D2. The swing falls with VCTRL until the VBN floor holds it, and at that swing the
+  stages no longer pass a clock. Fix: not in the bench. The dead line is removed in the line's cells,
+  and the bench prints the dead level of every band at every corner.
+- **A pass check that let a dropped edge through.** Symptom: the first version of the dead-level check
+  read band 3 at 0.42 V, tt 0 °C, as passing T_max, with two full-swing edges in its three-period
+  window and 822 ps from the edge before them. Cause: it asked for one edge fewer than the periods
+  and allowed gaps of up to 1.25 periods at either end of the window, which gaps of 0.93, 1.09 and
+  0.98 periods meet. Fix: as many edges as periods in the window, with that case in the tests.
 
 ### Detector, dividers and pump control (salatch, tspc_div4, pumpctl)
 - **Aperture +8.5 ps in the first cut.** Cause: 4-fin pair, 4-fin tail and precharge devices on the
