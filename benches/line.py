@@ -71,10 +71,11 @@ def search_level(c):
     return floor, H_PS
 
 
-def deck_head(c, folder, period=None, schedule=None, copies=None):
+def deck_head(c, folder, period=None, schedule=None, copies=None, low=None):
     """The forward path's deck up to its analysis: a first edge at T0, with `period` (s) a reference
     running from T0, or with `schedule` a reference running through its (period, count) parts. With
-    `copies`, (text, names) of seeded cells, the receiver and line are those copies."""
+    `copies`, (text, names) of seeded cells, the receiver and line are those copies. `low` is the line's
+    low level in the first guess of the operating point (the window's floor if not given)."""
     vlo = c.params["ref_vcm"] - c.params["ref_vpp"] / 2
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
     ramp = c.params["ref_t2080"] / 0.6          # 0-100 % of a linear edge with that 20-80 % time
@@ -117,7 +118,7 @@ erd rdif 0 rxp rxn 1
     # and a first guess for the line's nodes in the same state (REFP low: every stage's P side low,
     # N side high): without it the operating point still failed at tt 0 C at some points.
     inner = sorted(set(re.findall(r"\b(l\d+[pn])\b", (sim.ROOT / "netlist" / "vcdl.spice").read_text())))
-    low = clamp_range(c)[0]
+    low = clamp_range(c)[0] if low is None else low
     guess = {"rxp": low, "rxn": c.vdd, "lp": low, "ln": c.vdd}
     guess |= {f"xline.{n}": low if n.endswith("p") else c.vdd for n in inner}
     text += ".nodeset " + " ".join(f"v({n})={v:g}" for n, v in guess.items()) + "\n"
@@ -125,9 +126,9 @@ erd rdif 0 rxp rxn 1
     return text, vlo, vhi, ramp
 
 
-def clocked_head(c, folder, period, copies=None):
+def clocked_head(c, folder, period, copies=None, low=None):
     """deck_head with the reference running at `period` (s) from T0."""
-    head, _, _, ramp = deck_head(c, folder, period, copies=copies)
+    head, _, _, ramp = deck_head(c, folder, period, copies=copies, low=low)
     return head, ramp
 
 
@@ -180,10 +181,10 @@ def settled_delay(far_edges, ref_edges, k, guess, period):
     return far - ref_edges[k]
 
 
-def step_runs(c, folder, points, tstop, name, step=None, copies=None):
+def step_runs(c, folder, points, tstop, name, step=None, copies=None, low=None):
     """One ngspice run: a first-edge transient for each (band, vctrl); returns {(band, v): (D_path, D_rx)}."""
     step = step or STEP
-    head, vlo, vhi, ramp = deck_head(c, folder, copies=copies)
+    head, vlo, vhi, ramp = deck_head(c, folder, copies=copies, low=low)
     tref = T0 + ramp / 2
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
@@ -208,11 +209,12 @@ def step_runs(c, folder, points, tstop, name, step=None, copies=None):
     return out
 
 
-def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=STEP_CLOCKED, copies=None):
+def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=STEP_CLOCKED, copies=None,
+                 low=None):
     """One ngspice run: the reference running at `period` (s) for each (band, vctrl); returns {(band, v): D}
     in ps, the delay of reference edge SETTLE_EDGES. `guesses` holds the first-edge delays (ps). With
     lost_ok, a point where the line does not pass the clock gives None instead of an error."""
-    head, ramp = clocked_head(c, folder, period, copies)
+    head, ramp = clocked_head(c, folder, period, copies, low)
     ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
@@ -586,17 +588,21 @@ wrdata trips_s{seed}.txt v(clhi) v(cllo)
     return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp
 
 
-def timed_runs(c, folder, copies, points, period, name):
-    """{(band, v): delay (ps)} of reference edge SETTLE_EDGES through the seeded path with the clock at
-    `period`, as the nominal bench reads its band ends: a first edge for the guess, then the running clock.
-    A point whose line passes no clock gives None."""
-    first = step_runs(c, folder, points, 3e-9, f"{name}_first", STEP_MISMATCH, copies)
+def timed_runs(c, folder, copies, band, v, period, name):
+    """Delay (ps) of reference edge SETTLE_EDGES through the seeded path with the clock at `period`, as the
+    nominal bench reads its band ends: a first edge for the guess, then the running clock. None where the
+    line passes no clock.
+
+    The first guess of the operating point puts the line's low side at this VCTRL: with the window's
+    floor there, seed 5 at ss 0 C (VCTRL 0.323 V) found no operating point, with or without the shunt."""
+    points = [(band, v)]
+    first = step_runs(c, folder, points, 3e-9, f"{name}_first", STEP_MISMATCH, copies, low=v)
     guesses = {p: d for p, (d, _) in first.items()}
     lost = [p for p, d in guesses.items() if d is None]
     if lost:
         raise ValueError(f"no far-end edge within 3 ns at {lost}")
     return clocked_runs(c, folder, points, period, guesses, name, lost_ok=True, step=STEP_MISMATCH,
-                        copies=copies)
+                        copies=copies, low=v)[(band, v)]
 
 
 def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
@@ -623,12 +629,12 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
                offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
                trips=(lo_trip, hi_trip))
     pair = copies if seed else None
-    d0 = timed_runs(c, folder, pair, [(0, v_search)], T_MIN_PS * 1e-12, f"band0_s{seed}")[(0, v_search)]
+    d0 = timed_runs(c, folder, pair, 0, v_search, T_MIN_PS * 1e-12, f"band0_s{seed}")
     if d0 is None:
         raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {v_search:.4f} V")
     out["band0_margin_ps"] = T_MIN_PS - (d0 + H_PS)
 
-    d3 = timed_runs(c, folder, pair, [(BANDS - 1, v_top)], T_MAX_PS * 1e-12, f"top_s{seed}")[(BANDS - 1, v_top)]
+    d3 = timed_runs(c, folder, pair, BANDS - 1, v_top, T_MAX_PS * 1e-12, f"top_s{seed}")
     out["top_reach_ps"] = None if d3 is None else d3 - (T_MAX_PS + H_PS)
     if dead_check:
         # A VBP that never reaches the trip plus 3 sigma below VDD leaves VDD as the level to check
