@@ -726,9 +726,11 @@ def main_mismatch(c, seeds, dead_check):
         sim.emit("dead_margin_mv_worst", min(r["dead_margin_mv"] for r in results.values()))
         sim.emit("dead_margin_mv_nominal", nominal["dead_margin_mv"])
         sim.emit("vdd_dead_seeds", sum(vdd_dead_bands(r["vdd"]) > 0 for r in results.values()))
-    if not reaches:
-        sys.exit("no seed's top band passes a clock at T_max at its top: no top reach")
-    sim.emit("top_reach_ps_worst", min(reaches))
+    # With no reach on any seed the figure is left out, so its rows fail as not measured.
+    if reaches:
+        sim.emit("top_reach_ps_worst", min(reaches))
+    else:
+        print("# no seed's top band passes a clock at T_max at its top: top_reach_ps_worst not printed")
 
 
 def main():
