@@ -60,6 +60,23 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   and allowed gaps of up to 1.25 periods at either end of the window, which gaps of 0.93, 1.09 and
   0.98 periods meet. Fix: as many edges as periods in the window, with that case in the tests.
 
+- **Under mismatch the top band passes no clock at its top, and reaches short of T_max + h.** Symptom:
+  the line's mismatch run (receiver, bias and each stage seeded, 20 seeds, trips from the seeded vpre
+  and clamp comparators) finds the top band passing no clock at T_max at the seed's top of tuning on
+  18 of 20 seeds at ss 0 °C, the nominal cells included, and on 1 of 20 at ff 105 °C (seed 8, VCTRL
+  0.429 V). At ff 105 °C the reach of the others is −64.7 ps at the worst seed against 18.3 ps for
+  the nominal cells (design review C3), while band 0 keeps 160.8 ps of margin (41.6 ps at ss 0 °C).
+  Runs: `signoff sim signoff/deskew_dll.toml line_mismatch --corner ss_0v665_105c --at temp=0` at
+  commit fcb0b4a and `--corner ff_0v735_0c --at temp=105` at 5714cf1. Cause: the dead line (above)
+  and the bias error, 26.4-28.6 mV sigma of VBP against VCTRL at the top, which moves each seed's top
+  along the tuning curve. Fix: not in the bench. The dead line is removed in the line's cells, and
+  the top band's reach is the band plan's (design review C3).
+- **A seeded line with no operating point.** Symptom: seed 5 at ss 0 °C stopped in the first-edge run
+  of band 0 ("Transient op failed"), with and without the 1 Tohm shunt. Cause: the first guess puts
+  the line's low side at the window's floor (0.265 V), and this seed's search level sits at VCTRL
+  0.323 V (its lower trip 37 mV above the nominal one on VBP, its VBP 22 mV below VCTRL). Fix: the
+  mismatch run guesses the low side at the point's own VCTRL (the same deck then converged).
+
 ### Detector, dividers and pump control (salatch, tspc_div4, pumpctl)
 - **Aperture +8.5 ps in the first cut.** Cause: 4-fin pair, 4-fin tail and precharge devices on the
   internal nodes: the tail node started near 0.54 V and the internal nodes from VDD, so the latch was slow
