@@ -59,7 +59,6 @@ Each entry: symptom, cause, fix. Newest at the end of its section. Runs named ar
   window and 822 ps from the edge before them. Cause: it asked for one edge fewer than the periods
   and allowed gaps of up to 1.25 periods at either end of the window, which gaps of 0.93, 1.09 and
   0.98 periods meet. Fix: as many edges as periods in the window, with that case in the tests.
-
 - **Under mismatch the top band passes no clock at its top, and reaches short of T_max + h.** Symptom:
   the line's mismatch run (receiver, bias and each stage seeded, 20 seeds, trips from the seeded vpre
   and clamp comparators) finds the top band passing no clock at T_max at the seed's top of tuning on
