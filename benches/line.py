@@ -717,9 +717,10 @@ def main_mismatch(c, seeds, dead_check):
     sim.emit("band0_margin_ps_worst", min(r["band0_margin_ps"] for r in results.values()))
     sim.emit("band0_margin_ps_nominal", nominal["band0_margin_ps"])
     sim.emit("top_dead_seeds", len(results) - len(reaches))
-    for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
-        sim.emit(f"{name}_sigma_mv", float(np.std([r[key] for r in results.values()], ddof=1)) * 1e3)
-    sim.emit("vbp_offset_sigma_mv", float(np.std([r["offset_mv"] for r in results.values()], ddof=1)))
+    if len(results) > 1:
+        for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
+            sim.emit(f"{name}_sigma_mv", float(np.std([r[key] for r in results.values()], ddof=1)) * 1e3)
+        sim.emit("vbp_offset_sigma_mv", float(np.std([r["offset_mv"] for r in results.values()], ddof=1)))
     if nominal["top_reach_ps"] is not None:
         sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
     if dead_check:
