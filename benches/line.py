@@ -686,10 +686,6 @@ def arguments():
     return (sim.Corner(a.corner, **changes) if (a.corner or changes) else sim.Corner()), a
 
 
-def corner_from_args():
-    return arguments()[0]
-
-
 def reach(r):
     return "none (no clock at T_max)" if r["top_reach_ps"] is None else f"{r['top_reach_ps']:.1f} ps"
 
