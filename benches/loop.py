@@ -20,6 +20,7 @@ Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--b
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -159,11 +160,11 @@ def clamp_taps(corner, folder, seed=None):
     text = (f"* loop bench: clamp taps of the vpre cell at {corner.name}\n{corner.header()}"
             f"{cells}vsup vdd 0 {{vdd}}\nxv vpre vhi vlo vdd 0 {cell}\n"
             ".op\n.control\nrun\nprint v(vhi) v(vlo)\n.endc\n")
-    found = sim.measures(sim.ngspice(folder, text, "taps"))
-    try:
-        vhi, vlo = found["v(vhi)"], found["v(vlo)"]
-    except KeyError:
+    log = sim.ngspice(folder, text, "taps")
+    found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?im)^v\((vhi|vlo)\)\s*=\s*(\S+)\s*$", log)}
+    if set(found) != {"vhi", "vlo"}:
         sys.exit(f"no clamp taps in {folder}/taps.log")
+    vhi, vlo = found["vhi"], found["vlo"]
     if not 0 < vlo < vhi < corner.vdd:
         sys.exit(f"clamp taps out of order: VLO {vlo:.4f} V, VHI {vhi:.4f} V")
     return vhi, vlo
