@@ -14,8 +14,11 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -400 -170 0 0 {name=p7 lab=B0}
 C {ipin.sym} -400 -140 0 0 {name=p8 lab=B1}
 C {ipin.sym} -400 -110 0 0 {name=p9 lab=B2}
-C {iopin.sym} -400 -80 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -400 -50 0 0 {name=p11 lab=VSS}
+C {ipin.sym} -400 -80 0 0 {name=p10 lab=BB0}
+C {ipin.sym} -400 -50 0 0 {name=p11 lab=BB1}
+C {ipin.sym} -400 -20 0 0 {name=p12 lab=BB2}
+C {iopin.sym} -400 10 0 0 {name=p13 lab=VDD}
+C {iopin.sym} -400 40 0 0 {name=p14 lab=VSS}
 C {nfet.sym} 0 -300 0 0 {name=N1 model=nmos_slvt nfin=4}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=OUTN}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=T}
@@ -66,18 +69,6 @@ C {capa.sym} 420 -300 0 0 {name=CB2 value="\{1.0e-15*cfac\}" m=1}
 C {lab_pin.sym} 420 -330 0 0 {name=l31 lab=OUTN}
 C {lab_pin.sym} 420 -270 0 0 {name=l32 lab=VSS}
 T {as CB1} 490 -340 0 0 0.2 0.2 {}
-C {nfet.sym} 420 -190 0 0 {name=NI0 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 440 -220 0 0 {name=l33 lab=BB0}
-C {lab_pin.sym} 440 -160 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 400 -190 0 0 {name=l35 lab=B0}
-C {lab_pin.sym} 440 -190 0 0 {name=l36 lab=VSS}
-T {nfin=1: inverter for B0: the transmission gates need both polarities; static, minimum size} 490 -230 0 0 0.2 0.2 {}
-C {pfet.sym} 420 -80 0 0 {name=NPI0 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 440 -110 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 440 -50 0 0 {name=l38 lab=BB0}
-C {lab_pin.sym} 400 -80 0 0 {name=l39 lab=B0}
-C {lab_pin.sym} 440 -80 0 0 {name=l40 lab=VDD}
-T {nfin=1: inverter for B0, PMOS half} 490 -120 0 0 0.2 0.2 {}
 C {nfet.sym} 420 30 0 0 {name=NS0P model=nmos_slvt nfin=2}
 C {lab_pin.sym} 440 0 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 440 60 0 0 {name=l42 lab=XP0}
@@ -122,18 +113,6 @@ C {capa.sym} 840 -80 0 0 {name=CN0 value="\{0.45e-15*cfac\}" m=1}
 C {lab_pin.sym} 840 -110 0 0 {name=l67 lab=XN0}
 C {lab_pin.sym} 840 -50 0 0 {name=l68 lab=VSS}
 T {band 1 load: each band about 1.4x the delay of the one below} 910 -120 0 0 0.2 0.2 {}
-C {nfet.sym} 840 30 0 0 {name=NI1 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 860 0 0 0 {name=l69 lab=BB1}
-C {lab_pin.sym} 860 60 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 820 30 0 0 {name=l71 lab=B1}
-C {lab_pin.sym} 860 30 0 0 {name=l72 lab=VSS}
-T {nfin=1: inverter for B1: the transmission gates need both polarities; static, minimum size} 910 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 840 140 0 0 {name=NPI1 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 860 110 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 860 170 0 0 {name=l74 lab=BB1}
-C {lab_pin.sym} 820 140 0 0 {name=l75 lab=B1}
-C {lab_pin.sym} 860 140 0 0 {name=l76 lab=VDD}
-T {nfin=1: inverter for B1, PMOS half} 910 100 0 0 0.2 0.2 {}
 C {nfet.sym} 840 250 0 0 {name=NS1P model=nmos_slvt nfin=2}
 C {lab_pin.sym} 860 220 0 0 {name=l77 lab=OUTP}
 C {lab_pin.sym} 860 280 0 0 {name=l78 lab=XP1}
@@ -178,18 +157,6 @@ C {capa.sym} 1260 140 0 0 {name=CN1 value="\{0.75e-15*cfac\}" m=1}
 C {lab_pin.sym} 1260 110 0 0 {name=l103 lab=XN1}
 C {lab_pin.sym} 1260 170 0 0 {name=l104 lab=VSS}
 T {band 2 load: each band about 1.4x the delay of the one below} 1330 100 0 0 0.2 0.2 {}
-C {nfet.sym} 1260 250 0 0 {name=NI2 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1280 220 0 0 {name=l105 lab=BB2}
-C {lab_pin.sym} 1280 280 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 1240 250 0 0 {name=l107 lab=B2}
-C {lab_pin.sym} 1280 250 0 0 {name=l108 lab=VSS}
-T {nfin=1: inverter for B2: the transmission gates need both polarities; static, minimum size} 1330 210 0 0 0.2 0.2 {}
-C {pfet.sym} 1260 360 0 0 {name=NPI2 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1280 330 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 1280 390 0 0 {name=l110 lab=BB2}
-C {lab_pin.sym} 1240 360 0 0 {name=l111 lab=B2}
-C {lab_pin.sym} 1280 360 0 0 {name=l112 lab=VDD}
-T {nfin=1: inverter for B2, PMOS half} 1330 320 0 0 0.2 0.2 {}
 C {nfet.sym} 1260 470 0 0 {name=NS2P model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1280 440 0 0 {name=l113 lab=OUTP}
 C {lab_pin.sym} 1280 500 0 0 {name=l114 lab=XP2}
@@ -270,15 +237,3 @@ C {capa.sym} 2100 470 0 0 {name=CW_XN2 value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 2100 440 0 0 {name=l157 lab=XN2}
 C {lab_pin.sym} 2100 500 0 0 {name=l158 lab=VSS}
 T {wire load of a line net} 2170 430 0 0 0.2 0.2 {}
-C {capa.sym} 2520 -300 0 0 {name=CW_BB0 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 2520 -330 0 0 {name=l159 lab=BB0}
-C {lab_pin.sym} 2520 -270 0 0 {name=l160 lab=VSS}
-T {wire load of a local static net} 2590 -340 0 0 0.2 0.2 {}
-C {capa.sym} 2520 -190 0 0 {name=CW_BB1 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 2520 -220 0 0 {name=l161 lab=BB1}
-C {lab_pin.sym} 2520 -160 0 0 {name=l162 lab=VSS}
-T {wire load of a local static net} 2590 -230 0 0 0.2 0.2 {}
-C {capa.sym} 2520 -80 0 0 {name=CW_BB2 value="\{cwire*cfac\}" m=1}
-C {lab_pin.sym} 2520 -110 0 0 {name=l163 lab=BB2}
-C {lab_pin.sym} 2520 -50 0 0 {name=l164 lab=VSS}
-T {wire load of a local static net} 2590 -120 0 0 0.2 0.2 {}

@@ -10,19 +10,34 @@
 * BAND is thermometer-coded on B0..B2: band k has B0..B(k-1) at VDD, the rest at VSS; each high line adds
 * one load step to both outputs of every stage.
 * VBP and VBN are ports because the receiver (rx) and the charge pump (cp) use the same bias.
-* Wire loads: each cell loads the nets it drives (outputs and internal nets); this level owns no net.
+* Wire loads: each cell loads the nets it drives (outputs and internal nets); this level loads the
+* complement band lines, which it drives.
 .subckt vcdl INP INN OUTP OUTN VCTRL VBP VBN B0 B1 B2 VDD VSS
 xbias VCTRL VBP VBN VDD VSS rbias
+
+* band line complements, one set for the line
+* The band switches take both polarities. Each BB line drives 66 fins of gate over the eleven stages and
+* is static, so a 2-fin inverter settles it well inside the first reference period after a band change.
+NI0  BB0 B0 VSS VSS nmos_rvt nfin=2 l=20n
+NPI0 BB0 B0 VDD VDD pmos_rvt nfin=2 l=20n
+NI1  BB1 B1 VSS VSS nmos_rvt nfin=2 l=20n
+NPI1 BB1 B1 VDD VDD pmos_rvt nfin=2 l=20n
+NI2  BB2 B2 VSS VSS nmos_rvt nfin=2 l=20n
+NPI2 BB2 B2 VDD VDD pmos_rvt nfin=2 l=20n
+CW_BB0 BB0 VSS {11*cwire*cfac}
+CW_BB1 BB1 VSS {11*cwire*cfac}
+CW_BB2 BB2 VSS {11*cwire*cfac}
+
 * the chain: stage k drives stage k+1; the first takes the receiver's output, the last is the port
-x1  INP  INN  l1p  l1n  VBP VBN B0 B1 B2 VDD VSS dstage
-x2  l1p  l1n  l2p  l2n  VBP VBN B0 B1 B2 VDD VSS dstage
-x3  l2p  l2n  l3p  l3n  VBP VBN B0 B1 B2 VDD VSS dstage
-x4  l3p  l3n  l4p  l4n  VBP VBN B0 B1 B2 VDD VSS dstage
-x5  l4p  l4n  l5p  l5n  VBP VBN B0 B1 B2 VDD VSS dstage
-x6  l5p  l5n  l6p  l6n  VBP VBN B0 B1 B2 VDD VSS dstage
-x7  l6p  l6n  l7p  l7n  VBP VBN B0 B1 B2 VDD VSS dstage
-x8  l7p  l7n  l8p  l8n  VBP VBN B0 B1 B2 VDD VSS dstage
-x9  l8p  l8n  l9p  l9n  VBP VBN B0 B1 B2 VDD VSS dstage
-x10 l9p  l9n  l10p l10n VBP VBN B0 B1 B2 VDD VSS dstage
-x11 l10p l10n OUTP OUTN VBP VBN B0 B1 B2 VDD VSS dstage
+x1  INP  INN  l1p  l1n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x2  l1p  l1n  l2p  l2n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x3  l2p  l2n  l3p  l3n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x4  l3p  l3n  l4p  l4n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x5  l4p  l4n  l5p  l5n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x6  l5p  l5n  l6p  l6n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x7  l6p  l6n  l7p  l7n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x8  l7p  l7n  l8p  l8n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x9  l8p  l8n  l9p  l9n  VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x10 l9p  l9n  l10p l10n VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
+x11 l10p l10n OUTP OUTN VBP VBN B0 B1 B2 BB0 BB1 BB2 VDD VSS dstage
 .ends vcdl
