@@ -93,7 +93,7 @@ C {lab_pin.sym} 440 220 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 440 280 0 0 {name=l54 lab=VBN}
 C {lab_pin.sym} 400 250 0 0 {name=l55 lab=VFG}
 C {lab_pin.sym} 440 250 0 0 {name=l56 lab=VSS}
-T {nfin=2: floor: source follower holds VBN >= about 0.22 V when VCTRL is above the range (line still propagates); off inside the range} 490 210 0 0 0.2 0.2 {}
+T {nfin=2: floor: source follower holds VBN at about 0.2 V when VCTRL is above the window, off inside it; the line passes no clock at that level} 490 210 0 0 0.2 0.2 {}
 C {res.sym} 420 360 0 0 {name=RF1 value="\{70e3*rfac\}" m=1}
 C {lab_pin.sym} 420 330 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 420 390 0 0 {name=l58 lab=VFG}

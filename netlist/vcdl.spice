@@ -2,7 +2,8 @@
 * (architecture §2; design review R1, R8).
 *   rbias: replica half-stage + amplifier. VBN makes the replica's low level equal VCTRL; VBP is a
 *          diode-loaded half replica on the same VBN, so VBP = VCTRL buffered (the line's PMOS gates
-*          never load VCTRL, which sits on the pump's capacitor). VBN has a floor (line runs for any VCTRL).
+*          never load VCTRL, which sits on the pump's capacitor). VBN has a floor of about 0.2 V, which
+*          is too low for the line to pass a clock above the window (VCTRL near VDD).
 *   11 x dstage: symmetric-load stages, non-inverting (INP high -> OUTP high). Eleven is inside the
 *          review's 10-12 (R8): with the VCTRL range 0.30-0.42 V (benches/line.py) the tt line spans
 *          110 ps (band 0, floor) to 760 ps (band 3, top); more stages would only add power and noise.

@@ -926,3 +926,51 @@ Not fixed:
   point. The same bench before the change took 264 core-s here against 280 in CI at tt 0 C, 3.2 GHz,
   which puts the new twelve points at about 2940 core-s under CI's load. Scaled by 1.5 as for runs made
   alone, they come to about 4160.
+
+### Dead line (dstage, rbias floor, vcdl; aids/line_pass.py, aids/floor_dc.py)
+- **The line passes no clock at the top of the window and above it.** Symptom: with the reference
+  running and VCTRL held (`python3 aids/line_pass.py --corner C --temp T --periods P --bands B --vctrl
+  ...` or `--bisect`, the line bench's forward path, a point passing when the converter's output rises
+  in each of the last three periods), band 3 at ss 0 C passes up to 0.335 V at T_min and is dead at
+  0.385 V at T_max, band 2 at ss 0 C passes up to 0.370 V at T_min, band 3 at ff 0 C passes up to
+  0.470 V at T_min and 0.485 V at T_max, and bands 2 and 3 at tt 0 C pass at 0.42 V and are dead at
+  0.50 V at T_max. At VCTRL = VDD no band passes at any of these points, nor band 3 at ff 105 C
+  (T_min). The swing of a dying line falls stage by stage (band 2, tt 0 C, 0.50 V, T_max: 0.168 V
+  differential after stage 1, 0.126 V after stage 3, 0.002 V after stage 6).
+  Cause: two parts. Inside the window, a stage at cold or slow silicon near the top has too little
+  gain at the clock's frequency for its delay, so the swing decays along the line once a band's delay
+  passes a fixed share of the period. Band 3 still passes at 837 ps at T_max (ss 0 C, 0.345 V, line
+  bench in CI), and at T_min it passes at 453 ps (ff 105 C, 0.455 V) and 530 ps (ss 0 C, 0.265 V) and
+  dies within 50-70 mV above those levels. At ss 0 C the load devices reach their threshold near the top
+  of the window, so bands 2 and 3 cross that delay inside it.
+  Above the window, the floor holds VBN at 0.198-0.219 V, where a tail carries 1-5 % of its current at
+  the top of the window at 0 C and 9-19 % at 105 C (`python3 aids/floor_dc.py divider 80e3`). At ff
+  105 C the line and bias draw 80 uA at VDD against 352 uA at the top of the window, and no band passes
+  there. Fix: not found. Attempts are below.
+- **Attempt 1: a higher divider floor.** RF2 altered in the probe (`--alter
+  "alter @r.xline.xbias.rf2[resistance]=R"`, VCTRL = VDD, T_min). At ss 0 C a floor of 0.308 V
+  (400 kOhm) passes bands 0 and 1 (band 0 at 579 ps) and 0.345 V (1 MOhm) passes bands 0 to 2, while
+  band 3 stays dead. At ff 105 C the same divider gives the higher floor, 0.352 V at 300 kOhm, and band 3
+  then reads 367 ps at VDD against the 437 ps (T_max + h) that the top band must reach. A follower on a
+  fraction of VDD moves the floor 55-60 mV the wrong way between ss 0 C and ff 105 C (0.262 against
+  0.321 V at 200 kOhm), because VDD and the follower's gate-source voltage barely change while the
+  tails' threshold does. Not kept.
+- **Attempt 2: a floor that follows the tails' threshold.** The follower's gate from two stacked
+  diodes (slvt on lvt) fed by a resistor from VDD, so the floor sits near an lvt gate voltage at a set
+  current (`python3 aids/floor_dc.py stack R`). The floor current then follows the current at the top
+  of the window across process and temperature (floor/top 0.25-0.33 at 300 kOhm, 0.41-0.52 at 150 kOhm,
+  0.56-0.79 at 80 kOhm, against 0.02-0.19 today). The follower is soft, about one e-fold of its current
+  per 35 mV, and it fights the amplifier's output inside the window. The tail current at the top of
+  the window rose 2-8 % (300 kOhm), 12-20 % (150 kOhm) and 35-50 % (80 kOhm) above today's, so the top of
+  every band's tuning moves. Band 0 at ss 0 C needs about 0.75 of the top current to pass at T_min.
+  Not kept.
+- **Attempt 3: where a floor could sit at all.** For band 3 at ff 105 C, T_min, the line passes at
+  VBN 0.317 V (0.455 V, 453 ps, 352 uA) and is dying at 0.283 V (0.50 V, 228 uA), while at ss 0 C band 3
+  needs about 0.36 V at T_min and at least 250 uA. A floor on the line's current must sit within about
+  +-15 % of 290 uA at every corner, which is about +-5 mV of VBN, to pass band 3 at ss 0 C and still let
+  the top band reach T_max + h at ff 105 C. No follower or divider does that, and 15 mV sigma on every
+  device takes it away in any case. The in-window death at ss 0 C is not reached by a floor at all,
+  because a floor below the top of the window flattens the tuning there and caps VBP below the upper
+  trip, where the clamp comparators would never see it. Not kept. What remains open is more gain per
+  stage near threshold (the load, which the replica must follow), more stages, or a band plan that
+  keeps the slow bands out of the window's top at cold and slow corners.
