@@ -929,14 +929,14 @@ Not fixed:
 
 ### Dead line (dstage, rbias floor, vcdl; aids/line_pass.py, aids/floor_dc.py)
 - **The line passes no clock at the top of the window and above it.** Symptom: with the reference
-  running and VCTRL held (`python3 aids/line_pass.py --corner C --temp T --periods P --bands B --vctrl
-  ...` or `--bisect`, the line bench's forward path, a point passing when the converter's output rises
-  in each of the last three periods), band 3 at ss 0 C passes up to 0.335 V at T_min and is dead at
-  0.385 V at T_max, band 2 at ss 0 C passes up to 0.370 V at T_min, band 3 at ff 0 C passes up to
-  0.470 V at T_min and 0.485 V at T_max, and bands 2 and 3 at tt 0 C pass at 0.42 V and are dead at
-  0.50 V at T_max. At VCTRL = VDD no band passes at any of these points, nor band 3 at ff 105 C
-  (T_min). The swing of a dying line falls stage by stage (band 2, tt 0 C, 0.50 V, T_max: 0.168 V
-  differential after stage 1, 0.126 V after stage 3, 0.002 V after stage 6).
+  running and VCTRL held (`python3 aids/line_pass.py --corner C --temp T --bands 0 1 2 3 --periods 312.5
+  416.7 --bisect`, the line bench's forward path, a point passing when the converter's output rises in
+  each of the last three periods and the line swings by half of VDD), no band passes at VCTRL = VDD at
+  any process and temperature, at either period. The highest passing level on a 5 mV grid lies below the
+  upper trip for band 3 everywhere, and inside the lock window for band 3 at ss 0 C (0.335 V at T_min,
+  0.360 V at T_max, top 0.385 V), band 3 at ss 105 C (0.350 V at T_min), band 2 at ss 0 C (0.370 V at
+  T_min) and band 3 at tt 0 C (0.405 V at T_min, top 0.420 V). The swing of a dying line falls stage by stage (band 2, tt 0 C, 0.50 V, T_max:
+  0.168 V differential after stage 1, 0.126 V after stage 3, 0.002 V after stage 6).
   Cause: two parts. Inside the window, a stage at cold or slow silicon near the top has too little
   gain at the clock's frequency for its delay, so the swing decays along the line once a band's delay
   passes a fixed share of the period. Band 3 still passes at 837 ps at T_max (ss 0 C, 0.345 V, line
@@ -947,11 +947,11 @@ Not fixed:
   the top of the window at 0 C and 9-19 % at 105 C (`python3 aids/floor_dc.py divider 80e3`). At ff
   105 C the line and bias draw 80 uA at VDD against 352 uA at the top of the window, and no band passes
   there. Fix: not found. Attempts are below.
-- **Attempt 1: a higher divider floor.** RF2 altered in the probe (`--alter
-  "alter @r.xline.xbias.rf2[resistance]=R"`, VCTRL = VDD, T_min). At ss 0 C a floor of 0.308 V
-  (400 kOhm) passes bands 0 and 1 (band 0 at 579 ps) and 0.345 V (1 MOhm) passes bands 0 to 2, while
-  band 3 stays dead. At ff 105 C the same divider gives the higher floor, 0.352 V at 300 kOhm, and band 3
-  then reads 367 ps at VDD against the 437 ps (T_max + h) that the top band must reach. A follower on a
+- **Attempt 1: a higher divider floor.** RF2 altered in the probe (`--alter "alter
+  @r.xline.xbias.rf2[resistance]=R"`, which sets R without rfac, VCTRL = VDD, T_min). At ss 0 C a floor
+  of 0.308 V (400 kOhm) passes bands 0 and 1 (band 0 at 579 ps) and 0.345 V (1 MOhm) passes bands 0 to
+  2, while band 3 stays dead. At ff 105 C a divider of 300 kOhm already gives 0.352 V, and band 3 then
+  reads 367 ps at VDD against the 437 ps (T_max + h) that the top band must reach. A follower on a
   fraction of VDD moves the floor 55-60 mV the wrong way between ss 0 C and ff 105 C (0.262 against
   0.321 V at 200 kOhm), because VDD and the follower's gate-source voltage barely change while the
   tails' threshold does. Not kept.
