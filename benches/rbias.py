@@ -42,8 +42,11 @@ def ports(text, name):
 
 
 def instance(inst, cell, cell_ports, nets):
-    """One instance of a cell, its pins taken from `nets` by port name; band inputs B<k> low."""
-    pins = [nets.get(p, "0" if re.fullmatch(r"B\d+", p) else None) for p in cell_ports]
+    """One instance of a cell, its pins taken from `nets` by port name; band inputs off (B<k> low, their
+    complements BB<k> high)."""
+    off = {**{p: "0" for p in cell_ports if re.fullmatch(r"B\d+", p)},
+           **{p: "vdd" for p in cell_ports if re.fullmatch(r"BB\d+", p)}}
+    pins = [nets.get(p, off.get(p)) for p in cell_ports]
     if None in pins:
         raise ValueError(f"{cell}: port {cell_ports[pins.index(None)]} not connected")
     return f"{inst} {' '.join(pins)} {cell}\n"
