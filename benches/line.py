@@ -31,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
+import pump  # noqa: E402
 import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
@@ -440,41 +441,23 @@ def dead_levels(c, folder, lead, copies=None, name="dead"):
 STEP_MISMATCH = "2p"
 BIAS_STEP = 0.002          # VCTRL step of the seeded bias sweep
 TRIP_STEP = 0.001
-# Today's pump senses VCTRL against taps divided from its VPRE port. Its trips are swept on the transistors
-# with a drain or source on these nets, the two clamp comparators, with the offsets each draws in the
-# whole cell. The seed's trip on VBP is the nominal level plus the offset so found, until the
-# comparators move onto VBP; a pump with a VBP port is swept whole on VBP instead.
-CLAMP_NETS = {"CB", "PC", "CUT", "CUO", "CUD", "HIBAD", "HIOK", "CLHI", "CLT", "CLO", "CLD", "LOOK", "CLLO"}
-
-
-def line_instances():
-    """(instance, cell) of the bias and stages inside netlist/vcdl.spice, in order."""
-    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
-    found = [(w[0].lower(), w[-1]) for w in (row.split() for row in body[1:]) if w and w[0][:1].lower() == "x"]
-    if not found:
-        raise ValueError("no instances in vcdl")
-    return found
+# A seed's trips are swept on the clamp comparators' transistors alone (pump.on_clamp_nets), with the
+# offsets each draws in the whole cell: the rest of cp (the trim loop above all) has no operating point
+# on some seeds with its sources idle, and plays no part in the trips.
 
 
 def seed_copies(cells, seed):
     """Renamed copies of the receiver, the bias and each stage of the line, every instance with its own
     draw (instance j of seed s from seed 1000 s + j, the receiver j = 0). Returns (text, names), names
     holding the receiver's, the line's and the bias cell's subckts."""
-    body = mismatch.subckt_body((sim.ROOT / "netlist" / "vcdl.spice").read_text(), "vcdl")
+    line_text = (sim.ROOT / "netlist" / "vcdl.spice").read_text()
     parts, cells_of = [], {}
-    for j, (inst, cell) in enumerate(line_instances(), start=1):
+    for j, (inst, cell) in enumerate(mismatch.instances(line_text, "vcdl"), start=1):
         cells_of[inst] = f"{cell}_s{seed}_{inst}"
         parts.append(mismatch.mismatch_copy(cells, cell, cells_of[inst], 1000 * seed + j)[0])
-    out = [re.sub(r"(?i)(\.subckt\s+)vcdl\b", rf"\g<1>vcdl_s{seed}", body[0], count=1)]
-    for row in body[1:]:
-        words = row.split()
-        if words and words[0][:1].lower() == "x":
-            words[-1] = cells_of[words[0].lower()]
-            row = " ".join(words)
-        out.append(row)
-    parts.append("\n".join(out))
+    parts.append(mismatch.level_copy(line_text, "vcdl", f"s{seed}", cells_of))
     parts.append(mismatch.mismatch_copy(cells, "rx", f"rx_s{seed}", 1000 * seed)[0])
-    bias = [cells_of[inst] for inst, cell in line_instances() if cell == "rbias"]
+    bias = [cells_of[inst] for inst, cell in mismatch.instances(line_text, "vcdl") if cell == "rbias"]
     if len(bias) != 1:
         raise ValueError(f"{len(bias)} bias instances in vcdl")
     return "\n".join(parts), {"rx": f"rx_s{seed}", "vcdl": f"vcdl_s{seed}", "rbias": bias[0]}
@@ -553,9 +536,8 @@ def trips(c, folder, cells, seed, vbn):
         text = "\n".join(mismatch.subckt_body(cells, cell))
         if seed:
             text = mismatch.mismatch_copy(text, cell, cell, 1000 * seed + j)[0]
-        if cell == "cp" and not on_vbp:
-            text = "\n".join(row for row in text.split("\n") if row[:1].upper() != "N"
-                             or any(n.upper() in CLAMP_NETS for n in row.split()[1:4:2]))
+        if cell == "cp":
+            text = "\n".join(row for row in text.split("\n") if row[:1].upper() != "N" or pump.on_clamp_nets(row))
         path = Path(folder) / f"{cell}_s{seed}.spice"
         path.write_text(text + "\n")
         texts[cell] = f'.include "{path}"\n'
@@ -567,14 +549,13 @@ def trips(c, folder, cells, seed, vbn):
     nets |= {p: p.lower() for p in taps}
     sources = "".join(f"v{p.lower()} {p.lower()} 0 {v:.6f}\n" for p, v in taps.items())
     held = "vhold vctrl 0 {:.4f}\n".format(pumpmeas.clamp_levels(c.vdd).top) if on_vbp else ""
-    tie = "" if on_vbp else "* VR tied to VCTRL: the trim loop plays no part in the trips\nvtie xcp.vr vctrl 0\n"
     lo, hi = pumpmeas.pump_range(c.vdd)
     deck = f"""* line bench: clamp trips, seed {seed}
 {c.header()}{texts["cp"]}
 vsup vdd 0 {{vdd}}
 vvbn vbn 0 {vbn:.5f}
 vset {sensed} 0 {(lo + hi) / 2:.4f}
-{sources}{held}{instance("xcp", "cp", cp_ports, nets)}{tie}.option rshunt=1e12
+{sources}{held}{instance("xcp", "cp", cp_ports, nets)}.option rshunt=1e12
 .control
 dc vset {lo - 0.1:.4f} {hi + 0.1:.4f} {TRIP_STEP}
 wrdata trips_s{seed}.txt v(clhi) v(cllo)
