@@ -210,6 +210,22 @@ def step_runs(c, folder, points, tstop, name, step=None, copies=None, low=None):
     return out
 
 
+def point_runs(c, folder, head, points, step, tstop_of, name):
+    """One ngspice run of the deck `head`: a transient for each (band, vctrl) in turn, to tstop_of(band, v)
+    (s) at steps of at most `step`; returns the wrdata file of v(far) of each, in order."""
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    files = []
+    for i, (band, v) in enumerate(points):
+        b = band_levels(c, band)
+        f = f"{name}_{i}.dat"
+        files.append(f)
+        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+                f"tran {step} {tstop_of(band, v):.5g} 0 {step}", f"wrdata {f} v(far)", "destroy all"]
+    ctl += [".endc", ".end"]
+    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    return files
+
+
 def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=STEP_CLOCKED, copies=None,
                  low=None):
     """One ngspice run: the reference running at `period` (s) for each (band, vctrl); returns {(band, v): D}
@@ -217,17 +233,8 @@ def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=S
     lost_ok, a point where the line does not pass the clock gives None instead of an error."""
     head, ramp = clocked_head(c, folder, period, copies, low)
     ref = T0 + ramp / 2 + period * np.arange(SETTLE_EDGES + 1)
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    files = []
-    for i, (band, v) in enumerate(points):
-        b = band_levels(c, band)
-        tstop = ref[-1] + guesses[(band, v)] * 1e-12 + period / 4
-        f = f"{name}_{i}.dat"
-        files.append(f)
-        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-                f"tran {step} {tstop:.5g} 0 {step}", f"wrdata {f} v(far)", "destroy all"]
-    ctl += [".endc", ".end"]
-    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    files = point_runs(c, folder, head, points, step,
+                       lambda band, v: ref[-1] + guesses[(band, v)] * 1e-12 + period / 4, name)
     out = {}
     for (band, v), f in zip(points, files):
         d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
@@ -327,16 +334,7 @@ def dead_runs(c, folder, points, lead, name, copies=None):
     head, _, _, ramp = deck_head(c, folder, schedule=dead_schedule(), copies=copies)
     switch = T0 + DEAD_PERIODS[0] * T_MIN_PS * 1e-12
     tstop = switch + DEAD_PERIODS[1] * T_MAX_PS * 1e-12
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    files = []
-    for i, (band, v) in enumerate(points):
-        b = band_levels(c, band)
-        f = f"{name}_{i}.dat"
-        files.append(f)
-        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-                f"tran {STEP_DEAD} {tstop:.5g} 0 {STEP_DEAD}", f"wrdata {f} v(far)", "destroy all"]
-    ctl += [".endc", ".end"]
-    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    files = point_runs(c, folder, head, points, STEP_DEAD, lambda band, v: tstop, name)
     out = {}
     for p, f in zip(points, files):
         t, far = read_far(Path(folder) / f)
@@ -501,35 +499,10 @@ def vctrl_for(vctrl, vbp, level):
         raise ValueError(f"VBP level {level:.4f} V along the bias sweep: {e}") from e
 
 
-def vpre_outputs(c, folder, cells, seed, vpre_ports):
-    """{port: volts} of the seed's vpre alone at its operating point, every port but the supplies."""
-    outputs = [p for p in vpre_ports if p not in ("VDD", "VSS")]
-    nets = {p: p.lower() for p in outputs} | {"VDD": "vdd", "VSS": "0"}
-    deck = f"""* line bench: vpre, seed {seed}
-{c.header()}{cells}
-vsup vdd 0 {{vdd}}
-{instance("xvp", "vpre", vpre_ports, nets)}.control
-op
-print {" ".join(f"v({p.lower()})" for p in outputs)}
-.endc
-"""
-    # gmin stepping fails on vpre: source stepping first, as the pump bench does
-    title, rest = deck.split("\n", 1)
-    log = sim.ngspice_first(folder, [(f"vpre_s{seed}", f"{title}\n.option gminsteps=0\n{rest}", ""),
-                                     (f"vpre_s{seed}_again", deck, "with gmin stepping")])
-    found = {}
-    for p in outputs:
-        m = re.search(rf"(?im)^v\({p.lower()}\)\s*=\s*(\S+)", log)
-        if not m:
-            sys.exit(f"seed {seed}: no {p} in {folder}/vpre_s{seed}.log")
-        found[p] = float(m[1])
-    return found
-
-
 def trips(c, folder, cells, seed, vbn):
     """The lower and upper trips of the seed's cp and vpre (0: nominal), on the net the comparators sense,
     and whether that net is VBP. vpre is solved alone and its outputs drive cp."""
-    cp_ports, vpre_ports = ports(cells, "cp"), ports(cells, "vpre")
+    cp_ports = ports(cells, "cp")
     on_vbp = "VBP" in cp_ports
     texts = {}
     for j, cell in ((200, "cp"), (201, "vpre")):
@@ -541,7 +514,7 @@ def trips(c, folder, cells, seed, vbn):
         path = Path(folder) / f"{cell}_s{seed}.spice"
         path.write_text(text + "\n")
         texts[cell] = f'.include "{path}"\n'
-    taps = vpre_outputs(c, folder, texts["vpre"], seed, vpre_ports)
+    taps = pump.vpre_levels(c, folder, texts["vpre"], name=f"vpre_s{seed}")
 
     sensed = "vbp" if on_vbp else "vctrl"
     nets = {"UPP": "0", "DNP": "0", "TURBO": "0", "B0": "0", "B1": "0", "B2": "0", "PRESET": "0", "VBN": "vbn",

@@ -20,7 +20,6 @@ Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--b
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 import time
@@ -31,6 +30,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 import preset  # noqa: E402
+import pump  # noqa: E402
 import sim  # noqa: E402
 
 MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
@@ -157,14 +157,8 @@ def clamp_taps(corner, folder, seed=None):
         (Path(folder) / "vpre_seeded.spice").write_text(
             mismatch.mismatch_copy(sim.netlist_text(["vpre"]), "vpre", cell, 1000 * seed + 200)[0] + "\n")
         cells += f'.include "{Path(folder) / "vpre_seeded.spice"}"\n'
-    text = (f"* loop bench: clamp taps of the vpre cell at {corner.name}\n{corner.header()}"
-            f"{cells}vsup vdd 0 {{vdd}}\nxv vpre vhi vlo vdd 0 {cell}\n"
-            ".op\n.control\nrun\nprint v(vhi) v(vlo)\n.endc\n")
-    log = sim.ngspice(folder, text, "taps")
-    found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?im)^v\((vhi|vlo)\)\s*=\s*(\S+)\s*$", log)}
-    if set(found) != {"vhi", "vlo"}:
-        sys.exit(f"no clamp taps in {folder}/taps.log")
-    vhi, vlo = found["vhi"], found["vlo"]
+    found = pump.vpre_levels(corner, folder, cells, cell, "taps")
+    vhi, vlo = found["VHI"], found["VLO"]
     if not 0 < vlo < vhi < corner.vdd:
         sys.exit(f"clamp taps out of order: VLO {vlo:.4f} V, VHI {vhi:.4f} V")
     return vhi, vlo

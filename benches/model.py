@@ -156,16 +156,8 @@ class Pump:
         wanted = [p for p in ("VHI", "VLO") if p in (self.ports["vpre"] or [])]
         if not wanted:
             return {}
-        text = self.head("vpre taps", ["vpre"])
-        text += instance("xvp", "vpre", self.ports["vpre"], self.nets)
-        text += ".control\nop\n" + "".join(f"print v({self.nets[p]})\n" for p in wanted) + ".endc\n"
-        log = pump_bench.source_stepping_first(self.folder, text, "taps")
-        taps = {}
-        for port in wanted:
-            m = re.search(rf"(?im)^v\({self.nets[port]}\)\s*=\s*(\S+)", log)
-            if not m:
-                sys.exit(f"vpre taps: no {port} in {self.folder}/taps.log")
-            taps[port] = float(m[1])
+        levels = pump_bench.vpre_levels(self.c, self.folder, sim.cells_include(self.folder, ["vpre"]), name="taps")
+        taps = {port: levels[port] for port in wanted}
         self.taps = taps
         return taps
 

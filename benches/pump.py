@@ -470,6 +470,18 @@ def source_stepping_first(folder, deck, name):
                                       (f"{name}_again", deck, "with gmin stepping")])
 
 
+def vpre_levels(c, folder, include, cell="vpre", name="vpre_levels"):
+    """{"VPRE", "VHI", "VLO": volts} of vpre cell `cell` (defined by the `include` lines) alone at its
+    operating point."""
+    deck = (f"* vpre levels: {cell}\n{c.header()}{include}vsup vdd 0 {{vdd}}\nxvp vpre vhi vlo vdd 0 {cell}\n"
+            ".control\nop\nprint v(vpre) v(vhi) v(vlo)\n.endc\n")
+    log = source_stepping_first(folder, deck, name)
+    found = {m[1].upper(): float(m[2]) for m in re.finditer(r"(?im)^v\((vpre|vhi|vlo)\)\s*=\s*(\S+)\s*$", log)}
+    if set(found) != {"VPRE", "VHI", "VLO"}:
+        sys.exit(f"no vpre levels in {folder}/{name}.log")
+    return found
+
+
 def vpre_state(c, folder, texts):
     """Node voltages of the nominal vpre at rest, {node: volts}, for the preset run's initial conditions."""
     deck = f"""* pump bench: vpre at rest
