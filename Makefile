@@ -4,7 +4,7 @@ NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop loop-seeds line unit test plots clean fits
+.PHONY: netlists loop loop-seeds line line-mismatch unit test plots clean fits
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -46,6 +46,12 @@ loop-seeds: netlists
 
 line: netlists
 	$(PYTHON) benches/line.py
+
+# The line's mismatch run with each seed's dead level as well, at the two points of the bench
+# line_mismatch; outside CI for its cost (about 9.5 min a seed while the line dies below the upper trip).
+line-mismatch: netlists
+	$(PYTHON) benches/line.py --mismatch --dead --corner ss_0v665_105c --temp 0
+	$(PYTHON) benches/line.py --mismatch --dead --corner ff_0v735_0c --temp 105
 
 # The fits the logic bench reads (tests/cases/fits), from the model bench at tt 0 C, ss 105 C and ff 0 C,
 # each stamped with the commit that made it.
