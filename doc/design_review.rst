@@ -154,7 +154,7 @@ Review of the first loop (A1-A15)
      - high
      - Amplifier split to sigma <= 6.5 mV
      - rbias bench ``offset_3sigma_mv``
-     - open: a split amplifier met 0 C but missed 105 C in four attempts and cost five times the power and four to six times the simulation time, so it was not kept; bias_offset on the pending list (Design failures, "Bias amplifier under mismatch")
+     - open: a split amplifier met 0 C but missed 105 C in four attempts and cost five times the power and four to six times the simulation time, so it was not kept; bias_offset on the pending list (Design failures, "Bias amplifier under mismatch"); since the window moved onto VBP (D1) the offset moves only VCTRL, which the pump's widened range carries
    * - A4
      - Pump pulse width follows the period
      - medium
@@ -251,14 +251,14 @@ Review of the changes after the first loop (C1-C5)
      - A larger h or a raised VPRE leads band 0 into a lock at 2T, which the model accepts
      - high
      - Model and logic benches fail any lock with abs(D - T) > T/2; band-0 margin at the real search level is a row; VLO lowered rather than VPRE raised
-     - line bench row band0_margin; model bench row band0_margin_search (VPRE plus N_H fitted fine steps after the logic's preset); model and logic benches
+     - line bench row band0_margin; model bench row band0_margin_search (after the logic's preset, the climb to the fitted lower trip and N_H fitted fine steps); model and logic benches
      - met: band0_margin and band0_margin_search rows; the logic bench refuses a lock at 2T (search_lock_at_two_periods_refused) and lock_runs fails any abs(D - T) > T/2
    * - C3
      - The top band's reach at ff 105 C, 2.4 GHz cannot hold under mismatch
      - high
      - Amplifier held to the band-0 margin; the band plan gives the top band its reach
-     - line bench mismatch run (band plan, not built yet)
-     - open: the amplifier was not held to sigma 6.5 mV (A3); the top band's reach under mismatch is the band plan's
+     - line mismatch run at ff 105 C (bench line_mismatch, 20 seeds, each instance its own draw, trips on VBP)
+     - open: the top band reaches 42.1 ps short of T_max + h at the worst seed (nominal +18.4 ps, by hand at 3e7926d); the band plan's reach comes with the band plan for drift (``signoff/pending`` top_reach_seeds_ff)
    * - C4
      - The ratio row cannot be met by splitting while the systematic error stays
      - high
@@ -289,14 +289,14 @@ Review of the logic and model work (D1-D14)
      - The bias generator's error moves every band along VCTRL; band 0's margin at the search level is gone at about +31 to +49 mV at ss
      - high
      - Clamp comparators and the search level on VBP, the line's own level; VBP buffer split to 10 mV sigma; pump range widened by 3 sigma of the error each side
-     - line bench mismatch run (not built yet)
-     - open: comes with the window on the line's own level, after the specification's rows have benches (``signoff/pending`` window-on-vbp)
+     - rbias bench row level_vbp; pump bench over the widened range; line mismatch run (bench line_mismatch) at ss 0 C and ff 105 C
+     - partly: the clamp comparators sense VBP against taps of the vpre cell's string, the search climbs from a low VPRE until the lower comparator releases and then takes N_H steps (logic, model and logic bench follow), the VBP buffer is drawn as 24 half replicas (the line's level within 8.72-9.58 mV sigma of VBP, met), and the pump covers the window widened by 87 mV each side; band 0's margin at the worst seed is 16.6 ps at ss 0 C against 20 and 142.8 ps at ff 105 C (datasheet, "Forward path under mismatch"; ``signoff/pending`` band0_margin_seeds_ss)
    * - D2
      - A dead line inside the clamp window stops CLK_L; a part whose line is dead at VCTRL = VDD never starts
      - high
      - Remove the dead line at its cause; every band passes a clock up to the upper trip plus 3 sigma and at VCTRL = VDD
-     - line bench, highest passing level on a grid of at most 5 mV (not built yet)
-     - open: with D1 (``signoff/pending`` band-plan-top, dead-line)
+     - line bench rows dead_margin and vdd_dead_bands (5 mV grid, T_min and T_max, every corner); aids/line_pass.py
+     - open: cause found (a stage's gain against its delay near the load's threshold, and a VBN floor far below the top of the window); three floor attempts, none kept (Design failures, "Dead line"); no band passes a clock at VCTRL = VDD at any point (``signoff/pending`` dead_margin, vdd_dead_bands, dead-line)
    * - D3
      - Switch-over charge sets the up:down ratio (1.10-1.16 nominal at ff 0 C)
      - high
@@ -387,8 +387,8 @@ Review of the changes after the logic and model work (E1-E5)
      - A per-band upper trip below the dead level leaves no room (23-65 % of parts at tt 0 C, band 3)
      - high
      - Remove the dead line at its cause (as D2)
-     - line bench, dead level's margin above the upper trip (not built yet)
-     - open: with D2
+     - line bench row dead_margin: highest passing level against the upper trip plus 3 sigma, per band and corner
+     - open: with D2; band 3 dies below the upper trip at every corner and inside the lock window at ss and at tt 0 C
    * - E2
      - A REF_LOST hold in the configuration word floats VCTRL or is lost in a crossing
      - high
@@ -411,5 +411,5 @@ Review of the changes after the logic and model work (E1-E5)
      - A preset that servoes VBP puts its whole offset into the lower clamp margin
      - high
      - Search level from the lower trip itself (forced UP until the lower comparator on VBP releases)
-     - pump and line benches, lower and upper clamp margins apart (not built yet)
-     - open: with D1
+     - pump bench clamp_margin_lo_mv and clamp_margin_hi_mv apart; pump_preset preset_margin_nominal_mv; logic bench climb cases
+     - met: the search level is counted from the lower trip itself (CLIMB step of the logic), so the comparator's offset no longer enters the lower margin; VPRE sits 0.52 V below VDD with a nominal preset margin of 18.4-40.0 mV beyond 3 sigma of the bias error (pump benches by hand at d1435fe; datasheet, "Pump under mismatch")
