@@ -216,24 +216,39 @@ class Pump:
         return float(v[-1]), settle_ns, curve
 
     def clamps(self, vpre):
-        """Clamp trips in VCTRL terms, the state the loop model keeps: VCTRL swept, the nominal rbias makes
-        VBP from it, and cp's comparators compare VBP with the vpre cell's taps (a cp without a VBP input
-        compares VCTRL with taps of its own from VPRE). The status is read at VDD/2."""
+        """Clamp trips in VCTRL terms, the state the loop model keeps. cp's comparators alone (the
+        transistors on their nets, pump.on_clamp_nets) compare a swept VBP with the vpre cell's taps, and
+        the nominal rbias's sweep (bias) maps each trip to the VCTRL that puts VBP there. The status is
+        read at VDD/2. The whole cp with rbias found no operating point at ss 0 C."""
         c = self.c
-        text = self.head("clamp levels", ["cp", "rbias"])
-        text += instance("xbias", "rbias", self.ports["rbias"], {**self.nets, "VBN": "vbn_bias"})
-        text += f"cvbp vbp 0 {pump_bench.VBP_LOAD}\ncvbn vbn_bias 0 {pump_bench.VBN_LOAD}\n"
-        # cp's VBN is held, as in the earlier sweep of cp alone: with rbias's VBN, which falls with VCTRL,
-        # cp's bias has no operating point at the bottom of the sweep (tt 0 C). VBN plays no part in the trips.
+        b = band_levels(c.vdd, 0)
+        text = f"* model bench: clamp levels\n{c.header()}"
+        text += pump_bench.cells_include(self.folder, pump_bench.cell_texts(["cp"]), 0, ["cp"],
+                                         keep=pump_bench.on_clamp_nets)
+        text += f"vsup vdd 0 {{vdd}}\nvb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        text += instance("xcp", "cp", self.ports["cp"], self.nets) + "rclhi clhi 0 1e9\nrcllo cllo 0 1e9\n"
         text += f"vbn vbn 0 {self.vbn_at(pm.lock_window(c.vdd)[0]):.5f}\nvvp vpre 0 {vpre:.5f}\n" + self.sources()
-        text += "vforce vctrl 0 0.35\nvup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n"
-        # VR tied to VCTRL: the trim loop plays no part in the trips, and its operating point fails at ss 0 C
-        text += "vtie xcp.vr vctrl 0\n"
+        sensed = "vbp" if "VBP" in self.ports["cp"] else "vctrl"
+        text += f"vforce {sensed} 0 0.35\n" + ("vctrl vctrl 0 0.35\n" if sensed == "vbp" else "")
+        text += "vup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n"
         text += f".option method=trap rshunt=1e12\n.control\nset wr_singlescale\n"
         text += f"dc vforce {0.15 * c.vdd:.4f} {0.85 * c.vdd:.4f} 0.0005\nwrdata clamps.dat v(clhi) v(cllo)\n.endc\n"
         sim.ngspice(self.folder, text, "clamps")
         d = fm.read_columns(self.folder / "clamps.dat", 3)
-        return fm.clamp_trips(d[:, 0], d[:, 1], d[:, 2], c.vdd / 2)
+        lo, hi = fm.clamp_trips(d[:, 0], d[:, 1], d[:, 2], c.vdd / 2)
+        if sensed == "vctrl":
+            return lo, hi
+        return self.vctrl_for_vbp(lo), self.vctrl_for_vbp(hi)
+
+    def vctrl_for_vbp(self, level):
+        """VCTRL at which the nominal rbias's sweep puts VBP on `level`; VBP must cross it exactly once."""
+        above = self.vbp > level
+        k = np.nonzero(above[:-1] != above[1:])[0]
+        if len(k) != 1:
+            sys.exit(f"rbias sweep: VBP crosses {level:.4f} V {len(k)} times, so the trip has no VCTRL")
+        i = int(k[0])
+        return float(self.vbn_v[i] + (level - self.vbp[i]) * (self.vbn_v[i + 1] - self.vbn_v[i])
+                     / (self.vbp[i + 1] - self.vbp[i]))
 
     def steps(self, v0, vpre, width, edge):
         """One run from VCTRL held at v0: leakage, then in each band UP, DN fine and UP, DN turbo, from

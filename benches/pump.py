@@ -272,6 +272,28 @@ wrdata vbn.txt v(vbn)
     return lambda v: float(np.interp(v, x, vbn))
 
 
+def bias_state(c, folder, texts, vctrl):
+    """Node voltages of the nominal rbias alone with VCTRL at `vctrl`, {node: volts}, named as in the
+    preset run (instance xrb on vctrl, vbp, vbn)."""
+    deck = f"""* pump bench: rbias at rest, VCTRL {vctrl:.4f} V
+{c.header()}{cells_include(folder, texts, 0, ["rbias"])}
+vsup vdd 0 {{vdd}}
+vset vctrl 0 {vctrl:.6f}
+xrb vctrl vbp vbn vdd 0 rbias
+cvbn vbn 0 {VBN_LOAD}
+cvbp vbp 0 {VBP_LOAD}
+.control
+op
+print all
+.endc
+"""
+    log = sim.ngspice(folder, deck, name="bias_state")
+    nodes = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^(xrb\.\S+|vbp|vbn)\s*=\s*(\S+)", log)}
+    if "vbp" not in nodes or "vbn" not in nodes:
+        sys.exit(f"no rbias node voltages in {folder}/bias_state.log")
+    return nodes
+
+
 def vpre_level(c, folder, texts, seed):
     """The seed's VPRE and its reference taps VHI and VLO, {name: volts} (vpre alone, unloaded)."""
     deck = f"""* pump bench: VPRE and taps, seed {seed}
@@ -522,7 +544,15 @@ run
 wrdata preset.txt v(vctrl)
 .endc
 """
-    run_near_stops(folder, deck, "preset")
+    try:
+        run_near_stops(folder, deck, "preset")
+    except SystemExit:
+        # With the bias cell's 24 half replicas the start from VHI found no operating point at ss 0 C; the
+        # bias cell's own point at the start level is then held too, as vpre's is.
+        print(f"# preset: no operating point (see {folder}/preset.log); running it again with the bias cell "
+              "held at its own operating point for the start", flush=True)
+        held = " ".join(f"v({node})={volts:.6f}" for node, volts in bias_state(c, folder, texts, start).items())
+        run_near_stops(folder, deck.replace(f".ic {ic}\n", f".ic {ic} {held}\n", 1), "preset_bias")
     t, (v,) = pumpmeas.read_columns(Path(folder) / "preset.txt", 1)
     return pumpmeas.settle_time(t, v, PRESET_AT, TOL_PRESET)
 

@@ -19,11 +19,12 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | TURBO | in | 1: turbo pump step (acquisition), 0: fine step (locked) |
 | FORCE_UP | in | 1: every pump pulse is UP; the decisions on DEC stay raw |
 | PUMP_EN | in | 0: no pump pulse |
-| PRESET, VPRE | in | PRESET = 1 pulls VCTRL to VPRE; in the product VPRE comes from the `vpre` cell |
+| PRESET, VPRE | in | PRESET = 1 pulls VCTRL to VPRE, the low preset (VDD − 0.52 V from the `vpre` cell) |
+| VHI, VLO | in | clamp references, taps of the `vpre` cell's string (VDD − 0.22 V and VDD − 0.40 V), gates only |
 | VCTRL | inout | control voltage on the loop capacitor (500 fF, tied to VDD) |
 | CLK_L | out | logic clock, FAR ÷ 16 (150–200 MHz) |
 | DEC0..DEC3 | out | the last four raw decisions, 1 = late, DEC0 newest |
-| CLHI, CLLO | out | clamp status: VCTRL at the upper (UP blocked) or lower (DOWN blocked) trip |
+| CLHI, CLLO | out | clamp status: VBP, the line's own level, at the upper (UP blocked) or lower (DOWN blocked) trip |
 | VDD, VSS | | supply |
 
 ## Blocks
@@ -31,10 +32,10 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | Cell | Devices | What it is |
 |---|---|---|
 | rx | 7 | symmetric-load differential pair on the line's bias |
-| dstage (× 11) | 31 | symmetric-load stage with three switched band capacitors per output |
-| rbias | 14 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from a half replica, VBN floor |
-| cp | 261 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
-| vpre | 73 | VDD minus a VGS/R drop, buffered by a unity-gain amplifier (≤ 2 kΩ output), the preset level |
+| dstage (× 11) | 25 | symmetric-load stage with three switched band capacitors per output; the band lines' complements come from one inverter set in `vcdl` |
+| rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
+| cp | 261 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators on VBP against VHI and VLO with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
+| vpre | 76 | VDD minus a VGS/R drop on a string tapped for VHI and VLO; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
 | tspc_div4 (× 2) | 30 | TSPC ÷4, self-starting; ENF = one-cycle window on CK's falling edge |
 | pumpctl | 84 | decision to one pump pulse, a one-shot of fixed width from DONE; DEC shift register of the raw decision |
@@ -42,13 +43,25 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | clkbuf | 8 | tapered inverters to the spine |
 | spine | — | 5-section RC ladder, 50 Ω and 150 fF (corner parameters) |
 
-The loop is 839 transistors (counted in the netlists); the vpre cell is outside it in the benches, which drive VPRE through
-2 kΩ to preset by rule.
+The loop is 848 transistors (counted in the netlists), 585 as simulated with parallel devices merged.
+The vpre cell is outside it in the loop bench, which drives VPRE through 2 kΩ to preset by rule, and
+VHI and VLO from sources at the cell's own taps at the corner (an operating point of the cell alone).
 
-The pump's clamp window and VPRE are a fixed drop below VDD, so they move with VCTRL's own reference
-(the loop capacitor is tied to VDD). At 0.70 V the window the line is read over is 0.30–0.42 V
-(`benches/pumpmeas.py`: VPRE = VDD − 0.40 V, top = VDD − 0.28 V); the clamps trip outside it
-(0.230 and 0.483 V at tt 0 °C, model bench, CI). Each pump pulse is a one-shot of 58 ps (ff 0 °C) to
+The clamp comparators sense VBP, the level that every stage's load follows, against taps of the vpre
+cell's string, so the bias amplifier's offset moves only VCTRL and not the bands. The levels are fixed
+drops below VDD and move with VCTRL's own reference (the loop capacitor is tied to VDD):
+
+| Level | Below VDD | At 0.70 V | Use |
+|---|---|---|---|
+| upper trip (VHI, on VBP) | 0.22 V | 0.48 V | UP blocked at or above it |
+| top of tuning | 0.28 V | 0.42 V | highest lock point |
+| lower trip (VLO, on VBP) | 0.40 V | 0.30 V | search floor and lowest lock point; DOWN blocked at or below it |
+| VPRE | 0.52 V | 0.18 V | preset, below every part's lower trip |
+
+The search presets VCTRL to VPRE and climbs with forced fine steps until the lower comparator releases,
+so the search level is the lower trip plus N_H fine steps and the synchroniser's latency. Because the
+trips hold VBP, the pump must work over VCTRL from the lower trip less 87 mV to the upper trip plus
+87 mV, 3σ of the line's level against VCTRL (`benches/pumpmeas.py`). Each pump pulse is a one-shot of 58 ps (ff 0 °C) to
 119 ps (ss 105 °C), so the step in ps does not follow the period.
 
 ## Logic
@@ -66,12 +79,13 @@ Its controls are registered, so a change takes effect on the next four updates.
 |---|---|---|
 | IDLE (reset, ENABLE = 0) | PRESET = 1, PUMP_EN = 0, TURBO = 1, band 0 after reset | ENABLE = 1: BIAS_WAIT, or TRACK in relock mode |
 | BIAS_WAIT | PRESET = 1 | BIAS_WAIT cycles |
-| SEARCH | per band: PRESET for the PRESET count, ⌈N_H/4⌉ cycles of FORCE_UP with fine steps, one idle cycle, 8 decisions with the pump off | first late band after an early one (the highest early band is kept); no early band: error 1 |
+| SEARCH | per band: PRESET for the PRESET count (at least 3 cycles), forced fine UP updates while the synchronised CLLO is high (at most 255 cycles, then error 2), ⌈N_H/4⌉ cycles of FORCE_UP with fine steps, one idle cycle, 8 decisions with the pump off | first late band after an early one (the highest early band is kept); no early band: error 1 |
 | ACQUIRE | chosen band preset again and forced up by N_H, then TURBO and FORCE_UP | first late decision; ACQ_LIMIT updates without one: next band once, then error 2 |
 | TRACK | turbo steps | ≥ 6 reversals among the last 16 updates (history cleared on entry); 64 of one sign with the matching clamp status: SEARCH |
 | LOCKED | fine steps, LOCKED = 1 | 8 updates of one sign: LOL (sticky), TRACK |
 
-A band whose delay is below T/2 reads late at its search level and is skipped, so the search never
+The search level is the lower trip plus N_H fine steps plus the two-flop synchroniser's latency (8 to
+11 fine steps). A band whose delay is below T/2 reads late at its search level and is skipped, so the search never
 starts acquisition toward a lock at 2T. In relock mode the core goes from IDLE straight to TRACK with
 the BAND register and the present VCTRL.
 
@@ -121,19 +135,12 @@ through d_cosim on the transistor CLK_L, DEC and clamp status, starting in reloc
 VPRE picked by the search rule from the bench's own forward-path run (`benches/preset.py`), about
 15 ps short of lock. The reference comes through the upstream buffer's 50 Ω and 20 fF per pin. The run
 stops 7 CLK_L cycles after LOCKED, at most 80 updates, so the locked window holds 25 updates. The time
-step is T/200 of the run's own reference. The pump's parallel sources run as one device each (646
-devices), with KLU. Runs: `signoff sim signoff/deskew_dll.toml loop --corner C --at fref=F` at b430f59,
-six at once on the 8-core machine (load about 6). The closing CI run (4579aab) started the loop 10 ps
-short of lock and read the same rows within limits at every point.
+step is T/200 of the run's own reference. Parallel devices run as one device each (585 devices), with
+KLU. The clamp references come from sources at the vpre cell's own taps at the corner. Runs: CI.
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 3 / −19.2 ps | 16 / 15 | −1.37 ps | 2.58 ps | 0.859 mW | 12 | 1.22 ps | 9.2 ps | 1173 s |
-| tt | 3.2 GHz | 2 / −15.3 ps | 19 / 16 | −1.62 ps | 2.48 ps | 0.984 mW | 12 | 1.21 ps | 9.1 ps | 1206 s |
-| ss | 2.4 GHz | 1 / +45.5 ps | 24 / 22 | −1.14 ps | 2.59 ps | 0.577 mW | 14 | 1.30 ps | 13.3 ps | 1257 s |
-| ss | 3.2 GHz | 0 / −7.8 ps | 16 / 15 | −1.07 ps | 2.61 ps | 0.685 mW | 11 | 1.19 ps | 13.3 ps | 1041 s |
-| ff | 2.4 GHz | 3 / −24.4 ps | 20 / 16 | −1.62 ps | 2.67 ps | 0.856 mW | 12 | 1.31 ps | 6.5 ps | 1330 s |
-| ff | 3.2 GHz | 3 / −18.9 ps | 15 / 15 | −1.05 ps | 2.34 ps | 1.184 mW | 11 | 1.13 ps | 6.5 ps | 1191 s |
+LOOP_TABLE
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
@@ -142,8 +149,9 @@ typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). The RTL declare
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
 CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late, not early: at release the
 preset has not settled, so the first update lies past the lock point. The far-end edge at ss is above
-the plan's 8 ps (design review R7, open). The static error moved by about +1 ps from the previous round
-with the RC on the latch's reference inputs, which cancels part of its aperture ("Detector").
+the plan's 8 ps (design review R7, open). Power rose from 0.984 to about 1.66 mW at tt 3.2 GHz with the
+VBP buffer's 24 half replicas ("Bias under mismatch"); the fast corner reads more, and row 7 judges
+typical only.
 
 ## Forward path
 
@@ -164,6 +172,45 @@ passes, given in brackets. Runs: CI.
 Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 margin ≥ 20 ps (project
 row, design review R3 and C2). The band 0 margin reads band 0 at VPRE plus h = 20 ps. Line and bias
 power at the 3.2 GHz lock point is 0.40 mW at tt 0 °C.
+
+### Line above the window
+
+The line must pass a clock in every band at T_min and T_max up to the upper trip plus 3σ of the trip,
+and at VCTRL = VDD, where the loop capacitor starts at power-up (design review D2, E1). It does not.
+The line bench finds each band's dead level, the highest VCTRL on a 5 mV grid at which the far end makes
+a full-swing edge for every reference period at T_min and at T_max (VDD first, then a bisection), and
+prints its margin above the upper trip plus 60 mV (rows dead_margin and vdd_dead_bands, pending). The
+probe `aids/line_pass.py` (the same path with VCTRL held, three settled periods) gives the dead levels
+at every point (by hand at 3b4e071, `--bands 0 1 2 3 --periods 312.5 416.7 --bisect`):
+
+| Corner | Temp | T_min: bands 0, 1, 2, 3 | T_max: bands 0, 1, 2, 3 | Top / upper trip / trip + 3σ |
+|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 0.470, 0.460, 0.430, 0.405 V | 0.480, 0.475, 0.450, 0.425 V | 0.420 / 0.480 / 0.567 V |
+| tt 0.70 V | 105 °C | 0.505, 0.485, 0.455, 0.420 V | 0.520, 0.500, 0.475, 0.450 V | same |
+| ss 0.665 V | 0 °C | 0.425, 0.400, 0.370, 0.335 V | 0.440, 0.415, 0.390, 0.360 V | 0.385 / 0.445 / 0.532 V |
+| ss 0.665 V | 105 °C | 0.455, 0.425, 0.390, 0.350 V | 0.470, 0.445, 0.420, 0.400 V | same |
+| ff 0.735 V | 0 °C | 0.520, 0.500, 0.480, 0.470 V | 0.530, 0.515, 0.505, 0.485 V | 0.455 / 0.515 / 0.602 V |
+| ff 0.735 V | 105 °C | 0.560, 0.540, 0.515, 0.485 V | 0.570, 0.560, 0.535, 0.510 V | same |
+
+No band passes a clock at VCTRL = VDD at any point in the probe. Near the load's threshold a stage has
+too little gain at the clock frequency for its delay, so the swing decays stage by stage, and above the
+window the VBN floor leaves a tail 1–19 % of its current at the top of the window. Band 3 dies inside
+the lock window at ss and at tt 0 °C at T_min, band 2 at ss 0 °C. Three floor designs were tried and
+none kept, because a floor that holds band 3 at ss 0 °C caps the top band below T_max + h at ff 105 °C
+(Design failures, "Dead line"). In the product the logic's asynchronous reset asserts PRESET, which
+takes VCTRL to VPRE without a clock.
+
+### Forward path under mismatch
+
+The line mismatch run (bench `line_mismatch`, `benches/line.py --mismatch`) draws every transistor of
+the receiver, the bias cell and each of the eleven stages on its own (σ = 15 mV, seeds 1–20), and each
+seed's trips from its own vpre cell and clamp comparators, swept on VBP. For each seed the bias cell's
+sweep gives the VCTRL that puts its VBP on each level; band 0 is read at the seed's lower trip plus h at
+T_min and the top band at the seed's top of tuning at T_max, as the nominal bench reads its ends, at
+steps of at most 2 ps. Each seed's dead level runs only by hand (`make line-mismatch`, about 9.5 min a
+seed). Runs: CI.
+
+LINE_MISMATCH_TABLE
 
 ## Detector
 
@@ -308,43 +355,38 @@ keeps pump control nominal, so its up:down ratio leaves out the UP − DOWN widt
 ## Pump under mismatch
 
 Pump bench (`benches/pump.py`): 20 fixed seeds (1–20) of `delvtrand`, σ = 15 mV on every transistor of
-cp and vpre; the up:down ratio is the worst over the seeds, over the window in every band, fine and
-turbo. The clamp margin is the nearest trip outside the window (VPRE to the top), the smaller of the
-worst seed and the mean less 3σ; both trips come from one sweep in 1 mV steps on the comparators' own
-transistors. Preset settling (`pump_preset`) is to 0.5 mV with the real vpre, from VDD and from the
-upper trip, and the same bench reads the nominal part's trips against the window (`clamp_margin_nominal`,
-47.4–78.4 mV outside it over the six conditions, CI).
-Each seed has one step run for each end of the window (three levels for the nominal cells). A run
-starts from the nominal cells' rest state with VCTRL and VR held at its level for 5 ns, takes the fine
-steps from band 0 up and then the turbo steps from band 3 down, and lets the trim loop settle 50 ns at
-its start and 25 ns after each change, at steps of up to 2 ns. On seed 1 at tt and ss 0 °C every ratio
-is within 0.84 % of the same condition run alone with the trim loop settled at DC. A step run that
-stops runs again with trapezoidal damped, then with 10 ps steps across the pulses only. Runs: CI.
+cp and vpre. Each seed has four step levels: both ends of the pump's range (the lower trip less 87 mV and
+the upper trip plus 87 mV), its own lower trip and the top of tuning, fine steps from band 0 up and turbo
+steps from band 3 down, with VBP held between the taps so that no clamp acts. Both trips come from one
+sweep of VBP in 1 mV steps on the comparators' own transistors. The lower margin is the search room
+above each seed's own lower trip (N_H = 20 fine UP steps of the weakest band, less one fine DOWN step of
+the strongest band), the upper margin the upper trip above the top of tuning, each the smaller of the
+worst seed and the mean less 3σ. pump_preset reads the preset settling to 0.5 mV with the real vpre
+from VDD and from the upper trip, the nominal part's trips and search room, and the nominal preset
+margin, the lower trip less VPRE less 87 mV. Runs: CI.
 
-| Corner | Temp | Up:down max | Up:down min | Clamp margin | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip | Core time |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 1.256 | 0.764 | 3.9 mV | 0.298 V (7.7 mV) | 0.232 / 0.479 V | 77 ps | 40.9 / 29.3 ns | 286 s |
-| tt 0.70 V | 105 °C | 1.194 | 0.816 | 12.4 mV | 0.324 V (17.8 mV) | 0.254 / 0.493 V | 86 ps | 38.7 / 29.9 ns | 287 s |
-| ss 0.665 V | 0 °C | 1.257 | 0.821 | 0.6 mV | 0.284 V (7.8 mV) | 0.221 / 0.455 V | 109 ps | 61.1 / 44.9 ns | 348 s |
-| ss 0.665 V | 105 °C | 1.183 | 0.863 | 4.0 mV | 0.289 V (8.5 mV) | 0.226 / 0.458 V | 119 ps | 58.5 / 45.3 ns | 286 s |
-| ff 0.735 V | 0 °C | **1.474** | 0.886 | 7.8 mV | 0.313 V (7.3 mV) | 0.244 / 0.502 V | 58 ps | 27.1 / 19.1 ns | 294 s |
-| ff 0.735 V | 105 °C | 1.304 | **0.658** | 21.7 mV | 0.369 V (23.1 mV) | 0.288 / 0.533 V | 65 ps | 25.1 / 19.1 ns | 309 s |
+PUMP_TABLE
 
-Limits (project rows): up:down within 0.75–1.33, clamp margin ≥ 0, preset settling ≤ 80 ns (the
-logic's PRESET count of 16 CLK_L cycles at 200 MHz). Both clamp comparators have a second gain stage,
-so every seed trips. The ratio misses at ff: the nominal part is at 1.10–1.16 at ff 0 °C, set by the
-charge the sources put on the switch nodes while both the pulse and the steering switch are open as a
-pulse ends (four recorded attempts, Design failures, "Pump under mismatch, second round"). The ratios
-carry the transient's own error: the worst seed at ff 0 °C read 1.465 in the previous round's CI run
-and 1.37 with steps of at most 2.5 ps (runs by hand).
+Limits (project rows): up:down within 0.75–1.33, clamp margins ≥ 0, preset margin ≥ 0, preset settling
+≤ 80 ns (the logic's PRESET count of 16 CLK_L cycles at 200 MHz). Below the upper trip the ratios are
+those of the window before the change (1.474 at ff 0 °C, 0.658 at ff 105 °C). At the top of the range
+VBN sits at the bias cell's floor, the pump current is about 1/30 of that at the lower trip, and the
+charge the sources put on the switch nodes as a pulse ends sets every ratio (design review D3, later
+work; Design failures, "Pump under mismatch, second round" and "Clamp window on VBP"). The taps spread
+29–34 mV σ at 105 °C at tt and ff, from the reference device's offset amplified by the reference loop.
 
 ## Bias under mismatch
 
 The rbias bench (`benches/rbias.py`) takes 20 seeds on the bias cell, each with a matched line stage as
-a probe, over the window. The landed cell is kept: REP − VCTRL is 84.6–97.4 mV at |mean| + 3σ over
-corners and temperatures (σ 25.8–27.6 mV) against the project row's 19.5 mV, and the line's low level
-spreads 23–29 mV σ. Settling meets τ ≤ 0.3 ns everywhere (0.030–0.050 ns). A split amplifier that met
-0 °C but not 105 °C was built and not kept (Design failures, "Bias amplifier under mismatch"). Runs: CI.
+a probe, over the window and the pump's range. The VBP buffer is drawn as 24 copies of the half replica
+on shared nodes, so the line's low level follows VBP within 10 mV σ (project row level_vbp). The clamp
+comparators sense VBP, so the amplifier's own offset (REP − VCTRL, project row bias_offset, pending)
+moves only VCTRL, which the pump's widened range carries. The copies raise the cell's power to
+0.61–1.19 mW at the bottom of the window. The line's own stages add to the spread of its level against
+VBP (9.2–22.7 mV σ over the window and range for a seeded line of eleven stages, tt 0 °C, by hand);
+that share is the line's mismatch run's. Runs: CI.
+
+RBIAS_TABLE
 
 ## Model
 
@@ -365,24 +407,18 @@ is the period (TURBO off), steps the reference period by +10 ps and, eight updat
 The rates are least-squares slopes of the far-end error over updates 1–6 after each step, and the
 agreement figure is the worse of the two. Runs: CI.
 
-| Condition | Lock time (worst of five) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | Preset to 0.1 mV | Band 0 margin at the search level |
-|---|---|---|---|---|---|---|---|
-| tt 0 °C | 0.913 µs | 1.30 / 1.40 ps | 3.60 / 3.67 ps | 1.00 | +0.95 ps | 47.9 ns | 126.5 ps |
-| tt 105 °C | 1.018 µs | 1.02 / 1.03 ps | 2.74 / 2.80 ps | 1.01 | −1.05 ps | 46.3 ns | 118.6 ps |
-| ss 0 °C | 0.832 µs | 1.66 / 1.66 ps | 4.63 / 4.50 ps | 1.00 | +1.33 ps | 72.3 ns | 41.7 ps |
-| ss 105 °C | 0.838 µs | 1.24 / 1.24 ps | 3.43 / 3.39 ps | 1.01 | −0.17 ps | 70.3 ns | 51.5 ps |
-| ff 0 °C | 0.905 µs | 1.14 / 1.17 ps | 3.11 / 3.15 ps | 1.02 | +0.12 ps | 31.5 ns | 179.1 ps |
-| ff 105 °C | 0.885 µs | 1.01 / 1.05 ps | 2.59 / 2.73 ps | 1.02 | −1.38 ps | 30.1 ns | 161.3 ps |
+MODEL_TABLE
 
-Lock time limit: 3 µs (row 8; stretch 1.5 µs), met at every condition. Every locked D was within 2 ps of
-T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
-reads it: VCTRL falls from VDD under PRESET for the logic's BIAS_WAIT and PRESET counts, then rises by
+Lock time limit: 3 µs (row 8), met at every condition; the stretch aim of 1.5 µs is missed since every
+search climbs from the low preset to the lower trip (the climb column). Every locked D was within 2 ps
+of T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
+reads it: VCTRL falls from VDD under PRESET for the logic's BIAS_WAIT and PRESET counts to VPRE, climbs
+by fitted fine steps until the logic sees CLLO fall (the fitted lower trip, read in VCTRL terms through
+the nominal bias cell's VBP and the vpre cell's taps, with the synchroniser's latency), then rises by
 N_H fitted fine steps. The delays are first-edge ones, which a running clock shortens, so this margin
-errs low against the line bench's. A loop that runs and does not lock is given the run's length (12 µs)
-as its lock time. The deliberate pump fault (the lower clamp string on VDD) gave 12 µs at all six
-conditions in the fault check of the CI run of 7b996c7; it is now caught by the pump preset bench's
-nominal clamp margin, which reads −80.3 to −92.7 mV with the fault at all six conditions in the fault
-check of the closing CI run.
+errs low against the line bench's. A loop that runs and does not lock is given the run's length
+(12 µs) as its lock time. The deliberate pump fault (the vpre buffer's feedback on its output, so VPRE
+sits at the lower tap) is caught by the pump preset bench's nominal preset margin (FAULT_FIGURE).
 
 | Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
@@ -399,7 +435,7 @@ transistor steps came out up to a fifth smaller, which had put the model 6-28 % 
 
 ## Logic bench
 
-`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 31 cases, each printed by
+`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 44 cases, each printed by
 name: lock from reset at 2.4, 2.8 and 3.2 GHz with the fits the model bench wrote at tt 0 °C,
 ss 105 °C and ff 0 °C (`tests/cases/fits`, generated files); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
 below T/2 (skipped); a lock at 2T (refused); out of range and acquisition errors; a gap between bands;
@@ -407,8 +443,11 @@ the reference stopped during search, while locked and absent at reset; a period 
 (LOL, back to TRACK, then SEARCH after 64 updates at a clamp); relock mode; ±20 ps of drift over
 10 µs; unequal steps with no false near-clamp; and five directed cases on the core alone (5 reversals
 in 16 never lock, 6 do, 7 of one sign then a reversal keeps lock, 8 of one sign set a sticky LOL, 64
-at a clamp search again). The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. Run: CI, failures = 0 (31 of 31 cases pass), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+at a clamp search again), the search's climb (CLLO released after 1, 5 or 17 cycles, then exactly
+⌈N_H/4⌉ forced cycles; no climb with CLLO low; a climb that never releases ends in error 2 after 255
+cycles), lock from a preset 0.12 V below the fitted lower trip at each corner's fits, and the retry's
+climb. The Icarus reset test counts outputs of `dll_logic` still unknown after
+reset. Run: CI, failures = LOGIC_FAILURES (44 cases), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 
@@ -471,6 +510,7 @@ loop --corner tt_0v70_25c --at fref=3.2e9` at b430f59.
 
 ## Not yet characterised
 
-Bring-up, random jitter (.noise), the routed logic and its power, the line's mismatch run, the drift the
-band plan must hold, and every margin with the wire loads doubled. Row 6 (duty cycle) is built and not
-met. See `signoff/pending`.
+Bring-up, random jitter (.noise), the routed logic and its power, the drift the band plan must hold,
+each seed's dead level, the whole loop under mismatch (`make loop-seeds`) and every margin with the wire
+loads doubled. Row 6 (duty cycle) is built and not met, and the line passes no clock above its dead
+levels ("Line above the window"). See `signoff/pending`.
