@@ -1055,6 +1055,18 @@ Not fixed:
   the range's top level, where the switch-over charge sets every ratio until D3 is done, costs about a
   quarter of the pump bench.
 
+- **No operating point at ss 0 C once the bias cell had its 24 half replicas.** Symptom: in the CI run
+  of 5d97bb8 the model bench's clamp sweep (cp with VR tied, and the nominal rbias making VBP from the
+  swept VCTRL) and the pump preset bench's run from the upper trip stopped at their operating points at
+  ss 0 C, so every row of those two runs there had no value and the pump fault could not be judged.
+  Both had passed at every point on the bias cell of one half replica. Cause: the larger bias cell
+  moved ngspice's path to a solution of the whole deck. Fix: the model bench now sweeps VBP on the clamp
+  comparators' own transistors, as the pump and line benches do, and maps each trip to VCTRL through
+  the bias cell's own sweep; the preset run, where its start has no operating point, runs again with
+  the bias cell held at its own point for the start, as vpre's is. Source stepping alone did not help.
+  Both passed at ss 0 C by hand (`signoff sim ... model` and `pump_preset --corner ss_0v665_105c --at
+  temp=0`).
+
 ### Dead line (dstage, rbias floor, vcdl; aids/line_pass.py, aids/floor_dc.py)
 - **The line passes no clock at the top of the window and above it.** Symptom: with the reference
   running and VCTRL held (`python3 aids/line_pass.py --corner C --temp T --bands 0 1 2 3 --periods 312.5
