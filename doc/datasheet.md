@@ -4,9 +4,8 @@ A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASA
 0.7 V ±5 %, 0–105 °C. The receiver, line, converter, buffer and spine sit inside the loop, so the
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
 netlists in ngspice, or from the loop model where it says so, and names the run that made it. The runs
-named "CI" are the closing run of `bash .ci/run` on a fresh clone of 4579aab (8 cores); its per-row
-table is `build/signoff/deskew_dll/spec/table.md` after a run. The loop's runs are from b430f59, which
-changes only the loop bench's start ("Loop"). Power figures are the analog loop's; the logic's
+named "CI" are the closing run of `bash .ci/run` on a fresh clone of 60f6df7 (8 cores); its per-row
+table is `build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
 
 ## Ports of the core (`netlist/dll_core.spice`)
@@ -140,7 +139,12 @@ KLU. The clamp references come from sources at the vpre cell's own taps at the c
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-LOOP_TABLE
+| tt | 2.4 GHz | 3 / −19.4 ps | 16 / 15 | −1.47 ps | 1.67 ps | 1.524 mW | 15 | 1.19 ps | 9.2 ps | 852 s |
+| tt | 3.2 GHz | 2 / −15.5 ps | 19 / 15 | −1.85 ps | 2.50 ps | 1.660 mW | 10 | 1.21 ps | 9.1 ps | 844 s |
+| ss | 2.4 GHz | 1 / +45.7 ps | 24 / 22 | −1.14 ps | 2.56 ps | 0.868 mW | 14 | 1.30 ps | 13.3 ps | 1065 s |
+| ss | 3.2 GHz | 0 / −7.7 ps | 16 / 15 | −1.05 ps | 2.38 ps | 0.970 mW | 14 | 1.20 ps | 13.3 ps | 877 s |
+| ff | 2.4 GHz | 3 / −24.0 ps | 20 / 16 | −1.80 ps | 2.01 ps | 1.415 mW | 15 | 1.33 ps | 6.5 ps | 1083 s |
+| ff | 3.2 GHz | 3 / −19.0 ps | 15 / 15 | −0.95 ps | 1.30 ps | 2.048 mW | 15 | 1.12 ps | 6.5 ps | 1015 s |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
@@ -158,20 +162,24 @@ typical only.
 Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
 T_min and the upper ends at T_max, over the pump's window. Where the line passes no clock at the top of
 the window (band 3, and band 2 at ss 0 °C) the upper end is read at the highest grid level that
-passes, given in brackets. Runs: CI.
+passes, given in brackets. The dead levels are the highest VCTRL on a 5 mV grid at which every
+reference period at T_min and at T_max gives a full-swing far-end edge ("Line above the window"). The
+line's band complements come from one inverter set in `vcdl`, which left every figure within about
+2 ps. Runs: CI.
 
-| Corner | Temp | Cover margin | Overlap | Band 0 margin | Headroom | D_min–D_max by band (ps) | 3.2 GHz lock |
-|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 22.1 ps | 71.6 % | 129.3 ps | 22.1 ps | 163–343, 214–481, 285–660, 374–609 (0.38 V) | band 2, 0.317 V |
-| tt 0.70 V | 105 °C | 21.1 ps | 41.6 % | 127.3 ps | 21.1 ps | 165–250, 215–339, 283–461, 367–603 | band 2, 0.333 V |
-| ss 0.665 V | 0 °C | 20.1 ps | 50.7 % | 70.5 ps | 20.1 ps | 222–471, 292–651, 391–623 (0.345 V), 505–837 (0.345 V) | band 1, 0.279 V |
-| ss 0.665 V | 105 °C | 20.3 ps | 39.8 % | 66.8 ps | 20.3 ps | 226–340, 295–463, 389–620, 498–666 (0.345 V) | band 0, 0.365 V |
-| ff 0.735 V | 0 °C | 38.2 ps | 71.8 % | 169.8 ps | 38.2 ps | 123–254, 160–355, 211–493, 274–655 | band 3, 0.359 V |
-| ff 0.735 V | 105 °C | 32.4 ps | 41.8 % | 168.3 ps | 43.8 ps | 124–185, 160–251, 208–339, 269–449 | band 3, 0.379 V |
+| Corner | Temp | Cover margin | Overlap | Band 0 margin | Headroom | D_min–D_max by band (ps) | 3.2 GHz lock | Dead levels, bands 0–3 | Dead margin | Bands dead at VDD | Line power | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 21.1 ps | 71.8 % | 128.2 ps | 21.1 ps | 164–344, 215–482, 286–662, 375–610 (0.380 V) | band 2, 0.317 V | 0.480, 0.455, 0.430, 0.400 V | −140 mV | 4 | 1.09 mW | 827 s |
+| tt 0.70 V | 105 °C | 20.0 ps | 41.8 % | 126.1 ps | 20.0 ps | 166–251, 216–340, 284–462, 368–605 | band 2, 0.331 V | 0.630, 0.535, 0.490, 0.445 V | −95 mV | 4 | 1.04 mW | 757 s |
+| ss 0.665 V | 0 °C | 21.1 ps | 50.7 % | 69.2 ps | 21.1 ps | 223–472, 294–653, 392–624 (0.345 V), 507–839 (0.345 V) | band 0, 0.332 V | 0.360, 0.400, 0.365, 0.330 V | −175 mV | 4 | 0.50 mW | 1001 s |
+| ss 0.665 V | 105 °C | 20.8 ps | 39.9 % | 65.5 ps | 20.8 ps | 227–342, 296–464, 391–622, 500–668 (0.345 V) | band 0, 0.364 V | 0.495, 0.455, 0.410, 0.355 V | −150 mV | 4 | 0.46 mW | 790 s |
+| ff 0.735 V | 0 °C | 37.3 ps | 71.8 % | 168.9 ps | 37.3 ps | 124–255, 161–356, 211–494, 275–656 | band 3, 0.358 V | 0.535, 0.510, 0.490, 0.465 V | −110 mV | 4 | 1.39 mW | 784 s |
+| ff 0.735 V | 105 °C | 33.3 ps | 42.0 % | 167.4 ps | 42.9 ps | 125–186, 160–251, 209–340, 270–450 | band 3, 0.378 V | 0.735, 0.735, 0.585, 0.530 V | −45 mV | 2 | 1.31 mW | 503 s |
 
 Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 margin ≥ 20 ps (project
-row, design review R3 and C2). The band 0 margin reads band 0 at VPRE plus h = 20 ps. Line and bias
-power at the 3.2 GHz lock point is 0.40 mW at tt 0 °C.
+row, design review R3 and C2), dead margin ≥ 0 and no band dead at VDD (project rows, pending). The
+band 0 margin reads band 0 at the lower trip plus h = 20 ps. The line's and bias cell's power at the
+3.2 GHz lock point rose from 0.40 to 1.09 mW at tt 0 °C with the VBP buffer's 24 half replicas.
 
 ### Line above the window
 
@@ -210,7 +218,12 @@ T_min and the top band at the seed's top of tuning at T_max, as the nominal benc
 steps of at most 2 ps. Each seed's dead level runs only by hand (`make line-mismatch`, about 9.5 min a
 seed). Runs: CI.
 
-LINE_MISMATCH_TABLE
+| Corner | Temp | Band 0 margin, worst seed (nominal) | Top band's reach, worst seed (nominal) | Seeds with no clock at the top | Trip σ, lower / upper | VBP − VCTRL σ | Core time |
+|---|---|---|---|---|---|---|---|
+| ss 0.665 V | 0 °C | 16.6 ps (56.9) | +837.5 ps (–) | 19 of 20 | 17.7 / 16.3 mV | 26.8 mV | 584 s |
+| ff 0.735 V | 105 °C | 142.8 ps (155.2) | −42.1 ps (+18.4) | 0 of 20 | 17.0 / 18.5 mV | 25.3 mV | 407 s |
+
+Limits (project rows): band 0 margin ≥ 20 ps, top reach ≥ 0 ps, no seed without a clock at the top. The top reach is read over the seeds that pass a clock there, and at ss 0 °C the nominal top band passes none ("Line above the window").
 
 ## Detector
 
@@ -228,12 +241,12 @@ against its aperture. Runs: CI.
 
 | Corner | Temp | \|mean\| + 3σ | Mean | σ | Nominal | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 2.24 ps | +0.53 ps | 0.570 ps | +0.50 ps | 403 s |
-| tt | 105 °C | 3.64 ps | −1.41 ps | 0.745 ps | −1.52 ps | 403 s |
-| ss | 0 °C | 3.19 ps | +1.20 ps | 0.662 ps | +1.55 ps | 409 s |
-| ss | 105 °C | 3.00 ps | −0.65 ps | 0.784 ps | −0.45 ps | 389 s |
-| ff | 0 °C | 1.71 ps | −0.02 ps | 0.564 ps | +0.37 ps | 414 s |
-| ff | 105 °C | 3.29 ps | −1.76 ps | 0.511 ps | −1.63 ps | 416 s |
+| tt | 0 °C | 2.24 ps | +0.52 ps | 0.571 ps | +0.49 ps | 425 s |
+| tt | 105 °C | 3.65 ps | −1.41 ps | 0.746 ps | −1.53 ps | 399 s |
+| ss | 0 °C | 3.20 ps | +1.21 ps | 0.663 ps | +1.55 ps | 408 s |
+| ss | 105 °C | 3.00 ps | −0.64 ps | 0.784 ps | −0.45 ps | 398 s |
+| ff | 0 °C | 1.69 ps | −0.00 ps | 0.564 ps | +0.38 ps | 398 s |
+| ff | 105 °C | 3.30 ps | −1.76 ps | 0.511 ps | −1.64 ps | 374 s |
 
 Limit: 4 ps (row 3), met at every corner at 0 and 105 °C. The nominal sampling instant still falls about
 2 ps from 0 to 105 °C at every process, which the RC cannot follow, so it spans more than the plan's
@@ -255,18 +268,18 @@ reference cycles). Runs: CI.
 
 | Corner | Temp | f | Band | Lock point | p-p / slope | Highest lock point: p-p / slope | Core time |
 |---|---|---|---|---|---|---|---|
-| tt | 0 °C | 2.4 GHz | 3 | 0.317 V | 1.85 / 0.54 ps | same point | 147 s |
-| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.5 ps, 0.357 V: 1.58 / 0.42 ps | 253 s |
-| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 138 s |
-| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.8 ps, 0.387 V: 1.74 / 0.47 ps | 256 s |
-| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.78 / 0.75 ps | same point | 142 s |
-| ss | 0 °C | 3.2 GHz | 0 | 0.332 V | 2.72 / 0.56 ps | same point | 124 s |
-| ss | 105 °C | 2.4 GHz | 1 | 0.361 V | 2.76 / 0.72 ps | same point | 131 s |
-| ss | 105 °C | 3.2 GHz | 0 | 0.364 V | 2.80 / 0.59 ps | same point | 131 s |
-| ff | 0 °C | 2.4 GHz | 3 | 0.402 V | 0.76 / 0.21 ps | same point | 152 s |
-| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.94 / 0.18 ps | 416.7 ps, 0.402 V: 0.76 / 0.21 ps | 266 s |
-| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 127 s |
-| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.17 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 ps | 254 s |
+| tt | 0 °C | 2.4 GHz | 3 | 0.316 V | 1.85 / 0.53 ps | same point | 150 s |
+| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.7 ps, 0.357 V: 1.59 / 0.42 | 224 s |
+| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 134 s |
+| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.9 ps, 0.387 V: 1.75 / 0.47 | 180 s |
+| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.80 / 0.76 ps | same point | 142 s |
+| ss | 0 °C | 3.2 GHz | 0 | 0.331 V | 2.71 / 0.56 ps | same point | 129 s |
+| ss | 105 °C | 2.4 GHz | 1 | 0.360 V | 2.77 / 0.73 ps | same point | 130 s |
+| ss | 105 °C | 3.2 GHz | 0 | 0.363 V | 2.79 / 0.59 ps | same point | 107 s |
+| ff | 0 °C | 2.4 GHz | 3 | 0.401 V | 0.76 / 0.19 ps | same point | 112 s |
+| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.97 / 0.20 ps | 416.7 ps, 0.401 V: 0.76 / 0.19 | 201 s |
+| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 101 s |
+| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.18 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 | 202 s |
 
 Limit: 6 ps p-p (row 5), met at every point; the slope stays within the plan's 0.8 ps per update. At
 ss, 2.4 GHz the search's choice lies within about 1 ps of the boundary between bands 1 and 2. Runs by
@@ -303,18 +316,18 @@ at a 1 ps cap. Runs: CI.
 
 | Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 2.4 GHz | 29.33 % | 48.72 % | 9.35 % | 272 s |
-| tt | 0 °C | 3.2 GHz | 25.12 % | 48.96 % | 8.03 % | 234 s |
-| tt | 105 °C | 2.4 GHz | 31.99 % | 48.57 % | 10.19 % | 269 s |
-| tt | 105 °C | 3.2 GHz | 26.91 % | 48.94 % | 8.62 % | 221 s |
-| ss | 0 °C | 2.4 GHz | 50.02 % | 49.53 % | 16.52 % | 276 s |
-| ss | 0 °C | 3.2 GHz | 47.77 % | 49.66 % | 15.81 % | 222 s |
-| ss | 105 °C | 2.4 GHz | 48.51 % | 47.61 % | 15.37 % | 271 s |
-| ss | 105 °C | 3.2 GHz | 40.83 % | 48.05 % | 12.96 % | 215 s |
-| ff | 0 °C | 2.4 GHz | 59.87 % | 49.10 % | 19.66 % | 303 s |
-| ff | 0 °C | 3.2 GHz | 29.72 % | 48.80 % | 9.51 % | 226 s |
-| ff | 105 °C | 2.4 GHz | 52.76 % | 47.56 % | 16.77 % | 281 s |
-| ff | 105 °C | 3.2 GHz | 33.14 % | 48.66 % | 10.60 % | 219 s |
+| tt | 0 °C | 2.4 GHz | 29.03 % | 48.64 % | 9.22 % | 224 s |
+| tt | 0 °C | 3.2 GHz | 24.80 % | 48.89 % | 7.90 % | 193 s |
+| tt | 105 °C | 2.4 GHz | 31.87 % | 48.51 % | 10.13 % | 219 s |
+| tt | 105 °C | 3.2 GHz | 26.62 % | 48.92 % | 8.51 % | 189 s |
+| ss | 0 °C | 2.4 GHz | 44.71 % | 48.78 % | 14.50 % | 238 s |
+| ss | 0 °C | 3.2 GHz | 41.36 % | 48.70 % | 13.36 % | 178 s |
+| ss | 105 °C | 2.4 GHz | 47.76 % | 47.61 % | 15.12 % | 225 s |
+| ss | 105 °C | 3.2 GHz | 40.60 % | 48.01 % | 12.87 % | 196 s |
+| ff | 0 °C | 2.4 GHz | 55.02 % | 49.30 % | 18.11 % | 232 s |
+| ff | 0 °C | 3.2 GHz | 29.42 % | 48.73 % | 9.38 % | 211 s |
+| ff | 105 °C | 2.4 GHz | 51.87 % | 47.77 % | 16.55 % | 219 s |
+| ff | 105 °C | 3.2 GHz | 33.21 % | 48.58 % | 10.60 % | 192 s |
 
 Row 6 (50 ± 3 % at 3σ) is not met at any point. With VCTRL held at the nominal lock point, some
 copies' line passes no clock at all: 4 of 40 at ff 0 °C 2.4 GHz, 2 at ff 105 °C 2.4 GHz, 1–2 at every ss
@@ -365,7 +378,14 @@ worst seed and the mean less 3σ. pump_preset reads the preset settling to 0.5 m
 from VDD and from the upper trip, the nominal part's trips and search room, and the nominal preset
 margin, the lower trip less VPRE less 87 mV. Runs: CI.
 
-PUMP_TABLE
+| Corner | Temp | Up:down max / min, range | Below the upper trip | Margin lower / upper | Trip σ lower / upper | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip, nominal margins lower / upper, preset margin | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 21.610 / −2.681 | 1.256 / 0.764 | 5.2 / 15.2 mV | 17.2 / 15.3 mV | 0.177 V (9.2 mV) | 0.298 / 0.479 V | 77 ps | 31.0 / 24.7 ns, 12.9 / 58.6 mV, 33.3 mV | 306 s |
+| tt 0.70 V | 105 °C | 1.904 / −0.818 | 1.194 / 0.816 | 3.0 / 24.5 mV | 28.8 / 18.0 mV | 0.217 V (22.4 mV) | 0.328 / 0.495 V | 86 ps | 30.9 / 25.7 ns, 12.4 / 75.4 mV, 23.9 mV | 297 s |
+| ss 0.665 V | 0 °C | 22.560 / −1.888 | 1.282 / 0.827 | 3.6 / 26.2 mV | 17.1 / 15.3 mV | 0.170 V (9.3 mV) | 0.283 / 0.455 V | 109 ps | 45.5 / 36.3 ns, 9.9 / 69.8 mV, 26.2 mV | 361 s |
+| ss 0.665 V | 105 °C | 2.223 / −0.705 | 1.183 / 0.863 | 5.0 / 32.4 mV | 19.8 / 14.9 mV | 0.185 V (9.9 mV) | 0.290 / 0.458 V | 119 ps | 47.2 / 39.7 ns, 11.5 / 73.1 mV, 18.4 mV | 291 s |
+| ff 0.735 V | 0 °C | 15.550 / −2.555 | 1.474 / 0.886 | 7.6 / 4.5 mV | 17.8 / 15.4 mV | 0.186 V (8.7 mV) | 0.313 / 0.503 V | 58 ps | 20.9 / 16.3 ns, 18.0 / 48.0 mV, 40.0 mV | 288 s |
+| ff 0.735 V | 105 °C | 1.375 / −0.864 | 1.304 / 0.658 | 1.5 / 24.1 mV | 33.8 / 20.2 mV | 0.264 V (29.7 mV) | 0.376 / 0.537 V | 65 ps | 19.8 / 16.5 ns, 13.4 / 81.9 mV, 24.8 mV | 278 s |
 
 Limits (project rows): up:down within 0.75–1.33, clamp margins ≥ 0, preset margin ≥ 0, preset settling
 ≤ 80 ns (the logic's PRESET count of 16 CLK_L cycles at 200 MHz). Below the upper trip the ratios are
@@ -383,10 +403,16 @@ on shared nodes, so the line's low level follows VBP within 10 mV σ (project ro
 comparators sense VBP, so the amplifier's own offset (REP − VCTRL, project row bias_offset, pending)
 moves only VCTRL, which the pump's widened range carries. The copies raise the cell's power to
 0.61–1.19 mW at the bottom of the window. The line's own stages add to the spread of its level against
-VBP (9.2–22.7 mV σ over the window and range for a seeded line of eleven stages, tt 0 °C, by hand);
-that share is the line's mismatch run's. Runs: CI.
+VBP; that share is judged by the line's mismatch run ("Forward path under mismatch"). Runs: CI.
 
-RBIAS_TABLE
+| Corner | Temp | Level − VBP σ (limit 10 mV) | REP − VCTRL, \|mean\| + 3σ | Level − VCTRL σ | τ | Cell power | Core time |
+|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 9.42 mV | 85.6 mV | 26.3 mV | 0.076 ns | 0.86 mW | 27 s |
+| tt 0.70 V | 105 °C | 8.72 mV | 91.0 mV | 23.8 mV | 0.097 ns | 0.86 mW | 27 s |
+| ss 0.665 V | 0 °C | 9.58 mV | 87.0 mV | 26.8 mV | 0.091 ns | 0.63 mW | 27 s |
+| ss 0.665 V | 105 °C | 8.78 mV | 97.4 mV | 25.0 mV | 0.108 ns | 0.61 mW | 27 s |
+| ff 0.735 V | 0 °C | 9.24 mV | 84.7 mV | 25.7 mV | 0.064 ns | 1.17 mW | 29 s |
+| ff 0.735 V | 105 °C | 8.73 mV | 87.7 mV | 22.3 mV | 0.085 ns | 1.19 mW | 29 s |
 
 ## Model
 
@@ -407,7 +433,14 @@ is the period (TURBO off), steps the reference period by +10 ps and, eight updat
 The rates are least-squares slopes of the far-end error over updates 1–6 after each step, and the
 agreement figure is the worse of the two. Runs: CI.
 
-MODEL_TABLE
+| Condition | Lock time (worst of five) | Climbs (worst) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | VPRE, preset to 0.1 mV | Trips in VCTRL terms | Climb | Band 0 margin at the search level | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 °C | 1.784 µs | 0.86 µs | 1.22 / 1.32 ps | 3.39 / 3.45 ps | 1.01 | +0.95 ps | 0.177 V, 36.4 ns | 0.293 / 0.480 V | 133 mV | 118.7 ps | 300 s |
+| tt 105 °C | 1.885 µs | 0.87 µs | 1.07 / 1.08 ps | 2.88 / 2.94 ps | 1.01 | −1.05 ps | 0.217 V, 36.7 ns | 0.321 / 0.505 V | 124 mV | 109.6 ps | 284 s |
+| ss 0 °C | 1.598 µs | 0.77 µs | 1.77 / 1.78 ps | 4.96 / 4.81 ps | 1.00 | +1.33 ps | 0.170 V, 53.3 ns | 0.279 / 0.456 V | 121 mV | 35.4 ps | 298 s |
+| ss 105 °C | 1.372 µs | 0.53 µs | 1.29 / 1.29 ps | 3.58 / 3.53 ps | 1.01 | −0.17 ps | 0.185 V, 56.6 ns | 0.277 / 0.462 V | 107 mV | 50.0 ps | 249 s |
+| ff 0 °C | 1.472 µs | 0.57 µs | 1.08 / 1.12 ps | 2.96 / 3.01 ps | 1.02 | +0.12 ps | 0.186 V, 24.3 ns | 0.307 / 0.506 V | 142 mV | 173.5 ps | 246 s |
+| ff 105 °C | 1.572 µs | 0.69 µs | 1.04 / 1.07 ps | 2.67 / 2.79 ps | 1.02 | −1.38 ps | 0.264 V, 23.4 ns | 0.372 / 0.564 V | 128 mV | 151.1 ps | 258 s |
 
 Lock time limit: 3 µs (row 8), met at every condition; the stretch aim of 1.5 µs is missed since every
 search climbs from the low preset to the lower trip (the climb column). Every locked D was within 2 ps
@@ -418,16 +451,16 @@ the nominal bias cell's VBP and the vpre cell's taps, with the synchroniser's la
 N_H fitted fine steps. The delays are first-edge ones, which a running clock shortens, so this margin
 errs low against the line bench's. A loop that runs and does not lock is given the run's length
 (12 µs) as its lock time. The deliberate pump fault (the vpre buffer's feedback on its output, so VPRE
-sits at the lower tap) is caught by the pump preset bench's nominal preset margin (FAULT_FIGURE).
+sits at the lower tap) is caught by the pump preset bench's nominal preset margin (−93.2 to −85.2 mV with the fault, over 6 conditions in the fault check of the CI run).
 
 | Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 1.241 / 1.212 ps/update | 2.3 % | −1.393 / −1.328 | 4.7 % | 1.01 |
-| tt | 3.2 GHz | 1.241 / 1.224 ps/update | 1.3 % | −1.417 / −1.318 | 7.0 % | 1.01 |
-| ss | 2.4 GHz | 1.310 / 1.340 ps/update | 2.2 % | −1.406 / −1.370 | 2.5 % | 1.01 |
-| ss | 3.2 GHz | 1.278 / 1.287 ps/update | 0.7 % | −1.282 / −1.256 | 2.0 % | 1.01 |
-| ff | 2.4 GHz | 1.356 / 1.311 ps/update | 3.3 % | −1.411 / −1.421 | 0.7 % | 1.02 |
-| ff | 3.2 GHz | 1.131 / 1.128 ps/update | 0.3 % | −1.244 / −1.118 | 10.1 % | 1.02 |
+| tt | 2.4 GHz | 1.240 / 1.202 ps/update | 3.1 % | −1.395 / −1.334 | 4.4 % | 1.01 |
+| tt | 3.2 GHz | 1.240 / 1.199 ps/update | 3.3 % | −1.416 / −1.316 | 7.1 % | 1.01 |
+| ss | 2.4 GHz | 1.311 / 1.360 ps/update | 3.8 % | −1.403 / −1.398 | 0.4 % | 1.01 |
+| ss | 3.2 GHz | 1.284 / 1.268 ps/update | 1.2 % | −1.285 / −1.271 | 1.1 % | 1.01 |
+| ff | 2.4 GHz | 1.348 / 1.417 ps/update | 5.1 % | −1.398 / −1.388 | 0.7 % | 1.02 |
+| ff | 3.2 GHz | 1.129 / 1.081 ps/update | 4.3 % | −1.242 / −1.151 | 7.3 % | 1.02 |
 
 Agreement limit: 20 % at both signs. The whole-core runs start from cp's own
 operating point at their band and VCTRL; started from 0 V, the trim node was still slewing and the
@@ -447,52 +480,43 @@ at a clamp search again), the search's climb (CLLO released after 1, 5 or 17 cyc
 ⌈N_H/4⌉ forced cycles; no climb with CLLO low; a climb that never releases ends in error 2 after 255
 cycles), lock from a preset 0.12 V below the fitted lower trip at each corner's fits, and the retry's
 climb. The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. Run: CI, failures = LOGIC_FAILURES (44 cases), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+reset. Run: CI, failures = 0 (44 cases), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. Closing CI run (fresh clone of 4579aab, 8 cores, every
+and CI prints both for every run with the total. Closing CI run (fresh clone of 60f6df7, 8 cores, every
 bench in parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| loop | 6 | 7 248 s | 6 000 | 1192–1325 s |
-| duty | 12 | 3 008 s | 3 000 | 216–305 s |
-| compare | 6 | 3 183 s | 3 000 | 524–564 s |
-| pump | 6 | 1 810 s | 2 400 | 291–353 s |
-| line | 6 | 3 017 s | 2 400 | 499–766 s |
-| detector | 6 | 2 435 s | 2 400 | 391–419 s |
-| pumpctl | 63 | 2 818 s | 2 400 | 27–107 s |
-| model | 6 | 1 894 s | 2 000 | 286–359 s |
-| ripple | 12 | 2 121 s | 2 400 | 124–267 s |
-| pump_preset | 6 | 127 s | 700 with rbias and logic | 19–26 s |
-| rbias | 6 | 312 s | in pump_preset's | 48–59 s |
-| logic | 1 | 7 s | in pump_preset's | 7–7 s |
-| duty_nominal | 3 | 92 s | none of its own | 28–34 s |
-| fault check | 10 | 334 s | 2 100 | 6–74 s |
+| loop | 6 | 5 737 s | 6 000 | 847–1088 s |
+| line | 6 | 4 661 s | 2 400 | 505–1007 s |
+| duty | 12 | 2 517 s | 3 000 | 179–239 s |
+| compare | 6 | 2 281 s | 3 000 | 355–420 s |
+| pump | 6 | 1 822 s | 2 400 | 279–362 s |
+| detector | 6 | 2 401 s | 2 400 | 374–429 s |
+| pumpctl | 63 | 1 930 s | 2 400 | 22–79 s |
+| ripple | 12 | 1 813 s | 2 400 | 101–224 s |
+| model | 6 | 1 634 s | 2 000 | 246–300 s |
+| line_mismatch | 2 | 991 s | none of its own | 408–586 s |
+| pump_preset | 6 | 209 s | 700 with rbias and logic | 29–43 s |
+| rbias | 6 | 166 s | in pump_preset's | 27–29 s |
+| logic | 1 | 11 s | in pump_preset's | 11–11 s |
+| duty_nominal | 3 | 72 s | none of its own | 22–26 s |
+| faults | 10 | 236 s | 2 100 | 4–31 s |
 
-The whole of `bash .ci/run` took 3861 s against the budget's 75 minutes (the specification aims at
-30), and the benches and the fault check took 28 408 core-s against 8 core-hours: both are met. The
-first ten minutes of that run shared the machine with three hand runs of the loop (eleven runs on eight
-cores), which slowed the line bench's runs (499–766 s of wall time against 322–497 s in the run before)
-and the loop's first runs. The loop, line, compare, pump control, detector and duty benches are over
-their own lines (`signoff/pending`, bench-time). In that run the loop started 10 ps short of lock and needed
-286 updates over its six runs; b430f59 starts it 15 ps short again, and its six runs took 7199 core-s
-by hand, six at once ("Loop").
+The whole of `bash .ci/run` took 3419 s against the budget's 75 minutes (the specification aims at 30), and the benches and the fault check took 26 480 core-s against 8 core-hours (28 800).
 
-Where the time went down from the run before (5424 s, 35 228 core-s):
-- The nominal runs that start from `.ic` (the loop and the model bench's whole-core runs) and the pump
-  bench take each group of parallel, equal transistors of a cell as one device of their summed fins
-  (`sim.merge_parallel`). BSIM-CMG scales with NFIN, so the merge is exact, and the loop drops from 839
-  to 646 devices. Mismatch copies are never merged.
-- The pump bench runs one step transient a level from the nominal rest state, and its trip sweeps keep
-  only the clamp comparators' transistors; pump_preset takes 20 ps steps only around the PRESET edge.
-- The duty bench runs each copy in a transient of its own that stops once its reading is settled, so no
-  group of ten runs again for one copy.
-- The pump fault is caught by the pump preset bench's nominal clamp margin instead of the model bench's
-  lock time, so the fault check took 115 s instead of 1027.
-- Pump control's 63 short runs come after the pump bench's long ones.
+Since the run before (4579aab: 3861 s, 28 408 core-s):
+- The line's band complements come from one inverter set for the line, 60 devices fewer in every run
+  of the line; the loop is 585 devices as simulated.
+- The line bench finds each band's dead level on a 5 mV grid, VDD first; while every band dies below
+  VDD this is a bisection of six to seven transients a point, which doubles the bench.
+- The line mismatch run is new (20 seeds at ss 0 °C and ff 105 °C).
+- The pump bench reads four levels a seed over the widened range instead of two.
+- The bias cell's 24 half replicas merge to one device each in the merged runs and add 67 devices to
+  the others.
 
 Each bench's `minutes` is at least twice its wall time here.
 
@@ -505,8 +529,7 @@ Each bench's `minutes` is at least twice its wall time here.
   until the core's first CLK_L edge.
 
 Both are generated by `doc/plots.py` from the named run's files: the tuning curves from the closing
-CI run's line bench at tt 0 °C (4579aab), the lock transient from `signoff sim signoff/deskew_dll.toml
-loop --corner tt_0v70_25c --at fref=3.2e9` at b430f59.
+CI run's line bench at tt 0 °C (60f6df7), the lock transient from the same run's loop at tt 3.2 GHz.
 
 ## Not yet characterised
 
