@@ -296,20 +296,8 @@ print all
 
 def vpre_level(c, folder, texts, seed):
     """The seed's VPRE and its reference taps VHI and VLO, {name: volts} (vpre alone, unloaded)."""
-    deck = f"""* pump bench: VPRE and taps, seed {seed}
-{c.header()}{cells_include(folder, texts, seed, ["vpre"])}
-vsup vdd 0 {{vdd}}
-xvp vpre vhi vlo vdd 0 vpre
-.control
-op
-print v(vpre) v(vhi) v(vlo)
-.endc
-"""
-    log = source_stepping_first(folder, deck, "vpre")
-    found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?im)^v\((vpre|vhi|vlo)\)\s*=\s*(\S+)", log)}
-    if sorted(found) != ["vhi", "vlo", "vpre"]:
-        sys.exit(f"seed {seed}: no VPRE, VHI and VLO in {folder}/vpre.log")
-    return found
+    levels = vpre_levels(c, folder, cells_include(folder, texts, seed, ["vpre"]), name="vpre")
+    return {name.lower(): volts for name, volts in levels.items()}
 
 
 def tap_sources(taps, vbp=None):
