@@ -39,9 +39,9 @@ SEED_RUNS := tt_0v70_25c:3.2e9:1 tt_0v70_25c:3.2e9:2 tt_0v70_25c:3.2e9:3 tt_0v70
              tt_0v70_25c:3.2e9:5 ss_0v665_105c:3.2e9:6 ff_0v735_0c:2.4e9:7
 loop-seeds: netlists
 	@mkdir -p build/loop-seeds
-	@printf '%s\n' $(SEED_RUNS) | xargs -P 7 -I{} sh -c 'IFS=:; set -- {}; \
-	  $(PYTHON) benches/loop.py --corner $$1 --fref $$2 --seed $$3 > build/loop-seeds/$$1-$$2-s$$3.out 2>&1; \
-	  echo "$$1 $$2 seed $$3: exit $$?"'
+	@printf '%s\n' $(SEED_RUNS) | tr : ' ' | xargs -P 7 -L 1 sh -c \
+	  '$(PYTHON) benches/loop.py --corner $$0 --fref $$1 --seed $$2 > build/loop-seeds/$$0-$$1-s$$2.out 2>&1; \
+	  echo "$$0 $$1 seed $$2: exit $$?"'
 	@grep -H -E '^(lock_held|start_error_ps|static_error_ps|dither_pp_ps|reversals_16) =' build/loop-seeds/*.out
 
 line: netlists
