@@ -34,7 +34,7 @@ loop: netlists
 
 # The transistor loop with every transistor of every instance drawn (delvtrand, 15 mV), from the bench's
 # nominal preset: seeds 1-5 at typical 3.2 GHz, seed 6 at ss 3.2 GHz, seed 7 at ff 2.4 GHz, seven runs at
-# once. Outside CI for its cost (about 1500 core-s a run); each run's output is in build/loop-seeds.
+# once. Outside CI for its cost (470-700 core-s a run, 18 minutes in all on 8 shared cores); each run's output is in build/loop-seeds.
 SEED_RUNS := tt_0v70_25c:3.2e9:1 tt_0v70_25c:3.2e9:2 tt_0v70_25c:3.2e9:3 tt_0v70_25c:3.2e9:4 \
              tt_0v70_25c:3.2e9:5 ss_0v665_105c:3.2e9:6 ff_0v735_0c:2.4e9:7
 loop-seeds: netlists

@@ -3,8 +3,8 @@ Design review table
 
 We keep one row for each finding of "Deskew DLL: design review": the plan's review (R1-R11), the second
 reading of the plan (S1-S3), the review of the first loop (A1-A15), the review of the changes after it
-(C1-C5), the review of the logic and model work (D1-D14) and the review of the changes after that
-(E1-E5). A row gives the failing case, its severity, the fix or the reason for none, the test or run
+(C1-C5), the review of the logic and model work (D1-D14), the review of the changes after that
+(E1-E5) and the review of the window work (F1-F10). A row gives the failing case, its severity, the fix or the reason for none, the test or run
 that covers it, and its status. Figures are not repeated here: the datasheet gives each one once, with
 the run that made it, and the status column points to its section. Open items are also on
 ``signoff/pending``.
@@ -413,3 +413,80 @@ Review of the changes after the logic and model work (E1-E5)
      - Search level from the lower trip itself (forced UP until the lower comparator on VBP releases)
      - pump bench clamp_margin_lo_mv and clamp_margin_hi_mv apart; pump_preset preset_margin_nominal_mv; logic bench climb cases
      - met: the search level is counted from the lower trip itself (CLIMB step of the logic), so the comparator's offset no longer enters the lower margin; VPRE sits 0.52 V below VDD with a nominal preset margin of 18.4-40.0 mV beyond 3 sigma of the bias error (pump benches by hand at d1435fe; datasheet, "Pump under mismatch")
+
+Review of the window work (F1-F10)
+----------------------------------
+
+F2-F5 and F9 are planned after the band plan: the loop on its own parts, its power and the duty at the
+load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2, F9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Four bands of about 1.3x steps, each tuned 1.5-1.7:1 at ff 105 C and 2.3:1 at tt and ss 0 C: the line dies inside the window (band 3, and band 2 at ss 0 C), every band below the upper trip plus 3 sigma; a seeded part misses band 0's margin at ss 0 C and the top reach at ff 105 C, and up to 4 of 40 seeded lines pass no clock at the nominal lock point
+     - high
+     - Switched loads carry the spread of process and temperature, each band tunes no more than about 1.6:1 at every corner, about 5-8 bands, an upward scan from band 0 with the later bands read at the same level; the trips' devices split
+     - line bench and line mismatch run at the search level of F8 (band 0 margin at ss 0 and 105 C, top reach, overlap against drift, dead level, no seed without a clock at its lock point); model bench lock time
+     - open: the band plan is not built (``signoff/pending`` dead_margin, top_dead_seeds_ss, band0_margin_seeds_ss, top_reach_seeds_ff); the trips' split is in "Clamp trips under mismatch" (Design failures)
+   * - F2
+     - Power-up leaves VCTRL at VDD, where no band passes a clock; a seeded part sat at VDD and never started
+     - high
+     - PRESETn and REF_LOST assert PRESET asynchronously; the watchdog treats a dead line as a lost reference; every loop run powers up from VDD with a real PRESETn edge
+     - loop bench from VDD; logic bench cases (not built yet)
+     - open: planned after the band plan (``signoff/pending`` vdd_dead_bands, logic-ref-lost)
+   * - F3
+     - Row 6 is out of reach on the whole forward path, and the converter and buffer have no row of their own
+     - high
+     - Row 6 stays on the whole path with its best figure; a supporting row seeds the converter and buffer alone, their devices split; the corrector is sized on the path the band plan leaves
+     - duty bench, both figures (the supporting row not built yet)
+     - open: planned after the band plan (``signoff/pending`` duty_cycle)
+   * - F4
+     - The loop bench drives VHI and VLO from sources at the vpre cell's taps, an ideal source between two of the IP's blocks
+     - medium
+     - The vpre cell on transistors in the loop; only the start voltage stays a bench source
+     - loop deck
+     - open: planned after the band plan
+   * - F5
+     - The VBP buffer's 24 half replicas take a third of the loop's power (1.66 mW at tt 3.2 GHz)
+     - medium
+     - Copies at half a stage's current with the same density; the power budget kept line by line, at most 1.6 mW with the logic
+     - loop bench power; rbias bench level_vbp; the datasheet's power table
+     - open: planned after the band plan
+   * - F6
+     - Every band pass presets and climbs, up to 0.9 us of the lock time; the stretch lock time is missed
+     - low
+     - Only the first band presets and climbs; later bands are read at the same level with the pump off; the PRESET count from the measured settling
+     - model bench lock_time at every corner
+     - open: with the band plan (``signoff/pending`` lock-time-stretch)
+   * - F7
+     - The model reads the bands at the vpre cell's level and the benches at a fixed drop, so at four conditions the model locks one band lower
+     - medium
+     - One search level for the model, the line bench and the logic bench (F8)
+     - model bench band against the line bench rule's pick at every condition
+     - open
+   * - F8
+     - The climb runs 8-11 fine steps past the lower trip before the N_H steps, so band 0 is read 50-55 ps of delay above where the benches read it at ss 0 C, and the worst seed locks at 2T
+     - high
+     - One search level: the lower trip plus the synchroniser's latency in climb steps plus N_H fine steps, with the corner's steps; the latency counts toward h
+     - line bench and line mismatch run at that level; model bench; logic bench case at the worst seed's margin
+     - open
+   * - F9
+     - REF_LOST on the CLK_L reset would freeze the heartbeat, so the host cannot see the reference return
+     - high
+     - The heartbeat is reset by PRESETn alone; REF_LOST resets the core and the crossings
+     - logic bench cases (not built yet)
+     - open: planned after the band plan (``signoff/pending`` logic-ref-lost)
+   * - F10
+     - Locked at tt 3.2 GHz in band 2 at 0.318 V, a 35 mV supply drop puts VBP on the lower trip and the loop loses lock
+     - high
+     - h and the band overlap from the drift over the supply and temperature box (S1); the lock point at least the drift above the lower trip in the band the search picks
+     - line bench drift; model bench drift run; transistor loop with a 35 mV drop and rise (outside CI)
+     - open

@@ -157,6 +157,32 @@ the plan's 8 ps (design review R7, open). Power rose from 0.984 to about 1.66 mW
 VBP buffer's 24 half replicas ("Bias under mismatch"); the fast corner reads more, and row 7 judges
 typical only.
 
+### Loop under mismatch
+
+`make loop-seeds` runs the loop bench with every transistor of every instance drawn on its own
+(`benches/loop.py --seed S`, σ = 15 mV), from the nominal part's preset band and VPRE, seven runs at
+once. Runs: `make loop-seeds` by hand at d2ce7c5, 8 cores shared with other work.
+
+| Corner | f | Seed | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Fewest reversals in 16 | Core time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.2 GHz | 1 | 2 / −7.1 ps | 15 / 15 | −1.35 ps | 2.83 ps | 1.682 mW | 14 | 470 s |
+| tt | 3.2 GHz | 2 | 2 / – | never started | – | – | – | – | – |
+| tt | 3.2 GHz | 3 | 2 / +72.5 ps | 24 / 20 | −1.04 ps | 2.65 ps | 1.702 mW | 15 | 559 s |
+| tt | 3.2 GHz | 4 | 2 / −32.1 ps | 24 / 19 | −1.01 ps | 2.17 ps | 1.626 mW | 14 | 549 s |
+| tt | 3.2 GHz | 5 | 2 / −43.4 ps | 27 / 23 | −1.77 ps | 1.81 ps | 1.533 mW | 14 | 588 s |
+| ss 105 °C | 3.2 GHz | 6 | 0 / – | never started | – | – | – | – | – |
+| ff 0 °C | 2.4 GHz | 7 | 3 / +82.4 ps | 35 / 31 | −0.70 ps | 1.90 ps | 1.411 mW | 15 | 697 s |
+
+Five of seven runs locked and held to the end. Seeds 2 and 6 never started. Their loop capacitor
+powers up at VDD, where the seeded line passes no clock, so CLK_L never runs, and the core, whose reset
+is held low from time 0, takes its reset values (PRESET = 1) only on a clock edge. In the nominal runs a
+divider's power-up glitch gives that edge. The same two decks with only a real PRESETn edge added
+(high until 0.3 ns, low from 0.32 ns, released at 6 ns; by hand) locked: seed 2 with a start of
+−6.1 ps, static error −0.10 ps, dither 2.23 ps p-p and 8 reversals in 16; seed 6 with −21.4 ps, −1.70 ps,
+2.43 ps p-p and 13. The fix is the asynchronous preset with a real PRESETn edge in every loop run
+(design review F2), which the loop bench does not have yet. Both misses stay listed on
+`signoff/pending` (loop-seeds).
+
 ## Forward path
 
 Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
@@ -534,6 +560,6 @@ CI run's line bench at tt 0 °C (60f6df7), the lock transient from the same run'
 ## Not yet characterised
 
 Bring-up, random jitter (.noise), the routed logic and its power, the drift the band plan must hold,
-each seed's dead level, the whole loop under mismatch (`make loop-seeds`) and every margin with the wire
+each seed's dead level and every margin with the wire
 loads doubled. Row 6 (duty cycle) is built and not met, and the line passes no clock above its dead
 levels ("Line above the window"). See `signoff/pending`.
