@@ -1114,3 +1114,56 @@ Not fixed:
   trip, where the clamp comparators would never see it. Not kept. What remains open is more gain per
   stage near threshold (the load, which the replica must follow), more stages, or a band plan that
   keeps the slow bands out of the window's top at cold and slow corners.
+
+### Clamp trips under mismatch (cp comparators, vpre; pump and pump_preset benches, design review F1, F8)
+- **The trips and VPRE spread too wide for band 0.** Symptom (pump bench, 20 seeds, at d2ce7c5): the
+  lower trip 17.2-19.8 mV sigma at 0 C and ss 105 C and 28.8 / 33.8 mV at tt / ff 105 C, the upper trip
+  14.9-20.2 mV, VPRE 8.7-9.9 mV and 22.4 / 29.7 mV at tt / ff 105 C. Causes, from probes that shift one
+  transistor at a time by 15 mV (the bench's own vpre operating point and 1 mV trip sweep, by hand):
+  - Comparators: the mirror loads, two bare 1-fin devices a side at the pair's current density, reach
+    the input almost one to one (13-16 mV sigma); the pairs of 6 a side give 10 mV; tails and second
+    stages 1-3 mV.
+  - vpre: at 0 and 25 C NRB outdrives NR1, RY rides high and NR2 is fully on (about 10 mV across it),
+    so the taps are the string's ratio of VDD and NR1 and NRB move VLO by under 0.7 mV sigma. At 105 C
+    (tt and ff, ss at the edge) NR1 sinks NRB's current below that point, the reference loop takes
+    over, and NR1's offset reaches VLO multiplied (5.2 mV per device at tt 105 C, 17-20 mV sigma for the
+    group at tt and ff). The buffer gives 9 mV sigma of VPRE at every condition (pair 16 + 16 copies
+    about 7 mV, loads 4 columns each about 5.5 mV, through the gain of 1.33).
+- **Fix (kept).** Comparators: pairs of 24 copies a side at the old tail current (6 before), loads of 4
+  copies a side (2 before) on a 50 kOhm source resistor of their own (RDU1, RDU2, RDL1, RDL2; about
+  0.8 times 1/gm at tt, so a load's offset reaches the trip at about half), and each second stage as a copy of a load side, 4 devices on its own 50 kOhm (RDU3,
+  RDL3) so that the copy, and the trips, hold. Tails, sinks and the bias are unchanged, so the current
+  is too. vpre: NRB at 2 fins a device (1 before), so that it outdrives NR1 at every corner and
+  temperature and the taps are the string's ratio everywhere, as they were at 0 and 25 C; buffer pair
+  32 + 32 copies (16 + 16), loads 8 columns of 2 each (4 columns), RF2 193 kOhm (200) to take back the
+  5 mV the larger load put on VPRE. The taps at 105 C move to their 0 C levels: VLO 0.401 V below VDD
+  at tt 105 C (0.372 before), 0.421 V at ff 105 C (0.360), 0.381 V at ss 105 C (0.375). Result
+  (pump bench, 20 seeds, six points): lower trip 6.7-7.4 mV sigma, upper 5.9-6.3 mV, VPRE 5.7-6.1 mV;
+  every clamp and preset row that was met still is, with more room (clamp_margin_mv 4.0-13.0 mV
+  against 1.5-5.2). At tt 25 C vpre draws 24.55 uA (24.08) and the comparators with their bias
+  5.30 uA (5.22).
+- **The pump bench costs about 2.4 times as much (not fixed).** 401-500 core-s a point against
+  163-206 (2566 core-s over the six points against 1044), with two runs at once. The step runs take
+  the same time points but about twice the Newton iterations (seed 5 at tt 105 C: 4062 against 2146 in
+  one step run, 4.9 s against 2.0 s). Cutting the lower comparator's pair back to 16 copies a side
+  gives 2484 iterations and back to 20 gives 3160 (the same deck by hand), so the larger pairs, which
+  sit still with VBP held between the taps, are what ngspice iterates on; no cause found inside them.
+  The merged netlist (nominal loop runs) has the same 84 devices in cp as before.
+- **Attempt 1: NR1 wider (16 columns of 2).** The reference loop moved the taps: VLO 61 mV below VDD at
+  tt 105 C (probe), because a wider NR1 needs less VGS for NRB's current. Not kept.
+- **Attempt 2: buffer pair of 48 + 48 copies.** VPRE sigma about 6.3 mV (probe), but an operating
+  point of vpre failed at ss 0 C with one device shifted (source stepping, then gmin stepping), so a
+  seed of the bench could find none. Not kept.
+- **Attempt 3: buffer loads 4 columns of 3 in series.** VPRE sigma 8.3 and 9.6 mV at tt and ss 105 C
+  (20 seeds by hand with the bench's readers) and VPRE's drop 10-15 mV smaller at 105 C: the longer
+  loads run out of headroom. Not kept.
+- **Attempt 4: comparator loads and second stages on 100 kOhm.** Trips 7.3 / 8.1 mV sigma (lower /
+  upper) at ff 105 C (20 seeds by hand), against 6.0 / 7.0 mV with 50 kOhm: the degenerated second
+  stage needs a larger swing of the first stage's output for its sink's offset. Not kept.
+- **Attempt 5: second stages left bare (loads on 200 kOhm).** The second stage no longer copies the
+  load and both trips move about 7 mV toward the window's middle (0.3044 / 0.4734 V against 0.2975 /
+  0.4804 V at tt 25 C, probe). Not kept.
+- **Attempt 6: pairs of 32 copies a side.** At ff 105 C one seed's comparator output never crossed in
+  the sweep (hand run); not looked into further. Not kept.
+- **Attempt 7: tails of 8 and sinks of 4 (twice the comparators' current).** 6.4 / 5.8 mV at ff 105 C,
+  but 11.9 uA against 7.9 uA for the comparators and their bias there. Not kept for the power.
