@@ -33,8 +33,8 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | rx | 7 | symmetric-load differential pair on the line's bias |
 | dstage (× 11) | 25 | symmetric-load stage with three switched band capacitors per output; the band lines' complements come from one inverter set in `vcdl` |
 | rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
-| cp | 261 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators on VBP against VHI and VLO with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
-| vpre | 76 | VDD minus a VGS/R drop on a string tapped for VHI and VLO; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
+| cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
+| vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
 | tspc_div4 (× 2) | 30 | TSPC ÷4, self-starting; ENF = one-cycle window on CK's falling edge |
 | pumpctl | 84 | decision to one pump pulse, a one-shot of fixed width from DONE; DEC shift register of the raw decision |
@@ -42,7 +42,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | clkbuf | 8 | tapered inverters to the spine |
 | spine | — | 5-section RC ladder, 50 Ω and 150 fF (corner parameters) |
 
-The loop is 848 transistors (counted in the netlists), 585 as simulated with parallel devices merged.
+The loop is 932 transistors (counted in the netlists), 585 as simulated with parallel devices merged.
 The vpre cell is outside it in the loop bench, which drives VPRE through 2 kΩ to preset by rule, and
 VHI and VLO from sources at the cell's own taps at the corner (an operating point of the cell alone).
 
@@ -419,7 +419,17 @@ those of the window before the change (1.474 at ff 0 °C, 0.658 at ff 105 °C). 
 VBN sits at the bias cell's floor, the pump current is about 1/30 of that at the lower trip, and the
 charge the sources put on the switch nodes as a pulse ends sets every ratio (design review D3, later
 work; Design failures, "Pump under mismatch, second round" and "Clamp window on VBP"). The taps spread
-29–34 mV σ at 105 °C at tt and ff, from the reference device's offset amplified by the reference loop.
+29–34 mV σ at 105 °C at tt and ff in this table, from the reference device's offset amplified by the
+reference loop.
+
+The table above is the closing CI run of 60f6df7. The clamp comparators' and the vpre cell's devices
+were then split (Design failures, "Clamp trips under mismatch"). The pump bench by hand at ff8dce4 (20
+seeds, six points) reads the lower trip at 6.7–7.4 mV σ, the upper trip at 5.9–6.3 mV σ and VPRE at
+5.7–6.1 mV σ, with clamp margins of 4.0–13.0 mV, preset margins of 22.3–38.7 mV and the preset settled
+in 18.7–41.3 ns. The up:down ratios are unchanged in kind (1.38–23.16 and −2.65 to −0.70 over the
+widened range). At 105 °C the taps now sit at their cold levels (VLO 0.381–0.421 V below VDD). The
+bench's core time rose from 1 044 to 2 566 s over the six points in that run, because the larger
+comparator pairs double ngspice's iterations a step.
 
 ## Bias under mismatch
 
