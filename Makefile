@@ -4,7 +4,7 @@ NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop loop-seeds line line-mismatch unit test plots clean fits
+.PHONY: netlists loop loop-seeds loop-supply line line-mismatch unit test plots clean fits
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -43,6 +43,17 @@ loop-seeds: netlists
 	  '$(PYTHON) benches/loop.py --corner $$0 --fref $$1 --seed $$2 > build/loop-seeds/$$0-$$1-s$$2.out 2>&1; \
 	  echo "$$0 $$1 seed $$2: exit $$?"'
 	@grep -H -E '^(lock_held|start_error_ps|static_error_ps|dither_pp_ps|reversals_16) =' build/loop-seeds/*.out
+
+# The transistor loop at typical, 3.2 GHz, with the supply stepped by -35 and +35 mV 8 updates after LOCKED
+# (VPRE and the clamp taps move with it) and 24 updates watched after the step; both runs at once. Outside
+# CI for its cost (about 1500 core-s a run); each run's output is in build/loop-supply.
+SUPPLY_STEPS := -35 35
+loop-supply: netlists
+	@mkdir -p build/loop-supply
+	@printf '%s\n' $(SUPPLY_STEPS) | xargs -P 2 -I STEP sh -c \
+	  '$(PYTHON) benches/loop.py --corner tt_0v70_25c --fref 3.2e9 --supply-step STEP \
+	  > build/loop-supply/tt_0v70_25c-3.2e9-stepSTEPmv.out 2>&1; echo "step STEP mV: exit $$?"'
+	@grep -H -E '^(lock_held|step_[a-z_]+) =' build/loop-supply/*.out
 
 line: netlists
 	$(PYTHON) benches/line.py

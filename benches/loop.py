@@ -15,7 +15,11 @@ evals_per_4, step_fine_ps, edge_far_ps. The locked figures are printed only wher
 updates followed; otherwise their rows fail.
 
 Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V] [--seed S]
+              [--supply-step MV]
 (--seed: every transistor of every instance with its own delvtrand draw, from the nominal preset).
+--supply-step moves VDD, and with it VPRE and the clamp taps (fixed drops below VDD in the product), by MV
+over STEP_RAMP, STEP_AFTER updates after LOCKED; the run goes on STEP_WATCH updates after the step and
+prints step_* figures in place of the locked-window ones.
 """
 
 import argparse
@@ -44,6 +48,9 @@ R_LOGIC = 2e3           # output resistance of the logic's drivers
 C_PIN = 0.5e-15         # input pin of the logic
 R_VPRE = 2e3            # VPRE source (in the product the vpre cell)
 R_TAP = 100e3           # VHI and VLO sources: about the string's Thevenin resistance, gates only
+STEP_AFTER = 8         # updates after LOCKED before the supply step starts
+STEP_WATCH = 24        # updates after the step before the run stops
+STEP_RAMP = 1e-9
 COSIM = sim.ROOT / "benches" / "cosim" / "dll_ctrl_loop.sv"
 BEHAV = sim.ROOT / "aids" / "behav"
 CELLS = ["rx", "dstage", "rbias", "cp", "salatch", "tspc_div4", "pumpctl", "d2s", "clkbuf", "vpre"]
@@ -145,7 +152,7 @@ def cells_text(folder, behav):
                                     sim.cell_text(sim.ROOT / "build" / "netlist" / f"{c}.spice") for c in CELLS], merge=True)
 
 
-def clamp_taps(corner, folder, seed=None):
+def clamp_taps(corner, folder, seed=None, name="taps"):
     """VHI and VLO of the vpre cell at this corner and temperature, from its operating point alone.
 
     The loop takes the clamp references from sources at these levels, as it takes VPRE from its own
@@ -157,7 +164,7 @@ def clamp_taps(corner, folder, seed=None):
         (Path(folder) / "vpre_seeded.spice").write_text(
             mismatch.mismatch_copy(sim.netlist_text(["vpre"]), "vpre", cell, 1000 * seed + 200)[0] + "\n")
         cells += f'.include "{Path(folder) / "vpre_seeded.spice"}"\n'
-    found = pump.vpre_levels(corner, folder, cells, cell, "taps")
+    found = pump.vpre_levels(corner, folder, cells, cell, name)
     vhi, vlo = found["VHI"], found["VLO"]
     if not 0 < vlo < vhi < corner.vdd:
         sys.exit(f"clamp taps out of order: VLO {vlo:.4f} V, VHI {vhi:.4f} V")
@@ -174,25 +181,25 @@ def seeded_core(folder, netdir, seed):
     return f'.include "{netdir}/spine.spice"\n.include "{Path(folder) / "core_seeded.spice"}"\n', name
 
 
-def compile_core(folder, band):
+def compile_core(folder, band, stop_after=STOP_AFTER):
     """The logic's core with its wrapper, compiled for d_cosim in the run folder."""
     out = Path(folder) / "core.vvp"
     cmd = ["iverilog", "-g2012", "-o", str(out), "-s", "dll_ctrl_loop", f"-Pdll_ctrl_loop.BAND={band}",
-           f"-Pdll_ctrl_loop.STOP_AFTER={STOP_AFTER}", str(COSIM), str(RTL)]
+           f"-Pdll_ctrl_loop.STOP_AFTER={stop_after}", str(COSIM), str(RTL)]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0 or not out.exists():
         sys.exit(f"iverilog failed: {done.stderr.strip()[:400]}")
     return out
 
 
-def deck(corner, fref, vpre, taps, cells, netdir, vvp, core=None):
+def deck(corner, fref, vpre, taps, cells, netdir, vvp, core=None, updates=MAX_UPDATES):
     """The loop's deck; `core` = (include lines, subckt name) replaces netlist's dll_core."""
     core_include, core_name = core or (f'.include "{netdir}/dll_core.spice"\n', "dll_core")
     T = 1.0 / fref
     vdd, p = corner.vdd, corner.params
     vlo, vhi = p["ref_vcm"] - p["ref_vpp"] / 2, p["ref_vcm"] + p["ref_vpp"] / 2
     tr = p["ref_t2080"] / 0.6                     # linear ramp: 20-80 % is 60 % of it
-    t_stop = T_RELEASE + (MAX_UPDATES + 1.5) * 4 * T
+    t_stop = T_RELEASE + (updates + 1.5) * 4 * T
     step = T / STEPS_PER_CYCLE
     logic_in = "clk_l rst dec3 dec2 dec1 dec0 clhi cllo"
     logic_out = "lb2 lb1 lb0 lturbo lforce lpumpen lpreset locked lol finish"
@@ -232,6 +239,35 @@ run
 wrdata loop.dat v(far) v(refp) v(refn) v(xdll.done) v(xdll.upp) v(xdll.dnp) v(vctrl) i(vdd) v(turbo) v(locked) v(lol)
 .endc
 """
+
+
+def with_supply_step(text, corner, fref, dv, vpre, taps, taps_after):
+    """The loop deck with VDD, VPRE and the clamp taps stepped together, STEP_AFTER updates after LOCKED rises.
+
+    A timer node charges at 1 V/us while LOCKED is high, so the step lands at a fixed time after LOCKED
+    without the bench knowing that time in advance. The taps step to the vpre cell's own levels at the new
+    supply, VPRE by dv."""
+    at = STEP_AFTER * 4 / fref * 1e6
+    edits = [(f"Vdd vdd 0 PWL(0 0 200e-12 {corner.vdd})", f"Vdd vdd vstep PWL(0 0 200e-12 {corner.vdd})"),
+             (f"Vvp vpre_src 0 {vpre}", f"Vvp vpre_src vpre_step {vpre}"),
+             (f"Vhi vhi_src 0 {taps[0]:.5f}", f"Vhi vhi_src vhi_step {taps[0]:.5f}"),
+             (f"Vlo vlo_src 0 {taps[1]:.5f}", f"Vlo vlo_src vlo_step {taps[1]:.5f}"),
+             ("wrdata loop.dat ", "wrdata step.dat v(stp) v(xdll.vbp) v(vhi) v(vlo) v(clhi) v(cllo)\nwrdata loop.dat ")]
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise ValueError(f"supply step: '{old}' not found once in the loop deck")
+        text = text.replace(old, new)
+    step = f"""* SUPPLY STEP
+Btmr 0 tmr I = 1e-6 * u(v(locked) - {corner.vdd / 2:g})
+Ctmr tmr 0 1e-12
+Rtmr tmr 0 1e15
+Bstp stp 0 V = min(max((v(tmr) - {at:.6g}) / {STEP_RAMP * 1e6:g}, 0), 1)
+Estep vstep 0 stp 0 {dv:g}
+Evp vpre_step 0 stp 0 {dv:g}
+Ehi vhi_step 0 stp 0 {taps_after[0] - taps[0]:.6g}
+Elo vlo_step 0 stp 0 {taps_after[1] - taps[1]:.6g}
+"""
+    return text.replace("* LOGIC CORE\n", step + "* LOGIC CORE\n", 1)
 
 
 # ANALYSIS
@@ -295,6 +331,51 @@ def analyse(folder, corner, fref):
     return out, series
 
 
+def step_figures(folder, corner, fref, dv):
+    """Figures of the supply step: far-end error, VCTRL and VBP against the taps, blocked updates and LOL."""
+    T = 1.0 / fref
+    d = np.loadtxt(Path(folder) / "loop.dat", skiprows=1, ndmin=2)
+    t, far, refp, refn, done, upp, dnp, vctrl = (d[:, k] for k in range(8))
+    locked, lol = d[:, 10], d[:, 11]
+    ts, waves = sim.read_wrdata(Path(folder) / "step.dat")
+    stp, vbp, vhi, vlo, clhi, cllo = (np.interp(t, ts, waves[k]) for k in
+                                      ("v(stp)", "v(xdll.vbp)", "v(vhi)", "v(vlo)", "v(clhi)", "v(cllo)"))
+    moved = np.nonzero(stp > 1e-3)[0]
+    if not len(moved):
+        return {"step_done": 0}
+    t_step = t[moved[0]]
+    ref_edges = crossings(t, refp - refn, 0.0)
+    far_edges = crossings(t, far, corner.vdd / 2)
+    far_edges = far_edges[far_edges > T_RELEASE]
+    phi = phase_errors(far_edges, ref_edges, T) * 1e12
+    dones = crossings(t, done, corner.vdd / 2)
+    dones = dones[dones > t_step]
+    signs = pulse_signs(t, dones, upp, dnp, T, corner.vdd)
+    high = corner.vdd / 2
+    blocked = sum(1 for td, s in zip(dones, signs)
+                  if (s < 0 and np.interp(td, t, cllo) > high) or (s > 0 and np.interp(td, t, clhi) > high))
+
+    before = (far_edges > t_step - 4 * 4 * T) & (far_edges <= t_step)
+    after = far_edges > t_step
+    last = far_edges > t[-1] - 4 * 4 * T
+    if not after.any() or not last.any():
+        raise ValueError("no far-end edges after the supply step")
+    peak = phi[after][np.argmax(np.abs(phi[after]))]
+    w = t > t_step
+    pre = (t > t_step - 4 * T) & (t <= t_step)
+    return {"step_done": 1, "step_mv": dv * 1e3, "step_at_ns": t_step * 1e9, "updates_after_step": len(dones),
+            "step_pre_error_ps": phi[before].mean() if before.any() else float("nan"),
+            "step_peak_error_ps": peak, "step_final_error_ps": phi[last].mean(),
+            "step_vctrl_pre_v": vctrl[pre].mean(), "step_vctrl_final_v": vctrl[-1],
+            "step_drop_pre_v": corner.vdd - vctrl[pre].mean(), "step_drop_final_v": corner.vdd + dv - vctrl[-1],
+            "step_vbp_final_v": vbp[-1],
+            "step_vbp_lo_margin_mv": (vbp[w] - vlo[w]).min() * 1e3,
+            "step_vbp_hi_margin_mv": (vhi[w] - vbp[w]).min() * 1e3,
+            "step_vbp_lo_final_mv": (vbp[-1] - vlo[-1]) * 1e3, "step_vbp_hi_final_mv": (vhi[-1] - vbp[-1]) * 1e3,
+            "step_blocked_updates": blocked, "step_lol": int(lol[w].max() > high),
+            "step_locked_at_end": int(locked[-1] > high)}
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
@@ -304,6 +385,8 @@ def main():
     ap.add_argument("--behav", default="", help="comma-separated cells to take from aids/behav (hand runs)")
     ap.add_argument("--netdir", default=str(sim.ROOT / "netlist"), help="folder of the levels above the cells")
     ap.add_argument("--seed", type=int, help="every transistor of every instance drawn from this fixed seed")
+    ap.add_argument("--supply-step", type=float, metavar="MV",
+                    help="move the supply by MV (mV) STEP_AFTER updates after LOCKED (case F10)")
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
     fref = a.fref or corner.env("fref", 3.2e9)
@@ -314,7 +397,8 @@ def main():
     if a.seed is not None and behav:
         sys.exit("a seeded run takes the cells as drawn")
     folder = sim.run_folder(f"loop-{corner.name}-{fref / 1e9:g}g" + (own or "")
-                            + ("-behav" if behav else "") + (f"-s{a.seed}" if a.seed is not None else ""))
+                            + ("-behav" if behav else "") + (f"-s{a.seed}" if a.seed is not None else "")
+                            + (f"-step{a.supply_step:+g}mv" if a.supply_step is not None else ""))
     start = time.time()
 
     if own:
@@ -334,13 +418,24 @@ def main():
     taps = clamp_taps(corner, folder, a.seed)
     print(f"vhi_v = {taps[0]:.4f}")
     print(f"vlo_v = {taps[1]:.4f}")
-    vvp = compile_core(folder, band)
+    # The step run stops STEP_WATCH updates after the step, so its core counts more CLK_L cycles
+    stepped = a.supply_step is not None
+    stop_after = (STEP_AFTER + STEP_WATCH) // 4 if stepped else STOP_AFTER
+    updates = MAX_UPDATES + 4 * max(0, stop_after - STOP_AFTER)
+    vvp = compile_core(folder, band, stop_after)
     if a.seed is None:
-        text = deck(corner, fref, vpre, taps, cells_text(folder, behav), a.netdir, vvp)
+        text = deck(corner, fref, vpre, taps, cells_text(folder, behav), a.netdir, vvp, updates=updates)
     else:
         print(f"# mismatch seed {a.seed}: every transistor of every instance, sigma {mismatch.SIGMA_VT * 1e3:g} mV")
         text = deck(corner, fref, vpre, taps, sim.cells_include(folder, CELLS), a.netdir, vvp,
-                    seeded_core(folder, a.netdir, a.seed))
+                    seeded_core(folder, a.netdir, a.seed), updates=updates)
+    if stepped:
+        dv = a.supply_step * 1e-3
+        after = sim.Corner(corner.name, vdd=corner.vdd + dv, temp=corner.temp)
+        taps_after = clamp_taps(after, folder, a.seed, "taps_after")
+        print(f"vhi_after_v = {taps_after[0]:.4f}")
+        print(f"vlo_after_v = {taps_after[1]:.4f}")
+        text = with_supply_step(text, corner, fref, dv, vpre, taps, taps_after)
     sim.ngspice(folder, text, "loop")
     out, series = analyse(folder, corner, fref)
     np.savetxt(Path(folder) / "updates.csv", series, delimiter=",",
@@ -349,6 +444,12 @@ def main():
                 "locked_updates"):
         print(f"{key} = {out[key]:.4g}")
     print(f"lock_held = {out['lock_held']}")
+    if stepped:
+        for key, value in step_figures(folder, corner, fref, dv).items():
+            print(f"{key} = {value:.4g}")
+        print("# locked-window figures left out: the window holds the supply step")
+        sim.emit_times(start)
+        return
     if out.get("short"):  # no locked window: the locked figures are not printed, so their rows fail
         sim.emit_times(start)
         return
