@@ -31,7 +31,7 @@ import sim  # noqa: E402
 
 PROCESSES = {"tt": "tt_0v70_25c", "ss": "ss_0v665_105c", "ff": "ff_0v735_0c"}
 BOX = [(0.665, 0.0), (0.665, 105.0), (0.735, 0.0), (0.735, 105.0)]
-DROPS = [0.46, 0.43, 0.40, 0.37, 0.34, 0.31, 0.28, 0.25]    # VDD - VCTRL grid, volts
+DROPS = [round(0.24 + 0.02 * k, 2) for k in range(12)]     # VDD - VCTRL grid, volts
 STEP_FIRST = "1p"
 TSTOP_FIRST = 3e-9
 
@@ -135,8 +135,16 @@ class Condition:
                 self.first[(b, u)] = got[(b, self.vctrl(u))][0]
 
     def curve(self, band):
-        drops = sorted(u for b, u in self.first if b == band)
-        return drops, [self.first[(band, u)] for u in drops]
+        """The band's first-edge curve from the largest drop down, up to its first point with no edge or
+        a delay that no longer rises: a dying line's delays are left out."""
+        drops, delays = [], []
+        for u in sorted((u for b, u in self.first if b == band), reverse=True):
+            d = self.first[(band, u)]
+            if d is None or (delays and d <= delays[-1]):
+                break
+            drops.append(u)
+            delays.append(d)
+        return drops[::-1], delays[::-1]
 
     def clocked(self, points, period_ps, name):
         """Running-clock delay (ps) at each (band, drop), None where no clock passes. The first-edge
@@ -307,6 +315,8 @@ def main():
         w = worst(got)
         for key, value in w.items():
             print(f"{p}_{key} = {value:.4g}")
+    for p in sorted({r["process"] for r in table}):
+        print(f"{p}_lock_room_lo_mv = {min(r['lock_room_lo_mv'] for r in table if r['process'] == p):.4g}")
     every = [r for got in rows.values() for r in got]
     if every:
         for key, value in worst(every).items():
