@@ -12,7 +12,10 @@ Runs, each corner of the box in its own folder, two at a time: first edges at th
 edges over the drop grid for the bands picked, then a running clock at each lock point at every corner
 (the drift in ps), then a running clock at each estimated re-lock point (its residual).
 
-Usage: python3 aids/drift.py [--processes tt ss ff] [--periods 312.5 416.7] [--workers 2]
+With --search-on-taps the bands are read at the VCTRL that puts VBP on the vpre cell's own VLO at each
+corner, with line.search_level's delay added, in place of line.search_level's VCTRL.
+
+Usage: python3 aids/drift.py [--processes tt ss ff] [--periods 312.5 416.7] [--workers 2] [--search-on-taps]
 """
 
 import argparse
@@ -113,11 +116,12 @@ def worst(rows):
 class Condition:
     """One corner of the box at one process, with its own run folder."""
 
-    def __init__(self, process, vdd, temp):
+    def __init__(self, process, vdd, temp, tag=""):
         self.process, self.vdd, self.temp = process, vdd, temp
         self.corner = sim.Corner(PROCESSES[process], vdd=vdd, temp=temp)
         self.key = (process, vdd, temp)
-        self.folder = sim.run_folder(f"drift-{process}-v{vdd:g}-t{temp:g}")
+        self.tag = tag
+        self.folder = sim.run_folder(f"drift-{process}-v{vdd:g}-t{temp:g}{tag}")
         self.first = {}          # (band, drop): first-edge delay, ps
 
     def __str__(self):
@@ -158,7 +162,7 @@ class Condition:
 
     def levels(self):
         """The bias cell's VBP against VCTRL and the vpre cell's taps, each alone at this corner."""
-        dc = sim.run_folder(f"drift-{self.process}-v{self.vdd:g}-t{self.temp:g}/dc")
+        dc = sim.run_folder(f"drift-{self.process}-v{self.vdd:g}-t{self.temp:g}{self.tag}/dc")
         include = sim.cells_include(dc, ["rbias", "vpre"])
         self.bias = line.bias_curve(self.corner, dc, include, "rbias", "drift")[:2]
         taps = pump.vpre_levels(self.corner, dc, include, "vpre", "taps")
@@ -178,9 +182,11 @@ def main():
     ap.add_argument("--processes", nargs="+", default=list(PROCESSES))
     ap.add_argument("--periods", type=float, nargs="+", default=[line.T_MIN_PS, line.T_MAX_PS])
     ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--search-on-taps", action="store_true", help="read the bands at the vpre cell's VLO")
     a = ap.parse_args()
     started = time.time()
-    conds = [Condition(p, v, t) for p in a.processes for v, t in BOX]
+    tag = "-taps" if a.search_on_taps else ""
+    conds = [Condition(p, v, t, tag) for p in a.processes for v, t in BOX]
     pool = ThreadPoolExecutor(a.workers)
 
     # SEARCH LEVEL AND BIAS
@@ -189,6 +195,8 @@ def main():
     def search_reads(c):
         c.levels()
         v, h = line.search_level(c.corner)
+        if a.search_on_taps:
+            v = line.vctrl_for(*c.bias, c.taps[1])
         c.search = (round(c.vdd - v, 6), h)
         c.first_edges([(b, c.search[0]) for b in range(line.BANDS)], "search")
     parallel(pool, search_reads, conds)
@@ -278,6 +286,7 @@ def main():
                "period": T, "band": b, "lock_drop": lock_drop, "lock_resid": lock_read - T,
                "lock_vbp": ca.vbp(lock_drop), "relock_drop": u_b, "relock_resid": resid}
         row["lock_room_lo_mv"] = trip_room(row["lock_vbp"], ca.vdd)[0] * 1e3
+        row["lock_room_lo_cell_mv"] = trip_room(row["lock_vbp"], ca.vdd, ca.taps)[0] * 1e3
         if u_b is not None:
             row |= drift_row(T, (ca.vdd, lock_drop), held, (cb.vdd, u_b, cb.vbp(u_b), cb.taps))
             row["relock_vbp"] = cb.vbp(u_b)
@@ -287,9 +296,10 @@ def main():
         table.append(row)
 
     keys = ["process", "period", "band", "lock", "at", "lock_drop", "lock_resid", "lock_vbp", "lock_room_lo_mv",
+            "lock_room_lo_cell_mv",
             "drift_ps", "relock_drop", "relock_resid", "relock_vbp", "move_mv", "room_lo_mv", "room_hi_mv",
             "room_lo_cell_mv", "room_hi_cell_mv"]
-    out = Path(sim.run_folder("drift")) / "drift.csv"
+    out = Path(sim.run_folder("drift")) / f"drift{tag}.csv"
     with open(out, "w") as fh:
         fh.write(",".join(keys) + "\n")
         for r in table:
@@ -316,7 +326,8 @@ def main():
         for key, value in w.items():
             print(f"{p}_{key} = {value:.4g}")
     for p in sorted({r["process"] for r in table}):
-        print(f"{p}_lock_room_lo_mv = {min(r['lock_room_lo_mv'] for r in table if r['process'] == p):.4g}")
+        for key in ("lock_room_lo_mv", "lock_room_lo_cell_mv"):
+            print(f"{p}_{key} = {min(r[key] for r in table if r['process'] == p):.4g}")
     every = [r for got in rows.values() for r in got]
     if every:
         for key, value in worst(every).items():
