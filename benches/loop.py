@@ -19,7 +19,8 @@ Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--b
 (--seed: every transistor of every instance with its own delvtrand draw, from the nominal preset).
 --supply-step moves VDD, and with it VPRE and the clamp taps (fixed drops below VDD in the product), by MV
 over STEP_RAMP, STEP_AFTER updates after LOCKED; the run goes on STEP_WATCH updates after the step and
-prints step_* figures in place of the locked-window ones.
+prints step_* figures in place of the locked-window ones. With --hold-taps the clamp taps stay at their
+levels before the step.
 """
 
 import argparse
@@ -387,6 +388,7 @@ def main():
     ap.add_argument("--seed", type=int, help="every transistor of every instance drawn from this fixed seed")
     ap.add_argument("--supply-step", type=float, metavar="MV",
                     help="move the supply by MV (mV) STEP_AFTER updates after LOCKED (case F10)")
+    ap.add_argument("--hold-taps", action="store_true", help="with --supply-step: VHI and VLO do not move")
     a = ap.parse_args()
     corner = sim.Corner(a.corner)
     fref = a.fref or corner.env("fref", 3.2e9)
@@ -398,7 +400,8 @@ def main():
         sys.exit("a seeded run takes the cells as drawn")
     folder = sim.run_folder(f"loop-{corner.name}-{fref / 1e9:g}g" + (own or "")
                             + ("-behav" if behav else "") + (f"-s{a.seed}" if a.seed is not None else "")
-                            + (f"-step{a.supply_step:+g}mv" if a.supply_step is not None else ""))
+                            + (f"-step{a.supply_step:+g}mv" if a.supply_step is not None else "")
+                            + ("-held" if a.hold_taps else ""))
     start = time.time()
 
     if own:
@@ -432,7 +435,7 @@ def main():
     if stepped:
         dv = a.supply_step * 1e-3
         after = sim.Corner(corner.name, vdd=corner.vdd + dv, temp=corner.temp)
-        taps_after = clamp_taps(after, folder, a.seed, "taps_after")
+        taps_after = taps if a.hold_taps else clamp_taps(after, folder, a.seed, "taps_after")
         print(f"vhi_after_v = {taps_after[0]:.4f}")
         print(f"vlo_after_v = {taps_after[1]:.4f}")
         text = with_supply_step(text, corner, fref, dv, vpre, taps, taps_after)
