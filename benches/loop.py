@@ -17,10 +17,9 @@ updates followed; otherwise their rows fail.
 Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V] [--seed S]
               [--supply-step MV]
 (--seed: every transistor of every instance with its own delvtrand draw, from the nominal preset).
---supply-step moves VDD, and with it VPRE and the clamp taps (fixed drops below VDD in the product), by MV
-over STEP_RAMP, STEP_AFTER updates after LOCKED; the run goes on STEP_WATCH updates after the step and
-prints step_* figures in place of the locked-window ones. With --hold-taps the clamp taps stay at their
-levels before the step.
+--supply-step moves VDD and VPRE by MV over STEP_RAMP, STEP_AFTER updates after LOCKED, and the clamp taps
+to the vpre cell's own levels at the new supply (--hold-taps keeps them where they were). The run goes on
+STEP_WATCH updates after the step and prints step_* figures in place of the locked-window ones.
 """
 
 import argparse

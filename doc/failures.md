@@ -1114,3 +1114,57 @@ Not fixed:
   trip, where the clamp comparators would never see it. Not kept. What remains open is more gain per
   stage near threshold (the load, which the replica must follow), more stages, or a band plan that
   keeps the slow bands out of the window's top at cold and slow corners.
+
+### Drift over the supply and temperature box (aids/drift.py; loop bench with --supply-step)
+We measured the forward path's drift as a frozen loop sees it: the loop capacitor is tied to VDD, so
+VDD − VCTRL (the drop) holds while VDD and the temperature move. At each process (tt, ss, ff), with each
+corner of the box (0.665 and 0.735 V, 0 and 105 °C) as the locking condition and at T_min and T_max, the
+band is the one line.search picks at today's line.search_level (the lower trip at VDD − 0.40 V, plus
+20 ps), and the lock point is read with a running clock. At every other corner we read the delay at the
+same drop and the drop at which the same band locks again, and place that point on VBP through the bias
+cell alone. Run: `python3 aids/drift.py` at c930557 (1644 core-s, two runs at once).
+
+| Process | Drift at the held drop | VCTRL move to re-lock | Least room above the lower trip, nominal / vpre cell | Least room below the upper trip, nominal / vpre cell |
+|---|---|---|---|---|
+| tt | −27.0 to +44.9 ps | −19.9 to +19.7 mV | 20.9 / 2.7 mV | 138.7 / 144.7 mV |
+| ss | −61.0 to +116.9 ps | −32.3 to +36.8 mV | 16.6 / −1.7 mV | 73.5 / 75.2 mV |
+| ff | −68.2 to +152.8 ps | −37.2 to +37.3 mV | 26.7 / 1.4 mV | 74.8 / 97.1 mV |
+
+The largest drifts belong to lock points high in their band (ff, T_max, band 3, 0.294 V below VDD),
+where the delay depends strongly on temperature, and they leave 70-105 mV to either trip. What sets h
+is the drift of the delay at the lower trip itself, which the search reads: over the box it rises by at
+most 11.6-16.3 ps a band (first edges at VDD − 0.40 V, largest in the slowest band at each process), so
+h = 20 ps covers the line's own drift against trips that are fixed drops below VDD. The upper side keeps
+at least 73 mV at every re-lock point.
+
+- **The vpre cell's taps are not fixed drops below VDD.** Symptom: at tt 25 °C VLO reads 0.2838, 0.2989
+  and 0.3145 V at 0.665, 0.70 and 0.735 V, and VHI 0.4553, 0.4794 and 0.5037 V (loop bench's taps,
+  `make loop-supply` at 951da17), so VLO follows 0.44 and VHI 0.69 of a supply change. Over the box the
+  cell alone puts VLO 0.355 V (ff, 0.665 V, 105 °C) to 0.422 V (0.735 V, 0 °C) below VDD and VHI 0.195 to
+  0.232 V below (drift aid). In the frozen loop's frame the lower trip therefore moves by up to 66 mV
+  over the box (ff), more than the line's own drift near it. Cause: the string's drop below VDD follows the
+  supply and the temperature, close to fixed fractions of VDD. Not fixed here: the cell and the
+  datasheet's level table, which gives fixed drops, are outside this work.
+- **Re-lock points fall to the vpre cell's lower tap.** Symptom: against the cell's own VLO the least
+  room at a re-lock point is −1.7 mV at ss (T_max, band 2, locked at 0.735 V and 0 or 105 °C, held to
+  0.665 V 0 °C), so every DOWN would be blocked there, and 2.7 mV at tt and 1.4 mV at ff. Reading the
+  bands at the cell's own VLO instead (`python3 aids/drift.py --search-on-taps` at 3a1ba6e, 1995 core-s)
+  changes the picks but not the worst rows (−1.75 mV), because a re-lock point depends only on the
+  corner, the band and the period. Cause: a part that searched at 0.735 V locks about h above a trip
+  that lies 0.42 V below VDD, and at 0.665 V 0 °C the trip sits 0.38 V below it, so the 40 mV the trip
+  moves takes all of h. Not fixed. An h that covered the taps' movement would have to reject band 2 at
+  0.735 V 0 °C, where it reads 346.5 ps at the tap against T_max, so h would be about 70 ps, which band
+  0's margin cannot pay. Taps that are fixed drops below VDD over the box are the fix we propose.
+- **A 35 mV supply drop during lock leaves 1.2 mV above the lower tap (tt, 3.2 GHz).** Symptom: locked
+  in band 2 (the search rule's pick) at VCTRL 0.3207 V, the supply steps 8 updates after LOCKED over
+  1 ns and 24 updates are watched (`make loop-supply` at 951da17, 363 and 371 core-s). With −35 mV the
+  far end is at worst 5.7 ps late and back in its dither after 4 updates (final −1.4 ps), VCTRL settles
+  at 0.281 V and VBP passes within 1.2 mV of VLO, which falls only 15 mV with the supply. No update is
+  blocked and LOL stays low. With +35 mV the worst error is −5.1 ps, the loop is back after 3 updates
+  (final −1.6 ps) and VBP keeps 25 mV above VLO. The same drop with the taps held at their 0.70 V levels
+  (`python3 benches/loop.py --corner tt_0v70_25c --fref 3.2e9 --supply-step -35 --hold-taps` at ec76da5,
+  382 core-s) loses lock as F10 of "Deskew DLL: design review" describes: VCTRL 0.285 V, VBP 9.3 mV below
+  VLO, 23 of 24 updates blocked at the clamp, the far end 4.4 ps late at the end, LOL set. Cause: the
+  lock point sits about h above the lower trip, and the drop takes VBP down 35 mV while the trip moves
+  15 mV (the cell's taps) or not at all (held). With taps that are fixed drops below VDD the trip would
+  move with VBP and leave about the room it had before the step. Not fixed here.
