@@ -1167,4 +1167,5 @@ at least 73 mV at every re-lock point.
   VLO, 23 of 24 updates blocked at the clamp, the far end 4.4 ps late at the end, LOL set. Cause: the
   lock point sits about h above the lower trip, and the drop takes VBP down 35 mV while the trip moves
   15 mV (the cell's taps) or not at all (held). With taps that are fixed drops below VDD the trip would
-  move with VBP and leave about the room it had before the step. Not fixed here.
+  move with VBP, and of the 24.5 mV that VBP had above VLO before the step about 20 mV would remain (the
+  re-lock point lies 4.4 mV further below VDD than the lock point). Not fixed here.
