@@ -46,7 +46,7 @@ loop-seeds: netlists
 
 # The transistor loop at typical, 3.2 GHz, with the supply stepped by -35 and +35 mV 8 updates after LOCKED
 # (VPRE and the clamp taps move with it) and 24 updates watched after the step; both runs at once. Outside
-# CI for its cost (about 1500 core-s a run); each run's output is in build/loop-supply.
+# CI for its cost (about 400 core-s a run); each run's output is in build/loop-supply.
 SUPPLY_STEPS := -35 35
 loop-supply: netlists
 	@mkdir -p build/loop-supply
