@@ -4,12 +4,12 @@ The loop capacitor is tied to VDD, so a frozen loop holds VDD - VCTRL (the drop)
 temperature move. For each process, each corner of the box as the locking condition and each period, the
 band is picked by line.search at line.search_level, the lock point is the drop where the running-clock
 delay equals the period, and at every other corner of the box we read the delay at that drop and the drop
-the loop must move to to lock again, in the same band. Each re-lock point is placed on VBP (the bias cell
+at which the same band locks again. Each re-lock point is placed on VBP (the bias cell
 alone at that corner) and held against the lower and upper trips, both the nominal fixed drops below VDD
 and the vpre cell's own taps.
 
-Runs, each corner of the box in its own folder, two at a time: first edges at the search level, first
-edges over the drop grid for the bands picked, then a running clock at each lock point at every corner
+Runs, each corner of the box in its own folder, two at a time: first edges at the search level (read as
+the loop bench's preset reads them), first edges over the drop grid for the bands picked, then a running clock at each lock point at every corner
 (the drift in ps), then a running clock at each estimated re-lock point (its residual).
 
 With --search-on-taps the bands are read at the VCTRL that puts VBP on the vpre cell's own VLO at each
