@@ -166,11 +166,11 @@ def lock_point(c, fref, folder):
     lock point, not the delay to a tenth of a picosecond."""
     period_ps = 1e12 / fref
     floor, top = line.clamp_range(c)
-    v_search, h_ps = line.search_level(c)
-    reads = line.step_runs(c, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, "lock_search", "2p")
+    levels = list(enumerate(line.search_level(c, folder).volts))
+    reads = line.step_runs(c, folder, levels, 3e-9, "lock_search", "2p")
     if any(d is None for d, _ in reads.values()):
         raise preset.PresetError("no far-end edge in the search-level runs")
-    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
+    d_search = [reads[p][0] for p in levels]
     band = line.search(d_search, period_ps)
     if band is None:
         raise preset.PresetError(f"no band reads early at {period_ps:.1f} ps")

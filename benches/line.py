@@ -6,19 +6,23 @@ from sim.Corner().  D_total = far end's rising VDD/2 crossing - reference's risi
 crossing.
 
 Tuning curves: a first edge from rest for each band and each VCTRL on a grid over the pump's clamp window.
-Band ends and the search level: a running reference clock, each band's lower end and search level at T_min
-and its upper end at T_max; the delay of a settled edge is used (architecture §7).
+Band ends and the search reads: a running reference clock, each band's lower end and its delay at the
+search level at T_min, and its upper end at T_max; the delay of a settled edge is used (architecture §7).
+The search level is the lower trip on VBP, mapped to VCTRL through the bias cell's sweep, plus the
+climb's worst latency and N_H fine steps at each band's fine step on the pump at the trip (searchlevel).
 A third run at the 3.2 GHz lock point gives the gain (VCTRL +-5 mV) and the line's power.
 Dead level: each band's highest VCTRL on a 5 mV grid up to VDD that passes a running clock at T_min and
 at T_max, VDD tried first and the rest bisected.
 
 Figures: cover_margin_ps, overlap_pct, band0_margin_ps, headroom_ps, dmin_b<k>_ps, dmax_b<k>_ps,
 gain_ps_per_mv, line_power_mw, rx_power_mw, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv,
-vdd_dead_bands, search_v, floor_v, top_v. CSV of D_total against VCTRL per band: line_dtotal.csv in the
+vdd_dead_bands, search_v (band 0), search_v_b<k>, search_ps_b<k>, search_trip_v, search_steps,
+search_step_mv_b0, floor_v, top_v. CSV of D_total against VCTRL per band: line_dtotal.csv in the
 run folder.
 
 With --mismatch (bench line_mismatch), 20 seeds of the receiver, bias and line, each instance its own
-draw: band0_margin_ps_worst, top_reach_ps_worst, top_dead_seeds; with --dead also dead_margin_mv_worst
+draw, band 0 read at the seed's own trip plus the nominal climb: band0_margin_ps_worst, top_reach_ps_worst,
+top_dead_seeds, search_v_nominal, search_steps; with --dead also dead_margin_mv_worst
 and vdd_dead_seeds.
 """
 
@@ -33,11 +37,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 import pump  # noqa: E402
 import pumpmeas  # noqa: E402
+import searchlevel  # noqa: E402
 import sim  # noqa: E402
 
 BANDS = 4                 # BAND[2:0] thermometer on B0..B2
 N_POINTS = 4              # VCTRL grid points per band for the tuning curves, floor and top included
-H_PS = 20.0               # h: the search reads a band at floor + h (architecture §3, R4)
+H_PS = 20.0               # h: the top band must reach T_max + h (architecture §3, R4)
 T_MIN_PS, T_MAX_PS = 312.5, 416.7
 N_PERIODS = 41            # periods checked for cover, T_MIN..T_MAX
 GAIN_DV = 0.005           # VCTRL step each side of the lock point for the gain
@@ -62,14 +67,28 @@ def clamp_range(c):
     return pumpmeas.lock_window(c.vdd)
 
 
-def search_level(c):
-    """VCTRL at which the search reads a band, and the delay (ps) still to be added to the reading there.
+def search_level(c, folder):
+    """VCTRL at which the search reads each band (searchlevel.Level), on the nominal part: the lower trip on
+    VBP, mapped to VCTRL through the bias cell's sweep, then the climb's latency and N_H at each band's
+    fine UP step measured on the pump at the trip."""
+    cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre"])
+    x, vbp, vbn = bias_curve(c, folder, sim.cells_include(folder, ["rx", "dstage", "rbias"]), "rbias", "search")
+    lo_trip, _, on_vbp, vpre = trips(c, folder, cells, 0, float(np.interp(pumpmeas.clamp_levels(c.vdd).top, x, vbn)))
+    trip_v = vctrl_for(x, vbp, lo_trip) if on_vbp else lo_trip
+    return searchlevel.level(trip_v, fine_steps(c, folder, trip_v, x, vbn), start_v=vpre)
 
-    The search presets VCTRL to VPRE and forces N_H fine updates before it reads. This bench has no pump, so
-    those updates are taken as h = H_PS of delay on top of the reading at VPRE. The model bench reads band 0
-    at VPRE plus N_H fitted fine steps (its band0_margin_ps)."""
-    floor, _ = clamp_range(c)
-    return floor, H_PS
+
+def fine_steps(c, folder, v, bias_v, bias_vbn):
+    """Each band's fine UP step (mV) of the nominal pump with VCTRL at v, from the pump bench's step run
+    (one slot a band) with VBN from the bias sweep (bias_v, bias_vbn) and the one-shot's pulse widths."""
+    sub = pump.sub_folder(folder, "steps")
+    texts = pump.cell_texts(["cp", "vpre", "pumpctl"])
+    vbn = lambda level: float(np.interp(level, bias_v, bias_vbn))
+    widths = pump.pulse_widths(c, sub, texts)
+    taps = pump.vpre_level(c, sub, texts, 0)
+    start = pump.start_state(c, sub, texts, (0, 0, v), taps, vbn)
+    got = pump.steps(c, sub, texts, 0, [(b, 0, v) for b in range(BANDS)], widths, taps, vbn, start, "fine")
+    return [got[(b, 0, v)][0] * 1e3 for b in range(BANDS)]
 
 
 def deck_head(c, folder, period=None, schedule=None, copies=None, low=None):
@@ -501,7 +520,7 @@ def vctrl_for(vctrl, vbp, level):
 
 def trips(c, folder, cells, seed, vbn):
     """The lower and upper trips of the seed's cp and vpre (0: nominal), on the net the comparators sense,
-    and whether that net is VBP. vpre is solved alone and its outputs drive cp."""
+    whether that net is VBP, and the seed's VPRE. vpre is solved alone and its outputs drive cp."""
     cp_ports = ports(cells, "cp")
     on_vbp = "VBP" in cp_ports
     texts = {}
@@ -539,7 +558,7 @@ wrdata trips_s{seed}.txt v(clhi) v(cllo)
                                (f"trips_s{seed}_again", f"{title}\n.option gminsteps=0\n{rest}",
                                 "from source stepping")])
     x, (clhi, cllo) = pumpmeas.read_columns(Path(folder) / f"trips_s{seed}.txt", 2)
-    return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp
+    return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp, taps["VPRE"]
 
 
 def timed_runs(c, folder, copies, band, v, period, name):
@@ -559,10 +578,10 @@ def timed_runs(c, folder, copies, band, v, period, name):
                         copies=copies, low=v)[(band, v)]
 
 
-def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
-    """One seed (0: nominal cells): its trips on VBP, VCTRL for each, band 0 at the search level, the top
-    band's reach, and with dead_check each band's dead level against the upper trip plus 3 sigma and
-    whether it passes a clock at VDD."""
+def seed_figures(c, folder, cells, seed, nominal, dead_check):
+    """One seed (0: nominal cells, `nominal` None): its trips on VBP, VCTRL for each, band 0 at the search
+    level above its own lower trip, the top band's reach, and with dead_check each band's dead level
+    against the upper trip plus 3 sigma and whether it passes a clock at VDD."""
     levels = pumpmeas.clamp_levels(c.vdd)
     if seed:
         copies = seed_copies(cells, seed)
@@ -570,23 +589,29 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
         copies = ("", {"rx": "rx", "vcdl": "vcdl", "rbias": "rbias"})
     include = sim.cells_include(folder, ["rx", "dstage", "rbias"]) if not seed else ""
     x, vbp, vbn = bias_curve(c, folder, include + copies[0], copies[1]["rbias"], f"s{seed}")
-    lo_trip, hi_trip, on_vbp = trips(c, folder, cells, seed, float(np.interp(levels.top, x, vbn)))
+    lo_trip, hi_trip, on_vbp, vpre = trips(c, folder, cells, seed, float(np.interp(levels.top, x, vbn)))
     if on_vbp:
         lo_vbp, hi_vbp = lo_trip, hi_trip
     elif not seed:
         lo_vbp, hi_vbp = levels.vlo, levels.vhi
     else:
-        lo_vbp = levels.vlo + lo_trip - nominal_trips[0]
-        hi_vbp = levels.vhi + hi_trip - nominal_trips[1]
-    v_search, v_top = vctrl_for(x, vbp, lo_vbp), vctrl_for(x, vbp, levels.top)
-    out = dict(lo_vbp=lo_vbp, hi_vbp=hi_vbp, v_search=v_search, v_top=v_top, on_vbp=on_vbp,
+        lo_vbp = levels.vlo + lo_trip - nominal["trips"][0]
+        hi_vbp = levels.vhi + hi_trip - nominal["trips"][1]
+    v_trip, v_top = vctrl_for(x, vbp, lo_vbp), vctrl_for(x, vbp, levels.top)
+
+    # Seeds climb by the nominal pump's steps: the pump is not drawn here, and its spread moves the level
+    # far less than the trip's does.
+    step_mv = nominal["search"].step_mv if seed else fine_steps(c, folder, v_trip, x, vbn)
+    found = searchlevel.level(v_trip, step_mv, start_v=vpre)
+    v_search = found.volts[0]
+    out = dict(lo_vbp=lo_vbp, hi_vbp=hi_vbp, v_trip=v_trip, v_search=v_search, v_top=v_top, on_vbp=on_vbp,
                offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
-               trips=(lo_trip, hi_trip))
+               trips=(lo_trip, hi_trip), search=found)
     pair = copies if seed else None
     d0 = timed_runs(c, folder, pair, 0, v_search, T_MIN_PS * 1e-12, f"band0_s{seed}")
     if d0 is None:
         raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {v_search:.4f} V")
-    out["band0_margin_ps"] = T_MIN_PS - (d0 + H_PS)
+    out["band0_margin_ps"] = T_MIN_PS - d0
 
     d3 = timed_runs(c, folder, pair, BANDS - 1, v_top, T_MAX_PS * 1e-12, f"top_s{seed}")
     out["top_reach_ps"] = None if d3 is None else d3 - (T_MAX_PS + H_PS)
@@ -594,7 +619,11 @@ def seed_figures(c, folder, cells, seed, nominal_trips, dead_check):
         # A VBP that never reaches the trip plus 3 sigma below VDD leaves VDD as the level to check
         need = hi_vbp + TRIP_3SIGMA
         v_dead = vctrl_for(x, vbp, need) if need < vbp.max() else c.vdd
-        dead, out["vdd"] = dead_levels(c, folder, 0.9 * d0 * 1e-12, pair, f"dead_s{seed}")
+        # the lead is the path's shortest delay, band 0 at the trip, below the search level
+        lead = timed_runs(c, folder, pair, 0, v_trip, T_MIN_PS * 1e-12, f"band0_trip_s{seed}")
+        if lead is None:
+            raise ValueError(f"seed {seed}: band 0 passes no clock at its lower trip {v_trip:.4f} V")
+        dead, out["vdd"] = dead_levels(c, folder, 0.9 * lead * 1e-12, pair, f"dead_s{seed}")
         out["dead_margin_mv"] = (min(dead.values()) - v_dead) * 1e3
         out["v_dead"] = v_dead
     return out
@@ -648,17 +677,19 @@ def main_mismatch(c, seeds, dead_check):
     folder = sim.run_folder(f"line_mismatch-{c.name}-t{c.temp:g}-v{c.vdd:g}{'-dead' if dead_check else ''}")
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre", "d2s", "clkbuf"])
     nominal = seed_figures(c, folder, cells, 0, None, dead_check)
+    print(f"# nominal {searchlevel.describe(nominal['search'])}", flush=True)
     print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {reach(nominal)}", flush=True)
     if not nominal.get("on_vbp", False):
         print("# trips: offsets of today's clamp comparators (on VCTRL, taps from VPRE) added to the nominal "
               "levels on VBP")
     results = {}
     for seed in list(mismatch.SEEDS)[:seeds]:
-        r = results[seed] = seed_figures(c, folder, cells, seed, nominal["trips"], dead_check)
+        r = results[seed] = seed_figures(c, folder, cells, seed, nominal, dead_check)
         dead = "" if not dead_check else (f", dead margin {r['dead_margin_mv']:.0f} mV, bands dead at VDD "
                                           f"{[b for b, ok in r['vdd'].items() if not all(ok)]}")
-        print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_search']:.4f} / "
-              f"{r['v_top']:.4f} V, band 0 margin {r['band0_margin_ps']:.1f} ps, top reach {reach(r)}"
+        print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_trip']:.4f} / "
+              f"{r['v_top']:.4f} V, search level {r['v_search']:.4f} V, band 0 margin "
+              f"{r['band0_margin_ps']:.1f} ps, top reach {reach(r)}"
               f"{dead}", flush=True)
 
     # A seed whose top band passes no clock at T_max at its top has no reach; it is counted, and the worst
@@ -666,6 +697,9 @@ def main_mismatch(c, seeds, dead_check):
     reaches = [r["top_reach_ps"] for r in results.values() if r["top_reach_ps"] is not None]
     sim.emit("band0_margin_ps_worst", min(r["band0_margin_ps"] for r in results.values()))
     sim.emit("band0_margin_ps_nominal", nominal["band0_margin_ps"])
+    sim.emit("search_v_nominal", nominal["v_search"])
+    sim.emit("search_steps", nominal["search"].steps, "{:d}")
+    sim.emit("search_step_mv_b0", nominal["search"].step_mv[0])
     sim.emit("top_dead_seeds", len(results) - len(reaches))
     if len(results) > 1:
         for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
@@ -691,12 +725,15 @@ def main():
         return
     folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
     floor, top = clamp_range(c)
-    v_search, h_ps = search_level(c)
+
+    # SEARCH LEVEL
+    found = search_level(c, folder)
+    print(f"# {searchlevel.describe(found)}", flush=True)
+    reads = [(b, v) for b, v in enumerate(found.volts)]
 
     # TUNING CURVES, FIRST EDGE
     grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]
-    extra = [] if v_search in grid else [v_search]
-    points = [(b, v) for b in range(BANDS) for v in grid + extra]
+    points = [(b, v) for b in range(BANDS) for v in grid] + [p for p in reads if p[1] not in grid]
     res = step_runs(c, folder, points, 3e-9, "sweep")
     missing = [p for p, (d, _) in res.items() if d is None]
     if missing:
@@ -714,12 +751,12 @@ def main():
     # Each band's lower end (and the search level) with the reference at T_min, its upper end at T_max:
     # the ends the cover rests on at either end of the range. At T_min the upper ends of the slow bands
     # do not pass the clock at all, so they are not read there.
-    low_ends = clocked_runs(c, folder, [(b, v) for b in range(BANDS) for v in sorted({floor, v_search})],
+    low_ends = clocked_runs(c, folder, list(dict.fromkeys([(b, floor) for b in range(BANDS)] + reads)),
                             T_MIN_PS * 1e-12, first, "ends_tmin")
     high_ends, high_levels = upper_ends(c, folder, grid, first)
     dmin = [low_ends[(b, floor)] for b in range(BANDS)]
     dmax = [high_ends[b] for b in range(BANDS)]
-    d_search = [low_ends[(b, v_search)] + h_ps for b in range(BANDS)]
+    d_search = [low_ends[p] for p in reads]
 
     margins, headroom = [], []
     for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS):
@@ -793,7 +830,13 @@ def main():
     sim.emit("dead_margin_mv", dead_margin_mv(dead, trip_hi))
     sim.emit("vdd_dead_bands", vdd_dead_bands(at_vdd))
     sim.emit("floor_v", floor)
-    sim.emit("search_v", v_search)
+    sim.emit("search_v", found.volts[0])
+    for b in range(BANDS):
+        sim.emit(f"search_v_b{b}", found.volts[b])
+        sim.emit(f"search_ps_b{b}", d_search[b])
+    sim.emit("search_trip_v", found.trip_v)
+    sim.emit("search_steps", found.steps, "{:d}")
+    sim.emit("search_step_mv_b0", found.step_mv[0])
     sim.emit("top_v", top)
 
 

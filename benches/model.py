@@ -27,6 +27,7 @@ import pumpmeas as pm  # noqa: E402
 import preset  # noqa: E402
 import pump as pump_bench  # noqa: E402
 import ripple  # noqa: E402
+import searchlevel  # noqa: E402
 
 BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
@@ -557,13 +558,12 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
             sys.exit(f"band {b}: the fitted delay does not rise with VCTRL ({np.round(measured[b], 1).tolist()} ps)")
     line_fit = {"line": {"vctrl_v": grid.tolist(), "delay_ps": [row.tolist() for row in delay]},
                 "pump": {"vpre_v": vpre, "clamp_lo_v": lo, "clamp_hi_v": hi}}
-    for note in reach(line_fit, hi):
-        print(f"# {note}")
     wall["line"] = time.time()
 
     # alpha at the 3.2 GHz lock point, or as near it as the clamps let the pulse through; the run also
-    # gives the pump pulse's shape for the pump runs below
-    band, v_lock = lock_point(line_fit, 1 / T_FIT)
+    # gives the pump pulse's shape for the pump runs below. The steps are not fitted yet, so the bands
+    # are picked from reads at the floor plus h, which only places this run.
+    band, v_lock = lock_point(line_fit, 1 / T_FIT, placement_reads(line_fit))
     core = Core(c, folder, text, pump)
     v_alpha = float(np.clip(v_lock, lo + CLAMP_MARGIN, hi - CLAMP_MARGIN))
     a, alpha_step, (width, edge), running_ps = core.alpha(band, v_alpha)
@@ -577,7 +577,7 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
         sys.exit(f"no room for pump runs between the clamps at {lo:.3f} and {hi:.3f} V")
     pump_v = {round(float(v), 5) for v in low + (high - low) * np.array(PUMP_AT)}
     if fref_extra:
-        pump_v.add(round(float(np.clip(lock_point(line_fit, fref_extra)[1], low, high)), 5))
+        pump_v.add(round(float(np.clip(lock_point(line_fit, fref_extra, placement_reads(line_fit))[1], low, high)), 5))
     pump_v = sorted(pump_v)
     steps = np.zeros((4, BANDS, len(pump_v)))
     drift = np.zeros(len(pump_v))
@@ -613,6 +613,8 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
                          "pulse_edge_ps": round(edge * PS, 2), "alpha": round(a, 4),
                          "alpha_step_ps": round(float(alpha_step), 3), "alpha_band": band,
                          "alpha_vctrl_v": round(v_alpha, 5), "alpha_running_delay_ps": round(running_ps, 3)}}
+    for note in reach(fits, hi):
+        print(f"# {note}")
     return fits, pump
 
 
@@ -623,10 +625,27 @@ def search_floor(fits):
     return max(pump["vpre_v"], pump.get("clamp_lo_v", 0.0))
 
 
-def search_reads(fits):
-    """Each band's delay where the search reads it: h above its delay at the search floor."""
+def placement_reads(fits):
+    """Each band's delay h above its delay at the search floor: where the line alone places a measurement
+    before the pump's steps are fitted, never a search read."""
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
     return [float(np.interp(search_floor(fits), grid, row)) + line.H_PS for row in delay]
+
+
+def fits_level(fits):
+    """The search level (searchlevel.Level) on the fits: the fitted lower trip, VPRE, and each band's
+    fitted fine UP step at the trip."""
+    pump = fits["pump"]
+    trip = pump["clamp_lo_v"]
+    steps = [float(np.interp(trip, pump["vctrl_v"], row)) for row in pump["up_fine_mv"]]
+    return searchlevel.level(trip, steps, start_v=pump["vpre_v"])
+
+
+def search_reads(fits, found=None):
+    """Each band's delay at its search level on the fits (fits_level, unless `found` is given)."""
+    grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
+    found = found or fits_level(fits)
+    return [float(np.interp(v, grid, row)) for v, row in zip(found.volts, delay)]
 
 
 def reach(fits, clamp_hi):
@@ -644,13 +663,14 @@ def reach(fits, clamp_hi):
     return notes
 
 
-def lock_point(fits, fref):
+def lock_point(fits, fref, reads=None):
     """Band by the logic's search rule and the VCTRL where its delay is the period, both on the fits. A band
     whose line ends short of the period at the upper clamp is passed over for the next one, as the logic's
-    acquisition does when it meets the clamp."""
+    acquisition does when it meets the clamp. `reads` are the delays the rule reads, search_reads's if not
+    given."""
     T = PS / fref
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
-    band = line.search(search_reads(fits), T)
+    band = line.search(search_reads(fits) if reads is None else reads, T)
     if band is None:
         raise preset.PresetError(f"no preset at {fref / 1e9:g} GHz on the fits: no band reads early at {T:.1f} ps")
     for b in range(band, min(band + 2, BANDS)):
@@ -673,15 +693,7 @@ def step_ps(fits, band, v, name):
 
 # SEARCH LEVEL
 
-def reset_defaults():
-    """The logic's reset values of BIAS_WAIT, the PRESET count and N_H, read from rtl/dll_regs.sv."""
-    text = (sim.ROOT / "rtl" / "dll_regs.sv").read_text()
-    found = {name: int(value) for name, value in
-             re.findall(r"localparam\s+logic\s+\[7:0\]\s+(\w+)_DEFAULT\s*=\s*8'd(\d+)\s*;", text)}
-    missing = [name for name in ("BIAS_WAIT", "PRESET_COUNT", "N_H") if name not in found]
-    if missing:
-        sys.exit(f"reset defaults {missing} not found in rtl/dll_regs.sv")
-    return found
+reset_defaults = searchlevel.reset_defaults
 
 
 def band0_search(fits, defaults, period_s=T_FIT):
@@ -715,15 +727,50 @@ def emit_fits(fits):
     sim.emit("offset_rising_ps", fits["offset_rising_ps"])
     sim.emit("offset_falling_ps", fits["offset_falling_ps"])
     sim.emit("alpha", fits["measured"]["alpha"])
+
+    # BAND 0 AT THE SEARCH LEVEL
+    # The model's own climb ends 8 to 11 steps past the trip by where it crosses; the margin is read at
+    # the shared level, the worst of them.
     try:
-        level, margin = band0_search(fits, reset_defaults())
+        climb, climb_margin = band0_search(fits, reset_defaults())
     except ClimbError as exc:
         sys.exit(f"band 0 search level: {exc}")
-    print(f"# band 0 search: from {level.start_v:.4f} V a climb of {level.climb_cycles} cycles "
-          f"({level.climb_mv:.1f} mV), then {4 * level.force_cycles} forced updates to {level.v:.4f} V")
-    sim.emit("search_v", level.v)
-    sim.emit("search_climb_mv", level.climb_mv)
-    sim.emit("band0_margin_ps", margin)
+    print(f"# band 0 in the model's search: from {climb.start_v:.4f} V a climb of {climb.climb_cycles} cycles "
+          f"({climb.climb_mv:.1f} mV), then {4 * climb.force_cycles} forced updates to {climb.v:.4f} V, "
+          f"margin {climb_margin:.1f} ps")
+    found = fits_level(fits)
+    print(f"# {searchlevel.describe(found)}")
+    sim.emit("search_v", found.volts[0])
+    sim.emit("search_steps", found.steps, "{:d}")
+    sim.emit("search_step_mv_b0", found.step_mv[0])
+    sim.emit("search_climb_v", climb.v)
+    sim.emit("search_climb_mv", climb.climb_mv)
+    sim.emit("band0_margin_ps", T_FIT * PS - search_reads(fits, found)[0])
+
+
+# BAND PICK, MODEL AGAINST THE LINE
+
+def band_picks(c, folder, fits):
+    """The band the search rule picks on the fits' reads at 2.4 and 3.2 GHz, against the band it picks on
+    the transistors' first-edge reads at the same level (one run, a first edge a band). A period at which
+    no band reads early prints -1."""
+    found = fits_level(fits)
+    points = list(enumerate(found.volts))
+    got = line.step_runs(c, folder, points, 3e-9, "search_reads")
+    if any(d is None for d, _ in got.values()):
+        sys.exit("no far-end edge within 3 ns at the search level (search_reads.log)")
+    transistors = [got[p][0] for p in points]
+    fitted = search_reads(fits, found)
+    print("# reads at the search level, fits / transistors: "
+          + ", ".join(f"band {b} {m:.1f} / {t:.1f} ps" for b, (m, t) in enumerate(zip(fitted, transistors))))
+    equal = True
+    for fref in RIPPLE_FREFS:
+        tag = f"{fref / 1e9:.1f}".replace(".", "g")
+        picks = [line.search(reads, PS / fref) for reads in (fitted, transistors)]
+        sim.emit(f"band_model_{tag}", -1 if picks[0] is None else picks[0], "{:d}")
+        sim.emit(f"band_line_{tag}", -1 if picks[1] is None else picks[1], "{:d}")
+        equal = equal and picks[0] == picks[1]
+    sim.emit("band_pick_equal", int(equal), "{:d}")
 
 
 # MODES
@@ -920,6 +967,7 @@ def main():
 
     failure = None
     if mode == "model":
+        band_picks(c, folder, fits)
         failure, locks = model_mode(folder, fits_path)
         failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path, locks)) if f) or None
     else:

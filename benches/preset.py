@@ -3,14 +3,15 @@
 pick(corner, fref, folder) -> (band, vpre_v, lock_v)
 lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from only the runs the rule reads
 
-  band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
-          search level (line.search_level) read from a first edge; the highest early band before the first
-          late one after it
+  band    the band the search of architecture §3 picks at this corner and period: each band's delay at its
+          search level (line.search_level: the lower trip, the climb's latency and N_H fine steps) read
+          from a first edge; the highest early band before the first late one after it
   lock_v  VCTRL where that band's delay equals the period
   vpre_v  VCTRL where the delay is START_PS short of the period, so the loop starts with its far end
           early and must add delay, as after acquisition; at least the lower clamp
 
-Two ngspice runs in `folder` (seven or eight first-edge transients). A period no band reads early at, or a lock
+The search level's measurement (bias sweep, clamp trips, one pump step run), then two ngspice runs in
+`folder` (seven or eight first-edge transients). A period no band reads early at, or a lock
 point outside the picked band's clamp window, raises PresetError: the run has no preset, and no other
 condition's preset stands in for it.
 """
@@ -48,17 +49,18 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     return band, vpre_v, lock_v
 
 
-def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset"):
-    """The band the search rule picks at `period_ps` from first-edge reads at the search level, and that
-    band's tuning over the window: (band, d_search, volts, delays), delays in ps."""
+def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset", found=None):
+    """The band the search rule picks at `period_ps` from first-edge reads at the search level (`found`, a
+    searchlevel.Level, measured if not given), and that band's tuning over the window: (band, d_search,
+    volts, delays), delays in ps."""
     floor, top = line.clamp_range(corner)
-    v_search, h_ps = line.search_level(corner)
+    found = found or line.search_level(corner, folder)
+    levels = list(enumerate(found.volts))
 
-    reads = line.step_runs(corner, folder, [(b, v_search) for b in range(line.BANDS)], 3e-9, f"{name}_search",
-                           search_step)
+    reads = line.step_runs(corner, folder, levels, 3e-9, f"{name}_search", search_step)
     if any(d is None for d, _ in reads.values()):
         raise PresetError("no far-end edge in the search-level runs")
-    d_search = [reads[(b, v_search)][0] + h_ps for b in range(line.BANDS)]
+    d_search = [reads[p][0] for p in levels]
     band = line.search(d_search, period_ps)
     if band is None:
         raise PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
@@ -72,33 +74,33 @@ def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset"
     return band, d_search, volts, [runs[(band, v)][0] for v in volts]
 
 
-def pick(corner, fref, folder, start_ps=START_PS):
+def pick(corner, fref, folder, start_ps=START_PS, found=None):
     """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz), VPRE `start_ps`
     short of the lock point."""
     period_ps = 1e12 / fref
-    band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP)
+    band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP, found=found)
     picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
     assert picked == band
     return band, vpre_v, lock_v
 
 
-def lock_point(c, fref, folder, step=STEP):
+def lock_point(c, fref, folder, step=STEP, found=None):
     """(band, lock_v) as pick finds them, from the same first edges and the same curve points, with
     only the runs that the rule reads: bands from 0 up to the first late band after an early one, a band's
     read stopped once it is late, and the picked band's curve from the floor up to the first point past
     the period."""
     period_ps = 1e12 / fref
     floor, top = line.clamp_range(c)
-    v_search, h_ps = line.search_level(c)
+    found = found or line.search_level(c, folder)
     tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
 
     # SEARCH LEVEL, BAND BY BAND
-    # A read with no far-end edge by late_at is late, since the rule needs its delay only below T - h.
-    late_at = tref + (period_ps - h_ps + 10.0) * 1e-12
+    # A read with no far-end edge by late_at is late, since the rule needs its delay only below T.
+    late_at = tref + (period_ps + 10.0) * 1e-12
     reads, d_search = {}, []
-    for b in range(line.BANDS):
-        reads[b] = line.step_runs(c, folder, [(b, v_search)], late_at, f"pick_band{b}", step)[(b, v_search)][0]
-        d_search.append(np.inf if reads[b] is None else reads[b] + h_ps)
+    for b, v in enumerate(found.volts):
+        reads[b] = line.step_runs(c, folder, [(b, v)], late_at, f"pick_band{b}", step)[(b, v)][0]
+        d_search.append(np.inf if reads[b] is None else reads[b])
         if line.search(d_search, period_ps) is not None and not period_ps / 2 < d_search[-1] < period_ps:
             break
     band = line.search(d_search, period_ps)
@@ -109,7 +111,7 @@ def lock_point(c, fref, folder, step=STEP):
     volts = [float(v) for v in np.linspace(floor, top, CURVE_POINTS)]
     delays = []
     for k, v in enumerate(volts):
-        d = reads[band] if v == v_search else None
+        d = reads[band] if v == found.volts[band] else None
         if d is None:
             d = line.step_runs(c, folder, [(band, v)], 3e-9, f"pick_curve{k}", step)[(band, v)][0]
         if d is None:

@@ -27,6 +27,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 import pumpmeas  # noqa: E402
+import searchlevel  # noqa: E402
 import sim  # noqa: E402
 
 SEEDS = len(mismatch.SEEDS)  # seeds 1..20
@@ -559,12 +560,8 @@ def corner_from_args():
 
 def search_steps():
     """N_H, the forced fine UP updates of the search after the lower comparator releases, as the logic
-    resets it (rtl/dll_regs.sv), rounded up to whole CLK_L cycles of four updates as the core runs it."""
-    path = sim.ROOT / "rtl" / "dll_regs.sv"
-    found = re.findall(r"localparam\s+logic\s+\[7:0\]\s+N_H_DEFAULT\s*=\s*8'd(\d+)\s*;", path.read_text())
-    if len(found) != 1:
-        sys.exit(f"no single N_H_DEFAULT in {path}")
-    return 4 * max(1, (int(found[0]) + 3) // 4)
+    resets it, rounded up to whole CLK_L cycles of four updates as the core runs it."""
+    return searchlevel.forced_updates(searchlevel.reset_defaults()["N_H"])
 
 
 def fine_tables(results, below):

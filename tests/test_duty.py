@@ -305,12 +305,16 @@ def test_held_far_end_stops_at_the_short_end(tmp_path):
 # LOCK POINT
 
 def fake_line(monkeypatch, base, slope=1500.0):
-    """line.step_runs on a made-up line whose delay (ps) is base[band] plus slope ps/V above the floor; a
-    read with no edge before its tstop gives None. Returns the list of points read."""
+    """line.step_runs on a made-up line whose delay (ps) is base[band] plus slope ps/V above the floor, and
+    a search level at the floor in every band; a read with no edge before its tstop gives None. Returns the
+    list of points read."""
     import line
+    import searchlevel
     import sim
     floor, _ = line.clamp_range(sim.Corner("tt_0v70_25c"))
     runs = []
+    monkeypatch.setattr(line, "search_level",
+                        lambda c, folder: searchlevel.Level([floor] * 4, floor, [1.0] * 4, 31, 11, 20))
 
     def step_runs(c, folder, points, tstop, name, step=None):
         tref = line.T0 + c.params["ref_t2080"] / 0.6 / 2
@@ -332,7 +336,7 @@ def test_lock_point_is_the_preset_pick(monkeypatch, tmp_path, case):
     import preset
     import sim
     c = sim.Corner("tt_0v70_25c")
-    base = [d - 20.0 for d in case["d_search"]]
+    base = list(case["d_search"])
     lazy = fake_line(monkeypatch, base)
     if case["band"] is None:
         with pytest.raises(preset.PresetError):

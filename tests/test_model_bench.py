@@ -17,9 +17,13 @@ def exponential(d0, rise_per_v):
     return [d0 * math.exp(rise_per_v * (v - LEVELS[0])) for v in LEVELS]
 
 
-def line_fits(rows, grid, clamp_hi=0.48, vpre=0.30):
+def line_fits(rows, grid, clamp_hi=0.48, level=0.30):
+    """Fits whose search level is `level` in every band: 1 mV steps, the trip 31 of them below it."""
     table = [[float(np.interp(v, LEVELS, row)) for v in grid] for row in rows]
-    return {"line": {"vctrl_v": list(grid), "delay_ps": table}, "pump": {"vpre_v": vpre, "clamp_hi_v": clamp_hi}}
+    steps = [[1.0] * len(grid) for _ in rows]
+    return {"line": {"vctrl_v": list(grid), "delay_ps": table},
+            "pump": {"vctrl_v": list(grid), "up_fine_mv": steps, "vpre_v": level - 0.08, "clamp_lo_v": level - 0.031,
+                     "clamp_hi_v": clamp_hi}}
 
 
 # FURTHER LINE LEVELS
@@ -52,10 +56,10 @@ def test_lock_point_in_the_searched_band():
 
 
 def test_band_short_at_the_clamp_is_passed_over():
-    # band 0 reaches 190 ps at most; 195 ps reads band 1 late (its reading is 180 + 20), so the search
+    # band 0 reaches 190 ps at most; 195 ps reads band 1 late (200 ps at its search level), so the search
     # picks band 0, which cannot give it, and the logic moves on to band 1
     rows = [[150, 165, 180, 190], [180, 200, 230, 260], [300, 330, 370, 420], [420, 470, 530, 600]]
-    fits = line_fits(rows, LEVELS, clamp_hi=0.42)
+    fits = line_fits(rows, LEVELS, clamp_hi=0.42, level=0.34)
     assert bench.line.search(bench.search_reads(fits), 195.0) == 0
     band, _ = bench.lock_point(fits, 1 / 195e-12)
     assert band == 1
@@ -150,3 +154,47 @@ def test_a_band_short_of_the_running_target_is_passed_over():
     assert max(fits["line"]["delay_ps"][1]) == pytest.approx(202.5 * math.exp(0.6), abs=0.01)
     assert bench.running_start(fits, 1, 1 / 364.6e-12)[0] == 2
     assert bench.running_start(fits, 1, 1 / 355e-12)[0] == 1
+
+
+# SEARCH LEVEL ON THE FITS, AND THE BAND PICKS
+def level_fits():
+    grid = [0.20 + 0.01 * k for k in range(31)]
+    fits = search_fits(vpre=0.20, clamp_lo=0.25)
+    fits["pump"]["up_fine_mv"] = [[s] * len(grid) for s in (2.0, 1.5, 1.0, 0.5)]
+    return fits
+
+
+def test_fits_level_is_the_trip_plus_latency_and_n_h_steps_of_each_band():
+    found = bench.fits_level(level_fits())
+    assert (found.latency, found.forced, found.steps) == (11, 20, 31)
+    assert found.volts == pytest.approx([0.25 + 0.031 * s for s in (2.0, 1.5, 1.0, 0.5)], abs=1e-9)
+    reads = bench.search_reads(level_fits())
+    assert reads == pytest.approx([200 + 1000 * (v - 0.20) + 100 * b for b, v in enumerate(found.volts)], abs=1e-6)
+
+
+def test_fits_level_from_a_preset_above_the_trip_has_no_climb():
+    fits = level_fits()
+    fits["pump"]["vpre_v"] = 0.27
+    assert bench.fits_level(fits).volts[0] == pytest.approx(0.27 + 20 * 2.0e-3, abs=1e-9)
+
+
+def test_band_picks_compare_the_rule_on_fits_and_transistors(monkeypatch, capsys):
+    fits = level_fits()
+    volts = bench.fits_level(fits).volts
+    # band 0 at 312 ps on the fits reads early at 3.2 GHz (312.5 ps) and band 1 late, so band 0 is picked;
+    # 4 ps longer on transistors band 0 reads late and is skipped, and band 1 at 250 ps is picked
+    fits["line"]["delay_ps"][0] = [312.0 + 1000 * (v - volts[0]) for v in fits["line"]["vctrl_v"]]
+    transistors = [316.0, 250.0, 330.0, 400.0]
+    monkeypatch.setattr(bench.line, "step_runs",
+                        lambda c, folder, points, tstop, name, step=None: {p: (transistors[p[0]], 10.0) for p in points})
+    bench.band_picks(None, None, fits)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert out["band_model_3g2"] == "0" and out["band_line_3g2"] == "1"
+    assert out["band_pick_equal"] == "0"
+
+
+def test_band_picks_with_no_edge_fail(monkeypatch):
+    monkeypatch.setattr(bench.line, "step_runs",
+                        lambda c, folder, points, tstop, name, step=None: {p: (None, None) for p in points})
+    with pytest.raises(SystemExit):
+        bench.band_picks(None, None, level_fits())
