@@ -733,7 +733,7 @@ def main():
 
     # TUNING CURVES, FIRST EDGE
     grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]
-    points = [(b, v) for b in range(BANDS) for v in grid] + [p for p in reads if p[1] not in grid]
+    points = [(b, v) for b in range(BANDS) for v in grid]
     res = step_runs(c, folder, points, 3e-9, "sweep")
     missing = [p for p, (d, _) in res.items() if d is None]
     if missing:
@@ -750,9 +750,14 @@ def main():
     # BAND ENDS AND SEARCH LEVEL, RUNNING CLOCK
     # Each band's lower end (and the search level) with the reference at T_min, its upper end at T_max:
     # the ends the cover rests on at either end of the range. At T_min the upper ends of the slow bands
-    # do not pass the clock at all, so they are not read there.
+    # do not pass the clock at all, so they are not read there. A running clock needs only a guess of
+    # its first edge, so the search levels take theirs from the curves (exponential between grid points)
+    # instead of first-edge runs of their own.
+    guesses = dict(first)
+    for b, v in reads:
+        guesses.setdefault((b, v), float(np.exp(np.interp(v, grid, np.log([first[(b, g)] for g in grid])))))
     low_ends = clocked_runs(c, folder, list(dict.fromkeys([(b, floor) for b in range(BANDS)] + reads)),
-                            T_MIN_PS * 1e-12, first, "ends_tmin")
+                            T_MIN_PS * 1e-12, guesses, "ends_tmin")
     high_ends, high_levels = upper_ends(c, folder, grid, first)
     dmin = [low_ends[(b, floor)] for b in range(BANDS)]
     dmax = [high_ends[b] for b in range(BANDS)]
@@ -823,7 +828,7 @@ def main():
     sim.emit("rx_power_mw", p_rx)
     sim.emit("rx_delay_ps", max(drx for _, drx in res.values()))
     ends = low_ends | {(b, high_levels[b]): d for b, d in high_ends.items()}
-    shifts = [d - first[p] for p, d in ends.items()]
+    shifts = [d - first[p] for p, d in ends.items() if p in first]
     sim.emit("clocked_shift_ps", max(shifts, key=abs))
     for b in range(BANDS):
         sim.emit(f"dead_b{b}_v", dead[b])
