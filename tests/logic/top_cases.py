@@ -227,6 +227,56 @@ async def search_lock_at_two_periods_refused(dut):
     note("search_lock_at_two_periods_refused", f"refused: {row['err']}")
 
 
+# Band 0 at the worst of 20 seeds at ss 0 C, 3.2 GHz, read at the logic's own search level (line mismatch
+# run): band 0 and bands 1 and 2 late, band 3 early between 3T/2 and 2T
+WORST_SEED_FITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "fits_ss_0c.json")
+WORST_SEED_READS_PS = (329.5, 395.0, 440.0, 560.0)
+
+
+def first_reads(trace, bands):
+    """Each band's delay at the first update it is read with the pump off, or None."""
+    reads = [None] * bands
+    for r in trace:
+        if not r.pump_en and not r.preset and reads[r.band] is None:
+            reads[r.band] = r.delay_ps
+    return reads
+
+
+def worst_seed_fits(fits, fref, regs):
+    """The fits with each band's row scaled so that the band reads WORST_SEED_READS_PS where the logic's
+    first search reads it (the model's search pass in that band, from reset)."""
+    fits = copy.deepcopy(fits)
+    rows = fits["line"]["delay_ps"]
+    for band, target in enumerate(WORST_SEED_READS_PS):
+        loop = Loop(fits, 1 / fref)
+        search_level(loop, band, regs["preset_count"], regs["n_h"], before=regs["bias_wait"])
+        scale = target / loop.delay_ps(band)
+        rows[band] = [d * scale for d in rows[band]]
+    return fits
+
+
+@cocotb.test()
+async def search_worst_seed_ss_0c(dut):
+    """Band 0 at the worst seed's margin (-17 ps) at ss 0 C and 3.2 GHz: the search skips bands 0 to 2 and
+    reads band 3 early at 560 ps, near 2T. The logic must not lock with |D - T| > T/2."""
+    fref = 3.2e9
+    period_ps = 1e12 / fref
+    fits = load(WORST_SEED_FITS)
+    regs = {**Top.DEFAULTS, **search_regs(fits, 1 / fref)}
+    fits = worst_seed_fits(fits, fref, regs)
+    trace = []
+    row, _, _ = await lock_from_reset(dut, fits, fref, trace=trace)
+    reads = first_reads(trace, fits["bands"])
+    assert reads[0] is not None and abs(reads[0] - WORST_SEED_READS_PS[0]) < 2.0, \
+        f"band 0 first read at {reads[0]} ps, not at {WORST_SEED_READS_PS[0]} ps"
+    text = ", ".join("-" if d is None else f"{d:.0f}" for d in reads)
+    if row["lock_time_us"] is not None:
+        assert lock_error(row["locked_delay_ps"], period_ps) is None, \
+            f"bands read at {text} ps; band {row['band']} locked at D - T " \
+            f"{row['locked_delay_ps'] - period_ps:+.0f} ps: {row['err']}"
+    note("search_worst_seed_ss_0c", f"bands read at {text} ps; {row['err'] or lock_ok(row)}")
+
+
 @cocotb.test()
 async def cal_out_of_range(dut):
     """1.0 GHz: every band at its search level is below T/2 and reads late, so no band is early."""
