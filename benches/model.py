@@ -634,10 +634,11 @@ def placement_reads(fits):
 
 def fits_level(fits):
     """The search level (searchlevel.Level) on the fits: the fitted lower trip, VPRE, and each band's
-    fitted fine UP step at the trip."""
+    fitted fine UP step where the steps start (the trip, or VPRE where that lies above it)."""
     pump = fits["pump"]
     trip = pump["clamp_lo_v"]
-    steps = [float(np.interp(trip, pump["vctrl_v"], row)) for row in pump["up_fine_mv"]]
+    start = max(trip, pump["vpre_v"])
+    steps = [float(np.interp(start, pump["vctrl_v"], row)) for row in pump["up_fine_mv"]]
     return searchlevel.level(trip, steps, start_v=pump["vpre_v"])
 
 
