@@ -51,6 +51,9 @@ FREF_POWER = 3.2e9
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
 STEP_CLOCKED = "1p"       # max time step with a running clock (crossings interpolated)
+# The tuning curves' first edges at 1 ps steps lie 0.05-0.09 ps above those at 0.5 ps (ss 0 C, the sixteen
+# grid points), at 0.58 of the run time. Every row reads the running-clock runs, not these.
+STEP_CURVES = "1p"
 DEAD_GRID = 0.005         # VCTRL grid of the dead-level search
 DEAD_PERIODS = (7, 6)     # reference periods at T_MIN, then at T_MAX, in one transient
 DEAD_CHECKED = 3          # the last periods of each part that must carry a full-swing far-end edge
@@ -734,7 +737,7 @@ def main():
     # TUNING CURVES, FIRST EDGE
     grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]
     points = [(b, v) for b in range(BANDS) for v in grid]
-    res = step_runs(c, folder, points, 3e-9, "sweep")
+    res = step_runs(c, folder, points, 3e-9, "sweep", STEP_CURVES)
     missing = [p for p, (d, _) in res.items() if d is None]
     if missing:
         sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
