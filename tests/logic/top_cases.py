@@ -227,8 +227,9 @@ async def search_lock_at_two_periods_refused(dut):
     note("search_lock_at_two_periods_refused", f"refused: {row['err']}")
 
 
-# Band 0 at the worst of 20 seeds at ss 0 C, 3.2 GHz, read at the logic's own search level (line mismatch
-# run): band 0 and bands 1 and 2 late, band 3 early between 3T/2 and 2T
+# The worst of 20 seeds at ss 0 C, 3.2 GHz, at the logic's own search level (design review F8): band 0 at
+# -17 ps of margin, bands 1 and 2 late inside (T, 3T/2), band 3 early at 560 ps inside (3T/2, 2T). The
+# rest of the fits are the model bench's at ss 0 C.
 WORST_SEED_FITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "fits_ss_0c.json")
 WORST_SEED_READS_PS = (329.5, 395.0, 440.0, 560.0)
 
