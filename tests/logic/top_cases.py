@@ -228,10 +228,11 @@ async def search_lock_at_two_periods_refused(dut):
 
 
 # The worst of 20 seeds at ss 0 C, 3.2 GHz, at the logic's own search level (design review F8): band 0 at
-# -17 ps of margin, bands 1 and 2 late inside (T, 3T/2), band 3 early at 560 ps inside (3T/2, 2T). The
-# rest of the fits are the model bench's at ss 0 C.
+# -54.8 ps of margin (seed 18 of the line mismatch run, where the review estimated -17 ps), bands 1 and 2
+# late inside (T, 3T/2), band 3 early at 560 ps inside (3T/2, 2T). The rest of the fits are the model
+# bench's at ss 0 C.
 WORST_SEED_FITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "fits_ss_0c.json")
-WORST_SEED_READS_PS = (329.5, 395.0, 440.0, 560.0)
+WORST_SEED_READS_PS = (367.3, 395.0, 440.0, 560.0)
 
 
 def first_reads(trace, bands):
@@ -258,8 +259,8 @@ def worst_seed_fits(fits, fref, regs):
 
 @cocotb.test()
 async def search_worst_seed_ss_0c(dut):
-    """Band 0 at the worst seed's margin (-17 ps) at ss 0 C and 3.2 GHz: the search skips bands 0 to 2 and
-    reads band 3 early at 560 ps, near 2T. The logic must not lock with |D - T| > T/2."""
+    """Band 0 at the worst seed's margin at ss 0 C and 3.2 GHz: the search skips bands 0 to 2 and reads
+    band 3 early at 560 ps, near 2T. The logic must not lock with |D - T| > T/2."""
     fref = 3.2e9
     period_ps = 1e12 / fref
     fits = load(WORST_SEED_FITS)
