@@ -732,7 +732,7 @@ def main():
     # SEARCH LEVEL
     found = search_level(c, folder)
     print(f"# {searchlevel.describe(found)}", flush=True)
-    reads = [(b, v) for b, v in enumerate(found.volts)]
+    reads = list(enumerate(found.volts))
 
     # TUNING CURVES, FIRST EDGE
     grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]

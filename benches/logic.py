@@ -52,6 +52,27 @@ def reset_x_outputs(workdir):
         return None
 
 
+def tally(results, notes, listed_misses=LISTED_MISSES):
+    """(failures, listed misses, printed lines) of the cases' results ({name: failure text or None}). A
+    listed case that did not run is a failure."""
+    failures = listed = 0
+    lines = []
+    for name, failure in results.items():
+        if failure is None:
+            lines.append(f"case {name}: pass" + (f" ({notes[name]})" if name in notes else "")
+                         + (", listed as a miss" if name in listed_misses else ""))
+        elif name in listed_misses:
+            listed += 1
+            lines.append(f"case {name}: listed miss, {listed_misses[name]} ({' '.join(str(failure).split())[:300]})")
+        else:
+            failures += 1
+            lines.append(f"case {name}: miss ({' '.join(str(failure).split())[:300]})")
+    for name in sorted(set(listed_misses) - set(results)):
+        failures += 1
+        lines.append(f"case {name}: listed as a miss and not run")
+    return failures, listed, lines
+
+
 def main():
     started = time.time()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
@@ -73,20 +94,8 @@ def main():
             entry = json.loads(line)
             notes[entry["case"]] = entry["note"]
 
-    failures = listed = 0
-    for name, failure in results.items():
-        if failure is None:
-            print(f"case {name}: pass" + (f" ({notes[name]})" if name in notes else "")
-                  + (", listed as a miss" if name in LISTED_MISSES else ""))
-        elif name in LISTED_MISSES:
-            listed += 1
-            print(f"case {name}: listed miss, {LISTED_MISSES[name]} ({' '.join(str(failure).split())[:300]})")
-        else:
-            failures += 1
-            print(f"case {name}: miss ({' '.join(str(failure).split())[:300]})")
-    for name in sorted(set(LISTED_MISSES) - set(results)):
-        failures += 1
-        print(f"case {name}: listed as a miss and not run")
+    failures, listed, lines = tally(results, notes)
+    print("\n".join(lines))
 
     reset_x = reset_x_outputs(workdir / "reset")
     print(f"failures = {failures}")
