@@ -1136,8 +1136,14 @@ Not fixed:
   --mismatch --corner ss_0v665_105c --temp 0` at 420299d, each seed climbing by the nominal pump's
   steps). Cause: the
   lower trip's spread (17.7 mV σ) and the line's own spread against VBP, now with 45 mV of climb on top.
-  Fix: not in this work; design review F8's band plan (N_H from the drift less the latency) and F1's
-  bands are where it is taken up.
+  At ff 105 °C the worst seed keeps 117.4 ps (nominal 144.3 ps). Fix: not in this work; design review
+  F8's band plan (N_H from the drift less the latency) and F1's bands are where it is taken up.
+- **Model and transistors picked different bands.** Symptom: the model read the bands at the vpre cell's
+  level and the benches at the window's floor plus 20 ps, so at four conditions the model locked one
+  band lower (design review F7). Fix: both take the level above. Result: the model bench's pick on its
+  fits and the rule's pick on first-edge transistor runs at the same level agree at 2.4 and 3.2 GHz at
+  all six conditions (band_pick_equal = 1, `python3 benches/model.py --corner ... --temp ...` at
+  bbea338 and f0cec8f), with the reads 0.6 ps apart at most.
 - **The worst seed locks at 2T.** Symptom: the logic bench's case search_worst_seed_ss_0c (band 0 late at
   the worst seed's margin, bands 1 and 2 late, band 3 early at 560 ps) locks band 3 at D = 623.6 ps,
   2.00 T. Cause: the detector reads early in (3T/2, 2T) as in (T/2, T), and no band before band 3 reads
