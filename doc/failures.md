@@ -1143,7 +1143,7 @@ Not fixed:
   band lower (design review F7). Fix: both take the level above. Result: the model bench's pick on its
   fits and the rule's pick on first-edge transistor runs at the same level agree at 2.4 and 3.2 GHz at
   all six conditions (band_pick_equal = 1, `python3 benches/model.py --corner ... --temp ...` at
-  bbea338 and f0cec8f), with the reads 0.6 ps apart at most.
+  bbea338, f0cec8f and f8735f0), with the reads 0.6 ps apart at most.
 - **The worst seed locks at 2T.** Symptom: the logic bench's case search_worst_seed_ss_0c (band 0 late at
   the worst seed's margin, bands 1 and 2 late, band 3 early at 560 ps) locks band 3 at D = 623.6 ps,
   2.00 T. Cause: the detector reads early in (3T/2, 2T) as in (T/2, T), and no band before band 3 reads
