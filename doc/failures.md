@@ -1143,7 +1143,7 @@ Not fixed:
   (`python3 benches/line.py --corner ss_0v665_105c --temp 105` at f8735f0). Cause: the search keeps a
   band until the next one reads late, so band b must reach band b + 1's read at its search level, not
   its floor plus 20 ps. At T = 341.2 ps band 1 reads 341.4 ps, late, and band 0 ends at 342.2 ps at the
-  upper clamp. Fix: none here; the band overlap from the drift (design review F1, F10) covers it.
+  top of its tuning. Fix: none here; the band overlap from the drift (design review F1, F10) covers it.
 - **Model and transistors picked different bands.** Symptom: the model read the bands at the vpre cell's
   level and the benches at the window's floor plus 20 ps, so at four conditions the model locked one
   band lower (design review F7). Fix: both take the level above. Result: the model bench's pick on its
