@@ -1140,7 +1140,7 @@ Not fixed:
   F8's band plan (N_H from the drift less the latency) and F1's bands are where it is taken up.
 - **Little cover left at 105 °C.** Symptom: at the real level the cover margin falls at 105 °C, from
   20.8 to 1.0 ps at ss, from 20.0 to 6.8 ps at tt and from 33.3 to 6.6 ps at ff (closing CI run of
-  60f6df7 against `python3 benches/line.py --corner ... --temp 105` at f8735f0), while it holds or rises
+  60f6df7 against `python3 benches/line.py --corner ... --temp 105` at 88b0a19), while it holds or rises
   at 0 °C (ss 73.2, tt 31.5, ff 37.3 ps). Band 0's margin is 40.4 ps at ss 105 °C (65.5 before). Cause: the search keeps a
   band until the next one reads late, so band b must reach band b + 1's read at its search level, not
   its floor plus 20 ps. At T = 341.2 ps band 1 reads 341.4 ps, late, and band 0 ends at 342.2 ps at the
