@@ -1119,53 +1119,54 @@ Not fixed:
 - **Band 0 read below the level the search makes.** Symptom: at ss 0 °C the line bench read band 0 with
   69.2 ps of margin and the model bench with 35.4 ps (d2ce7c5, `python3 benches/line.py --corner
   ss_0v665_105c --temp 0`). Cause: the line bench, its mismatch run and the preset read each band at the
-  window's floor (or the seed's lower trip) plus 20 ps of delay, while the logic climbs until it sees
-  CLLO fall through its two flops, 8 to 11 fine steps past the trip, and then takes the N_H = 20 forced
-  steps. Fix: one level for every bench, the lower trip on VBP as VCTRL (through the bias cell's sweep)
-  plus 11 and 20 fine steps of each band's own fine UP step, measured on the pump at the trip (a pump
-  step run of one slot a band, 3.3 core-s at ss 0 °C). The model bench takes the same rule on its fits.
-  Note that the step that crosses the trip can land up to one more step above it, about 1.5 mV at ss
-  0 °C. Result (f0cec8f): at ss 0 °C the level is 0.3247 V (trip 0.2796 V, 1.455 mV a step in band 0) and band 0
-  reads 293.1 ps, a margin of 19.38 ps on the line bench and 19.48 ps on the fits (0.3239 V), so the
-  rows band0_margin and band0_margin_search (20 ps) now miss at ss 0 °C; at tt 25 °C the margin is
-  109.2 ps (127.5 before). The model's own climb, with its fitted steps falling above the trip, reads
-  35.4 ps at ss 0 °C, because it crossed 8 steps past the trip there.
+  window's floor (or the seed's lower trip) plus 20 ps of delay, while the logic climbs until it sees CLLO
+  fall through its two flops, 8 to 11 fine steps past the trip, and then takes the N_H = 20 forced steps.
+  Fix: one level for every bench, the lower trip on VBP as VCTRL (through the bias cell's sweep) plus 11
+  and 20 fine steps of each band's own fine UP step, measured on the pump at the trip (a pump step run of
+  one slot a band, 3.3 core-s at ss 0 °C). The model bench takes the same rule on its fits. Note that the
+  step that crosses the trip can land up to one more step above it, about 1.5 mV at ss 0 °C. Result
+  (f0cec8f): at ss 0 °C the level is 0.3247 V (trip 0.2796 V, 1.455 mV a step in band 0) and band 0 reads
+  293.1 ps, a margin of 19.38 ps on the line bench and 19.48 ps on the fits (0.3239 V), so the rows
+  band0_margin and band0_margin_search (20 ps) now miss at ss 0 °C; at tt 25 °C the margin is 109.2 ps
+  (127.5 before). The model's own climb, with its fitted steps falling above the trip, reads 35.4 ps at ss
+  0 °C, because it crossed 8 steps past the trip there.
 - **Worst seed far past T at the real level.** Symptom: the line mismatch run at ss 0 °C, 20 seeds, reads
   band 0's worst margin at -54.8 ps (seed 18), with seven seeds below the 20 ps line and five below 0,
   against 16.6 ps at the trip plus 20 ps in the closing CI run of 60f6df7 (`python3 benches/line.py
-  --mismatch --corner ss_0v665_105c --temp 0` at 420299d, each seed climbing by the nominal pump's
-  steps). Cause: the
-  lower trip's spread (17.7 mV σ) and the line's own spread against VBP, now with 45 mV of climb on top.
-  At ff 105 °C the worst seed keeps 117.4 ps (nominal 144.3 ps). Fix: not in this work; design review
-  F8's band plan (N_H from the drift less the latency) and F1's bands are where it is taken up.
-- **Little cover left at 105 °C.** Symptom: at the real level the cover margin falls at 105 °C, from
-  20.8 to 1.0 ps at ss, from 20.0 to 6.8 ps at tt and from 33.3 to 6.6 ps at ff (closing CI run of
-  60f6df7 against `python3 benches/line.py --corner ... --temp 105` at 88b0a19), while it holds or rises
-  at 0 °C (ss 73.2, tt 31.5, ff 37.3 ps). Band 0's margin is 40.4 ps at ss 105 °C (65.5 before). Cause: the search keeps a
-  band until the next one reads late, so band b must reach band b + 1's read at its search level, not
-  its floor plus 20 ps. At T = 341.2 ps band 1 reads 341.4 ps, late, and band 0 ends at 342.2 ps at the
-  top of its tuning. Fix: none here; the band overlap from the drift (design review F1, F10) covers it.
+  --mismatch --corner ss_0v665_105c --temp 0` at 420299d, each seed climbing by the nominal pump's steps).
+  Cause: the lower trip's spread (17.7 mV σ) and the line's own spread against VBP, now with 45 mV of
+  climb on top. At ff 105 °C the worst seed keeps 117.4 ps (nominal 144.3 ps). Fix: not in this work;
+  design review F8's band plan (N_H from the drift less the latency) and F1's bands are where it is taken
+  up.
+- **Little cover left at 105 °C.** Symptom: at the real level the cover margin falls at 105 °C, from 20.8
+  to 1.0 ps at ss, from 20.0 to 6.8 ps at tt and from 33.3 to 6.6 ps at ff (closing CI run of 60f6df7
+  against `python3 benches/line.py --corner ... --temp 105` at 88b0a19), while it holds or rises at 0 °C
+  (ss 73.2, tt 31.5, ff 37.3 ps). Band 0's margin is 40.4 ps at ss 105 °C (65.5 before). Cause: the search
+  keeps a band until the next one reads late, so band b must reach band b + 1's read at its search level,
+  not its floor plus 20 ps. At T = 341.2 ps band 1 reads 341.4 ps, late, and band 0 ends at 342.2 ps at
+  the top of its tuning. Fix: none here; the band overlap from the drift (design review F1, F10) covers
+  it.
 - **Model and transistors picked different bands.** Symptom: the model read the bands at the vpre cell's
-  level and the benches at the window's floor plus 20 ps, so at four conditions the model locked one
-  band lower (design review F7). Fix: both take the level above. Result: the model bench's pick on its
-  fits and the rule's pick on first-edge transistor runs at the same level agree at 2.4 and 3.2 GHz at
-  all six conditions (band_pick_equal = 1, `python3 benches/model.py --corner ... --temp ...` at
-  bbea338, f0cec8f and f8735f0), with the reads 0.6 ps apart at most.
+  level and the benches at the window's floor plus 20 ps, so at four conditions the model locked one band
+  lower (design review F7). Fix: both take the level above. Result: the model bench's pick on its fits and
+  the rule's pick on first-edge transistor runs at the same level agree at 2.4 and 3.2 GHz at all six
+  conditions (band_pick_equal = 1, `python3 benches/model.py --corner ... --temp ...` at bbea338, f0cec8f
+  and f8735f0), with the reads 0.6 ps apart at most.
 - **The worst seed locks at 2T.** Symptom: the logic bench's case search_worst_seed_ss_0c (band 0 late at
-  the worst seed's margin, bands 1 and 2 late, band 3 early at 560 ps) locks band 3 at D = 623.6 ps,
-  2.00 T. Cause: the detector reads early in (3T/2, 2T) as in (T/2, T), and no band before band 3 reads
-  early, so the search takes band 3 and acquisition stops at the first late decision near 2T. Fix: not
-  in the logic yet (rtl is unchanged by this work); the case runs as a listed miss of the logic bench,
-  printed and counted in listed_misses instead of failures.
-- **The nominal band 2 sits on 3T/2 at ss 0 °C.** At the real level the nominal part's band 2 reads
-  470.9 ps at ss 0 °C against 3T/2 = 468.75 ps at 3.2 GHz, so it reads early there. The search is not
-  misled while band 0 reads early first (band 1 at 367.1 ps is late and stops it), but a seed that moves
-  band 0 past T meets a band that reads early at about 2T.
+  the worst seed's margin, bands 1 and 2 late, band 3 early at 560 ps) locks band 3 at D = 623.6 ps, 2.00
+  T. Cause: the detector reads early in (3T/2, 2T) as in (T/2, T), and no band before band 3 reads early,
+  so the search takes band 3 and acquisition stops at the first late decision near 2T. Fix: not in the
+  logic yet (rtl is unchanged by this work); the case runs as a listed miss of the logic bench, printed
+  and counted in listed_misses instead of failures.
+- **The nominal band 2 sits on 3T/2 at ss 0 °C.** At the real level the nominal part's band 2 reads 470.9
+  ps at ss 0 °C against 3T/2 = 468.75 ps at 3.2 GHz, so it reads early there. The search is not misled
+  while band 0 reads early first (band 1 at 367.1 ps is late and stops it), but a seed that moves band 0
+  past T meets a band that reads early at about 2T.
 - **Line bench cost.** The reads at the search level are four running-clock transients more at T_min
-  (about 18 core-s at ss 0 °C) and the level's measurement 3.3 core-s. Their first-edge guesses come
-  from the tuning curves (exponential between grid points), and the tuning curves' first edges run at
-  1 ps steps, 0.05-0.09 ps above those at 0.5 ps at ss 0 °C. Result: 341.1 core-s at ss 0 °C and
-  312.5 at tt 25 °C, against 366.3 and 330.7 before (d2ce7c5, both by hand, two runs at once). The
-  figures that do not rest on the search reads are unchanged, and rx_delay_ps and clocked_shift_ps move
-  by at most 0.06 ps. The cover margin rises from 21.1 to 73.2 ps at ss 0 °C and from 22.5 to 27.7 ps
-  at tt 25 °C, and at tt 25 °C the 3.2 GHz pick moves from band 2 to band 1.
+  (about 18 core-s at ss 0 °C) and the level's measurement 3.3 core-s. Their first-edge guesses come from
+  the tuning curves (exponential between grid points), and the tuning curves' first edges run at 1 ps
+  steps, 0.05-0.09 ps above those at 0.5 ps at ss 0 °C. Result: 341.1 core-s at ss 0 °C and 312.5 at tt 25
+  °C, against 366.3 and 330.7 before (d2ce7c5, both by hand, two runs at once). The figures that do not
+  rest on the search reads are unchanged, and rx_delay_ps and clocked_shift_ps move by at most 0.06 ps.
+  The cover margin rises from 21.1 to 73.2 ps at ss 0 °C and from 22.5 to 27.7 ps at tt 25 °C, and at tt
+  25 °C the 3.2 GHz pick moves from band 2 to band 1.
