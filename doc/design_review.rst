@@ -48,7 +48,7 @@ Plan review (R1-R11)
      - medium
      - Search reads each band at floor + h (N_H forced-UP fine steps); overlap >= 2h
      - line bench headroom; logic bench drift case
-     - partly: the search reads each band at its search level and the logic bench's drift case (+-20 ps over 10 us) keeps lock; h from the measured drift is the band plan's (case-S1-drift on the pending list)
+     - partly: every bench reads each band at the one search level (the lower trip, the climb's worst latency of 11 fine steps and the N_H steps, F8) and the logic bench's drift case (+-20 ps over 10 us) keeps lock; h from the measured drift is the band plan's (case-S1-drift on the pending list)
    * - R5
      - 50 MHz ripple trips loss of lock
      - high

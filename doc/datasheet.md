@@ -204,7 +204,7 @@ line's band complements come from one inverter set in `vcdl`, which left every f
 
 Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 margin ≥ 20 ps (project
 row, design review R3 and C2), dead margin ≥ 0 and no band dead at VDD (project rows, pending). The
-band 0 margin reads band 0 at the lower trip plus h = 20 ps. The line's and bias cell's power at the
+band 0 margin reads band 0 at the search level, the lower trip plus the climb's worst latency (11 fine steps) and the N_H = 20 forced steps, each band at its own fine step measured on the pump at the trip. The line's and bias cell's power at the
 3.2 GHz lock point rose from 0.40 to 1.09 mW at tt 0 °C with the VBP buffer's 24 half replicas.
 
 ### Line above the window
@@ -239,7 +239,7 @@ takes VCTRL to VPRE without a clock.
 The line mismatch run (bench `line_mismatch`, `benches/line.py --mismatch`) draws every transistor of
 the receiver, the bias cell and each of the eleven stages on its own (σ = 15 mV, seeds 1–20), and each
 seed's trips from its own vpre cell and clamp comparators, swept on VBP. For each seed the bias cell's
-sweep gives the VCTRL that puts its VBP on each level; band 0 is read at the seed's lower trip plus h at
+sweep gives the VCTRL that puts its VBP on each level; band 0 is read at the seed's lower trip plus the corner's 31 nominal fine steps at
 T_min and the top band at the seed's top of tuning at T_max, as the nominal bench reads its ends, at
 steps of at most 2 ps. Each seed's dead level runs only by hand (`make line-mismatch`, about 9.5 min a
 seed). Runs: CI.
