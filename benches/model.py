@@ -292,7 +292,10 @@ class Pump:
             text += f"v{name} {name} 0 {pwl(pts)}\n"
         text += f".option method=trap rshunt=1e12\n.tran 1p {tstop:.4e} 0 {PUMP_MAX_STEP}\n"
         text += ".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl) v(upp) v(dnp) v(turbo) v(b0) v(b1) v(b2)\n.endc\n"
-        sim.ngspice(self.folder, text, "steps")
+        # The split clamp comparators (sources on 50 kOhm) stopped this run at 0.3 ps at ss 0 C with the
+        # default 1 pA current tolerance; it is run again at 0.1 nA, far below a step's charge.
+        loose = text.replace(".option method=trap rshunt=1e12\n", ".option method=trap rshunt=1e12 abstol=1e-10\n", 1)
+        sim.ngspice_first(self.folder, [("steps", text, ""), ("steps_abstol", loose, "with abstol = 0.1 nA")])
         d = fm.read_columns(self.folder / "steps.dat", 8)
         t, v = d[:, 0], d[:, 1]
 

@@ -1168,6 +1168,15 @@ Not fixed:
 - **Attempt 7: tails of 8 and sinks of 4 (twice the comparators' current).** 6.4 / 5.8 mV at ff 105 C,
   but 11.9 uA against 7.9 uA for the comparators and their bias there. Not kept for the power.
 
+- **The model bench's step run stopped at ss 0 °C with the split comparators.** Symptom: `python3
+  benches/model.py --corner ss_0v665_105c --temp 0` at 9d0e9ef stopped in its pump step run at 0.33 ps
+  ("timestep too small" on a source's branch), after the operating point had needed gmin stepping. The
+  same deck with source stepping, without the shunt, with gear, with KLU, with half the step or with
+  itl4 = 100 stopped as well, within 11 ps. Cause: the comparators' sources now sit on 50 kOhm, and
+  near their operating point the branch currents do not settle to the default current tolerance of
+  1 pA. Fix: where the run stops it is run again with abstol = 0.1 nA, which moves a fine step's charge
+  by far less than its 1.5 mV. With it the bench finished at ss 0 °C (155 core-s).
+
 ### Drift over the supply and temperature box (aids/drift.py; loop bench with --supply-step)
 We measured the forward path's drift as a frozen loop sees it: the loop capacitor is tied to VDD, so
 VDD − VCTRL (the drop) holds while VDD and the temperature move. At each process (tt, ss, ff), with each
