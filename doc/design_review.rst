@@ -471,13 +471,13 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - medium
      - One search level for the model, the line bench and the logic bench (F8)
      - model bench band against the line bench rule's pick at every condition
-     - open
+     - met where run: the model bench prints band_model, band_line and band_pick_equal at 2.4 and 3.2 GHz (row band_pick_equal); equal at all six conditions by hand (Design failures, "One search level")
    * - F8
      - The climb runs 8-11 fine steps past the lower trip before the N_H steps, so band 0 is read 50-55 ps of delay above where the benches read it at ss 0 C, and the worst seed locks at 2T
      - high
      - One search level: the lower trip plus the synchroniser's latency in climb steps plus N_H fine steps, with the corner's steps; the latency counts toward h
      - line bench and line mismatch run at that level; model bench; logic bench case at the worst seed's margin
-     - open
+     - partly: one definition of the search level (``benches/searchlevel.py``) is read by the line bench, its mismatch run, the preset pick, the detector and the model bench; at that level band 0's margin at ss 0 C is at the limit nominally and misses at the worst seed, and the logic bench's worst-seed case locks at 2T (a listed miss); the latency is not yet counted toward h (``signoff/pending`` band0_margin_search, band0_margin_seeds_ss, logic-2t-worst-seed)
    * - F9
      - REF_LOST on the CLK_L reset would freeze the heartbeat, so the host cannot see the reference return
      - high
@@ -489,4 +489,4 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - h and the band overlap from the drift over the supply and temperature box (S1); the lock point at least the drift above the lower trip in the band the search picks
      - line bench drift; model bench drift run; transistor loop with a 35 mV drop and rise (outside CI)
-     - open
+     - partly: with the bands read at the one search level (F8) the loop at tt 3.2 GHz locks in band 1, and a 35 mV drop and a 35 mV rise during lock both keep lock (``make loop-supply``, datasheet, "Supply step during lock"); the drift over the box is measured by hand (``aids/drift.py``), but the vpre cell's taps are not fixed drops below VDD, and the tracking rows and h from the drift are not built (``signoff/pending`` vpre-fixed-drop, track-margin)

@@ -183,6 +183,26 @@ divider's power-up glitch gives that edge. The same two decks with only a real P
 (design review F2), which the loop bench does not have yet. Both misses stay listed on
 `signoff/pending` (loop-seeds).
 
+### Supply step during lock
+
+`make loop-supply` runs the loop bench at tt, 3.2 GHz, with the supply (VDD and VPRE, the clamp taps
+moving to the vpre cell's own levels at the new supply) stepped by −35 mV and by +35 mV over 1 ns,
+8 updates after LOCKED, and watches 24 updates after the step (`benches/loop.py --supply-step MV`).
+Runs: `make loop-supply` by hand at ccb9a9a.
+
+| Step | Preset band / lock VCTRL | Worst error after the step | Error at the end | VBP above the lower tap, closest | Blocked updates | Loss of lock | Core time |
+|---|---|---|---|---|---|---|---|
+| −35 mV | 1 / 0.376 V | −3.4 ps | −1.7 ps | 55.7 mV | 0 | no | 387 s |
+| +35 mV | 1 / 0.376 V | −5.5 ps | −2.2 ps | 79.2 mV | 0 | no | 386 s |
+
+Both steps keep lock. Before the search level was read where the logic makes it, the bench locked this
+case in band 2 at 0.321 V, and the same −35 mV step left VBP 1.2 mV above the lower tap (at 951da17).
+With the taps held at their 0.70 V levels instead, that lock point lost lock, as design review F10
+describes (Design failures, "Drift over the supply and temperature box"). The vpre cell's taps follow
+about 0.44 (VLO) and 0.69 (VHI) of a supply change, so they are not the fixed drops below VDD that the
+level table gives, and the drift over the whole supply and temperature box is not yet held by a row
+(`signoff/pending`, vpre-fixed-drop and track-margin).
+
 ## Forward path
 
 Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
