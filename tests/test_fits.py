@@ -174,7 +174,8 @@ def test_bench_fits_load(path):
     line = np.array(fits["line"]["delay_ps"])
     assert np.all(np.diff(line, axis=0) > 0), "bands must add delay"
     pump = fits["pump"]
-    assert pump["clamp_lo_v"] < pump["vpre_v"] + 0.02 and pump["vpre_v"] < pump["clamp_hi_v"]
+    # VPRE is the low preset, below the lower trip, from which the search climbs
+    assert pump["vpre_v"] < pump["clamp_lo_v"] < pump["clamp_hi_v"]
 
 
 def test_fits_without_a_section_fail(tmp_path):
