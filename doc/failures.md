@@ -1177,6 +1177,15 @@ Not fixed:
   1 pA. Fix: where the run stops it is run again with abstol = 0.1 nA, which moves a fine step's charge
   by far less than its 1.5 mV. With it the bench finished at ss 0 °C (155 core-s).
 
+- **Band 0 under mismatch at ss 0 °C, attempt 1 at the row band0_margin_seeds_ss (20 ps).** The split
+  trips were run through the line mismatch run (20 seeds, ss 0 °C). At the old proxy level (each seed's
+  lower trip plus 20 ps) the worst seed rose from 16.6 ps (closing CI run of 60f6df7) to 42.7 ps (by hand
+  at 2b22e73, lower trip 6.4 mV sigma). At the search level the logic makes (the trip plus 31 fine
+  steps, 45 mV at ss 0 °C) it rose from -54.8 ps (old trips, 420299d) to -15.5 ps (by hand at 9d0e9ef,
+  nominal 20.2 ps). Still a miss: what is left is the line's own spread against VBP (VBP against VCTRL
+  26.8 mV sigma) on band 0's steep bottom, where 45 mV of climb already takes 50 ps of band 0. Kept,
+  because it takes the trips' share out; the rest belongs to the band plan (design review F1).
+
 ### Drift over the supply and temperature box (aids/drift.py; loop bench with --supply-step)
 We measured the forward path's drift as a frozen loop sees it: the loop capacitor is tied to VDD, so
 VDD − VCTRL (the drop) holds while VDD and the temperature move. At each process (tt, ss, ff), with each
