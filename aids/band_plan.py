@@ -12,6 +12,7 @@ Usage: python3 aids/band_plan.py --plan seven --corner ss_0v665_105c --temp 0 [-
 """
 
 import argparse
+import json
 import math
 import sys
 import time
@@ -132,6 +133,16 @@ def lock_level(v0, d0, v1, d1, target):
     if not min(d0, d1) <= target <= max(d0, d1):
         return None
     return v0 + (v1 - v0) * math.log(target / d0) / math.log(d1 / d0)
+
+
+def picked_bands(d_search, count=41):
+    """Bands the search picks for some period from T_min to T_max, with each band read at its search
+    level delay (ps, None where the band passes no clock there)."""
+    if not d_search:
+        raise ValueError("no band's search-level delay")
+    levels = [math.inf if d is None else d for d in d_search]
+    picked = {line.search(levels, T) for T in np.linspace(T_MIN_PS, T_MAX_PS, count)}
+    return sorted(b for b in picked if b is not None)
 
 
 def dead_grid(low, vdd, step=DEAD_GRID):
@@ -281,8 +292,9 @@ def report(c, plan, rows, power):
     need = hi + TRIP_3SIGMA
     print(f"# {c.name} {c.temp:g} C: VDD {c.vdd:.3f} V, lower trip {lo:.3f} V, top {top:.3f} V, "
           f"upper trip {hi:.3f} V, dead level needed {need:.3f} V")
-    print("band  load_ff  low_ps  top_ps  ratio  dead_v  dead_margin_mv")
+    print("band  load_ff  low_ps  top_ps  ratio  dead_v  dead_margin_mv  picked")
     loads = band_loads(plan.steps_ff)
+    picked = picked_bands([None if "error" in r or r["low"] is None else r["low"] + H_PS for r in rows])
     for r in rows:
         if "error" in r:
             print(f"{r['band']:>4}  {loads[r['band']]:7.2f}  {r['error']}")
@@ -291,23 +303,34 @@ def report(c, plan, rows, power):
         dead = r.get("dead")
         margin = None if dead is None else (dead - need) * 1e3
         print(f"{r['band']:>4}  {loads[r['band']]:7.2f}  {fmt(r['low']):>6}  {fmt(r['top']):>6}  "
-              f"{fmt(ratio, '{:.2f}'):>5}  {fmt(dead, '{:.3f}'):>6}  {fmt(margin, '{:.0f}'):>6}")
-    good = [r for r in rows if "error" not in r and r["low"] is not None and r["top"] is not None]
-    if len(good) == len(rows):
-        low, high = [r["low"] for r in rows], [r["top"] for r in rows]
-        laps = overlaps(low, high)
-        print("steps: " + ", ".join(f"{low[b + 1] / low[b]:.3f}" for b in range(len(low) - 1)))
-        print("overlaps: " + ", ".join(f"{b}-{b + 1} {f * 100:.0f} % ({ps:.0f} ps)" for b, (f, ps) in enumerate(laps)))
-        print(f"ratio_max = {max(ratios(low, high)):.3f}")
-        print(f"overlap_min_pct = {min(f for f, _ in laps) * 100:.1f}")
-        print(f"overlap_min_ps = {min(ps for _, ps in laps):.1f}")
-        reach, three_sigma = top_reach(high[-1], rows[-1]["slope"])
-        print(f"band0_margin_ps = {band0_margin(low[0]):.1f}")
+              f"{fmt(ratio, '{:.2f}'):>5}  {fmt(dead, '{:.3f}'):>6}  {fmt(margin, '{:.0f}'):>14}  "
+              f"{'yes' if r['band'] in picked else ''}")
+    ends = {r["band"]: (r["low"], r["top"]) for r in rows
+            if "error" not in r and r["low"] is not None and r["top"] is not None}
+    run = [b for b in sorted(ends) if b + 1 in ends]
+    if ends:
+        print(f"ratio_max = {max(top / low for low, top in ends.values()):.3f}")
+    if run:
+        laps = {b: overlaps(*zip(ends[b], ends[b + 1]))[0] for b in run}
+        print("steps: " + ", ".join(f"{b}-{b + 1} {ends[b + 1][0] / ends[b][0]:.3f}" for b in run))
+        print("overlaps: " + ", ".join(f"{b}-{b + 1} {f * 100:.0f} % ({ps:.0f} ps)" for b, (f, ps) in laps.items()))
+        print(f"overlap_min_pct = {min(f for f, _ in laps.values()) * 100:.1f}")
+        print(f"overlap_min_ps = {min(ps for _, ps in laps.values()):.1f}")
+    if 0 in ends:
+        print(f"band0_margin_ps = {band0_margin(ends[0][0]):.1f}")
+    last = plan.bands - 1
+    if last in ends:
+        reach, three_sigma = top_reach(ends[last][1], rows[last]["slope"])
         print(f"top_reach_ps = {reach:.1f}")
         print(f"top_3sigma_ps = {three_sigma:.1f}")
+        print(f"top_slope_ps_per_mv = {rows[last]['slope']:.2f}")
     deads = [r.get("dead") for r in rows]
     if all(d is not None for d in deads) and "dead" in rows[0]:
         print(f"dead_margin_mv = {(min(deads) - need) * 1e3:.0f}")
+    chosen = [rows[b].get("dead") for b in picked]
+    if picked and "dead" in rows[0]:
+        worst = "-" if None in chosen else f"{(min(chosen) - need) * 1e3:.0f}"
+        print(f"dead_margin_picked_mv = {worst}")
     if power is not None:
         band, v, mw = power
         print(f"lock_band_3g2 = {band}")
@@ -325,6 +348,7 @@ def main():
     ap.add_argument("--dead", choices=("grid", "none"), default="grid")
     ap.add_argument("--power", action="store_true", help="also the line's power at the 3.2 GHz lock point")
     ap.add_argument("--bands", type=int, nargs="*", help="only these bands")
+    ap.add_argument("--again", action="store_true", help="report the last run's rows again, no simulation")
     a = ap.parse_args()
     plan = PLANS[a.plan]
     c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
@@ -338,11 +362,17 @@ def main():
         except (SystemExit, ValueError) as e:
             return {"band": band, "error": str(e)[:120]}
 
+    saved = sim.run_folder(root) / "rows.json"
+    if a.again:
+        rows, power = json.loads(saved.read_text())
+        report(c, plan, rows, power)
+        return
     with ThreadPoolExecutor(WORKERS) as pool:
         rows = list(pool.map(one, bands))
     power = None
     if a.power and all("error" not in r and r["low"] is not None for r in rows) and len(rows) == plan.bands:
         power = power_at_lock(c, plan, a.plan, root, rows)
+    saved.write_text(json.dumps([rows, power]))
     report(c, plan, rows, power)
     sim.emit_times(started)
 

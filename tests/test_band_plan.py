@@ -82,3 +82,17 @@ def test_stage_switches_follow_the_band():
     assert on.split()[2] == "VDD" and off.split()[2] == "VSS"
     assert "nfin=3" in off
     assert next(r for r in rows if r.startswith("NK1P")).split()[2] == "VDD"
+
+
+def test_picked_bands_follow_the_search():
+    # at T_min band 2 is the highest early band; at T_max band 0 reads late (below T/2) and band 4 is picked
+    assert band_plan.picked_bands([202.0, 236.0, 275.0, 320.0, 377.0, 446.0, 529.0, 645.0]) == [2, 3, 4]
+
+
+def test_picked_bands_skip_a_band_with_no_clock():
+    assert band_plan.picked_bands([259.0, 310.0, 365.0, 427.0, None]) == [1, 2]
+
+
+def test_picked_bands_need_delays():
+    with pytest.raises(ValueError):
+        band_plan.picked_bands([])
