@@ -74,6 +74,9 @@ PLANS = {
     "eight_c": Plan([0.18, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.335, drop_trip_hi=0.295,
                     fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
                     note="as eight_b with the two lightest steps smaller"),
+    "eight_d": Plan([0.14, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.335, drop_trip_hi=0.295,
+                    fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
+                    note="as eight_c with the first step smaller"),
 }
 
 
@@ -294,7 +297,9 @@ def report(c, plan, rows, power):
           f"upper trip {hi:.3f} V, dead level needed {need:.3f} V")
     print("band  load_ff  low_ps  top_ps  ratio  dead_v  dead_margin_mv  picked")
     loads = band_loads(plan.steps_ff)
-    picked = picked_bands([None if "error" in r or r["low"] is None else r["low"] + H_PS for r in rows])
+    by_band = {r["band"]: r for r in rows}
+    whole = sorted(by_band) == list(range(plan.bands))
+    picked = picked_bands([None if "error" in r or r["low"] is None else r["low"] + H_PS for r in rows]) if whole else []
     for r in rows:
         if "error" in r:
             print(f"{r['band']:>4}  {loads[r['band']]:7.2f}  {r['error']}")
@@ -320,14 +325,14 @@ def report(c, plan, rows, power):
         print(f"band0_margin_ps = {band0_margin(ends[0][0]):.1f}")
     last = plan.bands - 1
     if last in ends:
-        reach, three_sigma = top_reach(ends[last][1], rows[last]["slope"])
+        reach, three_sigma = top_reach(ends[last][1], by_band[last]["slope"])
         print(f"top_reach_ps = {reach:.1f}")
         print(f"top_3sigma_ps = {three_sigma:.1f}")
-        print(f"top_slope_ps_per_mv = {rows[last]['slope']:.2f}")
+        print(f"top_slope_ps_per_mv = {by_band[last]['slope']:.2f}")
     deads = [r.get("dead") for r in rows]
-    if all(d is not None for d in deads) and "dead" in rows[0]:
+    if whole and all(d is not None for d in deads) and "dead" in rows[0]:
         print(f"dead_margin_mv = {(min(deads) - need) * 1e3:.0f}")
-    chosen = [rows[b].get("dead") for b in picked]
+    chosen = [by_band[b].get("dead") for b in picked]
     if picked and "dead" in rows[0]:
         worst = "-" if None in chosen else f"{(min(chosen) - need) * 1e3:.0f}"
         print(f"dead_margin_picked_mv = {worst}")
