@@ -77,6 +77,9 @@ PLANS = {
     "eight_d": Plan([0.14, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.335, drop_trip_hi=0.295,
                     fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
                     note="as eight_c with the first step smaller"),
+    "eight_e": Plan([0.14, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.325, drop_trip_hi=0.285,
+                    fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
+                    note="as eight_d with the top of tuning and the upper trip 10 mV higher"),
 }
 
 

@@ -1167,3 +1167,46 @@ Not fixed:
   the sweep (hand run); not looked into further. Not kept.
 - **Attempt 7: tails of 8 and sinks of 4 (twice the comparators' current).** 6.4 / 5.8 mV at ff 105 C,
   but 11.9 uA against 7.9 uA for the comparators and their bias there. Not kept for the power.
+
+### Band plan, first study
+The study runs a copy of the stage, the bias cell and the line, built in the run folder by
+`aids/band_plan.py` on the line bench's forward path, one copy of the line per band with the band's
+loads tied on. Each band is read with a running clock at the lower trip (T_min) and at the top of
+tuning (T_max), and its dead level is searched on a 10 mV grid from the lower trip to VDD. The copy of
+today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan today --dead none`).
+- **Today's window is too steep for 1.6:1.** Symptom: first-edge sweeps of today's bands 0 and 3
+  (the line bench's `step_runs`, by hand) tune 2.11:1 and 2.46:1 at ss 0 C from the lower trip to
+  VDD - 0.28 V, and 1.49:1 and 1.68:1 at ff 105 C. Cause: the load devices are near threshold at the
+  top of the window at cold and slow corners. Fix: the top of tuning at VDD - 0.335 V, where every
+  band of the plans below tunes at most 1.47:1 at tt 0 C and 1.46:1 at ss 0 C.
+- **Attempt 1 (plan `eight`): the two lightest bands do not overlap at ff 105 C.** Symptom: band 0
+  139.5-168.1 ps (1.21:1) and band 1 170.5-209.2 ps, overlap -8 % (-2.4 ps), `python3
+  aids/band_plan.py --plan eight --corner ff_0v735_0c --temp 105 --dead none`. Cause: the seven pairs
+  of off switches load every output, so band 0 reads 139.5 ps against 125.1 ps with today's three, and
+  at the lowered top band 0 tunes only 1.21:1 at ff 105 C while the first step was 1.22x. Fix: fixed
+  load 1.0 to 0.8 fF and smaller light steps.
+- **Attempt 2 (plan `eight_b`): still no overlap of bands 0 and 1 at ff 105 C.** Symptom: step 1.199
+  against band 0's 1.20:1, overlap 0.2 % (0.0 ps), same command with `--plan eight_b`. Cause: the
+  first switched step (0.23 fF) is worth about 115 ps/fF at ff 105 C, against 60-90 ps/fF for the
+  larger steps. Fix: first step 0.18 fF, second 0.25 fF.
+- **Plan `eight_b` and `eight_c`: the heaviest bands pass no clock at ss 0 C.** Symptom: bands 6 and 7
+  give no settled edge at T_min at the lower trip, and band 7 passes no clock anywhere on the grid
+  (band 6's first edge from rest at the trip is 714 ps, band 7's 887 ps). Cause: the top band must
+  reach T_max + h + 3 sigma (about 550 ps) at ff 105 C, and the same load is 1.8 times slower at ss
+  0 C at the trip, where a line of eleven stages passes a clock only up to roughly 2 to 2.5 T_min (the
+  dead levels at ss and tt 0 C sit where a band's delay reaches roughly 600-800 ps). No load step moves
+  this. Fix: not found on this stage. These bands are never picked at ss 0 C (the search stops at
+  band 2 or 3), so the search reads no band that has no clock at its search level.
+- **Plan `eight_c`: the picked bands die below the upper trip plus 60 mV.** Symptom: with the upper
+  trip 40 mV above the top (VDD - 0.295 V), the dead margin of the bands the search picks reads
+  -55 mV at tt 0 C (band 4 dead at 0.410 V), -45 mV at ss 0 C (band 2, 0.385 V) and -25 mV at ff
+  105 C (band 6, 0.475 V); over every band it reads -125, -135 (band 6, band 7 has no clock) and
+  -45 mV. Cause: the dead level is set by the band's delay against the period (above), so it falls
+  by about 20 mV per band, and 60 mV of trip spread on top of the 40 mV gap leaves no band picked at
+  T_max any room. Fix: not found. With the upper trip's spread as the pump bench now measures it
+  (6 mV sigma, 19 mV at 3 sigma) the picked bands' margin is -14 mV at tt 0 C, -4 mV at ss 0 C and
+  +16 mV at ff 105 C.
+- **Plan `eight_c`: bands 0 and 1 overlap by 7.8 % at ff 105 C.** Symptom: band 0 133.3-159.8 ps,
+  band 1 157.8-192.1 ps, overlap 7.8 % (2.1 ps), `python3 aids/band_plan.py --plan eight_c --corner
+  ff_0v735_0c --temp 105`. Cause: with the fixed load at 0.8 fF the 0.18 fF step is still worth
+  1.18x while band 0 tunes 1.20:1. Fix: plan `eight_d`, first step 0.14 fF.
