@@ -1177,8 +1177,8 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
 - **Today's window is too steep for 1.6:1.** Symptom: first-edge sweeps of today's bands 0 and 3
   (the line bench's `step_runs`, by hand) tune 2.11:1 and 2.46:1 at ss 0 C from the lower trip to
   VDD - 0.28 V, and 1.49:1 and 1.68:1 at ff 105 C. Cause: the load devices are near threshold at the
-  top of the window at cold and slow corners. Fix: the top of tuning at VDD - 0.335 V, where every
-  band of the plans below tunes at most 1.47:1 at tt 0 C and 1.46:1 at ss 0 C.
+  top of the window at cold and slow corners. Fix: the top of tuning at VDD - 0.335 V in plans `eight`
+  to `eight_c` (at most 1.47:1 at tt 0 C) and VDD - 0.325 V in `eight_e` (at most 1.60:1, ss 0 C).
 - **Attempt 1 (plan `eight`): the two lightest bands do not overlap at ff 105 C.** Symptom: band 0
   139.5-168.1 ps (1.21:1) and band 1 170.5-209.2 ps, overlap -8 % (-2.4 ps), `python3
   aids/band_plan.py --plan eight --corner ff_0v735_0c --temp 105 --dead none`. Cause: the seven pairs
@@ -1189,9 +1189,11 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
   against band 0's 1.20:1, overlap 0.2 % (0.0 ps), same command with `--plan eight_b`. Cause: the
   first switched step (0.23 fF) is worth about 115 ps/fF at ff 105 C, against 60-90 ps/fF for the
   larger steps. Fix: first step 0.18 fF, second 0.25 fF.
-- **Plan `eight_b` and `eight_c`: the heaviest bands pass no clock at ss 0 C.** Symptom: bands 6 and 7
-  give no settled edge at T_min at the lower trip, and band 7 passes no clock anywhere on the grid
-  (band 6's first edge from rest at the trip is 714 ps, band 7's 887 ps). Cause: the top band must
+- **Plan `eight_b` and `eight_c`: the heaviest bands pass no clock at ss 0 C.** Symptom: band 7
+  passes no clock at T_min even at the lower trip (it passes T_max there), and its first edge from
+  rest takes 887 ps. Band 6 gives no settled edge in the end-reading run at the trip (one period of
+  settling) but passes both periods up to 0.295 V in the dead-level runs (seven periods), so its
+  missing ends are the short settling of that run. Cause: the top band must
   reach T_max + h + 3 sigma (about 550 ps) at ff 105 C, and the same load is 1.8 times slower at ss
   0 C at the trip, where a line of eleven stages passes a clock only up to roughly 2 to 2.5 T_min (the
   dead levels at ss and tt 0 C sit where a band's delay reaches roughly 600-800 ps). No load step moves
@@ -1199,13 +1201,14 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
   band 2 or 3), so the search reads no band that has no clock at its search level.
 - **Plan `eight_c`: the picked bands die below the upper trip plus 60 mV.** Symptom: with the upper
   trip 40 mV above the top (VDD - 0.295 V), the dead margin of the bands the search picks reads
-  -55 mV at tt 0 C (band 4 dead at 0.410 V), -45 mV at ss 0 C (band 2, 0.385 V) and -25 mV at ff
-  105 C (band 6, 0.475 V); over every band it reads -125, -135 (band 6, band 7 has no clock) and
-  -45 mV. Cause: the dead level is set by the band's delay against the period (above), so it falls
-  by about 20 mV per band, and 60 mV of trip spread on top of the 40 mV gap leaves no band picked at
-  T_max any room. Fix: not found. With the upper trip's spread as the pump bench now measures it
-  (6 mV sigma, 19 mV at 3 sigma) the picked bands' margin is -14 mV at tt 0 C, -4 mV at ss 0 C and
-  +16 mV at ff 105 C.
+  -55 mV at tt 0 C (band 4 dead at 0.410 V), -45 mV at ss 0 C (band 2, 0.385 V), -65 mV at ff 0 C
+  (band 6, 0.435 V), -5 mV at tt 105 C, +5 mV at ss 105 C and -25 mV at ff 105 C (band 6, 0.475 V).
+  Over every band it reads -45 to -135 mV, and at ss 0 and 105 C band 7 fails even at the lower
+  trip. Cause: the dead level is set by the band's delay against the period (above), so it falls by
+  about 20 mV per band, and 60 mV of trip spread on top of the 40 mV gap leaves a band picked near
+  T_max no room. Fix: not found. With the upper trip's spread as the pump bench now measures it
+  (6 mV sigma, 19 mV at 3 sigma) the picked bands' margin is -14 mV at tt 0 C, -4 mV at ss 0 C,
+  -24 mV at ff 0 C and +16 to +46 mV at 105 C.
 - **Plan `eight_c`: bands 0 and 1 overlap by 7.8 % at ff 105 C.** Symptom: band 0 133.3-159.8 ps,
   band 1 157.8-192.1 ps, overlap 7.8 % (2.1 ps), `python3 aids/band_plan.py --plan eight_c --corner
   ff_0v735_0c --temp 105`. Cause: with the fixed load at 0.8 fF the 0.18 fF step is still worth
@@ -1218,3 +1221,11 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
   1.2:1 at ss 105 C, and the hot corners, not ff 105 C alone, set the largest step. Fix: plan
   `eight_e`, the top of tuning 10 mV higher (VDD - 0.325 V), which the cold corners' 1.47:1 leaves room
   for.
+- **Plan `eight_e` (kept as the study's plan): every row but the dead level.** With the top of tuning
+  at VDD - 0.325 V the bands tune at most 1.60:1 (ss 0 C) and 1.23-1.35:1 at 105 C, every pair with
+  both ends read overlaps by at least 22 % and 9.5 ps, band 0's margin is 50.1 ps at ss 105 C and
+  53.2 ps at ss 0 C, and the top band reaches 150.7 ps past T_max + h at ff 105 C (`python3
+  aids/band_plan.py --plan eight_e --corner C --temp T --dead none`). Its upper trip is 10 mV higher
+  than `eight_c`'s on the same dead levels, so the picked bands' dead margin reads -15 to -75 mV
+  against the upper trip plus 60 mV, and -34 to +26 mV with 19 mV. Band 7 at tt 0 C and bands 6 and 7
+  at ss 0 and 105 C give no settled edge at one or both ends. Fix: not found (above).
