@@ -357,6 +357,8 @@ def main():
     ap.add_argument("--power", action="store_true", help="also the line's power at the 3.2 GHz lock point")
     ap.add_argument("--bands", type=int, nargs="*", help="only these bands")
     ap.add_argument("--again", action="store_true", help="report the last run's rows again, no simulation")
+    ap.add_argument("--settle", type=int, default=line.SETTLE_EDGES,
+                    help="reference periods before the timed edge in the end-reading runs")
     a = ap.parse_args()
     plan = PLANS[a.plan]
     c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
@@ -370,7 +372,10 @@ def main():
         except (SystemExit, ValueError) as e:
             return {"band": band, "error": str(e)[:120]}
 
-    saved = sim.run_folder(root) / "rows.json"
+    # A slow band near its dead level needs more than one period to settle to its running swing.
+    line.SETTLE_EDGES = a.settle
+    tag = "" if not a.bands and a.settle == 1 else f"_s{a.settle}_b{'_'.join(map(str, bands))}"
+    saved = sim.run_folder(root) / f"rows{tag}.json"
     if a.again:
         rows, power = json.loads(saved.read_text())
         report(c, plan, rows, power)
