@@ -48,9 +48,11 @@ for some period from T_min to T_max at that condition. Runs: `python3 aids/band_
 
 The ratio over the picked bands is at most 1.59:1 (ff 0 °C, band 6). Over every pair of bands with
 both ends read, the overlap is at least 22 % (tt 105 °C, bands 6 and 7) and 9.5 ps (ff 105 °C, bands 0
-and 1). "No settled edge" means the end-reading run, which settles one period, found no edge in place;
-band 6 at ss 0 °C still passes both periods up to 0.295 V in the dead-level runs, which settle seven.
-"Dead" means the band's dead level lies below its top. The line and bias draw 0.841 mW at the
+and 1). At ss 0 and 105 °C band 6's running edges at the lower trip settle 85–100 ps earlier than its first
+edge from rest (709 ps at ss 0 °C), more than the quarter period the bench's reader allows, so its lower
+end was read by hand from the last edges of the same run (`--bands 6 7 --settle 4`). "Dead" means the
+band passes no clock there, and "unsettled" that its edges at the top are still irregular after four
+periods. The line and bias draw 0.841 mW at the
 3.2 GHz lock point at tt 0 °C (band 2, VCTRL 0.3458 V), against 1.09 mW today, because the lock point
 sits higher in a band's tuning.
 
@@ -64,8 +66,8 @@ Each band's end-to-end delay by condition (ps, lower trip to top):
 | 3 | 287.7–442.9 | 284.6–368.0 | 385.4–587.9 | 383.6–490.9 | 219.2–337.7 | 215.7–280.1 |
 | 4 | 344.2–535.7 | 338.5–442.5 | 459.4–705.5 | 453.7–586.4 | 260.6–407.6 | 255.0–334.9 |
 | 5 | 413.3–645.3 | 403.7–532.3 | 547.7–877.6 | 539.6–701.5 | 313.6–495.5 | 305.1–404.8 |
-| 6 | 496.9–790.0 | 482.4–640.7 | no settled edge | no settled edge | 381.1–604.1 | 368.6–493.2 |
-| 7 | 611.7–dead | 605.3–805.8 | no settled edge | no settled edge | 461.1–735.2 | 443.5–597.4 |
+| 6 | 496.9–790.0 | 482.4–640.7 | 624–dead | 607–unsettled | 381.1–604.1 | 368.6–493.2 |
+| 7 | 611.7–dead | 605.3–805.8 | dead | dead | 461.1–735.2 | 443.5–597.4 |
 
 ## Dead levels
 
