@@ -41,14 +41,14 @@ for some period from T_min to T_max at that condition. Runs: `python3 aids/band_
 |---|---|---|---|---|---|---|
 | tt 0.70 V | 0 °C | 1.59 | 61 %, 61 ps | 110.1 ps | band 7 passes no T_max clock at its top | 2–4 |
 | tt 0.70 V | 105 °C | 1.33 | 30 %, 16 ps | 108.7 ps | 359.1 / 151.3 ps | 2–4 |
-| ss 0.665 V | 0 °C | 1.60 | 60 %, 62 ps | 53.2 ps | top band not read (no settled edge) | 1–3 |
-| ss 0.665 V | 105 °C | 1.30 | 25 %, 14 ps | 50.1 ps | top band not read (no settled edge) | 1–3 |
+| ss 0.665 V | 0 °C | 1.60 | 60 %, 62 ps | 53.2 ps | not needed (band 7 dead at T_min) | 1–3 |
+| ss 0.665 V | 105 °C | 1.30 | 25 %, 14 ps | 50.1 ps | not needed (band 7 dead at T_min) | 1–3 |
 | ff 0.735 V | 0 °C | 1.59 | 63 %, 77 ps | 150.0 ps | 288.5 / 198.3 ps | 4–6 |
 | ff 0.735 V | 105 °C | 1.35 | 36 %, 25 ps | 149.2 ps | 150.7 / 112.3 ps | 4–6 |
 
 The ratio over the picked bands is at most 1.59:1 (ff 0 °C, band 6). Over every pair of bands with
 both ends read, the overlap is at least 22 % (tt 105 °C, bands 6 and 7) and 9.5 ps (ff 105 °C, bands 0
-and 1). At ss 0 and 105 °C band 6's running edges at the lower trip settle 85–100 ps earlier than its first
+and 1). At ss 0 and 105 °C band 6's running edges at the lower trip settle 85–95 ps earlier than its first
 edge from rest (709 ps at ss 0 °C), more than the quarter period the bench's reader allows, so its lower
 end was read by hand from the last edges of the same run (`--bands 6 7 --settle 4`). "Dead" means the
 band passes no clock there, and "unsettled" that its edges at the top are still irregular after four
