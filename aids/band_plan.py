@@ -7,8 +7,8 @@ complement lines are left out), and each band runs in a folder of its own, two a
 the study reads, with a running reference, the delay at the lower trip (T_min) and at the top of tuning
 (T_max), and on a 10 mV grid the highest VCTRL that still passes a clock at T_min and T_max.
 
-Usage: python3 aids/band_plan.py --plan seven --corner ss_0v665_105c --temp 0 [--dead grid|none]
-       [--power]
+Usage: python3 aids/band_plan.py --plan eight_e --corner ss_0v665_105c --temp 0 [--dead grid|none]
+       [--power] [--bands 6 7 --settle 4] [--again]
 """
 
 import argparse
@@ -25,11 +25,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import line  # noqa: E402
 import sim  # noqa: E402
+from mismatch import subckt_body  # noqa: E402
 
 T_MIN_PS, T_MAX_PS = line.T_MIN_PS, line.T_MAX_PS
 H_PS = 30.0                 # h, the drift included
-BAND0_LIMIT_PS = 20.0       # band 0 at trip + h at least this far below T_min
-OVERLAP_LIMIT = 0.10
 TRIP_3SIGMA = line.TRIP_3SIGMA
 DEAD_GRID = 0.010
 WORKERS = 2
@@ -74,12 +73,9 @@ PLANS = {
     "eight_c": Plan([0.18, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.335, drop_trip_hi=0.295,
                     fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
                     note="as eight_b with the two lightest steps smaller"),
-    "eight_d": Plan([0.14, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.335, drop_trip_hi=0.295,
-                    fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
-                    note="as eight_c with the first step smaller"),
     "eight_e": Plan([0.14, 0.25, 0.35, 0.53, 0.67, 0.92, 1.23], drop_top=0.325, drop_trip_hi=0.285,
                     fixed_ff=0.8, switch_fins=[2, 2, 2, 2, 3, 4, 5],
-                    note="as eight_d with the top of tuning and the upper trip 10 mV higher"),
+                    note="as eight_c with the first step 0.14 fF and the window's top and upper trip 10 mV higher"),
 }
 
 
@@ -217,7 +213,6 @@ def line_text(plan, band, tag, bias_name):
 
 def copies(plan, band, tag):
     """(text, names) for line's deck_head: the band's stage, line and the sized bias cell."""
-    from mismatch import subckt_body
     bias_name = f"rbias_{tag}"
     product = "\n".join(subckt_body(sim.netlist_text(["rbias"]), "rbias"))
     text = "\n".join([stage_text(plan, band, f"dstage_{tag}_b{band}"), bias_text(plan, product, bias_name),

@@ -1212,7 +1212,7 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
 - **Plan `eight_c`: bands 0 and 1 overlap by 7.8 % at ff 105 C.** Symptom: band 0 133.3-159.8 ps,
   band 1 157.8-192.1 ps, overlap 7.8 % (2.1 ps), `python3 aids/band_plan.py --plan eight_c --corner
   ff_0v735_0c --temp 105`. Cause: with the fixed load at 0.8 fF the 0.18 fF step is still worth
-  1.18x while band 0 tunes 1.20:1. Fix: plan `eight_d`, first step 0.14 fF.
+  1.18x while band 0 tunes 1.20:1. Fix: first step 0.14 fF (plan `eight_e`).
 - **Plan `eight_c`: the picked bands barely overlap at 105 C.** Symptom: at ss 105 C every band tunes
   only 1.19-1.24:1 across the 65 mV window, and bands 1 and 2, which the search picks there, overlap by
   9 % (5 ps), bands 0 and 1 by -1.3 % (`--plan eight_c --corner ss_0v665_105c --temp 105`); at tt
