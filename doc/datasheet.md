@@ -4,7 +4,7 @@ A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASA
 0.7 V ±5 %, 0–105 °C. The receiver, line, converter, buffer and spine sit inside the loop, so the
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
 netlists in ngspice, or from the loop model where it says so, and names the run that made it. The runs
-named "CI" are the closing run of `bash .ci/run` on a fresh clone of 60f6df7 (8 cores); its per-row
+named "CI" are the closing run of `bash .ci/run` on a fresh clone of 864f66f (8 cores); its per-row
 table is `build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
 
@@ -139,12 +139,12 @@ KLU. The clamp references come from sources at the vpre cell's own taps at the c
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 3 / −19.4 ps | 16 / 15 | −1.47 ps | 1.67 ps | 1.524 mW | 15 | 1.19 ps | 9.2 ps | 852 s |
-| tt | 3.2 GHz | 2 / −15.5 ps | 19 / 15 | −1.85 ps | 2.50 ps | 1.660 mW | 10 | 1.21 ps | 9.1 ps | 844 s |
-| ss | 2.4 GHz | 1 / +45.7 ps | 24 / 22 | −1.14 ps | 2.56 ps | 0.868 mW | 14 | 1.30 ps | 13.3 ps | 1065 s |
-| ss | 3.2 GHz | 0 / −7.7 ps | 16 / 15 | −1.05 ps | 2.38 ps | 0.970 mW | 14 | 1.20 ps | 13.3 ps | 877 s |
-| ff | 2.4 GHz | 3 / −24.0 ps | 20 / 16 | −1.80 ps | 2.01 ps | 1.415 mW | 15 | 1.33 ps | 6.5 ps | 1083 s |
-| ff | 3.2 GHz | 3 / −19.0 ps | 15 / 15 | −0.95 ps | 1.30 ps | 2.048 mW | 15 | 1.12 ps | 6.5 ps | 1015 s |
+| tt | 2.4 GHz | 3 / −19.4 ps | 16 / 15 | −1.47 ps | 1.67 ps | 1.524 mW | 15 | 1.19 ps | 9.2 ps | 473 s |
+| tt | 3.2 GHz | 1 / −16.1 ps | 16 / 15 | −1.76 ps | 2.55 ps | 1.215 mW | 14 | 1.26 ps | 9.1 ps | 421 s |
+| ss | 2.4 GHz | 1 / +45.7 ps | 24 / 22 | −1.14 ps | 2.56 ps | 0.868 mW | 14 | 1.30 ps | 13.3 ps | 484 s |
+| ss | 3.2 GHz | 0 / −7.7 ps | 16 / 15 | −1.05 ps | 2.38 ps | 0.970 mW | 14 | 1.20 ps | 13.3 ps | 412 s |
+| ff | 2.4 GHz | 3 / −24.0 ps | 20 / 16 | −1.80 ps | 2.01 ps | 1.415 mW | 15 | 1.33 ps | 6.5 ps | 482 s |
+| ff | 3.2 GHz | 3 / −19.0 ps | 15 / 15 | −0.95 ps | 1.30 ps | 2.048 mW | 15 | 1.13 ps | 6.5 ps | 443 s |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
@@ -153,9 +153,10 @@ typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). The RTL declare
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
 CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late, not early: at release the
 preset has not settled, so the first update lies past the lock point. The far-end edge at ss is above
-the plan's 8 ps (design review R7, open). Power rose from 0.984 to about 1.66 mW at tt 3.2 GHz with the
-VBP buffer's 24 half replicas ("Bias under mismatch"); the fast corner reads more, and row 7 judges
-typical only.
+the plan's 8 ps (design review R7, open). The preset band comes from the search at the one search level
+(design review F8), so tt 3.2 GHz now starts in band 1 at 0.376 V, where the model's search picks it,
+instead of band 2 at 0.318 V. Higher in a band's tuning the line draws less, and the loop's power there
+fell from 1.660 to 1.215 mW. The fast corner reads more, and row 7 judges typical only.
 
 ### Loop under mismatch
 
@@ -213,19 +214,22 @@ reference period at T_min and at T_max gives a full-swing far-end edge ("Line ab
 line's band complements come from one inverter set in `vcdl`, which left every figure within about
 2 ps. Runs: CI.
 
-| Corner | Temp | Cover margin | Overlap | Band 0 margin | Headroom | D_min–D_max by band (ps) | 3.2 GHz lock | Dead levels, bands 0–3 | Dead margin | Bands dead at VDD | Line power | Core time |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 21.1 ps | 71.8 % | 128.2 ps | 21.1 ps | 164–344, 215–482, 286–662, 375–610 (0.380 V) | band 2, 0.317 V | 0.480, 0.455, 0.430, 0.400 V | −140 mV | 4 | 1.09 mW | 827 s |
-| tt 0.70 V | 105 °C | 20.0 ps | 41.8 % | 126.1 ps | 20.0 ps | 166–251, 216–340, 284–462, 368–605 | band 2, 0.331 V | 0.630, 0.535, 0.490, 0.445 V | −95 mV | 4 | 1.04 mW | 757 s |
-| ss 0.665 V | 0 °C | 21.1 ps | 50.7 % | 69.2 ps | 21.1 ps | 223–472, 294–653, 392–624 (0.345 V), 507–839 (0.345 V) | band 0, 0.332 V | 0.360, 0.400, 0.365, 0.330 V | −175 mV | 4 | 0.50 mW | 1001 s |
-| ss 0.665 V | 105 °C | 20.8 ps | 39.9 % | 65.5 ps | 20.8 ps | 227–342, 296–464, 391–622, 500–668 (0.345 V) | band 0, 0.364 V | 0.495, 0.455, 0.410, 0.355 V | −150 mV | 4 | 0.46 mW | 790 s |
-| ff 0.735 V | 0 °C | 37.3 ps | 71.8 % | 168.9 ps | 37.3 ps | 124–255, 161–356, 211–494, 275–656 | band 3, 0.358 V | 0.535, 0.510, 0.490, 0.465 V | −110 mV | 4 | 1.39 mW | 784 s |
-| ff 0.735 V | 105 °C | 33.3 ps | 42.0 % | 167.4 ps | 42.9 ps | 125–186, 160–251, 209–340, 270–450 | band 3, 0.378 V | 0.735, 0.735, 0.585, 0.530 V | −45 mV | 2 | 1.31 mW | 503 s |
+| Corner | Temp | Cover margin | Overlap | Band 0 margin | Search level (band 0) | Headroom | D_min–D_max by band (ps) | 3.2 GHz lock | Dead levels, bands 0–3 | Dead margin | Bands dead at VDD | Line power | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 28.9 ps | 71.8 % | 106.9 ps | 0.351 V | 28.9 ps | 164–344, 215–482, 286–662, 375–610 (0.380 V) | band 1, 0.368 V | 0.480, 0.455, 0.430, 0.400 V | −140 mV | 4 | 0.67 mW | 417 s |
+| tt 0.70 V | 105 °C | 12.2 ps | 41.8 % | 120.0 ps | 0.355 V | 12.2 ps | 166–251, 216–340, 284–462, 368–605 | band 2, 0.331 V | 0.630, 0.535, 0.490, 0.445 V | −95 mV | 4 | 1.04 mW | 365 s |
+| ss 0.665 V | 0 °C | 73.2 ps | 50.7 % | 20.5 ps | 0.324 V | 73.2 ps | 223–472, 294–653, 392–624 (0.345 V), 507–839 (0.345 V) | band 0, 0.332 V | 0.360, 0.400, 0.365, 0.330 V | −175 mV | 4 | 0.50 mW | 446 s |
+| ss 0.665 V | 105 °C | 8.9 ps | 39.9 % | 45.3 ps | 0.327 V | 39.7 ps | 227–342, 296–464, 391–622, 500–668 (0.345 V) | band 0, 0.364 V | 0.495, 0.455, 0.410, 0.355 V | −150 mV | 4 | 0.46 mW | 391 s |
+| ff 0.735 V | 0 °C | 37.3 ps | 71.8 % | 158.8 ps | 0.386 V | 37.3 ps | 124–255, 161–356, 211–494, 275–656 | band 3, 0.358 V | 0.535, 0.510, 0.490, 0.465 V | −110 mV | 4 | 1.39 mW | 369 s |
+| ff 0.735 V | 105 °C | 33.3 ps | 42.0 % | 167.4 ps | 0.392 V | 42.9 ps | 125–186, 160–251, 209–340, 270–450 | band 3, 0.378 V | 0.735, 0.735, 0.585, 0.530 V | −45 mV | 2 | 1.31 mW | 270 s |
 
 Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 margin ≥ 20 ps (project
 row, design review R3 and C2), dead margin ≥ 0 and no band dead at VDD (project rows, pending). The
-band 0 margin reads band 0 at the search level, the lower trip plus the climb's worst latency (11 fine steps) and the N_H = 20 forced steps, each band at its own fine step measured on the pump at the trip. The line's and bias cell's power at the
-3.2 GHz lock point rose from 0.40 to 1.09 mW at tt 0 °C with the VBP buffer's 24 half replicas.
+band 0 margin reads band 0 at the search level, the lower trip plus the climb's worst latency (11 fine
+steps) and the N_H = 20 forced steps, each band at its own fine step measured on the pump at the trip.
+At ss 0 °C band 0 reads 292 ps there, 20.5 ps inside T_min, and band 2 reads 468.7 ps, on 3T/2 at
+3.2 GHz. The line's and bias cell's power at the 3.2 GHz lock point is 0.67 mW at tt 0 °C in band 1
+(1.09 mW in band 2 before the search level moved).
 
 ### Line above the window
 
@@ -266,8 +270,8 @@ seed). Runs: CI.
 
 | Corner | Temp | Band 0 margin, worst seed (nominal) | Top band's reach, worst seed (nominal) | Seeds with no clock at the top | Trip σ, lower / upper | VBP − VCTRL σ | Core time |
 |---|---|---|---|---|---|---|---|
-| ss 0.665 V | 0 °C | 16.6 ps (56.9) | +837.5 ps (–) | 19 of 20 | 17.7 / 16.3 mV | 26.8 mV | 584 s |
-| ff 0.735 V | 105 °C | 142.8 ps (155.2) | −42.1 ps (+18.4) | 0 of 20 | 17.0 / 18.5 mV | 25.3 mV | 407 s |
+| ss 0.665 V | 0 °C | −15.5 ps (20.2) | +837.5 ps (–) | 19 of 20 | 6.4 / 6.6 mV | 26.8 mV | 380 s |
+| ff 0.735 V | 105 °C | 149.8 ps (166.9) | −42.1 ps (+18.4) | 0 of 20 | 6.1 / 6.7 mV | 25.3 mV | 239 s |
 
 Limits (project rows): band 0 margin ≥ 20 ps, top reach ≥ 0 ps, no seed without a clock at the top. The top reach is read over the seeds that pass a clock there, and at ss 0 °C the nominal top band passes none ("Line above the window").
 
@@ -426,30 +430,25 @@ margin, the lower trip less VPRE less 87 mV. Runs: CI.
 
 | Corner | Temp | Up:down max / min, range | Below the upper trip | Margin lower / upper | Trip σ lower / upper | VPRE (σ) | Trips, nominal | Pulse | Preset from VDD / trip, nominal margins lower / upper, preset margin | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 21.610 / −2.681 | 1.256 / 0.764 | 5.2 / 15.2 mV | 17.2 / 15.3 mV | 0.177 V (9.2 mV) | 0.298 / 0.479 V | 77 ps | 31.0 / 24.7 ns, 12.9 / 58.6 mV, 33.3 mV | 306 s |
-| tt 0.70 V | 105 °C | 1.904 / −0.818 | 1.194 / 0.816 | 3.0 / 24.5 mV | 28.8 / 18.0 mV | 0.217 V (22.4 mV) | 0.328 / 0.495 V | 86 ps | 30.9 / 25.7 ns, 12.4 / 75.4 mV, 23.9 mV | 297 s |
-| ss 0.665 V | 0 °C | 22.560 / −1.888 | 1.282 / 0.827 | 3.6 / 26.2 mV | 17.1 / 15.3 mV | 0.170 V (9.3 mV) | 0.283 / 0.455 V | 109 ps | 45.5 / 36.3 ns, 9.9 / 69.8 mV, 26.2 mV | 361 s |
-| ss 0.665 V | 105 °C | 2.223 / −0.705 | 1.183 / 0.863 | 5.0 / 32.4 mV | 19.8 / 14.9 mV | 0.185 V (9.9 mV) | 0.290 / 0.458 V | 119 ps | 47.2 / 39.7 ns, 11.5 / 73.1 mV, 18.4 mV | 291 s |
-| ff 0.735 V | 0 °C | 15.550 / −2.555 | 1.474 / 0.886 | 7.6 / 4.5 mV | 17.8 / 15.4 mV | 0.186 V (8.7 mV) | 0.313 / 0.503 V | 58 ps | 20.9 / 16.3 ns, 18.0 / 48.0 mV, 40.0 mV | 288 s |
-| ff 0.735 V | 105 °C | 1.375 / −0.864 | 1.304 / 0.658 | 1.5 / 24.1 mV | 33.8 / 20.2 mV | 0.264 V (29.7 mV) | 0.376 / 0.537 V | 65 ps | 19.8 / 16.5 ns, 13.4 / 81.9 mV, 24.8 mV | 278 s |
+| tt 0.70 V | 0 °C | 21.610 / −2.652 | 1.256 / 0.779 | 6.0 / 39.8 mV | 6.7 / 6.3 mV | 0.178 V (6.0 mV) | 0.297 / 0.478 V | 77 ps | 27.8 / 21.7 ns, 13.0 / 58.1 mV, 32.0 mV | 461 s |
+| tt 0.70 V | 105 °C | 1.929 / −0.818 | 1.194 / 0.814 | 8.9 / 41.0 mV | 7.0 / 6.1 mV | 0.182 V (5.8 mV) | 0.299 / 0.479 V | 86 ps | 28.2 / 22.9 ns, 15.2 / 58.6 mV, 30.4 mV | 454 s |
+| ss 0.665 V | 0 °C | 23.160 / −1.899 | 1.274 / 0.827 | 4.0 / 50.9 mV | 7.1 / 6.3 mV | 0.170 V (6.1 mV) | 0.282 / 0.455 V | 109 ps | 40.7 / 32.1 ns, 10.0 / 69.5 mV, 25.1 mV | 535 s |
+| ss 0.665 V | 105 °C | 2.223 / −0.705 | 1.188 / 0.863 | 6.5 / 52.0 mV | 7.4 / 6.2 mV | 0.175 V (5.8 mV) | 0.285 / 0.455 V | 119 ps | 41.3 / 34.1 ns, 11.9 / 69.9 mV, 22.3 mV | 431 s |
+| ff 0.735 V | 0 °C | 16.790 / −2.555 | 1.436 / 0.793 | 9.1 / 29.0 mV | 6.7 / 6.1 mV | 0.186 V (5.9 mV) | 0.312 / 0.503 V | 58 ps | 18.7 / 14.5 ns, 18.2 / 47.8 mV, 38.7 mV | 430 s |
+| ff 0.735 V | 105 °C | 1.375 / −0.864 | 1.301 / 0.658 | 13.0 / 30.3 mV | 6.7 / 5.9 mV | 0.190 V (5.7 mV) | 0.314 / 0.502 V | 65 ps | 18.8 / 15.1 ns, 21.1 / 47.5 mV, 37.8 mV | 447 s |
 
 Limits (project rows): up:down within 0.75–1.33, clamp margins ≥ 0, preset margin ≥ 0, preset settling
 ≤ 80 ns (the logic's PRESET count of 16 CLK_L cycles at 200 MHz). Below the upper trip the ratios are
 those of the window before the change (1.474 at ff 0 °C, 0.658 at ff 105 °C). At the top of the range
 VBN sits at the bias cell's floor, the pump current is about 1/30 of that at the lower trip, and the
 charge the sources put on the switch nodes as a pulse ends sets every ratio (design review D3, later
-work; Design failures, "Pump under mismatch, second round" and "Clamp window on VBP"). The taps spread
-29–34 mV σ at 105 °C at tt and ff in this table, from the reference device's offset amplified by the
-reference loop.
+work; Design failures, "Pump under mismatch, second round" and "Clamp window on VBP").
 
-The table above is the closing CI run of 60f6df7. The clamp comparators' and the vpre cell's devices
-were then split (Design failures, "Clamp trips under mismatch"). The pump bench by hand at ff8dce4 (20
-seeds, six points) reads the lower trip at 6.7–7.4 mV σ, the upper trip at 5.9–6.3 mV σ and VPRE at
-5.7–6.1 mV σ, with clamp margins of 4.0–13.0 mV, preset margins of 22.3–38.7 mV and the preset settled
-in 18.7–41.3 ns. The up:down ratios are unchanged in kind (1.38–23.16 and −2.65 to −0.70 over the
-widened range). At 105 °C the taps now sit at their cold levels (VLO 0.381–0.421 V below VDD). The
-bench's core time rose from 1 044 to 2 566 s over the six points in that run, because the larger
-comparator pairs double ngspice's iterations a step.
+The table is the closing CI run of 864f66f, after the clamp comparators' and the vpre cell's devices were
+split (Design failures, "Clamp trips under mismatch"). Before the split (closing CI run of 60f6df7) the
+trips spread 17.1–33.8 mV σ (lower) and 14.9–20.2 mV σ (upper), VPRE 8.7–29.7 mV σ, and the taps
+29–34 mV σ at 105 °C at tt and ff. At 105 °C the taps now sit at their cold levels. The bench's core time
+rose about 2.4 times, because the larger comparator pairs double ngspice's iterations a step.
 
 ## Bias under mismatch
 
@@ -489,34 +488,36 @@ is the period (TURBO off), steps the reference period by +10 ps and, eight updat
 The rates are least-squares slopes of the far-end error over updates 1–6 after each step, and the
 agreement figure is the worse of the two. Runs: CI.
 
-| Condition | Lock time (worst of five) | Climbs (worst) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | VPRE, preset to 0.1 mV | Trips in VCTRL terms | Climb | Band 0 margin at the search level | Core time |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 0 °C | 1.784 µs | 0.86 µs | 1.22 / 1.32 ps | 3.39 / 3.45 ps | 1.01 | +0.95 ps | 0.177 V, 36.4 ns | 0.293 / 0.480 V | 133 mV | 118.7 ps | 300 s |
-| tt 105 °C | 1.885 µs | 0.87 µs | 1.07 / 1.08 ps | 2.88 / 2.94 ps | 1.01 | −1.05 ps | 0.217 V, 36.7 ns | 0.321 / 0.505 V | 124 mV | 109.6 ps | 284 s |
-| ss 0 °C | 1.598 µs | 0.77 µs | 1.77 / 1.78 ps | 4.96 / 4.81 ps | 1.00 | +1.33 ps | 0.170 V, 53.3 ns | 0.279 / 0.456 V | 121 mV | 35.4 ps | 298 s |
-| ss 105 °C | 1.372 µs | 0.53 µs | 1.29 / 1.29 ps | 3.58 / 3.53 ps | 1.01 | −0.17 ps | 0.185 V, 56.6 ns | 0.277 / 0.462 V | 107 mV | 50.0 ps | 249 s |
-| ff 0 °C | 1.472 µs | 0.57 µs | 1.08 / 1.12 ps | 2.96 / 3.01 ps | 1.02 | +0.12 ps | 0.186 V, 24.3 ns | 0.307 / 0.506 V | 142 mV | 173.5 ps | 246 s |
-| ff 105 °C | 1.572 µs | 0.69 µs | 1.04 / 1.07 ps | 2.67 / 2.79 ps | 1.02 | −1.38 ps | 0.264 V, 23.4 ns | 0.372 / 0.564 V | 128 mV | 151.1 ps | 258 s |
+| Condition | Lock time (worst of five) | Climbs (worst) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | VPRE, preset to 0.1 mV | Trips in VCTRL terms | Climb | Band 0 margin at the search level | Band at 2.4, 3.2 GHz: model / line rule | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 °C | 1.772 µs | 0.85 µs | 1.42 / 1.44 ps | 3.86 / 3.86 ps | 1.01 | +0.95 ps | 0.178 V, 32.4 ns | 0.292 / 0.480 V | 134 mV | 107.6 ps | 3, 1 / 3, 1 | 152 s |
+| tt 105 °C | 1.409 µs | 0.55 µs | 0.98 / 1.05 ps | 2.71 / 2.78 ps | 1.01 | −1.05 ps | 0.182 V, 33.2 ns | 0.281 / 0.486 V | 125 mV | 119.0 ps | 3, 2 / 3, 2 | 126 s |
+| ss 0 °C | 1.585 µs | 0.75 µs | 1.77 / 1.78 ps | 4.96 / 4.82 ps | 1.00 | +1.33 ps | 0.170 V, 47.5 ns | 0.279 / 0.456 V | 121 mV | 19.5 ps | 1, 0 / 1, 0 | 167 s |
+| ss 105 °C | 1.378 µs | 0.53 µs | 1.27 / 1.27 ps | 3.51 / 3.47 ps | 1.01 | −0.17 ps | 0.175 V, 49.1 ns | 0.270 / 0.459 V | 113 mV | 44.2 ps | 1, 0 / 1, 0 | 153 s |
+| ff 0 °C | 1.458 µs | 0.55 µs | 1.07 / 1.10 ps | 2.92 / 2.96 ps | 1.02 | +0.12 ps | 0.186 V, 21.5 ns | 0.305 / 0.505 V | 143 mV | 160.1 ps | 3, 3 / 3, 3 | 135 s |
+| ff 105 °C | 1.305 µs | 0.38 µs | 0.88 / 0.91 ps | 2.37 / 2.49 ps | 1.02 | −1.38 ps | 0.190 V, 22.0 ns | 0.289 / 0.513 V | 132 mV | 166.8 ps | 3, 3 / 3, 3 | 168 s |
 
 Lock time limit: 3 µs (row 8), met at every condition; the stretch aim of 1.5 µs is missed since every
 search climbs from the low preset to the lower trip (the climb column). Every locked D was within 2 ps
-of T. The band 0 margin (project row, design review C2) reads band 0 on the fits where the first search
-reads it: VCTRL falls from VDD under PRESET for the logic's BIAS_WAIT and PRESET counts to VPRE, climbs
-by fitted fine steps until the logic sees CLLO fall (the fitted lower trip, read in VCTRL terms through
-the nominal bias cell's VBP and the vpre cell's taps, with the synchroniser's latency), then rises by
-N_H fitted fine steps. The delays are first-edge ones, which a running clock shortens, so this margin
-errs low against the line bench's. A loop that runs and does not lock is given the run's length
+of T. The band 0 margin (project row, design review C2) reads band 0 on the fits at the one search level
+that the line bench also reads: the fitted lower trip (in VCTRL terms through the nominal bias cell's VBP
+and the vpre cell's taps), then the climb's worst latency of 11 fitted fine steps and the N_H = 20 forced
+steps. The model's own climb, which crosses the trip in fewer steps, is printed beside it. The delays
+are first-edge ones, which a running clock shortens, so this margin errs low against the line bench's
+(19.5 ps against 20.5 ps at ss 0 °C, the row missed on the fits and met on the line bench). The model's
+band and the line rule's band on transistor reads at the same level agree at every condition (row
+band_pick_equal). A loop that runs and does not lock is given the run's length
 (12 µs) as its lock time. The deliberate pump fault (the vpre buffer's feedback on its output, so VPRE
-sits at the lower tap) is caught by the pump preset bench's nominal preset margin (−93.2 to −85.2 mV with the fault, over 6 conditions in the fault check of the CI run).
+sits at the lower tap) is caught by the pump preset bench's nominal preset margin (−90.3 to −85.8 mV with the fault, over 6 conditions in the fault check of the CI run).
 
 | Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 1.240 / 1.202 ps/update | 3.1 % | −1.395 / −1.334 | 4.4 % | 1.01 |
-| tt | 3.2 GHz | 1.240 / 1.199 ps/update | 3.3 % | −1.416 / −1.316 | 7.1 % | 1.01 |
-| ss | 2.4 GHz | 1.311 / 1.360 ps/update | 3.8 % | −1.403 / −1.398 | 0.4 % | 1.01 |
-| ss | 3.2 GHz | 1.284 / 1.268 ps/update | 1.2 % | −1.285 / −1.271 | 1.1 % | 1.01 |
-| ff | 2.4 GHz | 1.348 / 1.417 ps/update | 5.1 % | −1.398 / −1.388 | 0.7 % | 1.02 |
-| ff | 3.2 GHz | 1.129 / 1.081 ps/update | 4.3 % | −1.242 / −1.151 | 7.3 % | 1.02 |
+| tt | 2.4 GHz | 1.240 / 1.189 ps/update | 4.1 % | −1.394 / −1.349 | 3.3 % | 1.01 |
+| tt | 3.2 GHz | 1.309 / 1.334 ps/update | 1.9 % | −1.425 / −1.302 | 8.6 % | 1.01 |
+| ss | 2.4 GHz | 1.311 / 1.372 ps/update | 4.7 % | −1.403 / −1.373 | 2.2 % | 1.01 |
+| ss | 3.2 GHz | 1.284 / 1.269 ps/update | 1.1 % | −1.285 / −1.284 | 0.1 % | 1.01 |
+| ff | 2.4 GHz | 1.348 / 1.408 ps/update | 4.5 % | −1.401 / −1.379 | 1.6 % | 1.02 |
+| ff | 3.2 GHz | 1.128 / 1.105 ps/update | 2.0 % | −1.239 / −1.173 | 5.4 % | 1.02 |
 
 Agreement limit: 20 % at both signs. The whole-core runs start from cp's own
 operating point at their band and VCTRL; started from 0 V, the trim node was still slewing and the
@@ -536,45 +537,42 @@ at a clamp search again), the search's climb (CLLO released after 1, 5 or 17 cyc
 ⌈N_H/4⌉ forced cycles; no climb with CLLO low; a climb that never releases ends in error 2 after 255
 cycles), lock from a preset 0.12 V below the fitted lower trip at each corner's fits, and the retry's
 climb. The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. Run: CI, failures = 0 (44 cases), reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (band 0 at 367 ps, bands 1 and 2 late at 395 and 440 ps, band 3 early at 560 ps, on the model bench's ss 0 °C fits) must not lock with |D − T| > T/2. It locks band 3 at 2.00 T, so it runs as a listed miss, printed and counted apart from the failures (design review F8; `signoff/pending`, logic-2t-worst-seed). Run: CI, failures = 0 (45 cases, one of them the listed miss), listed_misses = 1, reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. Closing CI run (fresh clone of 60f6df7, 8 cores, every
+and CI prints both for every run with the total. Closing CI run (fresh clone of 864f66f, 8 cores, every
 bench in parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| loop | 6 | 5 737 s | 6 000 | 847–1088 s |
-| line | 6 | 4 661 s | 2 400 | 505–1007 s |
-| duty | 12 | 2 517 s | 3 000 | 179–239 s |
-| compare | 6 | 2 281 s | 3 000 | 355–420 s |
-| pump | 6 | 1 822 s | 2 400 | 279–362 s |
-| detector | 6 | 2 401 s | 2 400 | 374–429 s |
-| pumpctl | 63 | 1 930 s | 2 400 | 22–79 s |
-| ripple | 12 | 1 813 s | 2 400 | 101–224 s |
-| model | 6 | 1 634 s | 2 000 | 246–300 s |
-| line_mismatch | 2 | 991 s | none of its own | 408–586 s |
-| pump_preset | 6 | 209 s | 700 with rbias and logic | 29–43 s |
-| rbias | 6 | 166 s | in pump_preset's | 27–29 s |
-| logic | 1 | 11 s | in pump_preset's | 11–11 s |
-| duty_nominal | 3 | 72 s | none of its own | 22–26 s |
-| faults | 10 | 236 s | 2 100 | 4–31 s |
+| pump | 6 | 2 759 s | 2 400 | 431–536 s |
+| loop | 6 | 2 715 s | 6 000 | 412–485 s |
+| line | 6 | 2 257 s | 2 400 | 270–447 s |
+| compare | 6 | 1 767 s | 3 000 | 230–367 s |
+| detector | 6 | 1 198 s | 2 400 | 182–215 s |
+| duty | 12 | 1 143 s | 3 000 | 82–112 s |
+| ripple | 12 | 1 020 s | 2 400 | 57–117 s |
+| pumpctl | 63 | 1 010 s | 2 400 | 13–33 s |
+| model | 6 | 901 s | 2 000 | 126–169 s |
+| line_mismatch | 2 | 618 s | none of its own | 240–380 s |
+| pump_preset | 6 | 140 s | 700 with rbias and logic | 18–30 s |
+| rbias | 6 | 119 s | in pump_preset's | 16–25 s |
+| logic | 1 | 5 s | in pump_preset's | 5 s |
+| duty_nominal | 3 | 56 s | none of its own | 17–20 s |
+| faults | 10 | 145 s | 2 100 | 2–20 s |
 
-The whole of `bash .ci/run` took 3419 s against the budget's 75 minutes (the specification aims at 30), and the benches and the fault check took 26 480 core-s against 8 core-hours (28 800).
+The whole of `bash .ci/run` took 2 029 s against the budget's 75 minutes (the specification aims at 30),
+and the benches and the fault check took 15 855 core-s against 8 core-hours (28 800).
 
-Since the run before (4579aab: 3861 s, 28 408 core-s):
-- The line's band complements come from one inverter set for the line, 60 devices fewer in every run
-  of the line; the loop is 585 devices as simulated.
-- The line bench finds each band's dead level on a 5 mV grid, VDD first; while every band dies below
-  VDD this is a bisection of six to seven transients a point, which doubles the bench.
-- The line mismatch run is new (20 seeds at ss 0 °C and ff 105 °C).
-- The pump bench reads four levels a seed over the widened range instead of two.
-- The bias cell's 24 half replicas merge to one device each in the merged runs and add 67 devices to
-  the others.
-
-Each bench's `minutes` is at least twice its wall time here.
+Since the closing run before (60f6df7: 3 419 s, 26 480 core-s, on a slower machine of the same kind;
+the same benches differ by about 2× between such machines):
+- The clamp comparators' larger pairs double ngspice's iterations a step in the pump bench, which is
+  now over its line (2 566 against 1 044 core-s by hand before and after the split, two runs at once).
+- The line bench reads the bands at the one search level with four more running-clock reads and one
+  pump step run a point, paid for by tuning curves at 1 ps steps.
+- The loop at tt 3.2 GHz starts in band 1, where the model's search picks it.
 
 ## Plots
 
