@@ -602,8 +602,8 @@ def seed_figures(c, folder, cells, seed, nominal, dead_check):
         hi_vbp = levels.vhi + hi_trip - nominal["trips"][1]
     v_trip, v_top = vctrl_for(x, vbp, lo_vbp), vctrl_for(x, vbp, levels.top)
 
-    # Seeds climb by the nominal pump's steps: the pump is not drawn here, and its spread moves the level
-    # far less than the trip's does.
+    # Seeds climb by the nominal pump's steps: the pump is not drawn here, so the fine step's own spread
+    # (design review D4) is left out of the seeded level.
     step_mv = nominal["search"].step_mv if seed else fine_steps(c, folder, v_trip, x, vbn)
     found = searchlevel.level(v_trip, step_mv, start_v=vpre)
     v_search = found.volts[0]
