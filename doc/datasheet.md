@@ -564,7 +564,9 @@ bench in parallel), core-seconds against the lines of the run-time budget (archi
 | faults | 10 | 145 s | 2 100 | 2–20 s |
 
 The whole of `bash .ci/run` took 2 029 s against the budget's 75 minutes (the specification aims at 30),
-and the benches and the fault check took 15 855 core-s against 8 core-hours (28 800).
+and the benches and the fault check took 15 855 core-s against 8 core-hours (28 800). A second run on a
+fresh clone of cc908ad, which changes only text, gave the same figures in 2 477 s and 19 381 core-s, with
+the pump bench at 3 073 and the line bench at 2 700 core-s, both over their lines.
 
 Since the closing run before (60f6df7: 3 419 s, 26 480 core-s, on a slower machine of the same kind;
 the same benches differ by about 2× between such machines):
