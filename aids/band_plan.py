@@ -203,7 +203,8 @@ def bias_text(plan, product, name):
 def line_text(plan, band, tag, bias_name):
     """The line for one band, with the product's ports and internal net names."""
     stage = f"dstage_{tag}_b{band}"
-    rows = [f".subckt vcdl_{tag}_b{band} INP INN OUTP OUTN VCTRL VBP VBN B0 B1 B2 VDD VSS",
+    lines = " ".join(f"B{k}" for k in range(line.BANDS - 1))
+    rows = [f".subckt vcdl_{tag}_b{band} INP INN OUTP OUTN VCTRL VBP VBN {lines} VDD VSS",
             f"xbias VCTRL VBP VBN VDD VSS {bias_name}"]
     nets = ["INP INN"] + [f"l{k}p l{k}n" for k in range(1, 11)] + ["OUTP OUTN"]
     for k in range(11):

@@ -13,6 +13,7 @@ import duty  # noqa: E402
 import loop  # noqa: E402
 import mismatch  # noqa: E402
 import preset  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 SPAN = 3.0          # periods after the first reference edge, as in the duty bench
@@ -46,8 +47,8 @@ def drawn_larger(text, devices, fins=(), caps=()):
 
 
 STAGE_CORE = {"N1", "N2", "N3", "N4", "N5", "N6", "N7"}
-STAGE_SWITCHES = {f"N{kind}{b}{side}" for kind in ("S", "PS", "K") for b in range(3) for side in "PN"}
-STAGE_CAPS = {"CB1", "CB2"} | {f"C{side}{b}" for side in "PN" for b in range(3)}
+STAGE_SWITCHES = {f"N{kind}{b}{side}" for kind in ("S", "PS", "K") for b in range(pumpmeas.BANDS - 1) for side in "PN"}
+STAGE_CAPS = {"CB1", "CB2"} | {f"C{side}{b}" for side in "PN" for b in range(pumpmeas.BANDS - 1)}
 ATTEMPTS = {
     "pair": {"dstage": ({"N1", "N2"}, (), ())},
     "stage": {"dstage": (STAGE_CORE, STAGE_SWITCHES, STAGE_CAPS)},

@@ -39,11 +39,10 @@ def point_deck(c, folder, period, points, name, stages, alters=()):
     ctl = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
     files = []
     for i, (band, v) in enumerate(points):
-        b = line.band_levels(c, band)
         f = f"{name}_{i}.dat"
         files.append(f)
-        ctl += list(alters) + [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
-                f"tran {STEP} {tstop:.5g} 0 {STEP}", f"wrdata {f} {' '.join(probes)}", "destroy all"]
+        ctl += list(alters) + [f"alter vctrl dc={v:.5f}", *line.band_alters(c, band),
+                               f"tran {STEP} {tstop:.5g} 0 {STEP}", f"wrdata {f} {' '.join(probes)}", "destroy all"]
     ctl += [".endc", ".end"]
     line.run_deck(folder, head + "\n".join(ctl) + "\n", name)
     return files, tstop, ramp

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import line  # noqa: E402
 import mismatch  # noqa: E402
 import preset  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 SEEDS = range(1, 41)                 # one latch copy per seed, seed s for copy s
@@ -161,25 +161,12 @@ def read_columns(path, names):
 
 # PRODUCT TAIL
 
-def lock_point(c, fref, folder):
+def lock_point(c, fref, folder, found=None):
     """Band and VCTRL by the search rule, as preset.pick with 2 ps steps: the tail needs the line near its
     lock point, not the delay to a tenth of a picosecond."""
     period_ps = 1e12 / fref
-    floor, top = line.clamp_range(c)
-    levels = list(enumerate(line.search_level(c, folder).volts))
-    reads = line.step_runs(c, folder, levels, 3e-9, "lock_search", "2p")
-    if any(d is None for d, _ in reads.values()):
-        raise preset.PresetError("no far-end edge in the search-level runs")
-    d_search = [reads[p][0] for p in levels]
-    band = line.search(d_search, period_ps)
-    if band is None:
-        raise preset.PresetError(f"no band reads early at {period_ps:.1f} ps")
-    volts = [float(v) for v in np.linspace(floor, top, preset.CURVE_POINTS)]
-    runs = line.step_runs(c, folder, [(band, v) for v in volts if (band, v) not in reads], 3e-9, "lock_curve", "2p")
-    runs |= {p: r for p, r in reads.items() if p[0] == band}
-    if any(runs[(band, v)][0] is None for v in volts):
-        raise preset.PresetError(f"no far-end edge on band {band}'s curve")
-    _, _, lock_v = preset.choose(d_search, volts, [runs[(band, v)][0] for v in volts], period_ps)
+    band, d_search, volts, delays = preset.band_curve(c, folder, period_ps, "2p", "2p", "lock", found)
+    _, _, lock_v = preset.choose(d_search, volts, delays, period_ps)
     return band, lock_v
 
 
@@ -233,8 +220,8 @@ def reference_pulse(c, period, first):
 def tail_deck(c, folder, period, band, vctrl, method="trap"):
     text = core_text()
     (Path(folder) / "tail.spice").write_text(tail_subckt(text))
-    levels = line.band_levels(c, band)
-    ports = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", "B0": "b0", "B1": "b1", "B2": "b2",
+    levels = pumpmeas.band_lines(band)
+    ports = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", **{f"B{k}": f"b{k}" for k in range(len(levels))},
              "TURBO": "0", "FORCE_UP": "0", "PUMP_EN": "vdd", "PRESET": "0", "VPRE": "0", "VHI": "0", "VLO": "0", "CLK_L": "clk_l",
              "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "0", "CLLO": "0",
              "VDD": "vdd", "VSS": "0"}
@@ -247,10 +234,7 @@ def tail_deck(c, folder, period, band, vctrl, method="trap"):
 .include "{Path(folder) / "tail.spice"}"
 VDD vdd 0 {{vdd}}
 VCTRL vctrl 0 {vctrl:.5f}
-VB0 b0 0 {levels[0]}
-VB1 b1 0 {levels[1]}
-VB2 b2 0 {levels[2]}
-{sim.reference(vp, vn)}XT {" ".join(nodes)} dll_tail
+{"".join(f"VB{k} b{k} 0 {c.vdd * high:g}{chr(10)}" for k, high in enumerate(levels))}{sim.reference(vp, vn)}XT {" ".join(nodes)} dll_tail
 .option method={method} klu
 .tran 0.5p {tstop:.6g} 0 {period / TAIL_STEPS_PER_CYCLE:.4g} uic
 .control

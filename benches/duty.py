@@ -9,14 +9,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import line  # noqa: E402
 import loop  # noqa: E402
 import mismatch  # noqa: E402
 import preset  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 CELLS = ["rx", "dstage", "rbias", "d2s", "clkbuf"]
 NOMINAL = {"rx": "rx", "vcdl": "vcdl", "d2s": "d2s", "clkbuf": "clkbuf"}
+BAND_NODES = " ".join(f"b{k}" for k in range(pumpmeas.BANDS - 1))
 SEEDS = range(1, 41)      # 40 fixed seeds, one copy of the path each
 T0 = 20e-12               # first reference edge
 SKIP = 1                  # far-end rising edges before the one measured
@@ -187,7 +188,7 @@ def path_lines(tag, names):
     """One copy of the path and its loads: the wire on the converter's output and the FB return RC."""
     x = f"_{tag}"
     return f"""xrx{x} refp{x} refn{x} rxp{x} rxn{x} vbp{x} vbn{x} vdd 0 {names['rx']}
-xline{x} rxp{x} rxn{x} lp{x} ln{x} vctrl vbp{x} vbn{x} b0 b1 b2 vdd 0 {names['vcdl']}
+xline{x} rxp{x} rxn{x} lp{x} ln{x} vctrl vbp{x} vbn{x} {BAND_NODES} vdd 0 {names['vcdl']}
 xd2s{x} lp{x} ln{x} se{x} vdd 0 {names['d2s']}
 xbuf{x} se{x} near{x} vdd 0 {names['clkbuf']}
 xsp{x} near{x} far{x} 0 spine
@@ -341,7 +342,7 @@ def deck(c, folder, fref, band, vctrl, tags, names, copies="", guesses="", analy
         extra = f'.include "{Path(folder) / f"{name}_cells.spice"}"\n'
     else:
         extra = f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n'
-    bands = line.band_levels(c, band)
+    bands = "".join(f"vb{k} b{k} 0 {c.vdd * high:g}\n" for k, high in enumerate(pumpmeas.band_lines(band)))
     probes = " ".join(f"v(far_{tag})" for tag in tags)
     if analysis is None:
         tstop = run_end(c, fref, span)
@@ -359,10 +360,7 @@ wrdata {Path(folder) / f"{name}.dat"} {probes}
 {c.header()}{sim.cells_include(folder, CELLS)}{extra}.include "{sim.ROOT / "netlist" / "spine.spice"}"
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl:.5f}
-vb0 b0 0 {bands[0]:g}
-vb1 b1 0 {bands[1]:g}
-vb2 b2 0 {bands[2]:g}
-{sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
+{bands}{sim.reference(vp, vn, [(f"refp_{tag}", f"refn_{tag}") for tag in tags])}{"".join(path_lines(t, names[t]) for t in tags)}{guesses}
 .option method=trap klu
 {analysis}"""
 

@@ -1,28 +1,29 @@
 #!/usr/bin/env python3
 """line bench: forward-path delay D_total(band, VCTRL) and the band search's cover of 2.4-3.2 GHz.
 
-Forward path REFP/REFN -> rx -> vcdl (rbias + 11 dstage) -> d2s -> clkbuf -> spine far end, on the corner
-from sim.Corner().  D_total = far end's rising VDD/2 crossing - reference's rising differential zero
-crossing.
+Forward path REFP/REFN -> rx -> vcdl (rbias + 11 dstage, bands on B0..B6) -> d2s -> clkbuf -> spine far end,
+on the corner from sim.Corner().  D_total = far end's rising VDD/2 crossing - reference's rising differential
+zero crossing.
 
-Tuning curves: a first edge from rest for each band and each VCTRL on a grid over the pump's clamp window.
-Band ends and the search reads: a running reference clock, each band's lower end and its delay at the
-search level at T_min, and its upper end at T_max; the delay of a settled edge is used (architecture §7).
-The search level is the lower trip on VBP, mapped to VCTRL through the bias cell's sweep, plus the
-climb's worst latency and N_H fine steps at each band's fine step on the pump at the trip (searchlevel).
-A third run at the 3.2 GHz lock point gives the gain (VCTRL +-5 mV) and the line's power.
-Dead level: each band's highest VCTRL on a 5 mV grid up to VDD that passes a running clock at T_min and
-at T_max, VDD tried first and the rest bisected.
+Band ends and the search reads, each a running reference from rest: every band's lower end at the lower
+trip and its delay at the search level at T_min, and its upper end at the top of tuning at T_max (at a
+lower level where the line passes no clock there); the delay of edge SETTLE_EDGES is used, tracked from the
+run's own first edge (architecture §7). The search level is the lower trip on VBP, mapped to VCTRL through
+the bias cell's sweep, plus the climb's worst latency and N_H fine steps at each band's fine step on the
+pump at the trip (searchlevel). Dead level: each band's highest VCTRL on a DEAD_GRID grid through the upper
+trip plus 3 sigma up to VDD that passes a running clock at T_min and at T_max; VDD is tried for every band,
+the heaviest band is bisected, and the others are bisected only where they fail just above it.
 
-Figures: cover_margin_ps, overlap_pct, band0_margin_ps, headroom_ps, dmin_b<k>_ps, dmax_b<k>_ps,
-gain_ps_per_mv, line_power_mw, rx_power_mw, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv,
-vdd_dead_bands, search_v (band 0), search_v_b<k>, search_ps_b<k>, search_trip_v, search_steps,
-search_step_mv_b0, floor_v, top_v. CSV of D_total against VCTRL per band: line_dtotal.csv in the
-run folder.
+Figures: cover_margin_ps, overlap_pct, overlap_ps, band0_margin_ps, headroom_ps, ratio_max, dmin_b<k>_ps,
+dmax_b<k>_ps, dmax_b<k>_v, search_ps_b<k>, band_line_2g4, band_line_3g2, top_reach_ps, top_3sigma_ps,
+top_margin_ps, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv, dead_margin_trip_mv,
+vdd_dead_bands, search_v (band 0), search_v_b<k>, search_trip_v, search_steps, search_step_mv_b0, floor_v,
+top_v.
 
 With --mismatch (bench line_mismatch), 20 seeds of the receiver, bias and line, each instance its own
-draw, band 0 read at the seed's own trip plus the nominal climb: band0_margin_ps_worst, top_reach_ps_worst,
-top_dead_seeds, search_v_nominal, search_steps; with --dead also dead_margin_mv_worst
+draw, read at the seed's own search level: band0_margin_ps_worst, top_reach_ps_worst, top_dead_seeds,
+lock_dead_seeds (seeds whose line passes no clock at its lock point at T_min or T_max in the band its search
+picks, or that have no lock point), search_v_nominal, search_steps; with --dead also dead_margin_mv_worst
 and vdd_dead_seeds.
 """
 
@@ -33,28 +34,38 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Added only where missing, so the model package at the root keeps its place ahead of benches/model.py
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 import pump  # noqa: E402
 import pumpmeas  # noqa: E402
 import searchlevel  # noqa: E402
 import sim  # noqa: E402
 
-BANDS = 4                 # BAND[2:0] thermometer on B0..B2
-N_POINTS = 4              # VCTRL grid points per band for the tuning curves, floor and top included
+BANDS = pumpmeas.BANDS
 H_PS = 20.0               # h: the top band must reach T_max + h (architecture §3, R4)
 T_MIN_PS, T_MAX_PS = 312.5, 416.7
 N_PERIODS = 41            # periods checked for cover, T_MIN..T_MAX
-GAIN_DV = 0.005           # VCTRL step each side of the lock point for the gain
 SETTLE_EDGES = 1          # reference edges before the one that is timed with a running clock
-FREF_POWER = 3.2e9
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
 STEP_CLOCKED = "1p"       # max time step with a running clock (crossings interpolated)
-# The tuning curves' first edges at 1 ps steps lie 0.05-0.09 ps above those at 0.5 ps (ss 0 C, the sixteen
-# grid points), at 0.58 of the run time. Every row reads the running-clock runs, not these.
-STEP_CURVES = "1p"
-DEAD_GRID = 0.005         # VCTRL grid of the dead-level search
+# A running read takes its first edge from its own run. Its guess sets only the run's length, and a run
+# that ends before the timed edge is run again from the first edge it found.
+GUESS_STEP = 1.19         # first-edge delay of a band against the band below it, for the guesses
+GUESS_SPARE = 1.1
+TRACK = 1 / 3             # an edge must arrive within this share of a period of the edge before it
+TOP_FALLBACKS = 3         # levels below the top, evenly down to the lower trip, for an upper end at T_max
+TOP_SLOPE_DV = 0.010      # the top band's slope at its top, for the 3 sigma estimate of its reach
+# The top band's 3 sigma at its top, estimated from the line's level against VBP (the rbias bench's
+# level_vbp, 8.7-9.6 mV sigma, taken as 10 mV) times the slope at the top, and the stages' own spread,
+# about 4 % of the delay (the line mismatch run, band 0 at ss 0 C). The mismatch run reads the seeds.
+LEVEL_SIGMA_V = 0.010
+STAGE_SIGMA = 0.04
+# The dead-level grid holds the upper trip plus 3 sigma itself, so the sign of the margin is exact. On
+# a grid this coarse a dead level reads up to 20 mV low, never high.
+DEAD_GRID = 0.020
 DEAD_PERIODS = (7, 6)     # reference periods at T_MIN, then at T_MAX, in one transient
 DEAD_CHECKED = 3          # the last periods of each part that must carry a full-swing far-end edge
 # Far-end edges at 5 ps steps lie within 2 ps of those at 2 ps (tt 0 C, band 3, 0.40-0.42 V), at 0.55 of
@@ -74,24 +85,36 @@ def search_level(c, folder):
     """VCTRL at which the search reads each band (searchlevel.Level), on the nominal part: the lower trip on
     VBP, mapped to VCTRL through the bias cell's sweep, then the climb's latency and N_H at each band's
     fine UP step measured on the pump at the trip."""
+    return window(c, folder)[0]
+
+
+def window(c, folder):
+    """The nominal part's search level (searchlevel.Level) and the VCTRL levels the pump clamps to: the
+    lower trip, the top of tuning and the upper trip, each the VCTRL that puts VBP on it (the trips as the
+    comparators read them)."""
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre"])
+    levels = pumpmeas.clamp_levels(c.vdd)
     x, vbp, vbn = bias_curve(c, folder, sim.cells_include(folder, ["rx", "dstage", "rbias"]), "rbias", "search")
-    lo_trip, _, on_vbp, vpre = trips(c, folder, cells, 0, float(np.interp(pumpmeas.clamp_levels(c.vdd).top, x, vbn)))
-    trip_v = vctrl_for(x, vbp, lo_trip) if on_vbp else lo_trip
-    return searchlevel.level(trip_v, fine_steps(c, folder, trip_v, x, vbn), start_v=vpre)
+    lo_trip, hi_trip, on_vbp, vpre = trips(c, folder, cells, 0, float(np.interp(levels.top, x, vbn)))
+    mapped = (lambda level: vctrl_for(x, vbp, level)) if on_vbp else (lambda level: level)
+    trip_v = mapped(lo_trip)
+    found = searchlevel.level(trip_v, fine_steps(c, folder, trip_v, x, vbn), start_v=vpre)
+    return found, trip_v, vctrl_for(x, vbp, levels.top), mapped(hi_trip)
 
 
 def fine_steps(c, folder, v, bias_v, bias_vbn):
-    """Each band's fine UP step (mV) of the nominal pump with VCTRL at v, from the pump bench's step run
-    (one slot a band) with VBN from the bias sweep (bias_v, bias_vbn) and the one-shot's pulse widths."""
+    """Each band's fine UP step (mV) of the nominal pump with VCTRL at v: the pump bench's step run, one
+    slot for each of the pump's current levels, with VBN from the bias sweep (bias_v, bias_vbn) and the
+    one-shot's pulse widths, mapped to the bands."""
     sub = pump.sub_folder(folder, "steps")
     texts = pump.cell_texts(["cp", "vpre", "pumpctl"])
     vbn = lambda level: float(np.interp(level, bias_v, bias_vbn))
     widths = pump.pulse_widths(c, sub, texts)
     taps = pump.vpre_level(c, sub, texts, 0)
     start = pump.start_state(c, sub, texts, (0, 0, v), taps, vbn)
-    got = pump.steps(c, sub, texts, 0, [(b, 0, v) for b in range(BANDS)], widths, taps, vbn, start, "fine")
-    return [got[(b, 0, v)][0] * 1e3 for b in range(BANDS)]
+    levels = range(len(pumpmeas.PUMP_LEVELS))
+    got = pump.steps(c, sub, texts, 0, [(k, 0, v) for k in levels], widths, taps, vbn, start, "fine")
+    return searchlevel.band_steps([got[(k, 0, v)][0] * 1e3 for k in levels])
 
 
 def deck_head(c, folder, period=None, schedule=None, copies=None, low=None):
@@ -125,11 +148,8 @@ vddl vddl 0 {{vdd}}
 vddr vddr 0 {{vdd}}
 vddo vddo 0 {{vdd}}
 vctrl vctrl 0 {clamp_range(c)[0]}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-{ref}xrx refp refn rxp rxn vbp vbn vddr 0 {names["rx"]}
-xline rxp rxn lp ln vctrl vbp vbn b0 b1 b2 vddl 0 {names["vcdl"]}
+{band_sources()}{ref}xrx refp refn rxp rxn vbp vbn vddr 0 {names["rx"]}
+xline rxp rxn lp ln vctrl vbp vbn {band_nets()} vddl 0 {names["vcdl"]}
 eld ldif 0 lp ln 1
 erd rdif 0 rxp rxn 1
 """
@@ -169,8 +189,39 @@ def run_deck(folder, text, name):
                                       (f"{name}_shunt", shunted, "with a 1 Tohm shunt on every node")])
 
 
+def start_deck(folder, text, name):
+    """run_deck with the operating point found by source stepping first.
+
+    Source stepping reaches the same operating point as gmin stepping (within 2 uV, ss 0 C, band 0 at the
+    lower trip) in 0.7 s against 1.9 s, a third of a short read. Where it fails the deck runs as
+    run_deck runs it."""
+    fast = text.replace(".option method=trap\n", ".option method=trap gminsteps=0\n", 1)
+    if fast == text:
+        return run_deck(folder, text, name)
+    try:
+        return sim.ngspice(folder, fast, name=name)
+    except SystemExit:
+        print(f"# {name}: ngspice stopped with source stepping (see {folder}/{name}.log); running it again "
+              "with gmin stepping", flush=True)
+        return run_deck(folder, text, f"{name}_gmin")
+
+
 def band_levels(c, band):
-    return [c.vdd if k < band else 0.0 for k in range(BANDS - 1)]
+    """Volts on B0..B6 in band `band`."""
+    return [c.vdd * k for k in pumpmeas.band_lines(band)]
+
+
+def band_nets():
+    return " ".join(f"b{k}" for k in range(BANDS - 1))
+
+
+def band_sources():
+    return "".join(f"vb{k} b{k} 0 0\n" for k in range(BANDS - 1))
+
+
+def band_alters(c, band):
+    """ngspice alter commands that set the band lines for band `band`."""
+    return [f"alter vb{k} dc={v}" for k, v in enumerate(band_levels(c, band))]
 
 
 def crossing(t, y, level, after):
@@ -216,11 +267,11 @@ def step_runs(c, folder, points, tstop, name, step=None, copies=None, low=None):
         stop = f"v(far) > {0.9 * c.vdd:.4f}"
         f = f"{name}_{i}.dat"
         files.append(f)
-        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+        ctl += [f"alter vctrl dc={v:.5f}", *band_alters(c, band),
                 f"stop when {stop}", f"tran {step} {tstop:.4g} 0 {step}", "delete all",
                 f"wrdata {f} v(far) v(ldif) v(rdif)", "destroy all"]
     ctl += [".endc", ".end"]
-    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    start_deck(folder, head + "\n".join(ctl) + "\n", name)
     out = {}
     for (band, v), f in zip(points, files):
         d = np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2)
@@ -241,10 +292,10 @@ def point_runs(c, folder, head, points, step, tstop_of, name):
         b = band_levels(c, band)
         f = f"{name}_{i}.dat"
         files.append(f)
-        ctl += [f"alter vctrl dc={v:.5f}", f"alter vb0 dc={b[0]}", f"alter vb1 dc={b[1]}", f"alter vb2 dc={b[2]}",
+        ctl += [f"alter vctrl dc={v:.5f}", *band_alters(c, band),
                 f"tran {step} {tstop_of(band, v):.5g} 0 {step}", f"wrdata {f} v(far)", "destroy all"]
     ctl += [".endc", ".end"]
-    run_deck(folder, head + "\n".join(ctl) + "\n", name)
+    start_deck(folder, head + "\n".join(ctl) + "\n", name)
     return files
 
 
@@ -270,22 +321,156 @@ def clocked_runs(c, folder, points, period, guesses, name, lost_ok=False, step=S
     return out
 
 
-def upper_ends(c, folder, grid, guesses):
-    """Each band's upper end with the reference at T_max: at the top of the window, or, where the line
-    no longer passes that clock, at the highest grid level that does. Returns ({band: D ps}, {band: V})."""
-    ends, levels = {}, {}
-    todo = list(range(BANDS))
-    for v in sorted(grid, reverse=True):
+class ShortRun(Exception):
+    """The run ended before the timed edge could arrive: first holds the delay of the first edge that came
+    through (s, None where none did) and timed the reference edge to be timed."""
+
+    def __init__(self, first, timed):
+        super().__init__("run too short for the timed edge")
+        self.first, self.timed = first, timed
+
+
+def running_delay(far, ref, period, t_end, k=SETTLE_EDGES, wait=None, anchor=None):
+    """(delay of the timed reference edge, delay of the first edge that came through) in seconds from the
+    far end's rising crossings of a run with the reference running from rest; None where an edge is lost.
+
+    The first far-end edge answers reference edge 0, or with `anchor` (s, the first edge from rest) the
+    reference edge that puts it nearest the anchor: a slow line can swallow its first pulses. The edge
+    timed is k edges after that one. Each later edge must arrive within TRACK of a period of where the
+    edge before it puts it, so a running clock may settle by more than a quarter period over a few edges.
+    A run that ends too early raises ShortRun; one with no far-end edge `wait` (s, FIRST_STOP unless given)
+    after reference edge 0 has lost the clock."""
+    wait = FIRST_STOP if wait is None else wait
+    far, ref = np.asarray(far, float), np.asarray(ref, float)
+    after = far[far > ref[0]]
+    if not len(after):
+        if t_end >= ref[0] + wait:
+            return None, None
+        raise ShortRun(None, k)
+    start = 0 if anchor is None else int(np.clip(np.round((after[0] - ref[0] - anchor) / period), 0, None))
+    first = delay = after[0] - ref[start]
+    if anchor is not None and abs(first - anchor) > TRACK * period:
+        return None, first
+    timed = start + k
+    for j in range(start + 1, timed + 1):
+        if j >= len(ref):
+            raise ShortRun(first, timed)
+        target = ref[j] + delay
+        if target + TRACK * period > t_end:
+            raise ShortRun(first, timed)
+        edge = far[np.argmin(np.abs(far - target))]
+        if abs(edge - target) > TRACK * period:
+            return None, first
+        delay = edge - ref[j]
+    return delay, first
+
+
+def running_reads(c, folder, points, period, guesses, name, step=STEP_CLOCKED, copies=None, low=None,
+                  spare=GUESS_SPARE):
+    """Delay (ps) of reference edge SETTLE_EDGES with the reference running at `period` (s), and the first
+    edge's (ps), for each (band, vctrl): {(band, v): (settled or None, first or None)}, None where the
+    line passes no clock. `guesses` (ps) set each run's length. A first edge that lands off its guess by
+    more than TRACK of a period is placed by a first edge from rest (step_runs); a run too short is run
+    again from the first edge it found, or to FIRST_STOP past reference edge 0 where it found none."""
+    head, ramp = clocked_head(c, folder, period, copies, low)
+    ref = T0 + ramp / 2 + period * np.arange(MAX_EDGES)
+    out, todo, lengths, anchors = {}, list(points), {}, {}
+    for p in points:
+        if guesses[p] is None:
+            lengths[p] = ref[0] + FIRST_STOP + 1e-12
+            continue
+        # a line slower than a period may swallow its first pulses, so its run waits for later edges
+        later = min(int(guesses[p] * 1e-12 // period), MAX_EDGES - 1 - SETTLE_EDGES)
+        lengths[p] = ref[SETTLE_EDGES + later] + spare * guesses[p] * 1e-12 + TRACK * period + 1e-12
+    for attempt in range(3):
         if not todo:
             break
-        got = clocked_runs(c, folder, [(b, v) for b in todo], T_MAX_PS * 1e-12, guesses,
-                           f"ends_tmax_{v * 1e3:.0f}mv", lost_ok=True)
-        for b in [b for b in todo if got[(b, v)] is not None]:
-            ends[b], levels[b] = got[(b, v)], v
-            todo.remove(b)
-    if todo:
-        raise ValueError(f"bands {todo} pass no clock at {T_MAX_PS} ps anywhere in the window")
-    return ends, levels
+        files = point_runs(c, folder, head, todo, step, lambda band, v: lengths[(band, v)],
+                           name if not attempt else f"{name}_{attempt}")
+        waves = {p: np.loadtxt(Path(folder) / f, skiprows=1, ndmin=2) for p, f in zip(todo, files)}
+        crossings = {p: rising_crossings(d[:, 0], d[:, 1], c.vdd / 2) for p, d in waves.items()}
+        odd = [p for p in todo if p not in anchors and guesses[p] is not None and len(crossings[p])
+               and crossings[p][crossings[p] > ref[0]].size
+               and abs(crossings[p][crossings[p] > ref[0]][0] - ref[0] - guesses[p] * 1e-12) > TRACK * period]
+        if odd:
+            rest = step_runs(c, folder, odd, FIRST_STOP, f"{name}_{attempt}_rest", step, copies, low)
+            anchors |= {p: None if rest[p][0] is None else rest[p][0] * 1e-12 for p in odd}
+        again = []
+        for p in todo:
+            if p in anchors and anchors[p] is None:
+                out[p] = (None, None)
+                continue
+            try:
+                settled, first = running_delay(crossings[p], ref, period, waves[p][-1, 0],
+                                               anchor=anchors.get(p))
+                out[p] = tuple(None if d is None else d * 1e12 for d in (settled, first))
+            except ShortRun as short:
+                if attempt == 2 or short.timed >= MAX_EDGES:
+                    out[p] = (None, None if short.first is None else short.first * 1e12)
+                    continue
+                lengths[p] = ref[0] + FIRST_STOP + 1e-12 if short.first is None else \
+                    ref[short.timed] + short.first + period / 2
+                again.append(p)
+        todo = again
+    return out
+
+
+MAX_EDGES = 12            # reference edges a running read may wait for
+FIRST_STOP = 3e-9         # the longest first edge any band is waited for
+
+
+def log_guess(v, v0, d0, v1, d1):
+    """Delay at v on the straight line through two points of log(delay) against VCTRL."""
+    if v1 == v0:
+        return d0
+    return float(d0 * (d1 / d0) ** ((v - v0) / (v1 - v0)))
+
+
+def band_reads(c, folder, floor, top, volts):
+    """Every band's running reads: the lower end with the reference at T_min at the lower trip, the delay
+    at the search level `volts` (one a band) at T_min, and the upper end at T_max at the top of tuning,
+    or where the line passes no clock there, at the highest of TOP_FALLBACKS levels below it that passes.
+    Returns {"low", "search", "high", "high_v", "first_low", "first_high", "rx"} of lists by band."""
+    bands = range(BANDS)
+    start = step_runs(c, folder, [(0, floor)], FIRST_STOP, "first_b0", STEP_CLOCKED)[(0, floor)]
+    if start[0] is None:
+        sys.exit(f"band 0: no far-end edge within {FIRST_STOP * 1e9:g} ns at the lower trip")
+    low = running_reads(c, folder, [(b, floor) for b in bands], T_MIN_PS * 1e-12,
+                        {(b, floor): start[0] * GUESS_STEP ** b for b in bands}, "ends_tmin")
+    first_low = [low[(b, floor)][1] or start[0] * GUESS_STEP ** b for b in bands]
+
+    # The top of band 0 sets the guesses of the others' tops.
+    top0 = running_reads(c, folder, [(0, top)], T_MAX_PS * 1e-12, {(0, top): 1.5 * first_low[0]}, "ends_tmax_b0")
+    ratio = (top0[(0, top)][1] or 1.5 * first_low[0]) / first_low[0]
+    high = top0 | running_reads(c, folder, [(b, top) for b in bands if b], T_MAX_PS * 1e-12,
+                                {(b, top): first_low[b] * ratio * 1.02 ** b for b in bands if b}, "ends_tmax")
+    high_v = {b: top for b in bands if high[(b, top)][0] is not None}
+    first_high = {b: high[(b, top)][1] for b in bands}
+    for k in range(1, TOP_FALLBACKS + 1):
+        # a band with no lower end has no overlap to read, so its upper end is not looked for lower down
+        lost = [b for b in bands if b not in high_v and low[(b, floor)][0] is not None]
+        if not lost:
+            break
+        v = top - k * (top - floor) / TOP_FALLBACKS
+        guesses = {(b, v): log_guess(v, floor, first_low[b], top, first_high[b] or ratio * first_low[b])
+                   for b in lost}
+        got = running_reads(c, folder, list(guesses), T_MAX_PS * 1e-12, guesses, f"ends_tmax_{v * 1e3:.0f}mv")
+        for (b, _), (d, _) in got.items():
+            if d is not None:
+                high[(b, v)], high_v[b] = got[(b, v)], v
+
+    # The search level lies above the lower trip, so a band whose lower end reads T_max or more (or no
+    # clock) reads late at every period and is not read there.
+    guesses = {(b, v): log_guess(v, floor, first_low[b], top, first_high[b] or ratio * first_low[b])
+               for b, v in zip(bands, volts) if low[(b, floor)][0] is not None and low[(b, floor)][0] < T_MAX_PS}
+    search = running_reads(c, folder, list(guesses), T_MIN_PS * 1e-12, guesses, "search_tmin")
+    return {"low": [low[(b, floor)][0] for b in bands],
+            "search": [search.get((b, v), (None,))[0] for b, v in zip(bands, volts)],
+            "high": [high[(b, high_v[b])][0] if b in high_v else None for b in bands],
+            "high_v": [high_v.get(b) for b in bands],
+            "first_low": [low[(b, floor)][1] for b in bands],
+            "first_high": [first_high[b] for b in bands],
+            "rx": start[1]}
 
 
 def clock_pwl(vlo, vhi, start, ramp, schedule):
@@ -347,21 +532,33 @@ def dead_schedule():
     return [(T_MIN_PS * 1e-12, DEAD_PERIODS[0]), (T_MAX_PS * 1e-12, DEAD_PERIODS[1])]
 
 
-def dead_runs(c, folder, points, lead, name, copies=None):
+def dead_runs(c, folder, points, lead, name, copies=None, quick=False):
     """One ngspice run, a transient with the reference at T_MIN then T_MAX for each (band, vctrl);
     returns {(band, v): (passes at T_MIN, passes at T_MAX)}.
 
     The T_MIN check ends `lead` (s, the shortest delay of the path) after the first T_MAX edge, so every
-    far-end edge it counts still comes from a T_MIN period."""
+    far-end edge it counts still comes from a T_MIN period. With `quick` the run ends there, and a point
+    that passes at T_MIN is run again whole; one that fails reads (False, None)."""
     head, _, _, ramp = deck_head(c, folder, schedule=dead_schedule(), copies=copies)
     switch = T0 + DEAD_PERIODS[0] * T_MIN_PS * 1e-12
     tstop = switch + DEAD_PERIODS[1] * T_MAX_PS * 1e-12
-    files = point_runs(c, folder, head, points, STEP_DEAD, lambda band, v: tstop, name)
-    out = {}
-    for p, f in zip(points, files):
-        t, far = read_far(Path(folder) / f)
-        out[p] = (passes_clock(t, far, c.vdd, T_MIN_PS * 1e-12, switch + lead),
-                  passes_clock(t, far, c.vdd, T_MAX_PS * 1e-12, tstop))
+    out, whole = {}, list(points)
+    if quick:
+        files = point_runs(c, folder, head, points, STEP_DEAD, lambda band, v: switch + lead + 1e-12,
+                           f"{name}_tmin")
+        whole = []
+        for p, f in zip(points, files):
+            t, far = read_far(Path(folder) / f)
+            if passes_clock(t, far, c.vdd, T_MIN_PS * 1e-12, switch + lead):
+                whole.append(p)
+            else:
+                out[p] = (False, None)
+    if whole:
+        files = point_runs(c, folder, head, whole, STEP_DEAD, lambda band, v: tstop, name)
+        for p, f in zip(whole, files):
+            t, far = read_far(Path(folder) / f)
+            out[p] = (passes_clock(t, far, c.vdd, T_MIN_PS * 1e-12, switch + lead),
+                      passes_clock(t, far, c.vdd, T_MAX_PS * 1e-12, tstop))
     return out
 
 
@@ -375,11 +572,14 @@ def read_far(path):
     return t, waves["v(far)"]
 
 
-def dead_margin_mv(dead, trip_hi):
-    """Smallest over bands of the highest passing level minus the upper trip plus its 3 sigma, in mV."""
+def dead_margin_mv(dead, trip_hi, below=None):
+    """Smallest over bands of the highest passing level minus the upper trip plus its 3 sigma, in mV. A band
+    that passes nowhere on the grid (None) counts at `below`, a level under the grid's lowest."""
     if not dead:
         raise ValueError("no band's dead level")
-    return (min(dead.values()) - trip_hi - TRIP_3SIGMA) * 1e3
+    if None in dead.values() and below is None:
+        raise ValueError("a band passes nowhere on the grid and no level below it is given")
+    return (min(below if v is None else v for v in dead.values()) - trip_hi - TRIP_3SIGMA) * 1e3
 
 
 def vdd_dead_bands(at_vdd):
@@ -389,30 +589,34 @@ def vdd_dead_bands(at_vdd):
     return sum(not all(p) for p in at_vdd.values())
 
 
-def dead_grid(c):
-    """VCTRL levels of the dead-level search: DEAD_GRID apart from the top of the window, down to its floor
-    and up to VDD, which closes the grid."""
-    floor, top = clamp_range(c)
-    below = np.arange(top, floor - 1e-9, -DEAD_GRID)[::-1]
-    above = np.arange(top + DEAD_GRID, c.vdd - 1e-9, DEAD_GRID)
-    return [float(v) for v in np.concatenate((below, above, [c.vdd]))]
+def dead_grid(c, need=None):
+    """VCTRL levels of the dead-level search: DEAD_GRID apart through `need` (the upper trip plus 3 sigma
+    unless given), from the lower trip up to VDD, which closes the grid."""
+    floor, _ = clamp_range(c)
+    need = pumpmeas.clamp_levels(c.vdd).vhi + TRIP_3SIGMA if need is None else need
+    below = need - DEAD_GRID * np.arange(int(np.floor((need - floor) / DEAD_GRID + 1e-9)) + 1)
+    above = need + DEAD_GRID * np.arange(1, int(np.ceil((c.vdd - need) / DEAD_GRID - 1e-9)))
+    return [float(v) for v in np.concatenate((below[::-1], above, [c.vdd]))]
 
 
 class Bisection:
     """Search for the highest level of a rising grid that passes, for a test that passes below some level
-    and fails above it. The top is tried first, then the grid is halved, and the bottom, taken to pass,
-    is tried too where the answer lands on it."""
+    and fails above it. The top is tried first, then the grid is halved, and the bottom is tried too where
+    the answer lands on it. A failing bottom raises, or with `below` gives the answer None (the level lies
+    under the grid)."""
 
-    def __init__(self, count):
-        if count < 2:
+    def __init__(self, count, below=False):
+        if count < 2 and not below:
             raise ValueError("a grid of fewer than two levels")
-        self.lo, self.hi, self.tried = 0, count - 1, {}
+        if count < 1:
+            raise ValueError("an empty grid")
+        self.lo, self.hi, self.tried, self.below = 0, count - 1, {}, below
 
     def next(self):
         """The index to try next, or None when the answer is known."""
         if not self.tried:
             return self.hi
-        if self.tried.get(self.hi) is True:
+        if self.tried.get(self.hi) is True or self.tried.get(0) is False:
             return None
         if self.hi - self.lo > 1:
             return (self.lo + self.hi) // 2
@@ -424,37 +628,60 @@ class Bisection:
         self.tried[index] = bool(passed)
         if passed:
             self.lo = index
-        elif index == 0:
+        elif index == 0 and not self.below:
             raise ValueError("the lowest level of the grid fails too")
         else:
             self.hi = index
 
     def result(self):
-        """Index of the highest passing level."""
+        """Index of the highest passing level, or None under the grid."""
         if self.next() is not None:
             raise ValueError("bisection not finished")
+        if self.tried.get(0) is False:
+            return None
         return self.hi if self.tried.get(self.hi) else self.lo
 
 
-def dead_levels(c, folder, lead, copies=None, name="dead"):
-    """Each band's highest grid level that passes a clock at both T_MIN and T_MAX, and whether each band
-    passes at VDD (at T_MIN, at T_MAX). The bands' searches run side by side, one ngspice run a step."""
-    grid = dead_grid(c)
-    searches = {b: Bisection(len(grid)) for b in range(BANDS)}
-    at_vdd = {}
-    for step in range(len(grid)):
-        asks = {b: k for b, s in searches.items() if (k := s.next()) is not None}
-        if not asks:
-            break
-        got = dead_runs(c, folder, [(b, grid[k]) for b, k in asks.items()], lead, f"{name}_{step}", copies)
-        for b, k in asks.items():
-            if k == len(grid) - 1:
-                at_vdd[b] = got[(b, grid[k])]
-            try:
-                searches[b].record(k, all(got[(b, grid[k])]))
-            except ValueError as e:
-                raise ValueError(f"band {b} passes no clock at {grid[0]:.4f} V: {e}") from e
-    return {b: grid[s.result()] for b, s in searches.items()}, at_vdd
+def dead_levels(c, folder, lead, copies=None, name="dead", need=None):
+    """Each band's dead level on dead_grid: the highest level that passes a clock at T_MIN and at T_MAX.
+    Returns (levels, bounds, at_vdd): {band: level} where searched (None under the grid), {band: level}
+    for bands known to pass there, above the lowest band's level, and at VDD (at T_MIN, at T_MAX).
+
+    Only the lowest dead level sets the margin, so the heaviest band, which dies lowest, is bisected first,
+    and each other band is tried one grid level above the lowest level so far and bisected only where it
+    fails there. Every band is tried at VDD, T_MIN first, since most die there."""
+    grid = dead_grid(c, need)
+    top = len(grid) - 1
+    at_vdd = dead_runs(c, folder, [(b, grid[top]) for b in range(BANDS)], lead, f"{name}_vdd", copies, quick=True)
+    at_vdd = {b: at_vdd[(b, grid[top])] for b in range(BANDS)}
+    levels, bounds, lowest = {}, {}, None           # lowest: grid index, -1 under the grid
+    for b in reversed(range(BANDS)):
+        if all(at_vdd[b]):
+            levels[b] = grid[top]
+            lowest = top if lowest is None else lowest
+            continue
+        if lowest is None:
+            search = Bisection(len(grid), below=True)
+        else:
+            check = lowest + 1
+            if check < top:
+                got = dead_runs(c, folder, [(b, grid[check])], lead, f"{name}_b{b}_check", copies)
+                if all(got[(b, grid[check])]):
+                    bounds[b] = grid[check]
+                    continue
+            search = Bisection(check + 1, below=True)
+        search.record(search.hi, False)
+        for step in range(len(grid)):
+            k = search.next()
+            if k is None:
+                break
+            got = dead_runs(c, folder, [(b, grid[k])], lead, f"{name}_b{b}_{step}", copies)
+            search.record(k, all(got[(b, grid[k])]))
+        k = search.result()
+        levels[b] = None if k is None else grid[k]
+        k = -1 if k is None else k
+        lowest = k if lowest is None else min(lowest, k)
+    return levels, bounds, at_vdd
 
 
 # MISMATCH RUN
@@ -564,26 +791,123 @@ wrdata trips_s{seed}.txt v(clhi) v(cllo)
     return pumpmeas.only_trip(x, cllo, c.vdd / 2), pumpmeas.only_trip(x, clhi, c.vdd / 2), on_vbp, taps["VPRE"]
 
 
-def timed_runs(c, folder, copies, band, v, period, name):
-    """Delay (ps) of reference edge SETTLE_EDGES through the seeded path with the clock at `period`, as the
-    nominal bench reads its band ends: a first edge for the guess, then the running clock. None where the
-    line passes no clock.
+def timed_runs(c, folder, copies, band, v, period, guess, name, step=STEP_MISMATCH):
+    """Running read (settled ps, first ps, each None where lost) through the seeded path, with `guess` (ps)
+    for the run's length, which covers a seed GUESS_SEED_SPARE slower than the guess.
 
     The first guess of the operating point puts the line's low side at this VCTRL: with the window's
     floor there, seed 5 at ss 0 C (VCTRL 0.323 V) found no operating point, with or without the shunt."""
-    points = [(band, v)]
-    first = step_runs(c, folder, points, 3e-9, f"{name}_first", STEP_MISMATCH, copies, low=v)
-    guesses = {p: d for p, (d, _) in first.items()}
-    lost = [p for p, d in guesses.items() if d is None]
-    if lost:
-        raise ValueError(f"no far-end edge within 3 ns at {lost}")
-    return clocked_runs(c, folder, points, period, guesses, name, lost_ok=True, step=STEP_MISMATCH,
-                        copies=copies, low=v)[(band, v)]
+    return running_reads(c, folder, [(band, v)], period, {(band, v): guess}, name, step, copies, low=v,
+                         spare=GUESS_SEED_SPARE)[(band, v)]
+
+
+def lock_check(c, folder, copies, band, v, period, guess, name):
+    """(passes, delay ps) of the path at (band, v) with the reference running at `period`: whether the far
+    end makes a full-swing edge in each of the last DEAD_CHECKED periods, and the delay of the last edge
+    timed (None where lost)."""
+    head, ramp = clocked_head(c, folder, period, copies, low=v)
+    count = int(np.ceil(GUESS_SPARE * guess * 1e-12 / period)) + DEAD_CHECKED + 1
+    tstop = T0 + count * period
+    f = point_runs(c, folder, head, [(band, v)], STEP_DEAD, lambda b, x: tstop, name)[0]
+    t, far = read_far(Path(folder) / f)
+    passed = passes_clock(t, far, c.vdd, period, tstop)
+    ref = T0 + ramp / 2 + period * np.arange(count)
+    timed = count - 2
+    while ref[timed] + guess * 1e-12 * GUESS_SPARE + TRACK * period > t[-1] and timed > 0:
+        timed -= 1
+    try:
+        delay, _ = running_delay(rising_crossings(t, far, c.vdd / 2), ref, period, t[-1], k=timed)
+    except ShortRun:
+        delay = None
+    return passed, None if delay is None else delay * 1e12
+
+
+LOCK_TOL_PS = 10.0        # a lock point read further than this from its period is found once more
+
+
+GUESS_SEED_SPARE = 1.25   # a seed's delay against the nominal part's, for the length of its runs
+
+
+class Reads:
+    """One part's running reads at its search level (T_min) and at its top (T_max), each run once. Band 0
+    (its margin) and the top band (its reach) are read at STEP_MISMATCH; the other bands only place the
+    search's pick and the lock point, at STEP_DEAD, whose edges lie within 2 ps of those at 2 ps."""
+
+    def __init__(self, c, folder, copies, volts, top, guess, tag):
+        self.c, self.folder, self.copies, self.volts, self.top = c, folder, copies, volts, top
+        self.guess, self.tag, self.got = guess, tag, {}
+
+    def search(self, band):
+        if ("search", band) not in self.got:
+            self.got[("search", band)] = timed_runs(self.c, self.folder, self.copies, band, self.volts[band],
+                                                    T_MIN_PS * 1e-12, self.guess("search", band),
+                                                    f"search_b{band}_{self.tag}", self.step(band))
+        return self.got[("search", band)][0]
+
+    def high(self, band):
+        if ("top", band) not in self.got:
+            self.got[("top", band)] = timed_runs(self.c, self.folder, self.copies, band, self.top,
+                                                 T_MAX_PS * 1e-12, self.guess("top", band),
+                                                 f"top_b{band}_{self.tag}", self.step(band))
+        return self.got[("top", band)][0]
+
+    @staticmethod
+    def step(band):
+        return STEP_MISMATCH if band in (0, BANDS - 1) else STEP_DEAD
+
+    def first(self, kind, band):
+        return self.got.get((kind, band), (None, None))[1]
+
+
+def scan(reads, T):
+    """search() from band 0 up, each band read only when the search reaches it."""
+    picked = None
+    for b in range(BANDS):
+        d = reads.search(b)
+        if d is not None and T / 2 < d < T:
+            picked = b
+        elif picked is not None:
+            break
+    return picked
+
+
+def seed_pick(reads, T, start):
+    """The band the search picks at T on a seed's reads at its search level, read from `start` (the
+    nominal part's pick) down or up. The bands share the stages and add load in turn, so a seed's delays
+    rise with the band, and the bands below the highest one under T read under it too; where two reads
+    do not rise the bands are read from band 0 up, as the search does."""
+    def late(b):
+        d = reads.search(b)
+        return d is None or d >= T
+
+    b = min(max(start, 0), BANDS - 1)
+    if late(b):
+        while b >= 0 and late(b):
+            b -= 1
+    else:
+        while b + 1 < BANDS and not late(b + 1):
+            b += 1
+    read = sorted(k for kind, k in reads.got if kind == "search")
+    known = [reads.search(k) for k in read]
+    rising = all(x is None or y is None or x < y for x, y in zip(known, known[1:]))
+    if not rising:
+        return scan(reads, T)
+    if b < 0 or reads.search(b) <= T / 2:
+        return None
+    return b
+
+
+def lock_point(reads, band, T, slope):
+    """VCTRL of the lock at T in `band`: from the seed's read at its search level along the nominal part's
+    slope of log(delay) (per volt) in that band."""
+    d = reads.search(band)
+    return reads.volts[band] + float(np.log(T / d)) / slope
 
 
 def seed_figures(c, folder, cells, seed, nominal, dead_check):
     """One seed (0: nominal cells, `nominal` None): its trips on VBP, VCTRL for each, band 0 at the search
-    level above its own lower trip, the top band's reach, and with dead_check each band's dead level
+    level above its own lower trip, the top band's reach, the band its search picks at T_min and T_max and
+    whether its line passes a clock at its lock point there, and with dead_check each band's dead level
     against the upper trip plus 3 sigma and whether it passes a clock at VDD."""
     levels = pumpmeas.clamp_levels(c.vdd)
     if seed:
@@ -606,43 +930,149 @@ def seed_figures(c, folder, cells, seed, nominal, dead_check):
     # (design review D4) is left out of the seeded level.
     step_mv = nominal["search"].step_mv if seed else fine_steps(c, folder, v_trip, x, vbn)
     found = searchlevel.level(v_trip, step_mv, start_v=vpre)
-    v_search = found.volts[0]
-    out = dict(lo_vbp=lo_vbp, hi_vbp=hi_vbp, v_trip=v_trip, v_search=v_search, v_top=v_top, on_vbp=on_vbp,
-               offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
+    out = dict(lo_vbp=lo_vbp, hi_vbp=hi_vbp, v_trip=v_trip, v_search=found.volts[0], v_top=v_top,
+               on_vbp=on_vbp, offset_mv=(float(np.interp(levels.top, x, vbp)) - levels.top) * 1e3,
                trips=(lo_trip, hi_trip), search=found)
     pair = copies if seed else None
-    d0 = timed_runs(c, folder, pair, 0, v_search, T_MIN_PS * 1e-12, f"band0_s{seed}")
-    if d0 is None:
-        raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {v_search:.4f} V")
-    out["band0_margin_ps"] = T_MIN_PS - d0
 
-    d3 = timed_runs(c, folder, pair, BANDS - 1, v_top, T_MAX_PS * 1e-12, f"top_s{seed}")
-    out["top_reach_ps"] = None if d3 is None else d3 - (T_MAX_PS + H_PS)
+    if seed:
+        # Where the nominal part gave no first edge the seed's run waits FIRST_STOP for one.
+        def guess(kind, band):
+            if (kind, band) in nominal["reads"].got:
+                return nominal["reads"].first(kind, band)
+            return nominal["guess"](kind, band)
+    else:
+        start = step_runs(c, folder, [(0, found.volts[0])], FIRST_STOP, "first_s0", STEP_MISMATCH,
+                          low=found.volts[0])[(0, found.volts[0])][0]
+        if start is None:
+            raise ValueError(f"nominal band 0: no far-end edge at its search level {found.volts[0]:.4f} V")
+
+        def guess(kind, band):
+            return start * GUESS_STEP ** band * (1.5 if kind == "top" else 1.0)
+        out["guess"] = guess
+    reads = out["reads"] = Reads(c, folder, pair, found.volts, v_top, guess, f"s{seed}")
+
+    d0 = reads.search(0)
+    if d0 is None:
+        raise ValueError(f"seed {seed}: band 0 passes no clock at the search level {found.volts[0]:.4f} V")
+    out["band0_margin_ps"] = T_MIN_PS - d0
+    top = reads.high(BANDS - 1)
+    out["top_reach_ps"] = None if top is None else top - (T_MAX_PS + H_PS)
+
+    # LOCK POINTS
+    out["picks"], out["locks"] = {}, {}
+    for T in (T_MIN_PS, T_MAX_PS):
+        if seed:
+            band = seed_pick(reads, T, nominal["picks"][T])
+        else:
+            band = scan(reads, T)
+        out["picks"][T] = band
+        if band is None:
+            out["locks"][T] = ("no band picked", None, None)
+            continue
+        slope = nominal["slope"](band) if seed else None
+        if not seed:
+            high = reads.high(band)
+            if high is None:
+                raise ValueError(f"nominal band {band} passes no clock at T_max at its top")
+            slope = float(np.log(high / reads.search(band))) / (v_top - found.volts[band])
+        v = lock_point(reads, band, T, slope)
+        if v > v_top:
+            # The slope puts the lock above the top: the band is read there to see whether it reaches T.
+            passed, d = lock_check(c, folder, pair, band, v_top, T * 1e-12, T, f"lock_{T:.0f}_top_s{seed}")
+            if d is None or d < T - LOCK_TOL_PS:
+                out["locks"][T] = ("lock point above the top", v_top, d)
+                continue
+            if d <= T + LOCK_TOL_PS:
+                out["locks"][T] = ("passes" if passed else "no clock", v_top, d)
+                continue
+            v = found.volts[band] + (v_top - found.volts[band]) * float(
+                np.log(T / reads.search(band)) / np.log(d / reads.search(band)))
+        passed, d = lock_check(c, folder, pair, band, v, T * 1e-12, T, f"lock_{T:.0f}_s{seed}")
+        if passed and d is not None and abs(d - T) > LOCK_TOL_PS:
+            v = min(v + float(np.log(T / d)) / slope, v_top)
+            passed, d = lock_check(c, folder, pair, band, v, T * 1e-12, T, f"lock_{T:.0f}_s{seed}_again")
+        out["locks"][T] = ("passes" if passed else "no clock", v, d)
+    if not seed:
+        slopes = {}
+
+        def slope_of(band):
+            if band not in slopes:
+                high = reads.high(band)
+                if high is None:
+                    raise ValueError(f"nominal band {band} passes no clock at T_max at its top")
+                slopes[band] = float(np.log(high / reads.search(band))) / (v_top - found.volts[band])
+            return slopes[band]
+        out["slope"] = slope_of
+
     if dead_check:
         # A VBP that never reaches the trip plus 3 sigma below VDD leaves VDD as the level to check
         need = hi_vbp + TRIP_3SIGMA
         v_dead = vctrl_for(x, vbp, need) if need < vbp.max() else c.vdd
         # the lead is the path's shortest delay, band 0 at the trip, below the search level
-        lead = timed_runs(c, folder, pair, 0, v_trip, T_MIN_PS * 1e-12, f"band0_trip_s{seed}")
+        lead = timed_runs(c, folder, pair, 0, v_trip, T_MIN_PS * 1e-12, d0, f"band0_trip_s{seed}")[0]
         if lead is None:
             raise ValueError(f"seed {seed}: band 0 passes no clock at its lower trip {v_trip:.4f} V")
-        dead, out["vdd"] = dead_levels(c, folder, 0.9 * lead * 1e-12, pair, f"dead_s{seed}")
-        out["dead_margin_mv"] = (min(dead.values()) - v_dead) * 1e3
+        dead, _, out["vdd"] = dead_levels(c, folder, 0.9 * lead * 1e-12, pair, f"dead_s{seed}", need=v_dead)
+        low = dead_grid(c, v_dead)[0] - DEAD_GRID
+        out["dead_margin_mv"] = (min(low if v is None else v for v in dead.values()) - v_dead) * 1e3
         out["v_dead"] = v_dead
     return out
+
+
+def lock_fails(r):
+    """The seed's lock points at T_min and T_max that have no clock, or no lock point at all."""
+    return [T for T, (state, _, _) in r["locks"].items() if state != "passes"]
 
 
 def search(d_search, T):
     """Architecture §3: from band 0 up, a band reads early if its delay at the search level is in (T/2, T);
     keep the highest early band, stop at the first late band after it; late bands before any early one
-    are skipped. Returns the band, or None where no band reads early."""
+    are skipped. A band that passes no clock there (None) reads late. Returns the band, or None where no
+    band reads early."""
     picked = None
     for b, d in enumerate(d_search):
-        if T / 2 < d < T:
+        if d is not None and T / 2 < d < T:
             picked = b
         elif picked is not None:
             break
     return picked
+
+
+def cover(d_search, dmin, dmax):
+    """(cover margin, headroom) in ps over N_PERIODS periods from T_min to T_max: for each period the
+    band the search picks and the period's distance to its ends (-100 where no band is picked or the
+    band's end is not read), and to its lower end alone."""
+    margins, headroom = [], []
+    for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS):
+        b = search(d_search, T)
+        if b is None or dmin[b] is None or dmax[b] is None:
+            margins.append(-100.0)
+            headroom.append(-100.0)
+            continue
+        margins.append(min(T - dmin[b], dmax[b] - T))
+        headroom.append(T - dmin[b])
+    return min(margins), min(headroom)
+
+
+def overlaps(dmin, dmax):
+    """Each adjacent pair's overlap, (per cent of the narrower band's span, ps), None where an end is not
+    read."""
+    out = []
+    for b in range(len(dmin) - 1):
+        ends = (dmin[b], dmax[b], dmin[b + 1], dmax[b + 1])
+        if any(e is None for e in ends):
+            out.append(None)
+            continue
+        ps = dmax[b] - dmin[b + 1]
+        out.append((ps / min(dmax[b] - dmin[b], dmax[b + 1] - dmin[b + 1]) * 100, ps))
+    return out
+
+
+def top_sigma(delay, slope_ps_per_mv):
+    """3 sigma (ps) of the top band's delay at its top: the line's level against VBP times the slope there,
+    and the stages' own spread."""
+    return 3 * float(np.hypot(slope_ps_per_mv * LEVEL_SIGMA_V * 1e3, STAGE_SIGMA * delay))
 
 
 def curve_point(volts, delays, target):
@@ -676,12 +1106,18 @@ def reach(r):
     return "none (no clock at T_max)" if r["top_reach_ps"] is None else f"{r['top_reach_ps']:.1f} ps"
 
 
+def locks(r):
+    return ", ".join(f"{T:.0f} ps band {r['picks'][T]}: {state}" + ("" if v is None else f" at {v:.4f} V")
+                     + ("" if d is None else f" ({d:.1f} ps)") for T, (state, v, d) in r["locks"].items())
+
+
 def main_mismatch(c, seeds, dead_check):
     folder = sim.run_folder(f"line_mismatch-{c.name}-t{c.temp:g}-v{c.vdd:g}{'-dead' if dead_check else ''}")
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre", "d2s", "clkbuf"])
     nominal = seed_figures(c, folder, cells, 0, None, dead_check)
     print(f"# nominal {searchlevel.describe(nominal['search'])}", flush=True)
-    print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {reach(nominal)}", flush=True)
+    print(f"# nominal: band 0 margin {nominal['band0_margin_ps']:.1f} ps, top reach {reach(nominal)}; "
+          f"{locks(nominal)}", flush=True)
     if not nominal.get("on_vbp", False):
         print("# trips: offsets of today's clamp comparators (on VCTRL, taps from VPRE) added to the nominal "
               "levels on VBP")
@@ -692,8 +1128,7 @@ def main_mismatch(c, seeds, dead_check):
                                           f"{[b for b, ok in r['vdd'].items() if not all(ok)]}")
         print(f"# seed {seed}: trips on VBP {r['lo_vbp']:.4f} / {r['hi_vbp']:.4f} V, VCTRL {r['v_trip']:.4f} / "
               f"{r['v_top']:.4f} V, search level {r['v_search']:.4f} V, band 0 margin "
-              f"{r['band0_margin_ps']:.1f} ps, top reach {reach(r)}"
-              f"{dead}", flush=True)
+              f"{r['band0_margin_ps']:.1f} ps, top reach {reach(r)}; {locks(r)}{dead}", flush=True)
 
     # A seed whose top band passes no clock at T_max at its top has no reach; it is counted, and the worst
     # reach is taken over the seeds that have one.
@@ -704,10 +1139,21 @@ def main_mismatch(c, seeds, dead_check):
     sim.emit("search_steps", nominal["search"].steps, "{:d}")
     sim.emit("search_step_mv_b0", nominal["search"].step_mv[0])
     sim.emit("top_dead_seeds", len(results) - len(reaches))
+    sim.emit("lock_dead_seeds", sum(bool(lock_fails(r)) for r in results.values()))
+    sim.emit("lock_dead_nominal", len(lock_fails(nominal)), "{:d}")
+    sim.emit("lock_unpicked_seeds", sum(any(r["locks"][T][0] != "no clock" for T in lock_fails(r))
+                                        for r in results.values()))
+    errors = [abs(d - T) for r in results.values() for T, (state, _, d) in r["locks"].items()
+              if d is not None and state in ("passes", "no clock")]
+    if errors:
+        sim.emit("lock_error_ps_worst", max(errors))
     if len(results) > 1:
         for key, name in (("lo_vbp", "trip_lo"), ("hi_vbp", "trip_hi")):
             sim.emit(f"{name}_sigma_mv", float(np.std([r[key] for r in results.values()], ddof=1)) * 1e3)
         sim.emit("vbp_offset_sigma_mv", float(np.std([r["offset_mv"] for r in results.values()], ddof=1)))
+        sim.emit("band0_sigma_ps", float(np.std([r["band0_margin_ps"] for r in results.values()], ddof=1)))
+        if len(reaches) > 1:
+            sim.emit("top_sigma_ps", float(np.std(reaches, ddof=1)))
     if nominal["top_reach_ps"] is not None:
         sim.emit("top_reach_ps_nominal", nominal["top_reach_ps"])
     if dead_check:
@@ -721,131 +1167,107 @@ def main_mismatch(c, seeds, dead_check):
         print("# no seed's top band passes a clock at T_max at its top: top_reach_ps_worst not printed")
 
 
+def fmt(x, spec="{:.1f}"):
+    return "-" if x is None else spec.format(x)
+
+
 def main():
     c, a = arguments()
     if a.mismatch:
         main_mismatch(c, a.seeds, a.dead)
         return
     folder = sim.run_folder(f"line-{c.name}-t{c.temp:g}-v{c.vdd:g}-k{c.params['kwire_ld']:g}")
-    floor, top = clamp_range(c)
 
-    # SEARCH LEVEL
-    found = search_level(c, folder)
+    # SEARCH LEVEL AND WINDOW
+    # The ends are read at the levels the pump clamps to: the measured lower trip and the top of tuning,
+    # on VBP, as VCTRL.
+    found, floor, top, trip_hi = window(c, folder)
     print(f"# {searchlevel.describe(found)}", flush=True)
-    reads = list(enumerate(found.volts))
+    print(f"# window in VCTRL: lower trip {floor:.4f} V, top of tuning {top:.4f} V, upper trip {trip_hi:.4f} V "
+          f"(nominal levels on VBP {pumpmeas.clamp_levels(c.vdd).vlo:.4f}, {pumpmeas.clamp_levels(c.vdd).top:.4f}, "
+          f"{pumpmeas.clamp_levels(c.vdd).vhi:.4f} V)", flush=True)
 
-    # TUNING CURVES, FIRST EDGE
-    grid = [float(v) for v in np.linspace(floor, top, N_POINTS)]
-    points = [(b, v) for b in range(BANDS) for v in grid]
-    res = step_runs(c, folder, points, 3e-9, "sweep", STEP_CURVES)
-    missing = [p for p, (d, _) in res.items() if d is None]
-    if missing:
-        sys.exit(f"no far-end edge within 3 ns at {missing[:3]}")
-    first = {p: d for p, (d, _) in res.items()}
-    with open(Path(folder) / "line_dtotal.csv", "w") as fh:
-        fh.write("band,vctrl_v,d_total_ps,d_rx_ps\n")
-        for (b, v) in [(b, v) for b in range(BANDS) for v in grid]:
-            fh.write(f"{b},{v:.4f},{first[(b, v)]:.3f},{res[(b, v)][1]:.3f}\n")
+    # BAND ENDS AND SEARCH READS, RUNNING CLOCK
+    reads = band_reads(c, folder, floor, top, found.volts)
+    dmin, dmax, d_search = reads["low"], reads["high"], reads["search"]
+    print("# band  low_ps  search_ps  high_ps  high_v  ratio")
     for b in range(BANDS):
-        if np.any(np.diff([first[(b, v)] for v in grid]) <= 0):
-            sys.exit(f"band {b}: D_total not monotonic in VCTRL (line_dtotal.csv)")
+        ratio = None if dmin[b] is None or dmax[b] is None else dmax[b] / dmin[b]
+        print(f"# {b:>3}  {fmt(dmin[b]):>6}  {fmt(d_search[b]):>9}  {fmt(dmax[b]):>7}  "
+              f"{fmt(reads['high_v'][b], '{:.4f}'):>6}  {fmt(ratio, '{:.3f}'):>5}", flush=True)
+    margin, headroom = cover(d_search, dmin, dmax)
+    laps = overlaps(dmin, dmax)
+    print("# overlaps: " + ", ".join(f"{b}-{b + 1} " + ("not read" if lap is None else f"{lap[0]:.1f} % "
+                                                          f"({lap[1]:.1f} ps)") for b, lap in enumerate(laps)))
+    ratios = [h / l for l, h in zip(dmin, dmax) if l is not None and h is not None]
 
-    # BAND ENDS AND SEARCH LEVEL, RUNNING CLOCK
-    # Each band's lower end (and the search level) with the reference at T_min, its upper end at T_max:
-    # the ends the cover rests on at either end of the range. At T_min the upper ends of the slow bands
-    # do not pass the clock at all, so they are not read there. A running clock needs only a guess of
-    # its first edge, so the search levels take theirs from the curves (exponential between grid points)
-    # instead of first-edge runs of their own.
-    guesses = dict(first)
-    for b, v in reads:
-        guesses.setdefault((b, v), float(np.exp(np.interp(v, grid, np.log([first[(b, g)] for g in grid])))))
-    low_ends = clocked_runs(c, folder, list(dict.fromkeys([(b, floor) for b in range(BANDS)] + reads)),
-                            T_MIN_PS * 1e-12, guesses, "ends_tmin")
-    high_ends, high_levels = upper_ends(c, folder, grid, first)
-    dmin = [low_ends[(b, floor)] for b in range(BANDS)]
-    dmax = [high_ends[b] for b in range(BANDS)]
-    d_search = [low_ends[p] for p in reads]
-
-    margins, headroom = [], []
-    for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS):
-        b = search(d_search, T)
-        if b is None:
-            margins.append(-100.0)
-            headroom.append(-100.0)
-            continue
-        margins.append(min(T - dmin[b], dmax[b] - T))
-        headroom.append(T - dmin[b])
-    overlap = min((dmax[b] - dmin[b + 1]) / min(dmax[b] - dmin[b], dmax[b + 1] - dmin[b + 1]) * 100
-                  for b in range(BANDS - 1))
-
-    # LOCK POINT AT 3.2 GHZ
-    # The band the search picks at T_min; its running-clock curve must reach T_min, or the bench stops.
-    b_lock = search(d_search, T_MIN_PS)
-    if b_lock is None:
-        sys.exit("no band picked at 3.2 GHz: no lock point for gain and power")
-    shift = low_ends[(b_lock, floor)] - first[(b_lock, floor)]
-    curve = [first[(b_lock, v)] + shift for v in grid]
-    v_lock = curve_point(grid, curve, T_MIN_PS)
-    if v_lock is None:
-        sys.exit(f"3.2 GHz lock point outside band {b_lock}: {curve[0]:.1f} to {curve[-1]:.1f} ps")
-    gain_res = step_runs(c, folder, [(b_lock, v_lock - GAIN_DV), (b_lock, v_lock + GAIN_DV)], 3e-9, "gain")
-    d_lo, d_hi = gain_res[(b_lock, v_lock - GAIN_DV)][0], gain_res[(b_lock, v_lock + GAIN_DV)][0]
-    if d_lo is None or d_hi is None:
-        sys.exit("no far-end edge in the gain runs")
-    gain = (d_hi - d_lo) / (2 * GAIN_DV * 1e3)
-
-    # POWER AT THE LOCK POINT, 3.2 GHZ
-    per = 1 / FREF_POWER
-    head, ramp = clocked_head(c, folder, per)
-    bl = band_levels(c, b_lock)
-    n_cyc = int(np.ceil((T_MIN_PS * 1e-12 + 3 * per) / per)) + 1
-    tstop = T0 + n_cyc * per
-    ctl = [".control", "set wr_singlescale", "set wr_vecnames", f"alter vctrl dc={v_lock:.5f}",
-           f"alter vb0 dc={bl[0]}", f"alter vb1 dc={bl[1]}", f"alter vb2 dc={bl[2]}",
-           f"tran {STEP} {tstop:.5g} 0 {STEP}",
-           f"meas tran iline avg i(vddl) from={tstop - 2 * per:.5g} to={tstop:.5g}",
-           f"meas tran irx avg i(vddr) from={tstop - 2 * per:.5g} to={tstop:.5g}",
-           ".endc", ".end"]
-    m = sim.measures(run_deck(folder, head + "\n".join(ctl) + "\n", "clocked"))
-    if "iline" not in m or "irx" not in m:
-        sys.exit("power measures missing in clocked.log")
-    p_line = -m["iline"] * c.vdd * 1e3
-    p_rx = -m["irx"] * c.vdd * 1e3
+    # TOP BAND'S REACH
+    last = BANDS - 1
+    reach = slope = None
+    if reads["high_v"][last] == top:
+        near = step_runs(c, folder, [(last, top - TOP_SLOPE_DV)], FIRST_STOP, "top_slope", STEP_CLOCKED)
+        if near[(last, top - TOP_SLOPE_DV)][0] is not None and reads["first_high"][last] is not None:
+            slope = (reads["first_high"][last] - near[(last, top - TOP_SLOPE_DV)][0]) / (TOP_SLOPE_DV * 1e3)
+        reach = dmax[last] - (T_MAX_PS + H_PS)
 
     # DEAD LEVEL AND VCTRL = VDD
-    dead, at_vdd = dead_levels(c, folder, min(first.values()) * 1e-12)
-    trip_hi = pumpmeas.clamp_levels(c.vdd).vhi
-
-    sim.emit("cover_margin_ps", min(margins))
-    sim.emit("overlap_pct", overlap)
-    sim.emit("band0_margin_ps", T_MIN_PS - d_search[0])
-    sim.emit("headroom_ps", min(headroom))
+    # The dead level is held against the higher of the measured and the nominal upper trip.
+    trip_hi = max(trip_hi, pumpmeas.clamp_levels(c.vdd).vhi)
+    need = trip_hi + TRIP_3SIGMA
+    grid = dead_grid(c, need)
+    dead, bounds, at_vdd = dead_levels(c, folder, 0.9 * reads["first_low"][0] * 1e-12, need=need)
     for b in range(BANDS):
-        sim.emit(f"dmin_b{b}_ps", dmin[b])
-        sim.emit(f"dmax_b{b}_ps", dmax[b])
-        sim.emit(f"dmax_b{b}_v", high_levels[b])
-    sim.emit("lock_band_3g2", b_lock)
-    sim.emit("lock_vctrl_3g2_v", v_lock)
-    sim.emit("gain_ps_per_mv", gain)
-    sim.emit("line_power_mw", p_line)
-    sim.emit("rx_power_mw", p_rx)
-    sim.emit("rx_delay_ps", max(drx for _, drx in res.values()))
-    ends = low_ends | {(b, high_levels[b]): d for b, d in high_ends.items()}
-    shifts = [d - first[p] for p, d in ends.items() if p in first]
+        state = (f"{dead[b]:.3f} V" if dead.get(b) is not None else f"under {grid[0]:.3f} V" if b in dead
+                 else f"at least {bounds[b]:.3f} V")
+        print(f"# band {b}: dead level {state}, at VDD {'passes' if all(at_vdd[b]) else 'dead'}")
+
+    # FIGURES
+    sim.emit("cover_margin_ps", margin)
+    if None in laps:
+        print(f"# bands {[b for b, lap in enumerate(laps) if lap is None]} and the next: an end not read, "
+              "overlap_pct and overlap_ps print -100")
+    sim.emit("overlap_pct", min(-100.0 if lap is None else lap[0] for lap in laps))
+    sim.emit("overlap_ps", min(-100.0 if lap is None else lap[1] for lap in laps))
+    sim.emit("band0_margin_ps", T_MIN_PS - d_search[0] if d_search[0] is not None else -100.0)
+    sim.emit("headroom_ps", headroom)
+    if ratios:
+        sim.emit("ratio_max", max(ratios))
+    for b in range(BANDS):
+        for key, name in (("low", "dmin"), ("high", "dmax"), ("search", "search_ps")):
+            if reads[key][b] is not None:
+                sim.emit(f"{name}_b{b}" + ("" if key == "search" else "_ps"), reads[key][b])
+        if reads["high_v"][b] is not None:
+            sim.emit(f"dmax_b{b}_v", reads["high_v"][b])
+    for fref in (2.4e9, 3.2e9):
+        picked = search(d_search, 1e12 / fref)
+        sim.emit(f"band_line_{fref / 1e9:.1f}".replace(".", "g"), -1 if picked is None else picked, "{:d}")
+    if reach is not None:
+        sim.emit("top_reach_ps", reach)
+        if slope is not None:
+            sim.emit("top_slope_ps_per_mv", slope)
+            sim.emit("top_3sigma_ps", top_sigma(dmax[last], slope))
+            sim.emit("top_margin_ps", reach - top_sigma(dmax[last], slope))
+    else:
+        print("# the top band passes no clock at T_max at its top: top_reach_ps not printed")
+    sim.emit("rx_delay_ps", reads["rx"])
+    shifts = [s - f for s, f in zip(dmin + dmax, reads["first_low"] + reads["first_high"])
+              if s is not None and f is not None]
     sim.emit("clocked_shift_ps", max(shifts, key=abs))
     for b in range(BANDS):
-        sim.emit(f"dead_b{b}_v", dead[b])
-    sim.emit("dead_margin_mv", dead_margin_mv(dead, trip_hi))
+        if dead.get(b) is not None:
+            sim.emit(f"dead_b{b}_v", dead[b])
+    sim.emit("dead_margin_mv", dead_margin_mv(dead, trip_hi, below=grid[0] - DEAD_GRID))
+    sim.emit("dead_margin_trip_mv", dead_margin_mv(dead, trip_hi, below=grid[0] - DEAD_GRID) + TRIP_3SIGMA * 1e3)
     sim.emit("vdd_dead_bands", vdd_dead_bands(at_vdd))
     sim.emit("floor_v", floor)
     sim.emit("search_v", found.volts[0])
     for b in range(BANDS):
         sim.emit(f"search_v_b{b}", found.volts[b])
-        sim.emit(f"search_ps_b{b}", d_search[b])
     sim.emit("search_trip_v", found.trip_v)
     sim.emit("search_steps", found.steps, "{:d}")
     sim.emit("search_step_mv_b0", found.step_mv[0])
     sim.emit("top_v", top)
+    sim.emit("trip_hi_v", trip_hi)
 
 
 if __name__ == "__main__":

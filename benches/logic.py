@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,17 +13,20 @@ sys.path.append(str(ROOT / "benches"))
 
 from model import load  # noqa: E402
 from model.lockrun import run_cocotb  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 FITS_DIR = ROOT / "tests" / "cases" / "fits"
 NOMINAL = ROOT / "tests" / "cases" / "fits_nominal.json"
+WORST_SEED = ROOT / "tests" / "cases" / "fits_ss_0c.json"
+TOP = ROOT / "rtl" / "dll_logic.sv"
 
 # Cases that miss on today's design, each with what it shows. They run and print as misses, and are counted
 # in listed_misses instead of failures, so that CI does not stop on a known fault of the design; a listed
 # case that passes prints so and is taken off the list.
 LISTED_MISSES = {
-    "search_worst_seed_ss_0c": "design review F8: with band 0 at the worst seed's margin the search picks band "
-                               "3 and the loop locks at 2T",
+    "search_worst_seed_ss_0c": "design review F8: with band 0 at the worst seed's margin the search skips the "
+                               "late bands, picks one early near 2T and the loop locks at 2T",
 }
 
 
@@ -37,6 +41,28 @@ def corner_fits():
         made = f"commit {commit['head'][:12]}{'' if commit['clean'] else ' with local changes'}" if commit else "no commit recorded"
         print(f"# fits {path.name}: {made}")
     return [(path.stem, str(path)) for path in found]
+
+
+def logic_bands(path=TOP):
+    """NBANDS of the logic as the bench builds it: the top's default."""
+    found = re.findall(r"\bparameter\s+int\s+NBANDS\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} defaults of NBANDS, one expected")
+    return int(found[0])
+
+
+def band_mismatches(fits_paths, bands, line_bands=pumpmeas.BANDS):
+    """Lines naming every fits file, and the line itself, whose band count is not the logic's `bands`;
+    the cases would run the logic on a line it does not have."""
+    lines = []
+    if line_bands != bands:
+        lines.append(f"the line has {line_bands} bands, the logic NBANDS = {bands}")
+    for path in fits_paths:
+        count = load(path)["bands"]
+        if count != bands:
+            lines.append(f"fits {Path(path).relative_to(ROOT) if Path(path).is_relative_to(ROOT) else path}: "
+                         f"{count} bands, the logic NBANDS = {bands}")
+    return lines
 
 
 def reset_x_outputs(workdir):
@@ -78,9 +104,17 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
+    fits = corner_fits()
+    wrong = band_mismatches([path for _, path in fits if Path(path) != NOMINAL] + [WORST_SEED], logic_bands())
+    if wrong:
+        for line in wrong:
+            print(f"# {line}")
+        sys.exit("band count: " + "; ".join(wrong))
+
     notes_path = workdir / "notes.jsonl"
     notes_path.unlink(missing_ok=True)
-    env = {"LOGIC_FITS": json.dumps(corner_fits()), "LOGIC_NOMINAL": str(NOMINAL), "LOGIC_NOTES": str(notes_path)}
+    env = {"LOGIC_FITS": json.dumps(fits), "LOGIC_NOMINAL": str(NOMINAL), "LOGIC_WORST_SEED": str(WORST_SEED),
+           "LOGIC_NOTES": str(notes_path)}
     results = {}
     for toplevel, module in (("dll_logic", "top_cases"), ("dll_ctrl", "core_cases")):
         try:

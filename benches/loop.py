@@ -14,8 +14,8 @@ window (from SETTLE updates after LOCKED): static_error_ps, dither_pp_ps, power_
 evals_per_4, step_fine_ps, edge_far_ps. The locked figures are printed only where at least MIN_LOCKED
 updates followed; otherwise their rows fail.
 
-Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--band B --vpre V] [--seed S]
-              [--supply-step MV]
+Run by hand:  python3 benches/loop.py [--fref 3.2e9] [--corner tt_0v70_25c] [--temp T] [--band B --vpre V]
+              [--seed S] [--supply-step MV]
 (--seed: every transistor of every instance with its own delvtrand draw, from the nominal preset).
 --supply-step moves VDD and VPRE by MV over STEP_RAMP, STEP_AFTER updates after LOCKED, and the clamp taps
 to the vpre cell's own levels at the new supply (--hold-taps keeps them where they were). The run goes on
@@ -35,6 +35,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mismatch  # noqa: E402
 import preset  # noqa: E402
 import pump  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 MAX_UPDATES = 80        # updates after reset release, at most (architecture §5)
@@ -184,8 +185,8 @@ def seeded_core(folder, netdir, seed):
 def compile_core(folder, band, stop_after=STOP_AFTER):
     """The logic's core with its wrapper, compiled for d_cosim in the run folder."""
     out = Path(folder) / "core.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(out), "-s", "dll_ctrl_loop", f"-Pdll_ctrl_loop.BAND={band}",
-           f"-Pdll_ctrl_loop.STOP_AFTER={stop_after}", str(COSIM), str(RTL)]
+    cmd = ["iverilog", "-g2012", "-o", str(out), "-s", "dll_ctrl_loop", f"-Pdll_ctrl_loop.NBANDS={pumpmeas.BANDS}",
+           f"-Pdll_ctrl_loop.BAND={band}", f"-Pdll_ctrl_loop.STOP_AFTER={stop_after}", str(COSIM), str(RTL)]
     done = subprocess.run(cmd, capture_output=True, text=True)
     if done.returncode != 0 or not out.exists():
         sys.exit(f"iverilog failed: {done.stderr.strip()[:400]}")
@@ -201,9 +202,10 @@ def deck(corner, fref, vpre, taps, cells, netdir, vvp, core=None, updates=MAX_UP
     tr = p["ref_t2080"] / 0.6                     # linear ramp: 20-80 % is 60 % of it
     t_stop = T_RELEASE + (updates + 1.5) * 4 * T
     step = T / STEPS_PER_CYCLE
+    lines = [f"b{k}" for k in range(pumpmeas.BANDS - 1)]
     logic_in = "clk_l rst dec3 dec2 dec1 dec0 clhi cllo"
-    logic_out = "lb2 lb1 lb0 lturbo lforce lpumpen lpreset locked lol finish"
-    driven = ("b0", "b1", "b2", "turbo", "force", "pumpen", "preset")
+    logic_out = " ".join(f"l{n}" for n in reversed(lines)) + " lturbo lforce lpumpen lpreset locked lol finish"
+    driven = (*lines, "turbo", "force", "pumpen", "preset")
     drivers = "\n".join(f"R{n} l{n} {n} {R_LOGIC:g}" for n in driven)
     pins = "\n".join(f"Cpin{k} {n} 0 {C_PIN:g}" for k, n in enumerate(logic_in.split()))
     ref = sim.reference(f"PULSE({vlo} {vhi} {T/4} {tr} {tr} {T/2 - tr} {T})",
@@ -217,7 +219,7 @@ Vhi vhi_src 0 {taps[0]:.5f}
 Rhi vhi_src vhi {R_TAP:g}
 Vlo vlo_src 0 {taps[1]:.5f}
 Rlo vlo_src vlo {R_TAP:g}
-xdll refp refn far vctrl b0 b1 b2 turbo force pumpen preset vpre vhi vlo clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 {core_name}
+xdll refp refn far vctrl {' '.join(lines)} turbo force pumpen preset vpre vhi vlo clk_l dec0 dec1 dec2 dec3 clhi cllo vdd 0 {core_name}
 * LOGIC CORE
 * reset held while the pump presets VCTRL; the bridges' delays are set (their default is 1 ns)
 Vrst rst 0 PWL(0 0 {T_RELEASE} 0 {T_RELEASE + 20e-12} {vdd})
@@ -379,6 +381,7 @@ def step_figures(folder, corner, fref, dv):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
+    ap.add_argument("--temp", type=float, help="temperature (C) in place of the corner's")
     ap.add_argument("--fref", type=float)
     ap.add_argument("--band", type=int)
     ap.add_argument("--vpre", type=float)
@@ -389,7 +392,7 @@ def main():
                     help="move the supply by MV (mV) STEP_AFTER updates after LOCKED (case F10)")
     ap.add_argument("--hold-taps", action="store_true", help="with --supply-step: VHI and VLO do not move")
     a = ap.parse_args()
-    corner = sim.Corner(a.corner)
+    corner = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
     fref = a.fref or corner.env("fref", 3.2e9)
     if (a.band is None) != (a.vpre is None):
         sys.exit("give both --band and --vpre, or neither")
@@ -397,7 +400,8 @@ def main():
     behav = [c for c in a.behav.split(",") if c]
     if a.seed is not None and behav:
         sys.exit("a seeded run takes the cells as drawn")
-    folder = sim.run_folder(f"loop-{corner.name}-{fref / 1e9:g}g" + (own or "")
+    folder = sim.run_folder(f"loop-{corner.name}" + (f"-t{a.temp:g}" if a.temp is not None else "")
+                            + f"-{fref / 1e9:g}g" + (own or "")
                             + ("-behav" if behav else "") + (f"-s{a.seed}" if a.seed is not None else "")
                             + (f"-step{a.supply_step:+g}mv" if a.supply_step is not None else "")
                             + ("-held" if a.hold_taps else ""))

@@ -3,15 +3,16 @@
 pick(corner, fref, folder) -> (band, vpre_v, lock_v)
 lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from only the runs the rule reads
 
-  band    the band the search of architecture §3 picks at this corner and period: each band's delay at its
-          search level (line.search_level: the lower trip, the climb's latency and N_H fine steps) read
-          from a first edge; the highest early band before the first late one after it
+  band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
+          search level read from a first edge; the highest early band before the first late one after it.
+          Only band 0 presets and climbs (line.search_level: the lower trip, the climb's latency and N_H
+          fine steps), and the logic reads every later band at that same VCTRL with the pump off
   lock_v  VCTRL where that band's delay equals the period
   vpre_v  VCTRL where the delay is START_PS short of the period, so the loop starts with its far end
           early and must add delay, as after acquisition; at least the lower clamp
 
 The search level's measurement (bias sweep, clamp trips, one pump step run), then two ngspice runs in
-`folder` (seven or eight first-edge transients). A period no band reads early at, or a lock
+`folder` (eleven or twelve first-edge transients). A period no band reads early at, or a lock
 point outside the picked band's clamp window, raises PresetError: the run has no preset, and no other
 condition's preset stands in for it.
 """
@@ -23,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
+import pumpmeas  # noqa: E402
 
 START_PS = 25.0      # start error, far end early
 CURVE_POINTS = 4     # picked band's tuning curve, lower to upper end of the window
@@ -49,13 +51,19 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     return band, vpre_v, lock_v
 
 
+def search_points(found):
+    """(band, VCTRL) of every band's read: band 0's search level (`found`, a searchlevel.Level), where the
+    logic reads each later band as well."""
+    return [(band, float(found.volts[0])) for band in range(pumpmeas.BANDS)]
+
+
 def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset", found=None):
     """The band the search rule picks at `period_ps` from first-edge reads at the search level (`found`, a
     searchlevel.Level, measured if not given), and that band's tuning over the window: (band, d_search,
     volts, delays), delays in ps."""
     floor, top = line.clamp_range(corner)
     found = found or line.search_level(corner, folder)
-    levels = list(enumerate(found.volts))
+    levels = search_points(found)
 
     reads = line.step_runs(corner, folder, levels, 3e-9, f"{name}_search", search_step)
     if any(d is None for d, _ in reads.values()):
@@ -98,7 +106,7 @@ def lock_point(c, fref, folder, step=STEP, found=None):
     # A read with no far-end edge by late_at is late, since the rule needs its delay only below T.
     late_at = tref + (period_ps + 10.0) * 1e-12
     reads, d_search = {}, []
-    for b, v in enumerate(found.volts):
+    for b, v in search_points(found):
         reads[b] = line.step_runs(c, folder, [(b, v)], late_at, f"pick_band{b}", step)[(b, v)][0]
         d_search.append(np.inf if reads[b] is None else reads[b])
         if line.search(d_search, period_ps) is not None and not period_ps / 2 < d_search[-1] < period_ps:
@@ -111,7 +119,7 @@ def lock_point(c, fref, folder, step=STEP, found=None):
     volts = [float(v) for v in np.linspace(floor, top, CURVE_POINTS)]
     delays = []
     for k, v in enumerate(volts):
-        d = reads[band] if v == found.volts[band] else None
+        d = reads[band] if v == found.volts[0] else None
         if d is None:
             d = line.step_runs(c, folder, [(band, v)], 3e-9, f"pick_curve{k}", step)[(band, v)][0]
         if d is None:

@@ -6,17 +6,22 @@ Mismatch: 20 fixed seeds (1..20), each a copy of the cp and vpre netlists with d
 Gaussian of sigma 15 mV for every transistor. rbias and pumpctl stay nominal (the pulse is common to UP
 and DOWN).
 
-Figures: updown_ratio_max, updown_ratio_min (worst seed, the pump's range, every band, fine and turbo),
-clamp_margin_lo_mv (the search level's room above the lower trip), clamp_margin_hi_mv (the upper trip
-above the top of tuning), clamp_margin_mv (the smaller), each the smaller of worst seed and mean - 3
-sigma, trip_sigma_mv, and for information the nominal steps, leakage per update, taps, trips, VPRE and
-the pulse width. With --preset (bench pump_preset): preset_settle_ns, to 0.5 mV from VDD and from the
-upper trip, and the nominal part's trips and margins.
+The pump has four current levels (pumpmeas.PUMP_LEVELS, its legs B0..B2, which the core ties to the line's
+B1, B3 and B5), so pump level k serves line bands 2k and 2k+1. The step figures carry the level as _b<k>.
+
+Figures: updown_ratio_max, updown_ratio_min (worst seed, the pump's range, every pump level, fine and turbo),
+clamp_margin_lo_mv (the search level's room above the lower trip: band 0's N_H fine UP steps, less the
+strongest fine DOWN step), clamp_margin_hi_mv (the upper trip above the top of tuning), clamp_margin_mv (the
+smaller), each the smaller of worst seed and mean - 3 sigma, trip_sigma_mv, and for information the nominal
+steps, leakage per update, taps, trips, VPRE and the pulse width. With --preset (bench pump_preset):
+preset_settle_ns, to 0.5 mV from VDD and from the upper trip, the nominal part's trips and margins, and
+preset_count_margin_ns, the PRESET count's hold at 3.2 GHz less the worse settling.
 
     python3 benches/pump.py [--preset] [--corner ss_0v665_105c] [--temp 0] [--seeds 20]
 """
 
 import argparse
+import math
 import re
 import sys
 import time
@@ -32,12 +37,12 @@ import sim  # noqa: E402
 
 SEEDS = len(mismatch.SEEDS)  # seeds 1..20
 MISMATCHED = ("cp", "vpre")
-BANDS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # (B0, B1, B2), thermometer
+LEVELS = pumpmeas.PUMP_LEVELS   # cp's legs B0..B2 at each pump level
 UPDATE = 1.25e-9          # one update at 3.2 GHz (4 reference cycles)
 EDGE = 20e-12             # pulse and control edges, 0-100 %
 HOLD = 5e-9               # the bench holds VCTRL and VR at a new level this long (1 kohm hold switches,
                           # ten time constants on C_loop: a 2 ns hold left VCTRL 1.4-2.0 mV short of the top)
-SETTLE = 25e-9            # then lets the trim loop settle after a band or turbo change
+SETTLE = 25e-9            # then lets the trim loop settle after a pump level or turbo change
 SETTLE_LEVEL = 50e-9      # or at the start and after a change of level, where VR is held with VCTRL and
                           # starts off by the trim loop's offset (about 10 mV on seed 1 at tt 0 C)
 LEAD = 10e-12             # a step is read from LEAD before its pulse starts ...
@@ -46,6 +51,9 @@ DRIFT = 3e-9              # drift fitted over this long before the UP pulse and 
 GAP = 50e-12              # from the end of one slot's reading to the next slot's control edges
 ROOM_SPAN = 0.02          # pump_preset reads the fine steps this far each side of the lower trip
 TOL_PRESET = 0.5e-3
+# The core holds PRESET for the PRESET count in CLK_L cycles (fref / 16), so the count is shortest in time
+# at the fastest reference: 5 ns a cycle at 3.2 GHz.
+CLK_L_SHORTEST = 16 / 3.2e9
 PRESET_RUN = 150e-9
 PRESET_AT = 5e-9           # the bench lets go of VCTRL and raises PRESET
 PRESET_EDGE = 100e-12     # a 20 ps PRESET edge or steps over 20 ps stop ngspice at that edge
@@ -346,7 +354,7 @@ wrdata sweep.txt v(clhi) v(cllo)
 # STEPS: ONE TRANSIENT, ONE SLOT PER CONDITION
 def slot_order(conditions):
     """The conditions in the order the step run takes them: level by level, and within a level the fine
-    steps from band 0 up, then the turbo steps from the top band down. The trim loop settles slowest
+    steps from pump level 0 up, then the turbo steps from the top level down. The trim loop settles slowest
     when TURBO falls, so that happens only where the level changes and VR is held again."""
     if len(set(conditions)) != len(conditions):
         raise ValueError("repeated conditions")
@@ -358,7 +366,7 @@ def slot_order(conditions):
 
 
 def schedule(c, conditions, widths, vbn):
-    """PWL sources for a run of slots, one per (band, turbo, vctrl) condition, taken in this order. Each
+    """PWL sources for a run of slots, one per (pump level, turbo, vctrl) condition, taken in this order. Each
     slot sets its controls, holds VCTRL and VR at the start and when the level changes, lets go, waits
     for the trim loop to settle, then gives one UP pulse and, one update later, one DOWN pulse. Returns
     the sources and the (UP, DOWN) start times."""
@@ -366,9 +374,9 @@ def schedule(c, conditions, widths, vbn):
     src |= {"upp": [(0.0, 0.0)], "dnp": [(0.0, 0.0)]}
     times = []
     s = 0.0
-    for k, (band, turbo, vctrl) in enumerate(conditions):
+    for k, (current, turbo, vctrl) in enumerate(conditions):
         levels_now = {"vs": vctrl, "vbn": vbn(vctrl), "turbo": c.vdd * turbo,
-                      **{f"b{i}": c.vdd * BANDS[band][i] for i in range(3)}}
+                      **{f"b{i}": c.vdd * LEVELS[current][i] for i in range(3)}}
         if k == 0:
             for key, value in levels_now.items():
                 src[key] = [(0.0, value)]
@@ -397,8 +405,8 @@ def schedule(c, conditions, widths, vbn):
 def start_state(c, folder, texts, condition, taps, vbn):
     """Node voltages of the nominal cp at rest, {node: volts}, with VCTRL and VR held at the condition's
     level: the seeds' step runs start from them."""
-    band, turbo, level = condition
-    controls = {"turbo": c.vdd * turbo, **{f"b{i}": c.vdd * BANDS[band][i] for i in range(3)}}
+    current, turbo, level = condition
+    controls = {"turbo": c.vdd * turbo, **{f"b{i}": c.vdd * LEVELS[current][i] for i in range(3)}}
     deck = f"""* pump bench: cp at rest
 {c.header()}{cells_include(folder, texts, 0, ["cp"])}
 vsup vdd 0 {{vdd}}
@@ -452,7 +460,7 @@ wrdata {name}.txt v(vctrl)
 
 # NOMINAL ONLY: LEAKAGE AND PRESET
 def leakage(c, folder, texts, points, vbn, taps):
-    """Drift of VCTRL per update (volts, signed) with no pulses, band 0, fine, at each VCTRL point."""
+    """Drift of VCTRL per update (volts, signed) with no pulses, pump level 0, fine, at each VCTRL point."""
     out = {}
     for k, v0 in enumerate(points):
         deck = f"""* pump bench: leakage at {v0:.3f} V
@@ -565,11 +573,14 @@ def search_steps():
 
 
 def fine_tables(results, below):
-    """Levels up to `below` and {band: steps} of the fine UP and DOWN steps there, for search_room."""
+    """Levels up to `below` and {pump level: steps} of the fine UP and DOWN steps there, for search_room.
+    Only band 0 climbs and takes the N_H steps, and every later band is read at the level it leaves, so
+    every pump level's UP entry is pump level 0's; the DOWN entries are each level's own."""
     fine = {cond: s for cond, s in results.items() if cond[1] == 0 and cond[2] <= below + 1e-9}
     levels = sorted({v for _, _, v in fine})
-    up = {b: [fine[b, 0, v][0] for v in levels] for b in range(len(BANDS))}
-    down = {b: [fine[b, 0, v][1] for v in levels] for b in range(len(BANDS))}
+    first = pumpmeas.pump_level(0)
+    up = {k: [fine[first, 0, v][0] for v in levels] for k in range(len(LEVELS))}
+    down = {k: [fine[k, 0, v][1] for v in levels] for k in range(len(LEVELS))}
     return levels, up, down
 
 
@@ -598,7 +609,7 @@ def main():
         # One step run a level, so that a run which stops is run again for its own level only
         lv["steps"] = {}
         for k, level in enumerate(points):
-            conditions = [(band, turbo, float(level)) for band in range(len(BANDS)) for turbo in (0, 1)]
+            conditions = [(current, turbo, float(level)) for current in range(len(LEVELS)) for turbo in (0, 1)]
             lv["steps"] |= steps(c, sub, texts, seed, conditions, widths, taps, vbn, start, f"steps{k}")
         lv["room"] = pumpmeas.search_room(*fine_tables(lv["steps"], lv["trip_lo"]), lv["trip_lo"], n_h)
         results[seed] = lv
@@ -615,8 +626,8 @@ def main():
     lo, hi = pumpmeas.worst_ratios(pumpmeas.signed_ratio(*s) for r in seeds for s in r["steps"].values())
     margin, m_lo, m_hi = pumpmeas.clamp_margin([r["room"] for r in seeds], [r["trip_hi"] for r in seeds],
                                                levels.top)
-    for (band, turbo, v), (up, dn) in nominal["steps"].items():
-        tag = f"{'turbo' if turbo else 'fine'}_b{band}_v{round(v * 1000):03d}"
+    for (current, turbo, v), (up, dn) in nominal["steps"].items():
+        tag = f"{'turbo' if turbo else 'fine'}_b{current}_v{round(v * 1000):03d}"
         sim.emit(f"up_mv_{tag}", up * 1e3)
         sim.emit(f"dn_mv_{tag}", dn * 1e3)
     for v, drift in leak.items():
@@ -648,9 +659,21 @@ def main():
     sim.emit("updown_ratio_min_below_vhi", min(below))
 
 
+def preset_hold(settle, count):
+    """The PRESET count against a settling time (s): the cycles the core holds PRESET for the count (at
+    least three), the cycles the settling needs, and the hold and its margin over the settling (s), all at
+    the fastest reference."""
+    if not (math.isfinite(settle) and settle > 0) or int(count) != count or count < 0:
+        raise ValueError(f"settling {settle} s or PRESET count {count} not usable")
+    cycles = searchlevel.RULES.preset_cycles(count)
+    hold = cycles * CLK_L_SHORTEST
+    return {"cycles": cycles, "needed": math.ceil(settle / CLK_L_SHORTEST), "hold": hold, "margin": hold - settle}
+
+
 def main_preset():
     """Bench pump_preset: the preset settling alone, nominal, from VDD and from the upper trip, and the
-    nominal part's clamp margins, each trip at its comparator's one crossing of the sweep."""
+    nominal part's clamp margins, each trip at its comparator's one crossing of the sweep. The worse
+    settling is held against the PRESET count of the logic's reset values, at 3.2 GHz."""
     c, _ = corner_from_args()
     folder = sim.run_folder(f"pump_preset-{c.name}-t{c.temp:g}")
     texts = cell_texts(["cp", "vpre", "rbias", "pumpctl"])
@@ -660,13 +683,13 @@ def main_preset():
     vbn = vbn_curve(c, sub, texts)
     found = trips(c, sub, texts, 0, taps, vbn(mid_window(taps)), anywhere=True)
 
-    # Fine steps of every band on each side of the lower trip, for the search room
+    # Fine steps of every pump level on each side of the lower trip, for the search room
     widths = pulse_widths(c, sub, texts)
     around = [found["trip_lo"] - ROOM_SPAN, found["trip_lo"] + ROOM_SPAN]
     start = start_state(c, sub, texts, (0, 0, around[0]), taps, vbn)
     fine = {}
     for k, level in enumerate(around):
-        fine |= steps(c, sub, texts, 0, [(band, 0, level) for band in range(len(BANDS))], widths, taps, vbn,
+        fine |= steps(c, sub, texts, 0, [(current, 0, level) for current in range(len(LEVELS))], widths, taps, vbn,
                       start, f"steps{k}")
     room = pumpmeas.search_room(*fine_tables(fine, around[1]), found["trip_lo"], search_steps())
     sim.emit("vpre_v", taps["vpre"])
@@ -683,6 +706,12 @@ def main_preset():
     sim.emit("preset_from_vdd_ns", from_vdd * 1e9)
     sim.emit("preset_from_vhi_ns", from_hi * 1e9)
     sim.emit("preset_settle_ns", max(from_vdd, from_hi) * 1e9)
+
+    held = preset_hold(max(from_vdd, from_hi), searchlevel.reset_defaults()["PRESET_COUNT"])
+    sim.emit("preset_count_cycles", held["cycles"], "{:d}")
+    sim.emit("preset_count_needed", held["needed"], "{:d}")
+    sim.emit("preset_hold_ns", held["hold"] * 1e9)
+    sim.emit("preset_count_margin_ns", held["margin"] * 1e9)
 
 
 if __name__ == "__main__":

@@ -18,11 +18,33 @@ import numpy as np
 # (VBP against VCTRL) and of the comparator together is about 90 mV. The line tunes up to D_TOP below
 # VDD. The pump works over the window widened by BIAS_SPREAD each side, 3 sigma of the line's level
 # against VCTRL (23-29 mV sigma in the rbias bench), because the trips hold VBP and not VCTRL.
+# The eight-band line tunes at most about 1.6:1 a band from the lower trip to its top of tuning, 0.325 V
+# below VDD, and the upper trip sits 40 mV above that top (Band plan study, "Plan").
 D_LO = 0.40
-D_HI = 0.22
-D_TOP = 0.28
+D_HI = 0.285
+D_TOP = 0.325
 D_PRE = 0.52
 BIAS_SPREAD = 0.087
+
+
+# BANDS
+# The line has eight bands, thermometer-coded on B0..B6. The pump scales its current with three band legs
+# that the core ties to B1, B3 and B5, so it has four current levels, one for each pair of bands.
+BANDS = 8
+PUMP_LEVELS = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1))   # the pump's legs (B1, B3, B5 of the line)
+
+
+def band_lines(band):
+    """B0..B6 of band `band` (1 = high): band k has B0..B(k-1) high."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0..{BANDS - 1}")
+    return [1 if k < band else 0 for k in range(BANDS - 1)]
+
+
+def pump_level(band):
+    """The pump's current level (index into PUMP_LEVELS) in line band `band`."""
+    lines = band_lines(band)
+    return lines[1] + lines[3] + lines[5]
 
 
 @dataclass(frozen=True)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import line  # noqa: E402
 import mismatch  # noqa: E402
 import preset  # noqa: E402
+import pumpmeas  # noqa: E402
 import sim  # noqa: E402
 
 RIPPLE_PP = 0.020         # supply ripple, peak to peak (V)
@@ -192,7 +193,7 @@ def deck(c, folder, band, vctrl, period, tstop, supply, step=STEP):
     vhi = c.params["ref_vcm"] + c.params["ref_vpp"] / 2
     ramp = c.params["ref_t2080"] / 0.6
     wide = period / 2 - ramp
-    bands = ["vdd" if k < band else "0" for k in range(line.BANDS - 1)]
+    bands = ["vdd" if high else "0" for high in pumpmeas.band_lines(band)]
 
     out = "* ripple bench: forward path under supply ripple\n" + c.header() + sim.cells_include(folder, CELLS)
     out += f'.include "{sim.ROOT / "netlist" / "vcdl.spice"}"\n.include "{sim.ROOT / "netlist" / "spine.spice"}"\n'

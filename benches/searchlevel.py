@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import pumpmeas
+
 ROOT = Path(__file__).resolve().parent.parent
 REGS = ROOT / "rtl" / "dll_regs.sv"
 
@@ -46,6 +48,13 @@ def latency_steps():
     """Fine steps the climb takes past the lower trip before the logic sees CLLO fall, at most: the rest
     of the cycle in which VCTRL passes the trip, then one cycle a synchroniser flop."""
     return RULES.UPDATES_PER_CYCLE * (RULES.SYNC_CYCLES + 1) - 1
+
+
+def band_steps(level_mv):
+    """Each line band's fine step from the pump's step at each of its current levels (PUMP_LEVELS order)."""
+    if len(level_mv) != len(pumpmeas.PUMP_LEVELS):
+        raise ValueError(f"{len(level_mv)} steps for {len(pumpmeas.PUMP_LEVELS)} pump levels")
+    return [float(level_mv[pumpmeas.pump_level(b)]) for b in range(pumpmeas.BANDS)]
 
 
 def level(trip_v, step_mv, n_h=None, start_v=None):

@@ -4,16 +4,16 @@
 *   the pins. tspc ÷4 on FB gives the latch's enable window (ENF) and CKU; a second ÷4 on CKU gives the
 *   logic clock CLK_L; pumpctl turns each decision into one pump pulse; cp integrates on the loop capacitor
 *   (tied to VDD) into VCTRL.
-* Logic-side ports (BAND as thermometer B0..B2, TURBO, FORCE_UP, PUMP_EN, PRESET) are driven by the logic,
+* Logic-side ports (BAND as thermometer B0..B6, TURBO, FORCE_UP, PUMP_EN, PRESET) are driven by the logic,
 * or by the bench until the logic exists. VPRE is the preset level of VCTRL; VHI and VLO are the clamp
 * references, taps of the vpre cell's string, which the comparators hold VBP (the line's own level) against.
 .include vcdl.spice
 .include spine.spice
 
-.subckt dll_core REFP REFN FAR VCTRL B0 B1 B2 TURBO FORCE_UP PUMP_EN PRESET VPRE VHI VLO CLK_L DEC0 DEC1 DEC2 DEC3 CLHI CLLO VDD VSS
+.subckt dll_core REFP REFN FAR VCTRL B0 B1 B2 B3 B4 B5 B6 TURBO FORCE_UP PUMP_EN PRESET VPRE VHI VLO CLK_L DEC0 DEC1 DEC2 DEC3 CLHI CLLO VDD VSS
 * forward path
 xrx    REFP REFN linp linn VBP VBN VDD VSS rx
-xline  linp linn loutp loutn VCTRL VBP VBN B0 B1 B2 VDD VSS vcdl
+xline  linp linn loutp loutn VCTRL VBP VBN B0 B1 B2 B3 B4 B5 B6 VDD VSS vcdl
 xd2s   loutp loutn se VDD VSS d2s
 xbuf   se NEAR VDD VSS clkbuf
 xspine NEAR FAR VSS spine
@@ -31,7 +31,10 @@ xlat   REFP REFN FB ENF Q QB DONE VDD VSS salatch
 xdivf  FB CKU CKUB ENF VDD VSS tspc_div4
 xdivl  CKU CLK_L CLK_LB ENFL VDD VSS tspc_div4
 xpc    Q DONE ENF FORCE_UP PUMP_EN UPP DNP DEC0 DEC1 DEC2 DEC3 VDD VSS pumpctl
-xcp    UPP DNP TURBO B0 B1 B2 VBN VBP PRESET VPRE VHI VLO VCTRL CLHI CLLO VDD VSS cp
+* The pump's three band legs scale its current for pairs of bands (on B1, B3, B5): the line's gain grows
+* about 1.2x a band, so one leg every two bands keeps the fine step in ps within about 0.8-1.4x of band
+* 0's over bands 0-6 (doc: band plan).
+xcp    UPP DNP TURBO B1 B3 B5 VBN VBP PRESET VPRE VHI VLO VCTRL CLHI CLLO VDD VSS cp
 * local wire load on the nets this level owns
 cw1 se   VSS {cwire*cfac}
 cw2 Q    VSS {cwire*cfac}

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module dll_ctrl #(
-  parameter int NBANDS = 4
+  parameter int NBANDS = 8
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
@@ -97,7 +97,7 @@ module dll_ctrl #(
   logic [BW-1:0] band_r, band_n;
   logic [BW-1:0] best, best_n;
   logic          have_early, have_early_n;
-  logic          final_pass, final_pass_n;   // preset the chosen band and acquire
+  logic          final_pass, final_pass_n;   // acquire at the end of this pass
   logic          retried, retried_n;
   logic [3:0]    late_sum, late_sum_n;
   logic [8:0]    acq_count, acq_count_n;
@@ -239,13 +239,18 @@ module dll_ctrl #(
               end else
                 step_n = SETTLE_STEP;
 
-            // The first pump-off cycle is not read: its first decision may still see the last
-            // forced pulse settling.
-            SETTLE_STEP: begin
-              step_n     = READ_STEP;
-              timer_n    = 8'd2;
-              late_sum_n = '0;
-            end
+            // The first pump-off cycle in a band is not read: its first decision may still see the
+            // last forced pulse settling, or an edge that passed the line in the band before.
+            SETTLE_STEP:
+              if (final_pass) begin
+                st_n        = ACQUIRE;
+                acq_count_n = '0;
+                net_n       = '0;
+              end else begin
+                step_n     = READ_STEP;
+                timer_n    = 8'd2;
+                late_sum_n = '0;
+              end
 
             READ_STEP:
               if (timer > 8'd1) begin
@@ -259,22 +264,19 @@ module dll_ctrl #(
                   acq_count_n = '0;
                   net_n       = '0;
                 end else begin
-                  band_n  = band_r + 1'b1;
-                  step_n  = PRESET_STEP;
-                  timer_n = preset_cycles;
+                  band_n = band_r + 1'b1;
+                  step_n = SETTLE_STEP;
                 end
               end else if (have_early) begin
                 band_n       = best;
                 final_pass_n = 1'b1;
-                step_n       = PRESET_STEP;
-                timer_n      = preset_cycles;
+                step_n       = SETTLE_STEP;
               end else if (band_r == TOP_BAND) begin
                 st_n  = ERROR;
                 err_n = ERR_RANGE;
               end else begin
-                band_n  = band_r + 1'b1;
-                step_n  = PRESET_STEP;
-                timer_n = preset_cycles;
+                band_n = band_r + 1'b1;
+                step_n = SETTLE_STEP;
               end
           endcase
 

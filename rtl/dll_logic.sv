@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module dll_logic #(
-  parameter int NBANDS   = 4,
+  parameter int NBANDS   = 8,
   parameter int WATCHDOG = 64
 ) (
   input  logic              PCLK,

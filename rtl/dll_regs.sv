@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module dll_regs #(
-  parameter int NBANDS   = 4,
+  parameter int NBANDS   = 8,
   parameter int WATCHDOG = 64     // PCLK cycles without a heartbeat step before "no reference"
 ) (
   // host side

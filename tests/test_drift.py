@@ -46,7 +46,7 @@ def test_drift_row_known_answer():
     assert row["drift_ps"] == pytest.approx(7.5)
     assert row["move_mv"] == pytest.approx(-10.0)
     assert row["room_lo_mv"] == pytest.approx(35.0)
-    assert row["room_hi_mv"] == pytest.approx(145.0)
+    assert row["room_hi_mv"] == pytest.approx(80.0)     # 0.665 - 0.285 - 0.30 V
     assert row["room_lo_cell_mv"] == pytest.approx(16.0)
     assert row["room_hi_cell_mv"] == pytest.approx(155.0)
 
@@ -58,7 +58,7 @@ def test_worst_takes_both_ways():
     assert (w["drift_ps_max"], w["drift_ps_min"]) == pytest.approx((7.5, -12.5))
     assert (w["move_mv_max"], w["move_mv_min"]) == pytest.approx((20.0, -10.0))
     assert w["room_lo_mv"] == pytest.approx(10.0)
-    assert w["room_hi_mv"] == pytest.approx(80.0)
+    assert w["room_hi_mv"] == pytest.approx(15.0)     # 0.70 - 0.285 - 0.40 V
 
 
 def test_missing_input_raises():

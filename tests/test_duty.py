@@ -304,14 +304,16 @@ def test_held_far_end_stops_at_the_short_end(tmp_path):
 
 # LOCK POINT
 
-def fake_line(monkeypatch, base, slope=1500.0):
+def fake_line(monkeypatch, base, slope=2000.0):
     """line.step_runs on a made-up line whose delay (ps) is base[band] plus slope ps/V above the floor, and
-    a search level at the floor in every band; a read with no edge before its tstop gives None. Returns the
-    list of points read."""
+    a search level at the floor in every band; a read with no edge before its tstop gives None. The bands
+    past those of `base` read 2 ns, late. Returns the list of points read."""
     import line
+    import pumpmeas
     import searchlevel
     import sim
     floor, _ = line.clamp_range(sim.Corner("tt_0v70_25c"))
+    base = list(base) + [2000.0] * (pumpmeas.BANDS - len(base))
     runs = []
     monkeypatch.setattr(line, "search_level",
                         lambda c, folder: searchlevel.Level([floor] * 4, floor, [1.0] * 4, 31, 11, 20))
@@ -357,9 +359,10 @@ def test_lock_point_reads_only_what_the_rule_needs(monkeypatch, tmp_path):
     runs = fake_line(monkeypatch, [120.0, 170.0, 240.0, 325.0])
     band, lock_v = preset.lock_point(c, 3.2e9, tmp_path)
     assert band == 2
-    assert runs == [(0, 0.3), (1, 0.3), (2, 0.3), (3, 0.3), (2, 0.34), (2, 0.38)]
-    floor, _ = line.clamp_range(c)
-    assert lock_v == pytest.approx(floor + 72.5 / 1500.0)
+    floor, top = line.clamp_range(c)
+    step = (top - floor) / 3
+    assert runs == [(0, 0.3), (1, 0.3), (2, 0.3), (3, 0.3), (2, round(floor + step, 6)), (2, round(floor + 2 * step, 6))]
+    assert lock_v == pytest.approx(floor + 72.5 / 2000.0)
 
 
 def test_lock_point_below_the_band_raises(monkeypatch, tmp_path):

@@ -6,6 +6,7 @@ import pytest
 from conftest import CASES
 
 import line
+import pumpmeas
 import sim
 
 READS = json.loads((CASES / "preset_reads.json").read_text())
@@ -199,15 +200,41 @@ def test_bisection_bottom_failing_raises():
         run_bisection(57, -1)
 
 
-def test_dead_grid_spans_window_and_vdd():
+def test_dead_grid_holds_the_need_level_from_the_trip_to_vdd():
     c = sim.Corner("ss_0v665_105c", temp=0)
+    need = pumpmeas.clamp_levels(c.vdd).vhi + line.TRIP_3SIGMA
     grid = line.dead_grid(c)
-    floor, top = line.clamp_range(c)
-    assert grid[0] == pytest.approx(floor)
+    floor, _ = line.clamp_range(c)
+    assert need in grid
+    assert floor <= grid[0] < floor + line.DEAD_GRID
     assert grid[-1] == pytest.approx(c.vdd)
-    assert top in grid
     assert max(np.diff(grid)) <= line.DEAD_GRID + 1e-12
     assert min(np.diff(grid)) > 0
+    assert min(abs(v - 0.401) for v in line.dead_grid(c, 0.401)) < 1e-12
+
+
+def test_bisection_below_the_grid_reads_none():
+    search = line.Bisection(9, below=True)
+    calls = []
+    while (k := search.next()) is not None:
+        calls.append(k)
+        search.record(k, False)
+    assert search.result() is None
+    assert calls[0] == 8 and calls[-1] == 0 and len(calls) <= 5
+
+
+def test_bisection_of_one_failing_level():
+    search = line.Bisection(1, below=True)
+    search.record(0, False)
+    assert search.next() is None and search.result() is None
+
+
+def test_dead_margin_counts_a_band_under_the_grid_at_the_level_given():
+    trip = 0.38
+    assert line.dead_margin_mv({0: 0.50, 1: None}, trip, below=0.245) == pytest.approx(
+        (0.245 - 0.38 - line.TRIP_3SIGMA) * 1e3)
+    with pytest.raises(ValueError):
+        line.dead_margin_mv({0: 0.50, 1: None}, trip)
 
 
 def test_dead_margin_takes_the_lowest_band_in_both_orders():
@@ -256,29 +283,189 @@ def test_vctrl_for_maps_vbp_back():
         line.vctrl_for(vctrl, folded, 0.45)
 
 
-def test_dead_levels_bisects_every_band_side_by_side(monkeypatch):
+def fake_dead(limits, runs, vdd, fail_tmax=()):
+    """dead_runs on made-up bands: band b passes at and below limits[b] (None: nowhere); bands in
+    fail_tmax pass T_min at VDD but not T_max. Quick runs read T_min alone."""
+    def run(corner, folder, points, lead, name, copies=None, quick=False):
+        runs.append((list(points), quick))
+        out = {}
+        for b, v in points:
+            ok = limits[b] is not None and v <= limits[b] + 1e-9
+            tmin = ok or (b in fail_tmax and v == vdd)
+            out[(b, v)] = (False, None) if quick and not tmin else (tmin, ok)
+        return out
+    return run
+
+
+def test_dead_levels_bisect_the_heaviest_band_and_check_the_rest_once(monkeypatch):
     c = sim.Corner("tt_0v70_25c", temp=0)
     grid = line.dead_grid(c)
-    limits = {0: c.vdd, 1: grid[37], 2: grid[12], 3: grid[0]}   # highest passing level of each band
+    limits = {0: c.vdd, 1: grid[-2], 2: grid[12], 3: grid[9], 4: grid[8], 5: grid[6], 6: grid[5], 7: grid[4]}
     runs = []
-
-    def fake(corner, folder, points, lead, name, copies=None):
-        runs.append(points)
-        return {(b, v): (v <= limits[b] + 1e-9, v <= limits[b] + 1e-9 or b == 2) for b, v in points}
-
-    monkeypatch.setattr(line, "dead_runs", fake)
-    levels, at_vdd = line.dead_levels(c, "unused", 150e-12)
-    assert levels == pytest.approx(limits)
-    assert at_vdd[0] == (True, True) and at_vdd[2] == (False, True)
-    assert line.vdd_dead_bands(at_vdd) == 3
-    assert runs[0] == [(b, c.vdd) for b in range(line.BANDS)]
-    assert all(b != 0 for points in runs[1:] for b, _ in points)
-    assert len(runs) <= 9
+    monkeypatch.setattr(line, "dead_runs", fake_dead(limits, runs, c.vdd, fail_tmax=(1,)))
+    levels, bounds, at_vdd = line.dead_levels(c, "unused", 150e-12)
+    assert runs[0] == ([(b, c.vdd) for b in range(line.BANDS)], True)
+    assert levels[7] == pytest.approx(grid[4]) and levels[0] == pytest.approx(c.vdd)
+    assert set(bounds) == {1, 2, 3, 4, 5, 6}
+    assert all(bounds[b] == pytest.approx(grid[5]) for b in bounds)
+    assert at_vdd[0] == (True, True) and at_vdd[1] == (True, False) and at_vdd[7] == (False, None)
+    assert line.vdd_dead_bands(at_vdd) == 7
+    assert line.dead_margin_mv(levels | bounds, pumpmeas.clamp_levels(c.vdd).vhi) == pytest.approx(
+        (grid[4] - pumpmeas.clamp_levels(c.vdd).vhi - line.TRIP_3SIGMA) * 1e3)
+    assert len(runs) <= 1 + 6 + 6
 
 
-def test_dead_levels_band_dead_at_the_floor_raises(monkeypatch):
-    c = sim.Corner("tt_0v70_25c", temp=0)
-    monkeypatch.setattr(line, "dead_runs", lambda corner, folder, points, lead, name, copies=None:
-                        {p: (p[0] != 1, True) for p in points})
-    with pytest.raises(ValueError):
-        line.dead_levels(c, "unused", 150e-12)
+def test_dead_levels_find_a_lighter_band_lower_still(monkeypatch):
+    c = sim.Corner("ss_0v665_105c", temp=105)
+    grid = line.dead_grid(c)
+    limits = {b: grid[10] for b in range(line.BANDS)} | {7: grid[6], 3: grid[2]}
+    runs = []
+    monkeypatch.setattr(line, "dead_runs", fake_dead(limits, runs, c.vdd))
+    levels, bounds, _ = line.dead_levels(c, "unused", 150e-12)
+    assert levels[7] == pytest.approx(grid[6]) and levels[3] == pytest.approx(grid[2])
+    assert 3 not in bounds and 7 not in bounds
+    assert min(list(levels.values()) + list(bounds.values())) == pytest.approx(grid[2])
+
+
+def test_dead_levels_band_dead_everywhere_reads_none(monkeypatch):
+    c = sim.Corner("ss_0v665_105c", temp=0)
+    grid = line.dead_grid(c)
+    limits = {b: grid[8] for b in range(line.BANDS)} | {7: None}
+    runs = []
+    monkeypatch.setattr(line, "dead_runs", fake_dead(limits, runs, c.vdd))
+    levels, bounds, _ = line.dead_levels(c, "unused", 150e-12)
+    assert levels[7] is None
+    assert all(bounds[b] == pytest.approx(grid[0]) for b in range(line.BANDS - 1))
+    assert line.dead_margin_mv(levels | bounds, 0.38, below=grid[0] - line.DEAD_GRID) < 0
+
+
+# RUNNING READS
+def clock_edges(period, count, delays):
+    ref = 40e-12 + period * np.arange(count)
+    far = np.array([r + d for r, d in zip(ref, delays) if d is not None])
+    return far, ref
+
+
+def test_running_delay_follows_a_clock_that_settles_more_than_a_quarter_period():
+    period = 312.5e-12
+    far, ref = clock_edges(period, 3, [700e-12, 610e-12, 605e-12])
+    settled, first = line.running_delay(far, ref, period, 2e-9)
+    assert first == pytest.approx(700e-12) and settled == pytest.approx(610e-12)
+
+
+def test_running_delay_lost_edge_reads_none():
+    period = 312.5e-12
+    far, ref = clock_edges(period, 3, [400e-12, None, None])
+    assert line.running_delay(far, ref, period, 3e-9) == (None, pytest.approx(400e-12))
+
+
+def test_running_delay_short_run_raises_with_the_first_edge():
+    period = 312.5e-12
+    far, ref = clock_edges(period, 2, [400e-12, 395e-12])
+    with pytest.raises(line.ShortRun) as short:
+        line.running_delay(far[:1], ref, period, 0.6e-9)
+    assert short.value.first == pytest.approx(400e-12)
+    with pytest.raises(line.ShortRun) as short:
+        line.running_delay(np.array([]), ref, period, 0.3e-9)
+    assert short.value.first is None
+    assert line.running_delay(np.array([]), ref, period, ref[0] + line.FIRST_STOP) == (None, None)
+
+
+def test_running_delay_places_a_swallowed_first_pulse_by_the_first_edge_from_rest():
+    period = 312.5e-12
+    far, ref = clock_edges(period, 5, [None, 570e-12, 560e-12, 558e-12, 557e-12])
+    assert line.running_delay(far, ref, period, 3e-9)[0] == pytest.approx(period + 560e-12)
+    settled, first = line.running_delay(far, ref, period, 3e-9, anchor=600e-12)
+    assert first == pytest.approx(570e-12) and settled == pytest.approx(560e-12)
+    assert line.running_delay(far, ref, period, 3e-9, anchor=570e-12 + period / 2)[0] is None
+
+
+def test_running_delay_short_run_names_the_edge_it_waits_for():
+    period = 312.5e-12
+    far, ref = clock_edges(period, 4, [None, None, 650e-12, 640e-12])
+    with pytest.raises(line.ShortRun) as short:
+        line.running_delay(far[:1], ref, period, ref[2] + 700e-12, anchor=660e-12)
+    assert short.value.timed == 3 and short.value.first == pytest.approx(650e-12)
+
+
+# ROWS FROM THE READS
+def test_band_lines_of_eight_bands():
+    c = sim.Corner("tt_0v70_25c")
+    assert line.band_levels(c, 0) == [0.0] * 7
+    assert line.band_levels(c, 3) == [c.vdd] * 3 + [0.0] * 4
+    assert line.band_alters(c, 7)[-1] == f"alter vb6 dc={c.vdd}"
+    assert line.band_nets() == "b0 b1 b2 b3 b4 b5 b6"
+
+
+def test_search_reads_a_band_without_a_clock_late():
+    assert line.search([250.0, None, 330.0], 312.5) == 0
+    assert line.search([None, 250.0, 300.0, 330.0], 312.5) == 2
+
+
+def test_cover_and_overlaps_of_three_bands():
+    dmin, dmax = [200.0, 240.0, 290.0], [300.0, 360.0, 440.0]
+    d_search = [230.0, 275.0, 330.0]
+    margin, headroom = line.cover(d_search, dmin, dmax)
+    periods = np.linspace(line.T_MIN_PS, line.T_MAX_PS, line.N_PERIODS)
+    picks = [line.search(d_search, T) for T in periods]
+    assert margin == pytest.approx(min(min(T - dmin[b], dmax[b] - T) for T, b in zip(periods, picks)))
+    assert headroom == pytest.approx(min(T - dmin[b] for T, b in zip(periods, picks)))
+    laps = line.overlaps(dmin, dmax)
+    assert laps[0] == pytest.approx((60 / 100 * 100, 60.0))
+    assert laps[1] == pytest.approx((70 / 120 * 100, 70.0))
+    assert line.overlaps([200.0, None], [300.0, 400.0]) == [None]
+    assert line.cover([230.0, 275.0], [200.0, None], [300.0, 400.0])[0] == -100.0
+
+
+def test_top_sigma_adds_the_level_and_the_stages():
+    assert line.top_sigma(500.0, 2.0) == pytest.approx(3 * np.hypot(20.0, 20.0))
+
+
+# MISMATCH SEARCH
+class FakeReads:
+    def __init__(self, delays):
+        self.delays, self.got = delays, {}
+
+    def search(self, band):
+        self.got[("search", band)] = (self.delays[band], None)
+        return self.delays[band]
+
+
+@pytest.mark.parametrize("start", range(8))
+@pytest.mark.parametrize("T", [312.5, 350.0, 416.7])
+def test_seed_pick_agrees_with_the_search_from_any_start(start, T):
+    delays = [150.0 * 1.19 ** b for b in range(8)]
+    reads = FakeReads(delays)
+    assert line.seed_pick(reads, T, start) == line.search(delays, T)
+
+
+def test_seed_pick_reads_few_bands_from_the_nominal_pick():
+    reads = FakeReads([150.0 * 1.19 ** b for b in range(8)])
+    assert line.seed_pick(reads, 312.5, 4) == 4
+    assert sorted(b for _, b in reads.got) == [4, 5]
+
+
+def test_seed_pick_falls_back_to_the_scan_on_reads_that_do_not_rise():
+    delays = [250.0, 200.0, 330.0, 400.0, 450.0, 500.0, 550.0, 600.0]
+    reads = FakeReads(delays)
+    assert line.seed_pick(reads, 312.5, 1) == line.search(delays, 312.5)
+
+
+def test_seed_pick_with_every_band_short_or_long_is_none():
+    assert line.seed_pick(FakeReads([100.0 + b for b in range(8)]), 312.5, 3) is None
+    assert line.seed_pick(FakeReads([400.0 + b for b in range(8)]), 312.5, 3) is None
+
+
+def test_start_deck_tries_source_stepping_then_gmin_stepping(monkeypatch):
+    from conftest import stopping_ngspice
+    deck = "* deck\n.option method=trap\n.tran 1p 1n\n"
+    runs = stopping_ngspice(monkeypatch, 0)
+    line.start_deck("/tmp/x", deck, "t")
+    assert runs == [("t", "* deck\n.option method=trap gminsteps=0\n.tran 1p 1n\n")]
+    runs = stopping_ngspice(monkeypatch, 1)
+    line.start_deck("/tmp/x", deck, "t")
+    assert [name for name, _ in runs] == ["t", "t_gmin"] and runs[1][1] == deck
+    runs = stopping_ngspice(monkeypatch, 3)
+    with pytest.raises(SystemExit):
+        line.start_deck("/tmp/x", deck, "t")
+    assert [name for name, _ in runs] == ["t", "t_gmin", "t_gmin_shunt"]

@@ -43,3 +43,11 @@ def test_lock_near_the_floor_starts_at_the_floor():
     band, vpre, lock = preset.choose(READS["cases"][0]["d_search"], curve["volts"], curve["delays"], 260.0)
     assert vpre == curve["volts"][0]
     assert lock > vpre
+
+
+def test_every_band_is_read_at_band_0s_level():
+    import pumpmeas
+    import searchlevel
+    found = searchlevel.Level([0.31, 0.32, 0.33, 0.34], 0.28, [1.0, 0.9, 0.8, 0.7], 31, 11, 20)
+    assert preset.search_points(found) == [(band, 0.31) for band in range(pumpmeas.BANDS)]
+    assert pumpmeas.BANDS == 8

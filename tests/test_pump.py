@@ -17,12 +17,12 @@ def test_levels_are_fixed_drops_below_vdd():
     for name in ("vpre", "vlo", "vhi", "top"):
         assert getattr(high, name) - getattr(low, name) == pytest.approx(0.07, abs=1e-9)
     levels = pumpmeas.clamp_levels(0.70)
-    assert levels.vlo == pytest.approx(0.30) and levels.top == pytest.approx(0.42)
+    assert levels.vlo == pytest.approx(0.30) and levels.top == pytest.approx(0.375)
+    assert levels.vhi == pytest.approx(0.415)
     assert levels.vpre < levels.vlo < levels.top < levels.vhi
     assert levels.vlo - levels.vpre > 0.09
-    assert pumpmeas.lock_window(0.70) == pytest.approx((0.30, 0.42))
-    low_v, high_v = pumpmeas.pump_range(0.70)
-    assert low_v < levels.vlo and high_v > levels.vhi
+    assert pumpmeas.lock_window(0.70) == pytest.approx((0.30, 0.375))
+    assert pumpmeas.pump_range(0.70) == pytest.approx((0.30 - pumpmeas.BIAS_SPREAD, 0.415 + pumpmeas.BIAS_SPREAD))
 
 
 def test_levels_refuse_a_wrong_supply():
@@ -335,6 +335,27 @@ def test_step_run_starts_from_the_given_state_at_its_own_level(monkeypatch, tmp_
     assert "vvbp vbp 0 0.390000" in deck and "vvlo vlo 0 0.300000" in deck and "vvhi vhi 0 0.480000" in deck
 
 
+def test_the_bench_steps_the_four_pump_levels():
+    import pump
+    assert pump.LEVELS == pumpmeas.PUMP_LEVELS and len(pump.LEVELS) == 4
+    assert [pumpmeas.pump_level(band) for band in range(pumpmeas.BANDS)] == [0, 0, 1, 1, 2, 2, 3, 3]
+
+
+def test_fine_tables_take_band_0s_up_step_for_every_pump_level():
+    import pump
+    results = {}
+    for current in range(4):
+        for turbo in (0, 1):
+            for v in (0.28, 0.32, 0.40):
+                results[current, turbo, v] = ((1.0 + current + 10 * turbo) * 1e-3, (0.5 + current) * 1e-3)
+    levels, up, down = pump.fine_tables(results, 0.32)
+    assert levels == [0.28, 0.32]
+    assert up == {k: [1.0e-3, 1.0e-3] for k in range(4)}
+    assert down == {k: [(0.5 + k) * 1e-3] * 2 for k in range(4)}
+    # band 0's 20 UP steps less pump level 3's DOWN step; the stronger UP steps of levels 1-3 do not count
+    assert pumpmeas.search_room(levels, up, down, 0.30, 20) == pytest.approx(20e-3 - 3.5e-3)
+
+
 def test_search_steps_follow_the_logic_reset_value():
     import pump
     assert pump.search_steps() == 20
@@ -377,3 +398,16 @@ def test_preset_retry_gives_up(monkeypatch, tmp_path):
     monkeypatch.setattr(sim, "ngspice", stops)
     with pytest.raises(SystemExit):
         pump.run_near_stops(tmp_path, "* title\n.tran 1p 1e-7\n", "preset")
+
+
+def test_preset_hold_of_the_count_at_the_fastest_reference():
+    import pump
+    held = pump.preset_hold(31e-9, 16)
+    assert held["cycles"] == 16 and held["needed"] == 7
+    assert held["hold"] == pytest.approx(80e-9) and held["margin"] == pytest.approx(49e-9)
+    # a count below three still holds three cycles, as the core does; a slow settling leaves no margin
+    short = pump.preset_hold(31e-9, 2)
+    assert short["cycles"] == 3 and short["margin"] == pytest.approx(15e-9 - 31e-9)
+    for settle, count in ((math.nan, 16), (0.0, 16), (31e-9, 2.5), (31e-9, -1)):
+        with pytest.raises(ValueError):
+            pump.preset_hold(settle, count)

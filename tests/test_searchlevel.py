@@ -85,3 +85,9 @@ def test_the_model_climb_ends_within_a_step_below_the_worst_latency(offset):
     past = round((level.v - trip) * 1e3 / step - 20 - 0.5)
     assert 8 <= past <= 11
     assert shared - 3 * step * 1e-3 - 1e-9 <= level.v <= shared + step * 1e-3 + 1e-9
+
+
+def test_band_steps_follow_the_pump_levels():
+    assert searchlevel.band_steps([1.0, 2.0, 3.0, 4.0]) == [1.0, 1.0, 2.0, 2.0, 3.0, 3.0, 4.0, 4.0]
+    with pytest.raises(ValueError):
+        searchlevel.band_steps([1.0, 2.0, 3.0])

@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 // Logic core as the transistor loop bench runs it through d_cosim: relock mode, one band, no host.
 module dll_ctrl_loop #(
+    parameter int NBANDS = 8,
     parameter int BAND = 0,      // preset band from the bench
     parameter int STOP_AFTER = 10 // CLK_L cycles after LOCKED before the bench may stop
 ) (
@@ -9,7 +10,7 @@ module dll_ctrl_loop #(
     input  logic [3:0] dec,
     input  logic       clhi,
     input  logic       cllo,
-    output logic [2:0] band_th,
+    output logic [NBANDS-2:0] band_th,
     output logic       turbo,
     output logic       force_up,
     output logic       pump_en,
@@ -19,13 +20,15 @@ module dll_ctrl_loop #(
     output logic       finish
 );
 
+  localparam int BW = $clog2(NBANDS);
+
   logic [2:0] state;
   logic [1:0] err;
   logic [7:0] since_lock;
 
-  dll_ctrl #(.NBANDS(4)) core (
+  dll_ctrl #(.NBANDS(NBANDS)) core (
       .clk, .rst_n, .dec, .clhi, .cllo,
-      .enable(1'b1), .relock(1'b1), .band_cfg(2'(BAND)),
+      .enable(1'b1), .relock(1'b1), .band_cfg(BW'(BAND)),
       .preset_count(8'd16), .bias_wait(8'd16), .n_h(8'd16), .acq_limit(8'd64),
       .band_th, .turbo, .force_up, .pump_en, .preset,
       .locked, .lol, .state, .err);

@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-  localparam int NBANDS = 4;
+  localparam int NBANDS = 8;
 
   // INPUTS
   logic        PCLK = 1'b0, CLK_L = 1'b0, PRESETn = 1'b0;
@@ -75,6 +75,10 @@ module reset_tb;
 
   initial begin
     int count;
+    // A wider band_th on the logic than here would be cut off unseen.
+    if ($bits(dut.band_th) > $bits(band_th))
+      $fatal(1, "band_th of dll_logic has %0d bits, the testbench watches %0d", $bits(dut.band_th),
+             $bits(band_th));
     foreach (rdata_unknown[a])
       rdata_unknown[a] = '0;
 

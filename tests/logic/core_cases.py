@@ -181,3 +181,133 @@ async def core_climb_that_never_releases_errors(dut):
     assert len(forced) == 255 and all(seen[k][0] == CLIMB for k in forced), f"{len(forced)} climb cycles"
     assert value(dut.err) == 2, f"error {value(dut.err)}, 2 expected"
     assert value(dut.state) == 6 and value(dut.pump_en) == 0
+
+
+# BANDS READ AT ONE LEVEL
+IDLE_PINS = (0, 0, 0, 0)          # preset, pump_en, force_up, turbo
+ACQUIRE_PINS = (0, 1, 1, 1)
+
+
+def band_of(dut):
+    thermometer = value(dut.band_th)
+    band = bin(thermometer).count("1")
+    assert thermometer == (1 << band) - 1, f"band_th = {thermometer:b} is not a thermometer code"
+    return band
+
+
+def bands(dut):
+    return len(dut.band_th) + 1
+
+
+async def scan(dut, late, cycles, cllo=None):
+    """A fresh search with every decision late in the bands of `late` (a set) and early elsewhere.
+    `cllo(seen)` sets CLLO for the next edge from the pins so far (low if not given). Returns per edge
+    (state, band, (preset, pump_en, force_up, turbo), err) from the first BIAS_WAIT cycle on."""
+    await start(dut, relock=False)
+    seen = []
+    for _ in range(cycles):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        pins = (value(dut.preset), value(dut.pump_en), value(dut.force_up), value(dut.turbo))
+        band = band_of(dut)
+        if value(dut.state) != 0 or seen:
+            seen.append((value(dut.state), band, pins, value(dut.err)))
+        await Timer(100, unit="ps")
+        dut.dec.value = 0b1111 if band in late else 0
+        dut.cllo.value = int(bool(cllo and cllo(seen)))
+    return seen
+
+
+def runs(rows):
+    """Run lengths of consecutive equal rows: [(row, count), ...]."""
+    out = []
+    for row in rows:
+        if out and out[-1][0] == row:
+            out[-1][1] += 1
+        else:
+            out.append([row, 1])
+    return [tuple(r) for r in out]
+
+
+def after_first_pass(seen):
+    """The search's edges from the first pass's first forced cycle, and those after its last one, up to
+    and including the eight edges after the search ends."""
+    forced = [k for k, (_, _, pins, _) in enumerate(seen) if pins == (0, 1, 1, 0)]
+    assert forced, "no forced cycle in the search"
+    last = forced[0]
+    while last + 1 < len(seen) and seen[last + 1][2] == (0, 1, 1, 0):
+        last += 1
+    end = next((k for k in range(last + 1, len(seen)) if seen[k][0] != 2), len(seen))
+    return seen[forced[0]:end], seen[last + 1:end + 8]
+
+
+@cocotb.test()
+async def core_band_change_never_presets(dut):
+    """Bands 0 and 1 late, 2 and 3 early, 4 late: only the first pass presets and climbs. Every later band
+    gets one settle and two read cycles with the pump off at the same VCTRL, and the final pass goes back to
+    band 3 for one settle cycle and then acquires, all without PRESET."""
+    seen = await scan(dut, {0, 1} | set(range(4, bands(dut))), 60)
+    first, rest = after_first_pass(seen)
+    assert all(pins[0] == 0 for _, _, pins, _ in first), "PRESET asserted after the first pass's climb began"
+    search = [(band, pins) for state, band, pins, _ in rest if state == 2]
+    expected = [((0, IDLE_PINS), 3), ((1, IDLE_PINS), 3), ((2, IDLE_PINS), 3), ((3, IDLE_PINS), 3),
+                ((4, IDLE_PINS), 3), ((3, IDLE_PINS), 1)]
+    assert runs(search) == expected, f"search after the first pass, (band, pins) and cycles: {runs(search)}"
+    acquire = [(state, band, pins) for state, band, pins, _ in rest if state != 2][:8]
+    assert len(acquire) == 8 and all(row == (3, 3, ACQUIRE_PINS) for row in acquire), \
+        f"not acquiring in band 3 after the final pass: {runs(acquire)[:3]}"
+
+
+@cocotb.test()
+async def core_top_band_early_acquires_at_once(dut):
+    """Every band early: each is read in turn at the same level, and the top band acquires straight after
+    its read, with no PRESET after the first pass."""
+    top = bands(dut) - 1
+    seen = await scan(dut, set(), 40 + 3 * top)
+    first, rest = after_first_pass(seen)
+    assert all(pins[0] == 0 for _, _, pins, _ in first), "PRESET asserted after the first pass's climb began"
+    search = [(band, pins) for state, band, pins, _ in rest if state == 2]
+    assert runs(search) == [((b, IDLE_PINS), 3) for b in range(top + 1)], f"search: {runs(search)}"
+    acquire = [(state, band, pins) for state, band, pins, _ in rest if state != 2][:8]
+    assert len(acquire) == 8 and all(row == (3, top, ACQUIRE_PINS) for row in acquire), \
+        f"not acquiring in band {top}: {runs(acquire)[:3]}"
+
+
+@cocotb.test()
+async def core_every_band_late_errors(dut):
+    """Every band late: each is read once without PRESET, then error 1 with the pump off."""
+    top = bands(dut) - 1
+    seen = await scan(dut, set(range(top + 1)), 40 + 3 * top)
+    first, rest = after_first_pass(seen)
+    search = [(band, pins) for state, band, pins, _ in rest if state == 2]
+    assert runs(search) == [((b, IDLE_PINS), 3) for b in range(top + 1)], f"search: {runs(search)}"
+    assert all(pins[0] == 0 for state, _, pins, _ in first if state == 2), "PRESET asserted in the scan"
+    assert seen[-1][0] == 6 and seen[-1][3] == 1, f"state {seen[-1][0]}, error {seen[-1][3]}: error 1 expected"
+    assert seen[-1][2][1] == 0, "pump on in ERROR"
+
+
+@cocotb.test()
+async def core_acquire_retry_presets_and_climbs(dut):
+    """Band 2 early and band 3 late, and acquisition in band 2 never sees a late decision: the retry in
+    band 3 presets again and climbs while CLLO is high (VCTRL sits at the top of the window), then N_H,
+    then acquires with no read."""
+    limit_cycles = 64 // 4
+
+    def cllo(seen):
+        # high from the retry's PRESET for its first five climb cycles
+        retry = [k for k, (state, band, pins, _) in enumerate(seen) if state == 2 and band == 3 and pins[0]]
+        if not retry:
+            return False
+        climbed = sum(1 for state, _, pins, _ in seen[retry[0]:] if pins == (0, 1, 1, 0))
+        return climbed < 5
+
+    seen = await scan(dut, {0, 1} | set(range(3, bands(dut))) - {2}, 120, cllo)
+    acquiring = [k for k, (state, band, _, _) in enumerate(seen) if state == 3 and band == 2]
+    assert acquiring, "never acquired in band 2"
+    retry = seen[acquiring[-1] + 1:]
+    assert len(acquiring) == limit_cycles, f"{len(acquiring)} cycles of acquisition in band 2, {limit_cycles} expected"
+    pattern_seen = runs([(state, band, pins) for state, band, pins, _ in retry])
+    assert pattern_seen[0] == ((2, 3, (1, 0, 0, 0)), 3), f"the retry does not preset band 3: {pattern_seen[:3]}"
+    assert pattern_seen[1] == ((2, 3, (0, 1, 1, 0)), 7 + 4), \
+        f"the retry's climb (5 cycles and 2 of latency) and N_H (4 cycles): {pattern_seen[1]}"
+    assert pattern_seen[2][0] == (3, 3, ACQUIRE_PINS), f"not acquiring in band 3 after the retry: {pattern_seen[2]}"

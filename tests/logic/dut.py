@@ -174,7 +174,7 @@ class Top:
         if word is None:
             return None
         return {"state": word & 7, "locked": (word >> 3) & 1, "lol": (word >> 4) & 1, "err": (word >> 5) & 3,
-                "near_clamp": (word >> 7) & 3, "no_ref": (word >> 9) & 1, "band": (word >> 12) & 3}
+                "near_clamp": (word >> 7) & 3, "no_ref": (word >> 9) & 1, "band": (word >> 12) & 7}
 
     async def host_error(self):
         for _ in range(8):
@@ -201,6 +201,14 @@ class Top:
 
 def adapter(dut):
     return Top(dut) if hasattr(dut, "PCLK") else Core(dut)
+
+
+def check_bands(side, fits):
+    """The fits must hold one row for each band the logic can select."""
+    lines = len(side.pins()["band_th"])
+    if fits["bands"] != lines + 1:
+        raise ValueError(f"fits of {fits['bands']} bands ({fits.get('corner')}, {fits.get('generator')}) on "
+                         f"a logic of {lines + 1} bands")
 
 
 def search_regs(fits, period_s):
@@ -260,6 +268,7 @@ async def lock_from_reset(dut, fits, fref, alpha=None, relock=False, band=0, reg
     period = 1 / fref
     loop = Loop(fits, period, alpha)
     side = adapter(dut)
+    check_bands(side, fits)
     side.hold_reset({**search_regs(fits, period), **(regs or {})})
     harness = Harness(loop, trace=[] if trace is None else trace, **side.pins())
     cycles = math.ceil(limit_us * 1e-6 / (16 * period)) + HOLD_CYCLES + 64 + extra_cycles

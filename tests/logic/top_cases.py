@@ -2,6 +2,7 @@ import copy
 import json
 import math
 import os
+import sys
 
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
@@ -13,6 +14,9 @@ from model.harness import Harness
 from model.lockrun import HOLD_CYCLES, lock_error
 from model.search import CLIMB_LIMIT, climbs, preset_cycles, search_level
 
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
+import pumpmeas  # noqa: E402
+
 NOMINAL = os.environ.get("LOGIC_NOMINAL", "")
 CORNERS = json.loads(os.environ.get("LOGIC_FITS", "[]"))
 FREFS = (2.4e9, 2.8e9, 3.2e9)
@@ -21,8 +25,36 @@ LEAK_HOT_MV = 0.018         # per update at 2.4 GHz
 VPRE_BELOW_TRIP = 0.12      # VDD - 0.52 V against the lower trip at VDD - 0.40 V
 
 
+def widened(fits, bands):
+    """A typical set of fewer bands spread over `bands`. Band b takes the delay b * n / bands of the way
+    along the n rows, geometric between them and beyond the top row at the ratio of the last two, and the
+    pump's steps at its current level. With n = 4 the even bands are the rows as written and the pump's
+    rows are its four levels, as in the line."""
+    fits = copy.deepcopy(fits)
+    count = fits["bands"]
+    if count == bands:
+        return fits
+    rows = [[math.log(d) for d in row] for row in fits["line"]["delay_ps"]]
+    delays = []
+    for band in range(bands):
+        place = band * count / bands
+        low = min(int(place), count - 2)
+        weight = place - low
+        delays.append([math.exp(a + weight * (b - a)) for a, b in zip(rows[low], rows[low + 1])])
+    fits["line"]["delay_ps"] = delays
+    pump = fits["pump"]
+    levels = [pumpmeas.pump_level(band) for band in range(bands)]
+    if max(levels) >= count:
+        raise ValueError(f"the pump has {max(levels) + 1} levels, the set {count} rows of steps")
+    for name in ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"):
+        pump[name] = [list(pump[name][level]) for level in levels]
+    fits["bands"] = bands
+    return fits
+
+
 def nominal():
-    return load(NOMINAL)
+    """The hand-written typical set, over the line's bands."""
+    return widened(load(NOMINAL), pumpmeas.BANDS)
 
 
 def ghz(fref):
@@ -120,10 +152,10 @@ for _name, _path in CORNERS:
 
 @cocotb.test()
 async def retry_climbs_again(dut):
-    """3.2 GHz with the upper clamp at 0.316 V and the low preset: band 2 runs out of acquisition, and
-    the retry in band 3 climbs from the preset again before its N_H steps."""
-    fits = low_preset(nominal())
-    fits["pump"]["clamp_hi_v"] = 0.316
+    """3.2 GHz with a gap between two bands and the low preset: the lower band runs out of acquisition,
+    and the retry in the band above climbs from the preset again before its N_H steps."""
+    fits, band = gap_fits(3.2e9)
+    fits = low_preset(fits)
     trace = []
     await lock_from_reset(dut, fits, 3.2e9, trace=trace, limit_us=4.0)
     passes = climbs(trace, Top.DEFAULTS["n_h"])
@@ -132,9 +164,10 @@ async def retry_climbs_again(dut):
     retries = [c for c in passes if c.start > acquired[0]]
     assert retries, "no search pass after the first acquisition"
     retry = retries[0]
-    assert trace[retry.start].band == 3, f"the retry searched band {trace[retry.start].band}"
+    assert trace[acquired[0]].band == band, f"acquired in band {trace[acquired[0]].band}, not {band}"
+    assert trace[retry.start].band == band + 1, f"the retry searched band {trace[retry.start].band}"
     assert retry.updates > 0 and trace[retry.start - 1].v < fits["pump"]["clamp_lo_v"], "the retry did not climb"
-    note("retry_climbs_again", f"band 3 after acquisition in band {trace[acquired[0]].band}: "
+    note("retry_climbs_again", f"band {band + 1} after acquisition in band {band}: "
                                f"climb of {retry.updates} updates ({retry.rise_mv:.0f} mV)")
 
 
@@ -155,6 +188,34 @@ async def cal_climb_never_releases(dut):
     climbed = sum(1 for r in trace if r.force_up and r.pump_en and not r.turbo and not r.preset)
     assert climbed == 4 * CLIMB_LIMIT, f"{climbed} climb updates before the error, {4 * CLIMB_LIMIT} expected"
     note("cal_climb_never_releases", f"error 2 after {climbed // 4} climb cycles, host reads {code}")
+
+
+def crossing_v(loop, band, target_ps):
+    """VCTRL at which `band` reads target_ps on the fitted grid, or None."""
+    grid = loop.fits["line"]["vctrl_v"]
+    low, high = grid[0], grid[-1]
+    if not loop.delay_ps(band, low) <= target_ps <= loop.delay_ps(band, high):
+        return None
+    for _ in range(60):
+        mid = (low + high) / 2
+        low, high = (mid, high) if loop.delay_ps(band, mid) < target_ps else (low, mid)
+    return (low + high) / 2
+
+
+def gap_fits(fref, margin_ps=8.0):
+    """The typical set with the clamps moved so that, at fref, the highest band that can be given a gap
+    tops out margin_ps short of T and the band above bottoms out margin_ps past it. Returns (fits, band)."""
+    fits = nominal()
+    loop = Loop(fits, 1 / fref)
+    period_ps = 1e12 / fref
+    for band in reversed(range(fits["bands"] - 1)):
+        top = crossing_v(loop, band, period_ps - margin_ps)
+        bottom = crossing_v(loop, band + 1, period_ps + margin_ps)
+        if top is not None and bottom is not None and bottom < top - 0.01:
+            fits["pump"]["clamp_hi_v"] = top
+            fits["pump"]["clamp_lo_v"] = bottom
+            return fits, band
+    raise ValueError(f"no pair of bands can be given a gap at {fref / 1e9:g} GHz")
 
 
 # LOOP GAIN AND UNEQUAL STEPS
@@ -211,28 +272,43 @@ async def search_late_band_below_half_period(dut):
          f"band 0 read at {max(r.delay_ps for r in band0):.0f} ps < T/2 ({period_ps / 2:.0f} ps); {text}")
 
 
-def two_period_fits():
-    """Bands 0 and 1 read between T and 3T/2 (late, skipped), band 2 between 3T/2 and 2T (early)."""
+def two_period_fits(scale=1.9):
+    """Every band's delay scaled by `scale`: at 3.2 GHz the lower bands read between T and 3T/2 (late,
+    skipped), and a higher one between 3T/2 and 2T (early)."""
     fits = nominal()
-    scale = (1.9, 1.75, 1.7, 1.75)
-    fits["line"]["delay_ps"] = [[d * k for d in row] for row, k in zip(fits["line"]["delay_ps"], scale)]
+    fits["line"]["delay_ps"] = [[d * scale for d in row] for row in fits["line"]["delay_ps"]]
     return fits
 
 
 @cocotb.test()
 async def search_lock_at_two_periods_refused(dut):
-    row, _, _ = await lock_from_reset(dut, two_period_fits(), 3.2e9)
+    fits = two_period_fits()
+    reads = search_reads(fits, 3.2e9)
+    assert reads[0] > 312.5 and any(1.5 * 312.5 < d < 625.0 for d in reads), \
+        f"bands at the search level read {[round(d) for d in reads]} ps, not late first and early near 2T"
+    row, _, _ = await lock_from_reset(dut, fits, 3.2e9)
     assert row["lock_time_us"] is not None, f"the logic did not lock at all: {row['err']}"
     assert not row["locked"] and "T/2" in (row["err"] or ""), f"lock at 2T accepted: {row}"
     note("search_lock_at_two_periods_refused", f"refused: {row['err']}")
 
 
-# The worst of 20 seeds at ss 0 C, 3.2 GHz, at the logic's own search level (design review F8): band 0 at
-# -54.8 ps of margin (seed 18 of the line mismatch run, where the review estimated -17 ps), bands 1 and 2
-# late inside (T, 3T/2), band 3 early at 560 ps inside (3T/2, 2T). The rest of the fits are the model
-# bench's at ss 0 C.
-WORST_SEED_FITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "fits_ss_0c.json")
-WORST_SEED_READS_PS = (367.3, 395.0, 440.0, 560.0)
+# The worst of 20 seeds at ss 0 C, 3.2 GHz (design review F8): band 0's margin below T_min at the search
+# level the logic makes, from the line mismatch run (closing CI run of 864f66f, four bands). A seed moves
+# every band alike, since the bands share the stages and VBP, so each band's row is scaled as band 0's. The
+# rest of the fits are the model bench's at ss 0 C.
+WORST_SEED_FITS = os.environ.get("LOGIC_WORST_SEED") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                                                    "..", "cases", "fits_ss_0c.json")
+WORST_SEED_MARGIN_PS = -15.5
+T_MIN_PS = 312.5
+
+
+def search_reads(fits, fref):
+    """Each band's delay where the logic's first search reads it: the first pass's level (preset, climb
+    and N_H from reset), at which every later band is read as well."""
+    regs = {**Top.DEFAULTS, **search_regs(fits, 1 / fref)}
+    loop = Loop(fits, 1 / fref)
+    level = search_level(loop, 0, regs["preset_count"], regs["n_h"], before=regs["bias_wait"])
+    return [loop.delay_ps(band, level.v) for band in range(fits["bands"])]
 
 
 def first_reads(trace, bands):
@@ -244,33 +320,28 @@ def first_reads(trace, bands):
     return reads
 
 
-def worst_seed_fits(fits, fref, regs):
-    """The fits with each band's row scaled so that the band reads WORST_SEED_READS_PS where the logic's
-    first search reads it (the model's search pass in that band, from reset)."""
+def worst_seed_fits(fits, fref, margin_ps=WORST_SEED_MARGIN_PS):
+    """The fits with every band slowed alike, so that band 0 reads T_min - margin_ps where the logic's
+    first search reads it."""
     fits = copy.deepcopy(fits)
-    rows = fits["line"]["delay_ps"]
-    for band, target in enumerate(WORST_SEED_READS_PS):
-        loop = Loop(fits, 1 / fref)
-        search_level(loop, band, regs["preset_count"], regs["n_h"], before=regs["bias_wait"])
-        scale = target / loop.delay_ps(band)
-        rows[band] = [d * scale for d in rows[band]]
+    scale = (T_MIN_PS - margin_ps) / search_reads(fits, fref)[0]
+    fits["line"]["delay_ps"] = [[d * scale for d in row] for row in fits["line"]["delay_ps"]]
     return fits
 
 
 @cocotb.test()
 async def search_worst_seed_ss_0c(dut):
-    """Band 0 at the worst seed's margin at ss 0 C and 3.2 GHz: the search skips bands 0 to 2 and reads
-    band 3 early at 560 ps, near 2T. The logic must not lock with |D - T| > T/2."""
+    """Band 0 at the worst seed's margin at ss 0 C and 3.2 GHz, every band slowed alike: band 0 reads late,
+    and the search may skip to a band early near 2T. The logic must not lock with |D - T| > T/2."""
     fref = 3.2e9
     period_ps = 1e12 / fref
-    fits = load(WORST_SEED_FITS)
-    regs = {**Top.DEFAULTS, **search_regs(fits, 1 / fref)}
-    fits = worst_seed_fits(fits, fref, regs)
+    fits = worst_seed_fits(load(WORST_SEED_FITS), fref)
+    target = T_MIN_PS - WORST_SEED_MARGIN_PS
     trace = []
     row, _, _ = await lock_from_reset(dut, fits, fref, trace=trace)
     reads = first_reads(trace, fits["bands"])
-    assert reads[0] is not None and abs(reads[0] - WORST_SEED_READS_PS[0]) < 2.0, \
-        f"band 0 first read at {reads[0]} ps, not at {WORST_SEED_READS_PS[0]} ps"
+    assert reads[0] is not None and abs(reads[0] - target) < 2.0, \
+        f"band 0 first read at {reads[0]} ps, not at {target:.1f} ps"
     text = ", ".join("-" if d is None else f"{d:.0f}" for d in reads)
     if row["lock_time_us"] is not None:
         assert lock_error(row["locked_delay_ps"], period_ps) is None, \
@@ -295,9 +366,13 @@ async def cal_out_of_range(dut):
 
 @cocotb.test()
 async def cal_acquisition_error(dut):
-    """2.4 GHz with the upper clamp at 0.318 V: band 3 is early and can never reach T."""
+    """2.4 GHz with the upper clamp at 0.318 V and every band faster, so that the top band tops out 15 ps
+    short of T there: the top band is early and can never reach T."""
     fits = nominal()
     fits["pump"]["clamp_hi_v"] = 0.318
+    top = fits["bands"] - 1
+    scale = (1e12 / 2.4e9 - 15.0) / Loop(fits, 1 / 2.4e9).delay_ps(top, 0.318)
+    fits["line"]["delay_ps"] = [[d * scale for d in row] for row in fits["line"]["delay_ps"]]
     trace = []
     row, harness, side = await lock_from_reset(dut, fits, 2.4e9, keep=True, trace=trace)
     assert row["lock_time_us"] is None, "locked though no band reaches T"
@@ -368,12 +443,14 @@ async def ref_stopped_while_locked(dut):
 # LOSS OF LOCK
 @cocotb.test()
 async def phase_step_past_range(dut):
-    """Locked in band 3 at 2.4 GHz, the period steps to 3.2 GHz: band 3 cannot reach, so loss of lock
-    (sticky), TRACK, 64 late updates at the lower clamp, SEARCH, and a new lock in a lower band."""
+    """Locked at 2.4 GHz, the period steps to 3.2 GHz: the band cannot reach, so loss of lock (sticky),
+    TRACK, 64 late updates at the lower clamp, SEARCH, and a new lock in a lower band."""
     fits = nominal()
     row, harness, side = await lock_from_reset(dut, fits, 2.4e9, keep=True, extra_cycles=4000)
     lock_ok(row)
     old_band = harness.loop.band
+    assert harness.loop.delay_ps(old_band, fits["pump"]["clamp_lo_v"]) > 312.5, \
+        f"band {old_band} reaches 312.5 ps at the lower clamp"
     harness.loop.period_s = 1 / 3.2e9
     seen = []
     for _ in range(2000):
@@ -387,6 +464,7 @@ async def phase_step_past_range(dut):
     assert 4 in states[first_lol:], "not back to TRACK after loss of lock"
     assert 2 in states[first_lol:], "no re-search after 64 updates of one sign at the clamp"
     assert seen[-1][2] == 1, "no new lock after the re-search"
+    assert harness.loop.band < old_band, f"locked again in band {harness.loop.band}, from band {old_band}"
     assert side.lol() == 1, "LOL not sticky through the new lock"
     await side.edges(8)
     assert value(dut.lol) == 1, "host LOL not set"
@@ -489,15 +567,17 @@ async def unequal_steps_no_false_near_clamp_0p75(dut):
 
 @cocotb.test()
 async def cal_gap_between_bands(dut):
-    """3.2 GHz with the upper clamp at 0.316 V: band 2 tops out below T and band 3 bottoms out above it.
-    Calibration cannot succeed, and LOCKED must never be reported."""
-    fits = nominal()
-    fits["pump"]["clamp_hi_v"] = 0.316
+    """3.2 GHz with the clamps set so that one band tops out below T and the band above bottoms out above
+    it. Calibration cannot succeed, and LOCKED must never be reported."""
+    fits, band = gap_fits(3.2e9)
+    pump = fits["pump"]
     loop_check = Loop(fits, 1 / 3.2e9)
-    assert loop_check.delay_ps(2, 0.316) < 312.5 < loop_check.delay_ps(3, fits["pump"]["clamp_lo_v"])
+    assert loop_check.delay_ps(band, pump["clamp_hi_v"]) < 312.5 < loop_check.delay_ps(band + 1, pump["clamp_lo_v"])
     row, harness, side = await lock_from_reset(dut, fits, 3.2e9, limit_us=12.0)
     assert row["lock_time_us"] is None, f"LOCKED reported with no band reaching T: {row}"
-    note("cal_gap_between_bands", f"no lock in 12 us, in state {side.state()} band {row['band']} at the end")
+    note("cal_gap_between_bands", f"gap between bands {band} and {band + 1} ({pump['clamp_lo_v']:.4f}-"
+                                  f"{pump['clamp_hi_v']:.4f} V); no lock in 12 us, in state {side.state()} band "
+                                  f"{row['band']} at the end")
 
 
 @cocotb.test()

@@ -1358,3 +1358,43 @@ today's stage reads the line bench's band ends to 0.1 ps at ff 105 C (`--plan to
   than `eight_c`'s on the same dead levels, so the picked bands' dead margin reads -15 to -75 mV
   against the upper trip plus 60 mV, and -34 to +26 mV with 19 mV. Band 7 at tt 0 C and bands 6 and 7
   at ss 0 and 105 C give no settled edge at one or both ends. Fix: not found (above).
+
+### Eight-band line on the line bench and its mismatch run (benches/line.py; line and line_mismatch benches)
+The line bench and its mismatch run now read the eight bands of plan `eight_e` on the product's cells.
+Band ends are read at the levels the pump clamps to, the measured lower trip and the top of tuning on
+VBP, mapped to VCTRL. Figures below are by hand (`python3 benches/line.py ...` and `signoff sim
+signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
+
+- **Band 0 is read near the top of its tuning at ss 0 °C (rows band0_margin, band_cover).** Symptom:
+  band 0 reads 300.6 ps at the search level, a margin of 11.9 ps against 20 (`signoff sim ... line
+  --corner ss_0v665_105c --at temp=0` at cff8f6e). Band 1 reads 360.6 ps there, above band 0's top of
+  331.4 ps, so the search keeps band 0 for periods up to 360 ps that band 0 cannot reach, and the cover
+  margin reads -28.0 ps. Cause: the climb's 11 steps and N_H = 20 fine steps of the pump's lowest
+  current level (1.47 mV) put the level 45.6 mV above the lower trip (0.2784 V), in a window of 60.7 mV
+  up to the top of tuning (0.3391 V). Band 0 itself has 72 ps of margin at the trip. Fix: not in the
+  bench. About 5 mV less climb makes the nominal row, and the seeds need about 20 mV less (below), so
+  N_H nearer the drift less the latency (design review F8) or a smaller fine step at the pump's lowest
+  level is what is left.
+- **Under mismatch the search level passes the top of band 0 (rows band0_margin_seeds_ss and
+  lock_clock_seeds_ss).** Symptom: the worst of 20 seeds reads -25.5 ps at ss 0 °C (nominal 11.6 ps,
+  sigma 16.4 ps), and 7 of 20 seeds read band 0 late at 3.2 GHz, so their search picks no band there
+  (`python3 benches/line.py --mismatch --corner ss_0v665_105c --temp 0` at 0e552a4). Each seed's
+  window from its lower trip to its top of tuning is 44-70 mV in VCTRL (VBP against VCTRL 25.8 mV
+  sigma), and the 45.6 mV climb reaches its top in seed 1. Every lock point that a pick gives passes a
+  clock. Fix: as above.
+- **The top band dies at ss and under mismatch at ff 105 °C (rows top_dead_seeds_ss and
+  top_dead_seeds_ff).** Symptom: band 7 passes no clock at T_max at the top of tuning in the nominal
+  part and in 20 of 20 seeds at ss 0 °C, and in 5 of 20 seeds at ff 105 °C, where the nominal part
+  reaches 158.3 ps past T_max + h and the worst live seed 47.8 ps (top sigma 41.8 ps; `--corner
+  ff_0v735_0c --temp 105` at cff8f6e). At ss 0 °C band 7 passes no clock at T_min at its lower trip
+  either, so the overlap of bands 6 and 7 is not read and band_overlap prints -100 %. Cause: the dead
+  line of the Band plan study; band 7 carries 4.09 fF for the reach at ff 105 °C and is 1.8 times slower
+  at ss 0 °C. Fix: not found; a lighter top band at ss would miss the reach at ff.
+- **One seed's line passes no full clock at its lock point (row lock_clock_seeds_ff).** Symptom: seed
+  15 at ff 105 °C picks band 6 at T_max, and at its lock point (0.3387 V, read at 391.9 ps) the far end
+  misses a full-swing edge in the last three of six periods (same run). Cause: not analysed; band 6 is
+  the heaviest band picked there and the seed's top band is dead too. Fix: none tried.
+- **Dead levels on the 20 mV grid (rows dead_margin and vdd_dead_bands).** Symptom: -80 mV at ff 105 °C
+  (band 7 dead at 0.430 V against 0.510 V, bands 0 and 1 pass at VDD, 6 bands dead at VDD; 73401bd),
+  and band 7 passes nowhere on the grid at ss 0 °C (-200 mV as an upper bound, 8 bands dead at VDD).
+  Cause and attempts as in "Dead line" and "Band plan, first study".
