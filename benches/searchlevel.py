@@ -59,9 +59,10 @@ def band_steps(level_mv):
 
 def level(trip_v, step_mv, n_h=None, start_v=None):
     """VCTRL at which the search reads each band: the lower trip (VCTRL that puts VBP on it), then the
-    worst latency of the synchroniser and the N_H forced updates, all at the band's fine UP step at the
-    trip (mV of VCTRL an update, one a band). A preset level `start_v` above the trip leaves no climb, and
-    the N_H updates start from there."""
+    worst latency of the synchroniser and the N_H forced updates, at band 0's fine UP step at the trip
+    (mV of VCTRL an update; `step_mv` gives one a band). Only band 0 presets and climbs, and every later
+    band is read at the same VCTRL with the pump off, so every band gets band 0's level. A preset level
+    `start_v` above the trip leaves no climb, and the N_H updates start from there."""
     n_h = reset_defaults()["N_H"] if n_h is None else n_h
     steps = np.asarray(step_mv, float)
     if steps.ndim != 1 or not len(steps):
@@ -75,7 +76,7 @@ def level(trip_v, step_mv, n_h=None, start_v=None):
     if start_v is not None and start_v > trip_v:
         latency, base = 0, float(start_v)
     count = latency + forced
-    volts = [float(base + count * s * 1e-3) for s in steps]
+    volts = [float(base + count * steps[0] * 1e-3)] * len(steps)
     return Level(volts, float(trip_v), steps.tolist(), count, latency, forced)
 
 

@@ -1411,3 +1411,8 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
   N_H = 4 gives 47.7 ps, 16.3 ps and 28.2 ps in the same run and was not taken, because it leaves less
   than 30 ps of tracking room below the lock point. The room against the drift over the supply and
   temperature box (S1) is not yet a row (track-margin on the open items).
+- **Later bands read at their own pump level's climb.** Symptom: the line bench read band k at the
+  lower trip plus 19 steps of band k's own pump level (0.2898-0.3064 V at ss 0 °C), as if every band
+  preset and climbed. Cause: the search level's definition was left from the four-band logic; the
+  eight-band logic climbs in band 0 alone and reads every later band at the same VCTRL. Fix: the search
+  level gives every band band 0's level (`benches/searchlevel.py`), as the preset pick already did.
