@@ -22,7 +22,9 @@ CLK_L_DIVIDE = 16
 HOLD_CYCLES = 1
 FIRST_EDGE = 2            # CLK_L edge that raises B0: band 0 runs one whole cycle after the clock starts
 T0 = 40e-12               # first reference edge
-STEPS_PER_PERIOD = 50
+# At T/50 the run stopped on a time step too small at REFP at ss 0 C and ff 105 C (at T/75 too, ff 105 C),
+# at the reference edge after the first far-end edge or later; T/100 ran at both.
+STEPS_PER_PERIOD = 100
 SPARE_CYCLES = 4          # CLK_L cycles the run may take to start before it is stopped
 AVERAGE_PERIODS = 1       # VCTRL is averaged over this many reference periods before each read
 R_LOGIC = 2e3             # output resistance of the logic's drivers
@@ -68,8 +70,9 @@ def mean_before(t, v, when, span):
 
 def band_changes(clk_edges, band_edges, cycle):
     """(change, read) time pairs, one a band change: the CLK_L edge that launched the B line's rise and the
-    CLK_L edge one cycle later, where the logic starts to read the band. Each B line must rise after its
-    own CLK_L edge, in order, within a quarter cycle of it."""
+    next CLK_L edge, where the logic starts to read the band. Each B line must rise after its own CLK_L
+    edge, in order, within a quarter cycle of it. The read edge may come late: a band that drops far-end
+    edges stretches CLK_L, and the logic waits for it."""
     clk_edges = np.asarray(clk_edges, float)
     pairs = []
     for k, rise in enumerate(band_edges):
@@ -80,8 +83,8 @@ def band_changes(clk_edges, band_edges, cycle):
             raise BandStepError(f"B{k} rose at {rise * 1e9:.3f} ns with no CLK_L edge a quarter cycle before")
         launch = before[-1]
         after = clk_edges[clk_edges > launch + cycle / 2]
-        if not len(after) or abs(after[0] - launch - cycle) > cycle / 4:
-            raise BandStepError(f"no CLK_L edge one cycle after B{k}'s at {launch * 1e9:.3f} ns")
+        if not len(after):
+            raise BandStepError(f"no CLK_L edge after B{k}'s at {launch * 1e9:.3f} ns")
         if pairs and launch <= pairs[-1][0]:
             raise BandStepError(f"B{k} rose before the band below it")
         pairs.append((float(launch), float(after[0])))
@@ -203,7 +206,6 @@ def main():
     tstop = T0 + (last + SPARE_CYCLES) * cycle
     state = pump_rest(c, folder, vctrl, levels)
     cells = sim.cells_include(folder, CELLS, merge=True)
-    # ff 105 C stopped at T/50 on a time step too small at the third reference edge, and ran at T/100.
     tries = [(name, lambda n=n: deck(c, cells, vctrl, levels, state, fref, a.hold, tstop, T / n), what)
              for name, n, what in (("bandstep", STEPS_PER_PERIOD, ""),
                                    ("bandstep_fine", 2 * STEPS_PER_PERIOD, f"at T/{2 * STEPS_PER_PERIOD}"))]
@@ -239,6 +241,7 @@ def main():
               f"VCTRL {dv * 1e3:+.4f} mV, VBP {bias['vbp'][k] * 1e3:+.2f} mV, VBN {bias['vbn'][k] * 1e3:+.2f} mV "
               "at most")
     sim.emit("vctrl_v", vctrl)
+    sim.emit("clk_l_cycle_max_ns", max(read - change for change, read in pairs) * 1e9)
     sim.emit("step_max_mv", max(abs(x) for x in steps) * 1e3)
     sim.emit("drift_mv", (last - first) * 1e3)
     sim.emit("drift_mv_per_us", (last - first) / (pairs[-1][1] - pairs[0][0]) * 1e-3)

@@ -82,8 +82,16 @@ def test_a_band_line_far_from_its_clk_edge_raises():
 def test_a_missing_read_edge_raises():
     clk = clock_edges(8)
     rises = [clk[k + 1] + 40e-12 for k in range(7)]
-    with pytest.raises(bandstep.BandStepError, match="one cycle after B6"):
+    with pytest.raises(bandstep.BandStepError, match="no CLK_L edge after B6"):
         bandstep.band_changes(clk, rises, CYCLE)
+
+
+def test_a_late_read_edge_is_waited_for():
+    clk = clock_edges(9)
+    clk[8] += CYCLE
+    rises = [clk[k + 1] + 40e-12 for k in range(7)]
+    pairs = bandstep.band_changes(clk, rises, CYCLE)
+    assert pairs[-1] == pytest.approx((clk[7], clk[8]))
 
 
 def test_steps_read_a_staircase():
