@@ -238,8 +238,8 @@ def main():
     print(f"# VCTRL {vctrl:.5f} V at the start, {first:.5f} V before the first band change")
     for k, ((change, read), dv) in enumerate(zip(pairs, steps)):
         print(f"# band {k} to {k + 1}: CLK_L edge {change * 1e9:.3f} ns, read {read * 1e9:.3f} ns, "
-              f"VCTRL {dv * 1e3:+.4f} mV, VBP {bias['vbp'][k] * 1e3:+.2f} mV, VBN {bias['vbn'][k] * 1e3:+.2f} mV "
-              "at most")
+              f"VCTRL {dv * 1e3:+.4f} mV; VBP and VBN peak {bias['vbp'][k] * 1e3:+.2f} and "
+              f"{bias['vbn'][k] * 1e3:+.2f} mV off their mean, the line's ripple included")
     sim.emit("vctrl_v", vctrl)
     sim.emit("clk_l_cycle_max_ns", max(read - change for change, read in pairs) * 1e9)
     sim.emit("step_max_mv", max(abs(x) for x in steps) * 1e3)
