@@ -20,7 +20,10 @@ CLK_L_DIVIDE = 16
 # add the loop capacitor's leak, so the bench holds each band for the settle cycle alone (--hold 3 runs
 # the logic's whole hold).
 HOLD_CYCLES = 1
-FIRST_EDGE = 2            # CLK_L edge that raises B0: band 0 runs one whole cycle after the clock starts
+# The dividers start from rest with a glitch or two on CLK_L, so the shift register counts CLK_L edges
+# only from ARMED on, and B0 rises at the first edge after it.
+ARMED = 3e-9
+FIRST_EDGE = 1
 T0 = 40e-12               # first reference edge
 # At T/50 the run stopped on a time step too small at REFP at ss 0 C and ff 105 C (at T/75 too, ff 105 C),
 # at the reference edge after the first far-end edge or later; T/100 ran at both.
@@ -159,7 +162,8 @@ xdll refp refn far vctrl {" ".join(lines)} 0 0 0 0 vpre vhi vlo clk_l dec0 dec1 
 * BAND LINES
 * A shift register on CLK_L raises B0..B6 in turn every {hold} cycles, as the search's registered
 * outputs do; the XSPICE delays are set, their default being 1 ns.
-aclk [clk_l vdd] [dclk q0] tologic
+varm armed 0 pwl(0 0 {ARMED:.4g} 0 {ARMED + 10e-12:.4g} {c.vdd:g})
+aclk [clk_l armed] [dclk q0] tologic
 .model tologic adc_bridge in_low={c.vdd / 2:g} in_high={c.vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12
 {flops}
 .model flop d_dff clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0
@@ -203,7 +207,7 @@ def main():
     levels = pump.vpre_levels(c, folder, sim.cells_include(folder, ["vpre"]))
 
     _, last = flop_taps(a.hold)
-    tstop = T0 + (last + SPARE_CYCLES) * cycle
+    tstop = ARMED + (last + SPARE_CYCLES) * cycle
     state = pump_rest(c, folder, vctrl, levels)
     cells = sim.cells_include(folder, CELLS, merge=True)
     tries = [(name, lambda n=n: deck(c, cells, vctrl, levels, state, fref, a.hold, tstop, T / n), what)

@@ -15,9 +15,9 @@ def clock_edges(count=12, start=0.5e-9):
 
 def test_taps_step_one_band_a_hold():
     taps, last = bandstep.flop_taps(1)
-    assert taps == [2, 3, 4, 5, 6, 7, 8]
-    assert last == 9
-    taps, last = bandstep.flop_taps(3)
+    assert taps == [1, 2, 3, 4, 5, 6, 7]
+    assert last == 8
+    taps, last = bandstep.flop_taps(3, first=2)
     assert taps == [2, 5, 8, 11, 14, 17, 20]
     assert last == 23
 
