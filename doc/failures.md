@@ -1398,3 +1398,27 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
   (band 7 dead at 0.430 V against 0.510 V, bands 0 and 1 pass at VDD, 6 bands dead at VDD; 73401bd),
   and band 7 passes nowhere on the grid at ss 0 °C (-200 mV as an upper bound, 8 bands dead at VDD).
   Cause and attempts as in "Dead line" and "Band plan, first study".
+
+### VCTRL across the search's band changes (whole core, pump off; bandstep bench)
+
+We step B0..B6 from band 0 to band 7 on the core's own CLK_L, one settle cycle a band, with VCTRL
+started at band 0's search level and the pump off. No band change moves VCTRL by more than 0.002 mV at
+ss 0 and 105 °C and ff 0 and 105 °C, so the row has no failure of its own. What went wrong on the way:
+
+- **The transient stops at REFP at T/50.** Symptom: at steps of at most T/50 (8.3 ps at 2.4 GHz)
+  ngspice stopped on a time step too small, "trouble with node refp", at ff 105 °C at 0.89 ns (the
+  reference edge after the first far-end edge, as ENF opens) and at ss 0 °C at 26.5 ns. T/75 stopped
+  at ff 105 °C (1.74 ns), and gear at T/50 stopped at 15 ps. Cause: not found. REFP's source (50 ohm
+  and 20 fF, about 1 ps) driving the latch's input pair is the likely stiff node. Fix: steps of T/100,
+  which ran at all four conditions (`signoff sim signoff/deskew_dll.toml bandstep --corner C --at
+  temp=T` at 0c3dd61 and later), with T/200 as the bench's second try.
+- **The dividers' start glitches count as CLK_L edges.** Symptom: at ss 105 °C two CLK_L glitches at
+  4 and 32 ps from rest raised B0 at 0.07 ns, and the bench stopped because the average before that
+  change lies before the run (at 4a867a7). Fix: the shift register counts CLK_L edges only from 3 ns
+  on (437d22b).
+- **Band 7 drops far-end edges at band 0's search level at ss.** Symptom: at 2.4 GHz the CLK_L cycle
+  after the change into band 7 is 14.24 ns at ss 0 °C and 8.01 ns at ss 105 °C, against 16 T = 6.67 ns
+  (and 7.19 ns after the change into band 6 at ss 0 °C), so the line passes about half the reference's
+  edges there. The logic waits for CLK_L, so band 7 is read late, and VCTRL is unaffected (+0.0001 mV).
+  Cause: the dead top band (see "The top band dies at ss" above). Fix: none for this row. The search
+  enters band 7 only after band 6 reads early, or when every band below it reads late.
