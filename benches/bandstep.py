@@ -25,8 +25,9 @@ HOLD_CYCLES = 1
 ARMED = 3e-9
 FIRST_EDGE = 1
 T0 = 40e-12               # first reference edge
-# At T/50 the run stopped on a time step too small at REFP at ss 0 C and ff 105 C (at T/75 too, ff 105 C),
-# at the reference edge after the first far-end edge or later; T/100 ran at both.
+# Steps of T/100 first, then T/200. The runs stop on a time step too small as the dividers switch: at
+# T/50 at ss 0 C and ff 105 C, at T/100 at ff 0 C and tt 0 C in their first 2 ns. T/200 has run wherever
+# T/100 stopped.
 STEPS_PER_PERIOD = 100
 SPARE_CYCLES = 4          # CLK_L cycles the run may take to start before it is stopped
 AVERAGE_PERIODS = 1       # VCTRL is averaged over this many reference periods before each read
@@ -249,6 +250,7 @@ def main():
     sim.emit("step_max_mv", max(abs(x) for x in steps) * 1e3)
     sim.emit("drift_mv", (last - first) * 1e3)
     sim.emit("drift_mv_per_us", (last - first) / (pairs[-1][1] - pairs[0][0]) * 1e-3)
+
 
 if __name__ == "__main__":
     started = time.time()
