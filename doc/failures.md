@@ -1402,16 +1402,19 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
 ### VCTRL across the search's band changes (whole core, pump off; bandstep bench)
 
 We step B0..B6 from band 0 to band 7 on the core's own CLK_L, one settle cycle a band, with VCTRL
-started at band 0's search level and the pump off. No band change moves VCTRL by more than 0.002 mV at
-ss 0 and 105 °C and ff 0 and 105 °C, so the row has no failure of its own. What went wrong on the way:
+started at band 0's search level and the pump off. No band change moves VCTRL by more than 0.0016 mV
+at any of the six conditions (three corners at 0 and 105 °C), so the row has no failure of its own.
+What went wrong on the way:
 
-- **The transient stops at REFP at T/50.** Symptom: at steps of at most T/50 (8.3 ps at 2.4 GHz)
-  ngspice stopped on a time step too small, "trouble with node refp", at ff 105 °C at 0.89 ns (the
-  reference edge after the first far-end edge, as ENF opens) and at ss 0 °C at 26.5 ns. T/75 stopped
-  at ff 105 °C (1.74 ns), and gear at T/50 stopped at 15 ps. Cause: not found. REFP's source (50 ohm
-  and 20 fF, about 1 ps) driving the latch's input pair is the likely stiff node. Fix: steps of T/100,
-  which ran at all four conditions (`signoff sim signoff/deskew_dll.toml bandstep --corner C --at
-  temp=T` at 0c3dd61 and later), with T/200 as the bench's second try.
+- **The transient stops on a time step too small.** Symptom: at steps of at most T/50 (8.3 ps at
+  2.4 GHz) ngspice stopped at ff 105 °C at 0.89 ns, "trouble with node refp" (the reference edge after
+  the first far-end edge, as ENF opens), and at ss 0 °C at 26.5 ns. T/75 stopped at ff 105 °C
+  (1.74 ns), gear at T/50 at 15 ps, and T/100 at ff 0 °C (1.74 ns) and tt 0 °C (1.12 ns). In the last
+  accepted points both dividers and pump control switch within one step. Cause: not found. REFP's
+  source (50 ohm and 20 fF, about 1 ps) on the latch's input pair and the dividers' fast nodes are the
+  likely stiff part. Fix: steps of T/100, and T/200 where that run stops, which ran at all six
+  conditions (`signoff sim signoff/deskew_dll.toml bandstep --corner C --at temp=T` at 0edcbf1 and
+  later).
 - **The dividers' start glitches count as CLK_L edges.** Symptom: at ss 105 °C two CLK_L glitches at
   4 and 32 ps from rest raised B0 at 0.07 ns, and the bench stopped because the average before that
   change lies before the run (at 4a867a7). Fix: the shift register counts CLK_L edges only from 3 ns
