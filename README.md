@@ -7,7 +7,7 @@ period late (zero-delay buffer), and the loop keeps correcting after lock to tra
 temperature. Requirements: "Deskew DLL specification"; architecture: "Deskew DLL: architecture".
 
 ```
-REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B2 ─► d2s ─► clkbuf ─► spine 150 fF ─┬─► CLKOUT (far end)
+REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B6 ─► d2s ─► clkbuf ─► spine 150 fF ─┬─► CLKOUT (far end)
         │           ▲ VBP, VBN                                                          │ FB (return RC)
         │          rbias ◄─ VCTRL ◄─ cp (fine / turbo, C_loop to VDD, PRESET to VPRE ◄─ vpre)
         │                             ▲ UPP / DNP (one-shot)     │ CLHI, CLLO           │

@@ -14,12 +14,12 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 |---|---|---|
 | REFP, REFN | in | differential reference, 0.35 V common mode, 0.4 V p-p per side, 25 ps 20–80 % at the source; every bench drives it through the upstream buffer's 50 Ω per side with 20 fF of wire and pin at each pin |
 | FAR | out | the spine's far end (CLKOUT); it returns to the latch and dividers through an RC (200 Ω, 6 fF) |
-| B0, B1, B2 | in | band, thermometer (band k: B0..B(k−1) high), four bands |
+| B0..B6 | in | band, thermometer (band k: B0..B(k−1) high), eight bands |
 | TURBO | in | 1: turbo pump step (acquisition), 0: fine step (locked) |
 | FORCE_UP | in | 1: every pump pulse is UP; the decisions on DEC stay raw |
 | PUMP_EN | in | 0: no pump pulse |
 | PRESET, VPRE | in | PRESET = 1 pulls VCTRL to VPRE, the low preset (VDD − 0.52 V from the `vpre` cell) |
-| VHI, VLO | in | clamp references, taps of the `vpre` cell's string (VDD − 0.22 V and VDD − 0.40 V), gates only |
+| VHI, VLO | in | clamp references, taps of the `vpre` cell's string (VDD − 0.285 V and VDD − 0.40 V), gates only |
 | VCTRL | inout | control voltage on the loop capacitor (500 fF, tied to VDD) |
 | CLK_L | out | logic clock, FAR ÷ 16 (150–200 MHz) |
 | DEC0..DEC3 | out | the last four raw decisions, 1 = late, DEC0 newest |
@@ -31,9 +31,9 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | Cell | Devices | What it is |
 |---|---|---|
 | rx | 7 | symmetric-load differential pair on the line's bias |
-| dstage (× 11) | 25 | symmetric-load stage with three switched band capacitors per output; the band lines' complements come from one inverter set in `vcdl` |
+| dstage (× 11) | 49 | symmetric-load stage with a fixed 0.8 fF and seven switched band capacitors per output (0.14–1.23 fF, each behind a pass gate with a keeper to ground); the band lines' complements come from one inverter set in `vcdl` |
 | rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
-| cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
+| cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; three band legs on B1, B3 and B5 (four current levels, one for each pair of bands); turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
 | vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
 | tspc_div4 (× 2) | 30 | TSPC ÷4, self-starting; ENF = one-cycle window on CK's falling edge |
@@ -42,7 +42,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | clkbuf | 8 | tapered inverters to the spine |
 | spine | — | 5-section RC ladder, 50 Ω and 150 fF (corner parameters) |
 
-The loop is 932 transistors (counted in the netlists), 585 as simulated with parallel devices merged.
+The loop is 1204 transistors (counted in the netlists, the vpre cell not included).
 The vpre cell is outside it in the loop bench, which drives VPRE through 2 kΩ to preset by rule, and
 VHI and VLO from sources at the cell's own taps at the corner (an operating point of the cell alone).
 
@@ -52,8 +52,8 @@ drops below VDD and move with VCTRL's own reference (the loop capacitor is tied 
 
 | Level | Below VDD | At 0.70 V | Use |
 |---|---|---|---|
-| upper trip (VHI, on VBP) | 0.22 V | 0.48 V | UP blocked at or above it |
-| top of tuning | 0.28 V | 0.42 V | highest lock point |
+| upper trip (VHI, on VBP) | 0.285 V | 0.415 V | UP blocked at or above it |
+| top of tuning | 0.325 V | 0.375 V | highest lock point |
 | lower trip (VLO, on VBP) | 0.40 V | 0.30 V | search floor and lowest lock point; DOWN blocked at or below it |
 | VPRE | 0.52 V | 0.18 V | preset, below every part's lower trip |
 
@@ -78,17 +78,18 @@ Its controls are registered, so a change takes effect on the next four updates.
 |---|---|---|
 | IDLE (reset, ENABLE = 0) | PRESET = 1, PUMP_EN = 0, TURBO = 1, band 0 after reset | ENABLE = 1: BIAS_WAIT, or TRACK in relock mode |
 | BIAS_WAIT | PRESET = 1 | BIAS_WAIT cycles |
-| SEARCH | per band: PRESET for the PRESET count (at least 3 cycles), forced fine UP updates while the synchronised CLLO is high (at most 255 cycles, then error 2), ⌈N_H/4⌉ cycles of FORCE_UP with fine steps, one idle cycle, 8 decisions with the pump off | first late band after an early one (the highest early band is kept); no early band: error 1 |
-| ACQUIRE | chosen band preset again and forced up by N_H, then TURBO and FORCE_UP | first late decision; ACQ_LIMIT updates without one: next band once, then error 2 |
+| SEARCH | in band 0 only: PRESET for the PRESET count (at least 3 cycles), forced fine UP updates while the synchronised CLLO is high (at most 255 cycles, then error 2), ⌈N_H/4⌉ cycles of FORCE_UP with fine steps; then in every band from band 0 up, at that VCTRL with the pump off: one settle cycle, 8 decisions | first late band after an early one (the chosen band is the highest early one, set with one settle cycle); no early band: error 1 |
+| ACQUIRE | TURBO and FORCE_UP from the search level in the chosen band | first late decision; ACQ_LIMIT updates without one: next band once, preset and climbed again, then error 2 |
 | TRACK | turbo steps | ≥ 6 reversals among the last 16 updates (history cleared on entry); 64 of one sign with the matching clamp status: SEARCH |
 | LOCKED | fine steps, LOCKED = 1 | 8 updates of one sign: LOL (sticky), TRACK |
 
 The search level is the lower trip plus N_H fine steps plus the two-flop synchroniser's latency (8 to
-11 fine steps). A band whose delay is below T/2 reads late at its search level and is skipped, so the search never
+11 fine steps), all at band 0's fine step; every band is read there, so VCTRL must hold across a band
+change (row band_change_vctrl, bench bandstep). A band whose delay is below T/2 reads late at its search level and is skipped, so the search never
 starts acquisition toward a lock at 2T. In relock mode the core goes from IDLE straight to TRACK with
 the BAND register and the present VCTRL.
 
-Ports of `dll_logic` (parameters NBANDS = 4, WATCHDOG = 64):
+Ports of `dll_logic` (parameters NBANDS = 8, WATCHDOG = 64):
 
 | Port | Dir | Width | Function |
 |---|---|---|---|
@@ -106,10 +107,10 @@ Register map:
 | Addr | Name | Access | Bits | Reset |
 |---|---|---|---|---|
 | 0x0 | CTRL | RW | [0] ENABLE, [1] RELOCK, [2] LOL_CLEAR (write 1, reads 0) | 0 |
-| 0x1 | BAND | RW | [1:0] band for relock | 0 |
+| 0x1 | BAND | RW | [2:0] band for relock | 0 |
 | 0x2 | PRESET_COUNT | RW | [7:0] CLK_L cycles | 16 |
 | 0x3 | BIAS_WAIT | RW | [7:0] CLK_L cycles | 16 |
-| 0x4 | N_H | RW | [7:0] forced updates, rounded up to fours | 20 |
+| 0x4 | N_H | RW | [7:0] forced updates, rounded up to fours | 8 |
 | 0x5 | ACQ_LIMIT | RW | [7:0] updates | 192 |
 | 0x6 | STATUS | RO | [2:0] state, [3] LOCKED, [4] LOL, [6:5] error, [7] CLHI, [8] CLLO, [9] NOREF, [10] BUSY, [14:12] band | 0 |
 | 0x7 | HEARTBEAT | RO | [15:0] Gray count of CLK_L | – |
