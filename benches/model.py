@@ -29,7 +29,6 @@ import pump as pump_bench  # noqa: E402
 import ripple  # noqa: E402
 import searchlevel  # noqa: E402
 
-BANDS = 4
 LINE_POINTS = 4               # measured VCTRL points a band
 LINE_EXTRA = 2                # further levels at most, for bands short of their longest period
 LEVEL_OVER = 0.005            # a further level lies this far over the estimate (V)
@@ -97,8 +96,15 @@ def logic_pwl(vdd, changes, start=0):
     return pwl(pts)
 
 
-def band_levels(vdd, band):
-    return [vdd if k < band else 0.0 for k in range(BANDS - 1)]
+def line_sources(vdd, band):
+    """Sources for the line's band lines B0..B6 in band `band`."""
+    return "".join(f"vb{k} b{k} 0 {vdd * high:g}\n" for k, high in enumerate(pm.band_lines(band)))
+
+
+def leg_sources(vdd, level):
+    """Sources for cp's legs B0..B2 at pump level `level`. The core ties them to the line's B1, B3 and B5,
+    so the pump alone sees only its current level."""
+    return "".join(f"vleg{k} leg{k} 0 {vdd * high:g}\n" for k, high in enumerate(pm.PUMP_LEVELS[level]))
 
 
 # PUMP
@@ -121,17 +127,16 @@ class Pump:
     def __init__(self, c, folder, text):
         self.c, self.folder = c, folder
         self.ports = {cell: subckt_ports(text, cell) for cell in ("cp", "rbias", "vpre")}
-        self.nets = {"UPP": "upp", "DNP": "dnp", "TURBO": "turbo", "B0": "b0", "B1": "b1", "B2": "b2",
+        self.nets = {"UPP": "upp", "DNP": "dnp", "TURBO": "turbo", "B0": "leg0", "B1": "leg1", "B2": "leg2",
                      "VBN": "vbn", "VBP": "vbp", "PRESET": "preset", "VPRE": "vpre", "VHI": "vhi", "VLO": "vlo",
                      "VCTRL": "vctrl", "CLHI": "clhi", "CLLO": "cllo", "VDD": "vdd", "VSS": "0"}
         self.vbn_v = self.vbn = self.vbp = None
         self.taps = {}
 
-    def head(self, title, cells, band=0):
+    def head(self, title, cells, level=0):
         c = self.c
-        b = band_levels(c.vdd, band)
         text = f"* model bench: {title}\n" + c.header() + sim.cells_include(self.folder, cells)
-        text += f"vsup vdd 0 {{vdd}}\nvb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        text += "vsup vdd 0 {vdd}\n" + leg_sources(c.vdd, level)
         if "cp" in cells:
             text += instance("xcp", "cp", self.ports["cp"], self.nets) + "rclhi clhi 0 1e9\nrcllo cllo 0 1e9\n"
         return text
@@ -180,7 +185,7 @@ class Pump:
         """cp at rest with VCTRL forced to v in this band, as {node: volts} of its inner nodes for the
         initial conditions of a transient. The trim loop settles VR at VCTRL, or VR is tied to it."""
         c = self.c
-        text = self.head(f"cp at rest, band {band}, VCTRL {v:.4f} V", ["cp"], band)
+        text = self.head(f"cp at rest, band {band}, VCTRL {v:.4f} V", ["cp"], pm.pump_level(band))
         vbn = self.vbn_at(v) if vbn is None else vbn
         text += f"vbn vbn 0 {vbn:.5f}\nvvp vpre 0 {vpre:.5f}\nvforce vctrl 0 {v:.5f}\n" + self.sources(v)
         text += "vup upp 0 0\nvdn dnp 0 0\nvtu turbo 0 0\nvpr preset 0 0\n" + ("vtie xcp.vr vctrl 0\n" if tie_vr else "")
@@ -222,11 +227,10 @@ class Pump:
         the nominal rbias's sweep (bias) maps each trip to the VCTRL that puts VBP there. The status is
         read at VDD/2. The whole cp with rbias found no operating point at ss 0 C."""
         c = self.c
-        b = band_levels(c.vdd, 0)
         text = f"* model bench: clamp levels\n{c.header()}"
         text += pump_bench.cells_include(self.folder, pump_bench.cell_texts(["cp"]), 0, ["cp"],
                                          keep=pump_bench.on_clamp_nets)
-        text += f"vsup vdd 0 {{vdd}}\nvb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        text += "vsup vdd 0 {vdd}\n" + leg_sources(c.vdd, 0)
         text += instance("xcp", "cp", self.ports["cp"], self.nets) + "rclhi clhi 0 1e9\nrcllo cllo 0 1e9\n"
         text += f"vbn vbn 0 {self.vbn_at(pm.lock_window(c.vdd)[0]):.5f}\nvvp vpre 0 {vpre:.5f}\n" + self.sources()
         sensed = "vbp" if "VBP" in self.ports["cp"] else "vctrl"
@@ -252,35 +256,38 @@ class Pump:
                      / (self.vbp[i + 1] - self.vbp[i]))
 
     def steps(self, v0, vpre, width, edge):
-        """One run from VCTRL held at v0: leakage, then in each band UP, DN fine and UP, DN turbo, from
-        pulses of the width and 0-100 % edge (s) that pumpctl gave in the whole core.
+        """One run from VCTRL held at v0: leakage, then at each pump level UP, DN fine and UP, DN turbo, from
+        pulses of the width and 0-100 % edge (s) that pumpctl gave in the whole core. Two line bands share
+        each level and cp sees nothing else of the band, so the run steps the levels, not the bands.
 
-        Returns mV per pulse [up fine, dn fine, up turbo, dn turbo][band] and the drift in V/s."""
+        Returns mV per pulse [up fine, dn fine, up turbo, dn turbo][pump level] and the drift in V/s."""
         c = self.c
         t_rel, leak0, leak1 = 0.2e-9, 0.4e-9, 1.0e-9
+        levels, legs = len(pm.PUMP_LEVELS), len(pm.PUMP_LEVELS[0])
 
         # Slots: a pulse each, or one control change a quarter into an idle slot of its own. TURBO
-        # toggles once in every band, so each band has its fine and turbo pulses on either side of it.
-        slots, idle, bands, turbo = [], [], [], []
+        # toggles once at every level, so each level has its fine and turbo pulses on either side of it.
+        slots, idle, moves, turbo = [], [], [], []
         t = leak1
-        for b in range(BANDS):
-            for kind in (["band"] if b else []) + ["up", "dn", "turbo", "up", "dn"]:
+        for current in range(levels):
+            for kind in (["level"] if current else []) + ["up", "dn", "turbo", "up", "dn"]:
                 if kind in ("up", "dn"):
-                    slots.append((t, t + STEP_SLOT, b, kind == "up"))
+                    slots.append((t, t + STEP_SLOT, current, kind == "up"))
                     t += STEP_SLOT
                     continue
-                if kind == "band":
-                    bands.append((t + IDLE_SLOT / 4, b))
+                if kind == "level":
+                    moves.append((t + IDLE_SLOT / 4, current))
                 else:
-                    turbo.append((t + IDLE_SLOT / 4, 1 - b % 2))
+                    turbo.append((t + IDLE_SLOT / 4, 1 - current % 2))
                 idle.append((t, t + IDLE_SLOT))
                 t += IDLE_SLOT
         tstop = t
 
         text = self.head(f"pump steps, VCTRL {v0:.3f} V", ["cp"])
-        text = re.sub(r"(?m)^vb[012] .*\n", "", text)
-        for k in range(BANDS - 1):
-            text += f"vb{k} b{k} 0 {logic_pwl(c.vdd, [(t, 1 if b > k else 0) for t, b in bands])}\n"
+        text = re.sub(r"(?m)^vleg\d+ .*\n", "", text)
+        for k in range(legs):
+            changes = [(t, pm.PUMP_LEVELS[current][k]) for t, current in moves]
+            text += f"vleg{k} leg{k} 0 {logic_pwl(c.vdd, changes, pm.PUMP_LEVELS[0][k])}\n"
         text += f"vbn vbn 0 {self.vbn_at(v0):.5f}\nvvp vpre 0 {vpre:.5f}\nvpr preset 0 0\n" + self.sources(v0)
         text += hold(c, v0, t_rel)
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo)}\n"
@@ -291,27 +298,28 @@ class Pump:
                     pts += [(t0, 0.0), (t0 + edge, c.vdd), (t0 + width, c.vdd), (t0 + width + edge, 0.0)]
             text += f"v{name} {name} 0 {pwl(pts)}\n"
         text += f".option method=trap rshunt=1e12\n.tran 1p {tstop:.4e} 0 {PUMP_MAX_STEP}\n"
-        text += ".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl) v(upp) v(dnp) v(turbo) v(b0) v(b1) v(b2)\n.endc\n"
+        text += (".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl) v(upp) v(dnp) v(turbo) "
+                 + " ".join(f"v(leg{k})" for k in range(legs)) + "\n.endc\n")
         # The split clamp comparators (sources on 50 kOhm) stopped this run at 0.3 ps at ss 0 C with the
         # default 1 pA current tolerance; it is run again at 0.1 nA, far below a step's charge.
         loose = text.replace(".option method=trap rshunt=1e12\n", ".option method=trap rshunt=1e12 abstol=1e-10\n", 1)
         sim.ngspice_first(self.folder, [("steps", text, ""), ("steps_abstol", loose, "with abstol = 0.1 nA")])
-        d = fm.read_columns(self.folder / "steps.dat", 8)
+        d = fm.read_columns(self.folder / "steps.dat", 5 + legs)
         t, v = d[:, 0], d[:, 1]
 
         # a pulse in an idle slot, or a change outside one, would put the change's charge into a step
         level = c.vdd / 2
         ups, downs = fm.pulses(t, d[:, 2], level), fm.pulses(t, d[:, 3], level)
         overlaps = fm.idle_overlaps(ups + downs, idle)
-        moved = fm.outside_slots(np.concatenate([fm.changes(t, d[:, k], level) for k in range(4, 8)]), idle)
+        moved = fm.outside_slots(np.concatenate([fm.changes(t, d[:, k], level) for k in range(4, 5 + legs)]), idle)
         if overlaps or moved:
             sys.exit("pump steps: " + "; ".join(
                 [f"the pulse at {p * 1e9:.3f} ns overlaps the idle slot at {s * 1e9:.3f} ns" for p, s in overlaps]
                 + [f"a control changes at {x * 1e9:.3f} ns outside the idle slots" for x in moved]) + " (steps.dat)")
 
         drift = fm.drift_rate(t, v, leak0, leak1)
-        table = fm.step_table(t, v, [(s, e, b) for s, e, b, _ in slots], ups, downs,
-                              lambda x: np.interp(x, t, d[:, 4]) > level, BANDS, STEP_LEAD, drift)
+        table = fm.step_table(t, v, [(s, e, current) for s, e, current, _ in slots], ups, downs,
+                              lambda x: np.interp(x, t, d[:, 4]) > level, levels, STEP_LEAD, drift)
         out = np.array([table[name] for name in ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv")])
         return out, drift
 
@@ -408,8 +416,8 @@ class Core:
                          (rising[k] + half - ramp / 2, 1), (rising[k] + half + ramp / 2, -1)):
                 refp.append((t, vcm + s * vpp / 2))
                 refn.append((t, vcm - s * vpp / 2))
-        b = band_levels(c.vdd, band)
-        nets = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl", "B0": "b0", "B1": "b1", "B2": "b2",
+        nets = {"REFP": "refp", "REFN": "refn", "FAR": "far", "VCTRL": "vctrl",
+                **{f"B{k}": f"b{k}" for k in range(pm.BANDS - 1)},
                 "TURBO": "turbo", "FORCE_UP": "force_up", "PUMP_EN": "pump_en", "PRESET": "preset", "VPRE": "vpre",
                 "VHI": "vhi", "VLO": "vlo",
                 "CLK_L": "clk_l", "DEC0": "dec0", "DEC1": "dec1", "DEC2": "dec2", "DEC3": "dec3", "CLHI": "clhi",
@@ -418,7 +426,7 @@ class Core:
         text = f"* model bench: whole loop, {name}, band {band}, VPRE {vpre:.4f} V\n" + c.header()
         text += sim.cells_include(self.folder, self.cells, merge=True) + f'.include "{self.netdir / "dll_core.spice"}"\n'
         text += "vsup vdd 0 {vdd}\n" + sim.reference(pwl(refp), pwl(refn))
-        text += f"vb0 b0 0 {b[0]}\nvb1 b1 0 {b[1]}\nvb2 b2 0 {b[2]}\n"
+        text += line_sources(c.vdd, band)
         text += f"vtu turbo 0 {logic_pwl(c.vdd, turbo[1:], turbo[0])}\n"
         text += f"vfu force_up 0 {logic_pwl(c.vdd, force_up[1:], force_up[0])}\n"
         text += f"vpe pump_en 0 {logic_pwl(c.vdd, pump_en[1:], pump_en[0])}\n"
@@ -490,16 +498,16 @@ class Core:
 
 def line_delays(c, folder, levels, name):
     """First-edge delays [band][level] in ps, or None if a band passes no edge within 3 ns at a level."""
-    points = [(b, v) for b in range(BANDS) for v in levels]
+    points = [(b, v) for b in range(pm.BANDS) for v in levels]
     res = line.step_runs(c, folder, points, 3e-9, name)
     if any(d is None for d, _ in res.values()):
         return None
-    return [[res[(b, v)][0] for v in levels] for b in range(BANDS)]
+    return [[res[(b, v)][0] for v in levels] for b in range(pm.BANDS)]
 
 
 def needs(reads):
     """Each band's longest needed delay: the longest period the search gives it, plus h."""
-    return [min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf) + line.H_PS for b in range(BANDS)]
+    return [min(T_LONGEST * PS, reads[b + 1] if b + 1 < pm.BANDS else np.inf) + line.H_PS for b in range(pm.BANDS)]
 
 
 def next_level(levels, measured, floor, ceiling):
@@ -582,15 +590,18 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     if fref_extra:
         pump_v.add(round(float(np.clip(lock_point(line_fit, fref_extra, placement_reads(line_fit))[1], low, high)), 5))
     pump_v = sorted(pump_v)
-    steps = np.zeros((4, BANDS, len(pump_v)))
+    steps = np.zeros((4, len(pm.PUMP_LEVELS), len(pump_v)))
     drift = np.zeros(len(pump_v))
     for i, v in enumerate(pump_v):
         steps[:, :, i], drift[i] = pump.steps(v, vpre, width, edge)
     # beyond the pump runs the tables hold their end values: there the clamps block one of the two steps
     span = pump_v[-1] - pump_v[0]
     held = np.clip(grid, pump_v[0] - 0.15 * span, pump_v[-1] + 0.15 * span)
-    tables = {name: [fm.log_poly_table(pump_v, steps[k, b], held, beyond=0.15) for b in range(BANDS)]
-              for k, name in enumerate(["up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"])}
+    # each band takes its pump level's table
+    tables = {}
+    for k, name in enumerate(["up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"]):
+        by_level = [fm.log_poly_table(pump_v, row, held, beyond=0.15) for row in steps[k]]
+        tables[name] = [by_level[pm.pump_level(b)] for b in range(pm.BANDS)]
     leak = np.interp(grid, pump_v, drift * LEAK_UPDATE_S * 1e3)
     wall["pump"] = time.time()
 
@@ -599,7 +610,7 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
     wall["latch"] = time.time()
 
     rounded = lambda rows, n: [[round(float(x), n) for x in row] for row in rows]
-    fits = {"generator": "benches/model.py", "corner": c.name, "vdd": c.vdd, "temp": c.temp, "bands": BANDS,
+    fits = {"generator": "benches/model.py", "corner": c.name, "vdd": c.vdd, "temp": c.temp, "bands": pm.BANDS,
             "line": {"vctrl_v": [round(float(v), 5) for v in grid], "delay_ps": rounded(delay, 3)},
             "pump": {"vctrl_v": [round(float(v), 5) for v in grid]}
                     | {name: rounded(rows, 4) for name, rows in tables.items()}
@@ -612,6 +623,7 @@ def measure_fits(c, folder, text, wall, fref_extra=None):
             "offset_rising_ps": round(-switch_rising, 3), "offset_falling_ps": round(-switch_falling, 3),
             "measured": {"line_vctrl_v": [round(float(v), 5) for v in line_v], "line_delay_ps": rounded(measured, 3),
                          "pump_vctrl_v": pump_v, "pump_steps_mv": steps.round(4).tolist(),
+                         "pump_level_of_band": [pm.pump_level(b) for b in range(pm.BANDS)],
                          "drift_v_per_s": drift.round(3).tolist(), "pulse_width_ps": round(width * PS, 2),
                          "pulse_edge_ps": round(edge * PS, 2), "alpha": round(a, 4),
                          "alpha_step_ps": round(float(alpha_step), 3), "alpha_band": band,
@@ -635,14 +647,30 @@ def placement_reads(fits):
     return [float(np.interp(search_floor(fits), grid, row)) + line.H_PS for row in delay]
 
 
+def level_rows(fits, name):
+    """The fits' pump table `name` as one row a pump level. The bands of one level share the pump's
+    current, so their rows must agree."""
+    rows = fits["pump"][name]
+    if len(rows) != pm.BANDS:
+        raise ValueError(f"pump.{name}: {len(rows)} bands, the line has {pm.BANDS}")
+    found = {}
+    for band, row in enumerate(rows):
+        level = pm.pump_level(band)
+        if level in found and not np.allclose(found[level], row, rtol=0, atol=1e-9):
+            raise ValueError(f"pump.{name}: bands of pump level {level} have different steps")
+        found.setdefault(level, row)
+    return [found[level] for level in range(len(pm.PUMP_LEVELS))]
+
+
 def fits_level(fits):
-    """The search level (searchlevel.Level) on the fits: the fitted lower trip, VPRE, and each band's
-    fitted fine UP step where the steps start (the trip, or VPRE where that lies above it)."""
+    """The search level (searchlevel.Level) on the fits: the fitted lower trip, VPRE, and each pump level's
+    fitted fine UP step where the steps start (the trip, or VPRE where that lies above it), given to each
+    band by searchlevel.band_steps."""
     pump = fits["pump"]
     trip = pump["clamp_lo_v"]
     start = max(trip, pump["vpre_v"])
-    steps = [float(np.interp(start, pump["vctrl_v"], row)) for row in pump["up_fine_mv"]]
-    return searchlevel.level(trip, steps, start_v=pump["vpre_v"])
+    steps = [float(np.interp(start, pump["vctrl_v"], row)) for row in level_rows(fits, "up_fine_mv")]
+    return searchlevel.level(trip, searchlevel.band_steps(steps), start_v=pump["vpre_v"])
 
 
 def search_reads(fits, found=None):
@@ -658,8 +686,8 @@ def reach(fits, clamp_hi):
     grid, delay = fits["line"]["vctrl_v"], fits["line"]["delay_ps"]
     reads = search_reads(fits)
     notes = []
-    for b in range(BANDS):
-        longest = min(T_LONGEST * PS, reads[b + 1] if b + 1 < BANDS else np.inf)
+    for b in range(pm.BANDS):
+        longest = min(T_LONGEST * PS, reads[b + 1] if b + 1 < pm.BANDS else np.inf)
         end = float(np.interp(min(clamp_hi, grid[-1]), grid, delay[b]))
         if end < longest:
             notes.append(f"band {b} ends at {end:.1f} ps, short of {longest:.1f} ps: the logic passes it over "
@@ -677,7 +705,7 @@ def lock_point(fits, fref, reads=None):
     band = line.search(search_reads(fits) if reads is None else reads, T)
     if band is None:
         raise preset.PresetError(f"no preset at {fref / 1e9:g} GHz on the fits: no band reads early at {T:.1f} ps")
-    for b in range(band, min(band + 2, BANDS)):
+    for b in range(band, min(band + 2, pm.BANDS)):
         v = line.curve_point(grid, delay[b], T)
         if v is not None and v <= fits["pump"]["clamp_hi_v"]:
             return b, v
@@ -880,7 +908,7 @@ def running_start(fits, band, fref):
     ratio = m["alpha_running_delay_ps"] / first
     if not 0.9 < ratio < 1.1:
         raise preset.PresetError(f"running-clock delay {ratio:.3f} of the first-edge one at the single-pulse point")
-    for b in range(band, min(band + 2, BANDS)):
+    for b in range(band, min(band + 2, pm.BANDS)):
         v = line.curve_point(grid, fits["line"]["delay_ps"][b], PS / fref / ratio)
         if v is not None and v <= fits["pump"]["clamp_hi_v"]:
             return b, v, ratio
