@@ -11,6 +11,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 LEVELS = [0.30, 0.34, 0.38, 0.42]
+BANDS = bench.pm.BANDS
 
 
 def exponential(d0, rise_per_v):
@@ -28,27 +29,27 @@ def line_fits(rows, grid, clamp_hi=0.48, level=0.30):
 
 # FURTHER LINE LEVELS
 def test_no_level_when_every_band_reaches():
-    rows = [exponential(100 * 1.4 ** b, 8.0) for b in range(4)]
+    rows = [exponential(100 * 1.4 ** b, 8.0) for b in range(BANDS)]
     assert bench.next_level(LEVELS, rows, 0.30, 0.49) is None
 
 
 def test_level_puts_the_short_band_on_its_need():
     # band 0 ends at 127 ps and band 1 reads 140 + h at VPRE, so band 0 needs 140 + 2h = 180 ps
-    rows = [exponential(100, 2.0), exponential(140, 10.0), exponential(300, 10.0), exponential(400, 10.0)]
+    rows = [exponential(100, 2.0), exponential(140, 10.0)] + [exponential(300 * 1.3 ** b, 10.0) for b in range(BANDS - 2)]
     level = bench.next_level(LEVELS, rows, 0.30, 0.7)
     need = 140 + 2 * bench.line.H_PS
     assert level == pytest.approx(0.30 + math.log(need / 100) / 2.0 + bench.LEVEL_OVER, abs=1e-6)
 
 
 def test_level_stops_at_the_ceiling():
-    rows = [exponential(100, 1.0), exponential(300, 1.0), exponential(400, 1.0), exponential(500, 1.0)]
+    rows = [exponential(100, 1.0)] + [exponential(300 + 100 * b, 1.0) for b in range(BANDS - 1)]
     assert bench.next_level(LEVELS, rows, 0.30, 0.45) == pytest.approx(0.45)
     assert bench.next_level(LEVELS + [0.45], [row + [row[-1] * 1.05] for row in rows], 0.30, 0.45) is None
 
 
 # LOCK POINT AND CLAMP
 def test_lock_point_in_the_searched_band():
-    rows = [exponential(150 * 1.35 ** b, 5.0) for b in range(4)]
+    rows = [exponential(150 * 1.35 ** b, 5.0) for b in range(BANDS)]
     fits = line_fits(rows, np.linspace(0.30, 0.42, 13))
     band, v = bench.lock_point(fits, 1 / 300e-12)
     assert band == bench.line.search(bench.search_reads(fits), 300.0)
@@ -59,6 +60,7 @@ def test_band_short_at_the_clamp_is_passed_over():
     # band 0 reaches 190 ps at most; 195 ps reads band 1 late (200 ps at its search level), so the search
     # picks band 0, which cannot give it, and the logic moves on to band 1
     rows = [[150, 165, 180, 190], [180, 200, 230, 260], [300, 330, 370, 420], [420, 470, 530, 600]]
+    rows += [[d * 1.4 ** b for d in rows[-1]] for b in range(1, BANDS - 3)]
     fits = line_fits(rows, LEVELS, clamp_hi=0.42, level=0.34)
     assert bench.line.search(bench.search_reads(fits), 195.0) == 0
     band, _ = bench.lock_point(fits, 1 / 195e-12)
@@ -69,9 +71,9 @@ def test_band_short_at_the_clamp_is_passed_over():
 # SEARCH LEVEL OF BAND 0
 def search_fits(step_mv=1.5, settle_ns=10.0, vpre=0.30, clamp_lo=0.21):
     grid = [0.20 + 0.01 * k for k in range(31)]
-    rows = [[200 + 1000 * (v - 0.20) + 100 * b for v in grid] for b in range(4)]
-    steps = [[step_mv] * len(grid) for _ in range(4)]
-    return {"generator": "tests/test_model_bench.py", "corner": "tt_0v70_25c", "vdd": 0.7, "temp": 25, "bands": 4,
+    rows = [[200 + 1000 * (v - 0.20) + 100 * b for v in grid] for b in range(BANDS)]
+    steps = [[step_mv] * len(grid) for _ in range(BANDS)]
+    return {"generator": "tests/test_model_bench.py", "corner": "tt_0v70_25c", "vdd": 0.7, "temp": 25, "bands": BANDS,
             "alpha": 1.0, "offset_ps": 0.0, "updates_per_clk": 4,
             "line": {"vctrl_v": grid, "delay_ps": rows},
             "pump": {"vctrl_v": grid, "up_fine_mv": steps, "dn_fine_mv": steps, "up_turbo_mv": steps,
@@ -121,7 +123,7 @@ def test_n_h_rounds_up_to_whole_logic_cycles_and_a_slow_preset_costs_margin():
 
 # COMPARE START
 def start_fits(running_ps, at_v=0.34, band=1):
-    fits = line_fits([exponential(150 * 1.35 ** b, 5.0) for b in range(4)], np.linspace(0.30, 0.42, 13))
+    fits = line_fits([exponential(150 * 1.35 ** b, 5.0) for b in range(BANDS)], np.linspace(0.30, 0.42, 13))
     first = float(np.interp(at_v, fits["line"]["vctrl_v"], fits["line"]["delay_ps"][band]))
     fits["measured"] = {"alpha_band": band, "alpha_vctrl_v": at_v, "alpha_running_delay_ps": running_ps(first)}
     return fits
@@ -157,17 +159,22 @@ def test_a_band_short_of_the_running_target_is_passed_over():
 
 
 # SEARCH LEVEL ON THE FITS, AND THE BAND PICKS
+LEVEL_STEPS = (2.0, 1.5, 1.0, 0.5)        # fine UP step of each pump level (mV)
+
+
 def level_fits():
     grid = [0.20 + 0.01 * k for k in range(31)]
     fits = search_fits(vpre=0.20, clamp_lo=0.25)
-    fits["pump"]["up_fine_mv"] = [[s] * len(grid) for s in (2.0, 1.5, 1.0, 0.5)]
+    fits["pump"]["up_fine_mv"] = [[LEVEL_STEPS[bench.pm.pump_level(b)]] * len(grid) for b in range(BANDS)]
     return fits
 
 
 def test_fits_level_is_the_trip_plus_latency_and_n_h_steps_of_each_band():
     found = bench.fits_level(level_fits())
     assert (found.latency, found.forced, found.steps) == (11, 20, 31)
-    assert found.volts == pytest.approx([0.25 + 0.031 * s for s in (2.0, 1.5, 1.0, 0.5)], abs=1e-9)
+    # two bands a pump level, each at its level's step
+    steps = [2.0, 2.0, 1.5, 1.5, 1.0, 1.0, 0.5, 0.5]
+    assert found.volts == pytest.approx([0.25 + 0.031 * s for s in steps], abs=1e-9)
     reads = bench.search_reads(level_fits())
     assert reads == pytest.approx([200 + 1000 * (v - 0.20) + 100 * b for b, v in enumerate(found.volts)], abs=1e-6)
 
@@ -184,7 +191,7 @@ def test_band_picks_compare_the_rule_on_fits_and_transistors(monkeypatch, capsys
     # band 0 at 312 ps on the fits reads early at 3.2 GHz (312.5 ps) and band 1 late, so band 0 is picked;
     # 4 ps longer on transistors band 0 reads late and is skipped, and band 1 at 250 ps is picked
     fits["line"]["delay_ps"][0] = [312.0 + 1000 * (v - volts[0]) for v in fits["line"]["vctrl_v"]]
-    transistors = [316.0, 250.0, 330.0, 400.0]
+    transistors = [316.0, 250.0, 330.0, 400.0, 500.0, 600.0, 700.0, 800.0]
     monkeypatch.setattr(bench.line, "step_runs",
                         lambda c, folder, points, tstop, name, step=None: {p: (transistors[p[0]], 10.0) for p in points})
     bench.band_picks(None, None, fits)
@@ -198,3 +205,17 @@ def test_band_picks_with_no_edge_fail(monkeypatch):
                         lambda c, folder, points, tstop, name, step=None: {p: (None, None) for p in points})
     with pytest.raises(SystemExit):
         bench.band_picks(None, None, level_fits())
+
+
+def test_bands_of_one_pump_level_must_share_their_steps():
+    fits = level_fits()
+    fits["pump"]["up_fine_mv"][3] = [1.4] * len(fits["pump"]["vctrl_v"])
+    with pytest.raises(ValueError, match="pump level 1"):
+        bench.fits_level(fits)
+
+
+def test_fits_of_another_band_count_fail():
+    fits = level_fits()
+    fits["pump"]["up_fine_mv"] = fits["pump"]["up_fine_mv"][:4]
+    with pytest.raises(ValueError, match="4 bands"):
+        bench.fits_level(fits)

@@ -40,7 +40,7 @@ def test_pump_runs_drive_vbp_and_the_taps(pump):
     assert lines["vvhi"] == "vhi 0 0.48000"
     assert lines["vvlo"] == "vlo 0 0.30000"
     text = pump.head("ports", ["cp"])
-    assert "xcp upp dnp turbo b0 b1 b2 vbn vbp preset vpre vhi vlo vctrl clhi cllo vdd 0 cp" in text
+    assert "xcp upp dnp turbo leg0 leg1 leg2 vbn vbp preset vpre vhi vlo vctrl clhi cllo vdd 0 cp" in text
 
 
 def test_a_vpre_cell_without_taps_leaves_cp_its_own(tmp_path):
@@ -51,3 +51,29 @@ def test_a_vpre_cell_without_taps_leaves_cp_its_own(tmp_path):
     p.vbn_v, p.vbn, p.vbp = [0.2, 0.5], [0.1, 0.25], [0.21, 0.51]
     with pytest.raises(SystemExit, match="no VHI tap"):
         p.sources(0.35)
+
+
+# PUMP STEPS A PUMP LEVEL
+
+def test_sources_of_the_line_and_the_pump_legs():
+    assert bench.line_sources(0.7, 3).splitlines() == [f"vb{k} b{k} 0 {0.7 if k < 3 else 0:g}" for k in range(7)]
+    # band 5 is pump level 2: the legs the core ties to B1 and B3 are high, B5's is low
+    assert bench.leg_sources(0.7, bench.pm.pump_level(5)).splitlines() == ["vleg0 leg0 0 0.7", "vleg1 leg1 0 0.7",
+                                                                           "vleg2 leg2 0 0"]
+
+
+def test_pump_steps_come_one_a_pump_level(tmp_path, monkeypatch):
+    import sim
+    cells = CASES / "cp_legs.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    p = bench.Pump(sim.Corner("tt_0v70_25c"), tmp_path, cells.read_text())
+    p.bias()
+    p.clamp_taps()
+    steps, drift = p.steps(0.35, 0.18, 50e-12, 10e-12)
+    assert steps.shape == (4, len(bench.pm.PUMP_LEVELS))
+    # a 50 ps pulse of 1 uA on 1 pF at level 0, fine: 0.05 mV
+    assert steps[0, 0] == pytest.approx(0.05, rel=0.02)
+    for kind, scale in enumerate((1.0, 0.8, 4.0, 3.2)):
+        assert steps[kind] / steps[0, 0] == pytest.approx([scale * g for g in (1, 2, 4, 8)], rel=0.02)
+    assert abs(drift) < 1e3

@@ -14,8 +14,25 @@ from model.ripple import Ripple, loss_of_lock_events, ripple_runs, sensitivity  
 T_S = 1 / 3.2e9
 
 
+def eight_bands(fits):
+    """The four-band typical fits spread over the line's eight bands: band 2k is old band k, band 2k + 1
+    lies halfway between old bands k and k + 1 on a log scale (the top one as far above old band 3), and
+    both take old band k's pump steps, as pump level k."""
+    delays = fits["line"]["delay_ps"]
+    spread = []
+    for k, row in enumerate(delays):
+        above = delays[k + 1] if k + 1 < len(delays) else [d * d / lower for d, lower in zip(row, delays[k - 1])]
+        spread += [row, [round(math.sqrt(d * up), 1) for d, up in zip(row, above)]]
+    fits["line"]["delay_ps"] = spread
+    for name in ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"):
+        fits["pump"][name] = [row for row in fits["pump"][name] for _ in range(2)]
+    fits["bands"] = 2 * len(delays)
+    fits["generator"] += "; spread over eight bands by tests/test_model_ripple.py"
+    return fits
+
+
 def with_supply(tmp_path, sens_ps_per_mv, name="fits.json"):
-    fits = json.loads((CASES / "fits_nominal.json").read_text())
+    fits = eight_bands(json.loads((CASES / "fits_nominal.json").read_text()))
     fits["supply"] = {"fref_hz": [2.4e9, 3.2e9], "sens_ps_per_mv": [-0.05, sens_ps_per_mv], "band": [3, 2],
                       "vctrl_v": [0.32, 0.32]}
     path = tmp_path / name
@@ -94,7 +111,11 @@ def test_ripple_run_that_cannot_run_fails(tmp_path):
 
 
 def test_ripple_run_without_a_sensitivity_fails(tmp_path):
-    rows = ripple_runs(CASES / "fits_nominal.json", [3.2e9], tmp_path)
+    path = with_supply(tmp_path, -0.1)
+    fits = json.loads(path.read_text())
+    fits.pop("supply")
+    path.write_text(json.dumps(fits))
+    rows = ripple_runs(path, [3.2e9], tmp_path)
     assert len(rows) == 1 and rows[0]["locked"] is False and "did not finish" in rows[0]["err"]
 
 
