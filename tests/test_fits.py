@@ -178,6 +178,20 @@ def test_bench_fits_load(path):
     assert pump["vpre_v"] < pump["clamp_lo_v"] < pump["clamp_hi_v"]
 
 
+@pytest.mark.parametrize("path", FITS, ids=[p.stem for p in FITS])
+def test_bench_fits_have_the_lines_bands(path):
+    import pumpmeas
+    fits = load(path)
+    assert fits["bands"] == pumpmeas.BANDS, f"{fits['bands']} bands in {path.name}, the line has {pumpmeas.BANDS}"
+    # bands of one pump level share the pump's current, so their steps
+    for name in ("up_fine_mv", "dn_fine_mv", "up_turbo_mv", "dn_turbo_mv"):
+        rows = fits["pump"][name]
+        first = {}
+        for band, row in enumerate(rows):
+            first.setdefault(pumpmeas.pump_level(band), row)
+            assert row == first[pumpmeas.pump_level(band)], f"{name}[{band}]"
+
+
 def test_fits_without_a_section_fail(tmp_path):
     fits = json.loads(FITS[0].read_text()) if FITS else {}
     fits.pop("pump", None)
