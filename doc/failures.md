@@ -1398,3 +1398,26 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
   (band 7 dead at 0.430 V against 0.510 V, bands 0 and 1 pass at VDD, 6 bands dead at VDD; 73401bd),
   and band 7 passes nowhere on the grid at ss 0 °C (-200 mV as an upper bound, 8 bands dead at VDD).
   Cause and attempts as in "Dead line" and "Band plan, first study".
+
+### Model bench on eight bands (benches/model.py; model and compare benches)
+The model bench now fits the eight bands of plan `eight_e`. The pump run steps cp's four current levels
+once each, and every band takes the tables of its own level. Figures are by hand at 086b8d0 with
+`signoff sim signoff/deskew_dll.toml model --corner C --at temp=T`.
+
+- **Band 0 is read near the top of its tuning at ss 0 °C (row band0_margin_search).** Symptom: 12.87 ps
+  against 20 at ss 0 °C (156.8 ps at ff 105 °C). Band 0 reads 299.6 ps on the fits and 299.5 ps on the
+  transistors at 0.3225 V, which is the fitted lower trip (0.2791 V) plus 31 fine steps of 1.399 mV.
+  Cause: the same as on the line bench (11.9 ps there, "Eight-band line on the line bench and its
+  mismatch run", first entry). Fix: not in the bench.
+- **The logic reads every band at band 0's level, and the one search level does not (no row).**
+  Symptom: at ss 0 °C and 2.4 GHz the search rule at the one search level picks band 2 on both the fits
+  and the transistors (band_model_2g4 = band_line_2g4 = 2), but the logic around the model locks in
+  band 1 (0.3441 V, 415.3 ps). Cause: since the eight-band logic, a search pass takes PRESET, the climb
+  and the N_H steps once, in band 0, and then reads one band after another at the VCTRL that this leaves
+  (rtl/dll_ctrl.sv, SETTLE_STEP and READ_STEP). `searchlevel.band_steps` instead gives each band the
+  fine step of its own pump level, so at ss 0 °C bands 2 to 7 are read 12 to 26 mV below the logic's
+  level (0.3105, 0.3036 and 0.2965 V against 0.3225 V). Band 2 reads 404.8 ps at 0.3105 V, which is
+  early at 416.7 ps, and 436.2 ps at 0.3225 V, which is late. At ff 105 °C both levels give the same
+  picks. Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
+  model benches share. Note that the pump bench already gives every pump level band 0's UP step
+  (`pump.fine_tables`).
