@@ -1417,7 +1417,9 @@ once each, and every band takes the tables of its own level. Figures are by hand
   (rtl/dll_ctrl.sv, SETTLE_STEP and READ_STEP). `searchlevel.band_steps` instead gives each band the
   fine step of its own pump level, so at ss 0 °C bands 2 to 7 are read 12 to 26 mV below the logic's
   level (0.3105, 0.3036 and 0.2965 V against 0.3225 V). Band 2 reads 404.8 ps at 0.3105 V, which is
-  early at 416.7 ps, and 436.2 ps at 0.3225 V, which is late. At ff 105 °C both levels give the same
-  picks. Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
+  early at 416.7 ps, and 436.2 ps at 0.3225 V, which is late. The logic locks one band below the
+  rule's pick at 2.4 GHz at tt 0 °C (band 3 against 4) and ff 0 °C (5 against 6) as well, and in the
+  rule's band at ss 105 °C, ff 105 °C and at 3.2 GHz everywhere (model bench at every condition of its
+  rows). Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
   model benches share. Note that the pump bench already gives every pump level band 0's UP step
   (`pump.fine_tables`).
