@@ -1419,7 +1419,7 @@ once each, and every band takes the tables of its own level. Figures are by hand
   level (0.3105, 0.3036 and 0.2965 V against 0.3225 V). Band 2 reads 404.8 ps at 0.3105 V, which is
   early at 416.7 ps, and 436.2 ps at 0.3225 V, which is late. The logic locks one band below the
   rule's pick at 2.4 GHz at tt 0 °C (band 3 against 4) and ff 0 °C (5 against 6) as well, and in the
-  rule's band at ss 105 °C, ff 105 °C and at 3.2 GHz everywhere (model bench at every condition of its
+  rule's band at 105 °C and at 3.2 GHz everywhere (model bench at every condition of its
   rows). Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
   model benches share. Note that the pump bench already gives every pump level band 0's UP step
   (`pump.fine_tables`).
