@@ -300,10 +300,12 @@ class Pump:
         text += f".option method=trap rshunt=1e12\n.tran 1p {tstop:.4e} 0 {PUMP_MAX_STEP}\n"
         text += (".control\nset wr_singlescale\nrun\nwrdata steps.dat v(vctrl) v(upp) v(dnp) v(turbo) "
                  + " ".join(f"v(leg{k})" for k in range(legs)) + "\n.endc\n")
-        # The split clamp comparators (sources on 50 kOhm) stopped this run at 0.3 ps at ss 0 C with the
-        # default 1 pA current tolerance; it is run again at 0.1 nA, far below a step's charge.
+        # The run takes a current tolerance of 0.1 nA, far below a step's charge. With the default 1 pA the
+        # split clamp comparators (sources on 50 kOhm) stop it near 0 s at most points, and where they do
+        # not it reads the same steps to 0.1 uV in up to 60 times the time (top point at tt 105 C). The
+        # default stays as the fallback.
         loose = text.replace(".option method=trap rshunt=1e12\n", ".option method=trap rshunt=1e12 abstol=1e-10\n", 1)
-        sim.ngspice_first(self.folder, [("steps", text, ""), ("steps_abstol", loose, "with abstol = 0.1 nA")])
+        sim.ngspice_first(self.folder, [("steps", loose, ""), ("steps_default", text, "with the default abstol")])
         d = fm.read_columns(self.folder / "steps.dat", 5 + legs)
         t, v = d[:, 0], d[:, 1]
 
