@@ -1423,3 +1423,12 @@ once each, and every band takes the tables of its own level. Figures are by hand
   rows). Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
   model benches share. Note that the pump bench already gives every pump level band 0's UP step
   (`pump.fine_tables`).
+- **The pump run's top point at the default current tolerance (run time).** Symptom: the pump part took
+  448 s of the model bench's 678 core-s at tt 105 °C and 225 s of 422 at ff 0 °C, against 37-77 s at
+  the other conditions (086b8d0). Cause: the run went first at ngspice's default abstol of 1 pA and
+  fell back to 0.1 nA only when it stopped. At most points it stops near 0 s, but at the top point
+  (0.95 of the range between the clamps) it ran through at small steps. Fix: the 0.1 nA run goes first
+  and the default is the fallback (b74135b). At tt 105 °C every figure is the same and the bench takes
+  250 core-s. At ff 0 °C it takes 232 core-s, and the steps move by at most 0.001 ps, the leakage from
+  -8.4e-5 to -8.8e-5 mV an update and the ripple sensitivity at 2.4 GHz from -0.0399 to -0.0358 ps/mV,
+  with the rows unchanged.
