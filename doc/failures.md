@@ -1442,3 +1442,36 @@ What went wrong on the way:
   edges there. The logic waits for CLK_L, so band 7 is read late, and VCTRL is unaffected (+0.0001 mV).
   Cause: the dead top band (see "The top band dies at ss" above). Fix: none for this row. The search
   enters band 7 only after band 6 reads early, or when every band below it reads late.
+### Model bench on eight bands (benches/model.py; model and compare benches)
+The model bench now fits the eight bands of plan `eight_e`. The pump run steps cp's four current levels
+once each, and every band takes the tables of its own level. Figures are by hand at 086b8d0 with
+`signoff sim signoff/deskew_dll.toml model --corner C --at temp=T`.
+
+- **Band 0 is read near the top of its tuning at ss 0 °C (row band0_margin_search).** Symptom: 12.87 ps
+  against 20 at ss 0 °C (156.8 ps at ff 105 °C). Band 0 reads 299.6 ps on the fits and 299.5 ps on the
+  transistors at 0.3225 V, which is the fitted lower trip (0.2791 V) plus 31 fine steps of 1.399 mV.
+  Cause: the same as on the line bench (11.9 ps there, "Eight-band line on the line bench and its
+  mismatch run", first entry). Fix: not in the bench.
+- **The logic reads every band at band 0's level, and the one search level does not (no row).**
+  Symptom: at ss 0 °C and 2.4 GHz the search rule at the one search level picks band 2 on both the fits
+  and the transistors (band_model_2g4 = band_line_2g4 = 2), but the logic around the model locks in
+  band 1 (0.3441 V, 415.3 ps). Cause: since the eight-band logic, a search pass takes PRESET, the climb
+  and the N_H steps once, in band 0, and then reads one band after another at the VCTRL that this leaves
+  (rtl/dll_ctrl.sv, SETTLE_STEP and READ_STEP). `searchlevel.band_steps` instead gives each band the
+  fine step of its own pump level, so at ss 0 °C bands 2 to 7 are read 12 to 26 mV below the logic's
+  level (0.3105, 0.3036 and 0.2965 V against 0.3225 V). Band 2 reads 404.8 ps at 0.3105 V, which is
+  early at 416.7 ps, and 436.2 ps at 0.3225 V, which is late. The logic locks one band below the
+  rule's pick at 2.4 GHz at tt 0 °C (band 3 against 4) and ff 0 °C (5 against 6) as well, and in the
+  rule's band at 105 °C and at 3.2 GHz everywhere (model bench at every condition of its
+  rows). Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
+  model benches share. Note that the pump bench already gives every pump level band 0's UP step
+  (`pump.fine_tables`).
+- **The pump run's top point at the default current tolerance (run time).** Symptom: the pump part took
+  448 s of the model bench's 678 core-s at tt 105 °C and 225 s of 422 at ff 0 °C, against 37-77 s at
+  the other conditions (086b8d0). Cause: the run went first at ngspice's default abstol of 1 pA and
+  fell back to 0.1 nA only when it stopped. At most points it stops near 0 s, but at the top point
+  (0.95 of the range between the clamps) it ran through at small steps. Fix: the 0.1 nA run goes first
+  and the default is the fallback (b74135b). At tt 105 °C every figure is the same and the bench takes
+  250 core-s. At ff 0 °C it takes 232 core-s, and the steps move by at most 0.001 ps, the leakage from
+  -8.4e-5 to -8.8e-5 mV an update and the ripple sensitivity at 2.4 GHz from -0.0399 to -0.0358 ps/mV,
+  with the rows unchanged.
