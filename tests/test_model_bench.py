@@ -12,6 +12,8 @@ spec.loader.exec_module(bench)
 
 LEVELS = [0.30, 0.34, 0.38, 0.42]
 BANDS = bench.pm.BANDS
+FORCED = bench.searchlevel.forced_updates(bench.searchlevel.reset_defaults()["N_H"])
+CLIMB = bench.searchlevel.latency_steps() + FORCED     # fine steps from the lower trip to the search level
 
 
 def exponential(d0, rise_per_v):
@@ -19,11 +21,11 @@ def exponential(d0, rise_per_v):
 
 
 def line_fits(rows, grid, clamp_hi=0.48, level=0.30):
-    """Fits whose search level is `level` in every band: 1 mV steps, the trip 31 of them below it."""
+    """Fits whose search level is `level` in every band: 1 mV steps, the trip CLIMB of them below it."""
     table = [[float(np.interp(v, LEVELS, row)) for v in grid] for row in rows]
     steps = [[1.0] * len(grid) for _ in rows]
     return {"line": {"vctrl_v": list(grid), "delay_ps": table},
-            "pump": {"vctrl_v": list(grid), "up_fine_mv": steps, "vpre_v": level - 0.08, "clamp_lo_v": level - 0.031,
+            "pump": {"vctrl_v": list(grid), "up_fine_mv": steps, "vpre_v": level - 0.08, "clamp_lo_v": level - CLIMB * 1e-3,
                      "clamp_hi_v": clamp_hi}}
 
 
@@ -169,12 +171,11 @@ def level_fits():
     return fits
 
 
-def test_fits_level_is_the_trip_plus_latency_and_n_h_steps_of_each_band():
+def test_fits_level_is_the_trip_plus_latency_and_n_h_steps_of_band_0():
     found = bench.fits_level(level_fits())
-    assert (found.latency, found.forced, found.steps) == (11, 20, 31)
-    # two bands a pump level, each at its level's step
-    steps = [2.0, 2.0, 1.5, 1.5, 1.0, 1.0, 0.5, 0.5]
-    assert found.volts == pytest.approx([0.25 + 0.031 * s for s in steps], abs=1e-9)
+    assert (found.latency, found.forced, found.steps) == (11, FORCED, CLIMB)
+    # band 0 climbs at its own pump level's step, and every later band is read at the same VCTRL
+    assert found.volts == pytest.approx([0.25 + CLIMB * 2.0e-3] * BANDS, abs=1e-9)
     reads = bench.search_reads(level_fits())
     assert reads == pytest.approx([200 + 1000 * (v - 0.20) + 100 * b for b, v in enumerate(found.volts)], abs=1e-6)
 
@@ -182,7 +183,7 @@ def test_fits_level_is_the_trip_plus_latency_and_n_h_steps_of_each_band():
 def test_fits_level_from_a_preset_above_the_trip_has_no_climb():
     fits = level_fits()
     fits["pump"]["vpre_v"] = 0.27
-    assert bench.fits_level(fits).volts[0] == pytest.approx(0.27 + 20 * 2.0e-3, abs=1e-9)
+    assert bench.fits_level(fits).volts[0] == pytest.approx(0.27 + FORCED * 2.0e-3, abs=1e-9)
 
 
 def test_band_picks_compare_the_rule_on_fits_and_transistors(monkeypatch, capsys):
