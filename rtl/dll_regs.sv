@@ -55,7 +55,7 @@ module dll_regs #(
   // RESET VALUES
   localparam logic [7:0] PRESET_COUNT_DEFAULT = 8'd16;
   localparam logic [7:0] BIAS_WAIT_DEFAULT    = 8'd16;
-  localparam logic [7:0] N_H_DEFAULT          = 8'd8;    // with the climb's latency of 11, h is 19 fine steps
+  localparam logic [7:0] N_H_DEFAULT          = 8'd4;    // with the climb's latency of 11, h is 15 fine steps
   localparam logic [7:0] ACQ_LIMIT_DEFAULT    = 8'd192;
 
   localparam int CFG_BITS  = 2 + BW + 32;

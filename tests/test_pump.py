@@ -359,7 +359,7 @@ def test_fine_tables_take_band_0s_up_step_for_every_pump_level():
 def test_search_steps_follow_the_logic_reset_value():
     import pump
     import searchlevel
-    assert pump.search_steps() == searchlevel.reset_defaults()["N_H"] == 8
+    assert pump.search_steps() == searchlevel.reset_defaults()["N_H"] == 4
 
 
 def test_preset_retry_holds_the_step_around_each_stop(monkeypatch, tmp_path):

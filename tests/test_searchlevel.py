@@ -46,8 +46,8 @@ def test_missing_trip_raises():
 
 
 def test_n_h_from_the_register_block():
-    assert searchlevel.reset_defaults()["N_H"] == 8
-    assert searchlevel.level(0.25, [1.0]).forced == 8
+    assert searchlevel.reset_defaults()["N_H"] == 4
+    assert searchlevel.level(0.25, [1.0]).forced == 4
 
 
 def test_garbled_or_missing_register_block_fails(tmp_path):

@@ -95,7 +95,7 @@ class Top:
 
     PCLK_PS = 10000
     CTRL, BAND, PRESET_COUNT, BIAS_WAIT, N_H, ACQ_LIMIT, STATUS, HEARTBEAT, LOCK_TIME, NET_COUNT = range(10)
-    DEFAULTS = {"preset_count": 16, "bias_wait": 16, "n_h": 8, "acq_limit": 192}
+    DEFAULTS = {"preset_count": 16, "bias_wait": 16, "n_h": 4, "acq_limit": 192}
 
     def __init__(self, dut):
         self.dut = dut

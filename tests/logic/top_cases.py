@@ -293,12 +293,12 @@ async def search_lock_at_two_periods_refused(dut):
 
 
 # The worst of 20 seeds at ss 0 C, 3.2 GHz (design review F8): band 0's margin below T_min at the search
-# level the logic makes, from the line mismatch run (closing CI run of 864f66f, four bands). A seed moves
+# level the logic makes, from the line mismatch run (by hand at aab2d47 with N_H 4, eight bands). A seed moves
 # every band alike, since the bands share the stages and VBP, so each band's row is scaled as band 0's. The
 # rest of the fits are the model bench's at ss 0 C.
 WORST_SEED_FITS = os.environ.get("LOGIC_WORST_SEED") or os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                                     "..", "cases", "fits_ss_0c.json")
-WORST_SEED_MARGIN_PS = -15.5
+WORST_SEED_MARGIN_PS = 23.29
 T_MIN_PS = 312.5
 
 

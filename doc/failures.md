@@ -1399,18 +1399,23 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
   and band 7 passes nowhere on the grid at ss 0 °C (-200 mV as an upper bound, 8 bands dead at VDD).
   Cause and attempts as in "Dead line" and "Band plan, first study".
 
-### N_H on the eight-band line (dll_regs; line bench, design review F8)
-- **Band 0 read near its top at ss 0 °C.** Symptom: with N_H = 20 the search level sat 45.6 mV above
-  the lower trip in a window of 60.7 mV, band 0 read 300.6 ps there (margin 11.9 ps against 20) and band
-  1 read 360.6 ps, above band 0's top of 331.4 ps (band_cover -28.0 ps). Cause: the eight-band plan
-  lowered the top of tuning by 45 mV, so the window at ss 0 °C is about half of the four-band one, while h
-  stayed at 31 fine steps (11 of latency and 20 forced). Fix (attempt 2 on band0_margin, kept): N_H = 8,
-  so h is 19 fine steps with the latency counted toward it (design review F8). The line bench at ss 0 °C
-  reads band 0 at 272.7 ps (margin 39.8 ps), band_cover 5.9 ps and h 36.0 ps of band 0 (`signoff sim
-  signoff/deskew_dll.toml line --corner ss_0v665_105c --at temp=0`, bands8 at 12b0c23 with N_H = 8).
-  N_H = 4 gives 47.7 ps, 16.3 ps and 28.2 ps in the same run and was not taken, because it leaves less
-  than 30 ps of tracking room below the lock point. The room against the drift over the supply and
-  temperature box (S1) is not yet a row (track-margin on the open items).
+### N_H on the eight-band line (dll_regs; line bench and line mismatch run, design review F8)
+- **Band 0 read near its top at ss 0 °C (rows band0_margin, band_cover, band0_margin_seeds_ss).**
+  Symptom: with N_H = 20 the search level sat 45.6 mV above the lower trip in a window of 60.7 mV, band
+  0 read 300.6 ps there (margin 11.9 ps against 20) and band 1 read 360.6 ps, above band 0's top of
+  331.4 ps (band_cover -28.0 ps); the worst of 20 seeds read -25.5 ps. Cause: the eight-band plan lowered
+  the top of tuning by 45 mV, so the window at ss 0 °C is about half of the four-band one, while h stayed
+  at 31 fine steps (11 of latency and 20 forced). Attempts, with the latency counted toward h (design
+  review F8), all at ss 0 °C (`signoff sim signoff/deskew_dll.toml line --corner ss_0v665_105c --at
+  temp=0` and `... line_mismatch ...`, by hand on bands8 at 12b0c23 and aab2d47):
+  - N_H = 8 (h 19 fine steps): band 0 at 272.7 ps (margin 39.8 ps), band_cover 5.9 ps, worst seed
+    12.6 ps against 20. Not kept.
+  - N_H = 4 (h 15 fine steps, 22 mV, 28 ps of band 0): margin 47.7 ps, band_cover 16.3 ps, worst seed
+    23.3 ps. Kept.
+  A lock at 2T is silent and stays, while a lock point near the lower trip shows on the clamp status and
+  ends in a fresh search, so band 0's margin under mismatch comes first. The tracking room against the
+  drift over the supply and temperature box (S1) is not yet a row (track-margin on the open items); every
+  h above leaves less room than that drift.
 - **Later bands read at their own pump level's climb.** Symptom: the line bench read band k at the
   lower trip plus 19 steps of band k's own pump level (0.2898-0.3064 V at ss 0 °C), as if every band
   preset and climbed. Cause: the search level's definition was left from the four-band logic; the
