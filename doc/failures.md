@@ -1470,7 +1470,7 @@ once each, and every band takes the tables of its own level. Figures are by hand
   rule's band at 105 °C and at 3.2 GHz everywhere (model bench at every condition of its
   rows). Fix: not made here. The level belongs to benches/searchlevel.py, which the line, preset and
   model benches share. Note that the pump bench already gives every pump level band 0's UP step
-  (`pump.fine_tables`).
+  (`pump.fine_tables`). The level was then mended there: every band is read at band 0's level (aab2d47).
 - **The pump run's top point at the default current tolerance (run time).** Symptom: the pump part took
   448 s of the model bench's 678 core-s at tt 105 °C and 225 s of 422 at ff 0 °C, against 37-77 s at
   the other conditions (086b8d0). Cause: the run went first at ngspice's default abstol of 1 pA and
