@@ -24,10 +24,7 @@ TOP = ROOT / "rtl" / "dll_logic.sv"
 # Cases that miss on today's design, each with what it shows. They run and print as misses, and are counted
 # in listed_misses instead of failures, so that CI does not stop on a known fault of the design; a listed
 # case that passes prints so and is taken off the list.
-LISTED_MISSES = {
-    "search_worst_seed_ss_0c": "design review F8: with band 0 at the worst seed's margin the search skips the "
-                               "late bands, picks one early near 2T and the loop locks at 2T",
-}
+LISTED_MISSES = {}
 
 
 def corner_fits():

@@ -435,7 +435,7 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - Switched loads carry the spread of process and temperature, each band tunes no more than about 1.6:1 at every corner, about 5-8 bands, an upward scan from band 0 with the later bands read at the same level; the trips' devices split
      - line bench and line mismatch run at the search level of F8 (band 0 margin at ss 0 and 105 C, top reach, overlap against drift, dead level, no seed without a clock at its lock point); model bench lock time
-     - open: the band plan is not built (``signoff/pending`` dead_margin, top_dead_seeds_ss, band0_margin_seeds_ss, top_reach_seeds_ff); the trips' split is in "Clamp trips under mismatch" (Design failures)
+     - partly: eight bands (plan ``eight_e``, "Band plan study"), each at most 1.46-1.60:1 on the line bench, the window's top and upper trip lowered to 0.325 and 0.285 V below VDD, the later bands read at band 0's level, N_H 4; band 0 under mismatch and the lock point's clock are met at ss 0 C, while the top band passes no clock at ss and in 5 of 20 seeds at ff 105 C, the dead level stays below the upper trip plus 3 sigma, and band 6 and 7 do not overlap at ss 0 C (``signoff/pending`` dead_margin, vdd_dead_bands, top_dead_seeds_ss, top_dead_seeds_ff, band_overlap, lock_clock_seeds_ff); the trips' split is in "Clamp trips under mismatch" (Design failures)
    * - F2
      - Power-up leaves VCTRL at VDD, where no band passes a clock; a seeded part sat at VDD and never started
      - high
@@ -464,8 +464,8 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - Every band pass presets and climbs, up to 0.9 us of the lock time; the stretch lock time is missed
      - low
      - Only the first band presets and climbs; later bands are read at the same level with the pump off; the PRESET count from the measured settling
-     - model bench lock_time at every corner
-     - open: with the band plan (``signoff/pending`` lock-time-stretch)
+     - model bench lock_time at every corner; bandstep bench (VCTRL across a band change, row band_change_vctrl)
+     - met: only band 0 presets and climbs, every later band is read after one settle cycle at the same VCTRL, which moves by at most 0.0016 mV across a band change (bandstep bench by hand at every corner); the model's lock time is 0.39-0.58 us at every condition (model bench by hand on eight bands), inside the stretch 1.5 us
    * - F7
      - The model reads the bands at the vpre cell's level and the benches at a fixed drop, so at four conditions the model locks one band lower
      - medium
@@ -477,7 +477,7 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - One search level: the lower trip plus the synchroniser's latency in climb steps plus N_H fine steps, with the corner's steps; the latency counts toward h
      - line bench and line mismatch run at that level; model bench; logic bench case at the worst seed's margin
-     - partly: one definition of the search level (``benches/searchlevel.py``) is read by the line bench, its mismatch run, the preset pick, the detector and the model bench; at that level band 0's margin at ss 0 C is at the limit nominally and misses at the worst seed, and the logic bench's worst-seed case locks at 2T (a listed miss); the latency is not yet counted toward h (``signoff/pending`` band0_margin_search, band0_margin_seeds_ss, logic-2t-worst-seed)
+     - partly: one definition of the search level (``benches/searchlevel.py``), band 0's climb and every band read there, is read by the line bench, its mismatch run, the preset pick, the detector, the bandstep bench and the model bench; the latency counts toward h and N_H is 4, so band 0's margin at ss 0 C is 47.7 ps nominal and 23.3 ps at the worst of 20 seeds (line and line mismatch benches by hand, Design failures, "N_H on the eight-band line"); h is not yet set from the drift (``signoff/pending`` track-margin)
    * - F9
      - REF_LOST on the CLK_L reset would freeze the heartbeat, so the host cannot see the reference return
      - high

@@ -30,8 +30,9 @@ def test_a_listed_case_that_did_not_run_fails():
     assert lines[-1] == "case known: listed as a miss and not run"
 
 
-def test_the_worst_seed_case_is_listed():
-    assert "search_worst_seed_ss_0c" in bench.LISTED_MISSES
+def test_the_worst_seed_case_is_no_longer_listed():
+    # it passes on the eight-band line with N_H 4 (band 0 read early at the worst seed's margin)
+    assert "search_worst_seed_ss_0c" not in bench.LISTED_MISSES
 
 
 # BAND COUNT
