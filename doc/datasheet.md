@@ -526,7 +526,7 @@ transistor steps came out up to a fifth smaller, which had put the model 6-28 % 
 
 ## Logic bench
 
-`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its 44 cases, each printed by
+`benches/logic.py` closes the RTL (Icarus) around the model with cocotb. Its cases, each printed by
 name: lock from reset at 2.4, 2.8 and 3.2 GHz with the fits the model bench wrote at tt 0 °C,
 ss 105 °C and ff 0 °C (`tests/cases/fits`, generated files); α = 1 and 0.7; up:down 1.33 and 0.75; a late band
 below T/2 (skipped); a lock at 2T (refused); out of range and acquisition errors; a gap between bands;
@@ -538,7 +538,7 @@ at a clamp search again), the search's climb (CLLO released after 1, 5 or 17 cyc
 ⌈N_H/4⌉ forced cycles; no climb with CLLO low; a climb that never releases ends in error 2 after 255
 cycles), lock from a preset 0.12 V below the fitted lower trip at each corner's fits, and the retry's
 climb. The Icarus reset test counts outputs of `dll_logic` still unknown after
-reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (band 0 at 367 ps, bands 1 and 2 late at 395 and 440 ps, band 3 early at 560 ps, on the model bench's ss 0 °C fits) must not lock with |D − T| > T/2. It locks band 3 at 2.00 T, so it runs as a listed miss, printed and counted apart from the failures (design review F8; `signoff/pending`, logic-2t-worst-seed). Run: CI, failures = 0 (45 cases, one of them the listed miss), listed_misses = 1, reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
+reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (23.3 ps, from the line mismatch run with N_H 4, on the model bench's ss 0 °C fits) must not lock with |D − T| > T/2. On the eight-band line it reads band 0 at 289 ps and band 1 late at 345 ps and locks band 0 at D − T = −1.4 ps, so it is no longer a listed miss (it locked band 3 at 2.00 T on the four-band line). Two core cases cover the eight-band search: a band change never presets, and the acquisition retry presets and climbs again. Run: CI, failures = 0, listed_misses = 0, reset_x_outputs = 0; the deliberate logic fault (loss-of-lock counter never cleared) makes the bench fail in signoff's fault check.
 
 ## Run time
 

@@ -1480,3 +1480,17 @@ once each, and every band takes the tables of its own level. Figures are by hand
   250 core-s. At ff 0 °C it takes 232 core-s, and the steps move by at most 0.001 ps, the leakage from
   -8.4e-5 to -8.8e-5 mV an update and the ripple sensitivity at 2.4 GHz from -0.0399 to -0.0358 ps/mV,
   with the rows unchanged.
+
+### Row 1 at ss on the eight-band line (dstage band loads; line bench)
+- **Band cover at ss 105 °C and band overlap at ss.** Symptom: in the CI run of c2f7bbd the cover
+  margin reads -10.6 ps at ss 105 °C, and the overlap prints -100 % at ss 0 and 105 °C. At ss 105 °C the
+  window tunes each band only 1.21-1.30:1, bands 0 and 1 overlap by 8.7 ps, and the search level (15 fine
+  steps of 1.87 mV above the lower trip) reads band 1 at 294.7 ps against band 0's top of 284.2 ps, so
+  band 0 is picked for periods it cannot reach. The overlap is not read because band 7 passes no clock
+  at ss even at its lower trip. Cause: the band plan's steps of 1.18-1.20x leave too little overlap at
+  the hot slow corner once h is spent in the band above, and the top band's 4.09 fF for the reach at
+  ff 105 °C is too much for a stage at ss. The four-band line met row 1 there (8.9 ps, 39.9 %). Fix: not
+  found this round. Smaller steps need more bands than the 3-bit band field holds, a lighter top band
+  gives up the top reach at ff 105 °C (47.8 ps at the worst seed), and h cannot come lower than the
+  climb's 11 steps of latency and one forced cycle (N_H at its least, 4). What remains is a slower climb
+  with less latency, or a band plan for the hot corners with a window that tunes wider there.
