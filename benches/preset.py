@@ -4,7 +4,8 @@ pick(corner, fref, folder) -> (band, vpre_v, lock_v)
 lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from only the runs the rule reads
 
   band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
-          search level read from a first edge; the highest early band before the first late one after it.
+          search level read from a first edge; the highest early band before the first late one after it,
+          or the band above it where the picked band tops out short of the period (the acquisition's retry).
           Only band 0 presets and climbs (line.search_level: the lower trip, the climb's latency and N_H
           fine steps), and the logic reads every later band at that same VCTRL with the pump off
   lock_v  VCTRL where that band's delay equals the period
@@ -12,8 +13,8 @@ lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from onl
           early and must add delay, as after acquisition; at least the lower clamp
 
 The search level's measurement (bias sweep, clamp trips, one pump step run), then two ngspice runs in
-`folder` (eleven or twelve first-edge transients). A period no band reads early at, or a lock
-point outside the picked band's clamp window, raises PresetError: the run has no preset, and no other
+`folder` (eleven or twelve first-edge transients), and a third for the retry's band. A period no band
+reads early at, or a lock point outside the band the loop ends in, raises PresetError: the run has no preset, and no other
 condition's preset stands in for it.
 """
 
@@ -41,6 +42,11 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     band = line.search(d_search, period_ps)
     if band is None:
         raise PresetError(f"no band reads early at {period_ps:.1f} ps: {np.round(d_search, 1).tolist()}")
+    return (band,) + on_curve(band, curve_v, curve_d, period_ps, start_ps)
+
+
+def on_curve(band, curve_v, curve_d, period_ps, start_ps=START_PS):
+    """(vpre_v, lock_v) on band `band`'s curve."""
     lock_v = line.curve_point(curve_v, curve_d, period_ps)
     if lock_v is None:
         raise PresetError(f"lock point outside band {band}: {curve_d[0]:.1f} to {curve_d[-1]:.1f} ps "
@@ -48,7 +54,18 @@ def choose(d_search, curve_v, curve_d, period_ps, start_ps=START_PS):
     vpre_v = line.curve_point(curve_v, curve_d, period_ps - start_ps)
     if vpre_v is None:   # lock point within START_PS of the curve's low end: start from its bottom
         vpre_v = float(curve_v[0])
-    return band, vpre_v, lock_v
+    return vpre_v, lock_v
+
+
+def short_of_period(band, curve_d, period_ps):
+    """True where the picked band tops out short of the period. The logic's acquisition then never reads
+    late there, and after ACQ_LIMIT updates it presets, climbs and acquires once more in the band above,
+    so that band is where the loop locks."""
+    if curve_d[-1] >= period_ps or band + 1 >= pumpmeas.BANDS:
+        return False
+    print(f"# band {band} tops at {curve_d[-1]:.1f} ps, short of {period_ps:.1f} ps: the acquisition retries "
+          f"in band {band + 1}", flush=True)
+    return True
 
 
 def search_points(found):
@@ -87,6 +104,14 @@ def pick(corner, fref, folder, start_ps=START_PS, found=None):
     short of the lock point."""
     period_ps = 1e12 / fref
     band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP, found=found)
+    if short_of_period(band, delays, period_ps):
+        band += 1
+        runs = line.step_runs(corner, folder, [(band, v) for v in volts], 3e-9, "preset_retry", STEP)
+        if any(runs[(band, v)][0] is None for v in volts):
+            raise PresetError(f"no far-end edge on band {band}'s curve")
+        delays = [runs[(band, v)][0] for v in volts]
+        vpre_v, lock_v = on_curve(band, volts, delays, period_ps, start_ps)
+        return band, vpre_v, lock_v
     picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
     assert picked == band
     return band, vpre_v, lock_v

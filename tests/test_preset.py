@@ -6,6 +6,7 @@ from conftest import CASES
 
 import line
 import preset
+import pumpmeas
 
 READS = json.loads((CASES / "preset_reads.json").read_text())
 
@@ -51,3 +52,10 @@ def test_every_band_is_read_at_band_0s_level():
     found = searchlevel.Level([0.31, 0.32, 0.33, 0.34], 0.28, [1.0, 0.9, 0.8, 0.7], 31, 11, 20)
     assert preset.search_points(found) == [(band, 0.31) for band in range(pumpmeas.BANDS)]
     assert pumpmeas.BANDS == 8
+
+
+def test_a_band_short_of_the_period_hands_over_to_the_band_above():
+    # ss 105 C, 2.4 GHz in the CI run of c2f7bbd: band 2 tops at 412.1 ps against 416.7 ps
+    assert preset.short_of_period(2, [325.9, 360.0, 390.0, 412.1], 416.7)
+    assert not preset.short_of_period(2, [325.9, 360.0, 390.0, 420.0], 416.7)
+    assert not preset.short_of_period(pumpmeas.BANDS - 1, [600.0, 700.0], 800.0)

@@ -207,57 +207,71 @@ level table gives, and the drift over the whole supply and temperature box is no
 
 ## Forward path
 
-Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the search level at
-T_min and the upper ends at T_max, over the pump's window. Where the line passes no clock at the top of
-the window (band 3, and band 2 at ss 0 °C) the upper end is read at the highest grid level that
-passes, given in brackets. The dead levels are the highest VCTRL on a 5 mV grid at which every
-reference period at T_min and at T_max gives a full-swing far-end edge ("Line above the window"). The
-line's band complements come from one inverter set in `vcdl`, which left every figure within about
-2 ps. Runs: CI.
+The line has eight bands (plan `eight_e` of the "Band plan study"): a fixed 0.8 fF and switched steps of
+0.14, 0.25, 0.35, 0.53, 0.67, 0.92 and 1.23 fF on each output of every stage. The window runs from the
+lower trip (VBP at VDD − 0.40 V) to the top of tuning (VDD − 0.325 V), with the upper trip at
+VDD − 0.285 V. Line bench (`benches/line.py`): band ends with a running clock, the lower ends and the
+search level at T_min and the upper ends at T_max, at the levels the pump clamps to. The search level
+is the lower trip plus the climb's worst latency (11 fine steps) and N_H = 4 forced steps of band 0's
+pump level, and every band is read there. h is the search level's distance above the lower trip in
+band 0's delay. The dead levels are the highest VCTRL on a 20 mV grid at which every reference period
+at T_min and at T_max gives a full-swing far-end edge ("Line above the window"). Runs: CI.
 
-| Corner | Temp | Cover margin | Overlap | Band 0 margin | Search level (band 0) | Headroom | D_min–D_max by band (ps) | 3.2 GHz lock | Dead levels, bands 0–3 | Dead margin | Bands dead at VDD | Line power | Core time |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 28.9 ps | 71.8 % | 106.9 ps | 0.351 V | 28.9 ps | 164–344, 215–482, 286–662, 375–610 (0.380 V) | band 1, 0.368 V | 0.480, 0.455, 0.430, 0.400 V | −140 mV | 4 | 0.67 mW | 417 s |
-| tt 0.70 V | 105 °C | 12.2 ps | 41.8 % | 120.0 ps | 0.355 V | 12.2 ps | 166–251, 216–340, 284–462, 368–605 | band 2, 0.331 V | 0.630, 0.535, 0.490, 0.445 V | −95 mV | 4 | 1.04 mW | 365 s |
-| ss 0.665 V | 0 °C | 73.2 ps | 50.7 % | 20.5 ps | 0.324 V | 73.2 ps | 223–472, 294–653, 392–624 (0.345 V), 507–839 (0.345 V) | band 0, 0.332 V | 0.360, 0.400, 0.365, 0.330 V | −175 mV | 4 | 0.50 mW | 446 s |
-| ss 0.665 V | 105 °C | 8.9 ps | 39.9 % | 45.3 ps | 0.327 V | 39.7 ps | 227–342, 296–464, 391–622, 500–668 (0.345 V) | band 0, 0.364 V | 0.495, 0.455, 0.410, 0.355 V | −150 mV | 4 | 0.46 mW | 391 s |
-| ff 0.735 V | 0 °C | 37.3 ps | 71.8 % | 158.8 ps | 0.386 V | 37.3 ps | 124–255, 161–356, 211–494, 275–656 | band 3, 0.358 V | 0.535, 0.510, 0.490, 0.465 V | −110 mV | 4 | 1.39 mW | 369 s |
-| ff 0.735 V | 105 °C | 33.3 ps | 42.0 % | 167.4 ps | 0.392 V | 42.9 ps | 125–186, 160–251, 209–340, 270–450 | band 3, 0.378 V | 0.735, 0.735, 0.585, 0.530 V | −45 mV | 2 | 1.31 mW | 270 s |
+| Corner | Temp | Cover margin | Overlap | Band 0 margin | Search level | h (band 0) | Largest ratio | Pick at 2.4, 3.2 GHz | Top margin | Dead margin | Bands dead at VDD | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 38.8 ps | 63.2 % | 125.7 ps | 0.3207 V | 38.8 ps | 1.60 | band 4, 2 | 324.2 ps | −140 mV | 8 | 586 s |
+| tt 0.70 V | 105 °C | 11.2 ps | 38.5 % | 132.0 ps | 0.3171 V | 31.6 ps | 1.38 | band 4, 3 | 223.2 ps | −140 mV | 8 | 523 s |
+| ss 0.665 V | 0 °C | 16.3 ps | not read (band 7 dead) | 47.7 ps | 0.3005 V | 32.4 ps | 1.46 | band 2, 0 | band 7 dead | −200 mV | 8 | 717 s |
+| ss 0.665 V | 105 °C | −10.6 ps | not read (band 7 dead) | 63.0 ps | 0.2974 V | 24.3 ps | 1.30 | band 3, 1 | band 7 dead | −200 mV | 8 | 612 s |
+| ff 0.735 V | 0 °C | 50.5 ps | 70.5 % | 175.5 ps | 0.3440 V | 50.5 ps | 1.78 | band 6, 4 | 95.3 ps | −100 mV | 8 | 522 s |
+| ff 0.735 V | 105 °C | 30.5 ps | 50.2 % | 178.1 ps | 0.3388 V | 35.4 ps | 1.47 | band 6, 5 | 46.4 ps | −80 mV | 6 | 502 s |
+
+| Band | tt 0 °C | tt 105 °C | ss 0 °C | ss 105 °C | ff 0 °C | ff 105 °C |
+|---|---|---|---|---|---|---|
+| 0 | 168–250 | 168–215 | 241–331 | 234–284 | 121–191 | 124–165 |
+| 1 | 198–301 | 197–256 | 285–400 | 276–338 | 142–231 | 144–196 |
+| 2 | 235–365 | 232–306 | 342–486 | 327–407 | 167–280 | 169–235 |
+| 3 | 279–440 | 274–365 | 407–584 | 387–486 | 196–336 | 197–279 |
+| 4 | 334–533 | 325–439 | 484–701 | 458–581 | 232–405 | 232–333 |
+| 5 | 401–642 | 388–529 | 568–829 | 534–694 | 278–493 | 277–403 |
+| 6 | 482–764 | 464–636 | 652–855 (0.319 V) | 621–796 | 337–601 | 335–491 |
+| 7 | 570–889 | 546–752 | dead | dead | 410–731 | 404–595 |
+
+Each band's ends in ps, the lower end at the lower trip at T_min and the upper end at the top of tuning
+at T_max (where the line passes no clock at the top, the highest level that passes is given in
+brackets); "dead" means no clock at either end.
 
 Limits: cover margin ≥ 0 and overlap ≥ 10 % (specification, row 1), band 0 margin ≥ 20 ps (project
-row, design review R3 and C2), dead margin ≥ 0 and no band dead at VDD (project rows, pending). The
-band 0 margin reads band 0 at the search level, the lower trip plus the climb's worst latency (11 fine
-steps) and the N_H = 20 forced steps, each band at its own fine step measured on the pump at the trip.
-At ss 0 °C band 0 reads 292 ps there, 20.5 ps inside T_min, and band 2 reads 468.7 ps, on 3T/2 at
-3.2 GHz. The line's and bias cell's power at the 3.2 GHz lock point is 0.67 mW at tt 0 °C in band 1
-(1.09 mW in band 2 before the search level moved).
+row, design review R3 and C2), top margin ≥ 0 at ff (project row, the top band's reach past T_max + h
+less 3σ), dead margin ≥ 0 and no band dead at VDD (project rows, pending). Row 1 is missed at ss: at
+105 °C the window tunes each band only 1.21–1.30:1 and band 0 is picked for periods up to band 1's
+read at the search level, 10.6 ps past its own top, and the top band passes no clock at ss, so the
+overlap of bands 6 and 7 is not read (Design failures, "Row 1 at ss on the eight-band line"). The
+largest tuning ratio is 1.78:1 (ff 0 °C), above the plan's 1.6:1.
 
 ### Line above the window
 
 The line must pass a clock in every band at T_min and T_max up to the upper trip plus 3σ of the trip,
 and at VCTRL = VDD, where the loop capacitor starts at power-up (design review D2, E1). It does not.
-The line bench finds each band's dead level, the highest VCTRL on a 5 mV grid at which the far end makes
-a full-swing edge for every reference period at T_min and at T_max (VDD first, then a bisection), and
-prints its margin above the upper trip plus 60 mV (rows dead_margin and vdd_dead_bands, pending). The
-probe `aids/line_pass.py` (the same path with VCTRL held, three settled periods) gives the dead levels
-at every point (by hand at 3b4e071, `--bands 0 1 2 3 --periods 312.5 416.7 --bisect`):
+The line bench tries every band at VDD, bisects the heaviest band's dead level on a 20 mV grid and
+tries the others one grid level above it (rows dead_margin and vdd_dead_bands, pending). Runs: CI.
 
-| Corner | Temp | T_min: bands 0, 1, 2, 3 | T_max: bands 0, 1, 2, 3 | Top / upper trip / trip + 3σ |
-|---|---|---|---|---|
-| tt 0.70 V | 0 °C | 0.470, 0.460, 0.430, 0.405 V | 0.480, 0.475, 0.450, 0.425 V | 0.420 / 0.480 / 0.567 V |
-| tt 0.70 V | 105 °C | 0.505, 0.485, 0.455, 0.420 V | 0.520, 0.500, 0.475, 0.450 V | same |
-| ss 0.665 V | 0 °C | 0.425, 0.400, 0.370, 0.335 V | 0.440, 0.415, 0.390, 0.360 V | 0.385 / 0.445 / 0.532 V |
-| ss 0.665 V | 105 °C | 0.455, 0.425, 0.390, 0.350 V | 0.470, 0.445, 0.420, 0.400 V | same |
-| ff 0.735 V | 0 °C | 0.520, 0.500, 0.480, 0.470 V | 0.530, 0.515, 0.505, 0.485 V | 0.455 / 0.515 / 0.602 V |
-| ff 0.735 V | 105 °C | 0.560, 0.540, 0.515, 0.485 V | 0.570, 0.560, 0.535, 0.510 V | same |
+| Corner | Temp | Band 7's dead level | Other bands | Top of tuning / upper trip (VCTRL) | Bands dead at VDD |
+|---|---|---|---|---|---|
+| tt 0.70 V | 0 °C | 0.335 V | pass at 0.355 V | 0.374 / 0.415 V | 8 |
+| tt 0.70 V | 105 °C | 0.335 V | pass at 0.355 V | 0.373 / 0.415 V | 8 |
+| ss 0.665 V | 0 °C | below 0.272 V (no clock at its lower trip) | pass at 0.272 V | 0.339 / 0.392 V | 8 |
+| ss 0.665 V | 105 °C | below 0.273 V | pass at 0.273 V, band 3 not | 0.338 / 0.393 V | 8 |
+| ff 0.735 V | 0 °C | 0.410 V | pass at 0.430 V | 0.409 / 0.450 V | 8 |
+| ff 0.735 V | 105 °C | 0.430 V | pass at 0.450 V, bands 0 and 1 at VDD | 0.409 / 0.450 V | 6 |
 
-No band passes a clock at VCTRL = VDD at any point in the probe. Near the load's threshold a stage has
-too little gain at the clock frequency for its delay, so the swing decays stage by stage, and above the
-window the VBN floor leaves a tail 1–19 % of its current at the top of the window. Band 3 dies inside
-the lock window at ss and at tt 0 °C at T_min, band 2 at ss 0 °C. Three floor designs were tried and
-none kept, because a floor that holds band 3 at ss 0 °C caps the top band below T_max + h at ff 105 °C
-(Design failures, "Dead line"). In the product the logic's asynchronous reset asserts PRESET, which
-takes VCTRL to VPRE without a clock.
+Near the load's threshold a stage has too little gain at the clock frequency for its delay, so the
+swing decays stage by stage, and above the window the VBN floor leaves only a small tail current. The
+top band, which carries 4.09 fF for the reach at ff 105 °C, dies first: inside the window at tt and at
+its lower trip at ss. Three floor designs were tried and none kept, and the band plan could not keep the
+top band alive at ss without giving up the reach at ff 105 °C (Design failures, "Dead line", "Band plan,
+first study"). In the product the logic's asynchronous reset is planned to assert PRESET, which takes
+VCTRL to VPRE without a clock (design review F2).
 
 ### Forward path under mismatch
 
