@@ -1494,3 +1494,11 @@ once each, and every band takes the tables of its own level. Figures are by hand
   gives up the top reach at ff 105 °C (47.8 ps at the worst seed), and h cannot come lower than the
   climb's 11 steps of latency and one forced cycle (N_H at its least, 4). What remains is a slower climb
   with less latency, or a band plan for the hot corners with a window that tunes wider there.
+- **The loop bench had no preset at ss 105 °C, 2.4 GHz.** Symptom: in the CI run of c2f7bbd the loop
+  run stopped before its transient with "lock point outside band 2: 325.9 to 412.1 ps against 416.7
+  ps". Cause: the cover gap above, at the one point where the period falls in it: band 3 reads late at
+  the search level on its first edge, so the rule picks band 2, which tops out 4.6 ps short. The logic
+  does not stop there: its acquisition never reads late in band 2, and after ACQ_LIMIT updates it
+  presets, climbs and acquires once more in band 3. Fix: the preset follows that retry and starts the
+  loop in the band above when the picked band tops out short of the period (ca05b4b); the lock time
+  the retry costs is the model's to show.
