@@ -5,7 +5,8 @@ lock_point(corner, fref, folder, step) -> (band, lock_v), the same pick from onl
 
   band    the band the search of architecture §3 picks at this corner and period: each band's delay at the
           search level read from a first edge; the highest early band before the first late one after it,
-          or the band above it where the picked band tops out short of the period (the acquisition's retry).
+          or the band above it where the picked band tops out short of the period at the upper trip (the
+          acquisition's retry); between the top of tuning and the upper trip the acquisition goes on.
           Only band 0 presets and climbs (line.search_level: the lower trip, the climb's latency and N_H
           fine steps), and the logic reads every later band at that same VCTRL with the pump off
   lock_v  VCTRL where that band's delay equals the period
@@ -57,10 +58,28 @@ def on_curve(band, curve_v, curve_d, period_ps, start_ps=START_PS):
     return vpre_v, lock_v
 
 
+def above_top(corner, folder, band, volts, delays, period_ps):
+    """The picked band's curve carried on from the top of tuning to the upper trip, where the pump stops
+    the acquisition's UP steps, up to the first point past the period or the first with no far-end edge."""
+    print(f"# band {band} tops at {delays[-1]:.1f} ps at the top of tuning, short of {period_ps:.1f} ps: the "
+          "acquisition goes on up to the upper trip", flush=True)
+    volts, delays = list(volts), list(delays)
+    upper = pumpmeas.clamp_levels(corner.vdd).vhi
+    for k, v in enumerate(np.linspace(volts[-1], upper, CURVE_POINTS)[1:]):
+        d = line.step_runs(corner, folder, [(band, float(v))], 3e-9, f"preset_above{k}", STEP)[(band, float(v))][0]
+        if d is None:
+            break
+        volts.append(float(v))
+        delays.append(d)
+        if d >= period_ps:
+            break
+    return volts, delays
+
+
 def short_of_period(band, curve_d, period_ps):
-    """True where the picked band tops out short of the period. The logic's acquisition then never reads
-    late there, and after ACQ_LIMIT updates it presets, climbs and acquires once more in the band above,
-    so that band is where the loop locks."""
+    """True where the picked band tops out short of the period up to the upper trip. The logic's
+    acquisition then never reads late there, and after ACQ_LIMIT updates it presets, climbs and acquires
+    once more in the band above, so that band is where the loop locks."""
     if curve_d[-1] >= period_ps or band + 1 >= pumpmeas.BANDS:
         return False
     print(f"# band {band} tops at {curve_d[-1]:.1f} ps, short of {period_ps:.1f} ps: the acquisition retries "
@@ -104,6 +123,8 @@ def pick(corner, fref, folder, start_ps=START_PS, found=None):
     short of the lock point."""
     period_ps = 1e12 / fref
     band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP, found=found)
+    if delays[-1] < period_ps:
+        volts, delays = above_top(corner, folder, band, volts, delays, period_ps)
     if short_of_period(band, delays, period_ps):
         band += 1
         runs = line.step_runs(corner, folder, [(band, v) for v in volts], 3e-9, "preset_retry", STEP)

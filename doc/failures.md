@@ -1497,8 +1497,10 @@ once each, and every band takes the tables of its own level. Figures are by hand
 - **The loop bench had no preset at ss 105 °C, 2.4 GHz.** Symptom: in the CI run of c2f7bbd the loop
   run stopped before its transient with "lock point outside band 2: 325.9 to 412.1 ps against 416.7
   ps". Cause: the cover gap above, at the one point where the period falls in it: band 3 reads late at
-  the search level on its first edge, so the rule picks band 2, which tops out 4.6 ps short. The logic
-  does not stop there: its acquisition never reads late in band 2, and after ACQ_LIMIT updates it
-  presets, climbs and acquires once more in band 3. Fix: the preset follows that retry and starts the
-  loop in the band above when the picked band tops out short of the period (ca05b4b); the lock time
-  the retry costs is the model's to show.
+  the search level on its first edge, so the rule picks band 2, which tops out 4.6 ps short at the top
+  of tuning. The logic does not stop there: its acquisition goes on up to the upper trip, where the
+  pump stops UP steps, and the model locks band 2 there (model bench in the same run). Fix: the preset
+  carries the picked band's curve on to the upper trip when it tops out short at the top of tuning, and
+  where it is still short there, starts the loop in the band above, as the logic's acquisition retry
+  does (ca05b4b and the commit after it). The lock point then lies above the top of tuning, outside the
+  window that row 1 reads, so row 1 stays missed there.
