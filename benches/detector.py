@@ -166,7 +166,8 @@ def lock_point(c, fref, folder, found=None):
     lock point, not the delay to a tenth of a picosecond."""
     period_ps = 1e12 / fref
     band, d_search, volts, delays = preset.band_curve(c, folder, period_ps, "2p", "2p", "lock", found)
-    _, _, lock_v = preset.choose(d_search, volts, delays, period_ps)
+    band, volts, delays = preset.follow_acquisition(c, folder, band, volts, delays, period_ps, "2p", "lock")
+    _, lock_v = preset.on_curve(band, volts, delays, period_ps)
     return band, lock_v
 
 

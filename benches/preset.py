@@ -58,7 +58,7 @@ def on_curve(band, curve_v, curve_d, period_ps, start_ps=START_PS):
     return vpre_v, lock_v
 
 
-def above_top(corner, folder, band, volts, delays, period_ps):
+def above_top(corner, folder, band, volts, delays, period_ps, step=STEP, name="preset"):
     """The picked band's curve carried on from the top of tuning to the upper trip, where the pump stops
     the acquisition's UP steps, up to the first point past the period or the first with no far-end edge."""
     print(f"# band {band} tops at {delays[-1]:.1f} ps at the top of tuning, short of {period_ps:.1f} ps: the "
@@ -66,7 +66,7 @@ def above_top(corner, folder, band, volts, delays, period_ps):
     volts, delays = list(volts), list(delays)
     upper = pumpmeas.clamp_levels(corner.vdd).vhi
     for k, v in enumerate(np.linspace(volts[-1], upper, CURVE_POINTS)[1:]):
-        d = line.step_runs(corner, folder, [(band, float(v))], 3e-9, f"preset_above{k}", STEP)[(band, float(v))][0]
+        d = line.step_runs(corner, folder, [(band, float(v))], 3e-9, f"{name}_above{k}", step)[(band, float(v))][0]
         if d is None:
             break
         volts.append(float(v))
@@ -118,23 +118,29 @@ def band_curve(corner, folder, period_ps, search_step, curve_step, name="preset"
     return band, d_search, volts, [runs[(band, v)][0] for v in volts]
 
 
+def follow_acquisition(corner, folder, band, volts, delays, period_ps, step=STEP, name="preset"):
+    """(band, volts, delays) of the band the acquisition locks in, from the picked band's curve over the
+    window: that band's curve on to the upper trip where it tops out short of the period, else the band
+    above over the window (the retry)."""
+    if delays[-1] >= period_ps:
+        return band, volts, delays
+    above_v, above_d = above_top(corner, folder, band, volts, delays, period_ps, step, name)
+    if not short_of_period(band, above_d, period_ps):
+        return band, above_v, above_d
+    band += 1
+    runs = line.step_runs(corner, folder, [(band, v) for v in volts], 3e-9, f"{name}_retry", step)
+    if any(runs[(band, v)][0] is None for v in volts):
+        raise PresetError(f"no far-end edge on band {band}'s curve")
+    return band, list(volts), [runs[(band, v)][0] for v in volts]
+
+
 def pick(corner, fref, folder, start_ps=START_PS, found=None):
     """(band, vpre_v, lock_v) for `corner` (sim.Corner) at reference frequency `fref` (Hz), VPRE `start_ps`
     short of the lock point."""
     period_ps = 1e12 / fref
     band, d_search, volts, delays = band_curve(corner, folder, period_ps, STEP, STEP, found=found)
-    if delays[-1] < period_ps:
-        volts, delays = above_top(corner, folder, band, volts, delays, period_ps)
-    if short_of_period(band, delays, period_ps):
-        band += 1
-        runs = line.step_runs(corner, folder, [(band, v) for v in volts], 3e-9, "preset_retry", STEP)
-        if any(runs[(band, v)][0] is None for v in volts):
-            raise PresetError(f"no far-end edge on band {band}'s curve")
-        delays = [runs[(band, v)][0] for v in volts]
-        vpre_v, lock_v = on_curve(band, volts, delays, period_ps, start_ps)
-        return band, vpre_v, lock_v
-    picked, vpre_v, lock_v = choose(d_search, volts, delays, period_ps, start_ps)
-    assert picked == band
+    band, volts, delays = follow_acquisition(corner, folder, band, volts, delays, period_ps)
+    vpre_v, lock_v = on_curve(band, volts, delays, period_ps, start_ps)
     return band, vpre_v, lock_v
 
 
@@ -173,7 +179,8 @@ def lock_point(c, fref, folder, step=STEP, found=None):
         delays.append(d)
         if d >= period_ps:
             break
-    lock_v = line.curve_point(volts[:len(delays)], delays, period_ps)
+    band, volts, delays = follow_acquisition(c, folder, band, volts[:len(delays)], delays, period_ps, step, "pick")
+    lock_v = line.curve_point(volts, delays, period_ps)
     if lock_v is None:
         raise PresetError(f"lock point outside band {band}: {delays[0]:.1f} to {delays[-1]:.1f} ps "
                                  f"against {period_ps:.1f} ps")

@@ -161,16 +161,16 @@ def highest_lock_period(d_search, band, t_min_ps=line.T_MIN_PS, t_max_ps=line.T_
 def lock_points(c, folder, period_ps):
     """Band by the search rule at this period, the lock point, and the band's highest lock point as
     (VCTRL, period ps, first-edge delay ps) each. Both come from first-edge runs, as the loop bench's preset."""
-    _, top = line.clamp_range(c)
     band, d_search, volts, delays = preset.band_curve(c, folder, period_ps, SEARCH_STEP, CURVE_STEP, "ripple")
-    _, _, lock_v = preset.choose(d_search, volts, delays, period_ps)
+    band, volts, delays = preset.follow_acquisition(c, folder, band, volts, delays, period_ps, CURVE_STEP, "ripple")
+    _, lock_v = preset.on_curve(band, volts, delays, period_ps)
 
     high_ps = highest_lock_period(d_search, band)
     high_v = line.curve_point(volts, delays, high_ps)
     if high_v is None:
         print(f"# band {band} ends at {delays[-1]:.1f} ps, short of {high_ps:.1f} ps: its highest lock point "
-              "is taken at the top of the window")
-        high_v, high_ps = top, delays[-1]
+              "is taken at the curve's last point")
+        high_v, high_ps = volts[-1], delays[-1]
     points = [(lock_v, period_ps, float(np.interp(lock_v, volts, delays)))]
     # Within a few ps of the period the band's highest lock point sits a few mV from the lock point, inside
     # what the loop's own dither and drift cover, so it gets no run of its own.
