@@ -435,7 +435,7 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - Switched loads carry the spread of process and temperature, each band tunes no more than about 1.6:1 at every corner, about 5-8 bands, an upward scan from band 0 with the later bands read at the same level; the trips' devices split
      - line bench and line mismatch run at the search level of F8 (band 0 margin at ss 0 and 105 C, top reach, overlap against drift, dead level, no seed without a clock at its lock point); model bench lock time
-     - partly: eight bands (plan ``eight_e``, "Band plan study"), each at most 1.46-1.60:1 on the line bench, the window's top and upper trip lowered to 0.325 and 0.285 V below VDD, the later bands read at band 0's level, N_H 4; band 0 under mismatch and the lock point's clock are met at ss 0 C, while the top band passes no clock at ss and in 5 of 20 seeds at ff 105 C, the dead level stays below the upper trip plus 3 sigma, and band 6 and 7 do not overlap at ss 0 C (``signoff/pending`` dead_margin, vdd_dead_bands, top_dead_seeds_ss, top_dead_seeds_ff, band_overlap, lock_clock_seeds_ff); the trips' split is in "Clamp trips under mismatch" (Design failures)
+     - partly: eight bands (plan ``eight_e``, "Band plan study"), each at most 1.46-1.60:1 on the line bench, the window's top and upper trip lowered to 0.325 and 0.285 V below VDD, the later bands read at band 0's level, N_H 4; band 0 under mismatch (23.3 ps at the worst of 20 seeds) and the lock point's clock are met at ss 0 C, while the top band passes no clock at ss and in 5 of 20 seeds at ff 105 C, the dead level stays below the upper trip plus 3 sigma, and band 6 and 7 do not overlap at ss 0 C and row 1 is missed at ss 105 C, where band 0 tops out short of band 1's read at the search level (``signoff/pending`` band_cover, band_overlap, dead_margin, vdd_dead_bands, top_dead_seeds_ss, top_dead_seeds_ff, top_reach_seeds_ss, lock_clock_seeds_ss, lock_clock_seeds_ff; figures from the CI run of c2f7bbd); the trips' split is in "Clamp trips under mismatch" (Design failures)
    * - F2
      - Power-up leaves VCTRL at VDD, where no band passes a clock; a seeded part sat at VDD and never started
      - high
