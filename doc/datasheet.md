@@ -3,8 +3,10 @@
 A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASAP7 predictive models,
 0.7 V ±5 %, 0–105 °C. The receiver, line, converter, buffer and spine sit inside the loop, so the
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
-netlists in ngspice, or from the loop model where it says so, and names the run that made it. The runs
-named "CI" are the closing run of `bash .ci/run` on a fresh clone of 864f66f (8 cores); its per-row
+netlists in ngspice, or from the loop model where it says so, and names the run that made it. The
+eight-band line's figures are from `bash .ci/run` on a fresh clone of c2f7bbd (8 cores), "the CI run of
+c2f7bbd", and a few by hand where a section says so; runs named only "CI" are the closing run on the
+four-band line (864f66f), for blocks the band plan did not change (pump control, bias). The per-row
 table is `build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
 
@@ -135,35 +137,37 @@ through d_cosim on the transistor CLK_L, DEC and clamp status, starting in reloc
 VPRE picked by the search rule from the bench's own forward-path run (`benches/preset.py`), about
 15 ps short of lock. The reference comes through the upstream buffer's 50 Ω and 20 fF per pin. The run
 stops 7 CLK_L cycles after LOCKED, at most 80 updates, so the locked window holds 25 updates. The time
-step is T/200 of the run's own reference. Parallel devices run as one device each (585 devices), with
-KLU. The clamp references come from sources at the vpre cell's own taps at the corner. Runs: CI.
+step is T/200 of the run's own reference. Parallel devices run as one device each, with KLU. The clamp references come from sources at the vpre cell's own taps at the corner. Runs: CI.
 
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 3 / −19.4 ps | 16 / 15 | −1.47 ps | 1.67 ps | 1.524 mW | 15 | 1.19 ps | 9.2 ps | 473 s |
-| tt | 3.2 GHz | 1 / −16.1 ps | 16 / 15 | −1.76 ps | 2.55 ps | 1.215 mW | 14 | 1.26 ps | 9.1 ps | 421 s |
-| ss | 2.4 GHz | 1 / +45.7 ps | 24 / 22 | −1.14 ps | 2.56 ps | 0.868 mW | 14 | 1.30 ps | 13.3 ps | 484 s |
-| ss | 3.2 GHz | 0 / −7.7 ps | 16 / 15 | −1.05 ps | 2.38 ps | 0.970 mW | 14 | 1.20 ps | 13.3 ps | 412 s |
-| ff | 2.4 GHz | 3 / −24.0 ps | 20 / 16 | −1.80 ps | 2.01 ps | 1.415 mW | 15 | 1.33 ps | 6.5 ps | 482 s |
-| ff | 3.2 GHz | 3 / −19.0 ps | 15 / 15 | −0.95 ps | 1.30 ps | 2.048 mW | 15 | 1.13 ps | 6.5 ps | 443 s |
+| tt | 2.4 GHz | 4 / +17.1 ps | 12 / 15 | −1.55 ps | 3.30 ps | 1.373 mW | 12 | 1.61 ps | 9.2 ps | 614 s |
+| tt | 3.2 GHz | 2 / −13.3 ps | 16 / 15 | −1.49 ps | 2.80 ps | 1.372 mW | 13 | 1.37 ps | 9.1 ps | 632 s |
+| ss | 2.4 GHz | 2 / +57.5 ps | 28 / 24 | −1.17 ps | 2.73 ps | 0.963 mW | 14 | 1.37 ps | 13.3 ps | 636 s (by hand) |
+| ss | 3.2 GHz | 1 / −8.2 ps | 16 / 15 | −1.12 ps | 2.78 ps | 1.209 mW | 14 | 1.39 ps | 13.3 ps | 611 s |
+| ff | 2.4 GHz | 6 / −17.8 ps | 16 / 15 | −2.01 ps | 1.80 ps | 2.045 mW | 15 | 1.58 ps | 6.5 ps | 700 s |
+| ff | 3.2 GHz | 4 / −15.6 ps | 15 / 15 | −1.74 ps | 2.96 ps | 1.931 mW | 11 | 1.45 ps | 6.5 ps | 685 s |
 
 Every run reached lock and held it to the end (LOCKED from the RTL, no loss of lock), with one latch
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
-typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). The RTL declares lock one CLK_L cycle
-(four updates) after the bench's own 6-in-16 count, because DEC reaches it a cycle late. The first
+typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). Runs: the CI run of c2f7bbd, except ss
+2.4 GHz, which had no preset in that run and is by hand at d7e365b (`signoff sim signoff/deskew_dll.toml
+loop --corner ss_0v665_105c --at fref=2.4e9`). There the search picks band 2, which tops out 4.6 ps
+short of the period at the top of tuning, and the loop locks above the top of tuning at 0.3425 V, below
+the upper trip (0.394 V), as the acquisition does (row 1 is missed there, "Forward path"). The first
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
-CLK_L edge, then applies the preset band. The ss 2.4 GHz run starts late, not early: at release the
-preset has not settled, so the first update lies past the lock point. The far-end edge at ss is above
-the plan's 8 ps (design review R7, open). The preset band comes from the search at the one search level
-(design review F8), so tt 3.2 GHz now starts in band 1 at 0.376 V, where the model's search picks it,
-instead of band 2 at 0.318 V. Higher in a band's tuning the line draws less, and the loop's power there
-fell from 1.660 to 1.215 mW. The fast corner reads more, and row 7 judges typical only.
+CLK_L edge, then applies the preset band. A run that starts late (tt and ss 2.4 GHz) has a preset that
+has not settled at release. The far-end edge at ss is above the plan's 8 ps (design review R7, open).
+On the eight-band line the lock points sit lower in lighter bands' tuning than on the four-band line,
+so the loop draws 1.372 mW at tt 3.2 GHz (1.215 mW before); the fast corner reads more, and row 7
+judges typical only.
 
 ### Loop under mismatch
 
 `make loop-seeds` runs the loop bench with every transistor of every instance drawn on its own
 (`benches/loop.py --seed S`, σ = 15 mV), from the nominal part's preset band and VPRE, seven runs at
-once. Runs: `make loop-seeds` by hand at d2ce7c5, 8 cores shared with other work.
+once. Runs: `make loop-seeds` by hand at d2ce7c5 on the four-band line, 8 cores shared with other work;
+not run again on the eight-band line.
 
 | Corner | f | Seed | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Fewest reversals in 16 | Core time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -278,17 +282,20 @@ VCTRL to VPRE without a clock (design review F2).
 The line mismatch run (bench `line_mismatch`, `benches/line.py --mismatch`) draws every transistor of
 the receiver, the bias cell and each of the eleven stages on its own (σ = 15 mV, seeds 1–20), and each
 seed's trips from its own vpre cell and clamp comparators, swept on VBP. For each seed the bias cell's
-sweep gives the VCTRL that puts its VBP on each level; band 0 is read at the seed's lower trip plus the corner's 31 nominal fine steps at
-T_min and the top band at the seed's top of tuning at T_max, as the nominal bench reads its ends, at
-steps of at most 2 ps. Each seed's dead level runs only by hand (`make line-mismatch`, about 9.5 min a
-seed). Runs: CI.
+sweep gives the VCTRL that puts its VBP on each level; band 0 is read at the seed's own search level
+(its lower trip plus the 15 nominal fine steps) at T_min, the top band at the seed's top of tuning at
+T_max, and each seed's search picks a band at T_min and at T_max whose lock point must pass a clock.
+Each seed's dead level runs only by hand (`make line-mismatch`). Runs: the CI run of c2f7bbd.
 
-| Corner | Temp | Band 0 margin, worst seed (nominal) | Top band's reach, worst seed (nominal) | Seeds with no clock at the top | Trip σ, lower / upper | VBP − VCTRL σ | Core time |
-|---|---|---|---|---|---|---|---|
-| ss 0.665 V | 0 °C | −15.5 ps (20.2) | +837.5 ps (–) | 19 of 20 | 6.4 / 6.6 mV | 26.8 mV | 380 s |
-| ff 0.735 V | 105 °C | 149.8 ps (166.9) | −42.1 ps (+18.4) | 0 of 20 | 6.1 / 6.7 mV | 25.3 mV | 239 s |
+| Corner | Temp | Band 0 margin, worst seed (nominal) | Top band's reach, worst seed (nominal) | Seeds with no clock at the top | Seeds with no clock at their lock point | Trip σ, lower / upper | VBP − VCTRL σ | Core time |
+|---|---|---|---|---|---|---|---|---|
+| ss 0.665 V | 0 °C | 23.3 ps (47.3) | none (top band dead) | 20 of 20 | 0 of 20 | 6.4 / 6.6 mV | 25.8 mV | 1 354 s |
+| ss 0.665 V | 105 °C | 45.5 ps (62.7) | none (top band dead) | 20 of 20 | 2 of 20 (lock point above the top) | 6.7 / 6.6 mV | 26.3 mV | 1 249 s |
+| ff 0.735 V | 105 °C | 168.0 ps (177.6) | +47.8 ps (+158.3) | 5 of 20 | 1 of 20 | 6.1 / 6.6 mV | 24.8 mV | 1 279 s |
 
-Limits (project rows): band 0 margin ≥ 20 ps, top reach ≥ 0 ps, no seed without a clock at the top. The top reach is read over the seeds that pass a clock there, and at ss 0 °C the nominal top band passes none ("Line above the window").
+Limits (project rows): band 0 margin ≥ 20 ps, top reach ≥ 0 ps, no seed without a clock at the top or
+at its lock point. The top reach is read over the seeds that pass a clock there. On the four-band line
+the worst seed's band 0 margin was −15.5 ps at ss 0 °C and the worst top reach −42.1 ps at ff 105 °C.
 
 ## Detector
 
@@ -302,16 +309,16 @@ is replayed rather than shared because 41 returns on one far end would slow FB b
 far end's 150 fF of spine hardly moves with one latch's kickback. Mean and σ are the maximum-likelihood
 normal fit to each copy's switching interval; the offset is the reference at the pins less FB's 50 %
 crossing at the clock pin, at 3.2 GHz. The latch carries 390 Ω and 3.5 fF on each reference input
-against its aperture. Runs: CI.
+against its aperture. Runs: the CI run of c2f7bbd.
 
 | Corner | Temp | \|mean\| + 3σ | Mean | σ | Nominal | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 2.24 ps | +0.52 ps | 0.571 ps | +0.49 ps | 425 s |
-| tt | 105 °C | 3.65 ps | −1.41 ps | 0.746 ps | −1.53 ps | 399 s |
-| ss | 0 °C | 3.20 ps | +1.21 ps | 0.663 ps | +1.55 ps | 408 s |
-| ss | 105 °C | 3.00 ps | −0.64 ps | 0.784 ps | −0.45 ps | 398 s |
-| ff | 0 °C | 1.69 ps | −0.00 ps | 0.564 ps | +0.38 ps | 398 s |
-| ff | 105 °C | 3.30 ps | −1.76 ps | 0.511 ps | −1.64 ps | 374 s |
+| tt | 0 °C | 2.21 ps | +0.53 ps | 0.563 ps | +0.49 ps | 219 s |
+| tt | 105 °C | 3.66 ps | −1.41 ps | 0.749 ps | −1.52 ps | 221 s |
+| ss | 0 °C | 3.21 ps | +1.22 ps | 0.662 ps | +1.57 ps | 227 s |
+| ss | 105 °C | 3.00 ps | −0.65 ps | 0.784 ps | −0.45 ps | 224 s |
+| ff | 0 °C | 1.74 ps | +0.02 ps | 0.571 ps | +0.41 ps | 225 s |
+| ff | 105 °C | 3.36 ps | −1.76 ps | 0.533 ps | −1.60 ps | 215 s |
 
 Limit: 4 ps (row 3), met at every corner at 0 and 105 °C. The nominal sampling instant still falls about
 2 ps from 0 to 105 °C at every process, which the RC cannot follow, so it spans more than the plan's
@@ -333,31 +340,30 @@ reference cycles). Runs: CI.
 
 | Corner | Temp | f | Band | Lock point | p-p / slope | Highest lock point: p-p / slope | Core time |
 |---|---|---|---|---|---|---|---|
-| tt | 0 °C | 2.4 GHz | 3 | 0.316 V | 1.85 / 0.53 ps | same point | 150 s |
-| tt | 0 °C | 3.2 GHz | 2 | 0.316 V | 1.66 / 0.30 ps | 399.7 ps, 0.357 V: 1.59 / 0.42 | 224 s |
-| tt | 105 °C | 2.4 GHz | 3 | 0.333 V | 2.34 / 0.67 ps | same point | 134 s |
-| tt | 105 °C | 3.2 GHz | 2 | 0.330 V | 2.27 / 0.45 ps | 393.9 ps, 0.387 V: 1.75 / 0.47 | 180 s |
-| ss | 0 °C | 2.4 GHz | 1 | 0.328 V | 2.80 / 0.76 ps | same point | 142 s |
-| ss | 0 °C | 3.2 GHz | 0 | 0.331 V | 2.71 / 0.56 ps | same point | 129 s |
-| ss | 105 °C | 2.4 GHz | 1 | 0.360 V | 2.77 / 0.73 ps | same point | 130 s |
-| ss | 105 °C | 3.2 GHz | 0 | 0.363 V | 2.79 / 0.59 ps | same point | 107 s |
-| ff | 0 °C | 2.4 GHz | 3 | 0.401 V | 0.76 / 0.19 ps | same point | 112 s |
-| ff | 0 °C | 3.2 GHz | 3 | 0.357 V | 0.97 / 0.20 ps | 416.7 ps, 0.401 V: 0.76 / 0.19 | 201 s |
-| ff | 105 °C | 2.4 GHz | 3 | 0.438 V | 1.64 / 0.42 ps | same point | 101 s |
-| ff | 105 °C | 3.2 GHz | 3 | 0.377 V | 1.18 / 0.23 ps | 416.7 ps, 0.438 V: 1.65 / 0.42 | 202 s |
+| tt | 0 °C | 2.4 GHz | 4 | 0.335 V | 1.70 / 0.48 ps | same point | 119 s |
+| tt | 0 °C | 3.2 GHz | 2 | 0.350 V | 1.58 / 0.35 ps | 317.6 ps, 0.352 V: 1.39 / 0.27 | 208 s |
+| tt | 105 °C | 2.4 GHz | 4 | 0.359 V | 1.92 / 0.50 ps | same point | 120 s |
+| tt | 105 °C | 3.2 GHz | 3 | 0.331 V | 2.16 / 0.41 ps | 357.6 ps, 0.367 V: 1.70 / 0.38 | 197 s |
+| ss | 0 °C | 2.4 GHz | 2 | 0.315 V | 2.81 / 0.73 ps | same point | 130 s |
+| ss | 0 °C | 3.2 GHz | 0 | 0.328 V | 2.79 / 0.60 ps | 317.6 ps, 0.331 V: 2.77 / 0.59 | 226 s |
+| ss | 105 °C | 2.4 GHz | 2 | 0.342 V | 2.98 / 0.78 ps | same point | 106 s (by hand at d7e365b) |
+| ss | 105 °C | 3.2 GHz | 1 | 0.315 V | 3.36 / 0.72 ps | 342.8 ps, 0.340 V: 2.96 / 0.69 | 214 s |
+| ff | 0 °C | 2.4 GHz | 6 | 0.349 V | 0.81 / 0.22 ps | same point | 124 s |
+| ff | 0 °C | 3.2 GHz | 4 | 0.369 V | 0.91 / 0.19 ps | 329.0 ps, 0.378 V: 0.92 / 0.20 | 212 s |
+| ff | 105 °C | 2.4 GHz | 6 | 0.366 V | 1.20 / 0.31 ps | same point | 128 s |
+| ff | 105 °C | 3.2 GHz | 5 | 0.340 V | 1.88 / 0.38 ps | 378.0 ps, 0.393 V: 1.03 / 0.24 | 205 s |
 
-Limit: 6 ps p-p (row 5), met at every point; the slope stays within the plan's 0.8 ps per update. At
-ss, 2.4 GHz the search's choice lies within about 1 ps of the boundary between bands 1 and 2. Runs by
-hand before the reference's source impedance was in the line decks picked band 2 at ss 105 °C, where
-the loop locks just above the window's floor and the line's gain is highest: 5.71 ps p-p and 1.55 ps
-per update with 3 ps steps, 5.76 ps and 1.50 ps per update with 1 ps steps. That is within row 5, but
-the slope is about one fine step (design review R5).
+Limit: 6 ps p-p (row 5), met at every point (3.36 ps at worst, ss 105 °C 3.2 GHz); the slope stays
+within the plan's 0.8 ps per update. At ss 105 °C, 2.4 GHz the lock point lies above the top of tuning
+in band 2, where the acquisition takes it ("Forward path"). Runs: the CI run of c2f7bbd, except that
+point, which had no lock point in that run.
 
 The model bench measures the path's sensitivity to VDD where its own lock runs at 2.4 and 3.2 GHz end,
 adds it to the fits, and runs the model with the RTL through 2 µs of the same ripple after lock
-(`ripple_lol`, project row, 0 loss-of-lock events). The model reads the bands at the vpre cell's level,
-so at some conditions it locks one band lower than the search rule on transistors, where the
-sensitivity is smaller (`signoff/pending`, model-ripple-band).
+(`ripple_lol`, project row, 0 loss-of-lock events). The table below is from the four-band line (closing CI run of
+864f66f); on the eight-band line every condition again has 0 loss-of-lock events (CI run of c2f7bbd),
+and the sensitivities have not been compared again with the ripple bench's (`signoff/pending`,
+model-ripple-band).
 
 | Condition | Sensitivity 2.4 / 3.2 GHz | Far-end p-p in the model | Loss-of-lock events |
 |---|---|---|---|
@@ -377,30 +383,32 @@ instance draws its own offset (seeds 1–40). Each copy runs in a transient of i
 KLU) that stops once its reading is settled. The duty is the second far-end pulse's width at VDD/2 over
 the period, and a copy whose far end stops switching for the last of three periods (of five where three
 cut its pulse) counts as 0 or 100 %. The nominal bench (`duty_nominal`) runs the path without mismatch
-at a 1 ps cap. Runs: CI.
+at a 1 ps cap.
 
-| Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Core time |
-|---|---|---|---|---|---|---|
-| tt | 0 °C | 2.4 GHz | 29.03 % | 48.64 % | 9.22 % | 224 s |
-| tt | 0 °C | 3.2 GHz | 24.80 % | 48.89 % | 7.90 % | 193 s |
-| tt | 105 °C | 2.4 GHz | 31.87 % | 48.51 % | 10.13 % | 219 s |
-| tt | 105 °C | 3.2 GHz | 26.62 % | 48.92 % | 8.51 % | 189 s |
-| ss | 0 °C | 2.4 GHz | 44.71 % | 48.78 % | 14.50 % | 238 s |
-| ss | 0 °C | 3.2 GHz | 41.36 % | 48.70 % | 13.36 % | 178 s |
-| ss | 105 °C | 2.4 GHz | 47.76 % | 47.61 % | 15.12 % | 225 s |
-| ss | 105 °C | 3.2 GHz | 40.60 % | 48.01 % | 12.87 % | 196 s |
-| ff | 0 °C | 2.4 GHz | 55.02 % | 49.30 % | 18.11 % | 232 s |
-| ff | 0 °C | 3.2 GHz | 29.42 % | 48.73 % | 9.38 % | 211 s |
-| ff | 105 °C | 2.4 GHz | 51.87 % | 47.77 % | 16.55 % | 219 s |
-| ff | 105 °C | 3.2 GHz | 33.21 % | 48.58 % | 10.60 % | 192 s |
+| Corner | Temp | f | \|mean − 50\| + 3σ | Mean | σ | Lost clocks | Core time |
+|---|---|---|---|---|---|---|---|
+| tt | 0 °C | 2.4 GHz | 37.61 % | 48.23 % | 11.95 % | 1 of 40 | 216 s |
+| tt | 0 °C | 3.2 GHz | 38.88 % | 48.34 % | 12.41 % | 1 of 40 | 179 s |
+| tt | 105 °C | 2.4 GHz | 40.54 % | 47.98 % | 12.84 % | 1 of 40 | 208 s |
+| tt | 105 °C | 3.2 GHz | 25.65 % | 49.01 % | 8.22 % | 0 of 40 | 172 s |
+| ss | 0 °C | 2.4 GHz | 39.53 % | 48.30 % | 12.61 % | 1 of 40 | 215 s |
+| ss | 0 °C | 3.2 GHz | 40.25 % | 48.53 % | 12.93 % | 1 of 40 | 179 s |
+| ss | 105 °C | 2.4 GHz | 41.14 % | 47.91 % | 13.01 % | 1 of 40 | 176 s (by hand at d7e365b) |
+| ss | 105 °C | 3.2 GHz | 25.23 % | 48.81 % | 8.02 % | 0 of 40 | 180 s |
+| ff | 0 °C | 2.4 GHz | 28.24 % | 48.79 % | 9.01 % | 0 of 40 | 240 s |
+| ff | 0 °C | 3.2 GHz | 37.07 % | 48.27 % | 11.78 % | 1 of 40 | 186 s |
+| ff | 105 °C | 2.4 GHz | 30.93 % | 48.79 % | 9.91 % | 0 of 40 | 215 s |
+| ff | 105 °C | 3.2 GHz | 24.86 % | 49.20 % | 8.02 % | 0 of 40 | 174 s |
 
-Row 6 (50 ± 3 % at 3σ) is not met at any point. With VCTRL held at the nominal lock point, some
-copies' line passes no clock at all: 4 of 40 at ff 0 °C 2.4 GHz, 2 at ff 105 °C 2.4 GHz, 1–2 at every ss
-point and none at tt (the dead line of design review D2, here under mismatch). The nominal path holds
-the plan's 1 % systematic budget: 0.08–0.31 % at 3.2 GHz over the three corners (`duty_nominal`, CI).
+Row 6 (50 ± 3 % at 3σ) is not met at any point: 24.9–41.1 % on the eight-band line against 24.8–55.0 %
+on the four-band line (closing CI run of 60f6df7). With VCTRL held at the nominal lock point, one copy
+of 40 passes no clock at seven of the twelve points and none at the other five, against up to 4 of 40
+before; the points with a lost copy read 37–41 % and the others 25–31 %. The nominal path holds the
+plan's 1 % systematic budget: 0.06–0.46 % at 3.2 GHz over the three corners (`duty_nominal`). Runs:
+the CI run of c2f7bbd, except ss 105 °C 2.4 GHz, which had no lock point in that run.
 
-The spread comes from the line's stages. Eight-seed probes at tt 25 °C, 3.2 GHz (`aids/duty_probe.py`,
-by hand) with one block seeded at a time give σ 4.25 % for the stages' input pairs and 3.69 % for their
+The spread comes from the line's stages. Eight-seed probes on the four-band line at tt 25 °C, 3.2 GHz
+(`aids/duty_probe.py`, by hand) with one block seeded at a time give σ 4.25 % for the stages' input pairs and 3.69 % for their
 symmetric loads. The receiver gives 0.94 % and the converter and buffer 1.45 %. The bias, the tails and
 the band switches each stay below 0.1 %. A V_T offset in a stage moves its switching level, so the high
 pulse changes by 2 Vos/S (S = 11.7 mV/ps at every tap), and the eleven stages add as independent draws.
@@ -459,6 +467,12 @@ VBN sits at the bias cell's floor, the pump current is about 1/30 of that at the
 charge the sources put on the switch nodes as a pulse ends sets every ratio (design review D3, later
 work; Design failures, "Pump under mismatch, second round" and "Clamp window on VBP").
 
+On the eight-band line (CI run of c2f7bbd) the bench steps the pump's four current levels, and the
+lower margin counts the climb's latency and N_H = 4 fine steps. The up:down ratio over the widened
+range reads 2.249–10.43 (max) and −0.706 to 0.593 (min), and below the upper trip 1.107–1.224 and
+0.826–0.919, within 0.75–1.33 at every point; the margin, preset and settling rows pass at every
+point. The table above is from the four-band line.
+
 The table is the closing CI run of 864f66f, after the clamp comparators' and the vpre cell's devices were
 split (Design failures, "Clamp trips under mismatch"). Before the split (closing CI run of 60f6df7) the
 trips spread 17.1–33.8 mV σ (lower) and 14.9–20.2 mV σ (upper), VPRE 8.7–29.7 mV σ, and the taps
@@ -503,36 +517,37 @@ is the period (TURBO off), steps the reference period by +10 ps and, eight updat
 The rates are least-squares slopes of the far-end error over updates 1–6 after each step, and the
 agreement figure is the worse of the two. Runs: CI.
 
-| Condition | Lock time (worst of five) | Climbs (worst) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | VPRE, preset to 0.1 mV | Trips in VCTRL terms | Climb | Band 0 margin at the search level | Band at 2.4, 3.2 GHz: model / line rule | Core time |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 0 °C | 1.772 µs | 0.85 µs | 1.42 / 1.44 ps | 3.86 / 3.86 ps | 1.01 | +0.95 ps | 0.178 V, 32.4 ns | 0.292 / 0.480 V | 134 mV | 107.6 ps | 3, 1 / 3, 1 | 152 s |
-| tt 105 °C | 1.409 µs | 0.55 µs | 0.98 / 1.05 ps | 2.71 / 2.78 ps | 1.01 | −1.05 ps | 0.182 V, 33.2 ns | 0.281 / 0.486 V | 125 mV | 119.0 ps | 3, 2 / 3, 2 | 126 s |
-| ss 0 °C | 1.585 µs | 0.75 µs | 1.77 / 1.78 ps | 4.96 / 4.82 ps | 1.00 | +1.33 ps | 0.170 V, 47.5 ns | 0.279 / 0.456 V | 121 mV | 19.5 ps | 1, 0 / 1, 0 | 167 s |
-| ss 105 °C | 1.378 µs | 0.53 µs | 1.27 / 1.27 ps | 3.51 / 3.47 ps | 1.01 | −0.17 ps | 0.175 V, 49.1 ns | 0.270 / 0.459 V | 113 mV | 44.2 ps | 1, 0 / 1, 0 | 153 s |
-| ff 0 °C | 1.458 µs | 0.55 µs | 1.07 / 1.10 ps | 2.92 / 2.96 ps | 1.02 | +0.12 ps | 0.186 V, 21.5 ns | 0.305 / 0.505 V | 143 mV | 160.1 ps | 3, 3 / 3, 3 | 135 s |
-| ff 105 °C | 1.305 µs | 0.38 µs | 0.88 / 0.91 ps | 2.37 / 2.49 ps | 1.02 | −1.38 ps | 0.190 V, 22.0 ns | 0.289 / 0.513 V | 132 mV | 166.8 ps | 3, 3 / 3, 3 | 168 s |
+| Condition | Lock time (worst of five) | Fine step up / down at 3.2 GHz | Turbo up / down | α | Latch offset | VPRE, preset to 0.1 mV | Trips in VCTRL terms | Climb | Band 0 margin at the search level | Band at 2.4, 3.2 GHz: model / rule on transistors | Core time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 °C | 0.565 µs | 1.53 / 1.57 ps | 4.21 / 4.20 ps | 1.00 | +0.95 ps | 0.178 V, 32.5 ns | 0.292 / 0.413 V | 132 mV | 125.5 ps | 4, 2 / 4, 2 | 279 s |
+| tt 105 °C | 0.545 µs | 1.27 / 1.29 ps | 3.50 / 3.50 ps | 1.01 | −1.05 ps | 0.182 V, 33.3 ns | 0.281 / 0.414 V | 124 mV | 131.3 ps | 4, 3 / 4, 3 | 292 s |
+| ss 0 °C | 0.552 µs | 1.76 / 1.76 ps | 4.92 / 4.77 ps | 1.01 | +1.33 ps | 0.170 V, 47.5 ns | 0.279 / 0.393 V | 123 mV | 46.8 ps | 2, 0 / 2, 0 | 319 s |
+| ss 105 °C | 0.512 µs | 1.40 / 1.41 ps | 3.88 / 3.82 ps | 1.01 | −0.17 ps | 0.175 V, 49.0 ns | 0.270 / 0.394 V | 112 mV | 62.0 ps | 2, 1 / 2, 1 | 339 s |
+| ff 0 °C | 0.578 µs | 1.46 / 1.56 ps | 3.98 / 3.99 ps | 1.01 | +0.12 ps | 0.186 V, 21.5 ns | 0.305 / 0.433 V | 140 mV | 175.2 ps | 6, 4 / 6, 4 | 255 s |
+| ff 105 °C | 0.552 µs | 1.26 / 1.34 ps | 3.47 / 3.49 ps | 1.01 | −1.38 ps | 0.190 V, 22.1 ns | 0.289 / 0.435 V | 131 mV | 177.6 ps | 6, 5 / 6, 5 | 253 s |
 
-Lock time limit: 3 µs (row 8), met at every condition; the stretch aim of 1.5 µs is missed since every
-search climbs from the low preset to the lower trip (the climb column). Every locked D was within 2 ps
-of T. The band 0 margin (project row, design review C2) reads band 0 on the fits at the one search level
-that the line bench also reads: the fitted lower trip (in VCTRL terms through the nominal bias cell's VBP
-and the vpre cell's taps), then the climb's worst latency of 11 fitted fine steps and the N_H = 20 forced
-steps. The model's own climb, which crosses the trip in fewer steps, is printed beside it. The delays
-are first-edge ones, which a running clock shortens, so this margin errs low against the line bench's
-(19.5 ps against 20.5 ps at ss 0 °C, the row missed on the fits and met on the line bench). The model's
-band and the line rule's band on transistor reads at the same level agree at every condition (row
-band_pick_equal). A loop that runs and does not lock is given the run's length
-(12 µs) as its lock time. The deliberate pump fault (the vpre buffer's feedback on its output, so VPRE
-sits at the lower tap) is caught by the pump preset bench's nominal preset margin (−90.3 to −85.8 mV with the fault, over 6 conditions in the fault check of the CI run).
+Lock time limit: 3 µs (row 8), met at every condition, and the stretch aim of 1.5 µs is met too, since
+only band 0 presets and climbs (the climb column) and every later band is read after one settle cycle.
+Every locked D was within 2 ps of T. The band 0 margin (project row, design review C2) reads band 0 on
+the fits at the one search level that the line bench also reads: the fitted lower trip, then the climb's
+worst latency of 11 fitted fine steps and the N_H = 4 forced steps. The model's band and the search
+rule's band on transistor first edges at the same level agree at every condition (row band_pick_equal).
+The line bench's own picks, from running-clock reads, agree at every condition but one: at ss 105 °C
+and 2.4 GHz it picks band 3, which reads 414.8 ps there against the period's 416.7 ps, where the first
+edge reads late and the model picks band 2 (the cover gap of row 1, "Forward path"). The pump steps are
+measured once at each of the pump's four current levels and given to both bands of each level. A loop
+that runs and does not lock is given the run's length (12 µs) as its lock time. The deliberate pump
+fault (the vpre buffer's feedback on its output, so VPRE sits at the lower tap) is caught by the pump
+preset bench's nominal preset margin. Runs: the CI run of c2f7bbd.
 
 | Corner | f | Rate +10 ps: transistors / model | Error | Rate −10 ps: transistors / model | Error | α |
 |---|---|---|---|---|---|---|
-| tt | 2.4 GHz | 1.240 / 1.189 ps/update | 4.1 % | −1.394 / −1.349 | 3.3 % | 1.01 |
-| tt | 3.2 GHz | 1.309 / 1.334 ps/update | 1.9 % | −1.425 / −1.302 | 8.6 % | 1.01 |
-| ss | 2.4 GHz | 1.311 / 1.372 ps/update | 4.7 % | −1.403 / −1.373 | 2.2 % | 1.01 |
-| ss | 3.2 GHz | 1.284 / 1.269 ps/update | 1.1 % | −1.285 / −1.284 | 0.1 % | 1.01 |
-| ff | 2.4 GHz | 1.348 / 1.408 ps/update | 4.5 % | −1.401 / −1.379 | 1.6 % | 1.02 |
-| ff | 3.2 GHz | 1.128 / 1.105 ps/update | 2.0 % | −1.239 / −1.173 | 5.4 % | 1.02 |
+| tt | 2.4 GHz | 1.625 / 1.644 ps/update | 1.2 % | −1.784 / −1.739 | 2.5 % | 1.01 |
+| tt | 3.2 GHz | 1.421 / 1.427 ps/update | 0.4 % | −1.635 / −1.436 | 12.2 % | 1.01 |
+| ss | 2.4 GHz | 1.402 / 1.429 ps/update | 1.9 % | −1.524 / −1.456 | 4.5 % | 1.01 |
+| ss | 3.2 GHz | 1.450 / 1.464 ps/update | 1.0 % | −1.530 / −1.460 | 4.6 % | 1.01 |
+| ff | 2.4 GHz | 1.601 / 1.569 ps/update | 2.0 % | −1.749 / −1.602 | 8.4 % | 1.01 |
+| ff | 3.2 GHz | 1.495 / 1.490 ps/update | 0.3 % | −1.667 / −1.622 | 2.7 % | 1.01 |
 
 Agreement limit: 20 % at both signs. The whole-core runs start from cp's own
 operating point at their band and VCTRL; started from 0 V, the trim node was still slewing and the
@@ -557,39 +572,36 @@ reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (23.3 
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. Closing CI run (fresh clone of 864f66f, 8 cores, every
-bench in parallel), core-seconds against the lines of the run-time budget (architecture §8):
+and CI prints both for every run with the total. CI run of c2f7bbd (fresh clone, 8 cores, every bench in
+parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| pump | 6 | 2 759 s | 2 400 | 431–536 s |
-| loop | 6 | 2 715 s | 6 000 | 412–485 s |
-| line | 6 | 2 257 s | 2 400 | 270–447 s |
-| compare | 6 | 1 767 s | 3 000 | 230–367 s |
-| detector | 6 | 1 198 s | 2 400 | 182–215 s |
-| duty | 12 | 1 143 s | 3 000 | 82–112 s |
-| ripple | 12 | 1 020 s | 2 400 | 57–117 s |
-| pumpctl | 63 | 1 010 s | 2 400 | 13–33 s |
-| model | 6 | 901 s | 2 000 | 126–169 s |
-| line_mismatch | 2 | 618 s | none of its own | 240–380 s |
-| pump_preset | 6 | 140 s | 700 with rbias and logic | 18–30 s |
-| rbias | 6 | 119 s | in pump_preset's | 16–25 s |
-| logic | 1 | 5 s | in pump_preset's | 5 s |
-| duty_nominal | 3 | 56 s | none of its own | 17–20 s |
-| faults | 10 | 145 s | 2 100 | 2–20 s |
+| line_mismatch | 3 | 3 882 s | none of its own | 1 252–1 359 s |
+| line | 6 | 3 463 s | 2 400 | 504–718 s |
+| loop | 5 of 6 | 3 243 s | 6 000 | 612–701 s |
+| pump | 6 | 3 212 s | 2 400 | 495–587 s |
+| bandstep | 6 | 2 310 s | none of its own | 238–612 s |
+| compare | 6 | 2 292 s | 3 000 | 359–428 s |
+| duty | 11 of 12 | 2 163 s | 3 000 | 172–240 s |
+| ripple | 11 of 12 | 1 884 s | 2 400 | 119–226 s |
+| model | 6 | 1 737 s | 2 000 | 254–339 s |
+| detector | 6 | 1 331 s | 2 400 | 215–229 s |
+| pumpctl | 63 | 1 213 s | 2 400 | 14–40 s |
+| rbias | 6 | 217 s | 700 with pump_preset and logic | 33–39 s |
+| pump_preset | 6 | 126 s | in rbias's | 13–29 s |
+| duty_nominal | 3 | 121 s | none of its own | 35–47 s |
+| logic | 1 | 5 s | in rbias's | 5 s |
+| faults | 10 | 245 s | 2 100 | 3–41 s |
 
-The whole of `bash .ci/run` took 2 029 s against the budget's 75 minutes (the specification aims at 30),
-and the benches and the fault check took 15 855 core-s against 8 core-hours (28 800). A second run on a
-fresh clone of cc908ad, which changes only text, gave the same figures in 2 477 s and 19 381 core-s, with
-the pump bench at 3 073 and the line bench at 2 700 core-s, both over their lines.
-
-Since the closing run before (60f6df7: 3 419 s, 26 480 core-s, on a slower machine of the same kind;
-the same benches differ by about 2× between such machines):
-- The clamp comparators' larger pairs double ngspice's iterations a step in the pump bench, which is
-  now over its line (2 566 against 1 044 core-s by hand before and after the split, two runs at once).
-- The line bench reads the bands at the one search level with four more running-clock reads and one
-  pump step run a point, paid for by tuning curves at 1 ps steps.
-- The loop at tt 3.2 GHz starts in band 1, where the model's search picks it.
+The whole of `bash .ci/run` took 3 575 s against the budget's 75 minutes (the specification aims at
+30), and the benches and the fault check took 27 444 core-s against 8 core-hours (28 800). Three runs at
+ss 105 °C 2.4 GHz stopped before their transients in that run (no lock point); by hand they take
+636 (loop), 106 (ripple) and 176 core-s (duty), which brings the total to about 28 360 core-s, within
+the budget with little to spare. Against the four-band line's closing run (864f66f: 2 029 s, 15 855
+core-s) the eight bands double the line bench's reads and the model bench's line fits, the line
+mismatch run gains ss 105 °C and each seed's lock point, and the bandstep bench is new. The line, pump
+and line mismatch runs are over their own lines (`signoff/pending`, bench-time).
 
 ## Plots
 
