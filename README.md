@@ -22,26 +22,29 @@ REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B6 ─► d2s ─�
 
 Each row's worst figure over the specification's corners (tt 0.70 V, ss 0.665 V, ff 0.735 V; 0 and
 105 °C; 2.4 and 3.2 GHz where the row says so), from the schematic netlists in ngspice or from the loop
-model where it says so. Run: CI (`bash .ci/run` on a fresh clone of commit 864f66f, 8 cores).
+model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fresh clone of commit
+c2f7bbd, 8 cores), with the three runs at ss 105 °C 2.4 GHz that had no lock point there by hand at
+d7e365b.
 
 | Row of the specification | Worst figure | Limit | Status |
 |---|---|---|---|
-| 1. Band cover margin / overlap (line bench) | 8.9 ps / 39.9 % | ≥ 0 ps / ≥ 10 % | met |
-| 2. Static phase error (transistor loop) | −1.80 ps | ±10 ps | met |
-| 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.65 ps | ≤ 4 ps | met |
-| 4. Locked dither (transistor loop) | 2.56 ps p-p | ≤ 4 ps | met |
-| 5. Supply ripple, 20 mV 50 MHz (forward path) | 2.85 ps p-p | ≤ 6 ps | met |
-| 6. Duty cycle at the load, \|mean − 50\| + 3σ (40 seeds) | 55.0 % | ≤ 3 % | **not met** |
-| 7. Power at tt, 3.2 GHz (transistor loop) | 1.215 mW | ≤ 2 mW | met |
-| 8. Lock time from reset (model) | 1.77 µs | ≤ 3 µs (stretch 1.5) | met (stretch missed) |
-| Model against transistors, ±10 ps period step | 8.6 % | ≤ 20 % | met |
+| 1. Band cover margin / overlap (line bench) | −10.6 ps (ss 105 °C) / not read at ss (top band dead) | ≥ 0 ps / ≥ 10 % | **not met** at ss |
+| 2. Static phase error (transistor loop) | −2.01 ps | ±10 ps | met |
+| 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.66 ps | ≤ 4 ps | met |
+| 4. Locked dither (transistor loop) | 3.30 ps p-p | ≤ 4 ps | met |
+| 5. Supply ripple, 20 mV 50 MHz (forward path) | 3.36 ps p-p | ≤ 6 ps | met |
+| 6. Duty cycle at the load, \|mean − 50\| + 3σ (40 seeds) | 41.1 % | ≤ 3 % | **not met** |
+| 7. Power at tt, 3.2 GHz (transistor loop) | 1.372 mW | ≤ 2 mW | met |
+| 8. Lock time from reset (model) | 0.578 µs | ≤ 3 µs (stretch 1.5) | met (stretch met) |
+| Model against transistors, ±10 ps period step | 12.2 % | ≤ 20 % | met |
 | Lock on transistors at every corner and frequency | 6 of 6 | all | met |
-| Line passes a clock up to the upper trip + 3σ and at VDD (design review D2) | −175 mV; no band at VDD | ≥ 0 mV | **not met** |
-| Band 0 inside T_min at the search level, worst of 20 seeds at ss 0 °C (design review D1, F8) | −15.5 ps | ≥ 20 ps | **not met** |
+| VCTRL across a band change of the search (bandstep bench) | 0.0013 mV | ≤ 1 mV | met |
+| Line passes a clock up to the upper trip + 3σ and at VDD (design review D2) | −200 mV; 6–8 bands dead at VDD | ≥ 0 mV | **not met** |
+| Band 0 inside T_min at the search level, worst of 20 seeds at ss (design review D1, F8) | 23.3 ps | ≥ 20 ps | met |
 | Random jitter (stretch) | not built | ≤ 1 ps rms | open |
 | Bring-up code | not built | 0 failures | open |
 | Routed logic: setup, hold, route | not built | ≥ 0 ps, 0 | open |
-| CI run time on 8 cores (core time) | 2029 s (15 855 core-s) | 75 min (8 core-hours) | met |
+| CI run time on 8 cores (core time) | 3 575 s (27 444 core-s) | 75 min (8 core-hours) | met |
 
 Every figure with the run that made it is in `doc/datasheet.md`; each finding of the design reviews and
 its status is in `doc/design_review.rst`; design failures are in `doc/failures.md`. Every miss and every
