@@ -489,4 +489,4 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - h and the band overlap from the drift over the supply and temperature box (S1); the lock point at least the drift above the lower trip in the band the search picks
      - line bench drift; model bench drift run; transistor loop with a 35 mV drop and rise (outside CI)
-     - partly: with the bands read at the one search level (F8) the loop at tt 3.2 GHz locks in band 1, and a 35 mV drop and a 35 mV rise during lock both keep lock (``make loop-supply``, datasheet, "Supply step during lock"); the drift over the box is measured by hand (``aids/drift.py``), but the vpre cell's taps are not fixed drops below VDD, and the tracking rows and h from the drift are not built (``signoff/pending`` vpre-fixed-drop, track-margin)
+     - partly: with the bands read at the one search level (F8) the loop at tt 3.2 GHz locks in band 1 on the four-band line and in band 2 at 0.355 V on the eight-band line, and a 35 mV drop and a 35 mV rise during lock both keep lock on both (``make loop-supply``, datasheet, "Supply step during lock"); N_H is 4, so h is the climb's latency and one forced cycle; the drift over the box is measured by hand (``aids/drift.py``), but the vpre cell's taps are not fixed drops below VDD, and the tracking rows and h from the drift are not built (``signoff/pending`` vpre-fixed-drop, track-margin)
