@@ -861,14 +861,7 @@ class Reads:
 
 def scan(reads, T):
     """search() from band 0 up, each band read only when the search reaches it."""
-    picked = None
-    for b in range(BANDS):
-        d = reads.search(b)
-        if d is not None and T / 2 < d < T:
-            picked = b
-        elif picked is not None:
-            break
-    return picked
+    return search((reads.search(b) for b in range(BANDS)), T)
 
 
 def seed_pick(reads, T, start):

@@ -451,6 +451,12 @@ def test_seed_pick_falls_back_to_the_scan_on_reads_that_do_not_rise():
     assert line.seed_pick(reads, 312.5, 1) == line.search(delays, 312.5)
 
 
+def test_scan_reads_only_up_to_the_first_late_band_after_an_early_one():
+    reads = FakeReads([150.0 * 1.19 ** b for b in range(8)])
+    assert line.scan(reads, 312.5) == 4
+    assert sorted(b for _, b in reads.got) == [0, 1, 2, 3, 4, 5]
+
+
 def test_seed_pick_with_every_band_short_or_long_is_none():
     assert line.seed_pick(FakeReads([100.0 + b for b in range(8)]), 312.5, 3) is None
     assert line.seed_pick(FakeReads([400.0 + b for b in range(8)]), 312.5, 3) is None
