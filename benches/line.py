@@ -73,6 +73,9 @@ DEAD_CHECKED = 3          # the last periods of each part that must carry a full
 STEP_DEAD = "5p"
 # 3 sigma of the upper trip is taken as 60 mV until the pump bench measures it on the new comparators.
 TRIP_3SIGMA = 0.060
+# Supply and temperature corners of the box over which the loop must track (design review S1)
+BOX = [(0.665, 0.0), (0.665, 105.0), (0.735, 0.0), (0.735, 105.0)]
+BOX_SPARE = 1.4           # a band's first edge at another corner of the box against here, at most
 
 
 def clamp_range(c):
@@ -92,14 +95,19 @@ def window(c, folder):
     """The nominal part's search level (searchlevel.Level) and the VCTRL levels the pump clamps to: the
     lower trip, the top of tuning and the upper trip, each the VCTRL that puts VBP on it (the trips as the
     comparators read them)."""
+    trip_v, top, trip_hi, vpre, (x, vbn) = window_levels(c, folder)
+    found = searchlevel.level(trip_v, fine_steps(c, folder, trip_v, x, vbn), start_v=vpre)
+    return found, trip_v, top, trip_hi
+
+
+def window_levels(c, folder):
+    """The lower trip, the top of tuning and the upper trip in VCTRL, VPRE, and the bias sweep (VCTRL, VBN)."""
     cells = sim.netlist_text(["rx", "dstage", "rbias", "cp", "vpre"])
     levels = pumpmeas.clamp_levels(c.vdd)
     x, vbp, vbn = bias_curve(c, folder, sim.cells_include(folder, ["rx", "dstage", "rbias"]), "rbias", "search")
     lo_trip, hi_trip, on_vbp, vpre = trips(c, folder, cells, 0, float(np.interp(levels.top, x, vbn)))
     mapped = (lambda level: vctrl_for(x, vbp, level)) if on_vbp else (lambda level: level)
-    trip_v = mapped(lo_trip)
-    found = searchlevel.level(trip_v, fine_steps(c, folder, trip_v, x, vbn), start_v=vpre)
-    return found, trip_v, vctrl_for(x, vbp, levels.top), mapped(hi_trip)
+    return mapped(lo_trip), vctrl_for(x, vbp, levels.top), mapped(hi_trip), vpre, (x, vbn)
 
 
 def fine_steps(c, folder, v, bias_v, bias_vbn):
@@ -1062,6 +1070,59 @@ def overlaps(dmin, dmax):
     return out
 
 
+def box_corners(c):
+    """The corners of the supply and temperature box at this process, other than this run's own condition."""
+    return [(v, t) for v, t in BOX if abs(v - c.vdd) > 1e-6 or abs(t - c.temp) > 1e-6]
+
+
+def picks(d_search):
+    """The band the search picks at each of the N_PERIODS periods (None where none reads early)."""
+    return {float(T): search(d_search, T) for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS)}
+
+
+def track_margin(picked, ends):
+    """The least distance (ps) of a lock point to its band's ends at the other corners of the box, with
+    the band the search picked here: (margin, period, corner, band). `ends` holds {corner: (dmin, dmax)},
+    each a list by band; a missing end (no clock) counts -100."""
+    worst = None
+    for T, b in picked.items():
+        for corner, (low, high) in ends.items():
+            if b is None or low[b] is None or high[b] is None:
+                margin = -100.0
+            else:
+                margin = min(T - low[b], high[b] - T)
+            if worst is None or margin < worst[0]:
+                worst = (margin, T, corner, b)
+    return worst
+
+
+def box_ends(c, folder, bands, first_low, first_high):
+    """The ends of `bands` at each other corner of the box, read as the band ends are read here: the lower
+    end at T_min at that corner's lower trip and the upper end at T_max at its top of tuning (or where the
+    line passes no clock there, the highest of TOP_FALLBACKS levels below it that passes). The first-edge
+    reads of this run (ps, by band) set the runs' lengths. Returns {(vdd, temp): (dmin, dmax, window)}."""
+    out = {}
+    for vdd, temp in box_corners(c):
+        there = sim.Corner(c.name, vdd=vdd, temp=temp, **c.params)
+        sub = pump.sub_folder(folder, f"box_{vdd * 1e3:.0f}mv_{temp:g}c")
+        floor, top, trip_hi, _, _ = window_levels(there, sub)
+        low = running_reads(there, sub, [(b, floor) for b in bands], T_MIN_PS * 1e-12,
+                            {(b, floor): first_low[b] for b in bands}, "ends_tmin", spare=BOX_SPARE)
+        high, lost = {}, list(bands)
+        for k in range(TOP_FALLBACKS + 1):
+            v = top - k * (top - floor) / TOP_FALLBACKS
+            got = running_reads(there, sub, [(b, v) for b in lost], T_MAX_PS * 1e-12,
+                                {(b, v): first_high[b] for b in lost}, f"ends_tmax_{k}", spare=BOX_SPARE)
+            high |= {b: got[(b, v)][0] for b in lost if got[(b, v)][0] is not None}
+            lost = [b for b in lost if b not in high]
+            if not lost:
+                break
+        dmin = [low[(b, floor)][0] if b in bands else None for b in range(BANDS)]
+        dmax = [high.get(b) for b in range(BANDS)]
+        out[(vdd, temp)] = (dmin, dmax, (floor, top, trip_hi))
+    return out
+
+
 def top_sigma(delay, slope_ps_per_mv):
     """3 sigma (ps) of the top band's delay at its top: the line's level against VBP times the slope there,
     and the stages' own spread."""
@@ -1194,6 +1255,21 @@ def main():
                                                           f"({lap[1]:.1f} ps)") for b, lap in enumerate(laps)))
     ratios = [h / l for l, h in zip(dmin, dmax) if l is not None and h is not None]
 
+    # TRACKING OVER THE SUPPLY AND TEMPERATURE BOX
+    # The bands picked here, read again at the box's other corners, each in that corner's own window
+    picked_here = picks(d_search)
+    used = sorted({b for b in picked_here.values() if b is not None})
+    guess_low = {b: reads["first_low"][b] or dmin[b] for b in used}
+    guess_high = {b: reads["first_high"][b] or dmax[b] or 1.5 * guess_low[b] for b in used}
+    box = box_ends(c, folder, used, guess_low, guess_high)
+    drifts = []
+    for (vdd, temp), (low, high, (floor_e, top_e, hi_e)) in box.items():
+        print(f"# box {vdd:.3f} V, {temp:g} C: window {floor_e:.4f} to {top_e:.4f} V, upper trip {hi_e:.4f} V; "
+              + ", ".join(f"band {b} {fmt(low[b])} to {fmt(high[b])} ps" for b in used), flush=True)
+        drifts += [e - h for b in used for e, h in ((low[b], dmin[b]), (high[b], dmax[b]))
+                   if e is not None and h is not None]
+    track = track_margin(picked_here, {k: v[:2] for k, v in box.items()})
+
     # TOP BAND'S REACH
     last = BANDS - 1
     reach = slope = None
@@ -1221,6 +1297,12 @@ def main():
               "overlap_pct and overlap_ps print -100")
     sim.emit("overlap_pct", min(-100.0 if lap is None else lap[0] for lap in laps))
     sim.emit("overlap_ps", min(-100.0 if lap is None else lap[1] for lap in laps))
+    margin_t, period_t, corner_t, band_t = track
+    print(f"# least tracking room: {period_t:.1f} ps in band {band_t} at {corner_t[0]:.3f} V, {corner_t[1]:g} C")
+    sim.emit("track_margin_ps", margin_t)
+    if drifts:
+        sim.emit("track_drift_min_ps", min(drifts))
+        sim.emit("track_drift_max_ps", max(drifts))
     sim.emit("band0_margin_ps", T_MIN_PS - d_search[0] if d_search[0] is not None else -100.0)
     sim.emit("headroom_ps", headroom)
     if ratios:
