@@ -14,9 +14,14 @@ pump at the trip (searchlevel). Dead level: each band's highest VCTRL on a DEAD_
 trip plus 3 sigma up to VDD that passes a running clock at T_min and at T_max; VDD is tried for every band,
 the heaviest band is bisected, and the others are bisected only where they fail just above it.
 
+Tracking: the bands the search picks here over T_min..T_max are read again at the other corners of the
+supply and temperature box (0.665 and 0.735 V, 0 and 105 C) at this process, each corner in its own window
+(its trips and top of tuning through its own bias sweep), as the ends are read here. track_margin_ps is the
+least distance of a lock point to its band's ends there, over the periods, with the band picked here.
+
 Figures: cover_margin_ps, overlap_pct, overlap_ps, band0_margin_ps, headroom_ps, ratio_max, dmin_b<k>_ps,
-dmax_b<k>_ps, dmax_b<k>_v, search_ps_b<k>, band_line_2g4, band_line_3g2, top_reach_ps, top_3sigma_ps,
-top_margin_ps, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv, dead_margin_trip_mv,
+dmax_b<k>_ps, dmax_b<k>_v, search_ps_b<k>, track_margin_ps, track_drift_min_ps, track_drift_max_ps,
+band_line_2g4, band_line_3g2, top_reach_ps, top_3sigma_ps, top_margin_ps, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv, dead_margin_trip_mv,
 vdd_dead_bands, search_v (band 0), search_v_b<k>, search_trip_v, search_steps, search_step_mv_b0, floor_v,
 top_v.
 
@@ -50,7 +55,9 @@ N_PERIODS = 41            # periods checked for cover, T_MIN..T_MAX
 SETTLE_EDGES = 1          # reference edges before the one that is timed with a running clock
 T0 = 40e-12               # reference edge start
 STEP = "0.5p"             # max time step: edges are timed
-STEP_CLOCKED = "1p"       # max time step with a running clock (crossings interpolated)
+# With a running clock 2 ps steps read every end within 0.3 ps of 1 ps ones (ss 105 C, crossings
+# interpolated) in two thirds of the time.
+STEP_CLOCKED = "2p"       # max time step with a running clock
 # A running read takes its first edge from its own run. Its guess sets only the run's length, and a run
 # that ends before the timed edge is run again from the first edge it found.
 GUESS_STEP = 1.19         # first-edge delay of a band against the band below it, for the guesses

@@ -417,6 +417,27 @@ def test_cover_and_overlaps_of_three_bands():
     assert line.cover([230.0, 275.0], [200.0, None], [300.0, 400.0])[0] == -100.0
 
 
+# TRACKING OVER THE BOX
+def test_box_corners_leave_out_the_run_s_own_condition():
+    assert line.box_corners(sim.Corner("ss_0v665_105c", temp=105)) == [(0.665, 0.0), (0.735, 0.0), (0.735, 105.0)]
+    assert len(line.box_corners(sim.Corner("tt_0v70_25c", temp=0))) == 4
+
+
+def test_track_margin_takes_the_band_picked_here_at_every_other_corner():
+    d_search = [250.0, 330.0]
+    picked = line.picks(d_search)
+    assert set(picked.values()) == {0, 1}
+    wide = ([200.0, 280.0], [400.0, 500.0])
+    assert line.track_margin(picked, {(0.665, 0.0): wide})[0] == pytest.approx(
+        min(min(T - wide[0][b], wide[1][b] - T) for T, b in picked.items()))
+    # band 0 tops out at 340 ps at the hot corner while it is picked up to 330 ps here
+    short = ([200.0, 280.0], [340.0, 500.0])
+    margin, period, corner, band = line.track_margin(picked, {(0.665, 0.0): wide, (0.735, 105.0): short})
+    assert (corner, band) == ((0.735, 105.0), 0)
+    assert margin == pytest.approx(340.0 - max(T for T, b in picked.items() if b == 0))
+    assert line.track_margin(picked, {(0.665, 0.0): ([200.0, None], [400.0, 500.0])})[0] == -100.0
+
+
 def test_top_sigma_adds_the_level_and_the_stages():
     assert line.top_sigma(500.0, 2.0) == pytest.approx(3 * np.hypot(20.0, 20.0))
 
