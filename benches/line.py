@@ -20,8 +20,9 @@ supply and temperature box (0.665 and 0.735 V, 0 and 105 C) at this process, eac
 least distance of a lock point to its band's ends there, over the periods, with the band picked here.
 
 Figures: cover_margin_ps, overlap_pct, overlap_ps, band0_margin_ps, headroom_ps, ratio_max, dmin_b<k>_ps,
-dmax_b<k>_ps, dmax_b<k>_v, search_ps_b<k>, track_margin_ps, track_drift_min_ps, track_drift_max_ps,
-band_line_2g4, band_line_3g2, top_reach_ps, top_3sigma_ps, top_margin_ps, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv, dead_margin_trip_mv,
+dmax_b<k>_ps, dmax_b<k>_v, search_ps_b<k>, track_margin_ps, track_room_low_ps, track_room_high_ps,
+track_drift_min_ps, track_drift_max_ps, band_line_2g4, band_line_3g2, top_reach_ps, top_3sigma_ps,
+top_margin_ps, rx_delay_ps, clocked_shift_ps, dead_b<k>_v, dead_margin_mv, dead_margin_trip_mv,
 vdd_dead_bands, search_v (band 0), search_v_b<k>, search_trip_v, search_steps, search_step_mv_b0, floor_v,
 top_v.
 
@@ -1087,17 +1088,18 @@ def picks(d_search):
     return {float(T): search(d_search, T) for T in np.linspace(T_MIN_PS, T_MAX_PS, N_PERIODS)}
 
 
-def track_margin(picked, ends):
+def track_margin(picked, ends, side=None):
     """The least distance (ps) of a lock point to its band's ends at the other corners of the box, with
     the band the search picked here: (margin, period, corner, band). `ends` holds {corner: (dmin, dmax)},
-    each a list by band; a missing end (no clock) counts -100."""
+    each a list by band; a missing end (no clock) counts -100. With side "low" or "high", the distance to
+    that end alone."""
     worst = None
     for T, b in picked.items():
         for corner, (low, high) in ends.items():
             if b is None or low[b] is None or high[b] is None:
                 margin = -100.0
             else:
-                margin = min(T - low[b], high[b] - T)
+                margin = {"low": T - low[b], "high": high[b] - T}.get(side, min(T - low[b], high[b] - T))
             if worst is None or margin < worst[0]:
                 worst = (margin, T, corner, b)
     return worst
@@ -1307,6 +1309,8 @@ def main():
     margin_t, period_t, corner_t, band_t = track
     print(f"# least tracking room: {period_t:.1f} ps in band {band_t} at {corner_t[0]:.3f} V, {corner_t[1]:g} C")
     sim.emit("track_margin_ps", margin_t)
+    for side in ("low", "high"):
+        sim.emit(f"track_room_{side}_ps", track_margin(picked_here, {k: v[:2] for k, v in box.items()}, side)[0])
     if drifts:
         sim.emit("track_drift_min_ps", min(drifts))
         sim.emit("track_drift_max_ps", max(drifts))
