@@ -1504,3 +1504,36 @@ once each, and every band takes the tables of its own level. Figures are by hand
   where it is still short there, starts the loop in the band above, as the logic's acquisition retry
   does (ca05b4b and the commit after it). The lock point then lies above the top of tuning, outside the
   window that row 1 reads, so row 1 stays missed there.
+
+### Tracking over the supply and temperature box on the eight-band line (line bench, track_margin_ps)
+The line bench now reads the bands that its search picks over T_min to T_max again at the other corners
+of the supply and temperature box (0.665 and 0.735 V, 0 and 105 °C) at its process, each corner in its
+own window (the vpre cell's trips and the top of tuning through that corner's bias sweep). The row
+track_margin holds the lock point's least distance to its band's ends there. Runs by hand, one point
+each, with `signoff sim signoff/deskew_dll.toml line` at bce95dc (ss 105 °C) and 39649fa (tt 0 °C and
+ff 105 °C), 2 ps steps except the first ss run:
+
+| Point | Bands picked | Room to the lower end | Room to the upper end | track_margin_ps | Core-s |
+|---|---|---|---|---|---|
+| ss 105 °C | 1-3 | 8.4 ps (band 3, 0.665 V 0 °C) | −16.2 ps (band 1, 0.735 V 105 °C) | −16.2 (−15.9 at 2 ps steps) | 994 at 1 ps, 682 at 2 ps |
+| tt 0 °C | 2-4 | 8.9 ps (band 3, 0.665 V 0 °C) | −13.4 ps (band 3, 0.735 V 105 °C) | −13.4 | 665 |
+| ff 105 °C | 5-6 | −34.6 ps (band 6, 0.665 V 0 °C) | 32.0 ps (band 5, 0.665 V 105 °C) | −34.6 | 464 |
+
+- **No band holds its lock point over the whole box.** Symptom: track_margin_ps reads −13.4 to
+  −34.6 ps at the three points run. At tt 0 °C a lock in band 3 at 377.6 ps needs more than band 3
+  reaches at 0.735 V 105 °C (364.2 ps at the top of tuning). At ff 105 °C a lock in band 6 at 375.0 ps
+  falls below band 6's lower end at 0.665 V 0 °C (409.6 ps). At ss 105 °C band 1 cannot hold the periods
+  in the cover gap (row 1) even here. Cause: over the box a band's ends move by −95 to +111 ps
+  (track_drift_min_ps and track_drift_max_ps over the three points), most of it with temperature at
+  the top of a band and with supply at its bottom, while adjacent bands overlap by 9 to 73 ps (ss
+  105 °C) and h is 19 to 45 ps of band delay (ss 105 °C and tt 0 °C). The search leaves the lock point anywhere between h above the lower end and the
+  top, so only an overlap of about twice the drift would keep every lock point in its band (design
+  review R4 asks for an overlap of at least 2h with h from the drift). On this line that is an overlap
+  of about 200 ps, against a window that tunes 1.2:1 to 1.6:1 a band. Fix: none this round, and no
+  attempt yet. The routes are a band change while locked that keeps the far end's phase, a line whose
+  delay drifts less with temperature at a held VBP, or trips that are fixed drops below VDD
+  (vpre-fixed-drop), which would widen the window at 0.665 V by about 19 mV of VCTRL.
+- **2 ps steps for the running reads.** The line bench's running reads take 2 ps steps now (the seeded
+  run already did). At ss 105 °C every band end reads within 0.3 ps of the 1 ps run (cover −10.29
+  against −10.56 ps, track margin −15.87 against −16.17 ps), and the whole point with the box's reads
+  costs 682 core-s against 612 without them at 1 ps in the CI run of c2f7bbd.
