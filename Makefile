@@ -4,7 +4,7 @@ NETDIR   := build/netlist
 PYTHON   ?= python3
 XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: netlists loop loop-seeds loop-supply line line-mismatch unit test plots clean fits
+.PHONY: netlists loop loop-seeds loop-supply line line-mismatch unit test plots clean fits fits-box
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -68,6 +68,13 @@ line-mismatch: netlists
 # each stamped with the commit that made it.
 fits: netlists
 	$(PYTHON) model/write_fits.py
+
+# The fits the model bench's drift runs read (tests/cases/fits_box): the model bench at each process corner
+# at 0.665 and 0.735 V and at 0 and 105 C, four runs at once, each stamped with the commit that made it.
+# Outside CI for its cost (250-340 core-s a run, about 20 minutes on 4 cores); each run's output is in
+# build/fits-box.
+fits-box: netlists
+	$(PYTHON) model/write_fits.py --box
 
 # The datasheet's plots (doc/img), from the last `make line` and `make loop` runs.
 plots:

@@ -969,14 +969,16 @@ def main():
     ap.add_argument("--compare", action="store_true", help="compare the model with the transistor loop")
     ap.add_argument("--corner")
     ap.add_argument("--temp", type=float)
+    ap.add_argument("--vdd", type=float, help="supply at the corner's process (the drift box's fits)")
     ap.add_argument("--fref", type=float, help="compare: reference frequency")
     a = ap.parse_args()
     if a.fref:
         os.environ["SIGNOFF_FREF"] = str(a.fref)
-    c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
+    changes = {k: v for k, v in (("temp", a.temp), ("vdd", a.vdd)) if v is not None}
+    c = sim.Corner(a.corner, **changes)
     mode = "compare" if a.compare else "model"
     tag = f"-{c.env('fref', 3.2e9) / 1e9:g}g" if a.compare else ""
-    folder = sim.run_folder(f"{mode}-{c.name}-t{c.temp:g}{tag}")
+    folder = sim.run_folder(f"{mode}-{c.name}-t{c.temp:g}-v{c.vdd:g}{tag}")
     started = time.time()
     wall = {"start": started}
     text = sim.netlist_text()
