@@ -305,7 +305,15 @@ class Pump:
         # not it reads the same steps to 0.1 uV in up to 60 times the time (top point at tt 105 C). The
         # default stays as the fallback.
         loose = text.replace(".option method=trap rshunt=1e12\n", ".option method=trap rshunt=1e12 abstol=1e-10\n", 1)
-        sim.ngspice_first(self.folder, [("steps", loose, ""), ("steps_default", text, "with the default abstol")])
+        # At ss 0.735 V 0 C the run's operating point fails with either tolerance (trouble at xcp.pbias).
+        # cp's own operating point at rest there, given as a nodeset, lets it start.
+        def from_rest():
+            state = self.rest_state(0, v0, vpre)
+            nodes = " ".join(f"v(xcp.{node})={volts:.5g}" for node, volts in state.items())
+            return loose.replace("\n.tran ", f"\n.nodeset {nodes}\n.tran ", 1)
+
+        sim.ngspice_first(self.folder, [("steps", loose, ""), ("steps_default", text, "with the default abstol"),
+                                        ("steps_nodeset", from_rest, "from cp's operating point at rest")])
         d = fm.read_columns(self.folder / "steps.dat", 5 + legs)
         t, v = d[:, 0], d[:, 1]
 
