@@ -13,6 +13,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 # the model package at the root, imported before this script's own folder (and its name) comes first
 sys.path.insert(0, str(BENCHES.parent))
+from model.drift import BOX_DIR, BOX_TEMPS, DRIFT_FREFS, box_path, box_ramps, drift_runs  # noqa: E402
 from model.fits import load as load_fits  # noqa: E402
 from model.lockrun import LOCK_LIMIT_US, lock_runs  # noqa: E402
 from model.loop import Loop  # noqa: E402
@@ -305,6 +306,7 @@ class Pump:
         # not it reads the same steps to 0.1 uV in up to 60 times the time (top point at tt 105 C). The
         # default stays as the fallback.
         loose = text.replace(".option method=trap rshunt=1e12\n", ".option method=trap rshunt=1e12 abstol=1e-10\n", 1)
+
         # At ss 0.735 V 0 C the run's operating point fails with either tolerance (trouble at xcp.pbias).
         # cp's own operating point at rest there, given as a nodeset, lets it start.
         def from_rest():
@@ -892,6 +894,57 @@ def ripple_mode(c, folder, fits, fits_path, locks):
     return "; ".join(failed) or None
 
 
+def box_stamp(path):
+    """The commit a box fits file was made at, as printed with the drift runs."""
+    made = load_fits(path).get("commit")
+    if made is None:
+        return "no commit stamp"
+    return f"commit {made['head'][:12]}" + ("" if made["clean"] else " with local changes")
+
+
+def drift_mode(c, folder, box=BOX_DIR):
+    """The model and the logic locked at one corner of the supply and temperature box at this process, then
+    ramped to the opposite corner, from the committed box fits: the two ramps that start at this point's
+    temperature, at 2.4 and 3.2 GHz. Returns the failure text or None. A run that did not lock on its
+    start fits leaves no figure, and the rows fail on their own."""
+    if c.temp not in BOX_TEMPS:
+        print(f"# no drift runs at {c.temp:g} C: the box's ramps start at {' or '.join(f'{t:g}' for t in BOX_TEMPS)} C")
+        return None
+    ramps = [tuple(box_path(c.name, vdd, temp, box) for vdd, temp in ends)
+             for ends in box_ramps(c.temp)]
+    paths = sorted({p for ramp in ramps for p in ramp})
+    missing = [p.name for p in paths if not p.exists()]
+    if missing:
+        sys.exit(f"drift: no box fits {', '.join(missing)} (make fits-box)")
+    try:
+        for p in paths:
+            print(f"# box fits {p.stem}: {box_stamp(p)}")
+    except ValueError as exc:
+        sys.exit(f"drift: {exc}")
+
+    rows = drift_runs(ramps, DRIFT_FREFS, folder / "drift")
+    failed, no_figure = [], []
+    for r in rows:
+        where = f"{r['start']} to {r['end']} at {r['fref'] / 1e9:g} GHz"
+        if not r["ramped"]:
+            (failed if r["err"].startswith("run did not finish") else no_figure).append(f"drift {where}: {r['err']}")
+            continue
+        print(f"# drift {where}: {r['lol_events']} loss-of-lock events, {r['band_changes']} band changes, "
+              f"band {r['band_lock']} at {r['vctrl_lock_v']:.4f} V to band {r['band_end']} at {r['vctrl_end_v']:.4f} V, "
+              f"clamp room {r['clamp_room_mv']:.1f} mV while locked, worst |D - T| {r['worst_error_ps']:.2f} ps"
+              + ("" if r.get("first_loss_x") is None else f", first loss {r['first_loss_x']:.2f} into the ramp")
+              + (f"; {r['err']}" if r["err"] else ""))
+        if r["err"] and not r["lol_events"]:
+            no_figure.append(f"drift {where}: {r['err']} with no loss of lock seen")
+    if no_figure:
+        print("# no drift figure: " + "; ".join(no_figure))
+    elif not failed:
+        sim.emit("drift_lol_events", sum(r["lol_events"] for r in rows), "{:d}")
+        sim.emit("drift_band_changes", sum(r["band_changes"] for r in rows), "{:d}")
+        sim.emit("drift_clamp_room_mv", min(r["clamp_room_mv"] for r in rows))
+    return "; ".join(failed) or None
+
+
 def model_rate(fits, band, period, new_period, error_before):
     """The model from the transistors' error before a step: one update at the old period, then the
     phases of updates 1..RATE_UPDATES at the new one, and their rate."""
@@ -979,6 +1032,7 @@ def main():
     ap.add_argument("--temp", type=float)
     ap.add_argument("--vdd", type=float, help="supply at the corner's process (the drift box's fits)")
     ap.add_argument("--fref", type=float, help="compare: reference frequency")
+    ap.add_argument("--no-drift", action="store_true", help="model: leave out the drift runs (the fits' generator)")
     a = ap.parse_args()
     if a.fref:
         os.environ["SIGNOFF_FREF"] = str(a.fref)
@@ -1014,6 +1068,8 @@ def main():
         band_picks(c, folder, fits)
         failure, locks = model_mode(folder, fits_path)
         failure = "; ".join(f for f in (failure, ripple_mode(c, folder, fits, fits_path, locks)) if f) or None
+        if not a.no_drift:
+            failure = "; ".join(f for f in (failure, drift_mode(c, folder)) if f) or None
     else:
         try:
             compare_mode(c, folder, text, fits, pump)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model.drift import BOX_DIR, BOX_TEMPS, BOX_VDD, box_name  # noqa: E402
 from model.fits import load  # noqa: E402
 
 sys.path.insert(1, str(ROOT / "benches"))
@@ -17,11 +18,8 @@ import sim  # noqa: E402
 CONDITIONS = [("tt_0v70_25c", 0), ("ss_0v665_105c", 105), ("ff_0v735_0c", 0)]
 TARGET = ROOT / "tests" / "cases" / "fits"
 
-# the supply and temperature box at each process, for the model's drift runs
+# the processes of the supply and temperature box, for the model's drift runs
 BOX_CORNERS = ["tt_0v70_25c", "ss_0v665_105c", "ff_0v735_0c"]
-BOX_VDD = [0.665, 0.735]
-BOX_TEMPS = [0, 105]
-BOX_TARGET = ROOT / "tests" / "cases" / "fits_box"
 BOX_JOBS = 4                # model benches at once, one ngspice each
 
 
@@ -36,13 +34,10 @@ def commit():
     return {"head": git("rev-parse", "HEAD"), "clean": git("status", "--porcelain") == ""}
 
 
-def box_name(corner, vdd, temp):
-    return f"{corner}_v{vdd:g}_t{temp:g}"
-
-
 def bench(corner, vdd, temp, log=None):
     """One model bench run; returns its fits, or the reason it gave none."""
-    command = [sys.executable, "benches/model.py", "--corner", corner, "--temp", f"{temp:g}"]
+    # the drift runs read the box fits, which this script makes
+    command = [sys.executable, "benches/model.py", "--corner", corner, "--temp", f"{temp:g}", "--no-drift"]
     if vdd is not None:
         command += ["--vdd", f"{vdd:g}"]
     vdd = sim.Corner(corner).vdd if vdd is None else vdd
@@ -96,8 +91,8 @@ def box_fits(made):
 
     if commit() != made:
         sys.exit(f"the tree changed during the runs (was {made}): no fits copied")
-    BOX_TARGET.mkdir(parents=True, exist_ok=True)
-    stamp(written, BOX_TARGET, made)
+    BOX_DIR.mkdir(parents=True, exist_ok=True)
+    stamp(written, BOX_DIR, made)
     if failures:
         sys.exit("no fits for: " + "; ".join(failures) + f" (logs in {logs.relative_to(ROOT)})")
 
