@@ -140,9 +140,10 @@ def ramp_cycles(ramp_us, period_s):
     return math.ceil(ramp_us * 1e-6 / (16 * period_s))
 
 
-def drift_runs(ramps, frefs_hz, workdir, ramp_us=RAMP_US, sources=None, toplevel="dll_logic"):
+def drift_runs(ramps, frefs_hz, workdir, ramp_us=RAMP_US, n_h=None, sources=None, toplevel="dll_logic"):
     """Lock on each ramp's start fits, then ramp to its end fits, model and RTL in one run. `ramps` is a
-    list of (start fits path, end fits path). A ramp and frequency with no row gets one saying why."""
+    list of (start fits path, end fits path); n_h, where given, is written to the N_H register before the
+    lock (a study by hand, never the bench). A ramp and frequency with no row gets one saying why."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "drift_runs.json"
@@ -150,6 +151,8 @@ def drift_runs(ramps, frefs_hz, workdir, ramp_us=RAMP_US, sources=None, toplevel
     pairs = [[str(Path(a).resolve()), str(Path(b).resolve())] for a, b in ramps]
     env = {"DRIFT_RAMPS": json.dumps(pairs), "DRIFT_FREFS": json.dumps([float(f) for f in frefs_hz]),
            "DRIFT_RAMP_US": str(ramp_us), "DRIFT_OUT": str(out.resolve())}
+    if n_h is not None:
+        env["DRIFT_N_H"] = str(int(n_h))
     try:
         outcome = run_cocotb(toplevel, "drift_cases", workdir, env, sources)
     except Exception as exc:

@@ -16,7 +16,7 @@ def condition(fits):
     return f"{fits['corner']}, {fits['vdd']:g} V, {fits['temp']:g} C"
 
 
-async def drift_run(dut, start, end, fref, ramp_us):
+async def drift_run(dut, start, end, fref, ramp_us, regs=None):
     period = 1 / fref
     period_ps = period * 1e12
     ramp, hold = ramp_cycles(ramp_us, period), ramp_cycles(END_HOLD_US, period)
@@ -24,7 +24,8 @@ async def drift_run(dut, start, end, fref, ramp_us):
     row = {"start": condition(start), "end": condition(end), "fref": fref, "ramp_us": ramp_us, "ramped": False}
 
     # LOCK ON THE START FITS
-    lock, harness, side = await lock_from_reset(dut, start, fref, keep=True, extra_cycles=ramp + hold + 8)
+    lock, harness, side = await lock_from_reset(dut, start, fref, regs=regs, keep=True,
+                                                extra_cycles=ramp + hold + 8)
     loop, trace = harness.loop, harness.trace
     row |= {"band_lock": lock["band"], "vctrl_lock_v": lock["v"], "err": None}
     if not lock["locked"]:
@@ -76,12 +77,13 @@ async def drift_run(dut, start, end, fref, ramp_us):
 @cocotb.test()
 async def drift_cases(dut):
     ramp_us = float(os.environ["DRIFT_RAMP_US"])
+    regs = {"n_h": int(os.environ["DRIFT_N_H"])} if os.environ.get("DRIFT_N_H") else None
     rows = []
     for start_path, end_path in json.loads(os.environ["DRIFT_RAMPS"]):
         start, end = load(start_path), load(end_path)
         for fref in json.loads(os.environ["DRIFT_FREFS"]):
-            row = await drift_run(dut, start, end, fref, ramp_us)
-            row |= {"start_path": start_path, "end_path": end_path}
+            row = await drift_run(dut, start, end, fref, ramp_us, regs)
+            row |= {"start_path": start_path, "end_path": end_path, "n_h": (regs or {}).get("n_h")}
             rows.append(row)
             dut._log.info(f"drift {Path(start_path).stem} to {Path(end_path).stem} at {fref / 1e9:.3f} GHz: {row}")
             with open(os.environ["DRIFT_OUT"], "w") as fh:
