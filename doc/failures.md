@@ -1504,3 +1504,42 @@ once each, and every band takes the tables of its own level. Figures are by hand
   where it is still short there, starts the loop in the band above, as the logic's acquisition retry
   does (ca05b4b and the commit after it). The lock point then lies above the top of tuning, outside the
   window that row 1 reads, so row 1 stays missed there.
+
+### Drift ramps across the supply and temperature box (model bench, rows drift_lol and drift_band_changes; design review S1, F10)
+The model and the logic lock on the box fits of one corner of the box (0.665 or 0.735 V, 0 or 105 °C, at
+the corner's process) and then follow the tables linearly to the opposite corner over 20 µs, with VCTRL
+moved by the supply's change because the loop capacitor is tied to VDD, and hold 2 µs there. Box fits
+from `make fits-box` at 30bb707 (committed in 57cbfee). All twelve ramps at 2.4 and 3.2 GHz were run by
+hand with `model.drift.drift_runs` at c6e1c7e (24 runs, 26 s on one core).
+
+- **Pump steps run without an operating point at ss 0.735 V 0 °C.** Symptom: the first `make fits-box`
+  (69c1458) gave no fits there. "Transient op failed, timestep too small", trouble at xcp.pbias, with
+  both current tolerances. Cause: ngspice's gmin and source stepping do not find cp's bias loop from the
+  default start at that condition. Fix: a third try starts from cp's own operating point at rest, given
+  as a nodeset (f35291b). Every other condition takes the first try as before.
+- **Lock is lost on five of the six points at N_H = 4.** Symptom: per point the sums over its four runs
+  read as follows.
+
+  | Point | Loss-of-lock events | Band changes | Least clamp room while locked |
+  |---|---|---|---|
+  | tt 0 °C | 1 | 7 | −1.3 mV |
+  | tt 105 °C | 1 | 7 | −1.2 mV |
+  | ss 0 °C | 1 | 4 | −0.9 mV |
+  | ss 105 °C | 1 | 4 | −1.4 mV |
+  | ff 0 °C | 0 | 0 | 0.1 mV |
+  | ff 105 °C | 2 | 7 | −1.6 mV |
+
+  The losses are tt 2.4 GHz from 0.735 V at either temperature (band 5), ss 3.2 GHz from 0.665 V 0 °C
+  (band 0) and from 0.735 V 105 °C (band 2), and ff 3.2 GHz from 0.735 V 105 °C (band 5). After each
+  loss the logic searches again from band 0 and locks one band lower (two bands higher at ss from
+  0.665 V), so every run ends locked. Cause: the picked band's lock point at the far corner lies
+  outside that corner's trips. It lies 8.3 to 26.7 mV below the lower trip in the four runs that fall
+  from 0.735 V, and band 0 cannot reach 312.5 ps at all at ss 0.735 V 105 °C. Across a diagonal the lock
+  point moves 41 to 106 mV, while each trip moves at most 42 mV with the supply, and the search places
+  the lock point within h of the lower trip. Four of the runs that keep lock come within 0.6 mV of a
+  trip.
+- **N_H alone does not give room both ways.** The same 24 runs with N_H written as 8, 12 and 16 (study
+  by hand, `drift_runs(..., n_h=N)`) lose lock on 5, 3 and 3 points. A larger h lifts the lock points
+  of the falling ramps off the lower trip, but it picks lower bands, which then reach the upper trip on
+  the rising ramps (tt 2.4 GHz from 0.665 V 0 °C at N_H = 8 and more). Not fixed here. The band plan's
+  overlap and the taps' movement with the supply (see the drift entry above) decide the room.
