@@ -53,7 +53,7 @@ async def drift_run(dut, start, end, fref, ramp_us, regs=None):
         locked.append(side.locked())
         lol.append(side.lol())
         bands.append(loop.band)
-        if first_loss is None and (locked[-2] == 1 and locked[-1] != 1 or lol[-1] and not lol[-2]):
+        if first_loss is None and ((locked[-2] == 1 and locked[-1] != 1) or (lol[-1] and not lol[-2])):
             first_loss = k / ramp
         if side.err() and logic_err is None:
             logic_err = f"logic error {side.err()} in state {side.state()} at {k} cycles into the ramp"
