@@ -71,7 +71,7 @@ fits: netlists
 
 # The fits the model bench's drift runs read (tests/cases/fits_box): the model bench at each process corner
 # at 0.665 and 0.735 V and at 0 and 105 C, four runs at once, each stamped with the commit that made it.
-# Outside CI for its cost (250-340 core-s a run, about 20 minutes on 4 cores); each run's output is in
+# Outside CI for its cost (260-400 core-s a run, about 18 minutes on 4 cores); each run's output is in
 # build/fits-box.
 fits-box: netlists
 	$(PYTHON) model/write_fits.py --box
