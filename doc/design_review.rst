@@ -109,8 +109,8 @@ Second reading of the plan (S1-S3)
      - Supply and temperature drift exceeds h = 20 ps of downward range
      - high
      - Clamp window and VPRE a fixed drop below VDD; h set from the drift in that frame (band plan)
-     - line bench drift runs; model bench drift (not built yet)
-     - open: the clamp window and VPRE are now a fixed drop below VDD; h and the band plan from the drift in that frame are next (pending case-S1-drift)
+     - line bench ``track_margin_ps`` over the box; model bench drift ramps corner to opposite corner
+     - open: both rows are built and missed; over the box a band's ends move by up to 111 ps against overlaps of 9 to 73 ps, and no N_H gives room both ways (``signoff/pending`` track_margin, drift_lol, case-S1-drift)
    * - S2
      - The model's detector does not wrap at T/2, so cold starts never test the search
      - medium
@@ -477,7 +477,7 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - high
      - One search level: the lower trip plus the synchroniser's latency in climb steps plus N_H fine steps, with the corner's steps; the latency counts toward h
      - line bench and line mismatch run at that level; model bench; logic bench case at the worst seed's margin
-     - partly: one definition of the search level (``benches/searchlevel.py``), band 0's climb and every band read there, is read by the line bench, its mismatch run, the preset pick, the detector, the bandstep bench and the model bench; the latency counts toward h and N_H is 4, so band 0's margin at ss 0 C is 47.7 ps nominal and 23.3 ps at the worst of 20 seeds (line and line mismatch benches by hand, Design failures, "N_H on the eight-band line"); h is not yet set from the drift (``signoff/pending`` track-margin)
+     - partly: one definition of the search level (``benches/searchlevel.py``), band 0's climb and every band read there, is read by the line bench, its mismatch run, the preset pick, the detector, the bandstep bench and the model bench; the latency counts toward h and N_H is 4, so band 0's margin at ss 0 C is 47.7 ps nominal and 23.3 ps at the worst of 20 seeds (line and line mismatch benches by hand, Design failures, "N_H on the eight-band line"); h is not set from the drift, because N_H of 8 to 16 does not give room both ways in the model's drift ramps (``signoff/pending`` case-S1-drift)
    * - F9
      - REF_LOST on the CLK_L reset would freeze the heartbeat, so the host cannot see the reference return
      - high
@@ -488,5 +488,5 @@ load (F2-F5), and the logic's recovery from a lost reference or a dead line (F2,
      - Locked at tt 3.2 GHz in band 2 at 0.318 V, a 35 mV supply drop puts VBP on the lower trip and the loop loses lock
      - high
      - h and the band overlap from the drift over the supply and temperature box (S1); the lock point at least the drift above the lower trip in the band the search picks
-     - line bench drift; model bench drift run; transistor loop with a 35 mV drop and rise (outside CI)
-     - partly: with the bands read at the one search level (F8) the loop at tt 3.2 GHz locks in band 1 on the four-band line and in band 2 at 0.355 V on the eight-band line, and a 35 mV drop and a 35 mV rise during lock both keep lock on both (``make loop-supply``, datasheet, "Supply step during lock"); N_H is 4, so h is the climb's latency and one forced cycle; the drift over the box is measured by hand (``aids/drift.py``), but the vpre cell's taps are not fixed drops below VDD, and the tracking rows and h from the drift are not built (``signoff/pending`` vpre-fixed-drop, track-margin)
+     - line bench ``track_margin_ps``; model bench drift ramps (rows drift_lol, drift_band_changes); transistor loop with a 35 mV drop and rise (outside CI)
+     - partly: with the bands read at the one search level (F8) the loop at tt 3.2 GHz locks in band 1 on the four-band line and in band 2 at 0.355 V on the eight-band line, and a 35 mV drop and a 35 mV rise during lock both keep lock on both (``make loop-supply``, datasheet, "Supply step during lock"); N_H is 4, so h is the climb's latency and one forced cycle; the drift over the box is measured by hand (``aids/drift.py``), but the vpre cell's taps are not fixed drops below VDD (``signoff/pending`` vpre-fixed-drop); the tracking rows are built and missed: track_margin_ps −13.4 to −34.6 ps at three points by hand, and the model's ramps lose lock at five of six points (``signoff/pending`` track_margin, drift_lol, drift_band_changes)

@@ -211,16 +211,42 @@ and locks at 0.355 V, lower in its band's tuning:
 
 Both steps keep lock with no blocked update. The drop takes VCTRL to 0.318 V and the rise to 0.393 V,
 above the top of tuning, so a 35 mV step uses about half of the room on either side of this lock
-point; the drift over the whole supply and temperature box is not yet a row (`signoff/pending`,
-track-margin).
+point. The drift over the whole supply and temperature box is held by the rows below.
 
 Both steps keep lock. Before the search level was read where the logic makes it, the bench locked this
 case in band 2 at 0.321 V, and the same −35 mV step left VBP 1.2 mV above the lower tap (at 951da17).
 With the taps held at their 0.70 V levels instead, that lock point lost lock, as design review F10
 describes (Design failures, "Drift over the supply and temperature box"). The vpre cell's taps follow
 about 0.44 (VLO) and 0.69 (VHI) of a supply change, so they are not the fixed drops below VDD that the
-level table gives, and the drift over the whole supply and temperature box is not yet held by a row
-(`signoff/pending`, vpre-fixed-drop and track-margin).
+level table gives (`signoff/pending`, vpre-fixed-drop).
+
+### Tracking over the supply and temperature box
+
+Two rows hold the drift that the loop must track at each process (design review S1, F10). The line
+bench reads the bands that its search picks again at the other corners of the box (0.665 and 0.735 V,
+0 and 105 °C), each in that corner's own window, and prints the lock point's least distance to its
+band's ends there (track_margin_ps). The model bench locks the model with the logic on the fits of one
+corner of the box and follows the tables to the opposite corner over 20 µs, with VCTRL moved by the
+supply's change, then holds 2 µs (rows drift_lol and drift_band_changes, both 0). Its box fits come
+from `make fits-box` at 30bb707 and are committed with their generator.
+
+| Point | track_margin_ps (room below / above) | Drift of the picked bands' ends | Model ramps: losses of lock / band changes |
+|---|---|---|---|
+| tt 0 °C | −13.4 (8.9 / −13.4) | −94.7 to +35.6 ps | 1 / 7 |
+| tt 105 °C | not run by hand | | 1 / 7 |
+| ss 0 °C | not run by hand | | 1 / 4 |
+| ss 105 °C | −16.2 (8.4 / −16.2) | −50.3 to +98.4 ps | 1 / 4 |
+| ff 0 °C | not run by hand | | 0 / 0 |
+| ff 105 °C | −34.6 (−34.6 / 32.0) | +0.4 to +110.5 ps | 2 / 7 |
+
+The line bench figures are by hand at bce95dc (ss 105 °C) and 39649fa (tt 0 °C, ff 105 °C). The model
+figures are from all 24 ramps by hand at c6e1c7e. Every model run ends locked with |D − T| ≤ T/2,
+but no band holds its lock point over the whole box. The tops fall by up to 95 ps from 0 to 105 °C,
+and the bottoms rise by up to 111 ps from 0.735 to 0.665 V, against band overlaps of 9 to 73 ps. Raising
+N_H lifts the lock points off the lower trip but picks lower bands, which then reach the upper trip
+(N_H of 8, 12 and 16 leave 5, 3 and 3 points with a loss), so N_H stays 4. The rows are on
+`signoff/pending` (Design failures, "Tracking over the supply and temperature box on the eight-band
+line" and "Drift ramps across the supply and temperature box").
 
 ## Forward path
 
