@@ -1414,8 +1414,8 @@ signoff/deskew_dll.toml line --corner C --at temp=T`) at the commits named.
     23.3 ps. Kept.
   A lock at 2T is silent and stays, while a lock point near the lower trip shows on the clamp status and
   ends in a fresh search, so band 0's margin under mismatch comes first. The tracking room against the
-  drift over the supply and temperature box (S1) is not yet a row (track-margin on the open items); every
-  h above leaves less room than that drift.
+  drift over the supply and temperature box (S1) was not yet a row then (it is now, "Tracking over the
+  supply and temperature box on the eight-band line"); every h above leaves less room than that drift.
 - **Later bands read at their own pump level's climb.** Symptom: the line bench read band k at the
   lower trip plus 19 steps of band k's own pump level (0.2898-0.3064 V at ss 0 °C), as if every band
   preset and climbed. Cause: the search level's definition was left from the four-band logic; the
