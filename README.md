@@ -23,12 +23,11 @@ REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B6 ─► d2s ─�
 Each row's worst figure over the specification's corners (tt 0.70 V, ss 0.665 V, ff 0.735 V; 0 and
 105 °C; 2.4 and 3.2 GHz where the row says so), from the schematic netlists in ngspice or from the loop
 model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fresh clone of commit
-c2f7bbd, 8 cores), with the three runs at ss 105 °C 2.4 GHz that had no lock point there by hand at
-d7e365b.
+7f3728c, 8 cores).
 
 | Row of the specification | Worst figure | Limit | Status |
 |---|---|---|---|
-| 1. Band cover margin / overlap (line bench) | −10.6 ps (ss 105 °C) / not read at ss (top band dead) | ≥ 0 ps / ≥ 10 % | **not met** at ss |
+| 1. Band cover margin / overlap (line bench) | −10.3 ps (ss 105 °C) / not read at ss (top band dead) | ≥ 0 ps / ≥ 10 % | **not met** at ss |
 | 2. Static phase error (transistor loop) | −2.01 ps | ±10 ps | met |
 | 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.66 ps | ≤ 4 ps | met |
 | 4. Locked dither (transistor loop) | 3.30 ps p-p | ≤ 4 ps | met |
@@ -41,10 +40,12 @@ d7e365b.
 | VCTRL across a band change of the search (bandstep bench) | 0.0013 mV | ≤ 1 mV | met |
 | Line passes a clock up to the upper trip + 3σ and at VDD (design review D2) | −200 mV; 6–8 bands dead at VDD | ≥ 0 mV | **not met** |
 | Band 0 inside T_min at the search level, worst of 20 seeds at ss (design review D1, F8) | 23.3 ps | ≥ 20 ps | met |
+| Lock point inside its band over the supply and temperature box (line bench, design review S1) | −44.5 ps (ss 0 °C) | ≥ 0 ps | **not met** |
+| Model ramp corner to opposite corner of the box: losses of lock / band changes | 2 / 7 (ff 105 °C, tt) | 0 / 0 | **not met** |
 | Random jitter (stretch) | not built | ≤ 1 ps rms | open |
 | Bring-up code | not built | 0 failures | open |
 | Routed logic: setup, hold, route | not built | ≥ 0 ps, 0 | open |
-| CI run time on 8 cores (core time) | 3 575 s (27 444 core-s) | 75 min (8 core-hours) | met |
+| CI run time on 8 cores (core time) | 3 629 s (27 972 core-s) | 75 min (8 core-hours) | met |
 
 Every figure with the run that made it is in `doc/datasheet.md`; each finding of the design reviews and
 its status is in `doc/design_review.rst`; design failures are in `doc/failures.md`. Every miss and every
@@ -57,7 +58,8 @@ part not built yet is listed in `signoff/pending`, which CI prints.
 
 Other targets: `make netlists` (xschem netlists of the cells into build/netlist), `make unit` (the
 unit tests alone), `make line` (the forward path's tuning at typical), `make fits` (the logic bench's
-fits in tests/cases/fits, from the model bench), `make plots` (the datasheet's plots from the last hand
+fits in tests/cases/fits, from the model bench), `make fits-box` (the model's drift ramps' fits at the
+corners of the supply and temperature box, tests/cases/fits_box), `make plots` (the datasheet's plots from the last hand
 runs).
 
 ## Tools this project needs

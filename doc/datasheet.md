@@ -5,7 +5,8 @@ A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASA
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
 netlists in ngspice, or from the loop model where it says so, and names the run that made it. The
 eight-band line's figures are from `bash .ci/run` on a fresh clone of c2f7bbd (8 cores), "the CI run of
-c2f7bbd", and a few by hand where a section says so; runs named only "CI" are the closing run on the
+c2f7bbd", the tracking over the supply and temperature box and the run time from "the CI run of
+7f3728c", and a few by hand where a section says so; runs named only "CI" are the closing run on the
 four-band line (864f66f), for blocks the band plan did not change (pump control, bias). The per-row
 table is `build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
@@ -230,23 +231,22 @@ corner of the box and follows the tables to the opposite corner over 20 µs, wit
 supply's change, then holds 2 µs (rows drift_lol and drift_band_changes, both 0). Its box fits come
 from `make fits-box` at 30bb707 and are committed with their generator.
 
-| Point | track_margin_ps (room below / above) | Drift of the picked bands' ends | Model ramps: losses of lock / band changes |
+| Point | track_margin_ps (room below / above) | Drift of the picked bands' ends | Model ramps: losses of lock / band changes / least clamp room |
 |---|---|---|---|
-| tt 0 °C | −13.4 (8.9 / −13.4) | −94.7 to +35.6 ps | 1 / 7 |
-| tt 105 °C | not run by hand | | 1 / 7 |
-| ss 0 °C | not run by hand | | 1 / 4 |
-| ss 105 °C | −16.2 (8.4 / −16.2) | −50.3 to +98.4 ps | 1 / 4 |
-| ff 0 °C | not run by hand | | 0 / 0 |
-| ff 105 °C | −34.6 (−34.6 / 32.0) | +0.4 to +110.5 ps | 2 / 7 |
+| tt 0 °C | −13.4 (8.9 / −13.4) | −94.7 to +35.6 ps | 1 / 7 / −1.31 mV |
+| tt 105 °C | −12.6 (−12.6 / 10.0) | −20.4 to +95.2 ps | 1 / 7 / −1.21 mV |
+| ss 0 °C | −44.5 (42.0 / −44.5) | −84.7 to −5.5 ps | 1 / 4 / −0.89 mV |
+| ss 105 °C | −15.9 (9.7 / −15.9) | −50.3 to +98.4 ps | 1 / 4 / −1.37 mV |
+| ff 0 °C | −11.2 (−11.2 / 7.3) | −110.2 to +72.1 ps | 0 / 0 / 0.13 mV |
+| ff 105 °C | −34.6 (−34.6 / 32.0) | +0.4 to +110.5 ps | 2 / 7 / −1.61 mV |
 
-The line bench figures are by hand at bce95dc (ss 105 °C) and 39649fa (tt 0 °C, ff 105 °C). The model
-figures are from all 24 ramps by hand at c6e1c7e. Every model run ends locked with |D − T| ≤ T/2,
-but no band holds its lock point over the whole box. The tops fall by up to 95 ps from 0 to 105 °C,
-and the bottoms rise by up to 111 ps from 0.735 to 0.665 V, against band overlaps of 9 to 73 ps. Raising
-N_H lifts the lock points off the lower trip but picks lower bands, which then reach the upper trip
-(N_H of 8, 12 and 16 leave 5, 3 and 3 points with a loss), so N_H stays 4. The rows are on
-`signoff/pending` (Design failures, "Tracking over the supply and temperature box on the eight-band
-line" and "Drift ramps across the supply and temperature box").
+All figures are from the CI run of 7f3728c. Every model run ends locked with |D − T| ≤ T/2, but no
+band holds its lock point over the whole box. From a cold corner the tops fall by up to 95 ps at
+105 °C, and from 0.735 V the bottoms rise by up to 111 ps at 0.665 V, against band overlaps of 9 to
+73 ps. Raising N_H lifts the lock points off the lower trip but picks lower bands, which then reach the
+upper trip (N_H of 8, 12 and 16 leave 5, 3 and 3 points with a loss in the model's ramps, by hand at
+c6e1c7e), so N_H stays 4. The rows are on `signoff/pending` (Design failures, "Tracking over the supply
+and temperature box on the eight-band line" and "Drift ramps across the supply and temperature box").
 
 ## Forward path
 
@@ -611,36 +611,37 @@ reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (23.3 
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. CI run of c2f7bbd (fresh clone, 8 cores, every bench in
+and CI prints both for every run with the total. CI run of 7f3728c (fresh clone, 8 cores, every bench in
 parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| line_mismatch | 3 | 3 882 s | none of its own | 1 252–1 359 s |
-| line | 6 | 3 463 s | 2 400 | 504–718 s |
-| loop | 5 of 6 | 3 243 s | 6 000 | 612–701 s |
-| pump | 6 | 3 212 s | 2 400 | 495–587 s |
-| bandstep | 6 | 2 310 s | none of its own | 238–612 s |
-| compare | 6 | 2 292 s | 3 000 | 359–428 s |
-| duty | 11 of 12 | 2 163 s | 3 000 | 172–240 s |
-| ripple | 11 of 12 | 1 884 s | 2 400 | 119–226 s |
-| model | 6 | 1 737 s | 2 000 | 254–339 s |
-| detector | 6 | 1 331 s | 2 400 | 215–229 s |
-| pumpctl | 63 | 1 213 s | 2 400 | 14–40 s |
-| rbias | 6 | 217 s | 700 with pump_preset and logic | 33–39 s |
-| pump_preset | 6 | 126 s | in rbias's | 13–29 s |
-| duty_nominal | 3 | 121 s | none of its own | 35–47 s |
+| loop | 6 | 4 044 s | 6 000 | 627–776 s |
+| line_mismatch | 3 | 3 883 s | none of its own | 1 262–1 370 s |
+| line | 6 | 3 481 s | 2 400 | 483–687 s |
+| pump | 6 | 3 155 s | 2 400 | 459–586 s |
+| bandstep | 6 | 2 349 s | none of its own | 239–623 s |
+| compare | 6 | 2 330 s | 3 000 | 354–438 s |
+| duty | 12 | 2 106 s | 3 000 | 144–209 s |
+| ripple | 12 | 1 850 s | 2 400 | 103–210 s |
+| model | 6 | 1 627 s | 2 000 | 232–325 s |
+| detector | 6 | 1 344 s | 2 400 | 205–240 s |
+| pumpctl | 63 | 1 143 s | 2 400 | 14–40 s |
+| rbias | 6 | 197 s | 700 with pump_preset and logic | 31–34 s |
+| pump_preset | 6 | 124 s | in rbias's | 13–31 s |
+| duty_nominal | 3 | 121 s | none of its own | 36–46 s |
 | logic | 1 | 5 s | in rbias's | 5 s |
-| faults | 10 | 245 s | 2 100 | 3–41 s |
+| faults | 10 | 212 s | 2 100 | 3–37 s |
 
-The whole of `bash .ci/run` took 3 575 s against the budget's 75 minutes (the specification aims at
-30), and the benches and the fault check took 27 444 core-s against 8 core-hours (28 800). Three runs at
-ss 105 °C 2.4 GHz stopped before their transients in that run (no lock point); by hand they take
-636 (loop), 106 (ripple) and 176 core-s (duty), which brings the total to about 28 360 core-s, within
-the budget with little to spare. Against the four-band line's closing run (864f66f: 2 029 s, 15 855
-core-s) the eight bands double the line bench's reads and the model bench's line fits, the line
-mismatch run gains ss 105 °C and each seed's lock point, and the bandstep bench is new. The line, pump
-and line mismatch runs are over their own lines (`signoff/pending`, bench-time).
+The whole of `bash .ci/run` took 3 629 s against the budget's 75 minutes (the specification aims at
+30), and the benches and the fault check took 27 972 core-s against 8 core-hours (28 800), within the
+budget with little to spare. The line bench's reads of the supply and temperature box cost about what
+its running reads saved by taking 2 ps steps instead of 1 ps, and the model's drift ramps add about 5
+core-s a point, because their fits are committed (`make fits-box`, 3 854 core-s by hand at 30bb707).
+Against the four-band line's closing run (864f66f: 2 029 s, 15 855 core-s) the eight bands double the
+line bench's reads and the model bench's line fits, the line mismatch run gains ss 105 °C and each
+seed's lock point, and the bandstep bench is new. The line, pump and line mismatch runs are over their
+own lines (`signoff/pending`, bench-time).
 
 ## Plots
 

@@ -1533,6 +1533,10 @@ ff 105 °C), 2 ps steps except the first ss run:
   attempt yet. The routes are a band change while locked that keeps the far end's phase, a line whose
   delay drifts less with temperature at a held VBP, or trips that are fixed drops below VDD
   (vpre-fixed-drop), which would widen the window at 0.665 V by about 19 mV of VCTRL.
+- **Every point in CI.** The CI run of 7f3728c reads track_margin_ps at −44.5 ps (ss 0 °C), −34.6
+  (ff 105 °C), −15.9 (ss 105 °C), −13.4 (tt 0 °C), −12.6 (tt 105 °C) and −11.2 ps (ff 0 °C). The room
+  below the lock point is short at tt 105 °C and ff (from 0.735 V to 0.665 V the bottoms rise), and the
+  room above it at tt 0 °C and ss (from 0 °C to 105 °C the tops fall).
 - **2 ps steps for the running reads.** The line bench's running reads take 2 ps steps now (the seeded
   run already did). At ss 105 °C every band end reads within 0.3 ps of the 1 ps run (cover −10.29
   against −10.56 ps, track margin −15.87 against −16.17 ps), and the whole point with the box's reads
