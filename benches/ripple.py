@@ -147,6 +147,16 @@ def step_sensitivity(times, delays, before, after, span, dv_mv):
     return float((means[1] - means[0]) / dv_mv)
 
 
+def bottom_band(delays, t_min_ps=line.T_MIN_PS, t_max_ps=line.T_MAX_PS):
+    """The heaviest band whose delay at the lower trip (ps, None where no far-end edge came) lies within the
+    specification's period range: its lock point there is the lowest level of the window."""
+    inside = [band for band, d in enumerate(delays) if d is not None and t_min_ps <= d <= t_max_ps]
+    if not inside:
+        shown = ["none" if d is None else f"{d:.1f}" for d in delays]
+        raise RippleError(f"no band's delay at the lower trip lies within {t_min_ps}-{t_max_ps} ps: {shown}")
+    return max(inside)
+
+
 def highest_lock_period(d_search, band, t_min_ps=line.T_MIN_PS, t_max_ps=line.T_MAX_PS):
     """Longest period of the specification's range for which the search picks `band` (ps)."""
     periods = np.arange(t_max_ps, t_min_ps - PERIOD_GRID_PS / 2, -PERIOD_GRID_PS)
@@ -177,6 +187,18 @@ def lock_points(c, folder, period_ps):
     if abs(high_ps - period_ps) > SAME_POINT_PS:
         points.append((high_v, high_ps, float(np.interp(high_v, volts, delays))))
     return band, d_search, points
+
+
+def bottom_point(c, folder):
+    """The bottom of the window: VCTRL at the lower trip (the vpre cell's trip on VBP as the comparators read
+    it, mapped to VCTRL through the bias sweep), every band read there from a first edge, and the heaviest
+    band whose delay lies within the period range. Returns (band, VCTRL, its delay in ps, every band's)."""
+    trip_v = line.window_levels(c, folder)[0]
+    points = [(band, trip_v) for band in range(pumpmeas.BANDS)]
+    reads = line.step_runs(c, folder, points, 3e-9, "bottom_reads", SEARCH_STEP)
+    delays = [reads[p][0] for p in points]
+    band = bottom_band(delays)
+    return band, trip_v, delays[band], delays
 
 
 # RIPPLE RUN
@@ -264,16 +286,36 @@ def supply_sensitivity(c, folder, name, band, vctrl, period_ps, guess_ps, dv=SEN
     return step_sensitivity(times, delays * 1e12, rise - guess - span, after, span, dv * 1e3)
 
 
+def bottom(c, ripple_pp):
+    """The bench ripple_bottom: the ripple run at the bottom of the window, the reference at the picked
+    band's delay there, so the far end is aligned with the next reference edge. No period of the row sets
+    it: the point follows from the corner alone."""
+    folder = sim.run_folder(f"ripple_bottom-{c.name}-t{c.temp:g}")
+    band, vctrl, delay, delays = bottom_point(c, folder)
+    print("# lower trip at VCTRL {:.4f} V; bands read there: {} ps".format(
+        vctrl, " ".join("none" if d is None else f"{d:.1f}" for d in delays)))
+    series = run_point(c, folder, "bottom", band, vctrl, delay, delay, ripple_pp)
+    sim.emit("band", band)
+    sim.emit("vctrl_v", vctrl)
+    sim.emit("period_ps", delay)
+    sim.emit("delay_ps", float(series.mean()))
+    sim.emit("edge_pp_ps", peak_to_peak(series))
+    sim.emit("slope_ps_per_update", slope_per_update(series))
+
+
 def main():
     ap = argparse.ArgumentParser(description="forward path under a 50 MHz supply ripple")
     ap.add_argument("--corner")
     ap.add_argument("--temp", type=float)
     ap.add_argument("--fref", type=float)
     ap.add_argument("--ripple-pp", type=float, default=RIPPLE_PP, help="0 gives the run's own floor")
+    ap.add_argument("--bottom", action="store_true", help="the bottom of the window (bench ripple_bottom)")
     a = ap.parse_args()
     if a.fref:
         os.environ["SIGNOFF_FREF"] = str(a.fref)
     c = sim.Corner(a.corner, **({"temp": a.temp} if a.temp is not None else {}))
+    if a.bottom:
+        return bottom(c, a.ripple_pp)
     fref = c.env("fref", 3.2e9)
     folder = sim.run_folder(f"ripple-{c.name}-t{c.temp:g}-{fref / 1e9:g}g")
     period_ps = 1e12 / fref

@@ -159,3 +159,24 @@ def test_step_sensitivity_without_edges_fails():
         ripple.step_sensitivity(times, np.full(4, 300.0), 0.5e-9, 2.1e-9, 3 * T, 20.0)
     with pytest.raises(ripple.RippleError):
         ripple.step_sensitivity(times, np.full(4, 300.0), 0.0, 0.0, 3 * T, 0.0)
+
+
+# BOTTOM OF THE WINDOW
+
+def test_bottom_band_is_the_heaviest_within_the_range():
+    # eight bands read at the lower trip; bands 5 and above lie past T_max
+    delays = [160.0, 200.0, 250.0, 300.0, 395.2, 470.0, 560.0, 650.0]
+    assert ripple.bottom_band(delays) == 4
+
+
+def test_bottom_band_skips_a_band_below_t_min_and_one_with_no_edge():
+    assert ripple.bottom_band([250.0, 330.0, None, 500.0]) == 1
+
+
+def test_bottom_band_takes_the_range_ends():
+    assert ripple.bottom_band([312.5, 416.7, 420.0]) == 1
+
+
+def test_no_band_within_the_range_fails():
+    with pytest.raises(ripple.RippleError, match="no band"):
+        ripple.bottom_band([200.0, 300.0, 450.0, None])

@@ -397,6 +397,23 @@ within the plan's 0.8 ps per update. At ss 105 °C, 2.4 GHz the lock point lies 
 in band 2, where the acquisition takes it ("Forward path"). Runs: the CI run of c2f7bbd, except that
 point, which had no lock point in that run.
 
+**Bottom of the window** (bench `ripple_bottom`, `benches/ripple.py --bottom`): the same run with VCTRL
+at the lower trip (the vpre cell's trip on VBP, mapped to VCTRL through the bias sweep), in the
+heaviest band whose first-edge delay there lies within the period range, the reference at that delay.
+Every level of the window from the lower trip up is a lock point a part holds in use. Runs: by hand,
+one run a point.
+
+| Corner | Temp | Band | VCTRL | Reference | p-p |
+|---|---|---|---|---|---|
+| tt | 0 °C | 5 | 0.2922 V | 406.6 ps | 2.85 ps |
+| tt | 105 °C | 5 | 0.2812 V | 394.7 ps | 5.88 ps |
+| ss | 0 °C | 3 | 0.2784 V | 411.9 ps | 4.09 ps |
+| ss | 105 °C | 3 | 0.2693 V | 391.8 ps | **6.91 ps** |
+| ff | 0 °C | 6 | 0.3044 V | 339.7 ps | 1.98 ps |
+| ff | 105 °C | 7 | 0.2892 V | 413.7 ps | **6.17 ps** |
+
+Limit: 6 ps p-p (row 5), missed at ss 105 °C and ff 105 °C (`signoff/pending`, supply_ripple_bottom).
+
 The model bench measures the path's sensitivity to VDD where its own lock runs at 2.4 and 3.2 GHz end,
 adds it to the fits, and runs the model with the RTL through 2 µs of the same ripple after lock
 (`ripple_lol`, project row, 0 loss-of-lock events). The table below is from the four-band line (closing CI run of
