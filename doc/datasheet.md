@@ -35,7 +35,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 |---|---|---|
 | rx | 7 | symmetric-load differential pair on the line's bias |
 | dstage (× 11) | 49 | symmetric-load stage with a fixed 0.8 fF and seven switched band capacitors per output (0.14–1.23 fF, each behind a pass gate with a keeper to ground); the band lines' complements come from one inverter set in `vcdl` |
-| rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
+| rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL; its tail and the stages' of 8 fins stay in saturation at the bottom of the window), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
 | cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; three band legs on B1, B3 and B5 (four current levels, one for each pair of bands); turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
 | vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
@@ -400,19 +400,22 @@ point, which had no lock point in that run.
 **Bottom of the window** (bench `ripple_bottom`, `benches/ripple.py --bottom`): the same run with VCTRL
 at the lower trip (the vpre cell's trip on VBP, mapped to VCTRL through the bias sweep), in the
 heaviest band whose first-edge delay there lies within the period range, the reference at that delay.
-Every level of the window from the lower trip up is a lock point a part holds in use. Runs: by hand,
-one run a point.
+Every level of the window from the lower trip up is a lock point a part holds in use, and the bottom
+is where the stages run at their highest current. Runs: by hand at e8ccf53, one run a point.
 
-| Corner | Temp | Band | VCTRL | Reference | p-p |
-|---|---|---|---|---|---|
-| tt | 0 °C | 5 | 0.2922 V | 406.6 ps | 2.85 ps |
-| tt | 105 °C | 5 | 0.2812 V | 394.7 ps | 5.88 ps |
-| ss | 0 °C | 3 | 0.2784 V | 411.9 ps | 4.09 ps |
-| ss | 105 °C | 3 | 0.2693 V | 391.8 ps | **6.91 ps** |
-| ff | 0 °C | 6 | 0.3044 V | 339.7 ps | 1.98 ps |
-| ff | 105 °C | 7 | 0.2892 V | 413.7 ps | **6.17 ps** |
+| Corner | Temp | Band | VCTRL | Reference | p-p | Core time |
+|---|---|---|---|---|---|---|
+| tt | 0 °C | 5 | 0.2974 V | 407.3 ps | 1.17 ps | 84 s |
+| tt | 105 °C | 5 | 0.2995 V | 397.1 ps | 1.28 ps | 81 s |
+| ss | 0 °C | 3 | 0.2825 V | 411.6 ps | 2.39 ps | 89 s |
+| ss | 105 °C | 3 | 0.2845 V | 393.1 ps | 2.41 ps | 92 s |
+| ff | 0 °C | 6 | 0.3115 V | 341.5 ps | 0.44 ps | 83 s |
+| ff | 105 °C | 6 | 0.3142 V | 340.7 ps | 0.68 ps | 84 s |
 
-Limit: 6 ps p-p (row 5), missed at ss 105 °C and ff 105 °C (`signoff/pending`, supply_ripple_bottom).
+Limit: 6 ps p-p (row 5, project row supply_ripple_bottom), met at every point. What is left at the
+bottom is the converter's and buffer's own sensitivity to VDD (0.12 ps/mV at ss 105 °C, a supply step
+by hand): the replica holds its low level within 1 mV of VCTRL there, because its tail and the stages'
+have 8 fins and stay in saturation (Design failures, "Ripple bench and the model's ripple run").
 
 The model bench measures the path's sensitivity to VDD where its own lock runs at 2.4 and 3.2 GHz end,
 adds it to the fits, and runs the model with the RTL through 2 µs of the same ripple after lock

@@ -876,6 +876,33 @@ Not fixed:
   model reads each band at the vpre cell's own level (0.290 V at ss 105 °C), and the line, loop and
   ripple benches read it at VDD - 0.40 V (0.265 V). Not fixed: left open (signoff/pending).
 
+- **The ripple moved the far end 6.91 ps p-p at the bottom of the window.** Symptom: the bench
+  ripple_bottom (VCTRL at the lower trip, the heaviest band whose delay there lies within the period
+  range, the reference at that delay) read 6.91 ps at ss 105 °C (band 3, 0.2693 V, 391.8 ps) and 6.17 ps
+  at ff 105 °C (band 7, 0.2892 V, 413.7 ps) against 6 ps, by hand at 3cd7b09; the bench read only the
+  search rule's lock point and the band's highest lock point before. Cause: a supply step of 20 mV at
+  that point (by hand, each segment of the path timed) moved the line by 0.195 ps/mV and the converter
+  and buffer by 0.127 ps/mV. The line's share came from the bias: VBP followed VDD by 81 % only. In a
+  DC sweep of rbias alone with VCTRL a fixed drop below VDD, the replica's low level sat 22 mV above
+  VCTRL at ss 105 °C and fell 0.31 mV for each mV that VDD rose, because the replica's tail and input
+  device left saturation at the bottom of the window (0.2 V across the tail at 0.42 V on VBN). A behavioural
+  amplifier of gain 300 in its place still left 8.7 mV. Fix: the tails of the stages, the replica and the VBP
+  buffer's copies from 4 to 8 fins (the receiver's from 8 to 16). The low level then sits within 1 mV of
+  VCTRL, the line's own sensitivity falls under 0.01 ps/mV, and the bench reads 2.41 ps at ss 105 °C and
+  0.68 ps at ff 105 °C (by hand at e8ccf53).
+- **The bias error had compressed the search's climb.** Symptom: attempt 1, the tails doubled with the
+  pump's current kept (its reference stack 2 and 2 fins), read the cover margin at ss 105 °C at
+  -18.52 ps against -10.29 ps before, and the tracking margin at -24.16 against -15.87 ps (line bench
+  by hand). Attempt 2, the tails at 6 fins and the stack 3 and 1, read -15.69 and -21.31 ps. Both worsen
+  listed misses by over a tenth and were left out. Cause: before, VBP moved 0.67-0.74 times VCTRL near
+  the bottom of the window at 105 °C and 0.90-0.93 times at 0 °C (DC sweeps of the old and new rbias),
+  so the search's 15 fine steps climbed less far in VBP, and in delay, than they do with an exact bias.
+  Fix (attempt 3, kept): the pump's reference stack at 4 and 1 fins, about 0.8 of the current of
+  attempt 1, so the fine step climbs as far in VBP at ss 105 °C as before. By hand at e8ccf53 the line
+  bench reads cover margins of -10.70 ps (ss 105 °C), 27.29 (ss 0 °C), 32.87 (tt 0 °C), 11.21 (tt 105 °C)
+  and 30.45 ps (ff 105 °C), and tracking margins of -16.35, -37.19, -3.35, -12.61 and -34.96 ps, against
+  -10.29, 16.6, 38.8, 11.2, 30.5 and -15.87, -44.53, -13.4, -12.6, -34.6 ps before.
+
 ### Run time (design review D14, E3, E4)
 - **The loop bench was 40 % of CI's core time.** Symptom: six runs of 1497-1814 s on a clean 8-core
   clone (review D14), 10 139 core-s against a line of 6000. Cause: a locked window of 37 updates after
