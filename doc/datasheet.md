@@ -17,7 +17,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 |---|---|---|
 | REFP, REFN | in | differential reference, 0.35 V common mode, 0.4 V p-p per side, 25 ps 20–80 % at the source; every bench drives it through the upstream buffer's 50 Ω per side with 20 fF of wire and pin at each pin |
 | FAR | out | the spine's far end (CLKOUT); it returns to the latch and dividers through an RC (200 Ω, 6 fF) |
-| B0..B6 | in | band, thermometer (band k: B0..B(k−1) high), eight bands |
+| B0..B6 | in | band, thermometer (band k: B0..B(k−1) high), eight bands; driven from the core's own VDD, as every ripple figure assumes (a band line on another supply changes the switched load with the ripple) |
 | TURBO | in | 1: turbo pump step (acquisition), 0: fine step (locked) |
 | FORCE_UP | in | 1: every pump pulse is UP; the decisions on DEC stay raw |
 | PUMP_EN | in | 0: no pump pulse |
@@ -29,6 +29,8 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | CLHI, CLLO | out | clamp status: VBP, the line's own level, at the upper (UP blocked) or lower (DOWN blocked) trip |
 | VDD, VSS | | supply |
 
+The logic drives B0..B6, TURBO, FORCE_UP, PUMP_EN and PRESET from the core's own VDD.
+
 ## Blocks
 
 | Cell | Devices | What it is |
@@ -37,7 +39,7 @@ is not included until the flow reports it. Open items are in `signoff/pending`.
 | dstage (× 11) | 49 | symmetric-load stage with a fixed 0.8 fF and seven switched band capacitors per output (0.14–1.23 fF, each behind a pass gate with a keeper to ground); the band lines' complements come from one inverter set in `vcdl` |
 | rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL; its tail and the stages' of 8 fins stay in saturation at the bottom of the window), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
 | cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; three band legs on B1, B3 and B5 (four current levels, one for each pair of bands); turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
-| vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD (≤ 2 kΩ output) |
+| vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
 | tspc_div4 (× 2) | 30 | TSPC ÷4, self-starting; ENF = one-cycle window on CK's falling edge |
 | pumpctl | 84 | decision to one pump pulse, a one-shot of fixed width from DONE; DEC shift register of the raw decision |
@@ -113,7 +115,7 @@ Register map:
 | 0x1 | BAND | RW | [2:0] band for relock | 0 |
 | 0x2 | PRESET_COUNT | RW | [7:0] CLK_L cycles | 16 |
 | 0x3 | BIAS_WAIT | RW | [7:0] CLK_L cycles | 16 |
-| 0x4 | N_H | RW | [7:0] forced updates, rounded up to fours | 8 |
+| 0x4 | N_H | RW | [7:0] forced updates, rounded up to fours | 4 |
 | 0x5 | ACQ_LIMIT | RW | [7:0] updates | 192 |
 | 0x6 | STATUS | RO | [2:0] state, [3] LOCKED, [4] LOL, [6:5] error, [7] CLHI, [8] CLLO, [9] NOREF, [10] BUSY, [14:12] band | 0 |
 | 0x7 | HEARTBEAT | RO | [15:0] Gray count of CLK_L | – |
