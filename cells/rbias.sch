@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l13 lab=RT}
 C {lab_pin.sym} 20 60 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -20 30 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 20 30 0 0 {name=l16 lab=VSS}
-T {nfin=8: replica tail, equal to a line stage's N3: at 4 it and NR1 left saturation at the bottom of the window, so the replica's low level rose above VCTRL and fell as VDD rose} 70 -10 0 0 0.2 0.2 {}
+T {nfin=8: replica tail, equal to a line stage's N3: 8 keeps it and NR1 in saturation at the bottom of the window, so the replica's low level stays on VCTRL as VDD moves} 70 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 0 140 0 0 {name=NA1 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 20 110 0 0 {name=l17 lab=AS}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=AD}

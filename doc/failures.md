@@ -902,6 +902,16 @@ Not fixed:
   bench reads cover margins of -10.70 ps (ss 105 °C), 27.29 (ss 0 °C), 32.87 (tt 0 °C), 11.21 (tt 105 °C)
   and 30.45 ps (ff 105 °C), and tracking margins of -16.35, -37.19, -3.35, -12.61 and -34.96 ps, against
   -10.29, 16.6, 38.8, 11.2, 30.5 and -15.87, -44.53, -13.4, -12.6, -34.6 ps before.
+- **Tracking at ff 0 °C is worse with attempt 3.** Symptom: the line bench reads the tracking margin
+  at ff 0 °C at -24.54 ps against -11.2 ps before (by hand at e8ccf53), and the model's drift ramps on
+  the new box fits lose lock twice there (ff 3.2 GHz from 0.735 V 0 °C), where they kept it before; at
+  ff 105 °C they lose it once against twice. The worst figure of each tracking row does not worsen:
+  -37.19 against -44.53 ps (ss 0 °C), and 2 losses of lock and 7 band changes at one point, as before.
+  Cause: the old bias compressed VBP against VCTRL at the bottom of the window by 0.90-0.93 at 0 °C and
+  0.67-0.74 at 105 °C, and one pump current cannot match both, so at 0 °C h is now about 0.87 of what it
+  was and the search leaves some lock points nearer their band's lower end. Not fixed: a pump current
+  between attempts 1 and 3 would, by their two runs (not run itself), move ss 105 °C's cover margin
+  back toward attempt 1's -18.5 ps. The tracking rows stay on the pending list with the same cause as before.
 
 ### Run time (design review D14, E3, E4)
 - **The loop bench was 40 % of CI's core time.** Symptom: six runs of 1497-1814 s on a clean 8-core
