@@ -39,12 +39,12 @@ C {lab_pin.sym} 20 -160 0 0 {name=l6 lab=T}
 C {lab_pin.sym} -20 -190 0 0 {name=l7 lab=INN}
 C {lab_pin.sym} 20 -190 0 0 {name=l8 lab=VSS}
 T {nfin=4: input pair, same as N1} 70 -230 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -80 0 0 {name=N3 model=nmos_lvt nfin=8}
+C {nfet.sym} 0 -80 0 0 {name=N3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 -110 0 0 {name=l9 lab=T}
 C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 20 -80 0 0 {name=l12 lab=VSS}
-T {nfin=8: tail, same fins as the replica tail in rbias; 8 keeps it in saturation at the bottom of the window (ss 105 C), so the replica holds its low level at VCTRL and the delay does not move with VDD} 70 -120 0 0 0.2 0.2 {}
+T {nfin=4: tail, same fins as the replica tail in rbias; 4 keeps VBN below 0.5 V at the VCTRL floor} 70 -120 0 0 0.2 0.2 {}
 C {pfet.sym} 0 30 0 0 {name=N4 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 60 0 0 {name=l14 lab=OUTP}

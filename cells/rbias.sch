@@ -28,12 +28,12 @@ C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=RT}
 C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -80 0 0 {name=l12 lab=VSS}
 T {nfin=4: replica input device, on (gate at VDD), equal to a line stage's N1} 70 -120 0 0 0.2 0.2 {}
-C {nfet.sym} 0 30 0 0 {name=NR3 model=nmos_lvt nfin=8}
+C {nfet.sym} 0 30 0 0 {name=NR3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=RT}
 C {lab_pin.sym} 20 60 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -20 30 0 0 {name=l15 lab=VBN}
 C {lab_pin.sym} 20 30 0 0 {name=l16 lab=VSS}
-T {nfin=8: replica tail, equal to a line stage's N3: 8 keeps it and NR1 in saturation at the bottom of the window, so the replica's low level stays on VCTRL as VDD moves} 70 -10 0 0 0.2 0.2 {}
+T {nfin=4: replica tail, equal to a line stage's N3} 70 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 0 140 0 0 {name=NA1 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 20 110 0 0 {name=l17 lab=AS}
 C {lab_pin.sym} 20 170 0 0 {name=l18 lab=AD}
@@ -110,7 +110,7 @@ C {capa.sym} 840 470 0 0 {name=CW_VBN value="\{cwire*cfac*kwire_ld\}" m=1}
 C {lab_pin.sym} 840 440 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 840 500 0 0 {name=l76 lab=VSS}
 T {wire load of a local net (VBP and VBN: their drivers are here)} 910 430 0 0 0.2 0.2 {}
-T {VBP buffer: 24 copies of the half replica on shared nodes, each device its own draw. Its offset to the line's level falls by the square root of 24, at 24 times a stage's current. Each tail NB3 has a stage tail's 8 fins.} 1300 -460 0 0 0.2 0.2 {}
+T {VBP buffer: 24 copies of the half replica on shared nodes, each device its own draw. Its offset to the line's level falls by the square root of 24, at 24 times a stage's current.} 1300 -460 0 0 0.2 0.2 {}
 C {pfet.sym} 1300 -300 0 0 {name=NB4_0 model=pmos_slvt nfin=2}
 C {lab_pin.sym} 1320 -330 0 0 {name=l200 lab=VDD}
 C {lab_pin.sym} 1320 -270 0 0 {name=l201 lab=VBP}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1320 -220 0 0 {name=l204 lab=VDD}
 C {lab_pin.sym} 1320 -160 0 0 {name=l205 lab=VBP}
 C {lab_pin.sym} 1280 -190 0 0 {name=l206 lab=VBP}
 C {lab_pin.sym} 1320 -190 0 0 {name=l207 lab=VDD}
-C {nfet.sym} 1300 140 0 0 {name=NB3_0 model=nmos_lvt nfin=8}
+C {nfet.sym} 1300 140 0 0 {name=NB3_0 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1320 110 0 0 {name=l208 lab=BT}
 C {lab_pin.sym} 1320 170 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 1280 140 0 0 {name=l210 lab=VBN}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1460 -220 0 0 {name=l216 lab=VDD}
 C {lab_pin.sym} 1460 -160 0 0 {name=l217 lab=VBP}
 C {lab_pin.sym} 1420 -190 0 0 {name=l218 lab=VBP}
 C {lab_pin.sym} 1460 -190 0 0 {name=l219 lab=VDD}
-C {nfet.sym} 1440 140 0 0 {name=NB3_1 model=nmos_lvt nfin=8}
+C {nfet.sym} 1440 140 0 0 {name=NB3_1 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1460 110 0 0 {name=l220 lab=BT}
 C {lab_pin.sym} 1460 170 0 0 {name=l221 lab=VSS}
 C {lab_pin.sym} 1420 140 0 0 {name=l222 lab=VBN}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1600 -220 0 0 {name=l228 lab=VDD}
 C {lab_pin.sym} 1600 -160 0 0 {name=l229 lab=VBP}
 C {lab_pin.sym} 1560 -190 0 0 {name=l230 lab=VBP}
 C {lab_pin.sym} 1600 -190 0 0 {name=l231 lab=VDD}
-C {nfet.sym} 1580 140 0 0 {name=NB3_2 model=nmos_lvt nfin=8}
+C {nfet.sym} 1580 140 0 0 {name=NB3_2 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1600 110 0 0 {name=l232 lab=BT}
 C {lab_pin.sym} 1600 170 0 0 {name=l233 lab=VSS}
 C {lab_pin.sym} 1560 140 0 0 {name=l234 lab=VBN}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1740 -220 0 0 {name=l240 lab=VDD}
 C {lab_pin.sym} 1740 -160 0 0 {name=l241 lab=VBP}
 C {lab_pin.sym} 1700 -190 0 0 {name=l242 lab=VBP}
 C {lab_pin.sym} 1740 -190 0 0 {name=l243 lab=VDD}
-C {nfet.sym} 1720 140 0 0 {name=NB3_3 model=nmos_lvt nfin=8}
+C {nfet.sym} 1720 140 0 0 {name=NB3_3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1740 110 0 0 {name=l244 lab=BT}
 C {lab_pin.sym} 1740 170 0 0 {name=l245 lab=VSS}
 C {lab_pin.sym} 1700 140 0 0 {name=l246 lab=VBN}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1880 -220 0 0 {name=l252 lab=VDD}
 C {lab_pin.sym} 1880 -160 0 0 {name=l253 lab=VBP}
 C {lab_pin.sym} 1840 -190 0 0 {name=l254 lab=VBP}
 C {lab_pin.sym} 1880 -190 0 0 {name=l255 lab=VDD}
-C {nfet.sym} 1860 140 0 0 {name=NB3_4 model=nmos_lvt nfin=8}
+C {nfet.sym} 1860 140 0 0 {name=NB3_4 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1880 110 0 0 {name=l256 lab=BT}
 C {lab_pin.sym} 1880 170 0 0 {name=l257 lab=VSS}
 C {lab_pin.sym} 1840 140 0 0 {name=l258 lab=VBN}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 2020 -220 0 0 {name=l264 lab=VDD}
 C {lab_pin.sym} 2020 -160 0 0 {name=l265 lab=VBP}
 C {lab_pin.sym} 1980 -190 0 0 {name=l266 lab=VBP}
 C {lab_pin.sym} 2020 -190 0 0 {name=l267 lab=VDD}
-C {nfet.sym} 2000 140 0 0 {name=NB3_5 model=nmos_lvt nfin=8}
+C {nfet.sym} 2000 140 0 0 {name=NB3_5 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2020 110 0 0 {name=l268 lab=BT}
 C {lab_pin.sym} 2020 170 0 0 {name=l269 lab=VSS}
 C {lab_pin.sym} 1980 140 0 0 {name=l270 lab=VBN}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 2160 -220 0 0 {name=l276 lab=VDD}
 C {lab_pin.sym} 2160 -160 0 0 {name=l277 lab=VBP}
 C {lab_pin.sym} 2120 -190 0 0 {name=l278 lab=VBP}
 C {lab_pin.sym} 2160 -190 0 0 {name=l279 lab=VDD}
-C {nfet.sym} 2140 140 0 0 {name=NB3_6 model=nmos_lvt nfin=8}
+C {nfet.sym} 2140 140 0 0 {name=NB3_6 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2160 110 0 0 {name=l280 lab=BT}
 C {lab_pin.sym} 2160 170 0 0 {name=l281 lab=VSS}
 C {lab_pin.sym} 2120 140 0 0 {name=l282 lab=VBN}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 2300 -220 0 0 {name=l288 lab=VDD}
 C {lab_pin.sym} 2300 -160 0 0 {name=l289 lab=VBP}
 C {lab_pin.sym} 2260 -190 0 0 {name=l290 lab=VBP}
 C {lab_pin.sym} 2300 -190 0 0 {name=l291 lab=VDD}
-C {nfet.sym} 2280 140 0 0 {name=NB3_7 model=nmos_lvt nfin=8}
+C {nfet.sym} 2280 140 0 0 {name=NB3_7 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2300 110 0 0 {name=l292 lab=BT}
 C {lab_pin.sym} 2300 170 0 0 {name=l293 lab=VSS}
 C {lab_pin.sym} 2260 140 0 0 {name=l294 lab=VBN}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2440 -220 0 0 {name=l300 lab=VDD}
 C {lab_pin.sym} 2440 -160 0 0 {name=l301 lab=VBP}
 C {lab_pin.sym} 2400 -190 0 0 {name=l302 lab=VBP}
 C {lab_pin.sym} 2440 -190 0 0 {name=l303 lab=VDD}
-C {nfet.sym} 2420 140 0 0 {name=NB3_8 model=nmos_lvt nfin=8}
+C {nfet.sym} 2420 140 0 0 {name=NB3_8 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2440 110 0 0 {name=l304 lab=BT}
 C {lab_pin.sym} 2440 170 0 0 {name=l305 lab=VSS}
 C {lab_pin.sym} 2400 140 0 0 {name=l306 lab=VBN}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 2580 -220 0 0 {name=l312 lab=VDD}
 C {lab_pin.sym} 2580 -160 0 0 {name=l313 lab=VBP}
 C {lab_pin.sym} 2540 -190 0 0 {name=l314 lab=VBP}
 C {lab_pin.sym} 2580 -190 0 0 {name=l315 lab=VDD}
-C {nfet.sym} 2560 140 0 0 {name=NB3_9 model=nmos_lvt nfin=8}
+C {nfet.sym} 2560 140 0 0 {name=NB3_9 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2580 110 0 0 {name=l316 lab=BT}
 C {lab_pin.sym} 2580 170 0 0 {name=l317 lab=VSS}
 C {lab_pin.sym} 2540 140 0 0 {name=l318 lab=VBN}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 2720 -220 0 0 {name=l324 lab=VDD}
 C {lab_pin.sym} 2720 -160 0 0 {name=l325 lab=VBP}
 C {lab_pin.sym} 2680 -190 0 0 {name=l326 lab=VBP}
 C {lab_pin.sym} 2720 -190 0 0 {name=l327 lab=VDD}
-C {nfet.sym} 2700 140 0 0 {name=NB3_10 model=nmos_lvt nfin=8}
+C {nfet.sym} 2700 140 0 0 {name=NB3_10 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2720 110 0 0 {name=l328 lab=BT}
 C {lab_pin.sym} 2720 170 0 0 {name=l329 lab=VSS}
 C {lab_pin.sym} 2680 140 0 0 {name=l330 lab=VBN}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 2860 -220 0 0 {name=l336 lab=VDD}
 C {lab_pin.sym} 2860 -160 0 0 {name=l337 lab=VBP}
 C {lab_pin.sym} 2820 -190 0 0 {name=l338 lab=VBP}
 C {lab_pin.sym} 2860 -190 0 0 {name=l339 lab=VDD}
-C {nfet.sym} 2840 140 0 0 {name=NB3_11 model=nmos_lvt nfin=8}
+C {nfet.sym} 2840 140 0 0 {name=NB3_11 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2860 110 0 0 {name=l340 lab=BT}
 C {lab_pin.sym} 2860 170 0 0 {name=l341 lab=VSS}
 C {lab_pin.sym} 2820 140 0 0 {name=l342 lab=VBN}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 3000 -220 0 0 {name=l348 lab=VDD}
 C {lab_pin.sym} 3000 -160 0 0 {name=l349 lab=VBP}
 C {lab_pin.sym} 2960 -190 0 0 {name=l350 lab=VBP}
 C {lab_pin.sym} 3000 -190 0 0 {name=l351 lab=VDD}
-C {nfet.sym} 2980 140 0 0 {name=NB3_12 model=nmos_lvt nfin=8}
+C {nfet.sym} 2980 140 0 0 {name=NB3_12 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3000 110 0 0 {name=l352 lab=BT}
 C {lab_pin.sym} 3000 170 0 0 {name=l353 lab=VSS}
 C {lab_pin.sym} 2960 140 0 0 {name=l354 lab=VBN}
@@ -316,7 +316,7 @@ C {lab_pin.sym} 3140 -220 0 0 {name=l360 lab=VDD}
 C {lab_pin.sym} 3140 -160 0 0 {name=l361 lab=VBP}
 C {lab_pin.sym} 3100 -190 0 0 {name=l362 lab=VBP}
 C {lab_pin.sym} 3140 -190 0 0 {name=l363 lab=VDD}
-C {nfet.sym} 3120 140 0 0 {name=NB3_13 model=nmos_lvt nfin=8}
+C {nfet.sym} 3120 140 0 0 {name=NB3_13 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3140 110 0 0 {name=l364 lab=BT}
 C {lab_pin.sym} 3140 170 0 0 {name=l365 lab=VSS}
 C {lab_pin.sym} 3100 140 0 0 {name=l366 lab=VBN}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 3280 -220 0 0 {name=l372 lab=VDD}
 C {lab_pin.sym} 3280 -160 0 0 {name=l373 lab=VBP}
 C {lab_pin.sym} 3240 -190 0 0 {name=l374 lab=VBP}
 C {lab_pin.sym} 3280 -190 0 0 {name=l375 lab=VDD}
-C {nfet.sym} 3260 140 0 0 {name=NB3_14 model=nmos_lvt nfin=8}
+C {nfet.sym} 3260 140 0 0 {name=NB3_14 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3280 110 0 0 {name=l376 lab=BT}
 C {lab_pin.sym} 3280 170 0 0 {name=l377 lab=VSS}
 C {lab_pin.sym} 3240 140 0 0 {name=l378 lab=VBN}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 3420 -220 0 0 {name=l384 lab=VDD}
 C {lab_pin.sym} 3420 -160 0 0 {name=l385 lab=VBP}
 C {lab_pin.sym} 3380 -190 0 0 {name=l386 lab=VBP}
 C {lab_pin.sym} 3420 -190 0 0 {name=l387 lab=VDD}
-C {nfet.sym} 3400 140 0 0 {name=NB3_15 model=nmos_lvt nfin=8}
+C {nfet.sym} 3400 140 0 0 {name=NB3_15 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3420 110 0 0 {name=l388 lab=BT}
 C {lab_pin.sym} 3420 170 0 0 {name=l389 lab=VSS}
 C {lab_pin.sym} 3380 140 0 0 {name=l390 lab=VBN}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 3560 -220 0 0 {name=l396 lab=VDD}
 C {lab_pin.sym} 3560 -160 0 0 {name=l397 lab=VBP}
 C {lab_pin.sym} 3520 -190 0 0 {name=l398 lab=VBP}
 C {lab_pin.sym} 3560 -190 0 0 {name=l399 lab=VDD}
-C {nfet.sym} 3540 140 0 0 {name=NB3_16 model=nmos_lvt nfin=8}
+C {nfet.sym} 3540 140 0 0 {name=NB3_16 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3560 110 0 0 {name=l400 lab=BT}
 C {lab_pin.sym} 3560 170 0 0 {name=l401 lab=VSS}
 C {lab_pin.sym} 3520 140 0 0 {name=l402 lab=VBN}
@@ -376,7 +376,7 @@ C {lab_pin.sym} 3700 -220 0 0 {name=l408 lab=VDD}
 C {lab_pin.sym} 3700 -160 0 0 {name=l409 lab=VBP}
 C {lab_pin.sym} 3660 -190 0 0 {name=l410 lab=VBP}
 C {lab_pin.sym} 3700 -190 0 0 {name=l411 lab=VDD}
-C {nfet.sym} 3680 140 0 0 {name=NB3_17 model=nmos_lvt nfin=8}
+C {nfet.sym} 3680 140 0 0 {name=NB3_17 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3700 110 0 0 {name=l412 lab=BT}
 C {lab_pin.sym} 3700 170 0 0 {name=l413 lab=VSS}
 C {lab_pin.sym} 3660 140 0 0 {name=l414 lab=VBN}
@@ -391,7 +391,7 @@ C {lab_pin.sym} 3840 -220 0 0 {name=l420 lab=VDD}
 C {lab_pin.sym} 3840 -160 0 0 {name=l421 lab=VBP}
 C {lab_pin.sym} 3800 -190 0 0 {name=l422 lab=VBP}
 C {lab_pin.sym} 3840 -190 0 0 {name=l423 lab=VDD}
-C {nfet.sym} 3820 140 0 0 {name=NB3_18 model=nmos_lvt nfin=8}
+C {nfet.sym} 3820 140 0 0 {name=NB3_18 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3840 110 0 0 {name=l424 lab=BT}
 C {lab_pin.sym} 3840 170 0 0 {name=l425 lab=VSS}
 C {lab_pin.sym} 3800 140 0 0 {name=l426 lab=VBN}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 3980 -220 0 0 {name=l432 lab=VDD}
 C {lab_pin.sym} 3980 -160 0 0 {name=l433 lab=VBP}
 C {lab_pin.sym} 3940 -190 0 0 {name=l434 lab=VBP}
 C {lab_pin.sym} 3980 -190 0 0 {name=l435 lab=VDD}
-C {nfet.sym} 3960 140 0 0 {name=NB3_19 model=nmos_lvt nfin=8}
+C {nfet.sym} 3960 140 0 0 {name=NB3_19 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 3980 110 0 0 {name=l436 lab=BT}
 C {lab_pin.sym} 3980 170 0 0 {name=l437 lab=VSS}
 C {lab_pin.sym} 3940 140 0 0 {name=l438 lab=VBN}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 4120 -220 0 0 {name=l444 lab=VDD}
 C {lab_pin.sym} 4120 -160 0 0 {name=l445 lab=VBP}
 C {lab_pin.sym} 4080 -190 0 0 {name=l446 lab=VBP}
 C {lab_pin.sym} 4120 -190 0 0 {name=l447 lab=VDD}
-C {nfet.sym} 4100 140 0 0 {name=NB3_20 model=nmos_lvt nfin=8}
+C {nfet.sym} 4100 140 0 0 {name=NB3_20 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 4120 110 0 0 {name=l448 lab=BT}
 C {lab_pin.sym} 4120 170 0 0 {name=l449 lab=VSS}
 C {lab_pin.sym} 4080 140 0 0 {name=l450 lab=VBN}
@@ -436,7 +436,7 @@ C {lab_pin.sym} 4260 -220 0 0 {name=l456 lab=VDD}
 C {lab_pin.sym} 4260 -160 0 0 {name=l457 lab=VBP}
 C {lab_pin.sym} 4220 -190 0 0 {name=l458 lab=VBP}
 C {lab_pin.sym} 4260 -190 0 0 {name=l459 lab=VDD}
-C {nfet.sym} 4240 140 0 0 {name=NB3_21 model=nmos_lvt nfin=8}
+C {nfet.sym} 4240 140 0 0 {name=NB3_21 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 4260 110 0 0 {name=l460 lab=BT}
 C {lab_pin.sym} 4260 170 0 0 {name=l461 lab=VSS}
 C {lab_pin.sym} 4220 140 0 0 {name=l462 lab=VBN}
@@ -451,7 +451,7 @@ C {lab_pin.sym} 4400 -220 0 0 {name=l468 lab=VDD}
 C {lab_pin.sym} 4400 -160 0 0 {name=l469 lab=VBP}
 C {lab_pin.sym} 4360 -190 0 0 {name=l470 lab=VBP}
 C {lab_pin.sym} 4400 -190 0 0 {name=l471 lab=VDD}
-C {nfet.sym} 4380 140 0 0 {name=NB3_22 model=nmos_lvt nfin=8}
+C {nfet.sym} 4380 140 0 0 {name=NB3_22 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 4400 110 0 0 {name=l472 lab=BT}
 C {lab_pin.sym} 4400 170 0 0 {name=l473 lab=VSS}
 C {lab_pin.sym} 4360 140 0 0 {name=l474 lab=VBN}
@@ -466,7 +466,7 @@ C {lab_pin.sym} 4540 -220 0 0 {name=l480 lab=VDD}
 C {lab_pin.sym} 4540 -160 0 0 {name=l481 lab=VBP}
 C {lab_pin.sym} 4500 -190 0 0 {name=l482 lab=VBP}
 C {lab_pin.sym} 4540 -190 0 0 {name=l483 lab=VDD}
-C {nfet.sym} 4520 140 0 0 {name=NB3_23 model=nmos_lvt nfin=8}
+C {nfet.sym} 4520 140 0 0 {name=NB3_23 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 4540 110 0 0 {name=l484 lab=BT}
 C {lab_pin.sym} 4540 170 0 0 {name=l485 lab=VSS}
 C {lab_pin.sym} 4500 140 0 0 {name=l486 lab=VBN}

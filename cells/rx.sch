@@ -25,12 +25,12 @@ C {lab_pin.sym} 20 -160 0 0 {name=l6 lab=T}
 C {lab_pin.sym} -20 -190 0 0 {name=l7 lab=REFN}
 C {lab_pin.sym} 20 -190 0 0 {name=l8 lab=VSS}
 T {nfin=8: as N1} 70 -230 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -80 0 0 {name=N3 model=nmos_lvt nfin=16}
+C {nfet.sym} 0 -80 0 0 {name=N3 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 20 -110 0 0 {name=l9 lab=T}
 C {lab_pin.sym} 20 -50 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -20 -80 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 20 -80 0 0 {name=l12 lab=VSS}
-T {nfin=16: tail, 2x a line stage: twice its current, so the output low level is still VCTRL} 70 -120 0 0 0.2 0.2 {}
+T {nfin=8: tail, 2x a line stage: twice its current, so the output low level is still VCTRL} 70 -120 0 0 0.2 0.2 {}
 C {pfet.sym} 0 30 0 0 {name=N4 model=pmos_slvt nfin=4}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 60 0 0 {name=l14 lab=OUTP}

@@ -32,9 +32,9 @@ model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fre
 | 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.66 ps | ≤ 4 ps | met |
 | 4. Locked dither (transistor loop) | 3.30 ps p-p | ≤ 4 ps | met |
 | 5. Supply ripple, 20 mV 50 MHz (forward path) | 3.36 ps p-p | ≤ 6 ps | met |
-| 5. Supply ripple at the bottom of the window (bench ripple_bottom, by hand at e8ccf53) | 2.41 ps p-p (ss 105 °C) | ≤ 6 ps | met |
+| 5. Supply ripple at the bottom of the window (bench ripple_bottom, by hand at 3cd7b09) | 6.91 ps p-p (ss 105 °C) | ≤ 6 ps | **not met** at ss 105 °C and ff 105 °C |
 | 6. Duty cycle at the load, \|mean − 50\| + 3σ (40 seeds) | 41.1 % | ≤ 3 % | **not met** |
-| 7. Power at tt, 3.2 GHz (transistor loop) | 1.372 mW | ≤ 2 mW | met |
+| 7. Power at tt, 3.2 GHz (transistor loop, band 2: the preset rule's band; band 3, the search's pick there, not run by the loop bench) | 1.372 mW | ≤ 2 mW | met in band 2 |
 | 8. Lock time from reset (model) | 0.578 µs | ≤ 3 µs (stretch 1.5) | met (stretch met) |
 | Model against transistors, ±10 ps period step | 12.2 % | ≤ 20 % | met |
 | Lock on transistors at every corner and frequency | 6 of 6 | all | met |

@@ -37,7 +37,7 @@ The logic drives B0..B6, TURBO, FORCE_UP, PUMP_EN and PRESET from the core's own
 |---|---|---|
 | rx | 7 | symmetric-load differential pair on the line's bias |
 | dstage (× 11) | 49 | symmetric-load stage with a fixed 0.8 fF and seven switched band capacitors per output (0.14–1.23 fF, each behind a pass gate with a keeper to ground); the band lines' complements come from one inverter set in `vcdl` |
-| rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL; its tail and the stages' of 8 fins stay in saturation at the bottom of the window), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
+| rbias | 83 | replica half-stage and amplifier (VBN sets the replica's low level to VCTRL), VBP from 24 half replicas on shared nodes (the line's level within 10 mV σ of VBP), VBN floor |
 | cp | 345 | steered up and down sources into VR between pulses; a trim loop holds VR at VCTRL by moving the down current; three band legs on B1, B3 and B5 (four current levels, one for each pair of bands); turbo legs; clamp comparators on VBP against VHI and VLO (input pairs of 24 copies a side, loads and second stages of 4 on 50 kΩ) with full-swing CLHI and CLLO; PRESET switch; 500 fF to VDD |
 | vpre | 124 | a string from VDD tapped for VHI and VLO, its bias device sized to outdrive the reference device at every corner and temperature, so the taps are the string's ratio; VPRE buffered with a gain of 1.33 below VDD |
 | salatch | 48 | StrongARM latch on FB, 390 Ω and 3.5 fF on each reference input, input pair as 8 devices a side, SR latch, completion (DONE) |
@@ -145,8 +145,8 @@ step is T/200 of the run's own reference. Parallel devices run as one device eac
 | Corner | f | Preset band / start | Lock (RTL / bench count) | Static error | Dither p-p | Power | Reversals in 16 | Step | Far-end edge | Core time |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 2.4 GHz | 4 / +17.1 ps | 12 / 15 | −1.55 ps | 3.30 ps | 1.373 mW | 12 | 1.61 ps | 9.2 ps | 614 s |
-| tt | 3.2 GHz | 2 / −13.3 ps | 16 / 15 | −1.49 ps | 2.80 ps | 1.372 mW | 13 | 1.37 ps | 9.1 ps | 632 s |
-| ss | 2.4 GHz | 2 / +57.5 ps | 28 / 24 | −1.17 ps | 2.73 ps | 0.963 mW | 14 | 1.37 ps | 13.3 ps | 636 s (by hand) |
+| tt | 3.2 GHz | 2 (preset rule) / −13.3 ps | 16 / 15 | −1.49 ps | 2.80 ps | 1.372 mW | 13 | 1.37 ps | 9.1 ps | 632 s |
+| ss | 2.4 GHz | 2 (preset rule) / +57.5 ps | 28 / 24 | −1.17 ps | 2.73 ps | 0.963 mW | 14 | 1.37 ps | 13.3 ps | 636 s (by hand) |
 | ss | 3.2 GHz | 1 / −8.2 ps | 16 / 15 | −1.12 ps | 2.78 ps | 1.209 mW | 14 | 1.39 ps | 13.3 ps | 611 s |
 | ff | 2.4 GHz | 6 / −17.8 ps | 16 / 15 | −2.01 ps | 1.80 ps | 2.045 mW | 15 | 1.58 ps | 6.5 ps | 700 s |
 | ff | 3.2 GHz | 4 / −15.6 ps | 15 / 15 | −1.74 ps | 2.96 ps | 1.931 mW | 11 | 1.45 ps | 6.5 ps | 685 s |
@@ -161,7 +161,7 @@ the upper trip (0.394 V), as the acquisition does (row 1 is missed there, "Forwa
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
 CLK_L edge, then applies the preset band. A run that starts late (tt and ss 2.4 GHz) has a preset that
 has not settled at release. The far-end edge at ss is above the plan's 8 ps (design review R7, open).
-On the eight-band line the lock points sit lower in lighter bands' tuning than on the four-band line,
+At tt 25 °C, 3.2 GHz and at ss 105 °C, 2.4 GHz the figures are in band 2, the preset rule's band (first edges with the climb's worst latency). The logic's own search, run on transistors with a running clock, picks band 3 at both points; the loop bench does not run band 3 there, where the lock sits lower in its tuning and the loop draws more power. On the eight-band line the lock points sit lower in lighter bands' tuning than on the four-band line,
 so the loop draws 1.372 mW at tt 3.2 GHz (1.215 mW before); the fast corner reads more, and row 7
 judges typical only.
 
@@ -399,25 +399,28 @@ within the plan's 0.8 ps per update. At ss 105 °C, 2.4 GHz the lock point lies 
 in band 2, where the acquisition takes it ("Forward path"). Runs: the CI run of c2f7bbd, except that
 point, which had no lock point in that run.
 
+The ripple table's and the duty table's points at tt, 3.2 GHz and at ss 105 °C, 2.4 GHz take the
+preset rule's band as the loop bench does ("Loop"); the logic's own search picks band 3 at both.
+
 **Bottom of the window** (bench `ripple_bottom`, `benches/ripple.py --bottom`): the same run with VCTRL
 at the lower trip (the vpre cell's trip on VBP, mapped to VCTRL through the bias sweep), in the
 heaviest band whose first-edge delay there lies within the period range, the reference at that delay.
-Every level of the window from the lower trip up is a lock point a part holds in use, and the bottom
-is where the stages run at their highest current. Runs: by hand at e8ccf53, one run a point.
+Every level of the window from the lower trip up is a lock point a part holds in use. Runs: by hand at
+3cd7b09, one run a point.
 
 | Corner | Temp | Band | VCTRL | Reference | p-p | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 5 | 0.2974 V | 407.3 ps | 1.17 ps | 84 s |
-| tt | 105 °C | 5 | 0.2995 V | 397.1 ps | 1.28 ps | 81 s |
-| ss | 0 °C | 3 | 0.2825 V | 411.6 ps | 2.39 ps | 89 s |
-| ss | 105 °C | 3 | 0.2845 V | 393.1 ps | 2.41 ps | 92 s |
-| ff | 0 °C | 6 | 0.3115 V | 341.5 ps | 0.44 ps | 83 s |
-| ff | 105 °C | 6 | 0.3142 V | 340.7 ps | 0.68 ps | 84 s |
+| tt | 0 °C | 5 | 0.2922 V | 406.6 ps | 2.85 ps | 88 s |
+| tt | 105 °C | 5 | 0.2812 V | 394.7 ps | 5.88 ps | 84 s |
+| ss | 0 °C | 3 | 0.2784 V | 411.9 ps | 4.09 ps | 99 s |
+| ss | 105 °C | 3 | 0.2693 V | 391.8 ps | **6.91 ps** | 88 s |
+| ff | 0 °C | 6 | 0.3044 V | 339.7 ps | 1.98 ps | 86 s |
+| ff | 105 °C | 7 | 0.2892 V | 413.7 ps | **6.17 ps** | 81 s |
 
-Limit: 6 ps p-p (row 5, project row supply_ripple_bottom), met at every point. What is left at the
-bottom is the converter's and buffer's own sensitivity to VDD (0.12 ps/mV at ss 105 °C, a supply step
-by hand): the replica holds its low level within 1 mV of VCTRL there, because its tail and the stages'
-have 8 fins and stay in saturation (Design failures, "Ripple bench and the model's ripple run").
+Limit: 6 ps p-p (row 5, project row supply_ripple_bottom), missed at ss 105 °C and ff 105 °C
+(`signoff/pending`). At the bottom of the window the replica's tail leaves saturation and VBP follows
+VDD by 81 % only (ss 105 °C), so the line moves 0.195 ps/mV with VDD on top of the converter's and
+buffer's 0.127 ps/mV (Design failures, "Ripple bench and the model's ripple run").
 
 The model bench measures the path's sensitivity to VDD where its own lock runs at 2.4 and 3.2 GHz end,
 adds it to the fits, and runs the model with the RTL through 2 µs of the same ripple after lock

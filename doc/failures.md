@@ -886,10 +886,10 @@ Not fixed:
   DC sweep of rbias alone with VCTRL a fixed drop below VDD, the replica's low level sat 22 mV above
   VCTRL at ss 105 °C and fell 0.31 mV for each mV that VDD rose, because the replica's tail and input
   device left saturation at the bottom of the window (0.2 V across the tail at 0.42 V on VBN). A behavioural
-  amplifier of gain 300 in its place still left 8.7 mV. Fix: the tails of the stages, the replica and the VBP
-  buffer's copies from 4 to 8 fins (the receiver's from 8 to 16). The low level then sits within 1 mV of
-  VCTRL, the line's own sensitivity falls under 0.01 ps/mV, and the bench reads 2.41 ps at ss 105 °C and
-  0.68 ps at ff 105 °C (by hand at e8ccf53).
+  amplifier of gain 300 in its place still left 8.7 mV. Fix tried: the tails of the stages, the replica
+  and the VBP buffer's copies from 4 to 8 fins (the receiver's from 8 to 16). The low level then sits
+  within 1 mV of VCTRL, the line's own sensitivity falls under 0.01 ps/mV, and the bench reads 0.44 to
+  2.41 ps over the six points (by hand at e8ccf53). Not kept (below): the row stays missed at 6.91 ps.
 - **The bias error had compressed the search's climb.** Symptom: attempt 1, the tails doubled with the
   pump's current kept (its reference stack 2 and 2 fins), read the cover margin at ss 105 °C at
   -18.52 ps against -10.29 ps before, and the tracking margin at -24.16 against -15.87 ps (line bench
@@ -897,12 +897,12 @@ Not fixed:
   listed misses by over a tenth and were left out. Cause: before, VBP moved 0.67-0.74 times VCTRL near
   the bottom of the window at 105 °C and 0.90-0.93 times at 0 °C (DC sweeps of the old and new rbias),
   so the search's 15 fine steps climbed less far in VBP, and in delay, than they do with an exact bias.
-  Fix (attempt 3, kept): the pump's reference stack at 4 and 1 fins, about 0.8 of the current of
+  Attempt 3: the pump's reference stack at 4 and 1 fins, about 0.8 of the current of
   attempt 1, so the fine step climbs as far in VBP at ss 105 °C as before. By hand at e8ccf53 the line
   bench reads cover margins of -10.70 ps (ss 105 °C), 27.29 (ss 0 °C), 32.87 (tt 0 °C), 11.21 (tt 105 °C)
   and 30.45 ps (ff 105 °C), and tracking margins of -16.35, -37.19, -3.35, -12.61 and -34.96 ps, against
   -10.29, 16.6, 38.8, 11.2, 30.5 and -15.87, -44.53, -13.4, -12.6, -34.6 ps before.
-- **Tracking at ff 0 °C is worse with attempt 3.** Symptom: the line bench reads the tracking margin
+- **Tracking at ff 0 °C was worse with attempt 3.** Symptom: the line bench reads the tracking margin
   at ff 0 °C at -24.54 ps against -11.2 ps before (by hand at e8ccf53), and the model's drift ramps on
   the new box fits lose lock twice there (ff 3.2 GHz from 0.735 V 0 °C), where they kept it before; at
   ff 105 °C they lose it once against twice. The worst figure of each tracking row does not worsen:
@@ -911,7 +911,16 @@ Not fixed:
   0.67-0.74 at 105 °C, and one pump current cannot match both, so at 0 °C h is now about 0.87 of what it
   was and the search leaves some lock points nearer their band's lower end. Not fixed: a pump current
   between attempts 1 and 3 would, by their two runs (not run itself), move ss 105 °C's cover margin
-  back toward attempt 1's -18.5 ps. The tracking rows stay on the pending list with the same cause as before.
+  back toward attempt 1's -18.5 ps.
+- **Attempt 3 took the duty at the load and the line's level against VBP out of bounds.** Symptom:
+  in the CI run of fdeaf5e (attempt 3 with its box fits) every row met before held except two: the duty
+  at the load read 31.3 to 59.0 % over the twelve points (worst ss 0 °C, 2.4 GHz) against 24.9 to
+  41.1 % before, and level_vbp read 9.99 to 11.31 mV σ against at most 10 mV (8.72 to 9.58 before).
+  The same run met row 5 at every point of both ripple benches (2.77 ps at worst on the ripple bench)
+  and the lock, dither, static error and power rows (1.664 mW at tt 3.2 GHz). Cause: not analysed in
+  the time left. Not kept: the duty is a
+  listed miss that worsened by over a tenth, so the cells are those of 3cd7b09 again and the ripple
+  row stays missed with its three attempts.
 
 ### Run time (design review D14, E3, E4)
 - **The loop bench was 40 % of CI's core time.** Symptom: six runs of 1497-1814 s on a clean 8-core
