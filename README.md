@@ -23,7 +23,8 @@ REFP/N ─┬─► rx ─► vcdl: rbias + 11 × dstage, B0..B6 ─► d2s ─�
 Each row's worst figure over the specification's corners (tt 0.70 V, ss 0.665 V, ff 0.735 V; 0 and
 105 °C; 2.4 and 3.2 GHz where the row says so), from the schematic netlists in ngspice or from the loop
 model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fresh clone of commit
-7f3728c, 8 cores).
+4d27e77, 8 cores, env -i with an empty HOME), which read every figure below as the CI run of 7f3728c
+did on the same cells.
 
 | Row of the specification | Worst figure | Limit | Status |
 |---|---|---|---|
@@ -32,7 +33,7 @@ model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fre
 | 3. Detector offset, \|mean\| + 3σ (40 seeds) | 3.66 ps | ≤ 4 ps | met |
 | 4. Locked dither (transistor loop) | 3.30 ps p-p | ≤ 4 ps | met |
 | 5. Supply ripple, 20 mV 50 MHz (forward path) | 3.36 ps p-p | ≤ 6 ps | met |
-| 5. Supply ripple at the bottom of the window (bench ripple_bottom, by hand at 3cd7b09) | 6.91 ps p-p (ss 105 °C) | ≤ 6 ps | **not met** at ss 105 °C and ff 105 °C |
+| 5. Supply ripple at the bottom of the window (bench ripple_bottom) | 6.91 ps p-p (ss 105 °C) | ≤ 6 ps | **not met** at ss 105 °C and ff 105 °C |
 | 6. Duty cycle at the load, \|mean − 50\| + 3σ (40 seeds) | 41.1 % | ≤ 3 % | **not met** |
 | 7. Power at tt, 3.2 GHz (transistor loop, band 2: the preset rule's band; band 3, the search's pick there, not run by the loop bench) | 1.372 mW | ≤ 2 mW | met in band 2 |
 | 8. Lock time from reset (model) | 0.578 µs | ≤ 3 µs (stretch 1.5) | met (stretch met) |
@@ -46,7 +47,7 @@ model where it says so, on the eight-band line. Run: CI (`bash .ci/run` on a fre
 | Random jitter (stretch) | not built | ≤ 1 ps rms | open |
 | Bring-up code | not built | 0 failures | open |
 | Routed logic: setup, hold, route | not built | ≥ 0 ps, 0 | open |
-| CI run time on 8 cores (core time) | 3 629 s (27 972 core-s) | 75 min (8 core-hours) | met |
+| CI run time on 8 cores (core time) | 3 191 s (24 792 core-s; 27 972 + 720 in the slower run of 7f3728c) | 75 min (8 core-hours) | met |
 
 Every figure with the run that made it is in `doc/datasheet.md`; each finding of the design reviews and
 its status is in `doc/design_review.rst`; design failures are in `doc/failures.md`. Every miss and every

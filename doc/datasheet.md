@@ -5,8 +5,8 @@ A zero-delay-buffer deskew DLL for one channel's clock spine, 2.4–3.2 GHz, ASA
 spine's far end lands on the reference's next rising edge. Pre-layout: every figure is from schematic
 netlists in ngspice, or from the loop model where it says so, and names the run that made it. The
 eight-band line's figures are from `bash .ci/run` on a fresh clone of c2f7bbd (8 cores), "the CI run of
-c2f7bbd", the tracking over the supply and temperature box and the run time from "the CI run of
-7f3728c", and a few by hand where a section says so; runs named only "CI" are the closing run on the
+c2f7bbd", the tracking over the supply and temperature box from "the CI run of 7f3728c", the ripple
+at the bottom of the window and the run time from "the CI run of 4d27e77", and a few by hand where a section says so; runs named only "CI" are the closing run on the
 four-band line (864f66f), for blocks the band plan did not change (pump control, bias). The per-row
 table is `build/signoff/deskew_dll/spec/table.md` after a run. Power figures are the analog loop's; the logic's
 is not included until the flow reports it. Open items are in `signoff/pending`.
@@ -405,17 +405,17 @@ preset rule's band as the loop bench does ("Loop"); the logic's own search picks
 **Bottom of the window** (bench `ripple_bottom`, `benches/ripple.py --bottom`): the same run with VCTRL
 at the lower trip (the vpre cell's trip on VBP, mapped to VCTRL through the bias sweep), in the
 heaviest band whose first-edge delay there lies within the period range, the reference at that delay.
-Every level of the window from the lower trip up is a lock point a part holds in use. Runs: by hand at
-3cd7b09, one run a point.
+Every level of the window from the lower trip up is a lock point a part holds in use. Runs: the CI run
+of 4d27e77, one run a point (the same figures by hand at 3cd7b09, whose cells it carries).
 
 | Corner | Temp | Band | VCTRL | Reference | p-p | Core time |
 |---|---|---|---|---|---|---|
-| tt | 0 °C | 5 | 0.2922 V | 406.6 ps | 2.85 ps | 88 s |
-| tt | 105 °C | 5 | 0.2812 V | 394.7 ps | 5.88 ps | 84 s |
-| ss | 0 °C | 3 | 0.2784 V | 411.9 ps | 4.09 ps | 99 s |
-| ss | 105 °C | 3 | 0.2693 V | 391.8 ps | **6.91 ps** | 88 s |
-| ff | 0 °C | 6 | 0.3044 V | 339.7 ps | 1.98 ps | 86 s |
-| ff | 105 °C | 7 | 0.2892 V | 413.7 ps | **6.17 ps** | 81 s |
+| tt | 0 °C | 5 | 0.2922 V | 406.6 ps | 2.85 ps | 114 s |
+| tt | 105 °C | 5 | 0.2812 V | 394.7 ps | 5.88 ps | 130 s |
+| ss | 0 °C | 3 | 0.2784 V | 411.9 ps | 4.09 ps | 132 s |
+| ss | 105 °C | 3 | 0.2693 V | 391.8 ps | **6.91 ps** | 125 s |
+| ff | 0 °C | 6 | 0.3044 V | 339.7 ps | 1.98 ps | 113 s |
+| ff | 105 °C | 7 | 0.2892 V | 413.7 ps | **6.17 ps** | 107 s |
 
 Limit: 6 ps p-p (row 5, project row supply_ripple_bottom), missed at ss 105 °C and ff 105 °C
 (`signoff/pending`). At the bottom of the window the replica's tail leaves saturation and VBP follows
@@ -636,37 +636,41 @@ reset. A case with band 0 at the worst seed's margin at ss 0 °C, 3.2 GHz (23.3 
 ## Run time
 
 Every bench prints its wall time and its core time (the CPU time of its ngspice runs, each one thread),
-and CI prints both for every run with the total. CI run of 7f3728c (fresh clone, 8 cores, every bench in
+and CI prints both for every run with the total. CI run of 4d27e77 (fresh clone, 8 cores, every bench in
 parallel), core-seconds against the lines of the run-time budget (architecture §8):
 
 | Bench | Runs | Core time | Line | Wall time a run |
 |---|---|---|---|---|
-| loop | 6 | 4 044 s | 6 000 | 627–776 s |
-| line_mismatch | 3 | 3 883 s | none of its own | 1 262–1 370 s |
-| line | 6 | 3 481 s | 2 400 | 483–687 s |
-| pump | 6 | 3 155 s | 2 400 | 459–586 s |
-| bandstep | 6 | 2 349 s | none of its own | 239–623 s |
-| compare | 6 | 2 330 s | 3 000 | 354–438 s |
-| duty | 12 | 2 106 s | 3 000 | 144–209 s |
-| ripple | 12 | 1 850 s | 2 400 | 103–210 s |
-| model | 6 | 1 627 s | 2 000 | 232–325 s |
-| detector | 6 | 1 344 s | 2 400 | 205–240 s |
-| pumpctl | 63 | 1 143 s | 2 400 | 14–40 s |
-| rbias | 6 | 197 s | 700 with pump_preset and logic | 31–34 s |
-| pump_preset | 6 | 124 s | in rbias's | 13–31 s |
-| duty_nominal | 3 | 121 s | none of its own | 36–46 s |
+| loop | 6 | 3 415 s | 6 000 | 519–651 s |
+| line_mismatch | 3 | 3 280 s | none of its own | 1 056–1 148 s |
+| line | 6 | 3 008 s | 2 400 | 431–563 s |
+| pump | 6 | 2 985 s | 2 400 | 480–541 s |
+| compare | 6 | 1 899 s | 3 000 | 295–355 s |
+| duty | 12 | 1 804 s | 3 000 | 126–174 s |
+| bandstep | 6 | 1 750 s | none of its own | 171–526 s |
+| ripple | 12 | 1 616 s | 2 400 with ripple_bottom | 97–180 s |
+| model | 6 | 1 338 s | 2 000 | 197–268 s |
+| pumpctl | 63 | 1 210 s | 2 400 | 14–43 s |
+| detector | 6 | 1 120 s | 2 400 | 179–193 s |
+| ripple_bottom | 6 | 720 s | in ripple's | 106–132 s |
+| rbias | 6 | 212 s | 700 with pump_preset and logic | 31–38 s |
+| pump_preset | 6 | 119 s | in rbias's | 13–29 s |
+| duty_nominal | 3 | 99 s | none of its own | 29–36 s |
 | logic | 1 | 5 s | in rbias's | 5 s |
-| faults | 10 | 212 s | 2 100 | 3–37 s |
+| faults | 10 | 212 s | 2 100 | 3–41 s |
 
-The whole of `bash .ci/run` took 3 629 s against the budget's 75 minutes (the specification aims at
-30), and the benches and the fault check took 27 972 core-s against 8 core-hours (28 800), within the
-budget with little to spare. The line bench's reads of the supply and temperature box cost about what
-its running reads saved by taking 2 ps steps instead of 1 ps, and the model's drift ramps add about 5
-core-s a point, because their fits are committed (`make fits-box`, 3 854 core-s by hand at 30bb707).
-Against the four-band line's closing run (864f66f: 2 029 s, 15 855 core-s) the eight bands double the
-line bench's reads and the model bench's line fits, the line mismatch run gains ss 105 °C and each
-seed's lock point, and the bandstep bench is new. The line, pump and line mismatch runs are over their
-own lines (`signoff/pending`, bench-time).
+The whole of `bash .ci/run` took 3 191 s against the budget's 75 minutes (the specification aims at
+30), and the benches and the fault check took 24 792 core-s against 8 core-hours (28 800). The cells
+and benches are those of the CI run of 7f3728c (3 629 s, 27 972 core-s) plus the bench ripple_bottom;
+the same benches took 14 % less core time in this run than in that one on the same netlists, so the
+difference is the speed of the machine in each run (its load was not recorded), and the margin to the budget is taken from the slower run: 27 972 + 720 = 28 692 core-s, within the
+budget with 108 to spare. The line bench's reads of the
+supply and temperature box cost about what its running reads saved by taking 2 ps steps instead of
+1 ps, and the model's drift ramps add about 5 core-s a point, because their fits are committed (`make
+fits-box`, 3 854 core-s by hand at 30bb707). Against the four-band line's closing run (864f66f: 2 029
+s, 15 855 core-s) the eight bands double the line bench's reads and the model bench's line fits, the
+line mismatch run gains ss 105 °C and each seed's lock point, and the bandstep bench is new. The line,
+pump and line mismatch runs are over their own lines (`signoff/pending`, bench-time).
 
 ## Plots
 
