@@ -917,8 +917,16 @@ Not fixed:
   at the load read 31.3 to 59.0 % over the twelve points (worst ss 0 °C, 2.4 GHz) against 24.9 to
   41.1 % before, and level_vbp read 9.99 to 11.31 mV σ against at most 10 mV (8.72 to 9.58 before).
   The same run met row 5 at every point of both ripple benches (2.77 ps at worst on the ripple bench)
-  and the lock, dither, static error and power rows (1.664 mW at tt 3.2 GHz). Cause: not analysed in
-  the time left. Not kept: the duty is a
+  and the lock, dither, static error and power rows (1.664 mW at tt 3.2 GHz). Cause of the duty, read
+  with `aids/duty_probe.py` by hand at ss 0 °C, 2.4 GHz, seeds 1-8, on the landed cells (4d27e77) and on
+  attempt 3 (fdeaf5e): with only the input pairs, only the loads, only the tails, or only the receiver,
+  converter and buffer seeded, the two read the same within 0.02 % σ (pairs 4.15 %, loads 4.57-4.59 %).
+  With every device of the path but rbias seeded, attempt 3 reads 10.51 % σ against 8.63 %. The two
+  part from the fourth stage on, where the DC offset that the pairs and loads build up passes 33 mV σ,
+  and the last taps' offset reads 71-79 mV σ against 56-67 mV. So with the tails held in saturation a
+  stage passes a large DC offset on with more gain; that is a reading of the taps, not a run of one stage.
+  With rbias seeded as well the two read 21.99 and 19.83 % σ. The rise in level_vbp is not analysed.
+  Not kept: the duty is a
   listed miss that worsened by over a tenth, so the cells are those of 3cd7b09 again and the ripple
   row stays missed with its three attempts.
 
