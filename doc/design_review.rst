@@ -54,7 +54,7 @@ Plan review (R1-R11)
      - high
      - Pump step constant in ps per update
      - loop bench ``step_fine_ps``; ripple bench; ripple_bottom bench (the lower trip); model bench row ripple_lol; closed-loop transistor ripple run (not built yet)
-     - partly: row 5 and ripple_lol met at every corner and temperature (datasheet, "Supply ripple"); at the bottom of the window the replica's tail leaves saturation and the path moves 6.91 ps at ss 105 C; three attempts, none kept (``signoff/pending`` supply_ripple_bottom); where the search picks band 2 at ss 105 C, 2.4 GHz (runs by hand, the choice is within about 1 ps of band 1) the slope per update is about one fine step, and the model can lock a band lower than the transistors (``signoff/pending`` model-ripple-band, ripple-closed-loop)
+     - partly: row 5 on the ripple bench and ripple_lol met at every corner and temperature (datasheet, "Supply ripple"); at the bottom of the window the replica's tail leaves saturation and the path moves 6.91 ps at ss 105 C; three attempts, none kept (``signoff/pending`` supply_ripple_bottom); where the preset rule picks band 2 at ss 105 C, 2.4 GHz (the logic's own search picks band 3 there) the slope per update is about one fine step, and the model can lock a band lower than the transistors (``signoff/pending`` model-ripple-band, ripple-closed-loop)
    * - R6
      - No reference: logic and bus stop, bring-up hangs
      - high

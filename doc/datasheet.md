@@ -155,7 +155,7 @@ Every run reached lock and held it to the end (LOCKED from the RTL, no loss of l
 evaluation per 4 cycles. Limits: static error ±10 ps (row 2), dither ≤ 4 ps (row 4), power ≤ 2 mW at
 typical and 3.2 GHz (row 7); reversals ≥ 6 (design review R1). Runs: the CI run of c2f7bbd, except ss
 2.4 GHz, which had no preset in that run and is by hand at d7e365b (`signoff sim signoff/deskew_dll.toml
-loop --corner ss_0v665_105c --at fref=2.4e9`). There the search picks band 2, which tops out 4.6 ps
+loop --corner ss_0v665_105c --at fref=2.4e9`). There the preset rule picks band 2, which tops out 4.6 ps
 short of the period at the top of tuning, and the loop locks above the top of tuning at 0.3425 V, below
 the upper trip (0.394 V), as the acquisition does (row 1 is missed there, "Forward path"). The first
 updates of each run are at band 0 with the pump off: the core holds its reset outputs until its first
